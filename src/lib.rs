@@ -2,10 +2,16 @@ use std::path::Path;
 
 use anyhow::{Context, Result};
 
+pub mod build;
+pub mod cells;
+pub mod characterise;
 pub mod devices;
 pub mod dose;
+pub mod liberty;
 pub mod model;
 pub mod netlist;
+pub mod report;
+pub mod spice;
 
 /// Writes a whole file or nothing: a failed run leaves no partial file behind.
 pub fn write_whole(path: &Path, text: &str) -> Result<()> {

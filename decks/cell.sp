@@ -1,0 +1,39 @@
+* {{ cell }} at {{ corner }}: {{ purpose }}
+.lib "{{ library }}" {{ process }}
+.include "{{ devices }}"
+.include "{{ netlist }}"
+.temp {{ temperature }}
+.option {{ options }}
+
+* supplies
+{% for supply in supplies -%}
+v{{ supply.name }} {{ supply.name }} 0 {{ supply.volts }}
+{% endfor %}
+* inputs, reshaped before each run
+{% for pin in inputs -%}
+v{{ pin }} {{ pin }} 0 pwl(0 0 1 0)
+{% endfor %}
+xdut {{ ports }} {{ cell }}
+
+* loads
+{% for pin in outputs -%}
+cload_{{ pin }} {{ pin }} 0 1f
+{% endfor %}
+.control
+{% for run in runs -%}
+* {{ run.name }}
+{% for source in run.sources -%}
+alter @v{{ source.pin }}[pwl] = [ {{ source.points }} ]
+{% endfor -%}
+{% for load in run.loads -%}
+alter cload_{{ load.pin }} = {{ load.farads }}
+{% endfor -%}
+tran {{ run.print_step }} {{ run.stop }} 0 {{ run.max_step }}
+{% for measure in run.measures -%}
+meas tran {{ measure }}
+{% endfor -%}
+destroy all
+{% endfor -%}
+quit
+.endc
+.end

@@ -1,0 +1,635 @@
+use std::collections::BTreeSet;
+use std::fmt::Write;
+use std::path::Path;
+
+use anyhow::{Result, bail, ensure};
+
+use crate::model::{Arc, Cell, Corner, Library, OutputPin, Table};
+
+const NANOSECONDS: f64 = 1e9;
+const PICOFARADS: f64 = 1e12;
+const SIGNIFICANT_DIGITS: i32 = 7;
+const MAX_TRANSITION: &str = "1.5";
+
+/// Renders the library first and writes the file only when that succeeded.
+pub fn write_library(library: &Library, path: &Path) -> Result<()> {
+    let text = render(library)?;
+    crate::write_whole(path, &text)
+}
+
+pub fn render(library: &Library) -> Result<String> {
+    let corner = &library.corner;
+    check_identifier("corner", &corner.name)?;
+    ensure!(
+        !library.cells.is_empty(),
+        "corner {} has no cells to write",
+        corner.name
+    );
+    check_number(&format!("corner {} vdd", corner.name), corner.vdd)?;
+    ensure!(
+        corner.temperature.is_finite(),
+        "corner {} temperature is {}",
+        corner.name,
+        corner.temperature
+    );
+
+    let mut grids = Grids::default();
+    let mut cells = String::new();
+    let mut cell_names = BTreeSet::new();
+    for cell in &library.cells {
+        check_identifier("cell", &cell.name)?;
+        ensure!(
+            cell_names.insert(cell.name.as_str()),
+            "cell {} appears twice",
+            cell.name
+        );
+        render_cell(cell, &mut grids, &mut cells)?;
+    }
+
+    let mut text = String::new();
+    render_header(corner, &mut text)?;
+    for (number, grid) in grids.list.iter().enumerate() {
+        writeln!(text, "  lu_table_template (\"{}\") {{", grid.name(number))?;
+        writeln!(text, "    variable_1 : \"input_net_transition\";")?;
+        writeln!(text, "    variable_2 : \"total_output_net_capacitance\";")?;
+        writeln!(text, "    index_1 (\"{}\");", grid.slews.join(", "))?;
+        writeln!(text, "    index_2 (\"{}\");", grid.loads.join(", "))?;
+        writeln!(text, "  }}")?;
+    }
+    text.push_str(&cells);
+    text.push_str("}\n");
+    Ok(text)
+}
+
+fn render_header(corner: &Corner, text: &mut String) -> Result<()> {
+    let vdd = decimal(corner.vdd);
+    let temperature = decimal(corner.temperature);
+
+    // densities
+    writeln!(text, "library (\"dose_trace__{}\") {{", corner.name)?;
+    writeln!(
+        text,
+        "  /* trap densities in cm^-2 of corner {} (process {})",
+        corner.name, corner.process
+    )?;
+    for (device, (dn_ot, dn_it, dn_sw)) in &corner.densities {
+        check_identifier("device type", device)?;
+        for (label, density) in [("dn_ot", dn_ot), ("dn_it", dn_it), ("dn_sw", dn_sw)] {
+            ensure!(
+                density.is_finite(),
+                "corner {} device type {device} {label} is {density}",
+                corner.name
+            );
+        }
+        writeln!(
+            text,
+            "       {device}: dn_ot {}, dn_it {}, dn_sw {}",
+            scientific(*dn_ot),
+            scientific(*dn_it),
+            scientific(*dn_sw)
+        )?;
+    }
+    writeln!(text, "  */")?;
+    for device in corner.densities.keys() {
+        for label in ["dn_ot", "dn_it", "dn_sw"] {
+            writeln!(text, "  define ({label}_{device}, library, float);")?;
+        }
+    }
+
+    // units and thresholds
+    let fixed = [
+        "technology (\"cmos\");",
+        "delay_model : \"table_lookup\";",
+        "time_unit : \"1ns\";",
+        "voltage_unit : \"1V\";",
+        "current_unit : \"1mA\";",
+        "leakage_power_unit : \"1nW\";",
+        "pulling_resistance_unit : \"1kohm\";",
+        "capacitive_load_unit (1, \"pf\");",
+        "default_max_transition : 1.5;",
+        "default_input_pin_cap : 0;",
+        "default_output_pin_cap : 0;",
+        "default_inout_pin_cap : 0;",
+        "default_fanout_load : 1;",
+        "input_threshold_pct_rise : 50;",
+        "input_threshold_pct_fall : 50;",
+        "output_threshold_pct_rise : 50;",
+        "output_threshold_pct_fall : 50;",
+        "slew_lower_threshold_pct_rise : 20;",
+        "slew_lower_threshold_pct_fall : 20;",
+        "slew_upper_threshold_pct_rise : 80;",
+        "slew_upper_threshold_pct_fall : 80;",
+        "slew_derate_from_library : 1;",
+    ];
+    for line in fixed {
+        writeln!(text, "  {line}")?;
+    }
+
+    // supplies and operating point
+    for (supply, voltage) in [
+        ("VPWR", vdd.as_str()),
+        ("VGND", "0"),
+        ("VPB", vdd.as_str()),
+        ("VNB", "0"),
+    ] {
+        writeln!(text, "  voltage_map (\"{supply}\", {voltage});")?;
+    }
+    writeln!(text, "  nom_process : 1;")?;
+    writeln!(text, "  nom_voltage : {vdd};")?;
+    writeln!(text, "  nom_temperature : {temperature};")?;
+    writeln!(text, "  operating_conditions (\"{}\") {{", corner.name)?;
+    writeln!(text, "    process : 1;")?;
+    writeln!(text, "    voltage : {vdd};")?;
+    writeln!(text, "    temperature : {temperature};")?;
+    writeln!(text, "    tree_type : \"balanced_tree\";")?;
+    writeln!(text, "  }}")?;
+    writeln!(text, "  default_operating_conditions : \"{}\";", corner.name)?;
+
+    // density attributes
+    for (device, (dn_ot, dn_it, dn_sw)) in &corner.densities {
+        writeln!(text, "  dn_ot_{device} : {};", scientific(*dn_ot))?;
+        writeln!(text, "  dn_it_{device} : {};", scientific(*dn_it))?;
+        writeln!(text, "  dn_sw_{device} : {};", scientific(*dn_sw))?;
+    }
+    Ok(())
+}
+
+fn render_cell(cell: &Cell, grids: &mut Grids, text: &mut String) -> Result<()> {
+    let mut pin_names = BTreeSet::new();
+    for name in cell
+        .inputs
+        .iter()
+        .map(|pin| &pin.name)
+        .chain(cell.outputs.iter().map(|pin| &pin.name))
+    {
+        check_identifier(&format!("pin of cell {}", cell.name), name)?;
+        ensure!(
+            pin_names.insert(name.as_str()),
+            "cell {} has two pins named {name}",
+            cell.name
+        );
+    }
+    check_number(&format!("cell {} area", cell.name), cell.area)?;
+
+    writeln!(text, "  cell (\"{}\") {{", cell.name)?;
+    writeln!(text, "    area : {};", decimal(cell.area))?;
+    let supplies = [
+        ("VGND", "primary_ground", "related_bias_pin : \"VNB\""),
+        ("VNB", "pwell", "physical_connection : \"device_layer\""),
+        ("VPB", "nwell", "physical_connection : \"device_layer\""),
+        ("VPWR", "primary_power", "related_bias_pin : \"VPB\""),
+    ];
+    for (supply, kind, relation) in supplies {
+        writeln!(text, "    pg_pin (\"{supply}\") {{")?;
+        writeln!(text, "      pg_type : \"{kind}\";")?;
+        writeln!(text, "      {relation};")?;
+        writeln!(text, "      voltage_name : \"{supply}\";")?;
+        writeln!(text, "    }}")?;
+    }
+
+    for pin in &cell.inputs {
+        let place = format!("cell {} pin {}", cell.name, pin.name);
+        let rise = check_number(&format!("{place} rise_capacitance"), pin.rise_capacitance)? * PICOFARADS;
+        let fall = check_number(&format!("{place} fall_capacitance"), pin.fall_capacitance)? * PICOFARADS;
+        writeln!(text, "    pin (\"{}\") {{", pin.name)?;
+        writeln!(text, "      direction : \"input\";")?;
+        writeln!(text, "      capacitance : {};", decimal((rise + fall) / 2.0))?;
+        writeln!(text, "      rise_capacitance : {};", decimal(rise))?;
+        writeln!(text, "      fall_capacitance : {};", decimal(fall))?;
+        writeln!(text, "      max_transition : {MAX_TRANSITION};")?;
+        writeln!(text, "      related_power_pin : \"VPWR\";")?;
+        writeln!(text, "      related_ground_pin : \"VGND\";")?;
+        writeln!(text, "    }}")?;
+    }
+
+    for pin in &cell.outputs {
+        render_output(cell, pin, grids, text)?;
+    }
+    writeln!(text, "  }}")?;
+    Ok(())
+}
+
+fn render_output(cell: &Cell, pin: &OutputPin, grids: &mut Grids, text: &mut String) -> Result<()> {
+    let place = format!("cell {} pin {}", cell.name, pin.name);
+    ensure!(
+        !pin.function.trim().is_empty() && !pin.function.contains(['"', '\\', '\n']),
+        "{place} has an unusable function \"{}\"",
+        pin.function
+    );
+    let max_capacitance = check_number(&format!("{place} max_capacitance"), pin.max_capacitance)? * PICOFARADS;
+
+    writeln!(text, "    pin (\"{}\") {{", pin.name)?;
+    writeln!(text, "      direction : \"output\";")?;
+    writeln!(text, "      function : \"{}\";", pin.function)?;
+    writeln!(text, "      max_capacitance : {};", decimal(max_capacitance))?;
+    writeln!(text, "      max_transition : {MAX_TRANSITION};")?;
+    writeln!(text, "      related_power_pin : \"VPWR\";")?;
+    writeln!(text, "      related_ground_pin : \"VGND\";")?;
+    for arc in &pin.arcs {
+        render_arc(cell, &place, arc, grids, text)?;
+    }
+    writeln!(text, "    }}")?;
+    Ok(())
+}
+
+fn render_arc(cell: &Cell, place: &str, arc: &Arc, grids: &mut Grids, text: &mut String) -> Result<()> {
+    let place = format!("{place} arc from {}", arc.related_pin);
+    ensure!(
+        cell.inputs.iter().any(|input| input.name == arc.related_pin),
+        "{place}: {} is not an input of the cell",
+        arc.related_pin
+    );
+
+    writeln!(text, "      timing () {{")?;
+    writeln!(text, "        related_pin : \"{}\";", arc.related_pin)?;
+    writeln!(text, "        timing_sense : \"{}\";", arc.sense.liberty())?;
+    writeln!(text, "        timing_type : \"combinational\";")?;
+    let tables = [
+        ("cell_rise", &arc.cell_rise),
+        ("cell_fall", &arc.cell_fall),
+        ("rise_transition", &arc.rise_transition),
+        ("fall_transition", &arc.fall_transition),
+    ];
+    for (kind, table) in tables {
+        // a delay may be negative where a slow input crosses 50% after a light output
+        let table = RenderedTable::new(&format!("{place} {kind}"), table, kind.starts_with("cell_"))?;
+        let template = grids.name_of(&table.grid);
+        writeln!(text, "        {kind} (\"{template}\") {{")?;
+        writeln!(text, "          index_1 (\"{}\");", table.grid.slews.join(", "))?;
+        writeln!(text, "          index_2 (\"{}\");", table.grid.loads.join(", "))?;
+        let rows: Vec<String> = table.rows.iter().map(|row| format!("\"{}\"", row.join(", "))).collect();
+        writeln!(text, "          values ({});", rows.join(", \\\n            "))?;
+        writeln!(text, "        }}")?;
+    }
+    writeln!(text, "      }}")?;
+    Ok(())
+}
+
+#[derive(Debug, Clone, PartialEq)]
+struct Grid {
+    slews: Vec<String>,
+    loads: Vec<String>,
+}
+
+impl Grid {
+    fn name(&self, number: usize) -> String {
+        format!("del_{}x{}_{}", self.slews.len(), self.loads.len(), number + 1)
+    }
+}
+
+#[derive(Default)]
+struct Grids {
+    list: Vec<Grid>,
+}
+
+impl Grids {
+    fn name_of(&mut self, grid: &Grid) -> String {
+        let number = match self.list.iter().position(|known| known == grid) {
+            Some(number) => number,
+            None => {
+                self.list.push(grid.clone());
+                self.list.len() - 1
+            }
+        };
+        self.list[number].name(number)
+    }
+}
+
+struct RenderedTable {
+    grid: Grid,
+    rows: Vec<Vec<String>>,
+}
+
+impl RenderedTable {
+    fn new(place: &str, table: &Table, signed: bool) -> Result<Self> {
+        let slews = render_index(&format!("{place} index_1"), &table.slews, NANOSECONDS)?;
+        let loads = render_index(&format!("{place} index_2"), &table.loads, PICOFARADS)?;
+        ensure!(
+            table.values.len() == slews.len(),
+            "{place}: {} rows of values for {} slews",
+            table.values.len(),
+            slews.len()
+        );
+        let mut rows = Vec::new();
+        for (row_number, row) in table.values.iter().enumerate() {
+            ensure!(
+                row.len() == loads.len(),
+                "{place}: row {row_number} has {} values for {} loads",
+                row.len(),
+                loads.len()
+            );
+            let mut cells = Vec::new();
+            for (column, value) in row.iter().enumerate() {
+                let place = format!("{place} value [{row_number}][{column}]");
+                let value = if signed { check_finite(&place, *value)? } else { check_number(&place, *value)? };
+                cells.push(decimal(value * NANOSECONDS));
+            }
+            rows.push(cells);
+        }
+        Ok(RenderedTable {
+            grid: Grid { slews, loads },
+            rows,
+        })
+    }
+}
+
+/// Compares the printed numbers, because two points closer than the printed precision
+/// would otherwise reach the reader as a repeated index.
+fn render_index(place: &str, points: &[f64], scale: f64) -> Result<Vec<String>> {
+    ensure!(!points.is_empty(), "{place} is empty");
+    let mut printed: Vec<String> = Vec::new();
+    let mut previous: Option<f64> = None;
+    for (position, point) in points.iter().enumerate() {
+        let text = decimal(check_number(&format!("{place} point {position}"), *point)? * scale);
+        let shown: f64 = text.parse()?;
+        if let Some(previous) = previous
+            && shown <= previous
+        {
+            bail!(
+                "{place} is not strictly increasing at point {position} ({} after {})",
+                text,
+                printed[position - 1]
+            );
+        }
+        previous = Some(shown);
+        printed.push(text);
+    }
+    Ok(printed)
+}
+
+fn check_finite(place: &str, value: f64) -> Result<f64> {
+    ensure!(value.is_finite(), "{place} is {value}");
+    Ok(value)
+}
+
+fn check_number(place: &str, value: f64) -> Result<f64> {
+    ensure!(value.is_finite(), "{place} is {value}");
+    ensure!(value >= 0.0, "{place} is negative ({value:e})");
+    Ok(value)
+}
+
+fn check_identifier(kind: &str, name: &str) -> Result<()> {
+    ensure!(!name.is_empty(), "a {kind} has no name");
+    ensure!(
+        name.chars()
+            .all(|character| character.is_ascii_alphanumeric() || character == '_'),
+        "{kind} name \"{name}\" has characters other than letters, digits and underscores"
+    );
+    Ok(())
+}
+
+/// About seven significant digits in plain decimal, switching to an exponent far from unity.
+fn decimal(value: f64) -> String {
+    if value == 0.0 {
+        return "0".to_string();
+    }
+    let magnitude = value.abs().log10().floor() as i32;
+    if !(-6..=6).contains(&magnitude) {
+        return scientific(value);
+    }
+    let places = (SIGNIFICANT_DIGITS - 1 - magnitude).max(0) as usize;
+    trim_zeros(format!("{value:.places$}"))
+}
+
+fn scientific(value: f64) -> String {
+    if value == 0.0 {
+        return "0".to_string();
+    }
+    let places = (SIGNIFICANT_DIGITS - 1) as usize;
+    let text = format!("{value:.places$e}");
+    let (mantissa, exponent) = text.split_once('e').expect("exponent form");
+    let exponent: i32 = exponent.parse().expect("exponent digits");
+    let sign = if exponent < 0 { '-' } else { '+' };
+    format!("{}e{sign}{:02}", trim_zeros(mantissa.to_string()), exponent.abs())
+}
+
+fn trim_zeros(text: String) -> String {
+    if !text.contains('.') {
+        return text;
+    }
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
+#[cfg(test)]
+mod tests {
+    use std::collections::BTreeMap;
+
+    use super::*;
+    use crate::model::{InputPin, Sense};
+
+    fn table(offset: f64) -> Table {
+        Table {
+            slews: vec![1e-11, 1e-10, 1.5e-9],
+            loads: vec![5e-16, 1e-14],
+            values: (0..3)
+                .map(|row| {
+                    (0..2)
+                        .map(|column| offset + (row * 2 + column) as f64 * 1e-11)
+                        .collect()
+                })
+                .collect(),
+        }
+    }
+
+    fn inverter() -> Library {
+        let arc = Arc {
+            related_pin: "A".into(),
+            sense: Sense::NegativeUnate,
+            cell_rise: table(1e-10),
+            cell_fall: table(2e-10),
+            rise_transition: table(3e-10),
+            fall_transition: table(4e-10),
+        };
+        Library {
+            corner: Corner {
+                name: "tt_tid3".into(),
+                process: "tt".into(),
+                vdd: 1.8,
+                temperature: 25.0,
+                densities: BTreeMap::from([("nfet_01v8".to_string(), (1e12, 4e11, 1e11))]),
+            },
+            cells: vec![Cell {
+                name: "sky130_fd_sc_hd__inv_1".into(),
+                area: 3.7536,
+                inputs: vec![InputPin {
+                    name: "A".into(),
+                    rise_capacitance: 2.39e-15,
+                    fall_capacitance: 2.214e-15,
+                }],
+                outputs: vec![OutputPin {
+                    name: "Y".into(),
+                    function: "!A".into(),
+                    max_capacitance: 1.81284e-13,
+                    arcs: vec![arc],
+                }],
+            }],
+        }
+    }
+
+    fn cell_rise(library: &mut Library) -> &mut Table {
+        &mut library.cells[0].outputs[0].arcs[0].cell_rise
+    }
+
+    fn error(library: &Library) -> String {
+        format!("{:#}", render(library).expect_err("render should fail"))
+    }
+
+    #[test]
+    fn numbers_by_hand() {
+        assert_eq!(decimal(1.234e-10 * NANOSECONDS), "0.1234");
+        assert_eq!(decimal(2.5e-15 * PICOFARADS), "0.0025");
+        assert_eq!(decimal(1.8), "1.8");
+        assert_eq!(decimal(25.0), "25");
+        assert_eq!(decimal(0.0), "0");
+        assert_eq!(decimal(1.0012345678), "1.001235");
+        assert_eq!(decimal(3.2e-9), "3.2e-09");
+        assert_eq!(scientific(1e12), "1e+12");
+        assert_eq!(scientific(4.5e11), "4.5e+11");
+        assert_eq!(scientific(0.0), "0");
+    }
+
+    #[test]
+    fn tenth_of_a_percent_survives() {
+        for value in [1.0e-3, 0.0123456, 0.999, 1.5, 47.0] {
+            let nudged: f64 = decimal(value * 1.001).parse().unwrap();
+            let plain: f64 = decimal(value).parse().unwrap();
+            assert!(((nudged / plain) - 1.001).abs() < 1e-5, "{value}");
+        }
+    }
+
+    #[test]
+    fn inverter_text() {
+        let text = render(&inverter()).unwrap();
+        assert!(text.starts_with("library (\"dose_trace__tt_tid3\") {\n"));
+        assert!(text.contains("nfet_01v8: dn_ot 1e+12, dn_it 4e+11, dn_sw 1e+11"));
+        assert!(text.contains("dn_ot_nfet_01v8 : 1e+12;"));
+        assert!(text.contains("dn_it_nfet_01v8 : 4e+11;"));
+        assert!(text.contains("dn_sw_nfet_01v8 : 1e+11;"));
+        assert!(!text.to_lowercase().contains("rad"));
+        assert!(text.contains("lu_table_template (\"del_3x2_1\")"));
+        assert!(!text.contains("del_3x2_2"));
+        assert!(text.contains("index_1 (\"0.01, 0.1, 1.5\");"));
+        assert!(text.contains("index_2 (\"0.0005, 0.01\");"));
+        assert!(text.contains("capacitance : 0.002302;"));
+        assert!(text.contains("max_capacitance : 0.181284;"));
+        assert!(text.contains("cell_rise (\"del_3x2_1\") {"));
+        assert!(
+            text.contains("values (\"0.1, 0.11\", \\\n            \"0.12, 0.13\", \\\n            \"0.14, 0.15\");")
+        );
+        assert!(text.contains("timing_sense : \"negative_unate\";"));
+        assert!(text.ends_with("  }\n}\n"));
+    }
+
+    #[test]
+    fn new_grid_gets_new_template() {
+        let mut library = inverter();
+        cell_rise(&mut library).loads[1] = 2e-14;
+        let text = render(&library).unwrap();
+        assert!(text.contains("lu_table_template (\"del_3x2_2\")"));
+        assert!(text.contains("cell_rise (\"del_3x2_1\")"));
+        assert!(text.contains("cell_fall (\"del_3x2_2\")"));
+    }
+
+    #[test]
+    fn value_limits() {
+        let mut library = inverter();
+        cell_rise(&mut library).values[1][1] = 0.0;
+        assert!(render(&library).is_ok());
+        cell_rise(&mut library).values[1][1] = -1e-18;
+        assert!(render(&library).is_ok());
+        library.cells[0].outputs[0].arcs[0].rise_transition.values[1][1] = -1e-18;
+        assert!(
+            error(&library).contains("rise_transition value [1][1] is negative"),
+            "{}",
+            error(&library)
+        );
+        library.cells[0].outputs[0].arcs[0].rise_transition.values[1][1] = 0.0;
+        cell_rise(&mut library).values[1][1] = f64::NAN;
+        assert!(error(&library).contains("value [1][1] is NaN"));
+        cell_rise(&mut library).values[1][1] = f64::INFINITY;
+        assert!(error(&library).contains("value [1][1] is inf"));
+    }
+
+    #[test]
+    fn index_limits() {
+        let mut library = inverter();
+        cell_rise(&mut library).slews[0] = 0.0;
+        assert!(render(&library).is_ok());
+        cell_rise(&mut library).slews[0] = -1e-18;
+        assert!(error(&library).contains("index_1 point 0 is negative"));
+        cell_rise(&mut library).slews[0] = f64::NAN;
+        assert!(error(&library).contains("index_1 point 0 is NaN"));
+    }
+
+    #[test]
+    fn index_order() {
+        let mut library = inverter();
+        cell_rise(&mut library).loads = vec![1e-14, 5e-16];
+        assert!(error(&library).contains("index_2 is not strictly increasing at point 1"));
+        cell_rise(&mut library).loads = vec![5e-16, 5e-16];
+        assert!(error(&library).contains("index_2 is not strictly increasing"));
+
+        // one step in the seventh digit is kept, half a step is lost in printing
+        cell_rise(&mut library).loads = vec![1.234567e-14, 1.234568e-14];
+        assert!(render(&library).is_ok());
+        cell_rise(&mut library).loads = vec![1.234567e-14, 1.2345674e-14];
+        assert!(error(&library).contains("(0.01234567 after 0.01234567)"));
+    }
+
+    #[test]
+    fn shape_limits() {
+        let mut library = inverter();
+        cell_rise(&mut library).values.pop();
+        assert!(error(&library).contains("2 rows of values for 3 slews"));
+
+        let mut library = inverter();
+        cell_rise(&mut library).values[2].push(1e-10);
+        assert!(error(&library).contains("row 2 has 3 values for 2 loads"));
+
+        let mut library = inverter();
+        cell_rise(&mut library).values[0].pop();
+        assert!(error(&library).contains("row 0 has 1 values for 2 loads"));
+
+        let mut library = inverter();
+        let only = cell_rise(&mut library);
+        only.slews.clear();
+        only.values.clear();
+        assert!(error(&library).contains("index_1 is empty"));
+    }
+
+    #[test]
+    fn names_and_cells() {
+        let mut library = inverter();
+        library.cells.clear();
+        assert!(error(&library).contains("has no cells"));
+
+        let mut library = inverter();
+        library.cells[0].inputs[0].name.clear();
+        assert!(error(&library).contains("a pin of cell sky130_fd_sc_hd__inv_1 has no name"));
+
+        let mut library = inverter();
+        library.cells[0].outputs[0].name.clear();
+        assert!(error(&library).contains("has no name"));
+
+        let mut library = inverter();
+        library.cells[0].outputs[0].arcs[0].related_pin = "B".into();
+        assert!(error(&library).contains("B is not an input of the cell"));
+
+        let mut library = inverter();
+        library.cells.push(library.cells[0].clone());
+        assert!(error(&library).contains("appears twice"));
+
+        let mut library = inverter();
+        library.corner.name = "tt tid3".into();
+        assert!(error(&library).contains("corner name"));
+    }
+
+    #[test]
+    fn capacitance_limits() {
+        let mut library = inverter();
+        library.cells[0].inputs[0].fall_capacitance = 0.0;
+        assert!(render(&library).is_ok());
+        library.cells[0].inputs[0].fall_capacitance = -1e-21;
+        assert!(error(&library).contains("pin A fall_capacitance is negative"));
+    }
+}

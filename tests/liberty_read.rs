@@ -1,0 +1,262 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use dose_trace::liberty::{render, write_library};
+use dose_trace::model::{Arc, Cell, Corner, InputPin, Library, OutputPin, Sense, Table};
+
+const SLEWS: [f64; 3] = [1e-11, 1.224745e-10, 1.5e-9];
+const LOADS: [f64; 4] = [5e-16, 3.565333e-15, 2.54232e-14, 1.81284e-13];
+
+/// Every table of the sample gets its own values, so a table that lands in the wrong place is visible.
+fn table(serial: usize) -> Table {
+    let values = (0..SLEWS.len())
+        .map(|row| {
+            (0..LOADS.len())
+                .map(|column| (serial * 100 + row * 10 + column + 20) as f64 * 1e-12)
+                .collect()
+        })
+        .collect();
+    Table {
+        slews: SLEWS.to_vec(),
+        loads: LOADS.to_vec(),
+        values,
+    }
+}
+
+fn arc(related_pin: &str, sense: Sense, serial: usize) -> Arc {
+    Arc {
+        related_pin: related_pin.into(),
+        sense,
+        cell_rise: table(serial * 4),
+        cell_fall: table(serial * 4 + 1),
+        rise_transition: table(serial * 4 + 2),
+        fall_transition: table(serial * 4 + 3),
+    }
+}
+
+fn input(name: &str, rise: f64, fall: f64) -> InputPin {
+    InputPin {
+        name: name.into(),
+        rise_capacitance: rise,
+        fall_capacitance: fall,
+    }
+}
+
+fn sample() -> Library {
+    let inverter = Cell {
+        name: "sky130_fd_sc_hd__inv_1".into(),
+        area: 3.7536,
+        inputs: vec![input("A", 2.39e-15, 2.214e-15)],
+        outputs: vec![OutputPin {
+            name: "Y".into(),
+            function: "!A".into(),
+            max_capacitance: 1.81284e-13,
+            arcs: vec![arc("A", Sense::NegativeUnate, 0)],
+        }],
+    };
+    let and_or = Cell {
+        name: "sky130_fd_sc_hd__a21oi_1".into(),
+        area: 5.0048,
+        inputs: vec![
+            input("A1", 2.41e-15, 2.28e-15),
+            input("A2", 2.35e-15, 2.52e-15),
+            input("B1", 2.37e-15, 2.2e-15),
+        ],
+        outputs: vec![OutputPin {
+            name: "Y".into(),
+            function: "(!A1&!B1) | (!A2&!B1)".into(),
+            max_capacitance: 1.20e-13,
+            arcs: vec![
+                arc("A1", Sense::NegativeUnate, 1),
+                arc("A2", Sense::NegativeUnate, 2),
+                arc("B1", Sense::NegativeUnate, 3),
+            ],
+        }],
+    };
+    Library {
+        corner: Corner {
+            name: "tt_tid3".into(),
+            process: "tt".into(),
+            vdd: 1.8,
+            temperature: 25.0,
+            densities: BTreeMap::from([
+                ("nfet_01v8".to_string(), (1e12, 4e11, 1e11)),
+                ("pfet_01v8_hvt".to_string(), (1e12, 4e11, 0.0)),
+            ]),
+        },
+        cells: vec![inverter, and_or],
+    }
+}
+
+fn scratch(test: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("liberty_read").join(test);
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+/// Runs a tool and returns its whole output. A tool that cannot be started fails the test.
+fn run(command: &mut Command) -> String {
+    let output = command
+        .output()
+        .unwrap_or_else(|error| panic!("cannot run {command:?}: {error}"));
+    let text = format!(
+        "{}{}",
+        String::from_utf8_lossy(&output.stdout),
+        String::from_utf8_lossy(&output.stderr)
+    );
+    assert!(
+        output.status.success(),
+        "{command:?} exited with {}:\n{text}",
+        output.status
+    );
+    text
+}
+
+fn complaints(text: &str) -> Vec<&str> {
+    text.lines()
+        .filter(|line| line.to_lowercase().contains("warning") || line.to_lowercase().contains("error"))
+        .collect()
+}
+
+fn write_sample(test: &str) -> PathBuf {
+    let path = scratch(test).join("dose_trace__tt_tid3.lib");
+    write_library(&sample(), &path).unwrap();
+    path
+}
+
+#[test]
+fn opensta_reads_sample() {
+    let sample = sample();
+    let library = scratch("opensta").join("dose_trace__tt_tid3.lib");
+    write_library(&sample, &library).unwrap();
+    let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty_read.tcl");
+    let text = run(Command::new("sta")
+        .args(["-no_init", "-no_splash", "-exit"])
+        .arg(&script)
+        .env("LIBERTY_FILE", &library)
+        .current_dir(library.parent().unwrap()));
+    assert!(complaints(&text).is_empty(), "OpenSTA complained:\n{text}");
+
+    let mut expected = vec![
+        "library dose_trace__tt_tid3".to_string(),
+        "cells sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__inv_1".to_string(),
+    ];
+    for cell in &sample.cells {
+        for pin in &cell.inputs {
+            let short = cell.name.trim_start_matches("sky130_fd_sc_hd__");
+            expected.push(format!(
+                "capacitance {short}/{} {:.6}",
+                pin.name,
+                pin.rise_capacitance * 1e12
+            ));
+        }
+    }
+    let printed: Vec<&str> = text.lines().map(str::trim).collect();
+    for line in &expected {
+        assert!(
+            printed.contains(&line.as_str()),
+            "OpenSTA did not print \"{line}\":\n{text}"
+        );
+    }
+
+    // a rising input comes first and every arc is negative unate
+    let mut lookups = Vec::new();
+    for cell in &sample.cells {
+        for arc in &cell.outputs[0].arcs {
+            for table in [
+                &arc.cell_fall,
+                &arc.fall_transition,
+                &arc.cell_rise,
+                &arc.rise_transition,
+            ] {
+                lookups.push(format!("{:.4}", table.values[1][1] * 1e9));
+            }
+        }
+    }
+    let reported: Vec<&str> = printed
+        .iter()
+        .filter_map(|line| line.strip_prefix("Delay = ").or_else(|| line.strip_prefix("Slew = ")))
+        .collect();
+    assert_eq!(reported, lookups, "OpenSTA table lookups:\n{text}");
+}
+
+#[test]
+fn yosys_reads_sample() {
+    let library = write_sample("yosys");
+    let script = format!(
+        "read_liberty -lib {}; select -assert-mod-count 2 =A:blackbox; \
+         select -assert-count 2 =sky130_fd_sc_hd__inv_1/w:*; select -assert-count 4 =sky130_fd_sc_hd__a21oi_1/w:*",
+        library.display()
+    );
+    let text = run(Command::new("yosys").args(["-q", "-p", &script]));
+    assert!(complaints(&text).is_empty(), "Yosys complained:\n{text}");
+}
+
+#[test]
+fn bad_tables_write_nothing() {
+    let folder = scratch("bad_tables");
+    let mut cases: Vec<(&str, Library, &str)> = Vec::new();
+
+    let mut library = sample();
+    library.cells[1].outputs[0].arcs[2].fall_transition.values[2][3] = f64::NAN;
+    cases.push((
+        "nan",
+        library,
+        "a21oi_1 pin Y arc from B1 fall_transition value [2][3] is NaN",
+    ));
+
+    let mut library = sample();
+    library.cells[0].outputs[0].arcs[0].cell_fall.values[1].pop();
+    cases.push(("shape", library, "row 1 has 3 values for 4 loads"));
+
+    let mut library = sample();
+    library.cells[1].outputs[0].arcs[1].cell_rise.slews.reverse();
+    cases.push(("decreasing", library, "index_1 is not strictly increasing at point 1"));
+
+    let mut library = sample();
+    library.cells[0].outputs[0].arcs[0].rise_transition.values[0][0] = -1e-18;
+    cases.push(("negative", library, "rise_transition value [0][0] is negative"));
+
+    let mut library = sample();
+    library.cells.clear();
+    cases.push(("empty", library, "corner tt_tid3 has no cells"));
+
+    let mut library = sample();
+    library.cells[1].inputs[2].name.clear();
+    cases.push(("unnamed", library, "a pin of cell sky130_fd_sc_hd__a21oi_1 has no name"));
+
+    for (name, library, message) in cases {
+        let path = folder.join(format!("{name}.lib"));
+        let error = format!("{:#}", write_library(&library, &path).expect_err(name));
+        assert!(error.contains(message), "{name}: {error}");
+        assert!(!path.exists(), "{name}: {} was written", path.display());
+        assert!(!path.with_extension("partial").exists(), "{name}: partial file left");
+    }
+    assert_eq!(std::fs::read_dir(&folder).unwrap().count(), 0);
+}
+
+#[test]
+fn limits_just_inside_pass() {
+    let mut library = sample();
+    library.cells[0].outputs[0].arcs[0].rise_transition.values[0][0] = 0.0;
+    library.cells[0].outputs[0].arcs[0].cell_rise.slews[0] = 0.0;
+    assert!(render(&library).is_ok());
+}
+
+#[test]
+fn units_by_hand() {
+    let mut library = sample();
+    library.cells[0].outputs[0].arcs[0].cell_rise.values[2][3] = 1.234e-10;
+    library.cells[0].inputs[0].rise_capacitance = 2.5e-15;
+    library.cells[0].inputs[0].fall_capacitance = 2.5e-15;
+    let text = render(&library).unwrap();
+    assert!(text.contains("\"0.04, 0.041, 0.042, 0.1234\");"), "{text}");
+    assert!(text.contains("rise_capacitance : 0.0025;"));
+    assert!(text.contains("fall_capacitance : 0.0025;"));
+    assert!(text.contains("index_1 (\"0.01, 0.1224745, 1.5\");"));
+    assert!(text.contains("index_2 (\"0.0005, 0.003565333, 0.0254232, 0.181284\");"));
+}
