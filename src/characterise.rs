@@ -337,6 +337,30 @@ fn combine(tables: &mut Option<[Vec<Vec<f64>>; 4]>, edges: &[Vec<Edges>]) {
     }
 }
 
+/// The cell's arcs with their side states, in a fixed order.
+pub fn arcs_of(setup: &Setup) -> Result<Vec<ArcStates>> {
+    let ports = setup.ports()?;
+    let mut arcs = Vec::new();
+    for (output, function) in &setup.entry.outputs {
+        arcs.extend(derive_arcs(output, function, &ports.inputs)?);
+    }
+    Ok(arcs)
+}
+
+/// Both edges at each (arc, state, slew, load), in one ngspice process.
+pub fn measure(setup: &Setup, stem: &str, points: &[(usize, usize, f64, f64)], record: &mut Record) -> Result<Vec<Edges>> {
+    let ports = setup.ports()?;
+    let arcs = arcs_of(setup)?;
+    let mut runs = Vec::new();
+    for (at, (arc, state, slew, load)) in points.iter().enumerate() {
+        let found = arcs.get(*arc).with_context(|| format!("{} has no arc {arc}", setup.name))?;
+        let levels = found.states.get(*state).with_context(|| format!("{} arc {arc} has no state {state}", setup.name))?;
+        runs.push(setup.edge_pair(&ports, &format!("p{at}"), found, levels, Point { slew: *slew, load: *load }, false));
+    }
+    let values = setup.simulate(&ports, stem, "grid refinement points", runs, record)?;
+    points.iter().enumerate().map(|(at, (arc, _, _, _))| setup.edges(&values, &format!("p{at}"), &arcs[*arc])).collect()
+}
+
 /// Characterises one cell at one corner: screening, capacitance, max_capacitance and the delay tables.
 pub fn characterise(setup: &Setup, record: &mut Record) -> Result<Cell> {
     let ports = setup.ports()?;

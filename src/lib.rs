@@ -5,13 +5,17 @@ use anyhow::{Context, Result};
 pub mod build;
 pub mod cells;
 pub mod characterise;
+pub mod converge;
 pub mod devices;
 pub mod dose;
 pub mod liberty;
 pub mod model;
 pub mod netlist;
+pub mod refine;
 pub mod report;
 pub mod spice;
+pub mod synth;
+pub mod table;
 
 /// Writes a whole file or nothing: a failed run leaves no partial file behind.
 pub fn write_whole(path: &Path, text: &str) -> Result<()> {

@@ -33,6 +33,16 @@ enum Action {
         #[arg(long = "cell")]
         only_cells: Vec<String>,
     },
+    /// add grid points where interpolation between points misses, at tt and tt_tid3
+    Refine {
+        #[arg(long = "cell")]
+        only_cells: Vec<String>,
+    },
+    /// the fastest and slowest point of every arc at tt, with the maximum step and with half of it
+    Converge {
+        #[arg(long = "cell")]
+        only_cells: Vec<String>,
+    },
     /// print the runs and core-seconds of the last build
     Bench,
     /// write reports/summary.md from the last build and signoff's report.json
@@ -54,6 +64,8 @@ fn main() -> Result<()> {
             eprintln!("{} cell-corner jobs, {failed} left out", outcomes.len());
         }
         Action::Grid { only_cells } => build::grid(&project, &pick(only_cells, every_cell), workers, &root.join("config/grids.toml"))?,
+        Action::Refine { only_cells } => dose_trace::refine::refine(&project, &pick(only_cells, every_cell), workers, &root.join("config/grids.toml"))?,
+        Action::Converge { only_cells } => dose_trace::converge::converge(&project, &pick(only_cells, every_cell), workers)?,
         Action::Bench => dose_trace::report::bench(&project)?,
         Action::Report => dose_trace::report::summary(&project)?,
     }

@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, and a second set of cases came later from reading the plan and the specification. Each finding below has a failing case, a severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet has its row in signoff/pending.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - 37 conditional tables of 64 points with 49 refinement midpoints each, at 0.67 s a point (``tran 1p 10n``), need about 370 core-minutes for four corners.
+     - high
+     - Stop time and maximum step follow each table point, both edges share a run, one ngspice process per cell, corner and stage, unconditional arcs with screened side states, a 7 by 7 starting grid, refinement moved out of the build into ``dose-trace refine``.
+     - ``dose-trace bench`` after each build, with the figures in characterisation.rst; the CI run time.
+   * - 2
+     - Each fault rebuilt tt_tid3 for every path cell with refinement, about 43 core-minutes a fault.
+     - high
+     - A fault build recharacterises only the delay arcs of the paths at tt_tid3 on the committed grid.
+     - Not built yet (pending rows ``planted:nmos_dv_sign`` and ``planted:mobility_multiplied``).
+   * - 3
+     - 12 sdfxtp_1 tables with 24 bisection steps each, about 80 core-minutes a corner.
+     - high
+     - Bisection stops at 1 ps, the dose corners start from the tt bound, one control loop a table.
+     - Not built yet (pending row for sdfxtp_1).
+   * - 4
+     - OpenSTA adds the 5.2 fF driver-off capacitance of ebufn_4 Z to the table lookup, about 25 ps on a 140 ps stage.
+     - high
+     - index_2 of a pin with a capacitance includes it, and the deck load is index_2 less C_Z.
+     - Not built yet (pending row for ebufn_4).
+   * - 5
+     - A disabled ebufn_4 output stays at 1.91 V, so a 50% disable measure never triggers.
+     - high
+     - Disable delay to a 10% move through a stated pull resistor, scalar transitions, an own second run.
+     - Not built yet (pending row for ebufn_4).
+   * - 6
+     - At 0.5 fF the receiver's own 2.3 fF moves the driver's slew from 25 ps to 40 ps, so playback misses by 23% whatever the waveform.
+     - high
+     - The reference driver carries the table load alone and a unity-gain source copies its output to the receiver.
+     - Not built yet (pending row ``ecsm:waveforms``).
+   * - 7
+     - The sidewall source written as V_sw0 - dV_sw turns the edge further off as the density rises (2.19 V at 1e11 cm^-2).
+     - high
+     - The source holds V(internal) - V(gate) = -(V_sw0 + dV_sw).
+     - Unit tests ``dose::sidewall_source_rises_with_density`` and ``netlist::sidewall_device_in_parallel``; ``device_physics::sidewall_threshold_follows_field_oxide_charge`` measures the threshold at tt and tt_tid3 and the rise of the off-current.
+   * - 8
+     - With mulu0 = 0.7576 applied, the tt_tid3 threshold shift of nfet_01v8 reads 178.6 mV instead of 192.4 mV, so a 2 mV check fails on a correct model.
+     - medium
+     - The threshold check runs with dn_it = 0 and the mobility check with dn_ot = 0.
+     - ``device_physics`` threshold tests (2 mV) and mobility tests (0.5%).
+   * - 9
+     - The path deck could read the kit's shipped SPICE, which has no capacitors, while the Liberty files come from the C-only extraction.
+     - medium
+     - The path deck instantiates build/extracted/CELL.spice in the expression form of the modifier.
+     - The expression form is built and tested (``netlist::expression_form_names_parameters``); the path deck is not built yet (pending row ``timed:P1-P5``).
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 54
+
+   * - No.
+     - Case
+     - Status
+     - Handling
+   * - 1
+     - By the plan's own scaling, fa_1 delay tables (49 core-minutes) and sdfxtp_1 constraints (52 core-minutes) alone exceed the budget.
+     - still open
+     - The built cells are timed by ``dose-trace bench`` (characterisation.rst). fa_1 and sdfxtp_1 must be timed on the refined grid before they join the build, and the budget rebuilt from those figures. Pending row ``budget:fa_1_sdfxtp_1``.
+   * - 2
+     - Subtracting the load's CV^2 from both output edges writes about -162 fJ plus the true value on the falling edge at 50 fF. Swapped rise and fall tables are not caught, because signoff compares rise plus fall only roughly.
+     - not built yet
+     - No internal_power is written yet. The load energy is subtracted from the rising output edge only, and a second run at one loaded point compares rise and fall separately. Pending row ``power:internal``.
+   * - 3
+     - The ebufn_4 Z stand-in judged one grid point and one midpoint, so an 8% miss in a last load interval at tt_tid2 could ship.
+     - not built yet
+     - The stand-in must run every Z delay and slew table at every corner, on and between grid points including the last intervals, and fail CI on its worst error. Pending row for ebufn_4.
+   * - 4
+     - Playback at stored points never judges an interpolated waveform, and a waveform referenced to the start of the input ramp instead of its 50% point passes on receiver delay and slew.
+     - not built yet
+     - Playback must also run waveforms interpolated at unseen points, including the last intervals, and compare the receiver's output arrival measured from the original driver's input 50% point. Pending row ``ecsm:waveforms``.

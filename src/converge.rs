@@ -1,0 +1,68 @@
+use anyhow::Result;
+
+use crate::build::{Project, grid_of, pool, read_grids};
+use crate::characterise::{self, Record};
+
+/// Largest relative change of any delay or slew when the maximum step is halved.
+pub fn largest_change(coarse: &[[f64; 4]], fine: &[[f64; 4]]) -> f64 {
+    coarse
+        .iter()
+        .zip(fine)
+        .flat_map(|(a, b)| a.iter().zip(b).map(|(x, y)| ((x - y) / y).abs()))
+        .fold(0.0, f64::max)
+}
+
+/// Runs the fastest and the slowest grid point of every arc at tt with the configured step and with half of it.
+pub fn converge(project: &Project, cells: &[String], workers: usize) -> Result<()> {
+    let grids = read_grids(&project.root.join("config/grids.toml"))?;
+    project.prepare(cells, &["tt".to_string()])?;
+    let mut halved = project.cells.method.clone();
+    halved.step_fraction /= 2.0;
+    let jobs: Vec<(String, bool)> = cells.iter().flat_map(|cell| [(cell.clone(), false), (cell.clone(), true)]).collect();
+    let results = pool(jobs, workers, |(cell, fine)| -> Result<(String, bool, Vec<[f64; 4]>, f64)> {
+        let mut setup = project.setup(cell, "tt", grid_of(&grids, cell)?, if *fine { "converge-fine" } else { "converge" })?;
+        if *fine {
+            setup.method = &halved;
+        }
+        let arcs = characterise::arcs_of(&setup)?;
+        let mut points = Vec::new();
+        for (index, arc) in arcs.iter().enumerate() {
+            let grid = &setup.grids[&arc.output];
+            points.push((index, 0, grid.slews[0], grid.loads[0]));
+            points.push((index, 0, *grid.slews.last().unwrap(), *grid.loads.last().unwrap()));
+        }
+        let mut record = Record::default();
+        let edges = characterise::measure(&setup, "converge", &points, &mut record)?;
+        let values = edges.iter().map(|edge| [edge.rise_delay, edge.fall_delay, edge.rise_slew, edge.fall_slew]).collect();
+        Ok((cell.clone(), *fine, values, record.core_seconds))
+    });
+    let mut found = std::collections::BTreeMap::new();
+    for result in results {
+        let (cell, fine, values, seconds) = result?;
+        found.insert((cell, fine), (values, seconds));
+    }
+    println!("step_fraction {} against {}", project.cells.method.step_fraction, halved.step_fraction);
+    for cell in cells {
+        let (coarse, seconds) = &found[&(cell.clone(), false)];
+        let (fine, fine_seconds) = &found[&(cell.clone(), true)];
+        println!(
+            "{cell}: largest change {:.3}% over {} points, {seconds:.1} and {fine_seconds:.1} core-s",
+            100.0 * largest_change(coarse, fine),
+            coarse.len()
+        );
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn change_in_either_order() {
+        let a = [[100.0, 50.0, 20.0, 10.0]];
+        let b = [[100.2, 50.0, 20.0, 10.0]];
+        assert!((largest_change(&a, &b) - 0.2 / 100.2).abs() < 1e-12);
+        assert!((largest_change(&b, &a) - 0.002).abs() < 1e-12);
+    }
+}

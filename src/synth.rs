@@ -1,0 +1,320 @@
+use std::collections::BTreeMap;
+use std::io::ErrorKind;
+use std::path::Path;
+use std::process::Command;
+
+use anyhow::{Context, Result, bail, ensure};
+use serde::Serialize;
+
+const TOP: &str = "small";
+
+/// abc runs scorr in its default script, and scorr says so on a design without registers.
+const EXPLAINED: [&str; 1] = ["ABC: Warning: The network is combinational"];
+
+const ABC_NEEDS: &str = "abc stops or crashes on a library without an inverter and a two-input AND, NAND, OR or NOR gate, \
+     and on one with fewer than three cell functions";
+
+/// synth/small.v after mapping, as the stat -liberty report of Yosys gives it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Mapping {
+    pub cells: usize,
+    /// chip area in the area unit of the library (square micrometres in sky130)
+    pub area: f64,
+    pub by_cell: BTreeMap<String, usize>,
+}
+
+#[derive(Serialize)]
+struct Script {
+    liberty: String,
+    design: String,
+    top: &'static str,
+    stat: String,
+    netlist: String,
+}
+
+/// Maps synth/small.v with abc onto the cells of one Liberty file. The run folder keeps the
+/// script that ran, the Yosys log, the stat report and the mapped netlist.
+pub fn map(library: &Path, out_folder: &Path) -> Result<Mapping> {
+    run("yosys", library, out_folder)
+}
+
+fn run(program: &str, library: &Path, out_folder: &Path) -> Result<Mapping> {
+    let synth = Path::new(env!("CARGO_MANIFEST_DIR")).join("synth");
+    let design = synth.join(format!("{TOP}.v"));
+    ensure!(library.is_file(), "Liberty file {} does not exist", library.display());
+    ensure!(design.is_file(), "design {} does not exist", design.display());
+    std::fs::create_dir_all(out_folder).with_context(|| format!("cannot make {}", out_folder.display()))?;
+    let library = std::path::absolute(library)?;
+    let out_folder = std::path::absolute(out_folder)?;
+
+    // script
+    let log = out_folder.join("yosys.log");
+    let stat = out_folder.join("stat.txt");
+    let script = Script {
+        liberty: quotable(&library)?,
+        design: quotable(&design)?,
+        top: TOP,
+        stat: quotable(&stat)?,
+        netlist: quotable(&out_folder.join(format!("{TOP}.mapped.v")))?,
+    };
+    let template_path = synth.join("map.ys");
+    let template = std::fs::read_to_string(&template_path)
+        .with_context(|| format!("cannot read {}", template_path.display()))?;
+    let mut environment = minijinja::Environment::new();
+    environment.set_undefined_behavior(minijinja::UndefinedBehavior::Strict);
+    let text = environment
+        .render_str(&template, minijinja::value::Serde(&script))
+        .with_context(|| format!("template {}", template_path.display()))?;
+    let script_path = out_folder.join("map.ys");
+    crate::write_whole(&script_path, &text)?;
+
+    // yosys
+    let output = match Command::new(program)
+        .arg("-q")
+        .arg("-l")
+        .arg(&log)
+        .arg("-s")
+        .arg(&script_path)
+        .current_dir(&out_folder)
+        .output()
+    {
+        Ok(output) => output,
+        Err(error) if error.kind() == ErrorKind::NotFound => {
+            bail!("{program} is not on PATH, and mapping {} needs it", design.display())
+        }
+        Err(error) => return Err(error).with_context(|| format!("cannot start {program}")),
+    };
+    let mut console = String::from_utf8_lossy(&output.stdout).into_owned();
+    console.push_str(&String::from_utf8_lossy(&output.stderr));
+    let place = format!("mapping {} to {}", design.display(), library.display());
+
+    if !output.status.success() {
+        let lines: Vec<&str> = console.lines().map(str::trim).filter(|line| !line.is_empty()).collect();
+        let shown = lines[lines.len().saturating_sub(8)..].join("\n");
+        let hint = if lines.iter().any(|line| line.starts_with("ERROR: ABC")) {
+            format!("\n{ABC_NEEDS}")
+        } else {
+            String::new()
+        };
+        bail!("{program} exited with {} {place}:\n{shown}{hint}\nsee {}", output.status, log.display());
+    }
+
+    // complaints
+    let log_text = std::fs::read_to_string(&log).with_context(|| format!("{program} wrote no log {}", log.display()))?;
+    let complaints: Vec<&str> = console
+        .lines()
+        .chain(log_text.lines())
+        .filter(|line| {
+            let lower = line.to_lowercase();
+            (lower.contains("warning") || lower.contains("error")) && !EXPLAINED.iter().any(|known| line.contains(known))
+        })
+        .collect();
+    ensure!(
+        complaints.is_empty(),
+        "{program} complained {place}:\n{}\nsee {}",
+        complaints.join("\n"),
+        log.display()
+    );
+
+    let report = std::fs::read_to_string(&stat).with_context(|| format!("{program} wrote no stat report {}", stat.display()))?;
+    parse_stat(&report, TOP).with_context(|| format!("stat report {}", stat.display()))
+}
+
+/// The script quotes every path, so a path must not hold a quote or a line break.
+fn quotable(path: &Path) -> Result<String> {
+    let text = path.to_str().with_context(|| format!("path {} is not UTF-8", path.display()))?;
+    ensure!(!text.contains(['"', '\n', '\r']), "path {text} holds a quote or a line break");
+    Ok(text.to_string())
+}
+
+/// Reads the table form of stat -liberty printed by Yosys 0.69. Every line must be recognised,
+/// and every cell needs an area from the library.
+fn parse_stat(text: &str, top: &str) -> Result<Mapping> {
+    let mut modules = Vec::new();
+    let mut total: Option<(usize, f64)> = None;
+    let mut chip_area = None;
+    let mut by_cell = BTreeMap::new();
+
+    for line in text.lines().map(str::trim).filter(|line| !line.is_empty()) {
+        if line.ends_with("Printing statistics.") || line.starts_with('+') || line.starts_with('|') {
+            continue;
+        }
+        if line.starts_with("of which used for sequential elements:") {
+            continue;
+        }
+        if let Some(name) = line.strip_prefix("===").and_then(|rest| rest.strip_suffix("===")) {
+            modules.push(name.trim().to_string());
+            continue;
+        }
+        if line.starts_with("Area for cell type") {
+            bail!("{line}");
+        }
+        if let Some(rest) = line.strip_prefix("Chip area for module ") {
+            let (module, value) = rest.rsplit_once(':').with_context(|| format!("unparsed line \"{line}\""))?;
+            ensure!(
+                module.trim_matches(['\'', '\\']) == top,
+                "chip area of module {module}, expected {top}"
+            );
+            ensure!(chip_area.is_none(), "second chip area line \"{line}\"");
+            chip_area = Some(number(value, line)?);
+            continue;
+        }
+
+        // counts, with an area column when stat was given the library
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let count: usize = words[0].parse().with_context(|| format!("unparsed line \"{line}\""))?;
+        let area = match words.get(1) {
+            Some(&"-") => None,
+            Some(word) => word.parse::<f64>().ok(),
+            None => bail!("unparsed line \"{line}\""),
+        };
+        let label = words[if area.is_some() || words[1] == "-" { 2 } else { 1 }..].join(" ");
+        ensure!(!label.is_empty(), "unparsed line \"{line}\"");
+        if label == "cells" {
+            ensure!(total.is_none(), "second cell count \"{line}\"");
+            let area = area.with_context(|| format!("no area in \"{line}\"; stat was run without -liberty"))?;
+            total = Some((count, area));
+        } else if total.is_some() {
+            ensure!(!label.contains(' '), "unparsed cell line \"{line}\"");
+            let area = area.with_context(|| format!("cell type {label} has no area in the library"))?;
+            ensure!(area.is_finite() && area >= 0.0, "cell type {label} has area {area}");
+            ensure!(by_cell.insert(label.clone(), count).is_none(), "cell type {label} is listed twice");
+        }
+    }
+
+    ensure!(modules == [top], "stat report lists modules {modules:?}, expected exactly {top}");
+    let (cells, listed_area) = total.context("stat report has no cell count")?;
+    let area = chip_area.context("stat report has no chip area")?;
+    ensure!(cells > 0, "{top} was mapped to no cells");
+    ensure!(
+        by_cell.values().sum::<usize>() == cells,
+        "cell types add up to {} cells, the report says {cells}",
+        by_cell.values().sum::<usize>()
+    );
+    // the cell line prints six significant digits
+    ensure!(
+        (area - listed_area).abs() <= 1e-5 * area.abs().max(1.0),
+        "chip area {area} and cell area {listed_area} disagree"
+    );
+    Ok(Mapping { cells, area, by_cell })
+}
+
+fn number(text: &str, line: &str) -> Result<f64> {
+    let value: f64 = text.trim().parse().with_context(|| format!("unparsed number in \"{line}\""))?;
+    ensure!(value.is_finite() && value >= 0.0, "{value} in \"{line}\"");
+    Ok(value)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const REPORT: &str = "
+7. Printing statistics.
+
+=== small ===
+
+        +----------Local Count, excluding submodules.
+        |        +-Local Area, excluding submodules.
+        | \x20
+       47        - wires
+       56        - wire bits
+        4        - public wires
+       13        - public wire bits
+        4        - ports
+       13        - port bits
+       47  178.922 cells
+        2    10.01   sky130_fd_sc_hd__a21oi_1
+       16   60.058   sky130_fd_sc_hd__inv_1
+       29  108.854   sky130_fd_sc_hd__nand2_1
+
+   Chip area for module '\\small': 178.921600
+     of which used for sequential elements: 0.000000 (0.00%)
+";
+
+    fn error(text: &str) -> String {
+        format!("{:#}", parse_stat(text, TOP).expect_err("the report should be refused"))
+    }
+
+    #[test]
+    fn reads_report() {
+        let mapping = parse_stat(REPORT, TOP).unwrap();
+        assert_eq!(mapping.cells, 47);
+        assert_eq!(mapping.area, 178.9216);
+        assert_eq!(mapping.by_cell.len(), 3);
+        assert_eq!(mapping.by_cell["sky130_fd_sc_hd__inv_1"], 16);
+        assert_eq!(mapping.by_cell["sky130_fd_sc_hd__nand2_1"], 29);
+    }
+
+    #[test]
+    fn unmapped_cells_fail() {
+        let text = "
+=== small ===
+
+        +----------Local Count, excluding submodules.
+        | \x20
+       20 wires
+       19 cells
+        4   $_AND_
+       15   $_NAND_
+
+   Area for cell type $_AND_ is unknown!
+";
+        assert!(error(text).contains("no area in \"19 cells\""), "{}", error(text));
+
+        let text = REPORT.replace("16   60.058   sky130_fd_sc_hd__inv_1", "16   -   $_NOT_");
+        assert!(error(&text).contains("cell type $_NOT_ has no area"), "{}", error(&text));
+    }
+
+    #[test]
+    fn garbled_reports_fail() {
+        assert!(error("").contains("modules []"));
+        assert!(error(&REPORT.replace("=== small ===", "=== big ===")).contains("expected exactly small"));
+        assert!(error(&REPORT.replace("Chip area for module '\\small': 178.921600\n", "")).contains("no chip area"));
+        assert!(error(&REPORT.replace("178.921600", "178.9x1600")).contains("unparsed number"));
+        assert!(error(&REPORT.replace("47  178.922 cells", "4x7  178.922 cells")).contains("unparsed line"));
+        assert!(error(&REPORT.replace("       47  178.922 cells\n", "")).contains("no cell count"));
+        assert!(error(&REPORT.replace("29  108.854", "28  108.854")).contains("add up to 46 cells"));
+        assert!(error(&REPORT.replace("178.922 cells", "17.8922 cells")).contains("disagree"));
+        assert!(error(&REPORT.replace("sky130_fd_sc_hd__a21oi_1", "sky130 a21oi")).contains("unparsed cell line"));
+        assert!(error(&format!("{REPORT}ERROR: something else\n")).contains("unparsed line"));
+
+        // the report of older Yosys releases has no table
+        let old = "
+=== small ===
+
+   Number of wires:                 47
+   Number of cells:                 47
+     sky130_fd_sc_hd__inv_1         16
+     sky130_fd_sc_hd__nand2_1       31
+
+   Chip area for module '\\small': 176.419200
+";
+        assert!(error(old).contains("unparsed line \"Number of wires:"), "{}", error(old));
+    }
+
+    #[test]
+    fn empty_mapping_fails() {
+        let text = "
+=== small ===
+        0        - wires
+        0        0 cells
+
+   Chip area for module '\\small': 0.000000
+";
+        assert!(error(text).contains("mapped to no cells"));
+    }
+
+    #[test]
+    fn missing_program_is_named() {
+        let folder = std::env::temp_dir().join(format!("dose-trace-synth-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let library = folder.join("dose_trace__tt.lib");
+        std::fs::write(&library, "library (\"dose_trace__tt\") {\n}\n").unwrap();
+        let message = format!("{:#}", run("yosys-not-installed", &library, &folder).unwrap_err());
+        assert!(message.contains("yosys-not-installed is not on PATH"), "{message}");
+
+        let message = format!("{:#}", map(&folder.join("missing.lib"), &folder).unwrap_err());
+        assert!(message.contains("missing.lib does not exist"), "{message}");
+    }
+}

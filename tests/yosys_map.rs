@@ -1,0 +1,143 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use dose_trace::liberty::write_library;
+use dose_trace::synth::{Mapping, map};
+use dose_trace::model::{Arc, Cell, Corner, InputPin, Library, OutputPin, Sense, Table};
+
+const SLEWS: [f64; 2] = [1e-11, 1.5e-9];
+const LOADS: [f64; 3] = [5e-16, 1e-14, 1.8e-13];
+
+fn table(start: f64) -> Table {
+    Table {
+        slews: SLEWS.to_vec(),
+        loads: LOADS.to_vec(),
+        values: (0..SLEWS.len())
+            .map(|row| (0..LOADS.len()).map(|column| start * (1.0 + row as f64 + 2.0 * column as f64)).collect())
+            .collect(),
+    }
+}
+
+fn arc(related_pin: &str, sense: Sense, delay: f64) -> Arc {
+    Arc {
+        related_pin: related_pin.into(),
+        sense,
+        cell_rise: table(delay * 1.2),
+        cell_fall: table(delay),
+        rise_transition: table(delay * 1.5),
+        fall_transition: table(delay * 1.1),
+    }
+}
+
+fn cell(name: &str, area: f64, inputs: &[&str], function: &str, sense: Sense, delay: f64) -> Cell {
+    Cell {
+        name: format!("sky130_fd_sc_hd__{name}"),
+        area,
+        inputs: inputs
+            .iter()
+            .map(|pin| InputPin {
+                name: pin.to_string(),
+                rise_capacitance: 2.4e-15,
+                fall_capacitance: 2.3e-15,
+            })
+            .collect(),
+        outputs: vec![OutputPin {
+            name: if function == "A" { "X".into() } else { "Y".into() },
+            function: function.into(),
+            max_capacitance: 1.8e-13,
+            arcs: inputs.iter().map(|pin| arc(pin, sense, delay)).collect(),
+        }],
+    }
+}
+
+fn inverter() -> Cell {
+    cell("inv_1", 3.7536, &["A"], "!A", Sense::NegativeUnate, 3e-11)
+}
+
+fn nand() -> Cell {
+    cell("nand2_1", 3.7536, &["A", "B"], "!(A&B)", Sense::NegativeUnate, 4e-11)
+}
+
+fn and_or_invert() -> Cell {
+    cell("a21oi_1", 5.0048, &["A1", "A2", "B1"], "!((A1&A2) | B1)", Sense::NegativeUnate, 6e-11)
+}
+
+fn buffer() -> Cell {
+    cell("buf_8", 15.0144, &["A"], "A", Sense::PositiveUnate, 9e-11)
+}
+
+fn library(cells: Vec<Cell>) -> Library {
+    Library {
+        corner: Corner {
+            name: "tt".into(),
+            process: "tt".into(),
+            vdd: 1.8,
+            temperature: 25.0,
+            densities: BTreeMap::from([("nfet_01v8".to_string(), (0.0, 0.0, 0.0))]),
+        },
+        cells,
+    }
+}
+
+fn scratch(test: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("yosys_map").join(test);
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn map_with(test: &str, cells: Vec<Cell>) -> (PathBuf, anyhow::Result<Mapping>) {
+    let folder = scratch(test);
+    let path = folder.join("dose_trace__tt.lib");
+    write_library(&library(cells), &path).unwrap();
+    let run = folder.join("run");
+    let mapping = map(&path, &run);
+    (run, mapping)
+}
+
+/// A library abc cannot use must stop Yosys, never leave a missing tool or an empty report.
+fn assert_abc_refuses(test: &str, cells: Vec<Cell>) {
+    let message = format!("{:#}", map_with(test, cells).1.expect_err("mapping should fail"));
+    assert!(message.contains("yosys exited with"), "{message}");
+    assert!(message.contains("ERROR: ABC"), "{message}");
+    assert!(message.contains("abc stops or crashes on a library without an inverter"), "{message}");
+}
+
+#[test]
+fn small_design_maps_to_test_library() {
+    let cells = vec![inverter(), nand(), and_or_invert(), buffer()];
+    let areas: BTreeMap<String, f64> = cells.iter().map(|cell| (cell.name.clone(), cell.area)).collect();
+    let (run, mapping) = map_with("four_cells", cells);
+    let mapping = mapping.unwrap();
+
+    assert!(mapping.cells > 0, "{mapping:?}");
+    assert_eq!(mapping.by_cell.values().sum::<usize>(), mapping.cells, "{mapping:?}");
+    for name in mapping.by_cell.keys() {
+        assert!(areas.contains_key(name), "{name} is not in the test library: {mapping:?}");
+    }
+    assert!(mapping.by_cell.contains_key("sky130_fd_sc_hd__inv_1"), "{mapping:?}");
+    let summed: f64 = mapping.by_cell.iter().map(|(name, count)| areas[name] * *count as f64).sum();
+    assert!((mapping.area - summed).abs() < 1e-4, "chip area {} against {summed}", mapping.area);
+
+    let netlist = std::fs::read_to_string(run.join("small.mapped.v")).unwrap();
+    assert!(netlist.contains("module small("), "{netlist}");
+    assert!(!netlist.contains("\\$_"), "{netlist}");
+}
+
+#[test]
+fn buffer_alone_does_not_map() {
+    assert_abc_refuses("buffer_only", vec![buffer()]);
+}
+
+#[test]
+fn library_without_inverter_does_not_map() {
+    assert_abc_refuses("no_inverter", vec![nand(), and_or_invert(), buffer()]);
+}
+
+// inv_1, a21oi_1 and buf_8 are the cells characterised so far, and abc finds no two-input gate among them
+#[test]
+fn characterised_three_cells_do_not_map() {
+    assert_abc_refuses("three_cells", vec![inverter(), and_or_invert(), buffer()]);
+}

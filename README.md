@@ -1,0 +1,48 @@
+# dose-trace
+
+dose-trace tells how far sign-off timing of sky130_fd_sc_hd cells moves after total ionising dose. Each cell's C-only extraction is copied once for every trap-density point, and every transistor in the copy gets a DC source in series with its gate for the threshold shift of oxide-trapped charge, dV = -(q/C_ox) dN_ot, and a mobility factor 1/(1 + alpha dN_it) through BSIM4's `mulu0`. An NMOS type can also get a parallel STI sidewall transistor of the same length. The copies are characterised with ngspice in batch mode from the deck templates in decks/, and each trap-density point gets its own Liberty file with NLDM tables. Dose points are labelled by their trap densities, never by a dose.
+
+| Corner | Meaning |
+|---|---|
+| tt | zero dose, the baseline against the kit's tt_025C_1v80 tables |
+| tt_tid1, tt_tid2, tt_tid3 | rising trap densities, set in config/dose.toml |
+
+The method follows CMOS IC Radiation Hardening by Design, section 3.1, equations (2) and (3), and the netlist modifier of the Study of radiation effects on 65 nm circuits. doc/ holds the reference manual, the characterisation notes and the design review.
+
+## Set-up and use
+
+The machine must have Rust, ngspice, OpenSTA (`sta`), Yosys, Magic and the sky130A kit under `$PDK_ROOT`. Two commands do all the set-up:
+
+    cargo run --release          # the main job: extract, modify, characterise and write build/lib/dose_trace__CORNER.lib
+    cargo test --release         # the tests
+
+Other commands of the binary are `grid` and `refine` (they rewrite config/grids.toml, which is committed), `bench` (runs and core-seconds of the last build) and `report` (reports/summary.md from the last build and sign-off). `--jobs N` sets the number of workers, each running one single-threaded ngspice at a time.
+
+## Sign-off
+
+The project needs the command `signoff`, which is installed on the machine and is not part of this repository. It judges the written Liberty files against fresh ngspice runs and the kit's tables:
+
+    signoff run signoff/dose-trace.toml
+
+Its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which also names every part of the specification that is not built yet. signoff/dose-trace.limits.toml is a locked copy and is not edited here. CI runs .ci/run, which runs the tests, builds everything afresh, runs `signoff run` whole and prints signoff/pending.
+
+## Crates
+
+| Crate | Used for |
+|---|---|
+| clap | the command line |
+| serde, toml | config/*.toml and the locked limits file |
+| serde_json | the build record and signoff's report.json |
+| anyhow | errors with their context, so a failed run names its deck and log |
+| minijinja | the SPICE deck templates in decks/ |
+
+## Layout
+
+| Folder | Holds |
+|---|---|
+| src/ | dose model, netlist modifier, device model copies, arcs, characterisation, Liberty writer |
+| decks/ | SPICE deck templates |
+| config/ | dose.toml, cells.toml, grids.toml (generated) |
+| signoff/ | sign-off configuration, the locked limits file and the pending list |
+| tests/ | tests; tests/cases holds inputs written here, tests/fixtures files taken from elsewhere |
+| doc/ | reference manual, characterisation notes, design review |
