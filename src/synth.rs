@@ -6,9 +6,10 @@ use std::process::Command;
 use anyhow::{Context, Result, bail, ensure};
 use serde::Serialize;
 
-const TOP: &str = "small";
+const DESIGN: &str = "small.v";
+const TOP: &str = "adder_mux";
 
-/// abc runs scorr in its default script, and scorr says so on a design without registers.
+/// scorr in the default abc script warns that a design without registers gives it nothing to do.
 const EXPLAINED: [&str; 1] = ["ABC: Warning: The network is combinational"];
 
 const ABC_NEEDS: &str = "abc stops or crashes on a library without an inverter and a two-input AND, NAND, OR or NOR gate, \
@@ -40,7 +41,7 @@ pub fn map(library: &Path, out_folder: &Path) -> Result<Mapping> {
 
 fn run(program: &str, library: &Path, out_folder: &Path) -> Result<Mapping> {
     let synth = Path::new(env!("CARGO_MANIFEST_DIR")).join("synth");
-    let design = synth.join(format!("{TOP}.v"));
+    let design = synth.join(DESIGN);
     ensure!(library.is_file(), "Liberty file {} does not exist", library.display());
     ensure!(design.is_file(), "design {} does not exist", design.display());
     std::fs::create_dir_all(out_folder).with_context(|| format!("cannot make {}", out_folder.display()))?;
@@ -55,16 +56,17 @@ fn run(program: &str, library: &Path, out_folder: &Path) -> Result<Mapping> {
         design: quotable(&design)?,
         top: TOP,
         stat: quotable(&stat)?,
-        netlist: quotable(&out_folder.join(format!("{TOP}.mapped.v")))?,
+        netlist: quotable(&out_folder.join("mapped.v"))?,
     };
     let template_path = synth.join("map.ys");
-    let template = std::fs::read_to_string(&template_path)
-        .with_context(|| format!("cannot read {}", template_path.display()))?;
+    let template =
+        std::fs::read_to_string(&template_path).with_context(|| format!("cannot read {}", template_path.display()))?;
     let mut environment = minijinja::Environment::new();
     environment.set_undefined_behavior(minijinja::UndefinedBehavior::Strict);
-    let text = environment
+    let mut text = environment
         .render_str(&template, minijinja::value::Serde(&script))
         .with_context(|| format!("template {}", template_path.display()))?;
+    text.push('\n');
     let script_path = out_folder.join("map.ys");
     crate::write_whole(&script_path, &text)?;
 
@@ -96,34 +98,49 @@ fn run(program: &str, library: &Path, out_folder: &Path) -> Result<Mapping> {
         } else {
             String::new()
         };
-        bail!("{program} exited with {} {place}:\n{shown}{hint}\nsee {}", output.status, log.display());
+        bail!(
+            "{program} failed ({}) {place}:\n{shown}{hint}\nsee {}",
+            output.status,
+            log.display()
+        );
     }
 
     // complaints
-    let log_text = std::fs::read_to_string(&log).with_context(|| format!("{program} wrote no log {}", log.display()))?;
-    let complaints: Vec<&str> = console
-        .lines()
-        .chain(log_text.lines())
-        .filter(|line| {
-            let lower = line.to_lowercase();
-            (lower.contains("warning") || lower.contains("error")) && !EXPLAINED.iter().any(|known| line.contains(known))
-        })
-        .collect();
+    let log_text =
+        std::fs::read_to_string(&log).with_context(|| format!("{program} wrote no log {}", log.display()))?;
+    let everything = format!("{console}\n{log_text}");
+    let found = complaints(&everything);
     ensure!(
-        complaints.is_empty(),
+        found.is_empty(),
         "{program} complained {place}:\n{}\nsee {}",
-        complaints.join("\n"),
+        found.join("\n"),
         log.display()
     );
 
-    let report = std::fs::read_to_string(&stat).with_context(|| format!("{program} wrote no stat report {}", stat.display()))?;
+    let report =
+        std::fs::read_to_string(&stat).with_context(|| format!("{program} wrote no stat report {}", stat.display()))?;
     parse_stat(&report, TOP).with_context(|| format!("stat report {}", stat.display()))
+}
+
+fn complaints(text: &str) -> Vec<&str> {
+    text.lines()
+        .filter(|line| {
+            let lower = line.to_lowercase();
+            (lower.contains("warning") || lower.contains("error"))
+                && !EXPLAINED.iter().any(|known| line.contains(known))
+        })
+        .collect()
 }
 
 /// The script quotes every path, so a path must not hold a quote or a line break.
 fn quotable(path: &Path) -> Result<String> {
-    let text = path.to_str().with_context(|| format!("path {} is not UTF-8", path.display()))?;
-    ensure!(!text.contains(['"', '\n', '\r']), "path {text} holds a quote or a line break");
+    let text = path
+        .to_str()
+        .with_context(|| format!("path {} is not UTF-8", path.display()))?;
+    ensure!(
+        !text.contains(['"', '\n', '\r']),
+        "path {text} holds a quote or a line break"
+    );
     Ok(text.to_string())
 }
 
@@ -150,7 +167,9 @@ fn parse_stat(text: &str, top: &str) -> Result<Mapping> {
             bail!("{line}");
         }
         if let Some(rest) = line.strip_prefix("Chip area for module ") {
-            let (module, value) = rest.rsplit_once(':').with_context(|| format!("unparsed line \"{line}\""))?;
+            let (module, value) = rest
+                .rsplit_once(':')
+                .with_context(|| format!("unparsed line \"{line}\""))?;
             ensure!(
                 module.trim_matches(['\'', '\\']) == top,
                 "chip area of module {module}, expected {top}"
@@ -163,12 +182,12 @@ fn parse_stat(text: &str, top: &str) -> Result<Mapping> {
         // counts, with an area column when stat was given the library
         let words: Vec<&str> = line.split_whitespace().collect();
         let count: usize = words[0].parse().with_context(|| format!("unparsed line \"{line}\""))?;
-        let area = match words.get(1) {
-            Some(&"-") => None,
-            Some(word) => word.parse::<f64>().ok(),
+        let (area, label) = match words.get(1).map(|word| (*word, word.parse::<f64>())) {
+            Some(("-", _)) => (None, words[2..].join(" ")),
+            Some((_, Ok(area))) => (Some(area), words[2..].join(" ")),
+            Some((_, Err(_))) => (None, words[1..].join(" ")),
             None => bail!("unparsed line \"{line}\""),
         };
-        let label = words[if area.is_some() || words[1] == "-" { 2 } else { 1 }..].join(" ");
         ensure!(!label.is_empty(), "unparsed line \"{line}\"");
         if label == "cells" {
             ensure!(total.is_none(), "second cell count \"{line}\"");
@@ -178,11 +197,17 @@ fn parse_stat(text: &str, top: &str) -> Result<Mapping> {
             ensure!(!label.contains(' '), "unparsed cell line \"{line}\"");
             let area = area.with_context(|| format!("cell type {label} has no area in the library"))?;
             ensure!(area.is_finite() && area >= 0.0, "cell type {label} has area {area}");
-            ensure!(by_cell.insert(label.clone(), count).is_none(), "cell type {label} is listed twice");
+            ensure!(
+                by_cell.insert(label.clone(), count).is_none(),
+                "cell type {label} is listed twice"
+            );
         }
     }
 
-    ensure!(modules == [top], "stat report lists modules {modules:?}, expected exactly {top}");
+    ensure!(
+        modules == [top],
+        "stat report lists modules {modules:?}, expected exactly {top}"
+    );
     let (cells, listed_area) = total.context("stat report has no cell count")?;
     let area = chip_area.context("stat report has no chip area")?;
     ensure!(cells > 0, "{top} was mapped to no cells");
@@ -200,7 +225,10 @@ fn parse_stat(text: &str, top: &str) -> Result<Mapping> {
 }
 
 fn number(text: &str, line: &str) -> Result<f64> {
-    let value: f64 = text.trim().parse().with_context(|| format!("unparsed number in \"{line}\""))?;
+    let value: f64 = text
+        .trim()
+        .parse()
+        .with_context(|| format!("unparsed number in \"{line}\""))?;
     ensure!(value.is_finite() && value >= 0.0, "{value} in \"{line}\"");
     Ok(value)
 }
@@ -212,7 +240,7 @@ mod tests {
     const REPORT: &str = "
 7. Printing statistics.
 
-=== small ===
+=== adder_mux ===
 
         +----------Local Count, excluding submodules.
         |        +-Local Area, excluding submodules.
@@ -228,7 +256,7 @@ mod tests {
        16   60.058   sky130_fd_sc_hd__inv_1
        29  108.854   sky130_fd_sc_hd__nand2_1
 
-   Chip area for module '\\small': 178.921600
+   Chip area for module '\\adder_mux': 178.921600
      of which used for sequential elements: 0.000000 (0.00%)
 ";
 
@@ -249,7 +277,7 @@ mod tests {
     #[test]
     fn unmapped_cells_fail() {
         let text = "
-=== small ===
+=== adder_mux ===
 
         +----------Local Count, excluding submodules.
         | \x20
@@ -263,14 +291,20 @@ mod tests {
         assert!(error(text).contains("no area in \"19 cells\""), "{}", error(text));
 
         let text = REPORT.replace("16   60.058   sky130_fd_sc_hd__inv_1", "16   -   $_NOT_");
-        assert!(error(&text).contains("cell type $_NOT_ has no area"), "{}", error(&text));
+        assert!(
+            error(&text).contains("cell type $_NOT_ has no area"),
+            "{}",
+            error(&text)
+        );
     }
 
     #[test]
     fn garbled_reports_fail() {
         assert!(error("").contains("modules []"));
-        assert!(error(&REPORT.replace("=== small ===", "=== big ===")).contains("expected exactly small"));
-        assert!(error(&REPORT.replace("Chip area for module '\\small': 178.921600\n", "")).contains("no chip area"));
+        assert!(error(&REPORT.replace("=== adder_mux ===", "=== big ===")).contains("expected exactly adder_mux"));
+        assert!(
+            error(&REPORT.replace("Chip area for module '\\adder_mux': 178.921600\n", "")).contains("no chip area")
+        );
         assert!(error(&REPORT.replace("178.921600", "178.9x1600")).contains("unparsed number"));
         assert!(error(&REPORT.replace("47  178.922 cells", "4x7  178.922 cells")).contains("unparsed line"));
         assert!(error(&REPORT.replace("       47  178.922 cells\n", "")).contains("no cell count"));
@@ -281,28 +315,42 @@ mod tests {
 
         // the report of older Yosys releases has no table
         let old = "
-=== small ===
+=== adder_mux ===
 
    Number of wires:                 47
    Number of cells:                 47
      sky130_fd_sc_hd__inv_1         16
      sky130_fd_sc_hd__nand2_1       31
 
-   Chip area for module '\\small': 176.419200
+   Chip area for module '\\adder_mux': 176.419200
 ";
-        assert!(error(old).contains("unparsed line \"Number of wires:"), "{}", error(old));
+        assert!(
+            error(old).contains("unparsed line \"Number of wires:"),
+            "{}",
+            error(old)
+        );
     }
 
     #[test]
     fn empty_mapping_fails() {
         let text = "
-=== small ===
+=== adder_mux ===
         0        - wires
         0        0 cells
 
-   Chip area for module '\\small': 0.000000
+   Chip area for module '\\adder_mux': 0.000000
 ";
         assert!(error(text).contains("mapped to no cells"));
+    }
+
+    #[test]
+    fn only_explained_warnings_pass() {
+        let log = "ABC: + scorr \nABC: Warning: The network is combinational (run \"fraig\" or \"fraig_sweep\").\n";
+        assert!(complaints(log).is_empty());
+        let log = format!(
+            "{log}Warning: Wire adder_mux.\\y is used but has no driver.\nABC: Error: Current library is not available.\n"
+        );
+        assert_eq!(complaints(&log).len(), 2);
     }
 
     #[test]

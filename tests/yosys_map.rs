@@ -2,8 +2,8 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use dose_trace::liberty::write_library;
-use dose_trace::synth::{Mapping, map};
 use dose_trace::model::{Arc, Cell, Corner, InputPin, Library, OutputPin, Sense, Table};
+use dose_trace::synth::{Mapping, map};
 
 const SLEWS: [f64; 2] = [1e-11, 1.5e-9];
 const LOADS: [f64; 3] = [5e-16, 1e-14, 1.8e-13];
@@ -13,7 +13,11 @@ fn table(start: f64) -> Table {
         slews: SLEWS.to_vec(),
         loads: LOADS.to_vec(),
         values: (0..SLEWS.len())
-            .map(|row| (0..LOADS.len()).map(|column| start * (1.0 + row as f64 + 2.0 * column as f64)).collect())
+            .map(|row| {
+                (0..LOADS.len())
+                    .map(|column| start * (1.0 + row as f64 + 2.0 * column as f64))
+                    .collect()
+            })
             .collect(),
     }
 }
@@ -42,7 +46,7 @@ fn cell(name: &str, area: f64, inputs: &[&str], function: &str, sense: Sense, de
             })
             .collect(),
         outputs: vec![OutputPin {
-            name: if function == "A" { "X".into() } else { "Y".into() },
+            name: "Y".into(),
             function: function.into(),
             max_capacitance: 1.8e-13,
             arcs: inputs.iter().map(|pin| arc(pin, sense, delay)).collect(),
@@ -59,11 +63,20 @@ fn nand() -> Cell {
 }
 
 fn and_or_invert() -> Cell {
-    cell("a21oi_1", 5.0048, &["A1", "A2", "B1"], "!((A1&A2) | B1)", Sense::NegativeUnate, 6e-11)
+    cell(
+        "a21oi_1",
+        5.0048,
+        &["A1", "A2", "B1"],
+        "!((A1&A2) | B1)",
+        Sense::NegativeUnate,
+        6e-11,
+    )
 }
 
 fn buffer() -> Cell {
-    cell("buf_8", 15.0144, &["A"], "A", Sense::PositiveUnate, 9e-11)
+    let mut buffer = cell("buf_8", 15.0144, &["A"], "A", Sense::PositiveUnate, 9e-11);
+    buffer.outputs[0].name = "X".into();
+    buffer
 }
 
 fn library(cells: Vec<Cell>) -> Library {
@@ -97,12 +110,15 @@ fn map_with(test: &str, cells: Vec<Cell>) -> (PathBuf, anyhow::Result<Mapping>) 
     (run, mapping)
 }
 
-/// A library abc cannot use must stop Yosys, never leave a missing tool or an empty report.
+/// Checks that Yosys itself stopped in abc, so a missing tool or an empty report cannot pass as a refusal.
 fn assert_abc_refuses(test: &str, cells: Vec<Cell>) {
     let message = format!("{:#}", map_with(test, cells).1.expect_err("mapping should fail"));
-    assert!(message.contains("yosys exited with"), "{message}");
+    assert!(message.contains("yosys failed (exit status: 1)"), "{message}");
     assert!(message.contains("ERROR: ABC"), "{message}");
-    assert!(message.contains("abc stops or crashes on a library without an inverter"), "{message}");
+    assert!(
+        message.contains("abc stops or crashes on a library without an inverter"),
+        "{message}"
+    );
 }
 
 #[test]
@@ -115,14 +131,25 @@ fn small_design_maps_to_test_library() {
     assert!(mapping.cells > 0, "{mapping:?}");
     assert_eq!(mapping.by_cell.values().sum::<usize>(), mapping.cells, "{mapping:?}");
     for name in mapping.by_cell.keys() {
-        assert!(areas.contains_key(name), "{name} is not in the test library: {mapping:?}");
+        assert!(
+            areas.contains_key(name),
+            "{name} is not in the test library: {mapping:?}"
+        );
     }
     assert!(mapping.by_cell.contains_key("sky130_fd_sc_hd__inv_1"), "{mapping:?}");
-    let summed: f64 = mapping.by_cell.iter().map(|(name, count)| areas[name] * *count as f64).sum();
-    assert!((mapping.area - summed).abs() < 1e-4, "chip area {} against {summed}", mapping.area);
+    let summed: f64 = mapping
+        .by_cell
+        .iter()
+        .map(|(name, count)| areas[name] * *count as f64)
+        .sum();
+    assert!(
+        (mapping.area - summed).abs() < 1e-4,
+        "chip area {} against {summed}",
+        mapping.area
+    );
 
-    let netlist = std::fs::read_to_string(run.join("small.mapped.v")).unwrap();
-    assert!(netlist.contains("module small("), "{netlist}");
+    let netlist = std::fs::read_to_string(run.join("mapped.v")).unwrap();
+    assert!(netlist.contains("module adder_mux("), "{netlist}");
     assert!(!netlist.contains("\\$_"), "{netlist}");
 }
 
@@ -136,7 +163,7 @@ fn library_without_inverter_does_not_map() {
     assert_abc_refuses("no_inverter", vec![nand(), and_or_invert(), buffer()]);
 }
 
-// inv_1, a21oi_1 and buf_8 are the cells characterised so far, and abc finds no two-input gate among them
+// the first three characterised cells hold no two-input gate that abc can use
 #[test]
 fn characterised_three_cells_do_not_map() {
     assert_abc_refuses("three_cells", vec![inverter(), and_or_invert(), buffer()]);

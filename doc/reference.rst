@@ -1,0 +1,76 @@
+dose-trace reference
+====================
+
+dose-trace writes one Liberty file per trap-density point for sky130_fd_sc_hd cells. Each cell's C-only extraction from ``signoff extract`` is copied for every point, the transistors in the copy are changed in place, and the copy is characterised with ngspice in batch mode. Characterisation uses the kit's ``libs.tech/combined`` models at the process corner of the point.
+
+Dose model
+----------
+
+Every input is given for each sky130_fd_pr device type in config/dose.toml. A device type in a netlist with no entry is an error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Unit
+     - Meaning
+   * - ``tox_nm``
+     - nm
+     - gate oxide thickness (the toxe of the kit's tt model card)
+   * - ``alpha_cm2``
+     - cm^2
+     - mobility degradation coefficient
+   * - ``dn_ot``
+     - cm^-2
+     - oxide-trapped charge density, per point
+   * - ``dn_it``
+     - cm^-2
+     - interface-trap density, per point
+   * - ``dn_sw``
+     - cm^-2
+     - trapped charge in the field oxide of the sidewall, per point
+   * - ``sidewall.width_um``, ``sidewall.tox_field_nm``, ``sidewall.v_sw0``
+     - um, nm, V
+     - optional parallel edge transistor of an NMOS type
+
+With C_ox = 3.9 eps_0 / t_ox the threshold shift is dV = -(q / C_ox) dN_ot and the mobility factor is 1 / (1 + alpha dN_it) (CMOS IC Radiation Hardening by Design, section 3.1, equations (2) and (3)). For t_ox = 4.148 nm and dN_ot = 1e12 cm^-2, dV = -0.1925 V. A negative density, a zero or negative thickness and a sidewall width outside the kit's model bins are refused when the dose file is read.
+
+Thick oxide traps in proportion to its thickness (Total Dose Simulation for High Reliability Electronics, chapter 2, equations 2.7 and 2.8), so the dn_ot of nfet_g5v0d10v5 in the committed file is the thin-oxide value scaled by 11.6 / 4.148. The points are labels for sets of densities, and no file converts them to a dose.
+
+Netlist modifier
+----------------
+
+For each kit transistor the modifier moves the gate onto an internal node ``tid_g_NAME``, adds ``vtid_NAME`` from the gate net to that node with V(internal) - V(gate) = -dV, and renames the device to ``sky130_fd_pr__TYPE__tid`` with ``mulu0`` set to the mobility factor. Where a device type has a sidewall entry, ``NAME_sw`` is added between the same drain, source and bulk with the drawn length, and its own source holds -(V_sw0 + dV_sw), where dV_sw uses the field oxide thickness and dn_sw. Every other line is kept. In the expression form the values are written as ``{-dv_TYPE}``, ``{mu_TYPE}`` and ``{-(vsw0_TYPE+dvsw_TYPE)}`` for a deck that evaluates the formulas itself.
+
+The kit wraps each transistor in a subcircuit that does not pass ``mulu0`` on, so build/models/PROCESS/devices.spice holds a copy of each used subcircuit under the ``__tid`` name with one added parameter ``mulu0`` passed to its inner device. The file is written at run time and never committed.
+
+Characterisation
+----------------
+
+config/cells.toml gives each cell's output functions and a rough pull resistance that sizes run windows. The arcs follow from the functions: for every input and output, the side-input states under which the output follows the input, and the sense. Where an arc has more than one state, every state is screened at the four corners and the centre of the grid. The state that is slowest at all five points on both edges is characterised alone, otherwise every state is characterised and each table keeps the largest value at each point.
+
+Each table point is one transient run in which a straight input ramp rises and then falls, so both output edges come from one run. Delays are taken 50% to 50% and slews 20% to 80% with slew_derate_from_library 1. The window of each edge is the ramp plus eight times an estimated output edge, and the maximum step is ``step_fraction`` times that estimate. A run whose output has not settled within 10% of its rail at the end of either window is an error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is measured
+   * - input capacitance
+     - charge delivered by the input's source over the edge, divided by the swing, for the rising and the falling edge, at 50 ps slew and the smallest load
+   * - max_capacitance
+     - the load at which the slower output slew of any arc reaches 1.5 ns with a 1.5 ns input slew, by linear interpolation on a 13-point load ladder around an estimate
+   * - grid
+     - 7 slews from 5 ps to 1.5 ns and 7 loads from 0.5 fF to the tt max_capacitance, both geometric, with points added by ``dose-trace refine``
+
+One ngspice process runs each stage of one cell at one corner, so the models load three times per cell and corner. A fixed pool of workers runs these jobs, one run folder a job and one thread an ngspice process. No run has a time-out, and every search has a count limit. A run that fails, a measure that does not trigger and an output that does not settle are errors. The cell is then left out of that corner's Liberty file, and the build record build/characterisation.json says why.
+
+Grid refinement
+---------------
+
+``dose-trace refine`` simulates the midpoint of every slew interval at every load, and of every load interval at every slew, at tt and tt_tid3, and compares it with bilinear interpolation of the grid values, which is how OpenSTA looks up NLDM tables. An interval whose midpoint misses the delay or slew of any arc by more than 2% or 1 ps gets the midpoint as a new grid point, worst first, up to 12 points on an axis and in at most four rounds. The grids are written to config/grids.toml, which is committed, so the build does not refine.
+
+Liberty files
+-------------
+
+build/lib/dose_trace__CORNER.lib holds the library ``dose_trace__CORNER`` with time in ns, capacitance in pF, 50% delay thresholds, 20% and 80% slew thresholds, slew_derate_from_library 1, the voltage_map of VPWR, VGND, VPB and VNB, and operating conditions of 1.8 V and 25 C. The trap densities of every device type are in a comment and in ``define``\ d library attributes (``dn_ot_nfet_01v8`` and so on). A delay may be negative where a slow input crosses 50% after a lightly loaded output has already switched. A transition, capacitance or index may not be.
