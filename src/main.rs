@@ -33,7 +33,7 @@ enum Action {
         #[arg(long = "cell")]
         only_cells: Vec<String>,
     },
-    /// add grid points where interpolation between points misses, at tt and tt_tid3
+    /// add grid points where interpolation between points misses at any corner
     Refine {
         #[arg(long = "cell")]
         only_cells: Vec<String>,

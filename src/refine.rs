@@ -11,7 +11,6 @@ pub const BOUND_PCT: f64 = 2.0;
 pub const BOUND_SECONDS: f64 = 1e-12;
 pub const MOST_POINTS: usize = 12;
 const MOST_ROUNDS: usize = 4;
-const CORNERS: [&str; 2] = ["tt", "tt_tid3"];
 
 /// How far a midpoint lies from the interpolated value, as a share of what is allowed.
 pub fn miss(simulated: f64, interpolated: f64) -> f64 {
@@ -44,17 +43,18 @@ fn split(axis: &[f64], intervals: &[usize]) -> Vec<f64> {
     out
 }
 
-type Key = (String, usize, usize, u64, u64);
+/// Cell, corner, arc, side state, slew and load: two cells share arc numbers and grid values, so the cell is part of the key.
+type Key = (String, String, usize, usize, u64, u64);
 
-fn key(corner: &str, arc: usize, state: usize, slew: f64, load: f64) -> Key {
-    (corner.to_string(), arc, state, slew.to_bits(), load.to_bits())
+fn key(cell: &str, corner: &str, arc: usize, state: usize, slew: f64, load: f64) -> Key {
+    (cell.to_string(), corner.to_string(), arc, state, slew.to_bits(), load.to_bits())
 }
 
 /// The four table values (rise and fall delay, rise and fall slew), largest over the side states.
-fn values(cache: &BTreeMap<Key, Edges>, corner: &str, arc: usize, states: usize, slew: f64, load: f64) -> Result<[f64; 4]> {
+fn values(cache: &BTreeMap<Key, Edges>, cell: &str, corner: &str, arc: usize, states: usize, slew: f64, load: f64) -> Result<[f64; 4]> {
     let mut kept = [f64::NEG_INFINITY; 4];
     for state in 0..states {
-        let edges = cache.get(&key(corner, arc, state, slew, load)).context("a refinement point was not simulated")?;
+        let edges = cache.get(&key(cell, corner, arc, state, slew, load)).context("a refinement point was not simulated")?;
         for (value, new) in kept.iter_mut().zip([edges.rise_delay, edges.fall_delay, edges.rise_slew, edges.fall_slew]) {
             *value = value.max(new);
         }
@@ -68,14 +68,15 @@ struct Axes {
 }
 
 /// Worst miss of each slew and load interval of one output, over its arcs, tables and the refined corners.
-fn misses(cache: &BTreeMap<Key, Edges>, arcs: &[(usize, usize)], grid: &Grid) -> Result<Axes> {
+fn misses(cache: &BTreeMap<Key, Edges>, cell: &str, corners: &[String], arcs: &[(usize, usize)], grid: &Grid) -> Result<Axes> {
     let mut found = Axes { slew: vec![0.0; grid.slews.len() - 1], load: vec![0.0; grid.loads.len() - 1] };
-    for corner in CORNERS {
+    for corner in corners {
+        let corner = corner.as_str();
         for &(arc, states) in arcs {
             let mut table = vec![vec![[0.0; 4]; grid.loads.len()]; grid.slews.len()];
             for (i, slew) in grid.slews.iter().enumerate() {
                 for (j, load) in grid.loads.iter().enumerate() {
-                    table[i][j] = values(cache, corner, arc, states, *slew, *load)?;
+                    table[i][j] = values(cache, cell, corner, arc, states, *slew, *load)?;
                 }
             }
             for kind in 0..4 {
@@ -83,7 +84,7 @@ fn misses(cache: &BTreeMap<Key, Edges>, arcs: &[(usize, usize)], grid: &Grid) ->
                 for k in 0..grid.slews.len() - 1 {
                     let slew = midpoint(&grid.slews, k);
                     for load in &grid.loads {
-                        let simulated = values(cache, corner, arc, states, slew, *load)?[kind];
+                        let simulated = values(cache, cell, corner, arc, states, slew, *load)?[kind];
                         let guess = interpolate(&grid.slews, &grid.loads, &plain, slew, *load)?;
                         found.slew[k] = found.slew[k].max(miss(simulated, guess));
                     }
@@ -91,7 +92,7 @@ fn misses(cache: &BTreeMap<Key, Edges>, arcs: &[(usize, usize)], grid: &Grid) ->
                 for m in 0..grid.loads.len() - 1 {
                     let load = midpoint(&grid.loads, m);
                     for slew in &grid.slews {
-                        let simulated = values(cache, corner, arc, states, *slew, load)?[kind];
+                        let simulated = values(cache, cell, corner, arc, states, *slew, load)?[kind];
                         let guess = interpolate(&grid.slews, &grid.loads, &plain, *slew, load)?;
                         found.load[m] = found.load[m].max(miss(simulated, guess));
                     }
@@ -105,7 +106,7 @@ fn misses(cache: &BTreeMap<Key, Edges>, arcs: &[(usize, usize)], grid: &Grid) ->
 /// Adds grid points where the midpoint of an interval misses bilinear interpolation, and rewrites the grid file.
 pub fn refine(project: &Project, cells: &[String], workers: usize, out: &Path) -> Result<()> {
     let mut grids = read_grids(out)?;
-    let corners: Vec<String> = CORNERS.iter().map(|name| name.to_string()).collect();
+    let corners: Vec<String> = project.corners.iter().map(|corner| corner.name.clone()).collect();
     project.prepare(cells, &corners)?;
     let mut cache: BTreeMap<Key, Edges> = BTreeMap::new();
     let mut active: Vec<String> = cells.to_vec();
@@ -118,7 +119,8 @@ pub fn refine(project: &Project, cells: &[String], workers: usize, out: &Path) -
         let mut jobs = Vec::new();
         for cell in &active {
             let grid = grid_of(&grids, cell)?;
-            for corner in CORNERS {
+            for corner in &corners {
+                let corner = corner.as_str();
                 let setup = project.setup(cell, corner, grid.clone(), "refine")?;
                 let arcs = characterise::arcs_of(&setup)?;
                 let mut points = Vec::new();
@@ -139,21 +141,21 @@ pub fn refine(project: &Project, cells: &[String], workers: usize, out: &Path) -
                         }
                     }
                 }
-                points.retain(|(arc, state, slew, load)| !cache.contains_key(&key(corner, *arc, *state, *slew, *load)));
+                points.retain(|(arc, state, slew, load)| !cache.contains_key(&key(cell, corner, *arc, *state, *slew, *load)));
                 jobs.push((cell.clone(), corner.to_string(), grid.clone(), points));
             }
         }
-        let results = pool(jobs, workers, |(cell, corner, grid, points)| -> Result<(String, Vec<(usize, usize, f64, f64)>, Vec<Edges>)> {
+        let results = pool(jobs, workers, |(cell, corner, grid, points)| -> Result<(String, String, Vec<(usize, usize, f64, f64)>, Vec<Edges>)> {
             let setup = project.setup(cell, corner, grid.clone(), "refine")?;
             let mut record = Record::default();
             let edges = characterise::measure(&setup, &format!("round{round}"), points, &mut record)?;
             eprintln!("refine round {round}: {cell} at {corner}, {} points in {:.1} core-s", points.len(), record.core_seconds);
-            Ok((corner.clone(), points.clone(), edges))
+            Ok((cell.clone(), corner.clone(), points.clone(), edges))
         });
         for result in results {
-            let (corner, points, edges) = result?;
+            let (cell, corner, points, edges) = result?;
             for ((arc, state, slew, load), found) in points.into_iter().zip(edges) {
-                cache.insert(key(&corner, arc, state, slew, load), found);
+                cache.insert(key(&cell, &corner, arc, state, slew, load), found);
             }
         }
 
@@ -167,7 +169,7 @@ pub fn refine(project: &Project, cells: &[String], workers: usize, out: &Path) -
             for (pin, pins) in &grid {
                 let list: Vec<(usize, usize)> =
                     arcs.iter().enumerate().filter(|(_, arc)| &arc.output == pin).map(|(index, arc)| (index, arc.states.len())).collect();
-                let found = misses(&cache, &list, pins)?;
+                let found = misses(&cache, cell, &corners, &list, pins)?;
                 let (slew_splits, slew_unmet) = intervals_to_split(pins.slews.len(), &found.slew);
                 let (load_splits, load_unmet) = intervals_to_split(pins.loads.len(), &found.load);
                 eprintln!(
@@ -208,7 +210,7 @@ fn round_ns(value: f64) -> f64 {
 
 pub fn write(grids: &GridFile, out: &Path) -> Result<()> {
     let header = "# generated by `dose-trace grid` and `dose-trace refine`: 7 by 7 geometric grids up to the max_capacitance\n\
-                  # measured at tt, with a point added where an interval's midpoint at tt or tt_tid3 missed bilinear\n\
+                  # measured at tt, with a point added where an interval's midpoint at any corner missed bilinear\n\
                   # interpolation by more than 2% or 1 ps; do not edit by hand\n";
     crate::write_whole(out, &(header.to_string() + &toml::to_string(grids)?))
 }
@@ -234,6 +236,32 @@ mod tests {
         assert_eq!(intervals_to_split(11, &misses), (vec![3], vec![1]));
         assert_eq!(intervals_to_split(11, &[0.5, 3.0, 0.99, 1.01]), (vec![1], vec![3]));
         assert_eq!(intervals_to_split(12, &misses), (vec![], vec![3, 1]));
+    }
+
+    fn plane(slew: f64, load: f64, scale: f64) -> Edges {
+        let value = scale * (10e-12 + slew + 1e3 * load);
+        Edges { rise_delay: value, fall_delay: value, rise_slew: value, fall_slew: value }
+    }
+
+    #[test]
+    fn two_cells_with_equal_grids_keep_their_own_points() {
+        let grid = Grid { slews: vec![10e-12, 30e-12], loads: vec![1e-15, 3e-15] };
+        let corners = vec!["tt".to_string()];
+        let mut cache = BTreeMap::new();
+        for slew in [10e-12, 20e-12, 30e-12] {
+            for load in [1e-15, 2e-15, 3e-15] {
+                // a plane interpolates exactly; the second cell is a plane only on the grid points
+                let bent = if slew == 20e-12 || load == 2e-15 { 3.0 } else { 1.0 };
+                cache.insert(key("plain", "tt", 0, 0, slew, load), plane(slew, load, 1.0));
+                cache.insert(key("bent", "tt", 0, 0, slew, load), plane(slew, load, bent));
+            }
+        }
+        let plain = misses(&cache, "plain", &corners, &[(0, 1)], &grid).unwrap();
+        assert!(plain.slew[0] < 1e-6 && plain.load[0] < 1e-6, "{:?} {:?}", plain.slew, plain.load);
+        let bent = misses(&cache, "bent", &corners, &[(0, 1)], &grid).unwrap();
+        assert!(bent.slew[0] > 1.0 && bent.load[0] > 1.0);
+        // a point that was never simulated is an error, never a zero miss
+        assert!(misses(&cache, "other", &corners, &[(0, 1)], &grid).is_err());
     }
 
     #[test]
