@@ -13,17 +13,21 @@ pub fn largest_change(coarse: &[[f64; 4]], fine: &[[f64; 4]]) -> f64 {
 }
 
 /// Runs the fastest and the slowest grid point of every arc at tt with the configured step and with half of it.
-pub fn converge(project: &Project, cells: &[String], workers: usize) -> Result<()> {
+/// `step_fraction` replaces the configured one, for the coarser steps of the study.
+pub fn converge(project: &Project, cells: &[String], workers: usize, step_fraction: Option<f64>) -> Result<()> {
     let grids = read_grids(&project.root.join("config/grids.toml"))?;
     project.prepare(cells, &["tt".to_string()])?;
-    let mut halved = project.cells.method.clone();
+    let mut coarse = project.cells.method.clone();
+    if let Some(fraction) = step_fraction {
+        anyhow::ensure!(fraction > 0.0 && fraction < 1.0, "step fraction {fraction} must lie between 0 and 1");
+        coarse.step_fraction = fraction;
+    }
+    let mut halved = coarse.clone();
     halved.step_fraction /= 2.0;
     let jobs: Vec<(String, bool)> = cells.iter().flat_map(|cell| [(cell.clone(), false), (cell.clone(), true)]).collect();
     let results = pool(jobs, workers, |(cell, fine)| -> Result<(String, bool, Vec<[f64; 4]>, f64)> {
         let mut setup = project.setup(cell, "tt", grid_of(&grids, cell)?, if *fine { "converge-fine" } else { "converge" })?;
-        if *fine {
-            setup.method = &halved;
-        }
+        setup.method = if *fine { &halved } else { &coarse };
         let arcs = characterise::arcs_of(&setup)?;
         let mut points = Vec::new();
         for (index, arc) in arcs.iter().enumerate() {
@@ -41,7 +45,7 @@ pub fn converge(project: &Project, cells: &[String], workers: usize) -> Result<(
         let (cell, fine, values, seconds) = result?;
         found.insert((cell, fine), (values, seconds));
     }
-    println!("step_fraction {} against {}", project.cells.method.step_fraction, halved.step_fraction);
+    println!("step_fraction {} against {}", coarse.step_fraction, halved.step_fraction);
     for cell in cells {
         let (coarse, seconds) = &found[&(cell.clone(), false)];
         let (fine, fine_seconds) = &found[&(cell.clone(), true)];

@@ -42,7 +42,12 @@ enum Action {
     Converge {
         #[arg(long = "cell")]
         only_cells: Vec<String>,
+        /// the maximum step as a share of the run window, in place of the configured one
+        #[arg(long)]
+        step_fraction: Option<f64>,
     },
+    /// map synth/small.v with the Liberty file of every corner and record cell count and area
+    Synth,
     /// print the runs and core-seconds of the last build
     Bench,
     /// write reports/summary.md from the last build and signoff's report.json
@@ -65,7 +70,11 @@ fn main() -> Result<()> {
         }
         Action::Grid { only_cells } => build::grid(&project, &pick(only_cells, every_cell), workers, &root.join("config/grids.toml"))?,
         Action::Refine { only_cells } => dose_trace::refine::refine(&project, &pick(only_cells, every_cell), workers, &root.join("config/grids.toml"))?,
-        Action::Converge { only_cells } => dose_trace::converge::converge(&project, &pick(only_cells, every_cell), workers)?,
+        Action::Converge { only_cells, step_fraction } => dose_trace::converge::converge(&project, &pick(only_cells, every_cell), workers, step_fraction)?,
+        Action::Synth => {
+            let corners: Vec<String> = project.corners.iter().map(|corner| corner.name.clone()).collect();
+            dose_trace::synth::map_corners(&project.build, &corners)?;
+        }
         Action::Bench => dose_trace::report::bench(&project)?,
         Action::Report => dose_trace::report::summary(&project)?,
     }

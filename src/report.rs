@@ -93,21 +93,31 @@ pub fn summary(project: &Project) -> Result<()> {
     let verdict = report.get("verdict").and_then(Value::as_str).context("report.json has no verdict")?;
     let items = arc_items(&report)?;
     let commit = commit(root)?;
-    let median = report.pointer("/figures/kit_median_error_tt_extracted_pct").and_then(Value::as_f64);
+    let median = report
+        .pointer("/figures/kit_median_error_tt_extracted_pct")
+        .and_then(Value::as_f64)
+        .context("report.json has no kit median error for tt (figures/kit_median_error_tt_extracted_pct)")?;
 
     let mut text = String::new();
     writeln!(text, "# Summary\n")?;
     writeln!(
         text,
-        "The figures below come from `cargo run --release -- build` and `signoff run signoff/dose-trace.toml` on commit {commit}, and were written by `cargo run --release -- report`. The sign-off verdict of that run was {verdict}.\n"
+        "The figures below come from `cargo run --release -- build`, `cargo run --release -- synth` and `signoff run signoff/dose-trace.toml` on commit {commit}, and were written by `cargo run --release -- report`. The sign-off verdict of that run was {verdict}.\n"
     )?;
     writeln!(text, "Arc errors are signoff's arcs items: the table against fresh ngspice runs at one grid point and one point between grid points for each arc and edge. An error is how far the table lies outside the span of ngspice values over the side states tried, so a value inside the span counts as zero.\n")?;
-    if let Some(median) = median {
-        writeln!(text, "The median error of the zero-dose corner tt against the kit's tt_025C_1v80 tables is {median:.2}% (bound 10%). The dose corners are not compared with the kit.\n")?;
-    } else {
-        writeln!(text, "report.json holds no kit median error for tt.\n")?;
-    }
+    writeln!(text, "The median error of the zero-dose corner tt against the kit's tt_025C_1v80 tables is {median:.2}% (bound 10%). The dose corners are not compared with the kit.\n")?;
     let outcomes = record.as_array().context("the build record is no list")?;
+    let mapped = read_mapping(&project.build)?;
+    writeln!(text, "## Yosys mapping\n")?;
+    writeln!(text, "synth/small.v (module adder_mux, a 4-bit adder feeding a multiplexer) mapped by `cargo run --release -- synth` with `abc -liberty` onto each written library; `stat -liberty` gives the cells and the area, and every cell comes from the library.\n")?;
+    writeln!(text, "| Corner | Cells | Area (um^2) | Cells by kind |")?;
+    writeln!(text, "|---|---|---|---|")?;
+    for corner in &project.corners {
+        let mapping = mapped.get(&corner.name).with_context(|| format!("{} has no mapping of {}", crate::synth::RECORD, corner.name))?;
+        let kinds: Vec<String> = mapping.by_cell.iter().map(|(cell, count)| format!("{count} {}", cell.trim_start_matches("sky130_fd_sc_hd__"))).collect();
+        writeln!(text, "| {} | {} | {:.4} | {} |", corner.name, mapping.cells, mapping.area, kinds.join(", "))?;
+    }
+    writeln!(text)?;
     for corner in &project.corners {
         writeln!(text, "## {}\n", corner.name)?;
         writeln!(text, "| Device type | dn_ot (cm^-2) | dn_it (cm^-2) | dn_sw (cm^-2) |")?;
@@ -144,6 +154,12 @@ pub fn summary(project: &Project) -> Result<()> {
         writeln!(text)?;
     }
     crate::write_whole(&root.join("reports/summary.md"), &text)
+}
+
+fn read_mapping(build: &Path) -> Result<BTreeMap<String, crate::synth::Mapping>> {
+    let path = build.join(crate::synth::RECORD);
+    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}; run dose-trace synth first", path.display()))?;
+    serde_json::from_str(&text).with_context(|| format!("cannot read {}", path.display()))
 }
 
 pub fn bench(project: &Project) -> Result<()> {

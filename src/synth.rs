@@ -4,7 +4,7 @@ use std::path::Path;
 use std::process::Command;
 
 use anyhow::{Context, Result, bail, ensure};
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 
 const DESIGN: &str = "small.v";
 const TOP: &str = "adder_mux";
@@ -16,7 +16,7 @@ const ABC_NEEDS: &str = "abc stops or crashes on a library without an inverter a
      and on one with fewer than three cell functions";
 
 /// synth/small.v after mapping, as the stat -liberty report of Yosys gives it.
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Mapping {
     pub cells: usize,
     /// chip area in the area unit of the library (square micrometres in sky130)
@@ -37,6 +37,38 @@ struct Script {
 /// script that ran, the Yosys log, the stat report and the mapped netlist.
 pub fn map(library: &Path, out_folder: &Path) -> Result<Mapping> {
     run("yosys", library, out_folder)
+}
+
+/// Where `dose-trace synth` records the mapping of every corner.
+pub const RECORD: &str = "synth/mapping.json";
+
+/// Maps synth/small.v with the Liberty file of every corner, each in its own run folder
+/// build/synth/CORNER, and records the cell count and area of each. Every corner is tried;
+/// the command fails if any of them has no library or does not map.
+pub fn map_corners(build: &Path, corners: &[String]) -> Result<BTreeMap<String, Mapping>> {
+    let mut mapped = BTreeMap::new();
+    let mut failed = Vec::new();
+    for corner in corners {
+        let library = build.join("lib").join(format!("dose_trace__{corner}.lib"));
+        match map(&library, &build.join("synth").join(corner)) {
+            Ok(mapping) => {
+                eprintln!("{corner}: {TOP} mapped to {} cells, area {:.4} um^2", mapping.cells, mapping.area);
+                mapped.insert(corner.clone(), mapping);
+            }
+            Err(error) => {
+                eprintln!("{corner}: {TOP} did not map: {error:#}");
+                failed.push(corner.clone());
+            }
+        }
+    }
+    let record = build.join(RECORD);
+    if failed.is_empty() {
+        crate::write_whole(&record, &serde_json::to_string_pretty(&mapped)?)?;
+        Ok(mapped)
+    } else {
+        let _ = std::fs::remove_file(&record);
+        bail!("{TOP} did not map at {}", failed.join(", "))
+    }
 }
 
 fn run(program: &str, library: &Path, out_folder: &Path) -> Result<Mapping> {

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 
 use dose_trace::liberty::write_library;
 use dose_trace::model::{Arc, Cell, Corner, InputPin, Library, OutputPin, Sense, Table};
-use dose_trace::synth::{Mapping, map};
+use dose_trace::synth::{Mapping, RECORD, map, map_corners};
 
 const SLEWS: [f64; 2] = [1e-11, 1.5e-9];
 const LOADS: [f64; 3] = [5e-16, 1e-14, 1.8e-13];
@@ -167,4 +167,20 @@ fn library_without_inverter_does_not_map() {
 #[test]
 fn characterised_three_cells_do_not_map() {
     assert_abc_refuses("three_cells", vec![inverter(), and_or_invert(), buffer()]);
+}
+
+#[test]
+fn every_corner_is_mapped_and_recorded() {
+    let build = scratch("corners");
+    write_library(&library(vec![inverter(), nand(), and_or_invert(), buffer()]), &build.join("lib/dose_trace__tt.lib")).unwrap();
+    let mapped = map_corners(&build, &["tt".to_string()]).unwrap();
+    assert_eq!(mapped.keys().collect::<Vec<_>>(), ["tt"]);
+    let record: BTreeMap<String, Mapping> =
+        serde_json::from_str(&std::fs::read_to_string(build.join(RECORD)).unwrap()).unwrap();
+    assert_eq!(record, mapped);
+
+    // a corner without a library fails the whole command and leaves no record
+    let message = format!("{:#}", map_corners(&build, &["tt".to_string(), "tt_tid1".to_string()]).unwrap_err());
+    assert!(message.contains("did not map at tt_tid1"), "{message}");
+    assert!(!build.join(RECORD).exists());
 }

@@ -16,7 +16,7 @@ The machine must have Rust, ngspice, OpenSTA (`sta`), Yosys, Magic and the sky13
     cargo run --release          # the main job: extract, modify, characterise and write build/lib/dose_trace__CORNER.lib
     cargo test --release         # the tests
 
-Other commands of the binary are `grid` and `refine` (they rewrite config/grids.toml, which is committed), `bench` (runs and core-seconds of the last build) and `report` (reports/summary.md from the last build and sign-off). `--jobs N` sets the number of workers, each running one single-threaded ngspice at a time.
+Other commands of the binary are `synth` (maps synth/small.v with Yosys and `abc -liberty` onto each written library and fails on any error or unmapped cell), `grid` and `refine` (they rewrite config/grids.toml, which is committed), `converge` (the time-step study of doc/characterisation.rst), `bench` (runs and core-seconds of the last build) and `report` (reports/summary.md from the last build, mapping and sign-off). `--jobs N` sets the number of workers, each running one single-threaded ngspice at a time.
 
 ## Sign-off
 
