@@ -104,7 +104,7 @@ pub fn summary(project: &Project) -> Result<()> {
         text,
         "The figures below come from `cargo run --release -- build`, `cargo run --release -- synth` and `signoff run signoff/dose-trace.toml` on commit {commit}, and were written by `cargo run --release -- report`. The sign-off verdict of that run was {verdict}.\n"
     )?;
-    writeln!(text, "Arc errors are signoff's arcs items: the table against fresh ngspice runs at one grid point and one point between grid points for each arc and edge. An error is how far the table lies outside the span of ngspice values over the side states tried, so a value inside the span counts as zero.\n")?;
+    writeln!(text, "Arc errors are signoff's arcs items: the table against fresh ngspice runs at one grid point and one point between grid points for each arc and edge. An error is how far the table lies outside the span of ngspice values over the side states tried, so a value inside the span counts as zero. On the grid the table and signoff's run simulate the same point, so an on-grid error comes from how the two runs simulate and measure, not from interpolation.\n")?;
     writeln!(text, "The median error of the zero-dose corner tt against the kit's tt_025C_1v80 tables is {median:.2}% (bound 10%). The dose corners are not compared with the kit.\n")?;
     let outcomes = record.as_array().context("the build record is no list")?;
     let mapped = read_mapping(&project.build)?;
