@@ -56,7 +56,7 @@ pub struct Record {
     pub max_capacitance_pf: BTreeMap<String, f64>,
 }
 
-/// One edge pair through one arc in one side state.
+/// One arc in one side state at one table point.
 #[derive(Debug, Clone, Copy)]
 struct Point {
     slew: f64,
@@ -128,63 +128,66 @@ impl Setup<'_> {
         20e-12 + 2.2 * self.entry.drive_kohm * 1e3 * (point.load + SELF_LOAD) + 0.1 * ramp(point.slew)
     }
 
-    /// A run that turns the input over twice, rising first, with the side inputs held.
-    fn edge_pair(&self, ports: &Ports, tag: &str, arc: &ArcStates, state: &BTreeMap<String, bool>, point: Point, charge: bool) -> Run {
+    /// Two runs through one arc with the side inputs held, the input rising in the first and
+    /// falling in the second. Each starts from its own DC operating point, because a stack node
+    /// left by an earlier edge settles through subthreshold current for far longer than a run
+    /// window, and the edge after it comes out up to 3% fast.
+    fn edge_pair(&self, ports: &Ports, tag: &str, arc: &ArcStates, state: &BTreeMap<String, bool>, point: Point, charge: bool) -> Vec<Run> {
         let length = ramp(point.slew);
         let estimate = self.edge_estimate(point);
         // the dose corners are slower, so the window is sized for twice the estimate
         let window = length + 100e-12 + 8.0 * estimate;
-        let second = START + window;
-        let stop = second + window;
+        let stop = START + window;
         let max_step = self.method.step_fraction * estimate;
         let half = self.vdd / 2.0;
         let (low, high) = (SLEW_LOW * self.vdd, SLEW_HIGH * self.vdd);
         let input = &arc.input;
         let output = &arc.output;
-
-        let mut sources = Vec::new();
-        for pin in &ports.inputs {
-            let points = if pin == input {
-                vec![(0.0, 0.0), (START, 0.0), (START + length, self.vdd), (second, self.vdd), (second + length, 0.0)]
-            } else {
-                let level = if state.get(pin).copied().unwrap_or(false) { self.vdd } else { 0.0 };
-                vec![(0.0, level), (stop, level)]
-            };
-            sources.push(Source { pin: pin.clone(), points: spice::pwl(&points) });
-        }
-        let loads = ports.outputs.iter().map(|pin| Load { pin: pin.clone(), farads: format!("{:.6e}", point.load) }).collect();
-
-        let (first_edge, second_edge) = match arc.sense {
-            Sense::PositiveUnate => ("rise", "fall"),
-            Sense::NegativeUnate => ("fall", "rise"),
-        };
+        let loads: Vec<Load> = ports.outputs.iter().map(|pin| Load { pin: pin.clone(), farads: format!("{:.6e}", point.load) }).collect();
         let slew = |edge: &str| match edge {
             "rise" => format!("trig v({output}) val={low} rise=1 targ v({output}) val={high} rise=1"),
             _ => format!("trig v({output}) val={high} fall=1 targ v({output}) val={low} fall=1"),
         };
-        let mut measures = vec![
-            format!("{tag}_d1 trig v({input}) val={half} rise=1 targ v({output}) val={half} {first_edge}=1"),
-            format!("{tag}_s1 {}", slew(first_edge)),
-            format!("{tag}_d2 trig v({input}) val={half} fall=1 targ v({output}) val={half} {second_edge}=1"),
-            format!("{tag}_s2 {}", slew(second_edge)),
-            format!("{tag}_e1 find v({output}) at={}", spice::seconds(second)),
-            format!("{tag}_e2 find v({output}) at={}", spice::seconds(stop - 0.001 * window)),
-        ];
-        if charge {
-            measures.push(format!("{tag}_q1 integ i(v{input}) from={} to={}", spice::seconds(START), spice::seconds(second)));
-            measures.push(format!("{tag}_q2 integ i(v{input}) from={} to={}", spice::seconds(second), spice::seconds(stop)));
+        let (rising_output, falling_output) = match arc.sense {
+            Sense::PositiveUnate => ("rise", "fall"),
+            Sense::NegativeUnate => ("fall", "rise"),
+        };
+
+        let mut runs = Vec::new();
+        for (number, input_edge, output_edge, (from, to)) in
+            [(1, "rise", rising_output, (0.0, self.vdd)), (2, "fall", falling_output, (self.vdd, 0.0))]
+        {
+            let mut sources = Vec::new();
+            for pin in &ports.inputs {
+                let points = if pin == input {
+                    vec![(0.0, from), (START, from), (START + length, to), (stop, to)]
+                } else {
+                    let level = if state.get(pin).copied().unwrap_or(false) { self.vdd } else { 0.0 };
+                    vec![(0.0, level), (stop, level)]
+                };
+                sources.push(Source { pin: pin.clone(), points: spice::pwl(&points) });
+            }
+            let mut measures = vec![
+                format!("{tag}_d{number} trig v({input}) val={half} {input_edge}=1 targ v({output}) val={half} {output_edge}=1"),
+                format!("{tag}_s{number} {}", slew(output_edge)),
+                format!("{tag}_e{number} find v({output}) at={}", spice::seconds(stop - 0.001 * window)),
+            ];
+            if charge {
+                measures.push(format!("{tag}_q{number} integ i(v{input}) from={} to={}", spice::seconds(START), spice::seconds(stop)));
+            }
+            let expected = measures.iter().map(|line| line.split_whitespace().next().unwrap().to_string()).collect();
+            runs.push(Run {
+                name: format!("{tag}_{number}: {input} {input_edge} to {output} at slew {:.4e} s, load {:.4e} F", point.slew, point.load),
+                sources,
+                loads: loads.clone(),
+                print_step: spice::seconds(max_step / 10.0),
+                stop: spice::seconds(stop),
+                max_step: spice::seconds(max_step),
+                measures,
+                expected,
+            });
         }
-        let expected = measures.iter().map(|line| line.split_whitespace().next().unwrap().to_string()).collect();
-        Run {
-            name: format!("{tag}: {input} to {output} at slew {:.4e} s, load {:.4e} F", point.slew, point.load),
-            sources,
-            loads,
-            print_step: spice::seconds(max_step / 10.0),
-            stop: spice::seconds(stop),
-            max_step: spice::seconds(max_step),
-            measures,
-            expected,
-        }
+        runs
     }
 
     fn simulate(&self, ports: &Ports, stem: &str, purpose: &str, runs: Vec<Run>, record: &mut Record) -> Result<BTreeMap<String, f64>> {
@@ -198,7 +201,7 @@ impl Setup<'_> {
         Ok(outcome.values)
     }
 
-    /// Delays and slews of both edges of one run, checked for settling.
+    /// Delays and slews of the two runs of one point, checked for settling.
     fn edges(&self, values: &BTreeMap<String, f64>, tag: &str, arc: &ArcStates) -> Result<Edges> {
         let get = |what: &str| values.get(&format!("{tag}_{what}")).copied().with_context(|| format!("no {tag}_{what}"));
         let rising_first = arc.sense == Sense::PositiveUnate;
@@ -215,7 +218,7 @@ impl Setup<'_> {
                 bail!("{tag}_{what} is {value}, not a positive slew");
             }
         }
-        // input rise comes first, so a positive arc gives the output's rise first
+        // the input rises in the first run, so a positive arc gives the output's rise there
         Ok(if rising_first {
             Edges { rise_delay: d1, rise_slew: s1, fall_delay: d2, fall_slew: s2 }
         } else {
@@ -295,7 +298,7 @@ pub fn max_capacitance(setup: &Setup, record: &mut Record) -> Result<BTreeMap<St
     let mut runs = Vec::new();
     for (index, arc) in arcs.iter().enumerate() {
         for (step, load) in ladder.iter().enumerate() {
-            runs.push(setup.edge_pair(&ports, &format!("m{index}_{step}"), arc, &arc.states[0], Point { slew, load: *load }, false));
+            runs.extend(setup.edge_pair(&ports, &format!("m{index}_{step}"), arc, &arc.states[0], Point { slew, load: *load }, false));
         }
     }
     let values = setup.simulate(&ports, "max_capacitance", "max_capacitance search", runs, record)?;
@@ -355,7 +358,7 @@ pub fn measure(setup: &Setup, stem: &str, points: &[(usize, usize, f64, f64)], r
     for (at, (arc, state, slew, load)) in points.iter().enumerate() {
         let found = arcs.get(*arc).with_context(|| format!("{} has no arc {arc}", setup.name))?;
         let levels = found.states.get(*state).with_context(|| format!("{} arc {arc} has no state {state}", setup.name))?;
-        runs.push(setup.edge_pair(&ports, &format!("p{at}"), found, levels, Point { slew: *slew, load: *load }, false));
+        runs.extend(setup.edge_pair(&ports, &format!("p{at}"), found, levels, Point { slew: *slew, load: *load }, false));
     }
     let values = setup.simulate(&ports, stem, "grid refinement points", runs, record)?;
     points.iter().enumerate().map(|(at, (arc, _, _, _))| setup.edges(&values, &format!("p{at}"), &arcs[*arc])).collect()
@@ -385,7 +388,7 @@ pub fn characterise(setup: &Setup, record: &mut Record) -> Result<Cell> {
         for (state_index, state) in arc.states.iter().enumerate() {
             for (point_index, (i, j)) in screening_points(grid).into_iter().enumerate() {
                 let point = Point { slew: grid.slews[i], load: grid.loads[j] };
-                runs.push(setup.edge_pair(&ports, &format!("s{index}_{state_index}_{point_index}"), arc, state, point, false));
+                runs.extend(setup.edge_pair(&ports, &format!("s{index}_{state_index}_{point_index}"), arc, state, point, false));
             }
         }
     }
@@ -393,7 +396,7 @@ pub fn characterise(setup: &Setup, record: &mut Record) -> Result<Cell> {
     for input in &ports.inputs {
         let (index, arc) = arcs.iter().enumerate().find(|(_, arc)| &arc.input == input).with_context(|| format!("{} has no arc from {input}", setup.name))?;
         let point = Point { slew: setup.method.capacitance_slew_ns * 1e-9, load: setup.grids[&arc.output].loads[0] };
-        runs.push(setup.edge_pair(&ports, &format!("c{index}"), arc, &arc.states[0], point, true));
+        runs.extend(setup.edge_pair(&ports, &format!("c{index}"), arc, &arc.states[0], point, true));
         probes.insert(input.clone(), (index, arc));
     }
     let values = setup.simulate(&ports, "screen", "side-state screening and pin capacitance", runs, record)?;
@@ -442,7 +445,7 @@ pub fn characterise(setup: &Setup, record: &mut Record) -> Result<Cell> {
             for (i, slew) in grid.slews.iter().enumerate() {
                 for (j, load) in grid.loads.iter().enumerate() {
                     let point = Point { slew: *slew, load: *load };
-                    runs.push(setup.edge_pair(&ports, &format!("t{index}_{state_index}_{i}_{j}"), arc, &arc.states[state_index], point, false));
+                    runs.extend(setup.edge_pair(&ports, &format!("t{index}_{state_index}_{i}_{j}"), arc, &arc.states[state_index], point, false));
                 }
             }
         }
@@ -529,6 +532,62 @@ mod tests {
         assert!(crossing(&ladder, &[1.5, 1.6, 2.0], 1.5).is_err());
         assert!(crossing(&ladder, &[0.5, 1.0, 1.4999], 1.5).is_err());
         assert!(crossing(&ladder, &[0.5, 1.0], 1.5).is_err());
+    }
+
+    #[test]
+    fn each_edge_runs_from_its_own_operating_point() {
+        let method = Method {
+            options: String::new(),
+            step_fraction: 0.01,
+            slew_points: 7,
+            slew_min_ns: 0.005,
+            slew_max_ns: 1.5,
+            load_points: 7,
+            load_min_pf: 0.0005,
+            max_transition_ns: 1.5,
+            capacitance_slew_ns: 0.05,
+        };
+        let entry = CellEntry { outputs: BTreeMap::from([("Y".to_string(), "!((A1&A2) | B1)".to_string())]), drive_kohm: 15.0 };
+        let setup = Setup {
+            method: &method,
+            name: "sky130_fd_sc_hd__a21oi_1".into(),
+            entry: &entry,
+            corner: "tt".into(),
+            process: "tt".into(),
+            vdd: 1.8,
+            temperature: 25.0,
+            library: PathBuf::new(),
+            devices: PathBuf::new(),
+            netlist: PathBuf::new(),
+            template: PathBuf::new(),
+            folder: PathBuf::new(),
+            area: 5.0,
+            grids: BTreeMap::new(),
+        };
+        let inputs: Vec<String> = ["A1", "A2", "B1"].iter().map(|pin| pin.to_string()).collect();
+        let ports = Ports { order: inputs.clone(), inputs: inputs.clone(), outputs: vec!["Y".into()] };
+        let arc = derive_arcs("Y", "!((A1&A2) | B1)", &inputs).unwrap().into_iter().find(|arc| arc.input == "A2").unwrap();
+        let runs = setup.edge_pair(&ports, "t", &arc, &arc.states[0], Point { slew: 60e-12, load: 2e-15 }, true);
+        assert_eq!(runs.len(), 2);
+
+        let levels = |run: &Run, pin: &str| -> Vec<f64> {
+            let text = &run.sources.iter().find(|source| source.pin == pin).unwrap().points;
+            text.split_whitespace().skip(1).step_by(2).map(|word| word.parse().unwrap()).collect()
+        };
+        // the input turns over once, from the level it holds at the operating point
+        assert_eq!(levels(&runs[0], "A2"), [0.0, 0.0, 1.8, 1.8]);
+        assert_eq!(levels(&runs[1], "A2"), [1.8, 1.8, 0.0, 0.0]);
+        for run in &runs {
+            assert_eq!(levels(run, "A1"), [1.8, 1.8]);
+            assert_eq!(levels(run, "B1"), [0.0, 0.0]);
+        }
+        assert_eq!(runs[0].stop, runs[1].stop);
+
+        // a negative arc: the rising input gives the falling output
+        assert_eq!(runs[0].expected, ["t_d1", "t_s1", "t_e1", "t_q1"]);
+        assert_eq!(runs[1].expected, ["t_d2", "t_s2", "t_e2", "t_q2"]);
+        assert!(runs[0].measures[0].contains("v(A2) val=0.9 rise=1 targ v(Y) val=0.9 fall=1"), "{}", runs[0].measures[0]);
+        assert!(runs[1].measures[0].contains("v(A2) val=0.9 fall=1 targ v(Y) val=0.9 rise=1"), "{}", runs[1].measures[0]);
     }
 
     #[test]
