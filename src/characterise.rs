@@ -135,8 +135,10 @@ impl Setup<'_> {
     fn edge_pair(&self, ports: &Ports, tag: &str, arc: &ArcStates, state: &BTreeMap<String, bool>, point: Point, charge: bool) -> Vec<Run> {
         let length = ramp(point.slew);
         let estimate = self.edge_estimate(point);
-        // the dose corners are slower, so the window is sized for twice the estimate
-        let window = length + 100e-12 + 8.0 * estimate;
+        // the dose corners are slower, so the window is sized for twice the estimate; the pin
+        // charge keeps growing while the output settles, so a capacitance run gets twice that
+        let settle = if charge { 8.0 } else { 4.0 };
+        let window = length + 100e-12 + settle * estimate;
         let stop = START + window;
         let max_step = self.method.step_fraction * estimate;
         let half = self.vdd / 2.0;
@@ -582,6 +584,9 @@ mod tests {
             assert_eq!(levels(run, "B1"), [0.0, 0.0]);
         }
         assert_eq!(runs[0].stop, runs[1].stop);
+        let plain = setup.edge_pair(&ports, "t", &arc, &arc.states[0], Point { slew: 60e-12, load: 2e-15 }, false);
+        let stop = |run: &Run| run.stop.parse::<f64>().unwrap();
+        assert!(stop(&plain[0]) < stop(&runs[0]));
 
         // a negative arc: the rising input gives the falling output
         assert_eq!(runs[0].expected, ["t_d1", "t_s1", "t_e1", "t_q1"]);

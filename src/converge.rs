@@ -13,8 +13,9 @@ pub fn largest_change(coarse: &[[f64; 4]], fine: &[[f64; 4]]) -> f64 {
 }
 
 /// Runs the fastest and the slowest grid point of every arc at tt with the configured step and with half of it.
-/// `step_fraction` replaces the configured one, for the coarser steps of the study.
-pub fn converge(project: &Project, cells: &[String], workers: usize, step_fraction: Option<f64>) -> Result<()> {
+/// `step_fraction` replaces the configured one, for the coarser steps of the study. With
+/// `fine_options`, the second run keeps the step and takes these solver options instead.
+pub fn converge(project: &Project, cells: &[String], workers: usize, step_fraction: Option<f64>, fine_options: Option<String>) -> Result<()> {
     let grids = read_grids(&project.root.join("config/grids.toml"))?;
     project.prepare(cells, &["tt".to_string()])?;
     let mut coarse = project.cells.method.clone();
@@ -23,7 +24,10 @@ pub fn converge(project: &Project, cells: &[String], workers: usize, step_fracti
         coarse.step_fraction = fraction;
     }
     let mut halved = coarse.clone();
-    halved.step_fraction /= 2.0;
+    match fine_options {
+        Some(options) => halved.options = options,
+        None => halved.step_fraction /= 2.0,
+    }
     let jobs: Vec<(String, bool)> = cells.iter().flat_map(|cell| [(cell.clone(), false), (cell.clone(), true)]).collect();
     let results = pool(jobs, workers, |(cell, fine)| -> Result<(String, bool, Vec<[f64; 4]>, f64)> {
         let mut setup = project.setup(cell, "tt", grid_of(&grids, cell)?, if *fine { "converge-fine" } else { "converge" })?;
@@ -45,7 +49,7 @@ pub fn converge(project: &Project, cells: &[String], workers: usize, step_fracti
         let (cell, fine, values, seconds) = result?;
         found.insert((cell, fine), (values, seconds));
     }
-    println!("step_fraction {} against {}", coarse.step_fraction, halved.step_fraction);
+    println!("step_fraction {} and \"{}\" against {} and \"{}\"", coarse.step_fraction, coarse.options, halved.step_fraction, halved.options);
     for cell in cells {
         let (coarse, seconds) = &found[&(cell.clone(), false)];
         let (fine, fine_seconds) = &found[&(cell.clone(), true)];

@@ -38,13 +38,16 @@ enum Action {
         #[arg(long = "cell")]
         only_cells: Vec<String>,
     },
-    /// the fastest and slowest point of every arc at tt, with the maximum step and with half of it
+    /// the fastest and slowest point of every arc at tt, with the maximum step and with half of it, or with other solver options
     Converge {
         #[arg(long = "cell")]
         only_cells: Vec<String>,
         /// the maximum step as a share of the run window, in place of the configured one
         #[arg(long)]
         step_fraction: Option<f64>,
+        /// compare with these ngspice options at the same step, instead of with half the step
+        #[arg(long)]
+        fine_options: Option<String>,
     },
     /// map synth/small.v with the Liberty file of every corner and record cell count and area
     Synth,
@@ -70,7 +73,9 @@ fn main() -> Result<()> {
         }
         Action::Grid { only_cells } => build::grid(&project, &pick(only_cells, every_cell), workers, &root.join("config/grids.toml"))?,
         Action::Refine { only_cells } => dose_trace::refine::refine(&project, &pick(only_cells, every_cell), workers, &root.join("config/grids.toml"))?,
-        Action::Converge { only_cells, step_fraction } => dose_trace::converge::converge(&project, &pick(only_cells, every_cell), workers, step_fraction)?,
+        Action::Converge { only_cells, step_fraction, fine_options } => {
+            dose_trace::converge::converge(&project, &pick(only_cells, every_cell), workers, step_fraction, fine_options)?
+        }
         Action::Synth => {
             let corners: Vec<String> = project.corners.iter().map(|corner| corner.name.clone()).collect();
             dose_trace::synth::map_corners(&project.build, &corners)?;
