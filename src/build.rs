@@ -237,8 +237,14 @@ pub fn build(project: &Project, cells: &[String], corners: &[String], workers: u
             jobs.push((cell.clone(), corner.clone()));
         }
     }
-    // heavy cells first, so the pool drains evenly
-    jobs.reverse();
+    // cells with the largest extracted netlists first, so the pool drains evenly
+    let mut size = BTreeMap::new();
+    for cell in cells {
+        let path = project.extracted(cell);
+        let bytes = std::fs::metadata(&path).with_context(|| format!("cannot read {}", path.display()))?.len();
+        size.insert(cell.clone(), bytes);
+    }
+    jobs.sort_by_key(|(cell, _)| std::cmp::Reverse(size[cell]));
     let results = pool(jobs, workers, |(cell, corner)| {
         let mut record = Record::default();
         let result = grid_of(&grids, cell)
