@@ -25,6 +25,9 @@ pub struct Method {
 pub struct CellEntry {
     pub outputs: BTreeMap<String, String>,
     pub drive_kohm: f64,
+    /// rough delay of the inner stages of a cell whose output stage is not the slow part
+    #[serde(default)]
+    pub inner_delay_ps: f64,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -48,6 +51,9 @@ impl CellsFile {
         for (name, entry) in &file.cell {
             if !(entry.drive_kohm > 0.0) {
                 bail!("{}: {name} needs a drive_kohm above zero", path.display());
+            }
+            if !(entry.inner_delay_ps >= 0.0 && entry.inner_delay_ps.is_finite()) {
+                bail!("{}: {name} has an inner_delay_ps below zero", path.display());
             }
             for (pin, function) in &entry.outputs {
                 Expression::parse(function).with_context(|| format!("{name} pin {pin}"))?;
@@ -292,6 +298,25 @@ mod tests {
 
     fn state(pairs: &[(&str, bool)]) -> BTreeMap<String, bool> {
         pairs.iter().map(|(name, level)| (name.to_string(), *level)).collect()
+    }
+
+    #[test]
+    fn cell_file_limits() {
+        let folder = std::env::temp_dir().join(format!("dose-trace-cells-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("cells.toml");
+        let method = "[method]\noptions = \"\"\nstep_fraction = 0.00625\nslew_points = 7\nslew_min_ns = 0.005\nslew_max_ns = 1.5\nload_points = 7\nload_min_pf = 0.0005\nmax_transition_ns = 1.5\ncapacitance_slew_ns = 0.05\n";
+        let read = |cell: &str| {
+            std::fs::write(&path, format!("{method}\n[cell.x]\noutputs = {{ Y = \"!A\" }}\n{cell}")).unwrap();
+            CellsFile::read(&path).map_err(|error| format!("{error:#}"))
+        };
+        assert_eq!(read("drive_kohm = 8\n").unwrap().cell["x"].inner_delay_ps, 0.0);
+        assert_eq!(read("drive_kohm = 8\ninner_delay_ps = 0\n").unwrap().cell["x"].inner_delay_ps, 0.0);
+        assert!(read("drive_kohm = 8\ninner_delay_ps = -0.001\n").unwrap_err().contains("inner_delay_ps below zero"));
+        assert!(read("drive_kohm = 0\n").unwrap_err().contains("drive_kohm above zero"));
+        assert!(read("drive_kohm = 8\ninner = 1\n").is_err());
+        assert!(read("drive_kohm = \"8\"\n").is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

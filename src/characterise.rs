@@ -138,7 +138,7 @@ impl Setup<'_> {
         // the dose corners are slower, so the window is sized for twice the estimate; the pin
         // charge keeps growing while the output settles, so a capacitance run gets twice that
         let settle = if charge { 8.0 } else { 4.0 };
-        let window = length + 100e-12 + settle * estimate;
+        let window = length + 100e-12 + 2.0 * self.entry.inner_delay_ps * 1e-12 + settle * estimate;
         let stop = START + window;
         let max_step = self.method.step_fraction * estimate;
         let half = self.vdd / 2.0;
@@ -549,7 +549,7 @@ mod tests {
             max_transition_ns: 1.5,
             capacitance_slew_ns: 0.05,
         };
-        let entry = CellEntry { outputs: BTreeMap::from([("Y".to_string(), "!((A1&A2) | B1)".to_string())]), drive_kohm: 15.0 };
+        let entry = CellEntry { outputs: BTreeMap::from([("Y".to_string(), "!((A1&A2) | B1)".to_string())]), drive_kohm: 15.0, inner_delay_ps: 0.0 };
         let setup = Setup {
             method: &method,
             name: "sky130_fd_sc_hd__a21oi_1".into(),
