@@ -9,8 +9,9 @@ use serde::{Deserialize, Serialize};
 const DESIGN: &str = "small.v";
 const TOP: &str = "adder_mux";
 
-/// scorr in the default abc script warns that a design without registers gives it nothing to do.
-const EXPLAINED: [&str; 1] = ["ABC: Warning: The network is combinational"];
+/// scorr in the default abc script warns that a design without registers gives it nothing to do,
+/// and the Liberty reader of abc says which multi-output cells (fa_1) it leaves out of mapping.
+const EXPLAINED: [&str; 2] = ["ABC: Warning: The network is combinational", "multi-output cells (for example, \""];
 
 const ABC_NEEDS: &str = "abc stops or crashes on a library without an inverter and a two-input AND, NAND, OR or NOR gate, \
      and on one with fewer than three cell functions";
@@ -377,7 +378,8 @@ mod tests {
 
     #[test]
     fn only_explained_warnings_pass() {
-        let log = "ABC: + scorr \nABC: Warning: The network is combinational (run \"fraig\" or \"fraig_sweep\").\n";
+        let log = "ABC: + scorr \nABC: Warning: The network is combinational (run \"fraig\" or \"fraig_sweep\").\n\
+            ABC: Warning: Detected 1 multi-output cells (for example, \"sky130_fd_sc_hd__fa_1\").\n";
         assert!(complaints(log).is_empty());
         let log = format!(
             "{log}Warning: Wire adder_mux.\\y is used but has no driver.\nABC: Error: Current library is not available.\n"
