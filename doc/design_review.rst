@@ -18,8 +18,8 @@ Findings on the plan
    * - 1
      - 37 conditional tables of 64 points with 49 refinement midpoints each, at 0.67 s a point (``tran 1p 10n``), need about 370 core-minutes for four corners.
      - high
-     - Stop time and maximum step follow each table point, both edges share a run, one ngspice process per cell, corner and stage, unconditional arcs with screened side states, a 7 by 7 starting grid, refinement moved out of the build into ``dose-trace refine``.
-     - ``dose-trace bench`` after each build, with the figures in characterisation.rst; the CI run time.
+     - Stop time and maximum step follow each table point, one ngspice process per cell, corner and stage, unconditional arcs with screened side states, a 7 by 7 starting grid, refinement moved out of the build into ``dose-trace refine``.
+     - ``dose-trace bench`` after each build, with the figures in characterisation.rst; the CI run time. The plan's shared run for both edges was dropped, because the second edge started from an unsettled stack node and came out up to 3% fast (characterisation.rst). Two runs a point cost about as much as the shared run.
    * - 2
      - Each fault rebuilt tt_tid3 for every path cell with refinement, about 43 core-minutes a fault.
      - high
@@ -75,7 +75,7 @@ Cases from the second reading
    * - 1
      - By the plan's own scaling, fa_1 delay tables (49 core-minutes) and sdfxtp_1 constraints (52 core-minutes) alone exceed the budget.
      - still open
-     - The built cells are timed by ``dose-trace bench`` (characterisation.rst). fa_1 and sdfxtp_1 must be timed on the refined grid before they join the build, and the budget rebuilt from those figures. Pending row ``budget:fa_1_sdfxtp_1``.
+     - fa_1 was timed before it joined the build. It cost 557 core-seconds at tt on its 7 by 7 grid, not the plan's 49 core-minutes for four corners, and after the window and solver changes of characterisation.rst about 400 core-seconds a corner. Its grid is left at 7 by 7, because the 12 by 12 grid that refinement can reach would about triple that. The budget of the six built cells is in characterisation.rst. sdfxtp_1 must be timed the same way before it joins the build. Pending row ``budget:sdfxtp_1``.
    * - 2
      - Subtracting the load's CV^2 from both output edges writes about -162 fJ plus the true value on the falling edge at 50 fF. Swapped rise and fall tables are not caught, because signoff compares rise plus fall only roughly.
      - not built yet

@@ -47,9 +47,9 @@ The kit wraps each transistor in a subcircuit that does not pass ``mulu0`` on, s
 Characterisation
 ----------------
 
-config/cells.toml gives each cell's output functions and a rough pull resistance that sizes run windows. The arcs follow from the functions: for every input and output, the side-input states under which the output follows the input, and the sense. Where an arc has more than one state, every state is screened at the four corners and the centre of the grid. The state that is slowest at all five points on both edges is characterised alone, otherwise every state is characterised and each table keeps the largest value at each point.
+config/cells.toml gives each cell's output functions, a rough pull resistance and, where needed, a rough inner delay, which size the run windows. The arcs follow from the functions: for every input and output, the side-input states under which the output follows the input, and the sense. Where an arc has more than one state, every state is screened at the four corners and the centre of the grid. The state that is slowest at all five points on both edges is characterised alone, otherwise every state is characterised and each table keeps the largest value at each point.
 
-Each table point is one transient run in which a straight input ramp rises and then falls, so both output edges come from one run. Delays are taken 50% to 50% and slews 20% to 80% with slew_derate_from_library 1. The window of each edge is the ramp plus eight times an estimated output edge, and the maximum step is ``step_fraction`` times that estimate. A run whose output has not settled within 10% of its rail at the end of either window is an error.
+Each table point takes two transient runs, one with a rising and one with a falling straight input ramp, and each run starts from its own DC operating point. An edge that follows an earlier edge in the same run starts from a different state, because an internal stack node left by the first edge settles through subthreshold current for far longer than the run. On a21oi_1 at tt_tid1 this made the A2 to Y rise delay at 60 ps and 1.86 fF 3.2% short of a run from the operating point. Delays are taken 50% to 50% and slews 20% to 80% with slew_derate_from_library 1. The window of each run is the ramp plus 100 ps plus four times an estimated output edge, or eight times for the pin capacitance runs, whose charge keeps growing while the output settles. A cell whose inner stages are slow has an ``inner_delay_ps`` in config/cells.toml, and twice that is added to the window. The maximum step is ``step_fraction`` times that estimate. A run whose output has not settled within 10% of its rail at the end of the window is an error.
 
 .. list-table::
    :header-rows: 1
@@ -63,12 +63,12 @@ Each table point is one transient run in which a straight input ramp rises and t
    * - grid
      - 7 slews from 5 ps to 1.5 ns and 7 loads from 0.5 fF to the tt max_capacitance, both geometric, with points added by ``dose-trace refine``
 
-One ngspice process runs each stage of one cell at one corner, so the models load three times per cell and corner. A fixed pool of workers runs these jobs, one run folder a job and one thread an ngspice process. No run has a time-out, and every search has a count limit. A run that fails, a measure that does not trigger and an output that does not settle are errors. The cell is then left out of that corner's Liberty file, and the build record build/characterisation.json says why.
+One ngspice process runs each stage of one cell at one corner (screening with pin capacitance, the max_capacitance search and the tables), so the models load three times per cell and corner. A fixed pool of workers runs these jobs, one run folder a job and one thread an ngspice process. No run has a time-out, and every search has a count limit. A run that fails, a measure that does not trigger and an output that does not settle are errors. The cell is then left out of that corner's Liberty file, and the build record build/characterisation.json says why.
 
 Grid refinement
 ---------------
 
-``dose-trace refine`` simulates the midpoint of every slew interval at every load, and of every load interval at every slew, at tt and tt_tid3, and compares it with bilinear interpolation of the grid values, which is how OpenSTA looks up NLDM tables. An interval whose midpoint misses the delay or slew of any arc by more than 2% or 1 ps gets the midpoint as a new grid point, worst first, up to 12 points on an axis and in at most four rounds. The grids are written to config/grids.toml, which is committed, so the build does not refine.
+``dose-trace refine`` simulates the midpoint of every slew interval at every load, and of every load interval at every slew, at every corner, and compares it with bilinear interpolation of the grid values, which is how OpenSTA looks up NLDM tables. An interval whose midpoint misses the delay or slew of any arc by more than 2% or 1 ps gets the midpoint as a new grid point, worst first, up to 12 points on an axis and in at most four rounds. The grids are written to config/grids.toml, which is committed, so the build does not refine.
 
 Liberty files
 -------------

@@ -421,7 +421,8 @@ pub fn characterise(setup: &Setup, record: &mut Record) -> Result<Cell> {
         }
         let states = slowest_states(&delays);
         record.screened.insert(
-            format!("{} to {}", arc.input, arc.output),
+            // an input of an XOR-like output has an arc in each sense
+            format!("{} to {}, {}", arc.input, arc.output, arc.sense.liberty()),
             states.iter().map(|at| describe(&arc.states[*at])).collect::<Vec<_>>().join(", "),
         );
         chosen.push(states);
