@@ -116,6 +116,8 @@ Run time
      - 721.9
      - 2949.4
 
+Before fa_1 joined the build, it was timed alone at commit 3bb06a7, with eight-edge windows and reltol 1e-4, by ``dose-trace --cells config/fa_1-timing.toml build --corner tt``: 1,988 runs in 556.5 core-seconds. That commit's config/fa_1-timing.toml held the method of config/cells.toml and fa_1 alone.
+
 CI has two cores, so the build takes about 25 minutes of its 60, besides compiling, the tests, the mapping and sign-off. fa_1 and mux2i_2 cost most, because their inputs keep two side states wherever neither state was slowest at all five screening points, and because the SUM output of fa_1 and the S input of mux2i_2 have an arc in each sense.
 
 The five cells built before fa_1 took 2,260 core-seconds at commit 3bb06a7, with eight-edge windows and reltol 1e-4, and 1,423 core-seconds in the run above. The same five cells took 1,765 core-seconds at commit 2c279ee, whose run settings are those of ee0162d, so core-seconds vary by about 20% between runs on this machine.

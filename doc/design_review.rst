@@ -75,7 +75,7 @@ Cases from the second reading
    * - 1
      - By the plan's own scaling, fa_1 delay tables (49 core-minutes) and sdfxtp_1 constraints (52 core-minutes) alone exceed the budget.
      - still open
-     - fa_1 was timed before it joined the build. It cost 557 core-seconds at tt on its 7 by 7 grid, not the plan's 49 core-minutes for four corners, and after the window and solver changes of characterisation.rst about 400 core-seconds a corner. Its grid is left at 7 by 7, because the 12 by 12 grid that refinement can reach would about triple that. The budget of the six built cells is in characterisation.rst. sdfxtp_1 must be timed the same way before it joins the build. Pending row ``budget:sdfxtp_1``.
+     - fa_1 was timed before it joined the build. It cost 557 core-seconds at tt on its 7 by 7 grid at commit 3bb06a7, not the plan's 49 core-minutes for four corners, and about 400 core-seconds a corner after the window and solver changes, at commit ee0162d (characterisation.rst gives the commands). Its grid is left at 7 by 7, because the 12 by 12 grid that refinement can reach would about triple that. The budget of the six built cells is in characterisation.rst. sdfxtp_1 must be timed the same way before it joins the build. Pending row ``budget:sdfxtp_1``.
    * - 2
      - Subtracting the load's CV^2 from both output edges writes about -162 fJ plus the true value on the falling edge at 50 fF. Swapped rise and fall tables are not caught, because signoff compares rise plus fall only roughly.
      - not built yet

@@ -49,7 +49,7 @@ Characterisation
 
 config/cells.toml gives each cell's output functions, a rough pull resistance and, where needed, a rough inner delay, which size the run windows. The arcs follow from the functions: for every input and output, the side-input states under which the output follows the input, and the sense. Where an arc has more than one state, every state is screened at the four corners and the centre of the grid. The state that is slowest at all five points on both edges is characterised alone, otherwise every state is characterised and each table keeps the largest value at each point.
 
-Each table point takes two transient runs, one with a rising and one with a falling straight input ramp, and each run starts from its own DC operating point. An edge that follows an earlier edge in the same run starts from a different state, because an internal stack node left by the first edge settles through subthreshold current for far longer than the run. On a21oi_1 at tt_tid1 this made the A2 to Y rise delay at 60 ps and 1.86 fF 3.2% short of a run from the operating point. Delays are taken 50% to 50% and slews 20% to 80% with slew_derate_from_library 1. The window of each run is the ramp plus 100 ps plus four times an estimated output edge, or eight times for the pin capacitance runs, whose charge keeps growing while the output settles. A cell whose inner stages are slow has an ``inner_delay_ps`` in config/cells.toml, and twice that is added to the window. The maximum step is ``step_fraction`` times that estimate. A run whose output has not settled within 10% of its rail at the end of the window is an error.
+Each table point takes two transient runs, one with a rising and one with a falling straight input ramp, and each run starts from its own DC operating point. An edge that follows an earlier edge in the same run starts from a different state, because an internal stack node left by the first edge settles through subthreshold current for far longer than the run. On a21oi_1 at tt_tid1 this made the A2 to Y rise delay at 60 ps and 1.86 fF 3.2% short of a run from the operating point, in the CI build of commit 3120a2c (characterisation notes, Edges from the operating point). Delays are taken 50% to 50% and slews 20% to 80% with slew_derate_from_library 1. The window of each run is the ramp plus 100 ps plus four times an estimated output edge, or eight times for the pin capacitance runs, whose charge keeps growing while the output settles. A cell whose inner stages are slow has an ``inner_delay_ps`` in config/cells.toml, and twice that is added to the window. The maximum step is ``step_fraction`` times that estimate. A run whose output has not settled within 10% of its rail at the end of the window is an error.
 
 .. list-table::
    :header-rows: 1

@@ -282,6 +282,12 @@ pub fn build(project: &Project, cells: &[String], corners: &[String], workers: u
     }
     outcomes.sort_by(|a, b| (&a.corner, &a.cell).cmp(&(&b.corner, &b.cell)));
     crate::write_whole(&project.build.join("characterisation.json"), &serde_json::to_string_pretty(&outcomes)?)?;
+    let run = crate::report::Run {
+        commit: crate::report::commit(&project.root).ok(),
+        workers,
+        cores: std::thread::available_parallelism().map_or(1, |count| count.get()),
+    };
+    crate::write_whole(&project.build.join(crate::report::RUN), &serde_json::to_string_pretty(&run)?)?;
     Ok(outcomes)
 }
 

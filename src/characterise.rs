@@ -135,8 +135,8 @@ impl Setup<'_> {
     fn edge_pair(&self, ports: &Ports, tag: &str, arc: &ArcStates, state: &BTreeMap<String, bool>, point: Point, charge: bool) -> Vec<Run> {
         let length = ramp(point.slew);
         let estimate = self.edge_estimate(point);
-        // the dose corners are slower, so the window is sized for twice the estimate; the pin
-        // charge keeps growing while the output settles, so a capacitance run gets twice that
+        // four estimates leave room for the slower dose corners before the settling check; the
+        // pin charge keeps growing while the output settles, so a capacitance run gets eight
         let settle = if charge { 8.0 } else { 4.0 };
         let window = length + 100e-12 + 2.0 * self.entry.inner_delay_ps * 1e-12 + settle * estimate;
         let stop = START + window;

@@ -4,11 +4,29 @@ use std::path::Path;
 use std::process::Command;
 
 use anyhow::{Context, Result, bail};
+use serde::{Deserialize, Serialize};
 use serde_json::Value;
 
 use crate::build::Project;
 
 pub const REPORT_JSON: &str = "build/signoff/dose-trace/report.json";
+
+/// Where the build records what it was built from and on how many workers.
+pub const RUN: &str = "run.json";
+
+#[derive(Debug, Serialize, Deserialize)]
+pub struct Run {
+    /// None where the tree is no git checkout
+    pub commit: Option<String>,
+    pub workers: usize,
+    pub cores: usize,
+}
+
+fn read_run(build: &Path) -> Result<Run> {
+    let path = build.join(RUN);
+    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}; run the build first", path.display()))?;
+    serde_json::from_str(&text).with_context(|| format!("cannot read {}", path.display()))
+}
 
 /// The commit the tree was built from, marked when it held uncommitted changes.
 pub fn commit(root: &Path) -> Result<String> {
@@ -92,7 +110,7 @@ pub fn summary(project: &Project) -> Result<()> {
     let record: Value = serde_json::from_str(&std::fs::read_to_string(project.build.join("characterisation.json")).context("no build record; run the build first")?)?;
     let verdict = report.get("verdict").and_then(Value::as_str).context("report.json has no verdict")?;
     let items = arc_items(&report)?;
-    let commit = commit(root)?;
+    let commit = read_run(&project.build)?.commit.context("the build was not run in a git checkout, so its figures name no commit")?;
     let median = report
         .pointer("/figures/kit_median_error_tt_extracted_pct")
         .and_then(Value::as_f64)
@@ -102,7 +120,7 @@ pub fn summary(project: &Project) -> Result<()> {
     writeln!(text, "# Summary\n")?;
     writeln!(
         text,
-        "The figures below come from `cargo run --release -- build`, `cargo run --release -- synth` and `signoff run signoff/dose-trace.toml` on commit {commit}, and were written by `cargo run --release -- report`. The sign-off verdict of that run was {verdict}.\n"
+        "The figures below come from `cargo run --release -- build`, `cargo run --release -- synth` and `signoff run signoff/dose-trace.toml` on commit {commit} (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was {verdict}.\n"
     )?;
     writeln!(text, "Arc errors are signoff's arcs items: the table against fresh ngspice runs at one grid point and one point between grid points for each arc and edge. An error is how far the table lies outside the span of ngspice values over the side states tried, so a value inside the span counts as zero. On the grid the table and signoff's run simulate the same point, so an on-grid error comes from how the two runs simulate and measure, not from interpolation.\n")?;
     writeln!(text, "The median error of the zero-dose corner tt against the kit's tt_025C_1v80 tables is {median:.2}% (bound 10%). The dose corners are not compared with the kit.\n")?;
@@ -178,7 +196,13 @@ pub fn bench(project: &Project) -> Result<()> {
         total.1 += runs;
     }
     let all: f64 = totals.values().map(|(seconds, _)| seconds).sum();
-    println!("total {all:.1} core-s on {} cores", std::thread::available_parallelism().map_or(1, |count| count.get()));
+    let run = read_run(&project.build)?;
+    println!(
+        "total {all:.1} core-s with {} workers on {} cores, commit {}",
+        run.workers,
+        run.cores,
+        run.commit.as_deref().unwrap_or("unknown (no git checkout)")
+    );
     Ok(())
 }
 
@@ -205,6 +229,18 @@ mod tests {
         let large = item(90.0, 100.0, 100.0);
         assert_eq!(worst([small.clone(), large.clone()].iter()).unwrap(), &large);
         assert_eq!(worst([large.clone(), small].iter()).unwrap(), &large);
+    }
+
+    #[test]
+    fn build_run_record_is_needed() {
+        let folder = std::env::temp_dir().join(format!("dose-trace-run-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        assert!(format!("{:#}", read_run(&folder).unwrap_err()).contains("run the build first"));
+        std::fs::write(folder.join(RUN), r#"{"commit": "ee0162d", "workers": 8, "cores": 8}"#).unwrap();
+        assert_eq!(read_run(&folder).unwrap().commit.as_deref(), Some("ee0162d"));
+        std::fs::write(folder.join(RUN), r#"{"commit": "ee0162d", "workers": "eight", "cores": 8}"#).unwrap();
+        assert!(read_run(&folder).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]
