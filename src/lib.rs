@@ -2,22 +2,15 @@ use std::path::Path;
 
 use anyhow::{Context, Result};
 
-pub mod build;
-pub mod cells;
-pub mod characterise;
-pub mod converge;
-pub mod devices;
+pub mod cell;
 pub mod dose;
+pub mod flow;
+pub mod grid;
 pub mod liberty;
-pub mod model;
-pub mod netlist;
-pub mod refine;
-pub mod report;
+pub mod procedure;
 pub mod spice;
-pub mod synth;
-pub mod table;
 
-/// Writes a whole file or nothing: a failed run leaves no partial file behind.
+/// a whole file or none, so a failed run leaves no partial file behind
 pub fn write_whole(path: &Path, text: &str) -> Result<()> {
     if let Some(folder) = path.parent() {
         std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;

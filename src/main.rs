@@ -3,7 +3,8 @@ use std::path::PathBuf;
 use anyhow::Result;
 use clap::{Parser, Subcommand};
 
-use dose_trace::build::{self, Project};
+use dose_trace::flow::build;
+use dose_trace::flow::project::Project;
 
 #[derive(Parser)]
 #[command(name = "dose-trace", about = "Liberty models of sky130_fd_sc_hd cells after total ionising dose")]
@@ -72,16 +73,16 @@ fn main() -> Result<()> {
             eprintln!("{} cell-corner jobs, {failed} left out", outcomes.len());
         }
         Action::Grid { only_cells } => build::grid(&project, &pick(only_cells, every_cell), workers, &root.join("config/grids.toml"))?,
-        Action::Refine { only_cells } => dose_trace::refine::refine(&project, &pick(only_cells, every_cell), workers, &root.join("config/grids.toml"))?,
+        Action::Refine { only_cells } => dose_trace::grid::refine::refine(&project, &pick(only_cells, every_cell), workers, &root.join("config/grids.toml"))?,
         Action::Converge { only_cells, step_fraction, fine_options } => {
-            dose_trace::converge::converge(&project, &pick(only_cells, every_cell), workers, step_fraction, fine_options)?
+            dose_trace::grid::converge::converge(&project, &pick(only_cells, every_cell), workers, step_fraction, fine_options)?
         }
         Action::Synth => {
             let corners: Vec<String> = project.corners.iter().map(|corner| corner.name.clone()).collect();
-            dose_trace::synth::map_corners(&project.build, &corners)?;
+            dose_trace::flow::synth::map_corners(&project.build, &corners)?;
         }
-        Action::Bench => dose_trace::report::bench(&project)?,
-        Action::Report => dose_trace::report::summary(&project)?,
+        Action::Bench => dose_trace::flow::bench::bench(&project)?,
+        Action::Report => dose_trace::flow::report::summary(&project)?,
     }
     Ok(())
 }

@@ -3,9 +3,9 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::time::{Duration, Instant};
 
-use dose_trace::devices;
+use dose_trace::dose::devices;
+use dose_trace::dose::netlist::{Form, Netlist};
 use dose_trace::dose::{self, DoseFile};
-use dose_trace::netlist::{Form, Netlist};
 
 const NGSPICE_TIMEOUT: Duration = Duration::from_secs(300);
 const SPICEINIT: &str = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n";

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use dose_trace::liberty::{render, write_library};
-use dose_trace::model::{Arc, Cell, Corner, InputPin, Library, OutputPin, Sense, Table};
+use dose_trace::liberty::model::{Cell, Corner, InputPin, Library, OutputPin, Table, Timing, TimingSense, TimingType};
 
 const SLEWS: [f64; 3] = [1e-11, 1.224745e-10, 1.5e-9];
 const LOADS: [f64; 4] = [5e-16, 3.565333e-15, 2.54232e-14, 1.81284e-13];
@@ -24,10 +24,11 @@ fn table(serial: usize) -> Table {
     }
 }
 
-fn arc(related_pin: &str, sense: Sense, serial: usize) -> Arc {
-    Arc {
+fn arc(related_pin: &str, sense: TimingSense, serial: usize) -> Timing {
+    Timing {
         related_pin: related_pin.into(),
-        sense,
+        timing_sense: sense,
+        timing_type: TimingType::Combinational,
         cell_rise: table(serial * 4),
         cell_fall: table(serial * 4 + 1),
         rise_transition: table(serial * 4 + 2),
@@ -52,7 +53,7 @@ fn sample() -> Library {
             name: "Y".into(),
             function: "!A".into(),
             max_capacitance: 1.81284e-13,
-            arcs: vec![arc("A", Sense::NegativeUnate, 0)],
+            timing: vec![arc("A", TimingSense::NegativeUnate, 0)],
         }],
     };
     let and_or = Cell {
@@ -67,10 +68,10 @@ fn sample() -> Library {
             name: "Y".into(),
             function: "(!A1&!B1) | (!A2&!B1)".into(),
             max_capacitance: 1.20e-13,
-            arcs: vec![
-                arc("A1", Sense::NegativeUnate, 1),
-                arc("A2", Sense::NegativeUnate, 2),
-                arc("B1", Sense::NegativeUnate, 3),
+            timing: vec![
+                arc("A1", TimingSense::NegativeUnate, 1),
+                arc("A2", TimingSense::NegativeUnate, 2),
+                arc("B1", TimingSense::NegativeUnate, 3),
             ],
         }],
     };
@@ -166,7 +167,7 @@ fn opensta_reads_sample() {
     // a rising input comes first and every arc is negative unate
     let mut lookups = Vec::new();
     for cell in &sample.cells {
-        for arc in &cell.outputs[0].arcs {
+        for arc in &cell.outputs[0].timing {
             for table in [
                 &arc.cell_fall,
                 &arc.fall_transition,
@@ -202,7 +203,7 @@ fn bad_tables_write_nothing() {
     let mut cases: Vec<(&str, Library, &str)> = Vec::new();
 
     let mut library = sample();
-    library.cells[1].outputs[0].arcs[2].fall_transition.values[2][3] = f64::NAN;
+    library.cells[1].outputs[0].timing[2].fall_transition.values[2][3] = f64::NAN;
     cases.push((
         "nan",
         library,
@@ -210,15 +211,15 @@ fn bad_tables_write_nothing() {
     ));
 
     let mut library = sample();
-    library.cells[0].outputs[0].arcs[0].cell_fall.values[1].pop();
+    library.cells[0].outputs[0].timing[0].cell_fall.values[1].pop();
     cases.push(("shape", library, "row 1 has 3 values for 4 loads"));
 
     let mut library = sample();
-    library.cells[1].outputs[0].arcs[1].cell_rise.slews.reverse();
+    library.cells[1].outputs[0].timing[1].cell_rise.slews.reverse();
     cases.push(("decreasing", library, "index_1 is not strictly increasing at point 1"));
 
     let mut library = sample();
-    library.cells[0].outputs[0].arcs[0].rise_transition.values[0][0] = -1e-18;
+    library.cells[0].outputs[0].timing[0].rise_transition.values[0][0] = -1e-18;
     cases.push(("negative", library, "rise_transition value [0][0] is negative"));
 
     let mut library = sample();
@@ -242,15 +243,15 @@ fn bad_tables_write_nothing() {
 #[test]
 fn limits_just_inside_pass() {
     let mut library = sample();
-    library.cells[0].outputs[0].arcs[0].rise_transition.values[0][0] = 0.0;
-    library.cells[0].outputs[0].arcs[0].cell_rise.slews[0] = 0.0;
+    library.cells[0].outputs[0].timing[0].rise_transition.values[0][0] = 0.0;
+    library.cells[0].outputs[0].timing[0].cell_rise.slews[0] = 0.0;
     assert!(render(&library).is_ok());
 }
 
 #[test]
 fn units_by_hand() {
     let mut library = sample();
-    library.cells[0].outputs[0].arcs[0].cell_rise.values[2][3] = 1.234e-10;
+    library.cells[0].outputs[0].timing[0].cell_rise.values[2][3] = 1.234e-10;
     library.cells[0].inputs[0].rise_capacitance = 2.5e-15;
     library.cells[0].inputs[0].fall_capacitance = 2.5e-15;
     let text = render(&library).unwrap();

@@ -2,8 +2,8 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use dose_trace::liberty::write_library;
-use dose_trace::model::{Arc, Cell, Corner, InputPin, Library, OutputPin, Sense, Table};
-use dose_trace::synth::{Mapping, RECORD, map, map_corners};
+use dose_trace::liberty::model::{Cell, Corner, InputPin, Library, OutputPin, Table, Timing, TimingSense, TimingType};
+use dose_trace::flow::synth::{Mapping, RECORD, map, map_corners};
 
 const SLEWS: [f64; 2] = [1e-11, 1.5e-9];
 const LOADS: [f64; 3] = [5e-16, 1e-14, 1.8e-13];
@@ -22,10 +22,11 @@ fn table(start: f64) -> Table {
     }
 }
 
-fn arc(related_pin: &str, sense: Sense, delay: f64) -> Arc {
-    Arc {
+fn arc(related_pin: &str, sense: TimingSense, delay: f64) -> Timing {
+    Timing {
         related_pin: related_pin.into(),
-        sense,
+        timing_sense: sense,
+        timing_type: TimingType::Combinational,
         cell_rise: table(delay * 1.2),
         cell_fall: table(delay),
         rise_transition: table(delay * 1.5),
@@ -33,7 +34,7 @@ fn arc(related_pin: &str, sense: Sense, delay: f64) -> Arc {
     }
 }
 
-fn cell(name: &str, area: f64, inputs: &[&str], function: &str, sense: Sense, delay: f64) -> Cell {
+fn cell(name: &str, area: f64, inputs: &[&str], function: &str, sense: TimingSense, delay: f64) -> Cell {
     Cell {
         name: format!("sky130_fd_sc_hd__{name}"),
         area,
@@ -49,17 +50,17 @@ fn cell(name: &str, area: f64, inputs: &[&str], function: &str, sense: Sense, de
             name: "Y".into(),
             function: function.into(),
             max_capacitance: 1.8e-13,
-            arcs: inputs.iter().map(|pin| arc(pin, sense, delay)).collect(),
+            timing: inputs.iter().map(|pin| arc(pin, sense, delay)).collect(),
         }],
     }
 }
 
 fn inverter() -> Cell {
-    cell("inv_1", 3.7536, &["A"], "!A", Sense::NegativeUnate, 3e-11)
+    cell("inv_1", 3.7536, &["A"], "!A", TimingSense::NegativeUnate, 3e-11)
 }
 
 fn nand() -> Cell {
-    cell("nand2_1", 3.7536, &["A", "B"], "!(A&B)", Sense::NegativeUnate, 4e-11)
+    cell("nand2_1", 3.7536, &["A", "B"], "!(A&B)", TimingSense::NegativeUnate, 4e-11)
 }
 
 fn and_or_invert() -> Cell {
@@ -68,13 +69,13 @@ fn and_or_invert() -> Cell {
         5.0048,
         &["A1", "A2", "B1"],
         "!((A1&A2) | B1)",
-        Sense::NegativeUnate,
+        TimingSense::NegativeUnate,
         6e-11,
     )
 }
 
 fn buffer() -> Cell {
-    let mut buffer = cell("buf_8", 15.0144, &["A"], "A", Sense::PositiveUnate, 9e-11);
+    let mut buffer = cell("buf_8", 15.0144, &["A"], "A", TimingSense::PositiveUnate, 9e-11);
     buffer.outputs[0].name = "X".into();
     buffer
 }

@@ -3,9 +3,9 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 
-use crate::netlist::{COPY_SUFFIX, KIT_PREFIX};
+use super::netlist::{COPY_SUFFIX, KIT_PREFIX};
 
-/// The combined sky130 model library, which loads several times faster than libs.tech/ngspice.
+// the combined library loads several times faster than libs.tech/ngspice
 pub fn model_library() -> Result<PathBuf> {
     let root = std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?;
     let path = Path::new(&root).join("sky130A/libs.tech/combined/sky130.lib.spice");
@@ -15,7 +15,7 @@ pub fn model_library() -> Result<PathBuf> {
     Ok(path)
 }
 
-/// Every file that a section of the model library loads, in order.
+/// files a library section loads, in order
 pub fn section_files(library: &Path, section: &str) -> Result<Vec<PathBuf>> {
     let text = std::fs::read_to_string(library).with_context(|| format!("cannot read {}", library.display()))?;
     let mut inside = false;
@@ -47,7 +47,7 @@ fn walk(path: &Path, found: &mut Vec<PathBuf>) -> Result<()> {
     Ok(())
 }
 
-/// The text of a subcircuit, from its .subckt line to its .ends line.
+/// .subckt line to .ends line
 pub fn find_subcircuit(files: &[PathBuf], name: &str) -> Result<String> {
     for file in files {
         let text = std::fs::read_to_string(file)?;
@@ -71,7 +71,7 @@ pub fn find_subcircuit(files: &[PathBuf], name: &str) -> Result<String> {
     bail!("the kit's models have no subcircuit {name}")
 }
 
-/// The kit's subcircuit under a new name, with mulu0 passed to its one inner device.
+/// renamed copy passing mulu0 inward
 pub fn mobility_copy(text: &str, name: &str) -> Result<String> {
     let copy_name = format!("{name}{COPY_SUFFIX}");
     let mut out = Vec::new();
@@ -103,7 +103,7 @@ pub fn mobility_copy(text: &str, name: &str) -> Result<String> {
     Ok(out.join("\n") + "\n")
 }
 
-/// The (lmin, lmax, wmin, wmax) of each model bin in a subcircuit, in metres.
+/// (lmin, lmax, wmin, wmax) of each bin, in metres
 pub fn bins(text: &str) -> Vec<[f64; 4]> {
     let mut found = Vec::new();
     let mut current: BTreeMap<&str, f64> = BTreeMap::new();
@@ -133,14 +133,14 @@ pub fn bins(text: &str) -> Vec<[f64; 4]> {
     found
 }
 
-/// Whether a device of this width and length, in microns, has a model bin.
+/// width and length in microns
 pub fn in_bins(bins: &[[f64; 4]], width_um: f64, length_um: f64) -> bool {
     let (w, l) = (width_um * 1e-6, length_um * 1e-6);
     let slack = 1e-12;
     bins.iter().any(|[lmin, lmax, wmin, wmax]| l >= lmin - slack && l <= lmax + slack && w >= wmin - slack && w <= wmax + slack)
 }
 
-/// The oxide thickness of a kit device's first model card, in nm.
+/// toxe of the first model card, in nm
 pub fn kit_tox_nm(text: &str) -> Option<f64> {
     let at = text.find("toxe")?;
     let rest = text[at + 4..].trim_start().strip_prefix('=')?.trim_start().trim_start_matches('{');
@@ -151,7 +151,7 @@ pub fn kit_tox_nm(text: &str) -> Option<f64> {
     number.parse::<f64>().ok().map(|metres| metres * 1e9)
 }
 
-/// Writes the mobility-capable copies of the device types used, for one process corner.
+/// mobility copies for one process corner
 pub fn write_models(process: &str, types: &[String], out: &Path) -> Result<()> {
     let files = section_files(&model_library()?, process)?;
     let mut text = format!("* mobility-capable copies of the kit's devices at process corner {process}, written by dose-trace\n");

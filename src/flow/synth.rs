@@ -9,18 +9,18 @@ use serde::{Deserialize, Serialize};
 const DESIGN: &str = "small.v";
 const TOP: &str = "adder_mux";
 
-/// scorr in the default abc script warns that a design without registers gives it nothing to do,
-/// and the Liberty reader of abc says which multi-output cells (fa_1) it leaves out of mapping.
+// scorr in abc's default script warns on a design without registers, and abc's Liberty reader
+// names the multi-output cells (fa_1) that it leaves out of mapping
 const EXPLAINED: [&str; 2] = ["ABC: Warning: The network is combinational", "multi-output cells (for example, \""];
 
 const ABC_NEEDS: &str = "abc stops or crashes on a library without an inverter and a two-input AND, NAND, OR or NOR gate, \
      and on one with fewer than three cell functions";
 
-/// synth/small.v after mapping, as the stat -liberty report of Yosys gives it.
+/// stat -liberty of the mapped design
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Mapping {
     pub cells: usize,
-    /// chip area in the area unit of the library (square micrometres in sky130)
+    /// in the library's area unit (um^2 in sky130)
     pub area: f64,
     pub by_cell: BTreeMap<String, usize>,
 }
@@ -34,18 +34,14 @@ struct Script {
     netlist: String,
 }
 
-/// Maps synth/small.v with abc onto the cells of one Liberty file. The run folder keeps the
-/// script that ran, the Yosys log, the stat report and the mapped netlist.
+/// the run folder keeps the script, the log, the stat report and the netlist
 pub fn map(library: &Path, out_folder: &Path) -> Result<Mapping> {
     run("yosys", library, out_folder)
 }
 
-/// Where `dose-trace synth` records the mapping of every corner.
 pub const RECORD: &str = "synth/mapping.json";
 
-/// Maps synth/small.v with the Liberty file of every corner, each in its own run folder
-/// build/synth/CORNER, and records the cell count and area of each. Every corner is tried;
-/// the command fails if any of them has no library or does not map.
+/// every corner is tried, and one that does not map fails the command
 pub fn map_corners(build: &Path, corners: &[String]) -> Result<BTreeMap<String, Mapping>> {
     let mut mapped = BTreeMap::new();
     let mut failed = Vec::new();
@@ -165,7 +161,7 @@ fn complaints(text: &str) -> Vec<&str> {
         .collect()
 }
 
-/// The script quotes every path, so a path must not hold a quote or a line break.
+// the script quotes every path
 fn quotable(path: &Path) -> Result<String> {
     let text = path
         .to_str()
@@ -177,8 +173,7 @@ fn quotable(path: &Path) -> Result<String> {
     Ok(text.to_string())
 }
 
-/// Reads the table form of stat -liberty printed by Yosys 0.69. Every line must be recognised,
-/// and every cell needs an area from the library.
+/// the table form of Yosys 0.69, every line recognised
 fn parse_stat(text: &str, top: &str) -> Result<Mapping> {
     let mut modules = Vec::new();
     let mut total: Option<(usize, f64)> = None;

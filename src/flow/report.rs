@@ -1,47 +1,16 @@
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
-use std::process::Command;
 
 use anyhow::{Context, Result, bail};
-use serde::{Deserialize, Serialize};
 use serde_json::Value;
 
-use crate::build::Project;
+use super::project::Project;
+use super::record::read_run;
 
 pub const REPORT_JSON: &str = "build/signoff/dose-trace/report.json";
 
-/// Where the build records what it was built from and on how many workers.
-pub const RUN: &str = "run.json";
-
-#[derive(Debug, Serialize, Deserialize)]
-pub struct Run {
-    /// None where the tree is no git checkout
-    pub commit: Option<String>,
-    pub workers: usize,
-    pub cores: usize,
-}
-
-fn read_run(build: &Path) -> Result<Run> {
-    let path = build.join(RUN);
-    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}; run the build first", path.display()))?;
-    serde_json::from_str(&text).with_context(|| format!("cannot read {}", path.display()))
-}
-
-/// The commit the tree was built from, marked when it held uncommitted changes.
-pub fn commit(root: &Path) -> Result<String> {
-    let output = Command::new("git")
-        .args(["describe", "--always", "--dirty", "--abbrev=12"])
-        .current_dir(root)
-        .output()
-        .context("cannot run git")?;
-    if !output.status.success() {
-        bail!("git describe failed");
-    }
-    Ok(String::from_utf8_lossy(&output.stdout).trim().to_string())
-}
-
-/// One arcs item of signoff's report: the table's value and the span ngspice gave.
+/// one arcs item of signoff's report
 #[derive(Debug, Clone, PartialEq)]
 pub struct ArcItem {
     pub cell: String,
@@ -53,7 +22,7 @@ pub struct ArcItem {
 }
 
 impl ArcItem {
-    /// How far the table lies outside the span ngspice gave, in ps and as a share of the nearer end.
+    /// distance outside the ngspice span, in ps and as a share of its nearer end
     pub fn error(&self) -> (f64, f64) {
         let (low, high) = self.ngspice_ps;
         let nearer = if self.table_ps < low { low } else if self.table_ps > high { high } else { self.table_ps };
@@ -96,7 +65,7 @@ pub fn arc_items(report: &Value) -> Result<Vec<ArcItem>> {
     Ok(found)
 }
 
-/// The item with the largest error by share, or None.
+/// largest error by share
 pub fn worst<'a>(items: impl Iterator<Item = &'a ArcItem>) -> Option<&'a ArcItem> {
     items.max_by(|a, b| a.error().1.abs().total_cmp(&b.error().1.abs()))
 }
@@ -131,7 +100,7 @@ pub fn summary(project: &Project) -> Result<()> {
     writeln!(text, "| Corner | Cells | Area (um^2) | Cells by kind |")?;
     writeln!(text, "|---|---|---|---|")?;
     for corner in &project.corners {
-        let mapping = mapped.get(&corner.name).with_context(|| format!("{} has no mapping of {}", crate::synth::RECORD, corner.name))?;
+        let mapping = mapped.get(&corner.name).with_context(|| format!("{} has no mapping of {}", super::synth::RECORD, corner.name))?;
         let kinds: Vec<String> = mapping.by_cell.iter().map(|(cell, count)| format!("{count} {}", cell.trim_start_matches("sky130_fd_sc_hd__"))).collect();
         writeln!(text, "| {} | {} | {:.4} | {} |", corner.name, mapping.cells, mapping.area, kinds.join(", "))?;
     }
@@ -174,36 +143,10 @@ pub fn summary(project: &Project) -> Result<()> {
     crate::write_whole(&root.join("reports/summary.md"), &text)
 }
 
-fn read_mapping(build: &Path) -> Result<BTreeMap<String, crate::synth::Mapping>> {
-    let path = build.join(crate::synth::RECORD);
+fn read_mapping(build: &Path) -> Result<BTreeMap<String, super::synth::Mapping>> {
+    let path = build.join(super::synth::RECORD);
     let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}; run dose-trace synth first", path.display()))?;
     serde_json::from_str(&text).with_context(|| format!("cannot read {}", path.display()))
-}
-
-pub fn bench(project: &Project) -> Result<()> {
-    let record: Value = serde_json::from_str(&std::fs::read_to_string(project.build.join("characterisation.json")).context("no build record; run the build first")?)?;
-    let mut totals: BTreeMap<String, (f64, u64)> = BTreeMap::new();
-    println!("{:<28} {:<8} {:>6} {:>10} {:>10}", "cell", "corner", "runs", "processes", "core-s");
-    for outcome in record.as_array().context("the build record is no list")? {
-        let cell = outcome.get("cell").and_then(Value::as_str).unwrap_or("?");
-        let corner = outcome.get("corner").and_then(Value::as_str).unwrap_or("?");
-        let runs = outcome.pointer("/record/runs").and_then(Value::as_u64).unwrap_or(0);
-        let processes = outcome.pointer("/record/processes").and_then(Value::as_u64).unwrap_or(0);
-        let seconds = outcome.pointer("/record/core_seconds").and_then(Value::as_f64).unwrap_or(0.0);
-        println!("{cell:<28} {corner:<8} {runs:>6} {processes:>10} {seconds:>10.1}");
-        let total = totals.entry(corner.to_string()).or_default();
-        total.0 += seconds;
-        total.1 += runs;
-    }
-    let all: f64 = totals.values().map(|(seconds, _)| seconds).sum();
-    let run = read_run(&project.build)?;
-    println!(
-        "total {all:.1} core-s with {} workers on {} cores, commit {}",
-        run.workers,
-        run.cores,
-        run.commit.as_deref().unwrap_or("unknown (no git checkout)")
-    );
-    Ok(())
 }
 
 #[cfg(test)]
@@ -229,18 +172,6 @@ mod tests {
         let large = item(90.0, 100.0, 100.0);
         assert_eq!(worst([small.clone(), large.clone()].iter()).unwrap(), &large);
         assert_eq!(worst([large.clone(), small].iter()).unwrap(), &large);
-    }
-
-    #[test]
-    fn build_run_record_is_needed() {
-        let folder = std::env::temp_dir().join(format!("dose-trace-run-{}", std::process::id()));
-        std::fs::create_dir_all(&folder).unwrap();
-        assert!(format!("{:#}", read_run(&folder).unwrap_err()).contains("run the build first"));
-        std::fs::write(folder.join(RUN), r#"{"commit": "ee0162d", "workers": 8, "cores": 8}"#).unwrap();
-        assert_eq!(read_run(&folder).unwrap().commit.as_deref(), Some("ee0162d"));
-        std::fs::write(folder.join(RUN), r#"{"commit": "ee0162d", "workers": "eight", "cores": 8}"#).unwrap();
-        assert!(read_run(&folder).is_err());
-        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

@@ -4,14 +4,13 @@ use std::path::Path;
 
 use anyhow::{Result, bail, ensure};
 
-use crate::model::{Arc, Cell, Corner, Library, OutputPin, Table};
+use super::model::{Cell, Corner, Library, OutputPin, Table, Timing};
 
 const NANOSECONDS: f64 = 1e9;
 const PICOFARADS: f64 = 1e12;
 const SIGNIFICANT_DIGITS: i32 = 7;
 const MAX_TRANSITION: &str = "1.5";
 
-/// Renders the library first and writes the file only when that succeeded.
 pub fn write_library(library: &Library, path: &Path) -> Result<()> {
     let text = render(library)?;
     crate::write_whole(path, &text)
@@ -225,30 +224,30 @@ fn render_output(cell: &Cell, pin: &OutputPin, grids: &mut Grids, text: &mut Str
     writeln!(text, "      max_transition : {MAX_TRANSITION};")?;
     writeln!(text, "      related_power_pin : \"VPWR\";")?;
     writeln!(text, "      related_ground_pin : \"VGND\";")?;
-    for arc in &pin.arcs {
-        render_arc(cell, &place, arc, grids, text)?;
+    for timing in &pin.timing {
+        render_timing(cell, &place, timing, grids, text)?;
     }
     writeln!(text, "    }}")?;
     Ok(())
 }
 
-fn render_arc(cell: &Cell, place: &str, arc: &Arc, grids: &mut Grids, text: &mut String) -> Result<()> {
-    let place = format!("{place} arc from {}", arc.related_pin);
+fn render_timing(cell: &Cell, place: &str, timing: &Timing, grids: &mut Grids, text: &mut String) -> Result<()> {
+    let place = format!("{place} arc from {}", timing.related_pin);
     ensure!(
-        cell.inputs.iter().any(|input| input.name == arc.related_pin),
+        cell.inputs.iter().any(|input| input.name == timing.related_pin),
         "{place}: {} is not an input of the cell",
-        arc.related_pin
+        timing.related_pin
     );
 
     writeln!(text, "      timing () {{")?;
-    writeln!(text, "        related_pin : \"{}\";", arc.related_pin)?;
-    writeln!(text, "        timing_sense : \"{}\";", arc.sense.liberty())?;
-    writeln!(text, "        timing_type : \"combinational\";")?;
+    writeln!(text, "        related_pin : \"{}\";", timing.related_pin)?;
+    writeln!(text, "        timing_sense : \"{}\";", timing.timing_sense.liberty())?;
+    writeln!(text, "        timing_type : \"{}\";", timing.timing_type.liberty())?;
     let tables = [
-        ("cell_rise", &arc.cell_rise),
-        ("cell_fall", &arc.cell_fall),
-        ("rise_transition", &arc.rise_transition),
-        ("fall_transition", &arc.fall_transition),
+        ("cell_rise", &timing.cell_rise),
+        ("cell_fall", &timing.cell_fall),
+        ("rise_transition", &timing.rise_transition),
+        ("fall_transition", &timing.fall_transition),
     ];
     for (kind, table) in tables {
         // a delay may be negative where a slow input crosses 50% after a light output
@@ -333,8 +332,8 @@ impl RenderedTable {
     }
 }
 
-/// Compares the printed numbers, because two points closer than the printed precision
-/// would otherwise reach the reader as a repeated index.
+// the printed numbers are compared, because two points closer than the printed
+// precision would otherwise reach the reader as a repeated index
 fn render_index(place: &str, points: &[f64], scale: f64) -> Result<Vec<String>> {
     ensure!(!points.is_empty(), "{place} is empty");
     let mut printed: Vec<String> = Vec::new();
@@ -378,7 +377,7 @@ fn check_identifier(kind: &str, name: &str) -> Result<()> {
     Ok(())
 }
 
-/// About seven significant digits in plain decimal, switching to an exponent far from unity.
+/// seven significant digits, plain near unity
 fn decimal(value: f64) -> String {
     if value == 0.0 {
         return "0".to_string();
@@ -415,7 +414,7 @@ mod tests {
     use std::collections::BTreeMap;
 
     use super::*;
-    use crate::model::{InputPin, Sense};
+    use crate::liberty::model::{InputPin, TimingSense, TimingType};
 
     fn table(offset: f64) -> Table {
         Table {
@@ -432,9 +431,10 @@ mod tests {
     }
 
     fn inverter() -> Library {
-        let arc = Arc {
+        let timing = Timing {
             related_pin: "A".into(),
-            sense: Sense::NegativeUnate,
+            timing_sense: TimingSense::NegativeUnate,
+            timing_type: TimingType::Combinational,
             cell_rise: table(1e-10),
             cell_fall: table(2e-10),
             rise_transition: table(3e-10),
@@ -460,14 +460,14 @@ mod tests {
                     name: "Y".into(),
                     function: "!A".into(),
                     max_capacitance: 1.81284e-13,
-                    arcs: vec![arc],
+                    timing: vec![timing],
                 }],
             }],
         }
     }
 
     fn cell_rise(library: &mut Library) -> &mut Table {
-        &mut library.cells[0].outputs[0].arcs[0].cell_rise
+        &mut library.cells[0].outputs[0].timing[0].cell_rise
     }
 
     fn error(library: &Library) -> String {
@@ -517,7 +517,17 @@ mod tests {
             text.contains("values (\"0.1, 0.11\", \\\n            \"0.12, 0.13\", \\\n            \"0.14, 0.15\");")
         );
         assert!(text.contains("timing_sense : \"negative_unate\";"));
+        assert!(text.contains("timing_type : \"combinational\";"));
         assert!(text.ends_with("  }\n}\n"));
+    }
+
+    #[test]
+    fn timing_type_by_its_liberty_name() {
+        let mut library = inverter();
+        library.cells[0].outputs[0].timing[0].timing_type = TimingType::ThreeStateEnable;
+        let text = render(&library).unwrap();
+        assert!(text.contains("timing_type : \"three_state_enable\";"));
+        assert!(!text.contains("combinational"));
     }
 
     #[test]
@@ -537,13 +547,13 @@ mod tests {
         assert!(render(&library).is_ok());
         cell_rise(&mut library).values[1][1] = -1e-18;
         assert!(render(&library).is_ok());
-        library.cells[0].outputs[0].arcs[0].rise_transition.values[1][1] = -1e-18;
+        library.cells[0].outputs[0].timing[0].rise_transition.values[1][1] = -1e-18;
         assert!(
             error(&library).contains("rise_transition value [1][1] is negative"),
             "{}",
             error(&library)
         );
-        library.cells[0].outputs[0].arcs[0].rise_transition.values[1][1] = 0.0;
+        library.cells[0].outputs[0].timing[0].rise_transition.values[1][1] = 0.0;
         cell_rise(&mut library).values[1][1] = f64::NAN;
         assert!(error(&library).contains("value [1][1] is NaN"));
         cell_rise(&mut library).values[1][1] = f64::INFINITY;
@@ -612,7 +622,7 @@ mod tests {
         assert!(error(&library).contains("has no name"));
 
         let mut library = inverter();
-        library.cells[0].outputs[0].arcs[0].related_pin = "B".into();
+        library.cells[0].outputs[0].timing[0].related_pin = "B".into();
         assert!(error(&library).contains("B is not an input of the cell"));
 
         let mut library = inverter();

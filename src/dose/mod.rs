@@ -4,6 +4,9 @@ use std::path::Path;
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
 
+pub mod devices;
+pub mod netlist;
+
 pub const CHARGE: f64 = 1.602176634e-19;
 pub const EPSILON_0: f64 = 8.8541878128e-12;
 pub const EPSILON_OX: f64 = 3.9;
@@ -49,7 +52,7 @@ pub struct DoseFile {
     pub point: BTreeMap<String, BTreeMap<String, Densities>>,
 }
 
-/// What one device type gets at one dose point.
+/// one device type at one dose point
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Shift {
     pub gate_volts: f64,
@@ -57,13 +60,13 @@ pub struct Shift {
     pub sidewall_gate_volts: Option<f64>,
 }
 
-/// Threshold shift from oxide-trapped charge, dV = -(q / C_ox) dN_ot, with dN_ot in cm^-2.
+/// dV = -(q / C_ox) dN_ot, dN_ot in cm^-2
 pub fn threshold_shift(tox_nm: f64, dn_ot: f64) -> f64 {
     let cox = EPSILON_OX * EPSILON_0 / (tox_nm * 1e-9);
     -CHARGE * dn_ot * 1e4 / cox
 }
 
-/// Mobility factor from interface traps, mu / mu0 = 1 / (1 + alpha dN_it).
+/// mu / mu0 = 1 / (1 + alpha dN_it)
 pub fn mobility_factor(alpha_cm2: f64, dn_it: f64) -> f64 {
     1.0 / (1.0 + alpha_cm2 * dn_it)
 }
@@ -165,7 +168,7 @@ impl DoseFile {
         Ok(self.device(device)?.shift(&self.densities(point, device)?))
     }
 
-    /// The .param lines of the raw inputs, for decks that evaluate the dose formulas themselves.
+    /// raw inputs as .param lines
     pub fn parameters(&self, point: &str) -> Result<Vec<String>> {
         let mut lines = Vec::new();
         for (name, device) in &self.device {

@@ -3,12 +3,12 @@ use std::path::Path;
 
 use anyhow::{Context, Result, bail};
 
-use crate::dose::{DoseFile, Polarity};
+use super::{DoseFile, Polarity};
 
 pub const KIT_PREFIX: &str = "sky130_fd_pr__";
 pub const COPY_SUFFIX: &str = "__tid";
 
-/// A netlist as logical lines, with continuation lines joined.
+/// logical lines, continuations joined
 #[derive(Debug, Clone)]
 pub struct Netlist {
     pub lines: Vec<String>,
@@ -25,7 +25,7 @@ pub struct Transistor {
     pub parameters: Vec<(String, String)>,
 }
 
-/// How the shifts are written: as numbers, or as parameter expressions that the deck evaluates.
+/// shifts as numbers or as deck expressions
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Form {
     Numeric,
@@ -62,7 +62,7 @@ impl Netlist {
         Ok(netlist)
     }
 
-    /// (name, ports) of the first .subckt.
+    /// name and ports of the first .subckt
     pub fn subcircuit(&self) -> Option<(String, Vec<String>)> {
         self.lines.iter().find_map(|line| {
             let words: Vec<&str> = line.split_whitespace().collect();
@@ -94,12 +94,12 @@ impl Netlist {
         self.lines.iter().filter_map(|line| transistor(line).transpose()).collect()
     }
 
-    /// The kit device types used, short names without the kit prefix.
+    /// kit device types, without the prefix
     pub fn device_types(&self) -> Result<BTreeSet<String>> {
         Ok(self.transistors()?.into_iter().map(|transistor| transistor.device).collect())
     }
 
-    /// A copy with every transistor moved onto its gate source and its mobility-capable model.
+    /// every transistor on its gate source and mobility copy
     pub fn modify(&self, dose: &DoseFile, point: &str, form: Form) -> Result<String> {
         let nets = self.nets();
         let mut out = Vec::new();
@@ -161,7 +161,7 @@ fn join(parameters: &[(String, String)]) -> String {
     parameters.iter().map(|(key, value)| format!("{key}={value}")).collect::<Vec<_>>().join(" ")
 }
 
-/// A subcircuit call of a kit transistor, or None for any other line.
+/// a kit transistor call, or None
 pub fn transistor(line: &str) -> Result<Option<Transistor>> {
     let words: Vec<&str> = line.split_whitespace().collect();
     let Some(first) = words.first() else { return Ok(None) };

@@ -3,22 +3,23 @@ use std::path::Path;
 
 use anyhow::{Context, Result};
 
-use crate::build::{GridEntry, GridFile, Project, grid_of, pool, read_grids};
-use crate::characterise::{self, Edges, Grid, Record};
-use crate::table::interpolate;
+use super::{Grid, GridEntry, grid_of, interpolate, read_grids, write_grids};
+use crate::flow::pool::pool;
+use crate::flow::project::Project;
+use crate::procedure::{self, Edges, Record};
 
 pub const BOUND_PCT: f64 = 2.0;
 pub const BOUND_SECONDS: f64 = 1e-12;
 pub const MOST_POINTS: usize = 12;
 const MOST_ROUNDS: usize = 4;
 
-/// How far a midpoint lies from the interpolated value, as a share of what is allowed.
+/// midpoint error as a share of what is allowed
 pub fn miss(simulated: f64, interpolated: f64) -> f64 {
     (simulated - interpolated).abs() / (BOUND_PCT / 100.0 * simulated.abs()).max(BOUND_SECONDS)
 }
 
 /// The intervals to split, worst first, while the axis stays within the most points.
-/// misses[k] is the worst miss of interval k; one above 1 needs its midpoint.
+/// misses[k] is the worst miss of interval k, and one above 1 needs its midpoint.
 pub fn intervals_to_split(points: usize, misses: &[f64]) -> (Vec<usize>, Vec<usize>) {
     let mut failing: Vec<usize> = (0..misses.len()).filter(|at| misses[*at] > 1.0).collect();
     failing.sort_by(|a, b| misses[*b].total_cmp(&misses[*a]));
@@ -43,14 +44,14 @@ fn split(axis: &[f64], intervals: &[usize]) -> Vec<f64> {
     out
 }
 
-/// Cell, corner, arc, side state, slew and load: two cells share arc numbers and grid values, so the cell is part of the key.
+// two cells can share arc numbers and grid values, so the cell is part of the key
 type Key = (String, String, usize, usize, u64, u64);
 
 fn key(cell: &str, corner: &str, arc: usize, state: usize, slew: f64, load: f64) -> Key {
     (cell.to_string(), corner.to_string(), arc, state, slew.to_bits(), load.to_bits())
 }
 
-/// The four table values (rise and fall delay, rise and fall slew), largest over the side states.
+/// rise and fall delay, rise and fall slew, largest over the side states
 fn values(cache: &BTreeMap<Key, Edges>, cell: &str, corner: &str, arc: usize, states: usize, slew: f64, load: f64) -> Result<[f64; 4]> {
     let mut kept = [f64::NEG_INFINITY; 4];
     for state in 0..states {
@@ -67,7 +68,7 @@ struct Axes {
     load: Vec<f64>,
 }
 
-/// Worst miss of each slew and load interval of one output, over its arcs, tables and the refined corners.
+/// worst miss of each interval over arcs, tables and corners
 fn misses(cache: &BTreeMap<Key, Edges>, cell: &str, corners: &[String], arcs: &[(usize, usize)], grid: &Grid) -> Result<Axes> {
     let mut found = Axes { slew: vec![0.0; grid.slews.len() - 1], load: vec![0.0; grid.loads.len() - 1] };
     for corner in corners {
@@ -103,7 +104,6 @@ fn misses(cache: &BTreeMap<Key, Edges>, cell: &str, corners: &[String], arcs: &[
     Ok(found)
 }
 
-/// Adds grid points where the midpoint of an interval misses bilinear interpolation, and rewrites the grid file.
 pub fn refine(project: &Project, cells: &[String], workers: usize, out: &Path) -> Result<()> {
     let mut grids = read_grids(out)?;
     let corners: Vec<String> = project.corners.iter().map(|corner| corner.name.clone()).collect();
@@ -122,7 +122,7 @@ pub fn refine(project: &Project, cells: &[String], workers: usize, out: &Path) -
             for corner in &corners {
                 let corner = corner.as_str();
                 let setup = project.setup(cell, corner, grid.clone(), "refine")?;
-                let arcs = characterise::arcs_of(&setup)?;
+                let arcs = procedure::arcs_of(&setup)?;
                 let mut points = Vec::new();
                 for (index, arc) in arcs.iter().enumerate() {
                     let pins = &grid[&arc.output];
@@ -148,7 +148,7 @@ pub fn refine(project: &Project, cells: &[String], workers: usize, out: &Path) -
         let results = pool(jobs, workers, |(cell, corner, grid, points)| -> Result<(String, String, Vec<(usize, usize, f64, f64)>, Vec<Edges>)> {
             let setup = project.setup(cell, corner, grid.clone(), "refine")?;
             let mut record = Record::default();
-            let edges = characterise::measure(&setup, &format!("round{round}"), points, &mut record)?;
+            let edges = procedure::measure(&setup, &format!("round{round}"), points, &mut record)?;
             eprintln!("refine round {round}: {cell} at {corner}, {} points in {:.1} core-s", points.len(), record.core_seconds);
             Ok((cell.clone(), corner.clone(), points.clone(), edges))
         });
@@ -164,7 +164,7 @@ pub fn refine(project: &Project, cells: &[String], workers: usize, out: &Path) -
         for cell in &active {
             let grid = grid_of(&grids, cell)?;
             let setup = project.setup(cell, "tt", grid.clone(), "refine")?;
-            let arcs = characterise::arcs_of(&setup)?;
+            let arcs = procedure::arcs_of(&setup)?;
             let mut changed = false;
             for (pin, pins) in &grid {
                 let list: Vec<(usize, usize)> =
@@ -188,8 +188,8 @@ pub fn refine(project: &Project, cells: &[String], workers: usize, out: &Path) -
                 changed = true;
                 let entry = grids.get_mut(cell).unwrap().get_mut(pin).unwrap();
                 *entry = GridEntry {
-                    slews_ns: split(&pins.slews, &slew_splits).iter().map(|value| round_ns(value * 1e9)).collect(),
-                    loads_pf: split(&pins.loads, &load_splits).iter().map(|value| round_ns(value * 1e12)).collect(),
+                    slews_ns: split(&pins.slews, &slew_splits).iter().map(|value| super::round(value * 1e9)).collect(),
+                    loads_pf: split(&pins.loads, &load_splits).iter().map(|value| super::round(value * 1e12)).collect(),
                 };
             }
             if changed {
@@ -197,22 +197,11 @@ pub fn refine(project: &Project, cells: &[String], workers: usize, out: &Path) -
             }
         }
         // the cache is keyed on exact values, so the written grid must read back identically
-        write(&grids, out)?;
+        write_grids(&grids, out)?;
         grids = read_grids(out)?;
         active = next;
     }
     Ok(())
-}
-
-fn round_ns(value: f64) -> f64 {
-    format!("{value:.6e}").parse().unwrap()
-}
-
-pub fn write(grids: &GridFile, out: &Path) -> Result<()> {
-    let header = "# generated by `dose-trace grid` and `dose-trace refine`: 7 by 7 geometric grids up to the max_capacitance\n\
-                  # measured at tt, with a point added where an interval's midpoint at any corner missed bilinear\n\
-                  # interpolation by more than 2% or 1 ps; do not edit by hand\n";
-    crate::write_whole(out, &(header.to_string() + &toml::to_string(grids)?))
 }
 
 #[cfg(test)]

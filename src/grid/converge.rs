@@ -1,9 +1,11 @@
 use anyhow::Result;
 
-use crate::build::{Project, grid_of, pool, read_grids};
-use crate::characterise::{self, Record};
+use super::{grid_of, read_grids};
+use crate::flow::pool::pool;
+use crate::flow::project::Project;
+use crate::procedure::{self, Record};
 
-/// Largest relative change of any delay or slew when the maximum step is halved.
+/// largest relative change of any delay or slew
 pub fn largest_change(coarse: &[[f64; 4]], fine: &[[f64; 4]]) -> f64 {
     coarse
         .iter()
@@ -12,9 +14,7 @@ pub fn largest_change(coarse: &[[f64; 4]], fine: &[[f64; 4]]) -> f64 {
         .fold(0.0, f64::max)
 }
 
-/// Runs the fastest and the slowest grid point of every arc at tt with the configured step and with half of it.
-/// `step_fraction` replaces the configured one, for the coarser steps of the study. With
-/// `fine_options`, the second run keeps the step and takes these solver options instead.
+/// first and last grid point of every arc at tt, at two steps or two sets of options
 pub fn converge(project: &Project, cells: &[String], workers: usize, step_fraction: Option<f64>, fine_options: Option<String>) -> Result<()> {
     let grids = read_grids(&project.root.join("config/grids.toml"))?;
     project.prepare(cells, &["tt".to_string()])?;
@@ -32,7 +32,7 @@ pub fn converge(project: &Project, cells: &[String], workers: usize, step_fracti
     let results = pool(jobs, workers, |(cell, fine)| -> Result<(String, bool, Vec<[f64; 4]>, f64)> {
         let mut setup = project.setup(cell, "tt", grid_of(&grids, cell)?, if *fine { "converge-fine" } else { "converge" })?;
         setup.method = if *fine { &halved } else { &coarse };
-        let arcs = characterise::arcs_of(&setup)?;
+        let arcs = procedure::arcs_of(&setup)?;
         let mut points = Vec::new();
         for (index, arc) in arcs.iter().enumerate() {
             let grid = &setup.grids[&arc.output];
@@ -40,7 +40,7 @@ pub fn converge(project: &Project, cells: &[String], workers: usize, step_fracti
             points.push((index, 0, *grid.slews.last().unwrap(), *grid.loads.last().unwrap()));
         }
         let mut record = Record::default();
-        let edges = characterise::measure(&setup, "converge", &points, &mut record)?;
+        let edges = procedure::measure(&setup, "converge", &points, &mut record)?;
         let values = edges.iter().map(|edge| [edge.rise_delay, edge.fall_delay, edge.rise_slew, edge.fall_slew]).collect();
         Ok((cell.clone(), *fine, values, record.core_seconds))
     });

@@ -4,30 +4,24 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail};
 use serde::Serialize;
 
-use crate::cells::{ArcStates, CellEntry, Method, derive_arcs};
-use crate::model::{Arc, Cell, InputPin, OutputPin, Sense, Table};
-use crate::netlist::Netlist;
+use crate::cell::{ArcStates, CellEntry, Method, derive_arcs};
+use crate::dose::netlist::Netlist;
+use crate::grid::Grid;
+use crate::liberty::model::{Cell, TimingSense};
 use crate::spice::{self, Deck, Load, Run, Source, Supply};
+
+pub mod capacitance;
+pub mod combinational;
 
 pub const POWER: [&str; 2] = ["VPWR", "VPB"];
 pub const GROUND: [&str; 2] = ["VGND", "VNB"];
-/// a rough self-load of an output, for run windows only
+/// rough output self-load, for run windows only
 const SELF_LOAD: f64 = 2e-15;
 const SLEW_LOW: f64 = 0.2;
 const SLEW_HIGH: f64 = 0.8;
 const START: f64 = 20e-12;
 
-#[derive(Debug, Clone, Serialize)]
-pub struct Grid {
-    pub slews: Vec<f64>,
-    pub loads: Vec<f64>,
-}
-
-pub fn geometric(low: f64, high: f64, count: usize) -> Vec<f64> {
-    (0..count).map(|at| low * (high / low).powf(at as f64 / (count - 1) as f64)).collect()
-}
-
-/// Everything one cell at one corner needs.
+/// one cell at one corner
 pub struct Setup<'a> {
     pub method: &'a Method,
     pub name: String,
@@ -46,7 +40,7 @@ pub struct Setup<'a> {
     pub grids: BTreeMap<String, Grid>,
 }
 
-/// How the cell was characterised, for the build record.
+/// cost and choices, for the build record
 #[derive(Debug, Clone, Default, Serialize)]
 pub struct Record {
     pub runs: usize,
@@ -56,7 +50,6 @@ pub struct Record {
     pub max_capacitance_pf: BTreeMap<String, f64>,
 }
 
-/// One arc in one side state at one table point.
 #[derive(Debug, Clone, Copy)]
 struct Point {
     slew: f64,
@@ -67,6 +60,14 @@ struct Ports {
     order: Vec<String>,
     inputs: Vec<String>,
     outputs: Vec<String>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Edges {
+    pub rise_delay: f64,
+    pub rise_slew: f64,
+    pub fall_delay: f64,
+    pub fall_slew: f64,
 }
 
 impl Setup<'_> {
@@ -123,7 +124,7 @@ impl Setup<'_> {
         }
     }
 
-    /// The output edge's expected length, which sets the window and the maximum step.
+    /// expected output edge, which sets the window and the maximum step
     fn edge_estimate(&self, point: Point) -> f64 {
         20e-12 + 2.2 * self.entry.drive_kohm * 1e3 * (point.load + SELF_LOAD) + 0.1 * ramp(point.slew)
     }
@@ -151,8 +152,8 @@ impl Setup<'_> {
             _ => format!("trig v({output}) val={high} fall=1 targ v({output}) val={low} fall=1"),
         };
         let (rising_output, falling_output) = match arc.sense {
-            Sense::PositiveUnate => ("rise", "fall"),
-            Sense::NegativeUnate => ("fall", "rise"),
+            TimingSense::PositiveUnate => ("rise", "fall"),
+            TimingSense::NegativeUnate => ("fall", "rise"),
         };
 
         let mut runs = Vec::new();
@@ -203,10 +204,10 @@ impl Setup<'_> {
         Ok(outcome.values)
     }
 
-    /// Delays and slews of the two runs of one point, checked for settling.
+    /// both runs of one point, checked for settling
     fn edges(&self, values: &BTreeMap<String, f64>, tag: &str, arc: &ArcStates) -> Result<Edges> {
         let get = |what: &str| values.get(&format!("{tag}_{what}")).copied().with_context(|| format!("no {tag}_{what}"));
-        let rising_first = arc.sense == Sense::PositiveUnate;
+        let rising_first = arc.sense == TimingSense::PositiveUnate;
         let (first_level, second_level) = if rising_first { (self.vdd, 0.0) } else { (0.0, self.vdd) };
         for (what, level) in [("e1", first_level), ("e2", second_level)] {
             let volts = get(what)?;
@@ -229,14 +230,6 @@ impl Setup<'_> {
     }
 }
 
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Edges {
-    pub rise_delay: f64,
-    pub rise_slew: f64,
-    pub fall_delay: f64,
-    pub fall_slew: f64,
-}
-
 fn ramp(slew: f64) -> f64 {
     slew / (SLEW_HIGH - SLEW_LOW)
 }
@@ -245,104 +238,7 @@ fn absolute(path: &Path) -> String {
     std::fs::canonicalize(path).unwrap_or_else(|_| path.to_path_buf()).display().to_string()
 }
 
-/// The screening points: the four corners and the centre of the grid.
-pub fn screening_points(grid: &Grid) -> Vec<(usize, usize)> {
-    let (last_slew, last_load) = (grid.slews.len() - 1, grid.loads.len() - 1);
-    vec![(0, 0), (0, last_load), (last_slew, 0), (last_slew, last_load), (last_slew / 2, last_load / 2)]
-}
-
-/// The states to characterise: the one slowest at every screening point on both edges, or all of them.
-/// delays[state][point] holds (rise, fall) output delays.
-pub fn slowest_states(delays: &[Vec<(f64, f64)>]) -> Vec<usize> {
-    let count = delays.first().map_or(0, |points| points.len());
-    let mut winners = Vec::new();
-    for point in 0..count {
-        for edge in 0..2 {
-            let value = |state: usize| if edge == 0 { delays[state][point].0 } else { delays[state][point].1 };
-            let best = (0..delays.len()).max_by(|a, b| value(*a).total_cmp(&value(*b))).unwrap();
-            winners.push(best);
-        }
-    }
-    winners.sort();
-    winners.dedup();
-    if winners.len() == 1 { winners } else { (0..delays.len()).collect() }
-}
-
-/// Finds where a rising curve first reaches the target, by linear interpolation between ladder points.
-pub fn crossing(ladder: &[f64], values: &[f64], target: f64) -> Result<f64> {
-    if ladder.len() != values.len() || ladder.len() < 2 {
-        bail!("the ladder has {} loads and {} values", ladder.len(), values.len());
-    }
-    if values[0] >= target {
-        bail!("the slew is already {:.4e} s at the lightest load {:.4e} F, above the target {target:.4e} s", values[0], ladder[0]);
-    }
-    for at in 1..ladder.len() {
-        if values[at] >= target {
-            let share = (target - values[at - 1]) / (values[at] - values[at - 1]);
-            return Ok(ladder[at - 1] + share * (ladder[at] - ladder[at - 1]));
-        }
-    }
-    bail!("the slew stays below {target:.4e} s up to the heaviest load {:.4e} F", ladder[ladder.len() - 1])
-}
-
-/// Measures max_capacitance of every output: the load at which its slowest slew reaches max_transition
-/// with the longest input slew.
-pub fn max_capacitance(setup: &Setup, record: &mut Record) -> Result<BTreeMap<String, f64>> {
-    let ports = setup.ports()?;
-    let slew = setup.method.slew_max_ns * 1e-9;
-    let target = setup.method.max_transition_ns * 1e-9;
-    let guess = target / (1.386 * setup.entry.drive_kohm * 1e3);
-    let ladder = geometric(guess / 4.0, guess * 4.0, 13);
-    let mut arcs = Vec::new();
-    for (output, function) in &setup.entry.outputs {
-        arcs.extend(derive_arcs(output, function, &ports.inputs)?);
-    }
-    let mut runs = Vec::new();
-    for (index, arc) in arcs.iter().enumerate() {
-        for (step, load) in ladder.iter().enumerate() {
-            runs.extend(setup.edge_pair(&ports, &format!("m{index}_{step}"), arc, &arc.states[0], Point { slew, load: *load }, false));
-        }
-    }
-    let values = setup.simulate(&ports, "max_capacitance", "max_capacitance search", runs, record)?;
-    let mut found = BTreeMap::new();
-    for output in &ports.outputs {
-        let mut worst = vec![0.0f64; ladder.len()];
-        for (index, arc) in arcs.iter().enumerate().filter(|(_, arc)| &arc.output == output) {
-            for (step, value) in worst.iter_mut().enumerate() {
-                let edges = setup.edges(&values, &format!("m{index}_{step}"), arc)?;
-                *value = value.max(edges.rise_slew).max(edges.fall_slew);
-            }
-        }
-        found.insert(output.clone(), crossing(&ladder, &worst, target).with_context(|| format!("{} pin {output}", setup.name))?);
-    }
-    for (pin, farads) in &found {
-        record.max_capacitance_pf.insert(pin.clone(), farads * 1e12);
-    }
-    Ok(found)
-}
-
-fn combine(tables: &mut Option<[Vec<Vec<f64>>; 4]>, edges: &[Vec<Edges>]) {
-    let fresh: [Vec<Vec<f64>>; 4] = [
-        edges.iter().map(|row| row.iter().map(|edge| edge.rise_delay).collect()).collect(),
-        edges.iter().map(|row| row.iter().map(|edge| edge.fall_delay).collect()).collect(),
-        edges.iter().map(|row| row.iter().map(|edge| edge.rise_slew).collect()).collect(),
-        edges.iter().map(|row| row.iter().map(|edge| edge.fall_slew).collect()).collect(),
-    ];
-    match tables {
-        None => *tables = Some(fresh),
-        Some(kept) => {
-            for (table, new) in kept.iter_mut().zip(fresh) {
-                for (row, new_row) in table.iter_mut().zip(new) {
-                    for (value, new_value) in row.iter_mut().zip(new_row) {
-                        *value = value.max(new_value);
-                    }
-                }
-            }
-        }
-    }
-}
-
-/// The cell's arcs with their side states, in a fixed order.
+/// every arc in a fixed order
 pub fn arcs_of(setup: &Setup) -> Result<Vec<ArcStates>> {
     let ports = setup.ports()?;
     let mut arcs = Vec::new();
@@ -352,7 +248,7 @@ pub fn arcs_of(setup: &Setup) -> Result<Vec<ArcStates>> {
     Ok(arcs)
 }
 
-/// Both edges at each (arc, state, slew, load), in one ngspice process.
+/// both edges at each (arc, state, slew, load), in one process
 pub fn measure(setup: &Setup, stem: &str, points: &[(usize, usize, f64, f64)], record: &mut Record) -> Result<Vec<Edges>> {
     let ports = setup.ports()?;
     let arcs = arcs_of(setup)?;
@@ -366,7 +262,7 @@ pub fn measure(setup: &Setup, stem: &str, points: &[(usize, usize, f64, f64)], r
     points.iter().enumerate().map(|(at, (arc, _, _, _))| setup.edges(&values, &format!("p{at}"), &arcs[*arc])).collect()
 }
 
-/// Characterises one cell at one corner: screening, capacitance, max_capacitance and the delay tables.
+/// screening with pin capacitance, max_capacitance, then the tables
 pub fn characterise(setup: &Setup, record: &mut Record) -> Result<Cell> {
     let ports = setup.ports()?;
     let mut arcs = Vec::new();
@@ -381,161 +277,24 @@ pub fn characterise(setup: &Setup, record: &mut Record) -> Result<Cell> {
     }
 
     // screening and pin capacitance
-    let mut runs = Vec::new();
-    for (index, arc) in arcs.iter().enumerate() {
-        if arc.states.len() < 2 {
-            continue;
-        }
-        let grid = &setup.grids[&arc.output];
-        for (state_index, state) in arc.states.iter().enumerate() {
-            for (point_index, (i, j)) in screening_points(grid).into_iter().enumerate() {
-                let point = Point { slew: grid.slews[i], load: grid.loads[j] };
-                runs.extend(setup.edge_pair(&ports, &format!("s{index}_{state_index}_{point_index}"), arc, state, point, false));
-            }
-        }
-    }
-    let mut probes = BTreeMap::new();
-    for input in &ports.inputs {
-        let (index, arc) = arcs.iter().enumerate().find(|(_, arc)| &arc.input == input).with_context(|| format!("{} has no arc from {input}", setup.name))?;
-        let point = Point { slew: setup.method.capacitance_slew_ns * 1e-9, load: setup.grids[&arc.output].loads[0] };
-        runs.extend(setup.edge_pair(&ports, &format!("c{index}"), arc, &arc.states[0], point, true));
-        probes.insert(input.clone(), (index, arc));
-    }
+    let mut runs = combinational::screening_runs(setup, &ports, &arcs);
+    let (probe_runs, probes) = capacitance::pin_runs(setup, &ports, &arcs)?;
+    runs.extend(probe_runs);
     let values = setup.simulate(&ports, "screen", "side-state screening and pin capacitance", runs, record)?;
+    let chosen = combinational::slowest(setup, &arcs, &values, record)?;
+    let inputs = capacitance::pins(setup, &ports, &probes, &values)?;
 
-    let mut chosen: Vec<Vec<usize>> = Vec::new();
-    for (index, arc) in arcs.iter().enumerate() {
-        if arc.states.len() < 2 {
-            chosen.push(vec![0]);
-            continue;
-        }
-        let grid = &setup.grids[&arc.output];
-        let mut delays = Vec::new();
-        for state_index in 0..arc.states.len() {
-            let mut row = Vec::new();
-            for point_index in 0..screening_points(grid).len() {
-                let edges = setup.edges(&values, &format!("s{index}_{state_index}_{point_index}"), arc)?;
-                row.push((edges.rise_delay, edges.fall_delay));
-            }
-            delays.push(row);
-        }
-        let states = slowest_states(&delays);
-        record.screened.insert(
-            // an input of an XOR-like output has an arc in each sense
-            format!("{} to {}, {}", arc.input, arc.output, arc.sense.liberty()),
-            states.iter().map(|at| describe(&arc.states[*at])).collect::<Vec<_>>().join(", "),
-        );
-        chosen.push(states);
-    }
-
-    let mut inputs = Vec::new();
-    for input in &ports.inputs {
-        let (index, _) = probes[input];
-        let get = |what: &str| values.get(&format!("c{index}_{what}")).copied().with_context(|| format!("no c{index}_{what}"));
-        let (rise, fall) = (get("q1")?.abs() / setup.vdd, get("q2")?.abs() / setup.vdd);
-        if !(rise > 0.0 && fall > 0.0) {
-            bail!("{} pin {input}: capacitance from charge is not positive", setup.name);
-        }
-        inputs.push(InputPin { name: input.clone(), rise_capacitance: rise, fall_capacitance: fall });
-    }
-
-    // max_capacitance, then the tables on the committed grid
-    let limits = max_capacitance(setup, record)?;
-    let mut runs = Vec::new();
-    for (index, arc) in arcs.iter().enumerate() {
-        let grid = &setup.grids[&arc.output];
-        for &state_index in &chosen[index] {
-            for (i, slew) in grid.slews.iter().enumerate() {
-                for (j, load) in grid.loads.iter().enumerate() {
-                    let point = Point { slew: *slew, load: *load };
-                    runs.extend(setup.edge_pair(&ports, &format!("t{index}_{state_index}_{i}_{j}"), arc, &arc.states[state_index], point, false));
-                }
-            }
-        }
-    }
+    // max_capacitance, then the tables
+    let limits = capacitance::max_capacitance(setup, record)?;
+    let runs = combinational::table_runs(setup, &ports, &arcs, &chosen);
     let values = setup.simulate(&ports, "tables", "delay and slew tables", runs, record)?;
-
-    let mut outputs = Vec::new();
-    for output in &ports.outputs {
-        let grid = &setup.grids[output];
-        let mut timing = Vec::new();
-        for (index, arc) in arcs.iter().enumerate().filter(|(_, arc)| &arc.output == output) {
-            let mut kept = None;
-            for &state_index in &chosen[index] {
-                let mut rows = Vec::new();
-                for i in 0..grid.slews.len() {
-                    let mut row = Vec::new();
-                    for j in 0..grid.loads.len() {
-                        row.push(setup.edges(&values, &format!("t{index}_{state_index}_{i}_{j}"), arc)?);
-                    }
-                    rows.push(row);
-                }
-                combine(&mut kept, &rows);
-            }
-            let [cell_rise, cell_fall, rise_transition, fall_transition] = kept.unwrap();
-            let table = |values: Vec<Vec<f64>>| Table { slews: grid.slews.clone(), loads: grid.loads.clone(), values };
-            timing.push(Arc {
-                related_pin: arc.input.clone(),
-                sense: arc.sense,
-                cell_rise: table(cell_rise),
-                cell_fall: table(cell_fall),
-                rise_transition: table(rise_transition),
-                fall_transition: table(fall_transition),
-            });
-        }
-        outputs.push(OutputPin {
-            name: output.clone(),
-            function: setup.entry.outputs[output].clone(),
-            max_capacitance: limits[output],
-            arcs: timing,
-        });
-    }
+    let outputs = combinational::outputs(setup, &ports, &arcs, &chosen, &values, &limits)?;
     Ok(Cell { name: setup.name.clone(), area: setup.area, inputs, outputs })
-}
-
-fn describe(state: &BTreeMap<String, bool>) -> String {
-    if state.is_empty() {
-        return "no side input".into();
-    }
-    state.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect::<Vec<_>>().join(" ")
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn slowest_state_in_either_order() {
-        let slow = vec![(3.0, 3.0); 5];
-        let fast = vec![(2.0, 2.0); 5];
-        assert_eq!(slowest_states(&[slow.clone(), fast.clone()]), vec![0]);
-        assert_eq!(slowest_states(&[fast.clone(), slow.clone()]), vec![1]);
-        let mut mixed = slow.clone();
-        mixed[4].1 = 1.0;
-        assert_eq!(slowest_states(&[mixed.clone(), fast.clone()]), vec![0, 1]);
-        assert_eq!(slowest_states(&[fast, mixed]), vec![0, 1]);
-    }
-
-    #[test]
-    fn tables_keep_the_largest_value() {
-        let edges = |value: f64| Edges { rise_delay: value, rise_slew: value, fall_delay: 10.0 - value, fall_slew: value };
-        let mut kept = None;
-        combine(&mut kept, &[vec![edges(1.0), edges(6.0)]]);
-        combine(&mut kept, &[vec![edges(4.0), edges(2.0)]]);
-        let kept = kept.unwrap();
-        assert_eq!(kept[0], vec![vec![4.0, 6.0]]);
-        assert_eq!(kept[1], vec![vec![9.0, 8.0]]);
-    }
-
-    #[test]
-    fn crossing_of_a_ladder() {
-        let ladder = [1.0, 2.0, 4.0];
-        assert_eq!(crossing(&ladder, &[0.5, 1.0, 2.0], 1.5).unwrap(), 3.0);
-        assert_eq!(crossing(&ladder, &[0.5, 1.5, 2.0], 1.5).unwrap(), 2.0);
-        assert!(crossing(&ladder, &[1.5, 1.6, 2.0], 1.5).is_err());
-        assert!(crossing(&ladder, &[0.5, 1.0, 1.4999], 1.5).is_err());
-        assert!(crossing(&ladder, &[0.5, 1.0], 1.5).is_err());
-    }
 
     #[test]
     fn each_edge_runs_from_its_own_operating_point() {
@@ -594,12 +353,5 @@ mod tests {
         assert_eq!(runs[1].expected, ["t_d2", "t_s2", "t_e2", "t_q2"]);
         assert!(runs[0].measures[0].contains("v(A2) val=0.9 rise=1 targ v(Y) val=0.9 fall=1"), "{}", runs[0].measures[0]);
         assert!(runs[1].measures[0].contains("v(A2) val=0.9 fall=1 targ v(Y) val=0.9 rise=1"), "{}", runs[1].measures[0]);
-    }
-
-    #[test]
-    fn screening_points_are_corners_and_centre() {
-        let grid = Grid { slews: geometric(1.0, 64.0, 7), loads: geometric(1.0, 8.0, 4) };
-        assert_eq!(screening_points(&grid), vec![(0, 0), (0, 3), (6, 0), (6, 3), (3, 1)]);
-        assert!((grid.slews[6] - 64.0).abs() < 1e-9 && (grid.slews[1] - 2.0).abs() < 1e-12);
     }
 }

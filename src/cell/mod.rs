@@ -1,0 +1,120 @@
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use anyhow::{Context, Result, bail};
+use serde::Deserialize;
+
+pub mod arcs;
+pub mod function;
+
+pub use arcs::{ArcStates, derive_arcs};
+pub use function::Expression;
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Method {
+    pub options: String,
+    pub step_fraction: f64,
+    pub slew_points: usize,
+    pub slew_min_ns: f64,
+    pub slew_max_ns: f64,
+    pub load_points: usize,
+    pub load_min_pf: f64,
+    pub max_transition_ns: f64,
+    pub capacitance_slew_ns: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CellEntry {
+    pub outputs: BTreeMap<String, String>,
+    pub drive_kohm: f64,
+    /// inner stages slower than the output stage
+    #[serde(default)]
+    pub inner_delay_ps: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CellsFile {
+    pub method: Method,
+    pub cell: BTreeMap<String, CellEntry>,
+}
+
+impl CellsFile {
+    pub fn read(path: &Path) -> Result<Self> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read cell file {}", path.display()))?;
+        let file: CellsFile = toml::from_str(&text).with_context(|| format!("cell file {}", path.display()))?;
+        let method = &file.method;
+        if !(method.step_fraction > 0.0 && method.step_fraction < 0.1) {
+            bail!("{}: step_fraction must lie between 0 and 0.1", path.display());
+        }
+        if method.slew_points < 2 || method.load_points < 2 || !(method.slew_min_ns > 0.0 && method.slew_max_ns > method.slew_min_ns) {
+            bail!("{}: the grid needs two or more points on each axis and rising slews", path.display());
+        }
+        for (name, entry) in &file.cell {
+            if !(entry.drive_kohm > 0.0) {
+                bail!("{}: {name} needs a drive_kohm above zero", path.display());
+            }
+            if !(entry.inner_delay_ps >= 0.0 && entry.inner_delay_ps.is_finite()) {
+                bail!("{}: {name} has an inner_delay_ps below zero", path.display());
+            }
+            for (pin, function) in &entry.outputs {
+                Expression::parse(function).with_context(|| format!("{name} pin {pin}"))?;
+            }
+        }
+        Ok(file)
+    }
+}
+
+/// area from the kit's LEF, in um^2
+pub fn lef_area(lef: &Path, cell: &str) -> Result<f64> {
+    let text = std::fs::read_to_string(lef).with_context(|| format!("cannot read {}", lef.display()))?;
+    let start = text
+        .find(&format!("MACRO {cell}\n"))
+        .with_context(|| format!("{} has no MACRO {cell}", lef.display()))?;
+    let rest = &text[start..];
+    let end = rest.find(&format!("END {cell}")).unwrap_or(rest.len());
+    for line in rest[..end].lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if let ["SIZE", width, "BY", height, ..] = words.as_slice() {
+            let width: f64 = width.parse().with_context(|| format!("{cell}: cannot read SIZE {width}"))?;
+            let height: f64 = height.parse().with_context(|| format!("{cell}: cannot read SIZE {height}"))?;
+            return Ok(width * height);
+        }
+    }
+    bail!("MACRO {cell} in {} has no SIZE", lef.display())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn cell_file_limits() {
+        let folder = std::env::temp_dir().join(format!("dose-trace-cells-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("cells.toml");
+        let method = "[method]\noptions = \"\"\nstep_fraction = 0.00625\nslew_points = 7\nslew_min_ns = 0.005\nslew_max_ns = 1.5\nload_points = 7\nload_min_pf = 0.0005\nmax_transition_ns = 1.5\ncapacitance_slew_ns = 0.05\n";
+        let read = |cell: &str| {
+            std::fs::write(&path, format!("{method}\n[cell.x]\noutputs = {{ Y = \"!A\" }}\n{cell}")).unwrap();
+            CellsFile::read(&path).map_err(|error| format!("{error:#}"))
+        };
+        assert_eq!(read("drive_kohm = 8\n").unwrap().cell["x"].inner_delay_ps, 0.0);
+        assert_eq!(read("drive_kohm = 8\ninner_delay_ps = 0\n").unwrap().cell["x"].inner_delay_ps, 0.0);
+        assert!(read("drive_kohm = 8\ninner_delay_ps = -0.001\n").unwrap_err().contains("inner_delay_ps below zero"));
+        assert!(read("drive_kohm = 0\n").unwrap_err().contains("drive_kohm above zero"));
+        assert!(read("drive_kohm = 8\ninner = 1\n").is_err());
+        assert!(read("drive_kohm = \"8\"\n").is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn area_from_the_kit_lef() {
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT");
+        let lef = Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
+        let area = lef_area(&lef, "sky130_fd_sc_hd__a21oi_1").unwrap();
+        assert!((area - 1.84 * 2.72).abs() < 1e-9, "{area}");
+        assert!(lef_area(&lef, "nokit__inv_1").is_err());
+    }
+}

@@ -1,0 +1,7 @@
+pub mod bench;
+pub mod build;
+pub mod pool;
+pub mod project;
+pub mod record;
+pub mod report;
+pub mod synth;

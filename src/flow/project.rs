@@ -1,0 +1,181 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use anyhow::{Context, Result, bail};
+use serde::Deserialize;
+
+use crate::cell::{CellsFile, lef_area};
+use crate::dose::DoseFile;
+use crate::dose::devices;
+use crate::dose::netlist::{Form, KIT_PREFIX, Netlist};
+use crate::grid::Grid;
+use crate::liberty::model::Corner;
+use crate::procedure::Setup;
+
+pub const CONFIG: &str = "signoff/dose-trace.toml";
+pub const LIMITS: &str = "signoff/dose-trace.limits.toml";
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct CornerEntry {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+#[derive(Debug, Deserialize)]
+struct LimitsFile {
+    corner: Vec<CornerEntry>,
+}
+
+/// names and conditions, as the locked limits file fixes them
+pub fn corners(root: &Path) -> Result<Vec<CornerEntry>> {
+    let path = root.join(LIMITS);
+    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    let value: toml::Value = toml::from_str(&text).with_context(|| format!("{}", path.display()))?;
+    let limits: LimitsFile = value.try_into().with_context(|| format!("{} has no readable [[corner]] list", path.display()))?;
+    Ok(limits.corner)
+}
+
+/// paths and inputs shared by every job
+pub struct Project {
+    pub root: PathBuf,
+    pub build: PathBuf,
+    pub dose: DoseFile,
+    pub cells: CellsFile,
+    pub corners: Vec<CornerEntry>,
+}
+
+impl Project {
+    pub fn open(root: &Path, dose: &Path, cells: &Path) -> Result<Self> {
+        Ok(Project {
+            root: root.to_path_buf(),
+            build: root.join("build"),
+            dose: DoseFile::read(&root.join(dose))?,
+            cells: CellsFile::read(&root.join(cells))?,
+            corners: corners(root)?,
+        })
+    }
+
+    pub fn extracted(&self, cell: &str) -> PathBuf {
+        self.build.join("extracted").join(format!("{cell}.spice"))
+    }
+
+    pub fn netlist(&self, corner: &str, cell: &str) -> PathBuf {
+        self.build.join("netlists").join(corner).join(format!("{cell}.sp"))
+    }
+
+    pub fn devices(&self, process: &str) -> PathBuf {
+        self.build.join("models").join(process).join("devices.spice")
+    }
+
+    pub fn corner(&self, name: &str) -> Result<&CornerEntry> {
+        self.corners.iter().find(|corner| corner.name == name).with_context(|| format!("corner {name} is not in {LIMITS}"))
+    }
+
+    /// Magic's C-only extraction, through signoff
+    pub fn extract(&self, cells: &[String]) -> Result<()> {
+        let missing: Vec<&String> = cells.iter().filter(|cell| !self.extracted(cell).is_file()).collect();
+        if missing.is_empty() {
+            return Ok(());
+        }
+        let status = Command::new("signoff")
+            .arg("extract")
+            .arg(CONFIG)
+            .args(missing.iter().map(|cell| cell.as_str()))
+            .arg("--out")
+            .arg(self.build.join("extract-log"))
+            .current_dir(&self.root)
+            .status()
+            .context("cannot start signoff extract; signoff must be on PATH")?;
+        if !status.success() {
+            bail!("signoff extract failed with {status}");
+        }
+        for cell in missing {
+            if !self.extracted(cell).is_file() {
+                bail!("signoff extract wrote no {}", self.extracted(cell).display());
+            }
+        }
+        Ok(())
+    }
+
+    /// device model copies and modified netlists
+    pub fn prepare(&self, cells: &[String], corners: &[String]) -> Result<()> {
+        self.extract(cells)?;
+        let mut by_process: BTreeMap<String, Vec<String>> = BTreeMap::new();
+        for corner in corners {
+            let entry = self.corner(corner)?;
+            for cell in cells {
+                let netlist = Netlist::read(&self.extracted(cell))?;
+                by_process.entry(entry.process.clone()).or_default().extend(netlist.device_types()?);
+                let text = netlist.modify(&self.dose, corner, Form::Numeric).with_context(|| format!("{cell} at {corner}"))?;
+                let header = format!("* {cell} at {corner}, written by dose-trace from build/extracted/{cell}.spice\n");
+                crate::write_whole(&self.netlist(corner, cell), &(header + &text))?;
+            }
+        }
+        for (process, mut types) in by_process {
+            types.sort();
+            types.dedup();
+            for name in &types {
+                self.check_sidewall_bins(&process, name)?;
+            }
+            devices::write_models(&process, &types, &self.devices(&process))?;
+        }
+        Ok(())
+    }
+
+    fn check_sidewall_bins(&self, process: &str, name: &str) -> Result<()> {
+        let Some(sidewall) = &self.dose.device(name)?.sidewall else { return Ok(()) };
+        let files = devices::section_files(&devices::model_library()?, process)?;
+        let text = devices::find_subcircuit(&files, &format!("{}{name}", KIT_PREFIX))?;
+        if !devices::in_bins(&devices::bins(&text), sidewall.width_um, 0.15) {
+            bail!("sidewall width {} um of {name} lies outside the kit's model bins", sidewall.width_um);
+        }
+        Ok(())
+    }
+
+    pub fn setup<'a>(&'a self, cell: &str, corner: &str, grids: BTreeMap<String, Grid>, purpose: &str) -> Result<Setup<'a>> {
+        let entry = self.corner(corner)?;
+        let lef = Path::new(&std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?).join("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
+        Ok(Setup {
+            method: &self.cells.method,
+            name: cell.to_string(),
+            entry: self.cells.cell.get(cell).with_context(|| format!("{cell} is not in config/cells.toml"))?,
+            corner: corner.to_string(),
+            process: entry.process.clone(),
+            vdd: entry.vdd,
+            temperature: entry.temp,
+            library: devices::model_library()?,
+            devices: self.devices(&entry.process),
+            netlist: self.netlist(corner, cell),
+            template: self.root.join("decks/combinational.sp"),
+            folder: self.build.join("runs").join(purpose).join(corner).join(cell),
+            area: lef_area(&lef, cell)?,
+            grids,
+        })
+    }
+
+    pub fn library_corner(&self, corner: &str) -> Result<Corner> {
+        let entry = self.corner(corner)?;
+        let mut densities = BTreeMap::new();
+        for name in self.dose.device.keys() {
+            let found = self.dose.densities(corner, name)?;
+            densities.insert(name.clone(), (found.dn_ot, found.dn_it, found.dn_sw));
+        }
+        Ok(Corner { name: corner.into(), process: entry.process.clone(), vdd: entry.vdd, temperature: entry.temp, densities })
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn corners_come_from_the_locked_file() {
+        let found = corners(Path::new(".")).unwrap();
+        let names: Vec<&str> = found.iter().map(|corner| corner.name.as_str()).collect();
+        assert_eq!(names, ["tt", "tt_tid1", "tt_tid2", "tt_tid3"]);
+        assert!(found.iter().all(|corner| corner.vdd == 1.8 && corner.temp == 25.0 && corner.process == "tt"));
+    }
+}

@@ -1,0 +1,4 @@
+pub mod model;
+mod writer;
+
+pub use writer::{render, write_library};

@@ -1,0 +1,131 @@
+use std::collections::BTreeMap;
+
+/// index_1 is the input slew and index_2 the total output capacitance, in seconds and farads;
+/// the writer converts to the library's units
+#[derive(Debug, Clone, PartialEq)]
+pub struct Table {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    /// values[slew][load]
+    pub values: Vec<Vec<f64>>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum TimingSense {
+    PositiveUnate,
+    NegativeUnate,
+}
+
+impl TimingSense {
+    pub fn liberty(self) -> &'static str {
+        match self {
+            TimingSense::PositiveUnate => "positive_unate",
+            TimingSense::NegativeUnate => "negative_unate",
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum TimingType {
+    Combinational,
+    ThreeStateEnable,
+    ThreeStateDisable,
+    RisingEdge,
+    SetupRising,
+    HoldRising,
+    MinPulseWidth,
+}
+
+impl TimingType {
+    pub const ALL: [TimingType; 7] = [
+        TimingType::Combinational,
+        TimingType::ThreeStateEnable,
+        TimingType::ThreeStateDisable,
+        TimingType::RisingEdge,
+        TimingType::SetupRising,
+        TimingType::HoldRising,
+        TimingType::MinPulseWidth,
+    ];
+
+    pub fn liberty(self) -> &'static str {
+        match self {
+            TimingType::Combinational => "combinational",
+            TimingType::ThreeStateEnable => "three_state_enable",
+            TimingType::ThreeStateDisable => "three_state_disable",
+            TimingType::RisingEdge => "rising_edge",
+            TimingType::SetupRising => "setup_rising",
+            TimingType::HoldRising => "hold_rising",
+            TimingType::MinPulseWidth => "min_pulse_width",
+        }
+    }
+
+    pub fn from_liberty(name: &str) -> Option<TimingType> {
+        TimingType::ALL.into_iter().find(|kind| kind.liberty() == name)
+    }
+}
+
+/// one timing group of an output pin
+#[derive(Debug, Clone, PartialEq)]
+pub struct Timing {
+    pub related_pin: String,
+    pub timing_sense: TimingSense,
+    pub timing_type: TimingType,
+    pub cell_rise: Table,
+    pub cell_fall: Table,
+    pub rise_transition: Table,
+    pub fall_transition: Table,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct InputPin {
+    pub name: String,
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct OutputPin {
+    pub name: String,
+    pub function: String,
+    pub max_capacitance: f64,
+    pub timing: Vec<Timing>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Cell {
+    pub name: String,
+    pub area: f64,
+    pub inputs: Vec<InputPin>,
+    pub outputs: Vec<OutputPin>,
+}
+
+/// one trap-density point at one process condition
+#[derive(Debug, Clone, PartialEq)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temperature: f64,
+    /// device type to (dn_ot, dn_it, dn_sw) in cm^-2
+    pub densities: BTreeMap<String, (f64, f64, f64)>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Library {
+    pub corner: Corner,
+    pub cells: Vec<Cell>,
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn timing_type_names_read_back() {
+        for kind in TimingType::ALL {
+            assert_eq!(TimingType::from_liberty(kind.liberty()), Some(kind));
+        }
+        assert_eq!(TimingType::from_liberty("setup_falling"), None);
+        assert_eq!(TimingType::from_liberty(""), None);
+    }
+}

@@ -1,0 +1,105 @@
+use std::collections::BTreeMap;
+
+use anyhow::{Context, Result, bail};
+
+use super::{Point, Ports, Record, Setup};
+use crate::cell::{ArcStates, derive_arcs};
+use crate::grid::geometric;
+use crate::liberty::model::InputPin;
+use crate::spice::Run;
+
+/// one charge run pair for each input, at the smallest load
+pub(super) fn pin_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -> Result<(Vec<Run>, BTreeMap<String, usize>)> {
+    let mut runs = Vec::new();
+    let mut probes = BTreeMap::new();
+    for input in &ports.inputs {
+        let (index, arc) = arcs.iter().enumerate().find(|(_, arc)| &arc.input == input).with_context(|| format!("{} has no arc from {input}", setup.name))?;
+        let point = Point { slew: setup.method.capacitance_slew_ns * 1e-9, load: setup.grids[&arc.output].loads[0] };
+        runs.extend(setup.edge_pair(ports, &format!("c{index}"), arc, &arc.states[0], point, true));
+        probes.insert(input.clone(), index);
+    }
+    Ok((runs, probes))
+}
+
+/// charge over swing from the driving source
+pub(super) fn pins(setup: &Setup, ports: &Ports, probes: &BTreeMap<String, usize>, values: &BTreeMap<String, f64>) -> Result<Vec<InputPin>> {
+    let mut inputs = Vec::new();
+    for input in &ports.inputs {
+        let index = probes.get(input).with_context(|| format!("{} pin {input} has no capacitance run", setup.name))?;
+        let get = |what: &str| values.get(&format!("c{index}_{what}")).copied().with_context(|| format!("no c{index}_{what}"));
+        let (rise, fall) = (get("q1")?.abs() / setup.vdd, get("q2")?.abs() / setup.vdd);
+        if !(rise > 0.0 && fall > 0.0) {
+            bail!("{} pin {input}: capacitance from charge is not positive", setup.name);
+        }
+        inputs.push(InputPin { name: input.clone(), rise_capacitance: rise, fall_capacitance: fall });
+    }
+    Ok(inputs)
+}
+
+/// where a rising curve first reaches the target, linear between ladder points
+pub fn crossing(ladder: &[f64], values: &[f64], target: f64) -> Result<f64> {
+    if ladder.len() != values.len() || ladder.len() < 2 {
+        bail!("the ladder has {} loads and {} values", ladder.len(), values.len());
+    }
+    if values[0] >= target {
+        bail!("the slew is already {:.4e} s at the lightest load {:.4e} F, above the target {target:.4e} s", values[0], ladder[0]);
+    }
+    for at in 1..ladder.len() {
+        if values[at] >= target {
+            let share = (target - values[at - 1]) / (values[at] - values[at - 1]);
+            return Ok(ladder[at - 1] + share * (ladder[at] - ladder[at - 1]));
+        }
+    }
+    bail!("the slew stays below {target:.4e} s up to the heaviest load {:.4e} F", ladder[ladder.len() - 1])
+}
+
+/// the load at which the slowest slew of an output reaches max_transition, at the longest input slew
+pub fn max_capacitance(setup: &Setup, record: &mut Record) -> Result<BTreeMap<String, f64>> {
+    let ports = setup.ports()?;
+    let slew = setup.method.slew_max_ns * 1e-9;
+    let target = setup.method.max_transition_ns * 1e-9;
+    let guess = target / (1.386 * setup.entry.drive_kohm * 1e3);
+    let ladder = geometric(guess / 4.0, guess * 4.0, 13);
+    let mut arcs = Vec::new();
+    for (output, function) in &setup.entry.outputs {
+        arcs.extend(derive_arcs(output, function, &ports.inputs)?);
+    }
+    let mut runs = Vec::new();
+    for (index, arc) in arcs.iter().enumerate() {
+        for (step, load) in ladder.iter().enumerate() {
+            runs.extend(setup.edge_pair(&ports, &format!("m{index}_{step}"), arc, &arc.states[0], Point { slew, load: *load }, false));
+        }
+    }
+    let values = setup.simulate(&ports, "max_capacitance", "max_capacitance search", runs, record)?;
+    let mut found = BTreeMap::new();
+    for output in &ports.outputs {
+        let mut worst = vec![0.0f64; ladder.len()];
+        for (index, arc) in arcs.iter().enumerate().filter(|(_, arc)| &arc.output == output) {
+            for (step, value) in worst.iter_mut().enumerate() {
+                let edges = setup.edges(&values, &format!("m{index}_{step}"), arc)?;
+                *value = value.max(edges.rise_slew).max(edges.fall_slew);
+            }
+        }
+        found.insert(output.clone(), crossing(&ladder, &worst, target).with_context(|| format!("{} pin {output}", setup.name))?);
+    }
+    for (pin, farads) in &found {
+        record.max_capacitance_pf.insert(pin.clone(), farads * 1e12);
+    }
+    Ok(found)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn crossing_of_a_ladder() {
+        let ladder = [1.0, 2.0, 4.0];
+        assert_eq!(crossing(&ladder, &[0.5, 1.0, 2.0], 1.5).unwrap(), 3.0);
+        assert_eq!(crossing(&ladder, &[0.5, 1.5, 2.0], 1.5).unwrap(), 2.0);
+        assert!(crossing(&ladder, &[1.5, 1.6, 2.0], 1.5).is_err());
+        assert!(crossing(&ladder, &[0.5, 1.0, 1.4999], 1.5).is_err());
+        assert!(crossing(&ladder, &[0.5, 1.0], 1.5).is_err());
+    }
+
+}

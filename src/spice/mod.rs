@@ -1,0 +1,113 @@
+use std::path::Path;
+
+use anyhow::{Context, Result};
+use serde::Serialize;
+
+mod measure;
+mod run;
+
+pub use measure::parse_measures;
+pub use run::{Outcome, run};
+
+#[derive(Debug, Clone, Serialize)]
+pub struct Supply {
+    pub name: String,
+    pub volts: f64,
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct Source {
+    pub pin: String,
+    pub points: String,
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct Load {
+    pub pin: String,
+    pub farads: String,
+}
+
+/// one transient run of a control loop
+#[derive(Debug, Clone, Serialize)]
+pub struct Run {
+    pub name: String,
+    pub sources: Vec<Source>,
+    pub loads: Vec<Load>,
+    pub print_step: String,
+    pub stop: String,
+    pub max_step: String,
+    pub measures: Vec<String>,
+    /// measures the caller reads
+    #[serde(skip)]
+    pub expected: Vec<String>,
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct Deck {
+    pub cell: String,
+    pub corner: String,
+    pub purpose: String,
+    pub library: String,
+    pub process: String,
+    pub devices: String,
+    pub netlist: String,
+    pub temperature: f64,
+    pub options: String,
+    pub supplies: Vec<Supply>,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub ports: String,
+    pub runs: Vec<Run>,
+}
+
+pub fn seconds(value: f64) -> String {
+    format!("{value:.6e}")
+}
+
+/// pwl points as alter takes them
+pub fn pwl(points: &[(f64, f64)]) -> String {
+    points.iter().map(|(time, volts)| format!("{time:.6e} {volts:.6e}")).collect::<Vec<_>>().join(" ")
+}
+
+pub fn render(template: &Path, deck: &Deck) -> Result<String> {
+    let text = std::fs::read_to_string(template).with_context(|| format!("cannot read deck template {}", template.display()))?;
+    let mut environment = minijinja::Environment::new();
+    environment.set_undefined_behavior(minijinja::UndefinedBehavior::Strict);
+    environment.add_template("deck", &text).with_context(|| format!("deck template {}", template.display()))?;
+    let rendered = environment
+        .get_template("deck")?
+        .render(minijinja::value::Serde(deck))
+        .with_context(|| format!("deck template {}", template.display()))?;
+    Ok(rendered)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn template_refuses_an_unknown_field() {
+        let folder = std::env::temp_dir().join(format!("dose-trace-template-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let template = folder.join("bad.sp");
+        std::fs::write(&template, "* {{ cell }} {{ nothing }}\n").unwrap();
+        let deck = Deck {
+            cell: "x".into(),
+            corner: "tt".into(),
+            purpose: "test".into(),
+            library: String::new(),
+            process: "tt".into(),
+            devices: String::new(),
+            netlist: String::new(),
+            temperature: 25.0,
+            options: String::new(),
+            supplies: vec![],
+            inputs: vec![],
+            outputs: vec![],
+            ports: String::new(),
+            runs: vec![],
+        };
+        assert!(render(&template, &deck).is_err());
+        assert!(render(&folder.join("missing.sp"), &deck).is_err());
+    }
+}

@@ -40,7 +40,13 @@ Its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that 
 
 | Folder | Holds |
 |---|---|
-| src/ | dose model, netlist modifier, device model copies, arcs, characterisation, Liberty writer |
+| src/dose/ | dose model, netlist modifier, device model copies |
+| src/spice/ | deck rendering, the ngspice runner, measure parsing |
+| src/cell/ | config/cells.toml, Liberty functions, arcs and side states |
+| src/procedure/ | one module per characterisation procedure (combinational, capacitance) |
+| src/grid/ | grids, interpolation, refinement and the time-step study |
+| src/liberty/ | the Liberty model and writer |
+| src/flow/ | project, worker pool, build, build record, mapping, reports and bench |
 | decks/ | SPICE deck templates |
 | config/ | dose.toml, cells.toml, grids.toml (generated) |
 | signoff/ | sign-off configuration, the locked limits file and the pending list |
