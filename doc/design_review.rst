@@ -88,3 +88,24 @@ Cases from the second reading
      - Playback at stored points never judges an interpolated waveform, and a waveform referenced to the start of the input ramp instead of its 50% point passes on receiver delay and slew.
      - not built yet
      - Playback must also run waveforms interpolated at unseen points, including the last intervals, and compare the receiver's output arrival measured from the original driver's input 50% point. Pending row ``ecsm:waveforms``.
+
+Cases from trying the build
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - With ngspice missing, ngspice exiting 1, its output cut in half, a function naming a pin the cell lacks or a window too short for the edge, ``build`` printed "FAILED, left out", exited 0 and deleted only that corner's Liberty file, while the other corners kept files of an earlier build. A restricted build replaced the full build's files, a killed build left new netlists beside old libraries, and ``report`` quoted a failed build.
+     - A failed job fails the build, which writes no Liberty file, unless signoff/pending lists the cell or corner with its measured error. A full build removes its old libraries and record first. A restricted build writes to build/restricted/ and copies the full build's other cells. ``report`` and ``bench`` take only a whole, passing full build that signoff's report.json judged. Each job empties its run folder, and a measure that did not trigger names the window and the output level.
+     - tests/build_flow.rs, on inv_1 and nand2_1 at tt with the cases of tests/cases/build: a fake ngspice that exits 1, one that prints half the measures, one that kills the build, a function naming a stranger, a window too short, a short cell name, and a real full build followed by restricted builds (unchanged full files, a listed cell left out with exit 0, the same cell unlisted failing). ``yosys_map::synth_in_a_copied_tree_maps_that_tree_design``.
+   * - 2
+     - .ci/run let any row of signoff/pending that contained 'not built yet' or 'tool:' stand, so an accuracy gate could pass CI whatever it listed.
+     - ``dose-trace pending`` lets 'not built yet' stand only for a part that the build does not write, and an accuracy gate only as a 'tool:' row whose stand-in passed on the same build.
+     - Unit tests of flow::pending; the CI run.
+

@@ -63,7 +63,16 @@ Each table point takes two transient runs, one with a rising and one with a fall
    * - grid
      - 7 slews from 5 ps to 1.5 ns and 7 loads from 0.5 fF to the tt max_capacitance, both geometric, with points added by ``dose-trace refine``
 
-One ngspice process runs each stage of one cell at one corner (screening with pin capacitance, the max_capacitance search and the tables), so the models load three times per cell and corner. A fixed pool of workers runs these jobs, one run folder a job and one thread an ngspice process. No run has a time-out, and every search has a count limit. A run that fails, a measure that does not trigger and an output that does not settle are errors. The cell is then left out of that corner's Liberty file, and the build record build/characterisation.json says why.
+One ngspice process runs each stage of one cell at one corner (screening with pin capacitance, the max_capacitance search and the tables), so the models load three times per cell and corner. A fixed pool of workers runs these jobs, one run folder a job and one thread an ngspice process, and each job empties its run folder before it starts. No run has a time-out, and every search has a count limit. Every number in a deck is printed with seven significant digits.
+
+A run that fails, a measure that does not trigger and an output that does not settle are errors of the job. A measure that did not trigger is reported with the run's window and the output's level at its end, so a window that ended before the edge is told apart from an output that arrived and was missed. A failed job fails the build, which writes its record but no Liberty file. A cell whose model misses is left out with exit 0 only while signoff/pending lists it by name (``dose-trace:liberty:CELL/CORNER/present``) with its measured error, and a corner where no cell passed is an error unless the list holds ``dose-trace:liberty:CORNER/present``.
+
+Build record
+------------
+
+build/characterisation.json holds the build's id (start time and process), commit, workers and cores, whether it was restricted, its cells and corners, and one entry per job with its status (``passed``, ``left_out`` or ``failed``), its error, the pending row that lists it, its runs, processes and core-seconds, the side states screening kept and the max_capacitance found. ``bench`` and ``report`` read it only when no job failed and the build was not restricted, and only against a report.json of signoff whose inputs are exactly the build's Liberty files (by sha256) and netlists, because report.json names no commit.
+
+A build restricted with ``--cell`` or ``--corner`` writes everything to build/restricted/. Its Liberty file at a corner is the last full build's library at that corner, read back with the project's Liberty reader, in which the cells it ran replace their earlier models and the cells it left out are dropped. The reader takes the subset of Liberty that the writer writes and reads every cell, pin and timing group of it. Written, read and written again, a library is unchanged, because the pin capacitance is printed as the mean of the printed rise and fall values.
 
 Grid refinement
 ---------------

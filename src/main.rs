@@ -1,10 +1,12 @@
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 use anyhow::Result;
 use clap::{Parser, Subcommand};
 
 use dose_trace::flow::build;
-use dose_trace::flow::project::Project;
+use dose_trace::flow::pending::{self, PENDING, Pending, Written};
+use dose_trace::flow::project::{CONFIG, Project};
+use dose_trace::flow::record::Status;
 
 #[derive(Parser)]
 #[command(name = "dose-trace", about = "Liberty models of sky130_fd_sc_hd cells after total ionising dose")]
@@ -56,6 +58,9 @@ enum Action {
     Bench,
     /// write reports/summary.md from the last build and signoff's report.json
     Report,
+    /// refuse rows of signoff/pending that may not stand: a part said to be not built yet that the
+    /// build writes, and an accuracy gate other than a 'tool:' row whose stand-in passed
+    Pending,
 }
 
 fn main() -> Result<()> {
@@ -63,27 +68,40 @@ fn main() -> Result<()> {
     let root = std::env::current_dir()?;
     let workers = arguments.jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(2, |count| count.get()));
     let project = Project::open(&root, &arguments.dose, &arguments.cells)?;
-    let every_cell: Vec<String> = project.cells.cell.keys().cloned().collect();
-    let pick = |given: Vec<String>, all: Vec<String>| if given.is_empty() { all } else { given };
     match arguments.command.unwrap_or(Action::Build { only_cells: vec![], only_corners: vec![] }) {
         Action::Build { only_cells, only_corners } => {
-            let corners = pick(only_corners, project.corners.iter().map(|corner| corner.name.clone()).collect());
-            let outcomes = build::build(&project, &pick(only_cells, every_cell), &corners, workers)?;
-            let failed = outcomes.iter().filter(|outcome| outcome.error.is_some()).count();
-            eprintln!("{} cell-corner jobs, {failed} left out", outcomes.len());
+            let restricted = !(only_cells.is_empty() && only_corners.is_empty());
+            let cells = project.cell_names(&only_cells)?;
+            let corners = project.corner_names(&only_corners)?;
+            let project = if restricted { project.within("restricted") } else { project };
+            let record = build::build(&project, &cells, &corners, workers, restricted)?;
+            let left_out = record.jobs.iter().filter(|job| job.status == Status::LeftOut).count();
+            eprintln!("{} cell-corner jobs, {left_out} left out as signoff/pending lists them; Liberty files in {}", record.jobs.len(), project.out.join("lib").display());
         }
-        Action::Grid { only_cells } => build::grid(&project, &pick(only_cells, every_cell), workers, &root.join("config/grids.toml"))?,
-        Action::Refine { only_cells } => dose_trace::grid::refine::refine(&project, &pick(only_cells, every_cell), workers, &root.join("config/grids.toml"))?,
+        Action::Grid { only_cells } => {
+            let cells = project.cell_names(&only_cells)?;
+            build::grid(&project.within("grid"), &cells, workers, &root.join("config/grids.toml"))?
+        }
+        Action::Refine { only_cells } => {
+            let cells = project.cell_names(&only_cells)?;
+            dose_trace::grid::refine::refine(&project.within("refine"), &cells, workers, &root.join("config/grids.toml"))?
+        }
         Action::Converge { only_cells, step_fraction, fine_options } => {
-            dose_trace::grid::converge::converge(&project, &pick(only_cells, every_cell), workers, step_fraction, fine_options)?
+            let cells = project.cell_names(&only_cells)?;
+            dose_trace::grid::converge::converge(&project.within("converge"), &cells, workers, step_fraction, fine_options)?
         }
         Action::Synth => {
-            let corners: Vec<String> = project.corners.iter().map(|corner| corner.name.clone()).collect();
-            dose_trace::flow::synth::map_corners(&project.build, &corners)?;
+            let corners = project.corner_names(&[])?;
+            dose_trace::flow::synth::map_corners(&root.join("synth"), &project.build, &corners)?;
         }
         Action::Bench => dose_trace::flow::bench::bench(&project)?,
         Action::Report => dose_trace::flow::report::summary(&project)?,
+        Action::Pending => {
+            let pending = Pending::read(&root.join(PENDING))?;
+            let written = Written::read(&root, &project.build, Path::new(CONFIG))?;
+            pending::check(&pending, &written)?;
+            eprintln!("every row of {PENDING} may stand");
+        }
     }
     Ok(())
 }
-

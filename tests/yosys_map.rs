@@ -93,6 +93,10 @@ fn library(cells: Vec<Cell>) -> Library {
     }
 }
 
+fn synth() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("synth")
+}
+
 fn scratch(test: &str) -> PathBuf {
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("yosys_map").join(test);
     if folder.exists() {
@@ -107,7 +111,7 @@ fn map_with(test: &str, cells: Vec<Cell>) -> (PathBuf, anyhow::Result<Mapping>) 
     let path = folder.join("dose_trace__tt.lib");
     write_library(&library(cells), &path).unwrap();
     let run = folder.join("run");
-    let mapping = map(&path, &run);
+    let mapping = map(&synth(), &path, &run);
     (run, mapping)
 }
 
@@ -174,14 +178,48 @@ fn characterised_three_cells_do_not_map() {
 fn every_corner_is_mapped_and_recorded() {
     let build = scratch("corners");
     write_library(&library(vec![inverter(), nand(), and_or_invert(), buffer()]), &build.join("lib/dose_trace__tt.lib")).unwrap();
-    let mapped = map_corners(&build, &["tt".to_string()]).unwrap();
+    let mapped = map_corners(&synth(), &build, &["tt".to_string()]).unwrap();
     assert_eq!(mapped.keys().collect::<Vec<_>>(), ["tt"]);
     let record: BTreeMap<String, Mapping> =
         serde_json::from_str(&std::fs::read_to_string(build.join(RECORD)).unwrap()).unwrap();
     assert_eq!(record, mapped);
 
     // a corner without a library fails the whole command and leaves no record
-    let message = format!("{:#}", map_corners(&build, &["tt".to_string(), "tt_tid1".to_string()]).unwrap_err());
+    let message = format!("{:#}", map_corners(&synth(), &build, &["tt".to_string(), "tt_tid1".to_string()]).unwrap_err());
     assert!(message.contains("did not map at tt_tid1"), "{message}");
     assert!(!build.join(RECORD).exists());
+}
+
+fn copy_folder(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for entry in std::fs::read_dir(from).unwrap() {
+        let entry = entry.unwrap();
+        let target = to.join(entry.file_name());
+        if entry.file_type().unwrap().is_dir() {
+            copy_folder(&entry.path(), &target);
+        } else {
+            std::fs::copy(entry.path(), &target).unwrap();
+        }
+    }
+}
+
+// the binary maps the design of the tree it runs in, never the one it was compiled from
+#[test]
+fn synth_in_a_copied_tree_maps_that_tree_design() {
+    let tree = scratch("copied_tree");
+    let source = Path::new(env!("CARGO_MANIFEST_DIR"));
+    for folder in ["config", "signoff", "synth"] {
+        copy_folder(&source.join(folder), &tree.join(folder));
+    }
+    let cases = source.join("tests/cases/build");
+    std::fs::copy(cases.join("one_corner.limits.toml"), tree.join("signoff/dose-trace.limits.toml")).unwrap();
+    std::fs::copy(cases.join("small_nand.v"), tree.join("synth/small.v")).unwrap();
+    write_library(&library(vec![inverter(), nand(), and_or_invert(), buffer()]), &tree.join("build/lib/dose_trace__tt.lib")).unwrap();
+
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_dose-trace")).arg("synth").current_dir(&tree).env("TMPDIR", "/tmp").output().unwrap();
+    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    assert!(output.status.success(), "{text}");
+    let record: BTreeMap<String, Mapping> = serde_json::from_str(&std::fs::read_to_string(tree.join("build").join(RECORD)).unwrap()).unwrap();
+    assert_eq!(record["tt"].cells, 1, "{record:?}");
+    assert_eq!(record["tt"].by_cell.keys().collect::<Vec<_>>(), ["sky130_fd_sc_hd__nand2_1"]);
 }

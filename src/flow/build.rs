@@ -1,17 +1,42 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use anyhow::{Context, Result};
+use anyhow::{Context, Result, bail};
 
+use super::pending::{PENDING, Pending};
 use super::pool::pool;
 use super::project::Project;
-use super::record::{self, Outcome, Run};
+use super::record::{self, BuildRecord, Job, Status};
 use crate::grid::{self, Grid, GridEntry, GridFile, geometric, grid_of, read_grids, write_grids};
 use crate::liberty::model::{Cell, Library};
 use crate::procedure::{self, Record};
 
-pub fn build(project: &Project, cells: &[String], corners: &[String], workers: usize) -> Result<Vec<Outcome>> {
+/// Characterises the cells at the corners and writes one Liberty file per corner. A job that
+/// fails fails the build, unless signoff/pending lists its cell or corner as left out, and a
+/// failed build writes its record but no Liberty file.
+pub fn build(project: &Project, cells: &[String], corners: &[String], workers: usize, restricted: bool) -> Result<BuildRecord> {
+    let pending = Pending::read(&project.root.join(PENDING))?;
     let grids = read_grids(&project.root.join("config/grids.toml"))?;
+
+    // a restricted build starts from a copy of the last full build's cells
+    let mut base: BTreeMap<String, Vec<Cell>> = BTreeMap::new();
+    if restricted {
+        for corner in corners {
+            let full = project.build.join("lib").join(format!("dose_trace__{corner}.lib"));
+            if full.is_file() {
+                base.insert(corner.clone(), crate::liberty::read_library_cells(&full)?);
+            } else {
+                eprintln!("{corner}: no full build's library, so the restricted one holds only the cells run here");
+            }
+        }
+    }
+
+    // nothing of an earlier build may stand beside the new netlists
+    for corner in &project.corner_names(&[])? {
+        remove(&project.library(corner))?;
+    }
+    remove(&project.out.join(record::RECORD))?;
+
     project.prepare(cells, corners)?;
     let mut jobs = Vec::new();
     for corner in corners {
@@ -29,48 +54,85 @@ pub fn build(project: &Project, cells: &[String], corners: &[String], workers: u
     jobs.sort_by_key(|(cell, _)| std::cmp::Reverse(size[cell]));
     let results = pool(jobs, workers, |(cell, corner)| {
         let mut record = Record::default();
-        let result = grid_of(&grids, cell)
-            .and_then(|grid| project.setup(cell, corner, grid, "characterise"))
-            .and_then(|setup| procedure::characterise(&setup, &mut record));
-        match &result {
-            Ok(_) => eprintln!("{cell} at {corner}: {} runs in {:.1} core-s", record.runs, record.core_seconds),
-            Err(error) => eprintln!("{cell} at {corner}: FAILED, left out: {error:#}"),
+        let result = grid_of(&grids, cell).and_then(|grid| project.setup(cell, corner, grid, "characterise")).and_then(|setup| {
+            setup.clear_folder()?;
+            procedure::characterise(&setup, &mut record)
+        });
+        if result.is_ok() {
+            eprintln!("{cell} at {corner}: {} runs in {:.1} core-s", record.runs, record.core_seconds);
         }
         (cell.clone(), corner.clone(), result, record)
     });
 
-    let mut outcomes = Vec::new();
-    let mut libraries: BTreeMap<String, Vec<Cell>> = corners.iter().map(|corner| (corner.clone(), Vec::new())).collect();
-    for (cell, corner, result, record) in results {
-        let error = match result {
-            Ok(model) => {
-                libraries.get_mut(&corner).unwrap().push(model);
-                None
-            }
-            Err(error) => Some(format!("{error:#}")),
-        };
-        outcomes.push(Outcome { cell, corner, error, record });
-    }
-    for (corner, mut models) in libraries {
-        models.sort_by(|a, b| a.name.cmp(&b.name));
-        let path = project.build.join("lib").join(format!("dose_trace__{corner}.lib"));
-        if models.is_empty() {
-            let _ = std::fs::remove_file(&path);
-            eprintln!("{corner}: no cell passed, so no Liberty file is written");
-            continue;
-        }
-        let library = Library { corner: project.library_corner(&corner)?, cells: models };
-        crate::liberty::write_library(&library, &path)?;
-    }
-    outcomes.sort_by(|a, b| (&a.corner, &a.cell).cmp(&(&b.corner, &b.cell)));
-    crate::write_whole(&project.build.join("characterisation.json"), &serde_json::to_string_pretty(&outcomes)?)?;
-    let run = Run {
+    // outcomes
+    let mut libraries: BTreeMap<String, Vec<Cell>> = corners.iter().map(|corner| (corner.clone(), base.remove(corner).unwrap_or_default())).collect();
+    let mut record = BuildRecord {
+        id: record::build_id(),
         commit: record::commit(&project.root).ok(),
         workers,
         cores: std::thread::available_parallelism().map_or(1, |count| count.get()),
+        restricted,
+        cells: cells.to_vec(),
+        corners: corners.to_vec(),
+        jobs: Vec::new(),
     };
-    crate::write_whole(&project.build.join(record::RUN), &serde_json::to_string_pretty(&run)?)?;
-    Ok(outcomes)
+    let mut failures = Vec::new();
+    for (cell, corner, result, cost) in results {
+        let models = libraries.get_mut(&corner).expect("every corner has a library");
+        models.retain(|model| model.name != cell);
+        let (status, error, listed) = match result {
+            Ok(model) => {
+                models.push(model);
+                (Status::Passed, None, None)
+            }
+            Err(error) => {
+                let error = format!("{error:#}");
+                match pending.left_out(&cell, &corner) {
+                    Some(row) => {
+                        eprintln!("{cell} at {corner}: left out, as {PENDING} line {} lists it ({}): {error}", row.line, row.key());
+                        (Status::LeftOut, Some(error), Some(format!("{} {}", row.key(), row.reason)))
+                    }
+                    None => {
+                        eprintln!("{cell} at {corner}: FAILED: {error}");
+                        failures.push(format!("{cell} at {corner}"));
+                        (Status::Failed, Some(error), None)
+                    }
+                }
+            }
+        };
+        record.jobs.push(Job { cell, corner, status, error, pending: listed, record: cost });
+    }
+    record.jobs.sort_by(|a, b| (&a.corner, &a.cell).cmp(&(&b.corner, &b.cell)));
+    for (corner, models) in &libraries {
+        if models.is_empty() {
+            match pending.corner_left_out(corner) {
+                Some(row) => eprintln!("{corner}: no cell passed, and {PENDING} line {} lists the corner as left out", row.line),
+                None => failures.push(format!("{corner}: no cell passed, so the corner has no Liberty file")),
+            }
+        }
+    }
+    record.write(&project.out)?;
+    if !failures.is_empty() {
+        bail!("the build failed, and no Liberty file was written: {}", failures.join("; "));
+    }
+
+    for (corner, mut models) in libraries {
+        if models.is_empty() {
+            continue;
+        }
+        models.sort_by(|a, b| a.name.cmp(&b.name));
+        let library = Library { corner: project.library_corner(&corner)?, cells: models };
+        crate::liberty::write_library(&library, &project.library(&corner))?;
+    }
+    Ok(record)
+}
+
+fn remove(path: &Path) -> Result<()> {
+    match std::fs::remove_file(path) {
+        Ok(()) => Ok(()),
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => Ok(()),
+        Err(error) => Err(error).with_context(|| format!("cannot remove {}", path.display())),
+    }
 }
 
 /// max_capacitance at tt, and the starting 7 by 7 grids
@@ -82,8 +144,9 @@ pub fn grid(project: &Project, cells: &[String], workers: usize, out: &Path) -> 
         let entry = project.cells.cell.get(cell).with_context(|| format!("{cell} is not in config/cells.toml"))?;
         let placeholder: BTreeMap<String, Grid> = entry.outputs.keys().map(|pin| (pin.clone(), Grid { slews: vec![], loads: vec![] })).collect();
         let setup = project.setup(cell, baseline, placeholder, "grid")?;
+        setup.clear_folder()?;
         let mut record = Record::default();
-        Ok((cell.clone(), procedure::capacitance::max_capacitance(&setup, &mut record)?))
+        Ok((cell.clone(), procedure::capacitance::max_capacitance(&setup, &mut record).with_context(|| format!("{cell} at {baseline}"))?))
     });
     // the other cells keep their grids, refined points included
     let mut grids = if out.exists() { read_grids(out)? } else { GridFile::new() };

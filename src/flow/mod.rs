@@ -1,5 +1,6 @@
 pub mod bench;
 pub mod build;
+pub mod pending;
 pub mod pool;
 pub mod project;
 pub mod record;

@@ -15,6 +15,7 @@ use crate::procedure::Setup;
 
 pub const CONFIG: &str = "signoff/dose-trace.toml";
 pub const LIMITS: &str = "signoff/dose-trace.limits.toml";
+const KIT_LIBRARY: &str = "sky130_fd_sc_hd";
 
 #[derive(Debug, Clone, Deserialize)]
 pub struct CornerEntry {
@@ -42,6 +43,8 @@ pub fn corners(root: &Path) -> Result<Vec<CornerEntry>> {
 pub struct Project {
     pub root: PathBuf,
     pub build: PathBuf,
+    /// netlists, device models, run folders, libraries and record of this command
+    pub out: PathBuf,
     pub dose: DoseFile,
     pub cells: CellsFile,
     pub corners: Vec<CornerEntry>,
@@ -52,6 +55,7 @@ impl Project {
         Ok(Project {
             root: root.to_path_buf(),
             build: root.join("build"),
+            out: root.join("build"),
             dose: DoseFile::read(&root.join(dose))?,
             cells: CellsFile::read(&root.join(cells))?,
             corners: corners(root)?,
@@ -62,12 +66,54 @@ impl Project {
         self.build.join("extracted").join(format!("{cell}.spice"))
     }
 
+    /// A command other than a full build keeps its products in a folder of its own under build/,
+    /// because signoff reads the full build's netlists and device models beside its libraries.
+    pub fn within(mut self, folder: &str) -> Self {
+        self.out = self.build.join(folder);
+        self
+    }
+
     pub fn netlist(&self, corner: &str, cell: &str) -> PathBuf {
-        self.build.join("netlists").join(corner).join(format!("{cell}.sp"))
+        self.out.join("netlists").join(corner).join(format!("{cell}.sp"))
     }
 
     pub fn devices(&self, process: &str) -> PathBuf {
-        self.build.join("models").join(process).join("devices.spice")
+        self.out.join("models").join(process).join("devices.spice")
+    }
+
+    pub fn library(&self, corner: &str) -> PathBuf {
+        self.out.join("lib").join(format!("dose_trace__{corner}.lib"))
+    }
+
+    /// full library names, each in config/cells.toml
+    pub fn cell_names(&self, given: &[String]) -> Result<Vec<String>> {
+        if given.is_empty() {
+            return Ok(self.cells.cell.keys().cloned().collect());
+        }
+        let mut names = Vec::new();
+        for name in given {
+            if self.cells.cell.contains_key(name) {
+                names.push(name.clone());
+                continue;
+            }
+            let full = format!("{KIT_LIBRARY}__{name}");
+            if self.cells.cell.contains_key(&full) {
+                bail!("{name} is not a full cell name; the library calls it {full}");
+            }
+            bail!("{name} is not in the cell file, whose cells have full library names such as {full}");
+        }
+        names.dedup();
+        Ok(names)
+    }
+
+    pub fn corner_names(&self, given: &[String]) -> Result<Vec<String>> {
+        if given.is_empty() {
+            return Ok(self.corners.iter().map(|corner| corner.name.clone()).collect());
+        }
+        for name in given {
+            self.corner(name)?;
+        }
+        Ok(given.to_vec())
     }
 
     pub fn corner(&self, name: &str) -> Result<&CornerEntry> {
@@ -80,21 +126,24 @@ impl Project {
         if missing.is_empty() {
             return Ok(());
         }
-        let status = Command::new("signoff")
+        let output = Command::new("signoff")
             .arg("extract")
             .arg(CONFIG)
             .args(missing.iter().map(|cell| cell.as_str()))
             .arg("--out")
             .arg(self.build.join("extract-log"))
             .current_dir(&self.root)
-            .status()
+            .output()
             .context("cannot start signoff extract; signoff must be on PATH")?;
-        if !status.success() {
-            bail!("signoff extract failed with {status}");
+        let mut said = String::from_utf8_lossy(&output.stdout).into_owned();
+        said.push_str(&String::from_utf8_lossy(&output.stderr));
+        if !output.status.success() {
+            let lines: Vec<&str> = said.lines().map(str::trim).filter(|line| !line.is_empty()).collect();
+            bail!("signoff extract failed with {}:\n  {}", output.status, lines[lines.len().saturating_sub(8)..].join("\n  "));
         }
         for cell in missing {
             if !self.extracted(cell).is_file() {
-                bail!("signoff extract wrote no {}", self.extracted(cell).display());
+                bail!("signoff extract wrote no {}; it said:\n{said}", self.extracted(cell).display());
             }
         }
         Ok(())
@@ -150,7 +199,7 @@ impl Project {
             devices: self.devices(&entry.process),
             netlist: self.netlist(corner, cell),
             template: self.root.join("decks/combinational.sp"),
-            folder: self.build.join("runs").join(purpose).join(corner).join(cell),
+            folder: self.out.join("runs").join(purpose).join(corner).join(cell),
             area: lef_area(&lef, cell)?,
             grids,
         })

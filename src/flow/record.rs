@@ -6,30 +6,76 @@ use serde::{Deserialize, Serialize};
 
 use crate::procedure::Record;
 
-#[derive(Debug, Clone, Serialize)]
-pub struct Outcome {
+pub const RECORD: &str = "characterisation.json";
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum Status {
+    Passed,
+    /// listed in signoff/pending with its measured error
+    LeftOut,
+    Failed,
+}
+
+/// one cell at one corner
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct Job {
     pub cell: String,
     pub corner: String,
+    pub status: Status,
     pub error: Option<String>,
+    /// the row that lists it, for a job left out
+    pub pending: Option<String>,
     pub record: Record,
 }
 
-
-/// commit, workers and cores of the build
-pub const RUN: &str = "run.json";
-
-#[derive(Debug, Serialize, Deserialize)]
-pub struct Run {
+#[derive(Debug, Clone, Default, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct BuildRecord {
+    /// start time and process, which tells two builds of one commit apart
+    pub id: String,
     /// None where the tree is no git checkout
     pub commit: Option<String>,
     pub workers: usize,
     pub cores: usize,
+    /// a build restricted with --cell or --corner
+    pub restricted: bool,
+    pub cells: Vec<String>,
+    pub corners: Vec<String>,
+    pub jobs: Vec<Job>,
 }
 
-pub fn read_run(build: &Path) -> Result<Run> {
-    let path = build.join(RUN);
-    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}; run the build first", path.display()))?;
-    serde_json::from_str(&text).with_context(|| format!("cannot read {}", path.display()))
+impl BuildRecord {
+    pub fn read(folder: &Path) -> Result<Self> {
+        let path = folder.join(RECORD);
+        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read the build record {}; run the build first", path.display()))?;
+        serde_json::from_str(&text).with_context(|| format!("cannot read the build record {}", path.display()))
+    }
+
+    pub fn write(&self, folder: &Path) -> Result<()> {
+        crate::write_whole(&folder.join(RECORD), &serde_json::to_string_pretty(self)?)
+    }
+
+    /// a record that reports may quote: every job passed or was left out by a listed row
+    pub fn complete(&self) -> Result<()> {
+        if self.restricted {
+            bail!("build {} was restricted with --cell or --corner, so its record is no full build", self.id);
+        }
+        let failed: Vec<String> = self.jobs.iter().filter(|job| job.status == Status::Failed).map(|job| format!("{} at {}", job.cell, job.corner)).collect();
+        if !failed.is_empty() {
+            bail!("build {} did not pass: {} failed", self.id, failed.join(", "));
+        }
+        let count = self.cells.len() * self.corners.len();
+        if self.jobs.len() != count {
+            bail!("build {} holds {} jobs for {} cells at {} corners", self.id, self.jobs.len(), self.cells.len(), self.corners.len());
+        }
+        Ok(())
+    }
+}
+
+pub fn build_id() -> String {
+    let since = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).map_or(0, |time| time.as_millis());
+    format!("{since}-{}", std::process::id())
 }
 
 /// marked dirty where the tree held uncommitted changes
@@ -49,15 +95,37 @@ pub fn commit(root: &Path) -> Result<String> {
 mod tests {
     use super::*;
 
+    fn job(cell: &str, status: Status) -> Job {
+        Job { cell: cell.into(), corner: "tt".into(), status, error: None, pending: None, record: Record::default() }
+    }
+
+    fn record(jobs: Vec<Job>) -> BuildRecord {
+        BuildRecord { id: "1-2".into(), cells: vec!["a".into(), "b".into()], corners: vec!["tt".into()], jobs, ..BuildRecord::default() }
+    }
+
     #[test]
-    fn build_run_record_is_needed() {
-        let folder = std::env::temp_dir().join(format!("dose-trace-run-{}", std::process::id()));
+    fn only_a_whole_passing_build_is_complete() {
+        assert!(record(vec![job("a", Status::Passed), job("b", Status::LeftOut)]).complete().is_ok());
+        for order in [vec![job("a", Status::Failed), job("b", Status::Passed)], vec![job("a", Status::Passed), job("b", Status::Failed)]] {
+            let message = format!("{:#}", record(order).complete().unwrap_err());
+            assert!(message.contains("did not pass") && message.contains("at tt"), "{message}");
+        }
+        assert!(record(vec![job("a", Status::Passed)]).complete().unwrap_err().to_string().contains("holds 1 jobs"));
+        let mut restricted = record(vec![job("a", Status::Passed), job("b", Status::Passed)]);
+        restricted.restricted = true;
+        assert!(restricted.complete().is_err());
+    }
+
+    #[test]
+    fn missing_and_garbled_records_fail() {
+        let folder = std::env::temp_dir().join(format!("dose-trace-record-{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
-        assert!(format!("{:#}", read_run(&folder).unwrap_err()).contains("run the build first"));
-        std::fs::write(folder.join(RUN), r#"{"commit": "ee0162d", "workers": 8, "cores": 8}"#).unwrap();
-        assert_eq!(read_run(&folder).unwrap().commit.as_deref(), Some("ee0162d"));
-        std::fs::write(folder.join(RUN), r#"{"commit": "ee0162d", "workers": "eight", "cores": 8}"#).unwrap();
-        assert!(read_run(&folder).is_err());
+        assert!(format!("{:#}", BuildRecord::read(&folder).unwrap_err()).contains("run the build first"));
+        let written = record(vec![job("a", Status::Passed), job("b", Status::LeftOut)]);
+        written.write(&folder).unwrap();
+        assert_eq!(BuildRecord::read(&folder).unwrap().jobs[1].status, Status::LeftOut);
+        std::fs::write(folder.join(RECORD), r#"{"id": "1", "workers": "eight"}"#).unwrap();
+        assert!(BuildRecord::read(&folder).is_err());
         std::fs::remove_dir_all(&folder).unwrap();
     }
 }

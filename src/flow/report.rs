@@ -6,7 +6,7 @@ use anyhow::{Context, Result, bail};
 use serde_json::Value;
 
 use super::project::Project;
-use super::record::read_run;
+use super::record::{BuildRecord, Status};
 
 pub const REPORT_JSON: &str = "build/signoff/dose-trace/report.json";
 
@@ -70,16 +70,67 @@ pub fn worst<'a>(items: impl Iterator<Item = &'a ArcItem>) -> Option<&'a ArcItem
     items.max_by(|a, b| a.error().1.abs().total_cmp(&b.error().1.abs()))
 }
 
+fn sha256(path: &Path) -> Result<String> {
+    let output = std::process::Command::new("sha256sum").arg(path).output().context("cannot run sha256sum")?;
+    if !output.status.success() {
+        bail!("sha256sum failed on {}", path.display());
+    }
+    let text = String::from_utf8_lossy(&output.stdout);
+    Ok(text.split_whitespace().next().context("sha256sum printed nothing")?.to_string())
+}
+
+/// The last full build's record, once every job passed or was left out as listed, and signoff's
+/// report of exactly that build. report.json names no commit, so the hashes of the files it read
+/// tie it to the build: every Liberty file and netlist of the record, and no other.
+pub fn judged_build(project: &Project) -> Result<(BuildRecord, Value)> {
+    judge(&project.build, &project.root.join(REPORT_JSON))
+}
+
+fn judge(build: &Path, report_path: &Path) -> Result<(BuildRecord, Value)> {
+    let record = BuildRecord::read(build)?;
+    record.complete()?;
+    let text = std::fs::read_to_string(report_path).with_context(|| format!("cannot read {}; run signoff first", report_path.display()))?;
+    let report: Value = serde_json::from_str(&text).with_context(|| format!("cannot read {}", report_path.display()))?;
+    let inputs = report.get("inputs").and_then(Value::as_object).context("report.json lists no inputs")?;
+    let library = |corner: &str| build.join("lib").join(format!("dose_trace__{corner}.lib"));
+
+    let mut libraries = Vec::new();
+    let mut netlists = Vec::new();
+    for name in inputs.keys() {
+        if let Some(corner) = name.strip_prefix("build/lib/dose_trace__").and_then(|rest| rest.strip_suffix(".lib")) {
+            libraries.push(corner.to_string());
+        } else if let Some(rest) = name.strip_prefix("build/netlists/") {
+            netlists.push(rest.to_string());
+        }
+    }
+    let mut written: Vec<String> = record.corners.iter().filter(|corner| library(corner).is_file()).cloned().collect();
+    written.sort();
+    libraries.sort();
+    if libraries != written {
+        bail!("signoff judged the libraries of {} and the build wrote those of {}", libraries.join(", "), written.join(", "));
+    }
+    let mut expected: Vec<String> = record.corners.iter().flat_map(|corner| record.cells.iter().map(move |cell| format!("{corner}/{cell}.sp"))).collect();
+    expected.sort();
+    netlists.sort();
+    if netlists != expected {
+        bail!("signoff judged the netlists {} and the build wrote {}", netlists.join(", "), expected.join(", "));
+    }
+    for corner in &written {
+        let name = format!("build/lib/dose_trace__{corner}.lib");
+        let judged = inputs.get(&name).and_then(Value::as_str).with_context(|| format!("report.json has no hash of {name}"))?;
+        if sha256(&library(corner))? != judged {
+            bail!("{name} changed after signoff read it; run signoff again");
+        }
+    }
+    Ok((record, report))
+}
+
 pub fn summary(project: &Project) -> Result<()> {
     let root = &project.root;
-    let report: Value = serde_json::from_str(
-        &std::fs::read_to_string(root.join(REPORT_JSON)).with_context(|| format!("cannot read {REPORT_JSON}; run signoff first"))?,
-    )
-    .with_context(|| format!("cannot read {REPORT_JSON}"))?;
-    let record: Value = serde_json::from_str(&std::fs::read_to_string(project.build.join("characterisation.json")).context("no build record; run the build first")?)?;
+    let (record, report) = judged_build(project)?;
     let verdict = report.get("verdict").and_then(Value::as_str).context("report.json has no verdict")?;
     let items = arc_items(&report)?;
-    let commit = read_run(&project.build)?.commit.context("the build was not run in a git checkout, so its figures name no commit")?;
+    let commit = record.commit.clone().context("the build was not run in a git checkout, so its figures name no commit")?;
     let median = report
         .pointer("/figures/kit_median_error_tt_extracted_pct")
         .and_then(Value::as_f64)
@@ -93,7 +144,6 @@ pub fn summary(project: &Project) -> Result<()> {
     )?;
     writeln!(text, "Arc errors are signoff's arcs items: the table against fresh ngspice runs at one grid point and one point between grid points for each arc and edge. An error is how far the table lies outside the span of ngspice values over the side states tried, so a value inside the span counts as zero. On the grid the table and signoff's run simulate the same point, so an on-grid error comes from how the two runs simulate and measure, not from interpolation.\n")?;
     writeln!(text, "The median error of the zero-dose corner tt against the kit's tt_025C_1v80 tables is {median:.2}% (bound 10%). The dose corners are not compared with the kit.\n")?;
-    let outcomes = record.as_array().context("the build record is no list")?;
     let mapped = read_mapping(&project.build)?;
     writeln!(text, "## Yosys mapping\n")?;
     writeln!(text, "synth/small.v (module adder_mux, a 4-bit adder feeding a multiplexer) mapped by `cargo run --release -- synth` with `abc -liberty` onto each written library; `stat -liberty` gives the cells and the area, and every cell comes from the library.\n")?;
@@ -114,14 +164,15 @@ pub fn summary(project: &Project) -> Result<()> {
             writeln!(text, "| {name} | {:.3e} | {:.3e} | {:.3e} |", found.dn_ot, found.dn_it, found.dn_sw)?;
         }
         writeln!(text)?;
-        let built: Vec<String> = outcomes
+        let built: Vec<String> = record
+            .jobs
             .iter()
-            .filter(|outcome| outcome.get("corner").and_then(Value::as_str) == Some(&corner.name))
-            .map(|outcome| {
-                let cell = outcome.get("cell").and_then(Value::as_str).unwrap_or("?");
-                match outcome.get("error").and_then(Value::as_str) {
-                    None => cell.trim_start_matches("sky130_fd_sc_hd__").to_string(),
-                    Some(_) => format!("{} (left out)", cell.trim_start_matches("sky130_fd_sc_hd__")),
+            .filter(|job| job.corner == corner.name)
+            .map(|job| {
+                let cell = job.cell.trim_start_matches("sky130_fd_sc_hd__");
+                match job.status {
+                    Status::Passed => cell.to_string(),
+                    _ => format!("{cell} (left out)"),
                 }
             })
             .collect();
@@ -188,5 +239,58 @@ mod tests {
         assert!(arc_items(&serde_json::json!({"checks": {}})).is_err());
         let garbled = serde_json::json!({"checks": {"arcs": {"items": [{"name": "x/tt/d", "table_ps": "ten", "ngspice_ps": [1.0]}]}}});
         assert!(arc_items(&garbled).is_err());
+    }
+
+    #[test]
+    fn report_must_judge_exactly_this_build() {
+        use crate::flow::record::{Job, Status};
+        use crate::procedure::Record;
+
+        let folder = std::env::temp_dir().join(format!("dose-trace-judge-{}", std::process::id()));
+        let build = folder.join("build");
+        std::fs::create_dir_all(build.join("lib")).unwrap();
+        let job = |cell: &str, corner: &str| Job { cell: cell.into(), corner: corner.into(), status: Status::Passed, error: None, pending: None, record: Record::default() };
+        let record = BuildRecord {
+            id: "1-2".into(),
+            cells: vec!["inv".into()],
+            corners: vec!["tt".into(), "tt_tid3".into()],
+            jobs: vec![job("inv", "tt"), job("inv", "tt_tid3")],
+            ..BuildRecord::default()
+        };
+        record.write(&build).unwrap();
+        for corner in ["tt", "tt_tid3"] {
+            std::fs::write(build.join(format!("lib/dose_trace__{corner}.lib")), format!("library (\"dose_trace__{corner}\") {{\n}}\n")).unwrap();
+        }
+        let hash = |corner: &str| sha256(&build.join(format!("lib/dose_trace__{corner}.lib"))).unwrap();
+        let report = folder.join("report.json");
+        let write = |inputs: Value| std::fs::write(&report, serde_json::json!({"verdict": "OPEN", "inputs": inputs}).to_string()).unwrap();
+        let good = serde_json::json!({
+            "build/lib/dose_trace__tt.lib": hash("tt"),
+            "build/lib/dose_trace__tt_tid3.lib": hash("tt_tid3"),
+            "build/netlists/tt/inv.sp": "x",
+            "build/netlists/tt_tid3/inv.sp": "x",
+            "build/models/tt/devices.spice": "x",
+        });
+        write(good.clone());
+        assert_eq!(judge(&build, &report).unwrap().0.id, "1-2");
+
+        let refused = |inputs: Value, says: &str| {
+            write(inputs);
+            let message = format!("{:#}", judge(&build, &report).unwrap_err());
+            assert!(message.contains(says), "{message}");
+        };
+        let mut other = good.clone();
+        other["build/lib/dose_trace__tt.lib"] = Value::from(hash("tt_tid3"));
+        refused(other, "dose_trace__tt.lib changed after signoff read it");
+        let mut fewer = good.clone();
+        fewer.as_object_mut().unwrap().remove("build/lib/dose_trace__tt_tid3.lib");
+        refused(fewer, "judged the libraries of tt and the build wrote those of tt, tt_tid3");
+        let mut more = good.clone();
+        more["build/netlists/tt/nand.sp"] = Value::from("x");
+        refused(more, "judged the netlists");
+        refused(serde_json::json!(null), "lists no inputs");
+        std::fs::remove_file(&report).unwrap();
+        assert!(format!("{:#}", judge(&build, &report).unwrap_err()).contains("run signoff first"));
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }

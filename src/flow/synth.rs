@@ -34,20 +34,20 @@ struct Script {
     netlist: String,
 }
 
-/// the run folder keeps the script, the log, the stat report and the netlist
-pub fn map(library: &Path, out_folder: &Path) -> Result<Mapping> {
-    run("yosys", library, out_folder)
+/// synth holds map.ys and small.v; the run folder keeps the script, the log, the stat report and the netlist
+pub fn map(synth: &Path, library: &Path, out_folder: &Path) -> Result<Mapping> {
+    run("yosys", synth, library, out_folder)
 }
 
 pub const RECORD: &str = "synth/mapping.json";
 
 /// every corner is tried, and one that does not map fails the command
-pub fn map_corners(build: &Path, corners: &[String]) -> Result<BTreeMap<String, Mapping>> {
+pub fn map_corners(synth: &Path, build: &Path, corners: &[String]) -> Result<BTreeMap<String, Mapping>> {
     let mut mapped = BTreeMap::new();
     let mut failed = Vec::new();
     for corner in corners {
         let library = build.join("lib").join(format!("dose_trace__{corner}.lib"));
-        match map(&library, &build.join("synth").join(corner)) {
+        match map(synth, &library, &build.join("synth").join(corner)) {
             Ok(mapping) => {
                 eprintln!("{corner}: {TOP} mapped to {} cells, area {:.4} um^2", mapping.cells, mapping.area);
                 mapped.insert(corner.clone(), mapping);
@@ -68,8 +68,7 @@ pub fn map_corners(build: &Path, corners: &[String]) -> Result<BTreeMap<String, 
     }
 }
 
-fn run(program: &str, library: &Path, out_folder: &Path) -> Result<Mapping> {
-    let synth = Path::new(env!("CARGO_MANIFEST_DIR")).join("synth");
+fn run(program: &str, synth: &Path, library: &Path, out_folder: &Path) -> Result<Mapping> {
     let design = synth.join(DESIGN);
     ensure!(library.is_file(), "Liberty file {} does not exist", library.display());
     ensure!(design.is_file(), "design {} does not exist", design.display());
@@ -176,7 +175,7 @@ fn quotable(path: &Path) -> Result<String> {
 /// the table form of Yosys 0.69, every line recognised
 fn parse_stat(text: &str, top: &str) -> Result<Mapping> {
     let mut modules = Vec::new();
-    let mut total: Option<(usize, f64)> = None;
+    let mut total: Option<(usize, f64, f64)> = None;
     let mut chip_area = None;
     let mut by_cell = BTreeMap::new();
 
@@ -220,7 +219,7 @@ fn parse_stat(text: &str, top: &str) -> Result<Mapping> {
         if label == "cells" {
             ensure!(total.is_none(), "second cell count \"{line}\"");
             let area = area.with_context(|| format!("no area in \"{line}\"; stat was run without -liberty"))?;
-            total = Some((count, area));
+            total = Some((count, area, half_step(words[1])));
         } else if total.is_some() {
             ensure!(!label.contains(' '), "unparsed cell line \"{line}\"");
             let area = area.with_context(|| format!("cell type {label} has no area in the library"))?;
@@ -236,7 +235,7 @@ fn parse_stat(text: &str, top: &str) -> Result<Mapping> {
         modules == [top],
         "stat report lists modules {modules:?}, expected exactly {top}"
     );
-    let (cells, listed_area) = total.context("stat report has no cell count")?;
+    let (cells, listed_area, rounding) = total.context("stat report has no cell count")?;
     let area = chip_area.context("stat report has no chip area")?;
     ensure!(cells > 0, "{top} was mapped to no cells");
     ensure!(
@@ -244,12 +243,18 @@ fn parse_stat(text: &str, top: &str) -> Result<Mapping> {
         "cell types add up to {} cells, the report says {cells}",
         by_cell.values().sum::<usize>()
     );
-    // the cell line prints six significant digits
+    // the cell line rounds to fewer digits than the chip area line, and not always to the same number
     ensure!(
-        (area - listed_area).abs() <= 1e-5 * area.abs().max(1.0),
+        (area - listed_area).abs() <= rounding * (1.0 + 1e-9),
         "chip area {area} and cell area {listed_area} disagree"
     );
     Ok(Mapping { cells, area, by_cell })
+}
+
+/// half a unit of the last digit printed
+fn half_step(text: &str) -> f64 {
+    let decimals = text.split_once('.').map_or(0, |(_, fraction)| fraction.len());
+    0.5 * 10f64.powi(-(decimals as i32))
 }
 
 fn number(text: &str, line: &str) -> Result<f64> {
@@ -302,6 +307,23 @@ mod tests {
         assert_eq!(mapping.by_cell["sky130_fd_sc_hd__nand2_1"], 29);
     }
 
+    // Yosys printed 3.754 for one cell of 3.7536
+    #[test]
+    fn area_rounded_to_the_printed_digits() {
+        let one = "
+=== adder_mux ===
+        1    3.754 cells
+        1    3.754   sky130_fd_sc_hd__nand2_1
+
+   Chip area for module '\\adder_mux': 3.753600
+";
+        let mapping = parse_stat(one, TOP).unwrap();
+        assert_eq!((mapping.cells, mapping.area), (1, 3.7536));
+        assert!(error(&one.replace("3.754 cells", "3.7531 cells")).contains("disagree"));
+        assert_eq!(half_step("178.922"), 0.0005);
+        assert_eq!(half_step("12"), 0.5);
+    }
+
     #[test]
     fn unmapped_cells_fail() {
         let text = "
@@ -338,6 +360,9 @@ mod tests {
         assert!(error(&REPORT.replace("       47  178.922 cells\n", "")).contains("no cell count"));
         assert!(error(&REPORT.replace("29  108.854", "28  108.854")).contains("add up to 46 cells"));
         assert!(error(&REPORT.replace("178.922 cells", "17.8922 cells")).contains("disagree"));
+        // half a unit of the last printed digit, on either side
+        assert!(error(&REPORT.replace("178.922 cells", "178.9205 cells")).contains("disagree"));
+        assert!(error(&REPORT.replace("178.922 cells", "178.9227 cells")).contains("disagree"));
         assert!(error(&REPORT.replace("sky130_fd_sc_hd__a21oi_1", "sky130 a21oi")).contains("unparsed cell line"));
         assert!(error(&format!("{REPORT}ERROR: something else\n")).contains("unparsed line"));
 
@@ -388,10 +413,10 @@ mod tests {
         std::fs::create_dir_all(&folder).unwrap();
         let library = folder.join("dose_trace__tt.lib");
         std::fs::write(&library, "library (\"dose_trace__tt\") {\n}\n").unwrap();
-        let message = format!("{:#}", run("yosys-not-installed", &library, &folder).unwrap_err());
+        let message = format!("{:#}", run("yosys-not-installed", Path::new("synth"), &library, &folder).unwrap_err());
         assert!(message.contains("yosys-not-installed is not on PATH"), "{message}");
 
-        let message = format!("{:#}", map(&folder.join("missing.lib"), &folder).unwrap_err());
+        let message = format!("{:#}", map(Path::new("synth"), &folder.join("missing.lib"), &folder).unwrap_err());
         assert!(message.contains("missing.lib does not exist"), "{message}");
     }
 }

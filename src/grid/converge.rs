@@ -1,4 +1,4 @@
-use anyhow::Result;
+use anyhow::{Context, Result};
 
 use super::{grid_of, read_grids};
 use crate::flow::pool::pool;
@@ -32,6 +32,7 @@ pub fn converge(project: &Project, cells: &[String], workers: usize, step_fracti
     let results = pool(jobs, workers, |(cell, fine)| -> Result<(String, bool, Vec<[f64; 4]>, f64)> {
         let mut setup = project.setup(cell, "tt", grid_of(&grids, cell)?, if *fine { "converge-fine" } else { "converge" })?;
         setup.method = if *fine { &halved } else { &coarse };
+        setup.clear_folder()?;
         let arcs = procedure::arcs_of(&setup)?;
         let mut points = Vec::new();
         for (index, arc) in arcs.iter().enumerate() {
@@ -40,7 +41,7 @@ pub fn converge(project: &Project, cells: &[String], workers: usize, step_fracti
             points.push((index, 0, *grid.slews.last().unwrap(), *grid.loads.last().unwrap()));
         }
         let mut record = Record::default();
-        let edges = procedure::measure(&setup, "converge", &points, &mut record)?;
+        let edges = procedure::measure(&setup, "converge", &points, &mut record).with_context(|| format!("{cell} at tt"))?;
         let values = edges.iter().map(|edge| [edge.rise_delay, edge.fall_delay, edge.rise_slew, edge.fall_slew]).collect();
         Ok((cell.clone(), *fine, values, record.core_seconds))
     });

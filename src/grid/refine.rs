@@ -147,8 +147,9 @@ pub fn refine(project: &Project, cells: &[String], workers: usize, out: &Path) -
         }
         let results = pool(jobs, workers, |(cell, corner, grid, points)| -> Result<(String, String, Vec<(usize, usize, f64, f64)>, Vec<Edges>)> {
             let setup = project.setup(cell, corner, grid.clone(), "refine")?;
+            setup.clear_folder()?;
             let mut record = Record::default();
-            let edges = procedure::measure(&setup, &format!("round{round}"), points, &mut record)?;
+            let edges = procedure::measure(&setup, &format!("round{round}"), points, &mut record).with_context(|| format!("{cell} at {corner}"))?;
             eprintln!("refine round {round}: {cell} at {corner}, {} points in {:.1} core-s", points.len(), record.core_seconds);
             Ok((cell.clone(), corner.clone(), points.clone(), edges))
         });

@@ -1,4 +1,6 @@
 pub mod model;
+pub mod reader;
 mod writer;
 
+pub use reader::read_library_cells;
 pub use writer::{render, write_library};

@@ -2,13 +2,13 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 
 use crate::cell::{ArcStates, CellEntry, Method, derive_arcs};
 use crate::dose::netlist::Netlist;
 use crate::grid::Grid;
 use crate::liberty::model::{Cell, TimingSense};
-use crate::spice::{self, Deck, Load, Run, Source, Supply};
+use crate::spice::{self, Deck, End, Load, Run, Source, Supply, number};
 
 pub mod capacitance;
 pub mod combinational;
@@ -41,7 +41,7 @@ pub struct Setup<'a> {
 }
 
 /// cost and choices, for the build record
-#[derive(Debug, Clone, Default, Serialize)]
+#[derive(Debug, Clone, Default, Serialize, Deserialize)]
 pub struct Record {
     pub runs: usize,
     pub processes: usize,
@@ -103,7 +103,7 @@ impl Setup<'_> {
                 } else {
                     return None;
                 };
-                Some(Supply { name: port.clone(), volts })
+                Some(Supply { name: port.clone(), volts: number(volts) })
             })
             .collect();
         Deck {
@@ -114,7 +114,7 @@ impl Setup<'_> {
             process: self.process.clone(),
             devices: absolute(&self.devices),
             netlist: absolute(&self.netlist),
-            temperature: self.temperature,
+            temperature: number(self.temperature),
             options: self.method.options.clone(),
             supplies,
             inputs: ports.inputs.clone(),
@@ -142,11 +142,11 @@ impl Setup<'_> {
         let window = length + 100e-12 + 2.0 * self.entry.inner_delay_ps * 1e-12 + settle * estimate;
         let stop = START + window;
         let max_step = self.method.step_fraction * estimate;
-        let half = self.vdd / 2.0;
-        let (low, high) = (SLEW_LOW * self.vdd, SLEW_HIGH * self.vdd);
+        let half = number(self.vdd / 2.0);
+        let (low, high) = (number(SLEW_LOW * self.vdd), number(SLEW_HIGH * self.vdd));
         let input = &arc.input;
         let output = &arc.output;
-        let loads: Vec<Load> = ports.outputs.iter().map(|pin| Load { pin: pin.clone(), farads: format!("{:.6e}", point.load) }).collect();
+        let loads: Vec<Load> = ports.outputs.iter().map(|pin| Load { pin: pin.clone(), farads: number(point.load) }).collect();
         let slew = |edge: &str| match edge {
             "rise" => format!("trig v({output}) val={low} rise=1 targ v({output}) val={high} rise=1"),
             _ => format!("trig v({output}) val={high} fall=1 targ v({output}) val={low} fall=1"),
@@ -173,32 +173,43 @@ impl Setup<'_> {
             let mut measures = vec![
                 format!("{tag}_d{number} trig v({input}) val={half} {input_edge}=1 targ v({output}) val={half} {output_edge}=1"),
                 format!("{tag}_s{number} {}", slew(output_edge)),
-                format!("{tag}_e{number} find v({output}) at={}", spice::seconds(stop - 0.001 * window)),
+                format!("{tag}_e{number} find v({output}) at={}", spice::number(stop - 0.001 * window)),
             ];
             if charge {
-                measures.push(format!("{tag}_q{number} integ i(v{input}) from={} to={}", spice::seconds(START), spice::seconds(stop)));
+                measures.push(format!("{tag}_q{number} integ i(v{input}) from={} to={}", spice::number(START), spice::number(stop)));
             }
             let expected = measures.iter().map(|line| line.split_whitespace().next().unwrap().to_string()).collect();
+            let final_volts = if output_edge == "rise" { self.vdd } else { 0.0 };
             runs.push(Run {
                 name: format!("{tag}_{number}: {input} {input_edge} to {output} at slew {:.4e} s, load {:.4e} F", point.slew, point.load),
                 sources,
                 loads: loads.clone(),
-                print_step: spice::seconds(max_step / 10.0),
-                stop: spice::seconds(stop),
-                max_step: spice::seconds(max_step),
+                print_step: spice::number(max_step / 10.0),
+                stop: spice::number(stop),
+                max_step: spice::number(max_step),
                 measures,
                 expected,
+                end: Some(End { measure: format!("{tag}_e{number}"), pin: output.clone(), window, final_volts, swing: self.vdd }),
             });
         }
         runs
     }
 
+    /// Empties the run folder, so no output of an earlier build stands beside a new deck.
+    pub fn clear_folder(&self) -> Result<()> {
+        match std::fs::remove_dir_all(&self.folder) {
+            Ok(()) => {}
+            Err(error) if error.kind() == std::io::ErrorKind::NotFound => {}
+            Err(error) => return Err(error).with_context(|| format!("cannot empty {}", self.folder.display())),
+        }
+        std::fs::create_dir_all(&self.folder).with_context(|| format!("cannot make {}", self.folder.display()))
+    }
+
     fn simulate(&self, ports: &Ports, stem: &str, purpose: &str, runs: Vec<Run>, record: &mut Record) -> Result<BTreeMap<String, f64>> {
-        let expected: Vec<String> = runs.iter().flat_map(|run| run.expected.clone()).collect();
         record.runs += runs.len();
         let deck = self.deck(ports, purpose, runs);
         let text = spice::render(&self.template, &deck)?;
-        let outcome = spice::run(&self.folder, stem, &text, &expected).with_context(|| format!("{} at {}: {purpose}", self.name, self.corner))?;
+        let outcome = spice::run(&self.folder, stem, &text, &deck.runs).with_context(|| purpose.to_string())?;
         record.processes += 1;
         record.core_seconds += outcome.seconds;
         Ok(outcome.values)
@@ -351,7 +362,11 @@ mod tests {
         // a negative arc: the rising input gives the falling output
         assert_eq!(runs[0].expected, ["t_d1", "t_s1", "t_e1", "t_q1"]);
         assert_eq!(runs[1].expected, ["t_d2", "t_s2", "t_e2", "t_q2"]);
-        assert!(runs[0].measures[0].contains("v(A2) val=0.9 rise=1 targ v(Y) val=0.9 fall=1"), "{}", runs[0].measures[0]);
-        assert!(runs[1].measures[0].contains("v(A2) val=0.9 fall=1 targ v(Y) val=0.9 rise=1"), "{}", runs[1].measures[0]);
+        assert!(runs[0].measures[0].contains("v(A2) val=9.000000e-1 rise=1 targ v(Y) val=9.000000e-1 fall=1"), "{}", runs[0].measures[0]);
+        assert!(runs[1].measures[0].contains("v(A2) val=9.000000e-1 fall=1 targ v(Y) val=9.000000e-1 rise=1"), "{}", runs[1].measures[0]);
+        // slew thresholds print at seven digits, never as 1.4400000000000002
+        assert!(runs[1].measures[1].contains("val=3.600000e-1 rise=1 targ v(Y) val=1.440000e0 rise=1"), "{}", runs[1].measures[1]);
+        assert_eq!(runs[0].end.as_ref().unwrap().final_volts, 0.0);
+        assert_eq!(runs[1].end.as_ref().unwrap().final_volts, 1.8);
     }
 }

@@ -6,13 +6,13 @@ use serde::Serialize;
 mod measure;
 mod run;
 
-pub use measure::parse_measures;
+pub use measure::{Measured, parse_measures};
 pub use run::{Outcome, run};
 
 #[derive(Debug, Clone, Serialize)]
 pub struct Supply {
     pub name: String,
-    pub volts: f64,
+    pub volts: String,
 }
 
 #[derive(Debug, Clone, Serialize)]
@@ -40,6 +40,18 @@ pub struct Run {
     /// measures the caller reads
     #[serde(skip)]
     pub expected: Vec<String>,
+    #[serde(skip)]
+    pub end: Option<End>,
+}
+
+/// the output's level near the end of the window, to tell why a measure did not trigger
+#[derive(Debug, Clone)]
+pub struct End {
+    pub measure: String,
+    pub pin: String,
+    pub window: f64,
+    pub final_volts: f64,
+    pub swing: f64,
 }
 
 #[derive(Debug, Clone, Serialize)]
@@ -51,7 +63,7 @@ pub struct Deck {
     pub process: String,
     pub devices: String,
     pub netlist: String,
-    pub temperature: f64,
+    pub temperature: String,
     pub options: String,
     pub supplies: Vec<Supply>,
     pub inputs: Vec<String>,
@@ -60,13 +72,14 @@ pub struct Deck {
     pub runs: Vec<Run>,
 }
 
-pub fn seconds(value: f64) -> String {
+/// seven significant digits, for every number a deck holds
+pub fn number(value: f64) -> String {
     format!("{value:.6e}")
 }
 
 /// pwl points as alter takes them
 pub fn pwl(points: &[(f64, f64)]) -> String {
-    points.iter().map(|(time, volts)| format!("{time:.6e} {volts:.6e}")).collect::<Vec<_>>().join(" ")
+    points.iter().map(|(time, volts)| format!("{} {}", number(*time), number(*volts))).collect::<Vec<_>>().join(" ")
 }
 
 pub fn render(template: &Path, deck: &Deck) -> Result<String> {
@@ -99,7 +112,7 @@ mod tests {
             process: "tt".into(),
             devices: String::new(),
             netlist: String::new(),
-            temperature: 25.0,
+            temperature: number(25.0),
             options: String::new(),
             supplies: vec![],
             inputs: vec![],
@@ -109,5 +122,13 @@ mod tests {
         };
         assert!(render(&template, &deck).is_err());
         assert!(render(&folder.join("missing.sp"), &deck).is_err());
+    }
+
+    #[test]
+    fn numbers_keep_seven_significant_digits() {
+        assert_eq!(number(0.8 * 1.8), "1.440000e0");
+        assert_eq!(number(1.8 / 2.0), "9.000000e-1");
+        assert_eq!(number(-2.5e-12), "-2.500000e-12");
+        assert_eq!(pwl(&[(0.0, 0.0), (2e-11, 1.8)]), "0.000000e0 0.000000e0 2.000000e-11 1.800000e0");
     }
 }

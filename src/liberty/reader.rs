@@ -1,0 +1,400 @@
+use std::path::Path;
+
+use anyhow::{Context, Result, bail, ensure};
+
+use super::model::{Cell, InputPin, OutputPin, Table, Timing, TimingSense, TimingType};
+
+const NANOSECONDS: f64 = 1e9;
+const PICOFARADS: f64 = 1e12;
+
+/// a Liberty group with its attributes, as the file gives them
+#[derive(Debug, Clone, PartialEq)]
+pub struct Group {
+    pub kind: String,
+    pub names: Vec<String>,
+    /// simple attributes (name : value) and complex ones (name (values)), in file order
+    pub attributes: Vec<(String, Vec<String>)>,
+    pub groups: Vec<Group>,
+    pub line: usize,
+}
+
+impl Group {
+    pub fn attribute(&self, name: &str) -> Option<&[String]> {
+        self.attributes.iter().find(|(key, _)| key == name).map(|(_, values)| values.as_slice())
+    }
+
+    fn simple(&self, name: &str) -> Result<&str> {
+        match self.attribute(name) {
+            Some([value]) => Ok(value),
+            Some(values) => bail!("{} {} at line {}: {name} has {} values", self.kind, self.title(), self.line, values.len()),
+            None => bail!("{} {} at line {} has no {name}", self.kind, self.title(), self.line),
+        }
+    }
+
+    fn number(&self, name: &str) -> Result<f64> {
+        let text = self.simple(name)?;
+        let value: f64 = text.parse().with_context(|| format!("{} {} at line {}: cannot read {name} {text}", self.kind, self.title(), self.line))?;
+        ensure!(value.is_finite(), "{} {}: {name} is {value}", self.kind, self.title());
+        Ok(value)
+    }
+
+    fn title(&self) -> String {
+        self.names.join(", ")
+    }
+
+    fn children<'a>(&'a self, kind: &'a str) -> impl Iterator<Item = &'a Group> {
+        self.groups.iter().filter(move |group| group.kind == kind)
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+enum Token {
+    Word(String),
+    Text(String),
+    Mark(char),
+}
+
+fn tokens(text: &str) -> Result<Vec<(Token, usize)>> {
+    let characters: Vec<char> = text.chars().collect();
+    let mut found = Vec::new();
+    let mut line = 1;
+    let mut at = 0;
+    while at < characters.len() {
+        let character = characters[at];
+        match character {
+            '\n' => {
+                line += 1;
+                at += 1;
+            }
+            // a backslash before the line end continues the statement
+            '\\' if characters.get(at + 1) == Some(&'\n') => {
+                line += 1;
+                at += 2;
+            }
+            c if c.is_whitespace() => at += 1,
+            '/' if characters.get(at + 1) == Some(&'*') => {
+                let start = line;
+                at += 2;
+                loop {
+                    match characters.get(at) {
+                        None => bail!("the comment opened at line {start} is never closed"),
+                        Some('*') if characters.get(at + 1) == Some(&'/') => break,
+                        Some('\n') => line += 1,
+                        _ => {}
+                    }
+                    at += 1;
+                }
+                at += 2;
+            }
+            '"' => {
+                let start = line;
+                let mut value = String::new();
+                at += 1;
+                loop {
+                    match characters.get(at) {
+                        None => bail!("the string opened at line {start} is never closed"),
+                        Some('"') => break,
+                        Some('\\') if characters.get(at + 1) == Some(&'\n') => {
+                            line += 1;
+                            at += 1;
+                        }
+                        Some('\n') => bail!("the string opened at line {start} runs past its line"),
+                        Some(c) => value.push(*c),
+                    }
+                    at += 1;
+                }
+                at += 1;
+                found.push((Token::Text(value), start));
+            }
+            '(' | ')' | '{' | '}' | ':' | ';' | ',' => {
+                found.push((Token::Mark(character), line));
+                at += 1;
+            }
+            c if c.is_ascii_alphanumeric() || matches!(c, '_' | '.' | '-' | '+') => {
+                let start = at;
+                while at < characters.len() && (characters[at].is_ascii_alphanumeric() || matches!(characters[at], '_' | '.' | '-' | '+')) {
+                    at += 1;
+                }
+                found.push((Token::Word(characters[start..at].iter().collect()), line));
+            }
+            other => bail!("line {line}: cannot read '{other}'"),
+        }
+    }
+    Ok(found)
+}
+
+struct Parser {
+    tokens: Vec<(Token, usize)>,
+    at: usize,
+}
+
+impl Parser {
+    fn line(&self) -> usize {
+        self.tokens.get(self.at).or(self.tokens.last()).map_or(0, |(_, line)| *line)
+    }
+
+    fn next(&mut self) -> Result<Token> {
+        let token = self.tokens.get(self.at).map(|(token, _)| token.clone()).with_context(|| format!("the file ends early, after line {}", self.line()))?;
+        self.at += 1;
+        Ok(token)
+    }
+
+    fn expect(&mut self, mark: char) -> Result<()> {
+        let line = self.line();
+        match self.next()? {
+            Token::Mark(found) if found == mark => Ok(()),
+            other => bail!("line {line}: expected '{mark}', found {other:?}"),
+        }
+    }
+
+    fn value(&mut self) -> Result<String> {
+        let line = self.line();
+        match self.next()? {
+            Token::Word(word) | Token::Text(word) => Ok(word),
+            other => bail!("line {line}: expected a value, found {other:?}"),
+        }
+    }
+
+    /// the statements of a group body, up to its closing brace
+    fn body(&mut self, group: &mut Group) -> Result<()> {
+        loop {
+            let line = self.line();
+            let name = match self.next()? {
+                Token::Mark('}') => return Ok(()),
+                Token::Word(word) => word,
+                other => bail!("line {line}: expected a statement, found {other:?}"),
+            };
+            match self.next()? {
+                Token::Mark(':') => {
+                    let value = self.value()?;
+                    self.expect(';')?;
+                    group.attributes.push((name, vec![value]));
+                }
+                Token::Mark('(') => {
+                    let mut values = Vec::new();
+                    if self.tokens.get(self.at).map(|(token, _)| token) == Some(&Token::Mark(')')) {
+                        self.at += 1;
+                    } else {
+                        loop {
+                            values.push(self.value()?);
+                            match self.next()? {
+                                Token::Mark(',') => continue,
+                                Token::Mark(')') => break,
+                                other => bail!("line {line}: expected ',' or ')' in {name}, found {other:?}"),
+                            }
+                        }
+                    }
+                    match self.next()? {
+                        Token::Mark(';') => group.attributes.push((name, values)),
+                        Token::Mark('{') => {
+                            let mut child = Group { kind: name, names: values, attributes: vec![], groups: vec![], line };
+                            self.body(&mut child)?;
+                            group.groups.push(child);
+                        }
+                        other => bail!("line {line}: expected ';' or '{{' after {name} (...), found {other:?}"),
+                    }
+                }
+                other => bail!("line {line}: expected ':' or '(' after {name}, found {other:?}"),
+            }
+        }
+    }
+}
+
+/// the one top-level group of a Liberty file
+pub fn parse(text: &str) -> Result<Group> {
+    let mut parser = Parser { tokens: tokens(text)?, at: 0 };
+    let mut top = Group { kind: String::new(), names: vec![], attributes: vec![], groups: vec![], line: 0 };
+    let wrapped: Vec<(Token, usize)> = parser.tokens.iter().cloned().chain([(Token::Mark('}'), 0)]).collect();
+    parser.tokens = wrapped;
+    parser.body(&mut top)?;
+    ensure!(parser.at == parser.tokens.len(), "line {}: text after the library group", parser.line());
+    ensure!(top.attributes.is_empty(), "a statement stands outside the library group");
+    match top.groups.as_slice() {
+        [library] if library.kind == "library" => Ok(library.clone()),
+        _ => bail!("the file must hold exactly one library group"),
+    }
+}
+
+/// a series of numbers in the library's unit, to seconds or farads
+fn series(text: &str, scale: f64, place: &str) -> Result<Vec<f64>> {
+    text.split(',')
+        .map(|word| {
+            let value: f64 = word.trim().parse().with_context(|| format!("{place}: cannot read {word:?}"))?;
+            ensure!(value.is_finite(), "{place}: {value} is no number");
+            Ok(value / scale)
+        })
+        .collect()
+}
+
+fn table(group: &Group, place: &str) -> Result<Table> {
+    let place = format!("{place} {}", group.kind);
+    let one = |name: &str| -> Result<&String> {
+        match group.attribute(name) {
+            Some([value]) => Ok(value),
+            _ => bail!("{place} needs exactly one {name} string"),
+        }
+    };
+    let slews = series(one("index_1")?, NANOSECONDS, &format!("{place} index_1"))?;
+    let loads = series(one("index_2")?, PICOFARADS, &format!("{place} index_2"))?;
+    let rows = group.attribute("values").with_context(|| format!("{place} has no values"))?;
+    ensure!(rows.len() == slews.len(), "{place}: {} rows of values for {} slews", rows.len(), slews.len());
+    let mut values = Vec::new();
+    for (number, row) in rows.iter().enumerate() {
+        let row = series(row, NANOSECONDS, &format!("{place} row {number}"))?;
+        ensure!(row.len() == loads.len(), "{place}: row {number} has {} values for {} loads", row.len(), loads.len());
+        values.push(row);
+    }
+    Ok(Table { slews, loads, values })
+}
+
+fn timing(group: &Group, place: &str) -> Result<Timing> {
+    let related_pin = group.simple("related_pin")?.to_string();
+    let place = format!("{place} arc from {related_pin}");
+    let timing_sense = match group.simple("timing_sense")? {
+        "positive_unate" => TimingSense::PositiveUnate,
+        "negative_unate" => TimingSense::NegativeUnate,
+        other => bail!("{place}: unknown timing_sense {other}"),
+    };
+    let name = group.simple("timing_type")?;
+    let timing_type = TimingType::from_liberty(name).with_context(|| format!("{place}: unknown timing_type {name}"))?;
+    let find = |kind: &str| -> Result<Table> {
+        let mut found = group.children(kind);
+        let first = found.next().with_context(|| format!("{place} has no {kind}"))?;
+        ensure!(found.next().is_none(), "{place} has two {kind} tables");
+        table(first, &place)
+    };
+    Ok(Timing {
+        related_pin,
+        timing_sense,
+        timing_type,
+        cell_rise: find("cell_rise")?,
+        cell_fall: find("cell_fall")?,
+        rise_transition: find("rise_transition")?,
+        fall_transition: find("fall_transition")?,
+    })
+}
+
+fn cell(group: &Group) -> Result<Cell> {
+    let name = group.names.first().with_context(|| format!("the cell at line {} has no name", group.line))?.clone();
+    let mut cell = Cell { name: name.clone(), area: group.number("area")?, inputs: vec![], outputs: vec![] };
+    for pin in group.children("pin") {
+        let pin_name = pin.names.first().with_context(|| format!("a pin of {name} has no name"))?.clone();
+        let place = format!("cell {name} pin {pin_name}");
+        match pin.simple("direction")? {
+            "input" => cell.inputs.push(InputPin {
+                name: pin_name,
+                rise_capacitance: pin.number("rise_capacitance")? / PICOFARADS,
+                fall_capacitance: pin.number("fall_capacitance")? / PICOFARADS,
+            }),
+            "output" => cell.outputs.push(OutputPin {
+                name: pin_name,
+                function: pin.simple("function")?.to_string(),
+                max_capacitance: pin.number("max_capacitance")? / PICOFARADS,
+                timing: pin.children("timing").map(|group| timing(group, &place)).collect::<Result<_>>()?,
+            }),
+            other => bail!("{place}: direction {other} is not read here"),
+        }
+    }
+    Ok(cell)
+}
+
+/// the cells of a library that the writer wrote, in the units of its header
+pub fn read_cells(text: &str) -> Result<Vec<Cell>> {
+    let library = parse(text)?;
+    let time = library.simple("time_unit")?;
+    ensure!(time == "1ns", "the library's time_unit is {time}, and only 1ns is read");
+    let capacitance = library.attribute("capacitive_load_unit").unwrap_or_default();
+    ensure!(capacitance == ["1", "pf"], "the library's capacitive_load_unit is {capacitance:?}, and only 1 pf is read");
+    library.children("cell").map(cell).collect()
+}
+
+pub fn read_library_cells(path: &Path) -> Result<Vec<Cell>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    read_cells(&text).with_context(|| format!("Liberty file {}", path.display()))
+}
+
+#[cfg(test)]
+mod tests {
+    use std::collections::BTreeMap;
+
+    use super::*;
+    use crate::liberty::model::{Corner, Library};
+    use crate::liberty::render;
+
+    // every value differs, so a table read into the wrong place shows
+    fn table(serial: usize) -> Table {
+        Table {
+            slews: vec![5e-12, 1.2345678e-10, 1.5e-9],
+            loads: vec![5e-16, 3.1e-15, 1.4e-13],
+            values: (0..3).map(|row| (0..3).map(|column| (serial * 100 + row * 10 + column) as f64 * 1.001e-12 - 2e-12).collect()).collect(),
+        }
+    }
+
+    fn library() -> Library {
+        let timing = |pin: &str, sense, serial| Timing {
+            related_pin: pin.into(),
+            timing_sense: sense,
+            timing_type: TimingType::Combinational,
+            cell_rise: table(serial),
+            cell_fall: table(serial + 1),
+            rise_transition: table(serial + 2),
+            fall_transition: table(serial + 3),
+        };
+        Library {
+            corner: Corner { name: "tt".into(), process: "tt".into(), vdd: 1.8, temperature: 25.0, densities: BTreeMap::from([("nfet_01v8".into(), (0.0, 0.0, 0.0))]) },
+            cells: vec![Cell {
+                name: "sky130_fd_sc_hd__mux2i_2".into(),
+                area: 13.7632,
+                inputs: vec![
+                    InputPin { name: "A0".into(), rise_capacitance: 4.321e-15, fall_capacitance: 4.123e-15 },
+                    InputPin { name: "S".into(), rise_capacitance: 6.1e-15, fall_capacitance: 5.9e-15 },
+                ],
+                outputs: vec![OutputPin {
+                    name: "Y".into(),
+                    function: "(!A0&!S) | (!A1&S)".into(),
+                    max_capacitance: 1.342198e-13,
+                    timing: vec![timing("A0", TimingSense::NegativeUnate, 0), timing("S", TimingSense::PositiveUnate, 4), timing("S", TimingSense::NegativeUnate, 8)],
+                }],
+            }],
+        }
+    }
+
+    #[test]
+    fn written_cells_read_back() {
+        let written = library();
+        let text = render(&written).unwrap();
+        let cells = read_cells(&text).unwrap();
+        assert_eq!(cells.len(), 1);
+        let (read, original) = (&cells[0], &written.cells[0]);
+        assert_eq!(read.outputs[0].timing.len(), 3);
+        assert_eq!(read.outputs[0].timing[2].timing_sense, TimingSense::NegativeUnate);
+        let close = |a: f64, b: f64| (a - b).abs() <= 1e-6 * b.abs().max(1e-15);
+        let (a, b) = (&read.outputs[0].timing[1].fall_transition, &original.outputs[0].timing[1].fall_transition);
+        assert!(a.values.iter().flatten().zip(b.values.iter().flatten()).all(|(x, y)| close(*x, *y)), "{a:?}");
+        assert!(close(read.inputs[1].fall_capacitance, 5.9e-15) && close(read.outputs[0].max_capacitance, 1.342198e-13));
+
+        // printing what was read gives the same text again
+        let again = Library { corner: written.corner.clone(), cells };
+        assert_eq!(render(&again).unwrap(), text);
+    }
+
+    #[test]
+    fn garbled_files_fail() {
+        let text = render(&library()).unwrap();
+        let fails = |changed: String, says: &str| {
+            let message = format!("{:#}", read_cells(&changed).unwrap_err());
+            assert!(message.contains(says), "{message}");
+        };
+        fails(text.replacen("timing_type : \"combinational\"", "timing_type : \"combinatorial\"", 1), "unknown timing_type combinatorial");
+        fails(text.replace("index_2 (\"0.0005, 0.0031, 0.14\");", ""), "needs exactly one index_2");
+        // the templates are not read, so every index_2 is cut
+        fails(text.replace("0.0005, 0.0031, 0.14", "0.0005, 0.0031"), "has 3 values for 2 loads");
+        fails(text.replacen("time_unit : \"1ns\"", "time_unit : \"1ps\"", 1), "only 1ns is read");
+        fails(text.replacen("direction : \"output\"", "direction : \"inout\"", 1), "direction inout");
+        fails(text.replacen("area : 13.7632;", "area : 13.7x;", 1), "cannot read area");
+        fails(text.trim_end().trim_end_matches('}').to_string(), "ends early");
+        fails(text.replacen("/*", "/ *", 1), "cannot read '/'");
+        fails(format!("{text}library (\"second\") {{\n}}\n"), "exactly one library group");
+        assert!(read_library_cells(Path::new("tests/cases/no_such.lib")).is_err());
+    }
+}

@@ -1,0 +1,228 @@
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+const INV: &str = "sky130_fd_sc_hd__inv_1";
+const NAND: &str = "sky130_fd_sc_hd__nand2_1";
+
+fn source() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn case(name: &str) -> PathBuf {
+    source().join("tests/cases/build").join(name)
+}
+
+fn copy_folder(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for entry in std::fs::read_dir(from).unwrap() {
+        let entry = entry.unwrap();
+        let target = to.join(entry.file_name());
+        if entry.file_type().unwrap().is_dir() {
+            copy_folder(&entry.path(), &target);
+        } else {
+            std::fs::copy(entry.path(), &target).unwrap();
+        }
+    }
+}
+
+// a copy of the project tree with one corner, small grids and the given cells, outside the repository
+struct Tree {
+    root: PathBuf,
+    fake: Option<PathBuf>,
+}
+
+impl Tree {
+    fn new(test: &str, cells: &str) -> Tree {
+        let root = Path::new(env!("CARGO_TARGET_TMPDIR")).join("build_flow").join(test);
+        if root.exists() {
+            std::fs::remove_dir_all(&root).unwrap();
+        }
+        for folder in ["config", "decks", "signoff", "synth"] {
+            copy_folder(&source().join(folder), &root.join(folder));
+        }
+        std::fs::copy(case("one_corner.limits.toml"), root.join("signoff/dose-trace.limits.toml")).unwrap();
+        std::fs::copy(case("one_corner.toml"), root.join("signoff/dose-trace.toml")).unwrap();
+        std::fs::copy(case("grids_small.toml"), root.join("config/grids.toml")).unwrap();
+        std::fs::copy(case(cells), root.join("config/cells.toml")).unwrap();
+        std::fs::copy(case("pending_empty"), root.join("signoff/pending")).unwrap();
+        Tree { root, fake: None }
+    }
+
+    // the fake goes first on PATH under the name ngspice
+    fn fake_ngspice(&mut self, script: &str) {
+        let folder = self.root.join("fake-bin");
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::copy(case(script), folder.join("ngspice")).unwrap();
+        self.fake = Some(folder);
+    }
+
+    fn real_ngspice(&mut self) {
+        self.fake = None;
+    }
+
+    fn run(&self, arguments: &[&str]) -> Output {
+        let mut command = Command::new(env!("CARGO_BIN_EXE_dose-trace"));
+        command.args(arguments).current_dir(&self.root).env("TMPDIR", "/tmp");
+        if let Some(folder) = &self.fake {
+            let path = std::env::var("PATH").unwrap();
+            command.env("PATH", format!("{}:{path}", folder.display()));
+            command.env("REAL_NGSPICE", which("ngspice"));
+        }
+        command.output().unwrap()
+    }
+
+    fn path(&self, relative: &str) -> PathBuf {
+        self.root.join(relative)
+    }
+
+    fn read(&self, relative: &str) -> String {
+        std::fs::read_to_string(self.path(relative)).unwrap_or_else(|error| panic!("{relative}: {error}"))
+    }
+
+    fn libraries(&self, folder: &str) -> Vec<String> {
+        match std::fs::read_dir(self.path(folder)) {
+            Ok(entries) => entries.map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).filter(|name| name.ends_with(".lib")).collect(),
+            Err(_) => vec![],
+        }
+    }
+}
+
+fn which(program: &str) -> String {
+    let output = Command::new("sh").arg("-c").arg(format!("command -v {program}")).output().unwrap();
+    assert!(output.status.success(), "{program} is not on PATH");
+    String::from_utf8_lossy(&output.stdout).trim().to_string()
+}
+
+fn said(output: &Output) -> String {
+    format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr))
+}
+
+#[track_caller]
+fn fails(output: &Output, says: &[&str]) -> String {
+    let text = said(output);
+    assert!(!output.status.success(), "the command passed:\n{text}");
+    for words in says {
+        assert!(text.contains(words), "no \"{words}\" in:\n{text}");
+    }
+    text
+}
+
+#[track_caller]
+fn passes(output: &Output) -> String {
+    let text = said(output);
+    assert!(output.status.success(), "the command failed:\n{text}");
+    text
+}
+
+fn cells_of(library: &str) -> Vec<String> {
+    library.lines().filter_map(|line| line.trim().strip_prefix("cell (\"")).map(|rest| rest.trim_end_matches("\") {").to_string()).collect()
+}
+
+#[test]
+fn failed_ngspice_fails_the_build_and_leaves_no_library() {
+    let mut tree = Tree::new("exits_1", "cells_inv_nand.toml");
+    tree.fake_ngspice("ngspice_exits_1");
+    // a library of an earlier build must not survive a failed one
+    std::fs::create_dir_all(tree.path("build/lib")).unwrap();
+    std::fs::write(tree.path("build/lib/dose_trace__tt.lib"), "library (\"dose_trace__tt\") {\n}\n").unwrap();
+
+    let output = tree.run(&["build"]);
+    fails(&output, &["FAILED", "ngspice exited with exit status: 1", "deck ", "screen.sp, log ", "screen.out", "no Liberty file was written"]);
+    assert!(tree.libraries("build/lib").is_empty(), "{:?}", tree.libraries("build/lib"));
+    let record = tree.read("build/characterisation.json");
+    assert!(record.contains("\"status\": \"failed\""), "{record}");
+
+    // a report of a failed build is refused
+    fails(&tree.run(&["report"]), &["did not pass", "failed"]);
+    fails(&tree.run(&["bench"]), &["did not pass"]);
+}
+
+#[test]
+fn killed_build_leaves_no_library_beside_new_netlists() {
+    let mut tree = Tree::new("killed", "cells_inv_nand.toml");
+    tree.fake_ngspice("ngspice_kills_the_build");
+    std::fs::create_dir_all(tree.path("build/lib")).unwrap();
+    std::fs::write(tree.path("build/lib/dose_trace__tt.lib"), "library (\"dose_trace__tt\") {\n}\n").unwrap();
+    let output = tree.run(&["build"]);
+    assert!(!output.status.success(), "{}", said(&output));
+    assert!(tree.path(&format!("build/netlists/tt/{INV}.sp")).is_file());
+    assert!(tree.libraries("build/lib").is_empty(), "{:?}", tree.libraries("build/lib"));
+}
+
+#[test]
+fn half_printed_measures_fail_the_build() {
+    let mut tree = Tree::new("half_measures", "cells_inv_nand.toml");
+    tree.fake_ngspice("ngspice_half_measures");
+    let text = fails(&tree.run(&["build", "--cell", INV]), &["measures missing", "FAILED"]);
+    assert!(text.contains("did not trigger") || text.contains("was not printed"), "{text}");
+    assert!(tree.libraries("build/restricted/lib").is_empty());
+}
+
+#[test]
+fn function_naming_a_stranger_fails_the_build() {
+    let tree = Tree::new("stranger", "cells_stranger.toml");
+    fails(&tree.run(&["build"]), &["names B, which is no input of the cell", "FAILED"]);
+    assert!(tree.libraries("build/lib").is_empty());
+}
+
+#[test]
+fn short_window_is_named() {
+    let tree = Tree::new("short_window", "cells_short_window.toml");
+    fails(&tree.run(&["build"]), &["window ended first", "ps window"]);
+    assert!(tree.libraries("build/lib").is_empty());
+}
+
+#[test]
+fn short_cell_name_is_refused_with_its_full_name() {
+    let tree = Tree::new("short_name", "cells_inv_nand.toml");
+    fails(&tree.run(&["build", "--cell", "inv_1"]), &["inv_1 is not a full cell name", INV]);
+    fails(&tree.run(&["build", "--cell", "nokit__inv_1"]), &["nokit__inv_1 is not in the cell file"]);
+    fails(&tree.run(&["build", "--corner", "tt_tid9"]), &["corner tt_tid9"]);
+}
+
+// one real full build of inv_1 and nand2_1 at tt serves the restricted builds
+#[test]
+fn full_and_restricted_builds() {
+    let mut tree = Tree::new("full_and_restricted", "cells_inv_nand.toml");
+
+    // full build
+    passes(&tree.run(&["build"]));
+    let full = tree.read("build/lib/dose_trace__tt.lib");
+    assert_eq!(cells_of(&full), [INV, NAND]);
+    let record = tree.read("build/characterisation.json");
+    assert!(!record.contains("\"failed\"") && record.contains("\"restricted\": false"), "{record}");
+
+    // a restricted build leaves the full build alone and copies its other cells
+    let stale = tree.path(&format!("build/restricted/runs/characterise/tt/{INV}/screen.out"));
+    std::fs::create_dir_all(stale.parent().unwrap()).unwrap();
+    std::fs::write(&stale, "output of an earlier build\n").unwrap();
+    let netlist = tree.read(&format!("build/netlists/tt/{INV}.sp"));
+    let models = tree.read("build/models/tt/devices.spice");
+    passes(&tree.run(&["build", "--cell", INV]));
+    assert!(!tree.read(&format!("build/restricted/runs/characterise/tt/{INV}/screen.out")).contains("earlier build"));
+    let restricted = tree.read("build/restricted/lib/dose_trace__tt.lib");
+    assert_eq!(restricted, full, "inv_1 ran again and nand2_1 was copied, so the libraries must be equal");
+    assert!(tree.read("build/restricted/characterisation.json").contains("\"restricted\": true"));
+    let unchanged = |tree: &Tree| {
+        assert_eq!(tree.read("build/lib/dose_trace__tt.lib"), full);
+        assert_eq!(tree.read("build/characterisation.json"), record);
+        assert_eq!(tree.read(&format!("build/netlists/tt/{INV}.sp")), netlist);
+        assert_eq!(tree.read("build/models/tt/devices.spice"), models);
+    };
+    unchanged(&tree);
+
+    // a failed cell listed in signoff/pending is left out with exit 0
+    tree.fake_ngspice("ngspice_fails_inv_1");
+    std::fs::copy(case("pending_inv_left_out"), tree.path("signoff/pending")).unwrap();
+    let text = passes(&tree.run(&["build", "--cell", INV]));
+    assert!(text.contains(&format!("{INV} at tt: left out")) && text.contains("1 left out"), "{text}");
+    assert_eq!(cells_of(&tree.read("build/restricted/lib/dose_trace__tt.lib")), [NAND]);
+    unchanged(&tree);
+
+    // the same failure, not listed, fails and writes no library
+    std::fs::copy(case("pending_empty"), tree.path("signoff/pending")).unwrap();
+    fails(&tree.run(&["build", "--cell", INV]), &[&format!("{INV} at tt: FAILED"), &format!("no Liberty file was written: {INV} at tt")]);
+    assert!(tree.libraries("build/restricted/lib").is_empty());
+    unchanged(&tree);
+    tree.real_ngspice();
+}

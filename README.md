@@ -16,7 +16,21 @@ The machine must have Rust, ngspice, OpenSTA (`sta`), Yosys, Magic and the sky13
     cargo run --release          # the main job: extract, modify, characterise and write build/lib/dose_trace__CORNER.lib
     cargo test --release         # the tests
 
-Other commands of the binary are `synth` (maps synth/small.v with Yosys and `abc -liberty` onto each written library and fails on any error or unmapped cell), `grid` and `refine` (they rewrite config/grids.toml, which is committed), `converge` (the time-step study of doc/characterisation.rst), `bench` (runs and core-seconds of the last build) and `report` (reports/summary.md from the last build, mapping and sign-off). `--jobs N` sets the number of workers, each running one single-threaded ngspice at a time.
+A build characterises every cell of config/cells.toml at every corner. A cell-corner job that fails (ngspice fails, a measure does not trigger, an output does not settle, a function names a pin the cell lacks) fails the whole build, which then writes no Liberty file and exits non-zero, naming the deck and log of each failure. A cell or corner whose model misses may be left out with exit 0 only while signoff/pending lists it by name with its measured error (`dose-trace:liberty:CELL/CORNER/present` or `dose-trace:liberty:CORNER/present`), and the build prints it as left out. A full build removes the Liberty files and the record of the last one before it writes anything, so a build that stops halfway leaves no library beside its new netlists.
+
+`--cell NAME` (a full library name, such as sky130_fd_sc_hd__inv_1) and `--corner NAME` restrict a build. A restricted build never changes what a full build wrote. It keeps its netlists, device models, run folders, record and Liberty files in build/restricted/, and each of its Liberty files is a copy of the last full build's library at that corner in which the cells it ran replace their earlier models, so a fault build or a quick rerun still gives every path a whole library.
+
+| Command | Does |
+|---|---|
+| `build` | the main job, as above (the default) |
+| `synth` | maps synth/small.v with Yosys and `abc -liberty` onto each library of the full build, and fails on any error or unmapped cell |
+| `grid`, `refine` | rewrite config/grids.toml, which is committed |
+| `converge` | the time-step study of doc/characterisation.rst |
+| `bench` | runs and core-seconds of the last full build |
+| `report` | reports/summary.md from the last full build, mapping and sign-off |
+| `pending` | refuses rows of signoff/pending that may not stand (below) |
+
+`bench` and `report` refuse a build in which any job failed, a restricted build, and a report.json of signoff that did not judge exactly the full build's files. Every command reads the project's files from the folder it runs in. `--jobs N` sets the number of workers, each running one single-threaded ngspice at a time. `grid`, `refine` and `converge` keep their run folders in build/grid, build/refine and build/converge.
 
 ## Sign-off
 
@@ -24,7 +38,11 @@ The project needs the command `signoff`, which is installed on the machine and i
 
     signoff run signoff/dose-trace.toml
 
-Its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which also names every part of the specification that is not built yet. signoff/dose-trace.limits.toml is a locked copy and is not edited here. CI runs .ci/run, which runs the tests, builds everything afresh, runs `signoff run` whole and prints signoff/pending.
+Its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which also names every part of the specification that is not built yet. signoff/dose-trace.limits.toml is a locked copy and is not edited here.
+
+A row of signoff/pending whose reason begins with "not built yet" may only list a part that the build does not write, and an accuracy gate (kit median, points between the grid, ECSM playback, timed paths) may stand there only as a row whose reason begins with "tool:" and names, as "stand-in NAME", an own check whose verdict in build/stand-ins/NAME.json passed on the same build. `dose-trace pending` holds every row to these rules and fails on any other, including a row whose part it cannot tell.
+
+CI runs .ci/run, which runs the tests, builds everything afresh, maps the small design, runs `signoff run` whole, prints signoff/pending, runs `dose-trace pending` and prints the bench.
 
 ## Crates
 
@@ -45,8 +63,8 @@ Its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that 
 | src/cell/ | config/cells.toml, Liberty functions, arcs and side states |
 | src/procedure/ | one module per characterisation procedure (combinational, capacitance) |
 | src/grid/ | grids, interpolation, refinement and the time-step study |
-| src/liberty/ | the Liberty model and writer |
-| src/flow/ | project, worker pool, build, build record, mapping, reports and bench |
+| src/liberty/ | the Liberty model, writer and reader |
+| src/flow/ | project, worker pool, build, build record, pending list, mapping, reports and bench |
 | decks/ | SPICE deck templates |
 | config/ | dose.toml, cells.toml, grids.toml (generated) |
 | signoff/ | sign-off configuration, the locked limits file and the pending list |
