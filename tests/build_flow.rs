@@ -180,6 +180,13 @@ fn short_cell_name_is_refused_with_its_full_name() {
     fails(&tree.run(&["build", "--corner", "tt_tid9"]), &["corner tt_tid9"]);
 }
 
+#[test]
+fn extraction_failure_shows_its_reason() {
+    let tree = Tree::new("no_layout", "cells_no_layout.toml");
+    fails(&tree.run(&["build"]), &["signoff extract failed", "has no .subckt sky130_fd_sc_hd__nand9_1"]);
+    assert!(tree.libraries("build/lib").is_empty());
+}
+
 // one real full build of inv_1 and nand2_1 at tt serves the restricted builds
 #[test]
 fn full_and_restricted_builds() {

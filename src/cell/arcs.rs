@@ -5,7 +5,7 @@ use anyhow::{Result, bail};
 use super::Expression;
 use crate::liberty::model::TimingSense;
 
-/// side-input levels under which the output follows the input
+/// sensitising side states
 #[derive(Debug, Clone, PartialEq)]
 pub struct ArcStates {
     pub input: String,
@@ -14,7 +14,7 @@ pub struct ArcStates {
     pub states: Vec<BTreeMap<String, bool>>,
 }
 
-/// one arc per input and sense, from the truth table
+/// arcs from the truth table
 pub fn derive_arcs(output: &str, function: &str, inputs: &[String]) -> Result<Vec<ArcStates>> {
     let expression = Expression::parse(function)?;
     for pin in expression.pins() {

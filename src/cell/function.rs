@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, bail};
 
-/// ! and ' for NOT, & * or a space for AND, | + for OR, ^ for XOR
+/// a Liberty function
 #[derive(Debug, Clone, PartialEq)]
 pub enum Expression {
     Pin(String),

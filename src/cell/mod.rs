@@ -29,7 +29,7 @@ pub struct Method {
 pub struct CellEntry {
     pub outputs: BTreeMap<String, String>,
     pub drive_kohm: f64,
-    /// inner stages slower than the output stage
+    /// slow inner stages
     #[serde(default)]
     pub inner_delay_ps: f64,
 }
@@ -67,7 +67,7 @@ impl CellsFile {
     }
 }
 
-/// area from the kit's LEF, in um^2
+/// LEF area in um^2
 pub fn lef_area(lef: &Path, cell: &str) -> Result<f64> {
     let text = std::fs::read_to_string(lef).with_context(|| format!("cannot read {}", lef.display()))?;
     let start = text

@@ -15,7 +15,7 @@ pub fn model_library() -> Result<PathBuf> {
     Ok(path)
 }
 
-/// files a library section loads, in order
+/// files of a library section
 pub fn section_files(library: &Path, section: &str) -> Result<Vec<PathBuf>> {
     let text = std::fs::read_to_string(library).with_context(|| format!("cannot read {}", library.display()))?;
     let mut inside = false;
@@ -47,7 +47,6 @@ fn walk(path: &Path, found: &mut Vec<PathBuf>) -> Result<()> {
     Ok(())
 }
 
-/// .subckt line to .ends line
 pub fn find_subcircuit(files: &[PathBuf], name: &str) -> Result<String> {
     for file in files {
         let text = std::fs::read_to_string(file)?;
@@ -103,7 +102,7 @@ pub fn mobility_copy(text: &str, name: &str) -> Result<String> {
     Ok(out.join("\n") + "\n")
 }
 
-/// (lmin, lmax, wmin, wmax) of each bin, in metres
+/// bins in metres
 pub fn bins(text: &str) -> Vec<[f64; 4]> {
     let mut found = Vec::new();
     let mut current: BTreeMap<&str, f64> = BTreeMap::new();
@@ -133,14 +132,13 @@ pub fn bins(text: &str) -> Vec<[f64; 4]> {
     found
 }
 
-/// width and length in microns
 pub fn in_bins(bins: &[[f64; 4]], width_um: f64, length_um: f64) -> bool {
     let (w, l) = (width_um * 1e-6, length_um * 1e-6);
     let slack = 1e-12;
     bins.iter().any(|[lmin, lmax, wmin, wmax]| l >= lmin - slack && l <= lmax + slack && w >= wmin - slack && w <= wmax + slack)
 }
 
-/// toxe of the first model card, in nm
+/// toxe in nm
 pub fn kit_tox_nm(text: &str) -> Option<f64> {
     let at = text.find("toxe")?;
     let rest = text[at + 4..].trim_start().strip_prefix('=')?.trim_start().trim_start_matches('{');

@@ -52,7 +52,7 @@ pub struct DoseFile {
     pub point: BTreeMap<String, BTreeMap<String, Densities>>,
 }
 
-/// one device type at one dose point
+/// per device and point
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Shift {
     pub gate_volts: f64,
@@ -60,7 +60,7 @@ pub struct Shift {
     pub sidewall_gate_volts: Option<f64>,
 }
 
-/// dV = -(q / C_ox) dN_ot, dN_ot in cm^-2
+/// dV = -(q / C_ox) dN_ot
 pub fn threshold_shift(tox_nm: f64, dn_ot: f64) -> f64 {
     let cox = EPSILON_OX * EPSILON_0 / (tox_nm * 1e-9);
     -CHARGE * dn_ot * 1e4 / cox

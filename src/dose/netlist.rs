@@ -8,7 +8,7 @@ use super::{DoseFile, Polarity};
 pub const KIT_PREFIX: &str = "sky130_fd_pr__";
 pub const COPY_SUFFIX: &str = "__tid";
 
-/// logical lines, continuations joined
+/// continuations joined
 #[derive(Debug, Clone)]
 pub struct Netlist {
     pub lines: Vec<String>,
@@ -25,7 +25,7 @@ pub struct Transistor {
     pub parameters: Vec<(String, String)>,
 }
 
-/// shifts as numbers or as deck expressions
+/// numbers or deck expressions
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Form {
     Numeric,
@@ -62,7 +62,7 @@ impl Netlist {
         Ok(netlist)
     }
 
-    /// name and ports of the first .subckt
+    /// first .subckt
     pub fn subcircuit(&self) -> Option<(String, Vec<String>)> {
         self.lines.iter().find_map(|line| {
             let words: Vec<&str> = line.split_whitespace().collect();
@@ -99,7 +99,7 @@ impl Netlist {
         Ok(self.transistors()?.into_iter().map(|transistor| transistor.device).collect())
     }
 
-    /// every transistor on its gate source and mobility copy
+    /// the modified copy
     pub fn modify(&self, dose: &DoseFile, point: &str, form: Form) -> Result<String> {
         let nets = self.nets();
         let mut out = Vec::new();
@@ -161,7 +161,7 @@ fn join(parameters: &[(String, String)]) -> String {
     parameters.iter().map(|(key, value)| format!("{key}={value}")).collect::<Vec<_>>().join(" ")
 }
 
-/// a kit transistor call, or None
+/// kit transistor call
 pub fn transistor(line: &str) -> Result<Option<Transistor>> {
     let words: Vec<&str> = line.split_whitespace().collect();
     let Some(first) = words.first() else { return Ok(None) };

@@ -11,14 +11,11 @@ use crate::grid::{self, Grid, GridEntry, GridFile, geometric, grid_of, read_grid
 use crate::liberty::model::{Cell, Library};
 use crate::procedure::{self, Record};
 
-/// Characterises the cells at the corners and writes one Liberty file per corner. A job that
-/// fails fails the build, unless signoff/pending lists its cell or corner as left out, and a
-/// failed build writes its record but no Liberty file.
 pub fn build(project: &Project, cells: &[String], corners: &[String], workers: usize, restricted: bool) -> Result<BuildRecord> {
     let pending = Pending::read(&project.root.join(PENDING))?;
     let grids = read_grids(&project.root.join("config/grids.toml"))?;
 
-    // a restricted build starts from a copy of the last full build's cells
+    // full build's cells
     let mut base: BTreeMap<String, Vec<Cell>> = BTreeMap::new();
     if restricted {
         for corner in corners {
@@ -31,12 +28,13 @@ pub fn build(project: &Project, cells: &[String], corners: &[String], workers: u
         }
     }
 
-    // nothing of an earlier build may stand beside the new netlists
+    // a build stopped halfway must leave no library of an earlier one beside its new netlists
     for corner in &project.corner_names(&[])? {
         remove(&project.library(corner))?;
     }
     remove(&project.out.join(record::RECORD))?;
 
+    // jobs
     project.prepare(cells, corners)?;
     let mut jobs = Vec::new();
     for corner in corners {
@@ -103,26 +101,39 @@ pub fn build(project: &Project, cells: &[String], corners: &[String], workers: u
         record.jobs.push(Job { cell, corner, status, error, pending: listed, record: cost });
     }
     record.jobs.sort_by(|a, b| (&a.corner, &a.cell).cmp(&(&b.corner, &b.cell)));
-    for (corner, models) in &libraries {
+
+    // libraries, rendered before anything is written
+    let mut texts = Vec::new();
+    for (corner, mut models) in libraries {
         if models.is_empty() {
-            match pending.corner_left_out(corner) {
+            match pending.corner_left_out(&corner) {
                 Some(row) => eprintln!("{corner}: no cell passed, and {PENDING} line {} lists the corner as left out", row.line),
                 None => failures.push(format!("{corner}: no cell passed, so the corner has no Liberty file")),
             }
+            continue;
+        }
+        models.sort_by(|a, b| a.name.cmp(&b.name));
+        let library = project.library_corner(&corner).map(|header| Library { corner: header, cells: models });
+        match library.and_then(|library| crate::liberty::render(&library)) {
+            Ok(text) => texts.push((corner, text)),
+            Err(error) => {
+                eprintln!("{corner}: FAILED: cannot write its Liberty file: {error:#}");
+                failures.push(format!("{corner}: the Liberty file"));
+            }
+        }
+    }
+    if !failures.is_empty() {
+        for job in record.jobs.iter_mut().filter(|job| job.status == Status::Passed && !texts.iter().any(|(corner, _)| corner == &job.corner)) {
+            job.status = Status::Failed;
+            job.error = Some("its corner's Liberty file was not written".into());
         }
     }
     record.write(&project.out)?;
     if !failures.is_empty() {
         bail!("the build failed, and no Liberty file was written: {}", failures.join("; "));
     }
-
-    for (corner, mut models) in libraries {
-        if models.is_empty() {
-            continue;
-        }
-        models.sort_by(|a, b| a.name.cmp(&b.name));
-        let library = Library { corner: project.library_corner(&corner)?, cells: models };
-        crate::liberty::write_library(&library, &project.library(&corner))?;
+    for (corner, text) in texts {
+        crate::write_whole(&project.library(&corner), &text)?;
     }
     Ok(record)
 }
@@ -135,7 +146,7 @@ fn remove(path: &Path) -> Result<()> {
     }
 }
 
-/// max_capacitance at tt, and the starting 7 by 7 grids
+/// starting grids
 pub fn grid(project: &Project, cells: &[String], workers: usize, out: &Path) -> Result<()> {
     let baseline = "tt";
     project.prepare(cells, &[baseline.to_string()])?;
@@ -148,7 +159,7 @@ pub fn grid(project: &Project, cells: &[String], workers: usize, out: &Path) -> 
         let mut record = Record::default();
         Ok((cell.clone(), procedure::capacitance::max_capacitance(&setup, &mut record).with_context(|| format!("{cell} at {baseline}"))?))
     });
-    // the other cells keep their grids, refined points included
+    // other cells keep theirs
     let mut grids = if out.exists() { read_grids(out)? } else { GridFile::new() };
     for result in results {
         let (cell, limits) = result?;

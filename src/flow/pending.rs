@@ -5,9 +5,9 @@ use anyhow::{Context, Result, bail};
 use super::record::BuildRecord;
 
 pub const PENDING: &str = "signoff/pending";
-/// signoff's name of this project, the NAME of its keys
+/// NAME of signoff's keys
 pub const NAME: &str = "dose-trace";
-/// stand-ins write their verdict here, one file each
+/// stand-in verdicts
 pub const STAND_INS: &str = "stand-ins";
 
 const NOT_BUILT: &str = "not built yet";
@@ -41,7 +41,7 @@ pub struct Pending {
     pub rows: Vec<Row>,
 }
 
-/// * stands for any run of characters, as in signoff's keys
+/// signoff's key wildcard
 pub fn glob(pattern: &str, text: &str) -> bool {
     let parts: Vec<&str> = pattern.split('*').collect();
     if parts.len() == 1 {
@@ -91,12 +91,12 @@ impl Pending {
         Ok(Pending { rows })
     }
 
-    /// the row that leaves a corner's whole library out
+    /// whole corner left out
     pub fn corner_left_out(&self, corner: &str) -> Option<&Row> {
         self.presence().find(|(row, item)| glob(item, &format!("{corner}/present")) && !row.not_built()).map(|(row, _)| row)
     }
 
-    /// the row that leaves one cell out at one corner, or its whole corner
+    /// cell or corner left out
     pub fn left_out(&self, cell: &str, corner: &str) -> Option<&Row> {
         self.presence()
             .find(|(row, item)| glob(item, &format!("{cell}/{corner}/present")) && !row.not_built())
@@ -112,7 +112,7 @@ impl Pending {
     }
 }
 
-/// what a row lists, as far as the build can tell whether it writes it
+/// what a row lists
 #[derive(Debug, Clone, PartialEq)]
 enum Part {
     Cell { cell: String, corner: String },
@@ -128,7 +128,7 @@ enum Part {
 }
 
 impl Part {
-    /// the accuracy gates: kit median, points between the grid, ECSM playback, timed paths
+    /// accuracy gates
     fn gate(&self) -> bool {
         matches!(self, Part::Ecsm | Part::Paths | Part::Arcs(_) | Part::Reference(_))
     }
@@ -159,9 +159,9 @@ fn part(row: &Row) -> Result<Part> {
     })
 }
 
-/// what a build wrote, for the rows that say a part is not built yet
+/// what the build wrote
 pub struct Written {
-    /// corner and text of every Liberty file
+    /// corner and text
     pub libraries: Vec<(String, String)>,
     pub build: PathBuf,
     pub configuration: String,
@@ -192,7 +192,7 @@ impl Written {
         self.libraries.iter().any(|(_, library)| library.contains(text))
     }
 
-    /// where the build writes the part, or None
+    /// where the part is written
     fn writes(&self, part: &Part) -> Result<Option<String>> {
         Ok(match part {
             Part::Cell { cell, corner } => self.holds_cell(cell, corner).then(|| format!("a library at {corner} holds {cell}")),
@@ -217,7 +217,7 @@ impl Written {
         })
     }
 
-    /// a stand-in's verdict counts only when it judged this very build
+    // a verdict counts only when it judged this very build
     fn stand_in_passed(&self, name: &str) -> Result<()> {
         let path = self.build.join(STAND_INS).join(format!("{name}.json"));
         let text = std::fs::read_to_string(&path).with_context(|| format!("stand-in {name} left no verdict {}", path.display()))?;
@@ -234,7 +234,7 @@ impl Written {
     }
 }
 
-/// the stand-in a 'tool:' row names, as "stand-in NAME"
+/// "stand-in NAME"
 fn stand_in(reason: &str) -> Option<String> {
     let at = reason.find("stand-in ")?;
     let word = reason[at + "stand-in ".len()..].split_whitespace().next()?;
@@ -242,8 +242,7 @@ fn stand_in(reason: &str) -> Option<String> {
     (!name.is_empty()).then(|| name.to_string())
 }
 
-/// Every row that says 'not built yet' must list a part the build does not write, and an
-/// accuracy gate may stand only that way or as a 'tool:' row whose stand-in passed on this build.
+/// rows that may stand
 pub fn check(pending: &Pending, written: &Written) -> Result<()> {
     let mut refused = Vec::new();
     for row in &pending.rows {
@@ -255,6 +254,8 @@ pub fn check(pending: &Pending, written: &Written) -> Result<()> {
             }
         };
         let key = row.key();
+
+        // not built yet
         if row.not_built() {
             match written.writes(&part) {
                 Ok(None) => {}

@@ -1,6 +1,6 @@
 use std::sync::Mutex;
 
-/// a fixed pool of workers, results in job order
+/// results in job order
 pub fn pool<J: Send, R: Send>(jobs: Vec<J>, workers: usize, work: impl Fn(&J) -> R + Sync) -> Vec<R> {
     let count = jobs.len();
     let queue = Mutex::new(jobs.into_iter().enumerate().collect::<Vec<_>>());

@@ -30,7 +30,7 @@ struct LimitsFile {
     corner: Vec<CornerEntry>,
 }
 
-/// names and conditions, as the locked limits file fixes them
+/// from the locked limits file
 pub fn corners(root: &Path) -> Result<Vec<CornerEntry>> {
     let path = root.join(LIMITS);
     let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
@@ -39,11 +39,11 @@ pub fn corners(root: &Path) -> Result<Vec<CornerEntry>> {
     Ok(limits.corner)
 }
 
-/// paths and inputs shared by every job
+/// shared by every job
 pub struct Project {
     pub root: PathBuf,
     pub build: PathBuf,
-    /// netlists, device models, run folders, libraries and record of this command
+    /// this command's products
     pub out: PathBuf,
     pub dose: DoseFile,
     pub cells: CellsFile,
@@ -85,7 +85,7 @@ impl Project {
         self.out.join("lib").join(format!("dose_trace__{corner}.lib"))
     }
 
-    /// full library names, each in config/cells.toml
+    /// full library names
     pub fn cell_names(&self, given: &[String]) -> Result<Vec<String>> {
         if given.is_empty() {
             return Ok(self.cells.cell.keys().cloned().collect());

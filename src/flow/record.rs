@@ -12,7 +12,7 @@ pub const RECORD: &str = "characterisation.json";
 #[serde(rename_all = "snake_case")]
 pub enum Status {
     Passed,
-    /// listed in signoff/pending with its measured error
+    /// listed in signoff/pending
     LeftOut,
     Failed,
 }
@@ -24,7 +24,7 @@ pub struct Job {
     pub corner: String,
     pub status: Status,
     pub error: Option<String>,
-    /// the row that lists it, for a job left out
+    /// listing row
     pub pending: Option<String>,
     pub record: Record,
 }
@@ -32,13 +32,13 @@ pub struct Job {
 #[derive(Debug, Clone, Default, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct BuildRecord {
-    /// start time and process, which tells two builds of one commit apart
+    /// start time and process
     pub id: String,
-    /// None where the tree is no git checkout
+    /// None outside git
     pub commit: Option<String>,
     pub workers: usize,
     pub cores: usize,
-    /// a build restricted with --cell or --corner
+    /// --cell or --corner
     pub restricted: bool,
     pub cells: Vec<String>,
     pub corners: Vec<String>,
@@ -56,7 +56,7 @@ impl BuildRecord {
         crate::write_whole(&folder.join(RECORD), &serde_json::to_string_pretty(self)?)
     }
 
-    /// a record that reports may quote: every job passed or was left out by a listed row
+    /// whole, full and passing
     pub fn complete(&self) -> Result<()> {
         if self.restricted {
             bail!("build {} was restricted with --cell or --corner, so its record is no full build", self.id);
@@ -78,7 +78,7 @@ pub fn build_id() -> String {
     format!("{since}-{}", std::process::id())
 }
 
-/// marked dirty where the tree held uncommitted changes
+/// short hash, marked dirty
 pub fn commit(root: &Path) -> Result<String> {
     let output = Command::new("git")
         .args(["describe", "--always", "--dirty", "--abbrev=12"])

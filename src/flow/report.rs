@@ -10,7 +10,7 @@ use super::record::{BuildRecord, Status};
 
 pub const REPORT_JSON: &str = "build/signoff/dose-trace/report.json";
 
-/// one arcs item of signoff's report
+/// one arcs item
 #[derive(Debug, Clone, PartialEq)]
 pub struct ArcItem {
     pub cell: String,
@@ -22,7 +22,7 @@ pub struct ArcItem {
 }
 
 impl ArcItem {
-    /// distance outside the ngspice span, in ps and as a share of its nearer end
+    /// ps and percent outside the span
     pub fn error(&self) -> (f64, f64) {
         let (low, high) = self.ngspice_ps;
         let nearer = if self.table_ps < low { low } else if self.table_ps > high { high } else { self.table_ps };
@@ -65,7 +65,7 @@ pub fn arc_items(report: &Value) -> Result<Vec<ArcItem>> {
     Ok(found)
 }
 
-/// largest error by share
+/// largest share
 pub fn worst<'a>(items: impl Iterator<Item = &'a ArcItem>) -> Option<&'a ArcItem> {
     items.max_by(|a, b| a.error().1.abs().total_cmp(&b.error().1.abs()))
 }
@@ -79,9 +79,8 @@ fn sha256(path: &Path) -> Result<String> {
     Ok(text.split_whitespace().next().context("sha256sum printed nothing")?.to_string())
 }
 
-/// The last full build's record, once every job passed or was left out as listed, and signoff's
-/// report of exactly that build. report.json names no commit, so the hashes of the files it read
-/// tie it to the build: every Liberty file and netlist of the record, and no other.
+/// The last full build and signoff's report of exactly that build. report.json names no commit,
+/// so the hashes of the files it read tie it to the build.
 pub fn judged_build(project: &Project) -> Result<(BuildRecord, Value)> {
     judge(&project.build, &project.root.join(REPORT_JSON))
 }
@@ -94,6 +93,7 @@ fn judge(build: &Path, report_path: &Path) -> Result<(BuildRecord, Value)> {
     let inputs = report.get("inputs").and_then(Value::as_object).context("report.json lists no inputs")?;
     let library = |corner: &str| build.join("lib").join(format!("dose_trace__{corner}.lib"));
 
+    // files judged
     let mut libraries = Vec::new();
     let mut netlists = Vec::new();
     for name in inputs.keys() {
@@ -115,6 +115,8 @@ fn judge(build: &Path, report_path: &Path) -> Result<(BuildRecord, Value)> {
     if netlists != expected {
         bail!("signoff judged the netlists {} and the build wrote {}", netlists.join(", "), expected.join(", "));
     }
+
+    // hashes
     for corner in &written {
         let name = format!("build/lib/dose_trace__{corner}.lib");
         let judged = inputs.get(&name).and_then(Value::as_str).with_context(|| format!("report.json has no hash of {name}"))?;

@@ -16,11 +16,11 @@ const EXPLAINED: [&str; 2] = ["ABC: Warning: The network is combinational", "mul
 const ABC_NEEDS: &str = "abc stops or crashes on a library without an inverter and a two-input AND, NAND, OR or NOR gate, \
      and on one with fewer than three cell functions";
 
-/// stat -liberty of the mapped design
+/// stat -liberty report
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Mapping {
     pub cells: usize,
-    /// in the library's area unit (um^2 in sky130)
+    /// um^2 in sky130
     pub area: f64,
     pub by_cell: BTreeMap<String, usize>,
 }
@@ -34,14 +34,14 @@ struct Script {
     netlist: String,
 }
 
-/// synth holds map.ys and small.v; the run folder keeps the script, the log, the stat report and the netlist
+/// one library, in its run folder
 pub fn map(synth: &Path, library: &Path, out_folder: &Path) -> Result<Mapping> {
     run("yosys", synth, library, out_folder)
 }
 
 pub const RECORD: &str = "synth/mapping.json";
 
-/// every corner is tried, and one that does not map fails the command
+/// every corner
 pub fn map_corners(synth: &Path, build: &Path, corners: &[String]) -> Result<BTreeMap<String, Mapping>> {
     let mut mapped = BTreeMap::new();
     let mut failed = Vec::new();
@@ -172,7 +172,7 @@ fn quotable(path: &Path) -> Result<String> {
     Ok(text.to_string())
 }
 
-/// the table form of Yosys 0.69, every line recognised
+/// Yosys 0.69 table form
 fn parse_stat(text: &str, top: &str) -> Result<Mapping> {
     let mut modules = Vec::new();
     let mut total: Option<(usize, f64, f64)> = None;
@@ -206,7 +206,7 @@ fn parse_stat(text: &str, top: &str) -> Result<Mapping> {
             continue;
         }
 
-        // counts, with an area column when stat was given the library
+        // counts and areas
         let words: Vec<&str> = line.split_whitespace().collect();
         let count: usize = words[0].parse().with_context(|| format!("unparsed line \"{line}\""))?;
         let (area, label) = match words.get(1).map(|word| (*word, word.parse::<f64>())) {
@@ -251,7 +251,7 @@ fn parse_stat(text: &str, top: &str) -> Result<Mapping> {
     Ok(Mapping { cells, area, by_cell })
 }
 
-/// half a unit of the last digit printed
+/// half the last digit
 fn half_step(text: &str) -> f64 {
     let decimals = text.split_once('.').map_or(0, |(_, fraction)| fraction.len());
     0.5 * 10f64.powi(-(decimals as i32))

@@ -5,7 +5,7 @@ use crate::flow::pool::pool;
 use crate::flow::project::Project;
 use crate::procedure::{self, Record};
 
-/// largest relative change of any delay or slew
+/// largest relative change
 pub fn largest_change(coarse: &[[f64; 4]], fine: &[[f64; 4]]) -> f64 {
     coarse
         .iter()
@@ -14,7 +14,7 @@ pub fn largest_change(coarse: &[[f64; 4]], fine: &[[f64; 4]]) -> f64 {
         .fold(0.0, f64::max)
 }
 
-/// first and last grid point of every arc at tt, at two steps or two sets of options
+/// time-step study
 pub fn converge(project: &Project, cells: &[String], workers: usize, step_fraction: Option<f64>, fine_options: Option<String>) -> Result<()> {
     let grids = read_grids(&project.root.join("config/grids.toml"))?;
     project.prepare(cells, &["tt".to_string()])?;

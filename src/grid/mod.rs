@@ -10,7 +10,7 @@ pub mod table;
 
 pub use table::interpolate;
 
-/// one output's axes, in seconds and farads
+/// seconds and farads
 #[derive(Debug, Clone, Serialize)]
 pub struct Grid {
     pub slews: Vec<f64>,
@@ -63,7 +63,7 @@ pub fn grid_of(grids: &GridFile, cell: &str) -> Result<BTreeMap<String, Grid>> {
         .collect())
 }
 
-/// seven significant digits, as the grid file keeps them
+/// seven significant digits
 pub fn round(value: f64) -> f64 {
     format!("{value:.6e}").parse().unwrap()
 }

@@ -13,7 +13,7 @@ pub const BOUND_SECONDS: f64 = 1e-12;
 pub const MOST_POINTS: usize = 12;
 const MOST_ROUNDS: usize = 4;
 
-/// midpoint error as a share of what is allowed
+/// share of the bound
 pub fn miss(simulated: f64, interpolated: f64) -> f64 {
     (simulated - interpolated).abs() / (BOUND_PCT / 100.0 * simulated.abs()).max(BOUND_SECONDS)
 }
@@ -51,7 +51,7 @@ fn key(cell: &str, corner: &str, arc: usize, state: usize, slew: f64, load: f64)
     (cell.to_string(), corner.to_string(), arc, state, slew.to_bits(), load.to_bits())
 }
 
-/// rise and fall delay, rise and fall slew, largest over the side states
+/// largest over side states
 fn values(cache: &BTreeMap<Key, Edges>, cell: &str, corner: &str, arc: usize, states: usize, slew: f64, load: f64) -> Result<[f64; 4]> {
     let mut kept = [f64::NEG_INFINITY; 4];
     for state in 0..states {
@@ -68,7 +68,7 @@ struct Axes {
     load: Vec<f64>,
 }
 
-/// worst miss of each interval over arcs, tables and corners
+/// worst miss per interval
 fn misses(cache: &BTreeMap<Key, Edges>, cell: &str, corners: &[String], arcs: &[(usize, usize)], grid: &Grid) -> Result<Axes> {
     let mut found = Axes { slew: vec![0.0; grid.slews.len() - 1], load: vec![0.0; grid.loads.len() - 1] };
     for corner in corners {
@@ -115,7 +115,7 @@ pub fn refine(project: &Project, cells: &[String], workers: usize, out: &Path) -
             break;
         }
 
-        // every point not yet simulated, one process per cell and corner
+        // points not yet simulated
         let mut jobs = Vec::new();
         for cell in &active {
             let grid = grid_of(&grids, cell)?;
@@ -160,7 +160,7 @@ pub fn refine(project: &Project, cells: &[String], workers: usize, out: &Path) -
             }
         }
 
-        // split the intervals that miss
+        // split missing intervals
         let mut next = Vec::new();
         for cell in &active {
             let grid = grid_of(&grids, cell)?;

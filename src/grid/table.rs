@@ -1,6 +1,5 @@
 use anyhow::{Result, bail};
 
-/// interval and share across it
 fn locate(axis: &[f64], value: f64, name: &str) -> Result<(usize, f64)> {
     if axis.len() < 2 || axis.windows(2).any(|pair| pair[1] <= pair[0]) {
         bail!("the {name} axis needs two or more rising points");
@@ -13,7 +12,7 @@ fn locate(axis: &[f64], value: f64, name: &str) -> Result<(usize, f64)> {
     Ok((at, (value - axis[at]) / (axis[at + 1] - axis[at])))
 }
 
-/// bilinear, as OpenSTA looks up NLDM tables
+/// bilinear, as OpenSTA
 pub fn interpolate(slews: &[f64], loads: &[f64], values: &[Vec<f64>], slew: f64, load: f64) -> Result<f64> {
     if values.len() != slews.len() || values.iter().any(|row| row.len() != loads.len()) {
         bail!("the table's values do not match its {} by {} grid", slews.len(), loads.len());

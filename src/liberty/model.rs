@@ -1,7 +1,6 @@
 use std::collections::BTreeMap;
 
-/// index_1 is the input slew and index_2 the total output capacitance, in seconds and farads;
-/// the writer converts to the library's units
+/// slew by load, in seconds and farads
 #[derive(Debug, Clone, PartialEq)]
 pub struct Table {
     pub slews: Vec<f64>,
@@ -64,7 +63,7 @@ impl TimingType {
     }
 }
 
-/// one timing group of an output pin
+/// timing group
 #[derive(Debug, Clone, PartialEq)]
 pub struct Timing {
     pub related_pin: String,
@@ -99,14 +98,14 @@ pub struct Cell {
     pub outputs: Vec<OutputPin>,
 }
 
-/// one trap-density point at one process condition
+/// trap-density point
 #[derive(Debug, Clone, PartialEq)]
 pub struct Corner {
     pub name: String,
     pub process: String,
     pub vdd: f64,
     pub temperature: f64,
-    /// device type to (dn_ot, dn_it, dn_sw) in cm^-2
+    /// (dn_ot, dn_it, dn_sw) in cm^-2
     pub densities: BTreeMap<String, (f64, f64, f64)>,
 }
 

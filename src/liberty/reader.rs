@@ -7,12 +7,12 @@ use super::model::{Cell, InputPin, OutputPin, Table, Timing, TimingSense, Timing
 const NANOSECONDS: f64 = 1e9;
 const PICOFARADS: f64 = 1e12;
 
-/// a Liberty group with its attributes, as the file gives them
+/// one group as written
 #[derive(Debug, Clone, PartialEq)]
 pub struct Group {
     pub kind: String,
     pub names: Vec<String>,
-    /// simple attributes (name : value) and complex ones (name (values)), in file order
+    /// simple and complex, in order
     pub attributes: Vec<(String, Vec<String>)>,
     pub groups: Vec<Group>,
     pub line: usize,
@@ -155,7 +155,7 @@ impl Parser {
         }
     }
 
-    /// the statements of a group body, up to its closing brace
+    /// group body
     fn body(&mut self, group: &mut Group) -> Result<()> {
         loop {
             let line = self.line();
@@ -200,7 +200,7 @@ impl Parser {
     }
 }
 
-/// the one top-level group of a Liberty file
+/// the library group
 pub fn parse(text: &str) -> Result<Group> {
     let mut parser = Parser { tokens: tokens(text)?, at: 0 };
     let mut top = Group { kind: String::new(), names: vec![], attributes: vec![], groups: vec![], line: 0 };
@@ -215,7 +215,7 @@ pub fn parse(text: &str) -> Result<Group> {
     }
 }
 
-/// a series of numbers in the library's unit, to seconds or farads
+/// to seconds or farads
 fn series(text: &str, scale: f64, place: &str) -> Result<Vec<f64>> {
     text.split(',')
         .map(|word| {
@@ -277,6 +277,8 @@ fn timing(group: &Group, place: &str) -> Result<Timing> {
 fn cell(group: &Group) -> Result<Cell> {
     let name = group.names.first().with_context(|| format!("the cell at line {} has no name", group.line))?.clone();
     let mut cell = Cell { name: name.clone(), area: group.number("area")?, inputs: vec![], outputs: vec![] };
+
+    // pins
     for pin in group.children("pin") {
         let pin_name = pin.names.first().with_context(|| format!("a pin of {name} has no name"))?.clone();
         let place = format!("cell {name} pin {pin_name}");
@@ -298,7 +300,7 @@ fn cell(group: &Group) -> Result<Cell> {
     Ok(cell)
 }
 
-/// the cells of a library that the writer wrote, in the units of its header
+/// cells the writer wrote
 pub fn read_cells(text: &str) -> Result<Vec<Cell>> {
     let library = parse(text)?;
     let time = library.simple("time_unit")?;

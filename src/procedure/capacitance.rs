@@ -8,7 +8,7 @@ use crate::grid::geometric;
 use crate::liberty::model::InputPin;
 use crate::spice::Run;
 
-/// one charge run pair for each input, at the smallest load
+/// charge runs
 pub(super) fn pin_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -> Result<(Vec<Run>, BTreeMap<String, usize>)> {
     let mut runs = Vec::new();
     let mut probes = BTreeMap::new();
@@ -21,7 +21,7 @@ pub(super) fn pin_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -> Resu
     Ok((runs, probes))
 }
 
-/// charge over swing from the driving source
+/// charge over swing
 pub(super) fn pins(setup: &Setup, ports: &Ports, probes: &BTreeMap<String, usize>, values: &BTreeMap<String, f64>) -> Result<Vec<InputPin>> {
     let mut inputs = Vec::new();
     for input in &ports.inputs {
@@ -36,7 +36,7 @@ pub(super) fn pins(setup: &Setup, ports: &Ports, probes: &BTreeMap<String, usize
     Ok(inputs)
 }
 
-/// where a rising curve first reaches the target, linear between ladder points
+/// first crossing, linear
 pub fn crossing(ladder: &[f64], values: &[f64], target: f64) -> Result<f64> {
     if ladder.len() != values.len() || ladder.len() < 2 {
         bail!("the ladder has {} loads and {} values", ladder.len(), values.len());
@@ -53,7 +53,7 @@ pub fn crossing(ladder: &[f64], values: &[f64], target: f64) -> Result<f64> {
     bail!("the slew stays below {target:.4e} s up to the heaviest load {:.4e} F", ladder[ladder.len() - 1])
 }
 
-/// the load at which the slowest slew of an output reaches max_transition, at the longest input slew
+/// slew reaches max_transition
 pub fn max_capacitance(setup: &Setup, record: &mut Record) -> Result<BTreeMap<String, f64>> {
     let ports = setup.ports()?;
     let slew = setup.method.slew_max_ns * 1e-9;

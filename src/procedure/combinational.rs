@@ -8,14 +8,13 @@ use crate::grid::Grid;
 use crate::liberty::model::{OutputPin, Table, Timing, TimingType};
 use crate::spice::Run;
 
-/// the four corners and the centre of the grid
+/// corners and centre
 pub fn screening_points(grid: &Grid) -> Vec<(usize, usize)> {
     let (last_slew, last_load) = (grid.slews.len() - 1, grid.loads.len() - 1);
     vec![(0, 0), (0, last_load), (last_slew, 0), (last_slew, last_load), (last_slew / 2, last_load / 2)]
 }
 
-/// The one state slowest at every screening point on both edges, or else all of them.
-/// delays[state][point] holds (rise, fall) output delays.
+/// delays[state][point] is (rise, fall)
 pub fn slowest_states(delays: &[Vec<(f64, f64)>]) -> Vec<usize> {
     let count = delays.first().map_or(0, |points| points.len());
     let mut winners = Vec::new();
@@ -48,7 +47,7 @@ pub(super) fn screening_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -
     runs
 }
 
-/// the side states each arc keeps, from the screening runs
+/// kept side states
 pub(super) fn slowest(setup: &Setup, arcs: &[ArcStates], values: &BTreeMap<String, f64>, record: &mut Record) -> Result<Vec<Vec<usize>>> {
     let mut chosen: Vec<Vec<usize>> = Vec::new();
     for (index, arc) in arcs.iter().enumerate() {

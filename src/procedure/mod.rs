@@ -15,7 +15,7 @@ pub mod combinational;
 
 pub const POWER: [&str; 2] = ["VPWR", "VPB"];
 pub const GROUND: [&str; 2] = ["VGND", "VNB"];
-/// rough output self-load, for run windows only
+/// rough, for run windows
 const SELF_LOAD: f64 = 2e-15;
 const SLEW_LOW: f64 = 0.2;
 const SLEW_HIGH: f64 = 0.8;
@@ -40,7 +40,7 @@ pub struct Setup<'a> {
     pub grids: BTreeMap<String, Grid>,
 }
 
-/// cost and choices, for the build record
+/// for the build record
 #[derive(Debug, Clone, Default, Serialize, Deserialize)]
 pub struct Record {
     pub runs: usize,
@@ -124,7 +124,7 @@ impl Setup<'_> {
         }
     }
 
-    /// expected output edge, which sets the window and the maximum step
+    /// expected output edge
     fn edge_estimate(&self, point: Point) -> f64 {
         20e-12 + 2.2 * self.entry.drive_kohm * 1e3 * (point.load + SELF_LOAD) + 0.1 * ramp(point.slew)
     }
@@ -195,7 +195,6 @@ impl Setup<'_> {
         runs
     }
 
-    /// Empties the run folder, so no output of an earlier build stands beside a new deck.
     pub fn clear_folder(&self) -> Result<()> {
         match std::fs::remove_dir_all(&self.folder) {
             Ok(()) => {}
@@ -215,7 +214,7 @@ impl Setup<'_> {
         Ok(outcome.values)
     }
 
-    /// both runs of one point, checked for settling
+    /// settled edges of a point
     fn edges(&self, values: &BTreeMap<String, f64>, tag: &str, arc: &ArcStates) -> Result<Edges> {
         let get = |what: &str| values.get(&format!("{tag}_{what}")).copied().with_context(|| format!("no {tag}_{what}"));
         let rising_first = arc.sense == TimingSense::PositiveUnate;
@@ -259,7 +258,7 @@ pub fn arcs_of(setup: &Setup) -> Result<Vec<ArcStates>> {
     Ok(arcs)
 }
 
-/// both edges at each (arc, state, slew, load), in one process
+/// points in one process
 pub fn measure(setup: &Setup, stem: &str, points: &[(usize, usize, f64, f64)], record: &mut Record) -> Result<Vec<Edges>> {
     let ports = setup.ports()?;
     let arcs = arcs_of(setup)?;
@@ -273,7 +272,7 @@ pub fn measure(setup: &Setup, stem: &str, points: &[(usize, usize, f64, f64)], r
     points.iter().enumerate().map(|(at, (arc, _, _, _))| setup.edges(&values, &format!("p{at}"), &arcs[*arc])).collect()
 }
 
-/// screening with pin capacitance, max_capacitance, then the tables
+/// one cell at one corner
 pub fn characterise(setup: &Setup, record: &mut Record) -> Result<Cell> {
     let ports = setup.ports()?;
     let mut arcs = Vec::new();

@@ -15,14 +15,14 @@ const ERRORS: [&str; 9] = [
     "too few parameters",
 ];
 
-/// values found, and expected measures that did not trigger or were not printed
+/// found and missing
 #[derive(Debug, Clone, Default, PartialEq)]
 pub struct Measured {
     pub values: BTreeMap<String, f64>,
     pub missing: Vec<String>,
 }
 
-/// "Error: measure NAME ...: out of interval", ngspice's word for a measure that did not trigger
+// ngspice says "Error: measure NAME ...: out of interval" of a measure that did not trigger
 fn untriggered(line: &str) -> Option<String> {
     let lower = line.trim().to_lowercase();
     let rest = lower.strip_prefix("error: measure")?;
@@ -32,7 +32,7 @@ fn untriggered(line: &str) -> Option<String> {
     rest.split_whitespace().next().map(str::to_string)
 }
 
-/// "name = number" lines of the names asked for
+/// "name = number" lines
 pub fn parse_measures(text: &str, expected: &[String]) -> Result<Measured> {
     let wanted = |name: &str| expected.iter().any(|known| known.eq_ignore_ascii_case(name));
     let mut values = BTreeMap::new();

@@ -27,7 +27,7 @@ pub struct Load {
     pub farads: String,
 }
 
-/// one transient run of a control loop
+/// one transient run
 #[derive(Debug, Clone, Serialize)]
 pub struct Run {
     pub name: String,
@@ -44,7 +44,7 @@ pub struct Run {
     pub end: Option<End>,
 }
 
-/// the output's level near the end of the window, to tell why a measure did not trigger
+/// level at the window's end
 #[derive(Debug, Clone)]
 pub struct End {
     pub measure: String,
@@ -72,7 +72,7 @@ pub struct Deck {
     pub runs: Vec<Run>,
 }
 
-/// seven significant digits, for every number a deck holds
+/// every deck number
 pub fn number(value: f64) -> String {
     format!("{value:.6e}")
 }

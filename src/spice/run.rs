@@ -7,7 +7,7 @@ use anyhow::{Context, Result, bail};
 
 use super::{Run, parse_measures};
 
-/// measures by name, and the cost
+/// measures and cost
 #[derive(Debug, Clone)]
 pub struct Outcome {
     pub values: BTreeMap<String, f64>,
@@ -38,6 +38,8 @@ pub fn run(folder: &Path, stem: &str, text: &str, runs: &[Run]) -> Result<Outcom
     if !output.status.success() {
         bail!("ngspice exited with {} ({place})", output.status);
     }
+
+    // measures
     let expected: Vec<String> = runs.iter().flat_map(|run| run.expected.clone()).collect();
     let found = parse_measures(&all, &expected).with_context(|| place.clone())?;
     if !found.missing.is_empty() {
@@ -47,7 +49,7 @@ pub fn run(folder: &Path, stem: &str, text: &str, runs: &[Run]) -> Result<Outcom
     Ok(Outcome { values: found.values, seconds, log })
 }
 
-/// why one measure is missing, from the output's level near the end of its run
+/// why a measure is missing
 pub fn explain(runs: &[Run], values: &BTreeMap<String, f64>, name: &str) -> String {
     let Some(run) = runs.iter().find(|run| run.expected.iter().any(|known| known.eq_ignore_ascii_case(name))) else {
         return format!("{name} was not printed");
