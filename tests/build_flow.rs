@@ -1,6 +1,9 @@
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
+mod common;
+use common::copy_folder;
+
 const INV: &str = "sky130_fd_sc_hd__inv_1";
 const NAND: &str = "sky130_fd_sc_hd__nand2_1";
 
@@ -10,19 +13,6 @@ fn source() -> &'static Path {
 
 fn case(name: &str) -> PathBuf {
     source().join("tests/cases/build").join(name)
-}
-
-fn copy_folder(from: &Path, to: &Path) {
-    std::fs::create_dir_all(to).unwrap();
-    for entry in std::fs::read_dir(from).unwrap() {
-        let entry = entry.unwrap();
-        let target = to.join(entry.file_name());
-        if entry.file_type().unwrap().is_dir() {
-            copy_folder(&entry.path(), &target);
-        } else {
-            std::fs::copy(entry.path(), &target).unwrap();
-        }
-    }
 }
 
 // a copy of the project tree with one corner, small grids and the given cells, outside the repository

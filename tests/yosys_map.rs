@@ -5,6 +5,9 @@ use dose_trace::liberty::write_library;
 use dose_trace::liberty::model::{Cell, Corner, InputPin, Library, OutputPin, Table, Timing, TimingSense, TimingType};
 use dose_trace::flow::synth::{Mapping, RECORD, map, map_corners};
 
+mod common;
+use common::copy_folder;
+
 const SLEWS: [f64; 2] = [1e-11, 1.5e-9];
 const LOADS: [f64; 3] = [5e-16, 1e-14, 1.8e-13];
 
@@ -188,19 +191,6 @@ fn every_corner_is_mapped_and_recorded() {
     let message = format!("{:#}", map_corners(&synth(), &build, &["tt".to_string(), "tt_tid1".to_string()]).unwrap_err());
     assert!(message.contains("did not map at tt_tid1"), "{message}");
     assert!(!build.join(RECORD).exists());
-}
-
-fn copy_folder(from: &Path, to: &Path) {
-    std::fs::create_dir_all(to).unwrap();
-    for entry in std::fs::read_dir(from).unwrap() {
-        let entry = entry.unwrap();
-        let target = to.join(entry.file_name());
-        if entry.file_type().unwrap().is_dir() {
-            copy_folder(&entry.path(), &target);
-        } else {
-            std::fs::copy(entry.path(), &target).unwrap();
-        }
-    }
 }
 
 // the binary maps the design of the tree it runs in, never the one it was compiled from
