@@ -361,10 +361,10 @@ mod tests {
         // a negative arc: the rising input gives the falling output
         assert_eq!(runs[0].expected, ["t_d1", "t_s1", "t_e1", "t_q1"]);
         assert_eq!(runs[1].expected, ["t_d2", "t_s2", "t_e2", "t_q2"]);
-        assert!(runs[0].measures[0].contains("v(A2) val=9.000000e-1 rise=1 targ v(Y) val=9.000000e-1 fall=1"), "{}", runs[0].measures[0]);
-        assert!(runs[1].measures[0].contains("v(A2) val=9.000000e-1 fall=1 targ v(Y) val=9.000000e-1 rise=1"), "{}", runs[1].measures[0]);
+        assert!(runs[0].measures[0].contains("v(A2) val=9e-1 rise=1 targ v(Y) val=9e-1 fall=1"), "{}", runs[0].measures[0]);
+        assert!(runs[1].measures[0].contains("v(A2) val=9e-1 fall=1 targ v(Y) val=9e-1 rise=1"), "{}", runs[1].measures[0]);
         // slew thresholds print at seven digits, never as 1.4400000000000002
-        assert!(runs[1].measures[1].contains("val=3.600000e-1 rise=1 targ v(Y) val=1.440000e0 rise=1"), "{}", runs[1].measures[1]);
+        assert!(runs[1].measures[1].contains("val=3.6e-1 rise=1 targ v(Y) val=1.44e0 rise=1"), "{}", runs[1].measures[1]);
         assert_eq!(runs[0].end.as_ref().unwrap().final_volts, 0.0);
         assert_eq!(runs[1].end.as_ref().unwrap().final_volts, 1.8);
     }

@@ -72,9 +72,12 @@ pub struct Deck {
     pub runs: Vec<Run>,
 }
 
-/// every deck number
+// Every deck number carries at most seven significant digits, with trailing zeros dropped,
+// because ngspice reads 1.800000e0 as 1.8 - 2.2e-16 and that one-ulp supply moved a fa_1 delay
+// by 0.09%.
 pub fn number(value: f64) -> String {
-    format!("{value:.6e}")
+    let rounded: f64 = format!("{value:.6e}").parse().expect("a formatted number reads back");
+    format!("{rounded:e}")
 }
 
 /// pwl points as alter takes them
@@ -126,9 +129,12 @@ mod tests {
 
     #[test]
     fn numbers_keep_seven_significant_digits() {
-        assert_eq!(number(0.8 * 1.8), "1.440000e0");
-        assert_eq!(number(1.8 / 2.0), "9.000000e-1");
-        assert_eq!(number(-2.5e-12), "-2.500000e-12");
-        assert_eq!(pwl(&[(0.0, 0.0), (2e-11, 1.8)]), "0.000000e0 0.000000e0 2.000000e-11 1.800000e0");
+        assert_eq!(number(0.8 * 1.8), "1.44e0");
+        assert_eq!(number(0.2 * 1.8), "3.6e-1");
+        assert_eq!(number(1.8 / 2.0), "9e-1");
+        assert_eq!(number(-2.5e-12), "-2.5e-12");
+        assert_eq!(number(1.234567890e-11), "1.234568e-11");
+        assert_eq!(number(9.9999996e-10), "1e-9");
+        assert_eq!(pwl(&[(0.0, 0.0), (2e-11, 1.8)]), "0e0 0e0 2e-11 1.8e0");
     }
 }
