@@ -52,7 +52,7 @@ The maximum step of a run is ``step_fraction`` times the estimated output edge o
 Numbers in decks
 ----------------
 
-Every number in a deck has at most seven significant digits and no trailing zeros (``1.8e0``, ``1.44e0``, ``2e-11``). ngspice reads ``1.800000e0`` as 1.8 - 2.2e-16, while ``1.8`` and ``1.8e0`` read as 1.8 exactly. Commit 1e30397 printed the supplies as ``1.800000e0``, and in its CI build 15 values of fa_1's COUT tables at tt moved by more than 0.5% against the build of commit 3d3dc3d, by up to 3.1% (the fall transition from B at 0.58 ns and 8.4 fF, 113.44 ps against 110.04 ps), and the fall capacitance of its inputs by up to 0.42%. No value of another cell moved by more than 0.01 ps. A full build of commit 2cb500e, which prints ``1.8e0``, gives every table value of 3d3dc3d within 0.001% or 0.03 ps.
+Every number in a deck has at most seven significant digits and no trailing zeros (``1.8e0``, ``1.44e0``, ``2e-11``). ngspice reads ``1.800000e0`` as 1.8 - 2.2e-16, while ``1.8`` and ``1.8e0`` read as 1.8 exactly. Commit 1e30397 printed the supplies as ``1.800000e0``, and in its CI build 15 values of fa_1's COUT tables at tt moved by more than 0.5% against the build of commit 3d3dc3d, by up to 3.1% (the fall transition from B at 0.58 ns and 8.4 fF, 113.44 ps against 110.04 ps), and the fall capacitance of its inputs by up to 0.42%. No value of another cell moved by more than 0.01 ps. A full build of commit 2cb500e (``cargo run --release -- --jobs 6 build``), which prints ``1.8e0``, gives every table value of 3d3dc3d within 0.001% or 0.03 ps.
 
 The one-ulp supply did not move that point by itself, because runs in one ngspice process are not independent. Each run's DC operating point starts from the solution that the run before it left, and in the state A = 1, CIN = 0 two internal PMOS stack nodes of fa_1 (a_1163_413 and a_208_413) conduct so little that the solver accepts 0.72 V or 1.8 V for them. Run alone, the point gives 110.04 ps with either supply line. Run after the 98 runs that precede it in the tables deck of 1e30397 (lines 3029 to 4118 of build/runs/characterise/tt/sky130_fd_sc_hd__fa_1/tables.sp), it gives 113.44 ps with ``1.800000e0`` and 110.04 ps with ``1.8``, and the two operating points differ only at those two nodes. A table value can therefore depend on the runs before it in its process. The effect has been seen on fa_1 at tt only, and no fix is in place yet.
 
