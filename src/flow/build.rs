@@ -5,7 +5,7 @@ use anyhow::{Context, Result, bail};
 
 use super::pending::{PENDING, Pending};
 use super::pool::pool;
-use super::project::Project;
+use super::project::{Project, library_file};
 use super::record::{self, BuildRecord, Job, Status};
 use crate::grid::{self, Grid, GridEntry, GridFile, geometric, grid_of, read_grids, write_grids};
 use crate::liberty::model::{Cell, Library};
@@ -19,7 +19,7 @@ pub fn build(project: &Project, cells: &[String], corners: &[String], workers: u
     let mut base: BTreeMap<String, Vec<Cell>> = BTreeMap::new();
     if restricted {
         for corner in corners {
-            let full = project.build.join("lib").join(format!("dose_trace__{corner}.lib"));
+            let full = library_file(&project.build, corner);
             if full.is_file() {
                 base.insert(corner.clone(), crate::liberty::read_library_cells(&full)?);
             } else {

@@ -2,6 +2,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 
+use super::project::library_file;
 use super::record::BuildRecord;
 
 pub const PENDING: &str = "signoff/pending";
@@ -173,7 +174,7 @@ impl Written {
         let record = BuildRecord::read(build)?;
         let mut libraries = Vec::new();
         for corner in &record.corners {
-            let path = build.join("lib").join(format!("dose_trace__{corner}.lib"));
+            let path = library_file(build, corner);
             if path.is_file() {
                 libraries.push((corner.clone(), std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?));
             }

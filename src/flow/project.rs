@@ -30,6 +30,22 @@ struct LimitsFile {
     corner: Vec<CornerEntry>,
 }
 
+/// a corner's Liberty file in a build folder
+pub fn library_file(build: &Path, corner: &str) -> PathBuf {
+    build.join("lib").join(format!("dose_trace__{corner}.lib"))
+}
+
+/// first of each name, in the order given
+fn unique(names: &[String]) -> Vec<String> {
+    let mut kept: Vec<String> = Vec::new();
+    for name in names {
+        if !kept.contains(name) {
+            kept.push(name.clone());
+        }
+    }
+    kept
+}
+
 /// from the locked limits file
 pub fn corners(root: &Path) -> Result<Vec<CornerEntry>> {
     let path = root.join(LIMITS);
@@ -82,7 +98,7 @@ impl Project {
     }
 
     pub fn library(&self, corner: &str) -> PathBuf {
-        self.out.join("lib").join(format!("dose_trace__{corner}.lib"))
+        library_file(&self.out, corner)
     }
 
     /// full library names
@@ -102,8 +118,7 @@ impl Project {
             }
             bail!("{name} is not in the cell file, whose cells have full library names such as {full}");
         }
-        names.dedup();
-        Ok(names)
+        Ok(unique(&names))
     }
 
     pub fn corner_names(&self, given: &[String]) -> Result<Vec<String>> {
@@ -113,7 +128,7 @@ impl Project {
         for name in given {
             self.corner(name)?;
         }
-        Ok(given.to_vec())
+        Ok(unique(given))
     }
 
     pub fn corner(&self, name: &str) -> Result<&CornerEntry> {
@@ -219,6 +234,19 @@ impl Project {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn repeated_names_run_once() {
+        let project = Project::open(Path::new("."), Path::new("config/dose.toml"), Path::new("config/cells.toml")).unwrap();
+        let (inverter, nand) = ("sky130_fd_sc_hd__inv_1".to_string(), "sky130_fd_sc_hd__nand2_1".to_string());
+        let cells = project.cell_names(&[inverter.clone(), nand.clone(), inverter.clone()]).unwrap();
+        assert_eq!(cells, [inverter.clone(), nand.clone()]);
+        assert_eq!(project.cell_names(&[nand.clone(), inverter.clone(), nand.clone()]).unwrap(), [nand, inverter]);
+        let corners = project.corner_names(&["tt_tid3".into(), "tt".into(), "tt_tid3".into()]).unwrap();
+        assert_eq!(corners, ["tt_tid3", "tt"]);
+        assert!(project.corner_names(&["tt".into(), "nokit".into()]).is_err());
+        assert_eq!(library_file(Path::new("build"), "tt"), Path::new("build/lib/dose_trace__tt.lib"));
+    }
 
     #[test]
     fn corners_come_from_the_locked_file() {

@@ -5,7 +5,7 @@ use std::path::Path;
 use anyhow::{Context, Result, bail};
 use serde_json::Value;
 
-use super::project::Project;
+use super::project::{Project, library_file};
 use super::record::{BuildRecord, Status};
 
 pub const REPORT_JSON: &str = "build/signoff/dose-trace/report.json";
@@ -91,7 +91,6 @@ fn judge(build: &Path, report_path: &Path) -> Result<(BuildRecord, Value)> {
     let text = std::fs::read_to_string(report_path).with_context(|| format!("cannot read {}; run signoff first", report_path.display()))?;
     let report: Value = serde_json::from_str(&text).with_context(|| format!("cannot read {}", report_path.display()))?;
     let inputs = report.get("inputs").and_then(Value::as_object).context("report.json lists no inputs")?;
-    let library = |corner: &str| build.join("lib").join(format!("dose_trace__{corner}.lib"));
 
     // files judged
     let mut libraries = Vec::new();
@@ -103,7 +102,7 @@ fn judge(build: &Path, report_path: &Path) -> Result<(BuildRecord, Value)> {
             netlists.push(rest.to_string());
         }
     }
-    let mut written: Vec<String> = record.corners.iter().filter(|corner| library(corner).is_file()).cloned().collect();
+    let mut written: Vec<String> = record.corners.iter().filter(|corner| library_file(build, corner).is_file()).cloned().collect();
     written.sort();
     libraries.sort();
     if libraries != written {
@@ -120,7 +119,7 @@ fn judge(build: &Path, report_path: &Path) -> Result<(BuildRecord, Value)> {
     for corner in &written {
         let name = format!("build/lib/dose_trace__{corner}.lib");
         let judged = inputs.get(&name).and_then(Value::as_str).with_context(|| format!("report.json has no hash of {name}"))?;
-        if sha256(&library(corner))? != judged {
+        if sha256(&library_file(build, corner))? != judged {
             bail!("{name} changed after signoff read it; run signoff again");
         }
     }

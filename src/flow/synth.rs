@@ -46,7 +46,7 @@ pub fn map_corners(synth: &Path, build: &Path, corners: &[String]) -> Result<BTr
     let mut mapped = BTreeMap::new();
     let mut failed = Vec::new();
     for corner in corners {
-        let library = build.join("lib").join(format!("dose_trace__{corner}.lib"));
+        let library = super::project::library_file(build, corner);
         match map(synth, &library, &build.join("synth").join(corner)) {
             Ok(mapping) => {
                 eprintln!("{corner}: {TOP} mapped to {} cells, area {:.4} um^2", mapping.cells, mapping.area);
