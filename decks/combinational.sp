@@ -19,21 +19,4 @@ xdut {{ ports }} {{ cell }}
 {% for pin in outputs -%}
 cload_{{ pin }} {{ pin }} 0 1f
 {% endfor %}
-.control
-{% for run in runs -%}
-* {{ run.name }}
-{% for source in run.sources -%}
-alter @v{{ source.pin }}[pwl] = [ {{ source.points }} ]
-{% endfor -%}
-{% for load in run.loads -%}
-alter cload_{{ load.pin }} = {{ load.farads }}
-{% endfor -%}
-tran {{ run.print_step }} {{ run.stop }} 0 {{ run.max_step }}
-{% for measure in run.measures -%}
-meas tran {{ measure }}
-{% endfor -%}
-destroy all
-{% endfor -%}
-quit
-.endc
 .end

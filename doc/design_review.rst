@@ -109,3 +109,11 @@ Cases from trying the build
      - ``dose-trace pending`` lets 'not built yet' stand only for a part that the build does not write, and an accuracy gate only as a 'tool:' row whose stand-in passed on the same build.
      - Unit tests of flow::pending; the CI run.
 
+   * - 3
+     - Side states kept for each run by delay alone dropped the state with the larger slew: in a restricted build at tt of the working tree after commit 7645af2, mux2i_2's A0 to Y fall transition at 1.5 ns and 0.5 fF came out 177.7 ps, from A1 = 0, S = 0, whose fall delay was the larger at all five screening points, against 231.6 ps with A1 = 1, S = 0 in the full build of 7645af2, which characterised both states. signoff's arcs check takes any value within the span of the side states, so it would not have failed.
+     - Screening keeps a state alone in a run only where its delay and its slew are both the largest at all five points.
+     - ``procedure::combinational::tests::slowest_state_in_either_order`` (a state with the larger delay everywhere and the smaller slew at one point keeps both states, in either order).
+   * - 4
+     - A dying ngspice process, or one whose output ends or answers the wrong batch, must fail its job rather than give a value, now that one process runs every stage of a cell.
+     - The pipe session reads up to a numbered answer line per batch, fails on the end of the output, another batch's answer or a line count past the batch's limit, and reports the exit status with the deck, the command file and the log.
+     - ``spice::session::tests`` (truncated and garbled answers); ``build_flow::ngspice_dying_mid_cell_fails_its_job_with_its_log`` (a fake ngspice that hands the first two batches to the real one and then kills itself).

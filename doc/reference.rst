@@ -1,7 +1,7 @@
 dose-trace reference
 ====================
 
-dose-trace writes one Liberty file per trap-density point for sky130_fd_sc_hd cells. Each cell's C-only extraction from ``signoff extract`` is copied for every point, the transistors in the copy are changed in place, and the copy is characterised with ngspice in batch mode. Characterisation uses the kit's ``libs.tech/combined`` models at the process corner of the point.
+dose-trace writes one Liberty file per trap-density point for sky130_fd_sc_hd cells. Each cell's C-only extraction from ``signoff extract`` is copied for every point, the transistors in the copy are changed in place, and the copy is characterised with ngspice, one process per cell and corner. Characterisation uses the kit's ``libs.tech/combined`` models at the process corner of the point.
 
 Dose model
 ----------
@@ -47,9 +47,9 @@ The kit wraps each transistor in a subcircuit that does not pass ``mulu0`` on, s
 Characterisation
 ----------------
 
-config/cells.toml gives each cell's output functions, a rough pull resistance and, where needed, a rough inner delay, which size the run windows. The arcs follow from the functions: for every input and output, the side-input states under which the output follows the input, and the sense. Where an arc has more than one state, every state is screened at the four corners and the centre of the grid. The state that is slowest at all five points on both edges is characterised alone, otherwise every state is characterised and each table keeps the largest value at each point.
+config/cells.toml gives each cell's output functions, a rough pull resistance and, where needed, a rough inner delay, which size the run windows. The arcs follow from the functions: for every input and output, the side-input states under which the output follows the input, and the sense. Where an arc has more than one state, every state is screened at the four corners and the centre of the grid. Screening keeps side states for each run of a table point on its own, the run with the rising input and the run with the falling input: a state whose delay and slew are both the largest at all five points is characterised alone in that run, otherwise every state is, and each table keeps the largest value over the kept states at each point. Delay and slew are both judged because the state with the larger delay need not give the larger slew: on mux2i_2 at tt the A0 to Y fall transition at 1.5 ns and 0.5 fF is 231.6 ps from one state and 177.7 ps from the other, whose fall delay is the larger.
 
-Each table point takes two transient runs, one with a rising and one with a falling straight input ramp, and each run starts from its own DC operating point. An edge that follows an earlier edge in the same run starts from a different state, because an internal stack node left by the first edge settles through subthreshold current for far longer than the run. On a21oi_1 at tt_tid1 this made the A2 to Y rise delay at 60 ps and 1.86 fF 3.2% short of a run from the operating point, in the CI build of commit 3120a2c (characterisation notes, Edges from the operating point). Delays are taken 50% to 50% and slews 20% to 80% with slew_derate_from_library 1. The window of each run is the ramp plus 100 ps plus four times an estimated output edge, or eight times for the pin capacitance runs, whose charge keeps growing while the output settles. A cell whose inner stages are slow has an ``inner_delay_ps`` in config/cells.toml, and twice that is added to the window. The maximum step is ``step_fraction`` times that estimate. A run whose output has not settled within 10% of its rail at the end of the window is an error.
+Each table point takes two transient runs, one with a rising and one with a falling straight input ramp, and each run starts from its own DC operating point. An edge that follows an earlier edge in the same run starts from a different state, because an internal stack node left by the first edge settles through subthreshold current for far longer than the run. On a21oi_1 at tt_tid1 this made the A2 to Y rise delay at 60 ps and 1.86 fF 3.2% short of a run from the operating point, in the CI build of commit 3120a2c (characterisation notes, Edges from the operating point). Delays are taken 50% to 50% and slews 20% to 80% with slew_derate_from_library 1. The window of each run is the ramp plus 100 ps plus four times an estimated output edge, or eight times for the pin capacitance runs, whose charge keeps growing while the output settles. A cell whose inner stages are slow has an ``inner_delay_ps`` in config/cells.toml, and twice that is added to the window. A table run of a screened arc ends sooner where screening allows: after the ramp, 100 ps and three times the reach, where the reach is the largest delay plus slew of that run over the side states, as a line in load through the screening points at the first and at the last slew, the larger of the two lines. The maximum step is ``step_fraction`` times the estimated edge in either case, so a shorter window changes no step. A run whose output has not settled within 10% of its rail at the end of the window is an error.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +63,7 @@ Each table point takes two transient runs, one with a rising and one with a fall
    * - grid
      - 7 slews from 5 ps to 1.5 ns and 7 loads from 0.5 fF to the tt max_capacitance, both geometric, with points added by ``dose-trace refine``
 
-One ngspice process runs each stage of one cell at one corner (screening with pin capacitance, the max_capacitance search and the tables), so the models load three times per cell and corner. A fixed pool of workers runs these jobs, one run folder a job and one thread an ngspice process, and each job empties its run folder before it starts. No run has a time-out, and every search has a count limit. Every number in a deck is printed with seven significant digits.
+One ngspice process in pipe mode (``ngspice -p``) characterises one cell at one corner, so the models load once. The circuit deck is rendered from decks/combinational.sp and loaded with ``source``, and each stage is a batch of runs rendered from decks/runs.cmd and sent through the pipe: screening with pin capacitance, the max_capacitance search, then the tables, whose side states and windows follow from the screening measures. Each batch ends with ``echo dose-trace answered batch N``, and dose-trace reads ngspice's output, stdout and stderr in one pipe, up to that line. Output that ends first, the answer of another batch, or more lines than a count allowed for the batch (2,000 plus 400 a run) fails the job, and a process that dies fails it with its exit status. The run folder build/runs/characterise/CORNER/CELL holds cell.sp (the circuit), cell.cmd (every command sent, starting with ``source cell.sp``) and cell.out (everything ngspice printed), and ``ngspice -p < cell.cmd`` in that folder replays the session. A fixed pool of workers runs these jobs, one run folder a job and one thread an ngspice process, and each job empties its run folder before it starts. No run has a time-out, and every search has a count limit. Every number in a deck is printed with seven significant digits.
 
 A run that fails, a measure that does not trigger and an output that does not settle are errors of the job. A measure that did not trigger is reported with the run's window and the output's level at its end, so a window that ended before the edge is told apart from an output that arrived and was missed. A failed job fails the build, which writes its record but no Liberty file. A cell whose model misses is left out with exit 0 only while signoff/pending lists it by name (``dose-trace:liberty:CELL/CORNER/present``) with its measured error, and a corner where no cell passed is an error unless the list holds ``dose-trace:liberty:CORNER/present``.
 
@@ -77,7 +77,9 @@ A build restricted with ``--cell`` or ``--corner`` writes everything to build/re
 Grid refinement
 ---------------
 
-``dose-trace refine`` simulates the midpoint of every slew interval at every load, and of every load interval at every slew, at every corner, and compares it with bilinear interpolation of the grid values, which is how OpenSTA looks up NLDM tables. An interval whose midpoint misses the delay or slew of any arc by more than 2% or 1 ps gets the midpoint as a new grid point, worst first, up to 12 points on an axis and in at most four rounds. The grids are written to config/grids.toml, which is committed, so the build does not refine.
+``dose-trace refine`` simulates the midpoint of every slew interval at every load, and of every load interval at every slew, at every corner, and compares it with bilinear interpolation of the grid values, which is how OpenSTA looks up NLDM tables. An interval whose midpoint misses the delay or slew of any arc by more than the aim, 3.5% or 1.4 ps, gets the midpoint as a new grid point, worst first, up to 12 points on an axis and in at most four rounds. It runs at most 600 points in one ngspice process, so a large cell's corner is shared among workers.
+
+``dose-trace thin`` reads the full build's Liberty files and drops grid points that the tables do not need. A candidate is an inner point of an axis. Each round drops the candidate whose loss misses least, while the worst miss of bilinear interpolation from the points that remain, over every table of the output (every arc, delay and slew of both edges, every corner) and over that point and every point dropped before it, is within the same aim. The simulated values are the test, so thinning needs no run. It fails on a build that was restricted or failed, and on a library whose tables are not on the grids of config/grids.toml. The first and last point of an axis stay, so no axis goes below two points. The aim is a margin under the specification's 5% or 2 ps (characterisation notes, Grid refinement). Both commands write config/grids.toml, which is committed, so the build neither refines nor thins.
 
 Liberty files
 -------------

@@ -41,6 +41,16 @@ enum Action {
         #[arg(long = "cell")]
         only_cells: Vec<String>,
     },
+    /// drop grid points that the full build's tables at every corner interpolate within the aim
+    Thin {
+        #[arg(long = "cell")]
+        only_cells: Vec<String>,
+    },
+    /// the largest difference between the tables, capacitances and max_capacitance of two Liberty files
+    Compare {
+        first: std::path::PathBuf,
+        second: std::path::PathBuf,
+    },
     /// the fastest and slowest point of every arc at tt, with the maximum step and with half of it, or with other solver options
     Converge {
         #[arg(long = "cell")]
@@ -85,6 +95,14 @@ fn main() -> Result<()> {
         Action::Refine { only_cells } => {
             let cells = project.cell_names(&only_cells)?;
             dose_trace::grid::refine::refine(&project.within("refine"), &cells, workers, &root.join("config/grids.toml"))?
+        }
+        Action::Thin { only_cells } => {
+            let cells = project.cell_names(&only_cells)?;
+            dose_trace::grid::thin::thin_grids(&project, &cells, &root.join("config/grids.toml"))?
+        }
+        Action::Compare { first, second } => {
+            let found = dose_trace::liberty::compare::compare_files(&first, &second)?;
+            println!("{found}");
         }
         Action::Converge { only_cells, step_fraction, fine_options } => {
             let cells = project.cell_names(&only_cells)?;

@@ -117,7 +117,7 @@ fn failed_ngspice_fails_the_build_and_leaves_no_library() {
     std::fs::write(tree.path("build/lib/dose_trace__tt.lib"), "library (\"dose_trace__tt\") {\n}\n").unwrap();
 
     let output = tree.run(&["build"]);
-    fails(&output, &["FAILED", "ngspice exited with exit status: 1", "deck ", "screen.sp, log ", "screen.out", "no Liberty file was written"]);
+    fails(&output, &["FAILED", "ngspice exited with exit status: 1", "ended before it answered batch 1", "deck ", "cell.sp, commands ", "cell.cmd, log ", "cell.out", "no Liberty file was written"]);
     assert!(tree.libraries("build/lib").is_empty(), "{:?}", tree.libraries("build/lib"));
     let record = tree.read("build/characterisation.json");
     assert!(record.contains("\"status\": \"failed\""), "{record}");
@@ -145,6 +145,18 @@ fn half_printed_measures_fail_the_build() {
     tree.fake_ngspice("ngspice_half_measures");
     let text = fails(&tree.run(&["build", "--cell", INV]), &["measures missing", "FAILED"]);
     assert!(text.contains("did not trigger") || text.contains("was not printed"), "{text}");
+    assert!(tree.libraries("build/restricted/lib").is_empty());
+}
+
+#[test]
+fn ngspice_dying_mid_cell_fails_its_job_with_its_log() {
+    let mut tree = Tree::new("dies_mid_cell", "cells_inv_nand.toml");
+    tree.fake_ngspice("ngspice_dies_mid_cell");
+    let text = fails(&tree.run(&["build", "--cell", INV]), &["FAILED", "max_capacitance search", "ended before it answered batch 3", "signal: 9", "cell.out"]);
+    assert!(text.contains(&format!("{INV} at tt: FAILED")), "{text}");
+    // the log holds what the process said before it died
+    let log = tree.read(&format!("build/restricted/runs/characterise/tt/{INV}/cell.out"));
+    assert!(log.contains("dose-trace answered batch 2") && log.contains("killed after the screening runs"), "{log}");
     assert!(tree.libraries("build/restricted/lib").is_empty());
 }
 
@@ -190,13 +202,13 @@ fn full_and_restricted_builds() {
     assert!(!record.contains("\"failed\"") && record.contains("\"restricted\": false"), "{record}");
 
     // a restricted build leaves the full build alone and copies its other cells
-    let stale = tree.path(&format!("build/restricted/runs/characterise/tt/{INV}/screen.out"));
+    let stale = tree.path(&format!("build/restricted/runs/characterise/tt/{INV}/cell.out"));
     std::fs::create_dir_all(stale.parent().unwrap()).unwrap();
     std::fs::write(&stale, "output of an earlier build\n").unwrap();
     let netlist = tree.read(&format!("build/netlists/tt/{INV}.sp"));
     let models = tree.read("build/models/tt/devices.spice");
     passes(&tree.run(&["build", "--cell", INV]));
-    assert!(!tree.read(&format!("build/restricted/runs/characterise/tt/{INV}/screen.out")).contains("earlier build"));
+    assert!(!tree.read(&format!("build/restricted/runs/characterise/tt/{INV}/cell.out")).contains("earlier build"));
     let restricted = tree.read("build/restricted/lib/dose_trace__tt.lib");
     assert_eq!(restricted, full, "inv_1 ran again and nand2_1 was copied, so the libraries must be equal");
     assert!(tree.read("build/restricted/characterisation.json").contains("\"restricted\": true"));

@@ -5,6 +5,11 @@ use anyhow::Result;
 use super::project::Project;
 use super::report::judged_build;
 
+/// core-seconds shared by two workers
+pub fn two_core_minutes(core_seconds: f64) -> f64 {
+    core_seconds / 2.0 / 60.0
+}
+
 pub fn bench(project: &Project) -> Result<()> {
     let (record, _) = judged_build(project)?;
     let mut totals: BTreeMap<String, (f64, usize)> = BTreeMap::new();
@@ -23,5 +28,17 @@ pub fn bench(project: &Project) -> Result<()> {
         record.cores,
         record.commit.as_deref().unwrap_or("unknown (no git checkout)")
     );
+    println!("about {:.1} minutes of ngspice on two cores", two_core_minutes(all));
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn two_cores_halve_the_core_seconds() {
+        assert_eq!(two_core_minutes(1800.0), 15.0);
+        assert_eq!(two_core_minutes(0.0), 0.0);
+    }
 }

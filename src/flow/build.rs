@@ -157,7 +157,7 @@ pub fn grid(project: &Project, cells: &[String], workers: usize, out: &Path) -> 
         let setup = project.setup(cell, baseline, placeholder, "grid")?;
         setup.clear_folder()?;
         let mut record = Record::default();
-        Ok((cell.clone(), procedure::capacitance::max_capacitance(&setup, &mut record).with_context(|| format!("{cell} at {baseline}"))?))
+        Ok((cell.clone(), procedure::max_capacitance(&setup, &mut record).with_context(|| format!("{cell} at {baseline}"))?))
     });
     // other cells keep theirs
     let mut grids = if out.exists() { read_grids(out)? } else { GridFile::new() };

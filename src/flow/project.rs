@@ -214,6 +214,7 @@ impl Project {
             devices: self.devices(&entry.process),
             netlist: self.netlist(corner, cell),
             template: self.root.join("decks/combinational.sp"),
+            commands: self.root.join("decks/runs.cmd"),
             folder: self.out.join("runs").join(purpose).join(corner).join(cell),
             area: lef_area(&lef, cell)?,
             grids,

@@ -3,20 +3,16 @@ use std::path::Path;
 
 use anyhow::{Context, Result};
 
+use super::thin::miss;
 use super::{Grid, GridEntry, grid_of, interpolate, read_grids, write_grids};
 use crate::flow::pool::pool;
 use crate::flow::project::Project;
 use crate::procedure::{self, Edges, Record};
 
-pub const BOUND_PCT: f64 = 2.0;
-pub const BOUND_SECONDS: f64 = 1e-12;
 pub const MOST_POINTS: usize = 12;
 const MOST_ROUNDS: usize = 4;
-
-/// share of the bound
-pub fn miss(simulated: f64, interpolated: f64) -> f64 {
-    (simulated - interpolated).abs() / (BOUND_PCT / 100.0 * simulated.abs()).max(BOUND_SECONDS)
-}
+/// points of one ngspice process, so a large cell's corner is shared among workers
+const POINTS_PER_PROCESS: usize = 600;
 
 /// The intervals to split, worst first, while the axis stays within the most points.
 /// misses[k] is the worst miss of interval k, and one above 1 needs its midpoint.
@@ -142,15 +138,18 @@ pub fn refine(project: &Project, cells: &[String], workers: usize, out: &Path) -
                     }
                 }
                 points.retain(|(arc, state, slew, load)| !cache.contains_key(&key(cell, corner, *arc, *state, *slew, *load)));
-                jobs.push((cell.clone(), corner.to_string(), grid.clone(), points));
+                for (part, chunk) in points.chunks(POINTS_PER_PROCESS).enumerate() {
+                    jobs.push((cell.clone(), corner.to_string(), part, grid.clone(), chunk.to_vec()));
+                }
             }
         }
-        let results = pool(jobs, workers, |(cell, corner, grid, points)| -> Result<(String, String, Vec<(usize, usize, f64, f64)>, Vec<Edges>)> {
-            let setup = project.setup(cell, corner, grid.clone(), "refine")?;
+        let results = pool(jobs, workers, |(cell, corner, part, grid, points)| -> Result<(String, String, Vec<(usize, usize, f64, f64)>, Vec<Edges>)> {
+            let mut setup = project.setup(cell, corner, grid.clone(), "refine")?;
+            setup.folder = setup.folder.join(format!("part{part}"));
             setup.clear_folder()?;
             let mut record = Record::default();
             let edges = procedure::measure(&setup, &format!("round{round}"), points, &mut record).with_context(|| format!("{cell} at {corner}"))?;
-            eprintln!("refine round {round}: {cell} at {corner}, {} points in {:.1} core-s", points.len(), record.core_seconds);
+            eprintln!("refine round {round}: {cell} at {corner} part {part}, {} points in {:.1} core-s", points.len(), record.core_seconds);
             Ok((cell.clone(), corner.clone(), points.clone(), edges))
         });
         for result in results {
@@ -210,12 +209,12 @@ mod tests {
     use super::*;
 
     #[test]
-    fn bound_is_two_percent_or_one_picosecond() {
-        assert!(miss(100e-12, 102.01e-12) > 1.0);
-        assert!(miss(100e-12, 101.99e-12) < 1.0);
-        assert!(miss(100e-12, 97.99e-12) > 1.0);
-        assert!(miss(10e-12, 11.01e-12) > 1.0);
-        assert!(miss(10e-12, 10.99e-12) < 1.0);
+    fn aim_is_three_and_a_half_percent_or_one_point_four_picoseconds() {
+        assert!(miss(100e-12, 103.51e-12) > 1.0);
+        assert!(miss(100e-12, 103.49e-12) < 1.0);
+        assert!(miss(100e-12, 96.49e-12) > 1.0);
+        assert!(miss(10e-12, 11.41e-12) > 1.0);
+        assert!(miss(10e-12, 11.39e-12) < 1.0);
     }
 
     #[test]

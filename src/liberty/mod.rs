@@ -1,3 +1,4 @@
+pub mod compare;
 pub mod model;
 pub mod reader;
 mod writer;

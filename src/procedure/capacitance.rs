@@ -6,7 +6,7 @@ use super::{Point, Ports, Record, Setup};
 use crate::cell::{ArcStates, derive_arcs};
 use crate::grid::geometric;
 use crate::liberty::model::InputPin;
-use crate::spice::Run;
+use crate::spice::{Run, Session};
 
 /// charge runs
 pub(super) fn pin_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -> Result<(Vec<Run>, BTreeMap<String, usize>)> {
@@ -14,7 +14,7 @@ pub(super) fn pin_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -> Resu
     let mut probes = BTreeMap::new();
     for input in &ports.inputs {
         let (index, arc) = arcs.iter().enumerate().find(|(_, arc)| &arc.input == input).with_context(|| format!("{} has no arc from {input}", setup.name))?;
-        let point = Point { slew: setup.method.capacitance_slew_ns * 1e-9, load: setup.grids[&arc.output].loads[0] };
+        let point = Point::at(setup.method.capacitance_slew_ns * 1e-9, setup.grids[&arc.output].loads[0]);
         runs.extend(setup.edge_pair(ports, &format!("c{index}"), arc, &arc.states[0], point, true));
         probes.insert(input.clone(), index);
     }
@@ -54,8 +54,7 @@ pub fn crossing(ladder: &[f64], values: &[f64], target: f64) -> Result<f64> {
 }
 
 /// slew reaches max_transition
-pub fn max_capacitance(setup: &Setup, record: &mut Record) -> Result<BTreeMap<String, f64>> {
-    let ports = setup.ports()?;
+pub(super) fn max_capacitance(setup: &Setup, ports: &Ports, session: &mut Session, record: &mut Record) -> Result<BTreeMap<String, f64>> {
     let slew = setup.method.slew_max_ns * 1e-9;
     let target = setup.method.max_transition_ns * 1e-9;
     let guess = target / (1.386 * setup.entry.drive_kohm * 1e3);
@@ -67,10 +66,10 @@ pub fn max_capacitance(setup: &Setup, record: &mut Record) -> Result<BTreeMap<St
     let mut runs = Vec::new();
     for (index, arc) in arcs.iter().enumerate() {
         for (step, load) in ladder.iter().enumerate() {
-            runs.extend(setup.edge_pair(&ports, &format!("m{index}_{step}"), arc, &arc.states[0], Point { slew, load: *load }, false));
+            runs.extend(setup.edge_pair(ports, &format!("m{index}_{step}"), arc, &arc.states[0], Point::at(slew, *load), false));
         }
     }
-    let values = setup.simulate(&ports, "max_capacitance", "max_capacitance search", runs, record)?;
+    let values = setup.simulate(session, ports, "max_capacitance search", runs, record)?;
     let mut found = BTreeMap::new();
     for output in &ports.outputs {
         let mut worst = vec![0.0f64; ladder.len()];

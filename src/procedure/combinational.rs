@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 
 use anyhow::{Result, bail};
 
-use super::{Edges, Point, Ports, Record, Setup};
+use super::{Point, Ports, Record, Setup, output_rises};
 use crate::cell::ArcStates;
 use crate::grid::Grid;
 use crate::liberty::model::{OutputPin, Table, Timing, TimingType};
@@ -14,20 +14,45 @@ pub fn screening_points(grid: &Grid) -> Vec<(usize, usize)> {
     vec![(0, 0), (0, last_load), (last_slew, 0), (last_slew, last_load), (last_slew / 2, last_load / 2)]
 }
 
-/// delays[state][point] is (rise, fall)
-pub fn slowest_states(delays: &[Vec<(f64, f64)>]) -> Vec<usize> {
-    let count = delays.first().map_or(0, |points| points.len());
+/// Kept side states of one run: the one with the largest delay and the largest slew at every
+/// screening point, or all of them where any of these changes. figures[state][point] hold the
+/// delay and the slew of that run.
+pub fn slowest_states(figures: &[Vec<(f64, f64)>]) -> Vec<usize> {
+    let count = figures.first().map_or(0, |points| points.len());
     let mut winners = Vec::new();
     for point in 0..count {
-        for edge in 0..2 {
-            let value = |state: usize| if edge == 0 { delays[state][point].0 } else { delays[state][point].1 };
-            let best = (0..delays.len()).max_by(|a, b| value(*a).total_cmp(&value(*b))).unwrap();
-            winners.push(best);
+        for value in [|pair: (f64, f64)| pair.0, |pair: (f64, f64)| pair.1] {
+            winners.push((0..figures.len()).max_by(|a, b| value(figures[*a][point]).total_cmp(&value(figures[*b][point]))).unwrap());
         }
     }
     winners.sort();
     winners.dedup();
-    if winners.len() == 1 { winners } else { (0..delays.len()).collect() }
+    if winners.len() == 1 { winners } else { (0..figures.len()).collect() }
+}
+
+/// one arc's screening
+pub(super) struct Screened {
+    /// kept states, by run
+    pub states: [Vec<usize>; 2],
+    /// by run, the reach at the first and last slew, each at the first and last load
+    pub reach: Option<[Reach; 2]>,
+}
+
+/// Delay plus slew, as a line in load at the first and at the last slew. A table run's window
+/// is sized by the larger of the two lines at its load.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Reach {
+    pub loads: (f64, f64),
+    pub first: (f64, f64),
+    pub last: (f64, f64),
+}
+
+impl Reach {
+    pub fn at(&self, load: f64) -> f64 {
+        let share = (load - self.loads.0) / (self.loads.1 - self.loads.0);
+        let line = |ends: (f64, f64)| ends.0 + share * (ends.1 - ends.0);
+        line(self.first).max(line(self.last))
+    }
 }
 
 pub(super) fn screening_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -> Vec<Run> {
@@ -39,7 +64,7 @@ pub(super) fn screening_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -
         let grid = &setup.grids[&arc.output];
         for (state_index, state) in arc.states.iter().enumerate() {
             for (point_index, (i, j)) in screening_points(grid).into_iter().enumerate() {
-                let point = Point { slew: grid.slews[i], load: grid.loads[j] };
+                let point = Point::at(grid.slews[i], grid.loads[j]);
                 runs.extend(setup.edge_pair(ports, &format!("s{index}_{state_index}_{point_index}"), arc, state, point, false));
             }
         }
@@ -47,44 +72,68 @@ pub(super) fn screening_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -
     runs
 }
 
-/// kept side states
-pub(super) fn slowest(setup: &Setup, arcs: &[ArcStates], values: &BTreeMap<String, f64>, record: &mut Record) -> Result<Vec<Vec<usize>>> {
-    let mut chosen: Vec<Vec<usize>> = Vec::new();
+/// kept side states and reaches
+pub(super) fn slowest(setup: &Setup, arcs: &[ArcStates], values: &BTreeMap<String, f64>, record: &mut Record) -> Result<Vec<Screened>> {
+    let mut found = Vec::new();
     for (index, arc) in arcs.iter().enumerate() {
         if arc.states.len() < 2 {
-            chosen.push(vec![0]);
+            found.push(Screened { states: [vec![0], vec![0]], reach: None });
             continue;
         }
         let grid = &setup.grids[&arc.output];
-        let mut delays = Vec::new();
-        for state_index in 0..arc.states.len() {
-            let mut row = Vec::new();
-            for point_index in 0..screening_points(grid).len() {
-                let edges = setup.edges(values, &format!("s{index}_{state_index}_{point_index}"), arc)?;
-                row.push((edges.rise_delay, edges.fall_delay));
+        let points = screening_points(grid);
+        let mut states: [Vec<usize>; 2] = [Vec::new(), Vec::new()];
+        let mut reaches = Vec::new();
+        for run in 1..=2 {
+            // delay and slew, and their sum, by state and point
+            let mut figures = vec![vec![(0.0, 0.0); points.len()]; arc.states.len()];
+            let mut reach = vec![f64::NEG_INFINITY; points.len()];
+            for state_index in 0..arc.states.len() {
+                for point_index in 0..points.len() {
+                    let (delay, slew) = setup.run_edge(values, &format!("s{index}_{state_index}_{point_index}"), arc, run)?;
+                    figures[state_index][point_index] = (delay, slew);
+                    reach[point_index] = reach[point_index].max(delay + slew);
+                }
             }
-            delays.push(row);
+            let kept = slowest_states(&figures);
+            let edge = if output_rises(arc.sense, run) { "rise" } else { "fall" };
+            record.screened.insert(
+                // an input of an XOR-like output has an arc in each sense
+                format!("{} to {}, {}, output {edge}", arc.input, arc.output, arc.sense.liberty()),
+                kept.iter().map(|at| describe(&arc.states[*at])).collect::<Vec<_>>().join(", "),
+            );
+            states[run - 1] = kept;
+            // screening points 0 to 3 are the grid's corners
+            reaches.push(Reach {
+                loads: (grid.loads[0], grid.loads[grid.loads.len() - 1]),
+                first: (reach[0], reach[1]),
+                last: (reach[2], reach[3]),
+            });
         }
-        let states = slowest_states(&delays);
-        record.screened.insert(
-            // an input of an XOR-like output has an arc in each sense
-            format!("{} to {}, {}", arc.input, arc.output, arc.sense.liberty()),
-            states.iter().map(|at| describe(&arc.states[*at])).collect::<Vec<_>>().join(", "),
-        );
-        chosen.push(states);
+        found.push(Screened { states, reach: Some([reaches[0], reaches[1]]) });
     }
-    Ok(chosen)
+    Ok(found)
 }
 
-pub(super) fn table_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates], chosen: &[Vec<usize>]) -> Vec<Run> {
+pub(super) fn table_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates], screened: &[Screened]) -> Vec<Run> {
     let mut runs = Vec::new();
     for (index, arc) in arcs.iter().enumerate() {
         let grid = &setup.grids[&arc.output];
-        for &state_index in &chosen[index] {
+        let kept = &screened[index];
+        let mut any: Vec<usize> = kept.states.iter().flatten().copied().collect();
+        any.sort();
+        any.dedup();
+        for state_index in any {
             for (i, slew) in grid.slews.iter().enumerate() {
                 for (j, load) in grid.loads.iter().enumerate() {
-                    let point = Point { slew: *slew, load: *load };
-                    runs.extend(setup.edge_pair(ports, &format!("t{index}_{state_index}_{i}_{j}"), arc, &arc.states[state_index], point, false));
+                    let mut point = Point::at(*slew, *load);
+                    point.reach = kept.reach.map(|reach| [reach[0].at(*load), reach[1].at(*load)]);
+                    let pair = setup.edge_pair(ports, &format!("t{index}_{state_index}_{i}_{j}"), arc, &arc.states[state_index], point, false);
+                    for (run, made) in (1..=2).zip(pair) {
+                        if kept.states[run - 1].contains(&state_index) {
+                            runs.push(made);
+                        }
+                    }
                 }
             }
         }
@@ -96,7 +145,7 @@ pub(super) fn outputs(
     setup: &Setup,
     ports: &Ports,
     arcs: &[ArcStates],
-    chosen: &[Vec<usize>],
+    screened: &[Screened],
     values: &BTreeMap<String, f64>,
     limits: &BTreeMap<String, f64>,
 ) -> Result<Vec<OutputPin>> {
@@ -105,19 +154,23 @@ pub(super) fn outputs(
         let grid = &setup.grids[output];
         let mut timing = Vec::new();
         for (index, arc) in arcs.iter().enumerate().filter(|(_, arc)| &arc.output == output) {
-            let mut kept = None;
-            for &state_index in &chosen[index] {
-                let mut rows = Vec::new();
-                for i in 0..grid.slews.len() {
-                    let mut row = Vec::new();
-                    for j in 0..grid.loads.len() {
-                        row.push(setup.edges(values, &format!("t{index}_{state_index}_{i}_{j}"), arc)?);
+            // [delay, slew] of the rising and of the falling output
+            let mut rise = None;
+            let mut fall = None;
+            for run in 1..=2 {
+                for &state_index in &screened[index].states[run - 1] {
+                    let mut rows = Vec::new();
+                    for i in 0..grid.slews.len() {
+                        let mut row = Vec::new();
+                        for j in 0..grid.loads.len() {
+                            row.push(setup.run_edge(values, &format!("t{index}_{state_index}_{i}_{j}"), arc, run)?);
+                        }
+                        rows.push(row);
                     }
-                    rows.push(row);
+                    combine(if output_rises(arc.sense, run) { &mut rise } else { &mut fall }, &rows);
                 }
-                combine(&mut kept, &rows);
             }
-            let Some([cell_rise, cell_fall, rise_transition, fall_transition]) = kept else {
+            let (Some([cell_rise, rise_transition]), Some([cell_fall, fall_transition])) = (rise, fall) else {
                 bail!("{} arc from {} to {output} has no side state", setup.name, arc.input);
             };
             let table = |values: Vec<Vec<f64>>| Table { slews: grid.slews.clone(), loads: grid.loads.clone(), values };
@@ -137,13 +190,11 @@ pub(super) fn outputs(
     Ok(outputs)
 }
 
-/// largest value over the side states
-fn combine(tables: &mut Option<[Vec<Vec<f64>>; 4]>, edges: &[Vec<Edges>]) {
-    let fresh: [Vec<Vec<f64>>; 4] = [
-        edges.iter().map(|row| row.iter().map(|edge| edge.rise_delay).collect()).collect(),
-        edges.iter().map(|row| row.iter().map(|edge| edge.fall_delay).collect()).collect(),
-        edges.iter().map(|row| row.iter().map(|edge| edge.rise_slew).collect()).collect(),
-        edges.iter().map(|row| row.iter().map(|edge| edge.fall_slew).collect()).collect(),
+/// largest delay and slew over the side states
+fn combine(tables: &mut Option<[Vec<Vec<f64>>; 2]>, edges: &[Vec<(f64, f64)>]) {
+    let fresh: [Vec<Vec<f64>>; 2] = [
+        edges.iter().map(|row| row.iter().map(|edge| edge.0).collect()).collect(),
+        edges.iter().map(|row| row.iter().map(|edge| edge.1).collect()).collect(),
     ];
     match tables {
         None => *tables = Some(fresh),
@@ -176,21 +227,43 @@ mod tests {
         let fast = vec![(2.0, 2.0); 5];
         assert_eq!(slowest_states(&[slow.clone(), fast.clone()]), vec![0]);
         assert_eq!(slowest_states(&[fast.clone(), slow.clone()]), vec![1]);
+        // the slowest delay changes at one point, so both stay
         let mut mixed = slow.clone();
-        mixed[4].1 = 1.0;
+        mixed[4].0 = 1.0;
         assert_eq!(slowest_states(&[mixed.clone(), fast.clone()]), vec![0, 1]);
-        assert_eq!(slowest_states(&[fast, mixed]), vec![0, 1]);
+        assert_eq!(slowest_states(&[fast.clone(), mixed]), vec![0, 1]);
+        // the slowest delay stays, but the other state has the larger slew at one point
+        let mut steep = slow.clone();
+        steep[2].1 = 1.0;
+        assert_eq!(slowest_states(&[steep.clone(), fast.clone()]), vec![0, 1]);
+        assert_eq!(slowest_states(&[fast.clone(), steep]), vec![0, 1]);
+        // a third state that never wins stays too where two do
+        let mut other = fast.clone();
+        other[0].0 = 4.0;
+        assert_eq!(slowest_states(&[vec![(0.0, 0.0); 5], slow.clone(), other]), vec![0, 1, 2]);
+        assert_eq!(slowest_states(&[vec![(0.0, 0.0); 5], slow, fast]), vec![1]);
     }
 
     #[test]
     fn tables_keep_the_largest_value() {
-        let edges = |value: f64| Edges { rise_delay: value, rise_slew: value, fall_delay: 10.0 - value, fall_slew: value };
         let mut kept = None;
-        combine(&mut kept, &[vec![edges(1.0), edges(6.0)]]);
-        combine(&mut kept, &[vec![edges(4.0), edges(2.0)]]);
+        combine(&mut kept, &[vec![(1.0, 9.0), (6.0, 4.0)]]);
+        combine(&mut kept, &[vec![(4.0, 8.0), (2.0, 5.0)]]);
         let kept = kept.unwrap();
         assert_eq!(kept[0], vec![vec![4.0, 6.0]]);
-        assert_eq!(kept[1], vec![vec![9.0, 8.0]]);
+        assert_eq!(kept[1], vec![vec![9.0, 5.0]]);
+    }
+
+    #[test]
+    fn reach_is_the_larger_line_in_load() {
+        let reach = Reach { loads: (1.0, 5.0), first: (10.0, 50.0), last: (30.0, 40.0) };
+        assert_eq!(reach.at(1.0), 30.0);
+        assert_eq!(reach.at(5.0), 50.0);
+        // the lines cross at load 3, 30 each
+        assert_eq!(reach.at(2.0), 32.5);
+        assert_eq!(reach.at(4.0), 40.0);
+        let swapped = Reach { loads: (1.0, 5.0), first: (30.0, 40.0), last: (10.0, 50.0) };
+        assert_eq!(swapped.at(2.0), 32.5);
     }
 
     #[test]

@@ -8,7 +8,7 @@ use crate::cell::{ArcStates, CellEntry, Method, derive_arcs};
 use crate::dose::netlist::Netlist;
 use crate::grid::Grid;
 use crate::liberty::model::{Cell, TimingSense};
-use crate::spice::{self, Deck, End, Load, Run, Source, Supply, number};
+use crate::spice::{self, Deck, End, Load, Run, Session, Source, Supply, number};
 
 pub mod capacitance;
 pub mod combinational;
@@ -20,6 +20,8 @@ const SELF_LOAD: f64 = 2e-15;
 const SLEW_LOW: f64 = 0.2;
 const SLEW_HIGH: f64 = 0.8;
 const START: f64 = 20e-12;
+/// table run windows after the ramp
+const REACHES: f64 = 3.0;
 
 /// one cell at one corner
 pub struct Setup<'a> {
@@ -33,7 +35,10 @@ pub struct Setup<'a> {
     pub library: PathBuf,
     pub devices: PathBuf,
     pub netlist: PathBuf,
+    /// circuit deck template
     pub template: PathBuf,
+    /// template of a batch of runs
+    pub commands: PathBuf,
     pub folder: PathBuf,
     pub area: f64,
     /// output pin to its grid
@@ -54,6 +59,14 @@ pub struct Record {
 struct Point {
     slew: f64,
     load: f64,
+    /// screened time from the input's 50% to the output's far slew threshold, by run
+    reach: Option<[f64; 2]>,
+}
+
+impl Point {
+    fn at(slew: f64, load: f64) -> Point {
+        Point { slew, load, reach: None }
+    }
 }
 
 struct Ports {
@@ -139,8 +152,7 @@ impl Setup<'_> {
         // four estimates leave room for the slower dose corners before the settling check; the
         // pin charge keeps growing while the output settles, so a capacitance run gets eight
         let settle = if charge { 8.0 } else { 4.0 };
-        let window = length + 100e-12 + 2.0 * self.entry.inner_delay_ps * 1e-12 + settle * estimate;
-        let stop = START + window;
+        let planned = length + 100e-12 + 2.0 * self.entry.inner_delay_ps * 1e-12 + settle * estimate;
         let max_step = self.method.step_fraction * estimate;
         let half = number(self.vdd / 2.0);
         let (low, high) = (number(SLEW_LOW * self.vdd), number(SLEW_HIGH * self.vdd));
@@ -160,6 +172,12 @@ impl Setup<'_> {
         for (number, input_edge, output_edge, (from, to)) in
             [(1, "rise", rising_output, (0.0, self.vdd)), (2, "fall", falling_output, (self.vdd, 0.0))]
         {
+            // a screened point ends three reaches after the ramp, or as planned if that is sooner
+            let window = match point.reach {
+                Some(reach) => planned.min(length + 100e-12 + REACHES * reach[number - 1].max(0.0)),
+                None => planned,
+            };
+            let stop = START + window;
             let mut sources = Vec::new();
             for pin in &ports.inputs {
                 let points = if pin == input {
@@ -204,40 +222,53 @@ impl Setup<'_> {
         std::fs::create_dir_all(&self.folder).with_context(|| format!("cannot make {}", self.folder.display()))
     }
 
-    fn simulate(&self, ports: &Ports, stem: &str, purpose: &str, runs: Vec<Run>, record: &mut Record) -> Result<BTreeMap<String, f64>> {
+    /// loads the circuit once
+    fn open(&self, ports: &Ports, stem: &str, purpose: &str, record: &mut Record) -> Result<Session> {
+        let deck = self.deck(ports, purpose, Vec::new());
+        let text = spice::render(&self.template, &deck)?;
+        record.processes += 1;
+        Session::start(&self.folder, stem, &text).with_context(|| format!("{} at {}: {purpose}", self.name, self.corner))
+    }
+
+    fn close(&self, session: Session, record: &mut Record) -> Result<()> {
+        record.core_seconds += session.finish().with_context(|| format!("{} at {}", self.name, self.corner))?;
+        Ok(())
+    }
+
+    fn simulate(&self, session: &mut Session, ports: &Ports, purpose: &str, runs: Vec<Run>, record: &mut Record) -> Result<BTreeMap<String, f64>> {
         record.runs += runs.len();
         let deck = self.deck(ports, purpose, runs);
-        let text = spice::render(&self.template, &deck)?;
-        let outcome = spice::run(&self.folder, stem, &text, &deck.runs).with_context(|| purpose.to_string())?;
-        record.processes += 1;
-        record.core_seconds += outcome.seconds;
-        Ok(outcome.values)
+        let text = spice::render(&self.commands, &deck)?;
+        session.batch(&text, &deck.runs).with_context(|| format!("{} at {}: {purpose}", self.name, self.corner))
+    }
+
+    /// delay and slew of one run, settled
+    fn run_edge(&self, values: &BTreeMap<String, f64>, tag: &str, arc: &ArcStates, run: usize) -> Result<(f64, f64)> {
+        let get = |what: &str| values.get(&format!("{tag}_{what}{run}")).copied().with_context(|| format!("no {tag}_{what}{run}"));
+        let level = if output_rises(arc.sense, run) { self.vdd } else { 0.0 };
+        let volts = get("e")?;
+        if (volts - level).abs() > 0.1 * self.vdd {
+            bail!("{tag}: {} ends at {volts:.3} V, not within 10% of {level} V, so the run window is too short", arc.output);
+        }
+        let (delay, slew) = (get("d")?, get("s")?);
+        if slew <= 0.0 {
+            bail!("{tag}_s{run} is {slew}, not a positive slew");
+        }
+        Ok((delay, slew))
     }
 
     /// settled edges of a point
     fn edges(&self, values: &BTreeMap<String, f64>, tag: &str, arc: &ArcStates) -> Result<Edges> {
-        let get = |what: &str| values.get(&format!("{tag}_{what}")).copied().with_context(|| format!("no {tag}_{what}"));
-        let rising_first = arc.sense == TimingSense::PositiveUnate;
-        let (first_level, second_level) = if rising_first { (self.vdd, 0.0) } else { (0.0, self.vdd) };
-        for (what, level) in [("e1", first_level), ("e2", second_level)] {
-            let volts = get(what)?;
-            if (volts - level).abs() > 0.1 * self.vdd {
-                bail!("{tag}: {} ends at {volts:.3} V, not within 10% of {level} V, so the run window is too short", arc.output);
-            }
-        }
-        let (d1, s1, d2, s2) = (get("d1")?, get("s1")?, get("d2")?, get("s2")?);
-        for (what, value) in [("s1", s1), ("s2", s2)] {
-            if value <= 0.0 {
-                bail!("{tag}_{what} is {value}, not a positive slew");
-            }
-        }
-        // the input rises in the first run, so a positive arc gives the output's rise there
-        Ok(if rising_first {
-            Edges { rise_delay: d1, rise_slew: s1, fall_delay: d2, fall_slew: s2 }
-        } else {
-            Edges { rise_delay: d2, rise_slew: s2, fall_delay: d1, fall_slew: s1 }
-        })
+        let first = self.run_edge(values, tag, arc, 1)?;
+        let second = self.run_edge(values, tag, arc, 2)?;
+        let (rise, fall) = if output_rises(arc.sense, 1) { (first, second) } else { (second, first) };
+        Ok(Edges { rise_delay: rise.0, rise_slew: rise.1, fall_delay: fall.0, fall_slew: fall.1 })
     }
+}
+
+/// Run 1 of a point raises the input and run 2 lowers it, so a positive arc's output rises in run 1.
+pub fn output_rises(sense: TimingSense, run: usize) -> bool {
+    (run == 1) == (sense == TimingSense::PositiveUnate)
 }
 
 fn ramp(slew: f64) -> f64 {
@@ -266,10 +297,21 @@ pub fn measure(setup: &Setup, stem: &str, points: &[(usize, usize, f64, f64)], r
     for (at, (arc, state, slew, load)) in points.iter().enumerate() {
         let found = arcs.get(*arc).with_context(|| format!("{} has no arc {arc}", setup.name))?;
         let levels = found.states.get(*state).with_context(|| format!("{} arc {arc} has no state {state}", setup.name))?;
-        runs.extend(setup.edge_pair(&ports, &format!("p{at}"), found, levels, Point { slew: *slew, load: *load }, false));
+        runs.extend(setup.edge_pair(&ports, &format!("p{at}"), found, levels, Point::at(*slew, *load), false));
     }
-    let values = setup.simulate(&ports, stem, "grid refinement points", runs, record)?;
+    let mut session = setup.open(&ports, stem, "grid refinement points", record)?;
+    let values = setup.simulate(&mut session, &ports, "grid refinement points", runs, record)?;
+    setup.close(session, record)?;
     points.iter().enumerate().map(|(at, (arc, _, _, _))| setup.edges(&values, &format!("p{at}"), &arcs[*arc])).collect()
+}
+
+/// max_capacitance alone, for starting grids
+pub fn max_capacitance(setup: &Setup, record: &mut Record) -> Result<BTreeMap<String, f64>> {
+    let ports = setup.ports()?;
+    let mut session = setup.open(&ports, "max_capacitance", "max_capacitance search", record)?;
+    let found = capacitance::max_capacitance(setup, &ports, &mut session, record)?;
+    setup.close(session, record)?;
+    Ok(found)
 }
 
 /// one cell at one corner
@@ -286,19 +328,23 @@ pub fn characterise(setup: &Setup, record: &mut Record) -> Result<Cell> {
         bail!("{} has no arc", setup.name);
     }
 
+    // one process, the models loaded once
+    let mut session = setup.open(&ports, "cell", "screening, pin capacitance, max_capacitance and tables", record)?;
+
     // screening and pin capacitance
     let mut runs = combinational::screening_runs(setup, &ports, &arcs);
     let (probe_runs, probes) = capacitance::pin_runs(setup, &ports, &arcs)?;
     runs.extend(probe_runs);
-    let values = setup.simulate(&ports, "screen", "side-state screening and pin capacitance", runs, record)?;
-    let chosen = combinational::slowest(setup, &arcs, &values, record)?;
+    let values = setup.simulate(&mut session, &ports, "side-state screening and pin capacitance", runs, record)?;
+    let screened = combinational::slowest(setup, &arcs, &values, record)?;
     let inputs = capacitance::pins(setup, &ports, &probes, &values)?;
 
     // max_capacitance, then the tables
-    let limits = capacitance::max_capacitance(setup, record)?;
-    let runs = combinational::table_runs(setup, &ports, &arcs, &chosen);
-    let values = setup.simulate(&ports, "tables", "delay and slew tables", runs, record)?;
-    let outputs = combinational::outputs(setup, &ports, &arcs, &chosen, &values, &limits)?;
+    let limits = capacitance::max_capacitance(setup, &ports, &mut session, record)?;
+    let runs = combinational::table_runs(setup, &ports, &arcs, &screened);
+    let values = setup.simulate(&mut session, &ports, "delay and slew tables", runs, record)?;
+    setup.close(session, record)?;
+    let outputs = combinational::outputs(setup, &ports, &arcs, &screened, &values, &limits)?;
     Ok(Cell { name: setup.name.clone(), area: setup.area, inputs, outputs })
 }
 
@@ -332,6 +378,7 @@ mod tests {
             devices: PathBuf::new(),
             netlist: PathBuf::new(),
             template: PathBuf::new(),
+            commands: PathBuf::new(),
             folder: PathBuf::new(),
             area: 5.0,
             grids: BTreeMap::new(),
@@ -339,7 +386,7 @@ mod tests {
         let inputs: Vec<String> = ["A1", "A2", "B1"].iter().map(|pin| pin.to_string()).collect();
         let ports = Ports { order: inputs.clone(), inputs: inputs.clone(), outputs: vec!["Y".into()] };
         let arc = derive_arcs("Y", "!((A1&A2) | B1)", &inputs).unwrap().into_iter().find(|arc| arc.input == "A2").unwrap();
-        let runs = setup.edge_pair(&ports, "t", &arc, &arc.states[0], Point { slew: 60e-12, load: 2e-15 }, true);
+        let runs = setup.edge_pair(&ports, "t", &arc, &arc.states[0], Point::at(60e-12, 2e-15), true);
         assert_eq!(runs.len(), 2);
 
         let levels = |run: &Run, pin: &str| -> Vec<f64> {
@@ -354,7 +401,7 @@ mod tests {
             assert_eq!(levels(run, "B1"), [0.0, 0.0]);
         }
         assert_eq!(runs[0].stop, runs[1].stop);
-        let plain = setup.edge_pair(&ports, "t", &arc, &arc.states[0], Point { slew: 60e-12, load: 2e-15 }, false);
+        let plain = setup.edge_pair(&ports, "t", &arc, &arc.states[0], Point::at(60e-12, 2e-15), false);
         let stop = |run: &Run| run.stop.parse::<f64>().unwrap();
         assert!(stop(&plain[0]) < stop(&runs[0]));
 

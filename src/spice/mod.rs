@@ -3,11 +3,13 @@ use std::path::Path;
 use anyhow::{Context, Result};
 use serde::Serialize;
 
+mod explain;
 mod measure;
-mod run;
+mod session;
 
+pub use explain::explain;
 pub use measure::{Measured, parse_measures};
-pub use run::{Outcome, run};
+pub use session::{Session, read_answer};
 
 #[derive(Debug, Clone, Serialize)]
 pub struct Supply {

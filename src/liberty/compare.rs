@@ -1,0 +1,147 @@
+// The largest difference between two Liberty files of the same cells, arcs and grids: every table
+// value, pin capacitance and max_capacitance, relative to the first file's value.
+use std::fmt;
+use std::path::Path;
+
+use anyhow::{Result, bail};
+
+use super::model::{Cell, Table};
+use super::reader::read_library_cells;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Difference {
+    /// relative to the first value
+    pub share: f64,
+    pub first: f64,
+    pub second: f64,
+    pub place: String,
+    pub values: usize,
+}
+
+impl fmt::Display for Difference {
+    fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
+        if self.share == 0.0 {
+            return write!(formatter, "{} values compared, all equal", self.values);
+        }
+        write!(formatter, "{} values compared; largest difference {:.4}% at {}: {:e} against {:e}", self.values, 100.0 * self.share, self.place, self.first, self.second)
+    }
+}
+
+fn note(found: &mut Difference, place: impl Fn() -> String, first: f64, second: f64) {
+    found.values += 1;
+    let share = if first == second { 0.0 } else { (second - first).abs() / first.abs().max(f64::MIN_POSITIVE) };
+    if share > found.share {
+        *found = Difference { share, first, second, place: place(), values: found.values };
+    }
+}
+
+fn tables(found: &mut Difference, place: &str, first: &Table, second: &Table) -> Result<()> {
+    if first.slews != second.slews || first.loads != second.loads {
+        bail!("{place}: the two tables lie on different grids");
+    }
+    for (i, (row, other)) in first.values.iter().zip(&second.values).enumerate() {
+        for (j, (a, b)) in row.iter().zip(other).enumerate() {
+            note(found, || format!("{place} [{i}][{j}]"), *a, *b);
+        }
+    }
+    Ok(())
+}
+
+pub fn compare(first: &[Cell], second: &[Cell]) -> Result<Difference> {
+    let names = |cells: &[Cell]| cells.iter().map(|cell| cell.name.clone()).collect::<Vec<_>>();
+    if names(first) != names(second) {
+        bail!("the files hold different cells: {:?} against {:?}", names(first), names(second));
+    }
+    let mut found = Difference { share: 0.0, first: 0.0, second: 0.0, place: String::new(), values: 0 };
+    for (a, b) in first.iter().zip(second) {
+        if a.inputs.len() != b.inputs.len() || a.outputs.len() != b.outputs.len() {
+            bail!("{} has other pins in the two files", a.name);
+        }
+        for (pin, other) in a.inputs.iter().zip(&b.inputs) {
+            if pin.name != other.name {
+                bail!("{} has input {} against {}", a.name, pin.name, other.name);
+            }
+            note(&mut found, || format!("{} {} rise_capacitance", a.name, pin.name), pin.rise_capacitance, other.rise_capacitance);
+            note(&mut found, || format!("{} {} fall_capacitance", a.name, pin.name), pin.fall_capacitance, other.fall_capacitance);
+        }
+        for (pin, other) in a.outputs.iter().zip(&b.outputs) {
+            if pin.name != other.name || pin.timing.len() != other.timing.len() {
+                bail!("{} output {} has other arcs in the two files", a.name, pin.name);
+            }
+            note(&mut found, || format!("{} {} max_capacitance", a.name, pin.name), pin.max_capacitance, other.max_capacitance);
+            for (arc, twin) in pin.timing.iter().zip(&other.timing) {
+                if arc.related_pin != twin.related_pin || arc.timing_sense != twin.timing_sense || arc.timing_type != twin.timing_type {
+                    bail!("{} output {}: arcs from {} and {} differ", a.name, pin.name, arc.related_pin, twin.related_pin);
+                }
+                let place = |kind: &str| format!("{} {} from {} {} {kind}", a.name, pin.name, arc.related_pin, arc.timing_sense.liberty());
+                tables(&mut found, &place("cell_rise"), &arc.cell_rise, &twin.cell_rise)?;
+                tables(&mut found, &place("cell_fall"), &arc.cell_fall, &twin.cell_fall)?;
+                tables(&mut found, &place("rise_transition"), &arc.rise_transition, &twin.rise_transition)?;
+                tables(&mut found, &place("fall_transition"), &arc.fall_transition, &twin.fall_transition)?;
+            }
+        }
+    }
+    if found.values == 0 {
+        bail!("the files hold no value to compare");
+    }
+    Ok(found)
+}
+
+pub fn compare_files(first: &Path, second: &Path) -> Result<Difference> {
+    compare(&read_library_cells(first)?, &read_library_cells(second)?)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::model::{InputPin, OutputPin, Timing, TimingSense, TimingType};
+
+    fn cell(delay: f64, capacitance: f64) -> Cell {
+        let table = |value: f64| Table { slews: vec![1e-11, 2e-11], loads: vec![1e-15], values: vec![vec![value], vec![2.0 * value]] };
+        Cell {
+            name: "x".into(),
+            area: 1.0,
+            inputs: vec![InputPin { name: "A".into(), rise_capacitance: capacitance, fall_capacitance: capacitance }],
+            outputs: vec![OutputPin {
+                name: "Y".into(),
+                function: "!A".into(),
+                max_capacitance: 1e-13,
+                timing: vec![Timing {
+                    related_pin: "A".into(),
+                    timing_sense: TimingSense::NegativeUnate,
+                    timing_type: TimingType::Combinational,
+                    cell_rise: table(delay),
+                    cell_fall: table(1e-11),
+                    rise_transition: table(1e-11),
+                    fall_transition: table(1e-11),
+                }],
+            }],
+        }
+    }
+
+    #[test]
+    fn largest_difference_in_either_order() {
+        // the delay moves by 1%, the capacitance by 2%
+        let found = compare(&[cell(1e-10, 1e-15)], &[cell(1.01e-10, 1.02e-15)]).unwrap();
+        assert!((found.share - 0.02).abs() < 1e-9 && found.place.contains("rise_capacitance"), "{found}");
+        let found = compare(&[cell(1.01e-10, 1e-15)], &[cell(1e-10, 1e-15)]).unwrap();
+        assert!((found.share - 0.01 / 1.01).abs() < 1e-9 && found.place.contains("cell_rise [0][0]"), "{found}");
+        assert_eq!(compare(&[cell(1e-10, 1e-15)], &[cell(1e-10, 1e-15)]).unwrap().share, 0.0);
+        assert_eq!(compare(&[cell(1e-10, 1e-15)], &[cell(1e-10, 1e-15)]).unwrap().values, 2 + 1 + 8);
+    }
+
+    #[test]
+    fn other_cells_grids_or_arcs_fail() {
+        let mut other = cell(1e-10, 1e-15);
+        other.name = "z".into();
+        assert!(compare(&[cell(1e-10, 1e-15)], &[other]).is_err());
+        let mut moved = cell(1e-10, 1e-15);
+        moved.outputs[0].timing[0].cell_fall.slews[1] = 3e-11;
+        assert!(compare(&[cell(1e-10, 1e-15)], &[moved]).is_err());
+        let mut sense = cell(1e-10, 1e-15);
+        sense.outputs[0].timing[0].timing_sense = TimingSense::PositiveUnate;
+        assert!(compare(&[cell(1e-10, 1e-15)], &[sense]).is_err());
+        assert!(compare(&[], &[]).is_err());
+        assert!(compare_files(Path::new("/nonexistent/a.lib"), Path::new("/nonexistent/b.lib")).is_err());
+    }
+}

@@ -1,6 +1,6 @@
 # dose-trace
 
-dose-trace tells how far sign-off timing of sky130_fd_sc_hd cells moves after total ionising dose. Each cell's C-only extraction is copied once for every trap-density point, and every transistor in the copy gets a DC source in series with its gate for the threshold shift of oxide-trapped charge, dV = -(q/C_ox) dN_ot, and a mobility factor 1/(1 + alpha dN_it) through BSIM4's `mulu0`. An NMOS type can also get a parallel STI sidewall transistor of the same length. The copies are characterised with ngspice in batch mode from the deck templates in decks/, and each trap-density point gets its own Liberty file with NLDM tables. Dose points are labelled by their trap densities, never by a dose.
+dose-trace tells how far sign-off timing of sky130_fd_sc_hd cells moves after total ionising dose. Each cell's C-only extraction is copied once for every trap-density point, and every transistor in the copy gets a DC source in series with its gate for the threshold shift of oxide-trapped charge, dV = -(q/C_ox) dN_ot, and a mobility factor 1/(1 + alpha dN_it) through BSIM4's `mulu0`. An NMOS type can also get a parallel STI sidewall transistor of the same length. The copies are characterised with ngspice from the deck templates in decks/, one ngspice process in pipe mode for each cell and corner, and each trap-density point gets its own Liberty file with NLDM tables. Dose points are labelled by their trap densities, never by a dose.
 
 | Corner | Meaning |
 |---|---|
@@ -24,13 +24,14 @@ A build characterises every cell of config/cells.toml at every corner. A cell-co
 |---|---|
 | `build` | the main job, as above (the default) |
 | `synth` | maps synth/small.v with Yosys and `abc -liberty` onto each library of the full build, and fails on any error or unmapped cell |
-| `grid`, `refine` | rewrite config/grids.toml, which is committed |
+| `grid`, `refine`, `thin` | rewrite config/grids.toml, which is committed: starting grids, points added where interpolation misses, points dropped where the full build's tables do not need them |
+| `compare A.lib B.lib` | the largest difference between two Liberty files on the same grids |
 | `converge` | the time-step study of doc/characterisation.rst |
 | `bench` | runs and core-seconds of the last full build |
 | `report` | reports/summary.md from the last full build, mapping and sign-off |
 | `pending` | refuses rows of signoff/pending that may not stand (below) |
 
-`bench` and `report` refuse a build in which any job failed, a restricted build, and a report.json of signoff that did not judge exactly the full build's files. Every command reads the project's files from the folder it runs in. `--jobs N` sets the number of workers, each running one single-threaded ngspice at a time. `grid`, `refine` and `converge` keep their run folders in build/grid, build/refine and build/converge.
+`bench` and `report` refuse a build in which any job failed, a restricted build, and a report.json of signoff that did not judge exactly the full build's files. Every command reads the project's files from the folder it runs in. `--jobs N` sets the number of workers, each running one single-threaded ngspice at a time. `grid`, `refine` and `converge` keep their run folders in build/grid, build/refine and build/converge. A run folder holds the circuit deck cell.sp, every command sent to ngspice in cell.cmd and everything it printed in cell.out; `ngspice -p < cell.cmd` in the folder replays the session.
 
 ## Sign-off
 
@@ -59,13 +60,13 @@ CI runs .ci/run, which runs the tests, builds everything afresh, maps the small 
 | Folder | Holds |
 |---|---|
 | src/dose/ | dose model, netlist modifier, device model copies |
-| src/spice/ | deck rendering, the ngspice runner, measure parsing |
+| src/spice/ | deck rendering, the ngspice pipe session, measure parsing |
 | src/cell/ | config/cells.toml, Liberty functions, arcs and side states |
 | src/procedure/ | one module per characterisation procedure (combinational, capacitance) |
-| src/grid/ | grids, interpolation, refinement and the time-step study |
-| src/liberty/ | the Liberty model, writer and reader |
+| src/grid/ | grids, interpolation, refinement, thinning and the time-step study |
+| src/liberty/ | the Liberty model, writer, reader and comparison |
 | src/flow/ | project, worker pool, build, build record, pending list, mapping, reports and bench |
-| decks/ | SPICE deck templates |
+| decks/ | SPICE deck templates: the circuit (combinational.sp) and a batch of runs (runs.cmd) |
 | config/ | dose.toml, cells.toml, grids.toml (generated) |
 | signoff/ | sign-off configuration, the locked limits file and the pending list |
 | tests/ | tests; tests/cases holds inputs written here, tests/fixtures files taken from elsewhere |
