@@ -19,4 +19,7 @@ xdut {{ ports }} {{ cell }}
 {% for pin in outputs -%}
 cload_{{ pin }} {{ pin }} 0 1f
 {% endfor %}
+
+* only what the measures read
+.save{% for pin in inputs %} v({{ pin }}) i(v{{ pin }}){% endfor %}{% for pin in outputs %} v({{ pin }}){% endfor %}
 .end

@@ -1,7 +1,7 @@
 Characterisation notes
 ======================
 
-The build characterises every cell of config/cells.toml at every corner on the committed grids. A cell at a corner is one job of the worker pool, and it runs three ngspice processes in its own run folder (screening with pin capacitance, the max_capacitance search and the tables). Each process is single-threaded (``OMP_NUM_THREADS=1``). Every table point takes two transient runs, one for each input edge, and each starts from its own DC operating point (reference manual, Characterisation). Unless a paragraph names another run, the figures below come from the CI script run on a clean clone of commit ee0162d on this machine, which has 8 cores, and from the commands named with each table, run afterwards in that clone.
+The build characterises every cell of config/cells.toml at every corner on the committed grids. A cell at a corner is one job of the worker pool, and it runs one ngspice process in pipe mode in its own run folder, which takes screening with pin capacitance, the max_capacitance search and the tables as three batches of runs (reference manual, Characterisation). Commits before 009a63d ran three processes, one for each batch. Each process is single-threaded (``OMP_NUM_THREADS=1``). Every table point takes two transient runs, one for each input edge, and each starts from its own DC operating point (reference manual, Characterisation). Unless a paragraph names another run, the figures below come from the CI script run on a clean clone of commit ee0162d on this machine, which has 8 cores, and from the commands named with each table, run afterwards in that clone.
 
 Time step and solver
 --------------------
@@ -56,6 +56,18 @@ Every number in a deck has at most seven significant digits and no trailing zero
 
 The one-ulp supply did not move that point by itself, because runs in one ngspice process are not independent. Each run's DC operating point starts from the solution that the run before it left, and in the state A = 1, CIN = 0 two internal PMOS stack nodes of fa_1 (a_1163_413 and a_208_413) conduct so little that the solver accepts 0.72 V or 1.8 V for them. Run alone, the point gives 110.04 ps with either supply line. Run after the 98 runs that precede it in the tables deck of 1e30397 (lines 3029 to 4118 of build/runs/characterise/tt/sky130_fd_sc_hd__fa_1/tables.sp), it gives 113.44 ps with ``1.800000e0`` and 110.04 ps with ``1.8``, and the two operating points differ only at those two nodes. A table value can therefore depend on the runs before it in its process. The effect has been seen on fa_1 at tt only, and no fix is in place yet.
 
+One process per cell and corner
+-------------------------------
+
+Loading the sky130 models costs 3.3 to 4.0 s a process, so a small cell's three processes spent about two thirds of their time loading models. The pipe session loads them once: ngspice reads the circuit with ``source``, and each batch of runs ends with an echo of a numbered answer line that dose-trace reads up to.
+
+A full build of the working tree between commits 7645af2 and 009a63d, which ran one process per cell and corner but still chose side states and run windows as 7645af2 did (``cargo run --release -- --jobs 6 build``), wrote four Liberty files byte for byte equal (``cmp``) to those of the CI build of the clean clone of 7645af2, which ran three processes; ``dose-trace compare`` found all 7,989 values of each corner equal, so the largest difference is zero. That build took 2,666 core-seconds against 2,903 in the CI build, which ran on two cores. The runs were the same, so the Liberty files cannot show whether a run's operating point follows the runs before it (Numbers in decks): each run still has the same predecessor, except the first run of each batch.
+
+Side states by run
+------------------
+
+Each table point has two runs, the input rising and the input falling, and the two give the two output edges. From commit 009a63d screening keeps side states for each run on its own, and a state is kept alone only where both its delay and its slew are the largest at all five screening points. In a restricted build at tt of the working tree before that commit, which judged delay alone, mux2i_2 ran half its table runs, but its A0 to Y fall transition at 1.5 ns and 0.5 fF came out 177.7 ps, from A1 = 0, S = 0, whose fall delay was the larger at all five points, against 231.6 ps with A1 = 1, S = 0 (design review, case 3). Judged by delay and slew, mux2i_2 keeps both states in every run, as before, and fa_1 keeps 29 state runs a table point at tt instead of 32. A restricted build of commit 009a63d (``dose-trace --jobs 2 build --cell sky130_fd_sc_hd__fa_1 --cell sky130_fd_sc_hd__mux2i_2 --corner tt``) gave mux2i_2's tables equal to those of 7645af2 and raised 75 values of fa_1 by more than 0.1%, by up to 9.3% (SUM fall transition from A, negative unate, at 1.5 ns and 8.4 fF: 95.46 ps against 87.35 ps), and lowered none: 7645af2 had kept one state in those runs, and the state it dropped had the larger slew.
+
 Edges from the operating point
 ------------------------------
 
@@ -65,6 +77,8 @@ Run windows
 -----------
 
 A run ends four estimated output edges after the input ramp and 100 ps, or eight for the pin capacitance runs, because the pin charge keeps growing while the output settles. A run whose output is not within 10% of its rail at the end is an error, so a window that is too short fails the build and never gives a value. At commit 3bb06a7 every run had eight edges. A build of tt_tid3 from that commit with the factor changed to four (``dose-trace build --corner tt_tid3``) gave the same delay and slew tables to the last printed digit for the five cells built then, while the fall capacitance of some pins was up to 1.7% lower, so the capacitance runs kept eight. With four edges, fa_1 failed at commit 3b65668, because its output had not crossed 50% by the end of some screening runs. Its COUT fall from A takes about 400 ps at the smallest load, far more than its output stage suggests. It has ``inner_delay_ps = 400``, which adds 800 ps to its windows.
+
+A table run ends two reaches after the ramp and 50 ps, where the reach is the run's largest delay plus slew over the side states at the screening points, as a line in load at the first and at the last slew (the larger of the two), or at the planned window if that is sooner. Every arc is screened for it, also an arc with one side state, at ten runs an arc. The maximum step stays ``step_fraction`` times the estimated edge, so only the quiet end of a run gets shorter. The tables deck of fa_1 at tt from the CI build of 7645af2 (1,568 runs) was run with each run's window cut by its own measured delay and slew, one process at a time. With two reaches and 50 ps it gave all 3,136 delays and slews equal to the last printed digit, every output within 0.0152 V of its rail at the end (the check allows 0.18 V), and took 216 s, against 289 s with three reaches and 100 ps, run beside it, and 356 s for the deck as built, run earlier on a busier machine.
 
 Run time
 --------
@@ -129,9 +143,49 @@ CI has two cores, so the build takes about 25 minutes of its 60, besides compili
 
 The five cells built before fa_1 took 2,260 core-seconds at commit 3bb06a7, with eight-edge windows and reltol 1e-4, and 1,423 core-seconds in the run above. The same five cells took 1,765 core-seconds at commit 2c279ee, whose run settings are those of ee0162d, so core-seconds vary by about 20% between runs on this machine.
 
-Grid refinement
----------------
+Grid refinement and thinning
+----------------------------
 
-``dose-trace refine`` checks the midpoint of every interval against bilinear interpolation and adds the midpoint where the delay or slew of any arc misses by more than 2% or 1 ps, up to 12 points on an axis. It runs at all four corners rather than at tt and tt_tid3 alone, because refining on those two corners left between-point misses at tt_tid1 and tt_tid2 in signoff's arcs check. config/grids.toml was written after the third of at most four rounds. The run was stopped there, with a21oi_1, inv_1, mux2i_2 and nand2_1 at 12 points on both axes and buf_8 at 12 slews and 9 loads, so some intervals still miss the 2% or 1 ps aim of refine itself. The refinement ran with shared runs, before each edge got its own run, and its grids were committed with 57bf90d.
+Between grid points a table value differs from signoff's ngspice run by the interpolation error and by how the two runs simulate and measure the same point. signoff's on-grid items show the second part alone, and they were at most 1.39% at any corner in the ee0162d run (nand2_1 fall delay from A at tt_tid2, 0.17 ps; reports/summary.md of that commit). The aim of ``refine`` and ``thin`` is therefore 3.5% or 1.4 ps: 1.5 points under the specification's 5%, and 0.6 ps, which is 1.5% of the 40 ps where 5% and 2 ps meet, under its 2 ps. Both judge bilinear interpolation at points that were simulated (midpoints of intervals, and dropped grid points), not at the points signoff picks, and an interval's largest interpolation error need not lie at those points.
 
-fa_1 keeps its 7 by 7 starting grid, and refine has not been run on it. A grid refined to 12 points on both axes would about triple its 1,527 core-seconds and leave the CI build over its budget. Signoff's check between grid points, whose bound is wider than the aim of refine, passes for fa_1 and every other cell at every corner (reports/summary.md).
+``dose-trace --jobs 6 refine --cell sky130_fd_sc_hd__fa_1 --cell sky130_fd_sc_hd__buf_8`` at commit 009a63d ran 14,676 points (29,352 runs) at the four corners in 6,244 core-seconds over three rounds. In the first round fa_1's slew intervals missed by up to 1.93 times the aim (COUT) and 1.74 (SUM), its load intervals by at most 0.55, and buf_8's intervals were within the aim (0.85 and 0.55). Refine added 1.04 ns and then 0.81 ns to both fa_1 outputs, after which the worst slew interval was at 0.84 and 0.77 of the aim, and fa_1 went from 7 by 7 to 9 slews by 7 loads (commit bb4781d). a21oi_1, inv_1, mux2i_2 and nand2_1 were not refined again, because their axes hold 12 points, refine's cap; their grids come from the refinement to 2% or 1 ps committed with 57bf90d, which stopped after its third round with some intervals still above that aim.
+
+``dose-trace thin`` then read the full build of bb4781d (``cargo run --release -- --jobs 7 build``) and wrote config/grids.toml of commit f31335a:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Before (slews by loads)
+     - After
+     - Worst dropped point, share of the aim
+   * - a21oi_1 Y
+     - 12 by 12
+     - 11 by 11
+     - 0.88
+   * - buf_8 X
+     - 12 by 9
+     - 9 by 7
+     - 0.85
+   * - fa_1 COUT
+     - 9 by 7
+     - 6 by 6
+     - 0.87
+   * - fa_1 SUM
+     - 9 by 7
+     - 7 by 6
+     - 0.56
+   * - inv_1 Y
+     - 12 by 12
+     - 10 by 12
+     - 0.91
+   * - mux2i_2 Y
+     - 12 by 12
+     - 10 by 11
+     - 0.99
+   * - nand2_1 Y
+     - 12 by 12
+     - 10 by 12
+     - 0.95
+
+Most points of the 12-point axes stay because of a few steep regions. On inv_1 at tt, dropping the second load would leave the fall delay at 1.5 ns slew and 1.28 fF interpolated at 3.8 ps against 6.4 ps simulated, where the output falls before the slow input reaches 50%, and dropping one slew of the middle of the axis misses by 1.0 to 1.6 times the aim at the smallest loads.

@@ -47,9 +47,9 @@ The kit wraps each transistor in a subcircuit that does not pass ``mulu0`` on, s
 Characterisation
 ----------------
 
-config/cells.toml gives each cell's output functions, a rough pull resistance and, where needed, a rough inner delay, which size the run windows. The arcs follow from the functions: for every input and output, the side-input states under which the output follows the input, and the sense. Where an arc has more than one state, every state is screened at the four corners and the centre of the grid. Screening keeps side states for each run of a table point on its own, the run with the rising input and the run with the falling input: a state whose delay and slew are both the largest at all five points is characterised alone in that run, otherwise every state is, and each table keeps the largest value over the kept states at each point. Delay and slew are both judged because the state with the larger delay need not give the larger slew: on mux2i_2 at tt the A0 to Y fall transition at 1.5 ns and 0.5 fF is 231.6 ps from one state and 177.7 ps from the other, whose fall delay is the larger.
+config/cells.toml gives each cell's output functions, a rough pull resistance and, where needed, a rough inner delay, which size the run windows. The arcs follow from the functions: for every input and output, the side-input states under which the output follows the input, and the sense. Every state of every arc is screened at the four corners and the centre of the grid. Screening keeps side states for each run of a table point on its own, the run with the rising input and the run with the falling input: a state whose delay and slew are both the largest at all five points is characterised alone in that run, otherwise every state is, and each table keeps the largest value over the kept states at each point. Delay and slew are both judged because the state with the larger delay need not give the larger slew: on mux2i_2 at tt the A0 to Y fall transition at 1.5 ns and 0.5 fF is 231.6 ps from one state and 177.7 ps from the other, whose fall delay is the larger.
 
-Each table point takes two transient runs, one with a rising and one with a falling straight input ramp, and each run starts from its own DC operating point. An edge that follows an earlier edge in the same run starts from a different state, because an internal stack node left by the first edge settles through subthreshold current for far longer than the run. On a21oi_1 at tt_tid1 this made the A2 to Y rise delay at 60 ps and 1.86 fF 3.2% short of a run from the operating point, in the CI build of commit 3120a2c (characterisation notes, Edges from the operating point). Delays are taken 50% to 50% and slews 20% to 80% with slew_derate_from_library 1. The window of each run is the ramp plus 100 ps plus four times an estimated output edge, or eight times for the pin capacitance runs, whose charge keeps growing while the output settles. A cell whose inner stages are slow has an ``inner_delay_ps`` in config/cells.toml, and twice that is added to the window. A table run of a screened arc ends sooner where screening allows: after the ramp, 100 ps and three times the reach, where the reach is the largest delay plus slew of that run over the side states, as a line in load through the screening points at the first and at the last slew, the larger of the two lines. The maximum step is ``step_fraction`` times the estimated edge in either case, so a shorter window changes no step. A run whose output has not settled within 10% of its rail at the end of the window is an error.
+Each table point takes two transient runs, one with a rising and one with a falling straight input ramp, and each run starts from its own DC operating point. An edge that follows an earlier edge in the same run starts from a different state, because an internal stack node left by the first edge settles through subthreshold current for far longer than the run. On a21oi_1 at tt_tid1 this made the A2 to Y rise delay at 60 ps and 1.86 fF 3.2% short of a run from the operating point, in the CI build of commit 3120a2c (characterisation notes, Edges from the operating point). Delays are taken 50% to 50% and slews 20% to 80% with slew_derate_from_library 1. The window of each run is the ramp plus 100 ps plus four times an estimated output edge, or eight times for the pin capacitance runs, whose charge keeps growing while the output settles. A cell whose inner stages are slow has an ``inner_delay_ps`` in config/cells.toml, and twice that is added to the window. A table run ends sooner where screening allows: after the ramp, 50 ps and twice the reach, where the reach is the largest delay plus slew of that run over the side states, as a line in load through the screening points at the first and at the last slew, the larger of the two lines. Every arc is screened for its reach, also one with a single side state. The maximum step is ``step_fraction`` times the estimated edge in either case, so a shorter window changes no step. A run whose output has not settled within 10% of its rail at the end of the window is an error.
 
 .. list-table::
    :header-rows: 1

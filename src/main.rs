@@ -46,7 +46,7 @@ enum Action {
         #[arg(long = "cell")]
         only_cells: Vec<String>,
     },
-    /// the largest difference between the tables, capacitances and max_capacitance of two Liberty files
+    /// the largest difference between two Liberty files: table values at the grid points both hold, capacitances and max_capacitance
     Compare {
         first: std::path::PathBuf,
         second: std::path::PathBuf,

@@ -170,7 +170,10 @@ fn function_naming_a_stranger_fails_the_build() {
 #[test]
 fn short_window_is_named() {
     let tree = Tree::new("short_window", "cells_short_window.toml");
-    fails(&tree.run(&["build"]), &["window ended first", "ps window"]);
+    // screening fails first: a measure that did not trigger names the window's length, an output
+    // that did not settle says that the window is too short
+    let text = fails(&tree.run(&["build"]), &["FAILED"]);
+    assert!(text.contains("window ended first") || text.contains("the run window is too short"), "{text}");
     assert!(tree.libraries("build/lib").is_empty());
 }
 

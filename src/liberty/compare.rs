@@ -1,5 +1,6 @@
-// The largest difference between two Liberty files of the same cells, arcs and grids: every table
-// value, pin capacitance and max_capacitance, relative to the first file's value.
+// The largest difference between two Liberty files of the same cells and arcs: every table value
+// at the grid points both files hold, pin capacitance and max_capacitance, relative to the first
+// file's value.
 use std::fmt;
 use std::path::Path;
 
@@ -35,13 +36,23 @@ fn note(found: &mut Difference, place: impl Fn() -> String, first: f64, second: 
     }
 }
 
+/// indices of the values both axes hold
+fn shared(first: &[f64], second: &[f64]) -> Vec<(usize, usize)> {
+    first.iter().enumerate().filter_map(|(i, value)| second.iter().position(|other| other == value).map(|j| (i, j))).collect()
+}
+
+/// on the grid points both tables hold
 fn tables(found: &mut Difference, place: &str, first: &Table, second: &Table) -> Result<()> {
-    if first.slews != second.slews || first.loads != second.loads {
-        bail!("{place}: the two tables lie on different grids");
+    let slews = shared(&first.slews, &second.slews);
+    let loads = shared(&first.loads, &second.loads);
+    if slews.is_empty() || loads.is_empty() {
+        bail!("{place}: the two tables share no grid point");
     }
-    for (i, (row, other)) in first.values.iter().zip(&second.values).enumerate() {
-        for (j, (a, b)) in row.iter().zip(other).enumerate() {
-            note(found, || format!("{place} [{i}][{j}]"), *a, *b);
+    for (i, k) in &slews {
+        for (j, m) in &loads {
+            let slew = first.slews[*i];
+            let load = first.loads[*j];
+            note(found, || format!("{place} at {:.4e} s, {:.4e} F", slew, load), first.values[*i][*j], second.values[*k][*m]);
         }
     }
     Ok(())
@@ -125,9 +136,22 @@ mod tests {
         let found = compare(&[cell(1e-10, 1e-15)], &[cell(1.01e-10, 1.02e-15)]).unwrap();
         assert!((found.share - 0.02).abs() < 1e-9 && found.place.contains("rise_capacitance"), "{found}");
         let found = compare(&[cell(1.01e-10, 1e-15)], &[cell(1e-10, 1e-15)]).unwrap();
-        assert!((found.share - 0.01 / 1.01).abs() < 1e-9 && found.place.contains("cell_rise [0][0]"), "{found}");
+        assert!((found.share - 0.01 / 1.01).abs() < 1e-9 && found.place.contains("cell_rise at 1.0000e-11 s"), "{found}");
         assert_eq!(compare(&[cell(1e-10, 1e-15)], &[cell(1e-10, 1e-15)]).unwrap().share, 0.0);
         assert_eq!(compare(&[cell(1e-10, 1e-15)], &[cell(1e-10, 1e-15)]).unwrap().values, 2 + 1 + 8);
+    }
+
+    #[test]
+    fn thinner_grid_compares_on_its_points() {
+        // the second file keeps only the last slew, where the value is 2% higher
+        let mut thin = cell(1e-10, 1e-15);
+        for table in [&mut thin.outputs[0].timing[0].cell_rise] {
+            table.slews = vec![2e-11];
+            table.values = vec![vec![2.04e-10]];
+        }
+        let found = compare(&[cell(1e-10, 1e-15)], &[thin]).unwrap();
+        assert!((found.share - 0.02).abs() < 1e-9 && found.place.contains("cell_rise at 2.0000e-11 s"), "{found}");
+        assert_eq!(found.values, 2 + 1 + 1 + 6);
     }
 
     #[test]
@@ -136,7 +160,7 @@ mod tests {
         other.name = "z".into();
         assert!(compare(&[cell(1e-10, 1e-15)], &[other]).is_err());
         let mut moved = cell(1e-10, 1e-15);
-        moved.outputs[0].timing[0].cell_fall.slews[1] = 3e-11;
+        moved.outputs[0].timing[0].cell_fall.slews = vec![3e-11, 4e-11];
         assert!(compare(&[cell(1e-10, 1e-15)], &[moved]).is_err());
         let mut sense = cell(1e-10, 1e-15);
         sense.outputs[0].timing[0].timing_sense = TimingSense::PositiveUnate;

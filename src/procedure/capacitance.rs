@@ -53,36 +53,79 @@ pub fn crossing(ladder: &[f64], values: &[f64], target: f64) -> Result<f64> {
     bail!("the slew stays below {target:.4e} s up to the heaviest load {:.4e} F", ladder[ladder.len() - 1])
 }
 
-/// slew reaches max_transition
-pub(super) fn max_capacitance(setup: &Setup, ports: &Ports, session: &mut Session, record: &mut Record) -> Result<BTreeMap<String, f64>> {
-    let slew = setup.method.slew_max_ns * 1e-9;
+/// Five loads from a guess / 1.2 to a guess * 1.2, about 9.5% apart.
+pub fn narrow_ladder(guess: f64) -> Vec<f64> {
+    geometric(guess / 1.2, guess * 1.2, 5)
+}
+
+/// Where the slew reaches max_transition, for each output. An output with a guess from screening
+/// gets a narrow ladder around it; one without, or whose crossing lies outside its narrow ladder,
+/// gets a 13-point ladder from a quarter to four times an estimate from its drive.
+pub(super) fn max_capacitance(setup: &Setup, ports: &Ports, session: &mut Session, record: &mut Record, guesses: &BTreeMap<String, f64>) -> Result<BTreeMap<String, f64>> {
     let target = setup.method.max_transition_ns * 1e-9;
-    let guess = target / (1.386 * setup.entry.drive_kohm * 1e3);
-    let ladder = geometric(guess / 4.0, guess * 4.0, 13);
+    let estimate = target / (1.386 * setup.entry.drive_kohm * 1e3);
+    let wide = geometric(estimate / 4.0, estimate * 4.0, 13);
     let mut arcs = Vec::new();
     for (output, function) in &setup.entry.outputs {
         arcs.extend(derive_arcs(output, function, &ports.inputs)?);
     }
+    let first: BTreeMap<String, Vec<f64>> =
+        ports.outputs.iter().map(|pin| (pin.clone(), guesses.get(pin).map_or_else(|| wide.clone(), |guess| narrow_ladder(*guess)))).collect();
+    let crossings = search(setup, ports, session, record, &arcs, &first, "m")?;
+    let mut found = BTreeMap::new();
+    let mut again = BTreeMap::new();
+    for (pin, crossing) in crossings {
+        match crossing {
+            Ok(farads) => {
+                found.insert(pin, farads);
+            }
+            Err(_) if guesses.contains_key(&pin) => {
+                again.insert(pin, wide.clone());
+            }
+            Err(error) => return Err(error.context(format!("{} pin {pin}", setup.name))),
+        }
+    }
+    if !again.is_empty() {
+        for (pin, crossing) in search(setup, ports, session, record, &arcs, &again, "w")? {
+            found.insert(pin.clone(), crossing.with_context(|| format!("{} pin {pin}, after the narrow ladder missed", setup.name))?);
+        }
+    }
+    for (pin, farads) in &found {
+        record.max_capacitance_pf.insert(pin.clone(), farads * 1e12);
+    }
+    Ok(found)
+}
+
+/// one batch of ladders, a crossing or its error by output
+fn search(
+    setup: &Setup,
+    ports: &Ports,
+    session: &mut Session,
+    record: &mut Record,
+    arcs: &[ArcStates],
+    ladders: &BTreeMap<String, Vec<f64>>,
+    prefix: &str,
+) -> Result<BTreeMap<String, Result<f64>>> {
+    let slew = setup.method.slew_max_ns * 1e-9;
+    let target = setup.method.max_transition_ns * 1e-9;
     let mut runs = Vec::new();
     for (index, arc) in arcs.iter().enumerate() {
+        let Some(ladder) = ladders.get(&arc.output) else { continue };
         for (step, load) in ladder.iter().enumerate() {
-            runs.extend(setup.edge_pair(ports, &format!("m{index}_{step}"), arc, &arc.states[0], Point::at(slew, *load), false));
+            runs.extend(setup.edge_pair(ports, &format!("{prefix}{index}_{step}"), arc, &arc.states[0], Point::at(slew, *load), false));
         }
     }
     let values = setup.simulate(session, ports, "max_capacitance search", runs, record)?;
     let mut found = BTreeMap::new();
-    for output in &ports.outputs {
+    for (output, ladder) in ladders {
         let mut worst = vec![0.0f64; ladder.len()];
         for (index, arc) in arcs.iter().enumerate().filter(|(_, arc)| &arc.output == output) {
             for (step, value) in worst.iter_mut().enumerate() {
-                let edges = setup.edges(&values, &format!("m{index}_{step}"), arc)?;
+                let edges = setup.edges(&values, &format!("{prefix}{index}_{step}"), arc)?;
                 *value = value.max(edges.rise_slew).max(edges.fall_slew);
             }
         }
-        found.insert(output.clone(), crossing(&ladder, &worst, target).with_context(|| format!("{} pin {output}", setup.name))?);
-    }
-    for (pin, farads) in &found {
-        record.max_capacitance_pf.insert(pin.clone(), farads * 1e12);
+        found.insert(output.clone(), crossing(ladder, &worst, target));
     }
     Ok(found)
 }
@@ -99,6 +142,13 @@ mod tests {
         assert!(crossing(&ladder, &[1.5, 1.6, 2.0], 1.5).is_err());
         assert!(crossing(&ladder, &[0.5, 1.0, 1.4999], 1.5).is_err());
         assert!(crossing(&ladder, &[0.5, 1.0], 1.5).is_err());
+    }
+
+    #[test]
+    fn narrow_ladder_spans_a_fifth_each_way() {
+        let ladder = narrow_ladder(1e-13);
+        assert_eq!(ladder.len(), 5);
+        assert!((ladder[0] - 1e-13 / 1.2).abs() < 1e-25 && (ladder[2] - 1e-13).abs() < 1e-25 && (ladder[4] - 1.2e-13).abs() < 1e-25);
     }
 
 }

@@ -34,33 +34,45 @@ pub fn slowest_states(figures: &[Vec<(f64, f64)>]) -> Vec<usize> {
 pub(super) struct Screened {
     /// kept states, by run
     pub states: [Vec<usize>; 2],
-    /// by run, the reach at the first and last slew, each at the first and last load
-    pub reach: Option<[Reach; 2]>,
+    /// by run
+    pub reach: [Reach; 2],
+    /// by run, the first state's slew at the last slew and the first and last load
+    pub far_slews: [(f64, f64); 2],
 }
 
-/// Delay plus slew, as a line in load at the first and at the last slew. A table run's window
-/// is sized by the larger of the two lines at its load.
+/// Delay plus slew of one run, bilinear in slew and load through the four corner screening
+/// points, and scaled up where the centre point lies above that plane. A table run's window is
+/// sized by it.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Reach {
+    pub slews: (f64, f64),
     pub loads: (f64, f64),
-    pub first: (f64, f64),
-    pub last: (f64, f64),
+    /// [first slew, last slew] by [first load, last load]
+    pub corners: [[f64; 2]; 2],
+    pub scale: f64,
 }
 
 impl Reach {
-    pub fn at(&self, load: f64) -> f64 {
-        let share = (load - self.loads.0) / (self.loads.1 - self.loads.0);
-        let line = |ends: (f64, f64)| ends.0 + share * (ends.1 - ends.0);
-        line(self.first).max(line(self.last))
+    /// with the centre point's value
+    pub fn new(slews: (f64, f64), loads: (f64, f64), corners: [[f64; 2]; 2], centre: (f64, f64, f64)) -> Reach {
+        let plain = Reach { slews, loads, corners, scale: 1.0 };
+        let (slew, load, value) = centre;
+        let guess = plain.at(slew, load);
+        let scale = if guess > 0.0 { (value / guess).max(1.0) } else { 1.0 };
+        Reach { scale, ..plain }
+    }
+
+    pub fn at(&self, slew: f64, load: f64) -> f64 {
+        let x = (slew - self.slews.0) / (self.slews.1 - self.slews.0);
+        let y = (load - self.loads.0) / (self.loads.1 - self.loads.0);
+        let [[a, b], [c, d]] = self.corners;
+        self.scale * ((1.0 - x) * (1.0 - y) * a + (1.0 - x) * y * b + x * (1.0 - y) * c + x * y * d)
     }
 }
 
 pub(super) fn screening_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -> Vec<Run> {
     let mut runs = Vec::new();
     for (index, arc) in arcs.iter().enumerate() {
-        if arc.states.len() < 2 {
-            continue;
-        }
         let grid = &setup.grids[&arc.output];
         for (state_index, state) in arc.states.iter().enumerate() {
             for (point_index, (i, j)) in screening_points(grid).into_iter().enumerate() {
@@ -76,14 +88,11 @@ pub(super) fn screening_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -
 pub(super) fn slowest(setup: &Setup, arcs: &[ArcStates], values: &BTreeMap<String, f64>, record: &mut Record) -> Result<Vec<Screened>> {
     let mut found = Vec::new();
     for (index, arc) in arcs.iter().enumerate() {
-        if arc.states.len() < 2 {
-            found.push(Screened { states: [vec![0], vec![0]], reach: None });
-            continue;
-        }
         let grid = &setup.grids[&arc.output];
         let points = screening_points(grid);
         let mut states: [Vec<usize>; 2] = [Vec::new(), Vec::new()];
         let mut reaches = Vec::new();
+        let mut far_slews = [(0.0, 0.0); 2];
         for run in 1..=2 {
             // delay and slew, and their sum, by state and point
             let mut figures = vec![vec![(0.0, 0.0); points.len()]; arc.states.len()];
@@ -95,24 +104,65 @@ pub(super) fn slowest(setup: &Setup, arcs: &[ArcStates], values: &BTreeMap<Strin
                     reach[point_index] = reach[point_index].max(delay + slew);
                 }
             }
+            far_slews[run - 1] = (figures[0][2].1, figures[0][3].1);
             let kept = slowest_states(&figures);
-            let edge = if output_rises(arc.sense, run) { "rise" } else { "fall" };
-            record.screened.insert(
-                // an input of an XOR-like output has an arc in each sense
-                format!("{} to {}, {}, output {edge}", arc.input, arc.output, arc.sense.liberty()),
-                kept.iter().map(|at| describe(&arc.states[*at])).collect::<Vec<_>>().join(", "),
-            );
+            if arc.states.len() > 1 {
+                let edge = if output_rises(arc.sense, run) { "rise" } else { "fall" };
+                record.screened.insert(
+                    // an input of an XOR-like output has an arc in each sense
+                    format!("{} to {}, {}, output {edge}", arc.input, arc.output, arc.sense.liberty()),
+                    kept.iter().map(|at| describe(&arc.states[*at])).collect::<Vec<_>>().join(", "),
+                );
+            }
             states[run - 1] = kept;
-            // screening points 0 to 3 are the grid's corners
-            reaches.push(Reach {
-                loads: (grid.loads[0], grid.loads[grid.loads.len() - 1]),
-                first: (reach[0], reach[1]),
-                last: (reach[2], reach[3]),
-            });
+            // screening points 0 to 3 are the grid's corners, 4 its centre
+            let (centre_slew, centre_load) = points[4];
+            reaches.push(Reach::new(
+                (grid.slews[0], grid.slews[grid.slews.len() - 1]),
+                (grid.loads[0], grid.loads[grid.loads.len() - 1]),
+                [[reach[0], reach[1]], [reach[2], reach[3]]],
+                (grid.slews[centre_slew], grid.loads[centre_load], reach[4]),
+            ));
         }
-        found.push(Screened { states, reach: Some([reaches[0], reaches[1]]) });
+        found.push(Screened { states, reach: [reaches[0], reaches[1]], far_slews });
     }
     Ok(found)
+}
+
+/// Load where a line through two slews reaches the target, if it rises.
+pub fn line_crossing(loads: (f64, f64), slews: (f64, f64), target: f64) -> Option<f64> {
+    let slope = (slews.1 - slews.0) / (loads.1 - loads.0);
+    if !(slope > 0.0) {
+        return None;
+    }
+    let load = loads.0 + (target - slews.0) / slope;
+    (load > 0.0).then_some(load)
+}
+
+/// By output, the least load at which any arc's screened slew at the largest input slew reaches
+/// max_transition, on the line through the first and the last load.
+pub(super) fn max_capacitance_guesses(setup: &Setup, arcs: &[ArcStates], screened: &[Screened]) -> BTreeMap<String, f64> {
+    let target = setup.method.max_transition_ns * 1e-9;
+    let mut guesses: BTreeMap<String, f64> = BTreeMap::new();
+    let mut lost = Vec::new();
+    for (arc, found) in arcs.iter().zip(screened) {
+        let grid = &setup.grids[&arc.output];
+        let loads = (grid.loads[0], grid.loads[grid.loads.len() - 1]);
+        for slews in found.far_slews {
+            match line_crossing(loads, slews, target) {
+                Some(load) => {
+                    let guess = guesses.entry(arc.output.clone()).or_insert(load);
+                    *guess = guess.min(load);
+                }
+                None => lost.push(arc.output.clone()),
+            }
+        }
+    }
+    // an output with a line that never reaches the target gets no guess
+    for output in lost {
+        guesses.remove(&output);
+    }
+    guesses
 }
 
 pub(super) fn table_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates], screened: &[Screened]) -> Vec<Run> {
@@ -127,7 +177,7 @@ pub(super) fn table_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates], scree
             for (i, slew) in grid.slews.iter().enumerate() {
                 for (j, load) in grid.loads.iter().enumerate() {
                     let mut point = Point::at(*slew, *load);
-                    point.reach = kept.reach.map(|reach| [reach[0].at(*load), reach[1].at(*load)]);
+                    point.reach = Some([kept.reach[0].at(*slew, *load), kept.reach[1].at(*slew, *load)]);
                     let pair = setup.edge_pair(ports, &format!("t{index}_{state_index}_{i}_{j}"), arc, &arc.states[state_index], point, false);
                     for (run, made) in (1..=2).zip(pair) {
                         if kept.states[run - 1].contains(&state_index) {
@@ -255,15 +305,30 @@ mod tests {
     }
 
     #[test]
-    fn reach_is_the_larger_line_in_load() {
-        let reach = Reach { loads: (1.0, 5.0), first: (10.0, 50.0), last: (30.0, 40.0) };
-        assert_eq!(reach.at(1.0), 30.0);
-        assert_eq!(reach.at(5.0), 50.0);
-        // the lines cross at load 3, 30 each
-        assert_eq!(reach.at(2.0), 32.5);
-        assert_eq!(reach.at(4.0), 40.0);
-        let swapped = Reach { loads: (1.0, 5.0), first: (30.0, 40.0), last: (10.0, 50.0) };
-        assert_eq!(swapped.at(2.0), 32.5);
+    fn reach_is_bilinear_and_scaled_by_the_centre() {
+        // corners 10 and 50 at the first slew, 30 and 90 at the last, all different
+        let corners = [[10.0, 50.0], [30.0, 90.0]];
+        let plane = Reach::new((1.0, 3.0), (1.0, 5.0), corners, (2.0, 3.0, 45.0));
+        assert_eq!(plane.scale, 1.0);
+        assert_eq!(plane.at(1.0, 1.0), 10.0);
+        assert_eq!(plane.at(3.0, 5.0), 90.0);
+        // off the grid in both axes: x = 0.25, y = 0.75
+        assert!((plane.at(1.5, 4.0) - (0.75 * 0.25 * 10.0 + 0.75 * 0.75 * 50.0 + 0.25 * 0.25 * 30.0 + 0.25 * 0.75 * 90.0)).abs() < 1e-12);
+        // a centre above the plane scales it up, one below does not scale it down
+        let bent = Reach::new((1.0, 3.0), (1.0, 5.0), corners, (2.0, 3.0, 90.0));
+        assert_eq!(bent.scale, 2.0);
+        assert_eq!(bent.at(1.0, 1.0), 20.0);
+        let low = Reach::new((1.0, 3.0), (1.0, 5.0), corners, (2.0, 3.0, 30.0));
+        assert_eq!(low.scale, 1.0);
+    }
+
+    #[test]
+    fn line_crossing_of_two_slews() {
+        assert_eq!(line_crossing((1.0, 3.0), (10.0, 30.0), 20.0), Some(2.0));
+        assert_eq!(line_crossing((1.0, 3.0), (10.0, 30.0), 40.0), Some(4.0));
+        assert_eq!(line_crossing((1.0, 3.0), (30.0, 10.0), 20.0), None);
+        assert_eq!(line_crossing((1.0, 3.0), (10.0, 10.0), 20.0), None);
+        assert_eq!(line_crossing((1.0, 3.0), (100.0, 110.0), 20.0), None);
     }
 
     #[test]

@@ -20,8 +20,9 @@ const SELF_LOAD: f64 = 2e-15;
 const SLEW_LOW: f64 = 0.2;
 const SLEW_HIGH: f64 = 0.8;
 const START: f64 = 20e-12;
-/// table run windows after the ramp
-const REACHES: f64 = 3.0;
+/// a table run's window after the ramp: a quiet time and two screened reaches
+const QUIET: f64 = 50e-12;
+const REACHES: f64 = 2.0;
 
 /// one cell at one corner
 pub struct Setup<'a> {
@@ -172,9 +173,9 @@ impl Setup<'_> {
         for (number, input_edge, output_edge, (from, to)) in
             [(1, "rise", rising_output, (0.0, self.vdd)), (2, "fall", falling_output, (self.vdd, 0.0))]
         {
-            // a screened point ends three reaches after the ramp, or as planned if that is sooner
+            // a screened point ends two reaches after the ramp, or as planned if that is sooner
             let window = match point.reach {
-                Some(reach) => planned.min(length + 100e-12 + REACHES * reach[number - 1].max(0.0)),
+                Some(reach) => planned.min(length + QUIET + REACHES * reach[number - 1].max(0.0)),
                 None => planned,
             };
             let stop = START + window;
@@ -309,7 +310,7 @@ pub fn measure(setup: &Setup, stem: &str, points: &[(usize, usize, f64, f64)], r
 pub fn max_capacitance(setup: &Setup, record: &mut Record) -> Result<BTreeMap<String, f64>> {
     let ports = setup.ports()?;
     let mut session = setup.open(&ports, "max_capacitance", "max_capacitance search", record)?;
-    let found = capacitance::max_capacitance(setup, &ports, &mut session, record)?;
+    let found = capacitance::max_capacitance(setup, &ports, &mut session, record, &BTreeMap::new())?;
     setup.close(session, record)?;
     Ok(found)
 }
@@ -340,7 +341,8 @@ pub fn characterise(setup: &Setup, record: &mut Record) -> Result<Cell> {
     let inputs = capacitance::pins(setup, &ports, &probes, &values)?;
 
     // max_capacitance, then the tables
-    let limits = capacitance::max_capacitance(setup, &ports, &mut session, record)?;
+    let guesses = combinational::max_capacitance_guesses(setup, &arcs, &screened);
+    let limits = capacitance::max_capacitance(setup, &ports, &mut session, record, &guesses)?;
     let runs = combinational::table_runs(setup, &ports, &arcs, &screened);
     let values = setup.simulate(&mut session, &ports, "delay and slew tables", runs, record)?;
     setup.close(session, record)?;

@@ -25,7 +25,7 @@ A build characterises every cell of config/cells.toml at every corner. A cell-co
 | `build` | the main job, as above (the default) |
 | `synth` | maps synth/small.v with Yosys and `abc -liberty` onto each library of the full build, and fails on any error or unmapped cell |
 | `grid`, `refine`, `thin` | rewrite config/grids.toml, which is committed: starting grids, points added where interpolation misses, points dropped where the full build's tables do not need them |
-| `compare A.lib B.lib` | the largest difference between two Liberty files on the same grids |
+| `compare A.lib B.lib` | the largest difference between two Liberty files of the same cells and arcs, at the grid points both hold |
 | `converge` | the time-step study of doc/characterisation.rst |
 | `bench` | runs and core-seconds of the last full build |
 | `report` | reports/summary.md from the last full build, mapping and sign-off |
