@@ -54,6 +54,9 @@ pub struct Record {
     pub core_seconds: f64,
     pub screened: BTreeMap<String, String>,
     pub max_capacitance_pf: BTreeMap<String, f64>,
+    /// runs and wall seconds of each batch, by purpose
+    #[serde(default)]
+    pub batches: Vec<(String, usize, f64)>,
 }
 
 #[derive(Debug, Clone, Copy)]
@@ -238,9 +241,13 @@ impl Setup<'_> {
 
     fn simulate(&self, session: &mut Session, ports: &Ports, purpose: &str, runs: Vec<Run>, record: &mut Record) -> Result<BTreeMap<String, f64>> {
         record.runs += runs.len();
+        let count = runs.len();
         let deck = self.deck(ports, purpose, runs);
         let text = spice::render(&self.commands, &deck)?;
-        session.batch(&text, &deck.runs).with_context(|| format!("{} at {}: {purpose}", self.name, self.corner))
+        let started = std::time::Instant::now();
+        let values = session.batch(&text, &deck.runs).with_context(|| format!("{} at {}: {purpose}", self.name, self.corner))?;
+        record.batches.push((purpose.to_string(), count, started.elapsed().as_secs_f64()));
+        Ok(values)
     }
 
     /// delay and slew of one run, settled
