@@ -47,6 +47,8 @@ The maximum step of a run is ``step_fraction`` times the estimated output edge o
      - 0.008%
      - 0.001%
 
+mux2i_2 had ``drive_kohm = 6`` in that study. Commit dd100c0 set it to 7.5, its weaker-edge pull resistance from the tt tables (the slope of the slower transition at the smallest input slew over the last load interval, divided by 1.386), so its runs take larger steps. At 7.5, ``dose-trace converge --cell sky130_fd_sc_hd__mux2i_2`` gives a largest change of 0.053% for 0.00625 against 0.003125, and a restricted build of mux2i_2 (``dose-trace --jobs 4 build --cell sky130_fd_sc_hd__mux2i_2``) moved its table values by up to 0.21% against the build of a6ec4a0 (S to Y, positive unate, cell_fall at tt_tid3, 5 ps and 52.8 fF), more than the two extreme points of the study show. The other cells' ``drive_kohm`` lie at or above that figure (a21oi_1 15 against 15.0, buf_8 1.0 against 0.9, fa_1 12 against 7.6, inv_1 8 against 7.6, nand2_1 10 against 7.6), and were left as the study ran them.
+
 0.00625 is the largest of these fractions at which halving moves no delay or slew by more than 0.2%, so config/cells.toml sets ``step_fraction = 0.00625``. The solver options are ``method=gear reltol=1e-3 klu``, because reltol 1e-4 moves no figure by more than 0.03%. The commands were ``dose-trace converge --step-fraction 0.025``, ``0.0125`` and ``0.00625``, and ``dose-trace converge --fine-options "method=gear reltol=1e-4 klu"``. The study covers only the two extreme grid points of each arc, and only at tt.
 
 Numbers in decks
@@ -54,7 +56,9 @@ Numbers in decks
 
 Every number in a deck has at most seven significant digits and no trailing zeros (``1.8e0``, ``1.44e0``, ``2e-11``). ngspice reads ``1.800000e0`` as 1.8 - 2.2e-16, while ``1.8`` and ``1.8e0`` read as 1.8 exactly. Commit 1e30397 printed the supplies as ``1.800000e0``, and in its CI build 15 values of fa_1's COUT tables at tt moved by more than 0.5% against the build of commit 3d3dc3d, by up to 3.1% (the fall transition from B at 0.58 ns and 8.4 fF, 113.44 ps against 110.04 ps), and the fall capacitance of its inputs by up to 0.42%. No value of another cell moved by more than 0.01 ps. A full build of commit 2cb500e (``cargo run --release -- --jobs 6 build``), which prints ``1.8e0``, gives every table value of 3d3dc3d within 0.001% or 0.03 ps.
 
-The one-ulp supply did not move that point by itself, because runs in one ngspice process are not independent. Each run's DC operating point starts from the solution that the run before it left, and in the state A = 1, CIN = 0 two internal PMOS stack nodes of fa_1 (a_1163_413 and a_208_413) conduct so little that the solver accepts 0.72 V or 1.8 V for them. Run alone, the point gives 110.04 ps with either supply line. Run after the 98 runs that precede it in the tables deck of 1e30397 (lines 3029 to 4118 of build/runs/characterise/tt/sky130_fd_sc_hd__fa_1/tables.sp), it gives 113.44 ps with ``1.800000e0`` and 110.04 ps with ``1.8``, and the two operating points differ only at those two nodes. A table value can therefore depend on the runs before it in its process. The effect has been seen on fa_1 at tt only, and no fix is in place yet.
+The one-ulp supply did not move that point by itself, because runs in one ngspice process are not independent. Each run's DC operating point starts from the solution that the run before it left, and in the state A = 1, CIN = 0 two internal PMOS stack nodes of fa_1 (a_1163_413 and a_208_413) conduct so little that the solver accepts 0.72 V or 1.8 V for them. Run alone, the point gives 110.04 ps with either supply line. Run after the 98 runs that precede it in the tables deck of 1e30397 (lines 3029 to 4118 of build/runs/characterise/tt/sky130_fd_sc_hd__fa_1/tables.sp), it gives 113.44 ps with ``1.800000e0`` and 110.04 ps with ``1.8``, and the two operating points differ only at those two nodes. A table value can therefore depend on the runs before it in its process. The effect has been seen on fa_1 at tt only, and no fix is in place yet. fa_1's operating points often need ngspice's dynamic gmin stepping (its log says so), which may be where the earlier solution enters.
+
+ngspice's ``reset`` before a run rebuilds the circuit from the parsed deck, and in the chain above it gave 110.04 ps with ``1.800000e0`` too. It costs about 33 ms a run on fa_1 (99 resets added 3.2 s to a 25.1 s deck) and 7 ms on inv_1 (200 resets, 1.4 s), about 18% of a fa_1 run and a third of an inv_1 run at commit a6ec4a0 (model loading left out), so it was measured and not adopted. One process per cell and corner keeps each run's predecessor as it was, except at the first run of each batch, and the build of the one-process code wrote the same Liberty files as the three-process build (One process per cell and corner), but the dependence itself stays open.
 
 One process per cell and corner
 -------------------------------
@@ -78,12 +82,23 @@ Run windows
 
 A run ends four estimated output edges after the input ramp and 100 ps, or eight for the pin capacitance runs, because the pin charge keeps growing while the output settles. A run whose output is not within 10% of its rail at the end is an error, so a window that is too short fails the build and never gives a value. At commit 3bb06a7 every run had eight edges. A build of tt_tid3 from that commit with the factor changed to four (``dose-trace build --corner tt_tid3``) gave the same delay and slew tables to the last printed digit for the five cells built then, while the fall capacitance of some pins was up to 1.7% lower, so the capacitance runs kept eight. With four edges, fa_1 failed at commit 3b65668, because its output had not crossed 50% by the end of some screening runs. Its COUT fall from A takes about 400 ps at the smallest load, far more than its output stage suggests. It has ``inner_delay_ps = 400``, which adds 800 ps to its windows.
 
-A table run ends two reaches after the ramp and 50 ps, where the reach is the run's largest delay plus slew over the side states at the screening points, as a line in load at the first and at the last slew (the larger of the two), or at the planned window if that is sooner. Every arc is screened for it, also an arc with one side state, at ten runs an arc. The maximum step stays ``step_fraction`` times the estimated edge, so only the quiet end of a run gets shorter. The tables deck of fa_1 at tt from the CI build of 7645af2 (1,568 runs) was run with each run's window cut by its own measured delay and slew, one process at a time. With two reaches and 50 ps it gave all 3,136 delays and slews equal to the last printed digit, every output within 0.0152 V of its rail at the end (the check allows 0.18 V), and took 216 s, against 289 s with three reaches and 100 ps, run beside it, and 356 s for the deck as built, run earlier on a busier machine.
+A table run ends two reaches after the ramp and 50 ps, where the reach is the run's largest delay plus slew over the side states, bilinear in slew and load through the corner screening points and scaled up where the centre point lies above that plane, or at the planned window if that is sooner. Every arc is screened for it, also an arc with one side state, at ten runs an arc. The maximum step stays ``step_fraction`` times the estimated edge, so only the quiet end of a run gets shorter. The tables deck of fa_1 at tt from the CI build of 7645af2 (1,568 runs) was run with each run's window cut by its own measured delay and slew, one process at a time. With two reaches and 50 ps it gave all 3,136 delays and slews equal to the last printed digit, every output within 0.0152 V of its rail at the end (the check allows 0.18 V), and took 216 s, against 289 s with three reaches and 100 ps, run beside it, and 356 s for the deck as built, run earlier on a busier machine.
+
+Shorter windows save less than their length suggests, which fits a quiet stretch of a run needing fewer Newton iterations a step than the edge itself; that was not measured. A trial that screened fa_1 without its inner delay and ran again, with it, only the runs that did not settle (9 of 180 at tt) took 259 core-seconds for fa_1 at tt against 248 without it, and was not kept.
+
+The decks save only the vectors that the measures read. On the first 161 runs of that tables deck this took 39.7 s against 41.4 s with every vector saved, run side by side, with equal measures.
+
+max_capacitance
+---------------
+
+Until commit a6ec4a0 max_capacitance came from a 13-point load ladder from a quarter to four times an estimate from ``drive_kohm``, 26 runs an arc at the largest input slew. It now starts from the screened slews at the largest input slew and the first and last grid load: the line through them gives the load where the slew reaches 1.5 ns, and a ladder of five loads from that guess / 1.2 to guess * 1.2 (10 runs an arc) brackets it. An output whose crossing falls outside that ladder gets the 13-point ladder as before. A restricted build at tt of the working tree just before commit a6ec4a0, with this search and the saved vectors of that commit (``dose-trace --jobs 8 build --corner tt``), found every cell's crossing within its narrow ladder and gave max_capacitance within 0.10% of the 13-point ladder's in the build of the same grids before it (mux2i_2 Y: 0.1339911 pF against 0.1338565 pF), with every table value equal (``dose-trace compare``).
 
 Run time
 --------
 
-``dose-trace bench`` prints the runs and core-seconds of the last build, where a core-second is the wall time of an ngspice process that has one core to itself. The table below is that of the build in the CI script, with 8 workers on 8 cores. Runs differ between corners because screening keeps fewer side states at the dose corners for fa_1.
+``dose-trace bench`` prints the runs and core-seconds of the last build, where a core-second is the wall time of an ngspice process that has one core to itself. The tables below come from the CI script on clean clones, with two workers on two cores (``taskset -c 0,1``): before, commit 7645af2, with three processes per cell and corner, side states chosen on both edges together, windows from the drive estimate, a 13-point max_capacitance ladder, and the grids of 57bf90d with fa_1 at 7 by 7; after, commit dd100c0, with one process, side states by run, screened windows, the narrow ladder and the thinned grids.
+
+Before, commit 7645af2:
 
 .. list-table::
    :header-rows: 1
@@ -95,53 +110,111 @@ Run time
      - tt_tid3 runs, core-s
      - Total core-s
    * - a21oi_1
-     - 978, 45.4
-     - 978, 46.3
-     - 978, 47.6
-     - 978, 49.0
-     - 188.3
+     - 978, 44.3
+     - 978, 47.1
+     - 978, 44.5
+     - 978, 45.1
+     - 181.0
    * - buf_8
-     - 244, 45.5
-     - 244, 46.5
-     - 244, 48.8
-     - 244, 48.5
-     - 189.3
+     - 244, 48.7
+     - 244, 48.4
+     - 244, 47.6
+     - 244, 48.2
+     - 192.8
    * - fa_1
-     - 1988, 405.1
-     - 1890, 395.0
-     - 1792, 365.5
-     - 1694, 361.0
-     - 1526.6
+     - 1,988, 425.3
+     - 1,890, 385.2
+     - 1,792, 371.8
+     - 1,694, 359.5
+     - 1,541.7
    * - inv_1
-     - 316, 16.6
+     - 316, 16.4
      - 316, 16.3
-     - 316, 17.7
-     - 316, 16.8
-     - 67.4
+     - 316, 16.4
+     - 316, 16.9
+     - 66.0
    * - mux2i_2
-     - 1878, 220.9
-     - 1878, 211.9
-     - 1878, 214.1
-     - 1878, 218.2
-     - 865.1
+     - 1,878, 199.2
+     - 1,878, 197.9
+     - 1,878, 203.6
+     - 1,878, 214.1
+     - 814.7
    * - nand2_1
-     - 632, 27.8
-     - 632, 27.5
-     - 632, 29.0
-     - 632, 28.4
-     - 112.7
+     - 632, 28.5
+     - 632, 27.2
+     - 632, 26.0
+     - 632, 25.6
+     - 107.2
    * - all
-     - 761.3
-     - 743.5
-     - 722.7
-     - 721.9
-     - 2949.4
+     - 6,036, 762.3
+     - 5,938, 722.0
+     - 5,840, 709.8
+     - 5,742, 709.4
+     - 2,903.5
+
+After, commit dd100c0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt runs, core-s
+     - tt_tid1 runs, core-s
+     - tt_tid2 runs, core-s
+     - tt_tid3 runs, core-s
+     - Total core-s
+   * - a21oi_1
+     - 812, 26.6
+     - 812, 27.2
+     - 812, 30.4
+     - 812, 33.5
+     - 117.7
+   * - buf_8
+     - 148, 26.0
+     - 148, 24.8
+     - 148, 24.9
+     - 148, 27.4
+     - 103.1
+   * - fa_1
+     - 1,422, 256.6
+     - 1,422, 244.8
+     - 1,350, 239.9
+     - 1,386, 254.9
+     - 996.3
+   * - inv_1
+     - 262, 7.5
+     - 262, 7.6
+     - 262, 7.4
+     - 262, 7.4
+     - 29.8
+   * - mux2i_2
+     - 1,426, 138.0
+     - 1,426, 130.8
+     - 1,426, 129.4
+     - 1,426, 129.8
+     - 527.9
+   * - nand2_1
+     - 524, 16.0
+     - 524, 16.6
+     - 524, 15.0
+     - 524, 15.3
+     - 62.9
+   * - all
+     - 4,594, 470.7
+     - 4,594, 451.7
+     - 4,522, 446.9
+     - 4,558, 468.3
+     - 1,837.7
+
+The runs fell from 23,556 to 18,268 and the core-seconds from 2,903 to 1,838, or from 48.4 to 30.6 core-minutes, 2% over the about 30 core-minutes that the architecture leaves the delay arcs (Budgets). A build of the same commit with six workers on six cores (``taskset -c 2-7 dose-trace --jobs 6 build``), run beside that CI script, took 1,780 core-seconds, or 29.7 core-minutes. Core-seconds of one build vary by about 20% between runs here, so the delay arcs sit at their budget, not under it, and signoff/pending lists the figure. Of fa_1's 256.6 core-seconds at tt in the CI run, the tables took 182 (1,146 runs), screening with pin capacitance 58 (186 runs) and the max_capacitance search 12 (90 runs), by the batch times of the build record. Each run's DC operating point costs about 34 ms on fa_1, half of them with dynamic gmin stepping (200 table runs cut to 1 ps took 10.3 s with 3.5 s of model loading).
+
+fa_1 and mux2i_2 cost most. Their arcs keep two side states in most runs, because the state with the larger delay is not the one with the larger slew at all five screening points, the SUM output of fa_1 and the S input of mux2i_2 have an arc in each sense, and a run of either cell takes longer than a run of the smaller cells (about 0.16 s on fa_1 and 0.09 s on mux2i_2 in the tables, against 0.014 s on inv_1).
+
+.ci/run on the clean clone of dd100c0 took 1,046 s (17.4 minutes) on two cores, with exit 0: ``env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=EMPTY PDK_ROOT=/opt/pdk PDK=sky130A CI=true taskset -c 0,1 bash .ci/run``, where EMPTY is an empty folder.
 
 Before fa_1 joined the build, it was timed alone at commit 3bb06a7, with eight-edge windows and reltol 1e-4, by ``dose-trace --cells config/fa_1-timing.toml build --corner tt``: 1,988 runs in 556.5 core-seconds. That commit's config/fa_1-timing.toml held the method of config/cells.toml and fa_1 alone.
 
-CI has two cores, so the build takes about 25 minutes of its 60, besides compiling, the tests, the mapping and sign-off. fa_1 and mux2i_2 cost most, because their inputs keep two side states wherever neither state was slowest at all five screening points, and because the SUM output of fa_1 and the S input of mux2i_2 have an arc in each sense.
-
-The five cells built before fa_1 took 2,260 core-seconds at commit 3bb06a7, with eight-edge windows and reltol 1e-4, and 1,423 core-seconds in the run above. The same five cells took 1,765 core-seconds at commit 2c279ee, whose run settings are those of ee0162d, so core-seconds vary by about 20% between runs on this machine.
+The five cells built before fa_1 took 2,260 core-seconds at commit 3bb06a7, with eight-edge windows and reltol 1e-4, and 1,423 core-seconds in the CI run of ee0162d. The same five cells took 1,765 core-seconds at commit 2c279ee, whose run settings are those of ee0162d, so core-seconds vary by about 20% between runs on this machine.
 
 Grid refinement and thinning
 ----------------------------

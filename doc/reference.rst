@@ -49,7 +49,7 @@ Characterisation
 
 config/cells.toml gives each cell's output functions, a rough pull resistance and, where needed, a rough inner delay, which size the run windows. The arcs follow from the functions: for every input and output, the side-input states under which the output follows the input, and the sense. Every state of every arc is screened at the four corners and the centre of the grid. Screening keeps side states for each run of a table point on its own, the run with the rising input and the run with the falling input: a state whose delay and slew are both the largest at all five points is characterised alone in that run, otherwise every state is, and each table keeps the largest value over the kept states at each point. Delay and slew are both judged because the state with the larger delay need not give the larger slew: on mux2i_2 at tt the A0 to Y fall transition at 1.5 ns and 0.5 fF is 231.6 ps from one state and 177.7 ps from the other, whose fall delay is the larger.
 
-Each table point takes two transient runs, one with a rising and one with a falling straight input ramp, and each run starts from its own DC operating point. An edge that follows an earlier edge in the same run starts from a different state, because an internal stack node left by the first edge settles through subthreshold current for far longer than the run. On a21oi_1 at tt_tid1 this made the A2 to Y rise delay at 60 ps and 1.86 fF 3.2% short of a run from the operating point, in the CI build of commit 3120a2c (characterisation notes, Edges from the operating point). Delays are taken 50% to 50% and slews 20% to 80% with slew_derate_from_library 1. The window of each run is the ramp plus 100 ps plus four times an estimated output edge, or eight times for the pin capacitance runs, whose charge keeps growing while the output settles. A cell whose inner stages are slow has an ``inner_delay_ps`` in config/cells.toml, and twice that is added to the window. A table run ends sooner where screening allows: after the ramp, 50 ps and twice the reach, where the reach is the largest delay plus slew of that run over the side states, as a line in load through the screening points at the first and at the last slew, the larger of the two lines. Every arc is screened for its reach, also one with a single side state. The maximum step is ``step_fraction`` times the estimated edge in either case, so a shorter window changes no step. A run whose output has not settled within 10% of its rail at the end of the window is an error.
+Each table point takes two transient runs, one with a rising and one with a falling straight input ramp, and each run starts from its own DC operating point. An edge that follows an earlier edge in the same run starts from a different state, because an internal stack node left by the first edge settles through subthreshold current for far longer than the run. On a21oi_1 at tt_tid1 this made the A2 to Y rise delay at 60 ps and 1.86 fF 3.2% short of a run from the operating point, in the CI build of commit 3120a2c (characterisation notes, Edges from the operating point). Delays are taken 50% to 50% and slews 20% to 80% with slew_derate_from_library 1. The window of each run is the ramp plus 100 ps plus four times an estimated output edge, or eight times for the pin capacitance runs, whose charge keeps growing while the output settles. A cell whose inner stages are slow has an ``inner_delay_ps`` in config/cells.toml, and twice that is added to the window. A table run ends sooner where screening allows: after the ramp, 50 ps and twice the reach. The reach is the largest delay plus slew of that run over the side states, bilinear in slew and load through the four corner screening points, and scaled up by the ratio at the centre point where the centre lies above that plane. Every arc is screened for its reach, also one with a single side state. The maximum step is ``step_fraction`` times the estimated edge in either case, so a shorter window changes no step. A run whose output has not settled within 10% of its rail at the end of the window is an error.
 
 .. list-table::
    :header-rows: 1
@@ -59,11 +59,11 @@ Each table point takes two transient runs, one with a rising and one with a fall
    * - input capacitance
      - charge delivered by the input's source over the edge, divided by the swing, for the rising and the falling edge, at 50 ps slew and the smallest load
    * - max_capacitance
-     - the load at which the slower output slew of any arc reaches 1.5 ns with a 1.5 ns input slew, by linear interpolation on a 13-point load ladder around an estimate
+     - the load at which the slower output slew of any arc (its first side state) reaches 1.5 ns with a 1.5 ns input slew, by linear interpolation on a ladder of five loads from a guess / 1.2 to a guess * 1.2; the guess is the least load at which the line through an arc's screened slews at the last input slew and the first and last load reaches 1.5 ns. An output whose crossing lies outside that ladder, or that has no guess, gets a 13-point ladder from a quarter to four times an estimate from its drive, which ``dose-trace grid`` always uses
    * - grid
      - 7 slews from 5 ps to 1.5 ns and 7 loads from 0.5 fF to the tt max_capacitance, both geometric, with points added by ``dose-trace refine``
 
-One ngspice process in pipe mode (``ngspice -p``) characterises one cell at one corner, so the models load once. The circuit deck is rendered from decks/combinational.sp and loaded with ``source``, and each stage is a batch of runs rendered from decks/runs.cmd and sent through the pipe: screening with pin capacitance, the max_capacitance search, then the tables, whose side states and windows follow from the screening measures. Each batch ends with ``echo dose-trace answered batch N``, and dose-trace reads ngspice's output, stdout and stderr in one pipe, up to that line. Output that ends first, the answer of another batch, or more lines than a count allowed for the batch (2,000 plus 400 a run) fails the job, and a process that dies fails it with its exit status. The run folder build/runs/characterise/CORNER/CELL holds cell.sp (the circuit), cell.cmd (every command sent, starting with ``source cell.sp``) and cell.out (everything ngspice printed), and ``ngspice -p < cell.cmd`` in that folder replays the session. A fixed pool of workers runs these jobs, one run folder a job and one thread an ngspice process, and each job empties its run folder before it starts. No run has a time-out, and every search has a count limit. Every number in a deck is printed with seven significant digits.
+One ngspice process in pipe mode (``ngspice -p``) characterises one cell at one corner, so the models load once. The circuit deck is rendered from decks/combinational.sp, saves only the vectors that the measures read (``.save``), and is loaded with ``source``, and each stage is a batch of runs rendered from decks/runs.cmd and sent through the pipe: screening with pin capacitance, the max_capacitance search, then the tables, whose side states and windows follow from the screening measures. Each batch ends with ``echo dose-trace answered batch N``, and dose-trace reads ngspice's output, stdout and stderr in one pipe, up to that line. Output that ends first, the answer of another batch, or more lines than a count allowed for the batch (2,000 plus 400 a run) fails the job, and a process that dies fails it with its exit status. The run folder build/runs/characterise/CORNER/CELL holds cell.sp (the circuit), cell.cmd (every command sent, starting with ``source cell.sp``) and cell.out (everything ngspice printed), and ``ngspice -p < cell.cmd`` in that folder replays the session. A fixed pool of workers runs these jobs, one run folder a job and one thread an ngspice process, and each job empties its run folder before it starts. No run has a time-out, and every search has a count limit. Every number in a deck is printed with seven significant digits.
 
 A run that fails, a measure that does not trigger and an output that does not settle are errors of the job. A measure that did not trigger is reported with the run's window and the output's level at its end, so a window that ended before the edge is told apart from an output that arrived and was missed. A failed job fails the build, which writes its record but no Liberty file. A cell whose model misses is left out with exit 0 only while signoff/pending lists it by name (``dose-trace:liberty:CELL/CORNER/present``) with its measured error, and a corner where no cell passed is an error unless the list holds ``dose-trace:liberty:CORNER/present``.
 
