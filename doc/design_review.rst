@@ -115,5 +115,5 @@ Cases from trying the build
      - ``procedure::combinational::tests::slowest_state_in_either_order`` (a state with the larger delay everywhere and the smaller slew at one point keeps both states, in either order).
    * - 4
      - A dying ngspice process, or one whose output ends or answers the wrong batch, must fail its job rather than give a value, now that one process runs every stage of a cell.
-     - The pipe session reads up to a numbered answer line per batch, fails on the end of the output, another batch's answer or a line count past the batch's limit, and reports the exit status with the deck, the command file and the log.
-     - ``spice::session::tests`` (truncated and garbled answers); ``build_flow::ngspice_dying_mid_cell_fails_its_job_with_its_log`` (a fake ngspice that hands the first two batches to the real one and then kills itself).
+     - The pipe session reads up to a numbered answer line per batch, fails on the end of the output, another batch's answer or a line count past the batch's limit, stops a process that is still running after such an answer, and reports the exit status with the deck, the command file and the log.
+     - ``spice::session::tests`` (truncated and garbled answers); ``build_flow::ngspice_dying_mid_cell_fails_its_job_with_its_log`` (a fake ngspice that hands the first two batches to the real one and then kills itself); ``build_flow::ngspice_printing_without_end_fails_by_its_line_count`` (a fake that prints one line without end and is stopped). A process that hangs without printing is not caught, because no stop condition is a time-out.

@@ -63,7 +63,7 @@ Each table point takes two transient runs, one with a rising and one with a fall
    * - grid
      - 7 slews from 5 ps to 1.5 ns and 7 loads from 0.5 fF to the tt max_capacitance, both geometric, with points added by ``dose-trace refine``
 
-One ngspice process in pipe mode (``ngspice -p``) characterises one cell at one corner, so the models load once. The circuit deck is rendered from decks/combinational.sp, saves only the vectors that the measures read (``.save``), and is loaded with ``source``, and each stage is a batch of runs rendered from decks/runs.cmd and sent through the pipe: screening with pin capacitance, the max_capacitance search, then the tables, whose side states and windows follow from the screening measures. Each batch ends with ``echo dose-trace answered batch N``, and dose-trace reads ngspice's output, stdout and stderr in one pipe, up to that line. Output that ends first, the answer of another batch, or more lines than a count allowed for the batch (2,000 plus 400 a run) fails the job, and a process that dies fails it with its exit status. The run folder build/runs/characterise/CORNER/CELL holds cell.sp (the circuit), cell.cmd (every command sent, starting with ``source cell.sp``) and cell.out (everything ngspice printed), and ``ngspice -p < cell.cmd`` in that folder replays the session. A fixed pool of workers runs these jobs, one run folder a job and one thread an ngspice process, and each job empties its run folder before it starts. No run has a time-out, and every search has a count limit. Every number in a deck is printed with seven significant digits.
+One ngspice process in pipe mode (``ngspice -p``) characterises one cell at one corner, so the models load once. The circuit deck is rendered from decks/combinational.sp, saves only the vectors that the measures read (``.save``), and is loaded with ``source``, and each stage is a batch of runs rendered from decks/runs.cmd and sent through the pipe: screening with pin capacitance, the max_capacitance search, then the tables, whose side states and windows follow from the screening measures. Each batch ends with ``echo dose-trace answered batch N``, and dose-trace reads ngspice's output, stdout and stderr in one pipe, up to that line. Output that ends first, the answer of another batch, or more lines than a count allowed for the batch (2,000 plus 400 a run) fails the job, a process still running then is stopped, and a process that dies fails the job with its exit status. A process that hangs without printing is waited for, because no stop condition is a time-out. The run folder build/runs/characterise/CORNER/CELL holds cell.sp (the circuit), cell.cmd (every command sent, starting with ``source cell.sp``) and cell.out (everything ngspice printed), and ``ngspice -p < cell.cmd`` in that folder replays the session. A fixed pool of workers runs these jobs, one run folder a job and one thread an ngspice process, and each job empties its run folder before it starts. No run has a time-out, and every search has a count limit. Every number in a deck is printed with seven significant digits.
 
 A run that fails, a measure that does not trigger and an output that does not settle are errors of the job. A measure that did not trigger is reported with the run's window and the output's level at its end, so a window that ended before the edge is told apart from an output that arrived and was missed. A failed job fails the build, which writes its record but no Liberty file. A cell whose model misses is left out with exit 0 only while signoff/pending lists it by name (``dose-trace:liberty:CELL/CORNER/present``) with its measured error, and a corner where no cell passed is an error unless the list holds ``dose-trace:liberty:CORNER/present``.
 

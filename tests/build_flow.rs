@@ -161,6 +161,14 @@ fn ngspice_dying_mid_cell_fails_its_job_with_its_log() {
 }
 
 #[test]
+fn ngspice_printing_without_end_fails_by_its_line_count() {
+    let mut tree = Tree::new("prints_without_end", "cells_inv_nand.toml");
+    tree.fake_ngspice("ngspice_prints_without_end");
+    fails(&tree.run(&["build", "--cell", INV]), &["FAILED", "printed 2000 lines without answering batch 1", "ngspice was stopped"]);
+    assert!(tree.libraries("build/restricted/lib").is_empty());
+}
+
+#[test]
 fn function_naming_a_stranger_fails_the_build() {
     let tree = Tree::new("stranger", "cells_stranger.toml");
     fails(&tree.run(&["build"]), &["names B, which is no input of the cell", "FAILED"]);

@@ -143,6 +143,10 @@ impl Session {
         let answer = std::thread::scope(|scope| {
             let writer = scope.spawn(|| input.write_all(text.as_bytes()).and_then(|()| input.flush()));
             let answer = read_answer(&mut self.output, batch, most, &mut self.log);
+            // a process still running after a wrong answer is stopped, so the writer cannot block
+            if answer.as_ref().is_err_and(|error| error.downcast_ref::<Ended>().is_none()) {
+                let _ = self.child.kill();
+            }
             let written = writer.join().expect("the pipe writer does not panic");
             match (answer, written) {
                 (Ok(answer), Ok(())) => Ok(answer),
