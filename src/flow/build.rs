@@ -50,6 +50,8 @@ pub fn build(project: &Project, cells: &[String], corners: &[String], workers: u
         size.insert(cell.clone(), bytes);
     }
     jobs.sort_by_key(|(cell, _)| std::cmp::Reverse(size[cell]));
+    // the code that runs is the tree's at the start
+    let commit = record::commit(&project.root).ok();
     let results = pool(jobs, workers, |(cell, corner)| {
         let mut record = Record::default();
         let result = grid_of(&grids, cell).and_then(|grid| project.setup(cell, corner, grid, "characterise")).and_then(|setup| {
@@ -66,7 +68,7 @@ pub fn build(project: &Project, cells: &[String], corners: &[String], workers: u
     let mut libraries: BTreeMap<String, Vec<Cell>> = corners.iter().map(|corner| (corner.clone(), base.remove(corner).unwrap_or_default())).collect();
     let mut record = BuildRecord {
         id: record::build_id(),
-        commit: record::commit(&project.root).ok(),
+        commit,
         workers,
         cores: std::thread::available_parallelism().map_or(1, |count| count.get()),
         restricted,

@@ -28,6 +28,8 @@ pub struct Session {
     batches: usize,
     started: Instant,
     place: String,
+    /// killed here after a wrong answer
+    stopped: bool,
 }
 
 /// the output ended
@@ -102,6 +104,7 @@ impl Session {
             batches: 0,
             started: Instant::now(),
             place,
+            stopped: false,
         };
         session.input = session.child.stdin.take();
         let load = format!("source {stem}.sp\n");
@@ -114,6 +117,10 @@ impl Session {
         // a process whose output ended is on its way out, so it is waited for
         let ended = error.downcast_ref::<Ended>().is_some();
         let status = match self.child.try_wait() {
+            _ if self.stopped => match self.child.wait() {
+                Ok(status) => format!("ngspice was stopped ({status})"),
+                Err(_) => "ngspice could not be stopped".to_string(),
+            },
             Ok(Some(status)) => format!("ngspice exited with {status}"),
             _ if ended => match self.child.wait() {
                 Ok(status) => format!("ngspice exited with {status}"),
@@ -146,6 +153,7 @@ impl Session {
             // a process still running after a wrong answer is stopped, so the writer cannot block
             if answer.as_ref().is_err_and(|error| error.downcast_ref::<Ended>().is_none()) {
                 let _ = self.child.kill();
+                self.stopped = true;
             }
             let written = writer.join().expect("the pipe writer does not panic");
             match (answer, written) {
