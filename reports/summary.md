@@ -1,10 +1,10 @@
 # Summary
 
-The figures below come from `cargo run --release -- build`, `cargo run --release -- synth` and `signoff run signoff/dose-trace.toml` on commit ee0162d1512c, and were written by `cargo run --release -- report`. The sign-off verdict of that run was OPEN.
+The figures below come from `cargo run --release -- build`, `cargo run --release -- synth` and `signoff run signoff/dose-trace.toml` on commit 8b19799dba5c (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was OPEN.
 
 Arc errors are signoff's arcs items: the table against fresh ngspice runs at one grid point and one point between grid points for each arc and edge. An error is how far the table lies outside the span of ngspice values over the side states tried, so a value inside the span counts as zero. On the grid the table and signoff's run simulate the same point, so an on-grid error comes from how the two runs simulate and measure, not from interpolation.
 
-The median error of the zero-dose corner tt against the kit's tt_025C_1v80 tables is 7.70% (bound 10%). The dose corners are not compared with the kit.
+The median error of the zero-dose corner tt against the kit's tt_025C_1v80 tables is 7.16% (bound 10%). The dose corners are not compared with the kit.
 
 ## Yosys mapping
 
@@ -31,8 +31,8 @@ Cells: a21oi_1, buf_8, fa_1, inv_1, mux2i_2, nand2_1.
 
 | Points | Items | Worst arc error | Item |
 |---|---|---|---|
-| on the grid | 80 | -0.67% (-0.42 ps) | sky130_fd_sc_hd__inv_1/tt/slew/A-Y/rise |
-| between grid points | 80 | -1.84% (-6.70 ps) | sky130_fd_sc_hd__fa_1/tt/delay/CIN-COUT/rise/between |
+| on the grid | 92 | -0.55% (-0.68 ps) | sky130_fd_sc_hd__a21oi_1/tt/slew/A1-Y/rise |
+| between grid points | 80 | -1.18% (-0.52 ps) | sky130_fd_sc_hd__inv_1/tt/slew/A-Y/fall/between |
 
 ## tt_tid1
 
@@ -48,8 +48,8 @@ Cells: a21oi_1, buf_8, fa_1, inv_1, mux2i_2, nand2_1.
 
 | Points | Items | Worst arc error | Item |
 |---|---|---|---|
-| on the grid | 80 | -0.59% (-1.45 ps) | sky130_fd_sc_hd__inv_1/tt_tid1/slew/A-Y/rise |
-| between grid points | 80 | -2.53% (-4.19 ps) | sky130_fd_sc_hd__inv_1/tt_tid1/delay/A-Y/fall/between |
+| on the grid | 86 | +64.14% (+0.16 ps) | sky130_fd_sc_hd__nand2_1/tt_tid1/delay/A-Y/fall |
+| between grid points | 80 | -1.32% (-1.95 ps) | sky130_fd_sc_hd__nand2_1/tt_tid1/slew/A-Y/rise/between |
 
 ## tt_tid2
 
@@ -65,8 +65,8 @@ Cells: a21oi_1, buf_8, fa_1, inv_1, mux2i_2, nand2_1.
 
 | Points | Items | Worst arc error | Item |
 |---|---|---|---|
-| on the grid | 80 | +1.39% (+0.17 ps) | sky130_fd_sc_hd__nand2_1/tt_tid2/delay/A-Y/fall |
-| between grid points | 80 | -2.87% (-1.36 ps) | sky130_fd_sc_hd__a21oi_1/tt_tid2/delay/A2-Y/fall/between |
+| on the grid | 86 | +0.82% (+0.17 ps) | sky130_fd_sc_hd__nand2_1/tt_tid2/delay/B-Y/fall |
+| between grid points | 80 | +2.80% (+1.10 ps) | sky130_fd_sc_hd__inv_1/tt_tid2/slew/A-Y/fall/between |
 
 ## tt_tid3
 
@@ -82,6 +82,6 @@ Cells: a21oi_1, buf_8, fa_1, inv_1, mux2i_2, nand2_1.
 
 | Points | Items | Worst arc error | Item |
 |---|---|---|---|
-| on the grid | 80 | +0.86% (+0.28 ps) | sky130_fd_sc_hd__inv_1/tt_tid3/delay/A-Y/fall |
-| between grid points | 80 | -2.10% (-2.28 ps) | sky130_fd_sc_hd__a21oi_1/tt_tid3/delay/A2-Y/fall/between |
+| on the grid | 86 | -0.53% (-0.22 ps) | sky130_fd_sc_hd__inv_1/tt_tid3/slew/A-Y/fall |
+| between grid points | 80 | +2.99% (+0.73 ps) | sky130_fd_sc_hd__inv_1/tt_tid3/slew/A-Y/fall/between |
 
