@@ -58,7 +58,7 @@ Every number in a deck has at most seven significant digits and no trailing zero
 
 The one-ulp supply did not move that point by itself, because runs in one ngspice process are not independent. Each run's DC operating point starts from the solution that the run before it left, and in the state A = 1, CIN = 0 two internal PMOS stack nodes of fa_1 (a_1163_413 and a_208_413) conduct so little that the solver accepts 0.72 V or 1.8 V for them. Run alone, the point gives 110.04 ps with either supply line. Run after the 98 runs that precede it in the tables deck of 1e30397 (lines 3029 to 4118 of build/runs/characterise/tt/sky130_fd_sc_hd__fa_1/tables.sp), it gives 113.44 ps with ``1.800000e0`` and 110.04 ps with ``1.8``, and the two operating points differ only at those two nodes. A table value can therefore depend on the runs before it in its process. The effect has been seen on fa_1 at tt only, and no fix is in place yet. fa_1's operating points often need ngspice's dynamic gmin stepping (its log says so), which may be where the earlier solution enters.
 
-ngspice's ``reset`` before a run rebuilds the circuit from the parsed deck, and in the chain above it gave 110.04 ps with ``1.800000e0`` too. It costs about 33 ms a run on fa_1 (99 resets added 3.2 s to a 25.1 s deck) and 7 ms on inv_1 (200 resets, 1.4 s), about 18% of a fa_1 run and a third of an inv_1 run at commit a6ec4a0 (model loading left out), so it was measured and not adopted. One process per cell and corner keeps each run's predecessor as it was, except at the first run of each batch, and the build of the one-process code wrote the same Liberty files as the three-process build (One process per cell and corner), but the dependence itself stays open.
+ngspice's ``reset`` before a run rebuilds the circuit from the parsed deck, and in the chain above it gave 110.04 ps with ``1.800000e0`` too. In scratch runs with ``ngspice -b``, one process at a time, it cost about 33 ms a run on fa_1 (99 resets added 3.2 s to the 25.1 s chain deck) and 7 ms on inv_1 (200 resets added 1.4 s to loading its circuit at tt), about 18% of a fa_1 run and a third of an inv_1 run at commit a6ec4a0 (model loading left out), so it was measured and not adopted. One process per cell and corner keeps each run's predecessor as it was, except at the first run of each batch, and the build of the one-process code wrote the same Liberty files as the three-process build (One process per cell and corner), but the dependence itself stays open.
 
 One process per cell and corner
 -------------------------------
@@ -82,11 +82,11 @@ Run windows
 
 A run ends four estimated output edges after the input ramp and 100 ps, or eight for the pin capacitance runs, because the pin charge keeps growing while the output settles. A run whose output is not within 10% of its rail at the end is an error, so a window that is too short fails the build and never gives a value. At commit 3bb06a7 every run had eight edges. A build of tt_tid3 from that commit with the factor changed to four (``dose-trace build --corner tt_tid3``) gave the same delay and slew tables to the last printed digit for the five cells built then, while the fall capacitance of some pins was up to 1.7% lower, so the capacitance runs kept eight. With four edges, fa_1 failed at commit 3b65668, because its output had not crossed 50% by the end of some screening runs. Its COUT fall from A takes about 400 ps at the smallest load, far more than its output stage suggests. It has ``inner_delay_ps = 400``, which adds 800 ps to its windows.
 
-A table run ends two reaches after the ramp and 50 ps, where the reach is the run's largest delay plus slew over the side states, bilinear in slew and load through the corner screening points and scaled up where the centre point lies above that plane, or at the planned window if that is sooner. Every arc is screened for it, also an arc with one side state, at ten runs an arc. The maximum step stays ``step_fraction`` times the estimated edge, so only the quiet end of a run gets shorter. The tables deck of fa_1 at tt from the CI build of 7645af2 (1,568 runs) was run with each run's window cut by its own measured delay and slew, one process at a time. With two reaches and 50 ps it gave all 3,136 delays and slews equal to the last printed digit, every output within 0.0152 V of its rail at the end (the check allows 0.18 V), and took 216 s, against 289 s with three reaches and 100 ps, run beside it, and 356 s for the deck as built, run earlier on a busier machine.
+A table run ends two reaches after the ramp and 50 ps, where the reach is the run's largest delay plus slew over the side states, bilinear in slew and load through the corner screening points and scaled up where the centre point lies above that plane, or at the planned window if that is sooner. Every arc is screened for it, also an arc with one side state, at ten runs an arc. The maximum step stays ``step_fraction`` times the estimated edge, so only the quiet end of a run gets shorter. The tables deck of fa_1 at tt from the CI build of 7645af2 (1,568 runs) was run in scratch runs with ``ngspice -b``, each run's window cut by its own measured delay and slew, one process at a time. With two reaches and 50 ps it gave all 3,136 delays and slews equal to the last printed digit, every output within 0.0152 V of its rail at the end (the check allows 0.18 V), and took 216 s, against 289 s with three reaches and 100 ps, run beside it, and 356 s for the deck as built, run earlier on a busier machine.
 
 Shorter windows save less than their length suggests, which fits a quiet stretch of a run needing fewer Newton iterations a step than the edge itself; that was not measured. A trial that screened fa_1 without its inner delay and ran again, with it, only the runs that did not settle (9 of 180 at tt) took 259 core-seconds for fa_1 at tt against 248 without it, and was not kept.
 
-The decks save only the vectors that the measures read. On the first 161 runs of that tables deck this took 39.7 s against 41.4 s with every vector saved, run side by side, with equal measures.
+The decks save only the vectors that the measures read. On the first 161 runs of that tables deck, in scratch runs with ``ngspice -b``, this took 39.7 s against 41.4 s with every vector saved, run side by side, with equal measures.
 
 max_capacitance
 ---------------
@@ -206,7 +206,7 @@ After, commit dd100c0:
      - 4,558, 468.3
      - 1,837.7
 
-The runs fell from 23,556 to 18,268 and the core-seconds from 2,903 to 1,838, or from 48.4 to 30.6 core-minutes, 2% over the about 30 core-minutes that the architecture leaves the delay arcs (Budgets). A build of the same commit with six workers on six cores (``taskset -c 2-7 dose-trace --jobs 6 build``), run beside that CI script, took 1,780 core-seconds, or 29.7 core-minutes. Core-seconds of one build vary by about 20% between runs here, so the delay arcs sit at their budget, not under it, and signoff/pending lists the figure. Of fa_1's 256.6 core-seconds at tt in the CI run, the tables took 182 (1,146 runs), screening with pin capacitance 58 (186 runs) and the max_capacitance search 12 (90 runs), by the batch times of the build record. Each run's DC operating point costs about 34 ms on fa_1, half of them with dynamic gmin stepping (200 table runs cut to 1 ps took 10.3 s with 3.5 s of model loading).
+The runs fell from 23,556 to 18,268 and the core-seconds from 2,903 to 1,838, or from 48.4 to 30.6 core-minutes, 2% over the about 30 core-minutes that the architecture leaves the delay arcs (Budgets). A build of the same commit with six workers on six cores (``taskset -c 2-7 dose-trace --jobs 6 build``), run beside that CI script, took 1,780 core-seconds, or 29.7 core-minutes. Core-seconds of one build vary by about 20% between runs here, so the delay arcs sit at their budget, not under it, and signoff/pending lists the figure. Of fa_1's 256.6 core-seconds at tt in the CI run, the tables took 182 (1,146 runs), screening with pin capacitance 58 (186 runs) and the max_capacitance search 12 (90 runs), by the batch times of the build record. Each run's DC operating point costs about 34 ms on fa_1, half of them with dynamic gmin stepping (in a scratch run, ``ngspice -p`` on the first 200 table runs of fa_1 at tt from the six-worker build of dd100c0, each cut to 1 ps and without measures, took 10.3 s with about 3.5 s of model loading).
 
 fa_1 and mux2i_2 cost most. Their arcs keep two side states in most runs, because the state with the larger delay is not the one with the larger slew at all five screening points, the SUM output of fa_1 and the S input of mux2i_2 have an arc in each sense, and a run of either cell takes longer than a run of the smaller cells (about 0.16 s on fa_1 and 0.09 s on mux2i_2 in the tables, against 0.014 s on inv_1).
 
@@ -261,4 +261,4 @@ Between grid points a table value differs from signoff's ngspice run by the inte
      - 10 by 12
      - 0.95
 
-Most points of the 12-point axes stay because of a few steep regions. On inv_1 at tt, dropping the second load would leave the fall delay at 1.5 ns slew and 1.28 fF interpolated at 3.8 ps against 6.4 ps simulated, where the output falls before the slow input reaches 50%, and dropping one slew of the middle of the axis misses by 1.0 to 1.6 times the aim at the smallest loads.
+Most points of the 12-point axes stay because of a few steep regions. By a scratch script (not kept in the project) that interpolated the tt library of that build with single points left out, on inv_1 at tt dropping the second load would leave the fall delay at 1.5 ns slew and 1.28 fF interpolated at 3.8 ps against 6.4 ps simulated, where the output falls before the slow input reaches 50%, and dropping one slew of the middle of the axis misses by 1.0 to 1.6 times the aim at the smallest loads.

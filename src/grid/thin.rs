@@ -99,11 +99,8 @@ pub fn thin(output: &Output) -> Result<(Vec<usize>, Vec<usize>)> {
 pub fn thin_grids(project: &Project, cells: &[String], out: &Path) -> Result<()> {
     let mut grids = read_grids(out)?;
     let corners: Vec<String> = project.corners.iter().map(|corner| corner.name.clone()).collect();
-    let record = BuildRecord::read(&project.build)?;
-    if record.restricted {
-        bail!("thinning needs a full build, and build/characterisation.json is of a restricted one");
-    }
-    record.complete()?;
+    // a whole, full and passing build
+    BuildRecord::read(&project.build)?.complete().context("thinning needs the tables of a full build")?;
     let mut libraries = BTreeMap::new();
     for corner in &corners {
         let path = library_file(&project.build, corner);
