@@ -52,6 +52,8 @@ fn sample() -> Library {
         outputs: vec![OutputPin {
             name: "Y".into(),
             function: "!A".into(),
+            three_state: None,
+            capacitance: None,
             max_capacitance: 1.81284e-13,
             timing: vec![arc("A", TimingSense::NegativeUnate, 0)],
         }],
@@ -67,6 +69,8 @@ fn sample() -> Library {
         outputs: vec![OutputPin {
             name: "Y".into(),
             function: "(!A1&!B1) | (!A2&!B1)".into(),
+            three_state: None,
+            capacitance: None,
             max_capacitance: 1.20e-13,
             timing: vec![
                 arc("A1", TimingSense::NegativeUnate, 1),

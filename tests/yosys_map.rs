@@ -52,6 +52,8 @@ fn cell(name: &str, area: f64, inputs: &[&str], function: &str, sense: TimingSen
         outputs: vec![OutputPin {
             name: "Y".into(),
             function: function.into(),
+            three_state: None,
+            capacitance: None,
             max_capacitance: 1.8e-13,
             timing: inputs.iter().map(|pin| arc(pin, sense, delay)).collect(),
         }],

@@ -1,9 +1,9 @@
 use std::collections::BTreeMap;
 
-use anyhow::{Result, bail};
+use anyhow::{Context, Result, bail};
 
 use super::Expression;
-use crate::liberty::model::TimingSense;
+use crate::liberty::model::{TimingSense, TimingType};
 
 /// sensitising side states
 #[derive(Debug, Clone, PartialEq)]
@@ -11,16 +11,43 @@ pub struct ArcStates {
     pub input: String,
     pub output: String,
     pub sense: TimingSense,
+    pub kind: TimingType,
+    /// Side states, each giving both output edges of a combinational arc. A three-state arc has
+    /// one empty state here, and its side states in `levels`.
     pub states: Vec<BTreeMap<String, bool>>,
+    /// three-state arcs: the side state under which the output is high while driven, and the one
+    /// under which it is low
+    pub levels: Option<[BTreeMap<String, bool>; 2]>,
 }
 
-/// arcs from the truth table
-pub fn derive_arcs(output: &str, function: &str, inputs: &[String]) -> Result<Vec<ArcStates>> {
-    let expression = Expression::parse(function)?;
+fn check_pins(output: &str, what: &str, expression: &Expression, inputs: &[String]) -> Result<()> {
     for pin in expression.pins() {
         if !inputs.contains(&pin) {
-            bail!("function of {output} names {pin}, which is no input of the cell");
+            bail!("{what} of {output} names {pin}, which is no input of the cell");
         }
+    }
+    Ok(())
+}
+
+/// every assignment of the pins
+fn assignments(pins: &[&String]) -> Vec<BTreeMap<String, bool>> {
+    (0..(1usize << pins.len()))
+        .map(|code| pins.iter().enumerate().map(|(bit, pin)| ((*pin).clone(), code >> (pins.len() - 1 - bit) & 1 == 1)).collect())
+        .collect()
+}
+
+/// Combinational arcs from the truth table. Where the output has a three_state condition, only
+/// side states that leave it driven count.
+pub fn derive_arcs(output: &str, function: &str, inputs: &[String]) -> Result<Vec<ArcStates>> {
+    derive_driven_arcs(output, function, None, inputs)
+}
+
+pub fn derive_driven_arcs(output: &str, function: &str, three_state: Option<&str>, inputs: &[String]) -> Result<Vec<ArcStates>> {
+    let expression = Expression::parse(function)?;
+    check_pins(output, "function", &expression, inputs)?;
+    let condition = three_state.map(Expression::parse).transpose()?;
+    if let Some(condition) = &condition {
+        check_pins(output, "three_state", condition, inputs)?;
     }
     let mut arcs = Vec::new();
     for input in inputs {
@@ -31,9 +58,17 @@ pub fn derive_arcs(output: &str, function: &str, inputs: &[String]) -> Result<Ve
                 sides.iter().enumerate().map(|(bit, pin)| ((*pin).clone(), code >> (sides.len() - 1 - bit) & 1 == 1)).collect();
             levels.insert(input.clone(), false);
             let low = expression.eval(&levels)?;
+            let floats_low = match &condition {
+                Some(condition) => condition.eval(&levels)?,
+                None => false,
+            };
             levels.insert(input.clone(), true);
             let high = expression.eval(&levels)?;
-            if low == high {
+            let floats_high = match &condition {
+                Some(condition) => condition.eval(&levels)?,
+                None => false,
+            };
+            if low == high || floats_low || floats_high {
                 continue;
             }
             levels.remove(input);
@@ -41,7 +76,71 @@ pub fn derive_arcs(output: &str, function: &str, inputs: &[String]) -> Result<Ve
             by_sense.entry(sense).or_default().push(levels);
         }
         for (sense, states) in by_sense {
-            arcs.push(ArcStates { input: input.clone(), output: output.to_string(), sense, states });
+            arcs.push(ArcStates { input: input.clone(), output: output.to_string(), sense, kind: TimingType::Combinational, states, levels: None });
+        }
+    }
+    Ok(arcs)
+}
+
+/// Enable and disable arcs of a three-state output, from each input of its condition. The
+/// enabling edge gives the enable arc's sense (negative_unate where the input falls to drive the
+/// output), and the disable arc has the other sense, as Liberty reads them. The function must not
+/// depend on such an input, and each output level must come from one side state.
+pub fn derive_three_state_arcs(output: &str, function: &str, three_state: &str, inputs: &[String]) -> Result<Vec<ArcStates>> {
+    let expression = Expression::parse(function)?;
+    check_pins(output, "function", &expression, inputs)?;
+    let condition = Expression::parse(three_state)?;
+    check_pins(output, "three_state", &condition, inputs)?;
+    let mut arcs = Vec::new();
+    for input in condition.pins() {
+        let sides: Vec<&String> = inputs.iter().filter(|other| **other != input).collect();
+        // (level, state) where the input's edge turns the output between floating and driven
+        let mut driven: Vec<(bool, BTreeMap<String, bool>)> = Vec::new();
+        let mut enabling: Option<bool> = None;
+        for mut state in assignments(&sides) {
+            state.insert(input.clone(), false);
+            let (floats_low, level_low) = (condition.eval(&state)?, expression.eval(&state)?);
+            state.insert(input.clone(), true);
+            let (floats_high, level_high) = (condition.eval(&state)?, expression.eval(&state)?);
+            if floats_low == floats_high {
+                continue;
+            }
+            if level_low != level_high {
+                bail!("{output}: its function depends on {input}, which also turns it off, and such an arc is not derived");
+            }
+            // the edge that drives the output: a rise where it floats with the input low
+            let rise = floats_low;
+            if enabling.is_some_and(|known| known != rise) {
+                bail!("{output}: {input} enables it on a rising edge in one side state and a falling one in another");
+            }
+            enabling = Some(rise);
+            state.remove(&input);
+            driven.push((level_low, state));
+        }
+        let Some(rise) = enabling else { continue };
+        let pick = |level: bool| -> Result<BTreeMap<String, bool>> {
+            let mut found = driven.iter().filter(|(known, _)| *known == level).map(|(_, state)| state.clone());
+            let first = found.next().with_context(|| format!("{output} is never {} while {input} drives it", if level { "high" } else { "low" }))?;
+            if found.next().is_some() {
+                bail!("{output}: more than one side state drives it {} under {input}, and three-state arcs take one", if level { "high" } else { "low" });
+            }
+            Ok(first)
+        };
+        let levels = [pick(true)?, pick(false)?];
+        let (enable, disable) = if rise {
+            (TimingSense::PositiveUnate, TimingSense::NegativeUnate)
+        } else {
+            (TimingSense::NegativeUnate, TimingSense::PositiveUnate)
+        };
+        for (kind, sense) in [(TimingType::ThreeStateEnable, enable), (TimingType::ThreeStateDisable, disable)] {
+            arcs.push(ArcStates {
+                input: input.clone(),
+                output: output.to_string(),
+                sense,
+                kind,
+                states: vec![BTreeMap::new()],
+                levels: Some(levels.clone()),
+            });
         }
     }
     Ok(arcs)
@@ -96,6 +195,38 @@ mod tests {
         assert_eq!(sum.len(), 6);
         let carry = derive_arcs("COUT", "(A&B) | (A&CIN) | (B&CIN)", &names(&["A", "B", "CIN"])).unwrap();
         assert!(carry.iter().all(|arc| arc.sense == TimingSense::PositiveUnate && arc.states.len() == 2));
+    }
+
+    #[test]
+    fn three_state_arcs_of_an_inverted_enable() {
+        let inputs = names(&["A", "TE_B"]);
+        let driven = derive_driven_arcs("Z", "A", Some("TE_B"), &inputs).unwrap();
+        assert_eq!(driven.len(), 1);
+        assert_eq!((driven[0].input.as_str(), driven[0].sense, driven[0].kind), ("A", TimingSense::PositiveUnate, TimingType::Combinational));
+        assert_eq!(driven[0].states, vec![state(&[("TE_B", false)])]);
+        let arcs = derive_three_state_arcs("Z", "A", "TE_B", &inputs).unwrap();
+        assert_eq!(arcs.len(), 2);
+        assert_eq!((arcs[0].kind, arcs[0].sense), (TimingType::ThreeStateEnable, TimingSense::NegativeUnate));
+        assert_eq!((arcs[1].kind, arcs[1].sense), (TimingType::ThreeStateDisable, TimingSense::PositiveUnate));
+        for arc in &arcs {
+            assert_eq!(arc.input, "TE_B");
+            assert_eq!(arc.levels, Some([state(&[("A", true)]), state(&[("A", false)])]));
+        }
+        // an active-high enable turns both senses round
+        let high = derive_three_state_arcs("Z", "A", "!TE", &names(&["A", "TE"])).unwrap();
+        assert_eq!((high[0].sense, high[1].sense), (TimingSense::PositiveUnate, TimingSense::NegativeUnate));
+    }
+
+    #[test]
+    fn three_state_conditions_that_fail() {
+        let inputs = names(&["A", "TE_B"]);
+        assert!(derive_three_state_arcs("Z", "A", "TE_B &", &inputs).is_err());
+        assert!(derive_three_state_arcs("Z", "A", "EN", &inputs).unwrap_err().to_string().contains("names EN"));
+        assert!(derive_driven_arcs("Z", "A", Some("(TE_B"), &inputs).is_err());
+        // the function depends on the pin that turns the output off
+        assert!(derive_three_state_arcs("Z", "A & TE_B", "TE_B", &inputs).is_err());
+        // two side states drive the output high
+        assert!(derive_three_state_arcs("Z", "A | B", "TE_B", &names(&["A", "B", "TE_B"])).is_err());
     }
 
     #[test]

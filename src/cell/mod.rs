@@ -7,7 +7,7 @@ use serde::Deserialize;
 pub mod arcs;
 pub mod function;
 
-pub use arcs::{ArcStates, derive_arcs};
+pub use arcs::{ArcStates, derive_arcs, derive_driven_arcs, derive_three_state_arcs};
 pub use function::Expression;
 
 #[derive(Debug, Clone, Deserialize)]
@@ -32,6 +32,11 @@ pub struct CellEntry {
     /// slow inner stages
     #[serde(default)]
     pub inner_delay_ps: f64,
+    /// output pin to its three_state condition, under which it floats
+    #[serde(default)]
+    pub three_state: BTreeMap<String, String>,
+    /// pull resistor of the three_state_disable measure
+    pub pull_kohm: Option<f64>,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -61,6 +66,19 @@ impl CellsFile {
             }
             for (pin, function) in &entry.outputs {
                 Expression::parse(function).with_context(|| format!("{name} pin {pin}"))?;
+            }
+            for (pin, condition) in &entry.three_state {
+                if !entry.outputs.contains_key(pin) {
+                    bail!("{}: {name} has a three_state condition for {pin}, which is no output", path.display());
+                }
+                Expression::parse(condition).with_context(|| format!("{}: {name} pin {pin} three_state", path.display()))?;
+            }
+            match (entry.three_state.is_empty(), entry.pull_kohm) {
+                (true, None) => {}
+                (true, Some(_)) => bail!("{}: {name} has a pull_kohm but no three_state output", path.display()),
+                (false, None) => bail!("{}: {name} has a three_state output and needs the pull_kohm of its disable measure", path.display()),
+                (false, Some(kohm)) if !(kohm > 0.0 && kohm.is_finite()) => bail!("{}: {name} needs a pull_kohm above zero", path.display()),
+                (false, Some(_)) => {}
             }
         }
         Ok(file)

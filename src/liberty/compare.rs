@@ -116,6 +116,8 @@ mod tests {
             outputs: vec![OutputPin {
                 name: "Y".into(),
                 function: "!A".into(),
+                three_state: None,
+                capacitance: None,
                 max_capacitance: 1e-13,
                 timing: vec![Timing {
                     related_pin: "A".into(),

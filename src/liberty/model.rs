@@ -9,6 +9,17 @@ pub struct Table {
     pub values: Vec<Vec<f64>>,
 }
 
+impl Table {
+    /// one value and no index, Liberty's "scalar" template
+    pub fn scalar(value: f64) -> Table {
+        Table { slews: Vec::new(), loads: Vec::new(), values: vec![vec![value]] }
+    }
+
+    pub fn is_scalar(&self) -> bool {
+        self.slews.is_empty() && self.loads.is_empty()
+    }
+}
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum TimingSense {
     PositiveUnate,
@@ -86,6 +97,10 @@ pub struct InputPin {
 pub struct OutputPin {
     pub name: String,
     pub function: String,
+    /// condition under which the pin floats
+    pub three_state: Option<String>,
+    /// [rise, fall] in farads, of a three-state pin with its driver off
+    pub capacitance: Option<[f64; 2]>,
     pub max_capacitance: f64,
     pub timing: Vec<Timing>,
 }

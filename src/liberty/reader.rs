@@ -228,6 +228,15 @@ fn series(text: &str, scale: f64, place: &str) -> Result<Vec<f64>> {
 
 fn table(group: &Group, place: &str) -> Result<Table> {
     let place = format!("{place} {}", group.kind);
+    if group.names == ["scalar"] {
+        ensure!(group.attribute("index_1").is_none() && group.attribute("index_2").is_none(), "{place}: a scalar table has an index");
+        let values = match group.attribute("values") {
+            Some([value]) => series(value, NANOSECONDS, &place)?,
+            _ => bail!("{place} needs exactly one values string"),
+        };
+        ensure!(values.len() == 1, "{place}: a scalar table holds {} values", values.len());
+        return Ok(Table::scalar(values[0]));
+    }
     let one = |name: &str| -> Result<&String> {
         match group.attribute(name) {
             Some([value]) => Ok(value),
@@ -291,6 +300,11 @@ fn cell(group: &Group) -> Result<Cell> {
             "output" => cell.outputs.push(OutputPin {
                 name: pin_name,
                 function: pin.simple("function")?.to_string(),
+                three_state: pin.attribute("three_state").map(|_| pin.simple("three_state").map(str::to_string)).transpose()?,
+                capacitance: match pin.attribute("capacitance") {
+                    None => None,
+                    Some(_) => Some([pin.number("rise_capacitance")? / PICOFARADS, pin.number("fall_capacitance")? / PICOFARADS]),
+                },
                 max_capacitance: pin.number("max_capacitance")? / PICOFARADS,
                 timing: pin.children("timing").map(|group| timing(group, &place)).collect::<Result<_>>()?,
             }),
@@ -354,6 +368,8 @@ mod tests {
                 outputs: vec![OutputPin {
                     name: "Y".into(),
                     function: "(!A0&!S) | (!A1&S)".into(),
+                    three_state: None,
+                    capacitance: None,
                     max_capacitance: 1.342198e-13,
                     timing: vec![timing("A0", TimingSense::NegativeUnate, 0), timing("S", TimingSense::PositiveUnate, 4), timing("S", TimingSense::NegativeUnate, 8)],
                 }],

@@ -4,7 +4,7 @@ use std::path::Path;
 
 use anyhow::{Result, bail, ensure};
 
-use super::model::{Cell, Corner, Library, OutputPin, Table, Timing};
+use super::model::{Cell, Corner, Library, OutputPin, Table, Timing, TimingType};
 
 const NANOSECONDS: f64 = 1e9;
 const PICOFARADS: f64 = 1e12;
@@ -220,6 +220,44 @@ fn render_output(cell: &Cell, pin: &OutputPin, grids: &mut Grids, text: &mut Str
     writeln!(text, "    pin (\"{}\") {{", pin.name)?;
     writeln!(text, "      direction : \"output\";")?;
     writeln!(text, "      function : \"{}\";", pin.function)?;
+    if let Some(condition) = &pin.three_state {
+        ensure!(
+            !condition.trim().is_empty() && !condition.contains(['"', '\\', '\n']),
+            "{place} has an unusable three_state \"{condition}\""
+        );
+        writeln!(text, "      three_state : \"{condition}\";")?;
+    }
+    // a pin's own capacitance is part of each total_output_net_capacitance of its tables
+    let own = match pin.capacitance {
+        Some([rise, fall]) => {
+            let rise = check_number(&format!("{place} rise_capacitance"), rise)?;
+            let fall = check_number(&format!("{place} fall_capacitance"), fall)?;
+            ensure!(rise > 0.0 && fall > 0.0, "{place} has a capacitance of zero");
+            writeln!(text, "      capacitance : {};", decimal((rise + fall) / 2.0 * PICOFARADS))?;
+            writeln!(text, "      rise_capacitance : {};", decimal(rise * PICOFARADS))?;
+            writeln!(text, "      fall_capacitance : {};", decimal(fall * PICOFARADS))?;
+            rise.max(fall)
+        }
+        None => 0.0,
+    };
+    ensure!(
+        max_capacitance > own * PICOFARADS,
+        "{place}: max_capacitance {} pF lies at or below the pin's own capacitance",
+        decimal(max_capacitance)
+    );
+    for timing in &pin.timing {
+        for (kind, table) in [("cell_rise", &timing.cell_rise), ("cell_fall", &timing.cell_fall), ("rise_transition", &timing.rise_transition), ("fall_transition", &timing.fall_transition)] {
+            if let Some(first) = table.loads.first() {
+                ensure!(
+                    *first > own,
+                    "{place} arc from {} {kind}: the first index_2 {} pF lies at or below the pin's own capacitance {} pF",
+                    timing.related_pin,
+                    decimal(first * PICOFARADS),
+                    decimal(own * PICOFARADS)
+                );
+            }
+        }
+    }
     writeln!(text, "      max_capacitance : {};", decimal(max_capacitance))?;
     writeln!(text, "      max_transition : {MAX_TRANSITION};")?;
     writeln!(text, "      related_power_pin : \"VPWR\";")?;
@@ -250,6 +288,18 @@ fn render_timing(cell: &Cell, place: &str, timing: &Timing, grids: &mut Grids, t
         ("fall_transition", &timing.fall_transition),
     ];
     for (kind, table) in tables {
+        // a released output has no edge of its own, so a disable arc's transitions are scalar
+        if table.is_scalar() {
+            ensure!(
+                timing.timing_type == TimingType::ThreeStateDisable && kind.ends_with("_transition"),
+                "{place} {kind} is scalar, which only a three_state_disable transition may be"
+            );
+            let value = check_number(&format!("{place} {kind}"), table.values[0][0])?;
+            writeln!(text, "        {kind} (\"scalar\") {{")?;
+            writeln!(text, "          values (\"{}\");", decimal(value * NANOSECONDS))?;
+            writeln!(text, "        }}")?;
+            continue;
+        }
         // a delay may be negative where a slow input crosses 50% after a light output
         let table = RenderedTable::new(&format!("{place} {kind}"), table, kind.starts_with("cell_"))?;
         let template = grids.name_of(&table.grid);
@@ -459,6 +509,8 @@ mod tests {
                 outputs: vec![OutputPin {
                     name: "Y".into(),
                     function: "!A".into(),
+                    three_state: None,
+                    capacitance: None,
                     max_capacitance: 1.81284e-13,
                     timing: vec![timing],
                 }],

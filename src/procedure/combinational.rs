@@ -235,7 +235,7 @@ pub(super) fn outputs(
             });
         }
         let max_capacitance = *limits.get(output).ok_or_else(|| anyhow::anyhow!("{} pin {output} has no max_capacitance", setup.name))?;
-        outputs.push(OutputPin { name: output.clone(), function: setup.entry.outputs[output].clone(), max_capacitance, timing });
+        outputs.push(OutputPin { name: output.clone(), function: setup.entry.outputs[output].clone(), three_state: None, capacitance: None, max_capacitance, timing });
     }
     Ok(outputs)
 }

@@ -374,7 +374,7 @@ mod tests {
             max_transition_ns: 1.5,
             capacitance_slew_ns: 0.05,
         };
-        let entry = CellEntry { outputs: BTreeMap::from([("Y".to_string(), "!((A1&A2) | B1)".to_string())]), drive_kohm: 15.0, inner_delay_ps: 0.0 };
+        let entry = CellEntry { outputs: BTreeMap::from([("Y".to_string(), "!((A1&A2) | B1)".to_string())]), drive_kohm: 15.0, inner_delay_ps: 0.0, three_state: BTreeMap::new(), pull_kohm: None };
         let setup = Setup {
             method: &method,
             name: "sky130_fd_sc_hd__a21oi_1".into(),
