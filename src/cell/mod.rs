@@ -124,6 +124,15 @@ mod tests {
         assert!(read("drive_kohm = 0\n").unwrap_err().contains("drive_kohm above zero"));
         assert!(read("drive_kohm = 8\ninner = 1\n").is_err());
         assert!(read("drive_kohm = \"8\"\n").is_err());
+
+        // a three-state output
+        let three = |rest: &str| read(&format!("drive_kohm = 8\nthree_state = {{ Y = \"EN\" }}\n{rest}"));
+        assert_eq!(three("pull_kohm = 10\n").unwrap().cell["x"].pull_kohm, Some(10.0));
+        assert!(three("").unwrap_err().contains("needs the pull_kohm"));
+        assert!(three("pull_kohm = 0\n").unwrap_err().contains("pull_kohm above zero"));
+        assert!(read("drive_kohm = 8\npull_kohm = 10\n").unwrap_err().contains("no three_state output"));
+        assert!(read("drive_kohm = 8\nthree_state = { Y = \"EN &\" }\npull_kohm = 10\n").unwrap_err().contains("three_state"));
+        assert!(read("drive_kohm = 8\nthree_state = { Q = \"EN\" }\npull_kohm = 10\n").unwrap_err().contains("Q, which is no output"));
         std::fs::remove_dir_all(&folder).unwrap();
     }
 

@@ -148,18 +148,30 @@ fn remove(path: &Path) -> Result<()> {
     }
 }
 
+const FIRST_LOAD_MARGIN: f64 = 1.1;
+
 /// starting grids
 pub fn grid(project: &Project, cells: &[String], workers: usize, out: &Path) -> Result<()> {
     let baseline = "tt";
     project.prepare(cells, &[baseline.to_string()])?;
     let method = &project.cells.method;
-    let results = pool(cells.to_vec(), workers, |cell| -> Result<(String, BTreeMap<String, f64>)> {
+    let results = pool(cells.to_vec(), workers, |cell| -> Result<(String, BTreeMap<String, (f64, f64)>)> {
         let entry = project.cells.cell.get(cell).with_context(|| format!("{cell} is not in config/cells.toml"))?;
         let placeholder: BTreeMap<String, Grid> = entry.outputs.keys().map(|pin| (pin.clone(), Grid { slews: vec![], loads: vec![] })).collect();
         let setup = project.setup(cell, baseline, placeholder, "grid")?;
         setup.clear_folder()?;
         let mut record = Record::default();
-        Ok((cell.clone(), procedure::max_capacitance(&setup, &mut record).with_context(|| format!("{cell} at {baseline}"))?))
+        let limits = procedure::max_capacitance(&setup, &mut record).with_context(|| format!("{cell} at {baseline}"))?;
+        // index_2 of a three-state output includes its driver-off capacitance, which the dose
+        // corners can raise, so its first load lies 10% above the value at tt
+        let pins = limits
+            .into_iter()
+            .map(|(pin, farads)| {
+                let own = record.driver_off_capacitance_pf.get(&pin).map_or(0.0, |pair| pair[0].max(pair[1]));
+                (pin, (FIRST_LOAD_MARGIN * own + method.load_min_pf, farads * 1e12))
+            })
+            .collect();
+        Ok((cell.clone(), pins))
     });
     // other cells keep theirs
     let mut grids = if out.exists() { read_grids(out)? } else { GridFile::new() };
@@ -167,9 +179,9 @@ pub fn grid(project: &Project, cells: &[String], workers: usize, out: &Path) -> 
         let (cell, limits) = result?;
         let pins = limits
             .into_iter()
-            .map(|(pin, farads)| {
+            .map(|(pin, (first, last))| {
                 let slews = geometric(method.slew_min_ns, method.slew_max_ns, method.slew_points);
-                let loads = geometric(method.load_min_pf, farads * 1e12, method.load_points);
+                let loads = geometric(first, last, method.load_points);
                 (pin, GridEntry { slews_ns: slews.iter().map(|value| grid::round(*value)).collect(), loads_pf: loads.iter().map(|value| grid::round(*value)).collect() })
             })
             .collect();

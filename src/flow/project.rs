@@ -202,10 +202,13 @@ impl Project {
     pub fn setup<'a>(&'a self, cell: &str, corner: &str, grids: BTreeMap<String, Grid>, purpose: &str) -> Result<Setup<'a>> {
         let entry = self.corner(corner)?;
         let lef = Path::new(&std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?).join("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
+        let cell_entry = self.cells.cell.get(cell).with_context(|| format!("{cell} is not in config/cells.toml"))?;
+        // a three-state output needs the hold element of its own template
+        let template = if cell_entry.three_state.is_empty() { "decks/combinational.sp" } else { "decks/three_state.sp" };
         Ok(Setup {
             method: &self.cells.method,
             name: cell.to_string(),
-            entry: self.cells.cell.get(cell).with_context(|| format!("{cell} is not in config/cells.toml"))?,
+            entry: cell_entry,
             corner: corner.to_string(),
             process: entry.process.clone(),
             vdd: entry.vdd,
@@ -213,11 +216,12 @@ impl Project {
             library: devices::model_library()?,
             devices: self.devices(&entry.process),
             netlist: self.netlist(corner, cell),
-            template: self.root.join("decks/combinational.sp"),
+            template: self.root.join(template),
             commands: self.root.join("decks/runs.cmd"),
             folder: self.out.join("runs").join(purpose).join(corner).join(cell),
             area: lef_area(&lef, cell)?,
             grids,
+            released: BTreeMap::new(),
         })
     }
 

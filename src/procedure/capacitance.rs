@@ -3,9 +3,9 @@ use std::collections::BTreeMap;
 use anyhow::{Context, Result, bail};
 
 use super::{Point, Ports, Record, Setup};
-use crate::cell::{ArcStates, derive_arcs};
+use crate::cell::ArcStates;
 use crate::grid::geometric;
-use crate::liberty::model::InputPin;
+use crate::liberty::model::{InputPin, TimingType};
 use crate::spice::{Run, Session};
 
 /// charge runs
@@ -13,9 +13,16 @@ pub(super) fn pin_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -> Resu
     let mut runs = Vec::new();
     let mut probes = BTreeMap::new();
     for input in &ports.inputs {
-        let (index, arc) = arcs.iter().enumerate().find(|(_, arc)| &arc.input == input).with_context(|| format!("{} has no arc from {input}", setup.name))?;
+        // an input with no combinational arc is a three-state enable
+        let combinational = arcs.iter().enumerate().find(|(_, arc)| &arc.input == input && arc.kind == TimingType::Combinational);
+        let (index, arc) = combinational.or_else(|| arcs.iter().enumerate().find(|(_, arc)| &arc.input == input)).with_context(|| format!("{} has no arc from {input}", setup.name))?;
         let point = Point::at(setup.method.capacitance_slew_ns * 1e-9, setup.grids[&arc.output].loads[0]);
-        runs.extend(setup.edge_pair(ports, &format!("c{index}"), arc, &arc.states[0], point, true));
+        let tag = format!("c{index}");
+        if arc.kind == TimingType::Combinational {
+            runs.extend(setup.edge_pair(ports, &tag, arc, &arc.states[0], point, true)?);
+        } else {
+            runs.extend(super::three_state::charge_pair(setup, ports, &tag, arc, point)?);
+        }
         probes.insert(input.clone(), index);
     }
     Ok((runs, probes))
@@ -61,16 +68,24 @@ pub fn narrow_ladder(guess: f64) -> Vec<f64> {
 /// Where the slew reaches max_transition, for each output. An output with a guess from screening
 /// gets a narrow ladder around it; one without, or whose crossing lies outside its narrow ladder,
 /// gets a 13-point ladder from a quarter to four times an estimate from its drive.
-pub(super) fn max_capacitance(setup: &Setup, ports: &Ports, session: &mut Session, record: &mut Record, guesses: &BTreeMap<String, f64>) -> Result<BTreeMap<String, f64>> {
+pub(super) fn max_capacitance(
+    setup: &Setup,
+    ports: &Ports,
+    session: &mut Session,
+    record: &mut Record,
+    arcs: &[ArcStates],
+    guesses: &BTreeMap<String, f64>,
+) -> Result<BTreeMap<String, f64>> {
     let target = setup.method.max_transition_ns * 1e-9;
     let estimate = target / (1.386 * setup.entry.drive_kohm * 1e3);
-    let wide = geometric(estimate / 4.0, estimate * 4.0, 13);
-    let mut arcs = Vec::new();
-    for (output, function) in &setup.entry.outputs {
-        arcs.extend(derive_arcs(output, function, &ports.inputs)?);
-    }
+    // loads are totals, so a pin's own capacitance bounds the ladder from below
+    let wide = |pin: &str| {
+        let own = setup.released.get(pin).map_or(0.0, |released| released.own[0].max(released.own[1]));
+        geometric((estimate / 4.0).max(1.5 * own), estimate * 4.0, 13)
+    };
+    let arcs: Vec<ArcStates> = arcs.iter().filter(|arc| arc.kind == TimingType::Combinational).cloned().collect();
     let first: BTreeMap<String, Vec<f64>> =
-        ports.outputs.iter().map(|pin| (pin.clone(), guesses.get(pin).map_or_else(|| wide.clone(), |guess| narrow_ladder(*guess)))).collect();
+        ports.outputs.iter().map(|pin| (pin.clone(), guesses.get(pin).map_or_else(|| wide(pin), |guess| narrow_ladder(*guess)))).collect();
     let crossings = search(setup, ports, session, record, &arcs, &first, "m")?;
     let mut found = BTreeMap::new();
     let mut again = BTreeMap::new();
@@ -80,7 +95,8 @@ pub(super) fn max_capacitance(setup: &Setup, ports: &Ports, session: &mut Sessio
                 found.insert(pin, farads);
             }
             Err(_) if guesses.contains_key(&pin) => {
-                again.insert(pin, wide.clone());
+                let ladder = wide(&pin);
+                again.insert(pin, ladder);
             }
             Err(error) => return Err(error.context(format!("{} pin {pin}", setup.name))),
         }
@@ -112,7 +128,7 @@ fn search(
     for (index, arc) in arcs.iter().enumerate() {
         let Some(ladder) = ladders.get(&arc.output) else { continue };
         for (step, load) in ladder.iter().enumerate() {
-            runs.extend(setup.edge_pair(ports, &format!("{prefix}{index}_{step}"), arc, &arc.states[0], Point::at(slew, *load), false));
+            runs.extend(setup.edge_pair(ports, &format!("{prefix}{index}_{step}"), arc, &arc.states[0], Point::at(slew, *load), false)?);
         }
     }
     let values = setup.simulate(session, ports, "max_capacitance search", runs, record)?;

@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 
 use anyhow::{Result, bail};
 
-use super::{Point, Ports, Record, Setup, output_rises};
+use super::{Point, Ports, Record, Setup, rises};
 use crate::cell::ArcStates;
 use crate::grid::Grid;
 use crate::liberty::model::{OutputPin, Table, Timing, TimingType};
@@ -70,18 +70,18 @@ impl Reach {
     }
 }
 
-pub(super) fn screening_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -> Vec<Run> {
+pub(super) fn screening_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -> Result<Vec<Run>> {
     let mut runs = Vec::new();
     for (index, arc) in arcs.iter().enumerate() {
         let grid = &setup.grids[&arc.output];
         for (state_index, state) in arc.states.iter().enumerate() {
             for (point_index, (i, j)) in screening_points(grid).into_iter().enumerate() {
                 let point = Point::at(grid.slews[i], grid.loads[j]);
-                runs.extend(setup.edge_pair(ports, &format!("s{index}_{state_index}_{point_index}"), arc, state, point, false));
+                runs.extend(setup.pair(ports, &format!("s{index}_{state_index}_{point_index}"), arc, state, point, false)?);
             }
         }
     }
-    runs
+    Ok(runs)
 }
 
 /// kept side states and reaches
@@ -107,7 +107,7 @@ pub(super) fn slowest(setup: &Setup, arcs: &[ArcStates], values: &BTreeMap<Strin
             far_slews[run - 1] = (figures[0][2].1, figures[0][3].1);
             let kept = slowest_states(&figures);
             if arc.states.len() > 1 {
-                let edge = if output_rises(arc.sense, run) { "rise" } else { "fall" };
+                let edge = if rises(arc, run) { "rise" } else { "fall" };
                 record.screened.insert(
                     // an input of an XOR-like output has an arc in each sense
                     format!("{} to {}, {}, output {edge}", arc.input, arc.output, arc.sense.liberty()),
@@ -145,7 +145,7 @@ pub(super) fn max_capacitance_guesses(setup: &Setup, arcs: &[ArcStates], screene
     let target = setup.method.max_transition_ns * 1e-9;
     let mut guesses: BTreeMap<String, f64> = BTreeMap::new();
     let mut lost = Vec::new();
-    for (arc, found) in arcs.iter().zip(screened) {
+    for (arc, found) in arcs.iter().zip(screened).filter(|(arc, _)| arc.kind == TimingType::Combinational) {
         let grid = &setup.grids[&arc.output];
         let loads = (grid.loads[0], grid.loads[grid.loads.len() - 1]);
         for slews in found.far_slews {
@@ -165,7 +165,7 @@ pub(super) fn max_capacitance_guesses(setup: &Setup, arcs: &[ArcStates], screene
     guesses
 }
 
-pub(super) fn table_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates], screened: &[Screened]) -> Vec<Run> {
+pub(super) fn table_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates], screened: &[Screened]) -> Result<Vec<Run>> {
     let mut runs = Vec::new();
     for (index, arc) in arcs.iter().enumerate() {
         let grid = &setup.grids[&arc.output];
@@ -178,7 +178,7 @@ pub(super) fn table_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates], scree
                 for (j, load) in grid.loads.iter().enumerate() {
                     let mut point = Point::at(*slew, *load);
                     point.reach = Some([kept.reach[0].at(*slew, *load), kept.reach[1].at(*slew, *load)]);
-                    let pair = setup.edge_pair(ports, &format!("t{index}_{state_index}_{i}_{j}"), arc, &arc.states[state_index], point, false);
+                    let pair = setup.pair(ports, &format!("t{index}_{state_index}_{i}_{j}"), arc, &arc.states[state_index], point, false)?;
                     for (run, made) in (1..=2).zip(pair) {
                         if kept.states[run - 1].contains(&state_index) {
                             runs.push(made);
@@ -188,7 +188,7 @@ pub(super) fn table_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates], scree
             }
         }
     }
-    runs
+    Ok(runs)
 }
 
 pub(super) fn outputs(
@@ -217,25 +217,34 @@ pub(super) fn outputs(
                         }
                         rows.push(row);
                     }
-                    combine(if output_rises(arc.sense, run) { &mut rise } else { &mut fall }, &rows);
+                    combine(if rises(arc, run) { &mut rise } else { &mut fall }, &rows);
                 }
             }
             let (Some([cell_rise, rise_transition]), Some([cell_fall, fall_transition])) = (rise, fall) else {
                 bail!("{} arc from {} to {output} has no side state", setup.name, arc.input);
             };
             let table = |values: Vec<Vec<f64>>| Table { slews: grid.slews.clone(), loads: grid.loads.clone(), values };
+            // a released output has no edge of its own
+            let transition = |values: Vec<Vec<f64>>| if arc.kind == TimingType::ThreeStateDisable { Table::scalar(0.0) } else { table(values) };
             timing.push(Timing {
                 related_pin: arc.input.clone(),
                 timing_sense: arc.sense,
-                timing_type: TimingType::Combinational,
+                timing_type: arc.kind,
                 cell_rise: table(cell_rise),
                 cell_fall: table(cell_fall),
-                rise_transition: table(rise_transition),
-                fall_transition: table(fall_transition),
+                rise_transition: transition(rise_transition),
+                fall_transition: transition(fall_transition),
             });
         }
         let max_capacitance = *limits.get(output).ok_or_else(|| anyhow::anyhow!("{} pin {output} has no max_capacitance", setup.name))?;
-        outputs.push(OutputPin { name: output.clone(), function: setup.entry.outputs[output].clone(), three_state: None, capacitance: None, max_capacitance, timing });
+        outputs.push(OutputPin {
+            name: output.clone(),
+            function: setup.entry.outputs[output].clone(),
+            three_state: setup.entry.three_state.get(output).cloned(),
+            capacitance: setup.released.get(output).map(|released| released.own),
+            max_capacitance,
+            timing,
+        });
     }
     Ok(outputs)
 }

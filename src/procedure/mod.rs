@@ -4,14 +4,15 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 
-use crate::cell::{ArcStates, CellEntry, Method, derive_arcs};
+use crate::cell::{ArcStates, CellEntry, Method, derive_driven_arcs, derive_three_state_arcs};
 use crate::dose::netlist::Netlist;
 use crate::grid::Grid;
-use crate::liberty::model::{Cell, TimingSense};
+use crate::liberty::model::{Cell, TimingSense, TimingType};
 use crate::spice::{self, Deck, End, Load, Run, Session, Source, Supply, number};
 
 pub mod capacitance;
 pub mod combinational;
+pub mod three_state;
 
 pub const POWER: [&str; 2] = ["VPWR", "VPB"];
 pub const GROUND: [&str; 2] = ["VGND", "VNB"];
@@ -25,6 +26,7 @@ const QUIET: f64 = 50e-12;
 const REACHES: f64 = 2.0;
 
 /// one cell at one corner
+#[derive(Clone)]
 pub struct Setup<'a> {
     pub method: &'a Method,
     pub name: String,
@@ -44,6 +46,8 @@ pub struct Setup<'a> {
     pub area: f64,
     /// output pin to its grid
     pub grids: BTreeMap<String, Grid>,
+    /// three-state output pin to its measured driver-off figures
+    pub released: BTreeMap<String, three_state::Released>,
 }
 
 /// for the build record
@@ -57,6 +61,12 @@ pub struct Record {
     /// runs and wall seconds of each batch, by purpose
     #[serde(default)]
     pub batches: Vec<(String, usize, f64)>,
+    /// three-state outputs: [rise, fall]
+    #[serde(default)]
+    pub driver_off_capacitance_pf: BTreeMap<String, [f64; 2]>,
+    /// three-state outputs: [driven low, driven high] against the pull resistor
+    #[serde(default)]
+    pub levels_before_disable_v: BTreeMap<String, [f64; 2]>,
 }
 
 #[derive(Debug, Clone, Copy)]
@@ -77,6 +87,8 @@ struct Ports {
     order: Vec<String>,
     inputs: Vec<String>,
     outputs: Vec<String>,
+    /// three-state outputs, each with a hold element in the deck
+    holds: Vec<String>,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -105,7 +117,8 @@ impl Setup<'_> {
             .filter(|port| !outputs.contains(port) && !POWER.contains(&port.as_str()) && !GROUND.contains(&port.as_str()))
             .cloned()
             .collect();
-        Ok(Ports { order, inputs, outputs })
+        let holds = self.entry.three_state.keys().cloned().collect();
+        Ok(Ports { order, inputs, outputs, holds })
     }
 
     fn deck(&self, ports: &Ports, purpose: &str, runs: Vec<Run>) -> Deck {
@@ -136,9 +149,42 @@ impl Setup<'_> {
             supplies,
             inputs: ports.inputs.clone(),
             outputs: ports.outputs.clone(),
+            holds: ports.holds.clone(),
             ports: ports.order.join(" "),
             runs,
         }
+    }
+
+    /// The external capacitor for a table load. A pin with its own capacitance has it in every
+    /// index_2, as OpenSTA adds it to the net before it looks a table up.
+    pub fn deck_load(&self, output: &str, rises: bool, total: f64) -> Result<f64> {
+        let Some(released) = self.released.get(output) else { return Ok(total) };
+        let own = released.own[if rises { 0 } else { 1 }];
+        if !(total > own) {
+            bail!(
+                "{} pin {output}: the load {:.4e} F lies at or below the pin's own {} capacitance {:.4e} F",
+                self.name,
+                total,
+                if rises { "rise" } else { "fall" },
+                own
+            );
+        }
+        Ok(total - own)
+    }
+
+    /// every output's load for a run whose judged output edge rises or falls
+    fn loads(&self, ports: &Ports, rises: bool, total: f64) -> Result<Vec<Load>> {
+        ports.outputs.iter().map(|pin| Ok(Load { pin: pin.clone(), farads: number(self.deck_load(pin, rises, total)?) })).collect()
+    }
+
+    /// hold elements released, so they carry no current
+    fn open_holds(&self, ports: &Ports, stop: f64) -> Vec<Source> {
+        let mut sources = Vec::new();
+        for pin in &ports.holds {
+            sources.push(Source { pin: format!("hold_rail_{pin}"), points: spice::pwl(&[(0.0, 0.0), (stop, 0.0)]) });
+            sources.push(Source { pin: format!("hold_g_{pin}"), points: spice::pwl(&[(0.0, 0.0), (stop, 0.0)]) });
+        }
+        sources
     }
 
     /// expected output edge
@@ -150,7 +196,7 @@ impl Setup<'_> {
     /// falling in the second. Each starts from its own DC operating point, because a stack node
     /// left by an earlier edge settles through subthreshold current for far longer than a run
     /// window, and the edge after it comes out up to 3% fast.
-    fn edge_pair(&self, ports: &Ports, tag: &str, arc: &ArcStates, state: &BTreeMap<String, bool>, point: Point, charge: bool) -> Vec<Run> {
+    fn edge_pair(&self, ports: &Ports, tag: &str, arc: &ArcStates, state: &BTreeMap<String, bool>, point: Point, charge: bool) -> Result<Vec<Run>> {
         let length = ramp(point.slew);
         let estimate = self.edge_estimate(point);
         // four estimates leave room for the slower dose corners before the settling check; the
@@ -162,7 +208,6 @@ impl Setup<'_> {
         let (low, high) = (number(SLEW_LOW * self.vdd), number(SLEW_HIGH * self.vdd));
         let input = &arc.input;
         let output = &arc.output;
-        let loads: Vec<Load> = ports.outputs.iter().map(|pin| Load { pin: pin.clone(), farads: number(point.load) }).collect();
         let slew = |edge: &str| match edge {
             "rise" => format!("trig v({output}) val={low} rise=1 targ v({output}) val={high} rise=1"),
             _ => format!("trig v({output}) val={high} fall=1 targ v({output}) val={low} fall=1"),
@@ -192,6 +237,7 @@ impl Setup<'_> {
                 };
                 sources.push(Source { pin: pin.clone(), points: spice::pwl(&points) });
             }
+            sources.extend(self.open_holds(ports, stop));
             let mut measures = vec![
                 format!("{tag}_d{number} trig v({input}) val={half} {input_edge}=1 targ v({output}) val={half} {output_edge}=1"),
                 format!("{tag}_s{number} {}", slew(output_edge)),
@@ -205,7 +251,7 @@ impl Setup<'_> {
             runs.push(Run {
                 name: format!("{tag}_{number}: {input} {input_edge} to {output} at slew {:.4e} s, load {:.4e} F", point.slew, point.load),
                 sources,
-                loads: loads.clone(),
+                loads: self.loads(ports, output_edge == "rise", point.load)?,
                 print_step: spice::number(max_step / 10.0),
                 stop: spice::number(stop),
                 max_step: spice::number(max_step),
@@ -214,7 +260,16 @@ impl Setup<'_> {
                 end: Some(End { measure: format!("{tag}_e{number}"), pin: output.clone(), window, final_volts, swing: self.vdd }),
             });
         }
-        runs
+        Ok(runs)
+    }
+
+    /// the two runs of a point, by the arc's kind
+    fn pair(&self, ports: &Ports, tag: &str, arc: &ArcStates, state: &BTreeMap<String, bool>, point: Point, charge: bool) -> Result<Vec<Run>> {
+        match arc.kind {
+            TimingType::Combinational => self.edge_pair(ports, tag, arc, state, point, charge),
+            TimingType::ThreeStateEnable | TimingType::ThreeStateDisable if !charge => three_state::pair(self, ports, tag, arc, point),
+            kind => bail!("{}: no runs for a {} arc from {}", self.name, kind.liberty(), arc.input),
+        }
     }
 
     pub fn clear_folder(&self) -> Result<()> {
@@ -253,7 +308,11 @@ impl Setup<'_> {
     /// delay and slew of one run, settled
     fn run_edge(&self, values: &BTreeMap<String, f64>, tag: &str, arc: &ArcStates, run: usize) -> Result<(f64, f64)> {
         let get = |what: &str| values.get(&format!("{tag}_{what}{run}")).copied().with_context(|| format!("no {tag}_{what}{run}"));
-        let level = if output_rises(arc.sense, run) { self.vdd } else { 0.0 };
+        // a released output has no slew of its own
+        if arc.kind == TimingType::ThreeStateDisable {
+            return Ok((get("d")?, 0.0));
+        }
+        let level = if rises(arc, run) { self.vdd } else { 0.0 };
         let volts = get("e")?;
         if (volts - level).abs() > 0.1 * self.vdd {
             bail!("{tag}: {} ends at {volts:.3} V, not within 10% of {level} V, so the run window is too short", arc.output);
@@ -269,7 +328,7 @@ impl Setup<'_> {
     fn edges(&self, values: &BTreeMap<String, f64>, tag: &str, arc: &ArcStates) -> Result<Edges> {
         let first = self.run_edge(values, tag, arc, 1)?;
         let second = self.run_edge(values, tag, arc, 2)?;
-        let (rise, fall) = if output_rises(arc.sense, 1) { (first, second) } else { (second, first) };
+        let (rise, fall) = if rises(arc, 1) { (first, second) } else { (second, first) };
         Ok(Edges { rise_delay: rise.0, rise_slew: rise.1, fall_delay: fall.0, fall_slew: fall.1 })
     }
 }
@@ -277,6 +336,15 @@ impl Setup<'_> {
 /// Run 1 of a point raises the input and run 2 lowers it, so a positive arc's output rises in run 1.
 pub fn output_rises(sense: TimingSense, run: usize) -> bool {
     (run == 1) == (sense == TimingSense::PositiveUnate)
+}
+
+/// A three-state arc's input takes the same edge in both runs, and its output rises in run 1
+/// (Z to 1 on enable, 0 to Z on disable).
+pub fn rises(arc: &ArcStates, run: usize) -> bool {
+    match arc.kind {
+        TimingType::Combinational => output_rises(arc.sense, run),
+        _ => run == 1,
+    }
 }
 
 fn ramp(slew: f64) -> f64 {
@@ -287,27 +355,36 @@ fn absolute(path: &Path) -> String {
     std::fs::canonicalize(path).unwrap_or_else(|_| path.to_path_buf()).display().to_string()
 }
 
-/// every arc in a fixed order
-pub fn arcs_of(setup: &Setup) -> Result<Vec<ArcStates>> {
-    let ports = setup.ports()?;
+/// combinational arcs of every output, then each three-state output's enable and disable arcs
+fn derive_all(entry: &CellEntry, inputs: &[String]) -> Result<Vec<ArcStates>> {
     let mut arcs = Vec::new();
-    for (output, function) in &setup.entry.outputs {
-        arcs.extend(derive_arcs(output, function, &ports.inputs)?);
+    for (output, function) in &entry.outputs {
+        let condition = entry.three_state.get(output).map(String::as_str);
+        arcs.extend(derive_driven_arcs(output, function, condition, inputs)?);
+        if let Some(condition) = condition {
+            arcs.extend(derive_three_state_arcs(output, function, condition, inputs)?);
+        }
     }
     Ok(arcs)
+}
+
+/// every arc in a fixed order
+pub fn arcs_of(setup: &Setup) -> Result<Vec<ArcStates>> {
+    derive_all(setup.entry, &setup.ports()?.inputs)
 }
 
 /// points in one process
 pub fn measure(setup: &Setup, stem: &str, points: &[(usize, usize, f64, f64)], record: &mut Record) -> Result<Vec<Edges>> {
     let ports = setup.ports()?;
     let arcs = arcs_of(setup)?;
+    let mut session = setup.open(&ports, stem, "grid refinement points", record)?;
+    let setup = &three_state::release(setup, &ports, &arcs, &mut session, record)?;
     let mut runs = Vec::new();
     for (at, (arc, state, slew, load)) in points.iter().enumerate() {
         let found = arcs.get(*arc).with_context(|| format!("{} has no arc {arc}", setup.name))?;
         let levels = found.states.get(*state).with_context(|| format!("{} arc {arc} has no state {state}", setup.name))?;
-        runs.extend(setup.edge_pair(&ports, &format!("p{at}"), found, levels, Point::at(*slew, *load), false));
+        runs.extend(setup.pair(&ports, &format!("p{at}"), found, levels, Point::at(*slew, *load), false)?);
     }
-    let mut session = setup.open(&ports, stem, "grid refinement points", record)?;
     let values = setup.simulate(&mut session, &ports, "grid refinement points", runs, record)?;
     setup.close(session, record)?;
     points.iter().enumerate().map(|(at, (arc, _, _, _))| setup.edges(&values, &format!("p{at}"), &arcs[*arc])).collect()
@@ -316,8 +393,10 @@ pub fn measure(setup: &Setup, stem: &str, points: &[(usize, usize, f64, f64)], r
 /// max_capacitance alone, for starting grids
 pub fn max_capacitance(setup: &Setup, record: &mut Record) -> Result<BTreeMap<String, f64>> {
     let ports = setup.ports()?;
+    let arcs = arcs_of(setup)?;
     let mut session = setup.open(&ports, "max_capacitance", "max_capacitance search", record)?;
-    let found = capacitance::max_capacitance(setup, &ports, &mut session, record, &BTreeMap::new())?;
+    let setup = &three_state::release(setup, &ports, &arcs, &mut session, record)?;
+    let found = capacitance::max_capacitance(setup, &ports, &mut session, record, &arcs, &BTreeMap::new())?;
     setup.close(session, record)?;
     Ok(found)
 }
@@ -325,13 +404,12 @@ pub fn max_capacitance(setup: &Setup, record: &mut Record) -> Result<BTreeMap<St
 /// one cell at one corner
 pub fn characterise(setup: &Setup, record: &mut Record) -> Result<Cell> {
     let ports = setup.ports()?;
-    let mut arcs = Vec::new();
-    for (output, function) in &setup.entry.outputs {
+    for output in setup.entry.outputs.keys() {
         if !setup.grids.contains_key(output) {
             bail!("{} pin {output} has no grid", setup.name);
         }
-        arcs.extend(derive_arcs(output, function, &ports.inputs)?);
     }
+    let arcs = derive_all(setup.entry, &ports.inputs)?;
     if arcs.is_empty() {
         bail!("{} has no arc", setup.name);
     }
@@ -339,8 +417,11 @@ pub fn characterise(setup: &Setup, record: &mut Record) -> Result<Cell> {
     // one process, the models loaded once
     let mut session = setup.open(&ports, "cell", "screening, pin capacitance, max_capacitance and tables", record)?;
 
+    // driver-off capacitance and the levels before a disable edge, which the loads of every later run need
+    let setup = &three_state::release(setup, &ports, &arcs, &mut session, record)?;
+
     // screening and pin capacitance
-    let mut runs = combinational::screening_runs(setup, &ports, &arcs);
+    let mut runs = combinational::screening_runs(setup, &ports, &arcs)?;
     let (probe_runs, probes) = capacitance::pin_runs(setup, &ports, &arcs)?;
     runs.extend(probe_runs);
     let values = setup.simulate(&mut session, &ports, "side-state screening and pin capacitance", runs, record)?;
@@ -349,8 +430,8 @@ pub fn characterise(setup: &Setup, record: &mut Record) -> Result<Cell> {
 
     // max_capacitance, then the tables
     let guesses = combinational::max_capacitance_guesses(setup, &arcs, &screened);
-    let limits = capacitance::max_capacitance(setup, &ports, &mut session, record, &guesses)?;
-    let runs = combinational::table_runs(setup, &ports, &arcs, &screened);
+    let limits = capacitance::max_capacitance(setup, &ports, &mut session, record, &arcs, &guesses)?;
+    let runs = combinational::table_runs(setup, &ports, &arcs, &screened)?;
     let values = setup.simulate(&mut session, &ports, "delay and slew tables", runs, record)?;
     setup.close(session, record)?;
     let outputs = combinational::outputs(setup, &ports, &arcs, &screened, &values, &limits)?;
@@ -358,12 +439,11 @@ pub fn characterise(setup: &Setup, record: &mut Record) -> Result<Cell> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod fixture {
     use super::*;
 
-    #[test]
-    fn each_edge_runs_from_its_own_operating_point() {
-        let method = Method {
+    pub fn method() -> Method {
+        Method {
             options: String::new(),
             step_fraction: 0.01,
             slew_points: 7,
@@ -373,12 +453,14 @@ mod tests {
             load_min_pf: 0.0005,
             max_transition_ns: 1.5,
             capacitance_slew_ns: 0.05,
-        };
-        let entry = CellEntry { outputs: BTreeMap::from([("Y".to_string(), "!((A1&A2) | B1)".to_string())]), drive_kohm: 15.0, inner_delay_ps: 0.0, three_state: BTreeMap::new(), pull_kohm: None };
-        let setup = Setup {
-            method: &method,
-            name: "sky130_fd_sc_hd__a21oi_1".into(),
-            entry: &entry,
+        }
+    }
+
+    pub fn setup<'a>(method: &'a Method, entry: &'a CellEntry, name: &str) -> Setup<'a> {
+        Setup {
+            method,
+            name: name.into(),
+            entry,
             corner: "tt".into(),
             process: "tt".into(),
             vdd: 1.8,
@@ -387,15 +469,28 @@ mod tests {
             devices: PathBuf::new(),
             netlist: PathBuf::new(),
             template: PathBuf::new(),
-            commands: PathBuf::new(),
+            commands: PathBuf::from("decks/runs.cmd"),
             folder: PathBuf::new(),
             area: 5.0,
             grids: BTreeMap::new(),
-        };
+            released: BTreeMap::new(),
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn each_edge_runs_from_its_own_operating_point() {
+        let method = fixture::method();
+        let entry = CellEntry { outputs: BTreeMap::from([("Y".to_string(), "!((A1&A2) | B1)".to_string())]), drive_kohm: 15.0, inner_delay_ps: 0.0, three_state: BTreeMap::new(), pull_kohm: None };
+        let setup = fixture::setup(&method, &entry, "sky130_fd_sc_hd__a21oi_1");
         let inputs: Vec<String> = ["A1", "A2", "B1"].iter().map(|pin| pin.to_string()).collect();
-        let ports = Ports { order: inputs.clone(), inputs: inputs.clone(), outputs: vec!["Y".into()] };
-        let arc = derive_arcs("Y", "!((A1&A2) | B1)", &inputs).unwrap().into_iter().find(|arc| arc.input == "A2").unwrap();
-        let runs = setup.edge_pair(&ports, "t", &arc, &arc.states[0], Point::at(60e-12, 2e-15), true);
+        let ports = Ports { order: inputs.clone(), inputs: inputs.clone(), outputs: vec!["Y".into()], holds: vec![] };
+        let arc = crate::cell::derive_arcs("Y", "!((A1&A2) | B1)", &inputs).unwrap().into_iter().find(|arc| arc.input == "A2").unwrap();
+        let runs = setup.edge_pair(&ports, "t", &arc, &arc.states[0], Point::at(60e-12, 2e-15), true).unwrap();
         assert_eq!(runs.len(), 2);
 
         let levels = |run: &Run, pin: &str| -> Vec<f64> {
@@ -410,7 +505,7 @@ mod tests {
             assert_eq!(levels(run, "B1"), [0.0, 0.0]);
         }
         assert_eq!(runs[0].stop, runs[1].stop);
-        let plain = setup.edge_pair(&ports, "t", &arc, &arc.states[0], Point::at(60e-12, 2e-15), false);
+        let plain = setup.edge_pair(&ports, "t", &arc, &arc.states[0], Point::at(60e-12, 2e-15), false).unwrap();
         let stop = |run: &Run| run.stop.parse::<f64>().unwrap();
         assert!(stop(&plain[0]) < stop(&runs[0]));
 

@@ -70,6 +70,8 @@ pub struct Deck {
     pub supplies: Vec<Supply>,
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
+    /// three-state outputs, each with a hold element
+    pub holds: Vec<String>,
     pub ports: String,
     pub runs: Vec<Run>,
 }
@@ -122,6 +124,7 @@ mod tests {
             supplies: vec![],
             inputs: vec![],
             outputs: vec![],
+            holds: vec![],
             ports: String::new(),
             runs: vec![],
         };
