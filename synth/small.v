@@ -2,7 +2,9 @@ module adder_mux (
   input  wire [3:0] a,
   input  wire [3:0] b,
   input  wire       sel,
-  output wire [3:0] y
+  input  wire [1:0] drive,
+  output wire [3:0] y,
+  output wire       bus
 );
   wire [3:0] sum = a + b;
   wire [3:0] exclusive = a ^ b;
@@ -10,4 +12,8 @@ module adder_mux (
 
   // a register stage on next goes here once a flip-flop is characterised
   assign y = next;
+
+  // at most one bit of drive may be asserted
+  assign bus = drive[0] ? sum[3] : 1'bz;
+  assign bus = drive[1] ? exclusive[3] : 1'bz;
 endmodule

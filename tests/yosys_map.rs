@@ -10,6 +10,7 @@ use common::copy_folder;
 
 const SLEWS: [f64; 2] = [1e-11, 1.5e-9];
 const LOADS: [f64; 3] = [5e-16, 1e-14, 1.8e-13];
+const OUTPUTS: [&str; 5] = ["X", "Y", "Z", "COUT", "SUM"];
 
 fn table(start: f64) -> Table {
     Table {
@@ -85,6 +86,30 @@ fn buffer() -> Cell {
     buffer
 }
 
+// Z floats while TE_B is high
+fn three_state_buffer() -> Cell {
+    let mut buffer = cell("ebufn_4", 16.2656, &["A", "TE_B"], "A", TimingSense::PositiveUnate, 1.1e-10);
+    let output = &mut buffer.outputs[0];
+    output.name = "Z".into();
+    output.three_state = Some("TE_B".into());
+    output.capacitance = Some([4.1e-16, 3.9e-16]);
+    output.timing = vec![
+        arc("A", TimingSense::PositiveUnate, 1.1e-10),
+        Timing { timing_type: TimingType::ThreeStateEnable, ..arc("TE_B", TimingSense::NegativeUnate, 1.3e-10) },
+        Timing {
+            timing_type: TimingType::ThreeStateDisable,
+            rise_transition: Table::scalar(2e-11),
+            fall_transition: Table::scalar(2e-11),
+            ..arc("TE_B", TimingSense::PositiveUnate, 9e-11)
+        },
+    ];
+    buffer
+}
+
+fn four_cells_and_buffer() -> Vec<Cell> {
+    vec![inverter(), nand(), and_or_invert(), buffer(), three_state_buffer()]
+}
+
 fn library(cells: Vec<Cell>) -> Library {
     Library {
         corner: Corner {
@@ -131,9 +156,27 @@ fn assert_abc_refuses(test: &str, cells: Vec<Cell>) {
     );
 }
 
+/// (cell type, instance, pin to net) of every instance in a netlist of write_verilog -noattr
+fn instances(netlist: &str) -> Vec<(String, String, BTreeMap<String, String>)> {
+    let mut found = Vec::new();
+    let mut lines = netlist.lines().map(str::trim);
+    while let Some(line) = lines.next() {
+        let Some(head) = line.strip_suffix(" (") else { continue };
+        let Some((kind, name)) = head.split_once(' ') else { continue };
+        let mut pins = BTreeMap::new();
+        for pin in lines.by_ref().take_while(|line| *line != ");") {
+            let pin = pin.trim_end_matches(',').strip_prefix('.').unwrap_or_else(|| panic!("unparsed pin line \"{pin}\""));
+            let (pin, net) = pin.strip_suffix(')').and_then(|pin| pin.split_once('(')).unwrap_or_else(|| panic!("unparsed pin line \"{pin}\""));
+            assert!(pins.insert(pin.to_string(), net.to_string()).is_none(), "pin {pin} of {name} connected twice");
+        }
+        found.push((kind.to_string(), name.to_string(), pins));
+    }
+    found
+}
+
 #[test]
 fn small_design_maps_to_test_library() {
-    let cells = vec![inverter(), nand(), and_or_invert(), buffer()];
+    let cells = four_cells_and_buffer();
     let areas: BTreeMap<String, f64> = cells.iter().map(|cell| (cell.name.clone(), cell.area)).collect();
     let (run, mapping) = map_with("four_cells", cells);
     let mapping = mapping.unwrap();
@@ -164,6 +207,52 @@ fn small_design_maps_to_test_library() {
 }
 
 #[test]
+fn bus_maps_to_three_state_buffers() {
+    let (run, mapping) = map_with("bus", four_cells_and_buffer());
+    let mapping = mapping.unwrap();
+    assert_eq!(mapping.by_cell.get("sky130_fd_sc_hd__ebufn_4"), Some(&2), "{mapping:?}");
+
+    let netlist = std::fs::read_to_string(run.join("mapped.v")).unwrap();
+    let found = instances(&netlist);
+    let buffers: Vec<_> = found.iter().filter(|(kind, ..)| kind == "sky130_fd_sc_hd__ebufn_4").collect();
+    assert_eq!(buffers.len(), 2, "{netlist}");
+
+    // one net, two data signals, and each enable through its own inverter
+    let mut enables = Vec::new();
+    let mut data = Vec::new();
+    for (_, name, pins) in &buffers {
+        assert_eq!(pins.keys().collect::<Vec<_>>(), ["A", "TE_B", "Z"], "{name}");
+        assert_eq!(pins["Z"], "bus", "{netlist}");
+        data.push(pins["A"].clone());
+        let drivers: Vec<_> = found
+            .iter()
+            .filter(|(_, _, driven)| driven.iter().any(|(pin, net)| OUTPUTS.contains(&pin.as_str()) && *net == pins["TE_B"]))
+            .collect();
+        assert_eq!(drivers.len(), 1, "TE_B of {name} on {} has drivers {drivers:?}", pins["TE_B"]);
+        let (kind, inverter, inverted) = drivers[0];
+        assert_eq!(kind, "sky130_fd_sc_hd__inv_1", "TE_B of {name} is driven by {inverter}");
+        assert_eq!(inverted["Y"], pins["TE_B"]);
+        enables.push(inverted["A"].clone());
+    }
+    enables.sort();
+    assert_eq!(enables, ["drive[0]", "drive[1]"], "{netlist}");
+    assert_ne!(data[0], data[1], "{netlist}");
+}
+
+#[test]
+fn library_without_three_state_buffer_does_not_map() {
+    let (run, mapping) = map_with("no_ebufn", vec![inverter(), nand(), and_or_invert(), buffer()]);
+    let message = format!("{:#}", mapping.expect_err("mapping should fail"));
+    assert!(message.contains("yosys failed (exit status: 1)"), "{message}");
+    assert!(
+        message.contains("ERROR: Module `\\sky130_fd_sc_hd__ebufn_4' referenced in module `\\adder_mux'"),
+        "{message}"
+    );
+    assert!(message.contains("mapped onto sky130_fd_sc_hd__ebufn_4, which the library must hold"), "{message}");
+    assert!(!run.join("stat.txt").exists() && !run.join("mapped.v").exists());
+}
+
+#[test]
 fn buffer_alone_does_not_map() {
     assert_abc_refuses("buffer_only", vec![buffer()]);
 }
@@ -180,9 +269,20 @@ fn characterised_three_cells_do_not_map() {
 }
 
 #[test]
+fn missing_three_state_map_fails() {
+    let folder = scratch("no_tribuf_map");
+    copy_folder(&synth(), &folder.join("synth"));
+    std::fs::remove_file(folder.join("synth/tribuf_map.v")).unwrap();
+    let path = folder.join("dose_trace__tt.lib");
+    write_library(&library(four_cells_and_buffer()), &path).unwrap();
+    let message = format!("{:#}", map(&folder.join("synth"), &path, &folder.join("run")).unwrap_err());
+    assert!(message.contains("tribuf_map.v does not exist"), "{message}");
+}
+
+#[test]
 fn every_corner_is_mapped_and_recorded() {
     let build = scratch("corners");
-    write_library(&library(vec![inverter(), nand(), and_or_invert(), buffer()]), &build.join("lib/dose_trace__tt.lib")).unwrap();
+    write_library(&library(four_cells_and_buffer()), &build.join("lib/dose_trace__tt.lib")).unwrap();
     let mapped = map_corners(&synth(), &build, &["tt".to_string()]).unwrap();
     assert_eq!(mapped.keys().collect::<Vec<_>>(), ["tt"]);
     let record: BTreeMap<String, Mapping> =

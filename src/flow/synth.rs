@@ -7,14 +7,30 @@ use anyhow::{Context, Result, bail, ensure};
 use serde::{Deserialize, Serialize};
 
 const DESIGN: &str = "small.v";
+const TRIBUF_MAP: &str = "tribuf_map.v";
 const TOP: &str = "adder_mux";
 
-// scorr in abc's default script warns on a design without registers, and abc's Liberty reader
-// names the multi-output cells (fa_1) that it leaves out of mapping
-const EXPLAINED: [&str; 2] = ["ABC: Warning: The network is combinational", "multi-output cells (for example, \""];
+// scorr in abc's default script warns on a design without registers, abc's Liberty reader names
+// the multi-output cells (fa_1) that it leaves out of mapping, and read_verilog warns on every z
+const EXPLAINED: [&str; 3] = [
+    "ABC: Warning: The network is combinational",
+    "multi-output cells (for example, \"",
+    "Warning: Yosys has only limited support for tri-state logic at the moment.",
+];
+
+// check warns on a bus, and such a warning passes only where every driver it lists is a
+// three-state buffer
+const MULTIPLE_DRIVERS: &str = "Warning: multiple conflicting drivers for ";
+const BUFFER_DRIVERS: [&str; 2] = ["($tribuf)", "($_TBUF_)"];
+
+// the closing tally counts warnings that are each judged on their own line
+const TALLY: (&str, &str) = ("Warnings: ", " unique messages, ");
 
 const ABC_NEEDS: &str = "abc stops or crashes on a library without an inverter and a two-input AND, NAND, OR or NOR gate, \
      and on one with fewer than three cell functions";
+
+const BUFFER_NEEDS: &str = "every three-state buffer of the design is mapped onto sky130_fd_sc_hd__ebufn_4, \
+     which the library must hold";
 
 /// stat -liberty report
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -29,6 +45,7 @@ pub struct Mapping {
 struct Script {
     liberty: String,
     design: String,
+    tribuf_map: String,
     top: &'static str,
     stat: String,
     netlist: String,
@@ -70,8 +87,10 @@ pub fn map_corners(synth: &Path, build: &Path, corners: &[String]) -> Result<BTr
 
 fn run(program: &str, synth: &Path, library: &Path, out_folder: &Path) -> Result<Mapping> {
     let design = synth.join(DESIGN);
+    let tribuf_map = synth.join(TRIBUF_MAP);
     ensure!(library.is_file(), "Liberty file {} does not exist", library.display());
     ensure!(design.is_file(), "design {} does not exist", design.display());
+    ensure!(tribuf_map.is_file(), "three-state map {} does not exist", tribuf_map.display());
     std::fs::create_dir_all(out_folder).with_context(|| format!("cannot make {}", out_folder.display()))?;
     let library = std::path::absolute(library)?;
     let out_folder = std::path::absolute(out_folder)?;
@@ -81,7 +100,8 @@ fn run(program: &str, synth: &Path, library: &Path, out_folder: &Path) -> Result
     let stat = out_folder.join("stat.txt");
     let script = Script {
         liberty: quotable(&library)?,
-        design: quotable(&design)?,
+        design: quotable(&std::path::absolute(&design)?)?,
+        tribuf_map: quotable(&std::path::absolute(&tribuf_map)?)?,
         top: TOP,
         stat: quotable(&stat)?,
         netlist: quotable(&out_folder.join("mapped.v"))?,
@@ -123,6 +143,11 @@ fn run(program: &str, synth: &Path, library: &Path, out_folder: &Path) -> Result
         let shown = lines[lines.len().saturating_sub(8)..].join("\n");
         let hint = if lines.iter().any(|line| line.starts_with("ERROR: ABC")) {
             format!("\n{ABC_NEEDS}")
+        } else if lines
+            .iter()
+            .any(|line| line.starts_with("ERROR: Module `\\sky130_fd_sc_hd__ebufn_4'") && line.ends_with("is not part of the design."))
+        {
+            format!("\n{BUFFER_NEEDS}")
         } else {
             String::new()
         };
@@ -151,13 +176,32 @@ fn run(program: &str, synth: &Path, library: &Path, out_folder: &Path) -> Result
 }
 
 fn complaints(text: &str) -> Vec<&str> {
-    text.lines()
-        .filter(|line| {
+    let lines: Vec<&str> = text.lines().collect();
+    lines
+        .iter()
+        .enumerate()
+        .filter(|(number, line)| {
             let lower = line.to_lowercase();
             (lower.contains("warning") || lower.contains("error"))
                 && !EXPLAINED.iter().any(|known| line.contains(known))
+                && !(line.starts_with(TALLY.0) && line.contains(TALLY.1))
+                && !(line.contains(MULTIPLE_DRIVERS) && buffers_only(&lines[number + 1..]))
         })
+        .map(|(_, line)| *line)
         .collect()
+}
+
+/// the indented driver lines below a multiple-driver warning
+fn buffers_only(following: &[&str]) -> bool {
+    let drivers: Vec<&str> = following
+        .iter()
+        .take_while(|line| line.starts_with("    "))
+        .map(|line| line.trim())
+        .collect();
+    drivers.len() >= 2
+        && drivers
+            .iter()
+            .all(|driver| driver.starts_with("port Y[") && BUFFER_DRIVERS.iter().any(|kind| driver.ends_with(kind)))
 }
 
 // the script quotes every path
@@ -405,6 +449,29 @@ mod tests {
             "{log}Warning: Wire adder_mux.\\y is used but has no driver.\nABC: Error: Current library is not available.\n"
         );
         assert_eq!(complaints(&log).len(), 2);
+    }
+
+    #[test]
+    fn bus_of_buffers_passes() {
+        let bus = "Warning: multiple conflicting drivers for adder_mux.\\bus:\n\
+            \x20   port Y[0] of cell $ternary$small.v:18$5 ($tribuf)\n\
+            \x20   port Y[0] of cell $ternary$small.v:17$4 ($tribuf)\n\
+            Warning: multiple conflicting drivers for adder_mux.\\bus:\n\
+            \x20   port Y[0] of cell $auto$simplemap.cc:331:simplemap_tribuf$91 ($_TBUF_)\n\
+            \x20   port Y[0] of cell $auto$simplemap.cc:331:simplemap_tribuf$92 ($_TBUF_)\n\
+            small.v:17: Warning: Yosys has only limited support for tri-state logic at the moment.\n";
+        assert!(complaints(bus).is_empty(), "{:?}", complaints(bus));
+
+        // drivers that are not all buffers
+        let mixed = bus.replacen("($tribuf)", "($_AND_)", 1);
+        assert_eq!(complaints(&mixed).len(), 1, "{:?}", complaints(&mixed));
+        let input = bus.replacen("port Y[0] of cell $ternary$small.v:18$5 ($tribuf)", "module input \\bus[0]", 1);
+        assert_eq!(complaints(&input).len(), 1);
+        let lone = "Warning: multiple conflicting drivers for adder_mux.\\bus:\n    port Y[0] of cell $4 ($tribuf)\n";
+        assert_eq!(complaints(lone).len(), 1);
+        assert_eq!(complaints("Warning: multiple conflicting drivers for adder_mux.\\bus:\n").len(), 1);
+        let unindented = "Warning: multiple conflicting drivers for adder_mux.\\bus:\nport Y[0] of cell $4 ($tribuf)\nport Y[0] of cell $5 ($tribuf)\n";
+        assert_eq!(complaints(unindented).len(), 1);
     }
 
     #[test]
