@@ -63,6 +63,34 @@ Each table point takes two transient runs, one with a rising and one with a fall
    * - grid
      - 7 slews from 5 ps to 1.5 ns and 7 loads from 0.5 fF to the tt max_capacitance, both geometric, with points added by ``dose-trace refine``
 
+Three-state outputs
+~~~~~~~~~~~~~~~~~~~
+
+An output with a ``three_state`` condition in config/cells.toml (ebufn_4's Z floats while TE_B is high) is characterised from decks/three_state.sp, which adds a hold element to the pin: a conductance of v(hold_g) siemens from the pin to the voltage v(hold_rail), both reshaped before each run. Its arcs are the combinational arcs under side states that leave the output driven, and from each input of the condition an enable and a disable arc. The enabling edge gives the enable arc's sense, negative_unate for TE_B, and the disable arc takes the other sense, as Liberty reads them. Each output level must come from exactly one side state (A high or A low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Hold
+     - Measured
+   * - combinational (A to Z, TE_B low)
+     - open
+     - as for any combinational arc
+   * - three_state_enable (TE_B falls)
+     - clamps Z at the rail opposite its final value (1 S) and opens between 10 and 15 ps, before the input moves at 20 ps
+     - cell_rise and rise_transition with A high, cell_fall and fall_transition with A low
+   * - three_state_disable (TE_B rises)
+     - the pull resistor (``pull_kohm``) to the rail opposite the driven level
+     - cell_rise (0 to Z, A low) and cell_fall (1 to Z, A high)
+   * - driver-off capacitance (TE_B high)
+     - a 1 S source that ramps Z in 50 ps, with no load capacitor
+     - charge through the hold over the swing, for the rising and the falling Z at both levels of A
+
+The three_state_disable delay runs from the input's 50% point until the output has moved 10% of the swing from its driven level towards the other rail, through the pull resistor. The driven level is the output's level against the pull resistor with the input held, from a run without an edge in the first batch (at tt 0.1255 V driven low and 1.4168 V driven high, with 10 kohm). A floating output never reaches a 50% crossing, so a 50% measure cannot serve. The transitions of a disable arc are scalar and zero, because a released output has no edge of its own.
+
+The driver-off capacitance of Z is written as its rise_capacitance and fall_capacitance (the larger of the two levels of A for each edge) and their mean as capacitance. OpenSTA adds a driver pin's own capacitance to total_output_net_capacitance before it looks a table up, so every index_2 of Z is a total that includes it, and each run's load capacitor is index_2 less the rise capacitance for a rising Z or the fall capacitance for a falling one. A table load at or below the pin's capacitance is an error, and so is a grid whose first load does not lie above the driver-off capacitance measured at that corner. ``dose-trace grid`` starts such an axis at 1.1 times the tt capacitance plus 0.5 fF, because the dose corners can raise it. max_capacitance of Z is a total in the same way.
+
 One ngspice process in pipe mode (``ngspice -p``) characterises one cell at one corner, so the models load once. The circuit deck is rendered from decks/combinational.sp, saves only the vectors that the measures read (``.save``), and is loaded with ``source``, and each stage is a batch of runs rendered from decks/runs.cmd and sent through the pipe: screening with pin capacitance, the max_capacitance search, then the tables, whose side states and windows follow from the screening measures. Each batch ends with ``echo dose-trace answered batch N``, and dose-trace reads ngspice's output, stdout and stderr in one pipe, up to that line. Output that ends first, the answer of another batch, or more lines than a count allowed for the batch (2,000 plus 400 a run) fails the job, a process still running then is stopped, and a process that dies fails the job with its exit status. A process that hangs without printing is waited for, because no stop condition is a time-out. The run folder build/runs/characterise/CORNER/CELL holds cell.sp (the circuit), cell.cmd (every command sent, starting with ``source cell.sp``) and cell.out (everything ngspice printed), and ``ngspice -p < cell.cmd`` in that folder replays the session. A fixed pool of workers runs these jobs, one run folder a job and one thread an ngspice process, and each job empties its run folder before it starts. No run has a time-out, and every search has a count limit. Every number in a deck is printed with seven significant digits.
 
 A run that fails, a measure that does not trigger and an output that does not settle are errors of the job. A measure that did not trigger is reported with the run's window and the output's level at its end, so a window that ended before the edge is told apart from an output that arrived and was missed. A failed job fails the build, which writes its record but no Liberty file. A cell whose model misses is left out with exit 0 only while signoff/pending lists it by name (``dose-trace:liberty:CELL/CORNER/present``) with its measured error, and a corner where no cell passed is an error unless the list holds ``dose-trace:liberty:CORNER/present``.
@@ -85,3 +113,5 @@ Liberty files
 -------------
 
 build/lib/dose_trace__CORNER.lib holds the library ``dose_trace__CORNER`` with time in ns, capacitance in pF, 50% delay thresholds, 20% and 80% slew thresholds, slew_derate_from_library 1, the voltage_map of VPWR, VGND, VPB and VNB, and operating conditions of 1.8 V and 25 C. The trap densities of every device type are in a comment and in ``define``\ d library attributes (``dn_ot_nfet_01v8`` and so on). A delay may be negative where a slow input crosses 50% after a lightly loaded output has already switched. A transition, capacitance or index may not be.
+
+A full build also writes build/lib/sample/CELL__CORNER.lib, one library for each cell and corner of the ``[sample]`` of config/cells.toml, with the full library's header and that cell alone, under a first comment that names its generator. lib/ holds committed copies, and signoff's rebuilt check compares them with the ones just built, within 1% or 0.5 ps. After a change that moves the sample, the new files are copied from build/lib/sample/ to lib/ and committed.

@@ -43,7 +43,17 @@ pub struct CellEntry {
 #[serde(deny_unknown_fields)]
 pub struct CellsFile {
     pub method: Method,
+    /// cells and corners of the committed Liberty samples in lib/
+    #[serde(default)]
+    pub sample: Sample,
     pub cell: BTreeMap<String, CellEntry>,
+}
+
+#[derive(Debug, Clone, Default, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Sample {
+    pub cells: Vec<String>,
+    pub corners: Vec<String>,
 }
 
 impl CellsFile {
@@ -56,6 +66,11 @@ impl CellsFile {
         }
         if method.slew_points < 2 || method.load_points < 2 || !(method.slew_min_ns > 0.0 && method.slew_max_ns > method.slew_min_ns) {
             bail!("{}: the grid needs two or more points on each axis and rising slews", path.display());
+        }
+        for cell in &file.sample.cells {
+            if !file.cell.contains_key(cell) {
+                bail!("{}: the sample names {cell}, which is not in the file", path.display());
+            }
         }
         for (name, entry) in &file.cell {
             if !(entry.drive_kohm > 0.0) {

@@ -33,6 +33,7 @@ pub fn build(project: &Project, cells: &[String], corners: &[String], workers: u
         remove(&project.library(corner))?;
     }
     remove(&project.out.join(record::RECORD))?;
+    remove_folder(&project.out.join("lib").join("sample"))?;
 
     // jobs
     project.prepare(cells, corners)?;
@@ -106,6 +107,7 @@ pub fn build(project: &Project, cells: &[String], corners: &[String], workers: u
 
     // libraries, rendered before anything is written
     let mut texts = Vec::new();
+    let mut samples = Vec::new();
     for (corner, mut models) in libraries {
         if models.is_empty() {
             match pending.corner_left_out(&corner) {
@@ -115,6 +117,15 @@ pub fn build(project: &Project, cells: &[String], corners: &[String], workers: u
             continue;
         }
         models.sort_by(|a, b| a.name.cmp(&b.name));
+        if project.cells.sample.corners.contains(&corner) {
+            for cell in models.iter().filter(|model| project.cells.sample.cells.contains(&model.name)) {
+                let one = project.library_corner(&corner).map(|header| Library { corner: header, cells: vec![cell.clone()] });
+                match one.and_then(|library| crate::liberty::render(&library)) {
+                    Ok(text) => samples.push((sample_file(&cell.name, &corner), format!("{SAMPLE_NOTE}{text}"))),
+                    Err(error) => failures.push(format!("{corner}: the sample of {}: {error:#}", cell.name)),
+                }
+            }
+        }
         let library = project.library_corner(&corner).map(|header| Library { corner: header, cells: models });
         match library.and_then(|library| crate::liberty::render(&library)) {
             Ok(text) => texts.push((corner, text)),
@@ -137,7 +148,27 @@ pub fn build(project: &Project, cells: &[String], corners: &[String], workers: u
     for (corner, text) in texts {
         crate::write_whole(&project.library(&corner), &text)?;
     }
+    let folder = project.out.join("lib").join("sample");
+    remove_folder(&folder)?;
+    for (name, text) in samples {
+        crate::write_whole(&folder.join(name), &text)?;
+    }
     Ok(record)
+}
+
+const SAMPLE_NOTE: &str = "/* written by `dose-trace build`: one cell of the full build's library, committed in lib/ as a sample that signoff's rebuilt check compares with each new build; do not edit */\n";
+
+/// a sample's file name, the same in lib/ and in the build
+pub fn sample_file(cell: &str, corner: &str) -> String {
+    format!("{cell}__{corner}.lib")
+}
+
+fn remove_folder(path: &Path) -> Result<()> {
+    match std::fs::remove_dir_all(path) {
+        Ok(()) => Ok(()),
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => Ok(()),
+        Err(error) => Err(error).with_context(|| format!("cannot remove {}", path.display())),
+    }
 }
 
 fn remove(path: &Path) -> Result<()> {

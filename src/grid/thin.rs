@@ -123,7 +123,8 @@ pub fn thin_grids(project: &Project, cells: &[String], out: &Path) -> Result<()>
                     bail!("{cell} pin {pin} at {corner} has no timing");
                 }
                 for timing in &pin_model.timing {
-                    for table in [&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition] {
+                    // a disable arc's scalar transitions have no grid
+                    for table in [&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition].into_iter().filter(|table| !table.is_scalar()) {
                         if !same_axis(&table.slews, &output.slews) || !same_axis(&table.loads, &output.loads) {
                             bail!("{cell} pin {pin} at {corner}: the library's table is not on the grid of config/grids.toml; build again first");
                         }

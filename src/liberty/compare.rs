@@ -43,6 +43,14 @@ fn shared(first: &[f64], second: &[f64]) -> Vec<(usize, usize)> {
 
 /// on the grid points both tables hold
 fn tables(found: &mut Difference, place: &str, first: &Table, second: &Table) -> Result<()> {
+    match (first.is_scalar(), second.is_scalar()) {
+        (true, true) => {
+            note(found, || place.to_string(), first.values[0][0], second.values[0][0]);
+            return Ok(());
+        }
+        (false, false) => {}
+        _ => bail!("{place}: one table is scalar and the other is not"),
+    }
     let slews = shared(&first.slews, &second.slews);
     let loads = shared(&first.loads, &second.loads);
     if slews.is_empty() || loads.is_empty() {
@@ -80,6 +88,14 @@ pub fn compare(first: &[Cell], second: &[Cell]) -> Result<Difference> {
                 bail!("{} output {} has other arcs in the two files", a.name, pin.name);
             }
             note(&mut found, || format!("{} {} max_capacitance", a.name, pin.name), pin.max_capacitance, other.max_capacitance);
+            match (pin.capacitance, other.capacitance) {
+                (Some(own), Some(twin)) => {
+                    note(&mut found, || format!("{} {} rise_capacitance", a.name, pin.name), own[0], twin[0]);
+                    note(&mut found, || format!("{} {} fall_capacitance", a.name, pin.name), own[1], twin[1]);
+                }
+                (None, None) => {}
+                _ => bail!("{} output {} has a capacitance in one file only", a.name, pin.name),
+            }
             for (arc, twin) in pin.timing.iter().zip(&other.timing) {
                 if arc.related_pin != twin.related_pin || arc.timing_sense != twin.timing_sense || arc.timing_type != twin.timing_type {
                     bail!("{} output {}: arcs from {} and {} differ", a.name, pin.name, arc.related_pin, twin.related_pin);
@@ -144,6 +160,22 @@ mod tests {
     }
 
     #[test]
+    fn scalar_transitions_and_an_output_capacitance_compare() {
+        let three_state = |transition: f64, fall: f64| {
+            let mut model = cell(1e-10, 1e-15);
+            model.outputs[0].capacitance = Some([9e-15, fall]);
+            model.outputs[0].timing[0].timing_type = TimingType::ThreeStateDisable;
+            model.outputs[0].timing[0].rise_transition = Table::scalar(transition);
+            model
+        };
+        let found = compare(&[three_state(1e-11, 8e-15)], &[three_state(1e-11, 8.24e-15)]).unwrap();
+        assert!((found.share - 0.03).abs() < 1e-9 && found.place.contains("Y fall_capacitance"), "{found}");
+        let found = compare(&[three_state(1e-11, 8e-15)], &[three_state(1.05e-11, 8e-15)]).unwrap();
+        assert!((found.share - 0.05).abs() < 1e-9 && found.place.ends_with("rise_transition"), "{found}");
+        assert_eq!(found.values, 2 + 1 + 2 + 6 + 1);
+    }
+
+    #[test]
     fn thinner_grid_compares_on_its_points() {
         // the second file keeps only the last slew, where the value is 2% higher
         let mut thin = cell(1e-10, 1e-15);
@@ -168,6 +200,12 @@ mod tests {
         sense.outputs[0].timing[0].timing_sense = TimingSense::PositiveUnate;
         assert!(compare(&[cell(1e-10, 1e-15)], &[sense]).is_err());
         assert!(compare(&[], &[]).is_err());
+        let mut scalar = cell(1e-10, 1e-15);
+        scalar.outputs[0].timing[0].rise_transition = Table::scalar(0.0);
+        assert!(compare(&[cell(1e-10, 1e-15)], &[scalar]).unwrap_err().to_string().contains("scalar"));
+        let mut owned = cell(1e-10, 1e-15);
+        owned.outputs[0].capacitance = Some([9e-15, 8e-15]);
+        assert!(compare(&[cell(1e-10, 1e-15)], &[owned]).unwrap_err().to_string().contains("capacitance in one file"));
         assert!(compare_files(Path::new("/nonexistent/a.lib"), Path::new("/nonexistent/b.lib")).is_err());
     }
 }

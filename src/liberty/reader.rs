@@ -396,6 +396,82 @@ mod tests {
         assert_eq!(render(&again).unwrap(), text);
     }
 
+    fn three_state() -> Library {
+        let mut written = library();
+        let cell = &mut written.cells[0];
+        cell.name = "sky130_fd_sc_hd__ebufn_4".into();
+        cell.inputs = vec![
+            InputPin { name: "A".into(), rise_capacitance: 2.6e-15, fall_capacitance: 2.5e-15 },
+            InputPin { name: "TE_B".into(), rise_capacitance: 7.0e-15, fall_capacitance: 7.2e-15 },
+        ];
+        let pin = &mut cell.outputs[0];
+        pin.name = "Z".into();
+        pin.function = "A".into();
+        pin.three_state = Some("TE_B".into());
+        pin.capacitance = Some([4.2e-16, 3.9e-16]);
+        pin.timing.truncate(3);
+        for (timing, (related, kind)) in pin.timing.iter_mut().zip([
+            ("A", TimingType::Combinational),
+            ("TE_B", TimingType::ThreeStateEnable),
+            ("TE_B", TimingType::ThreeStateDisable),
+        ]) {
+            timing.related_pin = related.into();
+            timing.timing_type = kind;
+        }
+        pin.timing[2].rise_transition = Table::scalar(0.0);
+        pin.timing[2].fall_transition = Table::scalar(0.0);
+        written
+    }
+
+    #[test]
+    fn three_state_pins_read_back() {
+        let written = three_state();
+        let text = render(&written).unwrap();
+        assert!(text.contains("three_state : \"TE_B\";") && text.contains("rise_transition (\"scalar\") {"), "{text}");
+        let cells = read_cells(&text).unwrap();
+        let pin = &cells[0].outputs[0];
+        assert_eq!(pin.three_state.as_deref(), Some("TE_B"));
+        let own = pin.capacitance.unwrap();
+        assert!((own[0] - 4.2e-16).abs() < 1e-22 && (own[1] - 3.9e-16).abs() < 1e-22, "{own:?}");
+        assert_eq!(pin.timing[2].timing_type, TimingType::ThreeStateDisable);
+        assert!(pin.timing[2].fall_transition.is_scalar() && !pin.timing[2].cell_fall.is_scalar());
+        assert_eq!(render(&Library { corner: written.corner.clone(), cells }).unwrap(), text);
+
+        // garbled
+        let fails = |changed: String, says: &str| {
+            let message = format!("{:#}", read_cells(&changed).unwrap_err());
+            assert!(message.contains(says), "{message}");
+        };
+        fails(text.replacen("values (\"0\");", "values (\"0, 1\");", 1), "holds 2 values");
+        fails(text.replacen("values (\"0\");", "values (\"x\");", 1), "cannot read");
+        fails(text.replacen("rise_capacitance : 0.00042;", "", 1), "no rise_capacitance");
+        fails(text.replacen("three_state : \"TE_B\";", "three_state (\"TE_B\", \"A\");", 1), "three_state has 2 values");
+    }
+
+    #[test]
+    fn three_state_pins_that_cannot_be_written() {
+        let fails = |library: Library, says: &str| {
+            let message = format!("{:#}", render(&library).unwrap_err());
+            assert!(message.contains(says), "{message}");
+        };
+        // every index_2 lies above the pin's own capacitance
+        let mut low = three_state();
+        low.cells[0].outputs[0].capacitance = Some([5e-16, 3.9e-16]);
+        fails(low, "lies at or below the pin's own capacitance");
+        let mut scalar = three_state();
+        scalar.cells[0].outputs[0].timing[1].rise_transition = Table::scalar(0.0);
+        fails(scalar, "only a three_state_disable transition may be");
+        let mut delay = three_state();
+        delay.cells[0].outputs[0].timing[2].cell_rise = Table::scalar(1e-11);
+        fails(delay, "only a three_state_disable transition may be");
+        let mut quoted = three_state();
+        quoted.cells[0].outputs[0].three_state = Some("TE_B\"".into());
+        fails(quoted, "unusable three_state");
+        let mut zero = three_state();
+        zero.cells[0].outputs[0].capacitance = Some([0.0, 3.9e-16]);
+        fails(zero, "capacitance of zero");
+    }
+
     #[test]
     fn garbled_files_fail() {
         let text = render(&library()).unwrap();
