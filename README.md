@@ -29,6 +29,9 @@ A build characterises every cell of config/cells.toml at every corner. A cell-co
 | `converge` | the time-step study of doc/characterisation.rst |
 | `bench` | runs and core-seconds of the last full build |
 | `report` | reports/summary.md from the last full build, mapping and sign-off |
+| `check-capacitance` | holds every written pin capacitance, and Z's with its driver off, to a second route at tt and tt_tid3, and every max_capacitance to its slew at every corner |
+| `check-disable` | holds ebufn_4's three_state_disable tables to a second run at tt and tt_tid3 |
+| `stand-in` | the stand-in ebufn_4_z: every Z delay and slew table at every corner with the deck load of index_2 less Z's own capacitance, and signoff's own Z points with index_2 alone (below) |
 | `pending` | refuses rows of signoff/pending that may not stand (below) |
 
 `bench` and `report` refuse a build in which any job failed, a restricted build, and a report.json of signoff that did not judge exactly the full build's files. Every command reads the project's files from the folder it runs in. `--jobs N` sets the number of workers, each running one single-threaded ngspice at a time. `grid`, `refine` and `converge` keep their run folders in build/grid, build/refine and build/converge. A run folder holds the circuit deck cell.sp, every command sent to ngspice in cell.cmd and everything it printed in cell.out; `ngspice -p < cell.cmd` in the folder replays the session.
@@ -43,7 +46,11 @@ Its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that 
 
 A row of signoff/pending whose reason begins with "not built yet" may only list a part that the build does not write, and an accuracy gate (kit median, points between the grid, ECSM playback, timed paths) may stand there only as a row whose reason begins with "tool:" and names, as "stand-in NAME", an own check whose verdict in build/stand-ins/NAME.json passed on the same build. `dose-trace pending` holds every row to these rules and fails on any other, including a row whose part it cannot tell.
 
-CI runs .ci/run, which runs the tests, builds everything afresh, maps the small design, runs `signoff run` whole, prints signoff/pending, runs `dose-trace pending` and prints the bench.
+ebufn_4's Z pin has its own capacitance, which OpenSTA adds to the net before it looks a table up, so every Z index_2 includes it and the characteriser's deck loads Z with index_2 less that capacitance. signoff's arcs deck loads Z with index_2 alone, so its Z delay and slew items stand in signoff/pending as 'tool:' rows, and `dose-trace stand-in` must pass in the same CI run for them to stand.
+
+The samples in lib/ (one cell of the library at tt and tt_tid3) are written by the build into build/lib/sample/, and after a change that moves them the new files are copied to lib/ and committed; signoff's rebuilt check compares the two.
+
+CI runs .ci/run, which runs the tests, builds everything afresh, maps the small design, runs the capacitance and disable checks, runs `signoff run` whole and the stand-in, prints signoff/pending, runs `dose-trace pending` and prints the bench.
 
 ## Crates
 
@@ -62,11 +69,13 @@ CI runs .ci/run, which runs the tests, builds everything afresh, maps the small 
 | src/dose/ | dose model, netlist modifier, device model copies |
 | src/spice/ | deck rendering, the ngspice pipe session, measure parsing |
 | src/cell/ | config/cells.toml, Liberty functions, arcs and side states |
-| src/procedure/ | one module per characterisation procedure (combinational, capacitance) |
+| src/procedure/ | one module per characterisation procedure (combinational, three-state, capacitance) |
+| src/check/ | the own checks run after the build: capacitance, disable second run, the ebufn_4 Z stand-in |
 | src/grid/ | grids, interpolation, refinement, thinning and the time-step study |
 | src/liberty/ | the Liberty model, writer, reader and comparison |
 | src/flow/ | project, worker pool, build, build record, pending list, mapping, reports and bench |
-| decks/ | SPICE deck templates: the circuit (combinational.sp) and a batch of runs (runs.cmd) |
+| decks/ | SPICE deck templates: the circuits (combinational.sp, three_state.sp with the hold element of a three-state output), a batch of runs (runs.cmd) and the checks' decks |
+| lib/ | committed Liberty samples written by the build |
 | config/ | dose.toml, cells.toml, grids.toml (generated) |
 | signoff/ | sign-off configuration, the locked limits file and the pending list |
 | tests/ | tests; tests/cases holds inputs written here, tests/fixtures files taken from elsewhere |
