@@ -262,3 +262,41 @@ Between grid points a table value differs from signoff's ngspice run by the inte
      - 0.95
 
 Most points of the 12-point axes stay because of a few steep regions. By a scratch script (not kept in the project) that interpolated the tt library of that build with single points left out, on inv_1 at tt dropping the second load would leave the fall delay at 1.5 ns slew and 1.28 fF interpolated at 3.8 ps against 6.4 ps simulated, where the output falls before the slow input reaches 50%, and dropping one slew of the middle of the axis misses by 1.0 to 1.6 times the aim at the smallest loads.
+
+Disable second run
+------------------
+
+``dose-trace check-disable`` ran on the libraries in the worktree's build/, which come from a restricted build (id 1798006706169-19016) of the working tree after commit 5e95883 on a 7 by 7 grid. Every figure passed. The least index_2 is 11.23 fF at both corners, so the clamp's allowance is 112.32 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and table
+     - Slew
+     - Table
+     - Pull run (margin)
+     - Clamp (lag)
+   * - tt cell_rise
+     - 0.580 ns
+     - 115.25 ps
+     - 115.25 ps (5.76 of 5.76 ps)
+     - 96.48 ps (18.77 ps)
+   * - tt cell_fall
+     - 1.5 ns
+     - -611.42 ps
+     - -611.43 ps (30.56 of 30.57 ps)
+     - -661.90 ps (50.48 ps)
+   * - tt_tid3 cell_rise
+     - 1.5 ns
+     - -96.62 ps
+     - -96.63 ps (4.82 of 4.83 ps)
+     - -121.68 ps (25.06 ps)
+   * - tt_tid3 cell_fall
+     - 1.5 ns
+     - -892.63 ps
+     - -892.65 ps (44.62 of 44.63 ps)
+     - -944.94 ps (52.31 ps)
+
+Each corner took 2 runs in one process, 8.19 core-seconds at tt and 7.51 at tt_tid3, of which about 4 s is the loading of the kit's models. The driven levels in the run (0.1255 V and 1.4168 V at tt, 0.1399 V and 1.1147 V at tt_tid3) equal those of the build record. At the moved level the pull resistor's current is 0.41 (0 to Z) and 0.68 (1 to Z) of the driver's current before the edge at tt, and 0.43 and 0.80 at tt_tid3.
+
+Scratch decks that are not kept in the project chose the bounds. The same pull run at all 7 slews, at the least and the largest index_2 of both corners, agreed with the tables within 0.01 ps. The clamp at all 7 slews gave lags of 17 to 25 ps for cell_rise and 24 to 52 ps for cell_fall at the least index_2, all within the 112 ps allowance. Every cell_rise value of tt_tid3 at that index_2 lies within 97 ps of zero, so no point there lets the clamp alone catch both a doubled and a halved value, and the pull run is needed. With the 1 ps step the four figures at tt moved by less than 0.005 ps from a 0.25 ps step, and by up to 0.03 ps with 2 ps.

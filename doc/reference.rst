@@ -74,6 +74,28 @@ build/characterisation.json holds the build's id (start time and process), commi
 
 A build restricted with ``--cell`` or ``--corner`` writes everything to build/restricted/. Its Liberty file at a corner is the last full build's library at that corner, read back with the project's Liberty reader, in which the cells it ran replace their earlier models and the cells it left out are dropped. The reader takes the subset of Liberty that the writer writes and reads every cell, pin and timing group of it. Written, read and written again, a library is unchanged, because the pin capacitance is printed as the mean of the printed rise and fall values.
 
+Disable second run
+------------------
+
+signoff does not simulate three_state_disable entries, so ``dose-trace check-disable`` runs its own second simulation of every disable arc in the build's Liberty files, at tt and tt_tid3 unless ``--corner`` names others. cell_rise is the 0 to Z edge (Z driven low and pulled up) and cell_fall the 1 to Z edge, as OpenSTA reads a disable arc. The enable pin, the data level that drives Z low or high, Z's capacitance of each edge and the table values are read from the Liberty file, and only pull_kohm from config/cells.toml. Each edge is checked at one grid point: the least index_2, where the clamp's allowance below is least, and there the slew whose table value lies farthest from zero, which a factor of 2 moves most. Ties take the first point.
+
+One ngspice process per corner runs one transient run per edge from decks/disable.sp, at reltol 1e-4 and a 1 ps maximum step. The deck holds three copies of the cell. The first is loaded as the table is defined, with pull_kohm to the other rail and a capacitor of index_2 less Z's capacitance. The second has its enable held where it drives, so its Z gives the driven level in the same run. The third has Z held by a source at the driven level moved by 10% of the swing, beside its own pull resistor. The current of that source changes sign at the instant the driver alone can no longer hold Z at the moved level, which is the table's definition with no capacitance to move. Both figures are timed from the enable at 50%, and both bounds must hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bound
+     - Reason
+   * - pull run
+     - the table within 5% of it or 2 ps, whichever is larger
+     - the specification's bound on a table against a direct transistor-level run, which signoff holds every other table to (arc_error_pct and arc_error_ps of signoff/dose-trace.limits.toml)
+   * - clamp
+     - the table no earlier than the clamp's time and no later than pull_kohm times index_2 after it
+     - Z cannot pass the moved level while the driver still holds it there, and after that instant Z and the cell's nodes follow through a time constant of at most R times their capacitance
+
+The pull run shares the definition, so it catches an error of the writer, the load or the edge assignment. The clamp needs neither the resistor run nor its capacitance and so also tests the definition, but its allowance of 112 ps at the least index_2 is wide: a halved cell_rise at tt_tid3 lies within it, and only the pull run fails that case. A miss or a failed run fails the command. build/checks/disable.json holds the build's id, the limits, every figure with its margin, and the runs and core-seconds of each corner.
+
 Grid refinement
 ---------------
 

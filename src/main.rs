@@ -71,6 +71,11 @@ enum Action {
     /// refuse rows of signoff/pending that may not stand: a part said to be not built yet that the
     /// build writes, and an accuracy gate other than a 'tool:' row whose stand-in passed
     Pending,
+    /// the second run of every three_state_disable arc at one point of each edge, into build/checks/disable.json
+    CheckDisable {
+        #[arg(long = "corner")]
+        only_corners: Vec<String>,
+    },
 }
 
 fn main() -> Result<()> {
@@ -119,6 +124,10 @@ fn main() -> Result<()> {
             let written = Written::read(&root, &project.build, Path::new(CONFIG))?;
             pending::check(&pending, &written)?;
             eprintln!("every row of {PENDING} may stand");
+        }
+        Action::CheckDisable { only_corners } => {
+            let given = if only_corners.is_empty() { dose_trace::check::disable::DEFAULT_CORNERS.map(String::from).to_vec() } else { only_corners };
+            dose_trace::check::disable::check(&project, &project.corner_names(&given)?)?
         }
     }
     Ok(())
