@@ -68,6 +68,9 @@ enum Action {
     Bench,
     /// write reports/summary.md from the last build and signoff's report.json
     Report,
+    /// second runs of every pin capacitance at tt and tt_tid3 and of every max_capacitance, on the
+    /// last full build's Liberty files; writes build/checks/capacitance.json
+    CheckCapacitance,
     /// refuse rows of signoff/pending that may not stand: a part said to be not built yet that the
     /// build writes, and an accuracy gate other than a 'tool:' row whose stand-in passed
     Pending,
@@ -114,6 +117,7 @@ fn main() -> Result<()> {
         }
         Action::Bench => dose_trace::flow::bench::bench(&project)?,
         Action::Report => dose_trace::flow::report::summary(&project)?,
+        Action::CheckCapacitance => dose_trace::check::capacitance::check_capacitance(&project, workers)?,
         Action::Pending => {
             let pending = Pending::read(&root.join(PENDING))?;
             let written = Written::read(&root, &project.build, Path::new(CONFIG))?;
