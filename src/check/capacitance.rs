@@ -29,10 +29,11 @@ const WORKERS: usize = 2;
 // tt_tid3, and the bound is 1%.
 const SLEW_FACTOR: f64 = 10.0;
 const CHARGE_BOUND: f64 = 0.01;
-// The driver-off pin of a three-state output is also swept in AC. The bias points hold the
-// nodes behind the off enable transistors at their leakage level, which an edge never reaches;
-// on ebufn_4 at tt this moved the average from the mean charge by 0.01% with A low and 2.0% with
-// A high, and the bound is 4%.
+// The driver-off pin of a three-state output is also swept in AC, and the largest average over
+// its side states is held to the written mean. The bias points hold the nodes behind the off
+// enable transistors at their leakage level, which an edge never reaches. On ebufn_4 at tt this
+// moved the average from the mean charge by 0.01% with A low and 2.0% with A high, and the bound
+// is 4%.
 const SWEEP_BOUND: f64 = 0.04;
 const SLEW_BOUND: f64 = 0.05;
 const FREQUENCY: f64 = 1e6;
@@ -273,8 +274,9 @@ struct Batch<'a> {
 
 #[derive(Debug, Clone)]
 enum Probe {
-    Charge { pin: String, tag: String, written: [f64; 2], note: String },
-    Sweep { pin: String, names: Vec<String>, written: [f64; 2], note: String },
+    /// the largest of each edge over its side states, given as tags and their descriptions
+    Charge { pin: String, tags: Vec<(String, String)>, written: [f64; 2], note: String },
+    Sweep { pin: String, names: Vec<(Vec<String>, String)>, written: [f64; 2], note: String },
     Slew { output: String, runs: Vec<(String, ArcStates, String)>, note: String },
 }
 
@@ -356,16 +358,18 @@ fn describe(state: &BTreeMap<String, bool>) -> String {
     state.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect::<Vec<_>>().join(" ")
 }
 
-/// first assignment, counting from all low with the last input lowest, that makes it true
-fn first_true(condition: &str, inputs: &[String]) -> Result<BTreeMap<String, bool>> {
+/// every assignment of the inputs that makes it true, counting from all low
+fn states_where(condition: &str, inputs: &[String]) -> Result<Vec<BTreeMap<String, bool>>> {
     let expression = Expression::parse(condition)?;
+    let mut found = Vec::new();
     for code in 0..(1usize << inputs.len()) {
         let state: BTreeMap<String, bool> = inputs.iter().enumerate().map(|(bit, pin)| (pin.clone(), code >> (inputs.len() - 1 - bit) & 1 == 1)).collect();
         if expression.eval(&state)? {
-            return Ok(state);
+            found.push(state);
         }
     }
-    bail!("no assignment of the inputs makes {condition} true")
+    ensure!(!found.is_empty(), "no assignment of the inputs makes {condition} true");
+    Ok(found)
 }
 
 struct Builder<'a> {
@@ -587,16 +591,21 @@ pub fn plan(cell: &Cell, order: &[String], conditions: &Conditions) -> Result<Pl
             };
             let tag = format!("c{index}");
             builder.charge_pair(&tag, &pin.name, &state, "pin capacitance")?;
-            probes.push(Probe::Charge { pin: pin.name.clone(), tag, written: [pin.rise_capacitance, pin.fall_capacitance], note: format!("{how}, {}", describe(&state)) });
+            probes.push(Probe::Charge { pin: pin.name.clone(), tags: vec![(tag, describe(&state))], written: [pin.rise_capacitance, pin.fall_capacitance], note: how });
         }
         for (index, pin) in cell.outputs.iter().enumerate() {
             let (Some(condition), Some(own)) = (&pin.three_state, pin.capacitance) else { continue };
-            let state = first_true(condition, &inputs).with_context(|| format!("{} pin {} three_state", cell.name, pin.name))?;
-            let note = format!("driver off by {condition}, {}", describe(&state));
-            let tag = format!("z{index}");
-            builder.charge_pair(&tag, &pin.name, &state, "driver-off capacitance")?;
-            probes.push(Probe::Charge { pin: pin.name.clone(), tag: tag.clone(), written: own, note: note.clone() });
-            let names = builder.sweep(&format!("{tag}a"), &pin.name, &state)?;
+            // the written driver-off capacitance is the largest over the side states that keep it off
+            let states = states_where(condition, &inputs).with_context(|| format!("{} pin {} three_state", cell.name, pin.name))?;
+            let note = format!("driver off by {condition}, largest of {} side states", states.len());
+            let (mut tags, mut names) = (Vec::new(), Vec::new());
+            for (number, state) in states.iter().enumerate() {
+                let tag = format!("z{index}_{number}");
+                builder.charge_pair(&tag, &pin.name, state, "driver-off capacitance")?;
+                tags.push((tag.clone(), describe(state)));
+                names.push((builder.sweep(&format!("{tag}a"), &pin.name, state)?, describe(state)));
+            }
+            probes.push(Probe::Charge { pin: pin.name.clone(), tags, written: own, note: note.clone() });
             probes.push(Probe::Sweep { pin: pin.name.clone(), names, written: own, note });
         }
     }
@@ -676,16 +685,27 @@ pub fn evaluate(plan: &Plan, values: &BTreeMap<String, f64>) -> Result<Vec<Figur
     let mut figures = Vec::new();
     for probe in &plan.probes {
         match probe {
-            Probe::Charge { pin, tag, written, note } => {
-                let measured = settled_charge(values, tag, plan.vdd).with_context(|| format!("{cell} at {corner} pin {pin}"))?;
+            Probe::Charge { pin, tags, written, note } => {
+                let mut edges = [Vec::new(), Vec::new()];
+                for (tag, state) in tags {
+                    let measured = settled_charge(values, tag, plan.vdd).with_context(|| format!("{cell} at {corner} pin {pin}"))?;
+                    for (at, found) in edges.iter_mut().enumerate() {
+                        found.push((measured[at], state.clone()));
+                    }
+                }
                 for (at, edge) in ["rise", "fall"].into_iter().enumerate() {
-                    figures.push(judge(Check::Charge, [cell, corner, pin, edge], written[at], measured[at], note.clone())?);
+                    let (measured, state) = largest(&edges[at])?;
+                    figures.push(judge(Check::Charge, [cell, corner, pin, edge], written[at], measured, format!("{note}, {state}"))?);
                 }
             }
             Probe::Sweep { pin, names, written, note } => {
-                let points = names.iter().map(|name| value(values, name)).collect::<Result<Vec<f64>>>()?;
-                let average = sweep_average(&points)?;
-                figures.push(judge(Check::Sweep, [cell, corner, pin, "mean"], (written[0] + written[1]) / 2.0, average, note.clone())?);
+                let mut averages = Vec::new();
+                for (list, state) in names {
+                    let points = list.iter().map(|name| value(values, name)).collect::<Result<Vec<f64>>>()?;
+                    averages.push((sweep_average(&points)?, state.clone()));
+                }
+                let (average, state) = largest(&averages)?;
+                figures.push(judge(Check::Sweep, [cell, corner, pin, "mean"], (written[0] + written[1]) / 2.0, average, format!("{note}, {state}"))?);
             }
             Probe::Slew { output, runs, note } => {
                 let mut candidates = Vec::new();
@@ -1135,14 +1155,14 @@ mod tests {
         assert_eq!(level(step(&plan, "c1_2"), "A"), "1.8e0");
 
         // the driver-off pin: TE_B high, its own source connected and no load
-        for name in ["z0_1", "z0_2", "z0a"] {
+        for (name, a) in [("z0_0_1", "0e0"), ("z0_0_2", "0e0"), ("z0_0a", "0e0"), ("z0_1_1", "1.8e0"), ("z0_1_2", "1.8e0"), ("z0_1a", "1.8e0")] {
             let found = step(&plan, name);
             assert_eq!(level(found, "TE_B"), "1.8e0", "{name}");
-            assert_eq!(level(found, "A"), "0e0", "{name}");
+            assert_eq!(level(found, "A"), a, "{name}");
             assert_eq!(drive(found, "Z"), "1e0", "{name}");
             assert_eq!(load(found, "Z"), 0.0, "{name}");
         }
-        let sweep = step(&plan, "z0a").sweep.as_ref().unwrap();
+        let sweep = step(&plan, "z0_0a").sweep.as_ref().unwrap();
         assert_eq!(sweep.points.len(), BIAS_POINTS);
         assert_eq!((sweep.points[0].volts.as_str(), sweep.points[BIAS_POINTS - 1].volts.as_str()), ("0e0", "1.8e0"));
 
@@ -1163,6 +1183,43 @@ mod tests {
             Probe::Slew { output, runs, .. } => format!("slew {output} {}", runs.len()),
         }).collect();
         assert_eq!(probes, ["charge A 2.000e-15 2.100e-15", "charge TE_B 3.000e-15 3.100e-15", "charge Z 8.000e-15 9.000e-15", "sweep Z 8.000e-15 9.000e-15", "slew Z 1"]);
+
+        // each edge takes its largest side state, whichever order they come in
+        let mut values: BTreeMap<String, f64> = BTreeMap::new();
+        for (tag, rise, fall) in [("c0", 2e-15, 2.1e-15), ("c1", 3e-15, 3.1e-15), ("z0_0", 8.2e-15, 8.8e-15), ("z0_1", 7.9e-15, 9.05e-15)] {
+            values.insert(format!("{tag}_q1"), -rise * 1.8);
+            values.insert(format!("{tag}_q2"), fall * 1.8);
+            values.insert(format!("{tag}_t1"), 0.0);
+            values.insert(format!("{tag}_t2"), 0.0);
+        }
+        for (state, farads) in [(0, 8.4e-15), (1, 8.6e-15)] {
+            for at in 0..BIAS_POINTS {
+                values.insert(format!("z0_{state}a_b{at}"), farads);
+            }
+        }
+        values.insert("m0_0_0_s1".into(), 1.49e-9);
+        values.insert("m0_0_0_s2".into(), 1.52e-9);
+        values.insert("m0_0_0_e1".into(), 1.8);
+        values.insert("m0_0_0_e2".into(), 0.0);
+        let read = |values: &BTreeMap<String, f64>| -> Vec<String> {
+            evaluate(&plan, values).unwrap().iter().map(|figure| format!("{} {} {:.3e} {}", figure.pin, figure.edge, figure.measured, figure.passed)).collect()
+        };
+        assert_eq!(read(&values), ["A rise 2.000e-15 true", "A fall 2.100e-15 true", "TE_B rise 3.000e-15 true", "TE_B fall 3.100e-15 true", "Z rise 8.200e-15 false", "Z fall 9.050e-15 true", "Z mean 8.600e-15 true", "Z fall 1.520e-9 true"]);
+        let mut swapped = values.clone();
+        for name in ["q1", "q2"] {
+            swapped.insert(format!("z0_0_{name}"), values[&format!("z0_1_{name}")]);
+            swapped.insert(format!("z0_1_{name}"), values[&format!("z0_0_{name}")]);
+        }
+        for at in 0..BIAS_POINTS {
+            swapped.insert(format!("z0_0a_b{at}"), 8.6e-15);
+            swapped.insert(format!("z0_1a_b{at}"), 8.4e-15);
+        }
+        swapped.insert("m0_0_0_s1".into(), 1.52e-9);
+        swapped.insert("m0_0_0_s2".into(), 1.49e-9);
+        assert_eq!(read(&swapped), ["A rise 2.000e-15 true", "A fall 2.100e-15 true", "TE_B rise 3.000e-15 true", "TE_B fall 3.100e-15 true", "Z rise 8.200e-15 false", "Z fall 9.050e-15 true", "Z mean 8.600e-15 true", "Z rise 1.520e-9 true"]);
+        // a run that ends away from its rail fails
+        values.insert("m0_0_0_e1".into(), 1.5);
+        assert!(evaluate(&plan, &values).is_err());
         std::fs::remove_dir_all(&place).unwrap();
     }
 
