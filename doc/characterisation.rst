@@ -262,3 +262,52 @@ Between grid points a table value differs from signoff's ngspice run by the inte
      - 0.95
 
 Most points of the 12-point axes stay because of a few steep regions. By a scratch script (not kept in the project) that interpolated the tt library of that build with single points left out, on inv_1 at tt dropping the second load would leave the fall delay at 1.5 ns slew and 1.28 fF interpolated at 3.8 ps against 6.4 ps simulated, where the output falls before the slow input reaches 50%, and dropping one slew of the middle of the axis misses by 1.0 to 1.6 times the aim at the smallest loads.
+
+Capacitance checks
+------------------
+
+``cargo run --release -- check-capacitance`` (two workers) ran twice on this worktree's build/, first on the full build of commit 8b19799 with the six combinational cells, with the check code of commit 3b50b09, then on the build with ebufn_4 with the code of commit 9db57e0. The second build holds ebufn_4 from a restricted build of the working tree after commit 5e95883 (record commit 5e95883e2636-dirty) on a 7 by 7 starting grid and the other cells from the full build of 045dfa9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Build
+     - Check
+     - Figures
+     - Largest error
+     - Worst margin
+     - Misses
+   * - 8b19799
+     - charge
+     - 52
+     - +0.29%, fa_1 A fall at tt_tid3
+     - 0.71% of 1%
+     - 0
+   * - 8b19799
+     - max_capacitance
+     - 28
+     - +0.23%, fa_1 SUM rise at tt_tid3
+     - 4.77% of 5%
+     - 0
+   * - with ebufn_4
+     - charge
+     - 64
+     - +1.21%, ebufn_4 Z fall at tt
+     - -0.21% of 1%
+     - 1
+   * - with ebufn_4
+     - sweep
+     - 2
+     - +1.99%, ebufn_4 Z at tt
+     - 2.01% of 4%
+     - 0
+   * - with ebufn_4
+     - max_capacitance
+     - 32
+     - +0.23%, fa_1 SUM rise at tt_tid3
+     - 4.77% of 5%
+     - 0
+
+The first run took 316 runs in 24 processes and 122.8 core-seconds, and the second 488 runs (each AC bias point counted as a run) in 28 processes and 206.0 core-seconds, of which ebufn_4 took 26.2. Loading the models costs about 4 to 5 s a process, so loading is most of either figure. An earlier run on the first build with a maximum step of 2 ps in the charge runs and a two-reach window in the slew runs took 201.0 core-seconds with the same figures to within 0.04%.
+
+ebufn_4's Z misses with its driver off at tt. With A high the pin falls onto the node between the inner and the enable PMOS, which leaks on into Z through the inner PMOS once Z is below its threshold, so the fall charge keeps growing after the ramp. The last tenth of the 500 ps run carried 0.18% of its charge, just inside the settling limit. In scratch runs of the same check deck the charge was 8.95 fF 1 ns after a 50 ps ramp, 9.13 fF at the check's 3.59 ns window and 9.24 fF at 8 ns, and at the check's window the 50 ps ramp gave 9.13 fF and the 500 ps ramp 9.08 fF. The written 8.97 fF therefore depends on the characteriser's window and not on the slew, and the miss stands until that figure is measured to a settled end.

@@ -85,3 +85,40 @@ Liberty files
 -------------
 
 build/lib/dose_trace__CORNER.lib holds the library ``dose_trace__CORNER`` with time in ns, capacitance in pF, 50% delay thresholds, 20% and 80% slew thresholds, slew_derate_from_library 1, the voltage_map of VPWR, VGND, VPB and VNB, and operating conditions of 1.8 V and 25 C. The trap densities of every device type are in a comment and in ``define``\ d library attributes (``dn_ot_nfet_01v8`` and so on). A delay may be negative where a slow input crosses 50% after a lightly loaded output has already switched. A transition, capacitance or index may not be.
+
+Capacitance checks
+------------------
+
+signoff compares pin capacitance only within a factor of 1.35 and never simulates max_capacitance, so ``dose-trace check-capacitance`` holds both to second runs of its own. It reads the Liberty files and build record in build/, checks every cell of the libraries (a restricted build too, whose files are whole libraries, and its report says so), and refuses a build with a failed job. Each cell and corner is one ngspice process in pipe mode, with the circuit from decks/capacitance_check.sp and one batch of runs from decks/capacitance_check.cmd, in the run folder build/checks/CORNER/CELL (check.sp, check.cmd, check.out). At most two workers run. The command prints one line per figure and the worst margin of each check, writes build/checks/capacitance.json, and exits non-zero on any miss or failed job.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Figures
+     - Corners
+     - Second run
+     - Bound
+   * - charge
+     - rise_capacitance and fall_capacitance of every input pin, and of a three-state output with its driver off
+     - tt, tt_tid3
+     - charge over swing with a ten times slower ramp (500 ps), the same side state and the outputs at their first index_2
+     - 1% per edge
+   * - sweep
+     - capacitance of a three-state output with its driver off
+     - tt, tt_tid3
+     - the imaginary part of the pin's admittance at 1 MHz at 37 bias points from 0 V to 1.8 V, averaged by the trapezoid rule
+     - 4% of the mean
+   * - max_capacitance
+     - every output
+     - all four
+     - the largest 20% to 80% output slew over the output's arcs, side states and both edges, with the largest index_1 slew and max_capacitance as load
+     - 5% of default_max_transition
+
+The charge between two settled states does not depend on the edge that joins them, so the slower ramp must give the written value edge by edge. The part that moves with the edge rate is charge left on stack nodes that settle through subthreshold current, which moved fa_1's pins by at most 0.3% between 10 ps and 500 ps at tt and tt_tid3, and the bound of 1% leaves room for that. A run whose last tenth carries more than 0.2% of its charge has not settled and fails. An input pin is held at the side state of its first arc, as the characteriser holds it. An input that sensitises no output edge (TE_B of ebufn_4) is held at the side state under which its three-state output is driven high. A three-state output is driven by its own source through 1 ohm with its load capacitor out, under every assignment of the inputs that makes its three_state condition true, and each edge takes the largest charge over those states, as the characteriser writes it.
+
+The AC sweep is not used on input pins. The Miller charge of an output that switches during the edge is in the written value, and a small-signal sweep gathers it only through the narrow high-gain region at the switching threshold. On fa_1 A at tt the average was 7.01 fF at 10 mV steps and 6.29 fF at 20 mV against a written 7.59 fF. A three-state output with its driver off switches nothing, so the average approximates charge over swing there. Its bias points hold the nodes behind the off enable transistors at their leakage level, which an edge never reaches, and on ebufn_4 at tt this moved the average from the mean charge by 0.01% with A low and 2.0% with A high. The bound is 4%, and the largest average over the driver-off states is compared with the written ``capacitance``.
+
+index_2 and max_capacitance of a pin with a capacitance attribute are totals that include the pin's own capacitance, so its deck load is max_capacitance less the pin's rise_capacitance for a rising output and less its fall_capacitance for a falling one. Every other output is loaded with its own max_capacitance at the same time. The arcs are the driven arcs of the Liberty function and three_state condition, so enable and disable arcs are not part of this check. The window is the ramp plus the largest delay and transition of the output's tables plus default_max_transition, the maximum step is a hundredth of default_max_transition, and an output that does not end within 10% of its rail fails.
+
+Each bound fails a factor of two. A rise and fall written the wrong way round fails the charge check only where the two edges differ by more than 2%, as on ebufn_4's Z, and the input pins of the six combinational cells differ by at most 0.8%. The unit tests hold the measures to hand values through the same decks and pipe session, without the kit: plain capacitors of 3, 2 and 5 fF read back within 0.1% by charge and by the sweep, a 3 fF pin with 1 Mohm to ground reads back its two unequal edges, and a unity-gain follower reads back the 1.5 ns input slew.
