@@ -308,6 +308,6 @@ Capacitance checks
      - 4.77% of 5%
      - 0
 
-The first run took 316 runs in 24 processes and 122.8 core-seconds, and the second 488 runs (each AC bias point counted as a run) in 28 processes and 206.0 core-seconds, of which ebufn_4 took 26.2. Loading the models costs about 4 to 5 s a process, so loading is most of either figure. An earlier run on the first build with a maximum step of 2 ps in the charge runs and a two-reach window in the slew runs took 201.0 core-seconds with the same figures to within 0.04%.
+The first run took 316 runs in 24 processes and 122.8 core-seconds, and the second 488 runs (each AC bias point counted as a run) in 28 processes and 206.0 core-seconds, of which ebufn_4 took 26.2. Loading the models costs about 4 to 5 s a process, so loading is most of either figure. An earlier run on the first build with a maximum step of 2 ps in the charge runs and a two-reach window in the slew runs took 201.0 core-seconds, and its figures agree with the first run's to within 0.01%.
 
 ebufn_4's Z misses with its driver off at tt. With A high the pin falls onto the node between the inner and the enable PMOS, which leaks on into Z through the inner PMOS once Z is below its threshold, so the fall charge keeps growing after the ramp. The last tenth of the 500 ps run carried 0.18% of its charge, just inside the settling limit. In scratch runs of the same check deck the charge was 8.95 fF 1 ns after a 50 ps ramp, 9.13 fF at the check's 3.59 ns window and 9.24 fF at 8 ns, and at the check's window the 50 ps ramp gave 9.13 fF and the 500 ps ramp 9.08 fF. The written 8.97 fF therefore depends on the characteriser's window and not on the slew, and the miss stands until that figure is measured to a settled end.
