@@ -300,3 +300,52 @@ Disable second run
 Each corner took 2 runs in one process, 8.19 core-seconds at tt and 7.51 at tt_tid3, of which about 4 s is the loading of the kit's models. The driven levels in the run (0.1255 V and 1.4168 V at tt, 0.1399 V and 1.1147 V at tt_tid3) equal those of the build record. At the moved level the pull resistor's current is 0.41 (0 to Z) and 0.68 (1 to Z) of the driver's current before the edge at tt, and 0.43 and 0.80 at tt_tid3.
 
 Scratch decks that are not kept in the project chose the bounds. The same pull run at all 7 slews, at the least and the largest index_2 of both corners, agreed with the tables within 0.01 ps. The clamp at all 7 slews gave lags of 17 to 25 ps for cell_rise and 24 to 52 ps for cell_fall at the least index_2, all within the 112 ps allowance. Every cell_rise value of tt_tid3 at that index_2 lies within 97 ps of zero, so no point there lets the clamp alone catch both a doubled and a halved value, and the pull run is needed. With the 1 ps step the four figures at tt moved by less than 0.005 ps from a 0.25 ps step, and by up to 0.03 ps with 2 ps.
+
+Capacitance checks
+------------------
+
+``cargo run --release -- check-capacitance`` (two workers) ran twice on this worktree's build/, first on the full build of commit 8b19799 with the six combinational cells, with the check code of commit 3b50b09, then on the build with ebufn_4 with the code of commit 9db57e0. The second build holds ebufn_4 from a restricted build of the working tree after commit 5e95883 (record commit 5e95883e2636-dirty) on a 7 by 7 starting grid and the other cells from the full build of 045dfa9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Build
+     - Check
+     - Figures
+     - Largest error
+     - Worst margin
+     - Misses
+   * - 8b19799
+     - charge
+     - 52
+     - +0.29%, fa_1 A fall at tt_tid3
+     - 0.71% of 1%
+     - 0
+   * - 8b19799
+     - max_capacitance
+     - 28
+     - +0.23%, fa_1 SUM rise at tt_tid3
+     - 4.77% of 5%
+     - 0
+   * - with ebufn_4
+     - charge
+     - 64
+     - +1.21%, ebufn_4 Z fall at tt
+     - -0.21% of 1%
+     - 1
+   * - with ebufn_4
+     - sweep
+     - 2
+     - +1.99%, ebufn_4 Z at tt
+     - 2.01% of 4%
+     - 0
+   * - with ebufn_4
+     - max_capacitance
+     - 32
+     - +0.23%, fa_1 SUM rise at tt_tid3
+     - 4.77% of 5%
+     - 0
+
+The first run took 316 runs in 24 processes and 122.8 core-seconds, and the second 488 runs (each AC bias point counted as a run) in 28 processes and 206.0 core-seconds, of which ebufn_4 took 26.2. Loading the models costs about 4 to 5 s a process, so loading is most of either figure. An earlier run on the first build with a maximum step of 2 ps in the charge runs and a two-reach window in the slew runs took 201.0 core-seconds, and its figures agree with the first run's to within 0.01%.
+
+ebufn_4's Z misses with its driver off at tt. With A high the pin falls onto the node between the inner and the enable PMOS, which leaks on into Z through the inner PMOS once Z is below its threshold, so the fall charge keeps growing after the ramp. The last tenth of the 500 ps run carried 0.18% of its charge, just inside the settling limit. In scratch runs of the same check deck the charge was 8.95 fF 1 ns after a 50 ps ramp, 9.13 fF at the check's 3.59 ns window and 9.24 fF at 8 ns, and at the check's window the 50 ps ramp gave 9.13 fF and the 500 ps ramp 9.08 fF. The written 8.97 fF therefore depends on the characteriser's window and not on the slew, and the miss stands until that figure is measured to a settled end.

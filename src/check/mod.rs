@@ -1,1 +1,2 @@
 pub mod disable;
+pub mod capacitance;
