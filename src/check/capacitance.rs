@@ -420,12 +420,14 @@ impl Builder<'_> {
     }
 
     /// a rising and a falling ramp on one pin, with its charge
-    fn charge_pair(&mut self, tag: &str, pin: &str, state: &BTreeMap<String, bool>, purpose: &str) -> Result<()> {
+    fn charge_pair(&mut self, tag: &str, pin: &str, state: &BTreeMap<String, bool>, purpose: &str, driver_off: bool) -> Result<()> {
         let vdd = self.conditions.vdd;
         let slew = SLEW_FACTOR * self.conditions.capacitance_slew;
         let ramp = slew / (SLEW_HIGH - SLEW_LOW);
         let delay = self.cell.outputs.iter().map(|output| largest_value(delay_tables(output), Some(0))).fold(0.0, f64::max);
-        let window = ramp + CHARGE_SETTLE + 2.0 * delay;
+        // a driver-off charge is defined up to max_transition after the ramp, as the characteriser
+        // takes it, because the node behind the output's inner device keeps leaking into the pin
+        let window = if driver_off { ramp + self.conditions.max_transition } else { ramp + CHARGE_SETTLE + 2.0 * delay };
         let stop = START + window;
         let loads = self.light_loads(pin)?;
         for (run, (from, to), edge) in [(1, (0.0, vdd), "rise"), (2, (vdd, 0.0), "fall")] {
@@ -590,7 +592,7 @@ pub fn plan(cell: &Cell, order: &[String], conditions: &Conditions) -> Result<Pl
                 },
             };
             let tag = format!("c{index}");
-            builder.charge_pair(&tag, &pin.name, &state, "pin capacitance")?;
+            builder.charge_pair(&tag, &pin.name, &state, "pin capacitance", false)?;
             probes.push(Probe::Charge { pin: pin.name.clone(), tags: vec![(tag, describe(&state))], written: [pin.rise_capacitance, pin.fall_capacitance], note: how });
         }
         for (index, pin) in cell.outputs.iter().enumerate() {
@@ -601,7 +603,7 @@ pub fn plan(cell: &Cell, order: &[String], conditions: &Conditions) -> Result<Pl
             let (mut tags, mut names) = (Vec::new(), Vec::new());
             for (number, state) in states.iter().enumerate() {
                 let tag = format!("z{index}_{number}");
-                builder.charge_pair(&tag, &pin.name, state, "driver-off capacitance")?;
+                builder.charge_pair(&tag, &pin.name, state, "driver-off capacitance", true)?;
                 tags.push((tag.clone(), describe(state)));
                 names.push((builder.sweep(&format!("{tag}a"), &pin.name, state)?, describe(state)));
             }

@@ -87,10 +87,12 @@ fn released_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -> Result<Vec
         let (floating, driven) = input_levels(setup, arc);
         let first = setup.grids.get(output).and_then(|grid| grid.loads.first()).copied().unwrap_or(0.0);
 
-        // driver-off charge, [side state][edge]
+        // Driver-off charge, [side state][edge], up to max_transition after the ramp. The node
+        // behind the output's inner device keeps leaking into the pin for nanoseconds, and an
+        // edge on the net lasts at most that long.
         let length = ramp(setup.method.capacitance_slew_ns * 1e-9);
         let estimate = setup.edge_estimate(Point::at(setup.method.capacitance_slew_ns * 1e-9, first));
-        let window = length + 100e-12 + 8.0 * estimate;
+        let window = length + setup.method.max_transition_ns * 1e-9;
         let stop = START + window;
         let max_step = setup.method.step_fraction * estimate;
         for (level, state) in levels(arc)?.iter().enumerate() {
