@@ -3,6 +3,7 @@ use std::path::Path;
 use anyhow::{Context, Result};
 
 pub mod cell;
+pub mod check;
 pub mod dose;
 pub mod flow;
 pub mod grid;

@@ -71,6 +71,9 @@ enum Action {
     /// refuse rows of signoff/pending that may not stand: a part said to be not built yet that the
     /// build writes, and an accuracy gate other than a 'tool:' row whose stand-in passed
     Pending,
+    /// the ebufn_4 Z stand-in: every Z delay and slew table at every corner, on and between grid
+    /// points, with the deck load index_2 less the pin's own capacitance, and signoff's points
+    StandIn,
 }
 
 fn main() -> Result<()> {
@@ -119,6 +122,9 @@ fn main() -> Result<()> {
             let written = Written::read(&root, &project.build, Path::new(CONFIG))?;
             pending::check(&pending, &written)?;
             eprintln!("every row of {PENDING} may stand");
+        }
+        Action::StandIn => {
+            dose_trace::check::stand_in::stand_in(&root)?;
         }
     }
     Ok(())
