@@ -262,3 +262,43 @@ Between grid points a table value differs from signoff's ngspice run by the inte
      - 0.95
 
 Most points of the 12-point axes stay because of a few steep regions. By a scratch script (not kept in the project) that interpolated the tt library of that build with single points left out, on inv_1 at tt dropping the second load would leave the fall delay at 1.5 ns slew and 1.28 fF interpolated at 3.8 ps against 6.4 ps simulated, where the output falls before the slow input reaches 50%, and dropping one slew of the middle of the axis misses by 1.0 to 1.6 times the aim at the smallest loads.
+
+ebufn_4 Z stand-in
+------------------
+
+The stand-in of commit ae43dc6 (reference manual, Z stand-in of ebufn_4) was run with ``cargo run --release -- stand-in`` on the build handed over for ebufn_4: build 1798006706169-19016, a restricted build of the working tree after commit 5e95883 (recorded as ``5e95883e2636-dirty``) on the 7 by 7 starting grid of ebufn_4, beside the other cells of the full build of 045dfa9, with signoff's report.json of those files. Z carries 9.752 fF rise and 8.972 fF fall capacitance at tt, and the first index_2 is 11.23 fF. Every corner has 340 runs of the tables, 680 table values (49 grid points and 36 cell centres of eight tables), and 8 runs of signoff's 16 points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst on the grid
+     - Worst between grid points
+     - Worst match with signoff
+     - Core-seconds
+   * - tt
+     - -9.65% (-18.64 ps)
+     - -8.17% (-14.07 ps)
+     - 0.38%
+     - 40.5
+   * - tt_tid1
+     - -9.58% (-18.41 ps)
+     - -7.93% (-13.87 ps)
+     - 0.48%
+     - 36.2
+   * - tt_tid2
+     - -9.42% (-18.06 ps)
+     - -7.57% (-13.48 ps)
+     - 0.55%
+     - 41.6
+   * - tt_tid3
+     - -8.82% (-16.96 ps)
+     - -6.64% (-12.53 ps)
+     - 0.47%
+     - 48.6
+
+The worst errors all lie in rise_transition of the TE_B to Z enable arc, on the grid at 1.5 ns and 11.23 fF and between it at 1.04 ns and 15.23 fF. The four corners took 1392 runs in 166.8 core-seconds, 89 s on two workers. 37 table values lie beyond both 5% and 2 ps, so the verdict is a fail. All 64 of signoff's points match within 0.55%, the enable points included.
+
+The A to Z tables meet the bar on the grid. Their one value beyond it is cell_rise at tt_tid3 between grid points, in the last slew interval (1.04 ns and 15.23 fF, -5.77% or -11.12 ps), which the refined grid of ebufn_4 is to cover. The enable misses come from the state the arc starts in. An earlier version of the deck held Z at the other rail with 1 S from the DC operating point with TE_B high, as the characteriser's ``.ic`` does. With it, every table value on the grid, of both arcs, lay within 0.38% of the stand-in's runs, but 12 of signoff's 32 enable items lay 1.25% to 3.29% from signoff's values (tt delay TE_B-Z~neg rise at 86.6 ps and 11.23 fF, 123.95 ps against 120.0 ps). signoff drives Z to its final level, disables it and pulls it to the other rail before the enable edge, and the stand-in's deck now does the same, so the enable tables of that build are off by up to 9.65% at the slowest TE_B slew.
+
+The maximum step was taken from a scratch study on the grid points of both arcs at tt, with the earlier deck and tables filled from the stand-in's own runs into a Liberty file written by the project's writer. Against the window / 1600 and the slew / 80, the window / 400 and the slew / 20 move no delay by more than 0.34% and no slew by more than 0.31%, and the window / 800 and the slew / 40 by 0.13% and 0.06%. The first costs about a third of the last. The same deck was run in a scratch program on signoff's 94 buf_8 and inv_1 points of the 8b19799 build with their index_2 as the load, and it matched within 0.52% except for the inv_1 A to Y fall delay at tt_tid1, 9.08 ps against 8.98 ps (1.08%).

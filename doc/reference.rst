@@ -85,3 +85,36 @@ Liberty files
 -------------
 
 build/lib/dose_trace__CORNER.lib holds the library ``dose_trace__CORNER`` with time in ns, capacitance in pF, 50% delay thresholds, 20% and 80% slew thresholds, slew_derate_from_library 1, the voltage_map of VPWR, VGND, VPB and VNB, and operating conditions of 1.8 V and 25 C. The trap densities of every device type are in a comment and in ``define``\ d library attributes (``dn_ot_nfet_01v8`` and so on). A delay may be negative where a slow input crosses 50% after a lightly loaded output has already switched. A transition, capacitance or index may not be.
+
+Z stand-in of ebufn_4
+---------------------
+
+OpenSTA adds a driver pin's own capacitance to total_output_net_capacitance before it looks a table up, so every Z table of ebufn_4 has the total output capacitance as index_2, including the driver-off capacitance C_Z that the Z pin carries as rise_capacitance and fall_capacitance. A deck must therefore load Z with index_2 less C_Z, the rise capacitance for a rising Z and the fall capacitance for a falling one. signoff's arcs check loads Z with index_2 alone, and at the smallest loads a correct table differs from its run by about a quarter of the delay. ``dose-trace stand-in`` is the project's own check of those items and writes the verdict ``ebufn_4_z``.
+
+The stand-in reads the build record for the build's id and corners and the written Liberty file of every corner, never the characteriser's code or configuration. At every corner it runs every delay and slew table of Z from the combinational arc of A and from the three_state_enable arc of TE_B, at every grid point and at the centre of every grid cell, which lies off the grid in both axes and includes the last interval of each axis. The deck load is index_2 less the pin's capacitance as written, and an index_2 at or below it fails. Each run is compared with bilinear interpolation of the table, as OpenSTA does it. three_state_disable tables are not run here.
+
+The circuit deck is decks/stand_in.sp and each batch of runs is rendered from decks/stand_in.cmd, with the kit's combined models at the corner's process, build/models/PROCESS/devices.spice and build/netlists/CORNER/sky130_fd_sc_hd__ebufn_4.sp. The conditions of each corner come from the locked limits file. The input is a straight ramp lasting slew / 0.6, delays are taken from the input's 50% to Z's 50%, and slews from 20% to 80% with slew_derate_from_library 1. An A to Z run holds TE_B low and starts from its DC operating point. A TE_B to Z run holds A high for a rising Z and low for a falling Z, and it first drives Z to its final level and then pulls it to the other rail, as signoff does, so the inner nodes start from a driver that has just been disabled:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - TE_B to Z run
+   * - 0
+     - TE_B low, Z at its final level (DC operating point)
+   * - 20 ps
+     - TE_B rises with a 50 ps slew
+   * - 200 ps to 230 ps
+     - a 10 mS hold to the rail opposite the final level turns on
+   * - 1700 ps to 1730 ps
+     - the hold is released, and Z floats at that rail
+   * - 1800 ps
+     - TE_B falls with the table's slew
+
+The window after the measured ramp is 100 ps plus four times the table's delay plus slew at that point, and the maximum step is the smaller of the window / 400 and the table's slew / 20. A run whose Z has not settled within 10% of its rail at the end of the window fails, and so does a measure that does not trigger.
+
+An error is the table value less ngspice. A value passes within 5% of ngspice or within 2 ps, as signoff judges arcs, and the worst error is the one with the largest share of the looser of these two bars. The stand-in prints the worst error with its table, corner and point, the worst on and between the grid at each corner, the runs and the core-seconds, and exits non-zero on any error beyond both bars.
+
+It also runs signoff's own ebufn_4 points from build/signoff/dose-trace/report.json with the deck load of index_2 alone. These are the arcs items named ``CELL/CORNER/delay/FROM-TO/EDGE`` or ``.../slew/...``, with an optional ``/between`` or ``/bendN`` and a sense after the pins (``TE_B-Z~neg``), whose text gives the slew and the load. Each own value must lie within 1% of the span of the item's ngspice_ps, counted from its nearer end, which shows that the stand-in's deck and signoff's are the same apart from the load. A report.json that does not hash this build's Liberty file and ebufn_4 netlist of every corner, one without an ebufn_4 delay or slew item at a corner, and an item that cannot be read all fail this part.
+
+One ngspice process runs each corner, on two workers, in build/stand-ins/ebufn_4_z/CORNER/. The verdict build/stand-ins/ebufn_4_z.json holds the build's id, ``passed``, the bars, the worst error, the worst match with signoff, the worst of every table at every corner, the runs and core-seconds, and every failure. Any earlier verdict is removed first, and a run that fails writes ``passed`` false with its reasons, so ``dose-trace pending`` never reads a verdict of another build. The stand-in must run after ``signoff run`` and before ``dose-trace pending``.
