@@ -79,6 +79,9 @@ enum Action {
         #[arg(long = "corner")]
         only_corners: Vec<String>,
     },
+    /// the ebufn_4 Z stand-in: every Z delay and slew table at every corner, on and between grid
+    /// points, with the deck load index_2 less the pin's own capacitance, and signoff's points
+    StandIn,
 }
 
 fn main() -> Result<()> {
@@ -132,6 +135,9 @@ fn main() -> Result<()> {
         Action::CheckDisable { only_corners } => {
             let given = if only_corners.is_empty() { dose_trace::check::disable::DEFAULT_CORNERS.map(String::from).to_vec() } else { only_corners };
             dose_trace::check::disable::check(&project, &project.corner_names(&given)?)?
+        }
+        Action::StandIn => {
+            dose_trace::check::stand_in::stand_in(&root)?;
         }
     }
     Ok(())

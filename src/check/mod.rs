@@ -1,2 +1,3 @@
-pub mod disable;
 pub mod capacitance;
+pub mod disable;
+pub mod stand_in;
