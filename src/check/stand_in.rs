@@ -155,6 +155,7 @@ impl Bench {
             supplies,
             inputs: ports.inputs.clone(),
             outputs: vec![self.output.clone()],
+            holds: Vec::new(),
             ports: ports.order.join(" "),
             runs,
         })
