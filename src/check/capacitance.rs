@@ -275,7 +275,7 @@ struct Batch<'a> {
 #[derive(Debug, Clone)]
 enum Probe {
     /// the largest of each edge over its side states, given as tags and their descriptions
-    Charge { pin: String, tags: Vec<(String, String)>, written: [f64; 2], note: String },
+    Charge { pin: String, tags: Vec<(String, String)>, written: [f64; 2], note: String, windowed: bool },
     Sweep { pin: String, names: Vec<(Vec<String>, String)>, written: [f64; 2], note: String },
     Slew { output: String, runs: Vec<(String, ArcStates, String)>, note: String },
 }
@@ -593,7 +593,7 @@ pub fn plan(cell: &Cell, order: &[String], conditions: &Conditions) -> Result<Pl
             };
             let tag = format!("c{index}");
             builder.charge_pair(&tag, &pin.name, &state, "pin capacitance", false)?;
-            probes.push(Probe::Charge { pin: pin.name.clone(), tags: vec![(tag, describe(&state))], written: [pin.rise_capacitance, pin.fall_capacitance], note: how });
+            probes.push(Probe::Charge { pin: pin.name.clone(), tags: vec![(tag, describe(&state))], written: [pin.rise_capacitance, pin.fall_capacitance], note: how, windowed: false });
         }
         for (index, pin) in cell.outputs.iter().enumerate() {
             let (Some(condition), Some(own)) = (&pin.three_state, pin.capacitance) else { continue };
@@ -607,7 +607,7 @@ pub fn plan(cell: &Cell, order: &[String], conditions: &Conditions) -> Result<Pl
                 tags.push((tag.clone(), describe(state)));
                 names.push((builder.sweep(&format!("{tag}a"), &pin.name, state)?, describe(state)));
             }
-            probes.push(Probe::Charge { pin: pin.name.clone(), tags, written: own, note: note.clone() });
+            probes.push(Probe::Charge { pin: pin.name.clone(), tags, written: own, note: note.clone(), windowed: true });
             probes.push(Probe::Sweep { pin: pin.name.clone(), names, written: own, note });
         }
     }
@@ -687,12 +687,26 @@ pub fn evaluate(plan: &Plan, values: &BTreeMap<String, f64>) -> Result<Vec<Figur
     let mut figures = Vec::new();
     for probe in &plan.probes {
         match probe {
-            Probe::Charge { pin, tags, written, note } => {
+            Probe::Charge { pin, tags, written, note, windowed } => {
                 let mut edges = [Vec::new(), Vec::new()];
                 for (tag, state) in tags {
-                    let measured = settled_charge(values, tag, plan.vdd).with_context(|| format!("{cell} at {corner} pin {pin}"))?;
+                    // A driver-off charge is defined up to max_transition after the ramp, and the
+                    // node behind the inner device still leaks into the pin then, so its tail is
+                    // recorded in the note and the same window is compared.
+                    let measured = if *windowed {
+                        charge_edges(values, tag, plan.vdd)
+                    } else {
+                        settled_charge(values, tag, plan.vdd)
+                    }
+                    .with_context(|| format!("{cell} at {corner} pin {pin}"))?;
                     for (at, found) in edges.iter_mut().enumerate() {
-                        found.push((measured[at], state.clone()));
+                        let described = if *windowed {
+                            let tail = value(values, &format!("{tag}_t{}", at + 1))?.abs() / (measured[at] * plan.vdd);
+                            format!("{state}, last tenth of the window {:.2}% of the charge", 100.0 * tail)
+                        } else {
+                            state.clone()
+                        };
+                        found.push((measured[at], described));
                     }
                 }
                 for (at, edge) in ["rise", "fall"].into_iter().enumerate() {

@@ -19,8 +19,18 @@ pub struct Released {
 
 /// the hold's conductance while it clamps the output
 const CLAMP_SIEMENS: f64 = 1.0;
-/// an enable run's clamp opens over this span, before the input moves at START
-const RELEASE: (f64, f64) = (0.5 * START, 0.75 * START);
+/// An enable run gives the output a bus's history before its judged edge: the output drives its
+/// final level, the input turns it off at HISTORY_EDGE with a 50 ps slew, and the hold pulls it
+/// to the other rail through PULL_SIEMENS for max_transition from HISTORY_PULL, ramping over
+/// HOLD_RAMP each way. The judged edge starts HISTORY_QUIET after the hold has let go. Started
+/// from an operating point with the output held at the other rail instead, the inner nodes come
+/// out faster, by up to 9.7% on the TE_B to Z rise transition.
+const HISTORY_EDGE: f64 = 20e-12;
+const HISTORY_SLEW: f64 = 50e-12;
+const HISTORY_PULL: f64 = 200e-12;
+const HOLD_RAMP: f64 = 30e-12;
+const HISTORY_QUIET: f64 = 70e-12;
+const PULL_SIEMENS: f64 = 1e-2;
 /// a disable edge ends where the output has moved this share of the swing
 pub const MOVE: f64 = 0.1;
 /// the time of a 10% move through the pull resistor, as a share of R times the total load, with room
@@ -224,25 +234,37 @@ pub(super) fn pair(setup: &Setup, ports: &Ports, tag: &str, arc: &ArcStates, poi
             let planned = length + 100e-12 + 2.0 * setup.entry.inner_delay_ps * 1e-12 + 4.0 * estimate;
             let max_step = setup.method.step_fraction * estimate;
             let input_edge = if driven > floating { "rise" } else { "fall" };
+            let release = HISTORY_PULL + HOLD_RAMP + setup.method.max_transition_ns * 1e-9;
+            let edge = release + HOLD_RAMP + HISTORY_QUIET;
             for (number_of_run, state, rail) in [(1, high, 0.0), (2, low, vdd)] {
                 let window = match point.reach {
                     Some(reach) => planned.min(length + QUIET + REACHES * reach[number_of_run - 1].max(0.0)),
                     None => planned,
                 };
-                let stop = START + window;
+                let stop = edge + window;
                 let output_edge = if number_of_run == 1 { "rise" } else { "fall" };
                 let (low_slew, high_slew) = (number(0.2 * vdd), number(0.8 * vdd));
                 let slew = match output_edge {
                     "rise" => format!("trig v({output}) val={low_slew} rise=1 targ v({output}) val={high_slew} rise=1"),
                     _ => format!("trig v({output}) val={high_slew} fall=1 targ v({output}) val={low_slew} fall=1"),
                 };
-                // the output starts at the other rail, clamped there until just before the edge
-                let mut sources = sources(setup, ports, &arc.input, state, Some((floating, driven)), length, stop);
+                // driven, turned off, pulled to the other rail and let go, then enabled
+                let mut sources = sources(setup, ports, &arc.input, state, None, length, stop);
+                let history = ramp(HISTORY_SLEW);
+                let input = sources.iter_mut().find(|source| source.pin == arc.input).context("the enable pin is no input")?;
+                input.points = spice::pwl(&[
+                    (0.0, driven),
+                    (HISTORY_EDGE, driven),
+                    (HISTORY_EDGE + history, floating),
+                    (edge, floating),
+                    (edge + length, driven),
+                    (stop, driven),
+                ]);
                 sources.extend(other_holds(ports, output, stop));
                 sources.extend(hold(
                     output,
                     &[(0.0, rail), (stop, rail)],
-                    &[(0.0, CLAMP_SIEMENS), (RELEASE.0, CLAMP_SIEMENS), (RELEASE.1, 0.0), (stop, 0.0)],
+                    &[(0.0, 0.0), (HISTORY_PULL, 0.0), (HISTORY_PULL + HOLD_RAMP, PULL_SIEMENS), (release, PULL_SIEMENS), (release + HOLD_RAMP, 0.0), (stop, 0.0)],
                 ));
                 let measures = vec![
                     format!("{tag}_d{number_of_run} trig v({}) val={half} {input_edge}=1 targ v({output}) val={half} {output_edge}=1", arc.input),
@@ -394,14 +416,21 @@ mod tests {
             text.split_whitespace().skip(1).step_by(2).map(|word| word.parse().unwrap()).collect()
         };
 
-        // enable: TE_B falls in both runs, Z is clamped to the other rail and released before START
+        // enable: Z drives its final level, TE_B turns it off, the hold pulls it to the other rail
+        // and lets go, and TE_B falls for the judged edge once the hold is open
         let enable = pair(&setup, &ports(), "t", &arcs[0], Point::at(5e-12, 2e-14)).unwrap();
-        assert_eq!(first(&enable[0], "TE_B"), [1.8, 1.8, 0.0, 0.0]);
-        assert_eq!(first(&enable[1], "TE_B"), [1.8, 1.8, 0.0, 0.0]);
+        assert_eq!(first(&enable[0], "TE_B"), [0.0, 0.0, 1.8, 1.8, 0.0, 0.0]);
+        assert_eq!(first(&enable[1], "TE_B"), [0.0, 0.0, 1.8, 1.8, 0.0, 0.0]);
         assert_eq!((first(&enable[0], "A"), first(&enable[1], "A")), (vec![1.8, 1.8], vec![0.0, 0.0]));
         assert_eq!((first(&enable[0], "hold_rail_Z"), first(&enable[1], "hold_rail_Z")), (vec![0.0, 0.0], vec![1.8, 1.8]));
-        assert_eq!(first(&enable[0], "hold_g_Z"), [1.0, 1.0, 0.0, 0.0]);
-        assert!(enable[0].sources.iter().find(|source| source.pin == "hold_g_Z").unwrap().points.contains("1.5e-11 0e0"));
+        assert_eq!(first(&enable[0], "hold_g_Z"), [0.0, 0.0, 0.01, 0.01, 0.0, 0.0]);
+        let times = |run: &Run, pin: &str| -> Vec<f64> {
+            let text = &run.sources.iter().find(|source| source.pin == pin).unwrap().points;
+            text.split_whitespace().step_by(2).map(|word| word.parse().unwrap()).collect()
+        };
+        // the hold pulls for max_transition and is open 70 ps before TE_B falls
+        let (hold, input) = (times(&enable[0], "hold_g_Z"), times(&enable[0], "TE_B"));
+        assert!((hold[3] - hold[2] - 1.5e-9).abs() < 1e-15 && (input[3] - hold[4] - 70e-12).abs() < 1e-15, "{hold:?} {input:?}");
         assert!(enable[0].measures[0].contains("v(TE_B) val=9e-1 fall=1 targ v(Z) val=9e-1 rise=1"), "{}", enable[0].measures[0]);
         assert!(enable[1].measures[0].contains("targ v(Z) val=9e-1 fall=1"));
         // the deck loads Z with the table load less its own capacitance, by edge
