@@ -5,6 +5,7 @@ use std::path::Path;
 use anyhow::{Context, Result, bail};
 use serde_json::Value;
 
+use super::pending::{NAME, PENDING, Pending, glob};
 use super::project::{Project, library_file};
 use super::record::{BuildRecord, Status};
 
@@ -126,11 +127,145 @@ fn judge(build: &Path, report_path: &Path) -> Result<(BuildRecord, Value)> {
     Ok((record, report))
 }
 
+/// arcs items under a 'tool:' row of the pending list, whose own stand-in judges them instead
+pub fn on_tool_rows(pending: &Pending, name: &str) -> bool {
+    pending.rows.iter().any(|row| {
+        glob(&row.name, NAME) && row.check == "arcs" && row.reason.starts_with("tool:") && row.item.as_deref().is_some_and(|item| glob(item, name))
+    })
+}
+
+/// an own check's verdict file, which must name this build
+fn verdict(build: &Path, name: &str, record: &BuildRecord) -> Result<Value> {
+    let path = build.join(name);
+    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}; run the check first", path.display()))?;
+    let value: Value = serde_json::from_str(&text).with_context(|| format!("cannot read {}", path.display()))?;
+    let judged = value.get("build").and_then(Value::as_str).with_context(|| format!("{} names no build", path.display()))?;
+    if judged != record.id {
+        bail!("{} judged build {judged}, not the build {} that signoff judged", path.display(), record.id);
+    }
+    match value.get("passed").and_then(Value::as_bool) {
+        Some(true) => Ok(value),
+        Some(false) => bail!("{} says the check failed", path.display()),
+        None => bail!("{} says neither pass nor fail", path.display()),
+    }
+}
+
+fn number(value: &Value, pointer: &str, place: &str) -> Result<f64> {
+    value.pointer(pointer).and_then(Value::as_f64).with_context(|| format!("{place} has no number at {pointer}"))
+}
+
+fn words<'a>(value: &'a Value, pointer: &str, place: &str) -> Result<&'a str> {
+    value.pointer(pointer).and_then(Value::as_str).with_context(|| format!("{place} has no text at {pointer}"))
+}
+
+/// worst arc error of some items, as a table row
+fn worst_row(text: &mut String, label: &str, chosen: &[&ArcItem]) -> Result<()> {
+    match worst(chosen.iter().copied()) {
+        Some(item) => {
+            let (picoseconds, percent) = item.error();
+            writeln!(text, "| {label} | {} | {percent:+.2}% ({picoseconds:+.2} ps) | {} |", chosen.len(), item.name)?;
+        }
+        None => writeln!(text, "| {label} | 0 | none | |")?,
+    }
+    Ok(())
+}
+
+/// three-state outputs and the own checks
+fn own_checks(text: &mut String, project: &Project, record: &BuildRecord, standing: &[&ArcItem]) -> Result<()> {
+    let build = &project.build;
+    let stand_in = verdict(build, "stand-ins/ebufn_4_z.json", record)?;
+    let disable = verdict(build, "checks/disable.json", record)?;
+    let capacitance = verdict(build, "checks/capacitance.json", record)?;
+
+    writeln!(text, "## ebufn_4
+")?;
+    writeln!(text, "Z's own capacitance with the driver off is part of every Z index_2, and each run's load capacitor is index_2 less it. signoff's arcs deck loads Z with index_2 alone, so its ebufn_4 Z delay and slew items stand in signoff/pending as 'tool:' rows. The stand-in ebufn_4_z (`cargo run --release -- stand-in`) runs every Z delay and slew table of the A to Z and the TE_B to Z enable arcs at every corner, on every grid point and at the centre of every grid cell, with the load of index_2 less that capacitance read from the written Liberty file, and must pass within 5% or 2 ps. It also runs signoff's own points with index_2 alone, where it must match signoff's ngspice within 1%.\n")?;
+    writeln!(text, "| Corner | Z capacitance rise, fall (fF) | signoff on the grid | signoff between | stand-in on the grid | stand-in between |")?;
+    writeln!(text, "|---|---|---|---|---|---|")?;
+    for corner in &project.corners {
+        let name = corner.name.as_str();
+        let job = record.jobs.iter().find(|job| job.corner == name && job.cell == "sky130_fd_sc_hd__ebufn_4").with_context(|| format!("the build has no ebufn_4 job at {name}"))?;
+        let own = job.record.driver_off_capacitance_pf.get("Z").with_context(|| format!("the ebufn_4 job at {name} recorded no driver-off capacitance"))?;
+        let mut cells = Vec::new();
+        for between in [false, true] {
+            let chosen: Vec<&ArcItem> = standing.iter().copied().filter(|item| item.corner == name && item.between == between && item.cell == "sky130_fd_sc_hd__ebufn_4").collect();
+            cells.push(match worst(chosen.iter().copied()) {
+                Some(item) => {
+                    let (picoseconds, percent) = item.error();
+                    format!("{percent:+.2}% ({picoseconds:+.2} ps) at {}, {} items", item.name.split('/').skip(2).collect::<Vec<_>>().join("/"), chosen.len())
+                }
+                None => "none".into(),
+            });
+        }
+        for part in ["grid", "between"] {
+            let place = format!("the stand-in's corner {name}");
+            let pointer = format!("/corners/{name}/{part}");
+            let error = number(&stand_in, &format!("{pointer}/error_pct"), &place)?;
+            let picoseconds = number(&stand_in, &format!("{pointer}/error_ps"), &place)?;
+            cells.push(format!("{error:+.2}% ({picoseconds:+.2} ps), {}", words(&stand_in, &format!("{pointer}/table"), &place)?));
+        }
+        writeln!(text, "| {name} | {:.3}, {:.3} | {} |", own[0] * 1e3, own[1] * 1e3, cells.join(" | "))?;
+    }
+    let matched = "the stand-in's match with signoff";
+    writeln!(
+        text,
+        "\nThe stand-in's runs at signoff's points differ from signoff's ngspice by at most {:.2}% ({}).\n",
+        number(&stand_in, "/worst_match/off_pct", matched)?,
+        words(&stand_in, "/worst_match/name", matched)?
+    )?;
+
+    writeln!(text, "The three_state_disable tables (TE_B at 50% to Z moved 10% of the swing from its driven level through the pull resistor) are not simulated by signoff. `cargo run --release -- check-disable` runs each edge again at one grid point at tt and tt_tid3: an own deck with the same definition must agree within 5% or 2 ps, and the table must lie between the instant the clamped driver can no longer hold the moved level and that instant plus R times index_2.\n")?;
+    writeln!(text, "| Corner | Table | Slew (ns) | index_2 (fF) | Table (ps) | Second run (ps) | Clamp (ps) | Lag (ps) |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|")?;
+    let corners = disable.get("corners").and_then(Value::as_array).context("checks/disable.json has no corners")?;
+    for corner in corners {
+        let name = words(corner, "/corner", "checks/disable.json")?;
+        let figures = corner.get("figures").and_then(Value::as_array).with_context(|| format!("checks/disable.json at {name} has no figures"))?;
+        for figure in figures {
+            let place = format!("checks/disable.json at {name}");
+            writeln!(
+                text,
+                "| {name} | {} | {:.4} | {:.3} | {:.2} | {:.2} | {:.2} | {:.2} |",
+                words(figure, "/table", &place)?,
+                number(figure, "/slew_ns", &place)?,
+                number(figure, "/index_2_pf", &place)? * 1e3,
+                number(figure, "/table_ps", &place)?,
+                number(figure, "/pull_ps", &place)?,
+                number(figure, "/clamp_ps", &place)?,
+                number(figure, "/lag_ps", &place)?
+            )?;
+        }
+    }
+
+    writeln!(text, "\n## Capacitance checks\n")?;
+    writeln!(text, "`cargo run --release -- check-capacitance` holds every written pin capacitance at tt and tt_tid3 to a charge run at ten times the slew (bound 1%), Z's driver-off capacitance also to an AC sweep (bound 4%), and every max_capacitance at every corner to the output slew at that load and the largest index_1 slew (within 5% of max_transition).\n")?;
+    writeln!(text, "| Check | Worst error | Bound | Figure |")?;
+    writeln!(text, "|---|---|---|---|")?;
+    for check in ["charge", "sweep", "max_capacitance"] {
+        let place = format!("checks/capacitance.json worst {check}");
+        let pointer = format!("/worst/{check}");
+        writeln!(
+            text,
+            "| {check} | {:+.2}% | {:.0}% | {} at {} pin {} {} |",
+            100.0 * number(&capacitance, &format!("{pointer}/error"), &place)?,
+            100.0 * number(&capacitance, &format!("{pointer}/bound"), &place)?,
+            words(&capacitance, &format!("{pointer}/cell"), &place)?.trim_start_matches("sky130_fd_sc_hd__"),
+            words(&capacitance, &format!("{pointer}/corner"), &place)?,
+            words(&capacitance, &format!("{pointer}/pin"), &place)?,
+            words(&capacitance, &format!("{pointer}/edge"), &place)?
+        )?;
+    }
+    writeln!(text)?;
+    Ok(())
+}
+
 pub fn summary(project: &Project) -> Result<()> {
     let root = &project.root;
     let (record, report) = judged_build(project)?;
-    let verdict = report.get("verdict").and_then(Value::as_str).context("report.json has no verdict")?;
-    let items = arc_items(&report)?;
+    let verdict_text = report.get("verdict").and_then(Value::as_str).context("report.json has no verdict")?;
+    let pending = Pending::read(&root.join(PENDING))?;
+    let all = arc_items(&report)?;
+    let (standing, items): (Vec<&ArcItem>, Vec<&ArcItem>) = all.iter().partition(|item| on_tool_rows(&pending, &item.name));
     let commit = record.commit.clone().context("the build was not run in a git checkout, so its figures name no commit")?;
     let median = report
         .pointer("/figures/kit_median_error_tt_extracted_pct")
@@ -141,9 +276,9 @@ pub fn summary(project: &Project) -> Result<()> {
     writeln!(text, "# Summary\n")?;
     writeln!(
         text,
-        "The figures below come from `cargo run --release -- build`, `cargo run --release -- synth` and `signoff run signoff/dose-trace.toml` on commit {commit} (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was {verdict}.\n"
+        "The figures below come from `cargo run --release -- build`, `cargo run --release -- synth` and `signoff run signoff/dose-trace.toml` on commit {commit} (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was {verdict_text}.\n"
     )?;
-    writeln!(text, "Arc errors are signoff's arcs items: the table against fresh ngspice runs at one grid point and one point between grid points for each arc and edge. An error is how far the table lies outside the span of ngspice values over the side states tried, so a value inside the span counts as zero. On the grid the table and signoff's run simulate the same point, so an on-grid error comes from how the two runs simulate and measure, not from interpolation.\n")?;
+    writeln!(text, "Arc errors are signoff's arcs items: the table against fresh ngspice runs at one grid point and one point between grid points for each arc and edge. An error is how far the table lies outside the span of ngspice values over the side states tried, so a value inside the span counts as zero. On the grid the table and signoff's run simulate the same point, so an on-grid error comes from how the two runs simulate and measure, not from interpolation. The corner tables leave out the {} items under 'tool:' rows of signoff/pending, which the ebufn_4 section gives with the stand-in that judges them.\n", standing.len())?;
     writeln!(text, "The median error of the zero-dose corner tt against the kit's tt_025C_1v80 tables is {median:.2}% (bound 10%). The dose corners are not compared with the kit.\n")?;
     let mapped = read_mapping(&project.build)?;
     writeln!(text, "## Yosys mapping\n")?;
@@ -181,17 +316,12 @@ pub fn summary(project: &Project) -> Result<()> {
         writeln!(text, "| Points | Items | Worst arc error | Item |")?;
         writeln!(text, "|---|---|---|---|")?;
         for (label, between) in [("on the grid", false), ("between grid points", true)] {
-            let chosen: Vec<&ArcItem> = items.iter().filter(|item| item.corner == corner.name && item.between == between).collect();
-            match worst(chosen.iter().copied()) {
-                Some(item) => {
-                    let (picoseconds, percent) = item.error();
-                    writeln!(text, "| {label} | {} | {percent:+.2}% ({picoseconds:+.2} ps) | {} |", chosen.len(), item.name)?;
-                }
-                None => writeln!(text, "| {label} | 0 | none | |")?,
-            }
+            let chosen: Vec<&ArcItem> = items.iter().copied().filter(|item| item.corner == corner.name && item.between == between).collect();
+            worst_row(&mut text, label, &chosen)?;
         }
         writeln!(text)?;
     }
+    own_checks(&mut text, project, &record, &standing)?;
     crate::write_whole(&root.join("reports/summary.md"), &text)
 }
 
@@ -224,6 +354,41 @@ mod tests {
         let large = item(90.0, 100.0, 100.0);
         assert_eq!(worst([small.clone(), large.clone()].iter()).unwrap(), &large);
         assert_eq!(worst([large.clone(), small].iter()).unwrap(), &large);
+    }
+
+    #[test]
+    fn items_under_tool_rows_are_set_apart() {
+        let pending = Pending::parse(
+            "dose-trace:arcs:x/*/delay/*  tool: the deck differs; the stand-in s judges it\ndose-trace:arcs:y/*/slew/*  not built yet: y\n",
+        )
+        .unwrap();
+        assert!(on_tool_rows(&pending, "x/tt/delay/A-Z/rise"));
+        assert!(on_tool_rows(&pending, "x/tt_tid3/delay/TE_B-Z~neg/fall/between"));
+        assert!(!on_tool_rows(&pending, "x/tt/slew/A-Z/rise"));
+        assert!(!on_tool_rows(&pending, "y/tt/slew/A-Y/rise"));
+        assert!(!on_tool_rows(&Pending::default(), "x/tt/delay/A-Z/rise"));
+    }
+
+    #[test]
+    fn own_verdicts_must_judge_this_build_and_pass() {
+        let folder = std::env::temp_dir().join(format!("dose-trace-verdict-{}", std::process::id()));
+        std::fs::create_dir_all(folder.join("checks")).unwrap();
+        let record = BuildRecord { id: "1-2".into(), ..BuildRecord::default() };
+        let write = |value: Value| std::fs::write(folder.join("checks/x.json"), value.to_string()).unwrap();
+        write(serde_json::json!({"build": "1-2", "passed": true, "worst": 3}));
+        assert_eq!(verdict(&folder, "checks/x.json", &record).unwrap()["worst"], 3);
+        for (value, says) in [
+            (serde_json::json!({"build": "1-3", "passed": true}), "judged build 1-3"),
+            (serde_json::json!({"build": "1-2", "passed": false}), "the check failed"),
+            (serde_json::json!({"build": "1-2"}), "neither pass nor fail"),
+            (serde_json::json!({"passed": true}), "names no build"),
+        ] {
+            write(value);
+            let message = format!("{:#}", verdict(&folder, "checks/x.json", &record).unwrap_err());
+            assert!(message.contains(says), "{message}");
+        }
+        assert!(verdict(&folder, "checks/none.json", &record).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

@@ -7,11 +7,22 @@ use crate::procedure::{self, Record};
 
 /// largest relative change
 pub fn largest_change(coarse: &[[f64; 4]], fine: &[[f64; 4]]) -> f64 {
-    coarse
-        .iter()
-        .zip(fine)
-        .flat_map(|(a, b)| a.iter().zip(b).map(|(x, y)| ((x - y) / y).abs()))
-        .fold(0.0, f64::max)
+    largest_at(coarse, fine).0
+}
+
+/// Largest relative change, with its point and figure (rise delay, fall delay, rise slew, fall
+/// slew). A disable arc's slews are zero in both and change by nothing.
+pub fn largest_at(coarse: &[[f64; 4]], fine: &[[f64; 4]]) -> (f64, usize, usize) {
+    let mut found = (0.0, 0, 0);
+    for (point, (a, b)) in coarse.iter().zip(fine).enumerate() {
+        for (figure, (x, y)) in a.iter().zip(b).enumerate() {
+            let change = if x == y { 0.0 } else { ((x - y) / y).abs() };
+            if change > found.0 {
+                found = (change, point, figure);
+            }
+        }
+    }
+    found
 }
 
 /// time-step study
@@ -54,10 +65,15 @@ pub fn converge(project: &Project, cells: &[String], workers: usize, step_fracti
     for cell in cells {
         let (coarse, seconds) = &found[&(cell.clone(), false)];
         let (fine, fine_seconds) = &found[&(cell.clone(), true)];
+        let (change, point, figure) = largest_at(coarse, fine);
+        let names = ["rise delay", "fall delay", "rise slew", "fall slew"];
         println!(
-            "{cell}: largest change {:.3}% over {} points, {seconds:.1} and {fine_seconds:.1} core-s",
-            100.0 * largest_change(coarse, fine),
-            coarse.len()
+            "{cell}: largest change {:.3}% over {} points ({} of point {point}, {:e} against {:e} s), {seconds:.1} and {fine_seconds:.1} core-s",
+            100.0 * change,
+            coarse.len(),
+            names[figure],
+            coarse.get(point).map_or(0.0, |values| values[figure]),
+            fine.get(point).map_or(0.0, |values| values[figure])
         );
     }
     Ok(())
