@@ -78,14 +78,16 @@ An output with a ``three_state`` condition in config/cells.toml (ebufn_4's Z flo
      - open
      - as for any combinational arc
    * - three_state_enable (TE_B falls)
-     - clamps Z at the rail opposite its final value (1 S) and opens between 10 and 15 ps, before the input moves at 20 ps
+     - open while Z drives its final level and TE_B turns it off (at 20 ps, 50 ps slew), then pulls Z to the other rail through 10 mS for max_transition (1.5 ns) from 200 ps, and opens 70 ps before TE_B falls
      - cell_rise and rise_transition with A high, cell_fall and fall_transition with A low
    * - three_state_disable (TE_B rises)
      - the pull resistor (``pull_kohm``) to the rail opposite the driven level
      - cell_rise (0 to Z, A low) and cell_fall (1 to Z, A high)
    * - driver-off capacitance (TE_B high)
      - a 1 S source that ramps Z in 50 ps, with no load capacitor
-     - charge through the hold over the swing, for the rising and the falling Z at both levels of A
+     - charge through the hold until max_transition after the ramp, over the swing, for the rising and the falling Z at both levels of A
+
+An enabled output starts at the other rail, and its inner nodes start where a bus leaves them: the output last drove the level it is enabled to, and another driver then pulled the net to the other rail. Started instead from an operating point with the output held at the other rail, the enable came out up to 9.7% fast (characterisation notes, ebufn_4). The driver-off charge is taken up to max_transition after the ramp, because the node behind the inner device of the output keeps leaking into Z for nanoseconds, and an edge on the net lasts at most that long.
 
 The three_state_disable delay runs from the input's 50% point until the output has moved 10% of the swing from its driven level towards the other rail, through the pull resistor. The driven level is the output's level against the pull resistor with the input held, from a run without an edge in the first batch (at tt 0.1255 V driven low and 1.4168 V driven high, with 10 kohm). A floating output never reaches a 50% crossing, so a 50% measure cannot serve. The transitions of a disable arc are scalar and zero, because a released output has no edge of its own.
 
