@@ -346,7 +346,9 @@ Capacitance checks
      - 4.77% of 5%
      - 0
 
-The first run took 316 runs in 24 processes and 122.8 core-seconds, and the second 488 runs (each AC bias point counted as a run) in 28 processes and 206.0 core-seconds, of which ebufn_4 took 26.2. Loading the models costs about 4 to 5 s a process, so loading is most of either figure. An earlier run on the first build with a maximum step of 2 ps in the charge runs and a two-reach window in the slew runs took 201.0 core-seconds, and its figures agree with the first run's to within 0.01%.
+The first run took 316 runs in 24 processes and 122.8 core-seconds, and the second 488 runs (each AC bias point counted as a run) in 28 processes and 206.0 core-seconds, of which ebufn_4 took 26.2. An earlier run on the first build with a maximum step of 2 ps in the charge runs and a two-reach window in the slew runs took 201.0 core-seconds, and its figures agree with the first run's to within 0.01%.
+
+Loading the kit's models costs 4 to 5 s a process, while the runs of a cell alone take 0.02 to 4.5 s at a corner, so a process for each cell and corner spent most of its time loading. ``cargo run --release -- --jobs 2 check-capacitance`` was run on this worktree's build/, build 1798008841972-7946 (a restricted build of ebufn_4 on the working tree after commit 712ccbb, beside the other six cells of the full library), with three layouts of processes. The check code of commit 441e17e, with one process for each cell and corner, took 488 runs in 28 processes and 206.2 core-seconds. One process for each corner, with all seven cells in its deck, took 193.9 and 160.3 core-seconds in two runs, because a cell's runs then evaluate the transistors of every cell at every step. fa_1's batch at tt took 25.6 s there against 4.3 s alone, and a21oi_1's 7.0 s against 0.38 s. Decks of at most 42 transistors give three processes a corner (fa_1 with a21oi_1, nand2_1 and inv_1, buf_8 with ebufn_4, and mux2i_2 alone) and took 488 runs in 12 processes and 116.9, 111.6 and 119.1 core-seconds in three runs. One process for each cell, run with the same code between these, took 156.6 and 156.5, so core-seconds vary by about 25% between runs here and the decks save about a quarter against it. Every figure of the packed decks agrees with commit 441e17e's within 0.0003% (nand2_1 B rise at tt_tid3, 2.404883 fF against 2.404878 fF), and 96 of the 98 are equal. With one process a corner the largest change was 0.0087%, the driver-off sweep of ebufn_4 at tt_tid3 (9.1581 fF against 9.1589 fF), which lies within 0.01% but near it.
 
 ebufn_4's Z misses with its driver off at tt. With A high the pin falls onto the node between the inner and the enable PMOS, which leaks on into Z through the inner PMOS once Z is below its threshold, so the fall charge keeps growing after the ramp. The last tenth of the 500 ps run carried 0.18% of its charge, just inside the settling limit. In scratch runs of the same check deck the charge was 8.95 fF 1 ns after a 50 ps ramp, 9.13 fF at the check's 3.59 ns window and 9.24 fF at 8 ns, and at the check's window the 50 ps ramp gave 9.13 fF and the 500 ps ramp 9.08 fF. The written 8.97 fF therefore depends on the characteriser's window and not on the slew, and the miss stands until that figure is measured to a settled end.
 

@@ -141,7 +141,7 @@ A full build also writes build/lib/sample/CELL__CORNER.lib, one library for each
 Capacitance checks
 ------------------
 
-signoff compares pin capacitance only within a factor of 1.35 and never simulates max_capacitance, so ``dose-trace check-capacitance`` holds both to second runs of its own. It reads the Liberty files and build record in build/, checks every cell of the libraries (a restricted build too, whose files are whole libraries, and its report says so), and refuses a build with a failed job. Each cell and corner is one ngspice process in pipe mode, with the circuit from decks/capacitance_check.sp and one batch of runs from decks/capacitance_check.cmd, in the run folder build/checks/CORNER/CELL (check.sp, check.cmd, check.out). At most two workers run. The command prints one line per figure and the worst margin of each check, writes build/checks/capacitance.json, and exits non-zero on any miss or failed job.
+signoff compares pin capacitance only within a factor of 1.35 and never simulates max_capacitance, so ``dose-trace check-capacitance`` holds both to second runs of its own. It reads the Liberty files and build record in build/, checks every cell of the libraries (a restricted build too, whose files are whole libraries, and its report says so), and refuses a build with a failed job. The cells of a corner share ngspice processes in pipe mode. They are packed, largest first, into decks of at most 42 transistors of their netlists, because every transistor of a deck is evaluated at every step of every run, so a small cell beside fa_1 costs as much a step as fa_1 does. The circuit from decks/capacitance_check.sp includes the netlist of every cell in the deck, and each node and source of a cell is named from the cell's name after the library's ``__`` (for example ``inv_1_A``, ``vinv_1_A`` and ``cload_inv_1_Y``). A deck in which two cells would share a name is refused. Each cell has its own batch of runs from decks/capacitance_check.cmd, which alters only that cell's sources, loads and drives and at its end sets its sources back to 0 V and its drives off, so the other cells hold a DC level while it runs. The run folder of a process is build/checks/CORNER/CELL, named after the largest cell of its deck (check.sp, check.cmd, check.out), and build/checks/CORNER is emptied first. At most two workers run. The command prints one line per figure and the worst margin of each check, writes build/checks/capacitance.json, and exits non-zero on any miss or failed job.
 
 .. list-table::
    :header-rows: 1

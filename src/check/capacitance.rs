@@ -1,5 +1,6 @@
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
+use std::time::Instant;
 
 use anyhow::{Context, Result, bail, ensure};
 use serde::Serialize;
@@ -21,6 +22,11 @@ pub const REPORT: &str = "checks/capacitance.json";
 const CIRCUIT: &str = "decks/capacitance_check.sp";
 const COMMANDS: &str = "decks/capacitance_check.cmd";
 const WORKERS: usize = 2;
+// Every transistor of a deck is evaluated at every step of every run, so a small cell in a deck
+// with fa_1 costs as much per step as fa_1 does. The cells of a corner are therefore packed into
+// decks of at most this many transistors, which weighs the model loading of each process (4 to
+// 5 s) against the quiet cells' share of the runs.
+const DECK_TRANSISTORS: usize = 42;
 
 // The charge between two settled states does not depend on the edge that joins them, so the
 // second charge run is ten times slower than the characterised one and must agree edge by edge.
@@ -218,6 +224,8 @@ pub struct Conditions {
 #[derive(Debug, Clone, Serialize)]
 struct Circuit {
     cell: String,
+    /// the start of every node and source name of the cell in a deck
+    prefix: String,
     corner: String,
     purpose: String,
     library: String,
@@ -266,10 +274,30 @@ struct Step {
     sweep: Option<Sweep>,
 }
 
+/// one process's circuit, with every cell of its group
+#[derive(Serialize)]
+struct Deck<'a> {
+    corner: &'a str,
+    purpose: &'a str,
+    library: &'a str,
+    process: &'a str,
+    devices: &'a str,
+    temperature: &'a str,
+    options: &'a str,
+    off_ohms: &'a str,
+    cells: Vec<&'a Circuit>,
+}
+
 #[derive(Serialize)]
 struct Batch<'a> {
+    cell: &'a str,
+    prefix: &'a str,
     frequency: String,
     steps: &'a [Step],
+    /// sources and drives set back to the deck's levels after the last step
+    rest: Vec<&'a String>,
+    driven: &'a [String],
+    off_ohms: &'a str,
 }
 
 #[derive(Debug, Clone)]
@@ -375,6 +403,7 @@ fn states_where(condition: &str, inputs: &[String]) -> Result<Vec<BTreeMap<Strin
 struct Builder<'a> {
     cell: &'a Cell,
     conditions: &'a Conditions,
+    prefix: String,
     inputs: Vec<String>,
     steps: Vec<Step>,
     runs: Vec<Run>,
@@ -433,8 +462,8 @@ impl Builder<'_> {
         for (run, (from, to), edge) in [(1, (0.0, vdd), "rise"), (2, (vdd, 0.0), "fall")] {
             let points = [(0.0, from), (START, from), (START + ramp, to), (stop, to)];
             let measures = vec![
-                format!("{tag}_q{run} integ i(v{pin}) from={} to={}", number(START), number(stop)),
-                format!("{tag}_t{run} integ i(v{pin}) from={} to={}", number(stop - TAIL_SHARE * window), number(stop)),
+                format!("{tag}_q{run} integ i(v{}{pin}) from={} to={}", self.prefix, number(START), number(stop)),
+                format!("{tag}_t{run} integ i(v{}{pin}) from={} to={}", self.prefix, number(stop - TAIL_SHARE * window), number(stop)),
             ];
             let name = format!("{tag}_{run}: {pin} {edge} at slew {slew:.4e} s for its {purpose}, {}", describe(state));
             self.runs.push(Run {
@@ -513,7 +542,7 @@ impl Builder<'_> {
                 let rising = if pin.name == output.name { Some(rises) } else { None };
                 loads.push(Load { pin: pin.name.clone(), farads: number(external(pin, pin.max_capacitance, rising)?) });
             }
-            let name = &output.name;
+            let name = format!("{}{}", self.prefix, output.name);
             let measures = vec![
                 if rises {
                     format!("{tag}_s{run} trig v({name}) val={low} rise=1 targ v({name}) val={high} rise=1")
@@ -522,7 +551,7 @@ impl Builder<'_> {
                 },
                 format!("{tag}_e{run} find v({name}) at={}", number(stop - 0.001 * window)),
             ];
-            let label = format!("{tag}_{run}: {} {input_edge} to {name} {} at slew {slew:.4e} s, {}", arc.input, if rises { "rise" } else { "fall" }, describe(state));
+            let label = format!("{tag}_{run}: {} {input_edge} to {} {} at slew {slew:.4e} s, {}", arc.input, output.name, if rises { "rise" } else { "fall" }, describe(state));
             self.runs.push(Run {
                 name: label.clone(),
                 sources: vec![],
@@ -532,7 +561,7 @@ impl Builder<'_> {
                 max_step: String::new(),
                 measures: vec![],
                 expected: vec![format!("{tag}_s{run}"), format!("{tag}_e{run}")],
-                end: Some(End { measure: format!("{tag}_e{run}"), pin: name.clone(), window, final_volts: if rises { vdd } else { 0.0 }, swing: vdd }),
+                end: Some(End { measure: format!("{tag}_e{run}"), pin: name, window, final_volts: if rises { vdd } else { 0.0 }, swing: vdd }),
             });
             let points = [(0.0, from), (START, from), (START + ramp, to), (stop, to)];
             self.steps.push(Step {
@@ -577,7 +606,8 @@ pub fn plan(cell: &Cell, order: &[String], conditions: &Conditions) -> Result<Pl
         }
     }
 
-    let mut builder = Builder { cell, conditions, inputs: inputs.clone(), steps: Vec::new(), runs: Vec::new() };
+    let prefix = prefix(&cell.name);
+    let mut builder = Builder { cell, conditions, prefix: prefix.clone(), inputs: inputs.clone(), steps: Vec::new(), runs: Vec::new() };
     let mut probes = Vec::new();
 
     // pin capacitance
@@ -643,6 +673,7 @@ pub fn plan(cell: &Cell, order: &[String], conditions: &Conditions) -> Result<Pl
         .collect();
     let circuit = Circuit {
         cell: cell.name.clone(),
+        prefix: prefix.clone(),
         corner: conditions.corner.clone(),
         purpose: "capacitance second checks".into(),
         library: conditions.library.display().to_string(),
@@ -655,7 +686,7 @@ pub fn plan(cell: &Cell, order: &[String], conditions: &Conditions) -> Result<Pl
         inputs,
         driven: cell.outputs.iter().filter(|pin| pin.capacitance.is_some()).map(|pin| pin.name.clone()).collect(),
         outputs,
-        ports: order.join(" "),
+        ports: order.iter().map(|port| format!("{prefix}{port}")).collect::<Vec<_>>().join(" "),
         off_ohms: number(OFF_OHMS),
     };
     Ok(Plan { circuit, steps: builder.steps, runs: builder.runs, probes, vdd, max_transition: conditions.max_transition })
@@ -674,11 +705,83 @@ fn render(template: &Path, context: impl Serialize) -> Result<String> {
     environment.get_template("deck")?.render(minijinja::value::Serde(context)).with_context(|| format!("deck template {template_name}"))
 }
 
-/// the circuit deck and the batch of runs
+/// A cell's node and source names start with its name after the library's "__", so that the
+/// cells of one corner can share a deck.
+pub fn prefix(cell: &str) -> String {
+    let short = cell.rsplit_once("__").map_or(cell, |(_, short)| short);
+    format!("{short}_")
+}
+
+/// nodes and elements of a cell in a deck, in lower case as ngspice compares them
+fn names(circuit: &Circuit) -> (Vec<String>, Vec<String>) {
+    let prefix = &circuit.prefix;
+    let mut nodes: Vec<String> = circuit.ports.split_whitespace().map(String::from).collect();
+    nodes.extend(circuit.driven.iter().map(|pin| format!("{prefix}{pin}_drive")));
+    let mut elements = vec![format!("x{prefix}dut")];
+    for pin in circuit.supplies.iter().map(|supply| &supply.name).chain(&circuit.inputs).chain(&circuit.driven) {
+        elements.push(format!("v{prefix}{pin}"));
+    }
+    elements.extend(circuit.driven.iter().map(|pin| format!("rdrive_{prefix}{pin}")));
+    elements.extend(circuit.outputs.iter().map(|pin| format!("cload_{prefix}{pin}")));
+    let lower = |list: Vec<String>| list.into_iter().map(|name| name.to_lowercase()).collect();
+    (lower(nodes), lower(elements))
+}
+
+/// one circuit deck for the plans of a corner, and one batch of runs for each plan
+pub fn group_decks(plans: &[&Plan], root: &Path) -> Result<(String, Vec<String>)> {
+    let [first, ..] = plans else { bail!("a deck needs at least one cell") };
+    let head = &first.circuit;
+    let mut cells = BTreeSet::new();
+    let mut nodes = BTreeMap::new();
+    let mut elements = BTreeMap::new();
+    for plan in plans {
+        let circuit = &plan.circuit;
+        let shared = [&circuit.corner, &circuit.library, &circuit.process, &circuit.devices, &circuit.temperature, &circuit.options];
+        let known = [&head.corner, &head.library, &head.process, &head.devices, &head.temperature, &head.options];
+        ensure!(shared == known, "{} and {} cannot share a deck: their corner, models, temperature or options differ", head.cell, circuit.cell);
+        ensure!(cells.insert(circuit.cell.to_lowercase()), "{} is twice in one deck", circuit.cell);
+        let (own_nodes, own_elements) = names(circuit);
+        for (list, seen) in [(own_nodes, &mut nodes), (own_elements, &mut elements)] {
+            for name in list {
+                if let Some(other) = seen.insert(name.clone(), circuit.cell.clone()) {
+                    bail!("{} and {other} both name {name} in one deck", circuit.cell);
+                }
+            }
+        }
+    }
+    let deck = Deck {
+        corner: &head.corner,
+        purpose: &head.purpose,
+        library: &head.library,
+        process: &head.process,
+        devices: &head.devices,
+        temperature: &head.temperature,
+        options: &head.options,
+        off_ohms: &head.off_ohms,
+        cells: plans.iter().map(|plan| &plan.circuit).collect(),
+    };
+    let circuit = render(&root.join(CIRCUIT), &deck)?;
+    let mut batches = Vec::new();
+    for plan in plans {
+        let own = &plan.circuit;
+        let batch = Batch {
+            cell: &own.cell,
+            prefix: &own.prefix,
+            frequency: number(FREQUENCY),
+            steps: &plan.steps,
+            rest: own.inputs.iter().chain(&own.driven).collect(),
+            driven: &own.driven,
+            off_ohms: &own.off_ohms,
+        };
+        batches.push(render(&root.join(COMMANDS), batch)?);
+    }
+    Ok((circuit, batches))
+}
+
+/// the circuit deck and the batch of runs of one cell
 pub fn decks(plan: &Plan, root: &Path) -> Result<(String, String)> {
-    let circuit = render(&root.join(CIRCUIT), &plan.circuit)?;
-    let commands = render(&root.join(COMMANDS), Batch { frequency: number(FREQUENCY), steps: &plan.steps })?;
-    Ok((circuit, commands))
+    let (circuit, mut batches) = group_decks(&[plan], root)?;
+    Ok((circuit, batches.remove(0)))
 }
 
 /// figures from the measures of a plan
@@ -754,49 +857,83 @@ pub fn evaluate(plan: &Plan, values: &BTreeMap<String, f64>) -> Result<Vec<Figur
 pub struct JobRecord {
     pub cell: String,
     pub corner: String,
+    pub runs: usize,
+    /// wall time of the cell's batch in its corner's process
+    pub batch_seconds: f64,
+    pub error: Option<String>,
+}
+
+/// one ngspice process, which runs the cells of a corner
+#[derive(Debug, Clone, Serialize)]
+pub struct ProcessRecord {
+    pub corner: String,
     pub folder: String,
+    pub cells: Vec<String>,
     pub runs: usize,
     pub core_seconds: f64,
     pub error: Option<String>,
 }
 
 struct Job {
-    cell: Cell,
-    conditions: Conditions,
+    corner: String,
+    members: Vec<(Cell, Conditions)>,
     folder: PathBuf,
 }
 
-fn run_job(job: &Job, root: &Path) -> (JobRecord, Vec<Figure>) {
-    let mut record = JobRecord {
-        cell: job.cell.name.clone(),
-        corner: job.conditions.corner.clone(),
+/// the cells' batches one after another in one session, which gives its seconds
+fn run_batches(job: &Job, root: &Path, plans: &[(usize, Plan)], records: &mut [JobRecord], figures: &mut Vec<Figure>) -> Result<f64> {
+    ensure!(!plans.is_empty(), "no cell at {} could be planned", job.corner);
+    let (circuit, batches) = group_decks(&plans.iter().map(|(_, plan)| plan).collect::<Vec<_>>(), root)?;
+    let mut session = Session::start(&job.folder, "check", &circuit)?;
+    for ((at, plan), commands) in plans.iter().zip(&batches) {
+        let started = Instant::now();
+        let found = session.batch(commands, &plan.runs).and_then(|values| evaluate(plan, &values));
+        records[*at].batch_seconds = started.elapsed().as_secs_f64();
+        match found {
+            Ok(found) => figures.extend(found),
+            Err(error) => records[*at].error = Some(format!("{error:#}")),
+        }
+    }
+    session.finish()
+}
+
+fn run_job(job: &Job, root: &Path) -> (ProcessRecord, Vec<JobRecord>, Vec<Figure>) {
+    let mut process = ProcessRecord {
+        corner: job.corner.clone(),
         folder: job.folder.display().to_string(),
+        cells: job.members.iter().map(|(cell, _)| cell.name.clone()).collect(),
         runs: 0,
         core_seconds: 0.0,
         error: None,
     };
-    let result = (|| -> Result<Vec<Figure>> {
-        let order = ports(&job.conditions.netlist, &job.cell)?;
-        let plan = plan(&job.cell, &order, &job.conditions)?;
-        let (circuit, commands) = decks(&plan, root)?;
-        match std::fs::remove_dir_all(&job.folder) {
-            Ok(()) => {}
-            Err(error) if error.kind() == std::io::ErrorKind::NotFound => {}
-            Err(error) => return Err(error).with_context(|| format!("cannot empty {}", job.folder.display())),
-        }
-        record.runs = plan.runs.len();
-        let mut session = Session::start(&job.folder, "check", &circuit)?;
-        let values = session.batch(&commands, &plan.runs)?;
-        record.core_seconds = session.finish()?;
-        evaluate(&plan, &values)
-    })();
-    match result {
-        Ok(figures) => (record, figures),
-        Err(error) => {
-            record.error = Some(format!("{error:#}"));
-            (record, Vec::new())
+    let mut records: Vec<JobRecord> =
+        job.members.iter().map(|(cell, _)| JobRecord { cell: cell.name.clone(), corner: job.corner.clone(), runs: 0, batch_seconds: 0.0, error: None }).collect();
+    let mut plans = Vec::new();
+    for (at, (cell, conditions)) in job.members.iter().enumerate() {
+        match ports(&conditions.netlist, cell).and_then(|order| plan(cell, &order, conditions)) {
+            Ok(found) => {
+                records[at].runs = found.runs.len();
+                plans.push((at, found));
+            }
+            Err(error) => records[at].error = Some(format!("{error:#}")),
         }
     }
+    process.runs = records.iter().map(|record| record.runs).sum();
+
+    let mut figures = Vec::new();
+    match run_batches(job, root, &plans, &mut records, &mut figures) {
+        Ok(seconds) => process.core_seconds = seconds,
+        Err(error) => {
+            let error = format!("{error:#}");
+            // a cell of a failed process has no figure that stands
+            for record in records.iter_mut().filter(|record| record.error.is_none()) {
+                record.error = Some(format!("its process failed: {error}"));
+            }
+            figures.clear();
+            process.error = Some(error);
+        }
+    }
+    (process, records, figures)
 }
 
 #[derive(Debug, Clone, Serialize)]
@@ -822,6 +959,8 @@ struct Report<'a> {
     worst: BTreeMap<Check, &'a Figure>,
     misses: usize,
     failures: Vec<&'a JobRecord>,
+    failed_processes: Vec<&'a ProcessRecord>,
+    sessions: &'a [ProcessRecord],
     jobs: &'a [JobRecord],
     figures: &'a [Figure],
 }
@@ -842,6 +981,24 @@ fn line(figure: &Figure) -> String {
         if figure.passed { "pass" } else { "MISS" },
         figure.note
     )
+}
+
+/// Groups of cells, each as indices into `sizes`, packed largest first into the first group with
+/// room for it; a cell larger than `most` has a group of its own. Ties keep the given order.
+pub fn pack(sizes: &[usize], most: usize) -> Vec<Vec<usize>> {
+    let mut order: Vec<usize> = (0..sizes.len()).collect();
+    order.sort_by_key(|&at| std::cmp::Reverse(sizes[at]));
+    let mut groups: Vec<(usize, Vec<usize>)> = Vec::new();
+    for at in order {
+        match groups.iter_mut().find(|(total, _)| total + sizes[at] <= most) {
+            Some((total, members)) => {
+                *total += sizes[at];
+                members.push(at);
+            }
+            None => groups.push((sizes[at], vec![at])),
+        }
+    }
+    groups.into_iter().map(|(_, members)| members).collect()
 }
 
 /// the cells of every corner's library, which must hold the same names
@@ -881,6 +1038,7 @@ pub fn check_capacitance(project: &Project, workers: usize) -> Result<()> {
     let mut jobs = Vec::new();
     for (corner, cells, max_transition) in corner_cells(project, &record)? {
         let entry = project.corner(&corner)?;
+        let mut members = Vec::new();
         for cell in cells {
             let conditions = Conditions {
                 corner: corner.clone(),
@@ -896,18 +1054,37 @@ pub fn check_capacitance(project: &Project, workers: usize) -> Result<()> {
                 capacitance: CAPACITANCE_CORNERS.contains(&corner.as_str()),
                 max_capacitance: true,
             };
-            let folder = project.build.join("checks").join(&corner).join(&cell.name);
-            jobs.push(Job { cell, conditions, folder });
+            members.push((cell, conditions));
+        }
+        // a folder of an earlier layout would be taken for a deck of this run
+        let place = project.build.join("checks").join(&corner);
+        match std::fs::remove_dir_all(&place) {
+            Ok(()) => {}
+            Err(error) if error.kind() == std::io::ErrorKind::NotFound => {}
+            Err(error) => return Err(error).with_context(|| format!("cannot empty {}", place.display())),
+        }
+        let mut sizes = Vec::new();
+        for (cell, conditions) in &members {
+            let netlist = Netlist::read(&conditions.netlist).with_context(|| format!("netlist of {} at {corner}", cell.name))?;
+            sizes.push(netlist.transistors()?.len());
+        }
+        let mut members: Vec<Option<(Cell, Conditions)>> = members.into_iter().map(Some).collect();
+        for group in pack(&sizes, DECK_TRANSISTORS) {
+            let group: Vec<(Cell, Conditions)> = group.into_iter().map(|at| members[at].take().expect("a cell is packed once")).collect();
+            let folder = place.join(prefix(&group[0].0.name).trim_end_matches('_'));
+            jobs.push(Job { corner: corner.clone(), members: group, folder });
         }
     }
     let restricted = if record.restricted { format!(", restricted to {}", record.cells.join(" ")) } else { String::new() };
     println!("build {}, commit {}{restricted}", record.id, record.commit.as_deref().unwrap_or("unknown"));
 
     let results = pool(jobs, workers.clamp(1, WORKERS), |job| run_job(job, &project.root));
+    let mut processes = Vec::new();
     let mut records = Vec::new();
     let mut figures = Vec::new();
-    for (job, found) in results {
-        records.push(job);
+    for (process, cells, found) in results {
+        processes.push(process);
+        records.extend(cells);
         figures.extend(found);
     }
     for figure in &figures {
@@ -934,10 +1111,21 @@ pub fn check_capacitance(project: &Project, workers: usize) -> Result<()> {
     for job in &failures {
         println!("failed {} at {}: {}", job.cell, job.corner, job.error.as_deref().unwrap_or_default());
     }
+    let failed_processes: Vec<&ProcessRecord> = processes.iter().filter(|process| process.error.is_some()).collect();
+    for process in &processes {
+        let cells: Vec<String> = process.cells.iter().map(|cell| prefix(cell).trim_end_matches('_').to_string()).collect();
+        println!("process {} at {}: {}, {} runs, {:.1} core-s", process.folder, process.corner, cells.join(" "), process.runs, process.core_seconds);
+    }
     let misses = figures.iter().filter(|figure| !figure.passed).count();
-    let runs: usize = records.iter().map(|job| job.runs).sum();
-    let core_seconds: f64 = records.iter().map(|job| job.core_seconds).sum();
-    println!("{} figures, {misses} missed, {} of {} jobs failed; {runs} runs in {} processes, {core_seconds:.1} core-s", figures.len(), failures.len(), records.len(), records.len());
+    let runs: usize = processes.iter().map(|process| process.runs).sum();
+    let core_seconds: f64 = processes.iter().map(|process| process.core_seconds).sum();
+    println!(
+        "{} figures, {misses} missed, {} of {} cell jobs failed; {runs} runs in {} processes, {core_seconds:.1} core-s",
+        figures.len(),
+        failures.len(),
+        records.len(),
+        processes.len()
+    );
 
     let report = Report {
         build: record.id.clone(),
@@ -951,17 +1139,22 @@ pub fn check_capacitance(project: &Project, workers: usize) -> Result<()> {
             sweep_frequency_hz: FREQUENCY,
             sweep_points: BIAS_POINTS,
         },
-        passed: misses == 0 && failures.is_empty(),
+        passed: misses == 0 && failures.is_empty() && failed_processes.is_empty(),
         runs,
-        processes: records.len(),
+        processes: processes.len(),
         core_seconds,
         worst: worst.clone(),
         misses,
         failures: failures.clone(),
+        failed_processes: failed_processes.clone(),
+        sessions: &processes,
         jobs: &records,
         figures: &figures,
     };
     crate::write_whole(&project.build.join(REPORT), &serde_json::to_string_pretty(&report)?)?;
+    if !failed_processes.is_empty() {
+        bail!("{} capacitance check processes failed", failed_processes.len());
+    }
     if !failures.is_empty() {
         bail!("{} capacitance check jobs failed", failures.len());
     }
@@ -1188,8 +1381,8 @@ mod tests {
         assert_eq!(level(rising, "TE_B"), "0e0");
         assert_eq!(drive(rising, "Z"), "1e12");
         assert!((load(rising, "Z") - 1.92e-13).abs() < 1e-22 && (load(falling, "Z") - 1.91e-13).abs() < 1e-22);
-        assert!(rising.measures[0].contains("val=3.6e-1 rise=1 targ v(Z) val=1.44e0 rise=1"), "{}", rising.measures[0]);
-        assert!(falling.measures[0].contains("val=1.44e0 fall=1 targ v(Z) val=3.6e-1 fall=1"), "{}", falling.measures[0]);
+        assert!(rising.measures[0].contains("val=3.6e-1 rise=1 targ v(ebufn_4_Z) val=1.44e0 rise=1"), "{}", rising.measures[0]);
+        assert!(falling.measures[0].contains("val=1.44e0 fall=1 targ v(ebufn_4_Z) val=3.6e-1 fall=1"), "{}", falling.measures[0]);
         assert!(rising.sources[0].points.contains("2.52e-9 1.8e0"), "{}", rising.sources[0].points);
 
         // the written own capacitance is judged edge by edge, and its mean by the sweep
@@ -1358,5 +1551,107 @@ mod tests {
         assert_eq!(figures[0].check, Check::MaxCapacitance);
         assert!((figures[0].measured / 1.5e-9 - 1.0).abs() < 1e-4, "{:?}", figures[0]);
         std::fs::remove_dir_all(&place).unwrap();
+    }
+
+    fn hand_netlist(name: &str, farads: [u32; 3]) -> String {
+        let [a, b, z] = farads;
+        format!(".subckt {name} A B VGND VNB VPB VPWR Y Z\nC1 A VGND {a}f\nC2 B VGND {b}f\nC3 Z VGND {z}f\nE1 Y VGND A VGND 1\n.ends {name}\n")
+    }
+
+    #[test]
+    fn two_cells_in_one_deck_keep_their_names_apart() {
+        let place = folder("two");
+        let (library, devices) = (place.join("none.lib"), place.join("none.spice"));
+        std::fs::write(&library, ".lib tt\n.endl tt\n").unwrap();
+        std::fs::write(&devices, "* no devices\n").unwrap();
+        // the same pin names, and capacitors that tell the cells apart
+        let cells = [
+            (hand_cell("lib__one", &[("A", 3e-15), ("B", 2e-15)], Some(("B", 5e-15))), [3, 2, 5]),
+            (hand_cell("lib__two", &[("A", 4e-15), ("B", 1e-15)], Some(("B", 6e-15))), [4, 1, 6]),
+        ];
+        let mut plans = Vec::new();
+        for (cell, farads) in &cells {
+            let path = place.join(format!("{}.sp", cell.name));
+            std::fs::write(&path, hand_netlist(&cell.name, *farads)).unwrap();
+            plans.push(plan(cell, &ports(&path, cell).unwrap(), &conditions(&path, &library, &devices, true, false)).unwrap());
+        }
+        let (circuit, batches) = group_decks(&[&plans[0], &plans[1]], Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
+        assert_eq!(batches.len(), 2);
+
+        for (at, (own, other)) in [("one_", "two_"), ("two_", "one_")].into_iter().enumerate() {
+            for line in [
+                format!("v{own}A {own}A 0 ac 0"),
+                format!("v{own}VPWR {own}VPWR 0 1.8e0"),
+                format!("v{own}Z {own}Z_drive 0 ac 0"),
+                format!("rdrive_{own}Z {own}Z_drive {own}Z 1e12"),
+                format!("cload_{own}Y {own}Y 0 1f"),
+                format!("x{own}dut {own}A {own}B {own}VGND {own}VNB {own}VPB {own}VPWR {own}Y {own}Z lib__{}", own.trim_end_matches('_')),
+            ] {
+                assert!(circuit.lines().any(|found| found.starts_with(&line)), "no line {line} in\n{circuit}");
+            }
+            // a batch alters and measures its own cell alone, and leaves it at rest
+            let batch = &batches[at];
+            let touched: Vec<&str> = batch.lines().filter(|line| line.starts_with("alter") || line.starts_with("meas") || line.starts_with("let")).collect();
+            assert!(!touched.is_empty());
+            for line in touched {
+                assert!(line.contains(own) && !line.contains(other), "{line}");
+            }
+            let last: Vec<&str> = batch.lines().filter(|line| !line.is_empty()).rev().take(4).collect();
+            assert_eq!(last, [format!("alter rdrive_{own}Z = 1e12"), format!("alter @v{own}Z[pwl] = [ 0e0 0e0 1e0 0e0 ]"), format!("alter @v{own}B[pwl] = [ 0e0 0e0 1e0 0e0 ]"), format!("alter @v{own}A[pwl] = [ 0e0 0e0 1e0 0e0 ]")]);
+        }
+
+        // each cell reads back its own capacitors while the other sits in the circuit
+        let mut session = Session::start(&place.join("deck"), "check", &circuit).unwrap();
+        for (plan, commands) in plans.iter().zip(&batches) {
+            let figures = evaluate(plan, &session.batch(commands, &plan.runs).unwrap()).unwrap();
+            assert_eq!(figures.len(), 7, "{figures:?}");
+            for figure in &figures {
+                assert!(figure.error.abs() < 1e-3, "{figure:?}");
+            }
+        }
+        session.finish().unwrap();
+        std::fs::remove_dir_all(&place).unwrap();
+    }
+
+    #[test]
+    fn names_that_meet_in_one_deck_fail() {
+        let found = conditions(Path::new("x.sp"), Path::new("kit.lib"), Path::new("devices.spice"), false, true);
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let ports = order(&["A", "C", "VGND", "VNB", "VPB", "VPWR", "Y"]);
+        // a_ with pin B_C and a_B_ with pin C both name node a_B_C
+        let first = hand_cell("lib__a", &[("A", 3e-15), ("B_C", 2e-15)], None);
+        let second = hand_cell("lib__a_B", &[("A", 3e-15), ("C", 2e-15)], None);
+        let apart = hand_cell("lib__b", &[("A", 3e-15), ("C", 2e-15)], None);
+        let first = plan(&first, &order(&["A", "B_C", "VGND", "VNB", "VPB", "VPWR", "Y"]), &found).unwrap();
+        let (second, apart) = (plan(&second, &ports, &found).unwrap(), plan(&apart, &ports, &found).unwrap());
+        for pair in [[&first, &second], [&second, &first]] {
+            let error = format!("{:#}", group_decks(&pair, root).unwrap_err());
+            assert!(error.contains("both name a_b_c"), "{error}");
+        }
+        assert!(group_decks(&[&first, &apart], root).is_ok());
+        assert!(group_decks(&[&apart, &first], root).is_ok());
+        // the same cell twice, another corner, and no cell
+        assert!(group_decks(&[&apart, &apart], root).is_err());
+        let mut elsewhere = apart.clone();
+        elsewhere.circuit.corner = "tt_tid3".into();
+        assert!(group_decks(&[&first, &elsewhere], root).is_err());
+        assert!(group_decks(&[], root).is_err());
+    }
+
+    #[test]
+    fn packing_fills_a_deck_up_to_its_limit() {
+        let sizes = |sizes: &[usize], most: usize| -> Vec<Vec<usize>> { pack(sizes, most).into_iter().map(|group| group.into_iter().map(|at| sizes[at]).collect()).collect() };
+        // 28 and 14 fill 42 exactly, and one more transistor needs a second deck
+        assert_eq!(pack(&[28, 14], 42), [vec![0, 1]]);
+        assert_eq!(pack(&[28, 15], 42), [vec![0], vec![1]]);
+        // largest first, whichever order the cells come in
+        assert_eq!(sizes(&[2, 28, 22, 20], 42), [vec![28, 2], vec![22, 20]]);
+        assert_eq!(sizes(&[20, 22, 28, 2], 42), [vec![28, 2], vec![22, 20]]);
+        // a cell above the limit has a deck of its own, and ties keep their order
+        assert_eq!(pack(&[50, 2], 42), [vec![0], vec![1]]);
+        assert_eq!(pack(&[4, 4], 42), [vec![0, 1]]);
+        assert!(pack(&[], 42).is_empty());
+        // a21oi_1, buf_8, ebufn_4, fa_1, inv_1, mux2i_2 and nand2_1 by their transistors
+        assert_eq!(pack(&[6, 22, 20, 28, 2, 18, 4], DECK_TRANSISTORS), [vec![3, 0, 6, 4], vec![1, 2], vec![5]]);
     }
 }
