@@ -73,10 +73,10 @@ library ("dose_trace__tt_tid3") {
   dn_ot_special_nfet_01v8 : 1e+12;
   dn_it_special_nfet_01v8 : 4e+11;
   dn_sw_special_nfet_01v8 : 0;
-  lu_table_template ("del_10x9_1") {
+  lu_table_template ("del_9x9_1") {
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
-    index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.4019081, 0.5797459, 0.8098095, 1.039873, 1.5");
+    index_1 ("0.005, 0.03347165, 0.08660254, 0.2240702, 0.4019081, 0.5797459, 0.8098095, 1.039873, 1.5");
     index_2 ("0.01123203, 0.0192335, 0.03293505, 0.05639731, 0.09657362, 0.1309722, 0.1653707, 0.2242741, 0.2831774");
   }
   cell ("sky130_fd_sc_hd__ebufn_4") {
@@ -103,18 +103,18 @@ library ("dose_trace__tt_tid3") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.002614344;
-      rise_capacitance : 0.002614594;
-      fall_capacitance : 0.002614094;
+      capacitance : 0.002614458;
+      rise_capacitance : 0.00261475;
+      fall_capacitance : 0.002614167;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("TE_B") {
       direction : "input";
-      capacitance : 0.006812417;
-      rise_capacitance : 0.006727667;
-      fall_capacitance : 0.006897167;
+      capacitance : 0.00681225;
+      rise_capacitance : 0.006726889;
+      fall_capacitance : 0.006897611;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -123,10 +123,10 @@ library ("dose_trace__tt_tid3") {
       direction : "output";
       function : "A";
       three_state : "TE_B";
-      capacitance : 0.009121222;
-      rise_capacitance : 0.008909333;
-      fall_capacitance : 0.009333111;
-      max_capacitance : 0.1615382;
+      capacitance : 0.009121333;
+      rise_capacitance : 0.008907889;
+      fall_capacitance : 0.009334778;
+      max_capacitance : 0.1615387;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -134,155 +134,145 @@ library ("dose_trace__tt_tid3") {
         related_pin : "A";
         timing_sense : "positive_unate";
         timing_type : "combinational";
-        cell_rise ("del_10x9_1") {
-          index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.4019081, 0.5797459, 0.8098095, 1.039873, 1.5");
+        cell_rise ("del_9x9_1") {
+          index_1 ("0.005, 0.03347165, 0.08660254, 0.2240702, 0.4019081, 0.5797459, 0.8098095, 1.039873, 1.5");
           index_2 ("0.01123203, 0.0192335, 0.03293505, 0.05639731, 0.09657362, 0.1309722, 0.1653707, 0.2242741, 0.2831774");
-          values ("0.1221615, 0.1863568, 0.2909811, 0.4637918, 0.7544378, 1.001853, 1.248629, 1.670882, 2.09296", \
-            "0.1245922, 0.1888295, 0.293494, 0.466154, 0.7564983, 1.003679, 1.250503, 1.672565, 2.094736", \
-            "0.1308243, 0.1949254, 0.299528, 0.4723403, 0.7627693, 1.009784, 1.256334, 1.678114, 2.099901", \
-            "0.1465348, 0.2095439, 0.3134545, 0.4865123, 0.7777383, 1.025266, 1.272091, 1.693959, 2.115276", \
-            "0.1732581, 0.2347512, 0.3374125, 0.5102799, 0.8023075, 1.050545, 1.297996, 1.720798, 2.142929", \
-            "0.1856861, 0.2464566, 0.3485038, 0.5206167, 0.812569, 1.061024, 1.308722, 1.731898, 2.154372", \
-            "0.1865173, 0.2468974, 0.3481988, 0.5201635, 0.8117552, 1.06021, 1.307986, 1.731333, 2.153985", \
-            "0.1777733, 0.2380189, 0.3386306, 0.5099683, 0.801496, 1.049826, 1.297597, 1.721027, 2.143781", \
-            "0.1618022, 0.2221667, 0.3222512, 0.4930429, 0.7843295, 1.032657, 1.280355, 1.703784, 2.126588", \
-            "0.1158578, 0.1769766, 0.2762962, 0.4462001, 0.7367172, 0.9849297, 1.232759, 1.656082, 2.078883");
+          values ("0.1221957, 0.1864099, 0.2910446, 0.4637662, 0.7543464, 1.001672, 1.248508, 1.670558, 2.09243", \
+            "0.1308386, 0.194942, 0.2995545, 0.4724019, 0.7629228, 1.010018, 1.256565, 1.678274, 2.099825", \
+            "0.1465457, 0.2095542, 0.3134623, 0.4865201, 0.7777631, 1.025326, 1.272204, 1.694193, 2.115736", \
+            "0.1732674, 0.2347594, 0.3374172, 0.5102775, 0.8022925, 1.050517, 1.297962, 1.720755, 2.142921", \
+            "0.1856947, 0.2464638, 0.3485085, 0.5206147, 0.8125545, 1.060996, 1.308681, 1.731833, 2.1543", \
+            "0.186526, 0.2469055, 0.3482037, 0.5201617, 0.8117413, 1.060184, 1.307949, 1.731272, 2.153896", \
+            "0.1777823, 0.2380256, 0.3386351, 0.5099678, 0.8014838, 1.0498, 1.297557, 1.720964, 2.143698", \
+            "0.1618116, 0.2221733, 0.3222558, 0.4930422, 0.7843173, 1.032632, 1.280319, 1.703722, 2.126504", \
+            "0.1158686, 0.1769836, 0.2762998, 0.4462004, 0.7367053, 0.9849057, 1.232723, 1.656023, 2.078796");
         }
-        cell_fall ("del_10x9_1") {
-          index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.4019081, 0.5797459, 0.8098095, 1.039873, 1.5");
+        cell_fall ("del_9x9_1") {
+          index_1 ("0.005, 0.03347165, 0.08660254, 0.2240702, 0.4019081, 0.5797459, 0.8098095, 1.039873, 1.5");
           index_2 ("0.01123203, 0.0192335, 0.03293505, 0.05639731, 0.09657362, 0.1309722, 0.1653707, 0.2242741, 0.2831774");
-          values ("0.1716457, 0.1986887, 0.229586, 0.269478, 0.3264746, 0.3722898, 0.4169669, 0.4922737, 0.5672339", \
-            "0.1748493, 0.2019789, 0.2329384, 0.2726315, 0.3294758, 0.3746381, 0.4192969, 0.4932622, 0.5697287", \
-            "0.1842372, 0.2114086, 0.2424626, 0.2822711, 0.3392544, 0.3844643, 0.428453, 0.50261, 0.5765197", \
-            "0.2115457, 0.2386476, 0.2697075, 0.3096087, 0.3668075, 0.4121971, 0.4564044, 0.5310603, 0.6052228", \
-            "0.286603, 0.3136281, 0.3446811, 0.384655, 0.4420234, 0.4876043, 0.5320374, 0.6071244, 0.681836", \
-            "0.3854102, 0.412352, 0.4434519, 0.4835352, 0.5410261, 0.5866997, 0.6312187, 0.7065273, 0.781474", \
-            "0.4820134, 0.5098035, 0.5413551, 0.5817227, 0.6393669, 0.685072, 0.7296139, 0.8048839, 0.8797221", \
-            "0.5967121, 0.6278672, 0.6622602, 0.7043021, 0.7625746, 0.8083945, 0.8529199, 0.9281164, 1.002919", \
-            "0.7027558, 0.7367769, 0.7742791, 0.8192755, 0.8793558, 0.9255629, 0.9701936, 1.045396, 1.120169", \
-            "0.8985326, 0.9372125, 0.9800045, 1.030566, 1.095059, 1.142813, 1.188149, 1.263717, 1.338452");
+          values ("0.1716644, 0.198729, 0.2296733, 0.2692167, 0.326212, 0.3721885, 0.416881, 0.4922112, 0.5671475", \
+            "0.1842367, 0.2114212, 0.2425033, 0.2823756, 0.3394848, 0.3847975, 0.4289893, 0.5033735, 0.5776307", \
+            "0.2115414, 0.2386492, 0.2697212, 0.3096506, 0.3669183, 0.4123962, 0.4567073, 0.5315593, 0.60596", \
+            "0.2865971, 0.3136263, 0.3446843, 0.3846644, 0.4420443, 0.487646, 0.532104, 0.6072607, 0.6820269", \
+            "0.3854031, 0.4123474, 0.4434514, 0.4835336, 0.5410147, 0.5866842, 0.6312077, 0.7064993, 0.7814245", \
+            "0.4820067, 0.5098013, 0.5413537, 0.5817221, 0.639356, 0.6850613, 0.7295927, 0.804885, 0.8797764", \
+            "0.596705, 0.627861, 0.6622608, 0.7043032, 0.7625658, 0.8083736, 0.8529179, 0.9281347, 1.002956", \
+            "0.702748, 0.7367741, 0.7742781, 0.819281, 0.8793437, 0.9255361, 0.970154, 1.045346, 1.120126", \
+            "0.8985229, 0.9372081, 0.9800029, 1.030573, 1.095056, 1.142788, 1.1881, 1.263654, 1.338357");
         }
-        rise_transition ("del_10x9_1") {
-          index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.4019081, 0.5797459, 0.8098095, 1.039873, 1.5");
+        rise_transition ("del_9x9_1") {
+          index_1 ("0.005, 0.03347165, 0.08660254, 0.2240702, 0.4019081, 0.5797459, 0.8098095, 1.039873, 1.5");
           index_2 ("0.01123203, 0.0192335, 0.03293505, 0.05639731, 0.09657362, 0.1309722, 0.1653707, 0.2242741, 0.2831774");
-          values ("0.06914071, 0.1460085, 0.2767927, 0.4999695, 0.8816759, 1.208358, 1.535, 2.094291, 2.653569", \
-            "0.06913962, 0.14601, 0.2767921, 0.4999734, 0.8816739, 1.208355, 1.534992, 2.094298, 2.653543", \
-            "0.06913909, 0.1460096, 0.2767925, 0.4999671, 0.8816721, 1.208356, 1.534998, 2.094298, 2.653566", \
-            "0.06914852, 0.1460037, 0.2767928, 0.4999732, 0.8816755, 1.208353, 1.535003, 2.094285, 2.653566", \
-            "0.07050357, 0.1463494, 0.2767874, 0.4999748, 0.8816775, 1.208354, 1.53499, 2.094291, 2.653555", \
-            "0.07257956, 0.147586, 0.2776132, 0.5002657, 0.8816782, 1.208357, 1.534991, 2.094301, 2.653567", \
-            "0.07491863, 0.1485933, 0.2784378, 0.5008753, 0.8819878, 1.208355, 1.535007, 2.094304, 2.653548", \
-            "0.07814525, 0.1501034, 0.2790425, 0.5016264, 0.8825463, 1.20886, 1.535236, 2.094292, 2.653571", \
-            "0.08154954, 0.1518042, 0.2797588, 0.502116, 0.8830587, 1.209305, 1.535639, 2.094561, 2.653569", \
-            "0.08876995, 0.1556537, 0.281401, 0.5029916, 0.8839904, 1.210139, 1.536347, 2.095195, 2.654144");
+          values ("0.06915311, 0.1460206, 0.2768013, 0.4999804, 0.8816793, 1.208357, 1.534997, 2.09429, 2.653544", \
+            "0.0691533, 0.1460204, 0.2768024, 0.4999773, 0.8816741, 1.208359, 1.534999, 2.094279, 2.653545", \
+            "0.06915938, 0.1460154, 0.2768025, 0.4999814, 0.8816798, 1.208355, 1.534997, 2.094288, 2.653555", \
+            "0.07051674, 0.1463613, 0.2767993, 0.4999776, 0.881675, 1.208354, 1.534999, 2.094291, 2.653549", \
+            "0.07259674, 0.1475984, 0.2776219, 0.5002718, 0.8816799, 1.208358, 1.534998, 2.094289, 2.653556", \
+            "0.07492129, 0.1485999, 0.2784473, 0.5008821, 0.8819941, 1.208357, 1.534998, 2.094291, 2.653542", \
+            "0.07814388, 0.1501181, 0.2790524, 0.5016413, 0.8825412, 1.208865, 1.535237, 2.094295, 2.653555", \
+            "0.08155739, 0.1518109, 0.2797754, 0.5021298, 0.8830699, 1.209302, 1.535642, 2.09455, 2.653559", \
+            "0.08876959, 0.155659, 0.2814062, 0.5029935, 0.883987, 1.210137, 1.536358, 2.095182, 2.654128");
         }
-        fall_transition ("del_10x9_1") {
-          index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.4019081, 0.5797459, 0.8098095, 1.039873, 1.5");
+        fall_transition ("del_9x9_1") {
+          index_1 ("0.005, 0.03347165, 0.08660254, 0.2240702, 0.4019081, 0.5797459, 0.8098095, 1.039873, 1.5");
           index_2 ("0.01123203, 0.0192335, 0.03293505, 0.05639731, 0.09657362, 0.1309722, 0.1653707, 0.2242741, 0.2831774");
-          values ("0.04472039, 0.06098018, 0.084028, 0.1213348, 0.1861362, 0.243186, 0.3013753, 0.4028607, 0.5056274", \
-            "0.04471689, 0.06097233, 0.0840172, 0.1213365, 0.1861076, 0.2431842, 0.3014079, 0.4028631, 0.5056885", \
-            "0.04471876, 0.06097404, 0.0840006, 0.1213157, 0.1861474, 0.2431691, 0.3014001, 0.4028153, 0.5056696", \
-            "0.0447248, 0.06099205, 0.08403272, 0.1213382, 0.1861363, 0.2431583, 0.3014731, 0.402878, 0.5056704", \
-            "0.04479029, 0.0611265, 0.08415392, 0.1214009, 0.1861444, 0.2432193, 0.3014716, 0.402823, 0.5056862", \
-            "0.04527261, 0.06165375, 0.08454207, 0.1216541, 0.1862749, 0.2432671, 0.3014653, 0.4029601, 0.5056841", \
-            "0.04987734, 0.06482163, 0.08655981, 0.122853, 0.1869471, 0.2437415, 0.301786, 0.4030037, 0.5056687", \
-            "0.05883429, 0.07425995, 0.09463493, 0.1282625, 0.189813, 0.2455517, 0.3029596, 0.4037345, 0.5060918", \
-            "0.0667933, 0.08328444, 0.1040775, 0.1366904, 0.1955664, 0.2495259, 0.3057804, 0.4052725, 0.5070188", \
-            "0.08066996, 0.09912537, 0.1212038, 0.1533797, 0.2090306, 0.2602198, 0.3141997, 0.4108673, 0.5106137");
+          values ("0.04471147, 0.06096024, 0.0839902, 0.1212985, 0.1860632, 0.2431232, 0.3013532, 0.4027974, 0.505558", \
+            "0.04471068, 0.06095769, 0.08398228, 0.1212909, 0.1860482, 0.2431283, 0.3013517, 0.4027565, 0.5055557", \
+            "0.04471948, 0.06097821, 0.08399844, 0.1212942, 0.1860396, 0.243118, 0.3013528, 0.4027562, 0.5055232", \
+            "0.04478199, 0.06111407, 0.08412345, 0.1213501, 0.1860887, 0.243138, 0.3013331, 0.4027523, 0.5055251", \
+            "0.04526333, 0.06163176, 0.08450917, 0.1215997, 0.1861871, 0.2432114, 0.3013632, 0.4028225, 0.5055729", \
+            "0.0498666, 0.06481551, 0.08652899, 0.1227643, 0.186801, 0.2435566, 0.3016042, 0.402909, 0.5055906", \
+            "0.05881992, 0.07423582, 0.09459621, 0.1282168, 0.189704, 0.2454026, 0.3028449, 0.4035345, 0.5059283", \
+            "0.06678935, 0.08327647, 0.1040496, 0.1366404, 0.1954284, 0.2494408, 0.3056008, 0.4050793, 0.50678", \
+            "0.08065905, 0.09910903, 0.1211824, 0.1533268, 0.2089458, 0.260135, 0.31402, 0.4105649, 0.5104913");
         }
       }
       timing () {
         related_pin : "TE_B";
         timing_sense : "negative_unate";
         timing_type : "three_state_enable";
-        cell_rise ("del_10x9_1") {
-          index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.4019081, 0.5797459, 0.8098095, 1.039873, 1.5");
+        cell_rise ("del_9x9_1") {
+          index_1 ("0.005, 0.03347165, 0.08660254, 0.2240702, 0.4019081, 0.5797459, 0.8098095, 1.039873, 1.5");
           index_2 ("0.01123203, 0.0192335, 0.03293505, 0.05639731, 0.09657362, 0.1309722, 0.1653707, 0.2242741, 0.2831774");
-          values ("0.08659852, 0.1433856, 0.2408624, 0.4085179, 0.6955008, 0.9413681, 1.187226, 1.608216, 2.029349", \
-            "0.09108806, 0.1479551, 0.2455241, 0.412931, 0.6995092, 0.9447876, 1.190275, 1.611356, 2.032442", \
-            "0.1026378, 0.1595903, 0.2572886, 0.4248991, 0.7117133, 0.9571343, 1.202472, 1.622709, 2.043086", \
-            "0.1323608, 0.1893839, 0.2871638, 0.4549342, 0.7420943, 0.9878461, 1.233544, 1.654132, 2.074494", \
-            "0.2038368, 0.2613166, 0.3591614, 0.5270152, 0.8143539, 1.06031, 1.306236, 1.727296, 2.148247", \
-            "0.2848352, 0.3495184, 0.4479578, 0.6160122, 0.9034649, 1.14947, 1.395439, 1.81658, 2.237682", \
-            "0.357496, 0.4320123, 0.5357532, 0.7041974, 0.9918682, 1.237949, 1.483963, 1.905158, 2.326297", \
-            "0.4439249, 0.530918, 0.6469025, 0.8177906, 1.105878, 1.352108, 1.598207, 2.019489, 2.440693", \
-            "0.5241336, 0.6236407, 0.7517734, 0.9309635, 1.219627, 1.466056, 1.712266, 2.133666, 2.554941", \
-            "0.6713516, 0.7956677, 0.9477819, 1.151439, 1.446483, 1.693475, 1.940004, 2.361714, 2.783176");
+          values ("0.08138135, 0.1384055, 0.235935, 0.4033044, 0.690193, 0.9363706, 1.182511, 1.60362, 2.024529", \
+            "0.09756711, 0.1546596, 0.2523586, 0.4200324, 0.7070191, 0.9526115, 1.19817, 1.618432, 2.038874", \
+            "0.1268379, 0.1839697, 0.2817241, 0.4494924, 0.7366882, 0.9825046, 1.228258, 1.648989, 2.069555", \
+            "0.1962264, 0.254273, 0.3521212, 0.5199722, 0.8072935, 1.053237, 1.299162, 1.720247, 2.14129", \
+            "0.2744572, 0.3414956, 0.4402626, 0.6083635, 0.8958313, 1.141834, 1.387799, 1.80895, 2.230077", \
+            "0.3449288, 0.42255, 0.5277702, 0.6963102, 0.9840181, 1.230107, 1.476125, 1.897338, 2.318506", \
+            "0.4286767, 0.5198954, 0.6381269, 0.8097443, 1.097896, 1.34414, 1.59025, 2.011556, 2.432789", \
+            "0.5063013, 0.6111579, 0.7421167, 0.9228225, 1.211579, 1.458029, 1.704257, 2.125682, 2.546989", \
+            "0.6486952, 0.7803687, 0.9365036, 1.142455, 1.438361, 1.685394, 1.931946, 2.353689, 2.775187");
         }
-        cell_fall ("del_10x9_1") {
-          index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.4019081, 0.5797459, 0.8098095, 1.039873, 1.5");
+        cell_fall ("del_9x9_1") {
+          index_1 ("0.005, 0.03347165, 0.08660254, 0.2240702, 0.4019081, 0.5797459, 0.8098095, 1.039873, 1.5");
           index_2 ("0.01123203, 0.0192335, 0.03293505, 0.05639731, 0.09657362, 0.1309722, 0.1653707, 0.2242741, 0.2831774");
-          values ("0.121489, 0.1408635, 0.1658874, 0.2021252, 0.257285, 0.3026608, 0.3472198, 0.4228087, 0.4980321", \
-            "0.1236044, 0.1429756, 0.1679696, 0.2039919, 0.25933, 0.3040346, 0.3480985, 0.4236617, 0.4989209", \
-            "0.1322136, 0.1516136, 0.1766514, 0.2126815, 0.267896, 0.312759, 0.3568093, 0.4314689, 0.5063856", \
-            "0.159744, 0.1791614, 0.2042445, 0.240386, 0.2958429, 0.340983, 0.3852827, 0.4603304, 0.5350592", \
-            "0.2357702, 0.2552217, 0.28034, 0.3165477, 0.3721764, 0.4175291, 0.4620901, 0.5376781, 0.6129479", \
-            "0.3306233, 0.3515138, 0.377195, 0.4136556, 0.4694131, 0.5147881, 0.5593215, 0.634749, 0.7097349", \
-            "0.4150352, 0.4387111, 0.4665073, 0.5041727, 0.5605069, 0.6060441, 0.6506446, 0.7261481, 0.8010827", \
-            "0.514389, 0.5411765, 0.5717877, 0.6115369, 0.6692943, 0.7153306, 0.7601764, 0.8359081, 0.9111147", \
-            "0.6068198, 0.6362822, 0.6695283, 0.7114347, 0.7706948, 0.8173024, 0.862471, 0.9384592, 1.013801", \
-            "0.7791692, 0.813075, 0.8508857, 0.897044, 0.9595417, 1.00741, 1.053229, 1.129757, 1.205361");
+          values ("0.1188091, 0.1382903, 0.1633313, 0.199068, 0.2543607, 0.2998141, 0.3447644, 0.4203152, 0.4950191", \
+            "0.129484, 0.1490056, 0.1740393, 0.2100447, 0.2653367, 0.3103791, 0.3546569, 0.4294043, 0.5041396", \
+            "0.1569538, 0.1764908, 0.2015535, 0.2376296, 0.2930986, 0.3383127, 0.3826948, 0.4578774, 0.5326923", \
+            "0.2328741, 0.2524577, 0.2775507, 0.3136731, 0.3692528, 0.4146096, 0.4591741, 0.5347381, 0.609971", \
+            "0.3270705, 0.3483261, 0.374085, 0.410497, 0.4662341, 0.5116446, 0.5562039, 0.6316925, 0.7067678", \
+            "0.4106336, 0.4347847, 0.4627976, 0.5005095, 0.5568891, 0.6024832, 0.6471413, 0.7226943, 0.7977872", \
+            "0.509015, 0.5363799, 0.5673175, 0.6071921, 0.6650541, 0.7111647, 0.7560597, 0.8318368, 0.9070745", \
+            "0.6005916, 0.6307076, 0.6643464, 0.7064624, 0.7659053, 0.8126201, 0.8578474, 0.9338966, 1.00922", \
+            "0.7714874, 0.8061659, 0.8444614, 0.8909545, 0.9537894, 1.001836, 1.047759, 1.124365, 1.199977");
         }
-        rise_transition ("del_10x9_1") {
-          index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.4019081, 0.5797459, 0.8098095, 1.039873, 1.5");
+        rise_transition ("del_9x9_1") {
+          index_1 ("0.005, 0.03347165, 0.08660254, 0.2240702, 0.4019081, 0.5797459, 0.8098095, 1.039873, 1.5");
           index_2 ("0.01123203, 0.0192335, 0.03293505, 0.05639731, 0.09657362, 0.1309722, 0.1653707, 0.2242741, 0.2831774");
-          values ("0.06902439, 0.1446197, 0.2759009, 0.4996914, 0.8816397, 1.208354, 1.535002, 2.094294, 2.653564", \
-            "0.06902347, 0.1446475, 0.2759369, 0.4997035, 0.8816421, 1.208357, 1.534991, 2.094294, 2.653543", \
-            "0.0690122, 0.144691, 0.2759741, 0.4997216, 0.8816486, 1.208357, 1.534995, 2.09429, 2.65356", \
-            "0.06902117, 0.1447355, 0.276008, 0.4997309, 0.8816542, 1.208351, 1.534999, 2.094298, 2.653568", \
-            "0.07231972, 0.1452707, 0.2759695, 0.4997138, 0.8816514, 1.208353, 1.535003, 2.094295, 2.653569", \
-            "0.08555318, 0.1535758, 0.2776557, 0.4996516, 0.8816466, 1.208347, 1.535001, 2.094299, 2.653556", \
-            "0.09974791, 0.1686522, 0.2859463, 0.5004983, 0.8816352, 1.208349, 1.53499, 2.094292, 2.653576", \
-            "0.1185321, 0.1920537, 0.3035324, 0.5082996, 0.8816531, 1.208346, 1.534997, 2.094296, 2.653565", \
-            "0.1374989, 0.2151732, 0.3266878, 0.5220212, 0.8845896, 1.208354, 1.535, 2.094306, 2.653574", \
-            "0.1752119, 0.2610779, 0.3787997, 0.5620078, 0.904092, 1.215121, 1.535601, 2.094312, 2.653581");
+          values ("0.06920801, 0.1449065, 0.2758998, 0.4996909, 0.8816514, 1.208354, 1.534997, 2.094287, 2.653542", \
+            "0.06923426, 0.1449241, 0.2759706, 0.4997204, 0.8816542, 1.208354, 1.534997, 2.094281, 2.653548", \
+            "0.06933821, 0.1449511, 0.2759945, 0.4997327, 0.8816513, 1.208356, 1.534999, 2.094291, 2.653555", \
+            "0.07444189, 0.1460696, 0.275957, 0.4997022, 0.88165, 1.208358, 1.535001, 2.094291, 2.653553", \
+            "0.0900031, 0.1563657, 0.278539, 0.4996395, 0.8816481, 1.208358, 1.534996, 2.094286, 2.653558", \
+            "0.1062505, 0.1733736, 0.2881024, 0.5010029, 0.8816322, 1.208359, 1.534999, 2.094289, 2.653556", \
+            "0.1276801, 0.198609, 0.307351, 0.5098457, 0.8816993, 1.208356, 1.534998, 2.094293, 2.65356", \
+            "0.1491948, 0.2235024, 0.3321816, 0.5245771, 0.8852813, 1.208358, 1.534996, 2.094296, 2.653544", \
+            "0.1917726, 0.2727255, 0.3867402, 0.5665772, 0.9060452, 1.216022, 1.535831, 2.094285, 2.653564");
         }
-        fall_transition ("del_10x9_1") {
-          index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.4019081, 0.5797459, 0.8098095, 1.039873, 1.5");
+        fall_transition ("del_9x9_1") {
+          index_1 ("0.005, 0.03347165, 0.08660254, 0.2240702, 0.4019081, 0.5797459, 0.8098095, 1.039873, 1.5");
           index_2 ("0.01123203, 0.0192335, 0.03293505, 0.05639731, 0.09657362, 0.1309722, 0.1653707, 0.2242741, 0.2831774");
-          values ("0.02902753, 0.04489461, 0.06959162, 0.1101402, 0.1789172, 0.2381809, 0.2979224, 0.4008542, 0.5045582", \
-            "0.02903277, 0.04490197, 0.069593, 0.1101393, 0.1789269, 0.2381977, 0.2979047, 0.4009519, 0.5045271", \
-            "0.02902914, 0.04489087, 0.06958923, 0.110128, 0.1789136, 0.2381947, 0.2978743, 0.4009497, 0.504463", \
-            "0.02903733, 0.04489336, 0.06958466, 0.1101336, 0.1789205, 0.2381915, 0.2979127, 0.4009427, 0.5045173", \
-            "0.02913868, 0.04496624, 0.06964701, 0.1101801, 0.1789277, 0.2382192, 0.2979316, 0.4009523, 0.5044539", \
-            "0.03309634, 0.04754026, 0.0710049, 0.110795, 0.179212, 0.2383736, 0.2979986, 0.4009326, 0.5045559", \
-            "0.03905892, 0.05325355, 0.07563617, 0.1136388, 0.180549, 0.2392025, 0.2985914, 0.4012968, 0.5046879", \
-            "0.04598195, 0.06017472, 0.08214076, 0.1188175, 0.1838226, 0.241468, 0.3001949, 0.4021718, 0.5052656", \
-            "0.05217271, 0.06648513, 0.08837916, 0.1242069, 0.1875284, 0.2441748, 0.30223, 0.4035077, 0.5061479", \
-            "0.0629759, 0.07752799, 0.09967731, 0.1348576, 0.1956055, 0.2502672, 0.3070052, 0.4067349, 0.5082972");
+          values ("0.02969083, 0.04523068, 0.06970359, 0.110126, 0.1788402, 0.238083, 0.2978163, 0.4008327, 0.5044557", \
+            "0.02969754, 0.04523305, 0.06969844, 0.1101147, 0.1788174, 0.2380984, 0.2978138, 0.4008112, 0.5044465", \
+            "0.02971326, 0.04523278, 0.06969606, 0.1101148, 0.1788303, 0.2380951, 0.2978036, 0.4007917, 0.5044547", \
+            "0.02985551, 0.04531748, 0.06974955, 0.110131, 0.1788399, 0.2381095, 0.2978224, 0.4008239, 0.5044494", \
+            "0.0344029, 0.04831248, 0.07137362, 0.1108593, 0.1791599, 0.2383103, 0.2979297, 0.4009037, 0.5044524", \
+            "0.0407111, 0.0543426, 0.07636165, 0.1140008, 0.1806645, 0.2392133, 0.2985554, 0.4012291, 0.5046441", \
+            "0.04800459, 0.06158996, 0.08316559, 0.1194133, 0.18406, 0.2415484, 0.3001977, 0.4021463, 0.5051532", \
+            "0.05452073, 0.06815728, 0.08963164, 0.1250756, 0.1879552, 0.2443896, 0.3022839, 0.4034916, 0.5060826", \
+            "0.06584829, 0.07962869, 0.1013027, 0.1361025, 0.1963204, 0.2507297, 0.3072105, 0.4067388, 0.508245");
         }
       }
       timing () {
         related_pin : "TE_B";
         timing_sense : "positive_unate";
         timing_type : "three_state_disable";
-        cell_rise ("del_10x9_1") {
-          index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.4019081, 0.5797459, 0.8098095, 1.039873, 1.5");
+        cell_rise ("del_9x9_1") {
+          index_1 ("0.005, 0.03347165, 0.08660254, 0.2240702, 0.4019081, 0.5797459, 0.8098095, 1.039873, 1.5");
           index_2 ("0.01123203, 0.0192335, 0.03293505, 0.05639731, 0.09657362, 0.1309722, 0.1653707, 0.2242741, 0.2831774");
-          values ("0.05294057, 0.06391317, 0.08074756, 0.1083627, 0.1549638, 0.1946552, 0.2342638, 0.302001, 0.3697079", \
-            "0.05527237, 0.06629965, 0.08320631, 0.1108723, 0.1575199, 0.1972365, 0.2368566, 0.3045772, 0.3722084", \
-            "0.06108842, 0.07202523, 0.0890062, 0.1167851, 0.1635214, 0.2032846, 0.2429475, 0.3107448, 0.3784618", \
-            "0.07129645, 0.0820782, 0.09890187, 0.1266637, 0.1734894, 0.2133117, 0.2530155, 0.3208587, 0.3886016", \
-            "0.07592749, 0.08648468, 0.1032659, 0.1304399, 0.1766455, 0.2163584, 0.2560055, 0.3238053, 0.3915334", \
-            "0.06651409, 0.07606517, 0.09249152, 0.1196119, 0.1650681, 0.204255, 0.2435832, 0.3110443, 0.3786515", \
-            "0.04887823, 0.05819386, 0.07364482, 0.1006364, 0.1456443, 0.1843844, 0.2234122, 0.2905625, 0.3578927", \
-            "0.01891335, 0.02834975, 0.04316951, 0.06925184, 0.1140483, 0.1522858, 0.1909034, 0.2575891, 0.3246306", \
-            "-0.01628246, -0.006615763, 0.008088834, 0.03316332, 0.07767827, 0.1155708, 0.1538015, 0.2200053, 0.2867287", \
-            "-0.09661836, -0.0864761, -0.07147037, -0.04743234, -0.004341247, 0.03325635, 0.07089565, 0.1361679, 0.202233");
+          values ("0.05294273, 0.06391502, 0.08074928, 0.1083643, 0.1549654, 0.1946568, 0.2342654, 0.3020026, 0.3697095", \
+            "0.06109055, 0.07202709, 0.08900793, 0.1167868, 0.163523, 0.2032862, 0.2429491, 0.3107465, 0.3784634", \
+            "0.0712985, 0.08208004, 0.0989036, 0.1266654, 0.1734911, 0.2133134, 0.2530171, 0.3208603, 0.3886032", \
+            "0.07592943, 0.08648653, 0.1032676, 0.1304415, 0.1766471, 0.2163601, 0.2560071, 0.3238069, 0.391535", \
+            "0.06651586, 0.07606688, 0.09249323, 0.1196135, 0.1650697, 0.2042566, 0.2435848, 0.3110459, 0.3786532", \
+            "0.04888002, 0.05819547, 0.07364648, 0.1006381, 0.145646, 0.184386, 0.2234137, 0.2905641, 0.3578943", \
+            "0.01891519, 0.02835135, 0.04317107, 0.06925347, 0.1140499, 0.1522873, 0.190905, 0.2575907, 0.3246322", \
+            "-0.01628056, -0.006614134, 0.008090341, 0.0331649, 0.07767986, 0.1155724, 0.1538031, 0.2200069, 0.2867303", \
+            "-0.09661637, -0.08647441, -0.07146887, -0.04743085, -0.00433967, 0.03325788, 0.07089719, 0.1361695, 0.2022345");
         }
-        cell_fall ("del_10x9_1") {
-          index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.4019081, 0.5797459, 0.8098095, 1.039873, 1.5");
+        cell_fall ("del_9x9_1") {
+          index_1 ("0.005, 0.03347165, 0.08660254, 0.2240702, 0.4019081, 0.5797459, 0.8098095, 1.039873, 1.5");
           index_2 ("0.01123203, 0.0192335, 0.03293505, 0.05639731, 0.09657362, 0.1309722, 0.1653707, 0.2242741, 0.2831774");
-          values ("0.03970049, 0.05839925, 0.08584757, 0.1295974, 0.2024505, 0.2641426, 0.3255174, 0.4302535, 0.5346722", \
-            "0.03568176, 0.05383701, 0.08139368, 0.125139, 0.1979263, 0.2595811, 0.3209654, 0.4257523, 0.5302901", \
-            "0.02523042, 0.04276971, 0.07009497, 0.1141414, 0.1869328, 0.2485534, 0.3098929, 0.414591, 0.5190568", \
-            "-0.004976455, 0.01505311, 0.0428208, 0.08628766, 0.1598935, 0.2216612, 0.2830606, 0.387785, 0.4922316", \
-            "-0.0843399, -0.05911774, -0.02700653, 0.01915304, 0.09126645, 0.1536984, 0.2156597, 0.3208603, 0.4254952", \
-            "-0.1924658, -0.1602584, -0.1210113, -0.06902789, 0.007029922, 0.0683048, 0.129289, 0.234706, 0.3397907", \
-            "-0.3036753, -0.2657566, -0.2196265, -0.1605731, -0.07903772, -0.01577841, 0.0453927, 0.1494912, 0.254375", \
-            "-0.4496629, -0.4060486, -0.352017, -0.2839132, -0.1935651, -0.1265838, -0.06347615, 0.04090213, 0.1448907", \
-            "-0.5968181, -0.5489642, -0.4881431, -0.4115726, -0.312022, -0.2402089, -0.1741895, -0.06725995, 0.03633042", \
-            "-0.8926349, -0.839143, -0.7675394, -0.6759728, -0.5587206, -0.4764454, -0.4028436, -0.2879366, -0.1802327");
+          values ("0.03969614, 0.05839567, 0.08584437, 0.1295943, 0.2024475, 0.2641396, 0.3255144, 0.4302504, 0.5346692", \
+            "0.02522606, 0.04276639, 0.07009171, 0.1141383, 0.1869298, 0.2485504, 0.3098899, 0.414588, 0.5190538", \
+            "-0.004981375, 0.0150494, 0.04281764, 0.08628452, 0.1598905, 0.2216581, 0.2830575, 0.387782, 0.4922286", \
+            "-0.08434635, -0.05912222, -0.02701007, 0.01914992, 0.09126344, 0.1536953, 0.2156567, 0.3208573, 0.4254922", \
+            "-0.192474, -0.160264, -0.1210155, -0.06903127, 0.007026891, 0.06830183, 0.129286, 0.234703, 0.3397877", \
+            "-0.3036848, -0.2657633, -0.2196313, -0.1605768, -0.07904088, -0.01578147, 0.04538971, 0.1494882, 0.254372", \
+            "-0.4496736, -0.4060564, -0.3520226, -0.2839174, -0.1935685, -0.126587, -0.06347921, 0.04089917, 0.1448877", \
+            "-0.5968296, -0.548973, -0.4881495, -0.4115774, -0.3120257, -0.2402123, -0.1741927, -0.06726297, 0.03632746", \
+            "-0.8926472, -0.839153, -0.7675471, -0.6759785, -0.5587249, -0.4764492, -0.4028471, -0.2879398, -0.1802358");
         }
         rise_transition ("scalar") {
           values ("0");
