@@ -263,10 +263,49 @@ Between grid points a table value differs from signoff's ngspice run by the inte
 
 Most points of the 12-point axes stay because of a few steep regions. By a scratch script (not kept in the project) that interpolated the tt library of that build with single points left out, on inv_1 at tt dropping the second load would leave the fall delay at 1.5 ns slew and 1.28 fF interpolated at 3.8 ps against 6.4 ps simulated, where the output falls before the slow input reaches 50%, and dropping one slew of the middle of the axis misses by 1.0 to 1.6 times the aim at the smallest loads.
 
+ebufn_4
+-------
+
+ebufn_4 is characterised in one process a corner like the other cells, from decks/three_state.sp, in four batches: the driver-off capacitance of Z and its levels before a disable edge (6 runs), screening with pin capacitance (34), the max_capacitance search (10) and the tables (486 on the 9 by 9 grid). The A to Z arc has one side state (TE_B low), and the enable and disable arcs take A high for one edge and A low for the other, so nothing is left to screen out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Z rise, fall capacitance (fF)
+     - Z driven low, high against 10 kohm (V)
+     - max_capacitance (fF)
+   * - tt
+     - 9.754, 8.971
+     - 0.1255, 1.4168
+     - 283.2
+   * - tt_tid1
+     - 9.530, 8.968
+     - 0.1293, 1.3700
+     - 248.2
+   * - tt_tid2
+     - 9.306, 9.105
+     - 0.1329, 1.3105
+     - 216.5
+   * - tt_tid3
+     - 8.908, 9.335
+     - 0.1399, 1.1147
+     - 161.5
+
+The figures are those of the full build of commit 7c6d47d (``dose-trace --jobs 5 build``). The driver-off capacitance of the project's C-only extraction is 8.9 to 9.8 fF, against the kit's 5.2 fF, so Z's first index_2 is 11.23 fF, 1.1 times the rise capacitance at tt plus 0.5 fF. With a pull resistor of 2, 5, 10, 20 and 50 kohm, scratch decks that are not kept in the project put Z driven high at 0.46, 1.03, 1.42, 1.61 and 1.72 V at tt, and driven low at 0.63, 0.25, 0.13, 0.063 and 0.025 V. 10 kohm keeps Z within a quarter of the swing of its rail at tt, while a tenth of the swing still marks the driver letting go rather than the pull resistor's RC time alone.
+
+The grid started at 7 by 7 (``dose-trace grid --cell sky130_fd_sc_hd__ebufn_4``) with loads from 11.23 fF to the tt max_capacitance of 283.2 fF. ``dose-trace --jobs 3 refine --cell sky130_fd_sc_hd__ebufn_4`` on the working tree that became commit b6d142f ran four rounds at all four corners, 3,492 points in 1,124 core-seconds, and took the worst interval miss from 5.42 times the aim to 0.93, on a 10 by 9 grid. Those runs still started the enable from an operating point and had drive_kohm 5. ``dose-trace thin --cell sky130_fd_sc_hd__ebufn_4`` on the full build of 441e17e then dropped the 12.9 ps slew, with the worst left-out point at 0.48 of the aim, which gives 9 by 9.
+
+``dose-trace --jobs 2 converge --cell sky130_fd_sc_hd__ebufn_4`` moved the TE_B to Z fall delay at the last grid point by 0.226% (909.6 ps against 907.5 ps) when the step was halved with drive_kohm 5, beyond the 0.2% bound. drive_kohm 3.9 is the measured weaker-edge resistance (the slope of rise_transition at the smallest input slew over the last load interval at tt, 5.367 kohm, over 1.386), and with it the largest change is 0.147%, at the same point.
+
+The stand-in found the enable tables up to 9.65% fast while the characteriser started the enable from an operating point with Z held at the other rail (rise_transition at tt, 1.5 ns and 11.23 fF: 174.5 ps against 193.1 ps, in the restricted build of the working tree after 5e95883). An enable now starts where a bus leaves the driver, and in the full build of 7c6d47d every Z table value on the grid lies within 0.42% of the stand-in's runs.
+
+In the CI run of efdd9e2, ``.ci/run`` on a clean clone of commit efdd9e2 with two cores (``taskset -c 0,1``), ebufn_4 took 536 runs a corner and 72.2, 73.5, 71.3 and 73.7 core-seconds at tt, tt_tid1, tt_tid2 and tt_tid3, 290.7 in all, of which the tables take about four fifths. Its checks in the same run took 173.1 core-seconds for the stand-in (2,352 runs), 12.3 for the disable second run (4 runs) and 90.9 for the capacitance checks of all seven cells (488 runs in 12 processes), so ebufn_4 and the checks took 567 core-seconds or 9.5 core-minutes, against the 8 core-minutes of the architecture (Budgets). The six combinational cells took 1,681 core-seconds (28.0 core-minutes) in that run, and the whole script took 1,288 s (21.5 minutes) with exit 0.
+
 Disable second run
 ------------------
 
-``dose-trace check-disable`` ran on the libraries in the worktree's build/, which come from a restricted build (id 1798006706169-19016) of the working tree after commit 5e95883 on a 7 by 7 grid. Every figure passed. The least index_2 is 11.23 fF at both corners, so the clamp's allowance is 112.32 ps.
+``dose-trace check-disable`` ran in the CI run of efdd9e2 (``.ci/run`` on a clean clone of commit efdd9e2 with two cores (``taskset -c 0,1``)) on that run's build. Every figure passed. The least index_2 is 11.23 fF at both corners, so the clamp's allowance is 112.32 ps.
 
 .. list-table::
    :header-rows: 1
@@ -274,13 +313,13 @@ Disable second run
    * - Corner and table
      - Slew
      - Table
-     - Pull run (margin)
+     - Second run (margin)
      - Clamp (lag)
    * - tt cell_rise
-     - 0.580 ns
-     - 115.25 ps
-     - 115.25 ps (5.76 of 5.76 ps)
-     - 96.48 ps (18.77 ps)
+     - 0.810 ns
+     - 118.15 ps
+     - 118.14 ps (5.90 of 5.91 ps)
+     - 98.02 ps (20.14 ps)
    * - tt cell_fall
      - 1.5 ns
      - -611.42 ps
@@ -289,73 +328,51 @@ Disable second run
    * - tt_tid3 cell_rise
      - 1.5 ns
      - -96.62 ps
-     - -96.63 ps (4.82 of 4.83 ps)
+     - -96.62 ps (4.82 of 4.83 ps)
      - -121.68 ps (25.06 ps)
    * - tt_tid3 cell_fall
      - 1.5 ns
-     - -892.63 ps
-     - -892.65 ps (44.62 of 44.63 ps)
-     - -944.94 ps (52.31 ps)
+     - -892.65 ps
+     - -892.66 ps (44.62 of 44.63 ps)
+     - -944.94 ps (52.29 ps)
 
-Each corner took 2 runs in one process, 8.19 core-seconds at tt and 7.51 at tt_tid3, of which about 4 s is the loading of the kit's models. The driven levels in the run (0.1255 V and 1.4168 V at tt, 0.1399 V and 1.1147 V at tt_tid3) equal those of the build record. At the moved level the pull resistor's current is 0.41 (0 to Z) and 0.68 (1 to Z) of the driver's current before the edge at tt, and 0.43 and 0.80 at tt_tid3.
+The two corners took 4 runs in 12.3 core-seconds, most of it the loading of the kit's models. At the moved level the pull resistor's current is 0.41 (0 to Z) and 0.68 (1 to Z) of the driver's current before the edge at tt, and 0.43 and 0.80 at tt_tid3.
 
-Scratch decks that are not kept in the project chose the bounds. The same pull run at all 7 slews, at the least and the largest index_2 of both corners, agreed with the tables within 0.01 ps. The clamp at all 7 slews gave lags of 17 to 25 ps for cell_rise and 24 to 52 ps for cell_fall at the least index_2, all within the 112 ps allowance. Every cell_rise value of tt_tid3 at that index_2 lies within 97 ps of zero, so no point there lets the clamp alone catch both a doubled and a halved value, and the pull run is needed. With the 1 ps step the four figures at tt moved by less than 0.005 ps from a 0.25 ps step, and by up to 0.03 ps with 2 ps.
+Scratch decks that are not kept in the project chose the bounds, on the restricted 7 by 7 build of the working tree after 5e95883. The same second run at all 7 slews, at the least and the largest index_2 of both corners, agreed with the tables within 0.01 ps. The clamp at all 7 slews gave lags of 17 to 25 ps for cell_rise and 24 to 52 ps for cell_fall at the least index_2, all within the 112 ps allowance. Every cell_rise value of tt_tid3 at that index_2 lies within 97 ps of zero, so no point there lets the clamp alone catch both a doubled and a halved value, and the second run is needed for that case. With the 1 ps step the four figures at tt moved by less than 0.005 ps from a 0.25 ps step, and by up to 0.03 ps with 2 ps.
 
 Capacitance checks
 ------------------
 
-``cargo run --release -- check-capacitance`` (two workers) ran twice on this worktree's build/, first on the full build of commit 8b19799 with the six combinational cells, with the check code of commit 3b50b09, then on the build with ebufn_4 with the code of commit 9db57e0. The second build holds ebufn_4 from a restricted build of the working tree after commit 5e95883 (record commit 5e95883e2636-dirty) on a 7 by 7 starting grid and the other cells from the full build of 045dfa9.
+``dose-trace check-capacitance`` ran in the CI run of efdd9e2 (``.ci/run`` on a clean clone of commit efdd9e2 with two cores (``taskset -c 0,1``)) on that run's build, with two workers. All 98 figures passed.
 
 .. list-table::
    :header-rows: 1
 
-   * - Build
-     - Check
+   * - Check
      - Figures
      - Largest error
-     - Worst margin
-     - Misses
-   * - 8b19799
-     - charge
-     - 52
-     - +0.29%, fa_1 A fall at tt_tid3
-     - 0.71% of 1%
-     - 0
-   * - 8b19799
-     - max_capacitance
-     - 28
-     - +0.23%, fa_1 SUM rise at tt_tid3
-     - 4.77% of 5%
-     - 0
-   * - with ebufn_4
-     - charge
+     - Bound
+   * - charge
      - 64
-     - +1.21%, ebufn_4 Z fall at tt
-     - -0.21% of 1%
-     - 1
-   * - with ebufn_4
-     - sweep
+     - -0.46%, ebufn_4 Z rise with the driver off at tt_tid3
+     - 1%
+   * - sweep
      - 2
      - +1.99%, ebufn_4 Z at tt
-     - 2.01% of 4%
-     - 0
-   * - with ebufn_4
-     - max_capacitance
+     - 4%
+   * - max_capacitance
      - 32
      - +0.23%, fa_1 SUM rise at tt_tid3
-     - 4.77% of 5%
-     - 0
+     - 5%
 
-The first run took 316 runs in 24 processes and 122.8 core-seconds, and the second 488 runs (each AC bias point counted as a run) in 28 processes and 206.0 core-seconds, of which ebufn_4 took 26.2. An earlier run on the first build with a maximum step of 2 ps in the charge runs and a two-reach window in the slew runs took 201.0 core-seconds, and its figures agree with the first run's to within 0.01%.
+It took 488 runs (each AC bias point counted as a run) in 12 processes and 90.9 core-seconds. Loading the kit's models costs 4 to 5 s a process, so the cells of a corner share processes: decks of at most 42 transistors give fa_1 with a21oi_1, nand2_1 and inv_1, buf_8 with ebufn_4, and mux2i_2 alone. On the build 1798008841972-7946 (a restricted build of ebufn_4 on the working tree after 712ccbb), one process for each cell and corner took 206.2 core-seconds, one process for each corner with all seven cells 193.9 and 160.3 in two runs, because a cell's runs then evaluate every cell's transistors at every step (fa_1's batch at tt took 25.6 s there against 4.3 s alone), and the packed decks 116.9, 111.6 and 119.1. Their figures agree with one process a cell within 0.0003%.
 
-Loading the kit's models costs 4 to 5 s a process, while the runs of a cell alone take 0.02 to 4.5 s at a corner, so a process for each cell and corner spent most of its time loading. ``cargo run --release -- --jobs 2 check-capacitance`` was run on this worktree's build/, build 1798008841972-7946 (a restricted build of ebufn_4 on the working tree after commit 712ccbb, beside the other six cells of the full library), with three layouts of processes. The check code of commit 441e17e, with one process for each cell and corner, took 488 runs in 28 processes and 206.2 core-seconds. One process for each corner, with all seven cells in its deck, took 193.9 and 160.3 core-seconds in two runs, because a cell's runs then evaluate the transistors of every cell at every step. fa_1's batch at tt took 25.6 s there against 4.3 s alone, and a21oi_1's 7.0 s against 0.38 s. Decks of at most 42 transistors give three processes a corner (fa_1 with a21oi_1, nand2_1 and inv_1, buf_8 with ebufn_4, and mux2i_2 alone) and took 488 runs in 12 processes and 116.9, 111.6 and 119.1 core-seconds in three runs. One process for each cell, run with the same code between these, took 156.6 and 156.5, so core-seconds vary by about 25% between runs here and the decks save about a quarter against it. Every figure of the packed decks agrees with commit 441e17e's within 0.0003% (nand2_1 B rise at tt_tid3, 2.404883 fF against 2.404878 fF), and 96 of the 98 are equal. With one process a corner the largest change was 0.0087%, the driver-off sweep of ebufn_4 at tt_tid3 (9.1581 fF against 9.1589 fF), which lies within 0.01% but near it.
-
-ebufn_4's Z misses with its driver off at tt. With A high the pin falls onto the node between the inner and the enable PMOS, which leaks on into Z through the inner PMOS once Z is below its threshold, so the fall charge keeps growing after the ramp. The last tenth of the 500 ps run carried 0.18% of its charge, just inside the settling limit. In scratch runs of the same check deck the charge was 8.95 fF 1 ns after a 50 ps ramp, 9.13 fF at the check's 3.59 ns window and 9.24 fF at 8 ns, and at the check's window the 50 ps ramp gave 9.13 fF and the 500 ps ramp 9.08 fF. The written 8.97 fF therefore depends on the characteriser's window and not on the slew, and the miss stands until that figure is measured to a settled end.
+The check found ebufn_4's driver-off fall capacitance at tt 1.21% above the written value (9.08 fF against 8.97 fF) while the characteriser took the charge over its usual window and the check over a longer one. With A high, Z falls onto the node between the inner and the enable PMOS, which leaks on into Z through the inner PMOS once Z is below its threshold, so the charge grows with the window: 8.95 fF 1 ns after a 50 ps ramp, 9.13 fF at 3.59 ns and 9.24 fF at 8 ns in scratch runs of the check deck, and 9.13 fF against 9.08 fF for the 50 ps and 500 ps ramps at the same window. Both now take the driver-off charge up to max_transition after the ramp, and the check records the share of its last tenth (0.20% for that edge) instead of requiring a settled pin.
 
 ebufn_4 Z stand-in
 ------------------
 
-The stand-in of commit ae43dc6 (reference manual, Z stand-in of ebufn_4) was run with ``cargo run --release -- stand-in`` on the build handed over for ebufn_4: build 1798006706169-19016, a restricted build of the working tree after commit 5e95883 (recorded as ``5e95883e2636-dirty``) on the 7 by 7 starting grid of ebufn_4, beside the other cells of the full build of 045dfa9, with signoff's report.json of those files. Z carries 9.752 fF rise and 8.972 fF fall capacitance at tt, and the first index_2 is 11.23 fF. Every corner has 340 runs of the tables, 680 table values (49 grid points and 36 cell centres of eight tables), and 8 runs of signoff's 16 points.
+``dose-trace stand-in`` ran in the CI run of efdd9e2 (``.ci/run`` on a clean clone of commit efdd9e2 with two cores (``taskset -c 0,1``)) on that run's build and signoff's report of it. Every corner has 1,160 table values (81 grid points and 64 cell centres of eight tables) and signoff's 16 points.
 
 .. list-table::
    :header-rows: 1
@@ -363,31 +380,22 @@ The stand-in of commit ae43dc6 (reference manual, Z stand-in of ebufn_4) was run
    * - Corner
      - Worst on the grid
      - Worst between grid points
-     - Worst match with signoff
-     - Core-seconds
    * - tt
-     - -9.65% (-18.64 ps)
-     - -8.17% (-14.07 ps)
-     - 0.38%
-     - 40.5
+     - -0.25% (-0.41 ps), TE_B to Z rise_transition
+     - -2.45% (-8.13 ps), TE_B to Z cell_rise at 1.27 ns and 15.23 fF
    * - tt_tid1
-     - -9.58% (-18.41 ps)
-     - -7.93% (-13.87 ps)
-     - 0.48%
-     - 36.2
+     - +0.27% (+3.71 ps), A to Z cell_rise
+     - +2.08% (+1.52 ps), TE_B to Z rise_transition
    * - tt_tid2
-     - -9.42% (-18.06 ps)
-     - -7.57% (-13.48 ps)
-     - 0.55%
-     - 41.6
+     - +0.32% (+2.22 ps), TE_B to Z cell_rise
+     - +2.14% (+1.75 ps), TE_B to Z rise_transition
    * - tt_tid3
-     - -8.82% (-16.96 ps)
-     - -6.64% (-12.53 ps)
-     - 0.47%
-     - 48.6
+     - +0.42% (+3.96 ps), TE_B to Z cell_rise
+     - +1.81% (+0.70 ps), TE_B to Z fall_transition
 
-The worst errors all lie in rise_transition of the TE_B to Z enable arc, on the grid at 1.5 ns and 11.23 fF and between it at 1.04 ns and 15.23 fF. The four corners took 1392 runs in 166.8 core-seconds, 89 s on two workers. 37 table values lie beyond both 5% and 2 ps, so the verdict is a fail. All 64 of signoff's points match within 0.55%, the enable points included.
+Each corner's worst is the value nearest its bound of 5% or 2 ps. signoff's 64 points match signoff's ngspice within 0.32% (tt_tid3 TE_B to Z enable rise delay, 466.96 ps against 468.47 ps). The four corners took 2,352 runs in 173.1 core-seconds, 87.5 s on two workers.
 
-The A to Z tables meet the bar on the grid. Their one value beyond it is cell_rise at tt_tid3 between grid points, in the last slew interval (1.04 ns and 15.23 fF, -5.77% or -11.12 ps), which the refined grid of ebufn_4 is to cover. The enable misses come from the state the arc starts in. An earlier version of the deck held Z at the other rail with 1 S from the DC operating point with TE_B high, as the characteriser's ``.ic`` does. With it, every table value on the grid, of both arcs, lay within 0.38% of the stand-in's runs, but 12 of signoff's 32 enable items lay 1.25% to 3.29% from signoff's values (tt delay TE_B-Z~neg rise at 86.6 ps and 11.23 fF, 123.95 ps against 120.0 ps). signoff drives Z to its final level, disables it and pulls it to the other rail before the enable edge, and the stand-in's deck now does the same, so the enable tables of that build are off by up to 9.65% at the slowest TE_B slew.
+The first version of the stand-in, on the restricted 7 by 7 build of the working tree after 5e95883, held Z at the other rail with 1 S from the DC operating point with TE_B high, as the characteriser then did. Every table value on the grid lay within 0.38% of it, but 12 of signoff's 32 enable items lay 1.25% to 3.29% from signoff's values (tt TE_B to Z rise delay at 86.6 ps and 11.23 fF, 123.95 ps against 120.0 ps). signoff drives Z to its final level, disables it and pulls it to the other rail before the enable edge, and with that history the stand-in found the enable tables of that build up to 9.65% fast. The characteriser now starts an enable the same way (ebufn_4, above).
 
 The maximum step was taken from a scratch study on the grid points of both arcs at tt, with the earlier deck and tables filled from the stand-in's own runs into a Liberty file written by the project's writer. Against the window / 1600 and the slew / 80, the window / 400 and the slew / 20 move no delay by more than 0.34% and no slew by more than 0.31%, and the window / 800 and the slew / 40 by 0.13% and 0.06%. The first costs about a third of the last. The same deck was run in a scratch program on signoff's 94 buf_8 and inv_1 points of the 8b19799 build with their index_2 as the load, and it matched within 0.52% except for the inv_1 A to Y fall delay at tt_tid1, 9.08 ps against 8.98 ps (1.08%).
+
