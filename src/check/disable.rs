@@ -10,6 +10,7 @@ use anyhow::{Context, Result, bail, ensure};
 use serde::Serialize;
 
 use crate::dose::devices;
+use crate::dose::netlist::Netlist;
 use crate::flow::project::{LIMITS, Project};
 use crate::liberty::model::{Cell, OutputPin, Table, Timing, TimingSense, TimingType};
 use crate::liberty::reader;
@@ -269,13 +270,11 @@ struct Circuit {
 
 /// the subcircuit's ports, in order
 fn subcircuit_ports(netlist: &str, cell: &str) -> Result<Vec<String>> {
-    for line in netlist.lines() {
-        let mut words = line.split_whitespace();
-        if words.next().is_some_and(|word| word.eq_ignore_ascii_case(".subckt")) && words.next() == Some(cell) {
-            return Ok(words.map(str::to_string).collect());
-        }
+    match Netlist::parse(netlist)?.subcircuit() {
+        Some((name, ports)) if name == cell => Ok(ports),
+        Some((name, _)) => bail!("the netlist holds .subckt {name}, not {cell}"),
+        None => bail!("no .subckt {cell}"),
     }
-    bail!("no .subckt {cell}")
 }
 
 fn supply_volts(name: &str, vdd: f64) -> Option<f64> {

@@ -177,12 +177,19 @@ impl Setup<'_> {
         ports.outputs.iter().map(|pin| Ok(Load { pin: pin.clone(), farads: number(self.deck_load(pin, rises, total)?) })).collect()
     }
 
-    /// hold elements released, so they carry no current
-    fn open_holds(&self, ports: &Ports, stop: f64) -> Vec<Source> {
+    /// every input's source for a run: the arc's input takes its edge at START, the others hold
+    /// their side state
+    fn input_sources(&self, ports: &Ports, input: &str, state: &BTreeMap<String, bool>, edge: Option<(f64, f64)>, length: f64, stop: f64) -> Vec<Source> {
         let mut sources = Vec::new();
-        for pin in &ports.holds {
-            sources.push(Source { pin: format!("hold_rail_{pin}"), points: spice::pwl(&[(0.0, 0.0), (stop, 0.0)]) });
-            sources.push(Source { pin: format!("hold_g_{pin}"), points: spice::pwl(&[(0.0, 0.0), (stop, 0.0)]) });
+        for pin in &ports.inputs {
+            let points = match edge {
+                Some((from, to)) if pin == input => vec![(0.0, from), (START, from), (START + length, to), (stop, to)],
+                _ => {
+                    let level = if state.get(pin).copied().unwrap_or(false) { self.vdd } else { 0.0 };
+                    vec![(0.0, level), (stop, level)]
+                }
+            };
+            sources.push(Source { pin: pin.clone(), points: spice::pwl(&points) });
         }
         sources
     }
@@ -227,17 +234,8 @@ impl Setup<'_> {
                 None => planned,
             };
             let stop = START + window;
-            let mut sources = Vec::new();
-            for pin in &ports.inputs {
-                let points = if pin == input {
-                    vec![(0.0, from), (START, from), (START + length, to), (stop, to)]
-                } else {
-                    let level = if state.get(pin).copied().unwrap_or(false) { self.vdd } else { 0.0 };
-                    vec![(0.0, level), (stop, level)]
-                };
-                sources.push(Source { pin: pin.clone(), points: spice::pwl(&points) });
-            }
-            sources.extend(self.open_holds(ports, stop));
+            let mut sources = self.input_sources(ports, input, state, Some((from, to)), length, stop);
+            sources.extend(three_state::open_holds(ports, None, stop));
             let mut measures = vec![
                 format!("{tag}_d{number} trig v({input}) val={half} {input_edge}=1 targ v({output}) val={half} {output_edge}=1"),
                 format!("{tag}_s{number} {}", slew(output_edge)),

@@ -52,26 +52,9 @@ fn levels(arc: &ArcStates) -> Result<&[BTreeMap<String, bool>; 2]> {
     arc.levels.as_ref().with_context(|| format!("the {} arc from {} to {} has no side states by level", arc.kind.liberty(), arc.input, arc.output))
 }
 
-/// input sources of a run: the arc's input from one level to another, the others held
-fn sources(setup: &Setup, ports: &Ports, input: &str, state: &BTreeMap<String, bool>, edge: Option<(f64, f64)>, length: f64, stop: f64) -> Vec<Source> {
-    let vdd = setup.vdd;
-    let mut found = Vec::new();
-    for pin in &ports.inputs {
-        let points = match edge {
-            Some((from, to)) if pin == input => vec![(0.0, from), (START, from), (START + length, to), (stop, to)],
-            _ => {
-                let level = if state.get(pin).copied().unwrap_or(false) { vdd } else { 0.0 };
-                vec![(0.0, level), (stop, level)]
-            }
-        };
-        found.push(Source { pin: pin.clone(), points: spice::pwl(&points) });
-    }
-    found
-}
-
-/// every other output's hold open
-fn other_holds(ports: &Ports, output: &str, stop: f64) -> Vec<Source> {
-    ports.holds.iter().filter(|pin| *pin != output).flat_map(|pin| hold(pin, &[(0.0, 0.0), (stop, 0.0)], &[(0.0, 0.0), (stop, 0.0)])).collect()
+/// every three-state output's hold open, but for one
+pub(super) fn open_holds(ports: &Ports, except: Option<&str>, stop: f64) -> Vec<Source> {
+    ports.holds.iter().filter(|pin| Some(pin.as_str()) != except).flat_map(|pin| hold(pin, &[(0.0, 0.0), (stop, 0.0)], &[(0.0, 0.0), (stop, 0.0)])).collect()
 }
 
 fn hold(pin: &str, rail: &[(f64, f64)], siemens: &[(f64, f64)]) -> [Source; 2] {
@@ -110,8 +93,8 @@ fn released_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -> Result<Vec
             held.insert(arc.input.clone(), floating == vdd);
             for (edge, (from, to)) in [(0, (0.0, vdd)), (1, (vdd, 0.0))] {
                 let tag = format!("r{index}_{level}_{edge}");
-                let mut sources = sources(setup, ports, &arc.input, &held, None, length, stop);
-                sources.extend(other_holds(ports, output, stop));
+                let mut sources = setup.input_sources(ports, &arc.input, &held, None, length, stop);
+                sources.extend(open_holds(ports, Some(output), stop));
                 sources.extend(hold(output, &[(0.0, from), (START, from), (START + length, to), (stop, to)], &[(0.0, CLAMP_SIEMENS), (stop, CLAMP_SIEMENS)]));
                 let measures = vec![format!("{tag}_q integ i(vhold_rail_{output}) from={} to={}", number(START), number(stop))];
                 runs.push(Run {
@@ -135,8 +118,8 @@ fn released_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -> Result<Vec
             let mut held = state.clone();
             held.insert(arc.input.clone(), driven == vdd);
             let rail = if run == 0 { vdd } else { 0.0 };
-            let mut sources = sources(setup, ports, &arc.input, &held, None, 0.0, stop);
-            sources.extend(other_holds(ports, output, stop));
+            let mut sources = setup.input_sources(ports, &arc.input, &held, None, 0.0, stop);
+            sources.extend(open_holds(ports, Some(output), stop));
             sources.extend(hold(output, &[(0.0, rail), (stop, rail)], &[(0.0, 1.0 / pull), (stop, 1.0 / pull)]));
             runs.push(Run {
                 name: format!("{tag}: {output} driven {} against {pull:.0} ohm to {rail} V, {}", if run == 0 { "low" } else { "high" }, describe(&held)),
@@ -249,7 +232,7 @@ pub(super) fn pair(setup: &Setup, ports: &Ports, tag: &str, arc: &ArcStates, poi
                     _ => format!("trig v({output}) val={high_slew} fall=1 targ v({output}) val={low_slew} fall=1"),
                 };
                 // driven, turned off, pulled to the other rail and let go, then enabled
-                let mut sources = sources(setup, ports, &arc.input, state, None, length, stop);
+                let mut sources = setup.input_sources(ports, &arc.input, state, None, length, stop);
                 let history = ramp(HISTORY_SLEW);
                 let input = sources.iter_mut().find(|source| source.pin == arc.input).context("the enable pin is no input")?;
                 input.points = spice::pwl(&[
@@ -260,7 +243,7 @@ pub(super) fn pair(setup: &Setup, ports: &Ports, tag: &str, arc: &ArcStates, poi
                     (edge + length, driven),
                     (stop, driven),
                 ]);
-                sources.extend(other_holds(ports, output, stop));
+                sources.extend(open_holds(ports, Some(output), stop));
                 sources.extend(hold(
                     output,
                     &[(0.0, rail), (stop, rail)],
@@ -297,8 +280,8 @@ pub(super) fn pair(setup: &Setup, ports: &Ports, tag: &str, arc: &ArcStates, poi
             for (number_of_run, state, rail, target, output_edge) in
                 [(1, low, vdd, released.before[0] + MOVE * vdd, "rise"), (2, high, 0.0, released.before[1] - MOVE * vdd, "fall")]
             {
-                let mut sources = sources(setup, ports, &arc.input, state, Some((driven, floating)), length, stop);
-                sources.extend(other_holds(ports, output, stop));
+                let mut sources = setup.input_sources(ports, &arc.input, state, Some((driven, floating)), length, stop);
+                sources.extend(open_holds(ports, Some(output), stop));
                 sources.extend(hold(output, &[(0.0, rail), (stop, rail)], &[(0.0, 1.0 / pull), (stop, 1.0 / pull)]));
                 let measures =
                     vec![format!("{tag}_d{number_of_run} trig v({}) val={half} {input_edge}=1 targ v({output}) val={} {output_edge}=1", arc.input, number(target))];
@@ -338,8 +321,8 @@ pub(super) fn charge_pair(setup: &Setup, ports: &Ports, tag: &str, arc: &ArcStat
     let max_step = setup.method.step_fraction * estimate;
     let mut runs = Vec::new();
     for (number_of_run, edge) in [(1, (0.0, setup.vdd)), (2, (setup.vdd, 0.0))] {
-        let mut sources = sources(setup, ports, &arc.input, state, Some(edge), length, stop);
-        sources.extend(setup.open_holds(ports, stop));
+        let mut sources = setup.input_sources(ports, &arc.input, state, Some(edge), length, stop);
+        sources.extend(open_holds(ports, None, stop));
         let measure = format!("{tag}_q{number_of_run}");
         runs.push(Run {
             name: format!("{measure}: charge of {} {}, {}", arc.input, if number_of_run == 1 { "rising" } else { "falling" }, describe(state)),
