@@ -204,7 +204,7 @@ The circuit deck is decks/stand_in.sp and each batch of runs is rendered from de
 
 The window after the measured ramp is 100 ps plus four times the table's delay plus slew at that point, and the maximum step is the smaller of the window / 400 and the table's slew / 20. A run whose Z has not settled within 10% of its rail at the end of the window fails, and so does a measure that does not trigger.
 
-An error is the table value less ngspice. A value passes within 5% of ngspice or within 2 ps, as signoff judges arcs, and the worst error is the one with the largest share of the looser of these two bars. The stand-in prints the worst error with its table, corner and point, the worst on and between the grid at each corner, the runs and the core-seconds, and exits non-zero on any error beyond both bars.
+An error is the table value less ngspice. A value passes within 5% of ngspice or within 2 ps (arc_error_pct and arc_error_ps of the locked limits file, which the stand-in reads), as signoff judges arcs, and the worst error is the one with the largest share of the looser of these two bars. The stand-in prints the worst error with its table, corner and point, the worst on and between the grid at each corner, the runs and the core-seconds, and exits non-zero on any error beyond both bars.
 
 It also runs signoff's own ebufn_4 points from build/signoff/dose-trace/report.json with the deck load of index_2 alone. These are the arcs items named ``CELL/CORNER/delay/FROM-TO/EDGE`` or ``.../slew/...``, with an optional ``/between`` or ``/bendN`` and a sense after the pins (``TE_B-Z~neg``), whose text gives the slew and the load. Each own value must lie within 1% of the span of the item's ngspice_ps, counted from its nearer end, which shows that the stand-in's deck and signoff's are the same apart from the load. A report.json that does not hash this build's Liberty file and ebufn_4 netlist of every corner, one without an ebufn_4 delay or slew item at a corner, and an item that cannot be read all fail this part.
 

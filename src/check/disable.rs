@@ -9,6 +9,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail, ensure};
 use serde::Serialize;
 
+use super::Limits;
 use crate::dose::devices;
 use crate::dose::netlist::Netlist;
 use crate::flow::project::{LIMITS, Project};
@@ -27,31 +28,6 @@ const START: f64 = 20e-12;
 const MAX_STEP: f64 = 1e-12;
 /// the table's move, as a share of the swing
 const MOVE: f64 = 0.1;
-
-/// the specification's bound on a table against a direct run, from signoff's limits
-#[derive(Debug, Clone, Copy, PartialEq, Serialize)]
-pub struct Limits {
-    pub percent: f64,
-    pub seconds: f64,
-}
-
-impl Limits {
-    pub fn read(path: &Path) -> Result<Limits> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
-        Limits::parse(&text).with_context(|| format!("{}", path.display()))
-    }
-
-    pub fn parse(text: &str) -> Result<Limits> {
-        let value: toml::Value = toml::from_str(text)?;
-        let get = |name: &str| -> Result<f64> {
-            let found = value.get("limits").and_then(|limits| limits.get(name)).with_context(|| format!("[limits] has no {name}"))?;
-            let number = found.as_float().or_else(|| found.as_integer().map(|whole| whole as f64)).with_context(|| format!("[limits] {name} is no number"))?;
-            ensure!(number > 0.0 && number.is_finite(), "[limits] {name} must be above zero");
-            Ok(number)
-        };
-        Ok(Limits { percent: get("arc_error_pct")?, seconds: get("arc_error_ps")? * 1e-12 })
-    }
-}
 
 /// 0 to Z is cell_rise and 1 to Z is cell_fall, as OpenSTA reads a disable arc
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize)]

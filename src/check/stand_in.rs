@@ -7,7 +7,8 @@ use serde_json::Value;
 
 use crate::dose::netlist::Netlist;
 use crate::flow::pending::STAND_INS;
-use crate::flow::project::{corners, library_file};
+use super::Limits;
+use crate::flow::project::{LIMITS, corners, library_file};
 use crate::flow::record::BuildRecord;
 use crate::liberty::model::{Cell, Table, Timing, TimingSense, TimingType};
 use crate::spice::{self, Deck, End, Load, Run, Session, Source, Supply, number};
@@ -20,8 +21,6 @@ const DATA: &str = "A";
 const ENABLE: &str = "TE_B";
 
 /// signoff's arcs bar
-pub const LIMIT_PCT: f64 = 5.0;
-pub const LIMIT_PS: f64 = 2.0;
 /// own run against signoff's
 pub const MATCH_PCT: f64 = 1.0;
 const WORKERS: usize = 2;
@@ -442,10 +441,12 @@ pub struct Judged {
     pub ngspice_ps: f64,
     pub error_ps: f64,
     pub error_pct: f64,
+    /// the specification's bound
+    pub limits: Limits,
 }
 
 impl Judged {
-    pub fn new(table: &str, corner: &str, spot: Spot, load: f64, table_s: f64, ngspice_s: f64) -> Judged {
+    pub fn new(table: &str, corner: &str, spot: Spot, load: f64, table_s: f64, ngspice_s: f64, limits: Limits) -> Judged {
         let (table_ps, ngspice_ps) = (table_s * 1e12, ngspice_s * 1e12);
         let error_ps = table_ps - ngspice_ps;
         Judged {
@@ -459,12 +460,13 @@ impl Judged {
             ngspice_ps,
             error_ps,
             error_pct: 100.0 * error_ps / ngspice_ps.abs(),
+            limits,
         }
     }
 
     /// share of the bar, the kinder of the two
     pub fn score(&self) -> f64 {
-        (self.error_pct.abs() / LIMIT_PCT).min(self.error_ps.abs() / LIMIT_PS)
+        (self.error_pct.abs() / self.limits.percent).min(self.error_ps.abs() / (self.limits.seconds * 1e12))
     }
 
     pub fn passes(&self) -> bool {
@@ -767,7 +769,7 @@ struct Outcome {
 }
 
 /// one corner: every table point, then signoff's points
-fn run_corner(root: &Path, build: &Path, corner: &str, points: &[&SignoffPoint]) -> Result<Outcome> {
+fn run_corner(root: &Path, build: &Path, corner: &str, points: &[&SignoffPoint], limits: Limits) -> Result<Outcome> {
     let library = library_file(build, corner);
     ensure!(library.is_file(), "the Liberty file {} is missing", library.display());
     let z = ZPin::read(&crate::liberty::read_library_cells(&library)?).with_context(|| format!("{}", library.display()))?;
@@ -801,7 +803,7 @@ fn run_corner(root: &Path, build: &Path, corner: &str, points: &[&SignoffPoint])
         .iter()
         .map(|check| {
             let (delay, slew) = found[0][check.probe];
-            Judged::new(&check.table, corner, check.spot, probes[check.probe].load, check.expected, if check.slew { slew } else { delay })
+            Judged::new(&check.table, corner, check.spot, probes[check.probe].load, check.expected, if check.slew { slew } else { delay }, limits)
         })
         .collect();
     let matched = points
@@ -840,6 +842,7 @@ pub fn stand_in(root: &Path) -> Result<Verdict> {
     }
     let record = BuildRecord::read(&build)?;
     ensure!(!record.corners.is_empty(), "build {} has no corner", record.id);
+    let limits = Limits::read(&root.join(LIMITS))?;
 
     let mut failures = Vec::new();
     let points = match read_signoff(&build, &record.corners) {
@@ -853,15 +856,15 @@ pub fn stand_in(root: &Path) -> Result<Verdict> {
     let started = std::time::Instant::now();
     let outcomes = crate::flow::pool::pool(record.corners.clone(), WORKERS, |corner| {
         let mine: Vec<&SignoffPoint> = points.iter().filter(|point| &point.corner == corner).collect();
-        run_corner(root, &build, corner, &mine)
+        run_corner(root, &build, corner, &mine, limits)
     });
 
     let mut verdict = Verdict {
         build: record.id.clone(),
         commit: record.commit.clone(),
         passed: false,
-        limit_pct: LIMIT_PCT,
-        limit_ps: LIMIT_PS,
+        limit_pct: limits.percent,
+        limit_ps: limits.seconds * 1e12,
         match_pct: MATCH_PCT,
         worst: None,
         worst_match: None,
@@ -901,7 +904,7 @@ pub fn stand_in(root: &Path) -> Result<Verdict> {
     verdict.worst = worst(&judged).cloned();
     verdict.worst_match = matched.iter().max_by(|a, b| a.off_pct.total_cmp(&b.off_pct)).cloned();
     for found in judged.iter().filter(|found| !found.passes()) {
-        failures.push(format!("beyond {LIMIT_PCT}% and {LIMIT_PS} ps: {}", found.describe()));
+        failures.push(format!("beyond {}% and {} ps: {}", limits.percent, limits.seconds * 1e12, found.describe()));
     }
     for found in matched.iter().filter(|found| !found.passes()) {
         failures.push(format!(
@@ -955,7 +958,7 @@ mod tests {
     }
 
     fn judged(table_ps: f64, ngspice_ps: f64) -> Judged {
-        Judged::new("cell_rise A-Z (combinational)", "tt", spot(false), 11e-15, table_ps * 1e-12, ngspice_ps * 1e-12)
+        Judged::new("cell_rise A-Z (combinational)", "tt", spot(false), 11e-15, table_ps * 1e-12, ngspice_ps * 1e-12, Limits { percent: 5.0, seconds: 2e-12 })
     }
 
     // corners all differ, and the last interval of each axis is uneven
@@ -1304,6 +1307,8 @@ mod tests {
     #[test]
     fn a_missing_liberty_file_fails_and_says_so_in_the_verdict() {
         let root = folder("missing");
+        std::fs::create_dir_all(root.join("signoff")).unwrap();
+        std::fs::copy(LIMITS, root.join(LIMITS)).unwrap();
         let record = BuildRecord { id: "5-6".into(), corners: vec!["tt".into()], cells: vec![CELL.into()], ..BuildRecord::default() };
         record.write(&root.join("build")).unwrap();
         let verdict_path = root.join("build").join(STAND_INS).join(format!("{NAME}.json"));
@@ -1319,7 +1324,11 @@ mod tests {
         assert!(failures.contains("dose_trace__tt.lib is missing"), "{failures}");
         assert!(failures.contains("run signoff first"), "{failures}");
 
-        // no build record, so no verdict at all
+        // no limits file, or no build record, so no verdict at all
+        std::fs::remove_file(root.join(LIMITS)).unwrap();
+        assert!(format!("{:#}", stand_in(&root).unwrap_err()).contains("dose-trace.limits.toml"));
+        assert!(!verdict_path.exists());
+        std::fs::copy(LIMITS, root.join(LIMITS)).unwrap();
         std::fs::remove_file(root.join("build/characterisation.json")).unwrap();
         assert!(stand_in(&root).is_err());
         assert!(!verdict_path.exists());

@@ -149,7 +149,6 @@ pub fn build(project: &Project, cells: &[String], corners: &[String], workers: u
         crate::write_whole(&project.library(&corner), &text)?;
     }
     let folder = project.out.join("lib").join("sample");
-    remove_folder(&folder)?;
     for (name, text) in samples {
         crate::write_whole(&folder.join(name), &text)?;
     }
