@@ -292,13 +292,13 @@ ebufn_4 is characterised in one process a corner like the other cells, from deck
      - 0.1399, 1.1147
      - 161.5
 
-The figures are those of the full build of commit 7c6d47d (``dose-trace --jobs 5 build``). The driver-off capacitance of the project's C-only extraction is 8.9 to 9.8 fF, against the kit's 5.2 fF, so Z's first index_2 is 11.23 fF, 1.1 times the rise capacitance at tt plus 0.5 fF. With a pull resistor of 2, 5, 10, 20 and 50 kohm, scratch decks that are not kept in the project put Z driven high at 0.46, 1.03, 1.42, 1.61 and 1.72 V at tt, and driven low at 0.63, 0.25, 0.13, 0.063 and 0.025 V. 10 kohm keeps Z within a quarter of the swing of its rail at tt, while a tenth of the swing still marks the driver letting go rather than the pull resistor's RC time alone.
+The figures are those of the build in the CI run of efdd9e2 (``.ci/run`` on a clean clone with two cores), and the full build of 7c6d47d (``dose-trace --jobs 5 build``) gave the same. The driver-off capacitance of the project's C-only extraction is 8.9 to 9.8 fF, against the kit's 5.2 fF, so Z's first index_2 is 11.23 fF, 1.1 times the rise capacitance at tt plus 0.5 fF. With a pull resistor of 2, 5, 10, 20 and 50 kohm, scratch decks that are not kept in the project, on the tt netlist of the restricted build of the working tree after 5e95883, put Z driven high at 0.46, 1.03, 1.42, 1.61 and 1.72 V at tt, and driven low at 0.63, 0.25, 0.13, 0.063 and 0.025 V. 10 kohm keeps Z within a quarter of the swing of its rail at tt, while a tenth of the swing still marks the driver letting go rather than the pull resistor's RC time alone.
 
 The grid started at 7 by 7 (``dose-trace grid --cell sky130_fd_sc_hd__ebufn_4``) with loads from 11.23 fF to the tt max_capacitance of 283.2 fF. ``dose-trace --jobs 3 refine --cell sky130_fd_sc_hd__ebufn_4`` on the working tree that became commit b6d142f ran four rounds at all four corners, 3,492 points in 1,124 core-seconds, and took the worst interval miss from 5.42 times the aim to 0.93, on a 10 by 9 grid. Those runs still started the enable from an operating point and had drive_kohm 5. ``dose-trace thin --cell sky130_fd_sc_hd__ebufn_4`` on the full build of 441e17e then dropped the 12.9 ps slew, with the worst left-out point at 0.48 of the aim, which gives 9 by 9.
 
-``dose-trace --jobs 2 converge --cell sky130_fd_sc_hd__ebufn_4`` moved the TE_B to Z fall delay at the last grid point by 0.226% (909.6 ps against 907.5 ps) when the step was halved with drive_kohm 5, beyond the 0.2% bound. drive_kohm 3.9 is the measured weaker-edge resistance (the slope of rise_transition at the smallest input slew over the last load interval at tt, 5.367 kohm, over 1.386), and with it the largest change is 0.147%, at the same point.
+``dose-trace --jobs 2 converge --cell sky130_fd_sc_hd__ebufn_4`` on commit 441e17e moved the TE_B to Z fall delay at the last grid point by 0.226% (909.6 ps against 907.5 ps) when the step was halved with drive_kohm 5, beyond the 0.2% bound. drive_kohm 3.9 is the measured weaker-edge resistance (the slope of rise_transition at the smallest input slew over the last load interval at tt, 5.367 kohm, over 1.386), and with it, on the tree that became commit 256fef5, the largest change is 0.147%, at the same point.
 
-The stand-in found the enable tables up to 9.65% fast while the characteriser started the enable from an operating point with Z held at the other rail (rise_transition at tt, 1.5 ns and 11.23 fF: 174.5 ps against 193.1 ps, in the restricted build of the working tree after 5e95883). An enable now starts where a bus leaves the driver, and in the full build of 7c6d47d every Z table value on the grid lies within 0.42% of the stand-in's runs.
+The stand-in found the enable tables up to 9.65% fast while the characteriser started the enable from an operating point with Z held at the other rail (rise_transition at tt, 1.5 ns and 11.23 fF: 174.5 ps against 193.1 ps, in the restricted build of the working tree after 5e95883). An enable now starts where a bus leaves the driver, and in the CI run of efdd9e2 every Z table value on the grid lies within 0.42% of the stand-in's runs.
 
 In the CI run of efdd9e2, ``.ci/run`` on a clean clone of commit efdd9e2 with two cores (``taskset -c 0,1``), ebufn_4 took 536 runs a corner and 72.2, 73.5, 71.3 and 73.7 core-seconds at tt, tt_tid1, tt_tid2 and tt_tid3, 290.7 in all, of which the tables take about four fifths. Its checks in the same run took 173.1 core-seconds for the stand-in (2,352 runs), 12.3 for the disable second run (4 runs) and 90.9 for the capacitance checks of all seven cells (488 runs in 12 processes), so ebufn_4 and the checks took 567 core-seconds or 9.5 core-minutes, against the 8 core-minutes of the architecture (Budgets). The six combinational cells took 1,681 core-seconds (28.0 core-minutes) in that run, and the whole script took 1,288 s (21.5 minutes) with exit 0.
 

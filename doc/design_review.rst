@@ -33,7 +33,7 @@ Findings on the plan
    * - 4
      - OpenSTA adds the 5.2 fF driver-off capacitance of ebufn_4 Z to the table lookup, about 25 ps on a 140 ps stage.
      - high
-     - index_2 of a pin with a capacitance includes it, and the deck load is index_2 less C_Z. C_Z of the project's extraction is 8.9 to 9.8 fF, not the kit's 5.2 fF, so Z's first index_2 is 11.23 fF.
+     - index_2 of a pin with a capacitance includes it, and the deck load is index_2 less C_Z. C_Z of the project's extraction is 8.9 to 9.8 fF in the CI run of efdd9e2, not the kit's 5.2 fF, so Z's first index_2 is 11.23 fF.
      - ``procedure::three_state::tests::deck_load_is_index_2_less_the_pin_capacitance`` (a load just above C_Z by edge, and at or below it, which fails) and ``liberty::reader::tests::three_state_pins_that_cannot_be_written`` (a first index_2 at or below the pin's capacitance). In CI the stand-in ebufn_4_z runs every Z delay and slew table at every corner with the deck load read from the written file, and signoff's own points with index_2 alone, which must match signoff's ngspice within 1%. signoff's Z delay and slew items stand as 'tool:' rows (characterisation notes, ebufn_4).
    * - 5
      - A disabled ebufn_4 output stays at 1.91 V, so a 50% disable measure never triggers.
@@ -118,10 +118,10 @@ Cases from trying the build
      - The pipe session reads up to a numbered answer line per batch, fails on the end of the output, another batch's answer or a line count past the batch's limit, stops a process that is still running after such an answer, and reports the exit status with the deck, the command file and the log.
      - ``spice::session::tests`` (truncated and garbled answers); ``build_flow::ngspice_dying_mid_cell_fails_its_job_with_its_log`` (a fake ngspice that hands the first two batches to the real one and then kills itself); ``build_flow::ngspice_printing_without_end_fails_by_its_line_count`` (a fake that prints one line without end and is stopped). A process that hangs without printing is not caught, because no stop condition is a time-out.
    * - 5
-     - The stand-in, started as signoff starts an enable (Z drives its final level, is turned off, pulled to the other rail and let go), found the TE_B to Z enable tables up to 9.65% fast (rise_transition at tt, 1.5 ns and 11.23 fF: 174.5 ps in the table against 193.1 ps), because the characteriser started the enable from an operating point with Z held at the other rail, which leaves the inner nodes elsewhere.
+     - The stand-in, started as signoff starts an enable (Z drives its final level, is turned off, pulled to the other rail and let go), found the TE_B to Z enable tables up to 9.65% fast (``dose-trace stand-in`` on the restricted ebufn_4 build of the working tree after 5e95883, rise_transition at tt, 1.5 ns and 11.23 fF: 174.5 ps in the table against 193.1 ps), because the characteriser started the enable from an operating point with Z held at the other rail, which leaves the inner nodes elsewhere.
      - The characteriser's enable runs start from the same history: Z drives its final level, TE_B turns it off, and the hold pulls Z to the other rail for max_transition before it lets go.
      - ``procedure::three_state::tests::enable_and_disable_runs_start_where_they_must``; the stand-in in CI.
    * - 6
-     - ``dose-trace check-capacitance`` found ebufn_4's driver-off fall capacitance at tt 1.21% above the written value with a ten times slower ramp, because the node behind the output's inner device keeps leaking into Z for nanoseconds, so the charge grew with the run's length (8.95 fF 1 ns after the ramp, 9.24 fF at 8 ns).
+     - ``dose-trace check-capacitance`` found ebufn_4's driver-off fall capacitance at tt 1.21% above the written value with a ten times slower ramp (on the restricted ebufn_4 build of the working tree after 5e95883), because the node behind the output's inner device keeps leaking into Z for nanoseconds, so the charge grew with the run's length (8.95 fF 1 ns after the ramp, 9.24 fF at 8 ns).
      - The driver-off charge is taken up to max_transition after the ramp in the characteriser and in the check, and the check records its tail instead of requiring a settled pin.
      - The capacitance check in CI (charge of Z within 1% at tt and tt_tid3); ``check::capacitance`` tests.

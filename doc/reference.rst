@@ -89,7 +89,7 @@ An output with a ``three_state`` condition in config/cells.toml (ebufn_4's Z flo
 
 An enabled output starts at the other rail, and its inner nodes start where a bus leaves them: the output last drove the level it is enabled to, and another driver then pulled the net to the other rail. Started instead from an operating point with the output held at the other rail, the enable came out up to 9.7% fast (characterisation notes, ebufn_4). The driver-off charge is taken up to max_transition after the ramp, because the node behind the inner device of the output keeps leaking into Z for nanoseconds, and an edge on the net lasts at most that long.
 
-The three_state_disable delay runs from the input's 50% point until the output has moved 10% of the swing from its driven level towards the other rail, through the pull resistor. The driven level is the output's level against the pull resistor with the input held, from a run without an edge in the first batch (at tt 0.1255 V driven low and 1.4168 V driven high, with 10 kohm). A floating output never reaches a 50% crossing, so a 50% measure cannot serve. The transitions of a disable arc are scalar and zero, because a released output has no edge of its own.
+The three_state_disable delay runs from the input's 50% point until the output has moved 10% of the swing from its driven level towards the other rail, through the pull resistor. The driven level is the output's level against the pull resistor with the input held, from a run without an edge in the first batch (at tt 0.1255 V driven low and 1.4168 V driven high with 10 kohm, in the build record of the CI run of efdd9e2). A floating output never reaches a 50% crossing, so a 50% measure cannot serve. The transitions of a disable arc are scalar and zero, because a released output has no edge of its own.
 
 The driver-off capacitance of Z is written as its rise_capacitance and fall_capacitance (the larger of the two levels of A for each edge) and their mean as capacitance. OpenSTA adds a driver pin's own capacitance to total_output_net_capacitance before it looks a table up, so every index_2 of Z is a total that includes it, and each run's load capacitor is index_2 less the rise capacitance for a rising Z or the fall capacitance for a falling one. A table load at or below the pin's capacitance is an error, and so is a grid whose first load does not lie above the driver-off capacitance measured at that corner. ``dose-trace grid`` starts such an axis at 1.1 times the tt capacitance plus 0.5 fF, because the dose corners can raise it. max_capacitance of Z is a total in the same way.
 
@@ -171,7 +171,7 @@ signoff compares pin capacitance only within a factor of 1.35 and never simulate
 
 The charge between two settled states does not depend on the edge that joins them, so the slower ramp must give the written value edge by edge. The part that moves with the edge rate is charge left on stack nodes that settle through subthreshold current, which moved fa_1's pins by at most 0.3% between 10 ps and 500 ps at tt and tt_tid3, and the bound of 1% leaves room for that. A run whose last tenth carries more than 0.2% of its charge has not settled and fails. A three-state output's driver-off charge is the exception: it is defined up to max_transition after the ramp, in the characteriser and here, because the node behind the output's inner device keeps leaking into the pin for nanoseconds, so the check compares that window and prints the share of its last tenth. An input pin is held at the side state of its first arc, as the characteriser holds it. An input that sensitises no output edge (TE_B of ebufn_4) is held at the side state under which its three-state output is driven high. A three-state output is driven by its own source through 1 ohm with its load capacitor out, under every assignment of the inputs that makes its three_state condition true, and each edge takes the largest charge over those states, as the characteriser writes it.
 
-The AC sweep is not used on input pins. The Miller charge of an output that switches during the edge is in the written value, and a small-signal sweep gathers it only through the narrow high-gain region at the switching threshold. On fa_1 A at tt the average was 7.01 fF at 10 mV steps and 6.29 fF at 20 mV against a written 7.59 fF. A three-state output with its driver off switches nothing, so the average approximates charge over swing there. Its bias points hold the nodes behind the off enable transistors at their leakage level, which an edge never reaches, and on ebufn_4 at tt this moved the average from the mean charge by 0.01% with A low and 2.0% with A high. The bound is 4%, and the largest average over the driver-off states is compared with the written ``capacitance``.
+The AC sweep is not used on input pins. The Miller charge of an output that switches during the edge is in the written value, and a small-signal sweep gathers it only through the narrow high-gain region at the switching threshold. On fa_1 A at tt the average was 7.01 fF at 10 mV steps and 6.29 fF at 20 mV against a written 7.59 fF. A three-state output with its driver off switches nothing, so the average approximates charge over swing there. Its bias points hold the nodes behind the off enable transistors at their leakage level, which an edge never reaches, and on ebufn_4 at tt this moved the average from the mean charge by 0.01% with A low and 2.0% with A high (``dose-trace check-capacitance`` on the restricted ebufn_4 build of the working tree after 5e95883). The bound is 4%, and the largest average over the driver-off states is compared with the written ``capacitance``.
 
 index_2 and max_capacitance of a pin with a capacitance attribute are totals that include the pin's own capacitance, so its deck load is max_capacitance less the pin's rise_capacitance for a rising output and less its fall_capacitance for a falling one. Every other output is loaded with its own max_capacitance at the same time. The arcs are the driven arcs of the Liberty function and three_state condition, so enable and disable arcs are not part of this check. The window is the ramp plus the largest delay and transition of the output's tables plus default_max_transition, the maximum step is a hundredth of default_max_transition, and an output that does not end within 10% of its rail fails.
 
