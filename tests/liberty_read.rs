@@ -46,6 +46,7 @@ fn input(name: &str, rise: f64, fall: f64) -> InputPin {
 
 fn sample() -> Library {
     let inverter = Cell {
+        sequential: None,
         name: "sky130_fd_sc_hd__inv_1".into(),
         area: 3.7536,
         inputs: vec![input("A", 2.39e-15, 2.214e-15)],
@@ -59,6 +60,7 @@ fn sample() -> Library {
         }],
     };
     let and_or = Cell {
+        sequential: None,
         name: "sky130_fd_sc_hd__a21oi_1".into(),
         area: 5.0048,
         inputs: vec![

@@ -40,6 +40,7 @@ fn arc(related_pin: &str, sense: TimingSense, delay: f64) -> Timing {
 
 fn cell(name: &str, area: f64, inputs: &[&str], function: &str, sense: TimingSense, delay: f64) -> Cell {
     Cell {
+        sequential: None,
         name: format!("sky130_fd_sc_hd__{name}"),
         area,
         inputs: inputs

@@ -1285,6 +1285,7 @@ mod tests {
     fn three_state_cell() -> Cell {
         let (slews, loads) = ([5e-12, 1.5e-9], [1e-14, 2e-13]);
         Cell {
+        sequential: None,
             name: "sky130_fd_sc_hd__ebufn_4".into(),
             area: 10.0,
             inputs: vec![
@@ -1494,6 +1495,7 @@ mod tests {
             });
         }
         Cell {
+        sequential: None,
             name: name.into(),
             area: 1.0,
             inputs: inputs.iter().map(|(pin, farads)| InputPin { name: pin.to_string(), rise_capacitance: *farads, fall_capacitance: *farads }).collect(),

@@ -581,6 +581,7 @@ mod tests {
         Library {
             corner: Corner { name: "tt".into(), process: "tt".into(), vdd: 1.8, temperature: 25.0, densities: BTreeMap::from([("nfet_01v8".into(), (0.0, 0.0, 0.0))]) },
             cells: vec![Cell {
+        sequential: None,
                 name: "sky130_fd_sc_hd__ebufn_4".into(),
                 area: 16.2656,
                 inputs: vec![input("A"), input("TE_B")],

@@ -988,6 +988,7 @@ mod tests {
     fn cell() -> Cell {
         let input = |name: &str| InputPin { name: name.into(), rise_capacitance: 2e-15, fall_capacitance: 2e-15 };
         Cell {
+        sequential: None,
             name: CELL.into(),
             area: 10.0,
             inputs: vec![input(DATA), input(ENABLE)],

@@ -126,6 +126,7 @@ mod tests {
     fn cell(delay: f64, capacitance: f64) -> Cell {
         let table = |value: f64| Table { slews: vec![1e-11, 2e-11], loads: vec![1e-15], values: vec![vec![value], vec![2.0 * value]] };
         Cell {
+        sequential: None,
             name: "x".into(),
             area: 1.0,
             inputs: vec![InputPin { name: "A".into(), rise_capacitance: capacitance, fall_capacitance: capacitance }],

@@ -18,12 +18,23 @@ impl Table {
     pub fn is_scalar(&self) -> bool {
         self.slews.is_empty() && self.loads.is_empty()
     }
+
+    /// one index, as a min_pulse_width table of clock slews: values[slew][0]
+    pub fn one_axis(slews: Vec<f64>, values: Vec<f64>) -> Table {
+        Table { slews, loads: Vec::new(), values: values.into_iter().map(|value| vec![value]).collect() }
+    }
+
+    pub fn is_one_axis(&self) -> bool {
+        !self.slews.is_empty() && self.loads.is_empty()
+    }
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum TimingSense {
     PositiveUnate,
     NegativeUnate,
+    /// a clock edge to a flop's output, which may rise or fall
+    NonUnate,
 }
 
 impl TimingSense {
@@ -31,6 +42,7 @@ impl TimingSense {
         match self {
             TimingSense::PositiveUnate => "positive_unate",
             TimingSense::NegativeUnate => "negative_unate",
+            TimingSense::NonUnate => "non_unate",
         }
     }
 }
@@ -105,12 +117,46 @@ pub struct OutputPin {
     pub timing: Vec<Timing>,
 }
 
+/// Liberty's ff group
+#[derive(Debug, Clone, PartialEq)]
+pub struct Flop {
+    pub state: String,
+    pub inverted: String,
+    pub clocked_on: String,
+    pub next_state: String,
+}
+
+/// A setup_rising, hold_rising or min_pulse_width group, written in the constrained pin's group.
+/// Setup and hold tables have index_1 related_pin_transition and index_2
+/// constrained_pin_transition; a min_pulse_width table has index_1 alone (Table::one_axis), with
+/// rise_constraint the high pulse and fall_constraint the low one.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Constraint {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: TimingType,
+    pub rise_constraint: Table,
+    pub fall_constraint: Table,
+}
+
+/// what a flip-flop adds to a cell
+#[derive(Debug, Clone, PartialEq)]
+pub struct Sequential {
+    pub ff: Flop,
+    /// inputs with clock : true
+    pub clocks: Vec<String>,
+    /// input to its nextstate_type (data, scan_in, scan_enable)
+    pub nextstate_type: BTreeMap<String, String>,
+    pub constraints: Vec<Constraint>,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Cell {
     pub name: String,
     pub area: f64,
     pub inputs: Vec<InputPin>,
     pub outputs: Vec<OutputPin>,
+    pub sequential: Option<Sequential>,
 }
 
 /// trap-density point

@@ -285,7 +285,7 @@ fn timing(group: &Group, place: &str) -> Result<Timing> {
 
 fn cell(group: &Group) -> Result<Cell> {
     let name = group.names.first().with_context(|| format!("the cell at line {} has no name", group.line))?.clone();
-    let mut cell = Cell { name: name.clone(), area: group.number("area")?, inputs: vec![], outputs: vec![] };
+    let mut cell = Cell { name: name.clone(), area: group.number("area")?, inputs: vec![], outputs: vec![], sequential: None };
 
     // pins
     for pin in group.children("pin") {
@@ -359,6 +359,7 @@ mod tests {
         Library {
             corner: Corner { name: "tt".into(), process: "tt".into(), vdd: 1.8, temperature: 25.0, densities: BTreeMap::from([("nfet_01v8".into(), (0.0, 0.0, 0.0))]) },
             cells: vec![Cell {
+        sequential: None,
                 name: "sky130_fd_sc_hd__mux2i_2".into(),
                 area: 13.7632,
                 inputs: vec![

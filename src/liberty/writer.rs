@@ -499,6 +499,7 @@ mod tests {
                 densities: BTreeMap::from([("nfet_01v8".to_string(), (1e12, 4e11, 1e11))]),
             },
             cells: vec![Cell {
+        sequential: None,
                 name: "sky130_fd_sc_hd__inv_1".into(),
                 area: 3.7536,
                 inputs: vec![InputPin {

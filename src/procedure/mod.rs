@@ -222,6 +222,7 @@ impl Setup<'_> {
         let (rising_output, falling_output) = match arc.sense {
             TimingSense::PositiveUnate => ("rise", "fall"),
             TimingSense::NegativeUnate => ("fall", "rise"),
+            TimingSense::NonUnate => bail!("{}: a combinational arc from {input} has no sense", self.name),
         };
 
         let mut runs = Vec::new();
@@ -433,7 +434,7 @@ pub fn characterise(setup: &Setup, record: &mut Record) -> Result<Cell> {
     let values = setup.simulate(&mut session, &ports, "delay and slew tables", runs, record)?;
     setup.close(session, record)?;
     let outputs = combinational::outputs(setup, &ports, &arcs, &screened, &values, &limits)?;
-    Ok(Cell { name: setup.name.clone(), area: setup.area, inputs, outputs })
+    Ok(Cell { name: setup.name.clone(), area: setup.area, inputs, outputs, sequential: None })
 }
 
 #[cfg(test)]
