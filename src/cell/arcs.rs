@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, bail};
 
-use super::Expression;
+use super::{Expression, FlopEntry};
 use crate::liberty::model::{TimingSense, TimingType};
 
 /// sensitising side states
@@ -144,6 +144,54 @@ pub fn derive_three_state_arcs(output: &str, function: &str, three_state: &str, 
         }
     }
     Ok(arcs)
+}
+
+/// The rising_edge arc from a flip-flop's clock to an output of its state. Its levels are the
+/// data inputs at the judged edge, [output high, output low], through the data path: every
+/// scan_enable input low, the data inputs at the stored level and the scan inputs at the other.
+pub fn derive_flop_arcs(output: &str, function: &str, ff: &FlopEntry, nextstate_type: &BTreeMap<String, String>, inputs: &[String]) -> Result<Vec<ArcStates>> {
+    let clock = ff.clock()?;
+    let next = Expression::parse(&ff.next_state)?;
+    check_pins(output, "next_state", &next, inputs)?;
+    if !inputs.contains(&clock) {
+        bail!("clocked_on of {output} names {clock}, which is no input of the cell");
+    }
+    let inverted = if function == ff.state {
+        false
+    } else if function == ff.inverted {
+        true
+    } else {
+        bail!("{output} has the function {function}, which is neither {} nor {}", ff.state, ff.inverted);
+    };
+    let data = next.pins();
+    let kind = |pin: &String| nextstate_type.get(pin).map_or("data", String::as_str);
+    let mut levels = Vec::new();
+    for high in [true, false] {
+        let stored = high != inverted;
+        let state: BTreeMap<String, bool> = data
+            .iter()
+            .map(|pin| {
+                let level = match kind(pin) {
+                    "scan_enable" => false,
+                    "scan_in" => !stored,
+                    _ => stored,
+                };
+                (pin.clone(), level)
+            })
+            .collect();
+        if next.eval(&state)? != stored {
+            bail!("{output}: next_state \"{}\" does not store {} through its data inputs with scan_enable low", ff.next_state, u8::from(stored));
+        }
+        levels.push(state);
+    }
+    Ok(vec![ArcStates {
+        input: clock,
+        output: output.to_string(),
+        sense: TimingSense::NonUnate,
+        kind: TimingType::RisingEdge,
+        states: vec![BTreeMap::new()],
+        levels: Some([levels[0].clone(), levels[1].clone()]),
+    }])
 }
 
 #[cfg(test)]

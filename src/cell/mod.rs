@@ -7,7 +7,7 @@ use serde::Deserialize;
 pub mod arcs;
 pub mod function;
 
-pub use arcs::{ArcStates, derive_arcs, derive_driven_arcs, derive_three_state_arcs};
+pub use arcs::{ArcStates, derive_arcs, derive_driven_arcs, derive_three_state_arcs, derive_flop_arcs};
 pub use function::Expression;
 
 #[derive(Debug, Clone, Deserialize)]
@@ -37,6 +37,90 @@ pub struct CellEntry {
     pub three_state: BTreeMap<String, String>,
     /// pull resistor of the three_state_disable measure
     pub pull_kohm: Option<f64>,
+    /// a flip-flop's state and its clock
+    pub ff: Option<FlopEntry>,
+    /// data input to its nextstate_type
+    #[serde(default)]
+    pub nextstate_type: BTreeMap<String, String>,
+    /// ngspice options of this cell's decks, in place of the method's
+    pub options: Option<String>,
+}
+
+/// Liberty's ff group, with the grid and search of its constraints
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct FlopEntry {
+    pub state: String,
+    pub inverted: String,
+    pub clocked_on: String,
+    pub next_state: String,
+    /// data and clock slews of the setup and hold tables, clock slews of min_pulse_width
+    pub constraint_slews_ns: Vec<f64>,
+    /// maximum time step of the constraint runs
+    pub constraint_step_ps: f64,
+}
+
+impl FlopEntry {
+    /// the one pin of clocked_on
+    pub fn clock(&self) -> Result<String> {
+        match Expression::parse(&self.clocked_on)? {
+            Expression::Pin(pin) => Ok(pin),
+            _ => bail!("clocked_on \"{}\" must name one pin, as only a rising edge of a pin is characterised", self.clocked_on),
+        }
+    }
+
+    /// inputs of next_state
+    pub fn data(&self) -> Result<Vec<String>> {
+        Ok(Expression::parse(&self.next_state)?.pins())
+    }
+}
+
+const NEXTSTATE_TYPES: [&str; 3] = ["data", "scan_in", "scan_enable"];
+
+fn check_flop(name: &str, entry: &CellEntry) -> Result<()> {
+    let Some(ff) = &entry.ff else {
+        if !entry.nextstate_type.is_empty() {
+            bail!("{name} has a nextstate_type but no ff group");
+        }
+        return Ok(());
+    };
+    for (what, word) in [("state", &ff.state), ("inverted", &ff.inverted)] {
+        if word.is_empty() || !word.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            bail!("{name}: the ff {what} variable \"{word}\" is no name");
+        }
+    }
+    if ff.state == ff.inverted {
+        bail!("{name}: the ff group names {} twice", ff.state);
+    }
+    let clock = ff.clock().with_context(|| format!("{name} ff clocked_on"))?;
+    let data = ff.data().with_context(|| format!("{name} ff next_state"))?;
+    if data.contains(&clock) || data.contains(&ff.state) || data.contains(&ff.inverted) {
+        bail!("{name}: next_state \"{}\" names the clock or the state", ff.next_state);
+    }
+    for (pin, kind) in &entry.nextstate_type {
+        if !data.contains(pin) {
+            bail!("{name}: nextstate_type names {pin}, which next_state does not use");
+        }
+        if !NEXTSTATE_TYPES.contains(&kind.as_str()) {
+            bail!("{name}: nextstate_type {kind} of {pin} is none of {}", NEXTSTATE_TYPES.join(", "));
+        }
+    }
+    for (pin, function) in &entry.outputs {
+        if function != &ff.state && function != &ff.inverted {
+            bail!("{name}: output {pin} has the function \"{function}\", and a flip-flop's outputs are {} or {}", ff.state, ff.inverted);
+        }
+    }
+    let slews = &ff.constraint_slews_ns;
+    if slews.len() < 2 || slews.iter().any(|slew| !(*slew > 0.0 && slew.is_finite())) || slews.windows(2).any(|pair| pair[1] <= pair[0]) {
+        bail!("{name}: constraint_slews_ns must hold two or more rising slews above zero");
+    }
+    if !(ff.constraint_step_ps > 0.0 && ff.constraint_step_ps <= 50.0) {
+        bail!("{name}: constraint_step_ps must lie above 0 and at most 50");
+    }
+    if !entry.three_state.is_empty() {
+        bail!("{name}: a flip-flop with a three-state output is not characterised");
+    }
+    Ok(())
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -82,6 +166,7 @@ impl CellsFile {
             for (pin, function) in &entry.outputs {
                 Expression::parse(function).with_context(|| format!("{name} pin {pin}"))?;
             }
+            check_flop(name, entry).with_context(|| format!("{}", path.display()))?;
             for (pin, condition) in &entry.three_state {
                 if !entry.outputs.contains_key(pin) {
                     bail!("{}: {name} has a three_state condition for {pin}, which is no output", path.display());

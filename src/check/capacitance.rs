@@ -475,6 +475,7 @@ impl Builder<'_> {
                 max_step: String::new(),
                 measures: vec![],
                 expected: vec![format!("{tag}_q{run}"), format!("{tag}_t{run}")],
+                optional: Vec::new(),
                 end: None,
             });
             self.steps.push(Step {
@@ -507,6 +508,7 @@ impl Builder<'_> {
                 max_step: String::new(),
                 measures: vec![],
                 expected: vec![name],
+                optional: Vec::new(),
                 end: None,
             });
         }
@@ -561,6 +563,7 @@ impl Builder<'_> {
                 max_step: String::new(),
                 measures: vec![],
                 expected: vec![format!("{tag}_s{run}"), format!("{tag}_e{run}")],
+                optional: Vec::new(),
                 end: Some(End { measure: format!("{tag}_e{run}"), pin: name, window, final_volts: if rises { vdd } else { 0.0 }, swing: vdd }),
             });
             let points = [(0.0, from), (START, from), (START + ramp, to), (stop, to)];

@@ -327,6 +327,7 @@ fn run(arc: &DisableArc, edge: Edge, slew: f64, deck_load: f64, allowance: f64, 
         max_step: number(MAX_STEP),
         expected: measures.iter().map(|line| line.split_whitespace().next().unwrap_or_default().to_string()).collect(),
         measures,
+        optional: Vec::new(),
         end: None,
     }
 }

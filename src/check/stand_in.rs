@@ -220,6 +220,7 @@ impl Bench {
             max_step: number(max_step),
             measures,
             expected,
+            optional: Vec::new(),
             end: Some(End { measure: format!("{tag}_e"), pin: output.clone(), window, final_volts: level(stimulus.output_rises), swing: vdd }),
         })
     }

@@ -204,7 +204,13 @@ impl Project {
         let lef = Path::new(&std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?).join("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
         let cell_entry = self.cells.cell.get(cell).with_context(|| format!("{cell} is not in config/cells.toml"))?;
         // a three-state output needs the hold element of its own template
-        let template = if cell_entry.three_state.is_empty() { "decks/combinational.sp" } else { "decks/three_state.sp" };
+        let template = if cell_entry.ff.is_some() {
+            "decks/flip_flop.sp"
+        } else if cell_entry.three_state.is_empty() {
+            "decks/combinational.sp"
+        } else {
+            "decks/three_state.sp"
+        };
         Ok(Setup {
             method: &self.cells.method,
             name: cell.to_string(),
@@ -222,6 +228,7 @@ impl Project {
             area: lef_area(&lef, cell)?,
             grids,
             released: BTreeMap::new(),
+            board: None,
         })
     }
 

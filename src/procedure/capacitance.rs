@@ -9,11 +9,19 @@ use crate::liberty::model::{InputPin, TimingType};
 use crate::spice::{Run, Session};
 
 /// charge runs
-pub(super) fn pin_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -> Result<(Vec<Run>, BTreeMap<String, usize>)> {
+pub(super) fn pin_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -> Result<(Vec<Run>, BTreeMap<String, String>)> {
     let mut runs = Vec::new();
     let mut probes = BTreeMap::new();
     for input in &ports.inputs {
         // an input with no combinational arc is a three-state enable
+        // a flop's inputs turn over with its clock low, by its rising_edge arc
+        if let Some((_, arc)) = arcs.iter().enumerate().find(|(_, arc)| arc.kind == TimingType::RisingEdge) {
+            let tag = format!("c{}", probes.len());
+            let point = Point::at(setup.method.capacitance_slew_ns * 1e-9, setup.grids[&arc.output].loads[0]);
+            runs.extend(super::flip_flop::charge_pair(setup, ports, &tag, arc, input, point)?);
+            probes.insert(input.clone(), tag);
+            continue;
+        }
         let combinational = arcs.iter().enumerate().find(|(_, arc)| &arc.input == input && arc.kind == TimingType::Combinational);
         let (index, arc) = combinational.or_else(|| arcs.iter().enumerate().find(|(_, arc)| &arc.input == input)).with_context(|| format!("{} has no arc from {input}", setup.name))?;
         let point = Point::at(setup.method.capacitance_slew_ns * 1e-9, setup.grids[&arc.output].loads[0]);
@@ -23,17 +31,17 @@ pub(super) fn pin_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -> Resu
         } else {
             runs.extend(super::three_state::charge_pair(setup, ports, &tag, arc, point)?);
         }
-        probes.insert(input.clone(), index);
+        probes.insert(input.clone(), tag);
     }
     Ok((runs, probes))
 }
 
 /// charge over swing
-pub(super) fn pins(setup: &Setup, ports: &Ports, probes: &BTreeMap<String, usize>, values: &BTreeMap<String, f64>) -> Result<Vec<InputPin>> {
+pub(super) fn pins(setup: &Setup, ports: &Ports, probes: &BTreeMap<String, String>, values: &BTreeMap<String, f64>) -> Result<Vec<InputPin>> {
     let mut inputs = Vec::new();
     for input in &ports.inputs {
-        let index = probes.get(input).with_context(|| format!("{} pin {input} has no capacitance run", setup.name))?;
-        let get = |what: &str| values.get(&format!("c{index}_{what}")).copied().with_context(|| format!("no c{index}_{what}"));
+        let tag = probes.get(input).with_context(|| format!("{} pin {input} has no capacitance run", setup.name))?;
+        let get = |what: &str| values.get(&format!("{tag}_{what}")).copied().with_context(|| format!("no {tag}_{what}"));
         let (rise, fall) = (get("q1")?.abs() / setup.vdd, get("q2")?.abs() / setup.vdd);
         if !(rise > 0.0 && fall > 0.0) {
             bail!("{} pin {input}: capacitance from charge is not positive", setup.name);
@@ -83,7 +91,7 @@ pub(super) fn max_capacitance(
         let own = setup.released.get(pin).map_or(0.0, |released| released.own[0].max(released.own[1]));
         geometric((estimate / 4.0).max(1.5 * own), estimate * 4.0, 13)
     };
-    let arcs: Vec<ArcStates> = arcs.iter().filter(|arc| arc.kind == TimingType::Combinational).cloned().collect();
+    let arcs: Vec<ArcStates> = arcs.iter().filter(|arc| matches!(arc.kind, TimingType::Combinational | TimingType::RisingEdge)).cloned().collect();
     let first: BTreeMap<String, Vec<f64>> =
         ports.outputs.iter().map(|pin| (pin.clone(), guesses.get(pin).map_or_else(|| wide(pin), |guess| narrow_ladder(*guess)))).collect();
     let crossings = search(setup, ports, session, record, &arcs, &first, "m")?;
@@ -128,7 +136,7 @@ fn search(
     for (index, arc) in arcs.iter().enumerate() {
         let Some(ladder) = ladders.get(&arc.output) else { continue };
         for (step, load) in ladder.iter().enumerate() {
-            runs.extend(setup.edge_pair(ports, &format!("{prefix}{index}_{step}"), arc, &arc.states[0], Point::at(slew, *load), false)?);
+            runs.extend(setup.pair(ports, &format!("{prefix}{index}_{step}"), arc, &arc.states[0], Point::at(slew, *load), false)?);
         }
     }
     let values = setup.simulate(session, ports, "max_capacitance search", runs, record)?;

@@ -145,7 +145,7 @@ pub(super) fn max_capacitance_guesses(setup: &Setup, arcs: &[ArcStates], screene
     let target = setup.method.max_transition_ns * 1e-9;
     let mut guesses: BTreeMap<String, f64> = BTreeMap::new();
     let mut lost = Vec::new();
-    for (arc, found) in arcs.iter().zip(screened).filter(|(arc, _)| arc.kind == TimingType::Combinational) {
+    for (arc, found) in arcs.iter().zip(screened).filter(|(arc, _)| matches!(arc.kind, TimingType::Combinational | TimingType::RisingEdge)) {
         let grid = &setup.grids[&arc.output];
         let loads = (grid.loads[0], grid.loads[grid.loads.len() - 1]);
         for slews in found.far_slews {

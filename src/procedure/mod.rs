@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 
-use crate::cell::{ArcStates, CellEntry, Method, derive_driven_arcs, derive_three_state_arcs};
+use crate::cell::{ArcStates, CellEntry, Method, derive_driven_arcs, derive_flop_arcs, derive_three_state_arcs};
 use crate::dose::netlist::Netlist;
 use crate::grid::Grid;
 use crate::liberty::model::{Cell, TimingSense, TimingType};
@@ -12,6 +12,7 @@ use crate::spice::{self, Deck, End, Load, Run, Session, Source, Supply, number};
 
 pub mod capacitance;
 pub mod combinational;
+pub mod flip_flop;
 pub mod three_state;
 
 pub const POWER: [&str; 2] = ["VPWR", "VPB"];
@@ -48,6 +49,8 @@ pub struct Setup<'a> {
     pub grids: BTreeMap<String, Grid>,
     /// three-state output pin to its measured driver-off figures
     pub released: BTreeMap<String, three_state::Released>,
+    /// a flop's baseline bounds, which seed its dose corners in the same build
+    pub board: Option<&'a flip_flop::Board>,
 }
 
 /// for the build record
@@ -67,6 +70,12 @@ pub struct Record {
     /// three-state outputs: [driven low, driven high] against the pull resistor
     #[serde(default)]
     pub levels_before_disable_v: BTreeMap<String, [f64; 2]>,
+    /// constraint searches whose bracket had to be widened, counted by widening
+    #[serde(default)]
+    pub widened: usize,
+    /// a flop's bounds, by search
+    #[serde(default)]
+    pub bounds_ps: BTreeMap<String, f64>,
 }
 
 #[derive(Debug, Clone, Copy)]
@@ -145,7 +154,7 @@ impl Setup<'_> {
             devices: absolute(&self.devices),
             netlist: absolute(&self.netlist),
             temperature: number(self.temperature),
-            options: self.method.options.clone(),
+            options: self.entry.options.clone().unwrap_or_else(|| self.method.options.clone()),
             supplies,
             inputs: ports.inputs.clone(),
             outputs: ports.outputs.clone(),
@@ -256,6 +265,7 @@ impl Setup<'_> {
                 max_step: spice::number(max_step),
                 measures,
                 expected,
+                optional: Vec::new(),
                 end: Some(End { measure: format!("{tag}_e{number}"), pin: output.clone(), window, final_volts, swing: self.vdd }),
             });
         }
@@ -267,6 +277,7 @@ impl Setup<'_> {
         match arc.kind {
             TimingType::Combinational => self.edge_pair(ports, tag, arc, state, point, charge),
             TimingType::ThreeStateEnable | TimingType::ThreeStateDisable if !charge => three_state::pair(self, ports, tag, arc, point),
+            TimingType::RisingEdge if !charge => flip_flop::pair(self, ports, tag, arc, point),
             kind => bail!("{}: no runs for a {} arc from {}", self.name, kind.liberty(), arc.input),
         }
     }
@@ -312,6 +323,12 @@ impl Setup<'_> {
             return Ok((get("d")?, 0.0));
         }
         let level = if rises(arc, run) { self.vdd } else { 0.0 };
+        // a flop's edge before the judged one stores the other level
+        if let Some(before) = values.get(&format!("{tag}_b{run}")) {
+            if (before - (self.vdd - level)).abs() > 0.1 * self.vdd {
+                bail!("{tag}: {} lies at {before:.3} V before the judged clock edge, so the edge before it did not store the other level", arc.output);
+            }
+        }
         let volts = get("e")?;
         if (volts - level).abs() > 0.1 * self.vdd {
             bail!("{tag}: {} ends at {volts:.3} V, not within 10% of {level} V, so the run window is too short", arc.output);
@@ -354,9 +371,16 @@ fn absolute(path: &Path) -> String {
     std::fs::canonicalize(path).unwrap_or_else(|_| path.to_path_buf()).display().to_string()
 }
 
-/// combinational arcs of every output, then each three-state output's enable and disable arcs
+/// combinational arcs of every output, then each three-state output's enable and disable arcs;
+/// a flop's outputs have their clock's rising_edge arc
 fn derive_all(entry: &CellEntry, inputs: &[String]) -> Result<Vec<ArcStates>> {
     let mut arcs = Vec::new();
+    if let Some(ff) = &entry.ff {
+        for (output, function) in &entry.outputs {
+            arcs.extend(derive_flop_arcs(output, function, ff, &entry.nextstate_type, inputs)?);
+        }
+        return Ok(arcs);
+    }
     for (output, function) in &entry.outputs {
         let condition = entry.three_state.get(output).map(String::as_str);
         arcs.extend(derive_driven_arcs(output, function, condition, inputs)?);
@@ -412,6 +436,15 @@ pub fn characterise(setup: &Setup, record: &mut Record) -> Result<Cell> {
     if arcs.is_empty() {
         bail!("{} has no arc", setup.name);
     }
+    if setup.entry.ff.is_some() {
+        let result = characterise_flop(setup, &ports, &arcs, record);
+        if setup.corner == flip_flop::BASELINE
+            && let Some(board) = setup.board
+        {
+            board.publish(&setup.name, result.as_ref().map(|(_, bounds)| bounds.clone()).map_err(|error| format!("{error:#}")));
+        }
+        return result.map(|(cell, _)| cell);
+    }
 
     // one process, the models loaded once
     let mut session = setup.open(&ports, "cell", "screening, pin capacitance, max_capacitance and tables", record)?;
@@ -435,6 +468,36 @@ pub fn characterise(setup: &Setup, record: &mut Record) -> Result<Cell> {
     setup.close(session, record)?;
     let outputs = combinational::outputs(setup, &ports, &arcs, &screened, &values, &limits)?;
     Ok(Cell { name: setup.name.clone(), area: setup.area, inputs, outputs, sequential: None })
+}
+
+/// A flop at one corner: screening, pin capacitance, max_capacitance and clock to Q tables as for
+/// a combinational cell, then the constraint searches, which a dose corner starts from the
+/// baseline's bounds where this build runs it.
+fn characterise_flop(setup: &Setup, ports: &Ports, arcs: &[ArcStates], record: &mut Record) -> Result<(Cell, BTreeMap<String, f64>)> {
+    let mut session = setup.open(ports, "cell", "screening, pin capacitance, max_capacitance, tables and constraints", record)?;
+    let mut runs = combinational::screening_runs(setup, ports, arcs)?;
+    let (probe_runs, probes) = capacitance::pin_runs(setup, ports, arcs)?;
+    runs.extend(probe_runs);
+    let values = setup.simulate(&mut session, ports, "side-state screening and pin capacitance", runs, record)?;
+    let screened = combinational::slowest(setup, arcs, &values, record)?;
+    let inputs = capacitance::pins(setup, ports, &probes, &values)?;
+
+    let guesses = combinational::max_capacitance_guesses(setup, arcs, &screened);
+    let limits = capacitance::max_capacitance(setup, ports, &mut session, record, arcs, &guesses)?;
+    let runs = combinational::table_runs(setup, ports, arcs, &screened)?;
+    let values = setup.simulate(&mut session, ports, "clock to Q tables", runs, record)?;
+    let outputs = combinational::outputs(setup, ports, arcs, &screened, &values, &limits)?;
+
+    let seeds = match (setup.corner == flip_flop::BASELINE, setup.board) {
+        (false, Some(board)) => board.wait(&setup.name)?,
+        _ => None,
+    };
+    let arc = arcs.iter().find(|arc| arc.kind == TimingType::RisingEdge).with_context(|| format!("{} has no rising_edge arc", setup.name))?;
+    let found = flip_flop::constraints(setup, ports, arc, &mut session, record, seeds.as_ref())?;
+    setup.close(session, record)?;
+    record.bounds_ps = found.bounds.iter().map(|(key, bound)| (key.clone(), bound * 1e12)).collect();
+    let sequential = flip_flop::sequential(setup, &found)?;
+    Ok((Cell { name: setup.name.clone(), area: setup.area, inputs, outputs, sequential: Some(sequential) }, found.bounds))
 }
 
 #[cfg(test)]
@@ -473,6 +536,7 @@ pub(crate) mod fixture {
             area: 5.0,
             grids: BTreeMap::new(),
             released: BTreeMap::new(),
+            board: None,
         }
     }
 }
@@ -484,7 +548,7 @@ mod tests {
     #[test]
     fn each_edge_runs_from_its_own_operating_point() {
         let method = fixture::method();
-        let entry = CellEntry { outputs: BTreeMap::from([("Y".to_string(), "!((A1&A2) | B1)".to_string())]), drive_kohm: 15.0, inner_delay_ps: 0.0, three_state: BTreeMap::new(), pull_kohm: None };
+        let entry = CellEntry { outputs: BTreeMap::from([("Y".to_string(), "!((A1&A2) | B1)".to_string())]), drive_kohm: 15.0, inner_delay_ps: 0.0, three_state: BTreeMap::new(), pull_kohm: None, ff: None, nextstate_type: BTreeMap::new(), options: None };
         let setup = fixture::setup(&method, &entry, "sky130_fd_sc_hd__a21oi_1");
         let inputs: Vec<String> = ["A1", "A2", "B1"].iter().map(|pin| pin.to_string()).collect();
         let ports = Ports { order: inputs.clone(), inputs: inputs.clone(), outputs: vec!["Y".into()], holds: vec![] };

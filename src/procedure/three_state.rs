@@ -106,6 +106,7 @@ fn released_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -> Result<Vec
                     max_step: number(max_step),
                     expected: vec![format!("{tag}_q")],
                     measures,
+                    optional: Vec::new(),
                     end: None,
                 });
             }
@@ -130,6 +131,7 @@ fn released_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -> Result<Vec
                 max_step: number(10e-12),
                 expected: vec![format!("{tag}_v")],
                 measures: vec![format!("{tag}_v find v({output}) at={}", number(START))],
+                optional: Vec::new(),
                 end: None,
             });
         }
@@ -263,6 +265,7 @@ pub(super) fn pair(setup: &Setup, ports: &Ports, tag: &str, arc: &ArcStates, poi
                     max_step: number(max_step),
                     expected: measures.iter().map(|line| line.split_whitespace().next().unwrap().to_string()).collect(),
                     measures,
+                    optional: Vec::new(),
                     end: Some(End { measure: format!("{tag}_e{number_of_run}"), pin: output.clone(), window, final_volts: if number_of_run == 1 { vdd } else { 0.0 }, swing: vdd }),
                 });
             }
@@ -301,6 +304,7 @@ pub(super) fn pair(setup: &Setup, ports: &Ports, tag: &str, arc: &ArcStates, poi
                     max_step: number(max_step),
                     expected: vec![format!("{tag}_d{number_of_run}")],
                     measures,
+                    optional: Vec::new(),
                     end: None,
                 });
             }
@@ -333,6 +337,7 @@ pub(super) fn charge_pair(setup: &Setup, ports: &Ports, tag: &str, arc: &ArcStat
             max_step: number(max_step),
             measures: vec![format!("{measure} integ i(v{}) from={} to={}", arc.input, number(START), number(stop))],
             expected: vec![measure],
+            optional: Vec::new(),
             end: None,
         });
     }
@@ -356,6 +361,9 @@ mod tests {
             inner_delay_ps: 0.0,
             three_state: BTreeMap::from([("Z".to_string(), "TE_B".to_string())]),
             pull_kohm: Some(10.0),
+            ff: None,
+            nextstate_type: BTreeMap::new(),
+            options: None,
         }
     }
 

@@ -38,6 +38,7 @@ mod tests {
             max_step: String::new(),
             measures: vec![],
             expected: vec!["t_d1".into(), "t_s1".into(), "t_e1".into()],
+            optional: Vec::new(),
             end: Some(End { measure: "t_e1".into(), pin: "Y".into(), window: 512.3e-12, final_volts: 0.0, swing: 1.8 }),
         }
     }

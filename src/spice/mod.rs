@@ -42,6 +42,9 @@ pub struct Run {
     /// measures the caller reads
     #[serde(skip)]
     pub expected: Vec<String>,
+    /// expected measures that may not trigger, such as a clock to Q that a violation never gives
+    #[serde(skip)]
+    pub optional: Vec<String>,
     #[serde(skip)]
     pub end: Option<End>,
 }

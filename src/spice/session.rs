@@ -172,9 +172,11 @@ impl Session {
         let expected: Vec<String> = runs.iter().flat_map(|run| run.expected.clone()).collect();
         let place = format!("batch {}, {}", self.batches, self.place);
         let found = parse_measures(&text, &expected).with_context(|| place.clone())?;
-        if !found.missing.is_empty() {
-            let shown: Vec<String> = found.missing.iter().take(4).map(|name| explain(runs, &found.values, name)).collect();
-            bail!("{} of {} measures missing ({place}):\n  {}", found.missing.len(), expected.len(), shown.join("\n  "));
+        let may_miss = |name: &String| runs.iter().any(|run| run.optional.iter().any(|known| known.eq_ignore_ascii_case(name)));
+        let missing: Vec<&String> = found.missing.iter().filter(|name| !may_miss(name)).collect();
+        if !missing.is_empty() {
+            let shown: Vec<String> = missing.iter().take(4).map(|name| explain(runs, &found.values, name)).collect();
+            bail!("{} of {} measures missing ({place}):\n  {}", missing.len(), expected.len(), shown.join("\n  "));
         }
         Ok(found.values)
     }
