@@ -2,7 +2,9 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use dose_trace::liberty::write_library;
-use dose_trace::liberty::model::{Cell, Corner, InputPin, Library, OutputPin, Table, Timing, TimingSense, TimingType};
+use dose_trace::liberty::model::{
+    Cell, Constraint, Corner, Flop, InputPin, Library, OutputPin, Sequential, Table, Timing, TimingSense, TimingType,
+};
 use dose_trace::flow::synth::{Mapping, RECORD, map, map_corners};
 
 mod common;
@@ -107,8 +109,62 @@ fn three_state_buffer() -> Cell {
     buffer
 }
 
-fn four_cells_and_buffer() -> Vec<Cell> {
-    vec![inverter(), nand(), and_or_invert(), buffer(), three_state_buffer()]
+fn constraint_table(start: f64) -> Table {
+    Table {
+        slews: SLEWS.to_vec(),
+        loads: SLEWS.to_vec(),
+        values: vec![vec![start, start * 1.4], vec![start * 1.8, start * 2.1]],
+    }
+}
+
+// Q loads D on the rising CLK while SCE is low, and SCD while it is high
+fn scan_flop() -> Cell {
+    let mut flop = cell("sdfxtp_1", 26.2752, &["CLK", "D", "SCD", "SCE"], "IQ", TimingSense::NonUnate, 3.1e-10);
+    let output = &mut flop.outputs[0];
+    output.name = "Q".into();
+    output.timing = vec![Timing { timing_type: TimingType::RisingEdge, ..arc("CLK", TimingSense::NonUnate, 3.1e-10) }];
+
+    // setup and hold tables of clock slew by data slew
+    let window = |pin: &str, timing_type: TimingType, value: f64| Constraint {
+        pin: pin.into(),
+        related_pin: "CLK".into(),
+        timing_type,
+        rise_constraint: constraint_table(value),
+        fall_constraint: constraint_table(value * 1.3),
+    };
+    let mut constraints = Vec::new();
+    for pin in ["D", "SCD", "SCE"] {
+        constraints.push(window(pin, TimingType::SetupRising, 1.2e-10));
+        constraints.push(window(pin, TimingType::HoldRising, 4e-11));
+    }
+    constraints.push(Constraint {
+        pin: "CLK".into(),
+        related_pin: "CLK".into(),
+        timing_type: TimingType::MinPulseWidth,
+        rise_constraint: Table::one_axis(SLEWS.to_vec(), vec![1.9e-10, 2.6e-10]),
+        fall_constraint: Table::one_axis(SLEWS.to_vec(), vec![3.4e-10, 4.1e-10]),
+    });
+
+    flop.sequential = Some(Sequential {
+        ff: Flop {
+            state: "IQ".into(),
+            inverted: "IQ_N".into(),
+            clocked_on: "CLK".into(),
+            next_state: "(D&!SCE) | (SCD&SCE)".into(),
+        },
+        clocks: vec!["CLK".into()],
+        nextstate_type: BTreeMap::from([
+            ("D".to_string(), "data".to_string()),
+            ("SCD".to_string(), "scan_in".to_string()),
+            ("SCE".to_string(), "scan_enable".to_string()),
+        ]),
+        constraints,
+    });
+    flop
+}
+
+fn every_cell() -> Vec<Cell> {
+    vec![inverter(), nand(), and_or_invert(), buffer(), three_state_buffer(), scan_flop()]
 }
 
 fn library(cells: Vec<Cell>) -> Library {
@@ -177,7 +233,7 @@ fn instances(netlist: &str) -> Vec<(String, String, BTreeMap<String, String>)> {
 
 #[test]
 fn small_design_maps_to_test_library() {
-    let cells = four_cells_and_buffer();
+    let cells = every_cell();
     let areas: BTreeMap<String, f64> = cells.iter().map(|cell| (cell.name.clone(), cell.area)).collect();
     let (run, mapping) = map_with("four_cells", cells);
     let mapping = mapping.unwrap();
@@ -191,6 +247,7 @@ fn small_design_maps_to_test_library() {
         );
     }
     assert!(mapping.by_cell.contains_key("sky130_fd_sc_hd__inv_1"), "{mapping:?}");
+    assert_eq!(mapping.by_cell.get("sky130_fd_sc_hd__sdfxtp_1"), Some(&4), "{mapping:?}");
     let summed: f64 = mapping
         .by_cell
         .iter()
@@ -209,7 +266,7 @@ fn small_design_maps_to_test_library() {
 
 #[test]
 fn bus_maps_to_three_state_buffers() {
-    let (run, mapping) = map_with("bus", four_cells_and_buffer());
+    let (run, mapping) = map_with("bus", every_cell());
     let mapping = mapping.unwrap();
     assert_eq!(mapping.by_cell.get("sky130_fd_sc_hd__ebufn_4"), Some(&2), "{mapping:?}");
 
@@ -241,8 +298,46 @@ fn bus_maps_to_three_state_buffers() {
 }
 
 #[test]
+fn register_maps_to_scan_flops() {
+    let (run, mapping) = map_with("register", every_cell());
+    mapping.unwrap();
+
+    let netlist = std::fs::read_to_string(run.join("mapped.v")).unwrap();
+    assert!(!netlist.contains("DFF"), "{netlist}");
+    let found = instances(&netlist);
+    let flops: Vec<_> = found.iter().filter(|(kind, ..)| kind == "sky130_fd_sc_hd__sdfxtp_1").collect();
+    assert_eq!(flops.len(), 4, "{netlist}");
+
+    // scan held off, and each bit of y from its own flop
+    let mut outputs = Vec::new();
+    for (_, name, pins) in &flops {
+        assert_eq!(pins.keys().collect::<Vec<_>>(), ["CLK", "D", "Q", "SCD", "SCE"], "{name}");
+        assert_eq!(pins["CLK"], "clock", "{netlist}");
+        assert_eq!(pins["SCE"], "1'h0", "{netlist}");
+        assert_eq!(pins["SCD"], "1'h0", "{netlist}");
+        assert!(!pins["D"].starts_with("1'"), "D of {name} is tied: {netlist}");
+        outputs.push(pins["Q"].clone());
+    }
+    outputs.sort();
+    assert_eq!(outputs, ["y[0]", "y[1]", "y[2]", "y[3]"], "{netlist}");
+}
+
+#[test]
+fn library_without_scan_flop_does_not_map() {
+    let (run, mapping) = map_with("no_sdfxtp", vec![inverter(), nand(), and_or_invert(), buffer(), three_state_buffer()]);
+    let message = format!("{:#}", mapping.expect_err("mapping should fail"));
+    assert!(message.contains("yosys failed (exit status: 1)"), "{message}");
+    assert!(
+        message.contains("ERROR: Module `\\sky130_fd_sc_hd__sdfxtp_1' referenced in module `\\adder_mux'"),
+        "{message}"
+    );
+    assert!(message.contains("mapped onto sky130_fd_sc_hd__sdfxtp_1, which the library must hold"), "{message}");
+    assert!(!run.join("stat.txt").exists() && !run.join("mapped.v").exists());
+}
+
+#[test]
 fn library_without_three_state_buffer_does_not_map() {
-    let (run, mapping) = map_with("no_ebufn", vec![inverter(), nand(), and_or_invert(), buffer()]);
+    let (run, mapping) = map_with("no_ebufn", vec![inverter(), nand(), and_or_invert(), buffer(), scan_flop()]);
     let message = format!("{:#}", mapping.expect_err("mapping should fail"));
     assert!(message.contains("yosys failed (exit status: 1)"), "{message}");
     assert!(
@@ -275,15 +370,26 @@ fn missing_three_state_map_fails() {
     copy_folder(&synth(), &folder.join("synth"));
     std::fs::remove_file(folder.join("synth/tribuf_map.v")).unwrap();
     let path = folder.join("dose_trace__tt.lib");
-    write_library(&library(four_cells_and_buffer()), &path).unwrap();
+    write_library(&library(every_cell()), &path).unwrap();
     let message = format!("{:#}", map(&folder.join("synth"), &path, &folder.join("run")).unwrap_err());
     assert!(message.contains("tribuf_map.v does not exist"), "{message}");
 }
 
 #[test]
+fn missing_flop_map_fails() {
+    let folder = scratch("no_flop_map");
+    copy_folder(&synth(), &folder.join("synth"));
+    std::fs::remove_file(folder.join("synth/flop_map.v")).unwrap();
+    let path = folder.join("dose_trace__tt.lib");
+    write_library(&library(every_cell()), &path).unwrap();
+    let message = format!("{:#}", map(&folder.join("synth"), &path, &folder.join("run")).unwrap_err());
+    assert!(message.contains("flop_map.v does not exist"), "{message}");
+}
+
+#[test]
 fn every_corner_is_mapped_and_recorded() {
     let build = scratch("corners");
-    write_library(&library(four_cells_and_buffer()), &build.join("lib/dose_trace__tt.lib")).unwrap();
+    write_library(&library(every_cell()), &build.join("lib/dose_trace__tt.lib")).unwrap();
     let mapped = map_corners(&synth(), &build, &["tt".to_string()]).unwrap();
     assert_eq!(mapped.keys().collect::<Vec<_>>(), ["tt"]);
     let record: BTreeMap<String, Mapping> =

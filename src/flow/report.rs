@@ -282,7 +282,7 @@ pub fn summary(project: &Project) -> Result<()> {
     writeln!(text, "The median error of the zero-dose corner tt against the kit's tt_025C_1v80 tables is {median:.2}% (bound 10%). The dose corners are not compared with the kit.\n")?;
     let mapped = read_mapping(&project.build)?;
     writeln!(text, "## Yosys mapping\n")?;
-    writeln!(text, "synth/small.v (module adder_mux, a 4-bit adder feeding a multiplexer, and a three-state bus of two drivers) mapped by `cargo run --release -- synth` with `abc -liberty` onto each written library; `stat -liberty` gives the cells and the area, and every cell comes from the library.\n")?;
+    writeln!(text, "synth/small.v (module adder_mux, a 4-bit adder feeding a multiplexer and a register, and a three-state bus of two drivers) mapped by `cargo run --release -- synth` with `abc -liberty` onto each written library; `stat -liberty` gives the cells and the area, and every cell comes from the library.\n")?;
     writeln!(text, "| Corner | Cells | Area (um^2) | Cells by kind |")?;
     writeln!(text, "|---|---|---|---|")?;
     for corner in &project.corners {

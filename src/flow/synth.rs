@@ -8,10 +8,12 @@ use serde::{Deserialize, Serialize};
 
 const DESIGN: &str = "small.v";
 const TRIBUF_MAP: &str = "tribuf_map.v";
+const FLOP_MAP: &str = "flop_map.v";
 const TOP: &str = "adder_mux";
 
-// scorr in abc's default script warns on a design without registers, abc's Liberty reader names
-// the multi-output cells (fa_1) that it leaves out of mapping, and read_verilog warns on every z
+// the registers are library cells before abc runs, so scorr in abc's default script warns on a
+// network without them, abc's Liberty reader names the multi-output cells (fa_1) that it leaves
+// out of mapping, and read_verilog warns on every z
 const EXPLAINED: [&str; 3] = [
     "ABC: Warning: The network is combinational",
     "multi-output cells (for example, \"",
@@ -32,6 +34,9 @@ const ABC_NEEDS: &str = "abc stops or crashes on a library without an inverter a
 const BUFFER_NEEDS: &str = "every three-state buffer of the design is mapped onto sky130_fd_sc_hd__ebufn_4, \
      which the library must hold";
 
+const FLOP_NEEDS: &str = "every register of the design is mapped onto sky130_fd_sc_hd__sdfxtp_1, \
+     which the library must hold";
+
 /// stat -liberty report
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Mapping {
@@ -46,6 +51,7 @@ struct Script {
     liberty: String,
     design: String,
     tribuf_map: String,
+    flop_map: String,
     top: &'static str,
     stat: String,
     netlist: String,
@@ -88,9 +94,11 @@ pub fn map_corners(synth: &Path, build: &Path, corners: &[String]) -> Result<BTr
 fn run(program: &str, synth: &Path, library: &Path, out_folder: &Path) -> Result<Mapping> {
     let design = synth.join(DESIGN);
     let tribuf_map = synth.join(TRIBUF_MAP);
+    let flop_map = synth.join(FLOP_MAP);
     ensure!(library.is_file(), "Liberty file {} does not exist", library.display());
     ensure!(design.is_file(), "design {} does not exist", design.display());
     ensure!(tribuf_map.is_file(), "three-state map {} does not exist", tribuf_map.display());
+    ensure!(flop_map.is_file(), "flip-flop map {} does not exist", flop_map.display());
     std::fs::create_dir_all(out_folder).with_context(|| format!("cannot make {}", out_folder.display()))?;
     let library = std::path::absolute(library)?;
     let out_folder = std::path::absolute(out_folder)?;
@@ -102,6 +110,7 @@ fn run(program: &str, synth: &Path, library: &Path, out_folder: &Path) -> Result
         liberty: quotable(&library)?,
         design: quotable(&std::path::absolute(&design)?)?,
         tribuf_map: quotable(&std::path::absolute(&tribuf_map)?)?,
+        flop_map: quotable(&std::path::absolute(&flop_map)?)?,
         top: TOP,
         stat: quotable(&stat)?,
         netlist: quotable(&out_folder.join("mapped.v"))?,
@@ -143,11 +152,10 @@ fn run(program: &str, synth: &Path, library: &Path, out_folder: &Path) -> Result
         let shown = lines[lines.len().saturating_sub(8)..].join("\n");
         let hint = if lines.iter().any(|line| line.starts_with("ERROR: ABC")) {
             format!("\n{ABC_NEEDS}")
-        } else if lines
-            .iter()
-            .any(|line| line.starts_with("ERROR: Module `\\sky130_fd_sc_hd__ebufn_4'") && line.ends_with("is not part of the design."))
-        {
+        } else if lines.iter().any(|line| missing_cell(line, "sky130_fd_sc_hd__ebufn_4")) {
             format!("\n{BUFFER_NEEDS}")
+        } else if lines.iter().any(|line| missing_cell(line, "sky130_fd_sc_hd__sdfxtp_1")) {
+            format!("\n{FLOP_NEEDS}")
         } else {
             String::new()
         };
@@ -173,6 +181,11 @@ fn run(program: &str, synth: &Path, library: &Path, out_folder: &Path) -> Result
     let report =
         std::fs::read_to_string(&stat).with_context(|| format!("{program} wrote no stat report {}", stat.display()))?;
     parse_stat(&report, TOP).with_context(|| format!("stat report {}", stat.display()))
+}
+
+/// hierarchy -check on an instance of a cell the library lacks
+fn missing_cell(line: &str, cell: &str) -> bool {
+    line.starts_with(&format!("ERROR: Module `\\{cell}'")) && line.ends_with("is not part of the design.")
 }
 
 fn complaints(text: &str) -> Vec<&str> {
@@ -472,6 +485,16 @@ mod tests {
         assert_eq!(complaints("Warning: multiple conflicting drivers for adder_mux.\\bus:\n").len(), 1);
         let unindented = "Warning: multiple conflicting drivers for adder_mux.\\bus:\nport Y[0] of cell $4 ($tribuf)\nport Y[0] of cell $5 ($tribuf)\n";
         assert_eq!(complaints(unindented).len(), 1);
+    }
+
+    #[test]
+    fn missing_cell_is_told_by_name() {
+        let line = "ERROR: Module `\\sky130_fd_sc_hd__sdfxtp_1' referenced in module `\\adder_mux' in cell \
+            `$auto$ff.cc:337:slice$95' is not part of the design.";
+        assert!(missing_cell(line, "sky130_fd_sc_hd__sdfxtp_1"));
+        assert!(!missing_cell(line, "sky130_fd_sc_hd__sdfxtp"));
+        assert!(!missing_cell(line, "sky130_fd_sc_hd__ebufn_4"));
+        assert!(!missing_cell(line.trim_end_matches('.'), "sky130_fd_sc_hd__sdfxtp_1"));
     }
 
     #[test]

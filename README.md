@@ -23,7 +23,7 @@ A build characterises every cell of config/cells.toml at every corner. A cell-co
 | Command | Does |
 |---|---|
 | `build` | the main job, as above (the default) |
-| `synth` | maps synth/small.v with Yosys onto each library of the full build, and fails on any error or unmapped cell (synth/map.ys maps the three-state buffers of the bus onto sky130_fd_sc_hd__ebufn_4 with an inverter on TE_B, and leaves the rest to `abc -liberty`) |
+| `synth` | maps synth/small.v with Yosys onto each library of the full build, and fails on any error or unmapped cell (synth/map.ys maps the three-state buffers of the bus onto sky130_fd_sc_hd__ebufn_4 with an inverter on TE_B and the register onto sky130_fd_sc_hd__sdfxtp_1 with SCE and SCD tied low, and leaves the rest to `abc -liberty`) |
 | `grid`, `refine`, `thin` | rewrite config/grids.toml, which is committed: starting grids, points added where interpolation misses, points dropped where the full build's tables do not need them |
 | `compare A.lib B.lib` | the largest difference between two Liberty files of the same cells and arcs, at the grid points both hold |
 | `converge` | the time-step study of doc/characterisation.rst |
