@@ -51,11 +51,21 @@ pub fn build(project: &Project, cells: &[String], corners: &[String], workers: u
         size.insert(cell.clone(), bytes);
     }
     jobs.sort_by_key(|(cell, _)| std::cmp::Reverse(size[cell]));
+    // A flop's dose corners start their constraint searches from its baseline's bounds, so the
+    // baseline job is taken first (the pool takes from the end) and the dose jobs last.
+    let flops: Vec<String> = cells.iter().filter(|cell| project.cells.cell.get(*cell).is_some_and(|entry| entry.ff.is_some())).cloned().collect();
+    let baseline = procedure::flip_flop::BASELINE;
+    let (dose, rest): (Vec<_>, Vec<_>) = jobs.into_iter().partition(|(cell, corner)| flops.contains(cell) && corner != baseline);
+    let (first, rest): (Vec<_>, Vec<_>) = rest.into_iter().partition(|(cell, corner)| flops.contains(cell) && corner == baseline);
+    jobs = dose.into_iter().chain(rest).chain(first).collect();
+    let seeded: Vec<String> = flops.iter().filter(|_| corners.iter().any(|corner| corner == baseline)).cloned().collect();
+    let board = procedure::flip_flop::Board::expecting(&seeded);
     // the code that runs is the tree's at the start
     let commit = record::commit(&project.root).ok();
     let results = pool(jobs, workers, |(cell, corner)| {
         let mut record = Record::default();
-        let result = grid_of(&grids, cell).and_then(|grid| project.setup(cell, corner, grid, "characterise")).and_then(|setup| {
+        let result = grid_of(&grids, cell).and_then(|grid| project.setup(cell, corner, grid, "characterise")).and_then(|mut setup| {
+            setup.board = Some(&board);
             setup.clear_folder()?;
             procedure::characterise(&setup, &mut record)
         });
