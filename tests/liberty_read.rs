@@ -3,7 +3,9 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use dose_trace::liberty::{render, write_library};
-use dose_trace::liberty::model::{Cell, Corner, InputPin, Library, OutputPin, Table, Timing, TimingSense, TimingType};
+use dose_trace::liberty::model::{
+    Cell, Constraint, Corner, Flop, InputPin, Library, OutputPin, Sequential, Table, Timing, TimingSense, TimingType,
+};
 
 const SLEWS: [f64; 3] = [1e-11, 1.224745e-10, 1.5e-9];
 const LOADS: [f64; 4] = [5e-16, 3.565333e-15, 2.54232e-14, 1.81284e-13];
@@ -197,6 +199,139 @@ fn yosys_reads_sample() {
     let script = format!(
         "read_liberty -lib {}; select -assert-mod-count 2 =A:blackbox; \
          select -assert-count 2 =sky130_fd_sc_hd__inv_1/w:*; select -assert-count 4 =sky130_fd_sc_hd__a21oi_1/w:*",
+        library.display()
+    );
+    let text = run(Command::new("yosys").args(["-q", "-p", &script]));
+    assert!(complaints(&text).is_empty(), "Yosys complained:\n{text}");
+}
+
+const CLOCK_SLEWS: [f64; 3] = [1e-11, 4.2e-10, 1.5e-9];
+const DATA_SLEWS: [f64; 3] = [1.2e-11, 3.3e-10, 1.4e-9];
+const PULSE_SLEWS: [f64; 3] = [1e-11, 6e-10, 1.5e-9];
+
+/// Clock slew by data slew, each value its own; a hold table is negative.
+fn constraint_table(serial: usize, sign: f64) -> Table {
+    let values = (0..CLOCK_SLEWS.len())
+        .map(|row| {
+            (0..DATA_SLEWS.len())
+                .map(|column| sign * (serial * 100 + row * 10 + column + 20) as f64 * 1e-12)
+                .collect()
+        })
+        .collect();
+    Table {
+        slews: CLOCK_SLEWS.to_vec(),
+        loads: DATA_SLEWS.to_vec(),
+        values,
+    }
+}
+
+fn flop_sample() -> Library {
+    let mut constraints = vec![Constraint {
+        pin: "CLK".into(),
+        related_pin: "CLK".into(),
+        timing_type: TimingType::MinPulseWidth,
+        rise_constraint: Table::one_axis(PULSE_SLEWS.to_vec(), vec![2.1e-10, 2.6e-10, 3.3e-10]),
+        fall_constraint: Table::one_axis(PULSE_SLEWS.to_vec(), vec![2.4e-10, 2.9e-10, 3.7e-10]),
+    }];
+    for (number, pin) in ["D", "SCD", "SCE"].into_iter().enumerate() {
+        for (offset, timing_type, sign) in [(0, TimingType::SetupRising, 1.0), (2, TimingType::HoldRising, -1.0)] {
+            constraints.push(Constraint {
+                pin: pin.into(),
+                related_pin: "CLK".into(),
+                timing_type,
+                rise_constraint: constraint_table(number * 4 + offset, sign),
+                fall_constraint: constraint_table(number * 4 + offset + 1, sign),
+            });
+        }
+    }
+    let mut clock_to_output = arc("CLK", TimingSense::NonUnate, 0);
+    clock_to_output.timing_type = TimingType::RisingEdge;
+    let flop = Cell {
+        name: "sky130_fd_sc_hd__sdfxtp_1".into(),
+        area: 24.5,
+        inputs: vec![
+            input("CLK", 1.81e-15, 1.72e-15),
+            input("D", 1.73e-15, 1.64e-15),
+            input("SCD", 1.87e-15, 1.76e-15),
+            input("SCE", 3.52e-15, 3.21e-15),
+        ],
+        outputs: vec![OutputPin {
+            name: "Q".into(),
+            function: "IQ".into(),
+            three_state: None,
+            capacitance: None,
+            max_capacitance: 1.81284e-13,
+            timing: vec![clock_to_output],
+        }],
+        sequential: Some(Sequential {
+            ff: Flop {
+                state: "IQ".into(),
+                inverted: "IQ_N".into(),
+                clocked_on: "CLK".into(),
+                next_state: "(D&!SCE) | (SCD&SCE)".into(),
+            },
+            clocks: vec!["CLK".into()],
+            nextstate_type: BTreeMap::from([
+                ("D".to_string(), "data".to_string()),
+                ("SCD".to_string(), "scan_in".to_string()),
+                ("SCE".to_string(), "scan_enable".to_string()),
+            ]),
+            constraints,
+        }),
+    };
+    Library {
+        cells: vec![flop],
+        ..sample()
+    }
+}
+
+#[test]
+fn opensta_reads_flop() {
+    let sample = flop_sample();
+    let library = scratch("opensta_flop").join("dose_trace__tt_tid3.lib");
+    write_library(&sample, &library).unwrap();
+    let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty_read_flop.tcl");
+    let text = run(Command::new("sta")
+        .args(["-no_init", "-no_splash", "-exit"])
+        .arg(&script)
+        .env("LIBERTY_FILE", &library)
+        .current_dir(library.parent().unwrap()));
+    assert!(complaints(&text).is_empty(), "OpenSTA complained:\n{text}");
+
+    // a setup time is printed as the required time's negative step
+    let constraints = &sample.cells[0].sequential.as_ref().unwrap().constraints;
+    let mut expected = Vec::new();
+    for pin in ["D", "SCD", "SCE"] {
+        let group = |kind: TimingType| constraints.iter().find(|group| group.pin == pin && group.timing_type == kind).unwrap();
+        let (setup, hold) = (group(TimingType::SetupRising), group(TimingType::HoldRising));
+        for (setup_table, hold_table) in [(&setup.rise_constraint, &hold.rise_constraint), (&setup.fall_constraint, &hold.fall_constraint)] {
+            expected.push(format!("{:.4} library setup time", -setup_table.values[1][2] * 1e9));
+            expected.push(format!("{:.4} library hold time", hold_table.values[1][2] * 1e9));
+        }
+    }
+    expected.push(format!("{:.4} required pulse width (high)", constraints[0].rise_constraint.values[1][0] * 1e9));
+    expected.push(format!("{:.4} required pulse width (low)", constraints[0].fall_constraint.values[1][0] * 1e9));
+    let reported: Vec<String> = text
+        .lines()
+        .filter(|line| line.contains("library setup time") || line.contains("library hold time") || line.contains("required pulse width"))
+        .map(|line| {
+            // a setup or hold line also holds the required time
+            let mut words: Vec<&str> = line.split_whitespace().collect();
+            if words[1].parse::<f64>().is_ok() {
+                words.remove(1);
+            }
+            words.join(" ")
+        })
+        .collect();
+    assert_eq!(reported, expected, "OpenSTA checks:\n{text}");
+}
+
+#[test]
+fn yosys_reads_flop() {
+    let library = scratch("yosys_flop").join("dose_trace__tt_tid3.lib");
+    write_library(&flop_sample(), &library).unwrap();
+    let script = format!(
+        "read_liberty -lib {}; select -assert-mod-count 1 =A:blackbox; select -assert-count 5 =sky130_fd_sc_hd__sdfxtp_1/w:*",
         library.display()
     );
     let text = run(Command::new("yosys").args(["-q", "-p", &script]));

@@ -1,12 +1,12 @@
 // The largest difference between two Liberty files of the same cells and arcs: every table value
-// at the grid points both files hold, pin capacitance and max_capacitance, relative to the first
-// file's value.
+// at the grid points both files hold (delay and constraint tables), pin capacitance and
+// max_capacitance, relative to the first file's value.
 use std::fmt;
 use std::path::Path;
 
 use anyhow::{Result, bail};
 
-use super::model::{Cell, Table};
+use super::model::{Cell, Constraint, Sequential, Table};
 use super::reader::read_library_cells;
 
 #[derive(Debug, Clone, PartialEq)]
@@ -41,8 +41,8 @@ fn shared(first: &[f64], second: &[f64]) -> Vec<(usize, usize)> {
     first.iter().enumerate().filter_map(|(i, value)| second.iter().position(|other| other == value).map(|j| (i, j))).collect()
 }
 
-/// on the grid points both tables hold
-fn tables(found: &mut Difference, place: &str, first: &Table, second: &Table) -> Result<()> {
+/// on the grid points both tables hold; index_2 is in farads, or in seconds for a constraint
+fn tables(found: &mut Difference, place: &str, first: &Table, second: &Table, unit: &str) -> Result<()> {
     match (first.is_scalar(), second.is_scalar()) {
         (true, true) => {
             note(found, || place.to_string(), first.values[0][0], second.values[0][0]);
@@ -51,7 +51,20 @@ fn tables(found: &mut Difference, place: &str, first: &Table, second: &Table) ->
         (false, false) => {}
         _ => bail!("{place}: one table is scalar and the other is not"),
     }
+    if first.is_one_axis() != second.is_one_axis() {
+        bail!("{place}: one table has index_1 alone and the other has two indices");
+    }
     let slews = shared(&first.slews, &second.slews);
+    if first.is_one_axis() {
+        if slews.is_empty() {
+            bail!("{place}: the two tables share no grid point");
+        }
+        for (i, k) in &slews {
+            let slew = first.slews[*i];
+            note(found, || format!("{place} at {slew:.4e} s"), first.values[*i][0], second.values[*k][0]);
+        }
+        return Ok(());
+    }
     let loads = shared(&first.loads, &second.loads);
     if slews.is_empty() || loads.is_empty() {
         bail!("{place}: the two tables share no grid point");
@@ -60,8 +73,36 @@ fn tables(found: &mut Difference, place: &str, first: &Table, second: &Table) ->
         for (j, m) in &loads {
             let slew = first.slews[*i];
             let load = first.loads[*j];
-            note(found, || format!("{place} at {:.4e} s, {:.4e} F", slew, load), first.values[*i][*j], second.values[*k][*m]);
+            note(found, || format!("{place} at {:.4e} s, {:.4e} {unit}", slew, load), first.values[*i][*j], second.values[*k][*m]);
         }
+    }
+    Ok(())
+}
+
+/// the flop's structure must match, and its constraint tables are compared like arcs
+fn sequential(found: &mut Difference, name: &str, first: Option<&Sequential>, second: Option<&Sequential>) -> Result<()> {
+    let (a, b) = match (first, second) {
+        (Some(a), Some(b)) => (a, b),
+        (None, None) => return Ok(()),
+        _ => bail!("{name} is a flip-flop in one file only"),
+    };
+    if a.ff != b.ff || a.clocks != b.clocks || a.nextstate_type != b.nextstate_type {
+        bail!("{name} has another ff group, clock or nextstate_type in the two files");
+    }
+    let label = |constraint: &Constraint| format!("{} {} from {}", constraint.pin, constraint.timing_type.liberty(), constraint.related_pin);
+    let sorted = |list: &[Constraint]| {
+        let mut labels: Vec<String> = list.iter().map(label).collect();
+        labels.sort();
+        labels
+    };
+    if sorted(&a.constraints) != sorted(&b.constraints) {
+        bail!("{name} has other constraint groups in the two files: {} against {}", sorted(&a.constraints).join(", "), sorted(&b.constraints).join(", "));
+    }
+    for constraint in &a.constraints {
+        let group = label(constraint);
+        let twin = b.constraints.iter().find(|other| label(other) == group).expect("both files hold the same groups");
+        tables(found, &format!("{name} {group} rise_constraint"), &constraint.rise_constraint, &twin.rise_constraint, "s")?;
+        tables(found, &format!("{name} {group} fall_constraint"), &constraint.fall_constraint, &twin.fall_constraint, "s")?;
     }
     Ok(())
 }
@@ -101,12 +142,13 @@ pub fn compare(first: &[Cell], second: &[Cell]) -> Result<Difference> {
                     bail!("{} output {}: arcs from {} and {} differ", a.name, pin.name, arc.related_pin, twin.related_pin);
                 }
                 let place = |kind: &str| format!("{} {} from {} {} {kind}", a.name, pin.name, arc.related_pin, arc.timing_sense.liberty());
-                tables(&mut found, &place("cell_rise"), &arc.cell_rise, &twin.cell_rise)?;
-                tables(&mut found, &place("cell_fall"), &arc.cell_fall, &twin.cell_fall)?;
-                tables(&mut found, &place("rise_transition"), &arc.rise_transition, &twin.rise_transition)?;
-                tables(&mut found, &place("fall_transition"), &arc.fall_transition, &twin.fall_transition)?;
+                tables(&mut found, &place("cell_rise"), &arc.cell_rise, &twin.cell_rise, "F")?;
+                tables(&mut found, &place("cell_fall"), &arc.cell_fall, &twin.cell_fall, "F")?;
+                tables(&mut found, &place("rise_transition"), &arc.rise_transition, &twin.rise_transition, "F")?;
+                tables(&mut found, &place("fall_transition"), &arc.fall_transition, &twin.fall_transition, "F")?;
             }
         }
+        sequential(&mut found, &a.name, a.sequential.as_ref(), b.sequential.as_ref())?;
     }
     if found.values == 0 {
         bail!("the files hold no value to compare");
@@ -122,6 +164,7 @@ pub fn compare_files(first: &Path, second: &Path) -> Result<Difference> {
 mod tests {
     use super::*;
     use crate::liberty::model::{InputPin, OutputPin, Timing, TimingSense, TimingType};
+    use crate::liberty::sample;
 
     fn cell(delay: f64, capacitance: f64) -> Cell {
         let table = |value: f64| Table { slews: vec![1e-11, 2e-11], loads: vec![1e-15], values: vec![vec![value], vec![2.0 * value]] };
@@ -208,5 +251,65 @@ mod tests {
         owned.outputs[0].capacitance = Some([9e-15, 8e-15]);
         assert!(compare(&[cell(1e-10, 1e-15)], &[owned]).unwrap_err().to_string().contains("capacitance in one file"));
         assert!(compare_files(Path::new("/nonexistent/a.lib"), Path::new("/nonexistent/b.lib")).is_err());
+    }
+
+    fn flop() -> Cell {
+        sample::flop().cells.remove(0)
+    }
+
+    fn parts(cell: &mut Cell) -> &mut Sequential {
+        cell.sequential.as_mut().unwrap()
+    }
+
+    #[test]
+    fn constraint_tables_compare_in_either_order() {
+        // pins 4 x 2, max_capacitance, 4 delay and 12 constraint tables of 9, 2 pulse tables of 3
+        let same = compare(&[flop()], &[flop()]).unwrap();
+        assert_eq!((same.share, same.values), (0.0, 8 + 1 + 36 + 108 + 6));
+
+        // a hold value moves by 3% and a pulse width by 2%, then the other way round
+        let moved = |hold: f64, pulse: f64| {
+            let mut cell = flop();
+            parts(&mut cell).constraints[2].fall_constraint.values[1][2] *= hold;
+            parts(&mut cell).constraints[0].rise_constraint.values[1][0] *= pulse;
+            cell
+        };
+        let found = compare(&[flop()], &[moved(1.03, 1.02)]).unwrap();
+        assert!((found.share - 0.03).abs() < 1e-9 && found.place == "sky130_fd_sc_hd__sdfxtp_1 D hold_rising from CLK fall_constraint at 4.2000e-10 s, 1.4000e-9 s", "{found}");
+        assert!(found.first < 0.0 && found.second < found.first, "{found}");
+        let found = compare(&[moved(1.03, 1.02)], &[flop()]).unwrap();
+        assert!((found.share - 0.03 / 1.03).abs() < 1e-9 && found.place.contains("D hold_rising"), "{found}");
+        let found = compare(&[flop()], &[moved(1.02, 1.03)]).unwrap();
+        assert!((found.share - 0.03).abs() < 1e-9 && found.place.ends_with("CLK min_pulse_width from CLK rise_constraint at 6.0000e-10 s"), "{found}");
+
+        // the second file keeps only the last data slew
+        let mut thin = moved(1.03, 1.0);
+        let table = &mut parts(&mut thin).constraints[2].fall_constraint;
+        table.loads = vec![1.4e-9];
+        table.values = table.values.iter().map(|row| vec![row[2]]).collect();
+        let found = compare(&[flop()], &[thin]).unwrap();
+        assert!((found.share - 0.03).abs() < 1e-9 && found.values == same.values - 6, "{found}");
+    }
+
+    #[test]
+    fn other_flops_fail() {
+        let fails = |change: &dyn Fn(&mut Cell), says: &str| {
+            let mut other = flop();
+            change(&mut other);
+            for (first, second) in [(flop(), other.clone()), (other, flop())] {
+                let message = compare(&[first], &[second]).unwrap_err().to_string();
+                assert!(message.contains(says), "{says}: {message}");
+            }
+        };
+        fails(&|cell| cell.sequential = None, "is a flip-flop in one file only");
+        fails(&|cell| parts(cell).ff.next_state = "D".into(), "another ff group");
+        fails(&|cell| parts(cell).clocks.push("D".into()), "another ff group, clock");
+        fails(&|cell| drop(parts(cell).nextstate_type.remove("SCE")), "nextstate_type");
+        fails(&|cell| drop(parts(cell).constraints.pop()), "other constraint groups in the two files");
+        fails(&|cell| parts(cell).constraints[4].timing_type = TimingType::SetupRising, "SCD setup_rising from CLK, SCD setup_rising from CLK");
+        fails(&|cell| parts(cell).constraints[3].related_pin = "D".into(), "SCD setup_rising from D");
+        fails(&|cell| parts(cell).constraints[0].fall_constraint = parts(cell).constraints[1].fall_constraint.clone(), "one table has index_1 alone");
+        fails(&|cell| parts(cell).constraints[0].fall_constraint.slews = vec![2e-11, 3e-11, 4e-11], "share no grid point");
+        fails(&|cell| parts(cell).constraints[1].rise_constraint.loads = vec![2e-11, 3e-11, 4e-11], "share no grid point");
     }
 }

@@ -1,6 +1,8 @@
 pub mod compare;
 pub mod model;
 pub mod reader;
+#[cfg(test)]
+mod sample;
 mod writer;
 
 pub use reader::read_library_cells;

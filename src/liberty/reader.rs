@@ -1,8 +1,10 @@
+use std::collections::BTreeMap;
 use std::path::Path;
 
 use anyhow::{Context, Result, bail, ensure};
 
-use super::model::{Cell, InputPin, OutputPin, Table, Timing, TimingSense, TimingType};
+use super::model::{Cell, Constraint, Flop, InputPin, OutputPin, Sequential, Table, Timing, TimingSense, TimingType};
+use super::writer::{NEXTSTATE_TYPES, Template, check_sense};
 
 const NANOSECONDS: f64 = 1e9;
 const PICOFARADS: f64 = 1e12;
@@ -226,9 +228,10 @@ fn series(text: &str, scale: f64, place: &str) -> Result<Vec<f64>> {
         .collect()
 }
 
-fn table(group: &Group, place: &str) -> Result<Table> {
-    let place = format!("{place} {}", group.kind);
+fn table(group: &Group, place: &str, template: Template) -> Result<Table> {
+    let place = format!("{place} {} at line {}", group.kind, group.line);
     if group.names == ["scalar"] {
+        ensure!(template == Template::Delay, "{place}: a constraint table cannot be scalar");
         ensure!(group.attribute("index_1").is_none() && group.attribute("index_2").is_none(), "{place}: a scalar table has an index");
         let values = match group.attribute("values") {
             Some([value]) => series(value, NANOSECONDS, &place)?,
@@ -244,7 +247,15 @@ fn table(group: &Group, place: &str) -> Result<Table> {
         }
     };
     let slews = series(one("index_1")?, NANOSECONDS, &format!("{place} index_1"))?;
-    let loads = series(one("index_2")?, PICOFARADS, &format!("{place} index_2"))?;
+    if template == Template::Pulse {
+        ensure!(group.attribute("index_2").is_none(), "{place}: a min_pulse_width table has index_1 alone");
+        let values = series(one("values")?, NANOSECONDS, &format!("{place} values"))?;
+        ensure!(values.len() == slews.len(), "{place}: {} values for {} slews", values.len(), slews.len());
+        return Ok(Table::one_axis(slews, values));
+    }
+    // a constraint's index_2 is the constrained pin's slew
+    let scale = if template == Template::Delay { PICOFARADS } else { NANOSECONDS };
+    let loads = series(one("index_2")?, scale, &format!("{place} index_2"))?;
     let rows = group.attribute("values").with_context(|| format!("{place} has no values"))?;
     ensure!(rows.len() == slews.len(), "{place}: {} rows of values for {} slews", rows.len(), slews.len());
     let mut values = Vec::new();
@@ -256,22 +267,26 @@ fn table(group: &Group, place: &str) -> Result<Table> {
     Ok(Table { slews, loads, values })
 }
 
+fn only<'a>(group: &'a Group, kind: &str, place: &str) -> Result<&'a Group> {
+    let mut found = group.groups.iter().filter(|child| child.kind == kind);
+    let first = found.next().with_context(|| format!("{place} has no {kind}"))?;
+    ensure!(found.next().is_none(), "{place} has two {kind} tables");
+    Ok(first)
+}
+
 fn timing(group: &Group, place: &str) -> Result<Timing> {
     let related_pin = group.simple("related_pin")?.to_string();
     let place = format!("{place} arc from {related_pin}");
     let timing_sense = match group.simple("timing_sense")? {
         "positive_unate" => TimingSense::PositiveUnate,
         "negative_unate" => TimingSense::NegativeUnate,
+        "non_unate" => TimingSense::NonUnate,
         other => bail!("{place}: unknown timing_sense {other}"),
     };
     let name = group.simple("timing_type")?;
     let timing_type = TimingType::from_liberty(name).with_context(|| format!("{place}: unknown timing_type {name}"))?;
-    let find = |kind: &str| -> Result<Table> {
-        let mut found = group.children(kind);
-        let first = found.next().with_context(|| format!("{place} has no {kind}"))?;
-        ensure!(found.next().is_none(), "{place} has two {kind} tables");
-        table(first, &place)
-    };
+    check_sense(&format!("{place} at line {}", group.line), timing_type, timing_sense)?;
+    let find = |kind: &str| table(only(group, kind, &place)?, &place, Template::Delay);
     Ok(Timing {
         related_pin,
         timing_sense,
@@ -283,20 +298,70 @@ fn timing(group: &Group, place: &str) -> Result<Timing> {
     })
 }
 
+fn constraint(group: &Group, pin: &str, place: &str) -> Result<Constraint> {
+    let related_pin = group.simple("related_pin")?.to_string();
+    let name = group.simple("timing_type")?;
+    let place = format!("{place} {name} from {related_pin}");
+    let timing_type = TimingType::from_liberty(name).with_context(|| format!("{place} at line {}: unknown timing_type {name}", group.line))?;
+    let template = Template::of_constraint(timing_type).with_context(|| {
+        format!("{place} at line {}: an input pin holds only setup_rising, hold_rising and min_pulse_width groups", group.line)
+    })?;
+    let find = |kind: &str| table(only(group, kind, &place)?, &place, template);
+    Ok(Constraint {
+        pin: pin.to_string(),
+        related_pin,
+        timing_type,
+        rise_constraint: find("rise_constraint")?,
+        fall_constraint: find("fall_constraint")?,
+    })
+}
+
+fn flop(group: &Group, cell: &str) -> Result<Flop> {
+    let [state, inverted] = group.names.as_slice() else {
+        bail!("cell {cell}: the ff group at line {} has {} names, and needs the state and its inverse", group.line, group.names.len());
+    };
+    Ok(Flop {
+        state: state.clone(),
+        inverted: inverted.clone(),
+        clocked_on: group.simple("clocked_on")?.to_string(),
+        next_state: group.simple("next_state")?.to_string(),
+    })
+}
+
 fn cell(group: &Group) -> Result<Cell> {
     let name = group.names.first().with_context(|| format!("the cell at line {} has no name", group.line))?.clone();
     let mut cell = Cell { name: name.clone(), area: group.number("area")?, inputs: vec![], outputs: vec![], sequential: None };
+    let mut clocks = Vec::new();
+    let mut nextstate_type = BTreeMap::new();
+    let mut constraints = Vec::new();
 
     // pins
     for pin in group.children("pin") {
         let pin_name = pin.names.first().with_context(|| format!("a pin of {name} has no name"))?.clone();
         let place = format!("cell {name} pin {pin_name}");
         match pin.simple("direction")? {
-            "input" => cell.inputs.push(InputPin {
-                name: pin_name,
-                rise_capacitance: pin.number("rise_capacitance")? / PICOFARADS,
-                fall_capacitance: pin.number("fall_capacitance")? / PICOFARADS,
-            }),
+            "input" => {
+                if pin.attribute("clock").is_some() {
+                    match pin.simple("clock")? {
+                        "true" => clocks.push(pin_name.clone()),
+                        "false" => {}
+                        other => bail!("{place} at line {}: clock is {other}, neither true nor false", pin.line),
+                    }
+                }
+                if pin.attribute("nextstate_type").is_some() {
+                    let kind = pin.simple("nextstate_type")?;
+                    ensure!(NEXTSTATE_TYPES.contains(&kind), "{place} at line {}: nextstate_type {kind} is none of {}", pin.line, NEXTSTATE_TYPES.join(", "));
+                    nextstate_type.insert(pin_name.clone(), kind.to_string());
+                }
+                for timing in pin.children("timing") {
+                    constraints.push(constraint(timing, &pin_name, &place)?);
+                }
+                cell.inputs.push(InputPin {
+                    name: pin_name,
+                    rise_capacitance: pin.number("rise_capacitance")? / PICOFARADS,
+                    fall_capacitance: pin.number("fall_capacitance")? / PICOFARADS,
+                });
+            }
             "output" => cell.outputs.push(OutputPin {
                 name: pin_name,
                 function: pin.simple("function")?.to_string(),
@@ -310,6 +375,22 @@ fn cell(group: &Group) -> Result<Cell> {
             }),
             other => bail!("{place}: direction {other} is not read here"),
         }
+    }
+
+    // ff group
+    let mut flops = group.children("ff");
+    match (flops.next(), flops.next()) {
+        (Some(ff), None) => {
+            let ff = flop(ff, &name)?;
+            ensure!(clocks.contains(&ff.clocked_on), "cell {name}: the ff is clocked_on {}, which is no pin with clock : true", ff.clocked_on);
+            cell.sequential = Some(Sequential { ff, clocks, nextstate_type, constraints });
+        }
+        (Some(_), Some(second)) => bail!("cell {name}: a second ff group at line {}", second.line),
+        (None, _) => ensure!(
+            clocks.is_empty() && nextstate_type.is_empty() && constraints.is_empty(),
+            "cell {name} at line {} has clock pins, nextstate_type or constraint groups, and no ff group",
+            group.line
+        ),
     }
     Ok(cell)
 }
@@ -335,7 +416,7 @@ mod tests {
 
     use super::*;
     use crate::liberty::model::{Corner, Library};
-    use crate::liberty::render;
+    use crate::liberty::{render, sample};
 
     // every value differs, so a table read into the wrong place shows
     fn table(serial: usize) -> Table {
@@ -491,5 +572,97 @@ mod tests {
         fails(text.replacen("/*", "/ *", 1), "cannot read '/'");
         fails(format!("{text}library (\"second\") {{\n}}\n"), "exactly one library group");
         assert!(read_library_cells(Path::new("tests/cases/no_such.lib")).is_err());
+    }
+
+    fn same_table(read: &Table, written: &Table, place: &str) {
+        assert_eq!((read.slews.len(), read.loads.len()), (written.slews.len(), written.loads.len()), "{place}");
+        assert_eq!(read.values.iter().map(Vec::len).collect::<Vec<_>>(), written.values.iter().map(Vec::len).collect::<Vec<_>>(), "{place}");
+        let numbers = |table: &Table| table.slews.iter().chain(&table.loads).chain(table.values.iter().flatten()).copied().collect::<Vec<f64>>();
+        for (a, b) in numbers(read).into_iter().zip(numbers(written)) {
+            assert!((a - b).abs() <= 1e-6 * b.abs(), "{place}: {a:e} against {b:e}");
+        }
+    }
+
+    #[test]
+    fn flop_reads_back() {
+        let written = sample::flop();
+        let text = render(&written).unwrap();
+        let cells = read_cells(&text).unwrap();
+        let (read, original) = (&cells[0], &written.cells[0]);
+        let (parts, expected) = (read.sequential.as_ref().unwrap(), original.sequential.as_ref().unwrap());
+        assert_eq!((&parts.ff, &parts.clocks, &parts.nextstate_type), (&expected.ff, &expected.clocks, &expected.nextstate_type));
+        assert_eq!(parts.constraints.len(), expected.constraints.len());
+        for (a, b) in parts.constraints.iter().zip(&expected.constraints) {
+            assert_eq!((&a.pin, &a.related_pin, a.timing_type), (&b.pin, &b.related_pin, b.timing_type));
+            let place = format!("{} {}", a.pin, a.timing_type.liberty());
+            same_table(&a.rise_constraint, &b.rise_constraint, &format!("{place} rise_constraint"));
+            same_table(&a.fall_constraint, &b.fall_constraint, &format!("{place} fall_constraint"));
+        }
+        let (arc, twin) = (&read.outputs[0].timing[0], &original.outputs[0].timing[0]);
+        assert_eq!((&arc.related_pin, arc.timing_sense, arc.timing_type), (&twin.related_pin, TimingSense::NonUnate, TimingType::RisingEdge));
+        for (a, b, kind) in [(&arc.cell_rise, &twin.cell_rise, "cell_rise"), (&arc.cell_fall, &twin.cell_fall, "cell_fall"), (&arc.rise_transition, &twin.rise_transition, "rise_transition"), (&arc.fall_transition, &twin.fall_transition, "fall_transition")] {
+            same_table(a, b, kind);
+        }
+
+        // clock slews by data slews in seconds, and hold values stay negative
+        let hold = &parts.constraints[2];
+        assert_eq!((hold.pin.as_str(), hold.timing_type), ("D", TimingType::HoldRising));
+        assert!((hold.rise_constraint.slews[1] - 4.2e-10).abs() < 1e-18 && (hold.rise_constraint.loads[1] - 3.3e-10).abs() < 1e-18, "{hold:?}");
+        assert!(hold.rise_constraint.values.iter().chain(&hold.fall_constraint.values).flatten().all(|value| *value < 0.0));
+        assert!(parts.constraints[0].rise_constraint.is_one_axis() && (parts.constraints[0].fall_constraint.values[2][0] - 3.124121e-9).abs() < 1e-18);
+
+        assert_eq!(render(&Library { corner: written.corner.clone(), cells }).unwrap(), text);
+
+        // a written false is no clock
+        let marked = text.replacen("nextstate_type : \"data\";", "clock : \"false\";\n      nextstate_type : \"data\";", 1);
+        assert_eq!(read_cells(&marked).unwrap()[0].sequential.as_ref().unwrap().clocks, ["CLK"]);
+    }
+
+    #[test]
+    fn garbled_flops_fail() {
+        let text = render(&sample::flop()).unwrap();
+        let fails = |changed: String, says: &str| {
+            assert_ne!(changed, text, "{says}: nothing was changed");
+            let message = format!("{:#}", read_cells(&changed).unwrap_err());
+            assert!(message.contains(says), "{says}: {message}");
+        };
+        let line = |pattern: &str| text[..text.find(pattern).unwrap()].matches('\n').count() + 1;
+
+        // ff group
+        fails(text.replacen("ff (\"IQ\",\"IQ_N\")", "ff (\"IQ\")", 1), &format!("the ff group at line {} has 1 names", line("ff (")));
+        fails(text.replacen("ff (\"IQ\",\"IQ_N\")", "ff (\"IQ\",\"IQ_N\",\"IQ_X\")", 1), "has 3 names");
+        fails(text.replacen("      clocked_on : \"CLK\";\n", "", 1), &format!("ff IQ, IQ_N at line {} has no clocked_on", line("ff (")));
+        fails(text.replacen("      next_state : \"(D&!SCE) | (SCD&SCE)\";\n", "", 1), "has no next_state");
+        fails(text.replacen("clocked_on : \"CLK\"", "clocked_on : \"D\"", 1), "clocked_on D, which is no pin with clock : true");
+        let ff = "    ff (\"IQ\",\"IQ_N\") {\n      clocked_on : \"CLK\";\n      next_state : \"(D&!SCE) | (SCD&SCE)\";\n    }\n";
+        fails(text.replacen(ff, &format!("{ff}{ff}"), 1), "a second ff group");
+        fails(text.replacen(ff, "", 1), "has clock pins, nextstate_type or constraint groups, and no ff group");
+
+        // pin roles
+        fails(text.replacen("clock : \"true\"", "clock : \"maybe\"", 1), &format!("pin CLK at line {}: clock is maybe, neither true nor false", line("pin (\"CLK\")")));
+        fails(text.replacen("nextstate_type : \"data\"", "nextstate_type : \"bogus\"", 1), "pin D at line");
+        fails(text.replacen("nextstate_type : \"data\"", "nextstate_type : \"bogus\"", 1), "nextstate_type bogus is none of data, scan_in, scan_enable");
+
+        // constraint groups
+        let setup = line("timing_type : \"setup_rising\"") - 2;
+        fails(text.replacen("          index_2 (\"0.012, 0.33, 1.4\");\n", "", 1), &format!("pin D setup_rising from CLK rise_constraint at line {} needs exactly one index_2", setup + 4));
+        fails(text.replacen("timing_type : \"setup_rising\"", "timing_type : \"combinational\"", 1), &format!("pin D combinational from CLK at line {setup}: an input pin holds only"));
+        fails(text.replacen("timing_type : \"setup_rising\"", "timing_type : \"setup_falling\"", 1), "unknown timing_type setup_falling");
+        fails(text.replacen("          index_1 (\"0.01, 0.6, 1.5\");\n", "          index_1 (\"0.01, 0.6, 1.5\");\n          index_2 (\"0.012, 0.33, 1.4\");\n", 1), "min_pulse_width from CLK rise_constraint at line");
+        fails(text.replacen("          index_1 (\"0.01, 0.6, 1.5\");\n", "          index_1 (\"0.01, 0.6, 1.5\");\n          index_2 (\"0.012, 0.33, 1.4\");\n", 1), "a min_pulse_width table has index_1 alone");
+        fails(text.replacen("3.004001, 3.014011, 3.024021", "3.004001, 3.014011", 1), "2 values for 3 slews");
+        fails(text.replacen("values (\"3.004001, 3.014011, 3.024021\");", "values (\"3.004001\", \"3.014011\", \"3.024021\");", 1), "needs exactly one values string");
+        fails(text.replacen("\"1.012011, 1.013012, 1.014013\"", "\"1.012011, 1.013012\"", 1), "D setup_rising from CLK rise_constraint at line");
+        fails(text.replacen("\"1.012011, 1.013012, 1.014013\"", "\"1.012011, 1.013012\"", 1), "row 1 has 2 values for 3 loads");
+        fails(text.replacen("\"-1.212211, -1.213212, -1.214213\"", "\"-1.212211, -1.213212, -1.214213, -1.2\"", 1), "D hold_rising from CLK rise_constraint");
+        fails(text.replacen("\"-1.212211, -1.213212, -1.214213\"", "\"-1.212211, -1.213212, -1.214213, -1.2\"", 1), "row 1 has 4 values for 3 loads");
+        fails(text.replacen("rise_constraint (\"vio_3x3_1\")", "rise_constraint (\"scalar\")", 1), "a constraint table cannot be scalar");
+        fails(text.replacen("        fall_constraint (\"vio_3x3_1\") {", "        rise_constraint (\"vio_3x3_1\") {", 1), "has two rise_constraint tables");
+        fails(text.replacen("        related_pin : \"CLK\";\n        timing_type : \"hold_rising\";", "        timing_type : \"hold_rising\";", 1), "has no related_pin");
+
+        // arc senses
+        fails(text.replacen("timing_type : \"rising_edge\"", "timing_type : \"combinational\"", 1), "a combinational arc cannot be non_unate");
+        fails(text.replacen("timing_sense : \"non_unate\"", "timing_sense : \"positive_unate\"", 1), "a rising_edge arc must be non_unate");
+        fails(text.replacen("timing_type : \"rising_edge\"", "timing_type : \"hold_rising\"", 1), "hold_rising is a constraint");
     }
 }

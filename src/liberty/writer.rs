@@ -2,14 +2,15 @@ use std::collections::BTreeSet;
 use std::fmt::Write;
 use std::path::Path;
 
-use anyhow::{Result, bail, ensure};
+use anyhow::{Context, Result, bail, ensure};
 
-use super::model::{Cell, Corner, Library, OutputPin, Table, Timing, TimingType};
+use super::model::{Cell, Constraint, Corner, Library, OutputPin, Sequential, Table, Timing, TimingSense, TimingType};
 
 const NANOSECONDS: f64 = 1e9;
 const PICOFARADS: f64 = 1e12;
 const SIGNIFICANT_DIGITS: i32 = 7;
 const MAX_TRANSITION: &str = "1.5";
+pub(super) const NEXTSTATE_TYPES: [&str; 3] = ["data", "scan_in", "scan_enable"];
 
 pub fn write_library(library: &Library, path: &Path) -> Result<()> {
     let text = render(library)?;
@@ -47,13 +48,18 @@ pub fn render(library: &Library) -> Result<String> {
 
     let mut text = String::new();
     render_header(corner, &mut text)?;
-    for (number, grid) in grids.list.iter().enumerate() {
-        writeln!(text, "  lu_table_template (\"{}\") {{", grid.name(number))?;
-        writeln!(text, "    variable_1 : \"input_net_transition\";")?;
-        writeln!(text, "    variable_2 : \"total_output_net_capacitance\";")?;
-        writeln!(text, "    index_1 (\"{}\");", grid.slews.join(", "))?;
-        writeln!(text, "    index_2 (\"{}\");", grid.loads.join(", "))?;
-        writeln!(text, "  }}")?;
+    for template in [Template::Delay, Template::Constraint, Template::Pulse] {
+        for grid in grids.list.iter().filter(|grid| grid.template == template) {
+            writeln!(text, "  lu_table_template (\"{}\") {{", grids.name(grid))?;
+            for (number, variable) in template.variables().iter().enumerate() {
+                writeln!(text, "    variable_{} : \"{variable}\";", number + 1)?;
+            }
+            writeln!(text, "    index_1 (\"{}\");", grid.slews.join(", "))?;
+            if !grid.loads.is_empty() {
+                writeln!(text, "    index_2 (\"{}\");", grid.loads.join(", "))?;
+            }
+            writeln!(text, "  }}")?;
+        }
     }
     text.push_str(&cells);
     text.push_str("}\n");
@@ -169,9 +175,19 @@ fn render_cell(cell: &Cell, grids: &mut Grids, text: &mut String) -> Result<()> 
         );
     }
     check_number(&format!("cell {} area", cell.name), cell.area)?;
+    if let Some(sequential) = &cell.sequential {
+        check_sequential(cell, sequential, &pin_names)?;
+    }
 
     writeln!(text, "  cell (\"{}\") {{", cell.name)?;
     writeln!(text, "    area : {};", decimal(cell.area))?;
+    if let Some(sequential) = &cell.sequential {
+        let ff = &sequential.ff;
+        writeln!(text, "    ff (\"{}\",\"{}\") {{", ff.state, ff.inverted)?;
+        writeln!(text, "      clocked_on : \"{}\";", ff.clocked_on)?;
+        writeln!(text, "      next_state : \"{}\";", ff.next_state)?;
+        writeln!(text, "    }}")?;
+    }
     let supplies = [
         ("VGND", "primary_ground", "related_bias_pin : \"VNB\""),
         ("VNB", "pwell", "physical_connection : \"device_layer\""),
@@ -192,12 +208,25 @@ fn render_cell(cell: &Cell, grids: &mut Grids, text: &mut String) -> Result<()> 
         let fall = check_number(&format!("{place} fall_capacitance"), pin.fall_capacitance)? * PICOFARADS;
         writeln!(text, "    pin (\"{}\") {{", pin.name)?;
         writeln!(text, "      direction : \"input\";")?;
+        if let Some(sequential) = &cell.sequential {
+            if sequential.clocks.contains(&pin.name) {
+                writeln!(text, "      clock : \"true\";")?;
+            }
+            if let Some(kind) = sequential.nextstate_type.get(&pin.name) {
+                writeln!(text, "      nextstate_type : \"{kind}\";")?;
+            }
+        }
         writeln!(text, "      capacitance : {};", decimal((rise + fall) / 2.0))?;
         writeln!(text, "      rise_capacitance : {};", decimal(rise))?;
         writeln!(text, "      fall_capacitance : {};", decimal(fall))?;
         writeln!(text, "      max_transition : {MAX_TRANSITION};")?;
         writeln!(text, "      related_power_pin : \"VPWR\";")?;
         writeln!(text, "      related_ground_pin : \"VGND\";")?;
+        if let Some(sequential) = &cell.sequential {
+            for constraint in sequential.constraints.iter().filter(|constraint| constraint.pin == pin.name) {
+                render_constraint(cell, constraint, grids, text)?;
+            }
+        }
         writeln!(text, "    }}")?;
     }
 
@@ -205,6 +234,103 @@ fn render_cell(cell: &Cell, grids: &mut Grids, text: &mut String) -> Result<()> 
         render_output(cell, pin, grids, text)?;
     }
     writeln!(text, "  }}")?;
+    Ok(())
+}
+
+fn check_sequential(cell: &Cell, sequential: &Sequential, pin_names: &BTreeSet<&str>) -> Result<()> {
+    let place = format!("cell {}", cell.name);
+    let is_input = |name: &str| cell.inputs.iter().any(|input| input.name == name);
+
+    // ff group
+    let ff = &sequential.ff;
+    for name in [&ff.state, &ff.inverted] {
+        check_identifier(&format!("ff state of {place}"), name)?;
+        ensure!(!pin_names.contains(name.as_str()), "{place}: the ff state {name} is also a pin");
+    }
+    ensure!(ff.state != ff.inverted, "{place}: both states of the ff are named {}", ff.state);
+    ensure!(
+        !ff.next_state.trim().is_empty() && !ff.next_state.contains(['"', '\\', '\n']),
+        "{place} has an unusable next_state \"{}\"",
+        ff.next_state
+    );
+    ensure!(
+        sequential.clocks.contains(&ff.clocked_on),
+        "{place}: the ff is clocked_on {}, which is not one of its clock inputs",
+        ff.clocked_on
+    );
+
+    // pin roles
+    let mut clocks = BTreeSet::new();
+    for clock in &sequential.clocks {
+        ensure!(is_input(clock), "{place}: clock {clock} is not an input of the cell");
+        ensure!(clocks.insert(clock.as_str()), "{place}: clock {clock} is listed twice");
+    }
+    for (pin, kind) in &sequential.nextstate_type {
+        ensure!(is_input(pin), "{place}: {pin} has a nextstate_type but is not an input of the cell");
+        ensure!(
+            NEXTSTATE_TYPES.contains(&kind.as_str()),
+            "{place} pin {pin}: nextstate_type \"{kind}\" is none of {}",
+            NEXTSTATE_TYPES.join(", ")
+        );
+    }
+    let mut groups = BTreeSet::new();
+    for constraint in &sequential.constraints {
+        ensure!(
+            is_input(&constraint.pin),
+            "{place}: a {} group is placed on {}, which is not an input of the cell",
+            constraint.timing_type.liberty(),
+            constraint.pin
+        );
+        ensure!(
+            groups.insert((&constraint.pin, &constraint.related_pin, constraint.timing_type)),
+            "{place} pin {}: two {} groups from {}",
+            constraint.pin,
+            constraint.timing_type.liberty(),
+            constraint.related_pin
+        );
+    }
+    Ok(())
+}
+
+fn render_constraint(cell: &Cell, constraint: &Constraint, grids: &mut Grids, text: &mut String) -> Result<()> {
+    let place = format!(
+        "cell {} pin {} {} from {}",
+        cell.name,
+        constraint.pin,
+        constraint.timing_type.liberty(),
+        constraint.related_pin
+    );
+    let template = Template::of_constraint(constraint.timing_type)
+        .with_context(|| format!("{place}: only setup_rising, hold_rising and min_pulse_width groups are constraints"))?;
+    ensure!(
+        cell.inputs.iter().any(|input| input.name == constraint.related_pin),
+        "{place}: {} is not an input of the cell",
+        constraint.related_pin
+    );
+    // the kit relates a clock's pulse width to the clock pin itself
+    ensure!(
+        template != Template::Pulse || constraint.related_pin == constraint.pin,
+        "{place}: a min_pulse_width group must be related to its own pin"
+    );
+
+    writeln!(text, "      timing () {{")?;
+    writeln!(text, "        related_pin : \"{}\";", constraint.related_pin)?;
+    writeln!(text, "        timing_type : \"{}\";", constraint.timing_type.liberty())?;
+    writeln!(text, "        violation_delay_degrade_pct : 10;")?;
+    for (kind, table) in [("rise_constraint", &constraint.rise_constraint), ("fall_constraint", &constraint.fall_constraint)] {
+        let place = format!("{place} {kind}");
+        match template {
+            Template::Pulse => ensure!(table.is_one_axis(), "{place}: a min_pulse_width table has index_1 alone"),
+            _ => ensure!(
+                !table.slews.is_empty() && !table.loads.is_empty(),
+                "{place}: a {} table needs index_1 and index_2",
+                constraint.timing_type.liberty()
+            ),
+        }
+        let table = RenderedTable::new(&place, table, template, true)?;
+        render_table(kind, &table, grids, text)?;
+    }
+    writeln!(text, "      }}")?;
     Ok(())
 }
 
@@ -276,6 +402,13 @@ fn render_timing(cell: &Cell, place: &str, timing: &Timing, grids: &mut Grids, t
         "{place}: {} is not an input of the cell",
         timing.related_pin
     );
+    check_sense(&place, timing.timing_type, timing.timing_sense)?;
+    if timing.timing_type == TimingType::RisingEdge {
+        ensure!(
+            cell.sequential.as_ref().is_some_and(|sequential| sequential.clocks.contains(&timing.related_pin)),
+            "{place}: a rising_edge arc must start at a clock input of the cell's ff"
+        );
+    }
 
     writeln!(text, "      timing () {{")?;
     writeln!(text, "        related_pin : \"{}\";", timing.related_pin)?;
@@ -301,28 +434,86 @@ fn render_timing(cell: &Cell, place: &str, timing: &Timing, grids: &mut Grids, t
             continue;
         }
         // a delay may be negative where a slow input crosses 50% after a light output
-        let table = RenderedTable::new(&format!("{place} {kind}"), table, kind.starts_with("cell_"))?;
-        let template = grids.name_of(&table.grid);
-        writeln!(text, "        {kind} (\"{template}\") {{")?;
-        writeln!(text, "          index_1 (\"{}\");", table.grid.slews.join(", "))?;
-        writeln!(text, "          index_2 (\"{}\");", table.grid.loads.join(", "))?;
-        let rows: Vec<String> = table.rows.iter().map(|row| format!("\"{}\"", row.join(", "))).collect();
-        writeln!(text, "          values ({});", rows.join(", \\\n            "))?;
-        writeln!(text, "        }}")?;
+        let table = RenderedTable::new(&format!("{place} {kind}"), table, Template::Delay, kind.starts_with("cell_"))?;
+        render_table(kind, &table, grids, text)?;
     }
     writeln!(text, "      }}")?;
     Ok(())
 }
 
+/// the sense an output arc of each timing type may have
+pub(super) fn check_sense(place: &str, timing_type: TimingType, sense: TimingSense) -> Result<()> {
+    match timing_type {
+        TimingType::Combinational | TimingType::ThreeStateEnable | TimingType::ThreeStateDisable => ensure!(
+            sense != TimingSense::NonUnate,
+            "{place}: a {} arc cannot be non_unate",
+            timing_type.liberty()
+        ),
+        TimingType::RisingEdge => ensure!(sense == TimingSense::NonUnate, "{place}: a rising_edge arc must be non_unate"),
+        TimingType::SetupRising | TimingType::HoldRising | TimingType::MinPulseWidth => bail!(
+            "{place}: {} is a constraint, which belongs in the group of its constrained input",
+            timing_type.liberty()
+        ),
+    }
+    Ok(())
+}
+
+fn render_table(kind: &str, table: &RenderedTable, grids: &mut Grids, text: &mut String) -> Result<()> {
+    let template = grids.name_of(&table.grid);
+    writeln!(text, "        {kind} (\"{template}\") {{")?;
+    writeln!(text, "          index_1 (\"{}\");", table.grid.slews.join(", "))?;
+    if !table.grid.loads.is_empty() {
+        writeln!(text, "          index_2 (\"{}\");", table.grid.loads.join(", "))?;
+    }
+    let rows: Vec<String> = table.rows.iter().map(|row| format!("\"{}\"", row.join(", "))).collect();
+    writeln!(text, "          values ({});", rows.join(", \\\n            "))?;
+    writeln!(text, "        }}")?;
+    Ok(())
+}
+
+/// what a table's axes are, which names its lu_table_template
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub(super) enum Template {
+    /// input slew by output load
+    Delay,
+    /// clock slew by data slew, of a setup or hold group
+    Constraint,
+    /// clock slew alone, of a min_pulse_width group
+    Pulse,
+}
+
+impl Template {
+    pub(super) fn of_constraint(timing_type: TimingType) -> Option<Template> {
+        match timing_type {
+            TimingType::SetupRising | TimingType::HoldRising => Some(Template::Constraint),
+            TimingType::MinPulseWidth => Some(Template::Pulse),
+            _ => None,
+        }
+    }
+
+    fn variables(self) -> &'static [&'static str] {
+        match self {
+            Template::Delay => &["input_net_transition", "total_output_net_capacitance"],
+            Template::Constraint => &["related_pin_transition", "constrained_pin_transition"],
+            Template::Pulse => &["related_pin_transition"],
+        }
+    }
+}
+
 #[derive(Debug, Clone, PartialEq)]
 struct Grid {
+    template: Template,
     slews: Vec<String>,
     loads: Vec<String>,
 }
 
 impl Grid {
     fn name(&self, number: usize) -> String {
-        format!("del_{}x{}_{}", self.slews.len(), self.loads.len(), number + 1)
+        match self.template {
+            Template::Delay => format!("del_{}x{}_{number}", self.slews.len(), self.loads.len()),
+            Template::Constraint => format!("vio_{}x{}_{number}", self.slews.len(), self.loads.len()),
+            Template::Pulse => format!("pulse_{}_{number}", self.slews.len()),
+        }
     }
 }
 
@@ -333,14 +524,21 @@ struct Grids {
 
 impl Grids {
     fn name_of(&mut self, grid: &Grid) -> String {
-        let number = match self.list.iter().position(|known| known == grid) {
-            Some(number) => number,
-            None => {
-                self.list.push(grid.clone());
-                self.list.len() - 1
-            }
-        };
-        self.list[number].name(number)
+        if !self.list.contains(grid) {
+            self.list.push(grid.clone());
+        }
+        self.name(grid)
+    }
+
+    /// numbered from 1 among the templates of its kind
+    fn name(&self, grid: &Grid) -> String {
+        let number = self
+            .list
+            .iter()
+            .filter(|known| known.template == grid.template)
+            .position(|known| known == grid)
+            .expect("a named grid is listed");
+        grid.name(number + 1)
     }
 }
 
@@ -350,9 +548,13 @@ struct RenderedTable {
 }
 
 impl RenderedTable {
-    fn new(place: &str, table: &Table, signed: bool) -> Result<Self> {
+    fn new(place: &str, table: &Table, template: Template, signed: bool) -> Result<Self> {
         let slews = render_index(&format!("{place} index_1"), &table.slews, NANOSECONDS)?;
-        let loads = render_index(&format!("{place} index_2"), &table.loads, PICOFARADS)?;
+        let loads = match template {
+            Template::Delay => render_index(&format!("{place} index_2"), &table.loads, PICOFARADS)?,
+            Template::Constraint => render_index(&format!("{place} index_2"), &table.loads, NANOSECONDS)?,
+            Template::Pulse => Vec::new(),
+        };
         ensure!(
             table.values.len() == slews.len(),
             "{place}: {} rows of values for {} slews",
@@ -361,12 +563,16 @@ impl RenderedTable {
         );
         let mut rows = Vec::new();
         for (row_number, row) in table.values.iter().enumerate() {
-            ensure!(
-                row.len() == loads.len(),
-                "{place}: row {row_number} has {} values for {} loads",
-                row.len(),
-                loads.len()
-            );
+            if template == Template::Pulse {
+                ensure!(row.len() == 1, "{place}: row {row_number} has {} values, and a one-axis table holds one per slew", row.len());
+            } else {
+                ensure!(
+                    row.len() == loads.len(),
+                    "{place}: row {row_number} has {} values for {} loads",
+                    row.len(),
+                    loads.len()
+                );
+            }
             let mut cells = Vec::new();
             for (column, value) in row.iter().enumerate() {
                 let place = format!("{place} value [{row_number}][{column}]");
@@ -375,8 +581,12 @@ impl RenderedTable {
             }
             rows.push(cells);
         }
+        // a one-axis table is written as one string
+        if template == Template::Pulse {
+            rows = vec![rows.concat()];
+        }
         Ok(RenderedTable {
-            grid: Grid { slews, loads },
+            grid: Grid { template, slews, loads },
             rows,
         })
     }
@@ -464,7 +674,8 @@ mod tests {
     use std::collections::BTreeMap;
 
     use super::*;
-    use crate::liberty::model::{InputPin, TimingSense, TimingType};
+    use crate::liberty::model::{Constraint, InputPin, TimingSense, TimingType};
+    use crate::liberty::sample;
 
     fn table(offset: f64) -> Table {
         Table {
@@ -694,5 +905,173 @@ mod tests {
         assert!(render(&library).is_ok());
         library.cells[0].inputs[0].fall_capacitance = -1e-21;
         assert!(error(&library).contains("pin A fall_capacitance is negative"));
+    }
+
+    fn parts(cell: &mut Cell) -> &mut Sequential {
+        cell.sequential.as_mut().unwrap()
+    }
+
+    fn setup_on_d(cell: &mut Cell) -> &mut Constraint {
+        &mut parts(cell).constraints[1]
+    }
+
+    fn pulse_width(cell: &mut Cell) -> &mut Constraint {
+        &mut parts(cell).constraints[0]
+    }
+
+    #[test]
+    fn flop_text() {
+        let text = render(&sample::flop()).unwrap();
+        let ff = "    area : 24.5;\n    ff (\"IQ\",\"IQ_N\") {\n      clocked_on : \"CLK\";\n      next_state : \"(D&!SCE) | (SCD&SCE)\";\n    }\n    pg_pin (\"VGND\") {\n";
+        assert!(text.contains(ff), "{text}");
+        assert!(text.contains("    pin (\"CLK\") {\n      direction : \"input\";\n      clock : \"true\";\n      capacitance"));
+        assert_eq!(text.matches("clock : ").count(), 1);
+        for (pin, kind) in [("D", "data"), ("SCD", "scan_in"), ("SCE", "scan_enable")] {
+            assert!(text.contains(&format!("    pin (\"{pin}\") {{\n      direction : \"input\";\n      nextstate_type : \"{kind}\";\n      capacitance")));
+        }
+
+        // templates, delay first
+        let vio = "  lu_table_template (\"vio_3x3_1\") {\n    variable_1 : \"related_pin_transition\";\n    variable_2 : \"constrained_pin_transition\";\n    index_1 (\"0.01, 0.42, 1.5\");\n    index_2 (\"0.012, 0.33, 1.4\");\n  }\n";
+        let pulse = "  lu_table_template (\"pulse_3_1\") {\n    variable_1 : \"related_pin_transition\";\n    index_1 (\"0.01, 0.6, 1.5\");\n  }\n  cell (";
+        assert!(text.contains(vio) && text.contains(pulse), "{text}");
+        assert!(text.find("del_3x3_1").unwrap() < text.find("vio_3x3_1").unwrap());
+        assert_eq!(text.matches("lu_table_template").count(), 3);
+
+        // constraints after the pin's own attributes, setup before hold
+        assert!(text.contains("timing_sense : \"non_unate\";\n        timing_type : \"rising_edge\";"));
+        let group = |kind: &str| format!("related_pin : \"CLK\";\n        timing_type : \"{kind}\";\n        violation_delay_degrade_pct : 10;\n");
+        assert_eq!(text.matches(&group("setup_rising")).count(), 3);
+        assert_eq!(text.matches(&group("hold_rising")).count(), 3);
+        assert!(text.contains(&format!("related_ground_pin : \"VGND\";\n      timing () {{\n        {}", group("min_pulse_width"))));
+        let pin = &text[text.find("pin (\"D\")").unwrap()..text.find("pin (\"Q\")").unwrap()];
+        assert!(pin.find("related_ground_pin").unwrap() < pin.find("setup_rising").unwrap());
+        assert!(pin.find("setup_rising").unwrap() < pin.find("hold_rising").unwrap());
+        assert!(text.contains("        rise_constraint (\"pulse_3_1\") {\n          index_1 (\"0.01, 0.6, 1.5\");\n          values (\"3.004001, 3.014011, 3.024021\");\n        }\n"));
+        assert!(text.contains("        fall_constraint (\"vio_3x3_1\") {\n          index_1 (\"0.01, 0.42, 1.5\");\n          index_2 (\"0.012, 0.33, 1.4\");\n          values (\"-1.302301, -1.303302, -1.304303\", \\\n"));
+    }
+
+    #[test]
+    fn combinational_cell_has_no_flop_parts() {
+        let text = render(&inverter()).unwrap();
+        for word in ["ff (", "clock", "nextstate_type", "constraint", "vio_", "pulse_", "violation"] {
+            assert!(!text.contains(word), "{word}");
+        }
+    }
+
+    #[test]
+    fn constraint_grids_get_their_own_templates() {
+        let mut library = sample::flop();
+        parts(&mut library.cells[0]).constraints[2].rise_constraint.loads[2] = 1.5e-9;
+        pulse_width(&mut library.cells[0]).fall_constraint.slews[1] = 7e-10;
+        let text = render(&library).unwrap();
+        assert!(text.contains("lu_table_template (\"vio_3x3_2\") {"));
+        assert!(text.contains("lu_table_template (\"pulse_3_2\") {"));
+        assert!(text.contains("cell_rise (\"del_3x3_1\")"));
+        assert!(!text.contains("del_3x3_2"));
+        assert!(text.contains("timing_type : \"hold_rising\";\n        violation_delay_degrade_pct : 10;\n        rise_constraint (\"vio_3x3_2\")"));
+        assert!(text.contains("fall_constraint (\"pulse_3_2\")"));
+    }
+
+    #[test]
+    fn constraint_limits() {
+        let mut library = sample::flop();
+        let cell = &mut library.cells[0];
+        setup_on_d(cell).rise_constraint.values[0][0] = -2e-9;
+        setup_on_d(cell).rise_constraint.loads[0] = 0.0;
+        pulse_width(cell).fall_constraint.values[2][0] = 0.0;
+        let text = render(&library).unwrap();
+        assert!(text.contains("values (\"-2, 1.003002, 1.004003\""), "{text}");
+        assert!(text.contains("index_2 (\"0, 0.33, 1.4\");"));
+
+        let fails = |change: &dyn Fn(&mut Cell), says: &str| {
+            let mut library = sample::flop();
+            change(&mut library.cells[0]);
+            let message = error(&library);
+            assert!(message.contains(says), "{says}: {message}");
+        };
+        fails(&|cell| setup_on_d(cell).rise_constraint.loads[0] = -1e-18, "setup_rising from CLK rise_constraint index_2 point 0 is negative");
+        fails(&|cell| setup_on_d(cell).fall_constraint.values[1][2] = f64::INFINITY, "D setup_rising from CLK fall_constraint value [1][2] is inf");
+        fails(&|cell| pulse_width(cell).rise_constraint.values[0][0] = f64::NAN, "value [0][0] is NaN");
+        fails(&|cell| setup_on_d(cell).rise_constraint.values[1].truncate(2), "row 1 has 2 values for 3 loads");
+        fails(&|cell| pulse_width(cell).rise_constraint.values[2].push(1e-9), "row 2 has 2 values, and a one-axis table holds one per slew");
+        fails(&|cell| pulse_width(cell).rise_constraint.values.truncate(2), "2 rows of values for 3 slews");
+        fails(&|cell| pulse_width(cell).fall_constraint.slews.swap(0, 1), "index_1 is not strictly increasing");
+    }
+
+    #[test]
+    fn flop_parts_that_cannot_be_written() {
+        let fails = |change: &dyn Fn(&mut Cell), says: &str| {
+            let mut library = sample::flop();
+            change(&mut library.cells[0]);
+            let message = error(&library);
+            assert!(message.contains(says), "{says}: {message}");
+        };
+
+        // ff group
+        fails(&|cell| parts(cell).ff.inverted = "IQ N".into(), "ff state of cell sky130_fd_sc_hd__sdfxtp_1 name \"IQ N\"");
+        fails(&|cell| parts(cell).ff.state = "Q".into(), "the ff state Q is also a pin");
+        fails(&|cell| parts(cell).ff.inverted = "IQ".into(), "both states of the ff are named IQ");
+        fails(&|cell| parts(cell).ff.next_state = "(D&!SCE) | \"SCD\"".into(), "unusable next_state");
+        fails(&|cell| parts(cell).ff.next_state = "(D&!SCE) |\n(SCD&SCE)".into(), "unusable next_state");
+        fails(&|cell| parts(cell).ff.next_state = " ".into(), "unusable next_state");
+        fails(&|cell| parts(cell).ff.clocked_on = "D".into(), "clocked_on D, which is not one of its clock inputs");
+
+        // pin roles
+        fails(&|cell| parts(cell).clocks.push("RESET_B".into()), "clock RESET_B is not an input of the cell");
+        fails(&|cell| parts(cell).clocks.push("CLK".into()), "clock CLK is listed twice");
+        fails(&|cell| parts(cell).clocks.clear(), "not one of its clock inputs");
+        fails(&|cell| {
+            parts(cell).nextstate_type.insert("D".into(), "clock".into());
+        }, "nextstate_type \"clock\" is none of data, scan_in, scan_enable");
+        fails(&|cell| {
+            parts(cell).nextstate_type.insert("Q".into(), "data".into());
+        }, "Q has a nextstate_type but is not an input");
+
+        // constraint groups
+        fails(&|cell| setup_on_d(cell).pin = "Q".into(), "a setup_rising group is placed on Q, which is not an input");
+        fails(&|cell| setup_on_d(cell).related_pin = "CLK_N".into(), "D setup_rising from CLK_N: CLK_N is not an input of the cell");
+        fails(&|cell| pulse_width(cell).related_pin = "D".into(), "a min_pulse_width group must be related to its own pin");
+        fails(&|cell| {
+            let twin = setup_on_d(cell).clone();
+            parts(cell).constraints.push(twin);
+        }, "pin D: two setup_rising groups from CLK");
+        for kind in [TimingType::Combinational, TimingType::ThreeStateEnable, TimingType::RisingEdge] {
+            fails(&|cell| setup_on_d(cell).timing_type = kind, "only setup_rising, hold_rising and min_pulse_width groups are constraints");
+        }
+        fails(&|cell| setup_on_d(cell).rise_constraint = Table::one_axis(sample::CLOCK_SLEWS.to_vec(), vec![1e-10, 2e-10, 3e-10]), "a setup_rising table needs index_1 and index_2");
+        fails(&|cell| parts(cell).constraints[2].fall_constraint = Table::scalar(-1e-10), "D hold_rising from CLK fall_constraint: a hold_rising table needs index_1 and index_2");
+        fails(&|cell| pulse_width(cell).fall_constraint = setup_on_d(cell).rise_constraint.clone(), "a min_pulse_width table has index_1 alone");
+        fails(&|cell| pulse_width(cell).rise_constraint = Table::scalar(1e-9), "a min_pulse_width table has index_1 alone");
+    }
+
+    #[test]
+    fn senses_by_timing_type() {
+        // combinational and three-state arcs have a sense
+        for kind in [TimingType::Combinational, TimingType::ThreeStateEnable, TimingType::ThreeStateDisable] {
+            let mut library = inverter();
+            let arc = &mut library.cells[0].outputs[0].timing[0];
+            arc.timing_type = kind;
+            arc.timing_sense = TimingSense::NonUnate;
+            assert!(error(&library).contains(&format!("a {} arc cannot be non_unate", kind.liberty())), "{}", error(&library));
+        }
+
+        let fails = |change: &dyn Fn(&mut Timing), says: &str| {
+            let mut library = sample::flop();
+            change(&mut library.cells[0].outputs[0].timing[0]);
+            let message = error(&library);
+            assert!(message.contains(says), "{says}: {message}");
+        };
+        fails(&|arc| arc.timing_sense = TimingSense::PositiveUnate, "a rising_edge arc must be non_unate");
+        fails(&|arc| arc.timing_sense = TimingSense::NegativeUnate, "a rising_edge arc must be non_unate");
+        fails(&|arc| arc.related_pin = "D".into(), "arc from D: a rising_edge arc must start at a clock input");
+        fails(&|arc| arc.timing_type = TimingType::SetupRising, "setup_rising is a constraint, which belongs in the group of its constrained input");
+        fails(&|arc| arc.timing_type = TimingType::MinPulseWidth, "min_pulse_width is a constraint");
+
+        // a clock edge needs a flop
+        let mut library = inverter();
+        let arc = &mut library.cells[0].outputs[0].timing[0];
+        arc.timing_type = TimingType::RisingEdge;
+        arc.timing_sense = TimingSense::NonUnate;
+        assert!(error(&library).contains("must start at a clock input"));
     }
 }

@@ -1,0 +1,95 @@
+use std::collections::BTreeMap;
+
+use super::model::{Cell, Constraint, Corner, Flop, InputPin, Library, OutputPin, Sequential, Table, Timing, TimingSense, TimingType};
+
+pub const CLOCK_SLEWS: [f64; 3] = [1e-11, 4.2e-10, 1.5e-9];
+pub const DATA_SLEWS: [f64; 3] = [1.2e-11, 3.3e-10, 1.4e-9];
+pub const PULSE_SLEWS: [f64; 3] = [1e-11, 6e-10, 1.5e-9];
+const LOADS: [f64; 3] = [5e-16, 1.1e-14, 1.6e-13];
+
+// every value differs, so a table read into the wrong place shows
+fn value(serial: usize, row: usize, column: usize) -> f64 {
+    (serial * 100 + row * 10 + column + 1) as f64 * 1.001e-12
+}
+
+fn grid(slews: &[f64], columns: &[f64], serial: usize, sign: f64) -> Table {
+    Table {
+        slews: slews.to_vec(),
+        loads: columns.to_vec(),
+        values: (0..slews.len()).map(|row| (0..columns.len()).map(|column| sign * value(serial, row, column)).collect()).collect(),
+    }
+}
+
+fn pulse(serial: usize) -> Table {
+    Table::one_axis(PULSE_SLEWS.to_vec(), (0..PULSE_SLEWS.len()).map(|row| value(serial, row, 0)).collect())
+}
+
+/// sdfxtp_1 with made-up numbers; hold values are negative
+pub fn flop() -> Library {
+    let input = |name: &str, rise: f64, fall: f64| InputPin { name: name.into(), rise_capacitance: rise, fall_capacitance: fall };
+    let mut constraints = Vec::new();
+    for (number, pin) in ["D", "SCD", "SCE"].into_iter().enumerate() {
+        for (offset, timing_type, sign) in [(0, TimingType::SetupRising, 1.0), (2, TimingType::HoldRising, -1.0)] {
+            let serial = 10 + number * 4 + offset;
+            constraints.push(Constraint {
+                pin: pin.into(),
+                related_pin: "CLK".into(),
+                timing_type,
+                rise_constraint: grid(&CLOCK_SLEWS, &DATA_SLEWS, serial, sign),
+                fall_constraint: grid(&CLOCK_SLEWS, &DATA_SLEWS, serial + 1, sign),
+            });
+        }
+    }
+    constraints.insert(
+        0,
+        Constraint {
+            pin: "CLK".into(),
+            related_pin: "CLK".into(),
+            timing_type: TimingType::MinPulseWidth,
+            rise_constraint: pulse(30),
+            fall_constraint: pulse(31),
+        },
+    );
+    let arc = Timing {
+        related_pin: "CLK".into(),
+        timing_sense: TimingSense::NonUnate,
+        timing_type: TimingType::RisingEdge,
+        cell_rise: grid(&CLOCK_SLEWS, &LOADS, 1, 1.0),
+        cell_fall: grid(&CLOCK_SLEWS, &LOADS, 2, 1.0),
+        rise_transition: grid(&CLOCK_SLEWS, &LOADS, 3, 1.0),
+        fall_transition: grid(&CLOCK_SLEWS, &LOADS, 4, 1.0),
+    };
+    Library {
+        corner: Corner {
+            name: "tt".into(),
+            process: "tt".into(),
+            vdd: 1.8,
+            temperature: 25.0,
+            densities: BTreeMap::from([("nfet_01v8".into(), (0.0, 0.0, 0.0))]),
+        },
+        cells: vec![Cell {
+            name: "sky130_fd_sc_hd__sdfxtp_1".into(),
+            area: 24.5,
+            inputs: vec![
+                input("CLK", 1.81e-15, 1.72e-15),
+                input("D", 1.73e-15, 1.64e-15),
+                input("SCD", 1.87e-15, 1.76e-15),
+                input("SCE", 3.52e-15, 3.21e-15),
+            ],
+            outputs: vec![OutputPin {
+                name: "Q".into(),
+                function: "IQ".into(),
+                three_state: None,
+                capacitance: None,
+                max_capacitance: 1.7e-13,
+                timing: vec![arc],
+            }],
+            sequential: Some(Sequential {
+                ff: Flop { state: "IQ".into(), inverted: "IQ_N".into(), clocked_on: "CLK".into(), next_state: "(D&!SCE) | (SCD&SCE)".into() },
+                clocks: vec!["CLK".into()],
+                nextstate_type: BTreeMap::from([("D".into(), "data".into()), ("SCD".into(), "scan_in".into()), ("SCE".into(), "scan_enable".into())]),
+                constraints,
+            }),
+        }],
+    }
+}
