@@ -233,6 +233,29 @@ mod tests {
         assert!(read("drive_kohm = 8\npull_kohm = 10\n").unwrap_err().contains("no three_state output"));
         assert!(read("drive_kohm = 8\nthree_state = { Y = \"EN &\" }\npull_kohm = 10\n").unwrap_err().contains("three_state"));
         assert!(read("drive_kohm = 8\nthree_state = { Q = \"EN\" }\npull_kohm = 10\n").unwrap_err().contains("Q, which is no output"));
+
+        // a flop
+        let ff = "ff = { state = \"IQ\", inverted = \"IQ_N\", clocked_on = \"CLK\", next_state = \"(D&!SCE) | (SCD&SCE)\", constraint_slews_ns = [0.01, 0.5, 1.5], constraint_step_ps = 5 }";
+        let flop = |group: &str, rest: &str| {
+            std::fs::write(&path, format!("{method}\n[cell.x]\noutputs = {{ Q = \"IQ\" }}\ndrive_kohm = 4\n{group}\n{rest}")).unwrap();
+            CellsFile::read(&path).map_err(|error| format!("{error:#}"))
+        };
+        let types = "nextstate_type = { D = \"data\", SCD = \"scan_in\", SCE = \"scan_enable\" }\n";
+        let read = flop(ff, types).unwrap();
+        assert_eq!(read.cell["x"].ff.as_ref().unwrap().clock().unwrap(), "CLK");
+        assert!(flop(&ff.replace("\"CLK\"", "\"CLK & EN\""), types).unwrap_err().contains("must name one pin"));
+        assert!(flop(&ff.replace("(D&!SCE) | (SCD&SCE)", "(D&!SCE) | (SCD&"), types).unwrap_err().contains("next_state"));
+        assert!(flop(&ff.replace("(D&!SCE) | (SCD&SCE)", "D & CLK"), types).unwrap_err().contains("names the clock or the state"));
+        assert!(flop(&ff.replace("\"IQ_N\"", "\"IQ\""), types).unwrap_err().contains("names IQ twice"));
+        assert!(flop(&ff.replace("\"IQ_N\"", "\"IQ N\""), types).unwrap_err().contains("is no name"));
+        assert!(flop(&ff.replace("[0.01, 0.5, 1.5]", "[0.5, 0.01]"), types).unwrap_err().contains("rising slews"));
+        assert!(flop(&ff.replace("constraint_step_ps = 5", "constraint_step_ps = 0"), types).unwrap_err().contains("constraint_step_ps"));
+        assert!(flop(&ff.replace(", constraint_step_ps = 5", ""), types).is_err());
+        assert!(flop(ff, &types.replace("scan_in", "scan")).unwrap_err().contains("none of data, scan_in, scan_enable"));
+        assert!(flop(ff, &types.replace("SCD =", "RESET =")).unwrap_err().contains("RESET, which next_state does not use"));
+        assert!(flop("", types).unwrap_err().contains("nextstate_type but no ff group"));
+        std::fs::write(&path, format!("{method}\n[cell.x]\noutputs = {{ Q = \"!IQ\" }}\ndrive_kohm = 4\n{ff}\n")).unwrap();
+        assert!(format!("{:#}", CellsFile::read(&path).unwrap_err()).contains("a flip-flop's outputs are IQ or IQ_N"));
         std::fs::remove_dir_all(&folder).unwrap();
     }
 

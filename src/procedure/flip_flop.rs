@@ -59,10 +59,12 @@ pub struct Scene {
     pub moving: Option<Moving>,
     pub pulse: Pulse,
     pub clock_slew: f64,
+    /// the fast clock fall after the edge before, once the output has settled at its load
+    pub fall: f64,
 }
 
 /// clock waveform: the edge before, then the judged rise with its 50% at `judged`
-pub fn clock_points(vdd: f64, slew: f64, judged: f64, pulse: Pulse, stop: f64) -> Vec<(f64, f64)> {
+pub fn clock_points(vdd: f64, slew: f64, fall_at: f64, judged: f64, pulse: Pulse, stop: f64) -> Vec<(f64, f64)> {
     let length = ramp(slew);
     let mut points = vec![(0.0, 0.0), (PREP, 0.0), (PREP + FAST, vdd)];
     match pulse {
@@ -80,7 +82,7 @@ pub fn clock_points(vdd: f64, slew: f64, judged: f64, pulse: Pulse, stop: f64) -
             points.push((stop, vdd));
         }
         Pulse::None | Pulse::High(_) => {
-            points.extend([(FALL, vdd), (FALL + FAST, 0.0), (judged - length / 2.0, 0.0)]);
+            points.extend([(fall_at, vdd), (fall_at + FAST, 0.0), (judged - length / 2.0, 0.0)]);
             match pulse {
                 Pulse::High(width) => {
                     let fall = judged + width - length / 2.0;
@@ -102,12 +104,15 @@ impl Scene {
     /// the judged edge's 50%, after every edge before it has room
     pub fn judged(&self) -> f64 {
         let clock = ramp(self.clock_slew);
-        let mut judged = FALL + FAST + LOW + clock / 2.0;
+        let mut judged = self.fall + FAST + LOW + clock / 2.0;
         if let Pulse::Low(width) = self.pulse {
-            judged = judged.max(FALL + width + clock / 2.0 + clock / 2.0);
+            judged = judged.max(self.fall + width + clock);
         }
         if let Some(moving) = &self.moving {
-            judged = judged.max(EARLY + FAST + GAP - moving.offset + ramp(moving.slew) / 2.0);
+            // a setup edge leaves room for the hold of the edge before; a hold edge starts after
+            // the master latch has had its low phase with the level it must keep
+            let start = if self.before.get(&moving.pin) == self.after.get(&moving.pin) { EARLY + FAST + GAP } else { self.fall + FAST + LOW };
+            judged = judged.max(start - moving.offset + ramp(moving.slew) / 2.0);
         }
         judged
     }
@@ -119,7 +124,7 @@ impl Scene {
         let mut sources = Vec::new();
         for pin in &ports.inputs {
             if pin == clock {
-                sources.push(Source { pin: pin.clone(), points: spice::pwl(&clock_points(vdd, self.clock_slew, judged, self.pulse, stop)) });
+                sources.push(Source { pin: pin.clone(), points: spice::pwl(&clock_points(vdd, self.clock_slew, self.fall, judged, self.pulse, stop)) });
                 continue;
             }
             let before = *self.before.get(pin).with_context(|| format!("{} pin {pin} has no level before the judged edge", setup.name))?;
@@ -155,6 +160,22 @@ pub fn passes(settled: f64, delay: Option<f64>, end_volts: f64, level: f64, vdd:
         Some(delay) => delay <= (1.0 + DEGRADE) * settled && (end_volts - level).abs() <= 0.1 * vdd,
         None => false,
     }
+}
+
+/// the output before the judged edge lies within 10% of the level it leaves
+pub fn prepared(before: f64, level: f64, vdd: f64) -> Result<()> {
+    if (before - (vdd - level)).abs() > 0.1 * vdd {
+        bail!("the output lies at {before:.3} V before the judged clock edge, not at {:.1} V, so the clock edge before it did not store that level", vdd - level);
+    }
+    Ok(())
+}
+
+/// a settled run ends within 10% of the stored level
+pub fn stores(end: f64, level: f64, vdd: f64) -> Result<()> {
+    if (end - level).abs() > 0.1 * vdd {
+        bail!("the output ends at {end:.3} V, not at the stored {level:.1} V, with the data settled long before the clock edge, so the flop never stores");
+    }
+    Ok(())
 }
 
 /// A bisection on an offset where larger offsets pass. The ends are run first; an end on the
@@ -313,6 +334,11 @@ fn estimate(setup: &Setup, load: f64) -> f64 {
     setup.entry.inner_delay_ps * 1e-12 + 2.2 * setup.entry.drive_kohm * 1e3 * (load + super::SELF_LOAD)
 }
 
+/// the clock falls after the output has settled from the edge before
+fn fall_time(setup: &Setup, load: f64) -> f64 {
+    FALL.max(PREP + FAST + 2.0 * estimate(setup, load))
+}
+
 /// Measures of a judged edge: the output's crossing (named d), its slew, its level just before
 /// the judged ramp and at the end.
 fn judged_measures(setup: &Setup, tag: &str, output: &str, rises: bool, judged: f64, length: f64, stop: f64) -> Vec<String> {
@@ -369,7 +395,7 @@ pub(super) fn pair(setup: &Setup, ports: &Ports, tag: &str, arc: &ArcStates, poi
             Some(reach) => planned.min(length + QUIET + REACHES * reach[run - 1].max(0.0)),
             None => planned,
         };
-        let scene = Scene { stored, before: before.clone(), after: after.clone(), moving: None, pulse: Pulse::None, clock_slew: point.slew };
+        let scene = Scene { stored, before: before.clone(), after: after.clone(), moving: None, pulse: Pulse::None, clock_slew: point.slew, fall: fall_time(setup, point.load) };
         let name = format!("{tag}_{run}: {} rise to {} {} at slew {:.4e} s, load {:.4e} F", arc.input, arc.output, if stored { "rise" } else { "fall" }, point.slew, point.load);
         let mut made = run_of(setup, ports, name, &scene, &arc.output, &format!("{tag}_{run}"), setup.deck_load(&arc.output, stored, point.load)?, window, max_step, false)?;
         // the shared reader takes TAG_d1, TAG_s1 and TAG_e1
@@ -584,7 +610,7 @@ pub(super) fn constraints(setup: &Setup, ports: &Ports, arc: &ArcStates, session
                         TimingType::MinPulseWidth => {
                             let (before, after) = if *stored { (low, high) } else { (high, low) };
                             let pulse = if kind.rises { Pulse::High(0.0) } else { Pulse::Low(0.0) };
-                            Scene { stored: *stored, before: before.clone(), after: after.clone(), moving: None, pulse, clock_slew: *clock_slew }
+                            Scene { stored: *stored, before: before.clone(), after: after.clone(), moving: None, pulse, clock_slew: *clock_slew, fall: fall_time(setup, load) }
                         }
                         other => {
                             let mut from = state.clone();
@@ -593,7 +619,7 @@ pub(super) fn constraints(setup: &Setup, ports: &Ports, arc: &ArcStates, session
                             to.insert(kind.pin.clone(), kind.rises);
                             let moving = Some(Moving { pin: kind.pin.clone(), to: kind.rises, slew: slews[j], offset: 0.0 });
                             let (before, after) = if other == TimingType::SetupRising { (from.clone(), from) } else { (to, from) };
-                            Scene { stored: *stored, before, after, moving, pulse: Pulse::None, clock_slew: *clock_slew }
+                            Scene { stored: *stored, before, after, moving, pulse: Pulse::None, clock_slew: *clock_slew, fall: fall_time(setup, load) }
                         }
                     };
                     let key = format!("{} {i} {j} {state_index}", kind.name());
@@ -630,13 +656,7 @@ pub(super) fn constraints(setup: &Setup, ports: &Ports, arc: &ArcStates, session
     for (key, (tag, run)) in &settled_runs {
         let get = |what: &str| values.get(&format!("{tag}_{what}")).copied().with_context(|| format!("no {tag}_{what}"));
         let end = run.end.as_ref().expect("a settled run has an end");
-        let (before, after) = (get("b")?, get("e")?);
-        if (before - (setup.vdd - end.final_volts)).abs() > 0.1 * setup.vdd {
-            bail!("{} ({}): {} lies at {before:.3} V before the judged edge, so the clock edge before it did not store the other level", setup.name, run.name, arc.output);
-        }
-        if (after - end.final_volts).abs() > 0.1 * setup.vdd {
-            bail!("{} ({}): {} ends at {after:.3} V, not at the stored {:.1} V, so the flop never stores", setup.name, run.name, arc.output, end.final_volts);
-        }
+        prepared(get("b")?, end.final_volts, setup.vdd).and_then(|()| stores(get("e")?, end.final_volts, setup.vdd)).with_context(|| format!("{} ({}), {}", setup.name, run.name, arc.output))?;
         settled.insert(key.clone(), get("d")?);
     }
 
@@ -669,10 +689,7 @@ pub(super) fn constraints(setup: &Setup, ports: &Ports, arc: &ArcStates, session
             let search = &searches[*index];
             let get = |what: &str| values.get(&format!("{tag}_{what}")).copied();
             let end = run.end.as_ref().expect("a search run has an end");
-            let before = get("b").with_context(|| format!("no {tag}_b"))?;
-            if (before - (setup.vdd - end.final_volts)).abs() > 0.1 * setup.vdd {
-                bail!("{} ({}): {} lies at {before:.3} V before the judged edge, so the clock edge before it did not store the other level", setup.name, run.name, arc.output);
-            }
+            prepared(get("b").with_context(|| format!("no {tag}_b"))?, end.final_volts, setup.vdd).with_context(|| format!("{} ({}), {}", setup.name, run.name, arc.output))?;
             let passed = passes(settled[&search.settled], get("d"), get("e").with_context(|| format!("no {tag}_e"))?, end.final_volts, setup.vdd);
             results.entry(*index).or_default().push((*offset, passed));
         }
@@ -777,19 +794,10 @@ mod tests {
 
     #[test]
     fn bisection_counts_its_runs_and_refuses_a_store_that_fails_high() {
-        // a bound that moves each run never closes, and the count stops it
-        let mut search = Bisection::new(0.0, 1.0, None).unwrap();
-        let mut error = None;
-        for flip in 0..100 {
-            let wanted = search.wants();
-            let results: Vec<(f64, bool)> = wanted.iter().enumerate().map(|(at, offset)| (*offset, (flip + at) % 2 == 0 && wanted.len() == 1)).collect();
-            if let Err(found) = search.take(&results) {
-                error = Some(format!("{found:#}"));
-                break;
-            }
-        }
-        let error = error.expect("the count stops the search");
-        assert!(error.contains("more than 40 runs") || error.contains("widened"), "{error}");
+        // a bracket of a whole second needs about 40 halvings to reach a picosecond
+        let error = format!("{:#}", threshold(0.3, Bisection::new(0.0, 1.0, None).unwrap()).unwrap_err());
+        assert!(error.contains("more than 40 runs"), "{error}");
+        assert!(threshold(0.3e-3, Bisection::new(0.0, 1e-3, None).unwrap()).is_ok());
 
         let mut search = Bisection::new(0.0, 1e-9, None).unwrap();
         let error = format!("{:#}", search.take(&[(0.0, true), (1e-9, false)]).unwrap_err());
@@ -807,6 +815,19 @@ mod tests {
         assert!(passes(settled, Some(260e-12), 1.62, 1.8, 1.8));
         assert!(!passes(settled, Some(260e-12), 1.61, 1.8, 1.8));
         assert!(!passes(settled, Some(260e-12), 1.79, 0.0, 1.8));
+    }
+
+    #[test]
+    fn a_flop_that_never_stores_is_refused() {
+        // Q left at 0 V by the edge before, and still there after the judged edge that stores 1
+        assert!(prepared(0.05, 1.8, 1.8).is_ok());
+        let error = format!("{:#}", stores(0.05, 1.8, 1.8).unwrap_err());
+        assert!(error.contains("never stores"), "{error}");
+        // the edge before stored nothing
+        let error = format!("{:#}", prepared(0.9, 1.8, 1.8).unwrap_err());
+        assert!(error.contains("did not store"), "{error}");
+        assert!(prepared(1.63, 0.0, 1.8).is_ok() && prepared(1.61, 0.0, 1.8).is_err() && prepared(1.63, 1.8, 1.8).is_err());
+        assert!(stores(0.18, 0.0, 1.8).is_ok() && stores(0.181, 0.0, 1.8).is_err());
     }
 
     #[test]
@@ -861,11 +882,11 @@ mod tests {
             panic!("no crossing in {points:?}");
         };
         for (slew, width) in [(10e-12, 300e-12), (1.5e-9, 300e-12), (1.5e-9, 3e-9)] {
-            let judged = 4e-9;
-            let high = clock_points(vdd, slew, judged, Pulse::High(width), 10e-9);
+            let judged = 8e-9;
+            let high = clock_points(vdd, slew, FALL, judged, Pulse::High(width), 20e-9);
             assert!((at_half(&high, true, 1e-9) - judged).abs() < 1e-15);
             assert!((at_half(&high, false, judged) - (judged + width)).abs() < 1e-15, "{high:?}");
-            let low = clock_points(vdd, slew, judged, Pulse::Low(width), 10e-9);
+            let low = clock_points(vdd, slew, FALL, judged, Pulse::Low(width), 20e-9);
             assert!((at_half(&low, false, 0.5e-9) - (judged - width)).abs() < 1e-15, "{low:?}");
             assert!((at_half(&low, true, judged - width) - judged).abs() < 1e-15);
             for points in [&high, &low] {

@@ -325,9 +325,7 @@ impl Setup<'_> {
         let level = if rises(arc, run) { self.vdd } else { 0.0 };
         // a flop's edge before the judged one stores the other level
         if let Some(before) = values.get(&format!("{tag}_b{run}")) {
-            if (before - (self.vdd - level)).abs() > 0.1 * self.vdd {
-                bail!("{tag}: {} lies at {before:.3} V before the judged clock edge, so the edge before it did not store the other level", arc.output);
-            }
+            flip_flop::prepared(*before, level, self.vdd).with_context(|| format!("{tag}, {}", arc.output))?;
         }
         let volts = get("e")?;
         if (volts - level).abs() > 0.1 * self.vdd {
