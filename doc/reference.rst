@@ -93,6 +93,35 @@ The three_state_disable delay runs from the input's 50% point until the output h
 
 The driver-off capacitance of Z is written as its rise_capacitance and fall_capacitance (the larger of the two levels of A for each edge) and their mean as capacitance. OpenSTA adds a driver pin's own capacitance to total_output_net_capacitance before it looks a table up, so every index_2 of Z is a total that includes it, and each run's load capacitor is index_2 less the rise capacitance for a rising Z or the fall capacitance for a falling one. A table load at or below the pin's capacitance is an error, and so is a grid whose first load does not lie above the driver-off capacitance measured at that corner. ``dose-trace grid`` starts such an axis at 1.1 times the tt capacitance plus 0.5 fF, because the dose corners can raise it. max_capacitance of Z is a total in the same way.
 
+Flip-flops
+~~~~~~~~~~
+
+A cell with an ``ff`` entry in config/cells.toml (sdfxtp_1: state IQ and IQ_N, clocked_on CLK, next_state ``(D&!SCE) | (SCD&SCE)``) is characterised from decks/flip_flop.sp. Its outputs name the state, and its Liberty file carries the ff group, ``clock : "true"`` on the pin of clocked_on, each data input's ``nextstate_type`` (data, scan_in or scan_enable) and the constraint groups. A latch started from the operating point alone can settle anywhere between its rails, so every run first gives the clock a fast edge (20 ps ramp at 20 ps) that stores the level the judged edge must leave. The data inputs move to their judged levels at 200 ps while the clock is high, the clock falls in 20 ps once the output has settled at its load (at 600 ps, or twice the estimated clock to Q), and the judged rise follows at least 400 ps of low clock. The output must lie within 10% of the level it leaves just before the judged ramp, or the job fails.
+
+The rising_edge arc from CLK to Q is non_unate. cell_rise and rise_transition come from the runs that store 1, cell_fall and fall_transition from those that store 0, through the data path: scan_enable inputs low, data inputs at the stored level and scan inputs at the other. Its grid of clock slew and Q load is screened, refined and thinned like any other, and the input capacitances come from charge runs in which one input turns over with the clock low after the edge before, or, for the clock, its judged rise and a fall from high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Constrained edge (rise_constraint, fall_constraint)
+     - Side states
+   * - setup_rising of D, SCD, SCE
+     - the pin's edge before the clock stores its new level
+     - the pin decides the stored level; the other data input holds the level that must not be stored, and SCE is judged storing either level
+   * - hold_rising of D, SCD, SCE
+     - the pin's edge after the clock would store the other level; the pin holds its judged level from 200 ps
+     - as for setup
+   * - min_pulse_width of CLK
+     - a high pulse from the judged rise (rise_constraint) or a low pulse before it (fall_constraint), both edges at the table's clock slew
+     - storing 1 and storing 0
+
+A constraint is the data to clock offset (50% to 50%), or the clock pulse width at 50%, at which the clock to Q has grown 10% over its settled value or the flop fails to store, whichever comes first (``violation_delay_degrade_pct : 10``). A run passes where the output crosses 50% within 1.1 times the settled clock to Q and ends within 10% of the stored level, 300 ps after that deadline. The settled value comes from a run of the same clock slew, stored level and data path with no constrained edge, which must store. Setup and hold tables are 3 by 3 in clock slew (index_1, related_pin_transition) and data slew (index_2, constrained_pin_transition) at 0.01, 0.5 and 1.5 ns, min_pulse_width tables have the clock slew alone, and each point holds the greatest bound over its side states. The output carries the first load of its grid, and the constraint runs take a maximum step of ``constraint_step_ps`` (5 ps). Where a pulse is narrower than its ramps, its edges meet at the same slope short of the rail, so its width at 50% is still the one asked for.
+
+Each bound is found by bisection of the offset. The ends of the bracket run first, then the midpoint until the bracket is 1 ps wide, and the bound is its passing end. At tt the brackets are 2 ns wide (setup -0.3 to 1.7 ns, hold -1.7 to 0.3 ns, pulse width 0 to 2 ns). A dose corner starts from the tt bound of the same search, plus and less the larger of 10% of it and 10 ps, where tt runs in the same build. An end on the wrong side moves the bracket beyond it at twice the width, at most four times, and a search that takes more than 40 runs, or a pulse width that still passes at zero, is an error. Every search of a corner runs in lockstep, one batch a step, in the cell's own ngspice process.
+
+``dose-trace check-constraints`` reads every constraint table from the full build's Liberty files and runs each at its centre point (0.5 ns clock and data slew) at the written bound plus and less the specification's arc bound (5% or 2 ps, whichever is larger), with its own settled runs. Every side state must store within the 10% pushout above the bound, and at least one must fail or push out past it below. Its figures go to build/checks/constraints.json.
+
 One ngspice process in pipe mode (``ngspice -p``) characterises one cell at one corner, so the models load once. The circuit deck is rendered from decks/combinational.sp, saves only the vectors that the measures read (``.save``), and is loaded with ``source``, and each stage is a batch of runs rendered from decks/runs.cmd and sent through the pipe: screening with pin capacitance, the max_capacitance search, then the tables, whose side states and windows follow from the screening measures. Each batch ends with ``echo dose-trace answered batch N``, and dose-trace reads ngspice's output, stdout and stderr in one pipe, up to that line. Output that ends first, the answer of another batch, or more lines than a count allowed for the batch (2,000 plus 400 a run) fails the job, a process still running then is stopped, and a process that dies fails the job with its exit status. A process that hangs without printing is waited for, because no stop condition is a time-out. The run folder build/runs/characterise/CORNER/CELL holds cell.sp (the circuit), cell.cmd (every command sent, starting with ``source cell.sp``) and cell.out (everything ngspice printed), and ``ngspice -p < cell.cmd`` in that folder replays the session. A fixed pool of workers runs these jobs, one run folder a job and one thread an ngspice process, and each job empties its run folder before it starts. No run has a time-out, and every search has a count limit. Every number in a deck is printed with seven significant digits.
 
 A run that fails, a measure that does not trigger and an output that does not settle are errors of the job. A measure that did not trigger is reported with the run's window and the output's level at its end, so a window that ended before the edge is told apart from an output that arrived and was missed. A failed job fails the build, which writes its record but no Liberty file. A cell whose model misses is left out with exit 0 only while signoff/pending lists it by name (``dose-trace:liberty:CELL/CORNER/present``) with its measured error, and a corner where no cell passed is an error unless the list holds ``dose-trace:liberty:CORNER/present``.

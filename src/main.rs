@@ -79,6 +79,9 @@ enum Action {
         #[arg(long = "corner")]
         only_corners: Vec<String>,
     },
+    /// second runs of every written setup, hold and min_pulse_width table at every corner, at one
+    /// point each; writes build/checks/constraints.json
+    CheckConstraints,
     /// the ebufn_4 Z stand-in: every Z delay and slew table at every corner, on and between grid
     /// points, with the deck load index_2 less the pin's own capacitance, and signoff's points
     StandIn,
@@ -136,6 +139,7 @@ fn main() -> Result<()> {
             let given = if only_corners.is_empty() { dose_trace::check::disable::DEFAULT_CORNERS.map(String::from).to_vec() } else { only_corners };
             dose_trace::check::disable::check(&project, &project.corner_names(&given)?)?
         }
+        Action::CheckConstraints => dose_trace::check::constraints::check(&project, workers)?,
         Action::StandIn => {
             dose_trace::check::stand_in::stand_in(&root)?;
         }

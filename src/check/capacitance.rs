@@ -5,15 +5,15 @@ use std::time::Instant;
 use anyhow::{Context, Result, bail, ensure};
 use serde::Serialize;
 
-use crate::cell::{ArcStates, Expression, derive_driven_arcs, derive_three_state_arcs};
+use crate::cell::{ArcStates, Expression, FlopEntry, derive_driven_arcs, derive_flop_arcs, derive_three_state_arcs};
 use crate::dose::devices;
 use crate::dose::netlist::Netlist;
 use crate::flow::pool::pool;
 use crate::flow::project::{Project, library_file};
 use crate::flow::record::{BuildRecord, Status};
-use crate::liberty::model::{Cell, OutputPin, Table};
+use crate::liberty::model::{Cell, OutputPin, Table, TimingType};
 use crate::liberty::reader;
-use crate::procedure::{GROUND, POWER, output_rises};
+use crate::procedure::{GROUND, POWER, flip_flop, rises};
 use crate::spice::{End, Load, Run, Session, Source, Supply, number, pwl};
 
 /// corners whose pin capacitances are checked; max_capacitance is checked at every corner
@@ -429,6 +429,26 @@ impl Builder<'_> {
         sources
     }
 
+    /// A flop's clock: an edge that stores the level to leave, the data moving to the stored
+    /// level while the clock is high, and the judged rise at the given slew.
+    fn clocked(&self, levels: &[BTreeMap<String, bool>; 2], rises: bool, clock: &str, slew: f64, stop: f64) -> Result<Vec<Source>> {
+        let vdd = self.conditions.vdd;
+        let (before, after) = if rises { (&levels[1], &levels[0]) } else { (&levels[0], &levels[1]) };
+        let fall = flip_flop::fall_after(self.conditions.max_transition);
+        let judged = flip_flop::judged_after(self.conditions.max_transition, slew);
+        let mut sources = Vec::new();
+        for pin in &self.inputs {
+            let points = if pin == clock {
+                flip_flop::clock_points(vdd, slew, fall, judged, flip_flop::Pulse::None, stop)
+            } else {
+                let level = |state: &BTreeMap<String, bool>| if state.get(pin).copied().unwrap_or(false) { vdd } else { 0.0 };
+                vec![(0.0, level(before)), (flip_flop::EARLY, level(before)), (flip_flop::EARLY + flip_flop::FAST, level(after)), (stop, level(after))]
+            };
+            sources.push(Source { pin: pin.clone(), points: pwl(&points) });
+        }
+        Ok(sources)
+    }
+
     fn drives(&self, moving: &str) -> Vec<Drive> {
         self.cell
             .outputs
@@ -534,11 +554,12 @@ impl Builder<'_> {
         let ramp = slew / (SLEW_HIGH - SLEW_LOW);
         let reach = largest_value(delay_tables(output), None) + largest_value(transition_tables(output), None);
         let window = ramp + reach + self.conditions.max_transition;
-        let stop = START + window;
+        // a flop's judged clock edge comes after the edge that stores the other level
+        let stop = if arc.kind == TimingType::RisingEdge { flip_flop::judged_after(self.conditions.max_transition, slew) + ramp / 2.0 + window } else { START + window };
         let max_step = self.conditions.max_transition / SLEW_STEPS;
         let (low, high) = (number(SLEW_LOW * vdd), number(SLEW_HIGH * vdd));
         for (run, (from, to), input_edge) in [(1, (0.0, vdd), "rise"), (2, (vdd, 0.0), "fall")] {
-            let rises = output_rises(arc.sense, run);
+            let rises = rises(arc, run);
             let mut loads = Vec::new();
             for pin in &self.cell.outputs {
                 let rising = if pin.name == output.name { Some(rises) } else { None };
@@ -567,9 +588,13 @@ impl Builder<'_> {
                 end: Some(End { measure: format!("{tag}_e{run}"), pin: name, window, final_volts: if rises { vdd } else { 0.0 }, swing: vdd }),
             });
             let points = [(0.0, from), (START, from), (START + ramp, to), (stop, to)];
+            let sources = match &arc.levels {
+                Some(levels) if arc.kind == TimingType::RisingEdge => self.clocked(levels, rises, &arc.input, slew, stop)?,
+                _ => self.held(state, &arc.input, &points, stop),
+            };
             self.steps.push(Step {
                 name: label,
-                sources: self.held(state, &arc.input, &points, stop),
+                sources,
                 loads,
                 drives: self.drives(""),
                 print_step: number(max_step / 10.0),
@@ -601,8 +626,20 @@ pub fn plan(cell: &Cell, order: &[String], conditions: &Conditions) -> Result<Pl
     sorted.sort_by(|first, second| first.name.cmp(&second.name));
     let mut driven = Vec::new();
     let mut three_state = Vec::new();
+    let flop = cell.sequential.as_ref().map(|sequential| FlopEntry {
+        state: sequential.ff.state.clone(),
+        inverted: sequential.ff.inverted.clone(),
+        clocked_on: sequential.ff.clocked_on.clone(),
+        next_state: sequential.ff.next_state.clone(),
+        constraint_slews_ns: Vec::new(),
+        constraint_step_ps: 0.0,
+    });
     for pin in &sorted {
-        let arcs = derive_driven_arcs(&pin.name, &pin.function, pin.three_state.as_deref(), &inputs).with_context(|| format!("{} pin {}", cell.name, pin.name))?;
+        let arcs = match (&flop, &cell.sequential) {
+            (Some(ff), Some(sequential)) => derive_flop_arcs(&pin.name, &pin.function, ff, &sequential.nextstate_type, &inputs),
+            _ => derive_driven_arcs(&pin.name, &pin.function, pin.three_state.as_deref(), &inputs),
+        }
+        .with_context(|| format!("{} pin {}", cell.name, pin.name))?;
         driven.push((pin.name.clone(), arcs));
         if let Some(condition) = &pin.three_state {
             three_state.extend(derive_three_state_arcs(&pin.name, &pin.function, condition, &inputs).with_context(|| format!("{} pin {}", cell.name, pin.name))?);
@@ -617,9 +654,12 @@ pub fn plan(cell: &Cell, order: &[String], conditions: &Conditions) -> Result<Pl
     if conditions.capacitance {
         for (index, pin) in cell.inputs.iter().enumerate() {
             let first = driven.iter().flat_map(|(_, arcs)| arcs).find(|arc| arc.input == pin.name);
-            let (state, how) = match first {
-                Some(arc) => (arc.states[0].clone(), format!("side state of the {} arc to {}", arc.input, arc.output)),
-                None => match three_state.iter().find(|arc| arc.input == pin.name) {
+            // a flop's inputs turn over with its data inputs storing 0 and the clock low, where not moving
+            let flop_levels = driven.iter().flat_map(|(_, arcs)| arcs).find(|arc| arc.kind == TimingType::RisingEdge).and_then(|arc| arc.levels.clone());
+            let (state, how) = match (first, flop_levels) {
+                (_, Some(levels)) => (levels[1].clone(), "data inputs storing 0, clock low".to_string()),
+                (Some(arc), None) if arc.kind == TimingType::Combinational => (arc.states[0].clone(), format!("side state of the {} arc to {}", arc.input, arc.output)),
+                _ => match three_state.iter().find(|arc| arc.input == pin.name) {
                     Some(arc) => (arc.levels.as_ref().context("a three-state arc without levels")?[0].clone(), format!("{} driven high", arc.output)),
                     None => bail!("{}: no arc sensitises pin {}", cell.name, pin.name),
                 },
@@ -833,7 +873,7 @@ pub fn evaluate(plan: &Plan, values: &BTreeMap<String, f64>) -> Result<Vec<Figur
                 let mut candidates = Vec::new();
                 for (tag, arc, state) in runs {
                     for run in [1, 2] {
-                        let rises = output_rises(arc.sense, run);
+                        let rises = rises(arc, run);
                         let level = value(values, &format!("{tag}_e{run}"))?;
                         let target = if rises { plan.vdd } else { 0.0 };
                         ensure!(

@@ -1,4 +1,5 @@
 pub mod capacitance;
+pub mod constraints;
 pub mod disable;
 pub mod stand_in;
 

@@ -2,7 +2,7 @@ pub mod compare;
 pub mod model;
 pub mod reader;
 #[cfg(test)]
-mod sample;
+pub(crate) mod sample;
 mod writer;
 
 pub use reader::read_library_cells;

@@ -2,6 +2,7 @@ use std::collections::BTreeMap;
 use std::sync::{Condvar, Mutex};
 
 use anyhow::{Context, Result, bail};
+use serde::Serialize;
 
 use super::{Point, Ports, QUIET, REACHES, Record, Setup, ramp};
 use crate::cell::{ArcStates, Expression, FlopEntry};
@@ -11,9 +12,9 @@ use crate::spice::{self, End, Load, Run, Session, Source, number};
 /// Every run starts with a real clock edge that stores the level to leave: a fast rise at PREP,
 /// a fast fall at FALL, then the judged rise after at least LOW of low clock. Data edges that set
 /// up the judged store come at EARLY, while the master latch is closed.
-const FAST: f64 = 20e-12;
+pub const FAST: f64 = 20e-12;
 const PREP: f64 = 20e-12;
-const EARLY: f64 = 200e-12;
+pub const EARLY: f64 = 200e-12;
 const FALL: f64 = 600e-12;
 const LOW: f64 = 400e-12;
 /// a constrained input's edge starts this long after the edge before it has ended
@@ -173,7 +174,7 @@ pub fn prepared(before: f64, level: f64, vdd: f64) -> Result<()> {
 /// a settled run ends within 10% of the stored level
 pub fn stores(end: f64, level: f64, vdd: f64) -> Result<()> {
     if (end - level).abs() > 0.1 * vdd {
-        bail!("the output ends at {end:.3} V, not at the stored {level:.1} V, with the data settled long before the clock edge, so the flop never stores");
+        bail!("the output ends at {end:.3} V, not within 10% of the stored {level:.1} V, so the flop did not store the level its data inputs held long before the clock edge, or the run ended before it did");
     }
     Ok(())
 }
@@ -334,6 +335,15 @@ fn estimate(setup: &Setup, load: f64) -> f64 {
     setup.entry.inner_delay_ps * 1e-12 + 2.2 * setup.entry.drive_kohm * 1e3 * (load + super::SELF_LOAD)
 }
 
+/// where the judged edge of a plain run lies, with the clock falling after `settle`
+pub fn fall_after(settle: f64) -> f64 {
+    FALL.max(PREP + FAST + settle)
+}
+
+pub fn judged_after(settle: f64, slew: f64) -> f64 {
+    fall_after(settle) + FAST + LOW + ramp(slew) / 2.0
+}
+
 /// the clock falls after the output has settled from the edge before
 fn fall_time(setup: &Setup, load: f64) -> f64 {
     FALL.max(PREP + FAST + 2.0 * estimate(setup, load))
@@ -397,9 +407,10 @@ pub(super) fn pair(setup: &Setup, ports: &Ports, tag: &str, arc: &ArcStates, poi
         };
         let scene = Scene { stored, before: before.clone(), after: after.clone(), moving: None, pulse: Pulse::None, clock_slew: point.slew, fall: fall_time(setup, point.load) };
         let name = format!("{tag}_{run}: {} rise to {} {} at slew {:.4e} s, load {:.4e} F", arc.input, arc.output, if stored { "rise" } else { "fall" }, point.slew, point.load);
-        let mut made = run_of(setup, ports, name, &scene, &arc.output, &format!("{tag}_{run}"), setup.deck_load(&arc.output, stored, point.load)?, window, max_step, false)?;
+        // a flop that never stores gives no edge, and the stored level tells why
+        let mut made = run_of(setup, ports, name, &scene, &arc.output, &format!("{tag}_{run}"), setup.deck_load(&arc.output, stored, point.load)?, window, max_step, true)?;
         // the shared reader takes TAG_d1, TAG_s1 and TAG_e1
-        for line in made.measures.iter_mut().chain(made.expected.iter_mut()) {
+        for line in made.measures.iter_mut().chain(made.expected.iter_mut()).chain(made.optional.iter_mut()) {
             for what in ["d", "s", "b", "e"] {
                 *line = line.replacen(&format!("{tag}_{run}_{what}"), &format!("{tag}_{what}{run}"), 1);
             }
@@ -565,7 +576,33 @@ pub fn kinds(setup: &Setup) -> Result<Vec<TableKind>> {
     Ok(kinds)
 }
 
-/// the settled run of a scene: no constrained edge, no judged pulse
+/// a table point's scenes, one by side state, with the offset or width still at zero
+fn scenes(setup: &Setup, arc: &ArcStates, kind: &TableKind, clock_slew: f64, data_slew: f64, load: f64) -> Result<Vec<Scene>> {
+    let ff = flop(setup)?;
+    let [high, low] = levels(arc)?;
+    let fall = fall_time(setup, load);
+    if kind.kind == TimingType::MinPulseWidth {
+        let pulse = if kind.rises { Pulse::High(0.0) } else { Pulse::Low(0.0) };
+        return Ok([(true, low, high), (false, high, low)]
+            .into_iter()
+            .map(|(stored, before, after)| Scene { stored, before: before.clone(), after: after.clone(), moving: None, pulse, clock_slew, fall })
+            .collect());
+    }
+    let setup_kind = kind.kind == TimingType::SetupRising;
+    let mut found = Vec::new();
+    for (state, stored) in constraint_states(ff, &setup.entry.nextstate_type, &kind.pin, setup_kind, kind.rises)? {
+        let mut from = state.clone();
+        from.insert(kind.pin.clone(), !kind.rises);
+        let mut to = state;
+        to.insert(kind.pin.clone(), kind.rises);
+        let moving = Some(Moving { pin: kind.pin.clone(), to: kind.rises, slew: data_slew, offset: 0.0 });
+        let (before, after) = if setup_kind { (from.clone(), from) } else { (to, from) };
+        found.push(Scene { stored, before, after, moving, pulse: Pulse::None, clock_slew, fall });
+    }
+    Ok(found)
+}
+
+/// the settled run of a scene: no constrained edge, no judged pulse/// the settled run of a scene: no constrained edge, no judged pulse
 fn settled_scene(scene: &Scene) -> Scene {
     let mut settled = scene.clone();
     if let Some(moving) = settled.moving.take() {
@@ -592,36 +629,15 @@ pub(super) fn constraints(setup: &Setup, ports: &Ports, arc: &ArcStates, session
     let slews: Vec<f64> = ff.constraint_slews_ns.iter().map(|slew| slew * 1e-9).collect();
     let load = setup.grids.get(&arc.output).and_then(|grid| grid.loads.first()).copied().with_context(|| format!("{} pin {} has no grid", setup.name, arc.output))?;
     let max_step = ff.constraint_step_ps * 1e-12;
-    let [high, low] = levels(arc)?;
     let kinds = kinds(setup)?;
 
     // searches
     let mut searches = Vec::new();
     for (table, kind) in kinds.iter().enumerate() {
-        let states: Vec<(BTreeMap<String, bool>, bool)> = match kind.kind {
-            TimingType::MinPulseWidth => vec![(BTreeMap::new(), true), (BTreeMap::new(), false)],
-            other => constraint_states(ff, &setup.entry.nextstate_type, &kind.pin, other == TimingType::SetupRising, kind.rises)?,
-        };
         let data_points = if kind.kind == TimingType::MinPulseWidth { 1 } else { slews.len() };
         for (i, clock_slew) in slews.iter().enumerate() {
             for j in 0..data_points {
-                for (state_index, (state, stored)) in states.iter().enumerate() {
-                    let scene = match kind.kind {
-                        TimingType::MinPulseWidth => {
-                            let (before, after) = if *stored { (low, high) } else { (high, low) };
-                            let pulse = if kind.rises { Pulse::High(0.0) } else { Pulse::Low(0.0) };
-                            Scene { stored: *stored, before: before.clone(), after: after.clone(), moving: None, pulse, clock_slew: *clock_slew, fall: fall_time(setup, load) }
-                        }
-                        other => {
-                            let mut from = state.clone();
-                            from.insert(kind.pin.clone(), !kind.rises);
-                            let mut to = state.clone();
-                            to.insert(kind.pin.clone(), kind.rises);
-                            let moving = Some(Moving { pin: kind.pin.clone(), to: kind.rises, slew: slews[j], offset: 0.0 });
-                            let (before, after) = if other == TimingType::SetupRising { (from.clone(), from) } else { (to, from) };
-                            Scene { stored: *stored, before, after, moving, pulse: Pulse::None, clock_slew: *clock_slew, fall: fall_time(setup, load) }
-                        }
-                    };
+                for (state_index, scene) in scenes(setup, arc, kind, *clock_slew, slews[j], load)?.into_iter().enumerate() {
                     let key = format!("{} {i} {j} {state_index}", kind.name());
                     let (low_end, high_end, floor) = match seeds.and_then(|seeds| seeds.get(&key)) {
                         Some(bound) => {
@@ -729,7 +745,124 @@ pub(super) fn constraints(setup: &Setup, ports: &Ports, arc: &ArcStates, session
     Ok(Found { tables, bounds })
 }
 
-/// the Liberty groups of a flop
+/// one side state's run beside a written bound
+#[derive(Debug, Clone, Serialize)]
+pub struct Outcome {
+    pub state: String,
+    /// clock to Q over its settled value, less one, in percent; none where the output never crossed
+    pub pushout_pct: Option<f64>,
+    pub passes: bool,
+}
+
+/// a written table's second runs at one point, the bound plus and less the margin
+#[derive(Debug, Clone, Serialize)]
+pub struct Second {
+    pub table: String,
+    pub clock_slew_ns: f64,
+    pub data_slew_ns: Option<f64>,
+    pub written_ps: f64,
+    pub margin_ps: f64,
+    pub above: Vec<Outcome>,
+    pub below: Vec<Outcome>,
+    pub passed: bool,
+}
+
+/// Every side state stores within the pushout above the bound, and one fails or pushes out
+/// past it below.
+pub fn judge_second(above: &[Outcome], below: &[Outcome]) -> bool {
+    !above.is_empty() && !below.is_empty() && above.iter().all(|outcome| outcome.passes) && below.iter().any(|outcome| !outcome.passes)
+}
+
+/// Second runs of written constraint tables at the centre point of each, at the bound plus and
+/// less the margin.
+pub(super) fn second_runs(setup: &Setup, ports: &Ports, arc: &ArcStates, session: &mut Session, record: &mut Record, written: &[(TableKind, Table)], load: f64, margin: &dyn Fn(f64) -> f64) -> Result<Vec<Second>> {
+    let max_step = flop(setup)?.constraint_step_ps * 1e-12;
+    let describe = |scene: &Scene| scene.after.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect::<Vec<_>>().join(" ");
+
+    // points and their scenes
+    let mut points = Vec::new();
+    for (kind, table) in written {
+        let i = table.slews.len() / 2;
+        let (j, data_slew) = if table.is_one_axis() { (0, None) } else { (table.loads.len() / 2, Some(table.loads[table.loads.len() / 2])) };
+        let value = *table.values.get(i).and_then(|row| row.get(j)).with_context(|| format!("{} {} has no point {i} {j}", setup.name, kind.name()))?;
+        let found = scenes(setup, arc, kind, table.slews[i], data_slew.unwrap_or(table.slews[i]), load)?;
+        points.push((kind.clone(), table.slews[i], data_slew, value, margin(value), found));
+    }
+
+    // settled clock to Q
+    let mut settled_runs: BTreeMap<String, (String, Run)> = BTreeMap::new();
+    for (_, _, _, _, _, found) in &points {
+        for scene in found {
+            let settled = settled_scene(scene);
+            let key = settled_key(&settled);
+            if !settled_runs.contains_key(&key) {
+                let tag = format!("k{}", settled_runs.len());
+                let window = ramp(settled.clock_slew) + 3.0 * estimate(setup, load) + 200e-12;
+                let run = run_of(setup, ports, format!("{tag}: settled clock to {} storing {}", arc.output, u8::from(settled.stored)), &settled, &arc.output, &tag, load, window, max_step, false)?;
+                settled_runs.insert(key, (tag, run));
+            }
+        }
+    }
+    let runs: Vec<Run> = settled_runs.values().map(|(_, run)| run.clone()).collect();
+    let values = setup.simulate(session, ports, "settled clock to Q of the second runs", runs, record)?;
+    let mut settled = BTreeMap::new();
+    for (key, (tag, run)) in &settled_runs {
+        let get = |what: &str| values.get(&format!("{tag}_{what}")).copied().with_context(|| format!("no {tag}_{what}"));
+        let end = run.end.as_ref().expect("a settled run has an end");
+        prepared(get("b")?, end.final_volts, setup.vdd).and_then(|()| stores(get("e")?, end.final_volts, setup.vdd)).with_context(|| format!("{} ({})", setup.name, run.name))?;
+        settled.insert(key.clone(), get("d")?);
+    }
+
+    // the bound plus and less the margin
+    let mut runs = Vec::new();
+    let mut asked = Vec::new();
+    for (number, (kind, _, _, value, margin, found)) in points.iter().enumerate() {
+        for (side, offset) in [(0, value + margin), (1, if kind.kind == TimingType::MinPulseWidth { (value - margin).max(0.0) } else { value - margin })] {
+            for (state, scene) in found.iter().enumerate() {
+                let search = Search { table: 0, point: (0, 0), state, key: String::new(), scene: scene.clone(), settled: settled_key(&settled_scene(scene)), bisection: Bisection::new(0.0, 1.0, None)? };
+                let moved = search.at(offset, kind.kind);
+                let tag = format!("v{number}_{side}_{state}");
+                let window = settled[&search.settled] * (1.0 + DEGRADE) + TAIL + ramp(moved.clock_slew) / 2.0
+                    + match moved.pulse {
+                        Pulse::High(width) => width + ramp(moved.clock_slew),
+                        _ => 0.0,
+                    };
+                let name = format!("{tag}: {} at {:.2} ps", kind.name(), offset * 1e12);
+                runs.push(run_of(setup, ports, name, &moved, &arc.output, &tag, load, window, max_step, true)?);
+                asked.push((number, side, tag, search.settled, describe(scene)));
+            }
+        }
+    }
+    let values = setup.simulate(session, ports, "constraint second runs", runs.clone(), record)?;
+    let mut outcomes: BTreeMap<(usize, usize), Vec<Outcome>> = BTreeMap::new();
+    for ((number, side, tag, key, state), run) in asked.iter().zip(&runs) {
+        let get = |what: &str| values.get(&format!("{tag}_{what}")).copied();
+        let end = run.end.as_ref().expect("a second run has an end");
+        prepared(get("b").with_context(|| format!("no {tag}_b"))?, end.final_volts, setup.vdd).with_context(|| format!("{} ({})", setup.name, run.name))?;
+        let delay = get("d");
+        let passes = passes(settled[key], delay, get("e").with_context(|| format!("no {tag}_e"))?, end.final_volts, setup.vdd);
+        let pushout_pct = delay.map(|delay| 100.0 * (delay / settled[key] - 1.0));
+        outcomes.entry((*number, *side)).or_default().push(Outcome { state: state.clone(), pushout_pct, passes });
+    }
+    let mut found = Vec::new();
+    for (number, (kind, clock_slew, data_slew, value, margin, _)) in points.iter().enumerate() {
+        let above = outcomes.remove(&(number, 0)).unwrap_or_default();
+        let below = outcomes.remove(&(number, 1)).unwrap_or_default();
+        found.push(Second {
+            table: kind.name(),
+            clock_slew_ns: clock_slew * 1e9,
+            data_slew_ns: data_slew.map(|slew| slew * 1e9),
+            written_ps: value * 1e12,
+            margin_ps: margin * 1e12,
+            passed: judge_second(&above, &below),
+            above,
+            below,
+        });
+    }
+    Ok(found)
+}
+
+/// the Liberty groups of a flop/// the Liberty groups of a flop
 pub fn sequential(setup: &Setup, found: &Found) -> Result<Sequential> {
     let ff = flop(setup)?;
     let mut constraints = Vec::new();
@@ -822,7 +955,7 @@ mod tests {
         // Q left at 0 V by the edge before, and still there after the judged edge that stores 1
         assert!(prepared(0.05, 1.8, 1.8).is_ok());
         let error = format!("{:#}", stores(0.05, 1.8, 1.8).unwrap_err());
-        assert!(error.contains("never stores"), "{error}");
+        assert!(error.contains("did not store the level"), "{error}");
         // the edge before stored nothing
         let error = format!("{:#}", prepared(0.9, 1.8, 1.8).unwrap_err());
         assert!(error.contains("did not store"), "{error}");

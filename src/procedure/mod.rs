@@ -325,7 +325,7 @@ impl Setup<'_> {
         let level = if rises(arc, run) { self.vdd } else { 0.0 };
         // a flop's edge before the judged one stores the other level
         if let Some(before) = values.get(&format!("{tag}_b{run}")) {
-            flip_flop::prepared(*before, level, self.vdd).with_context(|| format!("{tag}, {}", arc.output))?;
+            flip_flop::prepared(*before, level, self.vdd).and_then(|()| flip_flop::stores(get("e")?, level, self.vdd)).with_context(|| format!("{tag}, {}", arc.output))?;
         }
         let volts = get("e")?;
         if (volts - level).abs() > 0.1 * self.vdd {
@@ -411,7 +411,18 @@ pub fn measure(setup: &Setup, stem: &str, points: &[(usize, usize, f64, f64)], r
     points.iter().enumerate().map(|(at, (arc, _, _, _))| setup.edges(&values, &format!("p{at}"), &arcs[*arc])).collect()
 }
 
-/// max_capacitance alone, for starting grids
+/// a flop's written constraint tables against second runs at one point each
+pub fn constraint_second_runs(setup: &Setup, written: &[(flip_flop::TableKind, crate::liberty::model::Table)], load: f64, margin: &dyn Fn(f64) -> f64, record: &mut Record) -> Result<Vec<flip_flop::Second>> {
+    let ports = setup.ports()?;
+    let arcs = arcs_of(setup)?;
+    let arc = arcs.iter().find(|arc| arc.kind == TimingType::RisingEdge).with_context(|| format!("{} has no rising_edge arc", setup.name))?;
+    let mut session = setup.open(&ports, "second", "constraint second runs", record)?;
+    let found = flip_flop::second_runs(setup, &ports, arc, &mut session, record, written, load, margin)?;
+    setup.close(session, record)?;
+    Ok(found)
+}
+
+/// max_capacitance alone, for starting grids/// max_capacitance alone, for starting grids
 pub fn max_capacitance(setup: &Setup, record: &mut Record) -> Result<BTreeMap<String, f64>> {
     let ports = setup.ports()?;
     let arcs = arcs_of(setup)?;

@@ -31,6 +31,7 @@ A build characterises every cell of config/cells.toml at every corner. A cell-co
 | `report` | reports/summary.md from the last full build, mapping and sign-off |
 | `check-capacitance` | holds every written pin capacitance, and Z's with its driver off, to a second route at tt and tt_tid3, and every max_capacitance to its slew at every corner |
 | `check-disable` | holds ebufn_4's three_state_disable tables to a second run at tt and tt_tid3 |
+| `check-constraints` | holds every written setup, hold and min_pulse_width table of sdfxtp_1 at every corner to second runs at one point, the bound plus and less 5% (or 2 ps) |
 | `stand-in` | the stand-in ebufn_4_z: every Z delay and slew table at every corner with the deck load of index_2 less Z's own capacitance, and signoff's own Z points with index_2 alone (below) |
 | `pending` | refuses rows of signoff/pending that may not stand (below) |
 
@@ -50,7 +51,7 @@ ebufn_4's Z pin has its own capacitance, which OpenSTA adds to the net before it
 
 The samples in lib/ (one cell of the library at tt and tt_tid3) are written by the build into build/lib/sample/, and after a change that moves them the new files are copied to lib/ and committed; signoff's rebuilt check compares the two.
 
-CI runs .ci/run, which runs the tests, builds everything afresh, maps the small design, runs the capacitance and disable checks, runs `signoff run` whole and the stand-in, prints signoff/pending, runs `dose-trace pending` and prints the bench.
+CI runs .ci/run, which runs the tests, builds everything afresh, maps the small design, runs the capacitance, disable and constraint checks, runs `signoff run` whole and the stand-in, prints signoff/pending, runs `dose-trace pending` and prints the bench.
 
 ## Crates
 
@@ -69,12 +70,12 @@ CI runs .ci/run, which runs the tests, builds everything afresh, maps the small 
 | src/dose/ | dose model, netlist modifier, device model copies |
 | src/spice/ | deck rendering, the ngspice pipe session, measure parsing |
 | src/cell/ | config/cells.toml, Liberty functions, arcs and side states |
-| src/procedure/ | one module per characterisation procedure (combinational, three-state, capacitance) |
-| src/check/ | the own checks run after the build: capacitance, disable second run, the ebufn_4 Z stand-in |
+| src/procedure/ | one module per characterisation procedure (combinational, three-state, flip-flop, capacitance) |
+| src/check/ | the own checks run after the build: capacitance, disable and constraint second runs, the ebufn_4 Z stand-in |
 | src/grid/ | grids, interpolation, refinement, thinning and the time-step study |
 | src/liberty/ | the Liberty model, writer, reader and comparison |
 | src/flow/ | project, worker pool, build, build record, pending list, mapping, reports and bench |
-| decks/ | SPICE deck templates: the circuits (combinational.sp, three_state.sp with the hold element of a three-state output), a batch of runs (runs.cmd) and the checks' decks |
+| decks/ | SPICE deck templates: the circuits (combinational.sp, three_state.sp with the hold element of a three-state output, flip_flop.sp), a batch of runs (runs.cmd) and the checks' decks |
 | lib/ | committed Liberty samples written by the build |
 | config/ | dose.toml, cells.toml, grids.toml (generated) |
 | signoff/ | sign-off configuration, the locked limits file and the pending list |
