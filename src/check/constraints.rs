@@ -14,6 +14,13 @@ use crate::procedure::{self, Record};
 const REPORT: &str = "checks/constraints.json";
 
 #[derive(Debug, Serialize)]
+struct Report {
+    build: String,
+    passed: bool,
+    jobs: Vec<Job>,
+}
+
+#[derive(Debug, Serialize)]
 struct Job {
     cell: String,
     corner: String,
@@ -53,6 +60,7 @@ pub fn margin(limits: Limits) -> impl Fn(f64) -> f64 {
 /// it at the bound less the margin.
 pub fn check(project: &Project, workers: usize) -> Result<()> {
     let limits = Limits::read(&project.root.join(LIMITS))?;
+    let build = super::disable::build_id(&project.build.join("characterisation.json"))?;
     let mut jobs = Vec::new();
     for corner in project.corner_names(&[])? {
         let path = library_file(&project.build, &corner);
@@ -110,7 +118,8 @@ pub fn check(project: &Project, workers: usize) -> Result<()> {
         }
         done.push(job);
     }
-    crate::write_whole(&project.build.join(REPORT), &serde_json::to_string_pretty(&done)?)?;
+    let passed = failed.is_empty() && !done.is_empty();
+    crate::write_whole(&project.build.join(REPORT), &serde_json::to_string_pretty(&Report { build, passed, jobs: done })?)?;
     if !failed.is_empty() {
         bail!("{} constraint tables missed their second runs:\n  {}", failed.len(), failed.join("\n  "));
     }

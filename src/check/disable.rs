@@ -491,7 +491,7 @@ fn batch_deck(circuit: &Circuit, runs: Vec<Run>) -> Deck {
     }
 }
 
-fn build_id(path: &Path) -> Result<String> {
+pub fn build_id(path: &Path) -> Result<String> {
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
     let value: serde_json::Value = serde_json::from_str(&text).with_context(|| format!("{}", path.display()))?;
     value.get("id").and_then(|id| id.as_str()).map(str::to_string).with_context(|| format!("{} names no build id", path.display()))

@@ -237,6 +237,8 @@ fn own_checks(text: &mut String, project: &Project, record: &BuildRecord, standi
         }
     }
 
+    constraint_checks(text, verdict(build, "checks/constraints.json", record)?)?;
+
     writeln!(text, "\n## Capacitance checks\n")?;
     writeln!(text, "`cargo run --release -- check-capacitance` holds every written pin capacitance at tt and tt_tid3 to a charge run at ten times the slew (bound 1%), Z's driver-off capacitance also to an AC sweep (bound 4%), and every max_capacitance at every corner to the output slew at that load and the largest index_1 slew (within 5% of max_transition).\n")?;
     writeln!(text, "| Check | Worst error | Bound | Figure |")?;
@@ -256,6 +258,43 @@ fn own_checks(text: &mut String, project: &Project, record: &BuildRecord, standi
         )?;
     }
     writeln!(text)?;
+    Ok(())
+}
+
+/// the second runs of the written constraint tables
+fn constraint_checks(text: &mut String, checked: Value) -> Result<()> {
+    writeln!(text, "\n## sdfxtp_1 constraints\n")?;
+    writeln!(text, "`cargo run --release -- check-constraints` runs every written setup_rising, hold_rising and min_pulse_width table at its centre point (0.5 ns clock and data slew) at the written bound plus and less 5% (or 2 ps). Every side state must store with clock to Q within 10% of its settled value above the bound, and one must fail or push out past 10% below it. The columns give the pushout of each side state.\n")?;
+    writeln!(text, "| Corner | Table | Bound (ps) | Margin (ps) | Above | Below |")?;
+    writeln!(text, "|---|---|---|---|---|---|")?;
+    let jobs = checked.get("jobs").and_then(Value::as_array).context("checks/constraints.json has no jobs")?;
+    for job in jobs {
+        let corner = words(job, "/corner", "checks/constraints.json")?;
+        let tables = job.get("tables").and_then(Value::as_array).with_context(|| format!("checks/constraints.json at {corner} has no tables"))?;
+        for table in tables {
+            let place = format!("checks/constraints.json at {corner}");
+            let shown = |side: &str| -> Result<String> {
+                let outcomes = table.get(side).and_then(Value::as_array).with_context(|| format!("{place} has no {side}"))?;
+                Ok(outcomes
+                    .iter()
+                    .map(|outcome| match outcome.get("pushout_pct").and_then(Value::as_f64) {
+                        Some(pushout) => format!("{pushout:+.1}%"),
+                        None => "no edge".into(),
+                    })
+                    .collect::<Vec<_>>()
+                    .join(", "))
+            };
+            writeln!(
+                text,
+                "| {corner} | {} | {:.1} | {:.1} | {} | {} |",
+                words(table, "/table", &place)?,
+                number(table, "/written_ps", &place)?,
+                number(table, "/margin_ps", &place)?,
+                shown("above")?,
+                shown("below")?
+            )?;
+        }
+    }
     Ok(())
 }
 

@@ -76,6 +76,9 @@ pub struct Record {
     /// a flop's bounds, by search
     #[serde(default)]
     pub bounds_ps: BTreeMap<String, f64>,
+    /// seconds a flop's dose corner waited for its baseline's bounds, left out of core_seconds
+    #[serde(default)]
+    pub waited_s: f64,
 }
 
 #[derive(Debug, Clone, Copy)]
@@ -497,13 +500,18 @@ fn characterise_flop(setup: &Setup, ports: &Ports, arcs: &[ArcStates], record: &
     let values = setup.simulate(&mut session, ports, "clock to Q tables", runs, record)?;
     let outputs = combinational::outputs(setup, ports, arcs, &screened, &values, &limits)?;
 
+    // the wait for the baseline is no work of this job
+    let waiting = std::time::Instant::now();
     let seeds = match (setup.corner == flip_flop::BASELINE, setup.board) {
         (false, Some(board)) => board.wait(&setup.name)?,
         _ => None,
     };
+    let waited = waiting.elapsed().as_secs_f64();
     let arc = arcs.iter().find(|arc| arc.kind == TimingType::RisingEdge).with_context(|| format!("{} has no rising_edge arc", setup.name))?;
     let found = flip_flop::constraints(setup, ports, arc, &mut session, record, seeds.as_ref())?;
     setup.close(session, record)?;
+    record.core_seconds -= waited;
+    record.waited_s = waited;
     record.bounds_ps = found.bounds.iter().map(|(key, bound)| (key.clone(), bound * 1e12)).collect();
     let sequential = flip_flop::sequential(setup, &found)?;
     Ok((Cell { name: setup.name.clone(), area: setup.area, inputs, outputs, sequential: Some(sequential) }, found.bounds))
