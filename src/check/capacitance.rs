@@ -404,6 +404,8 @@ struct Builder<'a> {
     cell: &'a Cell,
     conditions: &'a Conditions,
     prefix: String,
+    /// a flop's clock, whose charge runs follow an edge that stores the data level
+    clock: Option<String>,
     inputs: Vec<String>,
     steps: Vec<Step>,
     runs: Vec<Run>,
@@ -477,12 +479,20 @@ impl Builder<'_> {
         // a driver-off charge is defined up to max_transition after the ramp, as the characteriser
         // takes it, because the node behind the output's inner device keeps leaking into the pin
         let window = if driver_off { ramp + self.conditions.max_transition } else { ramp + CHARGE_SETTLE + 2.0 * delay };
-        let stop = START + window;
+        // A flop's latch can start anywhere between its rails, so its clock first stores the data
+        // level with a fast edge, and the judged edge starts after a low phase.
+        let flop_clock = self.clock.as_deref() == Some(pin);
+        let start = if flop_clock { flip_flop::FALL + flip_flop::FAST + flip_flop::LOW } else { START };
+        let stop = start + window;
         let loads = self.light_loads(pin)?;
         for (run, (from, to), edge) in [(1, (0.0, vdd), "rise"), (2, (vdd, 0.0), "fall")] {
-            let points = [(0.0, from), (START, from), (START + ramp, to), (stop, to)];
+            let points = match (flop_clock, run) {
+                (false, _) => vec![(0.0, from), (START, from), (START + ramp, to), (stop, to)],
+                (true, 1) => vec![(0.0, 0.0), (flip_flop::PREP, 0.0), (flip_flop::PREP + flip_flop::FAST, vdd), (flip_flop::FALL, vdd), (flip_flop::FALL + flip_flop::FAST, 0.0), (start, 0.0), (start + ramp, vdd), (stop, vdd)],
+                (true, _) => vec![(0.0, 0.0), (flip_flop::PREP, 0.0), (flip_flop::PREP + flip_flop::FAST, vdd), (start, vdd), (start + ramp, 0.0), (stop, 0.0)],
+            };
             let measures = vec![
-                format!("{tag}_q{run} integ i(v{}{pin}) from={} to={}", self.prefix, number(START), number(stop)),
+                format!("{tag}_q{run} integ i(v{}{pin}) from={} to={}", self.prefix, number(start), number(stop)),
                 format!("{tag}_t{run} integ i(v{}{pin}) from={} to={}", self.prefix, number(stop - TAIL_SHARE * window), number(stop)),
             ];
             let name = format!("{tag}_{run}: {pin} {edge} at slew {slew:.4e} s for its {purpose}, {}", describe(state));
@@ -647,7 +657,8 @@ pub fn plan(cell: &Cell, order: &[String], conditions: &Conditions) -> Result<Pl
     }
 
     let prefix = prefix(&cell.name);
-    let mut builder = Builder { cell, conditions, prefix: prefix.clone(), inputs: inputs.clone(), steps: Vec::new(), runs: Vec::new() };
+    let clock = cell.sequential.as_ref().and_then(|sequential| sequential.clocks.first().cloned());
+    let mut builder = Builder { cell, conditions, prefix: prefix.clone(), inputs: inputs.clone(), clock, steps: Vec::new(), runs: Vec::new() };
     let mut probes = Vec::new();
 
     // pin capacitance

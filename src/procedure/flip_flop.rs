@@ -13,10 +13,10 @@ use crate::spice::{self, End, Load, Run, Session, Source, number};
 /// a fast fall at FALL, then the judged rise after at least LOW of low clock. Data edges that set
 /// up the judged store come at EARLY, while the master latch is closed.
 pub const FAST: f64 = 20e-12;
-const PREP: f64 = 20e-12;
+pub const PREP: f64 = 20e-12;
 pub const EARLY: f64 = 200e-12;
-const FALL: f64 = 600e-12;
-const LOW: f64 = 400e-12;
+pub const FALL: f64 = 600e-12;
+pub const LOW: f64 = 400e-12;
 /// a constrained input's edge starts this long after the edge before it has ended
 const GAP: f64 = 200e-12;
 /// the store is judged this long after the pushout deadline
