@@ -302,6 +302,38 @@ The stand-in found the enable tables up to 9.65% fast while the characteriser st
 
 In the CI run of efdd9e2, ``.ci/run`` on a clean clone of commit efdd9e2 with two cores (``taskset -c 0,1``), ebufn_4 took 536 runs a corner and 72.2, 73.5, 71.3 and 73.7 core-seconds at tt, tt_tid1, tt_tid2 and tt_tid3, 290.7 in all, of which the tables take about four fifths. Its checks in the same run took 173.1 core-seconds for the stand-in (2,352 runs), 12.3 for the disable second run (4 runs) and 90.9 for the capacitance checks of all seven cells (488 runs in 12 processes), so ebufn_4 and the checks took 567 core-seconds or 9.5 core-minutes, against the 8 core-minutes of the architecture (Budgets). The six combinational cells took 1,681 core-seconds (28.0 core-minutes) in that run, and the whole script took 1,288 s (21.5 minutes) with exit 0.
 
+sdfxtp_1
+--------
+
+sdfxtp_1 is characterised in one process a corner from decks/flip_flop.sp: screening with pin capacitance (18 runs), the max_capacitance search (10), the clock to Q tables (98 on the 7 by 7 grid), the settled clock to Q of every constraint scene (30), and the constraint searches in lockstep, one batch a step. There are 156 searches a corner: setup and hold of D, SCD and SCE, each edge, on the 3 by 3 grid, with SCE's two stored levels searched apart, and min_pulse_width high and low at three clock slews, each storing 1 and 0. At tt every search starts from a 2 ns bracket, so each takes 13 runs (both ends and 11 halvings). The Q grid is the one ``dose-trace grid --cell sky130_fd_sc_hd__sdfxtp_1`` wrote (7 by 7 up to the tt max_capacitance of 141.6 fF). ``dose-trace refine`` was not run on it, because its table runs cost about 0.6 s each, and signoff's arcs items of sdfxtp_1 passed on and between grid points at every corner without it (below).
+
+sdfxtp_1 was timed alone at tt before it joined the build, by ``dose-trace build --cell sky130_fd_sc_hd__sdfxtp_1 --corner tt --jobs 1`` on the working tree of the commits named in the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint step
+     - Commit
+     - tt runs
+     - core-s
+     - of which constraint searches
+   * - 5 ps
+     - 3028a19
+     - 2,184
+     - 352.3
+     - 285 (2,028 runs)
+   * - 10 ps
+     - bbc0532
+     - 2,184
+     - 239.5
+     - 158 (2,028 runs)
+
+The clock to Q tables took 56 s of each. With the step at 10 ps, no tt bound moved by more than 1.95 ps from its value at 5 ps, and 6 of the 156 by more than 1 ps, the search's resolution, so ``constraint_step_ps`` is 10. The clock to Q of one setup run moved by 0.01% from 2 ps to 10 ps and by 0.46% at 20 ps (a scratch deck on the kit's models at tt, not kept).
+
+The dose corners start from the tt bounds, plus and less 10% or 10 ps. The bounds move further than that with dose, so most brackets were widened once or twice: in the restricted build ``dose-trace build --cell sky130_fd_sc_hd__sdfxtp_1 --jobs 2`` of commit 3028a19 (5 ps step), tt_tid1 took 1,670 runs and 292 core-seconds with 133 widenings, tt_tid2 1,778 runs and 315 core-seconds with 187, and tt_tid3 1,964 runs with 281 widenings. Bounds at tt_tid3 lay a median 1.63 times their tt value, so a share of the tt bound does not seed them better. signoff (``signoff run`` on a configuration that pointed at that build's files) judged all 104 of sdfxtp_1's arcs items at four corners as passed, setup, hold and min_pulse_width included, and gave a median constraint error at tt against the kit of 15.6%, which it does not judge.
+
+The clock edge before the judged one stores the other level with a fast edge, and the clock falls once Q has settled at its load. With the fall at a fixed 600 ps, Q at 141.6 fF had not finished its first edge when the judged edge came. KLU stopped one clock to Q run at tt on "timestep too small" at the fast clock fall, at a maximum step of 1.43 ps but not at 1 or 2 ps, and ngspice's own sparse solver ran it, so sdfxtp_1's decks use ``method=gear reltol=1e-3`` without ``klu`` (config/cells.toml, ``options``). A hold edge starts only after the low clock phase that brings the kept level into the master latch. Started 200 ps after the clock edge before instead, the D hold at 10 ps clock and 0.5 ns data slew came out -14 ps where a scratch sweep gave about -150 ps, because the master never held the kept level.
+
 Disable second run
 ------------------
 

@@ -28,8 +28,8 @@ Findings on the plan
    * - 3
      - 12 sdfxtp_1 tables with 24 bisection steps each, about 80 core-minutes a corner.
      - high
-     - Bisection stops at 1 ps, the dose corners start from the tt bound, one control loop a table.
-     - Not built yet (pending row for sdfxtp_1).
+     - Bisection stops at 1 ps, the dose corners start from a bracket around the tt bound, and every search of a corner runs in lockstep in the cell's own ngspice process, one batch a step. Each run simulates the judged clock edge after one fast edge that stores the other level, because a latch started from the operating point alone can sit between its rails. The constraint runs take a 10 ps maximum step.
+     - ``procedure::flip_flop::tests`` (a bound found to 1 ps on a synthetic store, the count limit, a bracket widened and then refused, pushout at exactly 10% and just past it, the worse side state in both orders, a garbled next_state) and ``flop_store::a_flop_that_never_stores_fails_clearly`` (a netlist whose Q never follows its latch). In CI ``dose-trace check-constraints`` runs every written constraint table at every corner at the bound plus and less 5% (or 2 ps), and signoff's arcs check runs each at its value and 30% short of it. sdfxtp_1 took 2,184 runs and 239.5 core-seconds at tt alone (characterisation notes, sdfxtp_1). The dose corners' tt seeds saved less than planned, because the bounds move by more than the 10% bracket and most searches widen once or twice.
    * - 4
      - OpenSTA adds the 5.2 fF driver-off capacitance of ebufn_4 Z to the table lookup, about 25 ps on a 140 ps stage.
      - high
@@ -74,8 +74,8 @@ Cases from the second reading
      - Handling
    * - 1
      - By the plan's own scaling, fa_1 delay tables (49 core-minutes) and sdfxtp_1 constraints (52 core-minutes) alone exceed the budget.
-     - still open
-     - fa_1 was timed before it joined the build. It cost 557 core-seconds at tt on its 7 by 7 grid at commit 3bb06a7, not the plan's 49 core-minutes for four corners, and about 400 core-seconds a corner after the window and solver changes, at commit ee0162d (characterisation.rst gives the commands). Its grid is left at 7 by 7, because the 12 by 12 grid that refinement can reach would about triple that. The budget of the six built cells is in characterisation.rst. sdfxtp_1 must be timed the same way before it joins the build. Pending row ``budget:sdfxtp_1``.
+     - built
+     - fa_1 was timed before it joined the build. It cost 557 core-seconds at tt on its 7 by 7 grid at commit 3bb06a7, not the plan's 49 core-minutes for four corners, and about 400 core-seconds a corner after the window and solver changes, at commit ee0162d (characterisation.rst gives the commands). Its grid is left at 7 by 7, because the 12 by 12 grid that refinement can reach would about triple that. The budget of the six built cells is in characterisation.rst. sdfxtp_1 was timed alone at tt before it joined the build: 2,184 runs in 352.3 core-seconds with a 5 ps constraint step at commit 3028a19, and 239.5 core-seconds with the 10 ps step that the build uses, against the plan's 52 core-minutes for its constraints at four corners (characterisation notes, sdfxtp_1).
    * - 2
      - Subtracting the load's CV^2 from both output edges writes about -162 fJ plus the true value on the falling edge at 50 fF. Swapped rise and fall tables are not caught, because signoff compares rise plus fall only roughly.
      - not built yet

@@ -171,7 +171,7 @@ fn worst_row(text: &mut String, label: &str, chosen: &[&ArcItem]) -> Result<()> 
 }
 
 /// three-state outputs and the own checks
-fn own_checks(text: &mut String, project: &Project, record: &BuildRecord, standing: &[&ArcItem]) -> Result<()> {
+fn own_checks(text: &mut String, project: &Project, record: &BuildRecord, standing: &[&ArcItem], report: &Value, items: &[&ArcItem]) -> Result<()> {
     let build = &project.build;
     let stand_in = verdict(build, "stand-ins/ebufn_4_z.json", record)?;
     let disable = verdict(build, "checks/disable.json", record)?;
@@ -237,7 +237,7 @@ fn own_checks(text: &mut String, project: &Project, record: &BuildRecord, standi
         }
     }
 
-    constraint_checks(text, verdict(build, "checks/constraints.json", record)?)?;
+    constraint_checks(text, verdict(build, "checks/constraints.json", record)?, report, items)?;
 
     writeln!(text, "\n## Capacitance checks\n")?;
     writeln!(text, "`cargo run --release -- check-capacitance` holds every written pin capacitance at tt and tt_tid3 to a charge run at ten times the slew (bound 1%), Z's driver-off capacitance also to an AC sweep (bound 4%), and every max_capacitance at every corner to the output slew at that load and the largest index_1 slew (within 5% of max_transition).\n")?;
@@ -262,8 +262,18 @@ fn own_checks(text: &mut String, project: &Project, record: &BuildRecord, standi
 }
 
 /// the second runs of the written constraint tables
-fn constraint_checks(text: &mut String, checked: Value) -> Result<()> {
-    writeln!(text, "\n## sdfxtp_1 constraints\n")?;
+fn constraint_checks(text: &mut String, checked: Value, report: &Value, items: &[&ArcItem]) -> Result<()> {
+    writeln!(text, "\n## sdfxtp_1\n")?;
+    writeln!(text, "| Points | Clock to Q items | Worst error | Item |")?;
+    writeln!(text, "|---|---|---|---|")?;
+    for (label, between) in [("on the grid", false), ("between grid points", true)] {
+        let chosen: Vec<&ArcItem> = items.iter().copied().filter(|item| item.cell == "sky130_fd_sc_hd__sdfxtp_1" && item.between == between && item.name.contains("/CLK-Q/")).collect();
+        worst_row(text, label, &chosen)?;
+    }
+    match report.pointer("/figures/kit_median_error_tt_constraints_pct").and_then(Value::as_f64) {
+        Some(median) => writeln!(text, "\nThe median error of the tt setup, hold and pulse-width tables against the kit's tt_025C_1v80 tables is {median:.1}% (signoff's kit_median_error_tt_constraints_pct), which no bound of the specification judges. The kit's bounds come from its own definition of a violation, which is not the 10% pushout used here.\n")?,
+        None => writeln!(text, "\nsignoff's report.json gives no kit_median_error_tt_constraints_pct, so the tt constraints are not compared with the kit's tables here.\n")?,
+    }
     writeln!(text, "`cargo run --release -- check-constraints` runs every written setup_rising, hold_rising and min_pulse_width table at its centre point (0.5 ns clock and data slew) at the written bound plus and less 5% (or 2 ps). Every side state must store with clock to Q within 10% of its settled value above the bound, and one must fail or push out past 10% below it. The columns give the pushout of each side state.\n")?;
     writeln!(text, "| Corner | Table | Bound (ps) | Margin (ps) | Above | Below |")?;
     writeln!(text, "|---|---|---|---|---|---|")?;
@@ -360,7 +370,7 @@ pub fn summary(project: &Project) -> Result<()> {
         }
         writeln!(text)?;
     }
-    own_checks(&mut text, project, &record, &standing)?;
+    own_checks(&mut text, project, &record, &standing, &report, &items)?;
     crate::write_whole(&root.join("reports/summary.md"), &text)
 }
 
