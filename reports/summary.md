@@ -1,21 +1,21 @@
 # Summary
 
-The figures below come from `cargo run --release -- build`, `cargo run --release -- synth` and `signoff run signoff/dose-trace.toml` on commit efdd9e2e1e2b (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was OPEN.
+The figures below come from `cargo run --release -- build`, `cargo run --release -- synth` and `signoff run signoff/dose-trace.toml` on commit 4ddd778dd2ec (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was OPEN.
 
 Arc errors are signoff's arcs items: the table against fresh ngspice runs at one grid point and one point between grid points for each arc and edge. An error is how far the table lies outside the span of ngspice values over the side states tried, so a value inside the span counts as zero. On the grid the table and signoff's run simulate the same point, so an on-grid error comes from how the two runs simulate and measure, not from interpolation. The corner tables leave out the 64 items under 'tool:' rows of signoff/pending, which the ebufn_4 section gives with the stand-in that judges them.
 
-The median error of the zero-dose corner tt against the kit's tt_025C_1v80 tables is 7.63% (bound 10%). The dose corners are not compared with the kit.
+The median error of the zero-dose corner tt against the kit's tt_025C_1v80 tables is 7.52% (bound 10%). The dose corners are not compared with the kit.
 
 ## Yosys mapping
 
-synth/small.v (module adder_mux, a 4-bit adder feeding a multiplexer, and a three-state bus of two drivers) mapped by `cargo run --release -- synth` with `abc -liberty` onto each written library; `stat -liberty` gives the cells and the area, and every cell comes from the library.
+synth/small.v (module adder_mux, a 4-bit adder feeding a multiplexer and a register, and a three-state bus of two drivers) mapped by `cargo run --release -- synth` with `abc -liberty` onto each written library; `stat -liberty` gives the cells and the area, and every cell comes from the library.
 
 | Corner | Cells | Area (um^2) | Cells by kind |
 |---|---|---|---|
-| tt | 54 | 231.4720 | 3 a21oi_1, 2 ebufn_4, 20 inv_1, 29 nand2_1 |
-| tt_tid1 | 54 | 231.4720 | 3 a21oi_1, 2 ebufn_4, 20 inv_1, 29 nand2_1 |
-| tt_tid2 | 54 | 231.4720 | 3 a21oi_1, 2 ebufn_4, 20 inv_1, 29 nand2_1 |
-| tt_tid3 | 54 | 231.4720 | 3 a21oi_1, 2 ebufn_4, 20 inv_1, 29 nand2_1 |
+| tt | 58 | 336.5728 | 3 a21oi_1, 2 ebufn_4, 20 inv_1, 29 nand2_1, 4 sdfxtp_1 |
+| tt_tid1 | 58 | 336.5728 | 3 a21oi_1, 2 ebufn_4, 20 inv_1, 29 nand2_1, 4 sdfxtp_1 |
+| tt_tid2 | 58 | 336.5728 | 3 a21oi_1, 2 ebufn_4, 20 inv_1, 29 nand2_1, 4 sdfxtp_1 |
+| tt_tid3 | 58 | 336.5728 | 3 a21oi_1, 2 ebufn_4, 20 inv_1, 29 nand2_1, 4 sdfxtp_1 |
 
 ## tt
 
@@ -27,12 +27,12 @@ synth/small.v (module adder_mux, a 4-bit adder feeding a multiplexer, and a thre
 | pfet_01v8_hvt | 0.000e0 | 0.000e0 | 0.000e0 |
 | special_nfet_01v8 | 0.000e0 | 0.000e0 | 0.000e0 |
 
-Cells: a21oi_1, buf_8, ebufn_4, fa_1, inv_1, mux2i_2, nand2_1.
+Cells: a21oi_1, buf_8, ebufn_4, fa_1, inv_1, mux2i_2, nand2_1, sdfxtp_1.
 
 | Points | Items | Worst arc error | Item |
 |---|---|---|---|
-| on the grid | 92 | -0.55% (-0.68 ps) | sky130_fd_sc_hd__a21oi_1/tt/slew/A1-Y/rise |
-| between grid points | 80 | -1.18% (-0.52 ps) | sky130_fd_sc_hd__inv_1/tt/slew/A-Y/fall/between |
+| on the grid | 96 | -2.20% (-16.54 ps) | sky130_fd_sc_hd__sdfxtp_1/tt/delay/CLK-Q/fall |
+| between grid points | 84 | -1.58% (-9.74 ps) | sky130_fd_sc_hd__sdfxtp_1/tt/delay/CLK-Q/fall/between |
 
 ## tt_tid1
 
@@ -44,12 +44,12 @@ Cells: a21oi_1, buf_8, ebufn_4, fa_1, inv_1, mux2i_2, nand2_1.
 | pfet_01v8_hvt | 2.500e11 | 1.000e11 | 0.000e0 |
 | special_nfet_01v8 | 2.500e11 | 1.000e11 | 0.000e0 |
 
-Cells: a21oi_1, buf_8, ebufn_4, fa_1, inv_1, mux2i_2, nand2_1.
+Cells: a21oi_1, buf_8, ebufn_4, fa_1, inv_1, mux2i_2, nand2_1, sdfxtp_1.
 
 | Points | Items | Worst arc error | Item |
 |---|---|---|---|
-| on the grid | 86 | +64.14% (+0.16 ps) | sky130_fd_sc_hd__nand2_1/tt_tid1/delay/A-Y/fall |
-| between grid points | 80 | -1.32% (-1.95 ps) | sky130_fd_sc_hd__nand2_1/tt_tid1/slew/A-Y/rise/between |
+| on the grid | 90 | +64.14% (+0.16 ps) | sky130_fd_sc_hd__nand2_1/tt_tid1/delay/A-Y/fall |
+| between grid points | 84 | -1.32% (-1.95 ps) | sky130_fd_sc_hd__nand2_1/tt_tid1/slew/A-Y/rise/between |
 
 ## tt_tid2
 
@@ -61,12 +61,12 @@ Cells: a21oi_1, buf_8, ebufn_4, fa_1, inv_1, mux2i_2, nand2_1.
 | pfet_01v8_hvt | 5.000e11 | 2.000e11 | 0.000e0 |
 | special_nfet_01v8 | 5.000e11 | 2.000e11 | 0.000e0 |
 
-Cells: a21oi_1, buf_8, ebufn_4, fa_1, inv_1, mux2i_2, nand2_1.
+Cells: a21oi_1, buf_8, ebufn_4, fa_1, inv_1, mux2i_2, nand2_1, sdfxtp_1.
 
 | Points | Items | Worst arc error | Item |
 |---|---|---|---|
-| on the grid | 86 | +0.82% (+0.17 ps) | sky130_fd_sc_hd__nand2_1/tt_tid2/delay/B-Y/fall |
-| between grid points | 80 | +2.80% (+1.10 ps) | sky130_fd_sc_hd__inv_1/tt_tid2/slew/A-Y/fall/between |
+| on the grid | 90 | -0.89% (-3.73 ps) | sky130_fd_sc_hd__sdfxtp_1/tt_tid2/delay/CLK-Q/fall |
+| between grid points | 84 | +2.80% (+1.10 ps) | sky130_fd_sc_hd__inv_1/tt_tid2/slew/A-Y/fall/between |
 
 ## tt_tid3
 
@@ -78,12 +78,12 @@ Cells: a21oi_1, buf_8, ebufn_4, fa_1, inv_1, mux2i_2, nand2_1.
 | pfet_01v8_hvt | 1.000e12 | 4.000e11 | 0.000e0 |
 | special_nfet_01v8 | 1.000e12 | 4.000e11 | 0.000e0 |
 
-Cells: a21oi_1, buf_8, ebufn_4, fa_1, inv_1, mux2i_2, nand2_1.
+Cells: a21oi_1, buf_8, ebufn_4, fa_1, inv_1, mux2i_2, nand2_1, sdfxtp_1.
 
 | Points | Items | Worst arc error | Item |
 |---|---|---|---|
-| on the grid | 86 | -0.53% (-0.22 ps) | sky130_fd_sc_hd__inv_1/tt_tid3/slew/A-Y/fall |
-| between grid points | 80 | +2.99% (+0.73 ps) | sky130_fd_sc_hd__inv_1/tt_tid3/slew/A-Y/fall/between |
+| on the grid | 90 | -1.04% (-6.16 ps) | sky130_fd_sc_hd__sdfxtp_1/tt_tid3/delay/CLK-Q/fall |
+| between grid points | 84 | +2.99% (+0.73 ps) | sky130_fd_sc_hd__inv_1/tt_tid3/slew/A-Y/fall/between |
 
 ## ebufn_4
 
@@ -107,13 +107,83 @@ The three_state_disable tables (TE_B at 50% to Z moved 10% of the swing from its
 | tt_tid3 | cell_rise | 1.5000 | 11.232 | -96.62 | -96.62 | -121.68 | 25.06 |
 | tt_tid3 | cell_fall | 1.5000 | 11.232 | -892.65 | -892.66 | -944.94 | 52.29 |
 
+## sdfxtp_1
+
+| Points | Clock to Q items | Worst error | Item |
+|---|---|---|---|
+| on the grid | 16 | -2.20% (-16.54 ps) | sky130_fd_sc_hd__sdfxtp_1/tt/delay/CLK-Q/fall |
+| between grid points | 16 | -2.34% (-10.53 ps) | sky130_fd_sc_hd__sdfxtp_1/tt_tid3/delay/CLK-Q/fall/between |
+
+The median error of the tt setup, hold and pulse-width tables against the kit's tt_025C_1v80 tables is 15.9% (signoff's kit_median_error_tt_constraints_pct), which no bound of the specification judges. The kit's bounds come from its own definition of a violation, which is not the 10% pushout used here.
+
+`cargo run --release -- check-constraints` runs every written setup_rising, hold_rising and min_pulse_width table at its centre point (0.5 ns clock and data slew) at the written bound plus and less 5% (or 2 ps). Every side state must store with clock to Q within 10% of its settled value above the bound, and one must fail or push out past 10% below it. The columns give the pushout of each side state.
+
+| Corner | Table | Bound (ps) | Margin (ps) | Above | Below |
+|---|---|---|---|---|---|
+| tt | CLK min_pulse_width rise_constraint | 312.5 | 15.6 | +5.7%, +3.0% | +17.3%, +7.7% |
+| tt | CLK min_pulse_width fall_constraint | 507.8 | 25.4 | -11.9%, -10.7% | no edge, no edge |
+| tt | D setup_rising rise_constraint | 182.4 | 9.1 | +5.4% | +16.0% |
+| tt | D setup_rising fall_constraint | 299.6 | 15.0 | +3.3% | no edge |
+| tt | D hold_rising rise_constraint | -143.4 | 7.2 | +0.8% | no edge |
+| tt | D hold_rising fall_constraint | -202.9 | 10.1 | +8.0% | +12.8% |
+| tt | SCD setup_rising rise_constraint | 203.9 | 10.2 | +4.7% | +17.0% |
+| tt | SCD setup_rising fall_constraint | 347.5 | 17.4 | +2.9% | no edge |
+| tt | SCD hold_rising rise_constraint | -160.9 | 8.0 | +0.2% | no edge |
+| tt | SCD hold_rising fall_constraint | -232.2 | 11.6 | +7.8% | +12.6% |
+| tt | SCE setup_rising rise_constraint | 251.8 | 12.6 | +3.8%, -0.3% | +34.4%, +0.8% |
+| tt | SCE setup_rising fall_constraint | 317.2 | 15.9 | +2.9%, +1.0% | +22.1%, +3.8% |
+| tt | SCE hold_rising rise_constraint | -155.1 | 7.8 | +8.2%, -0.7% | +12.1%, +22.2% |
+| tt | SCE hold_rising fall_constraint | -186.3 | 9.3 | -0.7%, +8.2% | -1.0%, +12.4% |
+| tt_tid1 | CLK min_pulse_width rise_constraint | 283.2 | 14.2 | +6.0%, +3.0% | +16.7%, +7.1% |
+| tt_tid1 | CLK min_pulse_width fall_constraint | 563.4 | 28.2 | -12.3%, -10.9% | no edge, no edge |
+| tt_tid1 | D setup_rising rise_constraint | 185.8 | 9.3 | +5.9% | +14.9% |
+| tt_tid1 | D setup_rising fall_constraint | 357.7 | 17.9 | +2.8% | no edge |
+| tt_tid1 | D hold_rising rise_constraint | -138.9 | 6.9 | +1.0% | no edge |
+| tt_tid1 | D hold_rising fall_constraint | -248.0 | 12.4 | +7.8% | +12.9% |
+| tt_tid1 | SCD setup_rising rise_constraint | 204.5 | 10.2 | +5.4% | +15.9% |
+| tt_tid1 | SCD setup_rising fall_constraint | 419.7 | 21.0 | +2.3% | no edge |
+| tt_tid1 | SCD hold_rising rise_constraint | -155.9 | 7.8 | +0.4% | no edge |
+| tt_tid1 | SCD hold_rising fall_constraint | -283.8 | 14.2 | +7.9% | +12.7% |
+| tt_tid1 | SCE setup_rising rise_constraint | 288.7 | 14.4 | +3.5%, -0.6% | +50.6%, -0.2% |
+| tt_tid1 | SCE setup_rising fall_constraint | 362.8 | 18.1 | +3.2%, +1.7% | +22.2%, +15.4% |
+| tt_tid1 | SCE hold_rising rise_constraint | -155.0 | 7.7 | +5.9%, +0.5% | +7.7%, no edge |
+| tt_tid1 | SCE hold_rising fall_constraint | -235.2 | 11.8 | -0.9%, +7.9% | -1.2%, +12.6% |
+| tt_tid2 | CLK min_pulse_width rise_constraint | 253.9 | 12.7 | +6.4%, +3.0% | +15.5%, +6.4% |
+| tt_tid2 | CLK min_pulse_width fall_constraint | 618.9 | 30.9 | -12.8%, -11.0% | no edge, no edge |
+| tt_tid2 | D setup_rising rise_constraint | 189.8 | 9.5 | +6.7% | +13.4% |
+| tt_tid2 | D setup_rising fall_constraint | 417.6 | 20.9 | +2.4% | no edge |
+| tt_tid2 | D hold_rising rise_constraint | -129.0 | 6.5 | +1.2% | no edge |
+| tt_tid2 | D hold_rising fall_constraint | -294.2 | 14.7 | +8.0% | +12.7% |
+| tt_tid2 | SCD setup_rising rise_constraint | 205.2 | 10.3 | +6.3% | +14.2% |
+| tt_tid2 | SCD setup_rising fall_constraint | 497.3 | 24.9 | +1.7% | no edge |
+| tt_tid2 | SCD hold_rising rise_constraint | -146.4 | 7.3 | +0.7% | no edge |
+| tt_tid2 | SCD hold_rising fall_constraint | -336.7 | 16.8 | +8.1% | +12.5% |
+| tt_tid2 | SCE setup_rising rise_constraint | 332.0 | 16.6 | +3.0%, -0.6% | no edge, -0.5% |
+| tt_tid2 | SCE setup_rising fall_constraint | 416.5 | 20.8 | +2.4%, +2.6% | +15.6%, no edge |
+| tt_tid2 | SCE hold_rising rise_constraint | -145.0 | 7.2 | +4.6%, +0.8% | +5.4%, no edge |
+| tt_tid2 | SCE hold_rising fall_constraint | -285.3 | 14.3 | -1.0%, +8.1% | -1.3%, +12.5% |
+| tt_tid3 | CLK min_pulse_width rise_constraint | 194.3 | 9.7 | +7.4%, +3.1% | +13.7%, +5.4% |
+| tt_tid3 | CLK min_pulse_width fall_constraint | 737.9 | 36.9 | -11.3%, -9.6% | no edge, no edge |
+| tt_tid3 | D setup_rising rise_constraint | 192.7 | 9.6 | +8.6% | +11.5% |
+| tt_tid3 | D setup_rising fall_constraint | 548.7 | 27.4 | +1.0% | no edge |
+| tt_tid3 | D hold_rising rise_constraint | -91.4 | 4.6 | +3.7% | +67.4% |
+| tt_tid3 | D hold_rising fall_constraint | -398.9 | 19.9 | +8.4% | +12.1% |
+| tt_tid3 | SCD setup_rising rise_constraint | 202.6 | 10.1 | +8.4% | +11.9% |
+| tt_tid3 | SCD setup_rising fall_constraint | 671.6 | 33.6 | +0.4% | no edge |
+| tt_tid3 | SCD hold_rising rise_constraint | -112.7 | 5.6 | +2.4% | no edge |
+| tt_tid3 | SCD hold_rising fall_constraint | -449.9 | 22.5 | +8.6% | +11.7% |
+| tt_tid3 | SCE setup_rising rise_constraint | 426.4 | 21.3 | +1.0%, -0.1% | no edge, -0.3% |
+| tt_tid3 | SCE setup_rising fall_constraint | 559.6 | 28.0 | +0.2%, +1.1% | +4.0%, no edge |
+| tt_tid3 | SCE hold_rising rise_constraint | -108.0 | 5.4 | +2.7%, +2.4% | +3.1%, no edge |
+| tt_tid3 | SCE hold_rising fall_constraint | -401.2 | 20.1 | -1.4%, +8.5% | -1.4%, +12.0% |
+
 ## Capacitance checks
 
 `cargo run --release -- check-capacitance` holds every written pin capacitance at tt and tt_tid3 to a charge run at ten times the slew (bound 1%), Z's driver-off capacitance also to an AC sweep (bound 4%), and every max_capacitance at every corner to the output slew at that load and the largest index_1 slew (within 5% of max_transition).
 
 | Check | Worst error | Bound | Figure |
 |---|---|---|---|
-| charge | -0.46% | 1% | ebufn_4 at tt_tid3 pin Z rise |
+| charge | +0.47% | 1% | sdfxtp_1 at tt_tid3 pin SCD rise |
 | sweep | +1.99% | 4% | ebufn_4 at tt pin Z mean |
 | max_capacitance | +0.23% | 5% | fa_1 at tt_tid3 pin SUM rise |
 
