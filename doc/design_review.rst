@@ -75,7 +75,7 @@ Cases from the second reading
    * - 1
      - By the plan's own scaling, fa_1 delay tables (49 core-minutes) and sdfxtp_1 constraints (52 core-minutes) alone exceed the budget.
      - built
-     - fa_1 was timed before it joined the build. It cost 557 core-seconds at tt on its 7 by 7 grid at commit 3bb06a7, not the plan's 49 core-minutes for four corners, and about 400 core-seconds a corner after the window and solver changes, at commit ee0162d (characterisation.rst gives the commands). Its grid is left at 7 by 7, because the 12 by 12 grid that refinement can reach would about triple that. The budget of the six built cells is in characterisation.rst. sdfxtp_1 was timed alone at tt before it joined the build: 2,184 runs in 352.3 core-seconds with a 5 ps constraint step at commit 3028a19, and 239.5 core-seconds with the 10 ps step that the build uses, against the plan's 52 core-minutes for its constraints at four corners (characterisation notes, sdfxtp_1).
+     - fa_1 was timed before it joined the build. It cost 557 core-seconds at tt on its 7 by 7 grid at commit 3bb06a7, not the plan's 49 core-minutes for four corners, and about 400 core-seconds a corner after the window and solver changes, at commit ee0162d (characterisation.rst gives the commands). Its grid is left at 7 by 7, because the 12 by 12 grid that refinement can reach would about triple that. The budget of the six built cells is in characterisation.rst. sdfxtp_1 was timed alone at tt before it joined the build: 2,184 runs in 352.3 core-seconds with a 5 ps constraint step at commit 3028a19, and 239.5 core-seconds with the 10 ps step that the build uses, against the plan's 52 core-minutes for its constraints at four corners. In the CI run of ff257db, whose .ci/run took 37.5 minutes on two cores, sdfxtp_1 took 16.7 core-minutes at four corners, over its 14 (pending row ``budget:sdfxtp_1``, characterisation notes, sdfxtp_1).
    * - 2
      - Subtracting the load's CV^2 from both output edges writes about -162 fJ plus the true value on the falling edge at 50 fF. Swapped rise and fall tables are not caught, because signoff compares rise plus fall only roughly.
      - not built yet

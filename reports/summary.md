@@ -1,6 +1,6 @@
 # Summary
 
-The figures below come from `cargo run --release -- build`, `cargo run --release -- synth` and `signoff run signoff/dose-trace.toml` on commit 4ddd778dd2ec (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was OPEN.
+The figures below come from `cargo run --release -- build`, `cargo run --release -- synth` and `signoff run signoff/dose-trace.toml` on commit ff257dbae21f (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was OPEN.
 
 Arc errors are signoff's arcs items: the table against fresh ngspice runs at one grid point and one point between grid points for each arc and edge. An error is how far the table lies outside the span of ngspice values over the side states tried, so a value inside the span counts as zero. On the grid the table and signoff's run simulate the same point, so an on-grid error comes from how the two runs simulate and measure, not from interpolation. The corner tables leave out the 64 items under 'tool:' rows of signoff/pending, which the ebufn_4 section gives with the stand-in that judges them.
 
