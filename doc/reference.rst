@@ -98,7 +98,7 @@ Flip-flops
 
 A cell with an ``ff`` entry in config/cells.toml (sdfxtp_1: state IQ and IQ_N, clocked_on CLK, next_state ``(D&!SCE) | (SCD&SCE)``) is characterised from decks/flip_flop.sp. Its outputs name the state, and its Liberty file carries the ff group, ``clock : "true"`` on the pin of clocked_on, each data input's ``nextstate_type`` (data, scan_in or scan_enable) and the constraint groups. A latch started from the operating point alone can settle anywhere between its rails, so every run first gives the clock a fast edge (20 ps ramp at 20 ps) that stores the level the judged edge must leave. The data inputs move to their judged levels at 200 ps while the clock is high, the clock falls in 20 ps once the output has settled at its load (at 600 ps, or twice the estimated clock to Q), and the judged rise follows at least 400 ps of low clock. The output must lie within 10% of the level it leaves just before the judged ramp, or the job fails.
 
-The rising_edge arc from CLK to Q is non_unate. cell_rise and rise_transition come from the runs that store 1, cell_fall and fall_transition from those that store 0, through the data path: scan_enable inputs low, data inputs at the stored level and scan inputs at the other. Its grid of clock slew and Q load is screened, refined and thinned like any other, and the input capacitances come from charge runs in which one input turns over with the clock low after the edge before, or, for the clock, its judged rise and a fall from high.
+The rising_edge arc from CLK to Q is non_unate. cell_rise and rise_transition come from the runs that store 1, cell_fall and fall_transition from those that store 0, through the data path: scan_enable inputs low, data inputs at the stored level and scan inputs at the other. Its grid of clock slew and Q load is screened like any other, and ``dose-trace refine`` and ``thin`` treat it as they treat the others, and the input capacitances come from charge runs in which one input turns over with the clock low after the edge before, or, for the clock, its judged rise and a fall from high.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ The rising_edge arc from CLK to Q is non_unate. cell_rise and rise_transition co
      - a high pulse from the judged rise (rise_constraint) or a low pulse before it (fall_constraint), both edges at the table's clock slew
      - storing 1 and storing 0
 
-A constraint is the data to clock offset (50% to 50%), or the clock pulse width at 50%, at which the clock to Q has grown 10% over its settled value or the flop fails to store, whichever comes first (``violation_delay_degrade_pct : 10``). A run passes where the output crosses 50% within 1.1 times the settled clock to Q and ends within 10% of the stored level, 300 ps after that deadline. The settled value comes from a run of the same clock slew, stored level and data path with no constrained edge, which must store. Setup and hold tables are 3 by 3 in clock slew (index_1, related_pin_transition) and data slew (index_2, constrained_pin_transition) at 0.01, 0.5 and 1.5 ns, min_pulse_width tables have the clock slew alone, and each point holds the greatest bound over its side states. The output carries the first load of its grid, and the constraint runs take a maximum step of ``constraint_step_ps`` (5 ps). Where a pulse is narrower than its ramps, its edges meet at the same slope short of the rail, so its width at 50% is still the one asked for.
+A constraint is the data to clock offset (50% to 50%), or the clock pulse width at 50%, at which the clock to Q has grown 10% over its settled value or the flop fails to store, whichever comes first (``violation_delay_degrade_pct : 10``). A run passes where the output crosses 50% within 1.1 times the settled clock to Q and ends within 10% of the stored level, 300 ps after that deadline. The settled value comes from a run of the same clock slew, stored level and data path with no constrained edge, which must store. Setup and hold tables are 3 by 3 in clock slew (index_1, related_pin_transition) and data slew (index_2, constrained_pin_transition) at 0.01, 0.5 and 1.5 ns, min_pulse_width tables have the clock slew alone, and each point holds the greatest bound over its side states. The output carries the first load of its grid, and the constraint runs take a maximum step of ``constraint_step_ps`` (10 ps). Where a pulse is narrower than its ramps, its edges meet at the same slope short of the rail, so its width at 50% is still the one asked for.
 
 Each bound is found by bisection of the offset. The ends of the bracket run first, then the midpoint until the bracket is 1 ps wide, and the bound is its passing end. At tt the brackets are 2 ns wide (setup -0.3 to 1.7 ns, hold -1.7 to 0.3 ns, pulse width 0 to 2 ns). A dose corner starts from the tt bound of the same search, plus and less the larger of 10% of it and 10 ps, where tt runs in the same build. An end on the wrong side moves the bracket beyond it at twice the width, at most four times, and a search that takes more than 40 runs, or a pulse width that still passes at zero, is an error. Every search of a corner runs in lockstep, one batch a step, in the cell's own ngspice process.
 
@@ -198,7 +198,7 @@ signoff compares pin capacitance only within a factor of 1.35 and never simulate
      - the largest 20% to 80% output slew over the output's arcs, side states and both edges, with the largest index_1 slew and max_capacitance as load
      - 5% of default_max_transition
 
-The charge between two settled states does not depend on the edge that joins them, so the slower ramp must give the written value edge by edge. The part that moves with the edge rate is charge left on stack nodes that settle through subthreshold current, which moved fa_1's pins by at most 0.3% between 10 ps and 500 ps at tt and tt_tid3, and the bound of 1% leaves room for that. A run whose last tenth carries more than 0.2% of its charge has not settled and fails. A three-state output's driver-off charge is the exception: it is defined up to max_transition after the ramp, in the characteriser and here, because the node behind the output's inner device keeps leaking into the pin for nanoseconds, so the check compares that window and prints the share of its last tenth. An input pin is held at the side state of its first arc, as the characteriser holds it. An input that sensitises no output edge (TE_B of ebufn_4) is held at the side state under which its three-state output is driven high. A three-state output is driven by its own source through 1 ohm with its load capacitor out, under every assignment of the inputs that makes its three_state condition true, and each edge takes the largest charge over those states, as the characteriser writes it.
+The charge between two settled states does not depend on the edge that joins them, so the slower ramp must give the written value edge by edge. The part that moves with the edge rate is charge left on stack nodes that settle through subthreshold current, which moved fa_1's pins by at most 0.3% between 10 ps and 500 ps at tt and tt_tid3, and the bound of 1% leaves room for that. A run whose last tenth carries more than 0.2% of its charge has not settled and fails. A three-state output's driver-off charge is the exception: it is defined up to max_transition after the ramp, in the characteriser and here, because the node behind the output's inner device keeps leaking into the pin for nanoseconds, so the check compares that window and prints the share of its last tenth. An input pin is held at the side state of its first arc, as the characteriser holds it. An input that sensitises no output edge (TE_B of ebufn_4) is held at the side state under which its three-state output is driven high. A flop's inputs are held at the data levels that store 0 with the clock low. Its clock is the exception, because a latch started from the operating point alone can sit anywhere between its rails: the clock first stores that level with a fast edge at 20 ps, and the judged ramp starts after a low phase, as in the characteriser. At tt_tid3 a clock rise from the operating point instead gave 1.42% more charge than the written value. A flop's output is held at max_capacitance through its clock's rising edge after an edge that stores the other level, with the data moving to the stored level while the clock is high. A three-state output is driven by its own source through 1 ohm with its load capacitor out, under every assignment of the inputs that makes its three_state condition true, and each edge takes the largest charge over those states, as the characteriser writes it.
 
 The AC sweep is not used on input pins. The Miller charge of an output that switches during the edge is in the written value, and a small-signal sweep gathers it only through the narrow high-gain region at the switching threshold. On fa_1 A at tt the average was 7.01 fF at 10 mV steps and 6.29 fF at 20 mV against a written 7.59 fF. A three-state output with its driver off switches nothing, so the average approximates charge over swing there. Its bias points hold the nodes behind the off enable transistors at their leakage level, which an edge never reaches, and on ebufn_4 at tt this moved the average from the mean charge by 0.01% with A low and 2.0% with A high (``dose-trace check-capacitance`` on the restricted ebufn_4 build of the working tree after 5e95883). The bound is 4%, and the largest average over the driver-off states is compared with the written ``capacitance``.
 
