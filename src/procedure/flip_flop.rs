@@ -351,7 +351,7 @@ fn fall_time(setup: &Setup, load: f64) -> f64 {
 
 /// Measures of a judged edge: the output's crossing (named d), its slew, its level just before
 /// the judged ramp and at the end.
-fn judged_measures(setup: &Setup, tag: &str, output: &str, rises: bool, judged: f64, length: f64, stop: f64) -> Vec<String> {
+fn judged_measures(setup: &Setup, measure: &dyn Fn(&str) -> String, output: &str, rises: bool, judged: f64, length: f64, stop: f64) -> Vec<String> {
     let half = number(setup.vdd / 2.0);
     let (low, high) = (number(super::SLEW_LOW * setup.vdd), number(super::SLEW_HIGH * setup.vdd));
     let edge = if rises { "rise" } else { "fall" };
@@ -362,20 +362,20 @@ fn judged_measures(setup: &Setup, tag: &str, output: &str, rises: bool, judged: 
         format!("trig v({output}) val={high} td={from} fall=1 targ v({output}) val={low} td={from} fall=1")
     };
     vec![
-        format!("{tag}_d trig at={} targ v({output}) val={half} td={from} {edge}=1", number(judged)),
-        format!("{tag}_s {slew}"),
-        format!("{tag}_b find v({output}) at={from}"),
-        format!("{tag}_e find v({output}) at={}", number(stop)),
+        format!("{} trig at={} targ v({output}) val={half} td={from} {edge}=1", measure("d"), number(judged)),
+        format!("{} {slew}", measure("s")),
+        format!("{} find v({output}) at={from}", measure("b")),
+        format!("{} find v({output}) at={}", measure("e"), number(stop)),
     ]
 }
 
-fn run_of(setup: &Setup, ports: &Ports, name: String, scene: &Scene, output: &str, tag: &str, load: f64, window: f64, max_step: f64, optional: bool) -> Result<Run> {
+fn run_of(setup: &Setup, ports: &Ports, name: String, scene: &Scene, output: &str, measure: &dyn Fn(&str) -> String, load: f64, window: f64, max_step: f64, optional: bool) -> Result<Run> {
     let clock = flop(setup)?.clock()?;
     let judged = scene.judged();
     let length = ramp(scene.clock_slew);
     let stop = judged - length / 2.0 + window;
     let level = if scene.stored { setup.vdd } else { 0.0 };
-    let measures = judged_measures(setup, tag, output, scene.stored, judged, length, stop - 0.001 * window);
+    let measures = judged_measures(setup, measure, output, scene.stored, judged, length, stop - 0.001 * window);
     let expected: Vec<String> = measures.iter().map(|line| line.split_whitespace().next().unwrap().to_string()).collect();
     Ok(Run {
         name,
@@ -384,10 +384,10 @@ fn run_of(setup: &Setup, ports: &Ports, name: String, scene: &Scene, output: &st
         print_step: number(max_step / 10.0),
         stop: number(stop),
         max_step: number(max_step),
-        optional: if optional { vec![format!("{tag}_d"), format!("{tag}_s")] } else { Vec::new() },
+        optional: if optional { vec![measure("d"), measure("s")] } else { Vec::new() },
         expected,
         measures,
-        end: Some(End { measure: format!("{tag}_e"), pin: output.to_string(), window, final_volts: level, swing: setup.vdd }),
+        end: Some(End { measure: measure("e"), pin: output.to_string(), window, final_volts: level, swing: setup.vdd }),
     })
 }
 
@@ -408,17 +408,9 @@ pub(super) fn pair(setup: &Setup, ports: &Ports, tag: &str, arc: &ArcStates, poi
         let scene = Scene { stored, before: before.clone(), after: after.clone(), moving: None, pulse: Pulse::None, clock_slew: point.slew, fall: fall_time(setup, point.load) };
         let name = format!("{tag}_{run}: {} rise to {} {} at slew {:.4e} s, load {:.4e} F", arc.input, arc.output, if stored { "rise" } else { "fall" }, point.slew, point.load);
         // a flop that never stores gives no edge, and the stored level tells why
-        let mut made = run_of(setup, ports, name, &scene, &arc.output, &format!("{tag}_{run}"), setup.deck_load(&arc.output, stored, point.load)?, window, max_step, true)?;
-        // the shared reader takes TAG_d1, TAG_s1 and TAG_e1
-        for line in made.measures.iter_mut().chain(made.expected.iter_mut()).chain(made.optional.iter_mut()) {
-            for what in ["d", "s", "b", "e"] {
-                *line = line.replacen(&format!("{tag}_{run}_{what}"), &format!("{tag}_{what}{run}"), 1);
-            }
-        }
-        if let Some(end) = made.end.as_mut() {
-            end.measure = format!("{tag}_e{run}");
-        }
-        runs.push(made);
+        // named as the shared reader takes them: TAG_d1, TAG_s1 and TAG_e1
+        let measure = |what: &str| format!("{tag}_{what}{run}");
+        runs.push(run_of(setup, ports, name, &scene, &arc.output, &measure, setup.deck_load(&arc.output, stored, point.load)?, window, max_step, true)?);
     }
     Ok(runs)
 }
@@ -536,21 +528,20 @@ struct Search {
     bisection: Bisection,
 }
 
-impl Search {
-    fn at(&self, offset: f64, kind: TimingType) -> Scene {
-        let mut scene = self.scene.clone();
-        match kind {
-            TimingType::MinPulseWidth => {
-                scene.pulse = match scene.pulse {
-                    Pulse::High(_) => Pulse::High(offset),
-                    _ => Pulse::Low(offset),
-                }
+/// a scene at an offset or a pulse width
+fn moved(scene: &Scene, offset: f64, kind: TimingType) -> Scene {
+    let mut scene = scene.clone();
+    match kind {
+        TimingType::MinPulseWidth => {
+            scene.pulse = match scene.pulse {
+                Pulse::High(_) => Pulse::High(offset),
+                _ => Pulse::Low(offset),
             }
-            TimingType::SetupRising => scene.moving.as_mut().expect("a setup search moves its pin").offset = -offset,
-            _ => scene.moving.as_mut().expect("a hold search moves its pin").offset = offset,
         }
-        scene
+        TimingType::SetupRising => scene.moving.as_mut().expect("a setup search moves its pin").offset = -offset,
+        _ => scene.moving.as_mut().expect("a hold search moves its pin").offset = offset,
     }
+    scene
 }
 
 /// the constraint tables of a flop at one corner, found by bisection
@@ -605,14 +596,11 @@ fn scenes(setup: &Setup, arc: &ArcStates, kind: &TableKind, clock_slew: f64, dat
 /// the settled run of a scene: no constrained edge, no judged pulse/// the settled run of a scene: no constrained edge, no judged pulse
 fn settled_scene(scene: &Scene) -> Scene {
     let mut settled = scene.clone();
-    if let Some(moving) = settled.moving.take() {
-        let mut stored_levels = settled.after.clone();
-        if scene.before.get(&moving.pin) != scene.after.get(&moving.pin) {
-            // a hold: the judged edge stores the early level
-        } else {
-            stored_levels.insert(moving.pin.clone(), moving.to);
-        }
-        settled.after = stored_levels;
+    // a setup edge's level is stored; a hold stores the level its pin holds from EARLY
+    if let Some(moving) = settled.moving.take()
+        && scene.before.get(&moving.pin) == scene.after.get(&moving.pin)
+    {
+        settled.after.insert(moving.pin, moving.to);
     }
     settled.pulse = Pulse::None;
     settled
@@ -662,7 +650,7 @@ pub(super) fn constraints(setup: &Setup, ports: &Ports, arc: &ArcStates, session
             let tag = format!("k{}", settled_runs.len());
             let window = ramp(scene.clock_slew) + 3.0 * estimate(setup, load) + 200e-12;
             let name = format!("{tag}: settled clock to {} storing {} at clock slew {:.4e} s", arc.output, u8::from(scene.stored), scene.clock_slew);
-            let run = run_of(setup, ports, name, &scene, &arc.output, &tag, load, window, max_step, false)?;
+            let run = run_of(setup, ports, name, &scene, &arc.output, &|what: &str| format!("{tag}_{what}"), load, window, max_step, false)?;
             settled_runs.insert(search.settled.clone(), (tag, run));
         }
     }
@@ -684,14 +672,14 @@ pub(super) fn constraints(setup: &Setup, ports: &Ports, arc: &ArcStates, session
         for (index, search) in searches.iter().enumerate() {
             for offset in search.bisection.wants() {
                 let tag = format!("b{}_{}", index, asked.iter().filter(|(at, _, _)| *at == index).count());
-                let scene = search.at(offset, kinds[search.table].kind);
+                let scene = moved(&search.scene, offset, kinds[search.table].kind);
                 let window = settled[&search.settled] * (1.0 + DEGRADE) + TAIL + ramp(scene.clock_slew) / 2.0
                     + match scene.pulse {
                         Pulse::High(width) => width + ramp(scene.clock_slew),
                         _ => 0.0,
                     };
                 let name = format!("{tag}: {} at offset {:.2} ps", search.key, offset * 1e12);
-                runs.push(run_of(setup, ports, name, &scene, &arc.output, &tag, load, window, max_step, true)?);
+                runs.push(run_of(setup, ports, name, &scene, &arc.output, &|what: &str| format!("{tag}_{what}"), load, window, max_step, true)?);
                 asked.push((index, offset, tag));
             }
         }
@@ -798,7 +786,7 @@ pub(super) fn second_runs(setup: &Setup, ports: &Ports, arc: &ArcStates, session
             if !settled_runs.contains_key(&key) {
                 let tag = format!("k{}", settled_runs.len());
                 let window = ramp(settled.clock_slew) + 3.0 * estimate(setup, load) + 200e-12;
-                let run = run_of(setup, ports, format!("{tag}: settled clock to {} storing {}", arc.output, u8::from(settled.stored)), &settled, &arc.output, &tag, load, window, max_step, false)?;
+                let run = run_of(setup, ports, format!("{tag}: settled clock to {} storing {}", arc.output, u8::from(settled.stored)), &settled, &arc.output, &|what: &str| format!("{tag}_{what}"), load, window, max_step, false)?;
                 settled_runs.insert(key, (tag, run));
             }
         }
@@ -819,17 +807,17 @@ pub(super) fn second_runs(setup: &Setup, ports: &Ports, arc: &ArcStates, session
     for (number, (kind, _, _, value, margin, found)) in points.iter().enumerate() {
         for (side, offset) in [(0, value + margin), (1, if kind.kind == TimingType::MinPulseWidth { (value - margin).max(0.0) } else { value - margin })] {
             for (state, scene) in found.iter().enumerate() {
-                let search = Search { table: 0, point: (0, 0), state, key: String::new(), scene: scene.clone(), settled: settled_key(&settled_scene(scene)), bisection: Bisection::new(0.0, 1.0, None)? };
-                let moved = search.at(offset, kind.kind);
+                let key = settled_key(&settled_scene(scene));
+                let moved = moved(scene, offset, kind.kind);
                 let tag = format!("v{number}_{side}_{state}");
-                let window = settled[&search.settled] * (1.0 + DEGRADE) + TAIL + ramp(moved.clock_slew) / 2.0
+                let window = settled[&key] * (1.0 + DEGRADE) + TAIL + ramp(moved.clock_slew) / 2.0
                     + match moved.pulse {
                         Pulse::High(width) => width + ramp(moved.clock_slew),
                         _ => 0.0,
                     };
                 let name = format!("{tag}: {} at {:.2} ps", kind.name(), offset * 1e12);
-                runs.push(run_of(setup, ports, name, &moved, &arc.output, &tag, load, window, max_step, true)?);
-                asked.push((number, side, tag, search.settled, describe(scene)));
+                runs.push(run_of(setup, ports, name, &moved, &arc.output, &|what: &str| format!("{tag}_{what}"), load, window, max_step, true)?);
+                asked.push((number, side, tag, key, describe(scene)));
             }
         }
     }
