@@ -334,7 +334,7 @@ The dose corners start from the tt bounds, plus and less 10% or 10 ps. The bound
 
 .ci/run on a clean clone of ff257db, the first commit whose build holds sdfxtp_1, took 2,248 s (37.5 minutes) on two cores with exit 0 (``env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=EMPTY PDK_ROOT=/opt/pdk PDK=sky130A CI=true taskset -c 0,1 bash .ci/run``), within the 45-minute aim of the architecture (Budgets). Its build took 3,468 core-seconds for eight cells at four corners, of which sdfxtp_1 took 1,004.6 (tt 279.1, tt_tid1 208.8, tt_tid2 247.1, tt_tid3 269.6), or 16.7 core-minutes against the 14 that the design leaves it with its second runs. The full build of 4ddd778 with two workers, run alone on the machine, took 2,866 core-seconds, with 892.3 for sdfxtp_1 (14.9 core-minutes), so this run was about 20% slow throughout. ``dose-trace check-constraints`` took about 30 core-seconds in each. signoff/pending keeps the row ``brief:budget:sdfxtp_1`` with these figures. The budgets of the work still to come (ECSM playback, paths, faults and state-dependent arcs, 24 core-minutes) would take a run as slow as this one to about 50 minutes.
 
-The clock edge before the judged one stores the other level with a fast edge, and the clock falls once Q has settled at its load. With the fall at a fixed 600 ps, Q at 141.6 fF had not finished its first edge when the judged edge came. KLU stopped one clock to Q run at tt on "timestep too small" at the fast clock fall, at a maximum step of 1.43 ps but not at 1 or 2 ps, and ngspice's own sparse solver ran it, so sdfxtp_1's decks use ``method=gear reltol=1e-3`` without ``klu`` (config/cells.toml, ``options``). A hold edge starts only after the low clock phase that brings the kept level into the master latch. Started 200 ps after the clock edge before instead, the D hold at 10 ps clock and 0.5 ns data slew came out -14 ps where a scratch sweep gave about -150 ps, because the master never held the kept level.
+The clock edge before the judged one stores the other level with a fast edge, and the clock falls once Q has settled at its load. With the fall at a fixed 600 ps, Q at 141.6 fF had not finished its first edge when the judged edge came (``dose-trace build --cell sky130_fd_sc_hd__sdfxtp_1 --corner tt`` on the working tree of 9e51289, where a screening run's Q fall at that load did not trigger). In the same build KLU stopped one clock to Q run at tt on "timestep too small" at the fast clock fall, at a maximum step of 1.43 ps. That run alone, replayed with ``ngspice -p`` from its run folder, stopped again at 1.43 ps but not at 1 or 2 ps, and ngspice's own sparse solver ran it, so sdfxtp_1's decks use ``method=gear reltol=1e-3`` without ``klu`` (config/cells.toml, ``options``). A hold edge starts only after the low clock phase that brings the kept level into the master latch. Started 200 ps after the clock edge before instead, the D hold at 10 ps clock and 0.5 ns data slew came out -14 ps in the same restricted tt build on the working tree just before 3028a19, where a scratch sweep of that offset on the kit's models (not kept) still stored at -140 ps, because the master never held the kept level.
 
 Disable second run
 ------------------

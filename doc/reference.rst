@@ -198,7 +198,7 @@ signoff compares pin capacitance only within a factor of 1.35 and never simulate
      - the largest 20% to 80% output slew over the output's arcs, side states and both edges, with the largest index_1 slew and max_capacitance as load
      - 5% of default_max_transition
 
-The charge between two settled states does not depend on the edge that joins them, so the slower ramp must give the written value edge by edge. The part that moves with the edge rate is charge left on stack nodes that settle through subthreshold current, which moved fa_1's pins by at most 0.3% between 10 ps and 500 ps at tt and tt_tid3, and the bound of 1% leaves room for that. A run whose last tenth carries more than 0.2% of its charge has not settled and fails. A three-state output's driver-off charge is the exception: it is defined up to max_transition after the ramp, in the characteriser and here, because the node behind the output's inner device keeps leaking into the pin for nanoseconds, so the check compares that window and prints the share of its last tenth. An input pin is held at the side state of its first arc, as the characteriser holds it. An input that sensitises no output edge (TE_B of ebufn_4) is held at the side state under which its three-state output is driven high. A flop's inputs are held at the data levels that store 0 with the clock low. Its clock is the exception, because a latch started from the operating point alone can sit anywhere between its rails: the clock first stores that level with a fast edge at 20 ps, and the judged ramp starts after a low phase, as in the characteriser. At tt_tid3 a clock rise from the operating point instead gave 1.42% more charge than the written value. A flop's output is held at max_capacitance through its clock's rising edge after an edge that stores the other level, with the data moving to the stored level while the clock is high. A three-state output is driven by its own source through 1 ohm with its load capacitor out, under every assignment of the inputs that makes its three_state condition true, and each edge takes the largest charge over those states, as the characteriser writes it.
+The charge between two settled states does not depend on the edge that joins them, so the slower ramp must give the written value edge by edge. The part that moves with the edge rate is charge left on stack nodes that settle through subthreshold current, which moved fa_1's pins by at most 0.3% between 10 ps and 500 ps at tt and tt_tid3, and the bound of 1% leaves room for that. A run whose last tenth carries more than 0.2% of its charge has not settled and fails. A three-state output's driver-off charge is the exception: it is defined up to max_transition after the ramp, in the characteriser and here, because the node behind the output's inner device keeps leaking into the pin for nanoseconds, so the check compares that window and prints the share of its last tenth. An input pin is held at the side state of its first arc, as the characteriser holds it. An input that sensitises no output edge (TE_B of ebufn_4) is held at the side state under which its three-state output is driven high. A flop's inputs are held at the data levels that store 0 with the clock low. Its clock is the exception, because a latch started from the operating point alone can sit anywhere between its rails: the clock first stores that level with a fast edge at 20 ps, and the judged ramp starts after a low phase, as in the characteriser. At tt_tid3 a clock rise from the operating point instead gave 1.42% more charge than the written value (``dose-trace check-capacitance`` at commit ed74f29 on the libraries of the restricted sdfxtp_1 build of 3028a19). A flop's output is held at max_capacitance through its clock's rising edge after an edge that stores the other level, with the data moving to the stored level while the clock is high. A three-state output is driven by its own source through 1 ohm with its load capacitor out, under every assignment of the inputs that makes its three_state condition true, and each edge takes the largest charge over those states, as the characteriser writes it.
 
 The AC sweep is not used on input pins. The Miller charge of an output that switches during the edge is in the written value, and a small-signal sweep gathers it only through the narrow high-gain region at the switching threshold. On fa_1 A at tt the average was 7.01 fF at 10 mV steps and 6.29 fF at 20 mV against a written 7.59 fF. A three-state output with its driver off switches nothing, so the average approximates charge over swing there. Its bias points hold the nodes behind the off enable transistors at their leakage level, which an edge never reaches, and on ebufn_4 at tt this moved the average from the mean charge by 0.01% with A low and 2.0% with A high (``dose-trace check-capacitance`` on the restricted ebufn_4 build of the working tree after 5e95883). The bound is 4%, and the largest average over the driver-off states is compared with the written ``capacitance``.
 
