@@ -82,6 +82,17 @@ enum Action {
     /// second runs of every written setup, hold and min_pulse_width table at every corner, at one
     /// point each; writes build/checks/constraints.json
     CheckConstraints,
+    /// the ECSM playback: every delay table's waveforms at its corners, centre and three points
+    /// between, against the receiver of a copied driver output; writes build/checks/playback.json
+    Playback {
+        #[arg(long = "cell")]
+        only_cells: Vec<String>,
+        #[arg(long = "corner")]
+        only_corners: Vec<String>,
+        /// a Liberty file played in place of the build's, at one corner, with no report
+        #[arg(long)]
+        library: Option<PathBuf>,
+    },
     /// the ebufn_4 Z stand-in: every Z delay and slew table at every corner, on and between grid
     /// points, with the deck load index_2 less the pin's own capacitance, and signoff's points
     StandIn,
@@ -140,6 +151,9 @@ fn main() -> Result<()> {
             dose_trace::check::disable::check(&project, &project.corner_names(&given)?)?
         }
         Action::CheckConstraints => dose_trace::check::constraints::check(&project, workers)?,
+        Action::Playback { only_cells, only_corners, library } => {
+            dose_trace::procedure::ecsm::check(&project, workers, &only_cells, &only_corners, library.as_deref())?
+        }
         Action::StandIn => {
             dose_trace::check::stand_in::stand_in(&root)?;
         }

@@ -245,4 +245,105 @@ fn full_and_restricted_builds() {
     assert!(tree.libraries("build/restricted/lib").is_empty());
     unchanged(&tree);
     tree.real_ngspice();
+
+    // the ECSM playback of the full build, and of its copies in tests/cases/playback
+    let text = passes(&tree.run(&["playback"]));
+    assert!(text.contains(&format!("{INV} at tt: 14 points")) && text.contains("every played point held"), "{text}");
+    let report = tree.read("build/checks/playback.json");
+    assert!(report.contains("\"passed\": true"), "{report}");
+    time_origin_cases(&tree, &full);
+    // a played file must be written whole: a set that lost a row fails to read
+    let cut = tree.path("build/cut.lib");
+    let at = full.find("ecsm_waveform_set").unwrap();
+    let row = at + full[at..].find("\", \\\n").unwrap() + 1;
+    let next = row + full[row..].find('"').unwrap();
+    let end = next + 1 + full[next + 1..].find('"').unwrap() + 1;
+    std::fs::write(&cut, format!("{}{}", &full[..row], &full[end..])).unwrap();
+    fails(&tree.run(&["playback", "--corner", "tt", "--library", "build/cut.lib"]), &["rows for a"]);
+}
+
+#[derive(serde::Deserialize)]
+struct OriginCases {
+    case: Vec<OriginCase>,
+}
+
+#[derive(serde::Deserialize)]
+struct OriginCase {
+    shift: String,
+    cell: String,
+    passes: bool,
+    says: Option<String>,
+}
+
+// every waveform time of the written text moved as a case says
+fn shifted(library: &str, shift: &str) -> String {
+    let mut out = Vec::new();
+    let mut slews: Vec<f64> = Vec::new();
+    let mut loads = 0;
+    let mut row = 0;
+    let mut inside = false;
+    for line in library.lines() {
+        let trimmed = line.trim_start();
+        if let Some(rest) = trimmed.strip_prefix("index_1 (\"") {
+            slews = rest.trim_end_matches("\");").split(", ").map(|word| word.parse().unwrap()).collect();
+        }
+        if let Some(rest) = trimmed.strip_prefix("index_2 (\"") {
+            loads = rest.split(", ").count();
+        }
+        if trimmed.starts_with("ecsm_waveform_set") {
+            inside = true;
+            row = 0;
+            out.push(line.to_string());
+            continue;
+        }
+        if inside && trimmed.starts_with('}') {
+            inside = false;
+        }
+        if !inside || !line.contains('"') {
+            out.push(line.to_string());
+            continue;
+        }
+        let mut text = String::new();
+        for (part, piece) in line.split('"').enumerate() {
+            if part % 2 == 1 {
+                let move_by = match shift {
+                    "none" => 0.0,
+                    "ramp_start" => slews[row / loads] / 0.6 / 2.0,
+                    other => panic!("no shift {other}"),
+                };
+                let times: Vec<String> = piece.split(", ").map(|word| format!("{:.7}", word.parse::<f64>().unwrap() + move_by)).collect();
+                text.push_str(&times.join(", "));
+                row += 1;
+            } else {
+                text.push_str(piece);
+            }
+            if part + 1 < line.split('"').count() {
+                text.push('"');
+            }
+        }
+        out.push(text);
+    }
+    out.join("\n") + "\n"
+}
+
+fn time_origin_cases(tree: &Tree, full: &str) {
+    let path = source().join("tests/cases/playback/time_origin.toml");
+    let cases: OriginCases = toml::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
+    assert!(cases.case.iter().any(|case| case.passes) && cases.case.iter().any(|case| !case.passes));
+    for case in &cases.case {
+        let copy = tree.path(&format!("build/{}.lib", case.shift));
+        let text = shifted(full, &case.shift);
+        if case.shift == "none" {
+            assert_eq!(text.matches("ecsm_waveform_set").count(), full.matches("ecsm_waveform_set").count());
+        } else {
+            assert_ne!(text, full);
+        }
+        std::fs::write(&copy, text).unwrap();
+        let output = tree.run(&["playback", "--corner", "tt", "--cell", &case.cell, "--library", &format!("build/{}.lib", case.shift)]);
+        if case.passes {
+            passes(&output);
+        } else {
+            fails(&output, &[case.says.as_deref().unwrap_or("missed")]);
+        }
+    }
 }

@@ -35,7 +35,10 @@ fn arc(related_pin: &str, sense: TimingSense, serial: usize) -> Timing {
         cell_fall: table(serial * 4 + 1),
         rise_transition: table(serial * 4 + 2),
         fall_transition: table(serial * 4 + 3),
+        rise_waveforms: None,
+        fall_waveforms: None,
     }
+    .with_straight_waveforms()
 }
 
 fn input(name: &str, rise: f64, fall: f64) -> InputPin {

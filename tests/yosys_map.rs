@@ -37,7 +37,10 @@ fn arc(related_pin: &str, sense: TimingSense, delay: f64) -> Timing {
         cell_fall: table(delay),
         rise_transition: table(delay * 1.5),
         fall_transition: table(delay * 1.1),
+        rise_waveforms: None,
+        fall_waveforms: None,
     }
+    .with_straight_waveforms()
 }
 
 fn cell(name: &str, area: f64, inputs: &[&str], function: &str, sense: TimingSense, delay: f64) -> Cell {
@@ -103,6 +106,8 @@ fn three_state_buffer() -> Cell {
             timing_type: TimingType::ThreeStateDisable,
             rise_transition: Table::scalar(2e-11),
             fall_transition: Table::scalar(2e-11),
+            rise_waveforms: None,
+            fall_waveforms: None,
             ..arc("TE_B", TimingSense::PositiveUnate, 9e-11)
         },
     ];

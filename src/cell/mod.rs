@@ -130,7 +130,18 @@ pub struct CellsFile {
     /// cells and corners of the committed Liberty samples in lib/
     #[serde(default)]
     pub sample: Sample,
+    /// the receiver of the ECSM playback
+    pub playback: Option<PlaybackEntry>,
     pub cell: BTreeMap<String, CellEntry>,
+}
+
+/// The cell that the ECSM playback drives from the reference driver's copied output and from the
+/// waveform, a cell of the file with one input and one output, and its load.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PlaybackEntry {
+    pub receiver: String,
+    pub receiver_load_ff: f64,
 }
 
 #[derive(Debug, Clone, Default, Deserialize)]
@@ -154,6 +165,15 @@ impl CellsFile {
         for cell in &file.sample.cells {
             if !file.cell.contains_key(cell) {
                 bail!("{}: the sample names {cell}, which is not in the file", path.display());
+            }
+        }
+        if let Some(playback) = &file.playback {
+            let entry = file.cell.get(&playback.receiver).with_context(|| format!("{}: the playback receiver {} is not in the file", path.display(), playback.receiver))?;
+            if entry.outputs.len() != 1 || entry.ff.is_some() || !entry.three_state.is_empty() {
+                bail!("{}: the playback receiver {} must be a combinational cell with one output", path.display(), playback.receiver);
+            }
+            if !(playback.receiver_load_ff > 0.0 && playback.receiver_load_ff.is_finite()) {
+                bail!("{}: the playback receiver_load_ff must lie above zero", path.display());
             }
         }
         for (name, entry) in &file.cell {

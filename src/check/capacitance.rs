@@ -506,6 +506,7 @@ impl Builder<'_> {
                 measures: vec![],
                 expected: vec![format!("{tag}_q{run}"), format!("{tag}_t{run}")],
                 optional: Vec::new(),
+                origin: None,
                 end: None,
             });
             self.steps.push(Step {
@@ -539,6 +540,7 @@ impl Builder<'_> {
                 measures: vec![],
                 expected: vec![name],
                 optional: Vec::new(),
+                origin: None,
                 end: None,
             });
         }
@@ -595,6 +597,7 @@ impl Builder<'_> {
                 measures: vec![],
                 expected: vec![format!("{tag}_s{run}"), format!("{tag}_e{run}")],
                 optional: Vec::new(),
+                origin: None,
                 end: Some(End { measure: format!("{tag}_e{run}"), pin: name, window, final_volts: if rises { vdd } else { 0.0 }, swing: vdd }),
             });
             let points = [(0.0, from), (START, from), (START + ramp, to), (stop, to)];
@@ -1333,7 +1336,10 @@ mod tests {
             cell_fall: table(slews, loads, 1.1e-10),
             rise_transition: table(slews, loads, 2e-10),
             fall_transition: table(slews, loads, 2.1e-10),
+            rise_waveforms: None,
+            fall_waveforms: None,
         }
+        .with_straight_waveforms()
     }
 
     fn three_state_cell() -> Cell {

@@ -221,6 +221,7 @@ impl Bench {
             measures,
             expected,
             optional: Vec::new(),
+            origin: None,
             end: Some(End { measure: format!("{tag}_e"), pin: output.clone(), window, final_volts: level(stimulus.output_rises), swing: vdd }),
         })
     }
@@ -983,7 +984,10 @@ mod tests {
             cell_fall: table(1.0),
             rise_transition: table(2.0),
             fall_transition: table(3.0),
+            rise_waveforms: None,
+            fall_waveforms: None,
         }
+        .with_straight_waveforms()
     }
 
     fn cell() -> Cell {

@@ -238,6 +238,7 @@ fn own_checks(text: &mut String, project: &Project, record: &BuildRecord, standi
     }
 
     constraint_checks(text, verdict(build, "checks/constraints.json", record)?, report, items)?;
+    playback(text, verdict(build, "checks/playback.json", record)?)?;
 
     writeln!(text, "\n## Capacitance checks\n")?;
     writeln!(text, "`cargo run --release -- check-capacitance` holds every written pin capacitance at tt and tt_tid3 to a charge run at ten times the slew (bound 1%), Z's driver-off capacitance also to an AC sweep (bound 4%), and every max_capacitance at every corner to the output slew at that load and the largest index_1 slew (within 5% of max_transition).\n")?;
@@ -258,6 +259,55 @@ fn own_checks(text: &mut String, project: &Project, record: &BuildRecord, standi
         )?;
     }
     writeln!(text)?;
+    Ok(())
+}
+
+/// the ECSM playback's worst points by corner
+fn playback(text: &mut String, played: Value) -> Result<()> {
+    let place = "checks/playback.json";
+    writeln!(text, "\n## ECSM playback\n")?;
+    writeln!(
+        text,
+        "`cargo run --release -- playback` plays every delay table's ECSM waveforms back in ngspice at its four corners and centre and at three points between grid points, among them the middle of the last interval of both axes. In each run the cell drives its table load alone and a unity-gain copy of its output drives a {} with {:.1} fF, and the waveform read back from the written Liberty file drives an identical {} through a PWL source placed from the driver input's 50% point. Both receivers' output arrival from that point and their slew must agree within 5% or 2 ps; the share is the larger error over that bound. The reference driver's own 50% time and slew at table points must stay within 0.5% (or 0.1 ps) of the written waveform.\n",
+        words(&played, "/receiver", place)?.trim_start_matches("sky130_fd_sc_hd__"),
+        number(&played, "/receiver_load_ff", place)?,
+        words(&played, "/receiver", place)?.trim_start_matches("sky130_fd_sc_hd__")
+    )?;
+    writeln!(text, "| Corner | Points | Worst at table points | Worst between points | Driver against the written waveform |")?;
+    writeln!(text, "|---|---|---|---|---|")?;
+    let jobs = played.get("jobs").and_then(Value::as_array).with_context(|| format!("{place} has no jobs"))?;
+    let corners = played.get("worst").and_then(Value::as_array).with_context(|| format!("{place} has no worst figures"))?;
+    for corner in corners {
+        let name = words(corner, "/corner", place)?;
+        let mut count = 0;
+        for job in jobs.iter().filter(|job| job.get("corner").and_then(Value::as_str) == Some(name)) {
+            count += job.get("figures").and_then(Value::as_array).with_context(|| format!("{place} has a job with no figures"))?.len();
+        }
+        let mut cells = Vec::new();
+        for part in ["stored", "between"] {
+            let figure = corner.get(part).with_context(|| format!("{place} at {name} has no {part} figure"))?;
+            let place = format!("{place} at {name} {part}");
+            cells.push(format!(
+                "{:.2} of the bound: {} {} at {:.4} ns, {:.2} fF, arrival {:.2} against {:.2} ps, slew {:.2} against {:.2} ps",
+                number(figure, "/share", &place)?,
+                words(figure, "/arc", &place)?,
+                words(figure, "/edge", &place)?,
+                number(figure, "/slew_ns", &place)?,
+                number(figure, "/load_pf", &place)? * 1e3,
+                number(figure, "/playback_arrival_ps", &place)?,
+                number(figure, "/reference_arrival_ps", &place)?,
+                number(figure, "/playback_slew_ps", &place)?,
+                number(figure, "/reference_slew_ps", &place)?
+            ));
+        }
+        cells.push(format!(
+            "{:+.3} ps, slew {:+.3} ps at most, {:.2} of the bound",
+            number(corner, "/driver_delay_change_ps", place)?,
+            number(corner, "/driver_slew_change_ps", place)?,
+            number(corner, "/driver_share", place)?
+        ));
+        writeln!(text, "| {name} | {count} | {} |", cells.join(" | "))?;
+    }
     Ok(())
 }
 

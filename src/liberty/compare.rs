@@ -187,7 +187,10 @@ mod tests {
                     cell_fall: table(1e-11),
                     rise_transition: table(1e-11),
                     fall_transition: table(1e-11),
-                }],
+                    rise_waveforms: None,
+                    fall_waveforms: None,
+                }
+                .with_straight_waveforms()],
             }],
         }
     }

@@ -1,5 +1,7 @@
 use std::collections::BTreeMap;
 
+use anyhow::{Result, bail, ensure};
+
 /// slew by load, in seconds and farads
 #[derive(Debug, Clone, PartialEq)]
 pub struct Table {
@@ -27,6 +29,86 @@ impl Table {
     pub fn is_one_axis(&self) -> bool {
         !self.slews.is_empty() && self.loads.is_empty()
     }
+}
+
+/// ECSM thresholds, as shares of the swing that the output has travelled from its starting rail,
+/// so that the crossing times rise for either edge
+pub const ECSM_THRESHOLDS: [f64; 9] = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9];
+/// the 50% threshold, whose time is the delay
+pub const ECSM_HALF: usize = 4;
+
+/// ECSM voltage waveforms of one transition table: at each point, the times in seconds from the
+/// input's 50% point at which the output crosses each of ECSM_THRESHOLDS
+#[derive(Debug, Clone, PartialEq)]
+pub struct Waveforms {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    /// times[slew][load][threshold]
+    pub times: Vec<Vec<Vec<f64>>>,
+}
+
+impl Waveforms {
+    /// one waveform a point, on the grid given, each of ECSM_THRESHOLDS.len() finite times that rise
+    pub fn check(&self, place: &str) -> Result<()> {
+        ensure!(
+            self.times.len() == self.slews.len() && self.times.iter().all(|row| row.len() == self.loads.len()),
+            "{place}: the waveforms do not match their {} by {} grid",
+            self.slews.len(),
+            self.loads.len()
+        );
+        for (i, row) in self.times.iter().enumerate() {
+            for (j, times) in row.iter().enumerate() {
+                check_waveform(&format!("{place} waveform [{i}][{j}]"), times)?;
+            }
+        }
+        Ok(())
+    }
+
+    /// Each threshold's time interpolated on its own, bilinear in slew and load as OpenSTA
+    /// interpolates a delay table. The times at one point rise, so their weighted sums do too.
+    pub fn at(&self, slew: f64, load: f64) -> Result<Vec<f64>> {
+        self.check("a waveform set")?;
+        let times = (0..ECSM_THRESHOLDS.len())
+            .map(|k| {
+                let values: Vec<Vec<f64>> = self.times.iter().map(|row| row.iter().map(|times| times[k]).collect()).collect();
+                crate::grid::table::interpolate(&self.slews, &self.loads, &values, slew, load)
+            })
+            .collect::<Result<Vec<f64>>>()?;
+        check_waveform(&format!("the waveform at slew {slew:e} s, load {load:e} F"), &times)?;
+        Ok(times)
+    }
+
+    /// A straight edge through each point's delay and 20% to 80% slew, for fixtures of the writer
+    /// and readers; a characterised waveform comes from its own measures.
+    pub fn straight(delay: &Table, slew: &Table) -> Waveforms {
+        let times = delay
+            .values
+            .iter()
+            .zip(&slew.values)
+            .map(|(delays, slews)| delays.iter().zip(slews).map(|(d, s)| ECSM_THRESHOLDS.iter().map(|share| d + (share - 0.5) * s / 0.6).collect()).collect())
+            .collect();
+        Waveforms { slews: delay.slews.clone(), loads: delay.loads.clone(), times }
+    }
+}
+
+/// finite crossing times that rise, one a threshold
+pub fn check_waveform(place: &str, times: &[f64]) -> Result<()> {
+    ensure!(times.len() == ECSM_THRESHOLDS.len(), "{place} has {} crossing times for {} thresholds", times.len(), ECSM_THRESHOLDS.len());
+    for (k, time) in times.iter().enumerate() {
+        ensure!(time.is_finite(), "{place}: the time at {} is {time}", ECSM_THRESHOLDS[k]);
+    }
+    for k in 1..times.len() {
+        if !(times[k] > times[k - 1]) {
+            bail!(
+                "{place}: the output crosses {} at {:e} s, not after it crosses {} at {:e} s",
+                ECSM_THRESHOLDS[k],
+                times[k],
+                ECSM_THRESHOLDS[k - 1],
+                times[k - 1]
+            );
+        }
+    }
+    Ok(())
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
@@ -96,6 +178,24 @@ pub struct Timing {
     pub cell_fall: Table,
     pub rise_transition: Table,
     pub fall_transition: Table,
+    /// ECSM waveforms of the rising and of the falling output, on every delay arc but a
+    /// three_state_disable one
+    pub rise_waveforms: Option<Waveforms>,
+    pub fall_waveforms: Option<Waveforms>,
+}
+
+impl Timing {
+    /// Waveforms::straight on each transition table of a delay arc, for fixtures
+    pub fn with_straight_waveforms(self) -> Timing {
+        if self.timing_type == TimingType::ThreeStateDisable {
+            return Timing { rise_waveforms: None, fall_waveforms: None, ..self };
+        }
+        Timing {
+            rise_waveforms: Some(Waveforms::straight(&self.cell_rise, &self.rise_transition)),
+            fall_waveforms: Some(Waveforms::straight(&self.cell_fall, &self.fall_transition)),
+            ..self
+        }
+    }
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -179,6 +279,72 @@ pub struct Library {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    // three slews by three loads, every corner different, the last intervals uneven; each time
+    // grows by its threshold's share of a slope, so the nine thresholds interpolate apart
+    fn waveforms() -> Waveforms {
+        let base = [[1.0, 2.0, 4.0], [3.0, 5.0, 9.0], [6.0, 11.0, 23.0]];
+        let times = base.iter().map(|row| row.iter().map(|value| ECSM_THRESHOLDS.iter().map(|share| value * 1e-12 + share * value * 2e-12).collect()).collect()).collect();
+        Waveforms { slews: vec![1.0, 2.0, 5.0], loads: vec![10.0, 20.0, 40.0], times }
+    }
+
+    #[test]
+    fn waveforms_interpolate_off_the_grid() {
+        let set = waveforms();
+        set.check("set").unwrap();
+        // on the grid: the stored waveform
+        assert_eq!(set.at(2.0, 20.0).unwrap(), set.times[1][1]);
+        // a quarter of the way in both axes of the first interval: 1.8125 by hand, times (1 + 2 share)
+        let first = set.at(1.25, 12.5).unwrap();
+        // half way in the last interval of both: 12 by hand
+        let last = set.at(3.5, 30.0).unwrap();
+        for (k, share) in ECSM_THRESHOLDS.iter().enumerate() {
+            assert!((first[k] - 1.8125e-12 * (1.0 + 2.0 * share)).abs() < 1e-24, "{k}: {}", first[k]);
+            assert!((last[k] - 12e-12 * (1.0 + 2.0 * share)).abs() < 1e-24, "{k}: {}", last[k]);
+        }
+        // a quarter of the way in slew of the last interval, half way in load: 9.5 by hand
+        let slew_only = set.at(2.75, 30.0).unwrap();
+        assert!((slew_only[4] - 9.5e-12 * 2.0).abs() < 1e-24);
+        // outside the grid
+        assert!(set.at(0.5, 15.0).is_err());
+        assert!(set.at(2.0, 41.0).is_err());
+    }
+
+    #[test]
+    fn waveforms_that_cannot_stand() {
+        // crossing times that do not rise, in either place of the pair
+        let mut swapped = waveforms();
+        swapped.times[2][1].swap(3, 4);
+        assert!(format!("{:#}", swapped.check("set").unwrap_err()).contains("not after it crosses 0.4"));
+        let mut equal = waveforms();
+        equal.times[0][2][8] = equal.times[0][2][7];
+        assert!(equal.check("set").is_err());
+        assert!(check_waveform("w", &[1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 9.0, 8.0]).is_err());
+        assert!(check_waveform("w", &[2.0, 1.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0]).is_err());
+        // a threshold short, a time that is no number, a row short
+        let mut short = waveforms();
+        short.times[1][0].pop();
+        assert!(format!("{:#}", short.check("set").unwrap_err()).contains("8 crossing times for 9 thresholds"));
+        let mut garbled = waveforms();
+        garbled.times[1][0][2] = f64::NAN;
+        assert!(garbled.check("set").is_err());
+        let mut narrow = waveforms();
+        narrow.times[2].pop();
+        assert!(narrow.check("set").is_err());
+        assert!(narrow.at(2.0, 20.0).is_err());
+    }
+
+    #[test]
+    fn a_straight_edge_rises_through_delay_and_slew() {
+        let delay = Table { slews: vec![1e-11], loads: vec![1e-15], values: vec![vec![5e-11]] };
+        let slew = Table { values: vec![vec![6e-11]], ..delay.clone() };
+        let set = Waveforms::straight(&delay, &slew);
+        let times = &set.times[0][0];
+        assert!((times[ECSM_HALF] - 5e-11).abs() < 1e-24);
+        // 20% to 80% is the slew
+        assert!((times[7] - times[1] - 6e-11).abs() < 1e-22);
+        set.check("straight").unwrap();
+    }
 
     #[test]
     fn timing_type_names_read_back() {

@@ -3,8 +3,8 @@ use std::path::Path;
 
 use anyhow::{Context, Result, bail, ensure};
 
-use super::model::{Cell, Constraint, Flop, InputPin, OutputPin, Sequential, Table, Timing, TimingSense, TimingType};
-use super::writer::{NEXTSTATE_TYPES, Template, check_sense};
+use super::model::{Cell, Constraint, ECSM_THRESHOLDS, Flop, InputPin, OutputPin, Sequential, Table, Timing, TimingSense, TimingType, Waveforms, check_waveform};
+use super::writer::{ECSM_TEMPLATE, NEXTSTATE_TYPES, Template, check_sense};
 
 const NANOSECONDS: f64 = 1e9;
 const PICOFARADS: f64 = 1e12;
@@ -287,15 +287,66 @@ fn timing(group: &Group, place: &str) -> Result<Timing> {
     let timing_type = TimingType::from_liberty(name).with_context(|| format!("{place}: unknown timing_type {name}"))?;
     check_sense(&format!("{place} at line {}", group.line), timing_type, timing_sense)?;
     let find = |kind: &str| table(only(group, kind, &place)?, &place, Template::Delay);
+    let rise_transition = find("rise_transition")?;
+    let fall_transition = find("fall_transition")?;
+    // every delay arc but a disable one carries a waveform set in each transition table
+    let released = timing_type == TimingType::ThreeStateDisable;
+    let sets = |kind: &str, transition: &Table| -> Result<Option<Waveforms>> {
+        let found = only(group, kind, &place)?;
+        let mut sets = found.children("ecsm_waveform_set");
+        match (sets.next(), sets.next(), released) {
+            (None, _, true) => Ok(None),
+            (Some(set), None, false) => waveforms(set, transition, &format!("{place} {kind}")).map(Some),
+            (Some(set), _, true) => bail!("{place} {kind}: a three_state_disable arc carries an ecsm_waveform_set at line {}", set.line),
+            (Some(_), Some(second), false) => bail!("{place} {kind}: a second ecsm_waveform_set at line {}", second.line),
+            (None, _, false) => bail!("{place} {kind} at line {} has no ecsm_waveform_set", found.line),
+        }
+    };
     Ok(Timing {
         related_pin,
         timing_sense,
         timing_type,
         cell_rise: find("cell_rise")?,
         cell_fall: find("cell_fall")?,
-        rise_transition: find("rise_transition")?,
-        fall_transition: find("fall_transition")?,
+        rise_waveforms: sets("rise_transition", &rise_transition)?,
+        fall_waveforms: sets("fall_transition", &fall_transition)?,
+        rise_transition,
+        fall_transition,
     })
+}
+
+/// a transition table's ecsm_waveform_set: one row of crossing times a table point
+fn waveforms(group: &Group, transition: &Table, place: &str) -> Result<Waveforms> {
+    let place = format!("{place} ecsm_waveform_set at line {}", group.line);
+    ensure!(group.names == [ECSM_TEMPLATE], "{place} names {:?}, not the header's {ECSM_TEMPLATE}", group.names);
+    ensure!(!transition.is_scalar(), "{place} lies in a scalar table");
+    let rows = group.attribute("values").with_context(|| format!("{place} has no values"))?;
+    let (slews, loads) = (transition.slews.len(), transition.loads.len());
+    ensure!(rows.len() == slews * loads, "{place}: {} rows for a {slews} by {loads} table", rows.len());
+    let mut times = vec![Vec::new(); slews];
+    for (number, row) in rows.iter().enumerate() {
+        let read = series(row, NANOSECONDS, &format!("{place} row {number}"))?;
+        check_waveform(&format!("{place} row {number}"), &read)?;
+        times[number / loads].push(read);
+    }
+    Ok(Waveforms { slews: transition.slews.clone(), loads: transition.loads.clone(), times })
+}
+
+/// the header's one set of thresholds, as the writer writes it
+fn check_thresholds(library: &Group) -> Result<()> {
+    let found: Vec<&Group> = library.children("lu_table_template").filter(|template| template.names == [ECSM_TEMPLATE]).collect();
+    let [template] = found.as_slice() else {
+        bail!("the library has {} lu_table_template groups named {ECSM_TEMPLATE}, and needs one", found.len());
+    };
+    let place = format!("lu_table_template {ECSM_TEMPLATE} at line {}", template.line);
+    ensure!(template.simple("variable_1")? == "normalized_voltage", "{place}: variable_1 is not normalized_voltage");
+    ensure!(template.attribute("variable_2").is_none() && template.attribute("index_2").is_none(), "{place} has a second axis");
+    let shares = match template.attribute("index_1") {
+        Some([text]) => series(text, 1.0, &place)?,
+        _ => bail!("{place} needs exactly one index_1 string"),
+    };
+    ensure!(shares == ECSM_THRESHOLDS, "{place}: index_1 is {shares:?}, not {ECSM_THRESHOLDS:?}");
+    Ok(())
 }
 
 fn constraint(group: &Group, pin: &str, place: &str) -> Result<Constraint> {
@@ -402,6 +453,7 @@ pub fn read_cells(text: &str) -> Result<Vec<Cell>> {
     ensure!(time == "1ns", "the library's time_unit is {time}, and only 1ns is read");
     let capacitance = library.attribute("capacitive_load_unit").unwrap_or_default();
     ensure!(capacitance == ["1", "pf"], "the library's capacitive_load_unit is {capacitance:?}, and only 1 pf is read");
+    check_thresholds(&library)?;
     library.children("cell").map(cell).collect()
 }
 
@@ -436,7 +488,10 @@ mod tests {
             cell_fall: table(serial + 1),
             rise_transition: table(serial + 2),
             fall_transition: table(serial + 3),
-        };
+            rise_waveforms: None,
+            fall_waveforms: None,
+        }
+        .with_straight_waveforms();
         Library {
             corner: Corner { name: "tt".into(), process: "tt".into(), vdd: 1.8, temperature: 25.0, densities: BTreeMap::from([("nfet_01v8".into(), (0.0, 0.0, 0.0))]) },
             cells: vec![Cell {
@@ -502,6 +557,8 @@ mod tests {
         }
         pin.timing[2].rise_transition = Table::scalar(0.0);
         pin.timing[2].fall_transition = Table::scalar(0.0);
+        pin.timing[2].rise_waveforms = None;
+        pin.timing[2].fall_waveforms = None;
         written
     }
 
@@ -528,6 +585,12 @@ mod tests {
         fails(text.replacen("values (\"0\");", "values (\"x\");", 1), "cannot read");
         fails(text.replacen("rise_capacitance : 0.00042;", "", 1), "no rise_capacitance");
         fails(text.replacen("three_state : \"TE_B\";", "three_state (\"TE_B\", \"A\");", 1), "three_state has 2 values");
+        // a disable arc carries no waveform, and its scalar tables hold no set
+        let set = text.find("          ecsm_waveform_set").unwrap();
+        let end = set + text[set..].find("          }\n").unwrap() + "          }\n".len();
+        let scalar = text.find("rise_transition (\"scalar\") {\n          values (\"0\");\n").unwrap() + "rise_transition (\"scalar\") {\n          values (\"0\");\n".len();
+        fails(format!("{}{}{}", &text[..scalar], &text[set..end], &text[scalar..]), "three_state_disable arc carries an ecsm_waveform_set");
+        assert_eq!(text.matches("ecsm_waveform_set").count(), 4);
     }
 
     #[test]
@@ -572,6 +635,68 @@ mod tests {
         fails(text.replacen("/*", "/ *", 1), "cannot read '/'");
         fails(format!("{text}library (\"second\") {{\n}}\n"), "exactly one library group");
         assert!(read_library_cells(Path::new("tests/cases/no_such.lib")).is_err());
+    }
+
+    // the first waveform row of the text, as written
+    fn first_row(text: &str) -> &str {
+        let set = text.find("ecsm_waveform_set (\"ecsm_thresholds\") {").unwrap();
+        let start = set + text[set..].find("values (\"").unwrap() + "values (\"".len();
+        &text[start..start + text[start..].find('"').unwrap()]
+    }
+
+    #[test]
+    fn waveform_sets_read_back() {
+        let written = library();
+        let text = render(&written).unwrap();
+        assert_eq!(text.matches("ecsm_waveform_set (\"ecsm_thresholds\")").count(), 6);
+        let cells = read_cells(&text).unwrap();
+        for (read, original) in cells[0].outputs[0].timing.iter().zip(&written.cells[0].outputs[0].timing) {
+            for (a, b) in [(&read.rise_waveforms, &original.rise_waveforms), (&read.fall_waveforms, &original.fall_waveforms)] {
+                let (a, b) = (a.as_ref().unwrap(), b.as_ref().unwrap());
+                // on the grid of the transition table as read
+                assert_eq!((&a.slews, &a.loads), (&read.rise_transition.slews, &read.rise_transition.loads));
+                assert_eq!((a.times.len(), a.times[0].len()), (b.times.len(), b.times[0].len()));
+                for (x, y) in a.times.iter().flatten().flatten().zip(b.times.iter().flatten().flatten()) {
+                    assert!((x - y).abs() <= 1e-6 * y.abs().max(1e-15), "{x} {y}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn garbled_waveform_sets_fail() {
+        let text = render(&library()).unwrap();
+        let fails = |changed: String, says: &str| {
+            assert_ne!(changed, text);
+            let message = format!("{:#}", read_cells(&changed).unwrap_err());
+            assert!(message.contains(says), "{message}");
+        };
+        let row = first_row(&text).to_string();
+        let times: Vec<&str> = row.split(", ").collect();
+        assert_eq!(times.len(), 9);
+        // a threshold missing, a garbled time, two times out of order
+        fails(text.replacen(&row, &times[..8].join(", "), 1), "8 crossing times for 9 thresholds");
+        fails(text.replacen(&row, &times[1..].join(", "), 1), "8 crossing times");
+        fails(text.replacen(&row, &[&times[..4], &["0.0x"], &times[5..]].concat().join(", "), 1), "cannot read");
+        let mut swapped = times.clone();
+        swapped.swap(5, 6);
+        fails(text.replacen(&row, &swapped.join(", "), 1), "not after it crosses 0.6");
+        // a set lost, one more, another template's name
+        let set = text.find("          ecsm_waveform_set").unwrap();
+        let end = set + text[set..].find("          }\n").unwrap() + "          }\n".len();
+        fails(format!("{}{}", &text[..set], &text[end..]), "has no ecsm_waveform_set");
+        fails(format!("{}{}{}", &text[..end], &text[set..end], &text[end..]), "a second ecsm_waveform_set");
+        fails(text.replacen("ecsm_waveform_set (\"ecsm_thresholds\")", "ecsm_waveform_set (\"del_3x3_1\")", 1), "not the header's ecsm_thresholds");
+        // a row less
+        let second = &text[text.find(&row).unwrap() + row.len() + 1..];
+        let next = second.find('"').unwrap();
+        let after = next + 1 + second[next + 1..].find('"').unwrap() + 1;
+        let cut = format!("{}{}", &text[..text.len() - second.len()], &second[after..]);
+        fails(cut, "8 rows for a 3 by 3 table");
+        // the header's thresholds
+        fails(text.replacen("0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9", "0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8", 1), "index_1 is");
+        fails(text.replacen("lu_table_template (\"ecsm_thresholds\")", "lu_table_template (\"ecsm_other\")", 1), "needs one");
+        fails(text.replacen("variable_1 : \"normalized_voltage\";", "variable_1 : \"input_net_transition\";", 1), "not normalized_voltage");
     }
 
     fn same_table(read: &Table, written: &Table, place: &str) {

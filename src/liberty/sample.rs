@@ -58,7 +58,10 @@ pub fn flop() -> Library {
         cell_fall: grid(&CLOCK_SLEWS, &LOADS, 2, 1.0),
         rise_transition: grid(&CLOCK_SLEWS, &LOADS, 3, 1.0),
         fall_transition: grid(&CLOCK_SLEWS, &LOADS, 4, 1.0),
-    };
+        rise_waveforms: None,
+        fall_waveforms: None,
+    }
+    .with_straight_waveforms();
     Library {
         corner: Corner {
             name: "tt".into(),

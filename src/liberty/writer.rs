@@ -4,13 +4,15 @@ use std::path::Path;
 
 use anyhow::{Context, Result, bail, ensure};
 
-use super::model::{Cell, Constraint, Corner, Library, OutputPin, Sequential, Table, Timing, TimingSense, TimingType};
+use super::model::{Cell, Constraint, Corner, ECSM_THRESHOLDS, Library, OutputPin, Sequential, Table, Timing, TimingSense, TimingType, Waveforms, check_waveform};
 
 const NANOSECONDS: f64 = 1e9;
 const PICOFARADS: f64 = 1e12;
 const SIGNIFICANT_DIGITS: i32 = 7;
 const MAX_TRANSITION: &str = "1.5";
 pub(super) const NEXTSTATE_TYPES: [&str; 3] = ["data", "scan_in", "scan_enable"];
+/// the header's one set of ECSM thresholds, which every ecsm_waveform_set names
+pub const ECSM_TEMPLATE: &str = "ecsm_thresholds";
 
 pub fn write_library(library: &Library, path: &Path) -> Result<()> {
     let text = render(library)?;
@@ -48,6 +50,11 @@ pub fn render(library: &Library) -> Result<String> {
 
     let mut text = String::new();
     render_header(corner, &mut text)?;
+    // each share of the swing once, which every waveform set of the cells names
+    writeln!(text, "  lu_table_template (\"{ECSM_TEMPLATE}\") {{")?;
+    writeln!(text, "    variable_1 : \"normalized_voltage\";")?;
+    writeln!(text, "    index_1 (\"{}\");", ECSM_THRESHOLDS.map(decimal).join(", "))?;
+    writeln!(text, "  }}")?;
     for template in [Template::Delay, Template::Constraint, Template::Pulse] {
         for grid in grids.list.iter().filter(|grid| grid.template == template) {
             writeln!(text, "  lu_table_template (\"{}\") {{", grids.name(grid))?;
@@ -328,7 +335,7 @@ fn render_constraint(cell: &Cell, constraint: &Constraint, grids: &mut Grids, te
             ),
         }
         let table = RenderedTable::new(&place, table, template, true)?;
-        render_table(kind, &table, grids, text)?;
+        render_table(kind, &table, None, grids, text)?;
     }
     writeln!(text, "      }}")?;
     Ok(())
@@ -414,13 +421,23 @@ fn render_timing(cell: &Cell, place: &str, timing: &Timing, grids: &mut Grids, t
     writeln!(text, "        related_pin : \"{}\";", timing.related_pin)?;
     writeln!(text, "        timing_sense : \"{}\";", timing.timing_sense.liberty())?;
     writeln!(text, "        timing_type : \"{}\";", timing.timing_type.liberty())?;
+    // a released output has no edge of its own, so a disable arc carries no waveform
+    let released = timing.timing_type == TimingType::ThreeStateDisable;
+    for (kind, waveforms) in [("rise", &timing.rise_waveforms), ("fall", &timing.fall_waveforms)] {
+        ensure!(
+            waveforms.is_some() != released,
+            "{place}: a {} arc {} ECSM waveforms of the {kind} output",
+            timing.timing_type.liberty(),
+            if released { "carries no" } else { "needs" }
+        );
+    }
     let tables = [
-        ("cell_rise", &timing.cell_rise),
-        ("cell_fall", &timing.cell_fall),
-        ("rise_transition", &timing.rise_transition),
-        ("fall_transition", &timing.fall_transition),
+        ("cell_rise", &timing.cell_rise, None),
+        ("cell_fall", &timing.cell_fall, None),
+        ("rise_transition", &timing.rise_transition, timing.rise_waveforms.as_ref()),
+        ("fall_transition", &timing.fall_transition, timing.fall_waveforms.as_ref()),
     ];
-    for (kind, table) in tables {
+    for (kind, table, waveforms) in tables {
         // a released output has no edge of its own, so a disable arc's transitions are scalar
         if table.is_scalar() {
             ensure!(
@@ -434,11 +451,38 @@ fn render_timing(cell: &Cell, place: &str, timing: &Timing, grids: &mut Grids, t
             continue;
         }
         // a delay may be negative where a slow input crosses 50% after a light output
-        let table = RenderedTable::new(&format!("{place} {kind}"), table, Template::Delay, kind.starts_with("cell_"))?;
-        render_table(kind, &table, grids, text)?;
+        let rendered = RenderedTable::new(&format!("{place} {kind}"), table, Template::Delay, kind.starts_with("cell_"))?;
+        let set = waveforms.map(|waveforms| render_waveforms(&format!("{place} {kind}"), table, waveforms)).transpose()?;
+        render_table(kind, &rendered, set.as_deref(), grids, text)?;
     }
     writeln!(text, "      }}")?;
     Ok(())
+}
+
+/// The ecsm_waveform_set of a transition table: one row a table point, index_1 outer as in the
+/// values, each row the times in ns from the input's 50% point at the header's thresholds.
+fn render_waveforms(place: &str, table: &Table, waveforms: &Waveforms) -> Result<String> {
+    let place = format!("{place} ecsm_waveform_set");
+    ensure!(
+        waveforms.slews == table.slews && waveforms.loads == table.loads,
+        "{place}: the waveforms lie on another grid than their transition table"
+    );
+    waveforms.check(&place)?;
+    let mut rows = Vec::new();
+    for (i, row) in waveforms.times.iter().enumerate() {
+        for (j, times) in row.iter().enumerate() {
+            let printed: Vec<String> = times.iter().map(|time| decimal(time * NANOSECONDS)).collect();
+            // two crossings closer than the printed precision would read back out of order
+            let shown = printed.iter().map(|text| text.parse::<f64>()).collect::<Result<Vec<f64>, _>>()?;
+            check_waveform(&format!("{place} row [{i}][{j}] as printed"), &shown)?;
+            rows.push(format!("\"{}\"", printed.join(", ")));
+        }
+    }
+    let mut text = String::new();
+    writeln!(text, "          ecsm_waveform_set (\"{ECSM_TEMPLATE}\") {{")?;
+    writeln!(text, "            values ({});", rows.join(", \\\n              "))?;
+    writeln!(text, "          }}")?;
+    Ok(text)
 }
 
 /// the sense an output arc of each timing type may have
@@ -458,7 +502,7 @@ pub(super) fn check_sense(place: &str, timing_type: TimingType, sense: TimingSen
     Ok(())
 }
 
-fn render_table(kind: &str, table: &RenderedTable, grids: &mut Grids, text: &mut String) -> Result<()> {
+fn render_table(kind: &str, table: &RenderedTable, inside: Option<&str>, grids: &mut Grids, text: &mut String) -> Result<()> {
     let template = grids.name_of(&table.grid);
     writeln!(text, "        {kind} (\"{template}\") {{")?;
     writeln!(text, "          index_1 (\"{}\");", table.grid.slews.join(", "))?;
@@ -467,6 +511,7 @@ fn render_table(kind: &str, table: &RenderedTable, grids: &mut Grids, text: &mut
     }
     let rows: Vec<String> = table.rows.iter().map(|row| format!("\"{}\"", row.join(", "))).collect();
     writeln!(text, "          values ({});", rows.join(", \\\n            "))?;
+    text.push_str(inside.unwrap_or_default());
     writeln!(text, "        }}")?;
     Ok(())
 }
@@ -700,7 +745,10 @@ mod tests {
             cell_fall: table(2e-10),
             rise_transition: table(3e-10),
             fall_transition: table(4e-10),
-        };
+            rise_waveforms: None,
+            fall_waveforms: None,
+        }
+        .with_straight_waveforms();
         Library {
             corner: Corner {
                 name: "tt_tid3".into(),
@@ -825,6 +873,55 @@ mod tests {
     }
 
     #[test]
+    fn waveform_sets_in_each_transition_table() {
+        let library = inverter();
+        let text = render(&library).unwrap();
+        // after each transition table's values, times in ns from the input's 50% point
+        let timing = &library.cells[0].outputs[0].timing[0];
+        let first = &timing.rise_waveforms.as_ref().unwrap().times[0][0];
+        let row: Vec<String> = first.iter().map(|time| decimal(time * NANOSECONDS)).collect();
+        let set = format!("          ecsm_waveform_set (\"ecsm_thresholds\") {{\n            values (\"{}\", \\\n", row.join(", "));
+        assert!(text.contains(&set), "{text}");
+        // the straight fixture's 50% time is the delay: 0.1 ns at the first point
+        assert_eq!(row[4], "0.1");
+        assert_eq!(text.matches("ecsm_waveform_set").count(), 2);
+        let rise = text.find("rise_transition (").unwrap();
+        assert!(text[rise..].find("ecsm_waveform_set").unwrap() < text[rise..].find("fall_transition (").unwrap());
+        assert_eq!(text.matches("lu_table_template (\"ecsm_thresholds\")").count(), 1);
+    }
+
+    #[test]
+    fn waveform_sets_that_cannot_be_written() {
+        let fails = |library: &Library, says: &str| {
+            let message = error(library);
+            assert!(message.contains(says), "{message}");
+        };
+        fn arc(library: &mut Library) -> &mut Timing {
+            &mut library.cells[0].outputs[0].timing[0]
+        }
+        let mut lost = inverter();
+        arc(&mut lost).fall_waveforms = None;
+        fails(&lost, "needs ECSM waveforms of the fall output");
+        let mut disable = inverter();
+        arc(&mut disable).timing_type = TimingType::ThreeStateDisable;
+        fails(&disable, "carries no ECSM waveforms");
+        let mut other_grid = inverter();
+        arc(&mut other_grid).rise_waveforms.as_mut().unwrap().loads[1] = 2e-14;
+        fails(&other_grid, "another grid");
+        let mut short = inverter();
+        arc(&mut short).rise_waveforms.as_mut().unwrap().times[2][1].pop();
+        fails(&short, "8 crossing times");
+        let mut swapped = inverter();
+        arc(&mut swapped).fall_waveforms.as_mut().unwrap().times[1][0].swap(0, 1);
+        fails(&swapped, "not after it crosses 0.1");
+        // two crossings 1e-20 s apart print as one time
+        let mut close = inverter();
+        let times = &mut arc(&mut close).rise_waveforms.as_mut().unwrap().times[0][1];
+        times[3] = times[2] + 1e-20;
+        fails(&close, "as printed");
+    }
+
+    #[test]
     fn index_limits() {
         let mut library = inverter();
         cell_rise(&mut library).slews[0] = 0.0;
@@ -935,7 +1032,10 @@ mod tests {
         let pulse = "  lu_table_template (\"pulse_3_1\") {\n    variable_1 : \"related_pin_transition\";\n    index_1 (\"0.01, 0.6, 1.5\");\n  }\n  cell (";
         assert!(text.contains(vio) && text.contains(pulse), "{text}");
         assert!(text.find("del_3x3_1").unwrap() < text.find("vio_3x3_1").unwrap());
-        assert_eq!(text.matches("lu_table_template").count(), 3);
+        // and the ECSM thresholds before them all
+        let thresholds = "  lu_table_template (\"ecsm_thresholds\") {\n    variable_1 : \"normalized_voltage\";\n    index_1 (\"0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9\");\n  }\n  lu_table_template (\"del_3x3_1\")";
+        assert!(text.contains(thresholds), "{text}");
+        assert_eq!(text.matches("lu_table_template").count(), 4);
 
         // constraints after the pin's own attributes, setup before hold
         assert!(text.contains("timing_sense : \"non_unate\";\n        timing_type : \"rising_edge\";"));

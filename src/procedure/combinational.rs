@@ -5,7 +5,7 @@ use anyhow::{Result, bail};
 use super::{Point, Ports, Record, Setup, rises};
 use crate::cell::ArcStates;
 use crate::grid::Grid;
-use crate::liberty::model::{OutputPin, Table, Timing, TimingType};
+use crate::liberty::model::{OutputPin, Table, Timing, TimingType, Waveforms};
 use crate::spice::Run;
 
 /// corners and centre
@@ -107,12 +107,7 @@ pub(super) fn slowest(setup: &Setup, arcs: &[ArcStates], values: &BTreeMap<Strin
             far_slews[run - 1] = (figures[0][2].1, figures[0][3].1);
             let kept = slowest_states(&figures);
             if arc.states.len() > 1 {
-                let edge = if rises(arc, run) { "rise" } else { "fall" };
-                record.screened.insert(
-                    // an input of an XOR-like output has an arc in each sense
-                    format!("{} to {}, {}, output {edge}", arc.input, arc.output, arc.sense.liberty()),
-                    kept.iter().map(|at| describe(&arc.states[*at])).collect::<Vec<_>>().join(", "),
-                );
+                record.screened.insert(screen_key(arc, rises(arc, run)), kept.iter().map(|at| describe(&arc.states[*at])).collect::<Vec<_>>().join(", "));
             }
             states[run - 1] = kept;
             // screening points 0 to 3 are the grid's corners, 4 its centre
@@ -204,7 +199,9 @@ pub(super) fn outputs(
         let grid = &setup.grids[output];
         let mut timing = Vec::new();
         for (index, arc) in arcs.iter().enumerate().filter(|(_, arc)| &arc.output == output) {
-            // [delay, slew] of the rising and of the falling output
+            // a released output has no edge of its own, and so no waveform
+            let released = arc.kind == TimingType::ThreeStateDisable;
+            // delay, slew and waveform of the rising and of the falling output
             let mut rise = None;
             let mut fall = None;
             for run in 1..=2 {
@@ -213,27 +210,42 @@ pub(super) fn outputs(
                     for i in 0..grid.slews.len() {
                         let mut row = Vec::new();
                         for j in 0..grid.loads.len() {
-                            row.push(setup.run_edge(values, &format!("t{index}_{state_index}_{i}_{j}"), arc, run)?);
+                            let tag = format!("t{index}_{state_index}_{i}_{j}");
+                            let (delay, slew) = setup.run_edge(values, &tag, arc, run)?;
+                            let waveform = if released { Vec::new() } else { setup.run_waveform(values, &tag, arc, run)? };
+                            row.push(Edge { delay, slew, waveform });
                         }
                         rows.push(row);
                     }
-                    combine(if rises(arc, run) { &mut rise } else { &mut fall }, &rows);
+                    combine(if rises(arc, run) { &mut rise } else { &mut fall }, rows);
                 }
             }
-            let (Some([cell_rise, rise_transition]), Some([cell_fall, fall_transition])) = (rise, fall) else {
+            let (Some(rise), Some(fall)) = (rise, fall) else {
                 bail!("{} arc from {} to {output} has no side state", setup.name, arc.input);
             };
-            let table = |values: Vec<Vec<f64>>| Table { slews: grid.slews.clone(), loads: grid.loads.clone(), values };
-            // a released output has no edge of its own
-            let transition = |values: Vec<Vec<f64>>| if arc.kind == TimingType::ThreeStateDisable { Table::scalar(0.0) } else { table(values) };
+            let figure = |rows: &[Vec<Edge>], value: fn(&Edge) -> f64| Table {
+                slews: grid.slews.clone(),
+                loads: grid.loads.clone(),
+                values: rows.iter().map(|row| row.iter().map(value).collect()).collect(),
+            };
+            let transition = |rows: &[Vec<Edge>]| if released { Table::scalar(0.0) } else { figure(rows, |edge| edge.slew) };
+            let waveforms = |rows: &[Vec<Edge>]| {
+                (!released).then(|| Waveforms {
+                    slews: grid.slews.clone(),
+                    loads: grid.loads.clone(),
+                    times: rows.iter().map(|row| row.iter().map(|edge| edge.waveform.clone()).collect()).collect(),
+                })
+            };
             timing.push(Timing {
                 related_pin: arc.input.clone(),
                 timing_sense: arc.sense,
                 timing_type: arc.kind,
-                cell_rise: table(cell_rise),
-                cell_fall: table(cell_fall),
-                rise_transition: transition(rise_transition),
-                fall_transition: transition(fall_transition),
+                cell_rise: figure(&rise, |edge| edge.delay),
+                cell_fall: figure(&fall, |edge| edge.delay),
+                rise_transition: transition(&rise),
+                fall_transition: transition(&fall),
+                rise_waveforms: waveforms(&rise),
+                fall_waveforms: waveforms(&fall),
             });
         }
         let max_capacitance = *limits.get(output).ok_or_else(|| anyhow::anyhow!("{} pin {output} has no max_capacitance", setup.name))?;
@@ -249,27 +261,43 @@ pub(super) fn outputs(
     Ok(outputs)
 }
 
-/// largest delay and slew over the side states
-fn combine(tables: &mut Option<[Vec<Vec<f64>>; 2]>, edges: &[Vec<(f64, f64)>]) {
-    let fresh: [Vec<Vec<f64>>; 2] = [
-        edges.iter().map(|row| row.iter().map(|edge| edge.0).collect()).collect(),
-        edges.iter().map(|row| row.iter().map(|edge| edge.1).collect()).collect(),
-    ];
-    match tables {
-        None => *tables = Some(fresh),
+/// one output edge of one run at one point
+#[derive(Debug, Clone, PartialEq)]
+struct Edge {
+    delay: f64,
+    slew: f64,
+    /// ECSM crossing times, empty for a released output
+    waveform: Vec<f64>,
+}
+
+/// The largest delay and the largest slew over the side states, and the waveform of the state
+/// with the largest delay, whose 50% time is that delay. A later state takes a point only with
+/// a larger delay.
+fn combine(kept: &mut Option<Vec<Vec<Edge>>>, fresh: Vec<Vec<Edge>>) {
+    match kept {
+        None => *kept = Some(fresh),
         Some(kept) => {
-            for (table, new) in kept.iter_mut().zip(fresh) {
-                for (row, new_row) in table.iter_mut().zip(new) {
-                    for (value, new_value) in row.iter_mut().zip(new_row) {
-                        *value = value.max(new_value);
+            for (row, new_row) in kept.iter_mut().zip(fresh) {
+                for (edge, new) in row.iter_mut().zip(new_row) {
+                    let slew = edge.slew.max(new.slew);
+                    if new.delay > edge.delay {
+                        *edge = new;
                     }
+                    edge.slew = slew;
                 }
             }
         }
     }
 }
 
-fn describe(state: &BTreeMap<String, bool>) -> String {
+/// The record's name of one output edge of an arc, under which it lists the kept side states
+/// of an arc with more than one. An input of an XOR-like output has an arc in each sense.
+pub(super) fn screen_key(arc: &ArcStates, rises: bool) -> String {
+    format!("{} to {}, {}, output {}", arc.input, arc.output, arc.sense.liberty(), if rises { "rise" } else { "fall" })
+}
+
+/// as the record lists a kept side state
+pub(super) fn describe(state: &BTreeMap<String, bool>) -> String {
     if state.is_empty() {
         return "no side input".into();
     }
@@ -303,14 +331,33 @@ mod tests {
         assert_eq!(slowest_states(&[vec![(0.0, 0.0); 5], slow, fast]), vec![1]);
     }
 
+    fn edge(delay: f64, slew: f64) -> Edge {
+        Edge { delay, slew, waveform: vec![delay - 1.0, delay, delay + slew] }
+    }
+
     #[test]
     fn tables_keep_the_largest_value() {
         let mut kept = None;
-        combine(&mut kept, &[vec![(1.0, 9.0), (6.0, 4.0)]]);
-        combine(&mut kept, &[vec![(4.0, 8.0), (2.0, 5.0)]]);
+        combine(&mut kept, vec![vec![edge(1.0, 9.0), edge(6.0, 4.0)]]);
+        combine(&mut kept, vec![vec![edge(4.0, 8.0), edge(2.0, 5.0)]]);
         let kept = kept.unwrap();
-        assert_eq!(kept[0], vec![vec![4.0, 6.0]]);
-        assert_eq!(kept[1], vec![vec![9.0, 5.0]]);
+        assert_eq!(kept[0].iter().map(|edge| (edge.delay, edge.slew)).collect::<Vec<_>>(), [(4.0, 9.0), (6.0, 5.0)]);
+        // each waveform is the slower state's, whose 50% time is the written delay
+        assert_eq!(kept[0][0].waveform, [3.0, 4.0, 12.0]);
+        assert_eq!(kept[0][1].waveform, [5.0, 6.0, 10.0]);
+        // the other order gives the same tables and waveforms
+        let mut other = None;
+        combine(&mut other, vec![vec![edge(4.0, 8.0), edge(2.0, 5.0)]]);
+        combine(&mut other, vec![vec![edge(1.0, 9.0), edge(6.0, 4.0)]]);
+        let other = other.unwrap();
+        assert_eq!(other[0].iter().map(|edge| (edge.delay, edge.slew)).collect::<Vec<_>>(), [(4.0, 9.0), (6.0, 5.0)]);
+        assert_eq!(other[0][0].waveform, [3.0, 4.0, 12.0]);
+        assert_eq!(other[0][1].waveform, [5.0, 6.0, 10.0]);
+        // an equal delay keeps the first state's waveform
+        let mut tied = None;
+        combine(&mut tied, vec![vec![Edge { delay: 2.0, slew: 1.0, waveform: vec![1.0] }]]);
+        combine(&mut tied, vec![vec![Edge { delay: 2.0, slew: 3.0, waveform: vec![0.5] }]]);
+        assert_eq!(tied.unwrap()[0][0], Edge { delay: 2.0, slew: 3.0, waveform: vec![1.0] });
     }
 
     #[test]

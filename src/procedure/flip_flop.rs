@@ -7,7 +7,7 @@ use serde::Serialize;
 use super::{Point, Ports, QUIET, REACHES, Record, Setup, ramp};
 use crate::cell::{ArcStates, Expression, FlopEntry};
 use crate::liberty::model::{Constraint, Flop, Sequential, Table, TimingType};
-use crate::spice::{self, End, Load, Run, Session, Source, number};
+use crate::spice::{self, End, Load, Origin, Run, Session, Source, number};
 
 /// Every run starts with a real clock edge that stores the level to leave: a fast rise at PREP,
 /// a fast fall at FALL, then the judged rise after at least LOW of low clock. Data edges that set
@@ -369,13 +369,19 @@ fn judged_measures(setup: &Setup, measure: &dyn Fn(&str) -> String, output: &str
     ]
 }
 
-fn run_of(setup: &Setup, ports: &Ports, name: String, scene: &Scene, output: &str, measure: &dyn Fn(&str) -> String, load: f64, window: f64, max_step: f64, optional: bool) -> Result<Run> {
+/// One run of a scene. A table run also measures the ECSM thresholds, which are optional where
+/// the delay is.
+#[allow(clippy::too_many_arguments)]
+fn run_of(setup: &Setup, ports: &Ports, name: String, scene: &Scene, output: &str, measure: &dyn Fn(&str) -> String, load: f64, window: f64, max_step: f64, optional: bool, waveform: bool) -> Result<Run> {
     let clock = flop(setup)?.clock()?;
     let judged = scene.judged();
     let length = ramp(scene.clock_slew);
     let stop = judged - length / 2.0 + window;
     let level = if scene.stored { setup.vdd } else { 0.0 };
-    let measures = judged_measures(setup, measure, output, scene.stored, judged, length, stop - 0.001 * window);
+    let mut measures = judged_measures(setup, measure, output, scene.stored, judged, length, stop - 0.001 * window);
+    let thresholds = if waveform { setup.threshold_measures(measure, &format!("trig at={}", number(judged)), output, scene.stored, Some(judged - length / 2.0)) } else { Vec::new() };
+    let names: Vec<String> = thresholds.iter().map(|line| line.split_whitespace().next().unwrap().to_string()).collect();
+    measures.extend(thresholds);
     let expected: Vec<String> = measures.iter().map(|line| line.split_whitespace().next().unwrap().to_string()).collect();
     Ok(Run {
         name,
@@ -384,7 +390,8 @@ fn run_of(setup: &Setup, ports: &Ports, name: String, scene: &Scene, output: &st
         print_step: number(max_step / 10.0),
         stop: number(stop),
         max_step: number(max_step),
-        optional: if optional { vec![measure("d"), measure("s")] } else { Vec::new() },
+        optional: if optional { [vec![measure("d"), measure("s")], names].concat() } else { Vec::new() },
+        origin: Some(Origin { half: judged, start: judged - length / 2.0 }),
         expected,
         measures,
         end: Some(End { measure: measure("e"), pin: output.to_string(), window, final_volts: level, swing: setup.vdd }),
@@ -410,7 +417,7 @@ pub(super) fn pair(setup: &Setup, ports: &Ports, tag: &str, arc: &ArcStates, poi
         // a flop that never stores gives no edge, and the stored level tells why
         // named as the shared reader takes them: TAG_d1, TAG_s1 and TAG_e1
         let measure = |what: &str| format!("{tag}_{what}{run}");
-        runs.push(run_of(setup, ports, name, &scene, &arc.output, &measure, setup.deck_load(&arc.output, stored, point.load)?, window, max_step, true)?);
+        runs.push(run_of(setup, ports, name, &scene, &arc.output, &measure, setup.deck_load(&arc.output, stored, point.load)?, window, max_step, true, true)?);
     }
     Ok(runs)
 }
@@ -456,6 +463,7 @@ pub(super) fn charge_pair(setup: &Setup, ports: &Ports, tag: &str, arc: &ArcStat
             max_step: number(max_step),
             expected: vec![format!("{tag}_q{number_of}")],
             optional: Vec::new(),
+            origin: None,
             measures,
             end: None,
         });
@@ -650,7 +658,7 @@ pub(super) fn constraints(setup: &Setup, ports: &Ports, arc: &ArcStates, session
             let tag = format!("k{}", settled_runs.len());
             let window = ramp(scene.clock_slew) + 3.0 * estimate(setup, load) + 200e-12;
             let name = format!("{tag}: settled clock to {} storing {} at clock slew {:.4e} s", arc.output, u8::from(scene.stored), scene.clock_slew);
-            let run = run_of(setup, ports, name, &scene, &arc.output, &|what: &str| format!("{tag}_{what}"), load, window, max_step, false)?;
+            let run = run_of(setup, ports, name, &scene, &arc.output, &|what: &str| format!("{tag}_{what}"), load, window, max_step, false, false)?;
             settled_runs.insert(search.settled.clone(), (tag, run));
         }
     }
@@ -679,7 +687,7 @@ pub(super) fn constraints(setup: &Setup, ports: &Ports, arc: &ArcStates, session
                         _ => 0.0,
                     };
                 let name = format!("{tag}: {} at offset {:.2} ps", search.key, offset * 1e12);
-                runs.push(run_of(setup, ports, name, &scene, &arc.output, &|what: &str| format!("{tag}_{what}"), load, window, max_step, true)?);
+                runs.push(run_of(setup, ports, name, &scene, &arc.output, &|what: &str| format!("{tag}_{what}"), load, window, max_step, true, false)?);
                 asked.push((index, offset, tag));
             }
         }
@@ -786,7 +794,7 @@ pub(super) fn second_runs(setup: &Setup, ports: &Ports, arc: &ArcStates, session
             if !settled_runs.contains_key(&key) {
                 let tag = format!("k{}", settled_runs.len());
                 let window = ramp(settled.clock_slew) + 3.0 * estimate(setup, load) + 200e-12;
-                let run = run_of(setup, ports, format!("{tag}: settled clock to {} storing {}", arc.output, u8::from(settled.stored)), &settled, &arc.output, &|what: &str| format!("{tag}_{what}"), load, window, max_step, false)?;
+                let run = run_of(setup, ports, format!("{tag}: settled clock to {} storing {}", arc.output, u8::from(settled.stored)), &settled, &arc.output, &|what: &str| format!("{tag}_{what}"), load, window, max_step, false, false)?;
                 settled_runs.insert(key, (tag, run));
             }
         }
@@ -816,7 +824,7 @@ pub(super) fn second_runs(setup: &Setup, ports: &Ports, arc: &ArcStates, session
                         _ => 0.0,
                     };
                 let name = format!("{tag}: {} at {:.2} ps", kind.name(), offset * 1e12);
-                runs.push(run_of(setup, ports, name, &moved, &arc.output, &|what: &str| format!("{tag}_{what}"), load, window, max_step, true)?);
+                runs.push(run_of(setup, ports, name, &moved, &arc.output, &|what: &str| format!("{tag}_{what}"), load, window, max_step, true, false)?);
                 asked.push((number, side, tag, key, describe(scene)));
             }
         }

@@ -7,11 +7,12 @@ use serde::{Deserialize, Serialize};
 use crate::cell::{ArcStates, CellEntry, Method, derive_driven_arcs, derive_flop_arcs, derive_three_state_arcs};
 use crate::dose::netlist::Netlist;
 use crate::grid::Grid;
-use crate::liberty::model::{Cell, TimingSense, TimingType};
-use crate::spice::{self, Deck, End, Load, Run, Session, Source, Supply, number};
+use crate::liberty::model::{Cell, ECSM_HALF, ECSM_THRESHOLDS, TimingSense, TimingType, check_waveform};
+use crate::spice::{self, Deck, End, Load, Origin, Run, Session, Source, Supply, number};
 
 pub mod capacitance;
 pub mod combinational;
+pub mod ecsm;
 pub mod flip_flop;
 pub mod three_state;
 
@@ -249,13 +250,16 @@ impl Setup<'_> {
             let stop = START + window;
             let mut sources = self.input_sources(ports, input, state, Some((from, to)), length, stop);
             sources.extend(three_state::open_holds(ports, None, stop));
+            let trig = format!("trig v({input}) val={half} {input_edge}=1");
             let mut measures = vec![
-                format!("{tag}_d{number} trig v({input}) val={half} {input_edge}=1 targ v({output}) val={half} {output_edge}=1"),
+                format!("{tag}_d{number} {trig} targ v({output}) val={half} {output_edge}=1"),
                 format!("{tag}_s{number} {}", slew(output_edge)),
                 format!("{tag}_e{number} find v({output}) at={}", spice::number(stop - 0.001 * window)),
             ];
             if charge {
                 measures.push(format!("{tag}_q{number} integ i(v{input}) from={} to={}", spice::number(START), spice::number(stop)));
+            } else {
+                measures.extend(self.threshold_measures(&|what: &str| format!("{tag}_{what}{number}"), &trig, output, output_edge == "rise", None));
             }
             let expected = measures.iter().map(|line| line.split_whitespace().next().unwrap().to_string()).collect();
             let final_volts = if output_edge == "rise" { self.vdd } else { 0.0 };
@@ -269,10 +273,42 @@ impl Setup<'_> {
                 measures,
                 expected,
                 optional: Vec::new(),
+                origin: Some(Origin { half: START + length / 2.0, start: START }),
                 end: Some(End { measure: format!("{tag}_e{number}"), pin: output.clone(), window, final_volts, swing: self.vdd }),
             });
         }
         Ok(runs)
+    }
+
+    /// Measures of the output's crossings of every ECSM threshold but 50%, which is the delay
+    /// measure d. Each shares the delay's trigger, so its time runs from the input's 50% point,
+    /// and a target searched from `from` on skips the edges of a run's history.
+    fn threshold_measures(&self, name: &dyn Fn(&str) -> String, trig: &str, output: &str, rises: bool, from: Option<f64>) -> Vec<String> {
+        let edge = if rises { "rise" } else { "fall" };
+        let delay = from.map(|time| format!(" td={}", number(time))).unwrap_or_default();
+        ECSM_THRESHOLDS
+            .iter()
+            .enumerate()
+            .filter(|(at, _)| *at != ECSM_HALF)
+            .map(|(at, share)| {
+                let volts = if rises { share * self.vdd } else { (1.0 - share) * self.vdd };
+                format!("{} {trig} targ v({output}) val={}{delay} {edge}=1", name(&format!("w{}", at + 1)), number(volts))
+            })
+            .collect()
+    }
+
+    /// The ECSM waveform of one run, in seconds from the input's 50% point: the delay at 50% and
+    /// the threshold measures elsewhere. A crossing that did not trigger, or one out of order,
+    /// fails the table.
+    fn run_waveform(&self, values: &BTreeMap<String, f64>, tag: &str, arc: &ArcStates, run: usize) -> Result<Vec<f64>> {
+        let times = (0..ECSM_THRESHOLDS.len())
+            .map(|at| {
+                let name = if at == ECSM_HALF { format!("{tag}_d{run}") } else { format!("{tag}_w{}{run}", at + 1) };
+                values.get(&name).copied().with_context(|| format!("no {name}: {} did not cross {} of its swing", arc.output, ECSM_THRESHOLDS[at]))
+            })
+            .collect::<Result<Vec<f64>>>()?;
+        check_waveform(&format!("{tag}, {} run {run}", arc.output), &times)?;
+        Ok(times)
     }
 
     /// the two runs of a point, by the arc's kind
@@ -561,6 +597,53 @@ pub(crate) mod fixture {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn inverter_entry() -> CellEntry {
+        CellEntry { outputs: BTreeMap::from([("Y".to_string(), "!A".to_string())]), drive_kohm: 8.0, inner_delay_ps: 0.0, three_state: BTreeMap::new(), pull_kohm: None, ff: None, nextstate_type: BTreeMap::new(), options: None }
+    }
+
+    #[test]
+    fn table_runs_measure_every_ecsm_threshold() {
+        let method = fixture::method();
+        let entry = inverter_entry();
+        let setup = fixture::setup(&method, &entry, "sky130_fd_sc_hd__inv_1");
+        let ports = Ports { order: vec!["A".into()], inputs: vec!["A".into()], outputs: vec!["Y".into()], holds: vec![] };
+        let arc = crate::cell::derive_arcs("Y", "!A", &["A".to_string()]).unwrap().remove(0);
+        let runs = setup.edge_pair(&ports, "t", &arc, &arc.states[0], Point::at(60e-12, 2e-15), false).unwrap();
+        // the rising input gives the falling output: 10% of its swing lies at 1.62 V
+        let names: Vec<&str> = runs[0].expected.iter().map(String::as_str).collect();
+        assert_eq!(names, ["t_d1", "t_s1", "t_e1", "t_w11", "t_w21", "t_w31", "t_w41", "t_w61", "t_w71", "t_w81", "t_w91"]);
+        assert!(runs[0].measures[3].ends_with("t_w11 trig v(A) val=9e-1 rise=1 targ v(Y) val=1.62e0 fall=1"), "{}", runs[0].measures[3]);
+        assert!(runs[0].measures[10].contains("targ v(Y) val=1.8e-1 fall=1"), "{}", runs[0].measures[10]);
+        assert!(runs[1].measures[3].ends_with("t_w12 trig v(A) val=9e-1 fall=1 targ v(Y) val=1.8e-1 rise=1"), "{}", runs[1].measures[3]);
+        // the waveform runs from the input's 50% point, at the middle of the ramp after START
+        let origin = runs[0].origin.unwrap();
+        assert_eq!(origin.start, START);
+        assert!((origin.half - (START + 50e-12)).abs() < 1e-24);
+        // a charge run measures no threshold
+        let charged = setup.edge_pair(&ports, "q", &arc, &arc.states[0], Point::at(60e-12, 2e-15), true).unwrap();
+        assert!(!charged[0].expected.iter().any(|name| name.contains("_w")));
+    }
+
+    #[test]
+    fn a_waveform_reads_with_the_delay_at_its_half() {
+        let method = fixture::method();
+        let entry = inverter_entry();
+        let setup = fixture::setup(&method, &entry, "sky130_fd_sc_hd__inv_1");
+        let arc = crate::cell::derive_arcs("Y", "!A", &["A".to_string()]).unwrap().remove(0);
+        let mut values: BTreeMap<String, f64> = (1..=9).filter(|k| *k != 5).map(|k| (format!("t_w{k}1"), k as f64 * 1e-12)).collect();
+        values.insert("t_d1".into(), 5e-12);
+        let times = setup.run_waveform(&values, "t", &arc, 1).unwrap();
+        assert_eq!(times, (1..=9).map(|k| k as f64 * 1e-12).collect::<Vec<_>>());
+        // a delay that is not the middle crossing, a crossing that did not trigger, one of another run
+        let mut late = values.clone();
+        late.insert("t_d1".into(), 6.5e-12);
+        assert!(format!("{:#}", setup.run_waveform(&late, "t", &arc, 1).unwrap_err()).contains("not after it crosses 0.5"));
+        let mut lost = values.clone();
+        lost.remove("t_w91");
+        assert!(format!("{:#}", setup.run_waveform(&lost, "t", &arc, 1).unwrap_err()).contains("did not cross 0.9"));
+        assert!(setup.run_waveform(&values, "t", &arc, 2).is_err());
+    }
 
     #[test]
     fn each_edge_runs_from_its_own_operating_point() {

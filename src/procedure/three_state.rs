@@ -5,7 +5,7 @@ use anyhow::{Context, Result, bail};
 use super::{Point, Ports, QUIET, REACHES, Record, START, Setup, ramp, rises};
 use crate::cell::ArcStates;
 use crate::liberty::model::{TimingSense, TimingType};
-use crate::spice::{self, End, Run, Session, Source, number};
+use crate::spice::{self, End, Origin, Run, Session, Source, number};
 
 /// driver-off figures of a three-state output at one corner
 #[derive(Debug, Clone, Copy, PartialEq, Default)]
@@ -107,6 +107,7 @@ fn released_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -> Result<Vec
                     expected: vec![format!("{tag}_q")],
                     measures,
                     optional: Vec::new(),
+                    origin: None,
                     end: None,
                 });
             }
@@ -132,6 +133,7 @@ fn released_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -> Result<Vec
                 expected: vec![format!("{tag}_v")],
                 measures: vec![format!("{tag}_v find v({output}) at={}", number(START))],
                 optional: Vec::new(),
+                origin: None,
                 end: None,
             });
         }
@@ -251,11 +253,13 @@ pub(super) fn pair(setup: &Setup, ports: &Ports, tag: &str, arc: &ArcStates, poi
                     &[(0.0, rail), (stop, rail)],
                     &[(0.0, 0.0), (HISTORY_PULL, 0.0), (HISTORY_PULL + HOLD_RAMP, PULL_SIEMENS), (release, PULL_SIEMENS), (release + HOLD_RAMP, 0.0), (stop, 0.0)],
                 ));
-                let measures = vec![
-                    format!("{tag}_d{number_of_run} trig v({}) val={half} {input_edge}=1 targ v({output}) val={half} {output_edge}=1", arc.input),
+                let trig = format!("trig v({}) val={half} {input_edge}=1", arc.input);
+                let mut measures = vec![
+                    format!("{tag}_d{number_of_run} {trig} targ v({output}) val={half} {output_edge}=1"),
                     format!("{tag}_s{number_of_run} {slew}"),
                     format!("{tag}_e{number_of_run} find v({output}) at={}", number(stop - 0.001 * window)),
                 ];
+                measures.extend(setup.threshold_measures(&|what: &str| format!("{tag}_{what}{number_of_run}"), &trig, output, number_of_run == 1, None));
                 runs.push(Run {
                     name: format!("{tag}_{number_of_run}: {} {input_edge} enables {output} {output_edge} at slew {:.4e} s, load {:.4e} F, {}", arc.input, point.slew, point.load, describe(state)),
                     sources,
@@ -266,6 +270,7 @@ pub(super) fn pair(setup: &Setup, ports: &Ports, tag: &str, arc: &ArcStates, poi
                     expected: measures.iter().map(|line| line.split_whitespace().next().unwrap().to_string()).collect(),
                     measures,
                     optional: Vec::new(),
+                    origin: Some(Origin { half: edge + length / 2.0, start: edge }),
                     end: Some(End { measure: format!("{tag}_e{number_of_run}"), pin: output.clone(), window, final_volts: if number_of_run == 1 { vdd } else { 0.0 }, swing: vdd }),
                 });
             }
@@ -305,6 +310,7 @@ pub(super) fn pair(setup: &Setup, ports: &Ports, tag: &str, arc: &ArcStates, poi
                     expected: vec![format!("{tag}_d{number_of_run}")],
                     measures,
                     optional: Vec::new(),
+                    origin: None,
                     end: None,
                 });
             }
@@ -338,6 +344,7 @@ pub(super) fn charge_pair(setup: &Setup, ports: &Ports, tag: &str, arc: &ArcStat
             measures: vec![format!("{measure} integ i(v{}) from={} to={}", arc.input, number(START), number(stop))],
             expected: vec![measure],
             optional: Vec::new(),
+            origin: None,
             end: None,
         });
     }

@@ -39,6 +39,7 @@ mod tests {
             measures: vec![],
             expected: vec!["t_d1".into(), "t_s1".into(), "t_e1".into()],
             optional: Vec::new(),
+            origin: None,
             end: Some(End { measure: "t_e1".into(), pin: "Y".into(), window: 512.3e-12, final_volts: 0.0, swing: 1.8 }),
         }
     }

@@ -45,8 +45,20 @@ pub struct Run {
     /// expected measures that may not trigger, such as a clock to Q that a violation never gives
     #[serde(skip)]
     pub optional: Vec<String>,
+    /// where the judged input edge lies, from which an ECSM waveform is measured
+    #[serde(skip)]
+    pub origin: Option<Origin>,
     #[serde(skip)]
     pub end: Option<End>,
+}
+
+/// the judged input edge of a run
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Origin {
+    /// its 50% point, in seconds
+    pub half: f64,
+    /// the start of its ramp, after any edge of the run's history
+    pub start: f64,
 }
 
 /// level at the window's end
@@ -92,7 +104,8 @@ pub fn pwl(points: &[(f64, f64)]) -> String {
     points.iter().map(|(time, volts)| format!("{} {}", number(*time), number(*volts))).collect::<Vec<_>>().join(" ")
 }
 
-pub fn render(template: &Path, deck: &Deck) -> Result<String> {
+/// a deck template filled from a Deck, or from a context that holds one and more
+pub fn render(template: &Path, deck: &impl Serialize) -> Result<String> {
     let text = std::fs::read_to_string(template).with_context(|| format!("cannot read deck template {}", template.display()))?;
     let mut environment = minijinja::Environment::new();
     environment.set_undefined_behavior(minijinja::UndefinedBehavior::Strict);

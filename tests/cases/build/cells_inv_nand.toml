@@ -11,6 +11,10 @@ load_min_pf = 0.0005
 max_transition_ns = 1.5
 capacitance_slew_ns = 0.05
 
+[playback]
+receiver = "sky130_fd_sc_hd__inv_1"
+receiver_load_ff = 2.4
+
 [cell.sky130_fd_sc_hd__inv_1]
 outputs = { Y = "!A" }
 drive_kohm = 8

@@ -1,6 +1,6 @@
 # dose-trace
 
-dose-trace tells how far sign-off timing of sky130_fd_sc_hd cells moves after total ionising dose. Each cell's C-only extraction is copied once for every trap-density point, and every transistor in the copy gets a DC source in series with its gate for the threshold shift of oxide-trapped charge, dV = -(q/C_ox) dN_ot, and a mobility factor 1/(1 + alpha dN_it) through BSIM4's `mulu0`. An NMOS type can also get a parallel STI sidewall transistor of the same length. The copies are characterised with ngspice from the deck templates in decks/, one ngspice process in pipe mode for each cell and corner, and each trap-density point gets its own Liberty file with NLDM tables. Dose points are labelled by their trap densities, never by a dose.
+dose-trace tells how far sign-off timing of sky130_fd_sc_hd cells moves after total ionising dose. Each cell's C-only extraction is copied once for every trap-density point, and every transistor in the copy gets a DC source in series with its gate for the threshold shift of oxide-trapped charge, dV = -(q/C_ox) dN_ot, and a mobility factor 1/(1 + alpha dN_it) through BSIM4's `mulu0`. An NMOS type can also get a parallel STI sidewall transistor of the same length. The copies are characterised with ngspice from the deck templates in decks/, one ngspice process in pipe mode for each cell and corner, and each trap-density point gets its own Liberty file with NLDM tables and ECSM voltage waveforms, which `dose-trace playback` plays back in ngspice. Dose points are labelled by their trap densities, never by a dose.
 
 | Corner | Meaning |
 |---|---|
@@ -32,6 +32,7 @@ A build characterises every cell of config/cells.toml at every corner. A cell-co
 | `check-capacitance` | holds every written pin capacitance, and Z's with its driver off, to a second route at tt and tt_tid3, and every max_capacitance to its slew at every corner |
 | `check-disable` | holds ebufn_4's three_state_disable tables to a second run at tt and tt_tid3 |
 | `check-constraints` | holds every written setup, hold and min_pulse_width table of sdfxtp_1 at every corner to second runs at one point, the bound plus and less 5% (or 2 ps) |
+| `playback` | plays every delay table's ECSM waveforms back in ngspice at its corners, centre and three points between grid points, and fails when a receiver's arrival or slew misses the copied driver's by more than 5% or 2 ps (build/checks/playback.json); `--library FILE --corner NAME` plays a Liberty file in place of the build's |
 | `stand-in` | the stand-in ebufn_4_z: every Z delay and slew table at every corner with the deck load of index_2 less Z's own capacitance, and signoff's own Z points with index_2 alone (below) |
 | `pending` | refuses rows of signoff/pending that may not stand (below) |
 
@@ -51,7 +52,7 @@ ebufn_4's Z pin has its own capacitance, which OpenSTA adds to the net before it
 
 The samples in lib/ (one cell of the library at tt and tt_tid3) are written by the build into build/lib/sample/, and after a change that moves them the new files are copied to lib/ and committed; signoff's rebuilt check compares the two.
 
-CI runs .ci/run, which runs the tests, builds everything afresh, maps the small design, runs the capacitance, disable and constraint checks, runs `signoff run` whole and the stand-in, prints signoff/pending, runs `dose-trace pending` and prints the bench.
+CI runs .ci/run, which runs the tests, builds everything afresh, maps the small design, runs the capacitance, disable and constraint checks and the ECSM playback, runs `signoff run` whole and the stand-in, prints signoff/pending, runs `dose-trace pending` and prints the bench.
 
 ## Crates
 
@@ -70,12 +71,12 @@ CI runs .ci/run, which runs the tests, builds everything afresh, maps the small 
 | src/dose/ | dose model, netlist modifier, device model copies |
 | src/spice/ | deck rendering, the ngspice pipe session, measure parsing |
 | src/cell/ | config/cells.toml, Liberty functions, arcs and side states |
-| src/procedure/ | one module per characterisation procedure (combinational, three-state, flip-flop, capacitance) |
+| src/procedure/ | one module per characterisation procedure (combinational, three-state, flip-flop, capacitance) and the ECSM playback (ecsm) |
 | src/check/ | the own checks run after the build: capacitance, disable and constraint second runs, the ebufn_4 Z stand-in |
 | src/grid/ | grids, interpolation, refinement, thinning and the time-step study |
 | src/liberty/ | the Liberty model, writer, reader and comparison |
 | src/flow/ | project, worker pool, build, build record, pending list, mapping, reports and bench |
-| decks/ | SPICE deck templates: the circuits (combinational.sp, three_state.sp with the hold element of a three-state output, flip_flop.sp), a batch of runs (runs.cmd) and the checks' decks |
+| decks/ | SPICE deck templates: the circuits (combinational.sp, three_state.sp with the hold element of a three-state output, flip_flop.sp), a batch of runs (runs.cmd), the playback's two halves (ecsm.sp) and the checks' decks |
 | lib/ | committed Liberty samples written by the build |
 | config/ | dose.toml, cells.toml, grids.toml (generated) |
 | signoff/ | sign-off configuration, the locked limits file and the pending list |
