@@ -336,6 +336,44 @@ The dose corners start from the tt bounds, plus and less 10% or 10 ps. The bound
 
 The clock edge before the judged one stores the other level with a fast edge, and the clock falls once Q has settled at its load. With the fall at a fixed 600 ps, Q at 141.6 fF had not finished its first edge when the judged edge came (``dose-trace build --cell sky130_fd_sc_hd__sdfxtp_1 --corner tt`` on the working tree of 9e51289, where a screening run's Q fall at that load did not trigger). In the same build KLU stopped one clock to Q run at tt on "timestep too small" at the fast clock fall, at a maximum step of 1.43 ps. That run alone, replayed with ``ngspice -p`` from its run folder, stopped again at 1.43 ps but not at 1 or 2 ps, and ngspice's own sparse solver ran it, so sdfxtp_1's decks use ``method=gear reltol=1e-3`` without ``klu`` (config/cells.toml, ``options``). A hold edge starts only after the low clock phase that brings the kept level into the master latch. Started 200 ps after the clock edge before instead, the D hold at 10 ps clock and 0.5 ns data slew came out -14 ps in the same restricted tt build on the working tree just before 3028a19, where a scratch sweep of that offset on the kit's models (not kept) still stored at -140 ps, because the master never held the kept level.
 
+ECSM playback
+-------------
+
+The waveforms cost no runs of their own: each table run of a delay arc carries eight more measures, one for each threshold but 50%. Replaying the runs of a21oi_1 at tt from its run folder with ``ngspice -p`` took 50.7 s with those measures and 50.2 s with them cut from cell.cmd, on one core each, side by side. The six-worker local build of the working tree just before 5124272 (``taskset -c 2-7 dose-trace build --jobs 6``), which wrote the samples in lib/, took 3,382 core-seconds, and the same command on fa522a3 took 2,933; by the replay the measures account for about 1% of that, and the rest lies within the spread of about 20% between runs of one build here.
+
+``dose-trace playback`` ran 1,928 runs for 1,472 played points in 564.5 core-seconds (9.4 core-minutes) in the CI run of 5124272 on two cores (``env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=EMPTY PDK_ROOT=/opt/pdk PDK=sky130A CI=true taskset -c 0,1 bash .ci/run``): 156.2 at tt, 153.0 at tt_tid1, 124.2 at tt_tid2 and 131.0 at tt_tid3. By cell over the four corners: fa_1 277.7, sdfxtp_1 72.4, mux2i_2 70.5, ebufn_4 37.1, buf_8 32.3, a21oi_1 30.5, nand2_1 24.5 and inv_1 19.4. fa_1 and mux2i_2 keep two side states on most edges, and each kept state is played at every point, so fa_1 takes 232 runs a corner for 144 points. The architecture leaves the playback 6 core-minutes (Budgets), and signoff/pending keeps the row ``brief:budget:ecsm_playback``. Each process loads the models once, about 3.5 s, so the 32 processes spend about 110 core-seconds on loading alone. That CI run took 2,600 s (43.3 minutes) with exit 0, under the 45-minute aim of the architecture (Budgets) but within a tenth of it; its build took 3,485.5 core-seconds, of which sdfxtp_1 took 989.5.
+
+Worst points of that run, as a share of the bound of 5% or 2 ps (the larger error of arrival and slew):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - At table points
+     - Between points
+   * - tt
+     - 0.33: ebufn_4 A to Z fall at 5 ps, 11.23 fF, slew 41.34 against 42.03 ps
+     - 0.48: fa_1 CIN to SUM positive rise at 401.9 ps, 1.89 fF, arrival 285.54 against 292.49 ps
+   * - tt_tid1
+     - 0.41: ebufn_4 A to Z fall at 5 ps, 11.23 fF, slew 46.23 against 47.20 ps
+     - 0.50: fa_1 CIN to SUM positive rise at 401.9 ps, 1.89 fF, arrival 280.43 against 287.57 ps
+   * - tt_tid2
+     - 0.51: ebufn_4 A to Z fall at 5 ps, 11.23 fF, slew 51.97 against 53.32 ps
+     - 0.56: mux2i_2 A1 to Y rise at 313.0 ps, 1.86 fF, slew 37.21 against 36.10 ps
+   * - tt_tid3
+     - 0.66: ebufn_4 A to Z fall at 5 ps, 11.23 fF, slew 67.31 against 69.60 ps
+     - 0.55: fa_1 CIN to SUM positive rise at 401.9 ps, 1.89 fF, arrival 268.70 against 276.28 ps
+
+At table points the reference driver's own edge moved at most 2.23 ps in its 50% time (fa_1 SUM rise at the largest load, about 0.1%) and 0.63 ps in its slew from the written waveform; the closest to the isolation bound of 0.5% or 0.1 ps was sdfxtp_1's Q fall at 1.5 ns and 0.5 fF at tt, whose slew moved by 0.086 ps (0.86 of the bound). The two runs differ there only in their windows, which the playback takes from the written delay and slew and the table runs from the screened reach.
+
+How the played edge closes on its rail past the 90% crossing decides the receiver's slew where the receiver switches late in its input's edge. Three rules were played on the full local build of the working tree on top of fa522a3, before commit 5124272:
+
+- a straight line to the rail one threshold step after the 90% crossing: inv_1 alone at tt (``dose-trace playback --cell sky130_fd_sc_hd__inv_1 --corner tt``) missed at A to Y fall at 19.2 ps and 11.64 fF between points, 1.00 of the bound (receiver slew 43.72 against 46.03 ps), and was 0.88 at a table point, the played tail reaching the rail early;
+- an exponential tail with the time constant of the last segment taken as an RC edge's (its time over ln 2): every cell and corner passed, with inv_1 A to Y fall at 1.5 ns and 0.5 fF at tt_tid3 at 0.999 of the bound (receiver slew 75.99 against 72.37 ps), its tail now late: at that point the driver's output goes from 10% to 2% of the swing left in about 31 ps, where such a tail takes 52 (a replay of that run from its run folder with the copied output written out);
+- the exponential tail that leaves the 90% crossing with the slope of the parabola through the last three crossings, which is the rule the command uses: the figures above.
+
+The isolation test (``cargo test --release --test ecsm_playback``) drives the kit's a21oi_1 from A1 at 10 ps into 0.5 fF, design review finding 6. Alone the rising output takes 74.550 ps with a 52.062 ps slew and the falling one 30.300 ps with 26.453 ps; with the copy and its inv_1 receiver they are 74.551, 52.062, 30.300 and 26.453 ps; with the same inv_1 on the output itself 105.229, 100.659, 40.497 and 39.460 ps.
+
 Disable second run
 ------------------
 

@@ -44,7 +44,7 @@ Findings on the plan
      - At 0.5 fF the receiver's own 2.3 fF moves the driver's slew from 25 ps to 40 ps, so playback misses by 23% whatever the waveform.
      - high
      - The reference driver carries the table load alone and a unity-gain source copies its output to the receiver.
-     - Not built yet (pending row ``ecsm:waveforms``).
+     - ``cargo test --release --test ecsm_playback`` on the kit's a21oi_1 from A1 at 10 ps into 0.5 fF: with the copy and its inv_1 receiver the driver's delays and slews agree with the cell alone within 0.5% (74.551 against 74.550 ps on the rising output), and with the inv_1 on the output itself the rising slew goes from 52.1 ps to 100.7 ps and the falling one from 26.5 ps to 39.5 ps. ``dose-trace playback`` in CI holds the reference driver at every table point of every delay table within 0.5% or 0.1 ps of its written waveform (at most 0.86 of that bound in the CI run of 5124272).
    * - 7
      - The sidewall source written as V_sw0 - dV_sw turns the edge further off as the density rises (2.19 V at 1e11 cm^-2).
      - high
@@ -86,8 +86,8 @@ Cases from the second reading
      - ``dose-trace stand-in`` runs every Z delay and slew table of the A and TE_B enable arcs at every corner, on every grid point and at the centre of every grid cell, which covers the last interval of both axes, and fails CI on its worst error beyond 5% and 2 ps (``check::stand_in`` tests: the worst pick in both orders, a case just past and just inside the bound).
    * - 4
      - Playback at stored points never judges an interpolated waveform, and a waveform referenced to the start of the input ramp instead of its 50% point passes on receiver delay and slew.
-     - not built yet
-     - Playback must also run waveforms interpolated at unseen points, including the last intervals, and compare the receiver's output arrival measured from the original driver's input 50% point. Pending row ``ecsm:waveforms``.
+     - built
+     - ``dose-trace playback`` plays each delay table at its four corners and centre and at three points off the grid in both axes, one of them the middle of the last interval of both, and measures both receivers' arrival from the driver input's 50% point. In the CI run of 5124272 the worst point between grid points was 0.56 of the bound of 5% or 2 ps (mux2i_2 A1 to Y rise at tt_tid2), and the worst at table points 0.66 (ebufn_4 A to Z fall at tt_tid3). tests/cases/playback/time_origin.toml, played by ``build_flow::full_and_restricted_builds`` on its build of inv_1 and nand2_1: the written file passes, and the copy whose times run from the start of the input ramp fails.
 
 Cases from trying the build
 ---------------------------

@@ -165,9 +165,27 @@ Grid refinement
 Liberty files
 -------------
 
-build/lib/dose_trace__CORNER.lib holds the library ``dose_trace__CORNER`` with time in ns, capacitance in pF, 50% delay thresholds, 20% and 80% slew thresholds, slew_derate_from_library 1, the voltage_map of VPWR, VGND, VPB and VNB, and operating conditions of 1.8 V and 25 C. The trap densities of every device type are in a comment and in ``define``\ d library attributes (``dn_ot_nfet_01v8`` and so on). A delay may be negative where a slow input crosses 50% after a lightly loaded output has already switched. A transition, capacitance or index may not be.
+build/lib/dose_trace__CORNER.lib holds the library ``dose_trace__CORNER`` with time in ns, capacitance in pF, 50% delay thresholds, 20% and 80% slew thresholds, slew_derate_from_library 1, the voltage_map of VPWR, VGND, VPB and VNB, operating conditions of 1.8 V and 25 C, and the one set of ECSM thresholds (below). The trap densities of every device type are in a comment and in ``define``\ d library attributes (``dn_ot_nfet_01v8`` and so on). A delay may be negative where a slow input crosses 50% after a lightly loaded output has already switched. A transition, capacitance or index may not be.
 
 A full build also writes build/lib/sample/CELL__CORNER.lib, one library for each cell and corner of the ``[sample]`` of config/cells.toml, with the full library's header and that cell alone, under a first comment that names its generator. lib/ holds committed copies, and signoff's rebuilt check compares them with the ones just built, within 1% or 0.5 ps. After a change that moves the sample, the new files are copied from build/lib/sample/ to lib/ and committed.
+
+ECSM waveforms
+--------------
+
+The header defines one set of ECSM thresholds, once, as the lu_table_template ``ecsm_thresholds`` with ``variable_1 : normalized_voltage`` and index_1 0.1, 0.2, ... 0.9. A threshold is the share of the swing that the output has travelled from its starting rail, so the crossing times rise for either edge: at 1.8 V the 0.1 threshold lies at 0.18 V on a rising output and at 1.62 V on a falling one. Every rise_transition and fall_transition table of a combinational, three_state_enable or rising_edge arc holds one ``ecsm_waveform_set ("ecsm_thresholds")`` group after its values. Its values hold one string a table point, in the order of the table's values (index_1 outer), each with the nine times in ns at which the output crosses the thresholds, measured from the input's 50% point. A three_state_disable arc's scalar transitions carry none, since the released output has no edge of its own. OpenSTA and Yosys read the groups without warning and use none of them.
+
+The times are measured with .measure in the table runs themselves: each threshold but 50% is a measure with the delay's trigger and the output's crossing as its target, and the 50% time is the delay. A flop's runs trigger at the judged clock edge's 50% point and search for the crossings after its ramp starts, past the edge that prepared the stored level. Where a table point keeps several side states, its waveform is that of the state with the largest delay, so its 50% time is the written delay; its written slew is the largest over the states, and may come from another. A crossing that does not trigger, and crossing times that do not rise, fail the cell's job. The reader fails a set with another template's name, a row short of a threshold or of a table point, a time that is no number, times that do not rise, a set missing from a delay arc or present on a disable arc, and a header whose thresholds are not these nine.
+
+Between table points a waveform is interpolated threshold by threshold: each of the nine times is interpolated bilinearly in index_1 and index_2 from the four points around it, as OpenSTA interpolates an NLDM table. The times at each of the four points rise, so their weighted sums rise too.
+
+ECSM playback
+-------------
+
+``dose-trace playback`` reads the last full build's Liberty files and build record and plays the waveforms of every delay table back in ngspice, one process per cell and corner from decks/ecsm.sp with the batch template decks/runs.cmd. The played points of a table are its four corners and centre, where the waveform is the stored one, and three points between grid points: the middles of the last interval of index_1 and of index_2 together, of the first index_1 interval and a middle index_2 interval, and of a middle index_1 interval and the first index_2 interval. A table with two points on an axis plays fewer, as these coincide.
+
+The receiver is named in ``[playback]`` of config/cells.toml, with its load: an inv_1 carrying 2.4 fF, one more inv_1 input. Each played point is one transient run of a circuit with two halves that share only the supplies. In the reference half the cell is driven exactly as in its table run (the same sources, side state, history, maximum step and load capacitor, with a three-state output's own capacitance, read from the written file, taken off index_2), and a unity-gain voltage-controlled source copies each output to a receiver, so the receiver does not load the driver. The run's window is the table run's rule with the written delay plus slew at the point as its reach, lengthened to hold the played edge, plus 50 ps and three times the receiver's estimated edge. In the playback half a PWL source drives an identical receiver with the waveform read back from the written file, placed from the driver input's 50% point. The PWL leaves its starting rail one threshold step before the 10% crossing, on the line of the first segment, passes through the nine crossings, and past the 90% crossing leaves with the slope at that crossing of the parabola through the last three crossings and closes on the other rail exponentially with the time constant that slope gives (ten percent of the swing over the slope), to the run's stop.
+
+Both receivers' 50% output arrival is measured from the driver input's 50% point, and their 20% to 80% slews are measured after the input's ramp starts. At each point the kept side state with the largest driver delay is judged, as the table took its waveform from it; the side states the build kept come from its record. Both arrivals and both slews must agree within 5% of the reference or 2 ps, and both receivers must end within 10% of their rail. At a table point the reference driver's own 50% time and 20% to 80% slew must also lie within 0.5% or 0.1 ps of the written waveform's, which holds the copy's isolation on every stored point. The command prints each cell and corner's worst point at table points and between them, writes build/checks/playback.json with every point's figures and the worst of each corner, and exits non-zero on any miss. ``--library FILE --corner NAME`` plays a Liberty file in place of the build's at one corner, with ``--cell`` to choose cells, and writes no report. A waveform measured from the start of the input ramp instead of its 50% point lands half a ramp late and fails (tests/cases/playback/time_origin.toml).
 
 Capacitance checks
 ------------------

@@ -643,7 +643,7 @@ mod tests {
     }
 
     #[test]
-    fn the_played_edge_runs_from_the_half_point_to_an_rc_tail() {
+    fn the_played_edge_runs_from_the_half_point_to_an_exponential_tail() {
         let times: Vec<f64> = (0..9).map(|k| -4e-12 + 1e-12 * k as f64 * (1.0 + 0.1 * k as f64)).collect();
         let points = pwl_points(&times, 100e-12, 1.8, true, 1e-9).unwrap();
         // rail, one step before 10%, nine thresholds, five tail points, the stop
@@ -664,7 +664,7 @@ mod tests {
         assert!((points[13].0 - (110.4e-12 + tau * 10f64.ln())).abs() < 1e-17);
         let (stop, level) = points[16];
         assert!(stop == 1e-9 && (1.8 - level) < 1e-9);
-        // a stop within the tail ends on the RC curve
+        // a stop within the tail ends on the exponential
         let short = pwl_points(&times, 100e-12, 1.8, true, 111.6e-12).unwrap();
         assert_eq!(short.len(), 2 + 9 + 1);
         let reached = 1.0 - 0.1 * (-(1.2e-12) / tau).exp();

@@ -1,6 +1,6 @@
 # Summary
 
-The figures below come from `cargo run --release -- build`, `cargo run --release -- synth` and `signoff run signoff/dose-trace.toml` on commit ff257dbae21f (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was OPEN.
+The figures below come from `cargo run --release -- build`, `cargo run --release -- synth` and `signoff run signoff/dose-trace.toml` on commit 5124272ebb59 (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was OPEN.
 
 Arc errors are signoff's arcs items: the table against fresh ngspice runs at one grid point and one point between grid points for each arc and edge. An error is how far the table lies outside the span of ngspice values over the side states tried, so a value inside the span counts as zero. On the grid the table and signoff's run simulate the same point, so an on-grid error comes from how the two runs simulate and measure, not from interpolation. The corner tables leave out the 64 items under 'tool:' rows of signoff/pending, which the ebufn_4 section gives with the stand-in that judges them.
 
@@ -176,6 +176,17 @@ The median error of the tt setup, hold and pulse-width tables against the kit's 
 | tt_tid3 | SCE setup_rising fall_constraint | 559.6 | 28.0 | +0.2%, +1.1% | +4.0%, no edge |
 | tt_tid3 | SCE hold_rising rise_constraint | -108.0 | 5.4 | +2.7%, +2.4% | +3.1%, no edge |
 | tt_tid3 | SCE hold_rising fall_constraint | -401.2 | 20.1 | -1.4%, +8.5% | -1.4%, +12.0% |
+
+## ECSM playback
+
+`cargo run --release -- playback` plays every delay table's ECSM waveforms back in ngspice at its four corners and centre and at three points between grid points, among them the middle of the last interval of both axes. In each run the cell drives its table load alone and a unity-gain copy of its output drives a inv_1 with 2.4 fF, and the waveform read back from the written Liberty file drives an identical inv_1 through a PWL source placed from the driver input's 50% point. Both receivers' output arrival from that point and their slew must agree within 5% or 2 ps; the share is the larger error over that bound. The reference driver's own 50% time and slew at table points must stay within 0.5% (or 0.1 ps) of the written waveform.
+
+| Corner | Points | Worst at table points | Worst between points | Driver against the written waveform |
+|---|---|---|---|---|
+| tt | 368 | 0.33 of the bound: ebufn_4 A to Z, combinational, positive_unate fall at 0.0050 ns, 11.23 fF, arrival 180.01 against 180.15 ps, slew 41.34 against 42.03 ps | 0.48 of the bound: fa_1 CIN to SUM, combinational, positive_unate rise at 0.4019 ns, 1.89 fF, arrival 285.54 against 292.49 ps, slew 23.70 against 23.52 ps | -2.233 ps, slew -0.627 ps at most, 0.86 of the bound |
+| tt_tid1 | 368 | 0.41 of the bound: ebufn_4 A to Z, combinational, positive_unate fall at 0.0050 ns, 11.23 fF, arrival 195.48 against 195.77 ps, slew 46.23 against 47.20 ps | 0.50 of the bound: fa_1 CIN to SUM, combinational, positive_unate rise at 0.4019 ns, 1.89 fF, arrival 280.43 against 287.57 ps, slew 24.63 against 24.43 ps | -1.686 ps, slew -0.443 ps at most, 0.70 of the bound |
+| tt_tid2 | 368 | 0.51 of the bound: ebufn_4 A to Z, combinational, positive_unate fall at 0.0050 ns, 11.23 fF, arrival 212.43 against 212.95 ps, slew 51.97 against 53.32 ps | 0.55 of the bound: mux2i_2 A1 to Y, combinational, negative_unate rise at 0.3130 ns, 1.86 fF, arrival 295.10 against 296.20 ps, slew 37.21 against 36.10 ps | -1.221 ps, slew -0.445 ps at most, 0.50 of the bound |
+| tt_tid3 | 368 | 0.66 of the bound: ebufn_4 A to Z, combinational, positive_unate fall at 0.0050 ns, 11.23 fF, arrival 254.71 against 255.91 ps, slew 67.31 against 69.60 ps | 0.55 of the bound: fa_1 CIN to SUM, combinational, positive_unate rise at 0.4019 ns, 1.89 fF, arrival 268.70 against 276.28 ps, slew 28.99 against 29.07 ps | -1.254 ps, slew -0.535 ps at most, 0.37 of the bound |
 
 ## Capacitance checks
 
