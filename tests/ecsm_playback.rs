@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use dose_trace::cell::{CellEntry, Method};
+use dose_trace::cell::CellEntry;
 use dose_trace::dose::devices;
 use dose_trace::grid::Grid;
 use dose_trace::procedure::ecsm::{self, Receiver, Wiring};
@@ -17,14 +17,12 @@ fn folder(name: &str) -> PathBuf {
     path
 }
 
+mod common;
+
 /// one cell of the kit's schematic netlists
 fn kit_cell(cell: &str, out: &Path) -> PathBuf {
-    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT");
-    let text = std::fs::read_to_string(Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")).unwrap();
-    let start = text.find(&format!(".subckt {cell} ")).unwrap_or_else(|| panic!("the kit has {cell}"));
-    let end = start + text[start..].find(".ends").unwrap() + ".ends".len();
     let path = out.join(format!("{cell}.spice"));
-    std::fs::write(&path, format!("{}\n", &text[start..end])).unwrap();
+    std::fs::write(&path, common::kit_subcircuit(cell) + "\n").unwrap();
     path
 }
 
@@ -51,17 +49,7 @@ fn within(found: f64, alone: f64, share: f64) -> bool {
 #[test]
 fn the_copy_leaves_the_driver_alone() {
     let out = folder("isolation");
-    let method = Method {
-        options: "method=gear reltol=1e-3 klu".into(),
-        step_fraction: 0.00625,
-        slew_points: 7,
-        slew_min_ns: 0.005,
-        slew_max_ns: 1.5,
-        load_points: 7,
-        load_min_pf: 0.0005,
-        max_transition_ns: 1.5,
-        capacitance_slew_ns: 0.05,
-    };
+    let method = common::method("method=gear reltol=1e-3 klu");
     let driver = entry("!((A1&A2) | B1)", 15.0);
     // the kit's netlists name the kit's devices, so the device file is empty
     let devices = out.join("devices.spice");

@@ -1,10 +1,12 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use dose_trace::cell::{CellEntry, FlopEntry, Method};
+use dose_trace::cell::{CellEntry, FlopEntry};
 use dose_trace::dose::devices;
 use dose_trace::grid::Grid;
 use dose_trace::procedure::{self, Record, Setup};
+
+mod common;
 
 fn folder(name: &str) -> PathBuf {
     let path = Path::new(env!("CARGO_TARGET_TMPDIR")).join("flop_store").join(name);
@@ -15,11 +17,7 @@ fn folder(name: &str) -> PathBuf {
 
 /// the kit's schematic netlist of sdfxtp_1, with the gates of the stage before Q tied low
 fn stuck_netlist(out: &Path) -> PathBuf {
-    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT");
-    let text = std::fs::read_to_string(Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")).unwrap();
-    let start = text.find(".subckt sky130_fd_sc_hd__sdfxtp_1 ").expect("the kit has sdfxtp_1");
-    let end = start + text[start..].find(".ends").unwrap() + ".ends".len();
-    let cell = &text[start..end];
+    let cell = common::kit_subcircuit("sky130_fd_sc_hd__sdfxtp_1");
     let stuck: Vec<String> = cell
         .lines()
         .map(|line| {
@@ -42,17 +40,7 @@ fn stuck_netlist(out: &Path) -> PathBuf {
 #[test]
 fn a_flop_that_never_stores_fails_clearly() {
     let out = folder("stuck");
-    let method = Method {
-        options: "method=gear reltol=1e-3".into(),
-        step_fraction: 0.00625,
-        slew_points: 7,
-        slew_min_ns: 0.005,
-        slew_max_ns: 1.5,
-        load_points: 7,
-        load_min_pf: 0.0005,
-        max_transition_ns: 1.5,
-        capacitance_slew_ns: 0.05,
-    };
+    let method = common::method("method=gear reltol=1e-3");
     let entry = CellEntry {
         outputs: BTreeMap::from([("Q".to_string(), "IQ".to_string())]),
         drive_kohm: 4.0,

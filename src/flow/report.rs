@@ -287,17 +287,10 @@ fn playback(text: &mut String, played: Value) -> Result<()> {
         for part in ["stored", "between"] {
             let figure = corner.get(part).with_context(|| format!("{place} at {name} has no {part} figure"))?;
             let place = format!("{place} at {name} {part}");
-            // the job whose figures hold it names its cell
-            let cell = jobs
-                .iter()
-                .filter(|job| job.get("corner").and_then(Value::as_str) == Some(name))
-                .find(|job| job.get("figures").and_then(Value::as_array).is_some_and(|figures| figures.contains(figure)))
-                .and_then(|job| job.get("cell").and_then(Value::as_str))
-                .with_context(|| format!("{place}: no job at {name} holds the worst figure"))?;
             cells.push(format!(
                 "{:.2} of the bound: {} {} {} at {:.4} ns, {:.2} fF, arrival {:.2} against {:.2} ps, slew {:.2} against {:.2} ps",
                 number(figure, "/share", &place)?,
-                cell.trim_start_matches("sky130_fd_sc_hd__"),
+                words(figure, "/cell", &place)?.trim_start_matches("sky130_fd_sc_hd__"),
                 words(figure, "/arc", &place)?,
                 words(figure, "/edge", &place)?,
                 number(figure, "/slew_ns", &place)?,

@@ -127,18 +127,16 @@ pub fn played_points(slews: &[f64], loads: &[f64]) -> Result<Vec<Played>> {
         .collect();
     let middle = |axis: &[f64], interval: usize| (axis[interval] + axis[interval + 1]) / 2.0;
     for (i, j) in [(last_slew - 1, last_load - 1), (0, (last_load - 1) / 2), ((last_slew - 1) / 2, 0)] {
-        let point = Played { slew: middle(slews, i), load: middle(loads, j), at: None };
-        if !points.contains(&point) {
-            points.push(point);
+        points.push(Played { slew: middle(slews, i), load: middle(loads, j), at: None });
+    }
+    // a small grid's centre is a corner, and its points between coincide
+    let mut kept: Vec<Played> = Vec::new();
+    for point in points {
+        if !kept.contains(&point) {
+            kept.push(point);
         }
     }
-    let mut seen: Vec<Played> = Vec::new();
-    points.retain(|point| {
-        let fresh = !seen.contains(point);
-        seen.push(*point);
-        fresh
-    });
-    Ok(points)
+    Ok(kept)
 }
 
 /// shares of the swing past the last threshold at which the played tail has a point
@@ -190,6 +188,7 @@ pub fn share_of_bound(reference: f64, playback: f64, limits: Limits) -> f64 {
 /// one played point of one transition table
 #[derive(Debug, Clone, Serialize)]
 pub struct Figure {
+    pub cell: String,
     /// as OpenSTA names the table: input, output, timing_type and sense
     pub arc: String,
     /// the output edge, rise or fall
@@ -305,6 +304,7 @@ pub fn play(setup: &Setup, receiver: &Receiver, written: &Cell, screened: &BTree
     let mut setup = setup.clone();
     for pin in &written.outputs {
         if let Some(own) = pin.capacitance {
+            // only a disable run reads the levels before its edge, and none is played
             setup.released.insert(pin.name.clone(), Released { own, before: [f64::NAN; 2] });
         }
     }
@@ -392,6 +392,7 @@ pub fn play(setup: &Setup, receiver: &Receiver, written: &Cell, screened: &BTree
         let change = plan.written.as_ref().map(|written| (delay - written[4], slew - (written[7] - written[1])));
         let driver_share = plan.written.as_ref().map(|written| share_of_bound(written[4], delay, ISOLATION).max(share_of_bound(written[7] - written[1], slew, ISOLATION)));
         figures.push(Figure {
+            cell: setup.name.clone(),
             arc: format!("{} to {}, {}, {}", arc.input, arc.output, arc.kind.liberty(), arc.sense.liberty()),
             edge: if plan.rises { "rise" } else { "fall" }.into(),
             slew_ns: plan.point.slew * 1e9,
@@ -699,6 +700,7 @@ mod tests {
 
     fn figure(share: f64, state: &str) -> Figure {
         Figure {
+            cell: "sky130_fd_sc_hd__inv_1".into(),
             arc: "A to Y".into(),
             edge: "rise".into(),
             slew_ns: 0.01,
