@@ -339,7 +339,7 @@ The clock edge before the judged one stores the other level with a fast edge, an
 ECSM playback
 -------------
 
-The waveforms cost no runs of their own: each table run of a delay arc carries eight more measures, one for each threshold but 50%. Replaying the runs of a21oi_1 at tt from its run folder with ``ngspice -p`` took 50.7 s with those measures and 50.2 s with them cut from cell.cmd, on one core each, side by side. The six-worker local build of the working tree just before 5124272 (``taskset -c 2-7 dose-trace build --jobs 6``), which wrote the samples in lib/, took 3,382 core-seconds, and the same command on fa522a3 took 2,933; by the replay the measures account for about 1% of that, and the rest lies within the spread of about 20% between runs of one build here.
+The waveforms cost no runs of their own: each table run of a delay arc carries eight more measures, one for each threshold but 50%. Replaying the runs of a21oi_1 at tt from the run folder of the local build below with ``ngspice -p < cell.cmd`` took 50.7 s with those measures and 50.2 s with them cut from cell.cmd, on one core each, side by side. The six-worker local build of the working tree just before 5124272 (``taskset -c 2-7 dose-trace build --jobs 6``), which wrote the samples in lib/, took 3,382 core-seconds, and the same command on fa522a3 took 2,933; by the replay the measures account for about 1% of that, and the rest lies within the spread of about 20% between runs of one build here.
 
 ``dose-trace playback`` ran 1,928 runs for 1,472 played points in 564.5 core-seconds (9.4 core-minutes) in the CI run of 5124272 on two cores (``env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=EMPTY PDK_ROOT=/opt/pdk PDK=sky130A CI=true taskset -c 0,1 bash .ci/run``): 156.2 at tt, 153.0 at tt_tid1, 124.2 at tt_tid2 and 131.0 at tt_tid3. By cell over the four corners: fa_1 277.7, sdfxtp_1 72.4, mux2i_2 70.5, ebufn_4 37.1, buf_8 32.3, a21oi_1 30.5, nand2_1 24.5 and inv_1 19.4. fa_1 and mux2i_2 keep two side states on most edges, and each kept state is played at every point, so fa_1 takes 232 runs a corner for 144 points. The architecture leaves the playback 6 core-minutes (Budgets), and signoff/pending keeps the row ``brief:budget:ecsm_playback``. Each process loads the models once, about 3.5 s, so the 32 processes spend about 110 core-seconds on loading alone. That CI run took 2,600 s (43.3 minutes) with exit 0, under the 45-minute aim of the architecture (Budgets) but within a tenth of it; its build took 3,485.5 core-seconds, of which sdfxtp_1 took 989.5.
 
@@ -369,10 +369,10 @@ At table points the reference driver's own edge moved at most 2.23 ps in its 50%
 How the played edge closes on its rail past the 90% crossing decides the receiver's slew where the receiver switches late in its input's edge. Three rules were played on the full local build of the working tree on top of fa522a3, before commit 5124272:
 
 - a straight line to the rail one threshold step after the 90% crossing: inv_1 alone at tt (``dose-trace playback --cell sky130_fd_sc_hd__inv_1 --corner tt``) missed at A to Y fall at 19.2 ps and 11.64 fF between points, 1.00 of the bound (receiver slew 43.72 against 46.03 ps), and was 0.88 at a table point, the played tail reaching the rail early;
-- an exponential tail with the time constant of the last segment taken as an RC edge's (its time over ln 2): every cell and corner passed, with inv_1 A to Y fall at 1.5 ns and 0.5 fF at tt_tid3 at 0.999 of the bound (receiver slew 75.99 against 72.37 ps), its tail now late: at that point the driver's output goes from 10% to 2% of the swing left in about 31 ps, where such a tail takes 52 (a replay of that run from its run folder with the copied output written out);
-- the exponential tail that leaves the 90% crossing with the slope of the parabola through the last three crossings, which is the rule the command uses: the figures above.
+- an exponential tail with the time constant of the last segment taken as an RC edge's (its time over ln 2): every cell and corner passed (``taskset -c 2-7 dose-trace playback --jobs 6``), with inv_1 A to Y fall at 1.5 ns and 0.5 fF at tt_tid3 at 0.999 of the bound (receiver slew 75.99 against 72.37 ps), its tail now late: at that point the driver's output goes from 10% to 2% of the swing left in about 31 ps, where such a tail takes 52 (a replay of that run from its run folder with the copied output written out);
+- the exponential tail that leaves the 90% crossing with the slope of the parabola through the last three crossings, which is the rule the command uses: the same command gave the figures of the CI run above to the digits shown.
 
-The isolation test (``cargo test --release --test ecsm_playback``) drives the kit's a21oi_1 from A1 at 10 ps into 0.5 fF, design review finding 6. Alone the rising output takes 74.550 ps with a 52.062 ps slew and the falling one 30.300 ps with 26.453 ps; with the copy and its inv_1 receiver they are 74.551, 52.062, 30.300 and 26.453 ps; with the same inv_1 on the output itself 105.229, 100.659, 40.497 and 39.460 ps.
+The isolation test (``cargo test --release --test ecsm_playback -- --nocapture``, which prints these figures, at commit 5124272) drives the kit's a21oi_1 from A1 at 10 ps into 0.5 fF, design review finding 6. Alone the rising output takes 74.550 ps with a 52.062 ps slew and the falling one 30.300 ps with 26.453 ps; with the copy and its inv_1 receiver they are 74.551, 52.062, 30.300 and 26.453 ps; with the same inv_1 on the output itself 105.229, 100.659, 40.497 and 39.460 ps.
 
 Disable second run
 ------------------

@@ -44,7 +44,7 @@ Findings on the plan
      - At 0.5 fF the receiver's own 2.3 fF moves the driver's slew from 25 ps to 40 ps, so playback misses by 23% whatever the waveform.
      - high
      - The reference driver carries the table load alone and a unity-gain source copies its output to the receiver.
-     - ``cargo test --release --test ecsm_playback`` on the kit's a21oi_1 from A1 at 10 ps into 0.5 fF: with the copy and its inv_1 receiver the driver's delays and slews agree with the cell alone within 0.5% (74.551 against 74.550 ps on the rising output), and with the inv_1 on the output itself the rising slew goes from 52.1 ps to 100.7 ps and the falling one from 26.5 ps to 39.5 ps. ``dose-trace playback`` in CI holds the reference driver at every table point of every delay table within 0.5% or 0.1 ps of its written waveform (at most 0.86 of that bound in the CI run of 5124272).
+     - ``cargo test --release --test ecsm_playback -- --nocapture`` at commit 5124272, on the kit's a21oi_1 from A1 at 10 ps into 0.5 fF: with the copy and its inv_1 receiver the driver's delays and slews agree with the cell alone within 0.5% (74.551 against 74.550 ps on the rising output), and with the inv_1 on the output itself the rising slew goes from 52.1 ps to 100.7 ps and the falling one from 26.5 ps to 39.5 ps. ``dose-trace playback`` in CI holds the reference driver at every table point of every delay table within 0.5% or 0.1 ps of its written waveform (at most 0.86 of that bound in the CI run of 5124272).
    * - 7
      - The sidewall source written as V_sw0 - dV_sw turns the edge further off as the density rises (2.19 V at 1e11 cm^-2).
      - high
