@@ -78,7 +78,7 @@ impl Receiver {
 
 /// the two receivers of one output of the cell
 #[derive(Debug, Clone, Serialize)]
-pub struct Copy {
+pub struct Receivers {
     pub pin: String,
     pub reference_ports: String,
     pub playback_ports: String,
@@ -92,14 +92,14 @@ struct PlaybackDeck {
     /// included beside the cell's own, unless the receiver is the cell
     receiver_netlist: Option<String>,
     receiver_load: String,
-    copies: Vec<Copy>,
+    copies: Vec<Receivers>,
 }
 
 /// reference node names of an output's receivers
-pub fn copies(receiver: &Receiver, outputs: &[String]) -> Vec<Copy> {
+pub fn copies(receiver: &Receiver, outputs: &[String]) -> Vec<Receivers> {
     outputs
         .iter()
-        .map(|pin| Copy {
+        .map(|pin| Receivers {
             pin: pin.clone(),
             reference_ports: receiver.ports(&format!("copy_{pin}"), &format!("reference_{pin}")),
             playback_ports: receiver.ports(&format!("play_{pin}"), &format!("playback_{pin}")),
@@ -539,8 +539,13 @@ pub fn check(project: &crate::flow::project::Project, workers: usize, only_cells
         let path = library.map_or_else(|| library_file(&project.build, corner), Path::to_path_buf);
         let written = crate::liberty::read_library_cells(&path).with_context(|| format!("the Liberty file of {corner}"))?;
         for cell in &cells {
-            let found = written.iter().find(|written| written.name == *cell).with_context(|| format!("{} holds no {cell}", path.display()))?;
             let job = build.jobs.iter().find(|job| job.cell == *cell && job.corner == *corner).with_context(|| format!("the build record has no {cell} at {corner}"))?;
+            // a cell that signoff/pending leaves out has no model to play
+            if job.status == crate::flow::record::Status::LeftOut {
+                println!("{cell} at {corner}: left out of the build, not played");
+                continue;
+            }
+            let found = written.iter().find(|written| written.name == *cell).with_context(|| format!("{} holds no {cell}", path.display()))?;
             jobs.push((corner.clone(), found.clone(), job.record.screened.clone()));
         }
     }
@@ -548,13 +553,11 @@ pub fn check(project: &crate::flow::project::Project, workers: usize, only_cells
 
     let receiver_entry = project.cells.cell.get(&entry.receiver).with_context(|| format!("the receiver {} is not in config/cells.toml", entry.receiver))?;
     let results = crate::flow::pool::pool(jobs, workers, |(corner, cell, screened)| -> Result<Job> {
-        let output = cell.outputs.first().with_context(|| format!("{} has no output", cell.name))?;
         let mut grids = BTreeMap::new();
         for pin in &cell.outputs {
             let timing = pin.timing.first().with_context(|| format!("{} pin {} has no arc", cell.name, pin.name))?;
             grids.insert(pin.name.clone(), crate::grid::Grid { slews: timing.cell_rise.slews.clone(), loads: timing.cell_rise.loads.clone() });
         }
-        ensure!(!output.timing.is_empty(), "{} has no arc", cell.name);
         let mut setup = project.setup(&cell.name, corner, grids, "playback")?;
         setup.template = project.root.join(TEMPLATE);
         setup.clear_folder()?;
