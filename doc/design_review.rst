@@ -125,3 +125,7 @@ Cases from trying the build
      - ``dose-trace check-capacitance`` found ebufn_4's driver-off fall capacitance at tt 1.21% above the written value with a ten times slower ramp (on the restricted ebufn_4 build of the working tree after 5e95883), because the node behind the output's inner device keeps leaking into Z for nanoseconds, so the charge grew with the run's length (8.95 fF 1 ns after the ramp, 9.24 fF at 8 ns).
      - The driver-off charge is taken up to max_transition after the ramp in the characteriser and in the check, and the check records its tail instead of requiring a settled pin.
      - The capacitance check in CI (charge of Z within 1% at tt and tt_tid3); ``check::capacitance`` tests.
+   * - 7
+     - A new user's first run on a clean clone of 234f854, with 38 cases of bad input each on its own copy of the tree, found six that were not refused cleanly. A full build with an unknown cell, PDK_ROOT unset or empty, no ngspice on PATH or a dose point missing failed, but only after it had deleted the last full build's Liberty files and record. A device type that the kit lacks (nokit) was written into the Liberty header, ``--jobs 0`` ran one worker and recorded none, two restricted builds ran into the same folder, the hint for a kit cell outside config/cells.toml doubled the library prefix, and ``compare`` refused the kit's library for its capacitive_load_unit of 1.0000000000 pf, and a file cut short was said to end after line 0. The stand-in ran ngspice for 87 s before it found signoff's report missing, and a restricted build moved other cells' pin capacitance in the seventh digit.
+     - A build checks every input and tool and renders its netlists and device models in memory before it removes anything, refuses a device type of the dose file that the kit's models lack, and holds build/build.lock with its process id, which the next build takes over once that process no longer runs. ``--jobs`` must be at least 1. The stand-in checks its inputs before its first run. ``compare`` reads the unit as a number and a unit, reads the cells both files hold, the kit's library among them, and names the last line of a cut file. Pin capacitance is written as the mean of the written rise and fall values, so a library read back and written again is unchanged.
+     - ``build_flow``: ``a_build_without_pdk_root_keeps_the_last_one``, ``a_build_with_an_empty_pdk_root_keeps_the_last_one``, ``a_build_without_ngspice_keeps_the_last_one``, ``a_build_missing_a_dose_point_keeps_the_last_one``, ``extraction_failure_shows_its_reason``, ``a_device_type_the_kit_lacks_is_refused``, ``no_workers_is_refused``, ``a_second_build_in_the_tree_is_refused_while_the_first_runs``, ``a_kit_cell_outside_the_cell_file_is_named_once``, each of which fails on 234f854; ``liberty_read::compare_with_the_kit`` and ``liberty::reader::tests::capacitance_unit_reads_as_number_and_unit`` and ``cut_files_name_their_last_line``; ``tests/check_inputs.rs``, whose five cases fail with the stand-in of 1705688; ``liberty::writer::tests::written_text_reads_back_to_itself``; ``flow::lock`` tests.

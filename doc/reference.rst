@@ -122,7 +122,7 @@ Each bound is found by bisection of the offset. The ends of the bracket run firs
 
 ``dose-trace check-constraints`` reads every constraint table from the full build's Liberty files and runs each at its centre point (0.5 ns clock and data slew) at the written bound plus and less the specification's arc bound (5% or 2 ps, whichever is larger), with its own settled runs. Every side state must store within the 10% pushout above the bound, and at least one must fail or push out past it below. Its figures go to build/checks/constraints.json.
 
-One ngspice process in pipe mode (``ngspice -p``) characterises one cell at one corner, so the models load once. The circuit deck is rendered from decks/combinational.sp, saves only the vectors that the measures read (``.save``), and is loaded with ``source``, and each stage is a batch of runs rendered from decks/runs.cmd and sent through the pipe: screening with pin capacitance, the max_capacitance search, then the tables, whose side states and windows follow from the screening measures. Each batch ends with ``echo dose-trace answered batch N``, and dose-trace reads ngspice's output, stdout and stderr in one pipe, up to that line. Output that ends first, the answer of another batch, or more lines than a count allowed for the batch (2,000 plus 400 a run) fails the job, a process still running then is stopped, and a process that dies fails the job with its exit status. A process that hangs without printing is waited for, because no stop condition is a time-out. The run folder build/runs/characterise/CORNER/CELL holds cell.sp (the circuit), cell.cmd (every command sent, starting with ``source cell.sp``) and cell.out (everything ngspice printed), and ``ngspice -p < cell.cmd`` in that folder replays the session. A fixed pool of workers runs these jobs, one run folder a job and one thread an ngspice process, and each job empties its run folder before it starts. No run has a time-out, and every search has a count limit. Every number in a deck is printed with seven significant digits.
+One ngspice process in pipe mode (``ngspice -p``) characterises one cell at one corner, so the models load once. The circuit deck is rendered from decks/combinational.sp, saves only the vectors that the measures read (``.save``), and is loaded with ``source``, and each stage is a batch of runs rendered from decks/runs.cmd and sent through the pipe: screening with pin capacitance, the max_capacitance search, then the tables, whose side states and windows follow from the screening measures. Each batch ends with ``echo dose-trace answered batch N``, and dose-trace reads ngspice's output, stdout and stderr in one pipe, up to that line. Output that ends first, the answer of another batch, or more lines than a count allowed for the batch (2,000 plus 400 a run) fails the job, a process still running then is stopped, and a process that dies fails the job with its exit status. A process that hangs without printing is waited for, because no stop condition is a time-out. The run folder build/runs/characterise/CORNER/CELL holds cell.sp (the circuit), cell.cmd (every command sent, starting with ``source cell.sp``) and cell.out (everything ngspice printed), and ``ngspice -p < cell.cmd`` in that folder replays the session. A fixed pool of workers runs these jobs, one run folder a job and one thread an ngspice process, and each job empties its run folder before it starts. The jobs start in the order of a list schedule of their core-seconds in the last full build's record (a job that record lacks is rated by its cell's extracted netlist size), in which a free worker takes the costliest job that may start and a flop's dose corner waits for the expected end of its tt job, so the longest jobs start first. Each job prints a line when it starts and when it ends, with its number of the whole and the seconds since the build started. No run has a time-out, and every search has a count limit. ngspice keeps a history of its commands in $HOME/.ngspice_history (about 0.5 MB a build) unless its variable ``history`` is 0, which the .spiceinit of every run folder sets. Every number in a deck is printed with seven significant digits.
 
 A run that fails, a measure that does not trigger and an output that does not settle are errors of the job. A measure that did not trigger is reported with the run's window and the output's level at its end, so a window that ended before the edge is told apart from an output that arrived and was missed. A failed job fails the build, which writes its record but no Liberty file. A cell whose model misses is left out with exit 0 only while signoff/pending lists it by name (``dose-trace:liberty:CELL/CORNER/present``) with its measured error, and a corner where no cell passed is an error unless the list holds ``dose-trace:liberty:CORNER/present``.
 
@@ -132,6 +132,10 @@ Build record
 build/characterisation.json holds the build's id (start time and process), commit, workers and cores, whether it was restricted, its cells and corners, and one entry per job with its status (``passed``, ``left_out`` or ``failed``), its error, the pending row that lists it, its runs, processes and core-seconds, the side states screening kept and the max_capacitance found. ``bench`` and ``report`` read it only when no job failed and the build was not restricted, and only against a report.json of signoff whose inputs are exactly the build's Liberty files (by sha256) and netlists, because report.json names no commit.
 
 A build restricted with ``--cell`` or ``--corner`` writes everything to build/restricted/. Its Liberty file at a corner is the last full build's library at that corner, read back with the project's Liberty reader, in which the cells it ran replace their earlier models and the cells it left out are dropped. The reader takes the subset of Liberty that the writer writes and reads every cell, pin and timing group of it. Written, read and written again, a library is unchanged, because the pin capacitance is printed as the mean of the printed rise and fall values.
+
+``dose-trace compare A.lib B.lib`` compares the cells that both files hold and prints how many cells of each it left out, and it fails when they share none. Within a cell the pins must match, and arcs are paired by related pin, timing sense and timing type, so their order does not matter. Values are compared at the grid points that both tables hold, and a table that shares no point with its pair stops the comparison with its name. Either file may be the kit's own library (sky130_fd_sc_hd__tt_025C_1v80). Its waveform sets are not read, because it declares no ``ecsm_thresholds`` template, its three-state outputs give ``capacitance`` alone for both edges, and its cells that the reader cannot model (latches, and flops with clear, preset or falling-edge constraints) stop the comparison only where the other file holds them. Both files must have ``time_unit : "1ns"`` and a capacitive_load_unit of 1 pf, read as a number and a unit (``(1, "pf")`` and ``(1.0000000000, "pf")`` alike), and any other unit is refused with its value. A file cut short names the line where it ends. Near zero, or where the two values differ in sign, a relative difference says little, and against the kit it can exceed 100% (inv_1 cell_fall at 1.5 ns and 0.5 fF: 31.7 ps in the kit, -22.4 ps in the restricted build ``dose-trace --jobs 2 build --cell sky130_fd_sc_hd__inv_1 --corner tt`` of commit 1705688 with this reader).
+
+A build checks what it needs before it removes anything: ngspice on PATH, the kit's model library and cell LEF under PDK_ROOT, every cell in config/cells.toml, in the kit's LEF and extracted (``signoff extract`` runs for a cell not yet extracted), a grid for every cell, every dose point of its corners, and every device type of the dose file in the kit's models at each process. The netlists and device models are rendered in memory first, so a build refused for its inputs leaves the last full build's Liberty files, record and netlists as they were. Only then does a full build remove its Liberty files, record and samples and write the new netlists. One build runs in a tree at a time. build/build.lock holds the process id of the build that runs, and a second build is refused with that id, while a lock whose process no longer runs, left by a killed build, is removed by the next one.
 
 Disable second run
 ------------------
@@ -190,7 +194,7 @@ Both receivers' 50% output arrival is measured from the driver input's 50% point
 Capacitance checks
 ------------------
 
-signoff compares pin capacitance only within a factor of 1.35 and never simulates max_capacitance, so ``dose-trace check-capacitance`` holds both to second runs of its own. It reads the Liberty files and build record in build/, checks every cell of the libraries (a restricted build too, whose files are whole libraries, and its report says so), and refuses a build with a failed job. The cells of a corner share ngspice processes in pipe mode. They are packed, largest first, into decks of at most 42 transistors of their netlists, because every transistor of a deck is evaluated at every step of every run, so a small cell beside fa_1 costs as much a step as fa_1 does. The circuit from decks/capacitance_check.sp includes the netlist of every cell in the deck, and each node and source of a cell is named from the cell's name after the library's ``__`` (for example ``inv_1_A``, ``vinv_1_A`` and ``cload_inv_1_Y``). A deck in which two cells would share a name is refused. Each cell has its own batch of runs from decks/capacitance_check.cmd, which alters only that cell's sources, loads and drives and at its end sets its sources back to 0 V and its drives off, so the other cells hold a DC level while it runs. The run folder of a process is build/checks/CORNER/CELL, named after the largest cell of its deck (check.sp, check.cmd, check.out), and build/checks/CORNER is emptied first. At most two workers run. The command prints one line per figure and the worst margin of each check, writes build/checks/capacitance.json, and exits non-zero on any miss or failed job.
+signoff compares pin capacitance only within a factor of 1.35 and never simulates max_capacitance, so ``dose-trace check-capacitance`` holds both to second runs of its own. It reads the Liberty files and build record in build/, checks every cell of the libraries (a restricted build too, whose files are whole libraries, and its report says so), and refuses a build with a failed job. The cells of a corner share ngspice processes in pipe mode. They are packed, largest first, into decks of at most 42 transistors of their netlists, because every transistor of a deck is evaluated at every step of every run, so a small cell beside fa_1 costs as much a step as fa_1 does. The circuit from decks/capacitance_check.sp includes the netlist of every cell in the deck, and each node and source of a cell is named from the cell's name after the library's ``__`` (for example ``inv_1_A``, ``vinv_1_A`` and ``cload_inv_1_Y``). A deck in which two cells would share a name is refused. Each cell has its own batch of runs from decks/capacitance_check.cmd, which alters only that cell's sources, loads and drives and at its end sets its sources back to 0 V and its drives off, so the other cells hold a DC level while it runs. The run folder of a process is build/checks/CORNER/CELL, named after the largest cell of its deck (check.sp, check.cmd, check.out), and build/checks/CORNER is emptied first. ``--jobs`` sets the workers, at most one a deck. The command prints one line per figure and the worst margin of each check, writes build/checks/capacitance.json, and exits non-zero on any miss or failed job.
 
 .. list-table::
    :header-rows: 1
@@ -255,4 +259,4 @@ An error is the table value less ngspice. A value passes within 5% of ngspice or
 
 It also runs signoff's own ebufn_4 points from build/signoff/dose-trace/report.json with the deck load of index_2 alone. These are the arcs items named ``CELL/CORNER/delay/FROM-TO/EDGE`` or ``.../slew/...``, with an optional ``/between`` or ``/bendN`` and a sense after the pins (``TE_B-Z~neg``), whose text gives the slew and the load. Each own value must lie within 1% of the span of the item's ngspice_ps, counted from its nearer end, which shows that the stand-in's deck and signoff's are the same apart from the load. A report.json that does not hash this build's Liberty file and ebufn_4 netlist of every corner, one without an ebufn_4 delay or slew item at a corner, and an item that cannot be read all fail this part.
 
-One ngspice process runs each corner, on two workers, in build/stand-ins/ebufn_4_z/CORNER/. The verdict build/stand-ins/ebufn_4_z.json holds the build's id, ``passed``, the bars, the worst error, the worst match with signoff, the worst of every table at every corner, the runs and core-seconds, and every failure. Any earlier verdict is removed first, and a run that fails writes ``passed`` false with its reasons, so ``dose-trace pending`` never reads a verdict of another build. The stand-in must run after ``signoff run`` and before ``dose-trace pending``.
+One ngspice process runs each corner in build/stand-ins/ebufn_4_z/CORNER/, on the workers of ``--jobs`` (at most one a corner). Before any run starts, the stand-in checks its inputs: signoff's report.json must read, hold the hash of every corner's Liberty file and ebufn_4 netlist as they are, and hold an ebufn_4 delay or slew item at every corner, and every corner's Liberty file, netlist, device models, decks and the kit's model library must be there. A missing or garbled input fails the command at once with its reason, and no verdict is written. The verdict build/stand-ins/ebufn_4_z.json holds the build's id, ``passed``, the bars, the worst error, the worst match with signoff, the worst of every table at every corner, the runs and core-seconds, and every failure. Any earlier verdict is removed first, and runs that fail write ``passed`` false with their reasons, so ``dose-trace pending`` never reads a verdict of another build. The stand-in must run after ``signoff run`` and before ``dose-trace pending``.

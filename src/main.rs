@@ -14,7 +14,7 @@ struct Arguments {
     #[command(subcommand)]
     command: Option<Action>,
     /// workers, each running one single-threaded ngspice at a time
-    #[arg(long, global = true)]
+    #[arg(long, global = true, value_parser = workers)]
     jobs: Option<usize>,
     #[arg(long, global = true, default_value = "config/dose.toml")]
     dose: PathBuf,
@@ -98,6 +98,14 @@ enum Action {
     StandIn,
 }
 
+fn workers(text: &str) -> Result<usize, String> {
+    match text.parse::<usize>() {
+        Ok(0) => Err("at least one worker is needed".into()),
+        Ok(count) => Ok(count),
+        Err(error) => Err(format!("not a count of workers: {error}")),
+    }
+}
+
 fn main() -> Result<()> {
     let arguments = Arguments::parse();
     let root = std::env::current_dir()?;
@@ -155,7 +163,7 @@ fn main() -> Result<()> {
             dose_trace::procedure::ecsm::check(&project, workers, &only_cells, &only_corners, library.as_deref())?
         }
         Action::StandIn => {
-            dose_trace::check::stand_in::stand_in(&root)?;
+            dose_trace::check::stand_in::stand_in(&root, workers)?;
         }
     }
     Ok(())

@@ -50,7 +50,7 @@ impl Tree {
         self.fake = None;
     }
 
-    fn run(&self, arguments: &[&str]) -> Output {
+    fn command(&self, arguments: &[&str]) -> Command {
         let mut command = Command::new(env!("CARGO_BIN_EXE_dose-trace"));
         command.args(arguments).current_dir(&self.root).env("TMPDIR", "/tmp");
         if let Some(folder) = &self.fake {
@@ -58,7 +58,11 @@ impl Tree {
             command.env("PATH", format!("{}:{path}", folder.display()));
             command.env("REAL_NGSPICE", which("ngspice"));
         }
-        command.output().unwrap()
+        command
+    }
+
+    fn run(&self, arguments: &[&str]) -> Output {
+        self.command(arguments).output().unwrap()
     }
 
     fn path(&self, relative: &str) -> PathBuf {
@@ -193,11 +197,137 @@ fn short_cell_name_is_refused_with_its_full_name() {
     fails(&tree.run(&["build", "--corner", "tt_tid9"]), &["corner tt_tid9"]);
 }
 
+// an earlier full build's files, which a build refused for its inputs must leave as they were
+struct Earlier {
+    files: Vec<(&'static str, &'static str)>,
+}
+
+impl Earlier {
+    fn place(tree: &Tree) -> Earlier {
+        let files = vec![
+            ("build/lib/dose_trace__tt.lib", "library (\"dose_trace__tt\") {\n}\n"),
+            ("build/lib/sample/sky130_fd_sc_hd__inv_1__tt.lib", "library (\"dose_trace__tt\") {\n}\n"),
+            ("build/characterisation.json", "{ \"id\": \"an earlier build\" }\n"),
+        ];
+        for (path, text) in &files {
+            std::fs::create_dir_all(tree.path(path).parent().unwrap()).unwrap();
+            std::fs::write(tree.path(path), text).unwrap();
+        }
+        Earlier { files }
+    }
+
+    #[track_caller]
+    fn kept(&self, tree: &Tree) {
+        for (path, text) in &self.files {
+            assert_eq!(tree.read(path), *text, "{path}");
+        }
+    }
+}
+
 #[test]
 fn extraction_failure_shows_its_reason() {
     let tree = Tree::new("no_layout", "cells_no_layout.toml");
+    let earlier = Earlier::place(&tree);
     fails(&tree.run(&["build"]), &["signoff extract failed", "has no .subckt sky130_fd_sc_hd__nand9_1"]);
-    assert!(tree.libraries("build/lib").is_empty());
+    earlier.kept(&tree);
+}
+
+// a full build refused for its inputs, in a tree holding an earlier build
+#[track_caller]
+fn refused(test: &str, change: impl Fn(&Tree, &mut Command), says: &[&str]) -> (Tree, String) {
+    let tree = Tree::new(test, "cells_inv_nand.toml");
+    let earlier = Earlier::place(&tree);
+    let mut command = tree.command(&["build"]);
+    change(&tree, &mut command);
+    let text = fails(&command.output().unwrap(), says);
+    earlier.kept(&tree);
+    (tree, text)
+}
+
+#[test]
+fn a_build_without_pdk_root_keeps_the_last_one() {
+    refused("no_pdk_root", |_, command| { command.env_remove("PDK_ROOT"); }, &["PDK_ROOT is not set"]);
+}
+
+#[test]
+fn a_build_with_an_empty_pdk_root_keeps_the_last_one() {
+    let change = |tree: &Tree, command: &mut Command| {
+        std::fs::create_dir_all(tree.path("empty-pdk")).unwrap();
+        command.env("PDK_ROOT", tree.path("empty-pdk"));
+    };
+    refused("empty_pdk_root", change, &["sky130A/libs.tech/combined/sky130.lib.spice is missing"]);
+}
+
+#[test]
+fn a_build_without_ngspice_keeps_the_last_one() {
+    // signoff, Magic and ngspice are all in /usr/local/bin
+    assert!(!Path::new("/usr/bin/ngspice").exists() && !Path::new("/bin/ngspice").exists());
+    refused("no_ngspice", |_, command| { command.env("PATH", "/usr/bin:/bin"); }, &["ngspice is not on PATH"]);
+}
+
+#[test]
+fn a_build_missing_a_dose_point_keeps_the_last_one() {
+    let change = |tree: &Tree, _: &mut Command| {
+        std::fs::copy(case("dose_missing_point.toml"), tree.path("config/dose.toml")).unwrap();
+    };
+    refused("missing_point", change, &["dose point tt is not in the dose file"]);
+}
+
+#[test]
+fn a_device_type_the_kit_lacks_is_refused() {
+    let change = |tree: &Tree, _: &mut Command| {
+        std::fs::copy(case("dose_nokit.toml"), tree.path("config/dose.toml")).unwrap();
+    };
+    let says = ["device type nokit", "do not have (no subcircuit sky130_fd_pr__nokit)", "the netlists use nfet_01v8, pfet_01v8_hvt"];
+    let (tree, text) = refused("nokit_device", change, &says);
+    assert!(!text.contains("FAILED"), "no job ran:\n{text}");
+    assert!(!tree.path("build/netlists").exists(), "no netlist was written");
+}
+
+#[test]
+fn no_workers_is_refused() {
+    let tree = Tree::new("no_workers", "cells_inv_nand.toml");
+    fails(&tree.run(&["--jobs", "0", "build"]), &["invalid value '0' for '--jobs <JOBS>': at least one worker is needed"]);
+    fails(&tree.run(&["build", "--jobs", "x"]), &["not a count of workers"]);
+    assert!(!tree.path("build").exists());
+}
+
+#[test]
+fn a_kit_cell_outside_the_cell_file_is_named_once() {
+    let tree = Tree::new("outside_cell", "cells_inv_nand.toml");
+    let text = fails(&tree.run(&["build", "--cell", "sky130_fd_sc_hd__nor2_1"]), &["sky130_fd_sc_hd__nor2_1 is not in the cell file, which holds", INV, NAND]);
+    assert!(!text.contains("sky130_fd_sc_hd__sky130_fd_sc_hd__"), "{text}");
+}
+
+#[test]
+fn a_second_build_in_the_tree_is_refused_while_the_first_runs() {
+    let mut tree = Tree::new("two_builds", "cells_inv_nand.toml");
+    tree.fake_ngspice("ngspice_waits_for_gate");
+    let gate = tree.path("gate");
+    let mut first = tree.command(&["build", "--cell", INV]).env("GATE", &gate).stdout(std::process::Stdio::null()).stderr(std::process::Stdio::null()).spawn().unwrap();
+    let lock = tree.path("build/build.lock");
+    let mut polls = 0;
+    while !lock.exists() && polls < 600 {
+        std::thread::sleep(std::time::Duration::from_millis(50));
+        polls += 1;
+    }
+    assert!(lock.exists(), "the first build made no lock");
+
+    let output = tree.command(&["build", "--cell", NAND]).env("GATE", &gate).output().unwrap();
+    fails(&output, &[&format!("another build, process {}, holds", first.id()), "build.lock"]);
+    std::fs::write(&gate, "").unwrap();
+    assert!(!first.wait().unwrap().success(), "the fake ngspice fails the first build");
+    assert!(!lock.exists(), "the first build left its lock");
+
+    // a lock left by a killed build
+    let mut gone = Command::new("true").spawn().unwrap();
+    let dead = gone.id();
+    gone.wait().unwrap();
+    std::fs::write(&lock, format!("{dead}\n")).unwrap();
+    tree.fake_ngspice("ngspice_exits_1");
+    let text = fails(&tree.run(&["build", "--cell", INV]), &[&format!("process {dead} no longer runs, so its lock is removed"), "ngspice exited with exit status: 1"]);
+    assert!(!text.contains("another build"), "{text}");
+    assert!(!lock.exists());
 }
 
 // one real full build of inv_1 and nand2_1 at tt serves the restricted builds
@@ -205,8 +335,14 @@ fn extraction_failure_shows_its_reason() {
 fn full_and_restricted_builds() {
     let mut tree = Tree::new("full_and_restricted", "cells_inv_nand.toml");
 
-    // full build
-    passes(&tree.run(&["build"]));
+    // full build, in which ngspice writes nothing into HOME
+    let home = tree.path("home");
+    std::fs::create_dir_all(&home).unwrap();
+    let text = passes(&tree.command(&["build", "--jobs", "2"]).env("HOME", &home).output().unwrap());
+    assert!(text.contains("job 1 of 2 starts at") && text.contains("job 2 of 2 starts at") && text.contains("; 2 of 2 done at"), "{text}");
+    let left: Vec<_> = std::fs::read_dir(&home).unwrap().map(|entry| entry.unwrap().path()).collect();
+    assert!(left.is_empty(), "HOME holds {left:?}");
+    assert!(!tree.path(&format!("build/runs/characterise/tt/{INV}/.ngspice_history")).exists());
     let full = tree.read("build/lib/dose_trace__tt.lib");
     assert_eq!(cells_of(&full), [INV, NAND]);
     let record = tree.read("build/characterisation.json");

@@ -78,8 +78,9 @@ fn set_densities(file: &mut DoseFile, change: impl Fn(&mut dose::Densities)) {
 fn models(folder: &Path, title: &str, types: &[&str]) -> String {
     let types: Vec<String> = types.iter().map(|name| name.to_string()).collect();
     let copies = folder.join("devices.spice");
-    devices::write_models("tt", &types, &copies).unwrap();
     let library = devices::model_library().unwrap();
+    let files = devices::section_files(&library, "tt").unwrap();
+    std::fs::write(&copies, devices::render_models(&files, "tt", &types).unwrap()).unwrap();
     format!("* {title}\n.lib \"{}\" tt\n.include \"{}\"\n", library.display(), copies.display())
 }
 

@@ -405,3 +405,81 @@ fn units_by_hand() {
     assert!(text.contains("index_1 (\"0.01, 0.1224745, 1.5\");"));
     assert!(text.contains("index_2 (\"0.0005, 0.003565333, 0.0254232, 0.181284\");"));
 }
+
+/// Runs `dose-trace compare` from the checkout and returns whether it passed and what it printed.
+fn compare(first: &Path, second: &Path) -> (bool, String) {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_dose-trace"));
+    command
+        .arg("compare")
+        .arg(first)
+        .arg(second)
+        .current_dir(env!("CARGO_MANIFEST_DIR"));
+    let output = command
+        .output()
+        .unwrap_or_else(|error| panic!("cannot run {command:?}: {error}"));
+    let text = format!(
+        "{}{}",
+        String::from_utf8_lossy(&output.stdout),
+        String::from_utf8_lossy(&output.stderr)
+    );
+    (output.status.success(), text)
+}
+
+#[test]
+fn compare_with_the_kit() {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit");
+    let kit = Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+    let kit_text = std::fs::read_to_string(&kit)
+        .unwrap_or_else(|error| panic!("cannot read the kit's library {}: {error}", kit.display()));
+    let kit_cells = kit_text
+        .lines()
+        .filter(|line| line.trim_start().starts_with("cell (\"sky130_fd_sc_hd__"))
+        .count();
+    assert!(kit_cells > 100, "{} holds {kit_cells} cells", kit.display());
+    let own = write_sample("compare_kit");
+
+    // both cells of the sample are read from the kit, whose other cells are left out
+    for (first, second, left_out) in [
+        (&kit, &own, format!("left out {} of the first file and 0 of the second", kit_cells - 2)),
+        (&own, &kit, format!("left out 0 of the first file and {} of the second", kit_cells - 2)),
+    ] {
+        let (passed, text) = compare(first, second);
+        assert!(passed, "compare failed:\n{text}");
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines.len(), 2, "{text}");
+        assert_eq!(lines[0], format!("compared 2 cells both files hold, and {left_out}"));
+        let (values, rest) = lines[1]
+            .split_once(" values compared; largest difference ")
+            .unwrap_or_else(|| panic!("no difference in {text}"));
+        let values: usize = values.parse().unwrap_or_else(|_| panic!("no count in {text}"));
+        // both capacitances of four inputs, two max_capacitance values and a point at least of each of 16 tables
+        assert!(values >= 8 + 2 + 16, "{text}");
+        let (_, place) = rest.split_once("% at ").unwrap_or_else(|| panic!("no place in {text}"));
+        assert!(
+            place.starts_with("sky130_fd_sc_hd__inv_1 ") || place.starts_with("sky130_fd_sc_hd__a21oi_1 "),
+            "{text}"
+        );
+    }
+
+    // a kit cell with a clear arc, which the reader does not model, is named with its group's line
+    let mut library = sample();
+    library.cells[1].name = "sky130_fd_sc_hd__dfrtp_1".into();
+    let path = scratch("compare_kit_flop").join("dose_trace__tt_tid3.lib");
+    write_library(&library, &path).unwrap();
+    let (passed, text) = compare(&kit, &path);
+    assert!(!passed, "compare passed:\n{text}");
+    let found = text
+        .lines()
+        .find_map(|line| line.trim().strip_prefix("cell sky130_fd_sc_hd__dfrtp_1 pin Q arc from RESET_B at line "))
+        .unwrap_or_else(|| panic!("no arc named in:\n{text}"));
+    assert!(text.contains(&format!("Liberty file {}", kit.display())), "{text}");
+    let (line, reason) = found.split_once(": ").unwrap_or_else(|| panic!("no reason in {found}"));
+    assert_eq!(reason, "unknown timing_type clear");
+    let line: usize = line.parse().unwrap_or_else(|_| panic!("no line in {found}"));
+    let opening = kit_text.lines().nth(line - 1).unwrap_or_else(|| panic!("the kit has no line {line}"));
+    assert!(opening.trim_start().starts_with("timing ("), "line {line} is {opening:?}");
+    // the group ends at the brace indented as its opening line
+    let closing = format!("{}}}", &opening[..opening.len() - opening.trim_start().len()]);
+    let group: Vec<&str> = kit_text.lines().skip(line).take_while(|text| *text != closing).collect();
+    assert!(group.iter().any(|text| text.trim() == "timing_type : \"clear\";"), "{group:?}");
+}

@@ -8,7 +8,7 @@ use serde::Serialize;
 use crate::cell::{ArcStates, Expression, FlopEntry, derive_driven_arcs, derive_flop_arcs, derive_three_state_arcs};
 use crate::dose::devices;
 use crate::dose::netlist::Netlist;
-use crate::flow::pool::pool;
+use crate::flow::pool::{pool, workers_used};
 use crate::flow::project::{Project, library_file};
 use crate::flow::record::{BuildRecord, Status};
 use crate::liberty::model::{Cell, OutputPin, Table, TimingType};
@@ -21,7 +21,6 @@ pub const CAPACITANCE_CORNERS: [&str; 2] = ["tt", "tt_tid3"];
 pub const REPORT: &str = "checks/capacitance.json";
 const CIRCUIT: &str = "decks/capacitance_check.sp";
 const COMMANDS: &str = "decks/capacitance_check.cmd";
-const WORKERS: usize = 2;
 // Every transistor of a deck is evaluated at every step of every run, so a small cell in a deck
 // with fa_1 costs as much per step as fa_1 does. The cells of a corner are therefore packed into
 // decks of at most this many transistors, which weighs the model loading of each process (4 to
@@ -1135,7 +1134,8 @@ pub fn check_capacitance(project: &Project, workers: usize) -> Result<()> {
     let restricted = if record.restricted { format!(", restricted to {}", record.cells.join(" ")) } else { String::new() };
     println!("build {}, commit {}{restricted}", record.id, record.commit.as_deref().unwrap_or("unknown"));
 
-    let results = pool(jobs, workers.clamp(1, WORKERS), |job| run_job(job, &project.root));
+    let workers = workers_used(workers, jobs.len());
+    let results = pool(jobs, workers, |job| run_job(job, &project.root));
     let mut processes = Vec::new();
     let mut records = Vec::new();
     let mut figures = Vec::new();
@@ -1177,11 +1177,12 @@ pub fn check_capacitance(project: &Project, workers: usize) -> Result<()> {
     let runs: usize = processes.iter().map(|process| process.runs).sum();
     let core_seconds: f64 = processes.iter().map(|process| process.core_seconds).sum();
     println!(
-        "{} figures, {misses} missed, {} of {} cell jobs failed; {runs} runs in {} processes, {core_seconds:.1} core-s",
+        "{} figures, {misses} missed, {} of {} cell jobs failed; {runs} runs in {} processes, {core_seconds:.1} core-s on {workers} {}",
         figures.len(),
         failures.len(),
         records.len(),
-        processes.len()
+        processes.len(),
+        if workers == 1 { "worker" } else { "workers" }
     );
 
     let report = Report {

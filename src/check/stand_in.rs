@@ -8,7 +8,8 @@ use serde_json::Value;
 use crate::dose::netlist::Netlist;
 use crate::flow::pending::STAND_INS;
 use super::Limits;
-use crate::flow::project::{LIMITS, corners, library_file};
+use crate::flow::pool::{pool, workers_used};
+use crate::flow::project::{CornerEntry, LIMITS, corners, library_file};
 use crate::flow::record::BuildRecord;
 use crate::liberty::model::{Cell, Table, Timing, TimingSense, TimingType};
 use crate::spice::{self, Deck, End, Load, Run, Session, Source, Supply, number};
@@ -23,7 +24,6 @@ const ENABLE: &str = "TE_B";
 /// signoff's arcs bar
 /// own run against signoff's
 pub const MATCH_PCT: f64 = 1.0;
-const WORKERS: usize = 2;
 
 const POWER: [&str; 2] = ["VPWR", "VPB"];
 const GROUND: [&str; 2] = ["VGND", "VNB"];
@@ -728,6 +728,7 @@ pub fn judged_same_files(report: &Value, build: &Path, corners: &[String]) -> Re
         ];
         for (name, path) in files {
             let judged = inputs.get(&name).and_then(Value::as_str).with_context(|| format!("report.json has no hash of {name}"))?;
+            ensure!(path.is_file(), "{} is missing; run the build first", path.display());
             if sha256(&path)? != judged {
                 bail!("{name} is not the file signoff judged; run signoff on this build");
             }
@@ -770,22 +771,33 @@ struct Outcome {
     cost: Cost,
 }
 
-/// one corner: every table point, then signoff's points
-fn run_corner(root: &Path, build: &Path, corner: &str, points: &[&SignoffPoint], limits: Limits) -> Result<Outcome> {
+/// one corner's runs, planned before any ngspice starts
+struct CornerRuns<'a> {
+    corner: String,
+    bench: Bench,
+    probes: Vec<Probe>,
+    checks: Vec<Check>,
+    points: Vec<&'a SignoffPoint>,
+    signoff: Vec<Probe>,
+    /// signoff probe of each point
+    which: Vec<usize>,
+}
+
+fn prepare<'a>(root: &Path, build: &Path, corner: &str, points: Vec<&'a SignoffPoint>, conditions: &[CornerEntry], model: &Path) -> Result<CornerRuns<'a>> {
     let library = library_file(build, corner);
     ensure!(library.is_file(), "the Liberty file {} is missing", library.display());
     let z = ZPin::read(&crate::liberty::read_library_cells(&library)?).with_context(|| format!("{}", library.display()))?;
     let (probes, checks) = plan(&z).with_context(|| format!("{}", library.display()))?;
-    let (signoff, which) = signoff_probes(points)?;
+    let (signoff, which) = signoff_probes(&points)?;
 
-    let condition = corners(root)?.into_iter().find(|entry| entry.name == corner).with_context(|| format!("corner {corner} is not in the locked limits file"))?;
+    let condition = conditions.iter().find(|entry| entry.name == corner).with_context(|| format!("corner {corner} is not in the locked limits file"))?;
     let bench = Bench {
         cell: CELL.into(),
         corner: corner.into(),
         process: condition.process.clone(),
         vdd: condition.vdd,
         temperature: condition.temp,
-        library: crate::dose::devices::model_library()?,
+        library: model.to_path_buf(),
         devices: build.join("models").join(&condition.process).join("devices.spice"),
         netlist: build.join("netlists").join(corner).join(format!("{CELL}.sp")),
         output: OUTPUT.into(),
@@ -794,23 +806,35 @@ fn run_corner(root: &Path, build: &Path, corner: &str, points: &[&SignoffPoint],
         folder: build.join(STAND_INS).join(NAME).join(corner),
         steps: (WINDOW_STEPS, SLEW_STEPS),
     };
-    let mut cost = Cost::default();
-    let mut batches: Vec<(&str, &[Probe])> = vec![("every Z table point", &probes)];
-    if !signoff.is_empty() {
-        batches.push(("signoff's points, index_2 alone", &signoff));
+    for file in [&bench.devices, &bench.template, &bench.commands] {
+        ensure!(file.is_file(), "{} is missing", file.display());
     }
-    let found = bench.simulate(&batches, &mut cost)?;
+    bench.ports()?;
+    Ok(CornerRuns { corner: corner.into(), bench, probes, checks, points, signoff, which })
+}
 
-    let judged = checks
+/// one corner: every table point, then signoff's points
+fn run_corner(runs: &CornerRuns, limits: Limits) -> Result<Outcome> {
+    let mut cost = Cost::default();
+    let mut batches: Vec<(&str, &[Probe])> = vec![("every Z table point", &runs.probes)];
+    if !runs.signoff.is_empty() {
+        batches.push(("signoff's points, index_2 alone", &runs.signoff));
+    }
+    let found = runs.bench.simulate(&batches, &mut cost)?;
+
+    let judged = runs
+        .checks
         .iter()
         .map(|check| {
             let (delay, slew) = found[0][check.probe];
-            Judged::new(&check.table, corner, check.spot, probes[check.probe].load, check.expected, if check.slew { slew } else { delay }, limits)
+            let load = runs.probes[check.probe].load;
+            Judged::new(&check.table, &runs.corner, check.spot, load, check.expected, if check.slew { slew } else { delay }, limits)
         })
         .collect();
-    let matched = points
+    let matched = runs
+        .points
         .iter()
-        .zip(&which)
+        .zip(&runs.which)
         .map(|(point, at)| {
             let (delay, slew) = found[1][*at];
             Matched::new(point, if point.quantity == Quantity::Slew { slew } else { delay })
@@ -823,7 +847,7 @@ fn run_corner(root: &Path, build: &Path, corner: &str, points: &[&SignoffPoint],
 fn read_signoff(build: &Path, corners: &[String]) -> Result<Vec<SignoffPoint>> {
     let path = build.join(REPORT);
     let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}; run signoff first", path.display()))?;
-    let report: Value = serde_json::from_str(&text).with_context(|| format!("cannot read {}", path.display()))?;
+    let report: Value = serde_json::from_str(&text).with_context(|| format!("{} does not parse as JSON", path.display()))?;
     judged_same_files(&report, build, corners)?;
     let points = signoff_points(&report, CELL)?;
     for corner in corners {
@@ -832,8 +856,9 @@ fn read_signoff(build: &Path, corners: &[String]) -> Result<Vec<SignoffPoint>> {
     Ok(points)
 }
 
-/// Judges the Z tables of the build in `root`/build and writes its verdict; fails unless it passed.
-pub fn stand_in(root: &Path) -> Result<Verdict> {
+/// Judges the Z tables of the build in `root`/build on up to `workers` workers and writes its
+/// verdict; fails unless it passed. Inputs that cannot be used fail before any run, with no verdict.
+pub fn stand_in(root: &Path, workers: usize) -> Result<Verdict> {
     let build = root.join("build");
     let out = build.join(STAND_INS).join(format!("{NAME}.json"));
     // an earlier verdict must not outlive a run that stops
@@ -846,20 +871,21 @@ pub fn stand_in(root: &Path) -> Result<Verdict> {
     ensure!(!record.corners.is_empty(), "build {} has no corner", record.id);
     let limits = Limits::read(&root.join(LIMITS))?;
 
-    let mut failures = Vec::new();
-    let points = match read_signoff(&build, &record.corners) {
-        Ok(points) => points,
-        Err(error) => {
-            failures.push(format!("signoff's points: {error:#}"));
-            Vec::new()
-        }
-    };
-
-    let started = std::time::Instant::now();
-    let outcomes = crate::flow::pool::pool(record.corners.clone(), WORKERS, |corner| {
+    // inputs of every corner
+    let refused = || format!("stand-in {NAME} started no run on build {} and wrote no verdict", record.id);
+    let points = read_signoff(&build, &record.corners).with_context(refused)?;
+    let conditions = corners(root).with_context(refused)?;
+    let model = crate::dose::devices::model_library().with_context(refused)?;
+    let mut planned = Vec::new();
+    for corner in &record.corners {
         let mine: Vec<&SignoffPoint> = points.iter().filter(|point| &point.corner == corner).collect();
-        run_corner(root, &build, corner, &mine, limits)
-    });
+        planned.push(prepare(root, &build, corner, mine, &conditions, &model).with_context(|| format!("corner {corner}")).with_context(refused)?);
+    }
+
+    let workers = workers_used(workers, planned.len());
+    let started = std::time::Instant::now();
+    let outcomes = pool(planned, workers, |runs| run_corner(runs, limits));
+    let mut failures = Vec::new();
 
     let mut verdict = Verdict {
         build: record.id.clone(),
@@ -933,11 +959,12 @@ pub fn stand_in(root: &Path) -> Result<Verdict> {
         eprintln!("{NAME}: worst error {}", found.describe());
     }
     eprintln!(
-        "{NAME}: {} runs in {} processes, {:.1} core-s, {:.1} s on {WORKERS} workers",
+        "{NAME}: {} runs in {} processes, {:.1} core-s, {:.1} s on {workers} {}",
         verdict.cost.runs,
         verdict.cost.processes,
         verdict.cost.core_seconds,
-        started.elapsed().as_secs_f64()
+        started.elapsed().as_secs_f64(),
+        if workers == 1 { "worker" } else { "workers" }
     );
     for failure in &verdict.failures {
         eprintln!("{NAME}: FAILED: {failure}");
@@ -1311,32 +1338,63 @@ mod tests {
     }
 
     #[test]
-    fn a_missing_liberty_file_fails_and_says_so_in_the_verdict() {
-        let root = folder("missing");
+    fn unusable_inputs_fail_before_any_run_and_leave_no_verdict() {
+        let root = folder("inputs");
         std::fs::create_dir_all(root.join("signoff")).unwrap();
         std::fs::copy(LIMITS, root.join(LIMITS)).unwrap();
+        let build = root.join("build");
         let record = BuildRecord { id: "5-6".into(), corners: vec!["tt".into()], cells: vec![CELL.into()], ..BuildRecord::default() };
-        record.write(&root.join("build")).unwrap();
-        let verdict_path = root.join("build").join(STAND_INS).join(format!("{NAME}.json"));
-        std::fs::create_dir_all(verdict_path.parent().unwrap()).unwrap();
-        std::fs::write(&verdict_path, r#"{"build": "5-6", "passed": true}"#).unwrap();
+        record.write(&build).unwrap();
+        let verdict_path = build.join(STAND_INS).join(format!("{NAME}.json"));
+        let refusal = || {
+            std::fs::create_dir_all(verdict_path.parent().unwrap()).unwrap();
+            std::fs::write(&verdict_path, r#"{"build": "5-6", "passed": true}"#).unwrap();
+            let error = format!("{:#}", stand_in(&root, 2).unwrap_err());
+            assert!(error.contains("started no run on build 5-6 and wrote no verdict"), "{error}");
+            assert!(!verdict_path.exists(), "{error}");
+            assert!(!build.join(STAND_INS).join(NAME).exists(), "{error}");
+            error
+        };
 
-        let error = format!("{:#}", stand_in(&root).unwrap_err());
-        assert!(error.contains("failed on build 5-6"), "{error}");
-        let verdict: Value = serde_json::from_str(&std::fs::read_to_string(&verdict_path).unwrap()).unwrap();
-        assert_eq!(verdict["build"], "5-6");
-        assert_eq!(verdict["passed"], false);
-        let failures = verdict["failures"].to_string();
-        assert!(failures.contains("dose_trace__tt.lib is missing"), "{failures}");
-        assert!(failures.contains("run signoff first"), "{failures}");
+        // report.json missing, garbled, or of other files
+        let error = refusal();
+        assert!(error.contains("signoff/dose-trace/report.json; run signoff first"), "{error}");
+        let report = build.join(REPORT);
+        std::fs::create_dir_all(report.parent().unwrap()).unwrap();
+        std::fs::write(&report, r#"{"inputs": {"build/lib/dose_trace__tt.lib": "#).unwrap();
+        assert!(refusal().contains("does not parse as JSON"));
+        let library = String::from("build/lib/dose_trace__tt.lib");
+        let netlist = format!("build/netlists/tt/{CELL}.sp");
+        std::fs::write(&report, serde_json::json!({"inputs": {&library: "0123", &netlist: "4567"}}).to_string()).unwrap();
+        let error = refusal();
+        assert!(error.contains("dose_trace__tt.lib is missing; run the build first"), "{error}");
+        std::fs::create_dir_all(build.join("lib")).unwrap();
+        std::fs::create_dir_all(build.join("netlists/tt")).unwrap();
+        std::fs::write(root.join(&library), "library\n").unwrap();
+        std::fs::write(root.join(&netlist), "netlist\n").unwrap();
+        assert!(refusal().contains("not the file signoff judged"));
 
-        // no limits file, or no build record, so no verdict at all
+        // judged files, but no ebufn_4 item at tt
+        let hashes = serde_json::json!({&library: sha256(&root.join(&library)).unwrap(), &netlist: sha256(&root.join(&netlist)).unwrap()});
+        std::fs::write(&report, serde_json::json!({"inputs": hashes, "checks": {"arcs": {"items": []}}}).to_string()).unwrap();
+        assert!(refusal().contains("holds no delay or slew item"));
+        let items = vec![item(&format!("{CELL}/tt_tid1/delay/A-Z/rise"), TEXT)];
+        std::fs::write(&report, serde_json::json!({"inputs": hashes, "checks": {"arcs": {"items": items}}}).to_string()).unwrap();
+        assert!(refusal().contains("no sky130_fd_sc_hd__ebufn_4 delay or slew item at tt"));
+
+        // a Liberty file the stand-in cannot read
+        let items = vec![item(&format!("{CELL}/tt/delay/A-Z/rise"), TEXT)];
+        std::fs::write(&report, serde_json::json!({"inputs": hashes, "checks": {"arcs": {"items": items}}}).to_string()).unwrap();
+        let error = refusal();
+        assert!(error.contains("corner tt: ") && error.contains("dose_trace__tt.lib"), "{error}");
+
+        // no limits file, or no build record
         std::fs::remove_file(root.join(LIMITS)).unwrap();
-        assert!(format!("{:#}", stand_in(&root).unwrap_err()).contains("dose-trace.limits.toml"));
+        assert!(format!("{:#}", stand_in(&root, 2).unwrap_err()).contains("dose-trace.limits.toml"));
         assert!(!verdict_path.exists());
         std::fs::copy(LIMITS, root.join(LIMITS)).unwrap();
-        std::fs::remove_file(root.join("build/characterisation.json")).unwrap();
-        assert!(stand_in(&root).is_err());
+        std::fs::remove_file(build.join("characterisation.json")).unwrap();
+        assert!(stand_in(&root, 2).is_err());
         assert!(!verdict_path.exists());
         std::fs::remove_dir_all(&root).unwrap();
     }

@@ -150,17 +150,13 @@ pub fn kit_tox_nm(text: &str) -> Option<f64> {
 }
 
 /// mobility copies for one process corner
-pub fn write_models(process: &str, types: &[String], out: &Path) -> Result<()> {
-    let files = section_files(&model_library()?, process)?;
+pub fn render_models(files: &[PathBuf], process: &str, types: &[String]) -> Result<String> {
     let mut text = format!("* mobility-capable copies of the kit's devices at process corner {process}, written by dose-trace\n");
     for name in types {
-        let kit = find_subcircuit(&files, &format!("{KIT_PREFIX}{name}"))?;
+        let kit = find_subcircuit(files, &format!("{KIT_PREFIX}{name}"))?;
         text.push_str(&mobility_copy(&kit, &format!("{KIT_PREFIX}{name}"))?);
     }
-    if let Some(folder) = out.parent() {
-        std::fs::create_dir_all(folder)?;
-    }
-    crate::write_whole(out, &text)
+    Ok(text)
 }
 
 #[cfg(test)]

@@ -1,10 +1,13 @@
 use std::collections::BTreeMap;
 use std::path::Path;
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::time::Instant;
 
 use anyhow::{Context, Result, bail};
 
 use super::pending::{PENDING, Pending};
-use super::pool::pool;
+use super::lock::Lock;
+use super::pool::{longest_first, pool};
 use super::project::{Project, library_file};
 use super::record::{self, BuildRecord, Job, Status};
 use crate::grid::{self, Grid, GridEntry, GridFile, geometric, grid_of, read_grids, write_grids};
@@ -12,10 +15,19 @@ use crate::liberty::model::{Cell, Library};
 use crate::procedure::{self, Record};
 
 pub fn build(project: &Project, cells: &[String], corners: &[String], workers: usize, restricted: bool) -> Result<BuildRecord> {
+    let _lock = Lock::take(&project.build)?;
     let pending = Pending::read(&project.root.join(PENDING))?;
     let grids = read_grids(&project.root.join("config/grids.toml"))?;
 
-    // full build's cells
+    // inputs and tools, every one checked before anything is removed
+    crate::spice::ngspice_on_path()?;
+    let inputs = project.inputs(cells, corners)?;
+    for cell in cells {
+        grid_of(&grids, cell)?;
+    }
+    for corner in corners {
+        project.library_corner(corner)?;
+    }
     let mut base: BTreeMap<String, Vec<Cell>> = BTreeMap::new();
     if restricted {
         for corner in corners {
@@ -27,6 +39,7 @@ pub fn build(project: &Project, cells: &[String], corners: &[String], workers: u
             }
         }
     }
+    let costs = expected_costs(project, cells, corners)?;
 
     // a build stopped halfway must leave no library of an earlier one beside its new netlists
     for corner in &project.corner_names(&[])? {
@@ -34,44 +47,51 @@ pub fn build(project: &Project, cells: &[String], corners: &[String], workers: u
     }
     remove(&project.out.join(record::RECORD))?;
     remove_folder(&project.out.join("lib").join("sample"))?;
+    inputs.write()?;
 
-    // jobs
-    project.prepare(cells, corners)?;
+    // jobs, longest first; a flop's dose corners start their constraint searches from its
+    // baseline's bounds, so each waits for that job
     let mut jobs = Vec::new();
     for corner in corners {
         for cell in cells {
             jobs.push((cell.clone(), corner.clone()));
         }
     }
-    // cells with the largest extracted netlists first, so the pool drains evenly
-    let mut size = BTreeMap::new();
-    for cell in cells {
-        let path = project.extracted(cell);
-        let bytes = std::fs::metadata(&path).with_context(|| format!("cannot read {}", path.display()))?.len();
-        size.insert(cell.clone(), bytes);
-    }
-    jobs.sort_by_key(|(cell, _)| std::cmp::Reverse(size[cell]));
-    // A flop's dose corners start their constraint searches from its baseline's bounds, so the
-    // baseline job is taken first (the pool takes from the end) and the dose jobs last.
-    let flops: Vec<String> = cells.iter().filter(|cell| project.cells.cell.get(*cell).is_some_and(|entry| entry.ff.is_some())).cloned().collect();
     let baseline = procedure::flip_flop::BASELINE;
-    let (dose, rest): (Vec<_>, Vec<_>) = jobs.into_iter().partition(|(cell, corner)| flops.contains(cell) && corner != baseline);
-    let (first, rest): (Vec<_>, Vec<_>) = rest.into_iter().partition(|(cell, corner)| flops.contains(cell) && corner == baseline);
-    jobs = dose.into_iter().chain(rest).chain(first).collect();
-    let seeded: Vec<String> = flops.iter().filter(|_| corners.iter().any(|corner| corner == baseline)).cloned().collect();
+    let is_flop = |cell: &str| project.cells.cell.get(cell).is_some_and(|entry| entry.ff.is_some());
+    let after: Vec<Option<usize>> = jobs
+        .iter()
+        .map(|(cell, corner)| if is_flop(cell) && corner != baseline { jobs.iter().position(|(other, at)| other == cell && at == baseline) } else { None })
+        .collect();
+    let expected: Vec<f64> = jobs.iter().map(|job| costs[job]).collect();
+    let order = longest_first(&expected, &after, workers);
+    let jobs: Vec<(String, String)> = order.into_iter().map(|at| jobs[at].clone()).collect();
+    let seeded: Vec<String> = cells.iter().filter(|cell| is_flop(cell) && corners.iter().any(|corner| corner == baseline)).cloned().collect();
     let board = procedure::flip_flop::Board::expecting(&seeded);
+
     // the code that runs is the tree's at the start
     let commit = record::commit(&project.root).ok();
+    let count = jobs.len();
+    let started = AtomicUsize::new(0);
+    let done = AtomicUsize::new(0);
+    let clock = Instant::now();
     let results = pool(jobs, workers, |(cell, corner)| {
+        let number = started.fetch_add(1, Ordering::SeqCst) + 1;
+        eprintln!("{cell} at {corner}: job {number} of {count} starts at {:.0} s", clock.elapsed().as_secs_f64());
         let mut record = Record::default();
         let result = grid_of(&grids, cell).and_then(|grid| project.setup(cell, corner, grid, "characterise")).and_then(|mut setup| {
             setup.board = Some(&board);
             setup.clear_folder()?;
             procedure::characterise(&setup, &mut record)
         });
-        if result.is_ok() {
-            eprintln!("{cell} at {corner}: {} runs in {:.1} core-s", record.runs, record.core_seconds);
-        }
+        let finished = done.fetch_add(1, Ordering::SeqCst) + 1;
+        let outcome = if result.is_ok() { "" } else { " and failed" };
+        eprintln!(
+            "{cell} at {corner}: {} runs in {:.1} core-s{outcome}; {finished} of {count} done at {:.0} s",
+            record.runs,
+            record.core_seconds,
+            clock.elapsed().as_secs_f64()
+        );
         (cell.clone(), corner.clone(), result, record)
     });
 
@@ -165,6 +185,43 @@ pub fn build(project: &Project, cells: &[String], corners: &[String], workers: u
     Ok(record)
 }
 
+/// Core-seconds of each job in the last full build's record. A job it lacks is given its cell's
+/// extracted netlist size at that build's core-seconds per byte, or the size alone where there is
+/// no record.
+fn expected_costs(project: &Project, cells: &[String], corners: &[String]) -> Result<BTreeMap<(String, String), f64>> {
+    let mut size = BTreeMap::new();
+    for cell in cells {
+        let path = project.extracted(cell);
+        let bytes = std::fs::metadata(&path).with_context(|| format!("cannot read {}", path.display()))?.len();
+        size.insert(cell.clone(), bytes as f64);
+    }
+    let last = match BuildRecord::read(&project.build) {
+        Ok(last) if !last.restricted => last.jobs.into_iter().filter(|job| job.status == Status::Passed && job.record.core_seconds > 0.0).map(|job| ((job.cell, job.corner), job.record.core_seconds)).collect(),
+        Ok(_) => BTreeMap::new(),
+        Err(error) => {
+            if project.build.join(record::RECORD).exists() {
+                eprintln!("jobs are ordered by netlist size, because the last build's record cannot be read: {error:#}");
+            }
+            BTreeMap::new()
+        }
+    };
+    Ok(costs_from(&size, &last, cells, corners))
+}
+
+pub fn costs_from(size: &BTreeMap<String, f64>, last: &BTreeMap<(String, String), f64>, cells: &[String], corners: &[String]) -> BTreeMap<(String, String), f64> {
+    let known: Vec<(f64, f64)> = last.iter().filter_map(|((cell, _), seconds)| size.get(cell).map(|bytes| (*seconds, *bytes))).collect();
+    let per_byte = if known.is_empty() { 1.0 } else { known.iter().map(|(seconds, _)| seconds).sum::<f64>() / known.iter().map(|(_, bytes)| bytes).sum::<f64>() };
+    let mut costs = BTreeMap::new();
+    for corner in corners {
+        for cell in cells {
+            let key = (cell.clone(), corner.clone());
+            let cost = last.get(&key).copied().unwrap_or(size[cell] * per_byte);
+            costs.insert(key, cost);
+        }
+    }
+    costs
+}
+
 const SAMPLE_NOTE: &str = "/* written by `dose-trace build`: one cell of the full build's library, committed in lib/ as a sample that signoff's rebuilt check compares with each new build; do not edit */\n";
 
 /// a sample's file name, the same in lib/ and in the build
@@ -228,4 +285,30 @@ pub fn grid(project: &Project, cells: &[String], workers: usize, out: &Path) -> 
         grids.insert(cell, pins);
     }
     write_grids(&grids, out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn costs_come_from_the_last_record_or_the_netlist_size() {
+        let names = |list: &[&str]| list.iter().map(|name| name.to_string()).collect::<Vec<_>>();
+        let (cells, corners) = (names(&["big", "new", "small"]), names(&["tt", "tt_tid3"]));
+        let size: BTreeMap<String, f64> = [("big", 4000.0), ("new", 2000.0), ("small", 1000.0)].map(|(cell, bytes)| (cell.to_string(), bytes)).into();
+        let key = |cell: &str, corner: &str| (cell.to_string(), corner.to_string());
+        let last: BTreeMap<(String, String), f64> = [(key("big", "tt"), 300.0), (key("small", "tt"), 10.0), (key("small", "tt_tid3"), 30.0)].into();
+
+        let costs = costs_from(&size, &last, &cells, &corners);
+        assert_eq!(costs.len(), 6);
+        assert_eq!(costs[&key("big", "tt")], 300.0);
+        assert_eq!(costs[&key("small", "tt_tid3")], 30.0);
+        // 340 core-s over 6000 bytes of recorded netlists
+        let per_byte = 340.0 / 6000.0;
+        assert!((costs[&key("big", "tt_tid3")] - 4000.0 * per_byte).abs() < 1e-9);
+        assert!((costs[&key("new", "tt")] - 2000.0 * per_byte).abs() < 1e-9);
+
+        let bare = costs_from(&size, &BTreeMap::new(), &cells, &corners);
+        assert_eq!(bare[&key("new", "tt_tid3")], 2000.0);
+    }
 }

@@ -1,5 +1,6 @@
 pub mod bench;
 pub mod build;
+pub mod lock;
 pub mod pending;
 pub mod pool;
 pub mod project;

@@ -1,8 +1,8 @@
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result, bail, ensure};
 use serde::Deserialize;
 
 use crate::cell::{CellsFile, lef_area};
@@ -53,6 +53,20 @@ pub fn corners(root: &Path) -> Result<Vec<CornerEntry>> {
     let value: toml::Value = toml::from_str(&text).with_context(|| format!("{}", path.display()))?;
     let limits: LimitsFile = value.try_into().with_context(|| format!("{} has no readable [[corner]] list", path.display()))?;
     Ok(limits.corner)
+}
+
+/// rendered netlists and device models, written once every one of them could be made
+pub struct Inputs {
+    files: Vec<(PathBuf, String)>,
+}
+
+impl Inputs {
+    pub fn write(self) -> Result<()> {
+        for (path, text) in self.files {
+            crate::write_whole(&path, &text)?;
+        }
+        Ok(())
+    }
 }
 
 /// shared by every job
@@ -116,6 +130,10 @@ impl Project {
             if self.cells.cell.contains_key(&full) {
                 bail!("{name} is not a full cell name; the library calls it {full}");
             }
+            if name.starts_with(&format!("{KIT_LIBRARY}__")) {
+                let known: Vec<&str> = self.cells.cell.keys().map(String::as_str).collect();
+                bail!("{name} is not in the cell file, which holds {}", known.join(", "));
+            }
             bail!("{name} is not in the cell file, whose cells have full library names such as {full}");
         }
         Ok(unique(&names))
@@ -166,42 +184,79 @@ impl Project {
 
     /// device model copies and modified netlists
     pub fn prepare(&self, cells: &[String], corners: &[String]) -> Result<()> {
-        self.extract(cells)?;
-        let mut by_process: BTreeMap<String, Vec<String>> = BTreeMap::new();
-        for corner in corners {
-            let entry = self.corner(corner)?;
-            for cell in cells {
-                let netlist = Netlist::read(&self.extracted(cell))?;
-                by_process.entry(entry.process.clone()).or_default().extend(netlist.device_types()?);
-                let text = netlist.modify(&self.dose, corner, Form::Numeric).with_context(|| format!("{cell} at {corner}"))?;
-                let header = format!("* {cell} at {corner}, written by dose-trace from build/extracted/{cell}.spice\n");
-                crate::write_whole(&self.netlist(corner, cell), &(header + &text))?;
-            }
-        }
-        for (process, mut types) in by_process {
-            types.sort();
-            types.dedup();
-            for name in &types {
-                self.check_sidewall_bins(&process, name)?;
-            }
-            devices::write_models(&process, &types, &self.devices(&process))?;
-        }
-        Ok(())
+        self.inputs(cells, corners)?.write()
     }
 
-    fn check_sidewall_bins(&self, process: &str, name: &str) -> Result<()> {
+    /// Extracts what is missing, reads the kit and renders every netlist and device model of the
+    /// build without writing any, so a build refused for its inputs changes nothing.
+    pub fn inputs(&self, cells: &[String], corners: &[String]) -> Result<Inputs> {
+        let library = devices::model_library()?;
+        let lef = self.lef()?;
+        for cell in cells {
+            self.cells.cell.get(cell).with_context(|| format!("{cell} is not in config/cells.toml"))?;
+        }
+        self.extract(cells)?;
+        for cell in cells {
+            lef_area(&lef, cell)?;
+        }
+
+        // netlists
+        let mut files = Vec::new();
+        let mut by_process: BTreeMap<String, BTreeSet<String>> = BTreeMap::new();
+        let mut used = BTreeSet::new();
+        for cell in cells {
+            let netlist = Netlist::read(&self.extracted(cell))?;
+            let types = netlist.device_types()?;
+            used.extend(types.iter().cloned());
+            for corner in corners {
+                let entry = self.corner(corner)?;
+                by_process.entry(entry.process.clone()).or_default().extend(types.iter().cloned());
+                let text = netlist.modify(&self.dose, corner, Form::Numeric).with_context(|| format!("{cell} at {corner}"))?;
+                let header = format!("* {cell} at {corner}, written by dose-trace from build/extracted/{cell}.spice\n");
+                files.push((self.netlist(corner, cell), header + &text));
+            }
+        }
+
+        // device models
+        for (process, types) in by_process {
+            let kit = devices::section_files(&library, &process)?;
+            for name in self.dose.device.keys() {
+                if devices::find_subcircuit(&kit, &format!("{KIT_PREFIX}{name}")).is_err() {
+                    let used: Vec<&str> = used.iter().map(String::as_str).collect();
+                    bail!(
+                        "the dose file declares device type {name}, which the kit's models at process {process} do not have (no subcircuit {KIT_PREFIX}{name}); the netlists use {}",
+                        used.join(", ")
+                    );
+                }
+            }
+            let types: Vec<String> = types.into_iter().collect();
+            for name in &types {
+                self.check_sidewall_bins(&kit, name)?;
+            }
+            files.push((self.devices(&process), devices::render_models(&kit, &process, &types)?));
+        }
+        Ok(Inputs { files })
+    }
+
+    fn check_sidewall_bins(&self, kit: &[PathBuf], name: &str) -> Result<()> {
         let Some(sidewall) = &self.dose.device(name)?.sidewall else { return Ok(()) };
-        let files = devices::section_files(&devices::model_library()?, process)?;
-        let text = devices::find_subcircuit(&files, &format!("{}{name}", KIT_PREFIX))?;
+        let text = devices::find_subcircuit(kit, &format!("{}{name}", KIT_PREFIX))?;
         if !devices::in_bins(&devices::bins(&text), sidewall.width_um, 0.15) {
             bail!("sidewall width {} um of {name} lies outside the kit's model bins", sidewall.width_um);
         }
         Ok(())
     }
 
+    fn lef(&self) -> Result<PathBuf> {
+        let root = std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?;
+        let lef = Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
+        ensure!(lef.is_file(), "the kit's cell LEF {} is missing", lef.display());
+        Ok(lef)
+    }
+
     pub fn setup<'a>(&'a self, cell: &str, corner: &str, grids: BTreeMap<String, Grid>, purpose: &str) -> Result<Setup<'a>> {
         let entry = self.corner(corner)?;
-        let lef = Path::new(&std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?).join("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
+        let lef = self.lef()?;
         let cell_entry = self.cells.cell.get(cell).with_context(|| format!("{cell} is not in config/cells.toml"))?;
         // a three-state output needs the hold element of its own template
         let template = if cell_entry.ff.is_some() {

@@ -1,13 +1,13 @@
-// The largest difference between two Liberty files of the same cells and arcs: every table value
-// at the grid points both files hold (delay and constraint tables), pin capacitance and
-// max_capacitance, relative to the first file's value.
+// The largest difference between two Liberty files over the cells both hold, which must have the
+// same arcs: every table value at the grid points both files hold (delay and constraint tables), pin
+// capacitance and max_capacitance, relative to the first file's value.
 use std::fmt;
 use std::path::Path;
 
-use anyhow::{Result, bail};
+use anyhow::{Context, Result, bail, ensure};
 
-use super::model::{Cell, Constraint, Sequential, Table};
-use super::reader::read_library_cells;
+use super::model::{Cell, Constraint, OutputPin, Sequential, Table, Timing};
+use super::reader::{cell_names, parse_file, read_named_cells};
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Difference {
@@ -67,7 +67,7 @@ fn tables(found: &mut Difference, place: &str, first: &Table, second: &Table, un
     }
     let loads = shared(&first.loads, &second.loads);
     if slews.is_empty() || loads.is_empty() {
-        bail!("{place}: the two tables share no grid point");
+        bail!("{place}: the two tables share no grid point, with {} index_1 and {} index_2 values in common", slews.len(), loads.len());
     }
     for (i, k) in &slews {
         for (j, m) in &loads {
@@ -107,6 +107,32 @@ fn sequential(found: &mut Difference, name: &str, first: Option<&Sequential>, se
     Ok(())
 }
 
+fn arc_label(arc: &Timing) -> String {
+    format!("{} {} {}", arc.related_pin, arc.timing_sense.liberty(), arc.timing_type.liberty())
+}
+
+/// arcs paired by related pin, sense and type, since files may list them in another order
+fn arcs<'a>(cell: &str, first: &'a OutputPin, second: &'a OutputPin) -> Result<Vec<(&'a Timing, &'a Timing)>> {
+    let sorted = |pin: &OutputPin| {
+        let mut labels: Vec<String> = pin.timing.iter().map(arc_label).collect();
+        labels.sort();
+        labels
+    };
+    if sorted(first) != sorted(second) {
+        bail!("{cell} output {} has other arcs in the two files: {} against {}", first.name, sorted(first).join(", "), sorted(second).join(", "));
+    }
+
+    // an arc listed twice pairs with the same occurrence in the other file
+    let mut pairs = Vec::new();
+    for (index, arc) in first.timing.iter().enumerate() {
+        let label = arc_label(arc);
+        let occurrence = first.timing[..index].iter().filter(|earlier| arc_label(earlier) == label).count();
+        let twin = second.timing.iter().filter(|other| arc_label(other) == label).nth(occurrence).expect("both files hold the same arcs");
+        pairs.push((arc, twin));
+    }
+    Ok(pairs)
+}
+
 pub fn compare(first: &[Cell], second: &[Cell]) -> Result<Difference> {
     let names = |cells: &[Cell]| cells.iter().map(|cell| cell.name.clone()).collect::<Vec<_>>();
     if names(first) != names(second) {
@@ -125,8 +151,8 @@ pub fn compare(first: &[Cell], second: &[Cell]) -> Result<Difference> {
             note(&mut found, || format!("{} {} fall_capacitance", a.name, pin.name), pin.fall_capacitance, other.fall_capacitance);
         }
         for (pin, other) in a.outputs.iter().zip(&b.outputs) {
-            if pin.name != other.name || pin.timing.len() != other.timing.len() {
-                bail!("{} output {} has other arcs in the two files", a.name, pin.name);
+            if pin.name != other.name {
+                bail!("{} has output {} against {}", a.name, pin.name, other.name);
             }
             note(&mut found, || format!("{} {} max_capacitance", a.name, pin.name), pin.max_capacitance, other.max_capacitance);
             match (pin.capacitance, other.capacitance) {
@@ -137,10 +163,7 @@ pub fn compare(first: &[Cell], second: &[Cell]) -> Result<Difference> {
                 (None, None) => {}
                 _ => bail!("{} output {} has a capacitance in one file only", a.name, pin.name),
             }
-            for (arc, twin) in pin.timing.iter().zip(&other.timing) {
-                if arc.related_pin != twin.related_pin || arc.timing_sense != twin.timing_sense || arc.timing_type != twin.timing_type {
-                    bail!("{} output {}: arcs from {} and {} differ", a.name, pin.name, arc.related_pin, twin.related_pin);
-                }
+            for (arc, twin) in arcs(&a.name, pin, other)? {
                 let place = |kind: &str| format!("{} {} from {} {} {kind}", a.name, pin.name, arc.related_pin, arc.timing_sense.liberty());
                 tables(&mut found, &place("cell_rise"), &arc.cell_rise, &twin.cell_rise, "F")?;
                 tables(&mut found, &place("cell_fall"), &arc.cell_fall, &twin.cell_fall, "F")?;
@@ -156,15 +179,46 @@ pub fn compare(first: &[Cell], second: &[Cell]) -> Result<Difference> {
     Ok(found)
 }
 
-pub fn compare_files(first: &Path, second: &Path) -> Result<Difference> {
-    compare(&read_library_cells(first)?, &read_library_cells(second)?)
+/// cells both files hold, compared, and those of one file alone
+#[derive(Debug, Clone, PartialEq)]
+pub struct Comparison {
+    pub difference: Difference,
+    pub cells: usize,
+    pub first_only: usize,
+    pub second_only: usize,
+}
+
+impl fmt::Display for Comparison {
+    fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
+        let plural = if self.cells == 1 { "" } else { "s" };
+        writeln!(formatter, "compared {} cell{plural} both files hold, and left out {} of the first file and {} of the second", self.cells, self.first_only, self.second_only)?;
+        write!(formatter, "{}", self.difference)
+    }
+}
+
+pub fn compare_files(first: &Path, second: &Path) -> Result<Comparison> {
+    let libraries = [parse_file(first)?, parse_file(second)?];
+    let context = |path: &Path| format!("Liberty file {}", path.display());
+    let first_names = cell_names(&libraries[0]).with_context(|| context(first))?;
+    let second_names = cell_names(&libraries[1]).with_context(|| context(second))?;
+    let shared: Vec<String> = first_names.iter().filter(|name| second_names.contains(name)).cloned().collect();
+    ensure!(!shared.is_empty(), "the files share no cell: {} holds {} and {} holds {}", first.display(), first_names.len(), second.display(), second_names.len());
+
+    let first_cells = read_named_cells(&libraries[0], &shared).with_context(|| context(first))?;
+    let second_cells = read_named_cells(&libraries[1], &shared).with_context(|| context(second))?;
+    Ok(Comparison {
+        difference: compare(&first_cells, &second_cells)?,
+        cells: shared.len(),
+        first_only: first_names.len() - shared.len(),
+        second_only: second_names.len() - shared.len(),
+    })
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::model::{InputPin, OutputPin, Timing, TimingSense, TimingType};
-    use crate::liberty::sample;
+    use crate::liberty::model::{InputPin, Library, TimingSense, TimingType};
+    use crate::liberty::{sample, write_library};
 
     fn cell(delay: f64, capacitance: f64) -> Cell {
         let table = |value: f64| Table { slews: vec![1e-11, 2e-11], loads: vec![1e-15], values: vec![vec![value], vec![2.0 * value]] };
@@ -254,6 +308,75 @@ mod tests {
         owned.outputs[0].capacitance = Some([9e-15, 8e-15]);
         assert!(compare(&[cell(1e-10, 1e-15)], &[owned]).unwrap_err().to_string().contains("capacitance in one file"));
         assert!(compare_files(Path::new("/nonexistent/a.lib"), Path::new("/nonexistent/b.lib")).is_err());
+    }
+
+    fn two_arcs(first: &str, second: &str) -> Cell {
+        let mut model = cell(1e-10, 1e-15);
+        let mut other = model.outputs[0].timing[0].clone();
+        other.related_pin = "B".into();
+        other.timing_sense = TimingSense::PositiveUnate;
+        model.inputs.push(InputPin { name: "B".into(), rise_capacitance: 1e-15, fall_capacitance: 1e-15 });
+        let arcs = [model.outputs[0].timing[0].clone(), other];
+        model.outputs[0].timing = [first, second].iter().map(|pin| arcs.iter().find(|arc| arc.related_pin == *pin).unwrap().clone()).collect();
+        model
+    }
+
+    #[test]
+    fn arcs_pair_by_pin_sense_and_type() {
+        assert_eq!(compare(&[two_arcs("A", "B")], &[two_arcs("B", "A")]).unwrap().share, 0.0);
+        let mut moved = two_arcs("B", "A");
+        moved.outputs[0].timing[0].cell_fall.values[1][0] *= 1.04;
+        let found = compare(&[two_arcs("A", "B")], &[moved]).unwrap();
+        assert!((found.share - 0.04).abs() < 1e-9 && found.place == "x Y from B positive_unate cell_fall at 2.0000e-11 s, 1.0000e-15 F", "{found}");
+
+        // an arc listed twice pairs with its own occurrence
+        let mut twice = two_arcs("A", "B");
+        let copy = twice.outputs[0].timing[0].clone();
+        twice.outputs[0].timing.push(copy);
+        let mut later = twice.clone();
+        later.outputs[0].timing.rotate_left(1);
+        later.outputs[0].timing[2].cell_rise.values[0][0] *= 1.05;
+        let found = compare(&[twice.clone()], &[later]).unwrap();
+        assert!((found.share - 0.05).abs() < 1e-9 && found.place.starts_with("x Y from A negative_unate cell_rise"), "{found}");
+
+        // other arcs
+        let message = compare(&[twice], &[two_arcs("B", "A")]).unwrap_err().to_string();
+        assert_eq!(message, "x output Y has other arcs in the two files: A negative_unate combinational, A negative_unate combinational, B positive_unate combinational against A negative_unate combinational, B positive_unate combinational");
+        let mut renamed = two_arcs("A", "B");
+        renamed.outputs[0].name = "Z".into();
+        assert!(compare(&[two_arcs("A", "B")], &[renamed]).unwrap_err().to_string().contains("x has output Y against Z"));
+    }
+
+    #[test]
+    fn files_compare_on_the_cells_both_hold() {
+        let folder = std::env::temp_dir().join(format!("dose-trace-compare-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let mut inverter = cell(1e-10, 1e-15);
+        inverter.name = "sky130_fd_sc_hd__inv_1".into();
+        let mut nand = inverter.clone();
+        nand.name = "sky130_fd_sc_hd__nand2_1".into();
+        let write = |name: &str, cells: Vec<Cell>| {
+            let path = folder.join(name);
+            write_library(&Library { cells, ..sample::flop() }, &path).unwrap();
+            path
+        };
+        let mut moved = flop();
+        parts(&mut moved).constraints[1].rise_constraint.values[0][1] *= 1.01;
+        let first = write("first.lib", vec![inverter, flop()]);
+        let second = write("second.lib", vec![moved, nand.clone()]);
+
+        let found = compare_files(&first, &second).unwrap();
+        assert_eq!((found.cells, found.first_only, found.second_only), (1, 1, 1));
+        assert!((found.difference.share - 0.01).abs() < 1e-6 && found.difference.place.contains("sdfxtp_1 D setup_rising"), "{found}");
+        let printed = found.to_string();
+        assert!(printed.starts_with("compared 1 cell both files hold, and left out 1 of the first file and 1 of the second\n159 values compared; largest difference 1.0000% at"), "{printed}");
+
+        let lone = write("lone.lib", vec![nand]);
+        let message = format!("{:#}", compare_files(&first, &lone).unwrap_err());
+        assert!(message.contains("the files share no cell") && message.contains("first.lib holds 2 and") && message.ends_with("lone.lib holds 1"), "{message}");
+        let message = format!("{:#}", compare_files(&first, &folder.join("nokit.lib")).unwrap_err());
+        assert!(message.contains("nokit.lib"), "{message}");
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     fn flop() -> Cell {

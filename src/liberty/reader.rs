@@ -68,11 +68,12 @@ fn tokens(text: &str) -> Result<Vec<(Token, usize)>> {
                 line += 1;
                 at += 1;
             }
-            // a backslash before the line end continues the statement
+            // a backslash before the line end, or the end of a cut file, continues the statement
             '\\' if characters.get(at + 1) == Some(&'\n') => {
                 line += 1;
                 at += 2;
             }
+            '\\' if at + 1 == characters.len() => at += 1,
             c if c.is_whitespace() => at += 1,
             '/' if characters.get(at + 1) == Some(&'*') => {
                 let start = line;
@@ -128,15 +129,16 @@ fn tokens(text: &str) -> Result<Vec<(Token, usize)>> {
 struct Parser {
     tokens: Vec<(Token, usize)>,
     at: usize,
+    last_line: usize,
 }
 
 impl Parser {
     fn line(&self) -> usize {
-        self.tokens.get(self.at).or(self.tokens.last()).map_or(0, |(_, line)| *line)
+        self.tokens.get(self.at).map_or(self.last_line, |(_, line)| *line)
     }
 
     fn next(&mut self) -> Result<Token> {
-        let token = self.tokens.get(self.at).map(|(token, _)| token.clone()).with_context(|| format!("the file ends early, after line {}", self.line()))?;
+        let token = self.tokens.get(self.at).map(|(token, _)| token.clone()).with_context(|| format!("the file ends early, at line {}", self.last_line))?;
         self.at += 1;
         Ok(token)
     }
@@ -157,12 +159,16 @@ impl Parser {
         }
     }
 
-    /// group body
-    fn body(&mut self, group: &mut Group) -> Result<()> {
+    /// group body, or the top level when not nested
+    fn body(&mut self, group: &mut Group, nested: bool) -> Result<()> {
         loop {
             let line = self.line();
+            if !nested && self.at == self.tokens.len() {
+                return Ok(());
+            }
             let name = match self.next()? {
-                Token::Mark('}') => return Ok(()),
+                Token::Mark('}') if nested => return Ok(()),
+                Token::Mark('}') => bail!("line {line}: '}}' closes no group"),
                 Token::Word(word) => word,
                 other => bail!("line {line}: expected a statement, found {other:?}"),
             };
@@ -190,7 +196,7 @@ impl Parser {
                         Token::Mark(';') => group.attributes.push((name, values)),
                         Token::Mark('{') => {
                             let mut child = Group { kind: name, names: values, attributes: vec![], groups: vec![], line };
-                            self.body(&mut child)?;
+                            self.body(&mut child, true)?;
                             group.groups.push(child);
                         }
                         other => bail!("line {line}: expected ';' or '{{' after {name} (...), found {other:?}"),
@@ -204,12 +210,9 @@ impl Parser {
 
 /// the library group
 pub fn parse(text: &str) -> Result<Group> {
-    let mut parser = Parser { tokens: tokens(text)?, at: 0 };
+    let mut parser = Parser { tokens: tokens(text)?, at: 0, last_line: text.lines().count().max(1) };
     let mut top = Group { kind: String::new(), names: vec![], attributes: vec![], groups: vec![], line: 0 };
-    let wrapped: Vec<(Token, usize)> = parser.tokens.iter().cloned().chain([(Token::Mark('}'), 0)]).collect();
-    parser.tokens = wrapped;
-    parser.body(&mut top)?;
-    ensure!(parser.at == parser.tokens.len(), "line {}: text after the library group", parser.line());
+    parser.body(&mut top, false)?;
     ensure!(top.attributes.is_empty(), "a statement stands outside the library group");
     match top.groups.as_slice() {
         [library] if library.kind == "library" => Ok(library.clone()),
@@ -269,22 +272,22 @@ fn table(group: &Group, place: &str, template: Template) -> Result<Table> {
 
 fn only<'a>(group: &'a Group, kind: &str, place: &str) -> Result<&'a Group> {
     let mut found = group.groups.iter().filter(|child| child.kind == kind);
-    let first = found.next().with_context(|| format!("{place} has no {kind}"))?;
-    ensure!(found.next().is_none(), "{place} has two {kind} tables");
+    let first = found.next().with_context(|| format!("{place} at line {} has no {kind}", group.line))?;
+    ensure!(found.next().is_none(), "{place} at line {} has two {kind} tables", group.line);
     Ok(first)
 }
 
-fn timing(group: &Group, place: &str) -> Result<Timing> {
+fn timing(group: &Group, place: &str, with_waveforms: bool) -> Result<Timing> {
     let related_pin = group.simple("related_pin")?.to_string();
     let place = format!("{place} arc from {related_pin}");
     let timing_sense = match group.simple("timing_sense")? {
         "positive_unate" => TimingSense::PositiveUnate,
         "negative_unate" => TimingSense::NegativeUnate,
         "non_unate" => TimingSense::NonUnate,
-        other => bail!("{place}: unknown timing_sense {other}"),
+        other => bail!("{place} at line {}: unknown timing_sense {other}", group.line),
     };
     let name = group.simple("timing_type")?;
-    let timing_type = TimingType::from_liberty(name).with_context(|| format!("{place}: unknown timing_type {name}"))?;
+    let timing_type = TimingType::from_liberty(name).with_context(|| format!("{place} at line {}: unknown timing_type {name}", group.line))?;
     check_sense(&format!("{place} at line {}", group.line), timing_type, timing_sense)?;
     let find = |kind: &str| table(only(group, kind, &place)?, &place, Template::Delay);
     let rise_transition = find("rise_transition")?;
@@ -292,6 +295,9 @@ fn timing(group: &Group, place: &str) -> Result<Timing> {
     // every delay arc but a disable one carries a waveform set in each transition table
     let released = timing_type == TimingType::ThreeStateDisable;
     let sets = |kind: &str, transition: &Table| -> Result<Option<Waveforms>> {
+        if !with_waveforms {
+            return Ok(None);
+        }
         let found = only(group, kind, &place)?;
         let mut sets = found.children("ecsm_waveform_set");
         match (sets.next(), sets.next(), released) {
@@ -349,6 +355,20 @@ fn check_thresholds(library: &Group) -> Result<()> {
     Ok(())
 }
 
+/// a number and a unit, which must come to 1 pf
+fn check_capacitance_unit(library: &Group) -> Result<()> {
+    let place = "the library's capacitive_load_unit";
+    let values = library.attribute("capacitive_load_unit").context("the library has no capacitive_load_unit")?;
+    let [number, unit] = values else {
+        bail!("{place} is {values:?}, and needs a number and a unit");
+    };
+    let value: f64 = number.parse().with_context(|| format!("{place}: cannot read the number {number:?}"))?;
+    ensure!(value.is_finite() && value > 0.0, "{place}: {number} is no scale");
+    ensure!(matches!(unit.as_str(), "pf" | "ff"), "{place}: the unit {unit:?} is neither pf nor ff");
+    ensure!(value == 1.0 && unit == "pf", "{place} is {number} {unit}, and only 1 pf is read");
+    Ok(())
+}
+
 fn constraint(group: &Group, pin: &str, place: &str) -> Result<Constraint> {
     let related_pin = group.simple("related_pin")?.to_string();
     let name = group.simple("timing_type")?;
@@ -379,7 +399,7 @@ fn flop(group: &Group, cell: &str) -> Result<Flop> {
     })
 }
 
-fn cell(group: &Group) -> Result<Cell> {
+fn cell(group: &Group, with_waveforms: bool) -> Result<Cell> {
     let name = group.names.first().with_context(|| format!("the cell at line {} has no name", group.line))?.clone();
     let mut cell = Cell { name: name.clone(), area: group.number("area")?, inputs: vec![], outputs: vec![], sequential: None };
     let mut clocks = Vec::new();
@@ -417,12 +437,15 @@ fn cell(group: &Group) -> Result<Cell> {
                 name: pin_name,
                 function: pin.simple("function")?.to_string(),
                 three_state: pin.attribute("three_state").map(|_| pin.simple("three_state").map(str::to_string)).transpose()?,
-                capacitance: match pin.attribute("capacitance") {
-                    None => None,
-                    Some(_) => Some([pin.number("rise_capacitance")? / PICOFARADS, pin.number("fall_capacitance")? / PICOFARADS]),
+                capacitance: match (pin.attribute("capacitance"), pin.attribute("rise_capacitance"), pin.attribute("fall_capacitance")) {
+                    (None, _, _) => None,
+                    // the PDK's three-state outputs give capacitance alone, which Liberty takes for
+                    // either edge; the writer's own files always carry both
+                    (Some(_), None, None) if !with_waveforms => Some([pin.number("capacitance")? / PICOFARADS; 2]),
+                    (Some(_), _, _) => Some([pin.number("rise_capacitance")? / PICOFARADS, pin.number("fall_capacitance")? / PICOFARADS]),
                 },
                 max_capacitance: pin.number("max_capacitance")? / PICOFARADS,
-                timing: pin.children("timing").map(|group| timing(group, &place)).collect::<Result<_>>()?,
+                timing: pin.children("timing").map(|group| timing(group, &place, with_waveforms)).collect::<Result<_>>()?,
             }),
             other => bail!("{place}: direction {other} is not read here"),
         }
@@ -446,15 +469,53 @@ fn cell(group: &Group) -> Result<Cell> {
     Ok(cell)
 }
 
+fn check_units(library: &Group) -> Result<()> {
+    let time = library.simple("time_unit")?;
+    ensure!(time == "1ns", "the library's time_unit is {time}, and only 1ns is read");
+    check_capacitance_unit(library)
+}
+
 /// cells the writer wrote
 pub fn read_cells(text: &str) -> Result<Vec<Cell>> {
     let library = parse(text)?;
-    let time = library.simple("time_unit")?;
-    ensure!(time == "1ns", "the library's time_unit is {time}, and only 1ns is read");
-    let capacitance = library.attribute("capacitive_load_unit").unwrap_or_default();
-    ensure!(capacitance == ["1", "pf"], "the library's capacitive_load_unit is {capacitance:?}, and only 1 pf is read");
+    check_units(&library)?;
     check_thresholds(&library)?;
-    library.children("cell").map(cell).collect()
+    library.children("cell").map(|group| cell(group, true)).collect()
+}
+
+pub fn cell_names(library: &Group) -> Result<Vec<String>> {
+    let mut names = Vec::new();
+    for group in library.children("cell") {
+        let name = group.names.first().with_context(|| format!("the cell at line {} has no name", group.line))?;
+        ensure!(!names.contains(name), "a second cell {name} at line {}", group.line);
+        names.push(name.clone());
+    }
+    Ok(names)
+}
+
+/// the named cells of any library in 1ns and 1 pf
+///
+/// Waveform sets are read only where the header declares the writer's thresholds, because the PDK's
+/// own library carries none. The other cells are never converted, so a group the reader cannot model
+/// fails only in a named cell.
+pub fn read_named_cells(library: &Group, names: &[String]) -> Result<Vec<Cell>> {
+    check_units(library)?;
+    let with_waveforms = library.children("lu_table_template").any(|template| template.names == [ECSM_TEMPLATE]);
+    if with_waveforms {
+        check_thresholds(library)?;
+    }
+    names
+        .iter()
+        .map(|name| {
+            let group = library.children("cell").find(|group| group.names.first() == Some(name)).with_context(|| format!("the library holds no cell {name}"))?;
+            cell(group, with_waveforms)
+        })
+        .collect()
+}
+
+pub fn parse_file(path: &Path) -> Result<Group> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    parse(&text).with_context(|| format!("Liberty file {}", path.display()))
 }
 
 pub fn read_library_cells(path: &Path) -> Result<Vec<Cell>> {
@@ -631,10 +692,137 @@ mod tests {
         fails(text.replacen("time_unit : \"1ns\"", "time_unit : \"1ps\"", 1), "only 1ns is read");
         fails(text.replacen("direction : \"output\"", "direction : \"inout\"", 1), "direction inout");
         fails(text.replacen("area : 13.7632;", "area : 13.7x;", 1), "cannot read area");
-        fails(text.trim_end().trim_end_matches('}').to_string(), "ends early");
+        let cut = text.trim_end().trim_end_matches('}').to_string();
+        fails(cut.clone(), &format!("the file ends early, at line {}", cut.lines().count()));
         fails(text.replacen("/*", "/ *", 1), "cannot read '/'");
         fails(format!("{text}library (\"second\") {{\n}}\n"), "exactly one library group");
+        fails(format!("{text}}}\n"), &format!("line {}: '}}' closes no group", text.lines().count() + 1));
+        fails(String::new(), "exactly one library group");
         assert!(read_library_cells(Path::new("tests/cases/no_such.lib")).is_err());
+    }
+
+    #[test]
+    fn capacitance_unit_reads_as_number_and_unit() {
+        let text = render(&library()).unwrap();
+        let written = "  capacitive_load_unit (1, \"pf\");\n";
+        assert!(text.contains(written));
+        let with = |values: &str| text.replacen(written, &format!("  capacitive_load_unit ({values});\n"), 1);
+        let fails = |changed: String, says: &str| {
+            assert_ne!(changed, text, "{says}: nothing was changed");
+            let message = format!("{:#}", read_cells(&changed).unwrap_err());
+            assert!(message.contains(says), "{says}: {message}");
+        };
+
+        // the PDK writes the number with ten decimals
+        assert_eq!(read_cells(&with("1.0000000000, \"pf\"")).unwrap(), read_cells(&text).unwrap());
+        assert_eq!(read_cells(&with("1e0, pf")).unwrap(), read_cells(&text).unwrap());
+
+        // another scale is refused, named as written
+        fails(with("1, \"ff\""), "the library's capacitive_load_unit is 1 ff, and only 1 pf is read");
+        fails(with("0.5, \"pf\""), "capacitive_load_unit is 0.5 pf, and only 1 pf is read");
+        fails(with("1000.0000000000, \"ff\""), "capacitive_load_unit is 1000.0000000000 ff,");
+
+        // garbled
+        fails(with("1.0x, \"pf\""), "cannot read the number \"1.0x\"");
+        fails(with("1, \"nf\""), "the unit \"nf\" is neither pf nor ff");
+        fails(with("1, \"pF\""), "the unit \"pF\" is neither pf nor ff");
+        fails(with("\"pf\""), "capacitive_load_unit is [\"pf\"], and needs a number and a unit");
+        fails(with("1, \"pf\", 1"), "needs a number and a unit");
+        fails(with("0, \"pf\""), "0 is no scale");
+        fails(with("-1, \"pf\""), "-1 is no scale");
+        fails(with("inf, \"pf\""), "inf is no scale");
+        fails(text.replacen(written, "  capacitive_load_unit : 1pf;\n", 1), "needs a number and a unit");
+        fails(text.replacen(written, "", 1), "the library has no capacitive_load_unit");
+    }
+
+    #[test]
+    fn cut_files_name_their_last_line() {
+        let text = render(&library()).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        assert!(lines.len() > 100);
+        let fails = |changed: String, says: &str| {
+            let message = format!("{:#}", read_cells(&changed).unwrap_err());
+            assert!(message.contains(says), "{says}: {message}");
+        };
+
+        // before the library's closing line, after a continued row of values and after a group opens
+        let continued = lines.iter().position(|line| line.ends_with(", \\")).unwrap() + 1;
+        let opened = lines.iter().position(|line| line.starts_with("  cell (")).unwrap() + 1;
+        for kept in [lines.len() - 1, continued, opened] {
+            // with and without the last line break
+            let cut = format!("{}\n", lines[..kept].join("\n"));
+            fails(cut, &format!("the file ends early, at line {kept}"));
+            fails(lines[..kept].join("\n"), &format!("the file ends early, at line {kept}"));
+        }
+
+        // trailing blank lines belong to the file
+        fails(format!("{}\n\n\n", lines[..40].join("\n")), "the file ends early, at line 42");
+
+        // cut inside a statement
+        let statement = lines.iter().position(|line| line.contains("max_capacitance")).unwrap();
+        let half = &lines[statement][..lines[statement].find(':').unwrap() + 1];
+        fails(format!("{}\n{half}", lines[..statement].join("\n")), &format!("the file ends early, at line {}", statement + 1));
+    }
+
+    // the text without its waveform sets and their template, as another library gives it
+    fn without_waveforms(text: &str) -> String {
+        let mut kept = text.replacen("  lu_table_template (\"ecsm_thresholds\") {\n    variable_1 : \"normalized_voltage\";\n", "  lu_table_template (\"unused\") {\n    variable_1 : \"normalized_voltage\";\n", 1);
+        assert_ne!(kept, text);
+        while let Some(set) = kept.find("          ecsm_waveform_set") {
+            let end = set + kept[set..].find("          }\n").unwrap() + "          }\n".len();
+            kept.replace_range(set..end, "");
+        }
+        kept
+    }
+
+    #[test]
+    fn named_cells_of_another_library() {
+        let mut written = library();
+        let mut second = three_state().cells.remove(0);
+        second.outputs[0].capacitance = Some([4.2e-16, 4.2e-16]);
+        written.cells.push(second);
+        let text = render(&written).unwrap();
+        let names = vec!["sky130_fd_sc_hd__ebufn_4".to_string(), "sky130_fd_sc_hd__mux2i_2".to_string()];
+        let own = parse(&text).unwrap();
+        assert_eq!(cell_names(&own).unwrap(), ["sky130_fd_sc_hd__mux2i_2", "sky130_fd_sc_hd__ebufn_4"]);
+
+        // a file of the writer gives its waveforms, in the order asked for
+        let cells = read_named_cells(&own, &names).unwrap();
+        assert_eq!(cells, [written.cells[1].clone(), written.cells[0].clone()].map(|cell| read_cells(&render(&Library { corner: written.corner.clone(), cells: vec![cell] }).unwrap()).unwrap().remove(0)));
+        assert!(cells[1].outputs[0].timing[0].rise_waveforms.is_some());
+
+        // the PDK's style: no waveforms, and an output capacitance alone
+        let other = without_waveforms(&text).replacen("      rise_capacitance : 0.00042;\n      fall_capacitance : 0.00042;\n", "", 1);
+        assert!(!other.contains("ecsm_waveform_set") && read_cells(&other).is_err());
+        let read = read_named_cells(&parse(&other).unwrap(), &names).unwrap();
+        assert!(read.iter().flat_map(|cell| &cell.outputs[0].timing).all(|arc| arc.rise_waveforms.is_none() && arc.fall_waveforms.is_none()));
+        let own_capacitance = read[0].outputs[0].capacitance.unwrap();
+        assert!(own_capacitance.iter().all(|value| (value - 4.2e-16).abs() < 1e-22), "{own_capacitance:?}");
+        assert_eq!(read[1].outputs[0].timing[1].cell_fall, cells[1].outputs[0].timing[1].cell_fall);
+
+        // an output capacitance with one edge alone is garbled
+        let half = text.replacen("      fall_capacitance : 0.00042;\n", "", 1);
+        assert!(format!("{:#}", read_named_cells(&parse(&half).unwrap(), &names).unwrap_err()).contains("no fall_capacitance"));
+
+        // only the named cells are read
+        let broken = other.replacen("timing_type : \"combinational\"", "timing_type : \"clear\"", 1);
+        assert!(read_named_cells(&parse(&broken).unwrap(), &names[..1]).is_ok());
+        let message = format!("{:#}", read_named_cells(&parse(&broken).unwrap(), &names).unwrap_err());
+        let line = broken[..broken.find("timing_type : \"clear\"").unwrap()].matches('\n').count() - 2;
+        assert!(message.contains(&format!("sky130_fd_sc_hd__mux2i_2 pin Y arc from A0 at line {line}: unknown timing_type clear")), "{message}");
+        let message = format!("{:#}", read_named_cells(&own, &["sky130_fd_sc_hd__nokit_1".to_string()]).unwrap_err());
+        assert!(message.contains("the library holds no cell sky130_fd_sc_hd__nokit_1"), "{message}");
+
+        // units and a declared template still hold
+        let message = format!("{:#}", read_named_cells(&parse(&other.replacen("(1, \"pf\")", "(1, \"ff\")", 1)).unwrap(), &names).unwrap_err());
+        assert!(message.contains("is 1 ff"), "{message}");
+        let garbled = text.replacen("0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9", "0.1, 0.2, 0.3", 1);
+        assert!(format!("{:#}", read_named_cells(&parse(&garbled).unwrap(), &names).unwrap_err()).contains("index_1 is"));
+
+        // a cell twice
+        let start = text.find("  cell (\"sky130_fd_sc_hd__ebufn_4\")").unwrap();
+        let twice = format!("{}{}", &text[..text.len() - 2], &text[start..]);
+        assert!(format!("{:#}", cell_names(&parse(&twice).unwrap()).unwrap_err()).contains("a second cell sky130_fd_sc_hd__ebufn_4 at line"));
     }
 
     // the first waveform row of the text, as written

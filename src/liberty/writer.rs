@@ -223,7 +223,7 @@ fn render_cell(cell: &Cell, grids: &mut Grids, text: &mut String) -> Result<()> 
                 writeln!(text, "      nextstate_type : \"{kind}\";")?;
             }
         }
-        writeln!(text, "      capacitance : {};", decimal((rise + fall) / 2.0))?;
+        writeln!(text, "      capacitance : {};", mean_written(rise, fall))?;
         writeln!(text, "      rise_capacitance : {};", decimal(rise))?;
         writeln!(text, "      fall_capacitance : {};", decimal(fall))?;
         writeln!(text, "      max_transition : {MAX_TRANSITION};")?;
@@ -366,7 +366,7 @@ fn render_output(cell: &Cell, pin: &OutputPin, grids: &mut Grids, text: &mut Str
             let rise = check_number(&format!("{place} rise_capacitance"), rise)?;
             let fall = check_number(&format!("{place} fall_capacitance"), fall)?;
             ensure!(rise > 0.0 && fall > 0.0, "{place} has a capacitance of zero");
-            writeln!(text, "      capacitance : {};", decimal((rise + fall) / 2.0 * PICOFARADS))?;
+            writeln!(text, "      capacitance : {};", mean_written(rise * PICOFARADS, fall * PICOFARADS))?;
             writeln!(text, "      rise_capacitance : {};", decimal(rise * PICOFARADS))?;
             writeln!(text, "      fall_capacitance : {};", decimal(fall * PICOFARADS))?;
             rise.max(fall)
@@ -682,6 +682,13 @@ fn check_identifier(kind: &str, name: &str) -> Result<()> {
     Ok(())
 }
 
+/// The mean of the rise and fall values as written, so a file read back and written again is
+/// the same to the last digit.
+fn mean_written(rise: f64, fall: f64) -> String {
+    let written = |value: f64| decimal(value).parse::<f64>().expect("a written number reads back");
+    decimal((written(rise) + written(fall)) / 2.0)
+}
+
 /// seven significant digits, plain near unity
 fn decimal(value: f64) -> String {
     if value == 0.0 {
@@ -807,6 +814,40 @@ mod tests {
             let plain: f64 = decimal(value).parse().unwrap();
             assert!(((nudged / plain) - 1.001).abs() < 1e-5, "{value}");
         }
+    }
+
+    #[test]
+    fn written_text_reads_back_to_itself() {
+        // pin capacitances from a fixed sequence, some of whose means round apart from the mean of
+        // their rounded halves
+        let mut seed: u64 = 11;
+        let mut next = || {
+            seed = seed.wrapping_mul(6364136223846793005).wrapping_add(1442695040888963407);
+            1.0 + (seed >> 11) as f64 / (1u64 << 53) as f64
+        };
+        let mut apart = 0;
+        for _ in 0..200 {
+            let (rise, fall) = (next() * 2.1e-15, next() * 2.1e-15);
+            apart += usize::from(decimal((rise + fall) / 2.0 * PICOFARADS) != mean_written(rise * PICOFARADS, fall * PICOFARADS));
+            let mut library = inverter();
+            library.cells[0].inputs[0].rise_capacitance = rise;
+            library.cells[0].inputs[0].fall_capacitance = fall;
+            library.cells[0].outputs[0].capacitance = Some([fall / 10.0, rise / 10.0]);
+            let text = render(&library).unwrap();
+            let again = Library { corner: library.corner.clone(), cells: crate::liberty::reader::read_cells(&text).unwrap() };
+            let rewritten = render(&again).unwrap();
+            let differ = text.lines().zip(rewritten.lines()).find(|(first, second)| first != second);
+            assert!(differ.is_none() && rewritten.len() == text.len(), "rise {rise:e}, fall {fall:e}: {differ:?}");
+        }
+        assert!(apart > 0, "no pair tried the rounding");
+
+        // an own output that lost its rise and fall values is refused, not read from capacitance
+        let mut library = inverter();
+        library.cells[0].outputs[0].capacitance = Some([2e-16, 3e-16]);
+        let text = render(&library).unwrap();
+        let cut: String = text.lines().filter(|line| !line.contains("0.0002;") && !line.contains("0.0003;")).map(|line| format!("{line}\n")).collect();
+        assert_eq!(text.lines().count(), cut.lines().count() + 2);
+        assert!(crate::liberty::reader::read_cells(&cut).is_err());
     }
 
     #[test]

@@ -11,6 +11,19 @@ pub use explain::explain;
 pub use measure::{Measured, parse_measures};
 pub use session::{Session, read_answer};
 
+/// ngspice as the sessions will start it
+pub fn ngspice_on_path() -> Result<std::path::PathBuf> {
+    let path = std::env::var_os("PATH").unwrap_or_default();
+    for folder in std::env::split_paths(&path) {
+        let program = folder.join("ngspice");
+        let runnable = std::fs::metadata(&program).is_ok_and(|found| found.is_file() && std::os::unix::fs::PermissionsExt::mode(&found.permissions()) & 0o111 != 0);
+        if runnable {
+            return Ok(program);
+        }
+    }
+    anyhow::bail!("ngspice is not on PATH, and the build runs every cell in it")
+}
+
 #[derive(Debug, Clone, Serialize)]
 pub struct Supply {
     pub name: String,

@@ -76,7 +76,8 @@ impl Session {
     /// writes STEM.sp and loads it
     pub fn start(folder: &Path, stem: &str, circuit: &str) -> Result<Session> {
         std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
-        std::fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")?;
+        // history=0 keeps ngspice from writing every command into $HOME/.ngspice_history
+        std::fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset history=0\n")?;
         let deck = folder.join(format!("{stem}.sp"));
         let log_path = folder.join(format!("{stem}.out"));
         let script_path = folder.join(format!("{stem}.cmd"));
