@@ -193,7 +193,7 @@ library ("dose_trace__tt_tid3") {
     pin ("SCD") {
       direction : "input";
       nextstate_type : "scan_in";
-      capacitance : 0.001666181;
+      capacitance : 0.00166618;
       rise_capacitance : 0.001666594;
       fall_capacitance : 0.001665767;
       max_transition : 1.5;
