@@ -216,6 +216,31 @@ Before fa_1 joined the build, it was timed alone at commit 3bb06a7, with eight-e
 
 The five cells built before fa_1 took 2,260 core-seconds at commit 3bb06a7, with eight-edge windows and reltol 1e-4, and 1,423 core-seconds in the CI run of ee0162d. The same five cells took 1,765 core-seconds at commit 2c279ee, whose run settings are those of ee0162d, so core-seconds vary by about 20% between runs on this machine.
 
+Job order
+---------
+
+A full build on two workers used to start the flop's tt job first and then the other jobs from the smallest netlist up, so sdfxtp_1's three dose corners and fa_1's four jobs, each 210 to 260 core-seconds, ran last, and one core sat idle while the last of them finished. The jobs now start in the order of a list schedule of their expected core-seconds (reference manual, Characterisation): those of the last full build's record, or, in a tree with no record such as a CI clone, the extracted netlist size, which puts the cells in nearly the record's order (sdfxtp_1 above fa_1 and buf_8 above a21oi_1, where the record has them close or the other way round).
+
+Each build below ran alone on cores 0 and 1 in a fresh clone with no build folder (``env PDK_ROOT=/opt/pdk PDK=sky130A taskset -c 0,1 dose-trace build``, two workers by default), so the new order came from the netlist sizes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Core-seconds
+     - Half of them
+     - Wall time
+   * - 1705688, before
+     - 3,022.7
+     - 1,511.4
+     - 1,612 s
+   * - b334fc5, after
+     - 2,999.5
+     - 1,499.7
+     - 1,507 s
+
+The last job of b334fc5 ended 1,504 s after the first started, 4 s after half the core-seconds, against about 100 s at 1705688, so the new order saves about 100 s of a build on two cores at equal work.
+
 Grid refinement and thinning
 ----------------------------
 
