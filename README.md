@@ -18,7 +18,7 @@ The machine must have Rust, ngspice, OpenSTA (`sta`), Yosys, Magic, the sky130A 
 
 Options of dose-trace follow a `--`, as in `cargo run --release -- --jobs 2`. With an empty HOME, cargo finds the machine's toolchain only when RUSTUP_HOME names it (RUSTUP_HOME=/root/.rustup here, as .ci/run sets it, with CARGO_HOME in the clone).
 
-A build characterises every cell of config/cells.toml at every corner. A cell-corner job that fails (ngspice fails, a measure does not trigger, an output does not settle, a function names a pin the cell lacks) fails the whole build, which then writes no Liberty file and exits non-zero, naming the deck and log of each failure. A cell or corner whose model misses may be left out with exit 0 only while signoff/pending lists it by name with its measured error (`dose-trace:liberty:CELL/CORNER/present` or `dose-trace:liberty:CORNER/present`), and the build prints it as left out. A build first checks every input and tool it needs (ngspice on PATH, the kit under PDK_ROOT, the cells, grids, dose points and device types) and renders its netlists in memory, so a build refused for its inputs leaves the last full build as it was. Only then does a full build remove the Liberty files and the record of the last one, so a build that stops halfway leaves no library beside its new netlists. One build runs in a tree at a time: build/build.lock holds its process id, a second build is refused with that id, and a lock left by a killed build is removed by the next one. Each job prints a line when it starts and when it ends, with "k of N" and the seconds since the build started, and the longest jobs of the last full build's record start first.
+A build characterises every cell of config/cells.toml at every corner. A cell-corner job that fails (ngspice fails, a measure does not trigger, an output does not settle, a function names a pin the cell lacks) fails the whole build, which then writes no Liberty file and exits non-zero, naming the deck and log of each failure. A cell or corner whose model misses may be left out with exit 0 only while signoff/pending lists it by name with its measured error (`dose-trace:liberty:CELL/CORNER/present` or `dose-trace:liberty:CORNER/present`), and the build prints it as left out. A build first checks every input and tool it needs (ngspice on PATH, the kit under PDK_ROOT, the cells, grids, dose points and device types) and renders its netlists in memory, so a build refused for its inputs leaves the last full build as it was. Only then does a full build remove the Liberty files and the record of the last one, so a build that stops halfway leaves no library beside its new netlists. One build runs in a tree at a time: build/build.lock holds its process id, a second build is refused with that id, and a lock left by a killed build is removed by the next one. Each job prints a line when it starts and when it ends, with "k of N" and the seconds since the build started, and the longest jobs of the last full build's record start first (with no record, the cells with the largest extracted netlists).
 
 `--cell NAME` (a full library name, such as sky130_fd_sc_hd__inv_1) and `--corner NAME` restrict a build. A restricted build never changes what a full build wrote. It keeps its netlists, device models, run folders, record and Liberty files in build/restricted/, and each of its Liberty files is a copy of the last full build's library at that corner in which the cells it ran replace their earlier models, so a fault build or a quick rerun still gives every path a whole library. The cells it did not run are carried over exactly, because a library read back and written again is the same to the last digit.
 
@@ -38,7 +38,7 @@ A build characterises every cell of config/cells.toml at every corner. A cell-co
 | `stand-in` | the stand-in ebufn_4_z: every Z delay and slew table at every corner with the deck load of index_2 less Z's own capacitance, and signoff's own Z points with index_2 alone (below); it checks signoff's report.json and its other inputs before any run |
 | `pending` | refuses rows of signoff/pending that may not stand (below) |
 
-`bench` and `report` refuse a build in which any job failed, a restricted build, and a report.json of signoff that did not judge exactly the full build's files. Every command reads the project's files from the folder it runs in. `--jobs N` (at least 1, by default the cores available) sets the number of workers of every command that runs ngspice, each running one single-threaded ngspice at a time. ngspice writes every command it reads into $HOME/.ngspice_history (about 0.5 MB a build, in pipe mode too) unless its variable `history` is 0, so the .spiceinit of every run folder sets `history=0`, and ngspice then leaves HOME alone. An empty or unset HOME does not stop it: ngspice falls back to the password file's home folder, or writes /.ngspice_history. `grid`, `refine` and `converge` keep their run folders in build/grid, build/refine and build/converge. A run folder holds the circuit deck cell.sp, every command sent to ngspice in cell.cmd and everything it printed in cell.out; `ngspice -p < cell.cmd` in the folder replays the session.
+`bench` and `report` refuse a build in which any job failed, a restricted build, and a report.json of signoff that did not judge exactly the full build's files. Every command reads the project's files from the folder it runs in. `--jobs N` (at least 1, by default the cores available) sets the number of workers of every command that runs ngspice but `check-disable`, which runs its corners one after the other, each worker running one single-threaded ngspice at a time. ngspice writes every command it reads into $HOME/.ngspice_history (about 0.5 MB a build, in pipe mode too) unless its variable `history` is 0, so the .spiceinit of every run folder sets `history=0`, and ngspice then leaves HOME alone. An empty or unset HOME does not stop it: ngspice falls back to the password file's home folder, or writes /.ngspice_history. `grid`, `refine` and `converge` keep their run folders in build/grid, build/refine and build/converge. A run folder holds the circuit deck cell.sp, every command sent to ngspice in cell.cmd and everything it printed in cell.out; `ngspice -p < cell.cmd` in the folder replays the session.
 
 ## Sign-off
 
