@@ -238,8 +238,12 @@ Each build below ran alone on cores 0 and 1 in a fresh clone with no build folde
      - 2,999.5
      - 1,499.7
      - 1,507 s
+   * - b334fc5, record of 1705688's build
+     - 2,995.1
+     - 1,497.6
+     - 1,498 s
 
-The last job of b334fc5 ended 1,504 s after the first started, 4 s after half the core-seconds, against about 100 s at 1705688, so the new order saves about 100 s of a build on two cores at equal work.
+The last job of b334fc5 ended 1,504 s after the first started, 4 s after half the core-seconds, against about 100 s at 1705688, so the new order saves about 100 s of a build on two cores at equal work. The third row is the same command on cores 2 and 3, run beside the second, in a clone holding the build folder of the first, so that its order came from that build's record. Its last job ended 1,498 s after the first started, within a second of half its core-seconds.
 
 Grid refinement and thinning
 ----------------------------
