@@ -245,6 +245,8 @@ Each build below ran alone on cores 0 and 1 in a fresh clone with no build folde
 
 The last job of b334fc5 ended 1,504 s after the first started, 4 s after half the core-seconds, against about 100 s at 1705688, so the new order saves about 100 s of a build on two cores at equal work. The third row is the same command on cores 2 and 3, run beside the second, in a clone holding the build folder of the first, so that its order came from that build's record. Its last job ended 1,498 s after the first started, within a second of half its core-seconds.
 
+.ci/run on a clean clone of e91b702 took 2,070 s (34.5 minutes) on two cores with exit 0 (``env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=EMPTY PDK_ROOT=/opt/pdk PDK=sky130A CI=true taskset -c 0,1 bash .ci/run``), against 2,302 s on 1705688 with the same command. Its build took 2,862.8 core-seconds, and its last job ended 1,434 s after the first started, 3 s after half of them. Core-seconds vary by about 20% between runs here, so most of the difference between the two CI runs is that spread, and about 100 s of it is the order.
+
 Grid refinement and thinning
 ----------------------------
 
