@@ -420,9 +420,13 @@ fn synth_in_a_copied_tree_maps_that_tree_design() {
     std::fs::copy(cases.join("small_nand.v"), tree.join("synth/small.v")).unwrap();
     write_library(&library(vec![inverter(), nand(), and_or_invert(), buffer()]), &tree.join("build/lib/dose_trace__tt.lib")).unwrap();
 
-    let output = std::process::Command::new(env!("CARGO_BIN_EXE_dose-trace")).arg("synth").current_dir(&tree).env("TMPDIR", "/tmp").output().unwrap();
+    // yosys keeps its history out of HOME
+    let home = tree.join("home");
+    std::fs::create_dir_all(&home).unwrap();
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_dose-trace")).arg("synth").current_dir(&tree).env("TMPDIR", "/tmp").env("HOME", &home).env_remove("XDG_STATE_HOME").output().unwrap();
     let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
     assert!(output.status.success(), "{text}");
+    assert!(std::fs::read_dir(&home).unwrap().next().is_none(), "yosys wrote into HOME");
     let record: BTreeMap<String, Mapping> = serde_json::from_str(&std::fs::read_to_string(tree.join("build").join(RECORD)).unwrap()).unwrap();
     assert_eq!(record["tt"].cells, 1, "{record:?}");
     assert_eq!(record["tt"].by_cell.keys().collect::<Vec<_>>(), ["sky130_fd_sc_hd__nand2_1"]);

@@ -135,6 +135,8 @@ fn run(program: &str, synth: &Path, library: &Path, out_folder: &Path) -> Result
         .arg("-s")
         .arg(&script_path)
         .current_dir(&out_folder)
+        // yosys makes $XDG_STATE_HOME/yosys/history, by default under $HOME, so it goes here
+        .env("XDG_STATE_HOME", &out_folder)
         .output()
     {
         Ok(output) => output,
