@@ -2,14 +2,10 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 mod common;
-use common::copy_folder;
+use common::{copy_folder, fails, said, source};
 
 const INV: &str = "sky130_fd_sc_hd__inv_1";
 const NAND: &str = "sky130_fd_sc_hd__nand2_1";
-
-fn source() -> &'static Path {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-}
 
 fn case(name: &str) -> PathBuf {
     source().join("tests/cases/build").join(name)
@@ -85,20 +81,6 @@ fn which(program: &str) -> String {
     let output = Command::new("sh").arg("-c").arg(format!("command -v {program}")).output().unwrap();
     assert!(output.status.success(), "{program} is not on PATH");
     String::from_utf8_lossy(&output.stdout).trim().to_string()
-}
-
-fn said(output: &Output) -> String {
-    format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr))
-}
-
-#[track_caller]
-fn fails(output: &Output, says: &[&str]) -> String {
-    let text = said(output);
-    assert!(!output.status.success(), "the command passed:\n{text}");
-    for words in says {
-        assert!(text.contains(words), "no \"{words}\" in:\n{text}");
-    }
-    text
 }
 
 #[track_caller]

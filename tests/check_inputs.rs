@@ -2,16 +2,12 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 mod common;
-use common::{copy_folder, kit_subcircuit};
+use common::{copy_folder, fails, kit_subcircuit, source};
 
 const EBUFN: &str = "sky130_fd_sc_hd__ebufn_4";
 const CORNERS: [&str; 2] = ["tt", "tt_tid3"];
 const REPORT: &str = "build/signoff/dose-trace/report.json";
 const STARTED: &str = "fake-bin/started";
-
-fn source() -> &'static Path {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-}
 
 fn case(name: &str) -> PathBuf {
     source().join("tests/cases/check_inputs").join(name)
@@ -98,20 +94,6 @@ fn sha256(path: &Path) -> String {
     let output = Command::new("sha256sum").arg(path).output().unwrap();
     assert!(output.status.success(), "sha256sum failed on {}", path.display());
     String::from_utf8_lossy(&output.stdout).split_whitespace().next().unwrap().to_string()
-}
-
-fn said(output: &Output) -> String {
-    format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr))
-}
-
-#[track_caller]
-fn fails(output: &Output, says: &[&str]) -> String {
-    let text = said(output);
-    assert!(!output.status.success(), "the command passed:\n{text}");
-    for words in says {
-        assert!(text.contains(words), "no \"{words}\" in:\n{text}");
-    }
-    text
 }
 
 #[track_caller]

@@ -80,7 +80,8 @@ fn models(folder: &Path, title: &str, types: &[&str]) -> String {
     let copies = folder.join("devices.spice");
     let library = devices::model_library().unwrap();
     let files = devices::section_files(&library, "tt").unwrap();
-    std::fs::write(&copies, devices::render_models(&files, "tt", &types).unwrap()).unwrap();
+    let kit = types.iter().map(|name| (name.clone(), devices::find_subcircuit(&files, &format!("sky130_fd_pr__{name}")).unwrap())).collect();
+    std::fs::write(&copies, devices::render_models("tt", &types, &kit).unwrap()).unwrap();
     format!("* {title}\n.lib \"{}\" tt\n.include \"{}\"\n", library.display(), copies.display())
 }
 

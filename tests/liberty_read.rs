@@ -110,8 +110,8 @@ fn scratch(test: &str) -> PathBuf {
     folder
 }
 
-/// Runs a tool and returns its whole output. A tool that cannot be started fails the test.
-fn run(command: &mut Command) -> String {
+/// Whether a tool passed, and its whole output. A tool that cannot be started fails the test.
+fn outcome(command: &mut Command) -> (bool, String) {
     let output = command
         .output()
         .unwrap_or_else(|error| panic!("cannot run {command:?}: {error}"));
@@ -120,11 +120,13 @@ fn run(command: &mut Command) -> String {
         String::from_utf8_lossy(&output.stdout),
         String::from_utf8_lossy(&output.stderr)
     );
-    assert!(
-        output.status.success(),
-        "{command:?} exited with {}:\n{text}",
-        output.status
-    );
+    (output.status.success(), text)
+}
+
+/// the whole output of a tool that must pass
+fn run(command: &mut Command) -> String {
+    let (passed, text) = outcome(command);
+    assert!(passed, "{command:?} failed:\n{text}");
     text
 }
 
@@ -414,15 +416,7 @@ fn compare(first: &Path, second: &Path) -> (bool, String) {
         .arg(first)
         .arg(second)
         .current_dir(env!("CARGO_MANIFEST_DIR"));
-    let output = command
-        .output()
-        .unwrap_or_else(|error| panic!("cannot run {command:?}: {error}"));
-    let text = format!(
-        "{}{}",
-        String::from_utf8_lossy(&output.stdout),
-        String::from_utf8_lossy(&output.stderr)
-    );
-    (output.status.success(), text)
+    outcome(&mut command)
 }
 
 #[test]

@@ -149,12 +149,12 @@ pub fn kit_tox_nm(text: &str) -> Option<f64> {
     number.parse::<f64>().ok().map(|metres| metres * 1e9)
 }
 
-/// mobility copies for one process corner
-pub fn render_models(files: &[PathBuf], process: &str, types: &[String]) -> Result<String> {
+/// mobility copies for one process corner, from the kit's subcircuit of each type
+pub fn render_models(process: &str, types: &[String], kit: &BTreeMap<String, String>) -> Result<String> {
     let mut text = format!("* mobility-capable copies of the kit's devices at process corner {process}, written by dose-trace\n");
     for name in types {
-        let kit = find_subcircuit(files, &format!("{KIT_PREFIX}{name}"))?;
-        text.push_str(&mobility_copy(&kit, &format!("{KIT_PREFIX}{name}"))?);
+        let subcircuit = kit.get(name).with_context(|| format!("no kit subcircuit of {name} was read"))?;
+        text.push_str(&mobility_copy(subcircuit, &format!("{KIT_PREFIX}{name}"))?);
     }
     Ok(text)
 }

@@ -60,7 +60,7 @@ fn holder(path: &Path) -> Result<u32> {
 fn running(id: u32) -> bool {
     let command = std::fs::read(format!("/proc/{id}/cmdline")).unwrap_or_default();
     let program = command.split(|byte| *byte == 0).next().unwrap_or_default();
-    Path::new(&*String::from_utf8_lossy(program)).file_name().is_some_and(|name| name.to_string_lossy().starts_with("dose-trace") || name == "dose_trace")
+    Path::new(&*String::from_utf8_lossy(program)).file_name().is_some_and(|name| name.to_string_lossy().starts_with("dose-trace"))
 }
 
 #[cfg(test)]

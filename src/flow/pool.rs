@@ -30,7 +30,7 @@ pub fn pool<J: Send, R: Send>(jobs: Vec<J>, workers: usize, work: impl Fn(&J) ->
 /// a list schedule in which a free worker takes the job of highest rank that may start, the rank
 /// being a job's cost plus the largest cost of a job that waits for it. A job that waits for
 /// another (its `after`) may start once that one is expected to have ended, because a worker that
-/// takes it earlier idles.
+/// takes it earlier idles. A job that is awaited must not wait itself.
 pub fn longest_first(costs: &[f64], after: &[Option<usize>], workers: usize) -> Vec<usize> {
     assert_eq!(costs.len(), after.len());
     let count = costs.len();
@@ -56,17 +56,9 @@ pub fn longest_first(costs: &[f64], after: &[Option<usize>], workers: usize) -> 
                 order.push(job);
             }
             None => {
-                // idle until the next awaited job ends, or take any job if none is under way
+                // idle until the next awaited job ends
                 let next = (0..count).filter(|job| ends[*job].is_none()).filter_map(|job| after[job].and_then(|first| ends[first])).filter(|end| *end > now).min_by(f64::total_cmp);
-                match next {
-                    Some(end) => free[worker] = end,
-                    None => {
-                        let job = (0..count).find(|job| ends[*job].is_none()).expect("a job is left");
-                        ends[job] = Some(now + costs[job]);
-                        free[worker] = now + costs[job];
-                        order.push(job);
-                    }
-                }
+                free[worker] = next.expect("a job waits only for one that does not wait itself");
             }
         }
     }

@@ -219,29 +219,31 @@ impl Project {
 
         // device models
         for (process, types) in by_process {
-            let kit = devices::section_files(&library, &process)?;
+            let files_of_kit = devices::section_files(&library, &process)?;
+            let mut kit = BTreeMap::new();
             for name in self.dose.device.keys() {
-                if devices::find_subcircuit(&kit, &format!("{KIT_PREFIX}{name}")).is_err() {
+                let Ok(text) = devices::find_subcircuit(&files_of_kit, &format!("{KIT_PREFIX}{name}")) else {
                     let used: Vec<&str> = used.iter().map(String::as_str).collect();
                     bail!(
                         "the dose file declares device type {name}, which the kit's models at process {process} do not have (no subcircuit {KIT_PREFIX}{name}); the netlists use {}",
                         used.join(", ")
                     );
-                }
+                };
+                kit.insert(name.clone(), text);
             }
             let types: Vec<String> = types.into_iter().collect();
             for name in &types {
                 self.check_sidewall_bins(&kit, name)?;
             }
-            files.push((self.devices(&process), devices::render_models(&kit, &process, &types)?));
+            files.push((self.devices(&process), devices::render_models(&process, &types, &kit)?));
         }
         Ok(Inputs { files })
     }
 
-    fn check_sidewall_bins(&self, kit: &[PathBuf], name: &str) -> Result<()> {
+    fn check_sidewall_bins(&self, kit: &BTreeMap<String, String>, name: &str) -> Result<()> {
         let Some(sidewall) = &self.dose.device(name)?.sidewall else { return Ok(()) };
-        let text = devices::find_subcircuit(kit, &format!("{}{name}", KIT_PREFIX))?;
-        if !devices::in_bins(&devices::bins(&text), sidewall.width_um, 0.15) {
+        let text = kit.get(name).with_context(|| format!("device type {name} has no entry in the dose file"))?;
+        if !devices::in_bins(&devices::bins(text), sidewall.width_um, 0.15) {
             bail!("sidewall width {} um of {name} lies outside the kit's model bins", sidewall.width_um);
         }
         Ok(())

@@ -1,4 +1,28 @@
 use std::path::Path;
+use std::process::Output;
+
+#[allow(dead_code)]
+pub fn source() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// stdout and stderr of a command
+#[allow(dead_code)]
+pub fn said(output: &Output) -> String {
+    format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr))
+}
+
+/// what a command that had to fail said, which must hold each of `says`
+#[allow(dead_code)]
+#[track_caller]
+pub fn fails(output: &Output, says: &[&str]) -> String {
+    let text = said(output);
+    assert!(!output.status.success(), "the command passed:\n{text}");
+    for words in says {
+        assert!(text.contains(words), "no \"{words}\" in:\n{text}");
+    }
+    text
+}
 
 #[allow(dead_code)]
 pub fn copy_folder(from: &Path, to: &Path) {
