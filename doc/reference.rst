@@ -122,7 +122,7 @@ Each bound is found by bisection of the offset. The ends of the bracket run firs
 
 ``dose-trace check-constraints`` reads every constraint table from the full build's Liberty files and runs each at its centre point (0.5 ns clock and data slew) at the written bound plus and less the specification's arc bound (5% or 2 ps, whichever is larger), with its own settled runs. Every side state must store within the 10% pushout above the bound, and at least one must fail or push out past it below. Its figures go to build/checks/constraints.json.
 
-One ngspice process in pipe mode (``ngspice -p``) characterises one cell at one corner, so the models load once. The circuit deck is rendered from decks/combinational.sp, saves only the vectors that the measures read (``.save``), and is loaded with ``source``, and each stage is a batch of runs rendered from decks/runs.cmd and sent through the pipe: screening with pin capacitance, the max_capacitance search, then the tables, whose side states and windows follow from the screening measures. Each batch ends with ``echo dose-trace answered batch N``, and dose-trace reads ngspice's output, stdout and stderr in one pipe, up to that line. Output that ends first, the answer of another batch, or more lines than a count allowed for the batch (2,000 plus 400 a run) fails the job, a process still running then is stopped, and a process that dies fails the job with its exit status. A process that hangs without printing is waited for, because no stop condition is a time-out. The run folder build/runs/characterise/CORNER/CELL holds cell.sp (the circuit), cell.cmd (every command sent, starting with ``source cell.sp``) and cell.out (everything ngspice printed), and ``ngspice -p < cell.cmd`` in that folder replays the session. A fixed pool of workers runs these jobs, one run folder a job and one thread an ngspice process, and each job empties its run folder before it starts. The jobs start in the order of a list schedule of their core-seconds in the last full build's record (a job that record lacks is rated by its cell's extracted netlist size), in which a free worker takes the costliest job that may start and a flop's dose corner waits for the expected end of its tt job, so the longest jobs start first. Each job prints a line when it starts and when it ends, with its number of the whole and the seconds since the build started. No run has a time-out, and every search has a count limit. ngspice keeps a history of its commands in $HOME/.ngspice_history (about 0.5 MB a build) unless its variable ``history`` is 0, which the .spiceinit of every run folder sets. Every number in a deck is printed with seven significant digits.
+One ngspice process in pipe mode (``ngspice -p``) characterises one cell at one corner, so the models load once. The circuit deck is rendered from decks/combinational.sp, saves only the vectors that the measures read (``.save``), and is loaded with ``source``, and each stage is a batch of runs rendered from decks/runs.cmd and sent through the pipe: screening with pin capacitance, the max_capacitance search, then the tables, whose side states and windows follow from the screening measures. Each batch ends with ``echo dose-trace answered batch N``, and dose-trace reads ngspice's output, stdout and stderr in one pipe, up to that line. Output that ends first, the answer of another batch, or more lines than a count allowed for the batch (2,000 plus 400 a run) fails the job, a process still running then is stopped, and a process that dies fails the job with its exit status. A process that hangs without printing is waited for, because no stop condition is a time-out. The run folder build/runs/characterise/CORNER/CELL holds cell.sp (the circuit), cell.cmd (every command sent, starting with ``source cell.sp``) and cell.out (everything ngspice printed), and ``ngspice -p < cell.cmd`` in that folder replays the session. A fixed pool of workers runs these jobs, one run folder a job and one thread an ngspice process, and each job empties its run folder before it starts. The jobs start in the order of a list schedule of their core-seconds in the last full build's record (a job that record lacks is rated by its cell's extracted netlist size), in which a free worker takes the costliest job that may start and a flop's dose corner waits for the expected end of its tt job, so the longest jobs start first. Each job prints a line when it starts and when it ends, with its number of the whole and the seconds since the build started. No run has a time-out, and every search has a count limit. ngspice keeps a history of its commands in $HOME/.ngspice_history unless its variable ``history`` is 0, which the .spiceinit of every run folder sets. Every number in a deck is printed with seven significant digits.
 
 A run that fails, a measure that does not trigger and an output that does not settle are errors of the job. A measure that did not trigger is reported with the run's window and the output's level at its end, so a window that ended before the edge is told apart from an output that arrived and was missed. A failed job fails the build, which writes its record but no Liberty file. A cell whose model misses is left out with exit 0 only while signoff/pending lists it by name (``dose-trace:liberty:CELL/CORNER/present``) with its measured error, and a corner where no cell passed is an error unless the list holds ``dose-trace:liberty:CORNER/present``.
 

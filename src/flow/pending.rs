@@ -123,6 +123,7 @@ enum Part {
     Histograms,
     Fault(String),
     InternalPower,
+    StateArcs,
     Release,
     Arcs(String),
     Reference(String),
@@ -154,6 +155,7 @@ fn part(row: &Row) -> Result<Part> {
         ("brief", "histograms") => Part::Histograms,
         ("brief", "planted") => Part::Fault(item),
         ("brief", "power") if item == "internal" => Part::InternalPower,
+        ("brief", "arcs") if item == "state_dependent" => Part::StateArcs,
         ("brief", "release") => Part::Release,
         ("brief", "budget") => Part::Cell { cell: format!("*{item}"), corner: "*".into() },
         _ => bail!("line {}: the build cannot tell what {} lists", row.line, row.key()),
@@ -204,6 +206,7 @@ impl Written {
             }
             Part::Ecsm => self.holds_text("ecsm_waveform").then(|| "a library holds ecsm_waveform groups".into()),
             Part::InternalPower => self.holds_text("internal_power").then(|| "a library holds internal_power".into()),
+            Part::StateArcs => self.holds_text("sdf_cond").then(|| "a library holds sdf_cond".into()),
             Part::Paths => self.build.join("paths").exists().then(|| format!("{} exists", self.build.join("paths").display())),
             Part::Histograms => self.build.join("reports").exists().then(|| format!("{} exists", self.build.join("reports").display())),
             Part::Fault(name) => {
@@ -354,6 +357,10 @@ mod tests {
         assert!(refusal(rows, &ecsm).unwrap().contains("brief:ecsm:waveforms says not built yet, but a library holds ecsm_waveform"));
         let built = written(&folder, "  cell (\"sky130_fd_sc_hd__ebufn_4\") {\n", "");
         assert!(refusal(rows, &built).unwrap().contains("a library at * holds sky130_fd_sc_hd__ebufn_4"));
+        let state = "brief:arcs:state_dependent  not built yet: a timing group for each side state\n";
+        assert_eq!(refusal(state, &plain), None);
+        let split = written(&folder, "      timing () {\n        when : \"!A1\";\n        sdf_cond : \"A1 == 1'b0\";\n", "");
+        assert!(refusal(state, &split).unwrap().contains("brief:arcs:state_dependent says not built yet, but a library holds sdf_cond"));
         let fault = written(&folder, "", "[[fault]]\npatch = \"tests/faults/nmos_dv_sign.patch\"\n");
         assert!(refusal(rows, &fault).unwrap().contains("a [[fault]] entry names nmos_dv_sign"));
 

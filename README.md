@@ -38,7 +38,7 @@ A build characterises every cell of config/cells.toml at every corner. A cell-co
 | `stand-in` | the stand-in ebufn_4_z: every Z delay and slew table at every corner with the deck load of index_2 less Z's own capacitance, and signoff's own Z points with index_2 alone (below); it checks signoff's report.json and its other inputs before any run |
 | `pending` | refuses rows of signoff/pending that may not stand (below) |
 
-`bench` and `report` refuse a build in which any job failed, a restricted build, and a report.json of signoff that did not judge exactly the full build's files. Every command reads the project's files from the folder it runs in. `--jobs N` (at least 1, by default the cores available) sets the number of workers of every command that runs ngspice but `check-disable`, which runs its corners one after the other, each worker running one single-threaded ngspice at a time. ngspice writes every command it reads into $HOME/.ngspice_history (about 0.5 MB a build, in pipe mode too) unless its variable `history` is 0, so the .spiceinit of every run folder sets `history=0`, and ngspice then leaves HOME alone. An empty or unset HOME does not stop it: ngspice falls back to the password file's home folder, or writes /.ngspice_history. Yosys makes an empty $XDG_STATE_HOME/yosys/history (by default under $HOME/.local/state), so `synth` gives it its run folder as XDG_STATE_HOME. signoff's own Yosys runs still make that file in HOME. `grid`, `refine` and `converge` keep their run folders in build/grid, build/refine and build/converge. A run folder holds the circuit deck cell.sp, every command sent to ngspice in cell.cmd and everything it printed in cell.out; `ngspice -p < cell.cmd` in the folder replays the session.
+`bench` and `report` refuse a build in which any job failed, a restricted build, and a report.json of signoff that did not judge exactly the full build's files. Every command reads the project's files from the folder it runs in. `--jobs N` (at least 1, by default the cores available) sets the number of workers of every command that runs ngspice but `check-disable`, which runs its corners one after the other, each worker running one single-threaded ngspice at a time. ngspice writes every command it reads into $HOME/.ngspice_history (in pipe mode too) unless its variable `history` is 0, so the .spiceinit of every run folder sets `history=0`, and ngspice then leaves HOME alone. An empty or unset HOME does not stop it: ngspice falls back to the password file's home folder, or writes /.ngspice_history. Yosys makes an empty $XDG_STATE_HOME/yosys/history (by default under $HOME/.local/state), so `synth` gives it its run folder as XDG_STATE_HOME. signoff's own Yosys runs still make that file in HOME. `grid`, `refine` and `converge` keep their run folders in build/grid, build/refine and build/converge. A run folder holds the circuit deck cell.sp, every command sent to ngspice in cell.cmd and everything it printed in cell.out; `ngspice -p < cell.cmd` in the folder replays the session.
 
 ## Sign-off
 
