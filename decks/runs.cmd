@@ -1,5 +1,8 @@
 {% for run in runs -%}
 * {{ run.name }}
+{% if reset -%}
+reset
+{% endif -%}
 {% for source in run.sources -%}
 alter @v{{ source.pin }}[pwl] = [ {{ source.points }} ]
 {% endfor -%}

@@ -5,7 +5,7 @@ use dose_trace::cell::CellEntry;
 use dose_trace::dose::devices;
 use dose_trace::grid::Grid;
 use dose_trace::procedure::ecsm::{self, Receiver, Wiring};
-use dose_trace::procedure::{self, Edges, Record, Setup};
+use dose_trace::procedure::{self, Bound, Edges, Record, Setup};
 
 const DRIVER: &str = "sky130_fd_sc_hd__a21oi_1";
 const RECEIVER: &str = "sky130_fd_sc_hd__inv_1";
@@ -36,6 +36,7 @@ fn entry(function: &str, drive_kohm: f64) -> CellEntry {
         ff: None,
         nextstate_type: BTreeMap::new(),
         options: None,
+        reset: false,
     }
 }
 
@@ -72,6 +73,7 @@ fn the_copy_leaves_the_driver_alone() {
         area: 5.0048,
         grids: BTreeMap::from([("Y".to_string(), Grid { slews: vec![10e-12, 1.5e-9], loads: vec![0.5e-15, 100e-15] })]),
         released: BTreeMap::new(),
+        bound: Bound { percent: 5.0, seconds: 2e-12 },
         board: None,
     };
     let arcs = procedure::arcs_of(&setup).unwrap();

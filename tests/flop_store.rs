@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 use dose_trace::cell::{CellEntry, FlopEntry};
 use dose_trace::dose::devices;
 use dose_trace::grid::Grid;
-use dose_trace::procedure::{self, Record, Setup};
+use dose_trace::procedure::{self, Bound, Record, Setup};
 
 mod common;
 
@@ -57,6 +57,7 @@ fn a_flop_that_never_stores_fails_clearly() {
         }),
         nextstate_type: BTreeMap::from([("D".into(), "data".into()), ("SCD".into(), "scan_in".into()), ("SCE".into(), "scan_enable".into())]),
         options: None,
+        reset: false,
     };
     // the schematic netlist names the kit's devices, so the device file is empty
     let devices = out.join("devices.spice");
@@ -78,6 +79,7 @@ fn a_flop_that_never_stores_fails_clearly() {
         area: 26.2752,
         grids: BTreeMap::from([("Q".to_string(), Grid { slews: vec![10e-12, 1.5e-9], loads: vec![0.5e-15, 100e-15] })]),
         released: BTreeMap::new(),
+        bound: Bound { percent: 5.0, seconds: 2e-12 },
         board: None,
     };
     let mut record = Record::default();

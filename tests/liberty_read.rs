@@ -35,6 +35,7 @@ fn arc(related_pin: &str, sense: TimingSense, serial: usize) -> Timing {
         cell_fall: table(serial * 4 + 1),
         rise_transition: table(serial * 4 + 2),
         fall_transition: table(serial * 4 + 3),
+        condition: None,
         rise_waveforms: None,
         fall_waveforms: None,
     }

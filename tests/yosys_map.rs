@@ -37,6 +37,7 @@ fn arc(related_pin: &str, sense: TimingSense, delay: f64) -> Timing {
         cell_fall: table(delay),
         rise_transition: table(delay * 1.5),
         fall_transition: table(delay * 1.1),
+        condition: None,
         rise_waveforms: None,
         fall_waveforms: None,
     }
@@ -106,6 +107,7 @@ fn three_state_buffer() -> Cell {
             timing_type: TimingType::ThreeStateDisable,
             rise_transition: Table::scalar(2e-11),
             fall_transition: Table::scalar(2e-11),
+            condition: None,
             rise_waveforms: None,
             fall_waveforms: None,
             ..arc("TE_B", TimingSense::PositiveUnate, 9e-11)

@@ -3,7 +3,7 @@ use std::collections::BTreeMap;
 use anyhow::{Context, Result, bail};
 
 use super::{Expression, FlopEntry};
-use crate::liberty::model::{TimingSense, TimingType};
+use crate::liberty::model::{Condition, TimingSense, TimingType};
 
 /// sensitising side states
 #[derive(Debug, Clone, PartialEq)]
@@ -80,6 +80,63 @@ pub fn derive_driven_arcs(output: &str, function: &str, three_state: Option<&str
         }
     }
     Ok(arcs)
+}
+
+/// Liberty's `when` and `sdf_cond` of one side state of a combinational arc, in pin order
+/// ("A1&!A2" and "A1 == 1'b1 && A2 == 1'b0"). The state must sensitise the arc in its sense, so a
+/// state under which the output does not follow the input that way is refused.
+pub fn condition(function: &str, input: &str, sense: TimingSense, state: &BTreeMap<String, bool>) -> Result<Condition> {
+    let expression = Expression::parse(function)?;
+    if state.is_empty() {
+        bail!("the arc from {input} has no side input to name in a when condition");
+    }
+    if state.contains_key(input) {
+        bail!("a side state of the arc from {input} names {input} itself");
+    }
+    let pins = expression.pins();
+    for pin in state.keys().chain(std::iter::once(&input.to_string())) {
+        if !pins.contains(pin) {
+            bail!("the function \"{function}\" does not use {pin}");
+        }
+    }
+    let mut levels = state.clone();
+    levels.insert(input.to_string(), false);
+    let low = expression.eval(&levels)?;
+    levels.insert(input.to_string(), true);
+    let high = expression.eval(&levels)?;
+    let follows = match sense {
+        TimingSense::PositiveUnate => !low && high,
+        TimingSense::NegativeUnate => low && !high,
+        TimingSense::NonUnate => false,
+    };
+    if !follows {
+        bail!("under {} the function \"{function}\" does not make the output follow {input} as {}", describe_levels(state), sense.liberty());
+    }
+    let when = state.iter().map(|(pin, level)| if *level { pin.clone() } else { format!("!{pin}") }).collect::<Vec<_>>().join("&");
+    let sdf_cond = state.iter().map(|(pin, level)| format!("{pin} == 1'b{}", u8::from(*level))).collect::<Vec<_>>().join(" && ");
+    Ok(Condition { when, sdf_cond })
+}
+
+fn describe_levels(state: &BTreeMap<String, bool>) -> String {
+    state.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect::<Vec<_>>().join(" ")
+}
+
+/// The side state that a when condition written by `condition` names.
+pub fn state_of(when: &str) -> Result<BTreeMap<String, bool>> {
+    let mut state = BTreeMap::new();
+    for term in when.split('&') {
+        let (name, level) = match term.trim().strip_prefix('!') {
+            Some(name) => (name, false),
+            None => (term.trim(), true),
+        };
+        if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            bail!("cannot read the term \"{term}\" of when \"{when}\"");
+        }
+        if state.insert(name.to_string(), level).is_some() {
+            bail!("when \"{when}\" names {name} twice");
+        }
+    }
+    Ok(state)
 }
 
 /// Enable and disable arcs of a three-state output, from each input of its condition. The
@@ -275,6 +332,57 @@ mod tests {
         assert!(derive_three_state_arcs("Z", "A & TE_B", "TE_B", &inputs).is_err());
         // two side states drive the output high
         assert!(derive_three_state_arcs("Z", "A | B", "TE_B", &names(&["A", "B", "TE_B"])).is_err());
+    }
+
+    fn when_of(function: &str, input: &str, sense: TimingSense, pairs: &[(&str, bool)]) -> Result<(String, String)> {
+        condition(function, input, sense, &state(pairs)).map(|found| (found.when, found.sdf_cond))
+    }
+
+    #[test]
+    fn conditions_of_every_split_cell_state() {
+        let (negative, positive) = (TimingSense::NegativeUnate, TimingSense::PositiveUnate);
+        // a21oi_1 B1 over its three states, each side input at either level
+        let a21oi = "!((A1&A2) | B1)";
+        assert_eq!(when_of(a21oi, "B1", negative, &[("A1", false), ("A2", false)]).unwrap(), ("!A1&!A2".into(), "A1 == 1'b0 && A2 == 1'b0".into()));
+        assert_eq!(when_of(a21oi, "B1", negative, &[("A1", false), ("A2", true)]).unwrap(), ("!A1&A2".into(), "A1 == 1'b0 && A2 == 1'b1".into()));
+        assert_eq!(when_of(a21oi, "B1", negative, &[("A1", true), ("A2", false)]).unwrap(), ("A1&!A2".into(), "A1 == 1'b1 && A2 == 1'b0".into()));
+        // mux2i_2 A0 with A1 at either level
+        let mux = "(!A0&!S) | (!A1&S)";
+        assert_eq!(when_of(mux, "A0", negative, &[("A1", false), ("S", false)]).unwrap(), ("!A1&!S".into(), "A1 == 1'b0 && S == 1'b0".into()));
+        assert_eq!(when_of(mux, "A0", negative, &[("A1", true), ("S", false)]).unwrap(), ("A1&!S".into(), "A1 == 1'b1 && S == 1'b0".into()));
+        assert_eq!(when_of(mux, "A1", negative, &[("A0", true), ("S", true)]).unwrap(), ("A0&S".into(), "A0 == 1'b1 && S == 1'b1".into()));
+        // fa_1 A to COUT and to SUM in both senses
+        let carry = "(A&B) | (A&CIN) | (B&CIN)";
+        assert_eq!(when_of(carry, "A", positive, &[("B", false), ("CIN", true)]).unwrap(), ("!B&CIN".into(), "B == 1'b0 && CIN == 1'b1".into()));
+        assert_eq!(when_of(carry, "A", positive, &[("B", true), ("CIN", false)]).unwrap(), ("B&!CIN".into(), "B == 1'b1 && CIN == 1'b0".into()));
+        let sum = "A ^ B ^ CIN";
+        assert_eq!(when_of(sum, "A", positive, &[("B", true), ("CIN", true)]).unwrap().0, "B&CIN");
+        assert_eq!(when_of(sum, "A", positive, &[("B", false), ("CIN", false)]).unwrap().0, "!B&!CIN");
+        assert_eq!(when_of(sum, "A", negative, &[("B", true), ("CIN", false)]).unwrap().1, "B == 1'b1 && CIN == 1'b0");
+        // every derived state of these cells gives a condition that reads back to it
+        for (output, function, inputs) in [("Y", a21oi, vec!["A1", "A2", "B1"]), ("Y", mux, vec!["A0", "A1", "S"]), ("COUT", carry, vec!["A", "B", "CIN"]), ("SUM", sum, vec!["A", "B", "CIN"])] {
+            for arc in derive_arcs(output, function, &names(&inputs)).unwrap() {
+                for side in &arc.states {
+                    let found = condition(function, &arc.input, arc.sense, side).unwrap();
+                    assert_eq!(&state_of(&found.when).unwrap(), side);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn conditions_the_function_forbids_fail() {
+        let a21oi = "!((A1&A2) | B1)";
+        // A1 = A2 = 1 holds Y low whatever B1 does
+        let message = format!("{:#}", when_of(a21oi, "B1", TimingSense::NegativeUnate, &[("A1", true), ("A2", true)]).unwrap_err());
+        assert!(message.contains("does not make the output follow B1"), "{message}");
+        // a sense the state does not give, a stranger pin, the input itself, no side input
+        assert!(when_of("A ^ B ^ CIN", "A", TimingSense::NegativeUnate, &[("B", true), ("CIN", true)]).is_err());
+        assert!(when_of(a21oi, "B1", TimingSense::NegativeUnate, &[("A1", false), ("C1", false)]).unwrap_err().to_string().contains("does not use C1"));
+        assert!(when_of(a21oi, "B1", TimingSense::NegativeUnate, &[("B1", false), ("A1", false)]).is_err());
+        assert!(when_of("!A", "A", TimingSense::NegativeUnate, &[]).is_err());
+        assert!(state_of("A1&&A2").is_err());
+        assert!(state_of("A1&!A1").is_err());
     }
 
     #[test]

@@ -7,7 +7,7 @@ use serde::Deserialize;
 pub mod arcs;
 pub mod function;
 
-pub use arcs::{ArcStates, derive_arcs, derive_driven_arcs, derive_three_state_arcs, derive_flop_arcs};
+pub use arcs::{ArcStates, condition, derive_arcs, derive_driven_arcs, derive_flop_arcs, derive_three_state_arcs, state_of};
 pub use function::Expression;
 
 #[derive(Debug, Clone, Deserialize)]
@@ -44,6 +44,10 @@ pub struct CellEntry {
     pub nextstate_type: BTreeMap<String, String>,
     /// ngspice options of this cell's decks, in place of the method's
     pub options: Option<String>,
+    /// rebuild the circuit before each run, for a cell with an inner node whose operating
+    /// point follows the run before it
+    #[serde(default)]
+    pub reset: bool,
 }
 
 /// Liberty's ff group, with the grid and search of its constraints

@@ -1337,6 +1337,7 @@ mod tests {
             cell_fall: table(slews, loads, 1.1e-10),
             rise_transition: table(slews, loads, 2e-10),
             fall_transition: table(slews, loads, 2.1e-10),
+            condition: None,
             rise_waveforms: None,
             fall_waveforms: None,
         }

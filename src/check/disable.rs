@@ -488,6 +488,8 @@ fn batch_deck(circuit: &Circuit, runs: Vec<Run>) -> Deck {
         outputs: vec![],
         holds: vec![],
         ports: String::new(),
+        // the cells of this check take no reset (config/cells.toml)
+        reset: false,
         runs,
     }
 }
@@ -575,7 +577,7 @@ mod tests {
         let table = || grid(vec![vec![50e-12, 60e-12], vec![-611e-12, 70e-12]], vec![1.1e-14, 2.8e-13]);
         let slews = || grid(vec![vec![30e-12, 40e-12], vec![50e-12, 60e-12]], vec![1.1e-14, 2.8e-13]);
         let transition = || if kind == TimingType::ThreeStateDisable { Table::scalar(0.0) } else { slews() };
-        Timing { related_pin: pin.into(), timing_sense: sense, timing_type: kind, cell_rise: table(), cell_fall: table(), rise_transition: transition(), fall_transition: transition(), rise_waveforms: None, fall_waveforms: None }.with_straight_waveforms()
+        Timing { related_pin: pin.into(), timing_sense: sense, timing_type: kind, cell_rise: table(), cell_fall: table(), rise_transition: transition(), fall_transition: transition(), condition: None, rise_waveforms: None, fall_waveforms: None }.with_straight_waveforms()
     }
 
     fn library() -> Library {

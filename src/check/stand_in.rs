@@ -156,6 +156,8 @@ impl Bench {
             outputs: vec![self.output.clone()],
             holds: Vec::new(),
             ports: ports.order.join(" "),
+            // ebufn_4 takes no reset (config/cells.toml)
+            reset: false,
             runs,
         })
     }
@@ -1011,6 +1013,7 @@ mod tests {
             cell_fall: table(1.0),
             rise_transition: table(2.0),
             fall_transition: table(3.0),
+            condition: None,
             rise_waveforms: None,
             fall_waveforms: None,
         }

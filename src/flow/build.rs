@@ -182,7 +182,34 @@ pub fn build(project: &Project, cells: &[String], corners: &[String], workers: u
     for (name, text) in samples {
         crate::write_whole(&folder.join(name), &text)?;
     }
+    summary(&record);
     Ok(record)
+}
+
+/// The build's split arcs and the agreement of every written waveform with its own tables, for
+/// the log.
+fn summary(record: &BuildRecord) {
+    let passed: Vec<&Job> = record.jobs.iter().filter(|job| job.status == Status::Passed).collect();
+    let points: usize = passed.iter().map(|job| job.record.waveform_points).sum();
+    let worst = passed.iter().filter_map(|job| job.record.waveform_worst.as_ref().map(|(share, place)| (*share, format!("{place} at {}", job.corner)))).fold(None, |kept: Option<(f64, String)>, found| match kept {
+        Some(kept) if kept.0 >= found.0 => Some(kept),
+        _ => Some(found),
+    });
+    match worst {
+        Some((share, place)) => eprintln!("waveforms: {points} points of the written groups hold their delay and transition tables; the farthest is {share:.3} of the bound of 0.5% or 0.1 ps, {place}"),
+        None => eprintln!("waveforms: no written group carries waveforms"),
+    }
+    for job in &passed {
+        for arc in job.record.side_states.iter().filter(|arc| arc.split) {
+            let farthest = arc.states.iter().fold(None, |kept: Option<&crate::procedure::combinational::StateApart>, state| match kept {
+                Some(kept) if kept.share >= state.share => Some(kept),
+                _ => Some(state),
+            });
+            if let Some(state) = farthest {
+                eprintln!("{} at {}: {} is split into {} states; the farthest, {}, is {:.2} of the arc bound ({}: {:.1} ps against {:.1} ps)", job.cell, job.corner, arc.arc, arc.states.len(), state.when, state.share, state.figure, state.state_ps, state.unconditional_ps);
+            }
+        }
+    }
 }
 
 /// Core-seconds of each job in the last full build's record. A job it lacks is given its cell's

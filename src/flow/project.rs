@@ -11,7 +11,8 @@ use crate::dose::devices;
 use crate::dose::netlist::{Form, KIT_PREFIX, Netlist};
 use crate::grid::Grid;
 use crate::liberty::model::Corner;
-use crate::procedure::Setup;
+use crate::check::Limits;
+use crate::procedure::{Bound, Setup};
 
 pub const CONFIG: &str = "signoff/dose-trace.toml";
 pub const LIMITS: &str = "signoff/dose-trace.limits.toml";
@@ -78,6 +79,8 @@ pub struct Project {
     pub dose: DoseFile,
     pub cells: CellsFile,
     pub corners: Vec<CornerEntry>,
+    /// the specification's arc bound
+    pub limits: Limits,
 }
 
 impl Project {
@@ -89,6 +92,7 @@ impl Project {
             dose: DoseFile::read(&root.join(dose))?,
             cells: CellsFile::read(&root.join(cells))?,
             corners: corners(root)?,
+            limits: Limits::read(&root.join(LIMITS))?,
         })
     }
 
@@ -286,6 +290,7 @@ impl Project {
             grids,
             released: BTreeMap::new(),
             board: None,
+            bound: Bound { percent: self.limits.percent, seconds: self.limits.seconds },
         })
     }
 

@@ -47,16 +47,26 @@ fn key(cell: &str, corner: &str, arc: usize, state: usize, slew: f64, load: f64)
     (cell.to_string(), corner.to_string(), arc, state, slew.to_bits(), load.to_bits())
 }
 
-/// largest over side states
-fn values(cache: &BTreeMap<Key, Edges>, cell: &str, corner: &str, arc: usize, states: usize, slew: f64, load: f64) -> Result<[f64; 4]> {
-    let mut kept = [f64::NEG_INFINITY; 4];
+/// The values a point gives to every table of an arc: each side state's own [rise delay, fall
+/// delay, rise transition, fall transition], as a split arc writes them, and then the
+/// unconditional group's, which takes at each edge the state with the largest delay (the larger
+/// transition where delays tie) and that state's transition.
+fn values(cache: &BTreeMap<Key, Edges>, cell: &str, corner: &str, arc: usize, states: usize, slew: f64, load: f64) -> Result<Vec<[f64; 4]>> {
+    let mut found = Vec::new();
     for state in 0..states {
         let edges = cache.get(&key(cell, corner, arc, state, slew, load)).context("a refinement point was not simulated")?;
-        for (value, new) in kept.iter_mut().zip([edges.rise_delay, edges.fall_delay, edges.rise_slew, edges.fall_slew]) {
-            *value = value.max(new);
-        }
+        found.push([edges.rise_delay, edges.fall_delay, edges.rise_slew, edges.fall_slew]);
     }
-    Ok(kept)
+    let slowest = |delay: usize, slew: usize| {
+        found.iter().fold(None, |kept: Option<[f64; 2]>, four| match kept {
+            Some(kept) if kept[0] > four[delay] || (kept[0] == four[delay] && kept[1] >= four[slew]) => Some(kept),
+            _ => Some([four[delay], four[slew]]),
+        })
+    };
+    if let (true, Some(rise), Some(fall)) = (states > 1, slowest(0, 2), slowest(1, 3)) {
+        found.push([rise[0], fall[0], rise[1], fall[1]]);
+    }
+    Ok(found)
 }
 
 struct Axes {
@@ -70,28 +80,31 @@ fn misses(cache: &BTreeMap<Key, Edges>, cell: &str, corners: &[String], arcs: &[
     for corner in corners {
         let corner = corner.as_str();
         for &(arc, states) in arcs {
-            let mut table = vec![vec![[0.0; 4]; grid.loads.len()]; grid.slews.len()];
+            let mut table = vec![vec![Vec::new(); grid.loads.len()]; grid.slews.len()];
             for (i, slew) in grid.slews.iter().enumerate() {
                 for (j, load) in grid.loads.iter().enumerate() {
                     table[i][j] = values(cache, cell, corner, arc, states, *slew, *load)?;
                 }
             }
-            for kind in 0..4 {
-                let plain: Vec<Vec<f64>> = table.iter().map(|row| row.iter().map(|four| four[kind]).collect()).collect();
-                for k in 0..grid.slews.len() - 1 {
-                    let slew = midpoint(&grid.slews, k);
-                    for load in &grid.loads {
-                        let simulated = values(cache, cell, corner, arc, states, slew, *load)?[kind];
-                        let guess = interpolate(&grid.slews, &grid.loads, &plain, slew, *load)?;
-                        found.slew[k] = found.slew[k].max(miss(simulated, guess));
+            let groups = table[0][0].len();
+            for group in 0..groups {
+                for kind in 0..4 {
+                    let plain: Vec<Vec<f64>> = table.iter().map(|row| row.iter().map(|tables| tables[group][kind]).collect()).collect();
+                    for k in 0..grid.slews.len() - 1 {
+                        let slew = midpoint(&grid.slews, k);
+                        for load in &grid.loads {
+                            let simulated = values(cache, cell, corner, arc, states, slew, *load)?[group][kind];
+                            let guess = interpolate(&grid.slews, &grid.loads, &plain, slew, *load)?;
+                            found.slew[k] = found.slew[k].max(miss(simulated, guess));
+                        }
                     }
-                }
-                for m in 0..grid.loads.len() - 1 {
-                    let load = midpoint(&grid.loads, m);
-                    for slew in &grid.slews {
-                        let simulated = values(cache, cell, corner, arc, states, *slew, load)?[kind];
-                        let guess = interpolate(&grid.slews, &grid.loads, &plain, *slew, load)?;
-                        found.load[m] = found.load[m].max(miss(simulated, guess));
+                    for m in 0..grid.loads.len() - 1 {
+                        let load = midpoint(&grid.loads, m);
+                        for slew in &grid.slews {
+                            let simulated = values(cache, cell, corner, arc, states, *slew, load)?[group][kind];
+                            let guess = interpolate(&grid.slews, &grid.loads, &plain, *slew, load)?;
+                            found.load[m] = found.load[m].max(miss(simulated, guess));
+                        }
                     }
                 }
             }
@@ -251,6 +264,49 @@ mod tests {
         assert!(bent.slew[0] > 1.0 && bent.load[0] > 1.0);
         // a point that was never simulated is an error, never a zero miss
         assert!(misses(&cache, "other", &corners, &[(0, 1)], &grid).is_err());
+    }
+
+    #[test]
+    fn a_state_below_the_slowest_meets_the_rule_in_its_own_table() {
+        let grid = Grid { slews: vec![10e-12, 30e-12], loads: vec![1e-15, 3e-15] };
+        let corners = vec!["tt".to_string()];
+        let mut cache = BTreeMap::new();
+        for slew in [10e-12, 20e-12, 30e-12] {
+            for load in [1e-15, 2e-15, 3e-15] {
+                // state 1 is bent between points but stays below state 0 everywhere, so the
+                // unconditional group is the plane of state 0
+                let bent = if slew == 20e-12 || load == 2e-15 { 0.6 } else { 0.3 };
+                cache.insert(key("mux", "tt", 0, 0, slew, load), plane(slew, load, 1.0));
+                cache.insert(key("mux", "tt", 0, 1, slew, load), plane(slew, load, bent));
+            }
+        }
+        let found = misses(&cache, "mux", &corners, &[(0, 2)], &grid).unwrap();
+        assert!(found.slew[0] > 1.0 && found.load[0] > 1.0, "{:?} {:?}", found.slew, found.load);
+        // judged on state 0 alone, the grid holds
+        let alone = misses(&cache, "mux", &corners, &[(0, 1)], &grid).unwrap();
+        assert!(alone.slew[0] < 1e-6 && alone.load[0] < 1e-6);
+    }
+
+    #[test]
+    fn the_unconditional_values_take_the_slower_state_whole() {
+        let slow = Edges { rise_delay: 100e-12, rise_slew: 40e-12, fall_delay: 80e-12, fall_slew: 70e-12 };
+        let fast = Edges { rise_delay: 90e-12, rise_slew: 60e-12, fall_delay: 85e-12, fall_slew: 30e-12 };
+        // in both orders of the states: rise from slow, fall from fast, each with its own transition
+        for (first, second) in [(slow, fast), (fast, slow)] {
+            let cache = BTreeMap::from([(key("c", "tt", 0, 0, 1.0, 1.0), first), (key("c", "tt", 0, 1, 1.0, 1.0), second)]);
+            let found = values(&cache, "c", "tt", 0, 2, 1.0, 1.0).unwrap();
+            assert_eq!(found.len(), 3);
+            assert_eq!(found[2], [100e-12, 85e-12, 40e-12, 30e-12]);
+        }
+        // equal delays: the larger transition
+        let twin = Edges { rise_slew: 50e-12, ..slow };
+        for (first, second) in [(slow, twin), (twin, slow)] {
+            let cache = BTreeMap::from([(key("c", "tt", 0, 0, 1.0, 1.0), first), (key("c", "tt", 0, 1, 1.0, 1.0), second)]);
+            assert_eq!(values(&cache, "c", "tt", 0, 2, 1.0, 1.0).unwrap()[2][2], 50e-12);
+        }
+        // one state gives its own table only
+        let cache = BTreeMap::from([(key("c", "tt", 0, 0, 1.0, 1.0), slow)]);
+        assert_eq!(values(&cache, "c", "tt", 0, 1, 1.0, 1.0).unwrap().len(), 1);
     }
 
     #[test]

@@ -17,10 +17,15 @@ pub struct Difference {
     pub second: f64,
     pub place: String,
     pub values: usize,
+    /// state groups of one file alone, left out
+    pub left_out: usize,
 }
 
 impl fmt::Display for Difference {
     fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
+        if self.left_out > 0 {
+            writeln!(formatter, "left out {} timing groups with a when condition that the other file lacks", self.left_out)?;
+        }
         if self.share == 0.0 {
             return write!(formatter, "{} values compared, all equal", self.values);
         }
@@ -32,7 +37,7 @@ fn note(found: &mut Difference, place: impl Fn() -> String, first: f64, second: 
     found.values += 1;
     let share = if first == second { 0.0 } else { (second - first).abs() / first.abs().max(f64::MIN_POSITIVE) };
     if share > found.share {
-        *found = Difference { share, first, second, place: place(), values: found.values };
+        *found = Difference { share, first, second, place: place(), values: found.values, left_out: found.left_out };
     }
 }
 
@@ -108,13 +113,16 @@ fn sequential(found: &mut Difference, name: &str, first: Option<&Sequential>, se
 }
 
 fn arc_label(arc: &Timing) -> String {
-    format!("{} {} {}", arc.related_pin, arc.timing_sense.liberty(), arc.timing_type.liberty())
+    let when = arc.condition.as_ref().map(|condition| format!(" when {}", condition.when)).unwrap_or_default();
+    format!("{} {} {}{when}", arc.related_pin, arc.timing_sense.liberty(), arc.timing_type.liberty())
 }
 
-/// arcs paired by related pin, sense and type, since files may list them in another order
-fn arcs<'a>(cell: &str, first: &'a OutputPin, second: &'a OutputPin) -> Result<Vec<(&'a Timing, &'a Timing)>> {
+/// Arcs paired by related pin, sense, type and condition, since files may list them in another
+/// order. The unconditional groups of both files must match. A state group that the other file
+/// lacks is left out and counted, because the kit's library has none.
+fn arcs<'a>(cell: &str, first: &'a OutputPin, second: &'a OutputPin, left_out: &mut usize) -> Result<Vec<(&'a Timing, &'a Timing)>> {
     let sorted = |pin: &OutputPin| {
-        let mut labels: Vec<String> = pin.timing.iter().map(arc_label).collect();
+        let mut labels: Vec<String> = pin.timing.iter().filter(|arc| arc.condition.is_none()).map(arc_label).collect();
         labels.sort();
         labels
     };
@@ -127,9 +135,14 @@ fn arcs<'a>(cell: &str, first: &'a OutputPin, second: &'a OutputPin) -> Result<V
     for (index, arc) in first.timing.iter().enumerate() {
         let label = arc_label(arc);
         let occurrence = first.timing[..index].iter().filter(|earlier| arc_label(earlier) == label).count();
-        let twin = second.timing.iter().filter(|other| arc_label(other) == label).nth(occurrence).expect("both files hold the same arcs");
-        pairs.push((arc, twin));
+        match second.timing.iter().filter(|other| arc_label(other) == label).nth(occurrence) {
+            Some(twin) => pairs.push((arc, twin)),
+            None if arc.condition.is_some() => *left_out += 1,
+            None => bail!("{cell} output {}: the second file holds no twin of {label}", first.name),
+        }
     }
+    let paired = |timing: &Timing| pairs.iter().any(|(_, twin)| std::ptr::eq(*twin, timing));
+    *left_out += second.timing.iter().filter(|timing| timing.condition.is_some() && !paired(timing)).count();
     Ok(pairs)
 }
 
@@ -138,7 +151,7 @@ pub fn compare(first: &[Cell], second: &[Cell]) -> Result<Difference> {
     if names(first) != names(second) {
         bail!("the files hold different cells: {:?} against {:?}", names(first), names(second));
     }
-    let mut found = Difference { share: 0.0, first: 0.0, second: 0.0, place: String::new(), values: 0 };
+    let mut found = Difference { share: 0.0, first: 0.0, second: 0.0, place: String::new(), values: 0, left_out: 0 };
     for (a, b) in first.iter().zip(second) {
         if a.inputs.len() != b.inputs.len() || a.outputs.len() != b.outputs.len() {
             bail!("{} has other pins in the two files", a.name);
@@ -163,8 +176,9 @@ pub fn compare(first: &[Cell], second: &[Cell]) -> Result<Difference> {
                 (None, None) => {}
                 _ => bail!("{} output {} has a capacitance in one file only", a.name, pin.name),
             }
-            for (arc, twin) in arcs(&a.name, pin, other)? {
-                let place = |kind: &str| format!("{} {} from {} {} {kind}", a.name, pin.name, arc.related_pin, arc.timing_sense.liberty());
+            for (arc, twin) in arcs(&a.name, pin, other, &mut found.left_out)? {
+                let when = arc.condition.as_ref().map(|condition| format!(" when {}", condition.when)).unwrap_or_default();
+                let place = |kind: &str| format!("{} {} from {} {}{when} {kind}", a.name, pin.name, arc.related_pin, arc.timing_sense.liberty());
                 tables(&mut found, &place("cell_rise"), &arc.cell_rise, &twin.cell_rise, "F")?;
                 tables(&mut found, &place("cell_fall"), &arc.cell_fall, &twin.cell_fall, "F")?;
                 tables(&mut found, &place("rise_transition"), &arc.rise_transition, &twin.rise_transition, "F")?;
@@ -241,6 +255,7 @@ mod tests {
                     cell_fall: table(1e-11),
                     rise_transition: table(1e-11),
                     fall_transition: table(1e-11),
+                    condition: None,
                     rise_waveforms: None,
                     fall_waveforms: None,
                 }
@@ -437,5 +452,27 @@ mod tests {
         fails(&|cell| parts(cell).constraints[0].fall_constraint = parts(cell).constraints[1].fall_constraint.clone(), "one table has index_1 alone");
         fails(&|cell| parts(cell).constraints[0].fall_constraint.slews = vec![2e-11, 3e-11, 4e-11], "share no grid point");
         fails(&|cell| parts(cell).constraints[1].rise_constraint.loads = vec![2e-11, 3e-11, 4e-11], "share no grid point");
+    }
+
+    #[test]
+    fn state_groups_pair_by_when_and_those_of_one_file_are_left_out() {
+        let split = sample::split().cells;
+        let mut plain = split.clone();
+        plain[0].outputs[0].timing.retain(|timing| timing.condition.is_none());
+        // in either order, the three state groups of one file are counted and left out
+        for (first, second) in [(&split, &plain), (&plain, &split)] {
+            let found = compare(first, second).unwrap();
+            assert_eq!((found.share, found.left_out), (0.0, 3));
+        }
+        // a state group 2% off is found by its when
+        let mut moved = split.clone();
+        moved[0].outputs[0].timing[4].cell_fall.values[1][2] *= 1.02;
+        let found = compare(&split, &moved).unwrap();
+        assert!((found.share - 0.02).abs() < 1e-9 && found.place.contains("when !A1&A2"), "{found}");
+        assert_eq!(found.left_out, 0);
+        // the unconditional group must stand in both
+        let mut bare = split.clone();
+        bare[0].outputs[0].timing.remove(2);
+        assert!(compare(&split, &bare).is_err());
     }
 }

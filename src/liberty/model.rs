@@ -91,6 +91,80 @@ impl Waveforms {
     }
 }
 
+/// the thresholds of the header's slew_lower and slew_upper 20% and 80%, which derate by 1
+pub const ECSM_SLEW: [usize; 2] = [1, 7];
+
+/// The bound of a waveform against its own delay and transition tables: 0.5% of the table's
+/// value or 0.1 ps, the looser.
+pub const AGREEMENT_SHARE: f64 = 0.005;
+pub const AGREEMENT_SECONDS: f64 = 0.1e-12;
+
+/// how far a group's waveforms lie from its own tables, as the largest share of the bound
+#[derive(Debug, Clone, PartialEq)]
+pub struct Agreement {
+    pub points: usize,
+    pub worst: f64,
+    pub place: String,
+}
+
+fn share_of_agreement(table: f64, waveform: f64) -> f64 {
+    (waveform - table).abs() / (AGREEMENT_SHARE * table.abs()).max(AGREEMENT_SECONDS)
+}
+
+/// Every point of a transition table's waveforms against the delay and transition of the same
+/// group and edge: the 50% time is the delay and the time from the 20% to the 80% threshold the
+/// transition. A share of the bound above 1 fails with the point and both values.
+pub fn agreement(place: &str, delay: &Table, transition: &Table, waveforms: &Waveforms) -> Result<Agreement> {
+    ensure!(
+        waveforms.slews == delay.slews && waveforms.loads == delay.loads && transition.slews == delay.slews && transition.loads == delay.loads,
+        "{place}: the waveforms, delay and transition tables lie on different grids"
+    );
+    waveforms.check(place)?;
+    let mut found = Agreement { points: 0, worst: 0.0, place: String::new() };
+    for (i, row) in waveforms.times.iter().enumerate() {
+        for (j, times) in row.iter().enumerate() {
+            let point = format!("{place} at {:.4e} s, {:.4e} F", delay.slews[i], delay.loads[j]);
+            let (written_delay, written_slew) = (delay.values[i][j], transition.values[i][j]);
+            let (waveform_delay, waveform_slew) = (times[ECSM_HALF], times[ECSM_SLEW[1]] - times[ECSM_SLEW[0]]);
+            for (what, table, waveform) in [("delay", written_delay, waveform_delay), ("transition", written_slew, waveform_slew)] {
+                let share = share_of_agreement(table, waveform);
+                ensure!(
+                    share <= 1.0,
+                    "{point}: the waveform gives a {what} of {:.4} ps and the table {:.4} ps, {share:.2} of the bound of 0.5% or 0.1 ps",
+                    waveform * 1e12,
+                    table * 1e12
+                );
+                if share > found.worst {
+                    found.worst = share;
+                    found.place = format!("{point} ({what})");
+                }
+            }
+            found.points += 1;
+        }
+    }
+    Ok(found)
+}
+
+impl Timing {
+    /// both edges' waveforms against their tables, none for a group without waveforms
+    pub fn agreement(&self, place: &str) -> Result<Agreement> {
+        let mut found = Agreement { points: 0, worst: 0.0, place: String::new() };
+        for (edge, delay, transition, waveforms) in [
+            ("rise", &self.cell_rise, &self.rise_transition, &self.rise_waveforms),
+            ("fall", &self.cell_fall, &self.fall_transition, &self.fall_waveforms),
+        ] {
+            let Some(waveforms) = waveforms else { continue };
+            let edge = agreement(&format!("{place} {edge}"), delay, transition, waveforms)?;
+            found.points += edge.points;
+            if found.place.is_empty() || edge.worst > found.worst {
+                found.worst = edge.worst;
+                found.place = edge.place;
+            }
+        }
+        Ok(found)
+    }
+}
+
 /// finite crossing times that rise, one a threshold
 pub fn check_waveform(place: &str, times: &[f64]) -> Result<()> {
     ensure!(times.len() == ECSM_THRESHOLDS.len(), "{place} has {} crossing times for {} thresholds", times.len(), ECSM_THRESHOLDS.len());
@@ -168,12 +242,22 @@ impl TimingType {
     }
 }
 
+/// The side state of a state-dependent timing group: Liberty's `when` and the COND text that
+/// `write_sdf` copies from `sdf_cond`
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Condition {
+    pub when: String,
+    pub sdf_cond: String,
+}
+
 /// timing group
 #[derive(Debug, Clone, PartialEq)]
 pub struct Timing {
     pub related_pin: String,
     pub timing_sense: TimingSense,
     pub timing_type: TimingType,
+    /// None for the unconditional group, which tools that cannot tell the states apart take
+    pub condition: Option<Condition>,
     pub cell_rise: Table,
     pub cell_fall: Table,
     pub rise_transition: Table,
@@ -353,5 +437,63 @@ mod tests {
         }
         assert_eq!(TimingType::from_liberty("setup_falling"), None);
         assert_eq!(TimingType::from_liberty(""), None);
+    }
+
+    #[test]
+    fn a_waveform_holds_its_own_tables_within_half_a_percent_or_a_tenth_of_a_picosecond() {
+        let table = |values: Vec<Vec<f64>>| Table { slews: vec![1e-11, 1e-10], loads: vec![1e-15, 1e-14], values };
+        let delay = table(vec![vec![100e-12, 120e-12], vec![150e-12, 10e-12]]);
+        let transition = table(vec![vec![40e-12, 60e-12], vec![80e-12, 200e-12]]);
+        let straight = Waveforms::straight(&delay, &transition);
+        let found = agreement("g", &delay, &transition, &straight).unwrap();
+        assert_eq!(found.points, 4);
+        assert!(found.worst < 1e-6, "{found:?}");
+        // the 50% time 0.49% and 0.51% of 100 ps late
+        let mut shifted = straight.clone();
+        shifted.times[0][0][ECSM_HALF] = 100.49e-12;
+        assert!(agreement("g", &delay, &transition, &shifted).unwrap().worst > 0.9);
+        shifted.times[0][0][ECSM_HALF] = 100.51e-12;
+        let error = format!("{:#}", agreement("g", &delay, &transition, &shifted).unwrap_err());
+        assert!(error.contains("delay of 100.5100 ps and the table 100.0000 ps"), "{error}");
+        // the 20% to 80% time of the 200 ps transition 1.01 ps long fails, at the last point
+        let mut long = straight.clone();
+        long.times[1][1][ECSM_SLEW[1]] += 1.01e-12;
+        assert!(format!("{:#}", agreement("g", &delay, &transition, &long).unwrap_err()).contains("transition"));
+        // below 20 ps the bound is 0.1 ps: 10 ps delay, 0.09 ps and 0.11 ps apart
+        let mut small = straight.clone();
+        small.times[1][1][ECSM_HALF] = 10.09e-12;
+        assert!(agreement("g", &delay, &transition, &small).is_ok());
+        small.times[1][1][ECSM_HALF] = 10.11e-12;
+        assert!(agreement("g", &delay, &transition, &small).is_err());
+        // another grid
+        let other = Waveforms { loads: vec![1e-15, 2e-14], ..straight.clone() };
+        assert!(agreement("g", &delay, &transition, &other).is_err());
+    }
+
+    #[test]
+    fn the_worse_edge_of_a_group_in_either_order() {
+        let table = |value: f64| Table { slews: vec![1e-11, 1e-10], loads: vec![1e-15, 1e-14], values: vec![vec![value; 2]; 2] };
+        let group = Timing {
+            related_pin: "A".into(),
+            timing_sense: TimingSense::NegativeUnate,
+            timing_type: TimingType::Combinational,
+            condition: None,
+            cell_rise: table(100e-12),
+            cell_fall: table(100e-12),
+            rise_transition: table(50e-12),
+            fall_transition: table(50e-12),
+            rise_waveforms: None,
+            fall_waveforms: None,
+        }
+        .with_straight_waveforms();
+        for (rise, fall) in [(0.2e-12, 0.4e-12), (0.4e-12, 0.2e-12)] {
+            let mut moved = group.clone();
+            moved.rise_waveforms.as_mut().unwrap().times[0][1][ECSM_HALF] += rise;
+            moved.fall_waveforms.as_mut().unwrap().times[1][0][ECSM_HALF] += fall;
+            let found = moved.agreement("g").unwrap();
+            assert_eq!(found.points, 8);
+            assert!((found.worst - 0.8).abs() < 1e-6, "{found:?}");
+            assert!(found.place.starts_with(if rise > fall { "g rise" } else { "g fall" }), "{found:?}");
+        }
     }
 }

@@ -3,7 +3,7 @@ use std::path::Path;
 
 use anyhow::{Context, Result, bail, ensure};
 
-use super::model::{Cell, Constraint, ECSM_THRESHOLDS, Flop, InputPin, OutputPin, Sequential, Table, Timing, TimingSense, TimingType, Waveforms, check_waveform};
+use super::model::{Cell, Condition, Constraint, ECSM_THRESHOLDS, Flop, InputPin, OutputPin, Sequential, Table, Timing, TimingSense, TimingType, Waveforms, check_waveform};
 use super::writer::{ECSM_TEMPLATE, NEXTSTATE_TYPES, Template, check_sense};
 
 const NANOSECONDS: f64 = 1e9;
@@ -289,6 +289,16 @@ fn timing(group: &Group, place: &str, with_waveforms: bool) -> Result<Timing> {
     let name = group.simple("timing_type")?;
     let timing_type = TimingType::from_liberty(name).with_context(|| format!("{place} at line {}: unknown timing_type {name}", group.line))?;
     check_sense(&format!("{place} at line {}", group.line), timing_type, timing_sense)?;
+    let condition = match (group.attribute("when"), group.attribute("sdf_cond")) {
+        (None, None) => None,
+        (Some(_), Some(_)) => Some(Condition { when: group.simple("when")?.to_string(), sdf_cond: group.simple("sdf_cond")?.to_string() }),
+        (Some(_), None) => bail!("{place} at line {}: a when condition without its sdf_cond", group.line),
+        (None, Some(_)) => bail!("{place} at line {}: an sdf_cond without its when condition", group.line),
+    };
+    let place = match &condition {
+        Some(condition) => format!("{place} when {}", condition.when),
+        None => place,
+    };
     let find = |kind: &str| table(only(group, kind, &place)?, &place, Template::Delay);
     let rise_transition = find("rise_transition")?;
     let fall_transition = find("fall_transition")?;
@@ -312,6 +322,7 @@ fn timing(group: &Group, place: &str, with_waveforms: bool) -> Result<Timing> {
         related_pin,
         timing_sense,
         timing_type,
+        condition,
         cell_rise: find("cell_rise")?,
         cell_fall: find("cell_fall")?,
         rise_waveforms: sets("rise_transition", &rise_transition)?,
@@ -549,6 +560,7 @@ mod tests {
             cell_fall: table(serial + 1),
             rise_transition: table(serial + 2),
             fall_transition: table(serial + 3),
+            condition: None,
             rise_waveforms: None,
             fall_waveforms: None,
         }
@@ -977,5 +989,14 @@ mod tests {
         fails(text.replacen("timing_type : \"rising_edge\"", "timing_type : \"combinational\"", 1), "a combinational arc cannot be non_unate");
         fails(text.replacen("timing_sense : \"non_unate\"", "timing_sense : \"positive_unate\"", 1), "a rising_edge arc must be non_unate");
         fails(text.replacen("timing_type : \"rising_edge\"", "timing_type : \"hold_rising\"", 1), "hold_rising is a constraint");
+    }
+
+    #[test]
+    fn a_when_without_its_sdf_cond_fails() {
+        let text = render(&sample::split()).unwrap();
+        let no_sdf = text.replacen("        sdf_cond : \"A1 == 1'b0 && A2 == 1'b1\";\n", "", 1);
+        assert!(format!("{:#}", read_cells(&no_sdf).unwrap_err()).contains("a when condition without its sdf_cond"));
+        let no_when = text.replacen("        when : \"!A1&A2\";\n", "", 1);
+        assert!(format!("{:#}", read_cells(&no_when).unwrap_err()).contains("an sdf_cond without its when condition"));
     }
 }

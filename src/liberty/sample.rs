@@ -1,6 +1,6 @@
 use std::collections::BTreeMap;
 
-use super::model::{Cell, Constraint, Corner, Flop, InputPin, Library, OutputPin, Sequential, Table, Timing, TimingSense, TimingType};
+use super::model::{Cell, Condition, Constraint, Corner, Flop, InputPin, Library, OutputPin, Sequential, Table, Timing, TimingSense, TimingType};
 
 pub const CLOCK_SLEWS: [f64; 3] = [1e-11, 4.2e-10, 1.5e-9];
 pub const DATA_SLEWS: [f64; 3] = [1.2e-11, 3.3e-10, 1.4e-9];
@@ -58,6 +58,7 @@ pub fn flop() -> Library {
         cell_fall: grid(&CLOCK_SLEWS, &LOADS, 2, 1.0),
         rise_transition: grid(&CLOCK_SLEWS, &LOADS, 3, 1.0),
         fall_transition: grid(&CLOCK_SLEWS, &LOADS, 4, 1.0),
+        condition: None,
         rise_waveforms: None,
         fall_waveforms: None,
     }
@@ -95,4 +96,43 @@ pub fn flop() -> Library {
             }),
         }],
     }
+}
+
+/// The states of a21oi_1's B1 to Y arc (A1 and A2 not both high), each with its own serial.
+pub const A21OI_STATES: [(&str, &str, usize); 3] =
+    [("!A1&!A2", "A1 == 1'b0 && A2 == 1'b0", 40), ("!A1&A2", "A1 == 1'b0 && A2 == 1'b1", 44), ("A1&!A2", "A1 == 1'b1 && A2 == 1'b0", 48)];
+
+/// a21oi_1 with made-up numbers and its B1 to Y arc split into three state groups beside the
+/// unconditional group, whose tables exceed every state's at every point; A1 and A2 keep one
+/// unconditional group each
+pub fn split() -> Library {
+    let mut library = flop();
+    let input = |name: &str| InputPin { name: name.into(), rise_capacitance: 2.3e-15, fall_capacitance: 2.4e-15 };
+    let timing = |pin: &str, serial: usize, condition: Option<Condition>| {
+        Timing {
+            related_pin: pin.into(),
+            timing_sense: TimingSense::NegativeUnate,
+            timing_type: TimingType::Combinational,
+            cell_rise: grid(&DATA_SLEWS, &LOADS, serial, 1.0),
+            cell_fall: grid(&DATA_SLEWS, &LOADS, serial + 1, 1.0),
+            rise_transition: grid(&DATA_SLEWS, &LOADS, serial + 2, 1.0),
+            fall_transition: grid(&DATA_SLEWS, &LOADS, serial + 3, 1.0),
+            condition,
+            rise_waveforms: None,
+            fall_waveforms: None,
+        }
+        .with_straight_waveforms()
+    };
+    let mut arcs = vec![timing("A1", 60, None), timing("A2", 64, None), timing("B1", 70, None)];
+    for (when, sdf_cond, serial) in A21OI_STATES {
+        arcs.push(timing("B1", serial, Some(Condition { when: when.into(), sdf_cond: sdf_cond.into() })));
+    }
+    library.cells = vec![Cell {
+        name: "sky130_fd_sc_hd__a21oi_1".into(),
+        area: 5.0048,
+        inputs: vec![input("A1"), input("A2"), input("B1")],
+        outputs: vec![OutputPin { name: "Y".into(), function: "!((A1&A2) | B1)".into(), three_state: None, capacitance: None, max_capacitance: 1.6e-13, timing: arcs }],
+        sequential: None,
+    }];
+    library
 }

@@ -4,7 +4,7 @@ use std::path::Path;
 
 use anyhow::{Context, Result, bail, ensure};
 
-use super::model::{Cell, Constraint, Corner, ECSM_THRESHOLDS, Library, OutputPin, Sequential, Table, Timing, TimingSense, TimingType, Waveforms, check_waveform};
+use super::model::{Cell, Condition, Constraint, Corner, ECSM_THRESHOLDS, Library, OutputPin, Sequential, Table, Timing, TimingSense, TimingType, Waveforms, check_waveform};
 
 const NANOSECONDS: f64 = 1e9;
 const PICOFARADS: f64 = 1e12;
@@ -391,6 +391,7 @@ fn render_output(cell: &Cell, pin: &OutputPin, grids: &mut Grids, text: &mut Str
             }
         }
     }
+    check_state_groups(&place, pin)?;
     writeln!(text, "      max_capacitance : {};", decimal(max_capacitance))?;
     writeln!(text, "      max_transition : {MAX_TRANSITION};")?;
     writeln!(text, "      related_power_pin : \"VPWR\";")?;
@@ -403,7 +404,8 @@ fn render_output(cell: &Cell, pin: &OutputPin, grids: &mut Grids, text: &mut Str
 }
 
 fn render_timing(cell: &Cell, place: &str, timing: &Timing, grids: &mut Grids, text: &mut String) -> Result<()> {
-    let place = format!("{place} arc from {}", timing.related_pin);
+    let when = timing.condition.as_ref().map(|condition| format!(" when {}", condition.when)).unwrap_or_default();
+    let place = format!("{place} arc from {}{when}", timing.related_pin);
     ensure!(
         cell.inputs.iter().any(|input| input.name == timing.related_pin),
         "{place}: {} is not an input of the cell",
@@ -417,10 +419,18 @@ fn render_timing(cell: &Cell, place: &str, timing: &Timing, grids: &mut Grids, t
         );
     }
 
+    if let Some(condition) = &timing.condition {
+        check_condition(cell, &place, timing, condition)?;
+    }
+
     writeln!(text, "      timing () {{")?;
     writeln!(text, "        related_pin : \"{}\";", timing.related_pin)?;
     writeln!(text, "        timing_sense : \"{}\";", timing.timing_sense.liberty())?;
     writeln!(text, "        timing_type : \"{}\";", timing.timing_type.liberty())?;
+    if let Some(condition) = &timing.condition {
+        writeln!(text, "        when : \"{}\";", condition.when)?;
+        writeln!(text, "        sdf_cond : \"{}\";", condition.sdf_cond)?;
+    }
     // a released output has no edge of its own, so a disable arc carries no waveform
     let released = timing.timing_type == TimingType::ThreeStateDisable;
     for (kind, waveforms) in [("rise", &timing.rise_waveforms), ("fall", &timing.fall_waveforms)] {
@@ -456,6 +466,54 @@ fn render_timing(cell: &Cell, place: &str, timing: &Timing, grids: &mut Grids, t
         render_table(kind, &rendered, set.as_deref(), grids, text)?;
     }
     writeln!(text, "      }}")?;
+    Ok(())
+}
+
+/// A state group's condition names only inputs of the cell other than its related pin, and only
+/// a combinational arc is split by side state.
+fn check_condition(cell: &Cell, place: &str, timing: &Timing, condition: &Condition) -> Result<()> {
+    ensure!(
+        timing.timing_type == TimingType::Combinational,
+        "{place}: a {} group carries a when condition, and only combinational arcs are split by side state",
+        timing.timing_type.liberty()
+    );
+    for (attribute, text) in [("when", &condition.when), ("sdf_cond", &condition.sdf_cond)] {
+        ensure!(!text.trim().is_empty() && !text.contains(['"', '\\', '\n']), "{place} has an unusable {attribute} \"{text}\"");
+    }
+    let names = condition.when.split(|character: char| !(character.is_ascii_alphanumeric() || character == '_')).filter(|word| !word.is_empty());
+    for name in names {
+        ensure!(
+            name != timing.related_pin && cell.inputs.iter().any(|input| input.name == name),
+            "{place}: when \"{}\" names {name}, which is no side input of the arc",
+            condition.when
+        );
+    }
+    Ok(())
+}
+
+/// Every state group of a pin stands beside the unconditional group of its arc, once.
+fn check_state_groups(place: &str, pin: &OutputPin) -> Result<()> {
+    let label = |timing: &Timing| (timing.related_pin.clone(), timing.timing_sense, timing.timing_type);
+    let mut seen = BTreeSet::new();
+    for timing in &pin.timing {
+        let when = timing.condition.as_ref().map(|condition| condition.when.clone());
+        ensure!(
+            seen.insert((label(timing), when.clone())),
+            "{place}: two {} {} groups from {}{}",
+            timing.timing_sense.liberty(),
+            timing.timing_type.liberty(),
+            timing.related_pin,
+            when.map(|when| format!(" when \"{when}\"")).unwrap_or_default()
+        );
+    }
+    for timing in pin.timing.iter().filter(|timing| timing.condition.is_some()) {
+        ensure!(
+            pin.timing.iter().any(|other| other.condition.is_none() && label(other) == label(timing)),
+            "{place}: the {} groups from {} with when conditions have no unconditional group beside them",
+            timing.timing_sense.liberty(),
+            timing.related_pin
+        );
+    }
     Ok(())
 }
 
@@ -726,7 +784,7 @@ mod tests {
     use std::collections::BTreeMap;
 
     use super::*;
-    use crate::liberty::model::{Constraint, InputPin, TimingSense, TimingType};
+    use crate::liberty::model::{Condition, Constraint, InputPin, TimingSense, TimingType};
     use crate::liberty::sample;
 
     fn table(offset: f64) -> Table {
@@ -752,6 +810,7 @@ mod tests {
             cell_fall: table(2e-10),
             rise_transition: table(3e-10),
             fall_transition: table(4e-10),
+            condition: None,
             rise_waveforms: None,
             fall_waveforms: None,
         }
@@ -1214,5 +1273,52 @@ mod tests {
         arc.timing_type = TimingType::RisingEdge;
         arc.timing_sense = TimingSense::NonUnate;
         assert!(error(&library).contains("must start at a clock input"));
+    }
+
+    #[test]
+    fn state_groups_write_and_read_back() {
+        let library = sample::split();
+        let text = render(&library).unwrap();
+        assert!(text.contains("timing_type : \"combinational\";\n        when : \"!A1&A2\";\n        sdf_cond : \"A1 == 1'b0 && A2 == 1'b1\";\n"), "{text}");
+        assert_eq!(text.matches("when : ").count(), 3);
+        let cells = crate::liberty::reader::read_cells(&text).unwrap();
+        let timing = &cells[0].outputs[0].timing;
+        assert_eq!(timing.len(), 6);
+        assert!(timing[2].condition.is_none());
+        assert_eq!(timing[4].condition.as_ref().unwrap().when, "!A1&A2");
+        assert_eq!(render(&Library { corner: library.corner.clone(), cells }).unwrap(), text);
+    }
+
+    #[test]
+    fn conditions_that_cannot_be_written() {
+        let fails = |library: &Library, says: &str| {
+            let message = error(library);
+            assert!(message.contains(says), "{message}");
+        };
+        let condition = |when: &str| Some(Condition { when: when.into(), sdf_cond: "A1 == 1'b0".into() });
+        // on the related pin, on a pin the cell lacks, with a quote
+        let mut related = sample::split();
+        related.cells[0].outputs[0].timing[3].condition = condition("!A1&B1");
+        fails(&related, "names B1, which is no side input");
+        let mut stranger = sample::split();
+        stranger.cells[0].outputs[0].timing[3].condition = condition("!A1&C1");
+        fails(&stranger, "names C1");
+        let mut quoted = sample::split();
+        quoted.cells[0].outputs[0].timing[3].condition = condition("!A1\"");
+        fails(&quoted, "unusable when");
+        // a state group without its unconditional twin, and one twice
+        let mut alone = sample::split();
+        alone.cells[0].outputs[0].timing.remove(2);
+        fails(&alone, "no unconditional group beside them");
+        let mut twice = sample::split();
+        let copy = twice.cells[0].outputs[0].timing[3].clone();
+        twice.cells[0].outputs[0].timing.push(copy);
+        fails(&twice, "two negative_unate combinational groups from B1 when \"!A1&!A2\"");
+        // a flop's clock arc, beside its unconditional twin
+        let mut flop = sample::flop();
+        let mut conditioned = flop.cells[0].outputs[0].timing[0].clone();
+        conditioned.condition = condition("!D");
+        flop.cells[0].outputs[0].timing.push(conditioned);
+        fails(&flop, "a rising_edge group carries a when condition");
     }
 }

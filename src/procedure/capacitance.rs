@@ -136,7 +136,9 @@ fn search(
     for (index, arc) in arcs.iter().enumerate() {
         let Some(ladder) = ladders.get(&arc.output) else { continue };
         for (step, load) in ladder.iter().enumerate() {
-            runs.extend(setup.pair(ports, &format!("{prefix}{index}_{step}"), arc, &arc.states[0], Point::at(slew, *load), false)?);
+            // check-capacitance loads every output at its max_capacitance at once, so the search does too
+            let point = Point { alike: true, ..Point::at(slew, *load) };
+            runs.extend(setup.pair(ports, &format!("{prefix}{index}_{step}"), arc, &arc.states[0], point, false)?);
         }
     }
     let values = setup.simulate(session, ports, "max_capacitance search", runs, record)?;

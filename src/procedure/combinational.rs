@@ -1,9 +1,10 @@
 use std::collections::BTreeMap;
 
-use anyhow::{Result, bail};
+use anyhow::{Context, Result, bail};
+use serde::{Deserialize, Serialize};
 
-use super::{Point, Ports, Record, Setup, rises};
-use crate::cell::ArcStates;
+use super::{Bound, Point, Ports, Record, Setup, rises};
+use crate::cell::{ArcStates, condition};
 use crate::grid::Grid;
 use crate::liberty::model::{OutputPin, Table, Timing, TimingType, Waveforms};
 use crate::spice::Run;
@@ -14,26 +15,8 @@ pub fn screening_points(grid: &Grid) -> Vec<(usize, usize)> {
     vec![(0, 0), (0, last_load), (last_slew, 0), (last_slew, last_load), (last_slew / 2, last_load / 2)]
 }
 
-/// Kept side states of one run: the one with the largest delay and the largest slew at every
-/// screening point, or all of them where any of these changes. figures[state][point] hold the
-/// delay and the slew of that run.
-pub fn slowest_states(figures: &[Vec<(f64, f64)>]) -> Vec<usize> {
-    let count = figures.first().map_or(0, |points| points.len());
-    let mut winners = Vec::new();
-    for point in 0..count {
-        for value in [|pair: (f64, f64)| pair.0, |pair: (f64, f64)| pair.1] {
-            winners.push((0..figures.len()).max_by(|a, b| value(figures[*a][point]).total_cmp(&value(figures[*b][point]))).unwrap());
-        }
-    }
-    winners.sort();
-    winners.dedup();
-    if winners.len() == 1 { winners } else { (0..figures.len()).collect() }
-}
-
 /// one arc's screening
 pub(super) struct Screened {
-    /// kept states, by run
-    pub states: [Vec<usize>; 2],
     /// by run
     pub reach: [Reach; 2],
     /// by run, the first state's slew at the last slew and the first and last load
@@ -84,13 +67,12 @@ pub(super) fn screening_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates]) -
     Ok(runs)
 }
 
-/// kept side states and reaches
-pub(super) fn slowest(setup: &Setup, arcs: &[ArcStates], values: &BTreeMap<String, f64>, record: &mut Record) -> Result<Vec<Screened>> {
+/// reaches of every arc, from every side state at the screening points
+pub(super) fn screen(setup: &Setup, arcs: &[ArcStates], values: &BTreeMap<String, f64>) -> Result<Vec<Screened>> {
     let mut found = Vec::new();
     for (index, arc) in arcs.iter().enumerate() {
         let grid = &setup.grids[&arc.output];
         let points = screening_points(grid);
-        let mut states: [Vec<usize>; 2] = [Vec::new(), Vec::new()];
         let mut reaches = Vec::new();
         let mut far_slews = [(0.0, 0.0); 2];
         for run in 1..=2 {
@@ -105,11 +87,6 @@ pub(super) fn slowest(setup: &Setup, arcs: &[ArcStates], values: &BTreeMap<Strin
                 }
             }
             far_slews[run - 1] = (figures[0][2].1, figures[0][3].1);
-            let kept = slowest_states(&figures);
-            if arc.states.len() > 1 {
-                record.screened.insert(screen_key(arc, rises(arc, run)), kept.iter().map(|at| describe(&arc.states[*at])).collect::<Vec<_>>().join(", "));
-            }
-            states[run - 1] = kept;
             // screening points 0 to 3 are the grid's corners, 4 its centre
             let (centre_slew, centre_load) = points[4];
             reaches.push(Reach::new(
@@ -119,7 +96,7 @@ pub(super) fn slowest(setup: &Setup, arcs: &[ArcStates], values: &BTreeMap<Strin
                 (grid.slews[centre_slew], grid.loads[centre_load], reach[4]),
             ));
         }
-        found.push(Screened { states, reach: [reaches[0], reaches[1]], far_slews });
+        found.push(Screened { reach: [reaches[0], reaches[1]], far_slews });
     }
     Ok(found)
 }
@@ -160,25 +137,18 @@ pub(super) fn max_capacitance_guesses(setup: &Setup, arcs: &[ArcStates], screene
     guesses
 }
 
+/// every side state of every arc on the whole grid
 pub(super) fn table_runs(setup: &Setup, ports: &Ports, arcs: &[ArcStates], screened: &[Screened]) -> Result<Vec<Run>> {
     let mut runs = Vec::new();
     for (index, arc) in arcs.iter().enumerate() {
         let grid = &setup.grids[&arc.output];
-        let kept = &screened[index];
-        let mut any: Vec<usize> = kept.states.iter().flatten().copied().collect();
-        any.sort();
-        any.dedup();
-        for state_index in any {
+        let reach = &screened[index].reach;
+        for (state_index, state) in arc.states.iter().enumerate() {
             for (i, slew) in grid.slews.iter().enumerate() {
                 for (j, load) in grid.loads.iter().enumerate() {
                     let mut point = Point::at(*slew, *load);
-                    point.reach = Some([kept.reach[0].at(*slew, *load), kept.reach[1].at(*slew, *load)]);
-                    let pair = setup.pair(ports, &format!("t{index}_{state_index}_{i}_{j}"), arc, &arc.states[state_index], point, false)?;
-                    for (run, made) in (1..=2).zip(pair) {
-                        if kept.states[run - 1].contains(&state_index) {
-                            runs.push(made);
-                        }
-                    }
+                    point.reach = Some([reach[0].at(*slew, *load), reach[1].at(*slew, *load)]);
+                    runs.extend(setup.pair(ports, &format!("t{index}_{state_index}_{i}_{j}"), arc, state, point, false)?);
                 }
             }
         }
@@ -190,9 +160,9 @@ pub(super) fn outputs(
     setup: &Setup,
     ports: &Ports,
     arcs: &[ArcStates],
-    screened: &[Screened],
     values: &BTreeMap<String, f64>,
     limits: &BTreeMap<String, f64>,
+    record: &mut Record,
 ) -> Result<Vec<OutputPin>> {
     let mut outputs = Vec::new();
     for output in &ports.outputs {
@@ -201,11 +171,11 @@ pub(super) fn outputs(
         for (index, arc) in arcs.iter().enumerate().filter(|(_, arc)| &arc.output == output) {
             // a released output has no edge of its own, and so no waveform
             let released = arc.kind == TimingType::ThreeStateDisable;
-            // delay, slew and waveform of the rising and of the falling output
-            let mut rise = None;
-            let mut fall = None;
-            for run in 1..=2 {
-                for &state_index in &screened[index].states[run - 1] {
+            // by state, the rising and the falling output's delay, slew and waveform
+            let mut states: Vec<[Rows; 2]> = Vec::new();
+            for state_index in 0..arc.states.len() {
+                let mut edges: [Rows; 2] = [Vec::new(), Vec::new()];
+                for run in 1..=2 {
                     let mut rows = Vec::new();
                     for i in 0..grid.slews.len() {
                         let mut row = Vec::new();
@@ -217,36 +187,64 @@ pub(super) fn outputs(
                         }
                         rows.push(row);
                     }
-                    combine(if rises(arc, run) { &mut rise } else { &mut fall }, rows);
+                    edges[if rises(arc, run) { 0 } else { 1 }] = rows;
                 }
+                states.push(edges);
             }
-            let (Some(rise), Some(fall)) = (rise, fall) else {
+            if states.is_empty() {
                 bail!("{} arc from {} to {output} has no side state", setup.name, arc.input);
-            };
-            let figure = |rows: &[Vec<Edge>], value: fn(&Edge) -> f64| Table {
-                slews: grid.slews.clone(),
-                loads: grid.loads.clone(),
-                values: rows.iter().map(|row| row.iter().map(value).collect()).collect(),
-            };
-            let transition = |rows: &[Vec<Edge>]| if released { Table::scalar(0.0) } else { figure(rows, |edge| edge.slew) };
-            let waveforms = |rows: &[Vec<Edge>]| {
-                (!released).then(|| Waveforms {
+            }
+            let (rise, rise_taken) = slowest_at(&states.iter().map(|edges| edges[0].clone()).collect::<Vec<_>>());
+            let (fall, fall_taken) = slowest_at(&states.iter().map(|edges| edges[1].clone()).collect::<Vec<_>>());
+            let group = |edges: [&Rows; 2], condition| {
+                let figure = |rows: &Rows, value: fn(&Edge) -> f64| Table {
                     slews: grid.slews.clone(),
                     loads: grid.loads.clone(),
-                    times: rows.iter().map(|row| row.iter().map(|edge| edge.waveform.clone()).collect()).collect(),
-                })
+                    values: rows.iter().map(|row| row.iter().map(value).collect()).collect(),
+                };
+                let transition = |rows: &Rows| if released { Table::scalar(0.0) } else { figure(rows, |edge| edge.slew) };
+                let waveforms = |rows: &Rows| {
+                    (!released).then(|| Waveforms {
+                        slews: grid.slews.clone(),
+                        loads: grid.loads.clone(),
+                        times: rows.iter().map(|row| row.iter().map(|edge| edge.waveform.clone()).collect()).collect(),
+                    })
+                };
+                Timing {
+                    related_pin: arc.input.clone(),
+                    timing_sense: arc.sense,
+                    timing_type: arc.kind,
+                    condition,
+                    cell_rise: figure(edges[0], |edge| edge.delay),
+                    cell_fall: figure(edges[1], |edge| edge.delay),
+                    rise_transition: transition(edges[0]),
+                    fall_transition: transition(edges[1]),
+                    rise_waveforms: waveforms(edges[0]),
+                    fall_waveforms: waveforms(edges[1]),
+                }
             };
-            timing.push(Timing {
-                related_pin: arc.input.clone(),
-                timing_sense: arc.sense,
-                timing_type: arc.kind,
-                cell_rise: figure(&rise, |edge| edge.delay),
-                cell_fall: figure(&fall, |edge| edge.delay),
-                rise_transition: transition(&rise),
-                fall_transition: transition(&fall),
-                rise_waveforms: waveforms(&rise),
-                fall_waveforms: waveforms(&fall),
-            });
+            timing.push(group([&rise, &fall], None));
+            if arc.states.len() < 2 {
+                continue;
+            }
+
+            // the arc is split where any state lies beyond the bound from the unconditional group
+            let function = &setup.entry.outputs[output];
+            let mut conditions = Vec::new();
+            let mut found = SideStates { arc: arc_key(arc), split: false, states: Vec::new(), taken: [rise_taken, fall_taken] };
+            for (state, edges) in arc.states.iter().zip(&states) {
+                let written = condition(function, &arc.input, arc.sense, state).with_context(|| format!("{} arc from {} to {output}", setup.name, arc.input))?;
+                let apart = farthest(setup.bound, grid, edges, [&rise, &fall]);
+                found.split |= apart.share > 1.0;
+                found.states.push(StateApart { state: describe(state), when: written.when.clone(), ..apart });
+                conditions.push(written);
+            }
+            if found.split {
+                for (edges, written) in states.iter().zip(conditions) {
+                    timing.push(group([&edges[0], &edges[1]], Some(written)));
+                }
+            }
+            record.side_states.push(found);
         }
         let max_capacitance = *limits.get(output).ok_or_else(|| anyhow::anyhow!("{} pin {output} has no max_capacitance", setup.name))?;
         outputs.push(OutputPin {
@@ -270,33 +268,85 @@ struct Edge {
     waveform: Vec<f64>,
 }
 
-/// The largest delay and the largest slew over the side states, and the waveform of the state
-/// with the largest delay, whose 50% time is that delay. A later state takes a point only with
-/// a larger delay.
-fn combine(kept: &mut Option<Vec<Vec<Edge>>>, fresh: Vec<Vec<Edge>>) {
-    match kept {
-        None => *kept = Some(fresh),
-        Some(kept) => {
-            for (row, new_row) in kept.iter_mut().zip(fresh) {
-                for (edge, new) in row.iter_mut().zip(new_row) {
-                    let slew = edge.slew.max(new.slew);
-                    if new.delay > edge.delay {
-                        *edge = new;
-                    }
-                    edge.slew = slew;
+/// one output edge of one state over the grid, [slew][load]
+type Rows = Vec<Vec<Edge>>;
+
+/// At each point the side state with the largest delay, and of equal delays the one with the
+/// larger transition, whose delay, transition and waveform are taken together, with the state
+/// taken at each point.
+fn slowest_at(states: &[Rows]) -> (Rows, Vec<Vec<usize>>) {
+    let first = &states[0];
+    let mut rows = first.clone();
+    let mut taken: Vec<Vec<usize>> = first.iter().map(|row| vec![0; row.len()]).collect();
+    for (state_index, state) in states.iter().enumerate().skip(1) {
+        for (i, row) in state.iter().enumerate() {
+            for (j, edge) in row.iter().enumerate() {
+                let kept = &rows[i][j];
+                if edge.delay > kept.delay || (edge.delay == kept.delay && edge.slew > kept.slew) {
+                    rows[i][j] = edge.clone();
+                    taken[i][j] = state_index;
                 }
             }
         }
     }
+    (rows, taken)
 }
 
-/// The record's name of one output edge of an arc, under which it lists the kept side states
-/// of an arc with more than one. An input of an XOR-like output has an arc in each sense.
-pub(super) fn screen_key(arc: &ArcStates, rises: bool) -> String {
-    format!("{} to {}, {}, output {}", arc.input, arc.output, arc.sense.liberty(), if rises { "rise" } else { "fall" })
+/// The largest difference of one state's delay or transition from the unconditional group's,
+/// as a share of the bound around the state's own value, with its place.
+fn farthest(bound: Bound, grid: &Grid, edges: &[Rows; 2], unconditional: [&Rows; 2]) -> StateApart {
+    let mut found = StateApart::default();
+    for (edge, name) in [(0, "rise"), (1, "fall")] {
+        for (i, row) in edges[edge].iter().enumerate() {
+            for (j, own) in row.iter().enumerate() {
+                let picked = &unconditional[edge][i][j];
+                for (what, mine, theirs) in [("delay", own.delay, picked.delay), ("transition", own.slew, picked.slew)] {
+                    let share = bound.share(mine, theirs);
+                    if share > found.share {
+                        found.share = share;
+                        found.figure = format!("{name} {what} at {:.4e} s, {:.4e} F", grid.slews[i], grid.loads[j]);
+                        found.state_ps = mine * 1e12;
+                        found.unconditional_ps = theirs * 1e12;
+                    }
+                }
+            }
+        }
+    }
+    found
 }
 
-/// as the record lists a kept side state
+/// the side states of one arc in the build record
+#[derive(Debug, Clone, Default, PartialEq, Serialize, Deserialize)]
+pub struct SideStates {
+    /// as arc_key names it
+    pub arc: String,
+    /// written as one group per state beside the unconditional group
+    pub split: bool,
+    pub states: Vec<StateApart>,
+    /// the state the unconditional group takes at each point, by output edge [rise, fall], as
+    /// [slew][load] indices into `states`
+    pub taken: [Vec<Vec<usize>>; 2],
+}
+
+/// how far one side state lies from the unconditional group
+#[derive(Debug, Clone, Default, PartialEq, Serialize, Deserialize)]
+pub struct StateApart {
+    pub state: String,
+    pub when: String,
+    /// the largest share of the arc bound, which splits the arc above 1
+    pub share: f64,
+    /// output edge, delay or transition, slew and load
+    pub figure: String,
+    pub state_ps: f64,
+    pub unconditional_ps: f64,
+}
+
+/// the record's name of an arc, as "A0 to Y, negative_unate"
+pub fn arc_key(arc: &ArcStates) -> String {
+    format!("{} to {}, {}", arc.input, arc.output, arc.sense.liberty())
+}
+
+/// as the record lists a side state
 pub(super) fn describe(state: &BTreeMap<String, bool>) -> String {
     if state.is_empty() {
         return "no side input".into();
@@ -308,56 +358,52 @@ pub(super) fn describe(state: &BTreeMap<String, bool>) -> String {
 mod tests {
     use super::*;
 
-    #[test]
-    fn slowest_state_in_either_order() {
-        let slow = vec![(3.0, 3.0); 5];
-        let fast = vec![(2.0, 2.0); 5];
-        assert_eq!(slowest_states(&[slow.clone(), fast.clone()]), vec![0]);
-        assert_eq!(slowest_states(&[fast.clone(), slow.clone()]), vec![1]);
-        // the slowest delay changes at one point, so both stay
-        let mut mixed = slow.clone();
-        mixed[4].0 = 1.0;
-        assert_eq!(slowest_states(&[mixed.clone(), fast.clone()]), vec![0, 1]);
-        assert_eq!(slowest_states(&[fast.clone(), mixed]), vec![0, 1]);
-        // the slowest delay stays, but the other state has the larger slew at one point
-        let mut steep = slow.clone();
-        steep[2].1 = 1.0;
-        assert_eq!(slowest_states(&[steep.clone(), fast.clone()]), vec![0, 1]);
-        assert_eq!(slowest_states(&[fast.clone(), steep]), vec![0, 1]);
-        // a third state that never wins stays too where two do
-        let mut other = fast.clone();
-        other[0].0 = 4.0;
-        assert_eq!(slowest_states(&[vec![(0.0, 0.0); 5], slow.clone(), other]), vec![0, 1, 2]);
-        assert_eq!(slowest_states(&[vec![(0.0, 0.0); 5], slow, fast]), vec![1]);
-    }
-
     fn edge(delay: f64, slew: f64) -> Edge {
         Edge { delay, slew, waveform: vec![delay - 1.0, delay, delay + slew] }
     }
 
     #[test]
-    fn tables_keep_the_largest_value() {
-        let mut kept = None;
-        combine(&mut kept, vec![vec![edge(1.0, 9.0), edge(6.0, 4.0)]]);
-        combine(&mut kept, vec![vec![edge(4.0, 8.0), edge(2.0, 5.0)]]);
-        let kept = kept.unwrap();
-        assert_eq!(kept[0].iter().map(|edge| (edge.delay, edge.slew)).collect::<Vec<_>>(), [(4.0, 9.0), (6.0, 5.0)]);
-        // each waveform is the slower state's, whose 50% time is the written delay
-        assert_eq!(kept[0][0].waveform, [3.0, 4.0, 12.0]);
-        assert_eq!(kept[0][1].waveform, [5.0, 6.0, 10.0]);
-        // the other order gives the same tables and waveforms
-        let mut other = None;
-        combine(&mut other, vec![vec![edge(4.0, 8.0), edge(2.0, 5.0)]]);
-        combine(&mut other, vec![vec![edge(1.0, 9.0), edge(6.0, 4.0)]]);
-        let other = other.unwrap();
-        assert_eq!(other[0].iter().map(|edge| (edge.delay, edge.slew)).collect::<Vec<_>>(), [(4.0, 9.0), (6.0, 5.0)]);
-        assert_eq!(other[0][0].waveform, [3.0, 4.0, 12.0]);
-        assert_eq!(other[0][1].waveform, [5.0, 6.0, 10.0]);
-        // an equal delay keeps the first state's waveform
-        let mut tied = None;
-        combine(&mut tied, vec![vec![Edge { delay: 2.0, slew: 1.0, waveform: vec![1.0] }]]);
-        combine(&mut tied, vec![vec![Edge { delay: 2.0, slew: 3.0, waveform: vec![0.5] }]]);
-        assert_eq!(tied.unwrap()[0][0], Edge { delay: 2.0, slew: 3.0, waveform: vec![1.0] });
+    fn the_unconditional_group_takes_the_slower_state_whole() {
+        // at the first point state b is slower, at the second state a, each with its own slew
+        let a = vec![vec![edge(1.0, 9.0), edge(6.0, 4.0)]];
+        let b = vec![vec![edge(4.0, 8.0), edge(2.0, 5.0)]];
+        for (states, first, second) in [(vec![a.clone(), b.clone()], 1, 0), (vec![b.clone(), a.clone()], 0, 1)] {
+            let (rows, taken) = slowest_at(&states);
+            assert_eq!(taken, [[first, second]]);
+            // the larger delay comes with the smaller slew at both points, and its own slew stays
+            assert_eq!(rows[0].iter().map(|edge| (edge.delay, edge.slew)).collect::<Vec<_>>(), [(4.0, 8.0), (6.0, 4.0)]);
+            assert_eq!(rows[0][0].waveform, [3.0, 4.0, 12.0]);
+            assert_eq!(rows[0][1].waveform, [5.0, 6.0, 10.0]);
+        }
+        // equal delays take the larger transition, in either order
+        let steep = vec![vec![Edge { delay: 2.0, slew: 1.0, waveform: vec![1.0] }]];
+        let shallow = vec![vec![Edge { delay: 2.0, slew: 3.0, waveform: vec![0.5] }]];
+        assert_eq!(slowest_at(&[steep.clone(), shallow.clone()]), (shallow.clone(), vec![vec![1]]));
+        assert_eq!(slowest_at(&[shallow.clone(), steep]), (shallow, vec![vec![0]]));
+    }
+
+    fn farthest_of(state: (f64, f64), unconditional: (f64, f64)) -> StateApart {
+        let grid = Grid { slews: vec![1e-11], loads: vec![1e-15] };
+        let own = [vec![vec![edge(state.0, state.1)]], vec![vec![edge(state.0, state.1)]]];
+        let picked = vec![vec![edge(unconditional.0, unconditional.1)]];
+        farthest(Bound { percent: 5.0, seconds: 2e-12 }, &grid, &own, [&picked, &picked])
+    }
+
+    #[test]
+    fn states_split_past_five_percent_and_two_picoseconds() {
+        // 5% of a 100 ps state is 5 ps: 4.9 ps apart stays, 5.1 ps splits, on delay or slew
+        assert!(farthest_of((100e-12, 30e-12), (104.9e-12, 30e-12)).share < 1.0);
+        let past = farthest_of((100e-12, 30e-12), (105.1e-12, 30e-12));
+        assert!(past.share > 1.0);
+        assert!(past.figure.starts_with("rise delay"), "{}", past.figure);
+        assert!((past.state_ps - 100.0).abs() < 1e-9 && (past.unconditional_ps - 105.1).abs() < 1e-9);
+        let slew = farthest_of((10e-12, 100e-12), (10e-12, 105.1e-12));
+        assert!(slew.share > 1.0 && slew.figure.starts_with("rise transition"), "{}", slew.figure);
+        // 2 ps holds below 40 ps: 1.9 ps apart stays, 2.1 ps splits
+        assert!(farthest_of((20e-12, 20e-12), (21.9e-12, 20e-12)).share < 1.0);
+        assert!(farthest_of((20e-12, 20e-12), (22.1e-12, 20e-12)).share > 1.0);
+        // a faster unconditional value counts as well as a slower one
+        assert!(farthest_of((100e-12, 30e-12), (94.9e-12, 30e-12)).share > 1.0);
     }
 
     #[test]

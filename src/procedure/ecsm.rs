@@ -13,10 +13,10 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail, ensure};
 use serde::Serialize;
 
-use super::combinational::{describe, screen_key};
+use super::combinational::{SideStates, arc_key, describe};
 use super::three_state::Released;
 use super::{Point, Ports, Record, SLEW_HIGH, SLEW_LOW, Setup, arcs_of, rises};
-use crate::cell::{ArcStates, CellEntry, Expression};
+use crate::cell::{ArcStates, CellEntry, Expression, state_of};
 use crate::check::Limits;
 use crate::dose::netlist::Netlist;
 use crate::liberty::model::{Cell, ECSM_THRESHOLDS, TimingType, Waveforms, check_waveform};
@@ -197,7 +197,9 @@ pub struct Figure {
     pub load_pf: f64,
     /// true at a table point, false where the waveform is interpolated
     pub stored: bool,
-    /// the kept side state with the largest delay, whose receiver is judged
+    /// the group played: unconditional, or its when condition
+    pub group: String,
+    /// the side state of the run judged, the one with the largest delay where several ran
     pub state: String,
     pub reference_arrival_ps: f64,
     pub playback_arrival_ps: f64,
@@ -227,23 +229,45 @@ pub fn worst(figures: &[Figure]) -> Option<&Figure> {
     })
 }
 
-/// The side states the build kept for one output edge of an arc, by its record. An arc with one
-/// state keeps it.
-pub fn kept_states(arc: &ArcStates, rises: bool, screened: &BTreeMap<String, String>) -> Result<Vec<usize>> {
-    if arc.states.len() == 1 {
+/// The side states to play at one point of a group, none where the point repeats one of a
+/// state group beside it. A state group plays its own state. The unconditional group of an arc
+/// with several states took one state at each table point (`taken`, [slew][load]): a table point
+/// plays that state, and a point between plays it where the four points around took the same
+/// state, or every state otherwise, of which the slowest is judged. Where the arc is split, a
+/// table point and a point between one state's four are those of that state's group, and are
+/// not played again.
+pub fn states_to_play(own: Option<usize>, taken: Option<&[Vec<usize>]>, split: bool, count: usize, slews: &[f64], loads: &[f64], point: Played) -> Result<Vec<usize>> {
+    if let Some(state) = own {
+        ensure!(state < count, "state {state} of an arc of {count}");
+        return Ok(vec![state]);
+    }
+    if count == 1 {
         return Ok(vec![0]);
     }
-    let key = screen_key(arc, rises);
-    let listed = screened.get(&key).with_context(|| format!("the build record lists no kept side states of {key}"))?;
-    listed
-        .split(", ")
-        .map(|name| arc.states.iter().position(|state| describe(state) == name).with_context(|| format!("{key}: the record keeps {name}, which is no side state of the arc")))
-        .collect()
+    let taken = taken.context("the build record gives no state taken at each point of an arc with several")?;
+    ensure!(taken.len() == slews.len() && taken.iter().all(|row| row.len() == loads.len()), "the record's states taken do not match the {} by {} grid", slews.len(), loads.len());
+    ensure!(taken.iter().flatten().all(|state| *state < count), "the record takes a state beyond the arc's {count}");
+    let around = match point.at {
+        Some((i, j)) => vec![taken[i][j]],
+        None => {
+            let interval = |axis: &[f64], value: f64| axis.windows(2).position(|pair| pair[0] <= value && value <= pair[1]);
+            let i = interval(slews, point.slew).with_context(|| format!("slew {:e} s lies off the grid", point.slew))?;
+            let j = interval(loads, point.load).with_context(|| format!("load {:e} F lies off the grid", point.load))?;
+            vec![taken[i][j], taken[i + 1][j], taken[i][j + 1], taken[i + 1][j + 1]]
+        }
+    };
+    let one = around.iter().all(|state| *state == around[0]);
+    Ok(match (one, split) {
+        (true, true) => Vec::new(),
+        (true, false) => vec![around[0]],
+        (false, _) => (0..count).collect(),
+    })
 }
 
-/// one table point's run of one kept state
+/// one table point's run of one side state
 struct Planned {
     arc: usize,
+    group: String,
     rises: bool,
     run: usize,
     tag: String,
@@ -297,7 +321,7 @@ fn played_run(setup: &Setup, ports: &Ports, receiver: &Receiver, arc: &ArcStates
 }
 
 /// every delay table's waveforms of a written cell, played back at one corner
-pub fn play(setup: &Setup, receiver: &Receiver, written: &Cell, screened: &BTreeMap<String, String>, limits: Limits, record: &mut Record) -> Result<Vec<Figure>> {
+pub fn play(setup: &Setup, receiver: &Receiver, written: &Cell, side_states: &[SideStates], limits: Limits, record: &mut Record) -> Result<Vec<Figure>> {
     let ports = setup.ports()?;
     let arcs = arcs_of(setup)?;
     // a three-state output's own capacitance lies in every index_2, as the written file gives it
@@ -312,14 +336,27 @@ pub fn play(setup: &Setup, receiver: &Receiver, written: &Cell, screened: &BTree
 
     let mut planned = Vec::new();
     let mut runs = Vec::new();
+    let mut group_number = 0;
     for pin in &written.outputs {
         for timing in pin.timing.iter().filter(|timing| timing.timing_type != TimingType::ThreeStateDisable) {
+            group_number += 1;
             let place = format!("{} {} to {}", setup.name, timing.related_pin, pin.name);
             let index = arcs
                 .iter()
                 .position(|arc| arc.input == timing.related_pin && arc.output == pin.name && arc.kind == timing.timing_type && arc.sense == timing.timing_sense)
                 .with_context(|| format!("{place}: the written {} {} arc is no arc of the cell", timing.timing_sense.liberty(), timing.timing_type.liberty()))?;
             let arc = &arcs[index];
+            let key = arc_key(arc);
+            let (group, own) = match &timing.condition {
+                Some(condition) => {
+                    let state = state_of(&condition.when)?;
+                    let found = arc.states.iter().position(|known| *known == state).with_context(|| format!("{place}: when {} is no side state of the arc", condition.when))?;
+                    (format!("when {}", condition.when), Some(found))
+                }
+                None => ("unconditional".to_string(), None),
+            };
+            let split = pin.timing.iter().any(|other| other.condition.is_some() && other.related_pin == timing.related_pin && other.timing_sense == timing.timing_sense && other.timing_type == timing.timing_type);
+            let recorded = side_states.iter().find(|found| found.arc == key);
             for run_number in 1..=2 {
                 let edge_rises = rises(arc, run_number);
                 let waveforms: &Waveforms = if edge_rises { timing.rise_waveforms.as_ref() } else { timing.fall_waveforms.as_ref() }
@@ -337,12 +374,14 @@ pub fn play(setup: &Setup, receiver: &Receiver, written: &Cell, screened: &BTree
                         Ok(at(delay)? + at(slew)?)
                     };
                     window.reach = Some([reach(1)?, reach(2)?]);
-                    for state in kept_states(arc, edge_rises, screened)? {
-                        let tag = format!("e{index}_{state}_{at}");
+                    let taken = recorded.map(|found| found.taken[if edge_rises { 0 } else { 1 }].as_slice());
+                    let states = states_to_play(own, taken, split, arc.states.len(), &waveforms.slews, &waveforms.loads, point).with_context(|| format!("{place}, {key}"))?;
+                    for state in states {
+                        let tag = format!("e{group_number}_{state}_{at}");
                         let pair = setup.pair(&ports, &tag, arc, &arc.states[state], window, false)?;
                         let own = pair.into_iter().nth(run_number - 1).with_context(|| format!("{tag}: no run {run_number}"))?;
                         runs.push(played_run(setup, &ports, receiver, arc, own, run_number, &tag, edge_rises, &waveform)?);
-                        planned.push(Planned { arc: index, rises: edge_rises, run: run_number, tag, state, point, written: point.at.map(|_| waveform.clone()) });
+                        planned.push(Planned { arc: index, group: group.clone(), rises: edge_rises, run: run_number, tag, state, point, written: point.at.map(|_| waveform.clone()) });
                     }
                 }
             }
@@ -360,7 +399,7 @@ pub fn play(setup: &Setup, receiver: &Receiver, written: &Cell, screened: &BTree
     let mut groups: Vec<Vec<&Planned>> = Vec::new();
     for plan in &planned {
         match groups.last_mut() {
-            Some(group) if group[0].arc == plan.arc && group[0].run == plan.run && group[0].point == plan.point => group.push(plan),
+            Some(group) if group[0].arc == plan.arc && group[0].group == plan.group && group[0].run == plan.run && group[0].point == plan.point => group.push(plan),
             _ => groups.push(vec![plan]),
         }
     }
@@ -398,6 +437,7 @@ pub fn play(setup: &Setup, receiver: &Receiver, written: &Cell, screened: &BTree
             slew_ns: plan.point.slew * 1e9,
             load_pf: plan.point.load * 1e12,
             stored: plan.point.at.is_some(),
+            group: plan.group.clone(),
             state: describe(&arc.states[plan.state]),
             reference_arrival_ps: reference_arrival * 1e12,
             playback_arrival_ps: playback_arrival * 1e12,
@@ -546,13 +586,13 @@ pub fn check(project: &crate::flow::project::Project, workers: usize, only_cells
                 continue;
             }
             let found = written.iter().find(|written| written.name == *cell).with_context(|| format!("{} holds no {cell}", path.display()))?;
-            jobs.push((corner.clone(), found.clone(), job.record.screened.clone()));
+            jobs.push((corner.clone(), found.clone(), job.record.side_states.clone()));
         }
     }
     ensure!(!jobs.is_empty(), "no cell to play back");
 
     let receiver_entry = project.cells.cell.get(&entry.receiver).with_context(|| format!("the receiver {} is not in config/cells.toml", entry.receiver))?;
-    let results = crate::flow::pool::pool(jobs, workers, |(corner, cell, screened)| -> Result<Job> {
+    let results = crate::flow::pool::pool(jobs, workers, |(corner, cell, side_states)| -> Result<Job> {
         let mut grids = BTreeMap::new();
         for pin in &cell.outputs {
             let timing = pin.timing.first().with_context(|| format!("{} pin {} has no arc", cell.name, pin.name))?;
@@ -563,7 +603,7 @@ pub fn check(project: &crate::flow::project::Project, workers: usize, only_cells
         setup.clear_folder()?;
         let receiver = Receiver::new(&entry.receiver, receiver_entry, &project.netlist(corner, &entry.receiver), entry.receiver_load_ff * 1e-15)?;
         let mut record = Record::default();
-        let figures = play(&setup, &receiver, cell, screened, limits, &mut record).with_context(|| format!("{} at {corner}", cell.name))?;
+        let figures = play(&setup, &receiver, cell, side_states, limits, &mut record).with_context(|| format!("{} at {corner}", cell.name))?;
         Ok(Job { cell: cell.name.clone(), corner: corner.clone(), runs: record.runs, core_seconds: record.core_seconds, figures })
     });
 
@@ -709,6 +749,7 @@ mod tests {
             slew_ns: 0.01,
             load_pf: 0.001,
             stored: true,
+            group: "unconditional".into(),
             state: state.into(),
             reference_arrival_ps: 0.0,
             playback_arrival_ps: 0.0,
@@ -740,32 +781,46 @@ mod tests {
         assert!(worst(&[]).is_none());
     }
 
-    fn arc() -> ArcStates {
-        let state = |a: bool, b: bool| BTreeMap::from([("A1".to_string(), a), ("S".to_string(), b)]);
-        ArcStates {
-            input: "A0".into(),
-            output: "Y".into(),
-            sense: crate::liberty::model::TimingSense::NegativeUnate,
-            kind: TimingType::Combinational,
-            states: vec![state(false, false), state(true, false)],
-            levels: None,
+    #[test]
+    fn a_state_group_plays_its_own_state_and_a_single_state_arc_its_one() {
+        let (slews, loads) = ([1.0, 2.0, 4.0], [10.0, 20.0]);
+        let point = Played { slew: 1.5, load: 15.0, at: None };
+        assert_eq!(states_to_play(Some(1), None, true, 2, &slews, &loads, point).unwrap(), [1]);
+        assert!(states_to_play(Some(2), None, true, 2, &slews, &loads, point).is_err());
+        assert_eq!(states_to_play(None, None, false, 1, &slews, &loads, point).unwrap(), [0]);
+        // an unconditional group of several states needs the states the record took
+        assert!(states_to_play(None, None, false, 2, &slews, &loads, point).is_err());
+    }
+
+    #[test]
+    fn the_unconditional_group_plays_the_states_it_took() {
+        let (slews, loads) = ([1.0, 2.0, 4.0], [10.0, 20.0]);
+        // state 1 at the first slew, state 0 past it, in both orders of the two states
+        for (first, second) in [(1, 0), (0, 1)] {
+            let taken = vec![vec![first, first], vec![second, second], vec![second, second]];
+            let at = |i, j| Played { slew: slews[i], load: loads[j], at: Some((i, j)) };
+            assert_eq!(states_to_play(None, Some(&taken), false, 2, &slews, &loads, at(0, 1)).unwrap(), [first]);
+            assert_eq!(states_to_play(None, Some(&taken), false, 2, &slews, &loads, at(2, 0)).unwrap(), [second]);
+            // between points: the last interval took one state, the first interval both
+            let last = Played { slew: 3.0, load: 15.0, at: None };
+            assert_eq!(states_to_play(None, Some(&taken), false, 2, &slews, &loads, last).unwrap(), [second]);
+            let mixed = Played { slew: 1.5, load: 15.0, at: None };
+            assert_eq!(states_to_play(None, Some(&taken), false, 2, &slews, &loads, mixed).unwrap(), [0, 1]);
+            // a split arc's state groups play those points already, except where states mix
+            assert!(states_to_play(None, Some(&taken), true, 2, &slews, &loads, at(0, 1)).unwrap().is_empty());
+            assert!(states_to_play(None, Some(&taken), true, 2, &slews, &loads, last).unwrap().is_empty());
+            assert_eq!(states_to_play(None, Some(&taken), true, 2, &slews, &loads, mixed).unwrap(), [0, 1]);
         }
     }
 
     #[test]
-    fn kept_states_come_from_the_record() {
-        let arc = arc();
-        let screened = BTreeMap::from([
-            ("A0 to Y, negative_unate, output rise".to_string(), "A1=1 S=0".to_string()),
-            ("A0 to Y, negative_unate, output fall".to_string(), "A1=0 S=0, A1=1 S=0".to_string()),
-        ]);
-        assert_eq!(kept_states(&arc, true, &screened).unwrap(), [1]);
-        assert_eq!(kept_states(&arc, false, &screened).unwrap(), [0, 1]);
-        // an arc the record does not list, and a state that is not the arc's
-        assert!(kept_states(&arc, true, &BTreeMap::new()).is_err());
-        let stranger = BTreeMap::from([("A0 to Y, negative_unate, output rise".to_string(), "A1=1 S=1".to_string())]);
-        assert!(format!("{:#}", kept_states(&arc, true, &stranger).unwrap_err()).contains("no side state"));
-        let single = ArcStates { states: vec![BTreeMap::new()], ..arc };
-        assert_eq!(kept_states(&single, true, &BTreeMap::new()).unwrap(), [0]);
+    fn a_garbled_record_of_states_taken_fails() {
+        let (slews, loads) = ([1.0, 2.0], [10.0, 20.0]);
+        let point = Played { slew: 1.0, load: 10.0, at: Some((0, 0)) };
+        // a row short, a state beyond the arc's, and a point off the grid
+        assert!(states_to_play(None, Some(&[vec![0, 1], vec![0]]), false, 2, &slews, &loads, point).is_err());
+        assert!(states_to_play(None, Some(&[vec![0, 2], vec![0, 1]]), false, 2, &slews, &loads, point).is_err());
+        let off = Played { slew: 3.0, load: 15.0, at: None };
+        assert!(states_to_play(None, Some(&[vec![0, 1], vec![0, 1]]), false, 2, &slews, &loads, off).is_err());
     }
 }

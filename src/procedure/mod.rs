@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result, bail, ensure};
 use serde::{Deserialize, Serialize};
 
 use crate::cell::{ArcStates, CellEntry, Method, derive_driven_arcs, derive_flop_arcs, derive_three_state_arcs};
@@ -52,6 +52,22 @@ pub struct Setup<'a> {
     pub released: BTreeMap<String, three_state::Released>,
     /// a flop's baseline bounds, which seed its dose corners in the same build
     pub board: Option<&'a flip_flop::Board>,
+    /// the specification's arc bound, beyond which side states get timing groups of their own
+    pub bound: Bound,
+}
+
+/// a share of a value or a time, the looser
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Bound {
+    pub percent: f64,
+    pub seconds: f64,
+}
+
+impl Bound {
+    /// how far a value lies from a reference, as a share of the bound around the reference
+    pub fn share(self, reference: f64, value: f64) -> f64 {
+        (value - reference).abs() / (self.percent / 100.0 * reference.abs()).max(self.seconds)
+    }
 }
 
 /// for the build record
@@ -60,7 +76,15 @@ pub struct Record {
     pub runs: usize,
     pub processes: usize,
     pub core_seconds: f64,
-    pub screened: BTreeMap<String, String>,
+    /// every combinational arc with more than one side state
+    #[serde(default)]
+    pub side_states: Vec<combinational::SideStates>,
+    /// ECSM points of the written groups held to their own delay and transition tables, and the
+    /// worst as a share of the bound of 0.5% or 0.1 ps
+    #[serde(default)]
+    pub waveform_points: usize,
+    #[serde(default)]
+    pub waveform_worst: Option<(f64, String)>,
     pub max_capacitance_pf: BTreeMap<String, f64>,
     /// runs and wall seconds of each batch, by purpose
     #[serde(default)]
@@ -88,11 +112,14 @@ struct Point {
     load: f64,
     /// screened time from the input's 50% to the output's far slew threshold, by run
     reach: Option<[f64; 2]>,
+    /// every output carries the load, as the max_capacitance search has them; otherwise the
+    /// other outputs carry the smallest load of their own grids
+    alike: bool,
 }
 
 impl Point {
     fn at(slew: f64, load: f64) -> Point {
-        Point { slew, load, reach: None }
+        Point { slew, load, reach: None, alike: false }
     }
 }
 
@@ -164,6 +191,7 @@ impl Setup<'_> {
             outputs: ports.outputs.clone(),
             holds: ports.holds.clone(),
             ports: ports.order.join(" "),
+            reset: self.entry.reset,
             runs,
         }
     }
@@ -185,9 +213,25 @@ impl Setup<'_> {
         Ok(total - own)
     }
 
-    /// every output's load for a run whose judged output edge rises or falls
-    fn loads(&self, ports: &Ports, rises: bool, total: f64) -> Result<Vec<Load>> {
-        ports.outputs.iter().map(|pin| Ok(Load { pin: pin.clone(), farads: number(self.deck_load(pin, rises, total)?) })).collect()
+    /// Every output's load for a run whose judged output edge rises or falls: the point's load
+    /// on the judged output, and on each other output the smallest load of its own grid, or the
+    /// point's load where the point loads every output alike. A lightly loaded output beside
+    /// the judged one makes it slower (fa_1's SUM with COUT light), so the tables are the
+    /// conservative side of a design's other loads.
+    fn loads(&self, ports: &Ports, judged: &str, rises: bool, point: Point) -> Result<Vec<Load>> {
+        ensure!(ports.outputs.iter().any(|pin| pin == judged), "{}: {judged} is no output", self.name);
+        ports
+            .outputs
+            .iter()
+            .map(|pin| {
+                let total = if pin == judged || point.alike {
+                    point.load
+                } else {
+                    self.grids.get(pin).and_then(|grid| grid.loads.first().copied()).with_context(|| format!("{} pin {pin} has no grid for its light load", self.name))?
+                };
+                Ok(Load { pin: pin.clone(), farads: number(self.deck_load(pin, rises, total)?) })
+            })
+            .collect()
     }
 
     /// every input's source for a run: the arc's input takes its edge at START, the others hold
@@ -266,7 +310,7 @@ impl Setup<'_> {
             runs.push(Run {
                 name: format!("{tag}_{number}: {input} {input_edge} to {output} at slew {:.4e} s, load {:.4e} F", point.slew, point.load),
                 sources,
-                loads: self.loads(ports, output_edge == "rise", point.load)?,
+                loads: self.loads(ports, output, output_edge == "rise", point)?,
                 print_step: spice::number(max_step / 10.0),
                 stop: spice::number(stop),
                 max_step: spice::number(max_step),
@@ -461,7 +505,7 @@ pub fn constraint_second_runs(setup: &Setup, written: &[(flip_flop::TableKind, c
     Ok(found)
 }
 
-/// max_capacitance alone, for starting grids/// max_capacitance alone, for starting grids
+/// max_capacitance alone, for starting grids
 pub fn max_capacitance(setup: &Setup, record: &mut Record) -> Result<BTreeMap<String, f64>> {
     let ports = setup.ports()?;
     let arcs = arcs_of(setup)?;
@@ -505,7 +549,7 @@ pub fn characterise(setup: &Setup, record: &mut Record) -> Result<Cell> {
     let (probe_runs, probes) = capacitance::pin_runs(setup, &ports, &arcs)?;
     runs.extend(probe_runs);
     let values = setup.simulate(&mut session, &ports, "side-state screening and pin capacitance", runs, record)?;
-    let screened = combinational::slowest(setup, &arcs, &values, record)?;
+    let screened = combinational::screen(setup, &arcs, &values)?;
     let inputs = capacitance::pins(setup, &ports, &probes, &values)?;
 
     // max_capacitance, then the tables
@@ -514,8 +558,30 @@ pub fn characterise(setup: &Setup, record: &mut Record) -> Result<Cell> {
     let runs = combinational::table_runs(setup, &ports, &arcs, &screened)?;
     let values = setup.simulate(&mut session, &ports, "delay and slew tables", runs, record)?;
     setup.close(session, record)?;
-    let outputs = combinational::outputs(setup, &ports, &arcs, &screened, &values, &limits)?;
-    Ok(Cell { name: setup.name.clone(), area: setup.area, inputs, outputs, sequential: None })
+    let outputs = combinational::outputs(setup, &ports, &arcs, &values, &limits, record)?;
+    let cell = Cell { name: setup.name.clone(), area: setup.area, inputs, outputs, sequential: None };
+    hold_waveforms(&cell, record)?;
+    Ok(cell)
+}
+
+/// Every written group's waveforms against its own delay and transition tables, at every point.
+/// A miss fails the cell's job.
+pub fn hold_waveforms(cell: &Cell, record: &mut Record) -> Result<()> {
+    for pin in &cell.outputs {
+        for timing in &pin.timing {
+            let group = match &timing.condition {
+                Some(condition) => format!("when {}", condition.when),
+                None => "unconditional".into(),
+            };
+            let place = format!("{} {} to {}, {} {}, {group}", cell.name, timing.related_pin, pin.name, timing.timing_type.liberty(), timing.timing_sense.liberty());
+            let found = timing.agreement(&place)?;
+            record.waveform_points += found.points;
+            if found.points > 0 && record.waveform_worst.as_ref().is_none_or(|(worst, _)| found.worst > *worst) {
+                record.waveform_worst = Some((found.worst, found.place));
+            }
+        }
+    }
+    Ok(())
 }
 
 /// A flop at one corner: screening, pin capacitance, max_capacitance and clock to Q tables as for
@@ -527,14 +593,14 @@ fn characterise_flop(setup: &Setup, ports: &Ports, arcs: &[ArcStates], record: &
     let (probe_runs, probes) = capacitance::pin_runs(setup, ports, arcs)?;
     runs.extend(probe_runs);
     let values = setup.simulate(&mut session, ports, "side-state screening and pin capacitance", runs, record)?;
-    let screened = combinational::slowest(setup, arcs, &values, record)?;
+    let screened = combinational::screen(setup, arcs, &values)?;
     let inputs = capacitance::pins(setup, ports, &probes, &values)?;
 
     let guesses = combinational::max_capacitance_guesses(setup, arcs, &screened);
     let limits = capacitance::max_capacitance(setup, ports, &mut session, record, arcs, &guesses)?;
     let runs = combinational::table_runs(setup, ports, arcs, &screened)?;
     let values = setup.simulate(&mut session, ports, "clock to Q tables", runs, record)?;
-    let outputs = combinational::outputs(setup, ports, arcs, &screened, &values, &limits)?;
+    let outputs = combinational::outputs(setup, ports, arcs, &values, &limits, record)?;
 
     // the wait for the baseline is no work of this job
     let waiting = std::time::Instant::now();
@@ -550,7 +616,9 @@ fn characterise_flop(setup: &Setup, ports: &Ports, arcs: &[ArcStates], record: &
     record.waited_s = waited;
     record.bounds_ps = found.bounds.iter().map(|(key, bound)| (key.clone(), bound * 1e12)).collect();
     let sequential = flip_flop::sequential(setup, &found)?;
-    Ok((Cell { name: setup.name.clone(), area: setup.area, inputs, outputs, sequential: Some(sequential) }, found.bounds))
+    let cell = Cell { name: setup.name.clone(), area: setup.area, inputs, outputs, sequential: Some(sequential) };
+    hold_waveforms(&cell, record)?;
+    Ok((cell, found.bounds))
 }
 
 #[cfg(test)]
@@ -590,6 +658,7 @@ pub(crate) mod fixture {
             grids: BTreeMap::new(),
             released: BTreeMap::new(),
             board: None,
+            bound: Bound { percent: 5.0, seconds: 2e-12 },
         }
     }
 }
@@ -599,7 +668,7 @@ mod tests {
     use super::*;
 
     fn inverter_entry() -> CellEntry {
-        CellEntry { outputs: BTreeMap::from([("Y".to_string(), "!A".to_string())]), drive_kohm: 8.0, inner_delay_ps: 0.0, three_state: BTreeMap::new(), pull_kohm: None, ff: None, nextstate_type: BTreeMap::new(), options: None }
+        CellEntry { outputs: BTreeMap::from([("Y".to_string(), "!A".to_string())]), drive_kohm: 8.0, inner_delay_ps: 0.0, three_state: BTreeMap::new(), pull_kohm: None, ff: None, nextstate_type: BTreeMap::new(), options: None, reset: false }
     }
 
     #[test]
@@ -648,7 +717,7 @@ mod tests {
     #[test]
     fn each_edge_runs_from_its_own_operating_point() {
         let method = fixture::method();
-        let entry = CellEntry { outputs: BTreeMap::from([("Y".to_string(), "!((A1&A2) | B1)".to_string())]), drive_kohm: 15.0, inner_delay_ps: 0.0, three_state: BTreeMap::new(), pull_kohm: None, ff: None, nextstate_type: BTreeMap::new(), options: None };
+        let entry = CellEntry { outputs: BTreeMap::from([("Y".to_string(), "!((A1&A2) | B1)".to_string())]), drive_kohm: 15.0, inner_delay_ps: 0.0, three_state: BTreeMap::new(), pull_kohm: None, ff: None, nextstate_type: BTreeMap::new(), options: None, reset: false };
         let setup = fixture::setup(&method, &entry, "sky130_fd_sc_hd__a21oi_1");
         let inputs: Vec<String> = ["A1", "A2", "B1"].iter().map(|pin| pin.to_string()).collect();
         let ports = Ports { order: inputs.clone(), inputs: inputs.clone(), outputs: vec!["Y".into()], holds: vec![] };
@@ -681,5 +750,55 @@ mod tests {
         assert!(runs[1].measures[1].contains("val=3.6e-1 rise=1 targ v(Y) val=1.44e0 rise=1"), "{}", runs[1].measures[1]);
         assert_eq!(runs[0].end.as_ref().unwrap().final_volts, 0.0);
         assert_eq!(runs[1].end.as_ref().unwrap().final_volts, 1.8);
+    }
+
+    #[test]
+    fn the_other_output_carries_its_smallest_load() {
+        let method = fixture::method();
+        let outputs = BTreeMap::from([("COUT".to_string(), "(A&B) | (A&CIN) | (B&CIN)".to_string()), ("SUM".to_string(), "A ^ B ^ CIN".to_string())]);
+        let entry = CellEntry { outputs, drive_kohm: 10.0, inner_delay_ps: 0.0, three_state: BTreeMap::new(), pull_kohm: None, ff: None, nextstate_type: BTreeMap::new(), options: None, reset: false };
+        let mut setup = fixture::setup(&method, &entry, "sky130_fd_sc_hd__fa_1");
+        let grid = |first: f64| crate::grid::Grid { slews: vec![10e-12, 1.5e-9], loads: vec![first, 100e-15] };
+        setup.grids = BTreeMap::from([("COUT".to_string(), grid(0.7e-15)), ("SUM".to_string(), grid(0.5e-15))]);
+        let inputs: Vec<String> = ["A", "B", "CIN"].iter().map(|pin| pin.to_string()).collect();
+        let ports = Ports { order: inputs.clone(), inputs: inputs.clone(), outputs: vec!["COUT".into(), "SUM".into()], holds: vec![] };
+        let arc = crate::cell::derive_arcs("SUM", "A ^ B ^ CIN", &inputs).unwrap().remove(0);
+        let farads = |runs: &[Run], pin: &str| -> f64 { runs[0].loads.iter().find(|load| load.pin == pin).unwrap().farads.parse().unwrap() };
+        // a table run of SUM at 21.5 fF leaves COUT at its own first load, in both outputs' order
+        let runs = setup.edge_pair(&ports, "t", &arc, &arc.states[0], Point::at(86.6e-12, 21.5e-15), false).unwrap();
+        assert_eq!((farads(&runs, "SUM"), farads(&runs, "COUT")), (21.5e-15, 0.7e-15));
+        assert_eq!(farads(&runs[1..], "COUT"), 0.7e-15);
+        let carry = crate::cell::derive_arcs("COUT", "(A&B) | (A&CIN) | (B&CIN)", &inputs).unwrap().remove(0);
+        let runs = setup.edge_pair(&ports, "t", &carry, &carry.states[0], Point::at(86.6e-12, 21.5e-15), false).unwrap();
+        assert_eq!((farads(&runs, "COUT"), farads(&runs, "SUM")), (21.5e-15, 0.5e-15));
+        // the max_capacitance search loads both alike
+        let alike = Point { alike: true, ..Point::at(1.5e-9, 40e-15) };
+        let runs = setup.edge_pair(&ports, "m", &arc, &arc.states[0], alike, false).unwrap();
+        assert_eq!((farads(&runs, "SUM"), farads(&runs, "COUT")), (40e-15, 40e-15));
+        // an other output without a grid fails
+        setup.grids.remove("COUT");
+        let error = format!("{:#}", setup.edge_pair(&ports, "t", &arc, &arc.states[0], Point::at(86.6e-12, 21.5e-15), false).unwrap_err());
+        assert!(error.contains("COUT has no grid"), "{error}");
+    }
+
+    #[test]
+    fn a_reset_cell_rebuilds_its_circuit_before_each_run() {
+        let method = fixture::method();
+        let mut entry = inverter_entry();
+        let ports = Ports { order: vec!["A".into()], inputs: vec!["A".into()], outputs: vec!["Y".into()], holds: vec![] };
+        let arc = crate::cell::derive_arcs("Y", "!A", &["A".to_string()]).unwrap().remove(0);
+        let commands = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("decks/runs.cmd");
+        let mut rendered = Vec::new();
+        for reset in [false, true] {
+            entry.reset = reset;
+            let mut setup = fixture::setup(&method, &entry, "sky130_fd_sc_hd__inv_1");
+            setup.grids = BTreeMap::from([("Y".to_string(), crate::grid::Grid { slews: vec![1e-11, 1e-9], loads: vec![1e-15, 1e-14] })]);
+            let runs = setup.edge_pair(&ports, "t", &arc, &arc.states[0], Point::at(60e-12, 2e-15), false).unwrap();
+            rendered.push(spice::render(&commands, &setup.deck(&ports, "tables", runs)).unwrap());
+        }
+        assert!(!rendered[0].contains("reset"));
+        // each of the two runs starts with reset, before its sources change
+        assert_eq!(rendered[1].matches("\nreset\nalter @vA[pwl]").count(), 2, "{}", rendered[1]);
+        assert_eq!(rendered[1].replace("reset\n", ""), rendered[0]);
     }
 }

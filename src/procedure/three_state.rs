@@ -263,7 +263,7 @@ pub(super) fn pair(setup: &Setup, ports: &Ports, tag: &str, arc: &ArcStates, poi
                 runs.push(Run {
                     name: format!("{tag}_{number_of_run}: {} {input_edge} enables {output} {output_edge} at slew {:.4e} s, load {:.4e} F, {}", arc.input, point.slew, point.load, describe(state)),
                     sources,
-                    loads: setup.loads(ports, number_of_run == 1, point.load)?,
+                    loads: setup.loads(ports, output, number_of_run == 1, point)?,
                     print_step: number(max_step / 10.0),
                     stop: number(stop),
                     max_step: number(max_step),
@@ -303,7 +303,7 @@ pub(super) fn pair(setup: &Setup, ports: &Ports, tag: &str, arc: &ArcStates, poi
                         describe(state)
                     ),
                     sources,
-                    loads: setup.loads(ports, rises(arc, number_of_run), point.load)?,
+                    loads: setup.loads(ports, output, rises(arc, number_of_run), point)?,
                     print_step: number(max_step / 10.0),
                     stop: number(stop),
                     max_step: number(max_step),
@@ -337,7 +337,7 @@ pub(super) fn charge_pair(setup: &Setup, ports: &Ports, tag: &str, arc: &ArcStat
         runs.push(Run {
             name: format!("{measure}: charge of {} {}, {}", arc.input, if number_of_run == 1 { "rising" } else { "falling" }, describe(state)),
             sources,
-            loads: setup.loads(ports, true, point.load)?,
+            loads: setup.loads(ports, &arc.output, true, point)?,
             print_step: number(max_step / 10.0),
             stop: number(stop),
             max_step: number(max_step),
@@ -371,6 +371,7 @@ mod tests {
             ff: None,
             nextstate_type: BTreeMap::new(),
             options: None,
+            reset: false,
         }
     }
 

@@ -101,6 +101,9 @@ pub struct Deck {
     /// three-state outputs, each with a hold element
     pub holds: Vec<String>,
     pub ports: String,
+    /// ngspice rebuilds the circuit before each run, so that no run's operating point starts
+    /// from the solution of the run before it
+    pub reset: bool,
     pub runs: Vec<Run>,
 }
 
@@ -155,6 +158,7 @@ mod tests {
             outputs: vec![],
             holds: vec![],
             ports: String::new(),
+            reset: false,
             runs: vec![],
         };
         assert!(render(&template, &deck).is_err());
