@@ -93,6 +93,10 @@ enum Action {
         #[arg(long)]
         library: Option<PathBuf>,
     },
+    /// OpenSTA through every split arc of the last full build's Liberty files: the unconditional
+    /// group and each state group at one point of each edge, and their SDF conditions written and
+    /// read back; writes build/checks/groups.json
+    CheckGroups,
     /// the ebufn_4 Z stand-in: every Z delay and slew table at every corner, on and between grid
     /// points, with the deck load index_2 less the pin's own capacitance, and signoff's points
     StandIn,
@@ -162,6 +166,7 @@ fn main() -> Result<()> {
         Action::Playback { only_cells, only_corners, library } => {
             dose_trace::procedure::ecsm::check(&project, workers, &only_cells, &only_corners, library.as_deref())?
         }
+        Action::CheckGroups => dose_trace::check::groups::check(&project)?,
         Action::StandIn => {
             dose_trace::check::stand_in::stand_in(&root, workers)?;
         }

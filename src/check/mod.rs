@@ -1,6 +1,7 @@
 pub mod capacitance;
 pub mod constraints;
 pub mod disable;
+pub mod groups;
 pub mod stand_in;
 
 use std::path::Path;

@@ -239,6 +239,7 @@ fn own_checks(text: &mut String, project: &Project, record: &BuildRecord, standi
 
     constraint_checks(text, verdict(build, "checks/constraints.json", record)?, report, items)?;
     playback(text, verdict(build, "checks/playback.json", record)?)?;
+    side_states(text, record, verdict(build, "checks/groups.json", record)?)?;
 
     writeln!(text, "\n## Capacitance checks\n")?;
     writeln!(text, "`cargo run --release -- check-capacitance` holds every written pin capacitance at tt and tt_tid3 to a charge run at ten times the slew (bound 1%), Z's driver-off capacitance also to an AC sweep (bound 4%), and every max_capacitance at every corner to the output slew at that load and the largest index_1 slew (within 5% of max_transition).\n")?;
@@ -308,6 +309,54 @@ fn playback(text: &mut String, played: Value) -> Result<()> {
             number(corner, "/driver_share", place)?
         ));
         writeln!(text, "| {name} | {count} | {} |", cells.join(" | "))?;
+    }
+    Ok(())
+}
+
+/// the arcs split into state groups, by corner, and OpenSTA's arrivals through them
+fn side_states(text: &mut String, record: &BuildRecord, groups: Value) -> Result<()> {
+    writeln!(text, "\n## Side states\n")?;
+    writeln!(text, "Every side state of an arc runs on the whole grid. The unconditional group takes at each point the state with the largest delay, and that state's transition and waveform. A state more than 5% or 2 ps from the unconditional group anywhere on the grid, in delay or transition, splits the arc into one group per state with `when` and `sdf_cond` beside the unconditional group. The share is the largest difference of a state from the unconditional group over the bound around the state's own value.\n")?;
+    writeln!(text, "| Corner | Cell | Arc | Split | States | Farthest state | Share | Figure |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|")?;
+    for job in record.jobs.iter().filter(|job| job.status == Status::Passed) {
+        for arc in &job.record.side_states {
+            let farthest = arc.states.iter().fold(None, |kept: Option<&crate::procedure::combinational::StateApart>, state| match kept {
+                Some(kept) if kept.share >= state.share => Some(kept),
+                _ => Some(state),
+            });
+            let farthest = farthest.with_context(|| format!("{} at {}: the record lists {} with no state", job.cell, job.corner, arc.arc))?;
+            writeln!(
+                text,
+                "| {} | {} | {} | {} | {} | {} | {:.2} | {}: {:.2} ps against {:.2} ps |",
+                job.corner,
+                job.cell.trim_start_matches("sky130_fd_sc_hd__"),
+                arc.arc,
+                if arc.split { "yes" } else { "no" },
+                arc.states.len(),
+                farthest.when,
+                farthest.share,
+                farthest.figure,
+                farthest.state_ps,
+                farthest.unconditional_ps
+            )?;
+        }
+    }
+    let place = "checks/groups.json";
+    let figures = groups.get("figures").and_then(Value::as_array).with_context(|| format!("{place} has no figures"))?;
+    writeln!(text, "\n`cargo run --release -- check-groups` times each split arc through a one-instance design in OpenSTA at the grid point of each output edge where its states' delays lie farthest apart: with the conditional arcs' default on, unheld and with each state held by set_case_analysis; with `sta_cond_default_arcs_enabled 0` and each state held; and so again after read_sdf of the SDF file that OpenSTA wrote for that state, with the plain IOPATH ahead of the COND entries. Each arrival must equal the group's delay within 0.1% or 0.01 ps, and the slew the largest transition of the groups enabled. {} cases, all passed.\n", figures.len())?;
+    writeln!(text, "| Corner | Cell | Run | Cases | Largest delay apart (ps) |")?;
+    writeln!(text, "|---|---|---|---|---|")?;
+    let mut rows: BTreeMap<(String, String, String), (usize, f64)> = BTreeMap::new();
+    for figure in figures {
+        let key = (words(figure, "/corner", place)?.to_string(), words(figure, "/cell", place)?.trim_start_matches("sky130_fd_sc_hd__").to_string(), words(figure, "/mode", place)?.to_lowercase());
+        let apart = (number(figure, "/sta_delay_ps", place)? - number(figure, "/table_delay_ps", place)?).abs();
+        let row = rows.entry(key).or_insert((0, 0.0));
+        row.0 += 1;
+        row.1 = row.1.max(apart);
+    }
+    for ((corner, cell, mode), (count, apart)) in rows {
+        writeln!(text, "| {corner} | {cell} | {mode} | {count} | {apart:.4} |")?;
     }
     Ok(())
 }
