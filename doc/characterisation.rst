@@ -72,6 +72,20 @@ Side states by run
 
 Each table point has two runs, the input rising and the input falling, and the two give the two output edges. From commit 009a63d screening keeps side states for each run on its own, and a state is kept alone only where both its delay and its slew are the largest at all five screening points. In a restricted build at tt of the working tree before that commit, which judged delay alone, mux2i_2 ran half its table runs, but its A0 to Y fall transition at 1.5 ns and 0.5 fF came out 177.7 ps, from A1 = 0, S = 0, whose fall delay was the larger at all five points, against 231.6 ps with A1 = 1, S = 0 (design review, case 3). Judged by delay and slew, mux2i_2 keeps both states in every run, as before, and fa_1 keeps 29 state runs a table point at tt instead of 32. A restricted build of commit 009a63d (``dose-trace --jobs 2 build --cell sky130_fd_sc_hd__fa_1 --cell sky130_fd_sc_hd__mux2i_2 --corner tt``) gave mux2i_2's tables equal to those of 7645af2 and raised 75 values of fa_1 by more than 0.1%, by up to 9.3% (SUM fall transition from A, negative unate, at 1.5 ns and 8.4 fF: 95.46 ps against 87.35 ps), and lowered none: 7645af2 had kept one state in those runs, and the state it dropped had the larger slew.
 
+State groups
+------------
+
+Every side state of every arc now runs on the whole grid, the unconditional group takes the state with the largest delay at each point (reference manual, Side states), and every other output carries the smallest load of its grid. In a full build of the working tree that became commit de76727, before fa_1's reset below (``dose-trace --jobs 7 build``, seven workers on the eight cores of this machine), every arc with more than one state but fa_1's A to COUT was split at every corner: a21oi_1 B1 to Y (three states), mux2i_2 A0 and A1 to Y, and fa_1's six arcs into SUM and its B and CIN to COUT. The farthest state of each split arc lay between 1.86 and 30.42 times the arc bound from its unconditional group: from fa_1 CIN to SUM negative unate with A = 1, B = 0 at tt, fall delay at 5 ps and 0.5 fF, 344.5 ps against 376.6 ps, to mux2i_2 A1 to Y with A0 = 1 and S = 1 at tt, fall delay at 1.5 ns and 0.5 fF, 36.3 ps against 97.1 ps. fa_1's A to COUT keeps its one group: its two states, B high with CIN low and the other way round, lie at most 0.96 of the bound from the unconditional group (B = 1, CIN = 0 at tt_tid3, fall transition at 5 ps and 3.28 fF). The build's waveform check held 25,984 points of the written groups, the farthest at 0.003 of its bound of 0.5% or 0.1 ps.
+
+That build ran 31,230 runs in 4,283 core-seconds with seven workers: fa_1 6,864 runs (1,716 a corner), mux2i_2 5,704, sdfxtp_1 7,598, a21oi_1 5,184, ebufn_4 2,144, nand2_1 2,096, inv_1 1,048 and buf_8 592. Seven workers on eight cores run slower a core than two on two: ebufn_4, whose runs did not change, took 365.5 core-seconds there against 290.7 in the CI run of efdd9e2. The CI figures are under Run time.
+
+With the other outputs at the smallest load of their grids, fa_1 A falling to SUM rising at tt_tid3 with B = 0 and CIN = 1, at 86.6 ps and 21.5 fF, is 1167.1 ps in the table of that build (``when : "!B&CIN"`` and the unconditional group), against 1133.6 ps at 10e8be1, whose run loaded COUT with 21.5 fF too. signoff's arcs check passed on every item but ebufn_4's 'tool:' rows on that build (``signoff run signoff/dose-trace.toml``: 1,587 of 1,634 items, the 47 that fail all ebufn_4 Z items).
+
+Operating points that follow the run before
+-------------------------------------------
+
+Once every state of fa_1 ran in its own group, the playback of the build above (``dose-trace --jobs 4 playback``) failed at tt on ten table points of two states, with A high and CIN low on B to SUM and with A and B high or A high and B low on CIN to SUM: the reference driver's own edge lay 5.0 to 12.5 ps from the written waveform, up to 7.8 times the isolation bound of 0.5% or 0.1 ps. At B to SUM, negative unate, rise at 5 ps and 0.5 fF with A = 1 and CIN = 0 (the playback's run e19_1_0_2), the table run gave 492.49 ps, the playback deck 503.82 ps. Both decks give 492.48 ps for that run alone in a fresh process (``ngspice -p`` on the run folder's circuit with that one run), and so does the chain of the playback's first 206 runs up to it with ``reset`` before each run; without it, the chain gives 503.82 ps. It is the dependence of Numbers in decks: in these states inner stack nodes of fa_1 conduct so little that the operating point follows the solution of the run before. config/cells.toml sets ``reset = true`` for fa_1, and decks/runs.cmd then rebuilds the circuit before each of its runs. A full build with it (the same command) wrote every value of all four corners equal to the build before it (``dose-trace compare``, 13,319 values a corner), fa_1 took 1,748.7 core-seconds against 1,718.0, within the spread between runs, and the playback passed at every point (``dose-trace --jobs 6 playback``): fa_1's driver at that point lies 0.0004 ps from the written waveform. The other cells take no reset, and their decks are as before.
+
 Edges from the operating point
 ------------------------------
 

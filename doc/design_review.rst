@@ -60,6 +60,21 @@ Findings on the plan
      - medium
      - The path deck instantiates build/extracted/CELL.spice in the expression form of the modifier.
      - The expression form is built and tested (``netlist::expression_form_names_parameters``); the path deck is not built yet (pending row ``timed:P1-P5``).
+   * - 17
+     - The tables held the slowest side state at each point, so one tie level per side input could not match them: mux2i_2 A0 to Y with A1 low takes 206 to 213 ps at transistor level at tt_tid3, while its table, taken with A1 high there, gives 262 ps, and fa_1 A to SUM took its rise table from B = CIN = 1 and its fall table from B = CIN = 0.
+     - high
+     - Every state of every arc runs on the whole grid. An arc whose states lie more than 5% or 2 ps from the unconditional group anywhere on the grid is written as one group per state with ``when`` and ``sdf_cond`` beside the unconditional group (reference manual, Side states). Setting the side inputs per path and launch edge belongs to the paths, which are not built yet.
+     - ``procedure::combinational::tests::states_split_past_five_percent_and_two_picoseconds``, ``cell::arcs::tests::conditions_of_every_split_cell_state`` and ``conditions_the_function_forbids_fail``, the writer, reader and comparison tests of state groups (``liberty::writer::tests::conditions_that_cannot_be_written`` among them), ``check::groups`` tests (a library whose first two ``when`` strings trade places fails in OpenSTA). In CI signoff's arcs check judges every group, and ``dose-trace check-groups`` times every split arc in OpenSTA with each state held, before and after read_sdf.
+   * - 24
+     - The unconditional group's transition kept the largest slew over the kept states while its waveform came from the state with the largest delay, so 982 of 14,376 waveform points differed from their own transition table by more than 5% and 2 ps at 10e8be1 (mux2i_2 A0 to Y falling at tt_tid3, 0.81 ns and 0.5 fF: 120.5 ps from the waveform, 170.6 ps in the table), and the playback played every kept state of an arc.
+     - high
+     - The unconditional group takes one state at each point, the one with the largest delay (the larger transition on equal delays), with its delay, transition and waveform. The build checks every written group at every point within 0.5% or 0.1 ps. The playback plays each group once, a state group in its own state and the unconditional group in the state it took, and does not play a point of the unconditional group again where it repeats one of a state group.
+     - ``procedure::combinational::tests::the_unconditional_group_takes_the_slower_state_whole``, ``liberty::model::tests::a_waveform_holds_its_own_tables_within_half_a_percent_or_a_tenth_of_a_picosecond`` and ``the_worse_edge_of_a_group_in_either_order``, ``grid::refine::tests::the_unconditional_values_take_the_slower_state_whole``, ``procedure::ecsm::tests::the_unconditional_group_plays_the_states_it_took`` and ``a_garbled_record_of_states_taken_fails``; the build's waveform line in the CI log.
+   * - 25
+     - A cell's other output was loaded like the judged one in a table run. At fa_1's SUM at tt_tid3 (86.6 ps, 21.5 fF, B = 0, CIN = 1) the rise took 1133.7 ps with COUT at 21.5 fF, which the table held, and 1167.2 ps with COUT at 0.5 fF, so a path that leaves COUT lightly loaded is about 3% slower than the table.
+     - medium
+     - Every other output carries the smallest load of its own grid in a table, screening or playback run; the max_capacitance search loads every output alike.
+     - ``procedure::tests::the_other_output_carries_its_smallest_load`` (both outputs judged in turn, a search point, an output without a grid, which fails).
 
 Cases from the second reading
 -----------------------------
@@ -111,8 +126,8 @@ Cases from trying the build
 
    * - 3
      - Side states kept for each run by delay alone dropped the state with the larger slew: in a restricted build at tt of the working tree after commit 7645af2, mux2i_2's A0 to Y fall transition at 1.5 ns and 0.5 fF came out 177.7 ps, from A1 = 0, S = 0, whose fall delay was the larger at all five screening points, against 231.6 ps with A1 = 1, S = 0 in the full build of 7645af2, which characterised both states. signoff's arcs check takes any value within the span of the side states, so it would not have failed.
-     - Screening keeps a state alone in a run only where its delay and its slew are both the largest at all five points.
-     - ``procedure::combinational::tests::slowest_state_in_either_order`` (a state with the larger delay everywhere and the smaller slew at one point keeps both states, in either order).
+     - Screening kept a state alone in a run only where its delay and its slew were both the largest at all five points. Since finding 17's fix every state runs on the whole grid and screening drops none.
+     - ``procedure::combinational::tests::the_unconditional_group_takes_the_slower_state_whole`` (in either order of the states, the state with the larger delay at a point gives that point's delay, transition and waveform), and the split rule's test; signoff's arcs check and the state groups in CI.
    * - 4
      - A dying ngspice process, or one whose output ends or answers the wrong batch, must fail its job rather than give a value, now that one process runs every stage of a cell.
      - The pipe session reads up to a numbered answer line per batch, fails on the end of the output, another batch's answer or a line count past the batch's limit, stops a process that is still running after such an answer, and reports the exit status with the deck, the command file and the log.

@@ -47,7 +47,7 @@ The kit wraps each transistor in a subcircuit that does not pass ``mulu0`` on, s
 Characterisation
 ----------------
 
-config/cells.toml gives each cell's output functions, a rough pull resistance and, where needed, a rough inner delay, which size the run windows. The arcs follow from the functions: for every input and output, the side-input states under which the output follows the input, and the sense. Every state of every arc is screened at the four corners and the centre of the grid. Screening keeps side states for each run of a table point on its own, the run with the rising input and the run with the falling input: a state whose delay and slew are both the largest at all five points is characterised alone in that run, otherwise every state is, and each table keeps the largest value over the kept states at each point. Delay and slew are both judged because the state with the larger delay need not give the larger slew: on mux2i_2 at tt the A0 to Y fall transition at 1.5 ns and 0.5 fF is 231.6 ps from one state and 177.7 ps from the other, whose fall delay is the larger.
+config/cells.toml gives each cell's output functions, a rough pull resistance and, where needed, a rough inner delay, which size the run windows. The arcs follow from the functions: for every input and output, the side-input states under which the output follows the input, and the sense. Every state of every arc runs on the whole grid (Side states, below). Screening runs every state at the four corners and the centre of the grid, and gives only the run windows' reach and the max_capacitance guess.
 
 Each table point takes two transient runs, one with a rising and one with a falling straight input ramp, and each run starts from its own DC operating point. An edge that follows an earlier edge in the same run starts from a different state, because an internal stack node left by the first edge settles through subthreshold current for far longer than the run. On a21oi_1 at tt_tid1 this made the A2 to Y rise delay at 60 ps and 1.86 fF 3.2% short of a run from the operating point, in the CI build of commit 3120a2c (characterisation notes, Edges from the operating point). Delays are taken 50% to 50% and slews 20% to 80% with slew_derate_from_library 1. The window of each run is the ramp plus 100 ps plus four times an estimated output edge, or eight times for the pin capacitance runs, whose charge keeps growing while the output settles. A cell whose inner stages are slow has an ``inner_delay_ps`` in config/cells.toml, and twice that is added to the window. A table run ends sooner where screening allows: after the ramp, 50 ps and twice the reach. The reach is the largest delay plus slew of that run over the side states, bilinear in slew and load through the four corner screening points, and scaled up by the ratio at the centre point where the centre lies above that plane. Every arc is screened for its reach, also one with a single side state. The maximum step is ``step_fraction`` times the estimated edge in either case, so a shorter window changes no step. A run whose output has not settled within 10% of its rail at the end of the window is an error.
 
@@ -62,6 +62,19 @@ Each table point takes two transient runs, one with a rising and one with a fall
      - the load at which the slower output slew of any arc (its first side state) reaches 1.5 ns with a 1.5 ns input slew, by linear interpolation on a ladder of five loads from a guess / 1.2 to a guess * 1.2; the guess is the least load at which the line through an arc's screened slews at the last input slew and the first and last load reaches 1.5 ns. An output whose crossing lies outside that ladder, or that has no guess, gets a 13-point ladder from a quarter to four times an estimate from its drive, which ``dose-trace grid`` always uses
    * - grid
      - 7 slews from 5 ps to 1.5 ns and 7 loads from 0.5 fF to the tt max_capacitance, both geometric, with points added by ``dose-trace refine``
+
+Side states
+~~~~~~~~~~~
+
+An arc with more than one side state, such as mux2i_2's A0 to Y with A1 low or high, or fa_1's A to SUM with B and CIN equal or apart, has every state run at every grid point. Its unconditional group takes at each point, for each output edge, the state with the largest delay there, and writes that state's delay, transition and ECSM waveform together; of two states with equal delays it takes the one with the larger transition. The group therefore holds one driver at each point, and its waveform agrees with its own transition table. The record keeps the state taken at each point and edge.
+
+A state splits its arc where its delay or its transition lies more than the specification's arc bound (5% of the state's own value or 2 ps, whichever is larger) from the unconditional group's at any grid point, on either edge. A split arc is written as the unconditional group and one group per state with ``when`` and ``sdf_cond``, in the order of the states; an arc whose states all lie within the bound keeps its one group. ``when`` names every side input in the order of their names, a high one bare and a low one with ``!``, joined by ``&`` (``!A1&S``), and ``sdf_cond`` gives the same state as ``A1 == 1'b0 && S == 1'b1``. The writer refuses a condition on anything but a combinational group, one that names the related pin or a pin the cell lacks, and a state group without its unconditional twin. The build record lists each arc with several states (``side_states``): whether it was split, and for each state the largest difference from the unconditional group as a share of the bound, with its edge, figure, slew and load and both values.
+
+OpenSTA with the conditional arcs' default on (its start-up setting) times an unheld arc by the largest delay over its groups, which is the unconditional group's, and keeps one slew a pin and edge, the largest transition over every group enabled in its graph. Case analysis on the side inputs gives the held state's delay, but does not take the other groups out of that slew (OpenSTA and the state groups, below).
+
+During a table run, a screening run and the playback, each output that is not judged carries the smallest load of its own grid. A lightly loaded output beside the judged one makes the judged one slower: on fa_1 at tt_tid3 on the netlists of commit 10e8be1, A falling to SUM rising with B = 0 and CIN = 1, 86.6 ps input slew and 21.5 fF on SUM, took 1133.7 ps with COUT at 21.5 fF and 1167.2 ps with COUT at 0.5 fF, 3.0% more, while CIN to COUT does not move with SUM's load. A design that leaves an output lightly loaded is then no faster than the table, and signoff's arcs check, which tries the other outputs unloaded before it fails a table, sees the same driver. The max_capacitance search loads every output alike, as ``check-capacitance`` does.
+
+Every group that the build writes is checked at every point before the cell's job ends: the waveform's 50% time must equal the delay, and its time from the 0.2 to the 0.8 threshold the transition (slew_derate_from_library 1), within 0.5% or 0.1 ps. A miss fails the job with the arc, group, point and both values. The build prints the points checked and the closest of them to that bound, and each split arc with its farthest state.
 
 Three-state outputs
 ~~~~~~~~~~~~~~~~~~~
@@ -129,7 +142,7 @@ A run that fails, a measure that does not trigger and an output that does not se
 Build record
 ------------
 
-build/characterisation.json holds the build's id (start time and process), commit, workers and cores, whether it was restricted, its cells and corners, and one entry per job with its status (``passed``, ``left_out`` or ``failed``), its error, the pending row that lists it, its runs, processes and core-seconds, the side states screening kept and the max_capacitance found. ``bench`` and ``report`` read it only when no job failed and the build was not restricted, and only against a report.json of signoff whose inputs are exactly the build's Liberty files (by sha256) and netlists, because report.json names no commit.
+build/characterisation.json holds the build's id (start time and process), commit, workers and cores, whether it was restricted, its cells and corners, and one entry per job with its status (``passed``, ``left_out`` or ``failed``), its error, the pending row that lists it, its runs, processes and core-seconds, the side states of each arc (Side states), the waveform points checked against their tables with the closest to the bound, and the max_capacitance found. ``bench`` and ``report`` read it only when no job failed and the build was not restricted, and only against a report.json of signoff whose inputs are exactly the build's Liberty files (by sha256) and netlists, because report.json names no commit.
 
 A build restricted with ``--cell`` or ``--corner`` writes everything to build/restricted/. Its Liberty file at a corner is the last full build's library at that corner, read back with the project's Liberty reader, in which the cells it ran replace their earlier models and the cells it left out are dropped. The reader takes the subset of Liberty that the writer writes and reads every cell, pin and timing group of it. Written, read and written again, a library is unchanged, because the pin capacitance is printed as the mean of the printed rise and fall values.
 
@@ -178,7 +191,7 @@ ECSM waveforms
 
 The header defines one set of ECSM thresholds, once, as the lu_table_template ``ecsm_thresholds`` with ``variable_1 : normalized_voltage`` and index_1 0.1, 0.2, ... 0.9. A threshold is the share of the swing that the output has travelled from its starting rail, so the crossing times rise for either edge: at 1.8 V the 0.1 threshold lies at 0.18 V on a rising output and at 1.62 V on a falling one. Every rise_transition and fall_transition table of a combinational, three_state_enable or rising_edge arc holds one ``ecsm_waveform_set ("ecsm_thresholds")`` group after its values. Its values hold one string a table point, in the order of the table's values (index_1 outer), each with the nine times in ns at which the output crosses the thresholds, measured from the input's 50% point. A three_state_disable arc's scalar transitions carry none, since the released output has no edge of its own. OpenSTA and Yosys read the groups without warning and use none of them.
 
-The times are measured with .measure in the table runs themselves: each threshold but 50% is a measure with the delay's trigger and the output's crossing as its target, and the 50% time is the delay. A flop's runs trigger at the judged clock edge's 50% point and search for the crossings after its ramp starts, past the edge that prepared the stored level. Where a table point keeps several side states, its waveform is that of the state with the largest delay, so its 50% time is the written delay; its written slew is the largest over the states, and may come from another. A crossing that does not trigger, and crossing times that do not rise, fail the cell's job. The reader fails a set with another template's name, a row short of a threshold or of a table point, a time that is no number, times that do not rise, a set missing from a delay arc or present on a disable arc, and a header whose thresholds are not these nine.
+The times are measured with .measure in the table runs themselves: each threshold but 50% is a measure with the delay's trigger and the output's crossing as its target, and the 50% time is the delay. A flop's runs trigger at the judged clock edge's 50% point and search for the crossings after its ramp starts, past the edge that prepared the stored level. Each group's delay, transition and waveform at a point come from one run, so the 50% time is the written delay and the 0.2 to 0.8 time the written transition (Side states). A crossing that does not trigger, and crossing times that do not rise, fail the cell's job. The reader fails a set with another template's name, a row short of a threshold or of a table point, a time that is no number, times that do not rise, a set missing from a delay arc or present on a disable arc, and a header whose thresholds are not these nine.
 
 Between table points a waveform is interpolated threshold by threshold: each of the nine times is interpolated bilinearly in index_1 and index_2 from the four points around it, as OpenSTA interpolates an NLDM table. The times at each of the four points rise, so their weighted sums rise too.
 
@@ -189,7 +202,18 @@ ECSM playback
 
 The receiver is named in ``[playback]`` of config/cells.toml, with its load: an inv_1 carrying 2.4 fF, one more inv_1 input. Each played point is one transient run of a circuit with two halves that share only the supplies. In the reference half the cell is driven exactly as in its table run (the same sources, side state, history, maximum step and load capacitor, with a three-state output's own capacitance, read from the written file, taken off index_2), and a unity-gain voltage-controlled source copies each output to a receiver, so the receiver does not load the driver. The run's window is the table run's rule with the written delay plus slew at the point as its reach, lengthened to hold the played edge, plus 50 ps and three times the receiver's estimated edge. In the playback half a PWL source drives an identical receiver with the waveform read back from the written file, placed from the driver input's 50% point. The PWL leaves its starting rail one threshold step before the 10% crossing, on the line of the first segment, passes through the nine crossings, and past the 90% crossing leaves with the slope at that crossing of the parabola through the last three crossings and closes on the other rail exponentially with the time constant that slope gives (ten percent of the swing over the slope), to the run's stop.
 
-Both receivers' 50% output arrival is measured from the driver input's 50% point, and their 20% to 80% slews are measured after the input's ramp starts. At each point the kept side state with the largest driver delay is judged, as the table took its waveform from it; the side states the build kept come from its record. Both arrivals and both slews must agree within 5% of the reference or 2 ps, and both receivers must end within 10% of their rail. At a table point the reference driver's own 50% time and 20% to 80% slew must also lie within 0.5% or 0.1 ps of the written waveform's, which holds the copy's isolation on every stored point. The command prints each cell and corner's worst point at table points and between them, writes build/checks/playback.json with every point's figures and the worst of each corner, and exits non-zero on any miss. ``--library FILE --corner NAME`` plays a Liberty file in place of the build's at one corner, with ``--cell`` to choose cells, and writes no report. A waveform measured from the start of the input ramp instead of its 50% point lands half a ramp late and fails (tests/cases/playback/time_origin.toml).
+Both receivers' 50% output arrival is measured from the driver input's 50% point, and their 20% to 80% slews are measured after the input's ramp starts. Every group that carries waveforms is played, a state group with its own side state. An arc with one state plays its one group. The unconditional group of an arc with several states plays, at a table point, the state that the build record says it took there, and between points the state that its four surrounding points took where they agree; where they took different states, every state is run and the one with the largest driver delay is judged. Where the arc is split, a point of the unconditional group that repeats one of a state group (a table point, or a point between four that took one state) is not played again. Both arrivals and both slews must agree within 5% of the reference or 2 ps, and both receivers must end within 10% of their rail. At a table point the reference driver's own 50% time and 20% to 80% slew must also lie within 0.5% or 0.1 ps of the written waveform's, which holds the copy's isolation on every stored point. The command prints each cell and corner's worst point at table points and between them, writes build/checks/playback.json with every point's figures and the worst of each corner, and exits non-zero on any miss. ``--library FILE --corner NAME`` plays a Liberty file in place of the build's at one corner, with ``--cell`` to choose cells, and writes no report. A waveform measured from the start of the input ramp instead of its 50% point lands half a ramp late and fails (tests/cases/playback/time_origin.toml).
+
+OpenSTA and the state groups
+----------------------------
+
+``dose-trace check-groups`` reads the last full build's Liberty files and times every split arc in OpenSTA (``sta``) through a design of one instance of its cell, with sta/groups.tcl. For each output edge it takes the grid point where the state groups' delays lie farthest apart (the first of equal spreads), sets that slew with set_input_transition and that load with set_load, disables the arcs of every other input to the output so that the slew at the output comes from the arc judged, and reads the arrival and the slew at the output port. An arc whose states lie within ten times the check's tolerance at both points fails, because no arrival there could tell the groups apart. Three runs:
+
+- with the conditional arcs' default on: the arc unheld must give the unconditional group's delay, and each state held by set_case_analysis that state's delay; each case with a state writes an SDF file, which must hold ``(COND sdf_cond (IOPATH ...))`` for every state group of the cell;
+- with ``sta_cond_default_arcs_enabled 0``: each state held must give that state's delay;
+- as the second, after read_sdf of the SDF file written for the same case, which must read with no warning or error: each state held must give that state's delay.
+
+OpenSTA 3.1.0 writes an arc's plain IOPATH after its COND entries, and an SDF entry applies over the ones before it, so its read_sdf of its own file gives every state group the unconditional delay: in a scratch run of sta/groups.tcl on the made-up a21oi_1 library of the check's own test (liberty::sample::split), reading each file as OpenSTA wrote it, every state of B1 to Y rising gave 7,008 ps, the unconditional group's delay, against 4,005 ps in the group of the state A1 = A2 = 0 held. The check therefore reads each file with the plain IOPATH of each pin pair moved ahead of its COND entries. Everywhere the slew must be the largest transition of the groups enabled: of every group in the first run, of the state groups in the other two. Delays and slews must agree within 0.1% or 0.01 ps. Anything else OpenSTA prints, a case it does not answer, and a run that stops before its last line fail the check. It prints every case, writes build/checks/groups.json, and exits non-zero on any miss.
 
 Capacitance checks
 ------------------

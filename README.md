@@ -35,6 +35,7 @@ A build characterises every cell of config/cells.toml at every corner. A cell-co
 | `check-disable` | holds ebufn_4's three_state_disable tables to a second run at tt and tt_tid3 |
 | `check-constraints` | holds every written setup, hold and min_pulse_width table of sdfxtp_1 at every corner to second runs at one point, the bound plus and less 5% (or 2 ps) |
 | `playback` | plays every delay table's ECSM waveforms back in ngspice at its corners, centre and three points between grid points, and fails when a receiver's arrival or slew misses the copied driver's by more than 5% or 2 ps (build/checks/playback.json); `--library FILE --corner NAME` plays a Liberty file in place of the build's |
+| `check-groups` | times every arc that the build split into side-state groups in OpenSTA through a one-instance design, with the conditional arcs' default on and off, each state held by set_case_analysis, and after read_sdf of OpenSTA's own SDF file, and fails when an arrival is not its group's delay within 0.1% or 0.01 ps (build/checks/groups.json); needs `sta` |
 | `stand-in` | the stand-in ebufn_4_z: every Z delay and slew table at every corner with the deck load of index_2 less Z's own capacitance, and signoff's own Z points with index_2 alone (below); it checks signoff's report.json and its other inputs before any run |
 | `pending` | refuses rows of signoff/pending that may not stand (below) |
 
@@ -52,9 +53,9 @@ A row of signoff/pending whose reason begins with "not built yet" may only list 
 
 ebufn_4's Z pin has its own capacitance, which OpenSTA adds to the net before it looks a table up, so every Z index_2 includes it and the characteriser's deck loads Z with index_2 less that capacitance. signoff's arcs deck loads Z with index_2 alone, so its Z delay and slew items stand in signoff/pending as 'tool:' rows, and `dose-trace stand-in` must pass in the same CI run for them to stand.
 
-The samples in lib/ (one cell of the library at tt and tt_tid3) are written by the build into build/lib/sample/, and after a change that moves them the new files are copied to lib/ and committed; signoff's rebuilt check compares the two.
+The samples in lib/ (ebufn_4, mux2i_2 and sdfxtp_1, each alone in a library at tt and tt_tid3) are written by the build into build/lib/sample/, and after a change that moves them the new files are copied to lib/ and committed; signoff's rebuilt check compares the two.
 
-CI runs .ci/run, which runs the tests, builds everything afresh, maps the small design, runs the capacitance, disable and constraint checks and the ECSM playback, runs `signoff run` whole and the stand-in, prints signoff/pending, runs `dose-trace pending` and prints the bench.
+CI runs .ci/run, which runs the tests, builds everything afresh, maps the small design, runs the capacitance, disable and constraint checks, the ECSM playback and the OpenSTA check of the state groups, runs `signoff run` whole and the stand-in, prints signoff/pending, runs `dose-trace pending` and prints the bench.
 
 ## Crates
 
@@ -74,9 +75,10 @@ CI runs .ci/run, which runs the tests, builds everything afresh, maps the small 
 | src/spice/ | deck rendering, the ngspice pipe session, measure parsing |
 | src/cell/ | config/cells.toml, Liberty functions, arcs and side states |
 | src/procedure/ | one module per characterisation procedure (combinational, three-state, flip-flop, capacitance) and the ECSM playback (ecsm) |
-| src/check/ | the own checks run after the build: capacitance, disable and constraint second runs, the ebufn_4 Z stand-in |
+| src/check/ | the own checks run after the build: capacitance, disable and constraint second runs, OpenSTA through the state groups, the ebufn_4 Z stand-in |
 | src/grid/ | grids, interpolation, refinement, thinning and the time-step study |
 | src/liberty/ | the Liberty model, writer, reader and comparison |
+| sta/ | Tcl for OpenSTA: groups.tcl of `check-groups` |
 | src/flow/ | project, worker pool, build, build record, pending list, mapping, reports and bench |
 | decks/ | SPICE deck templates: the circuits (combinational.sp, three_state.sp with the hold element of a three-state output, flip_flop.sp), a batch of runs (runs.cmd), the playback's two halves (ecsm.sp) and the checks' decks |
 | lib/ | committed Liberty samples written by the build |
