@@ -72,6 +72,8 @@ Side states by run
 
 Each table point has two runs, the input rising and the input falling, and the two give the two output edges. From commit 009a63d screening keeps side states for each run on its own, and a state is kept alone only where both its delay and its slew are the largest at all five screening points. In a restricted build at tt of the working tree before that commit, which judged delay alone, mux2i_2 ran half its table runs, but its A0 to Y fall transition at 1.5 ns and 0.5 fF came out 177.7 ps, from A1 = 0, S = 0, whose fall delay was the larger at all five points, against 231.6 ps with A1 = 1, S = 0 (design review, case 3). Judged by delay and slew, mux2i_2 keeps both states in every run, as before, and fa_1 keeps 29 state runs a table point at tt instead of 32. A restricted build of commit 009a63d (``dose-trace --jobs 2 build --cell sky130_fd_sc_hd__fa_1 --cell sky130_fd_sc_hd__mux2i_2 --corner tt``) gave mux2i_2's tables equal to those of 7645af2 and raised 75 values of fa_1 by more than 0.1%, by up to 9.3% (SUM fall transition from A, negative unate, at 1.5 ns and 8.4 fF: 95.46 ps against 87.35 ps), and lowered none: 7645af2 had kept one state in those runs, and the state it dropped had the larger slew.
 
+From commit de76727 every state runs on the whole grid and screening drops none (State groups).
+
 State groups
 ------------
 
@@ -261,6 +263,54 @@ The last job of b334fc5 ended 1,504 s after the first started, 4 s after half th
 
 .ci/run on a clean clone of e91b702 took 2,070 s (34.5 minutes) on two cores with exit 0 (``env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=EMPTY PDK_ROOT=/opt/pdk PDK=sky130A CI=true taskset -c 0,1 bash .ci/run``), against 2,302 s on 1705688 with the same command. Its build took 2,862.8 core-seconds, and its last job ended 1,434 s after the first started, 3 s after half of them. Core-seconds vary by about 20% between runs here, so most of the difference between the two CI runs is that spread, and about 100 s of it is the order.
 
+.ci/run on a clean clone of 72bff84, the first with every side state on the whole grid and the state groups, took 2,860 s (47.7 minutes) on two cores with exit 0 (the command above), over the 45-minute aim of the architecture (Budgets) and within the 60 minutes that CI allows. A build of 10e8be1 (``taskset -c 4-7 dose-trace --jobs 4 build``) and its playback ran on four of the machine's other cores during most of it, and the cores it used ran slower for it: ebufn_4, whose 536 runs a corner did not change, took 373.3 core-seconds against 290.7 in the CI run of efdd9e2. The build took 3,942.9 core-seconds (``dose-trace bench`` in that run), against 2,990.7 in the CI run of 10e8be1 (architecture, Budgets). Runs by cell over the four corners, before from the build of 10e8be1 beside it and after from the CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Runs at 10e8be1
+     - Runs at 72bff84
+     - Core-seconds at 72bff84
+   * - a21oi_1
+     - 3,248
+     - 5,184
+     - 201.8
+   * - buf_8
+     - 592
+     - 592
+     - 101.5
+   * - ebufn_4
+     - 2,144
+     - 2,144
+     - 373.3
+   * - fa_1
+     - 5,580
+     - 6,864
+     - 1,572.0
+   * - inv_1
+     - 1,048
+     - 1,048
+     - 46.8
+   * - mux2i_2
+     - 5,704
+     - 5,704
+     - 564.8
+   * - nand2_1
+     - 2,096
+     - 2,096
+     - 73.6
+   * - sdfxtp_1
+     - 7,598
+     - 7,598
+     - 1,009.3
+   * - Total
+     - 28,010
+     - 31,230
+     - 3,942.9
+
+The state groups added 3,220 runs, in a21oi_1, whose B1 to Y screening had kept one of its three states, and in fa_1, which now runs both states of every arc on the grid (1,716 runs a corner against 1,350 to 1,422). mux2i_2 already ran both states of every arc. The six combinational cells took 42.7 core-minutes, against the 22 core-minutes of the delay arcs and the 8 of the state-dependent arcs that the architecture leaves them (Budgets), and signoff/pending keeps the row ``brief:budget:delay_arcs``. The split rule was not narrowed: every arc of these cells with more than one state but fa_1's A to COUT splits, most of them by several times the bound, so a narrower rule would leave the runs as they are, and the architecture runs every state of a split arc on the whole grid whatever the rule (Arcs and side states).
+
 Grid refinement and thinning
 ----------------------------
 
@@ -418,6 +468,8 @@ How the played edge closes on its rail past the 90% crossing decides the receive
 - the exponential tail that leaves the 90% crossing with the slope of the parabola through the last three crossings, which is the rule the command uses: the same command gave the figures of the CI run above to the digits shown.
 
 The isolation test (``cargo test --release --test ecsm_playback -- --nocapture``, which prints these figures, at commit 5124272) drives the kit's a21oi_1 from A1 at 10 ps into 0.5 fF, design review finding 6. Alone the rising output takes 74.550 ps with a 52.062 ps slew and the falling one 30.300 ps with 26.453 ps; with the copy and its inv_1 receiver they are 74.551, 52.062, 30.300 and 26.453 ps; with the same inv_1 on the output itself 105.229, 100.659, 40.497 and 39.460 ps.
+
+In the CI run of 72bff84 the playback ran 2,257 runs for 2,247 played points in 678.4 core-seconds (11.3 core-minutes), against 1,928 runs for 1,472 points at 10e8be1 (``taskset -c 4-7 dose-trace --jobs 4 playback`` on its build, beside that CI run). Each state group is now played at its own points, and the unconditional group of a split arc only where the four points around a point between took different states, so fa_1 plays 1,095 points in 1,105 runs at four corners (377.9 core-seconds), against 576 points in 904 runs, and mux2i_2 384 points in 384 runs, against 256 in 384. Every point passed; the worst, as a share of the bound, was 0.66 at table points (ebufn_4 A to Z fall at tt_tid3, 5 ps and 11.23 fF, as before) and 0.56 between points (mux2i_2 A1 to Y rise at tt_tid3, 313.0 ps and 1.86 fF), and the reference driver came closest to its isolation bound at tt, 0.86 of it. signoff/pending keeps the row ``brief:budget:ecsm_playback``.
 
 Disable second run
 ------------------

@@ -207,13 +207,13 @@ Both receivers' 50% output arrival is measured from the driver input's 50% point
 OpenSTA and the state groups
 ----------------------------
 
-``dose-trace check-groups`` reads the last full build's Liberty files and times every split arc in OpenSTA (``sta``) through a design of one instance of its cell, with sta/groups.tcl. For each output edge it takes the grid point where the state groups' delays lie farthest apart (the first of equal spreads), sets that slew with set_input_transition and that load with set_load, disables the arcs of every other input to the output so that the slew at the output comes from the arc judged, and reads the arrival and the slew at the output port. An arc whose states lie within ten times the check's tolerance at both points fails, because no arrival there could tell the groups apart. Three runs:
+``dose-trace check-groups`` reads the last full build's Liberty files and times every split arc in OpenSTA (``sta``) through a design of one instance of its cell, with sta/groups.tcl. For each output edge it takes the grid point where the state groups' delays lie farthest apart (the first of equal spreads), sets that slew with set_input_transition and that load with set_load, disables the arcs of every other input to the output so that the slew at the output comes from the input judged, and reads the arrival from the input edge that the arc's sense gives (``-rise_from`` or ``-fall_from``, since fa_1's A and SUM have an arc of each sense) and the slew at the output port. An arc whose states lie within ten times the check's tolerance at both points fails, because no arrival there could tell the groups apart. Three runs:
 
 - with the conditional arcs' default on: the arc unheld must give the unconditional group's delay, and each state held by set_case_analysis that state's delay; each case with a state writes an SDF file, which must hold ``(COND sdf_cond (IOPATH ...))`` for every state group of the cell;
 - with ``sta_cond_default_arcs_enabled 0``: each state held must give that state's delay;
 - as the second, after read_sdf of the SDF file written for the same case, which must read with no warning or error: each state held must give that state's delay.
 
-OpenSTA 3.1.0 writes an arc's plain IOPATH after its COND entries, and an SDF entry applies over the ones before it, so its read_sdf of its own file gives every state group the unconditional delay: in a scratch run of sta/groups.tcl on the made-up a21oi_1 library of the check's own test (liberty::sample::split), reading each file as OpenSTA wrote it, every state of B1 to Y rising gave 7,008 ps, the unconditional group's delay, against 4,005 ps in the group of the state A1 = A2 = 0 held. The check therefore reads each file with the plain IOPATH of each pin pair moved ahead of its COND entries. Everywhere the slew must be the largest transition of the groups enabled: of every group in the first run, of the state groups in the other two. Delays and slews must agree within 0.1% or 0.01 ps. Anything else OpenSTA prints, a case it does not answer, and a run that stops before its last line fail the check. It prints every case, writes build/checks/groups.json, and exits non-zero on any miss.
+OpenSTA 3.1.0 writes an arc's plain IOPATH after its COND entries, and an SDF entry applies over the ones before it, so its read_sdf of its own file gives every state group the unconditional delay: in a scratch run of sta/groups.tcl on the made-up a21oi_1 library of the check's own test (liberty::sample::split), reading each file as OpenSTA wrote it, every state of B1 to Y rising gave 7,008 ps, the unconditional group's delay, against 4,005 ps in the group of the state A1 = A2 = 0 held. The check therefore reads each file with the plain IOPATH of each pin pair moved ahead of its COND entries. Everywhere the slew must be the largest transition of the groups enabled between the two pins, of both senses: of every group in the first run, of the state groups in the other two. Delays and slews must agree within 0.1% or 0.01 ps. The arrival is read rather than report_dcalc, which prints every group between the two pins whether its state is held or not, to two digits: on the tt library of the build of de76727, with mux2i_2's A1 and S held at 0 and the conditional defaults off, it printed the unconditional group and both state groups of A0 to Y (``report_dcalc -from u/A0 -to u/Y`` in a scratch run). Anything else OpenSTA prints, a case it does not answer, and a run that stops before its last line fail the check. It prints every case, writes build/checks/groups.json, and exits non-zero on any miss.
 
 Capacitance checks
 ------------------

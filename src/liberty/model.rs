@@ -468,6 +468,10 @@ mod tests {
         // another grid
         let other = Waveforms { loads: vec![1e-15, 2e-14], ..straight.clone() };
         assert!(agreement("g", &delay, &transition, &other).is_err());
+        // a threshold time missing at one point
+        let mut short = straight.clone();
+        short.times[0][1].remove(ECSM_SLEW[1]);
+        assert!(format!("{:#}", agreement("g", &delay, &transition, &short).unwrap_err()).contains("8 crossing times for 9 thresholds"));
     }
 
     #[test]

@@ -1,10 +1,10 @@
 # Summary
 
-The figures below come from `cargo run --release -- build`, `cargo run --release -- synth` and `signoff run signoff/dose-trace.toml` on commit 5124272ebb59 (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was OPEN.
+The figures below come from `cargo run --release -- build`, `cargo run --release -- synth` and `signoff run signoff/dose-trace.toml` on commit 72bff8498db9 (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was OPEN.
 
 Arc errors are signoff's arcs items: the table against fresh ngspice runs at one grid point and one point between grid points for each arc and edge. An error is how far the table lies outside the span of ngspice values over the side states tried, so a value inside the span counts as zero. On the grid the table and signoff's run simulate the same point, so an on-grid error comes from how the two runs simulate and measure, not from interpolation. The corner tables leave out the 64 items under 'tool:' rows of signoff/pending, which the ebufn_4 section gives with the stand-in that judges them.
 
-The median error of the zero-dose corner tt against the kit's tt_025C_1v80 tables is 7.52% (bound 10%). The dose corners are not compared with the kit.
+The median error of the zero-dose corner tt against the kit's tt_025C_1v80 tables is 7.61% (bound 10%). The dose corners are not compared with the kit.
 
 ## Yosys mapping
 
@@ -31,8 +31,8 @@ Cells: a21oi_1, buf_8, ebufn_4, fa_1, inv_1, mux2i_2, nand2_1, sdfxtp_1.
 
 | Points | Items | Worst arc error | Item |
 |---|---|---|---|
-| on the grid | 96 | -2.20% (-16.54 ps) | sky130_fd_sc_hd__sdfxtp_1/tt/delay/CLK-Q/fall |
-| between grid points | 84 | -1.58% (-9.74 ps) | sky130_fd_sc_hd__sdfxtp_1/tt/delay/CLK-Q/fall/between |
+| on the grid | 188 | +2.61% (+18.96 ps) | sky130_fd_sc_hd__fa_1/tt/delay/CIN-SUM~neg/rise |
+| between grid points | 176 | +2.94% (+1.13 ps) | sky130_fd_sc_hd__mux2i_2/tt/slew/A1-Y@A0&S/fall/between |
 
 ## tt_tid1
 
@@ -48,8 +48,8 @@ Cells: a21oi_1, buf_8, ebufn_4, fa_1, inv_1, mux2i_2, nand2_1, sdfxtp_1.
 
 | Points | Items | Worst arc error | Item |
 |---|---|---|---|
-| on the grid | 90 | +64.14% (+0.16 ps) | sky130_fd_sc_hd__nand2_1/tt_tid1/delay/A-Y/fall |
-| between grid points | 84 | -1.32% (-1.95 ps) | sky130_fd_sc_hd__nand2_1/tt_tid1/slew/A-Y/rise/between |
+| on the grid | 182 | +64.14% (+0.16 ps) | sky130_fd_sc_hd__nand2_1/tt_tid1/delay/A-Y/fall |
+| between grid points | 176 | -3.26% (-1.30 ps) | sky130_fd_sc_hd__a21oi_1/tt_tid1/delay/B1-Y@A1&!A2/fall/between |
 
 ## tt_tid2
 
@@ -65,8 +65,8 @@ Cells: a21oi_1, buf_8, ebufn_4, fa_1, inv_1, mux2i_2, nand2_1, sdfxtp_1.
 
 | Points | Items | Worst arc error | Item |
 |---|---|---|---|
-| on the grid | 90 | -0.89% (-3.73 ps) | sky130_fd_sc_hd__sdfxtp_1/tt_tid2/delay/CLK-Q/fall |
-| between grid points | 84 | +2.80% (+1.10 ps) | sky130_fd_sc_hd__inv_1/tt_tid2/slew/A-Y/fall/between |
+| on the grid | 182 | +3.05% (+23.70 ps) | sky130_fd_sc_hd__fa_1/tt_tid2/delay/B-SUM@A&!CIN/rise |
+| between grid points | 176 | +2.94% (+31.05 ps) | sky130_fd_sc_hd__fa_1/tt_tid2/delay/A-SUM~neg/rise/between |
 
 ## tt_tid3
 
@@ -82,8 +82,8 @@ Cells: a21oi_1, buf_8, ebufn_4, fa_1, inv_1, mux2i_2, nand2_1, sdfxtp_1.
 
 | Points | Items | Worst arc error | Item |
 |---|---|---|---|
-| on the grid | 90 | -1.04% (-6.16 ps) | sky130_fd_sc_hd__sdfxtp_1/tt_tid3/delay/CLK-Q/fall |
-| between grid points | 84 | +2.99% (+0.73 ps) | sky130_fd_sc_hd__inv_1/tt_tid3/slew/A-Y/fall/between |
+| on the grid | 182 | +3.51% (+33.22 ps) | sky130_fd_sc_hd__fa_1/tt_tid3/delay/CIN-SUM@A&!B/rise |
+| between grid points | 176 | -4.94% (-1.87 ps) | sky130_fd_sc_hd__mux2i_2/tt_tid3/delay/A0-Y@A1&!S/fall/between |
 
 ## ebufn_4
 
@@ -183,10 +183,106 @@ The median error of the tt setup, hold and pulse-width tables against the kit's 
 
 | Corner | Points | Worst at table points | Worst between points | Driver against the written waveform |
 |---|---|---|---|---|
-| tt | 368 | 0.33 of the bound: ebufn_4 A to Z, combinational, positive_unate fall at 0.0050 ns, 11.23 fF, arrival 180.01 against 180.15 ps, slew 41.34 against 42.03 ps | 0.48 of the bound: fa_1 CIN to SUM, combinational, positive_unate rise at 0.4019 ns, 1.89 fF, arrival 285.54 against 292.49 ps, slew 23.70 against 23.52 ps | -2.233 ps, slew -0.627 ps at most, 0.86 of the bound |
-| tt_tid1 | 368 | 0.41 of the bound: ebufn_4 A to Z, combinational, positive_unate fall at 0.0050 ns, 11.23 fF, arrival 195.48 against 195.77 ps, slew 46.23 against 47.20 ps | 0.50 of the bound: fa_1 CIN to SUM, combinational, positive_unate rise at 0.4019 ns, 1.89 fF, arrival 280.43 against 287.57 ps, slew 24.63 against 24.43 ps | -1.686 ps, slew -0.443 ps at most, 0.70 of the bound |
-| tt_tid2 | 368 | 0.51 of the bound: ebufn_4 A to Z, combinational, positive_unate fall at 0.0050 ns, 11.23 fF, arrival 212.43 against 212.95 ps, slew 51.97 against 53.32 ps | 0.55 of the bound: mux2i_2 A1 to Y, combinational, negative_unate rise at 0.3130 ns, 1.86 fF, arrival 295.10 against 296.20 ps, slew 37.21 against 36.10 ps | -1.221 ps, slew -0.445 ps at most, 0.50 of the bound |
-| tt_tid3 | 368 | 0.66 of the bound: ebufn_4 A to Z, combinational, positive_unate fall at 0.0050 ns, 11.23 fF, arrival 254.71 against 255.91 ps, slew 67.31 against 69.60 ps | 0.55 of the bound: fa_1 CIN to SUM, combinational, positive_unate rise at 0.4019 ns, 1.89 fF, arrival 268.70 against 276.28 ps, slew 28.99 against 29.07 ps | -1.254 ps, slew -0.535 ps at most, 0.37 of the bound |
+| tt | 562 | 0.53 of the bound: mux2i_2 A1 to Y, combinational, negative_unate rise at 1.5000 ns, 0.50 fF, arrival 450.12 against 449.19 ps, slew 61.89 against 60.30 ps | 0.48 of the bound: fa_1 CIN to SUM, combinational, positive_unate rise at 0.4019 ns, 1.89 fF, arrival 285.54 against 292.49 ps, slew 23.70 against 23.52 ps | -1.899 ps, slew -0.401 ps at most, 0.86 of the bound |
+| tt_tid1 | 563 | 0.55 of the bound: mux2i_2 A1 to Y, combinational, negative_unate rise at 1.5000 ns, 0.50 fF, arrival 519.75 against 519.45 ps, slew 59.51 against 57.93 ps | 0.50 of the bound: fa_1 CIN to SUM, combinational, positive_unate rise at 0.4019 ns, 1.89 fF, arrival 280.43 against 287.57 ps, slew 24.63 against 24.43 ps | -1.728 ps, slew -0.455 ps at most, 0.70 of the bound |
+| tt_tid2 | 561 | 0.51 of the bound: ebufn_4 A to Z, combinational, positive_unate fall at 0.0050 ns, 11.23 fF, arrival 212.43 against 212.95 ps, slew 51.97 against 53.32 ps | 0.55 of the bound: mux2i_2 A1 to Y, combinational, negative_unate rise at 0.3130 ns, 1.86 fF, arrival 295.10 against 296.20 ps, slew 37.21 against 36.10 ps | -1.404 ps, slew -0.445 ps at most, 0.50 of the bound |
+| tt_tid3 | 561 | 0.66 of the bound: ebufn_4 A to Z, combinational, positive_unate fall at 0.0050 ns, 11.23 fF, arrival 254.71 against 255.91 ps, slew 67.31 against 69.60 ps | 0.56 of the bound: mux2i_2 A1 to Y, combinational, negative_unate rise at 0.3130 ns, 1.86 fF, arrival 296.46 against 297.59 ps, slew 40.63 against 39.51 ps | -1.242 ps, slew -0.543 ps at most, 0.37 of the bound |
+
+## Side states
+
+Every side state of an arc runs on the whole grid. The unconditional group takes at each point the state with the largest delay, and that state's transition and waveform. A state more than 5% or 2 ps from the unconditional group anywhere on the grid, in delay or transition, splits the arc into one group per state with `when` and `sdf_cond` beside the unconditional group. The share is the largest difference of a state from the unconditional group over the bound around the state's own value.
+
+| Corner | Cell | Arc | Split | States | Farthest state | Share | Figure |
+|---|---|---|---|---|---|---|---|
+| tt | a21oi_1 | B1 to Y, negative_unate | yes | 3 | !A1&!A2 | 16.58 | rise delay at 5.0000e-12 s, 5.0000e-16 F: 38.02 ps against 71.17 ps |
+| tt | fa_1 | A to COUT, positive_unate | no | 2 | B&!CIN | 0.53 | fall transition at 5.0000e-12 s, 5.0000e-16 F: 57.26 ps against 58.79 ps |
+| tt | fa_1 | B to COUT, positive_unate | yes | 2 | A&!CIN | 3.39 | fall delay at 1.5000e-9 s, 5.0000e-16 F: 808.89 ps against 946.01 ps |
+| tt | fa_1 | CIN to COUT, positive_unate | yes | 2 | !A&B | 2.22 | rise transition at 1.0399e-9 s, 5.0000e-16 F: 58.72 ps against 52.19 ps |
+| tt | fa_1 | A to SUM, positive_unate | yes | 2 | B&CIN | 9.51 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 308.51 ps against 455.27 ps |
+| tt | fa_1 | A to SUM, negative_unate | yes | 2 | B&!CIN | 2.61 | rise transition at 1.5000e-9 s, 5.0000e-16 F: 36.89 ps against 42.12 ps |
+| tt | fa_1 | B to SUM, positive_unate | yes | 2 | A&CIN | 11.50 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 277.54 ps against 437.07 ps |
+| tt | fa_1 | B to SUM, negative_unate | yes | 2 | A&!CIN | 3.78 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 319.46 ps against 379.81 ps |
+| tt | fa_1 | CIN to SUM, positive_unate | yes | 2 | A&B | 15.49 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 243.24 ps against 431.63 ps |
+| tt | fa_1 | CIN to SUM, negative_unate | yes | 2 | A&!B | 1.86 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 344.54 ps against 376.59 ps |
+| tt | mux2i_2 | A0 to Y, negative_unate | yes | 2 | A1&!S | 28.74 | fall delay at 1.5000e-9 s, 5.0000e-16 F: 36.17 ps against 93.66 ps |
+| tt | mux2i_2 | A1 to Y, negative_unate | yes | 2 | A0&S | 30.42 | fall delay at 1.5000e-9 s, 5.0000e-16 F: 36.28 ps against 97.12 ps |
+| tt_tid1 | a21oi_1 | B1 to Y, negative_unate | yes | 3 | !A1&!A2 | 18.12 | rise delay at 5.0000e-12 s, 5.0000e-16 F: 43.29 ps against 82.51 ps |
+| tt_tid1 | fa_1 | A to COUT, positive_unate | no | 2 | B&!CIN | 0.74 | fall transition at 5.0000e-12 s, 5.0000e-16 F: 64.71 ps against 67.09 ps |
+| tt_tid1 | fa_1 | B to COUT, positive_unate | yes | 2 | A&!CIN | 3.39 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 350.55 ps against 410.02 ps |
+| tt_tid1 | fa_1 | CIN to COUT, positive_unate | yes | 2 | A&!B | 2.30 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 335.07 ps against 373.66 ps |
+| tt_tid1 | fa_1 | A to SUM, positive_unate | yes | 2 | B&CIN | 9.55 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 341.83 ps against 504.99 ps |
+| tt_tid1 | fa_1 | A to SUM, negative_unate | yes | 2 | B&!CIN | 2.25 | rise transition at 1.5000e-9 s, 5.0000e-16 F: 39.53 ps against 44.02 ps |
+| tt_tid1 | fa_1 | B to SUM, positive_unate | yes | 2 | A&CIN | 11.83 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 305.94 ps against 486.96 ps |
+| tt_tid1 | fa_1 | B to SUM, negative_unate | yes | 2 | A&!CIN | 4.22 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 338.59 ps against 410.02 ps |
+| tt_tid1 | fa_1 | CIN to SUM, positive_unate | yes | 2 | A&B | 16.10 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 266.92 ps against 481.73 ps |
+| tt_tid1 | fa_1 | CIN to SUM, negative_unate | yes | 2 | A&!B | 2.08 | fall transition at 5.7975e-10 s, 5.0000e-16 F: 50.47 ps against 55.72 ps |
+| tt_tid1 | mux2i_2 | A0 to Y, negative_unate | yes | 2 | A1&!S | 26.32 | fall delay at 1.5000e-9 s, 5.0000e-16 F: -20.63 ps against 32.02 ps |
+| tt_tid1 | mux2i_2 | A1 to Y, negative_unate | yes | 2 | A0&S | 28.01 | fall delay at 1.5000e-9 s, 5.0000e-16 F: -20.54 ps against 35.48 ps |
+| tt_tid2 | a21oi_1 | B1 to Y, negative_unate | yes | 3 | !A1&!A2 | 18.77 | rise transition at 6.0037e-11 s, 5.0000e-16 F: 46.32 ps against 89.79 ps |
+| tt_tid2 | fa_1 | A to COUT, positive_unate | no | 2 | B&!CIN | 0.86 | fall transition at 5.0000e-12 s, 5.0000e-16 F: 73.08 ps against 76.23 ps |
+| tt_tid2 | fa_1 | B to COUT, positive_unate | yes | 2 | !A&CIN | 3.95 | rise delay at 1.5000e-9 s, 5.0000e-16 F: 233.72 ps against 279.87 ps |
+| tt_tid2 | fa_1 | CIN to COUT, positive_unate | yes | 2 | A&!B | 2.33 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 368.23 ps against 411.20 ps |
+| tt_tid2 | fa_1 | A to SUM, positive_unate | yes | 2 | B&CIN | 9.61 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 378.07 ps against 559.70 ps |
+| tt_tid2 | fa_1 | A to SUM, negative_unate | yes | 2 | B&!CIN | 2.36 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 371.11 ps against 414.84 ps |
+| tt_tid2 | fa_1 | B to SUM, positive_unate | yes | 2 | A&CIN | 12.14 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 337.43 ps against 542.33 ps |
+| tt_tid2 | fa_1 | B to SUM, negative_unate | yes | 2 | A&!CIN | 4.54 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 360.49 ps against 442.32 ps |
+| tt_tid2 | fa_1 | CIN to SUM, positive_unate | yes | 2 | A&B | 16.53 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 294.27 ps against 537.51 ps |
+| tt_tid2 | fa_1 | CIN to SUM, negative_unate | yes | 2 | A&!B | 2.52 | fall transition at 5.7975e-10 s, 5.0000e-16 F: 56.84 ps against 64.01 ps |
+| tt_tid2 | mux2i_2 | A0 to Y, negative_unate | yes | 2 | A1&!S | 19.48 | fall delay at 1.0399e-9 s, 5.0000e-16 F: -18.33 ps against 20.63 ps |
+| tt_tid2 | mux2i_2 | A1 to Y, negative_unate | yes | 2 | A0&S | 20.86 | fall delay at 1.5000e-9 s, 3.2254e-15 F: -26.02 ps against 15.71 ps |
+| tt_tid3 | a21oi_1 | B1 to Y, negative_unate | yes | 3 | !A1&!A2 | 20.28 | rise transition at 8.6603e-11 s, 5.0000e-16 F: 60.83 ps against 122.51 ps |
+| tt_tid3 | fa_1 | A to COUT, positive_unate | no | 2 | B&!CIN | 0.96 | fall transition at 5.0000e-12 s, 3.2791e-15 F: 126.43 ps against 132.50 ps |
+| tt_tid3 | fa_1 | B to COUT, positive_unate | yes | 2 | !A&CIN | 6.18 | rise delay at 1.5000e-9 s, 5.0000e-16 F: 148.87 ps against 194.87 ps |
+| tt_tid3 | fa_1 | CIN to COUT, positive_unate | yes | 2 | A&!B | 2.32 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 449.79 ps against 501.91 ps |
+| tt_tid3 | fa_1 | A to SUM, positive_unate | yes | 2 | B&CIN | 9.80 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 463.85 ps against 691.20 ps |
+| tt_tid3 | fa_1 | A to SUM, negative_unate | yes | 2 | B&!CIN | 2.64 | fall delay at 1.5000e-9 s, 5.0000e-16 F: 432.97 ps against 490.22 ps |
+| tt_tid3 | fa_1 | B to SUM, positive_unate | yes | 2 | !A&!CIN | 13.05 | rise delay at 1.5000e-9 s, 5.0000e-16 F: 92.25 ps against 152.45 ps |
+| tt_tid3 | fa_1 | B to SUM, negative_unate | yes | 2 | A&!CIN | 4.93 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 414.01 ps against 516.07 ps |
+| tt_tid3 | fa_1 | CIN to SUM, positive_unate | yes | 2 | !A&!B | 22.37 | rise delay at 1.5000e-9 s, 5.0000e-16 F: 76.18 ps against 161.37 ps |
+| tt_tid3 | fa_1 | CIN to SUM, negative_unate | yes | 2 | A&!B | 2.95 | fall transition at 5.7975e-10 s, 5.0000e-16 F: 72.78 ps against 83.52 ps |
+| tt_tid3 | mux2i_2 | A0 to Y, negative_unate | yes | 2 | A1&!S | 9.91 | fall delay at 5.7975e-10 s, 5.0000e-16 F: -8.21 ps against 11.60 ps |
+| tt_tid3 | mux2i_2 | A1 to Y, negative_unate | yes | 2 | A0&S | 10.93 | fall delay at 5.7975e-10 s, 5.0000e-16 F: -8.18 ps against 13.68 ps |
+
+`cargo run --release -- check-groups` times each split arc through a one-instance design in OpenSTA at the grid point of each output edge where its states' delays lie farthest apart: with the conditional arcs' default on, unheld and with each state held by set_case_analysis; with `sta_cond_default_arcs_enabled 0` and each state held; and so again after read_sdf of the SDF file that OpenSTA wrote for that state, with the plain IOPATH ahead of the COND entries. Each arrival must equal the group's delay within 0.1% or 0.01 ps, and the slew the largest transition of the groups enabled. 640 cases, all passed.
+
+| Corner | Cell | Run | Cases | Largest delay apart (ps) |
+|---|---|---|---|---|
+| tt | a21oi_1 | defaults | 8 | 0.0004 |
+| tt | a21oi_1 | sdf | 6 | 0.0004 |
+| tt | a21oi_1 | states | 6 | 0.0004 |
+| tt | fa_1 | defaults | 48 | 0.0005 |
+| tt | fa_1 | sdf | 32 | 0.0005 |
+| tt | fa_1 | states | 32 | 0.0005 |
+| tt | mux2i_2 | defaults | 12 | 0.0005 |
+| tt | mux2i_2 | sdf | 8 | 0.0005 |
+| tt | mux2i_2 | states | 8 | 0.0005 |
+| tt_tid1 | a21oi_1 | defaults | 8 | 0.0004 |
+| tt_tid1 | a21oi_1 | sdf | 6 | 0.0004 |
+| tt_tid1 | a21oi_1 | states | 6 | 0.0004 |
+| tt_tid1 | fa_1 | defaults | 48 | 0.0005 |
+| tt_tid1 | fa_1 | sdf | 32 | 0.0005 |
+| tt_tid1 | fa_1 | states | 32 | 0.0005 |
+| tt_tid1 | mux2i_2 | defaults | 12 | 0.0003 |
+| tt_tid1 | mux2i_2 | sdf | 8 | 0.0003 |
+| tt_tid1 | mux2i_2 | states | 8 | 0.0003 |
+| tt_tid2 | a21oi_1 | defaults | 8 | 0.0004 |
+| tt_tid2 | a21oi_1 | sdf | 6 | 0.0004 |
+| tt_tid2 | a21oi_1 | states | 6 | 0.0004 |
+| tt_tid2 | fa_1 | defaults | 48 | 0.0005 |
+| tt_tid2 | fa_1 | sdf | 32 | 0.0005 |
+| tt_tid2 | fa_1 | states | 32 | 0.0005 |
+| tt_tid2 | mux2i_2 | defaults | 12 | 0.0005 |
+| tt_tid2 | mux2i_2 | sdf | 8 | 0.0005 |
+| tt_tid2 | mux2i_2 | states | 8 | 0.0005 |
+| tt_tid3 | a21oi_1 | defaults | 8 | 0.0004 |
+| tt_tid3 | a21oi_1 | sdf | 6 | 0.0004 |
+| tt_tid3 | a21oi_1 | states | 6 | 0.0004 |
+| tt_tid3 | fa_1 | defaults | 48 | 0.0005 |
+| tt_tid3 | fa_1 | sdf | 32 | 0.0005 |
+| tt_tid3 | fa_1 | states | 32 | 0.0005 |
+| tt_tid3 | mux2i_2 | defaults | 12 | 0.0004 |
+| tt_tid3 | mux2i_2 | sdf | 8 | 0.0004 |
+| tt_tid3 | mux2i_2 | states | 8 | 0.0004 |
 
 ## Capacitance checks
 
