@@ -56,9 +56,9 @@ Numbers in decks
 
 Every number in a deck has at most seven significant digits and no trailing zeros (``1.8e0``, ``1.44e0``, ``2e-11``). ngspice reads ``1.800000e0`` as 1.8 - 2.2e-16, while ``1.8`` and ``1.8e0`` read as 1.8 exactly. Commit 1e30397 printed the supplies as ``1.800000e0``, and in its CI build 15 values of fa_1's COUT tables at tt moved by more than 0.5% against the build of commit 3d3dc3d, by up to 3.1% (the fall transition from B at 0.58 ns and 8.4 fF, 113.44 ps against 110.04 ps), and the fall capacitance of its inputs by up to 0.42%. No value of another cell moved by more than 0.01 ps. A full build of commit 2cb500e (``cargo run --release -- --jobs 6 build``), which prints ``1.8e0``, gives every table value of 3d3dc3d within 0.001% or 0.03 ps.
 
-The one-ulp supply did not move that point by itself, because runs in one ngspice process are not independent. Each run's DC operating point starts from the solution that the run before it left, and in the state A = 1, CIN = 0 two internal PMOS stack nodes of fa_1 (a_1163_413 and a_208_413) conduct so little that the solver accepts 0.72 V or 1.8 V for them. Run alone, the point gives 110.04 ps with either supply line. Run after the 98 runs that precede it in the tables deck of 1e30397 (lines 3029 to 4118 of build/runs/characterise/tt/sky130_fd_sc_hd__fa_1/tables.sp), it gives 113.44 ps with ``1.800000e0`` and 110.04 ps with ``1.8``, and the two operating points differ only at those two nodes. A table value can therefore depend on the runs before it in its process. The effect has been seen on fa_1 at tt only, and no fix is in place yet. fa_1's operating points often need ngspice's dynamic gmin stepping (its log says so), which may be where the earlier solution enters.
+The one-ulp supply did not move that point by itself, because runs in one ngspice process are not independent. Each run's DC operating point starts from the solution that the run before it left, and in the state A = 1, CIN = 0 two internal PMOS stack nodes of fa_1 (a_1163_413 and a_208_413) conduct so little that the solver accepts 0.72 V or 1.8 V for them. Run alone, the point gives 110.04 ps with either supply line. Run after the 98 runs that precede it in the tables deck of 1e30397 (lines 3029 to 4118 of build/runs/characterise/tt/sky130_fd_sc_hd__fa_1/tables.sp), it gives 113.44 ps with ``1.800000e0`` and 110.04 ps with ``1.8``, and the two operating points differ only at those two nodes. A table value can therefore depend on the runs before it in its process. The effect has been seen on fa_1 only, and from commit de76727 fa_1 rebuilds its circuit before each run (Operating points that follow the run before). fa_1's operating points often need ngspice's dynamic gmin stepping (its log says so), which may be where the earlier solution enters.
 
-ngspice's ``reset`` before a run rebuilds the circuit from the parsed deck, and in the chain above it gave 110.04 ps with ``1.800000e0`` too. In scratch runs with ``ngspice -b``, one process at a time, it cost about 33 ms a run on fa_1 (99 resets added 3.2 s to the 25.1 s chain deck) and 7 ms on inv_1 (200 resets added 1.4 s to loading its circuit at tt), about 18% of a fa_1 run and a third of an inv_1 run at commit a6ec4a0 (model loading left out), so it was measured and not adopted. One process per cell and corner keeps each run's predecessor as it was, except at the first run of each batch, and the build of the one-process code wrote the same Liberty files as the three-process build (One process per cell and corner), but the dependence itself stays open.
+ngspice's ``reset`` before a run rebuilds the circuit from the parsed deck, and in the chain above it gave 110.04 ps with ``1.800000e0`` too. In scratch runs with ``ngspice -b``, one process at a time, it cost about 33 ms a run on fa_1 (99 resets added 3.2 s to the 25.1 s chain deck) and 7 ms on inv_1 (200 resets added 1.4 s to loading its circuit at tt), about 18% of a fa_1 run and a third of an inv_1 run at commit a6ec4a0 (model loading left out), so it was not adopted then. One process per cell and corner keeps each run's predecessor as it was, except at the first run of each batch, and the build of the one-process code wrote the same Liberty files as the three-process build (One process per cell and corner). Once the playback showed the dependence (Operating points that follow the run before), fa_1 took the reset. The first 200 table runs of fa_1 at tt from the build of de76727, replayed with ``ngspice -p`` on one core each, side by side, took 41.5 s with a reset before each run and 38.8 s without, about 7% more. The other cells take no reset.
 
 One process per cell and corner
 -------------------------------
@@ -310,6 +310,8 @@ The last job of b334fc5 ended 1,504 s after the first started, 4 s after half th
      - 3,942.9
 
 The state groups added 3,220 runs, in a21oi_1, whose B1 to Y screening had kept one of its three states, and in fa_1, which now runs both states of every arc on the grid (1,716 runs a corner against 1,350 to 1,422). mux2i_2 already ran both states of every arc. The six combinational cells took 42.7 core-minutes, against the 22 core-minutes of the delay arcs and the 8 of the state-dependent arcs that the architecture leaves them (Budgets), and signoff/pending keeps the row ``brief:budget:delay_arcs``. The split rule was not narrowed: every arc of these cells with more than one state but fa_1's A to COUT splits, most of them by several times the bound, so a narrower rule would leave the runs as they are, and the architecture runs every state of a split arc on the whole grid whatever the rule (Arcs and side states).
+
+The same command on a clean clone of d10a586, whose code is that of 72bff84, with nothing else running on the machine, took 2,677 s (44.6 minutes) with exit 0, within the 45-minute aim by 20 s. Its build took 3,722.0 core-seconds (ebufn_4 324.9), the six combinational cells 41.0 core-minutes, and the playback 10.8 core-minutes.
 
 Grid refinement and thinning
 ----------------------------
