@@ -81,7 +81,7 @@ Every side state of every arc now runs on the whole grid, the unconditional grou
 
 That build ran 31,230 runs in 4,283 core-seconds with seven workers: fa_1 6,864 runs (1,716 a corner), mux2i_2 5,704, sdfxtp_1 7,598, a21oi_1 5,184, ebufn_4 2,144, nand2_1 2,096, inv_1 1,048 and buf_8 592. Seven workers on eight cores run slower a core than two on two: ebufn_4, whose runs did not change, took 365.5 core-seconds there against 290.7 in the CI run of efdd9e2. The CI figures are under Run time.
 
-With the other outputs at the smallest load of their grids, fa_1 A falling to SUM rising at tt_tid3 with B = 0 and CIN = 1, at 86.6 ps and 21.5 fF, is 1167.1 ps in the table of that build (``when : "!B&CIN"`` and the unconditional group), against 1133.6 ps at 10e8be1, whose run loaded COUT with 21.5 fF too. signoff's arcs check passed on every item but ebufn_4's 'tool:' rows on that build (``signoff run signoff/dose-trace.toml``: 1,587 of 1,634 items, the 47 that fail all ebufn_4 Z items).
+With the other outputs at the smallest load of their grids, fa_1 A falling to SUM rising at tt_tid3 with B = 0 and CIN = 1, at 86.6 ps and 21.5 fF, is 1167.1 ps in the table of that build (``when : "!B&CIN"`` and the unconditional group), against 1133.6 ps in the build of 10e8be1 run beside the CI run below (``taskset -c 4-7 dose-trace --jobs 4 build``), whose run loaded COUT with 21.5 fF too. signoff's arcs check passed on every item but ebufn_4's 'tool:' rows on that build (``signoff run signoff/dose-trace.toml``: 1,587 of 1,634 items, the 47 that fail all ebufn_4 Z items).
 
 Operating points that follow the run before
 -------------------------------------------

@@ -61,17 +61,17 @@ Findings on the plan
      - The path deck instantiates build/extracted/CELL.spice in the expression form of the modifier.
      - The expression form is built and tested (``netlist::expression_form_names_parameters``); the path deck is not built yet (pending row ``timed:P1-P5``).
    * - 17
-     - The tables held the slowest side state at each point, so one tie level per side input could not match them: mux2i_2 A0 to Y with A1 low takes 206 to 213 ps at transistor level at tt_tid3, while its table, taken with A1 high there, gives 262 ps, and fa_1 A to SUM took its rise table from B = CIN = 1 and its fall table from B = CIN = 0.
+     - The tables held the slowest side state at each point, so one tie level per side input could not match them: mux2i_2 A0 to Y with A1 low takes 206 to 213 ps at transistor level at tt_tid3, while its table, taken with A1 high there, gives 262 ps, and fa_1 A to SUM took its rise table from B = CIN = 1 and its fall table from B = CIN = 0 (OpenSTA on the tt_tid3 library of the CI build of 234f854 against ngspice on the same netlists, Design review of the plan, finding 17).
      - high
      - Every state of every arc runs on the whole grid. An arc whose states lie more than 5% or 2 ps from the unconditional group anywhere on the grid is written as one group per state with ``when`` and ``sdf_cond`` beside the unconditional group (reference manual, Side states). Setting the side inputs per path and launch edge belongs to the paths, which are not built yet.
      - ``procedure::combinational::tests::states_split_past_five_percent_and_two_picoseconds``, ``cell::arcs::tests::conditions_of_every_split_cell_state`` and ``conditions_the_function_forbids_fail``, the writer, reader and comparison tests of state groups (``liberty::writer::tests::conditions_that_cannot_be_written`` among them), ``check::groups`` tests (a library whose first two ``when`` strings trade places fails in OpenSTA). In CI signoff's arcs check judges every group, and ``dose-trace check-groups`` times every split arc in OpenSTA with each state held, before and after read_sdf.
    * - 24
-     - The unconditional group's transition kept the largest slew over the kept states while its waveform came from the state with the largest delay, so 982 of 14,376 waveform points differed from their own transition table by more than 5% and 2 ps at 10e8be1 (mux2i_2 A0 to Y falling at tt_tid3, 0.81 ns and 0.5 fF: 120.5 ps from the waveform, 170.6 ps in the table), and the playback played every kept state of an arc.
+     - The unconditional group's transition kept the largest slew over the kept states while its waveform came from the state with the largest delay, so 982 of 14,376 waveform points differed from their own transition table by more than 5% and 2 ps at 10e8be1 (mux2i_2 A0 to Y falling at tt_tid3, 0.81 ns and 0.5 fF: 120.5 ps from the waveform, 170.6 ps in the table; a full build of 10e8be1, Design review of the plan, finding 24), and the playback played every kept state of an arc.
      - high
      - The unconditional group takes one state at each point, the one with the largest delay (the larger transition on equal delays), with its delay, transition and waveform. The build checks every written group at every point within 0.5% or 0.1 ps. The playback plays each group once, a state group in its own state and the unconditional group in the state it took, and does not play a point of the unconditional group again where it repeats one of a state group.
      - ``procedure::combinational::tests::the_unconditional_group_takes_the_slower_state_whole``, ``liberty::model::tests::a_waveform_holds_its_own_tables_within_half_a_percent_or_a_tenth_of_a_picosecond`` and ``the_worse_edge_of_a_group_in_either_order``, ``grid::refine::tests::the_unconditional_values_take_the_slower_state_whole``, ``procedure::ecsm::tests::the_unconditional_group_plays_the_states_it_took`` and ``a_garbled_record_of_states_taken_fails``; the build's waveform line in the CI log.
    * - 25
-     - A cell's other output was loaded like the judged one in a table run. At fa_1's SUM at tt_tid3 (86.6 ps, 21.5 fF, B = 0, CIN = 1) the rise took 1133.7 ps with COUT at 21.5 fF, which the table held, and 1167.2 ps with COUT at 0.5 fF, so a path that leaves COUT lightly loaded is about 3% slower than the table.
+     - A cell's other output was loaded like the judged one in a table run. At fa_1's SUM at tt_tid3 (86.6 ps, 21.5 fF, B = 0, CIN = 1) the rise took 1133.7 ps with COUT at 21.5 fF, which the table held, and 1167.2 ps with COUT at 0.5 fF, so a path that leaves COUT lightly loaded is about 3% slower than the table (scratch runs on the netlists of 10e8be1, Design review of the plan, finding 25).
      - medium
      - Every other output carries the smallest load of its own grid in a table, screening or playback run; the max_capacitance search loads every output alike.
      - ``procedure::tests::the_other_output_carries_its_smallest_load`` (both outputs judged in turn, a search point, an output without a grid, which fails).

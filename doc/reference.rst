@@ -72,7 +72,7 @@ A state splits its arc where its delay or its transition lies more than the spec
 
 OpenSTA with the conditional arcs' default on (its start-up setting) times an unheld arc by the largest delay over its groups, which is the unconditional group's, and keeps one slew a pin and edge, the largest transition over every group enabled in its graph. Case analysis on the side inputs gives the held state's delay, but does not take the other groups out of that slew (OpenSTA and the state groups, below).
 
-During a table run, a screening run and the playback, each output that is not judged carries the smallest load of its own grid. A lightly loaded output beside the judged one makes the judged one slower: on fa_1 at tt_tid3 on the netlists of commit 10e8be1, A falling to SUM rising with B = 0 and CIN = 1, 86.6 ps input slew and 21.5 fF on SUM, took 1133.7 ps with COUT at 21.5 fF and 1167.2 ps with COUT at 0.5 fF, 3.0% more, while CIN to COUT does not move with SUM's load. A design that leaves an output lightly loaded is then no faster than the table, and signoff's arcs check, which tries the other outputs unloaded before it fails a table, sees the same driver. The max_capacitance search loads every output alike, as ``check-capacitance`` does.
+During a table run, a screening run and the playback, each output that is not judged carries the smallest load of its own grid. A lightly loaded output beside the judged one makes the judged one slower: fa_1 at tt_tid3, A falling to SUM rising with B = 0 and CIN = 1, 86.6 ps input slew and 21.5 fF on SUM, is 1133.6 ps in a build of commit 10e8be1, which loaded COUT with 21.5 fF too (``taskset -c 4-7 dose-trace --jobs 4 build``), and 1167.1 ps, 3.0% more, in a build of commit de76727 with COUT at 0.5 fF (``dose-trace --jobs 7 build``). The design review's scratch runs on the netlists of 10e8be1 (Design review of the plan, finding 25) found CIN to COUT unmoved by SUM's load. A design that leaves an output lightly loaded is then no faster than the table, and signoff's arcs check, which tries the other outputs unloaded before it fails a table, sees the same driver. The max_capacitance search loads every output alike, as ``check-capacitance`` does.
 
 Every group that the build writes is checked at every point before the cell's job ends: the waveform's 50% time must equal the delay, and its time from the 0.2 to the 0.8 threshold the transition (slew_derate_from_library 1), within 0.5% or 0.1 ps. A miss fails the job with the arc, group, point and both values. The build prints the points checked and the closest of them to that bound, and each split arc with its farthest state.
 
@@ -213,7 +213,7 @@ OpenSTA and the state groups
 - with ``sta_cond_default_arcs_enabled 0``: each state held must give that state's delay;
 - as the second, after read_sdf of the SDF file written for the same case, which must read with no warning or error: each state held must give that state's delay.
 
-OpenSTA 3.1.0 writes an arc's plain IOPATH after its COND entries, and an SDF entry applies over the ones before it, so its read_sdf of its own file gives every state group the unconditional delay: in a scratch run of sta/groups.tcl on the made-up a21oi_1 library of the check's own test (liberty::sample::split), reading each file as OpenSTA wrote it, every state of B1 to Y rising gave 7,008 ps, the unconditional group's delay, against 4,005 ps in the group of the state A1 = A2 = 0 held. The check therefore reads each file with the plain IOPATH of each pin pair moved ahead of its COND entries. Everywhere the slew must be the largest transition of the groups enabled between the two pins, of both senses: of every group in the first run, of the state groups in the other two. Delays and slews must agree within 0.1% or 0.01 ps. The arrival is read rather than report_dcalc, which prints every group between the two pins whether its state is held or not, to two digits: on the tt library of the build of de76727, with mux2i_2's A1 and S held at 0 and the conditional defaults off, it printed the unconditional group and both state groups of A0 to Y (``report_dcalc -from u/A0 -to u/Y`` in a scratch run). Anything else OpenSTA prints, a case it does not answer, and a run that stops before its last line fail the check. It prints every case, writes build/checks/groups.json, and exits non-zero on any miss.
+OpenSTA 3.1.0 writes an arc's plain IOPATH after its COND entries, and an SDF entry applies over the ones before it, so its read_sdf of its own file gives every state group the unconditional delay: in a scratch run of sta/groups.tcl from the working tree that became commit 2047d64, on the made-up a21oi_1 library of the check's own test (liberty::sample::split), reading each file as OpenSTA wrote it, every state of B1 to Y rising gave 7,008 ps, the unconditional group's delay, against 4,005 ps in the group of the state A1 = A2 = 0 held. The check therefore reads each file with the plain IOPATH of each pin pair moved ahead of its COND entries. Everywhere the slew must be the largest transition of the groups enabled between the two pins, of both senses: of every group in the first run, of the state groups in the other two. Delays and slews must agree within 0.1% or 0.01 ps. The arrival is read rather than report_dcalc, which prints every group between the two pins whether its state is held or not, to two digits: on the tt library of the build of de76727, with mux2i_2's A1 and S held at 0 and the conditional defaults off, it printed the unconditional group and both state groups of A0 to Y (``report_dcalc -from u/A0 -to u/Y`` in a scratch run). Anything else OpenSTA prints, a case it does not answer, and a run that stops before its last line fail the check. It prints every case, writes build/checks/groups.json, and exits non-zero on any miss.
 
 Capacitance checks
 ------------------

@@ -39,6 +39,7 @@ const SECONDS: f64 = 0.01e-12;
 
 /// an OpenSTA run of one cell
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize)]
+#[serde(rename_all = "lowercase")]
 pub enum Mode {
     Defaults,
     States,

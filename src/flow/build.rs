@@ -201,11 +201,7 @@ fn summary(record: &BuildRecord) {
     }
     for job in &passed {
         for arc in job.record.side_states.iter().filter(|arc| arc.split) {
-            let farthest = arc.states.iter().fold(None, |kept: Option<&crate::procedure::combinational::StateApart>, state| match kept {
-                Some(kept) if kept.share >= state.share => Some(kept),
-                _ => Some(state),
-            });
-            if let Some(state) = farthest {
+            if let Some(state) = arc.farthest() {
                 eprintln!("{} at {}: {} is split into {} states; the farthest, {}, is {:.2} of the arc bound ({}: {:.1} ps against {:.1} ps)", job.cell, job.corner, arc.arc, arc.states.len(), state.when, state.share, state.figure, state.state_ps, state.unconditional_ps);
             }
         }

@@ -321,11 +321,7 @@ fn side_states(text: &mut String, record: &BuildRecord, groups: Value) -> Result
     writeln!(text, "|---|---|---|---|---|---|---|---|")?;
     for job in record.jobs.iter().filter(|job| job.status == Status::Passed) {
         for arc in &job.record.side_states {
-            let farthest = arc.states.iter().fold(None, |kept: Option<&crate::procedure::combinational::StateApart>, state| match kept {
-                Some(kept) if kept.share >= state.share => Some(kept),
-                _ => Some(state),
-            });
-            let farthest = farthest.with_context(|| format!("{} at {}: the record lists {} with no state", job.cell, job.corner, arc.arc))?;
+            let farthest = arc.farthest().with_context(|| format!("{} at {}: the record lists {} with no state", job.cell, job.corner, arc.arc))?;
             writeln!(
                 text,
                 "| {} | {} | {} | {} | {} | {} | {:.2} | {}: {:.2} ps against {:.2} ps |",
@@ -349,7 +345,7 @@ fn side_states(text: &mut String, record: &BuildRecord, groups: Value) -> Result
     writeln!(text, "|---|---|---|---|---|")?;
     let mut rows: BTreeMap<(String, String, String), (usize, f64)> = BTreeMap::new();
     for figure in figures {
-        let key = (words(figure, "/corner", place)?.to_string(), words(figure, "/cell", place)?.trim_start_matches("sky130_fd_sc_hd__").to_string(), words(figure, "/mode", place)?.to_lowercase());
+        let key = (words(figure, "/corner", place)?.to_string(), words(figure, "/cell", place)?.trim_start_matches("sky130_fd_sc_hd__").to_string(), words(figure, "/mode", place)?.to_string());
         let apart = (number(figure, "/sta_delay_ps", place)? - number(figure, "/table_delay_ps", place)?).abs();
         let row = rows.entry(key).or_insert((0, 0.0));
         row.0 += 1;

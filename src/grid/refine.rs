@@ -7,6 +7,7 @@ use super::thin::miss;
 use super::{Grid, GridEntry, grid_of, interpolate, read_grids, write_grids};
 use crate::flow::pool::pool;
 use crate::flow::project::Project;
+use crate::procedure::combinational::slower;
 use crate::procedure::{self, Edges, Record};
 
 pub const MOST_POINTS: usize = 12;
@@ -59,7 +60,7 @@ fn values(cache: &BTreeMap<Key, Edges>, cell: &str, corner: &str, arc: usize, st
     }
     let slowest = |delay: usize, slew: usize| {
         found.iter().fold(None, |kept: Option<[f64; 2]>, four| match kept {
-            Some(kept) if kept[0] > four[delay] || (kept[0] == four[delay] && kept[1] >= four[slew]) => Some(kept),
+            Some(kept) if !slower((four[delay], four[slew]), (kept[0], kept[1])) => Some(kept),
             _ => Some([four[delay], four[slew]]),
         })
     };

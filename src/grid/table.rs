@@ -1,6 +1,7 @@
 use anyhow::{Result, bail};
 
-fn locate(axis: &[f64], value: f64, name: &str) -> Result<(usize, f64)> {
+/// the interval of an axis that holds a value, and the value's share of the way across it
+pub fn locate(axis: &[f64], value: f64, name: &str) -> Result<(usize, f64)> {
     if axis.len() < 2 || axis.windows(2).any(|pair| pair[1] <= pair[0]) {
         bail!("the {name} axis needs two or more rising points");
     }

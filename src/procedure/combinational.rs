@@ -271,6 +271,13 @@ struct Edge {
 /// one output edge of one state over the grid, [slew][load]
 type Rows = Vec<Vec<Edge>>;
 
+/// Whether a state's (delay, transition) at a point takes it over from the one kept there: a
+/// larger delay, or an equal delay with a larger transition. The unconditional group, grid
+/// refinement and the playback's judged state all take this rule.
+pub fn slower(candidate: (f64, f64), kept: (f64, f64)) -> bool {
+    candidate.0 > kept.0 || (candidate.0 == kept.0 && candidate.1 > kept.1)
+}
+
 /// At each point the side state with the largest delay, and of equal delays the one with the
 /// larger transition, whose delay, transition and waveform are taken together, with the state
 /// taken at each point.
@@ -282,7 +289,7 @@ fn slowest_at(states: &[Rows]) -> (Rows, Vec<Vec<usize>>) {
         for (i, row) in state.iter().enumerate() {
             for (j, edge) in row.iter().enumerate() {
                 let kept = &rows[i][j];
-                if edge.delay > kept.delay || (edge.delay == kept.delay && edge.slew > kept.slew) {
+                if slower((edge.delay, edge.slew), (kept.delay, kept.slew)) {
                     rows[i][j] = edge.clone();
                     taken[i][j] = state_index;
                 }
@@ -326,6 +333,16 @@ pub struct SideStates {
     /// the state the unconditional group takes at each point, by output edge [rise, fall], as
     /// [slew][load] indices into `states`
     pub taken: [Vec<Vec<usize>>; 2],
+}
+
+impl SideStates {
+    /// the state farthest from the unconditional group, the first of equal ones
+    pub fn farthest(&self) -> Option<&StateApart> {
+        self.states.iter().fold(None, |kept: Option<&StateApart>, state| match kept {
+            Some(kept) if kept.share >= state.share => Some(kept),
+            _ => Some(state),
+        })
+    }
 }
 
 /// how far one side state lies from the unconditional group
@@ -404,6 +421,17 @@ mod tests {
         assert!(farthest_of((20e-12, 20e-12), (22.1e-12, 20e-12)).share > 1.0);
         // a faster unconditional value counts as well as a slower one
         assert!(farthest_of((100e-12, 30e-12), (94.9e-12, 30e-12)).share > 1.0);
+    }
+
+    #[test]
+    fn the_farthest_state_in_either_order() {
+        let state = |when: &str, share: f64| StateApart { when: when.into(), share, ..StateApart::default() };
+        let arc = |states: Vec<StateApart>| SideStates { states, ..SideStates::default() };
+        assert_eq!(arc(vec![state("!A1", 0.4), state("A1", 2.5)]).farthest().unwrap().when, "A1");
+        assert_eq!(arc(vec![state("A1", 2.5), state("!A1", 0.4)]).farthest().unwrap().when, "A1");
+        // equal shares: the first
+        assert_eq!(arc(vec![state("!A1", 1.0), state("A1", 1.0)]).farthest().unwrap().when, "!A1");
+        assert!(arc(Vec::new()).farthest().is_none());
     }
 
     #[test]

@@ -13,7 +13,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail, ensure};
 use serde::Serialize;
 
-use super::combinational::{SideStates, arc_key, describe};
+use super::combinational::{SideStates, arc_key, describe, slower};
 use super::three_state::Released;
 use super::{Point, Ports, Record, SLEW_HIGH, SLEW_LOW, Setup, arcs_of, rises};
 use crate::cell::{ArcStates, CellEntry, Expression, state_of};
@@ -250,9 +250,8 @@ pub fn states_to_play(own: Option<usize>, taken: Option<&[Vec<usize>]>, split: b
     let around = match point.at {
         Some((i, j)) => vec![taken[i][j]],
         None => {
-            let interval = |axis: &[f64], value: f64| axis.windows(2).position(|pair| pair[0] <= value && value <= pair[1]);
-            let i = interval(slews, point.slew).with_context(|| format!("slew {:e} s lies off the grid", point.slew))?;
-            let j = interval(loads, point.load).with_context(|| format!("load {:e} F lies off the grid", point.load))?;
+            let (i, _) = crate::grid::table::locate(slews, point.slew, "slew")?;
+            let (j, _) = crate::grid::table::locate(loads, point.load, "load")?;
             vec![taken[i][j], taken[i + 1][j], taken[i][j + 1], taken[i + 1][j + 1]]
         }
     };
@@ -407,7 +406,7 @@ pub fn play(setup: &Setup, receiver: &Receiver, written: &Cell, side_states: &[S
         let mut slowest: Option<(&Planned, f64, f64)> = None;
         for plan in group {
             let (delay, slew) = setup.run_edge(&values, &plan.tag, &arcs[plan.arc], plan.run)?;
-            if slowest.is_none_or(|(_, kept, _)| delay > kept) {
+            if slowest.is_none_or(|(_, kept_delay, kept_slew)| slower((delay, slew), (kept_delay, kept_slew))) {
                 slowest = Some((plan, delay, slew));
             }
         }
