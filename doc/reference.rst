@@ -144,6 +144,8 @@ Build record
 
 build/characterisation.json holds the build's id (start time and process), commit, workers and cores, whether it was restricted, the arcs of a build restricted with ``--arc``, its cells and corners, and one entry per job with its status (``passed``, ``left_out`` or ``failed``), its error, the pending row that lists it, its runs, processes and core-seconds, the side states of each arc (Side states), the waveform points checked against their tables with the closest to the bound, and the max_capacitance found. ``bench`` and ``report`` read it only when no job failed and the build was not restricted, and only against a report.json of signoff whose inputs are exactly the build's Liberty files (by sha256) and netlists, because report.json names no commit.
 
+``report`` also draws the error histograms as PNG files in build/reports, copied beside reports/summary.md, which gives the count in every bin: paths_CORNER.png (the tied path figures and the stage delays of build/paths/CORNER.json), liberty_CORNER.png (signoff's arcs items on and between grid points, with the items under 'tool:' rows replaced by the stand-in's worst point of each of their tables) and reference_tt.png (signoff's tt delay and slew entries against the kit). The bin edges are -20, -10, -5, -2, -1, 1, 2, 5, 10 and 20%, and each bin holds its lower edge. A missing or unreadable input fails the command, and so does a missing font (fonts-dejavu-core).
+
 A build restricted with ``--cell`` or ``--corner`` writes everything to build/restricted/. Its Liberty file at a corner is the last full build's library at that corner, read back with the project's Liberty reader, in which the cells it ran replace their earlier models and the cells it left out are dropped. The reader takes the subset of Liberty that the writer writes and reads every cell, pin and timing group of it. Written, read and written again, a library is unchanged, because the pin capacitance is printed as the mean of the printed rise and fall values.
 
 ``--arc CELL/INPUT/OUTPUT`` restricts a build to single arcs of combinational cells, and may be given more than once (``dose-trace build --arc sky130_fd_sc_hd__fa_1/CIN/COUT --corner tt_tid3``). The cells are those the arcs name, so ``--cell`` is refused beside it. A job runs the side-state screening and the table runs of its cell's named arcs in one ngspice process, every side state on the grid of config/grids.toml, and builds their groups as a full build does, with the state groups where the arc is split and the waveform check. It runs no pin capacitance or max_capacitance search. In the full build's model of the cell, every timing group whose related_pin is INPUT on pin OUTPUT (every sense, every ``when`` group and the unconditional group) is removed, and the new groups take the place of the first of them. Every other group, pin and figure is kept as read. The build is refused before any run when the full build's library of a corner is missing or cannot be read, when the cell is a flop or has a three-state output, and when the arc is not in the cell's functions or not in that library. The record lists the arcs.

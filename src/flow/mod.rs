@@ -1,5 +1,6 @@
 pub mod bench;
 pub mod build;
+pub mod histogram;
 pub mod lock;
 pub mod paths;
 pub mod pending;

@@ -135,7 +135,7 @@ pub fn on_tool_rows(pending: &Pending, name: &str) -> bool {
 }
 
 /// an own check's verdict file, which must name this build
-fn verdict(build: &Path, name: &str, record: &BuildRecord) -> Result<Value> {
+pub(super) fn verdict(build: &Path, name: &str, record: &BuildRecord) -> Result<Value> {
     let path = build.join(name);
     let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}; run the check first", path.display()))?;
     let value: Value = serde_json::from_str(&text).with_context(|| format!("cannot read {}", path.display()))?;
@@ -468,6 +468,7 @@ pub fn summary(project: &Project) -> Result<()> {
     }
     own_checks(&mut text, project, &record, &standing, &report, &items)?;
     paths(&mut text, project)?;
+    super::histogram::section(&mut text, project, &record, &all, &pending, median)?;
     crate::write_whole(&root.join("reports/summary.md"), &text)
 }
 

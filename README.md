@@ -32,7 +32,7 @@ A build characterises every cell of config/cells.toml at every corner. A cell-co
 | `compare A.lib B.lib` | the largest difference between two Liberty files at the grid points both hold, over the cells both hold, pairing arcs by related pin, sense and type; either file may be the kit's own library |
 | `converge` | the time-step study of doc/characterisation.rst |
 | `bench` | runs and core-seconds of the last full build |
-| `report` | reports/summary.md from the last full build, mapping and sign-off |
+| `report` | reports/summary.md from the last full build, mapping and sign-off, with the error histograms as PNG files in build/reports, copied beside it |
 | `check-capacitance` | holds every written pin capacitance, and Z's with its driver off, to a second route at tt and tt_tid3, and every max_capacitance to its slew at every corner |
 | `check-disable` | holds ebufn_4's three_state_disable tables to a second run at tt and tt_tid3 |
 | `check-constraints` | holds every written setup, hold and min_pulse_width table of sdfxtp_1 at every corner to second runs at one point, the bound plus and less 5% (or 2 ps) |

@@ -393,3 +393,58 @@ tests/faults/figures.sh applied each fault's patch to a copy of the tree and its
 | mobility_multiplied | held | fall | 1443.3 | 2161.5 | -33.23% |
 | mobility_multiplied | other | rise | 664.8 | 1020.8 | -34.87% |
 | mobility_multiplied | other | fall | 1324.9 | 1957.4 | -32.32% |
+
+## Error histograms
+
+`cargo run --release -- report` bins the errors of the same run and draws each histogram as a PNG file in build/reports, copied beside this summary. Every histogram has the same bins in percent. A bin holds its lower edge and not its upper one, and the outer bins hold every error below -20% and every error of 20% and above. Each row gives the count in every bin, which adds up to its items.
+
+### Paths and stages, STA against SPICE
+
+| Corner | Figures | Items | < -20 | [-20, -10) | [-10, -5) | [-5, -2) | [-2, -1) | [-1, 1) | [1, 2) | [2, 5) | [5, 10) | [10, 20) | >= 20 | Picture |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | paths (tied) | 8 | 0 | 0 | 0 | 3 | 0 | 2 | 3 | 0 | 0 | 0 | 0 | paths_tt.png |
+| tt | stages | 32 | 0 | 0 | 4 | 6 | 2 | 6 | 8 | 6 | 0 | 0 | 0 | paths_tt.png |
+| tt_tid1 | paths (tied) | 8 | 0 | 0 | 0 | 2 | 2 | 1 | 3 | 0 | 0 | 0 | 0 | paths_tt_tid1.png |
+| tt_tid1 | stages | 32 | 0 | 0 | 3 | 8 | 2 | 5 | 8 | 5 | 1 | 0 | 0 | paths_tt_tid1.png |
+| tt_tid2 | paths (tied) | 8 | 0 | 0 | 0 | 2 | 2 | 1 | 2 | 1 | 0 | 0 | 0 | paths_tt_tid2.png |
+| tt_tid2 | stages | 32 | 0 | 0 | 3 | 7 | 3 | 4 | 8 | 5 | 2 | 0 | 0 | paths_tt_tid2.png |
+| tt_tid3 | paths (tied) | 8 | 0 | 0 | 0 | 4 | 0 | 1 | 1 | 2 | 0 | 0 | 0 | paths_tt_tid3.png |
+| tt_tid3 | stages | 32 | 0 | 0 | 3 | 6 | 3 | 7 | 6 | 5 | 1 | 1 | 0 | paths_tt_tid3.png |
+
+paths_tt.png: Paths: the tied figure of each path, side set and launch edge, the one that is gated at 10% (8 figures). The plain figures are not binned. Stages: the delay figure of every stage of those cases (32). From build/paths/tt.json. A bin holds its lower edge.
+
+paths_tt_tid1.png: Paths: the tied figure of each path, side set and launch edge, the one that is gated at 10% (8 figures). The plain figures are not binned. Stages: the delay figure of every stage of those cases (32). From build/paths/tt_tid1.json. A bin holds its lower edge.
+
+paths_tt_tid2.png: Paths: the tied figure of each path, side set and launch edge, the one that is gated at 10% (8 figures). The plain figures are not binned. Stages: the delay figure of every stage of those cases (32). From build/paths/tt_tid2.json. A bin holds its lower edge.
+
+paths_tt_tid3.png: Paths: the tied figure of each path, side set and launch edge, the one that is gated at 10% (8 figures). The plain figures are not binned. Stages: the delay figure of every stage of those cases (32). From build/paths/tt_tid3.json. A bin holds its lower edge.
+
+### Liberty against ngspice
+
+| Corner | Figures | Items | < -20 | [-20, -10) | [-10, -5) | [-5, -2) | [-2, -1) | [-1, 1) | [1, 2) | [2, 5) | [5, 10) | [10, 20) | >= 20 | Picture |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | on grid points | 188 | 0 | 0 | 0 | 1 | 2 | 179 | 5 | 1 | 0 | 0 | 0 | liberty_tt.png |
+| tt | between grid points | 184 | 0 | 0 | 0 | 3 | 23 | 147 | 9 | 2 | 0 | 0 | 0 | liberty_tt.png |
+| tt_tid1 | on grid points | 182 | 0 | 0 | 0 | 0 | 0 | 174 | 3 | 4 | 0 | 0 | 1 | liberty_tt_tid1.png |
+| tt_tid1 | between grid points | 184 | 0 | 0 | 0 | 9 | 25 | 141 | 4 | 5 | 0 | 0 | 0 | liberty_tt_tid1.png |
+| tt_tid2 | on grid points | 182 | 0 | 0 | 0 | 0 | 2 | 176 | 0 | 4 | 0 | 0 | 0 | liberty_tt_tid2.png |
+| tt_tid2 | between grid points | 184 | 0 | 0 | 0 | 5 | 22 | 148 | 5 | 4 | 0 | 0 | 0 | liberty_tt_tid2.png |
+| tt_tid3 | on grid points | 182 | 0 | 0 | 0 | 0 | 1 | 175 | 0 | 6 | 0 | 0 | 0 | liberty_tt_tid3.png |
+| tt_tid3 | between grid points | 184 | 0 | 0 | 0 | 12 | 21 | 139 | 6 | 6 | 0 | 0 | 0 | liberty_tt_tid3.png |
+
+liberty_tt.png: Every delay and slew item of signoff's arcs check at tt, on grid points and between them. The 16 ebufn_4 items under 'tool:' rows of signoff/pending are left out, and the stand-in ebufn_4_z's worst point of each of their 8 tables is binned instead. An item passes within 5% or 2 ps, so a short delay can pass at a large share. A bin holds its lower edge.
+
+liberty_tt_tid1.png: Every delay and slew item of signoff's arcs check at tt_tid1, on grid points and between them. The 16 ebufn_4 items under 'tool:' rows of signoff/pending are left out, and the stand-in ebufn_4_z's worst point of each of their 8 tables is binned instead. An item passes within 5% or 2 ps, so a short delay can pass at a large share. A bin holds its lower edge.
+
+liberty_tt_tid2.png: Every delay and slew item of signoff's arcs check at tt_tid2, on grid points and between them. The 16 ebufn_4 items under 'tool:' rows of signoff/pending are left out, and the stand-in ebufn_4_z's worst point of each of their 8 tables is binned instead. An item passes within 5% or 2 ps, so a short delay can pass at a large share. A bin holds its lower edge.
+
+liberty_tt_tid3.png: Every delay and slew item of signoff's arcs check at tt_tid3, on grid points and between them. The 16 ebufn_4 items under 'tool:' rows of signoff/pending are left out, and the stand-in ebufn_4_z's worst point of each of their 8 tables is binned instead. An item passes within 5% or 2 ps, so a short delay can pass at a large share. A bin holds its lower edge.
+
+### tt against the kit
+
+| Corner | Figures | Items | < -20 | [-20, -10) | [-10, -5) | [-5, -2) | [-2, -1) | [-1, 1) | [1, 2) | [2, 5) | [5, 10) | [10, 20) | >= 20 | Picture |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | delays and slews | 11152 | 463 | 1769 | 1036 | 995 | 318 | 641 | 414 | 1405 | 2329 | 1542 | 240 | reference_tt.png |
+
+reference_tt.png: Every delay and slew entry of build/signoff/dose-trace/models/reference.tt.csv (11152), whose median magnitude is 7.61%. The 114 setup, hold and pulse-width entries are left out, as signoff does not judge them. A bin holds its lower edge.
+
