@@ -38,8 +38,10 @@ x{{ instance.name }} {{ instance.nodes }} {{ instance.cell }}
 {% for element in wires -%}
 {{ element }}
 {% endfor %}
+{% if end -%}
 * end load
 cload_{{ end }} {{ end }} 0 1f
+{% endif -%}
 
 .save {{ saves }}
 .end

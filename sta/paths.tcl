@@ -1,13 +1,15 @@
 # One launch of a timed path, for dose-trace paths, which sets library, verilog, top, spef,
-# calculator, start, end, launch, slew (ns), load (pF), sides (a list of port and level), defaults,
-# stages (a list of {instance input output}), pins, sdf and dcalc (empty, or
-# {instance input output}) before it sources this script.
+# calculator, start, end, delay (max or min), clocks, launch, through (empty, or {pin edge}),
+# slew (ns), load (pF, empty for an end pin), sides (a list of port and level), defaults, stages
+# (a list of {instance input output}), pins, sdf and dcalc (empty, or {instance input output})
+# before it sources this script.
 #
 # Prints "arrival HANDLING PIN EDGE ARRIVAL SLEW" in ns for both edges of every pin in pins,
-# with "none" for an edge that the launch does not reach, first as OpenSTA times the design
-# (plain) and then with the arcs from held inputs disabled (tied). Then report_dcalc of the
-# dcalc arc between "dcalc begins" and "dcalc ends", and "paths done". Any other line is read
-# as a failure, so OpenSTA's warnings fail the run.
+# with "none" for the edge that the timed path does not take there, first as OpenSTA times the
+# design (plain) and then with the arcs from held inputs disabled (tied), or "nopath HANDLING"
+# where OpenSTA finds no path. Then report_dcalc of the dcalc arc between "dcalc begins" and
+# "dcalc ends", and "paths done". Any other line is read as a failure, so OpenSTA's warnings fail
+# the run.
 
 set sta_cond_default_arcs_enabled $defaults
 read_liberty $library
@@ -17,11 +19,22 @@ read_spef $spef
 set_delay_calculator $calculator
 set_cmd_units -time ns -capacitance pF
 
-create_clock -name virtual -period 1000
-set_input_delay 0 -$launch -clock virtual [get_ports $start]
-set_output_delay 0 -clock virtual [get_ports $end]
+# a launch from a clock port runs through the first flop, with the clock wire propagated
+set clocked [expr {[lsearch -exact $clocks $start] >= 0}]
+if {[llength $clocks] > 0} {
+  create_clock -name virtual -period 1000 [get_ports $clocks]
+  set_propagated_clock [all_clocks]
+} else {
+  create_clock -name virtual -period 1000
+}
+if {!$clocked} {
+  set_input_delay 0 -$launch -clock virtual [get_ports $start]
+}
 set_input_transition $slew [get_ports $start]
-set_load $load [get_ports $end]
+if {[string first / $end] < 0} {
+  set_output_delay 0 -clock virtual [get_ports $end]
+  set_load $load [get_ports $end]
+}
 foreach {port level} $sides {
   set_case_analysis $level [get_ports $port]
 }
@@ -33,45 +46,51 @@ proc path_object {name} {
   return [get_ports $name]
 }
 
-# ports have no arrival property, so the start port's arrival is its input delay and the end
-# port's is the end of the timed path to it
-proc arrival_of {name edge} {
-  global start launch
-  if {[string first / $name] >= 0} {
-    set arrival [get_property [get_pins $name] arrival_max_$edge]
-    if {$arrival == "-INF" || $arrival == "INF"} {
-      return none
-    }
-    return $arrival
+proc timed_path {} {
+  global start end delay launch through clocked
+  set options [list -path_delay $delay -to [path_object $end]]
+  if {!$clocked} {
+    lappend options -${launch}_from [get_ports $start]
   }
-  if {$name == $start} {
-    if {$edge == $launch} {
-      return 0
-    }
-    return none
+  if {$through != ""} {
+    lassign $through pin edge
+    lappend options -${edge}_through [get_pins $pin]
   }
-  set found [find_timing_paths -${launch}_from [get_ports $start] -${edge}_to [get_ports $name]]
-  if {[llength $found] == 0} {
-    return none
-  }
-  return [get_property [lindex [get_property [lindex $found 0] points] end] arrival]
+  return [lindex [find_timing_paths {*}$options] 0]
 }
 
+# Path points hold every pin from the first data pin on, and the clock pins ahead of them take
+# their clock arrival. Slews are a pin's own for the edge that the path takes.
 proc report_arrivals {handling pins} {
+  global start launch delay
+  set found [timed_path]
+  if {$found == ""} {
+    puts "nopath $handling"
+    return
+  }
+  set points [dict create]
+  foreach point [get_property $found points] {
+    set edge [expr {[$point edge] == "^" ? "rise" : "fall"}]
+    dict set points [get_full_name [get_property $point pin]] [list $edge [get_property $point arrival]]
+  }
   foreach name $pins {
-    foreach edge {rise fall} {
-      set arrival [arrival_of $name $edge]
-      if {$arrival == "none"} {
-        puts "arrival $handling $name $edge none none"
+    if {[dict exists $points $name]} {
+      lassign [dict get $points $name] edge arrival
+    } elseif {$name == $start} {
+      lassign [list $launch 0] edge arrival
+    } else {
+      set edge $launch
+      set arrival [get_property [get_pins $name] arrival_${delay}_$edge]
+    }
+    foreach other {rise fall} {
+      if {$other != $edge} {
+        puts "arrival $handling $name $other none none"
       } else {
-        puts [format "arrival %s %s %s %.9e %.9e" $handling $name $edge $arrival [get_property [path_object $name] slew_max_$edge]]
+        puts [format "arrival %s %s %s %.9e %.9e" $handling $name $edge $arrival [get_property [path_object $name] slew_${delay}_$edge]]
       }
     }
   }
 }
-
-# a property query before the first timing update can crash OpenSTA 3.1.0
-set timed [find_timing_paths -${launch}_from [get_ports $start] -to [get_ports $end]]
 
 report_arrivals plain $pins
 

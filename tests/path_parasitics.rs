@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::path::PathBuf;
 
 use dose_trace::path::lef::{Layer, read_layer, read_layers};
-use dose_trace::path::spef::{Parasitics, Terminal, Wire, check, read, totals, write};
+use dose_trace::path::spef::{Branch, Parasitics, Terminal, Wire, check, read, totals, write};
 
 mod common;
 use common::source;
@@ -25,7 +25,7 @@ fn pin(instance: &str, pin: &str, output: bool) -> Terminal {
 }
 
 fn wire(net: &str, length_um: f64, layer: &str, driver: Terminal, sink: Terminal) -> Wire {
-    Wire { net: net.into(), length_um, layer: layer.into(), width_um: 0.14, driver, sinks: vec![sink] }
+    Wire { net: net.into(), length_um, layer: layer.into(), width_um: 0.14, driver, sinks: vec![sink], branches: vec![] }
 }
 
 /// in -> u1 -> n1 -> u2 -> out, two buffers in a chain
@@ -196,3 +196,40 @@ fn two_sinks_fail() {
     fails(write("chain", &wires, &layers(), 10.0), "net n1 has 2 sinks");
 }
 
+
+/// u1 drives a bus that u2, disabled, shares, and u3 receives
+fn bus() -> Wire {
+    let mut bus = wire("bus", 60.0, "met2", pin("u1", "Z", true), pin("u3", "A", false));
+    bus.branches.push(Branch { terminal: pin("u2", "Z", true), length_um: 30.0 });
+    bus
+}
+
+#[test]
+fn a_bus_branch_by_hand() {
+    let text = write("bus", &[bus()], &layers(), 10.0).unwrap();
+    let parasitics = read(&text).unwrap();
+    let net = &parasitics.nets[0];
+    assert_eq!(net.connections, ["u1:Z", "u3:A", "u2:Z"]);
+    // six trunk and three branch segments from u1:Z
+    assert_eq!(net.resistors.len(), 9);
+    assert_eq!(net.caps.len(), 9 + 1);
+    assert!(net.resistors.iter().any(|(from, to, _)| from == "u1:Z" && to == "bus:6"));
+    assert!(net.resistors.iter().any(|(_, to, _)| to == "u2:Z"));
+
+    let checks = check(&parasitics, &[bus()], &layers()).unwrap();
+    // 0.125 * 60 / 0.14 to the sink, and both ladders' area and edge capacitance on met2
+    close(checks[0].hand_ohm, 53.57142857142857);
+    close(checks[0].read_ohm, 53.57142857142857);
+    close(checks[0].hand_pf, 0.007031238020000001);
+    close(checks[0].read_pf, checks[0].hand_pf);
+
+    // a doubled branch resistor, and a branch that ends at an input
+    let doubled = edit(&text, "*D_NET *1 ", "*RES", "9 ", |ohms| 2.0 * ohms);
+    fails(check(&read(&doubled).unwrap(), &[bus()], &layers()), "the branch to u2:Z reads");
+    let mut wrong = bus();
+    wrong.branches[0].terminal = pin("u2", "A", false);
+    fails(write("bus", &[wrong], &layers(), 10.0), "no driver pin");
+    let mut short = bus();
+    short.branches[0].length_um = 0.0;
+    fails(write("bus", &[short], &layers(), 10.0), "is 0 um long");
+}

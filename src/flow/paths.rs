@@ -7,12 +7,12 @@ use serde::{Deserialize, Serialize};
 
 use super::pool::pool;
 use super::project::{Project, library_file};
-use crate::path::config::{Edge, PATHS, PathsFile, Sides, TimedPath};
+use crate::path::config::{Delay, Edge, Launch, PATHS, PathsFile, Sides, TimedPath};
 use crate::path::figure::{self, BOUND_PERCENT, Outcome};
 use crate::path::lef;
 use crate::path::second;
-use crate::path::spef::{self, Terminal, Wire};
-use crate::path::timing::{Arrival, Handling, StaLaunch, StaRun, sdf_iopath};
+use crate::path::spef::{self, Branch, Terminal, Wire};
+use crate::path::timing::{Arrival, Handling, NO_PATH, StaLaunch, StaRun, sdf_iopath};
 use crate::path::truth::{self, Case, Conditions, Truth};
 
 /// the corner of the second route's check of dose values
@@ -51,7 +51,12 @@ pub struct Stage {
 pub struct CaseReport {
     pub path: String,
     pub sides: Sides,
+    /// the edge that names the launch, at the through pin where there is one
     pub launch: Edge,
+    #[serde(default)]
+    pub through: Option<String>,
+    #[serde(default)]
+    pub delay: Delay,
     pub levels: BTreeMap<String, u8>,
     /// every pin in order: STA (tied and plain) and SPICE
     pub pins: Vec<PinReport>,
@@ -119,8 +124,18 @@ pub fn path_wires(path: &TimedPath, outputs: &dyn Fn(&str) -> Vec<String>) -> Re
             let terminal = Terminal::Pin { instance: instance.name.clone(), pin: pin.to_string(), output };
             if output { drivers.push(terminal) } else { sinks.push(terminal) }
         }
-        ensure!(drivers.len() == 1, "net {net} of {} has {} drivers", path.name, drivers.len());
-        wires.push(Wire { net: net.clone(), length_um: entry.length_um, layer: entry.layer.clone(), width_um: entry.width_um, driver: drivers.remove(0), sinks });
+        // on a bus the path's own driver starts the trunk and the others branch off
+        let stage_outputs: Vec<String> = path.entry.stages.iter().map(|[instance, _, output]| format!("{instance}:{output}")).collect();
+        ensure!(!drivers.is_empty(), "net {net} of {} has no driver", path.name);
+        let trunk = drivers.iter().position(|driver| stage_outputs.contains(&driver.node())).unwrap_or(0);
+        let driver = drivers.remove(trunk);
+        let branches = match (drivers.is_empty(), entry.branch_um) {
+            (true, None) => Vec::new(),
+            (false, Some(length_um)) => drivers.into_iter().map(|terminal| Branch { terminal, length_um }).collect(),
+            (true, Some(_)) => bail!("net {net} of {} has one driver, so branch_um is refused", path.name),
+            (false, None) => bail!("net {net} of {} has {} drivers and no branch_um", path.name, drivers.len() + 1),
+        };
+        wires.push(Wire { net: net.clone(), length_um: entry.length_um, layer: entry.layer.clone(), width_um: entry.width_um, driver, sinks, branches });
     }
     Ok(wires)
 }
@@ -267,11 +282,10 @@ fn time_path(project: &Project, path: &TimedPath, corner: &str, library: &Path, 
     std::fs::create_dir_all(&sdf_folder).with_context(|| format!("cannot make {}", sdf_folder.display()))?;
     let mut sta: Vec<(Sides, usize, StaLaunch)> = Vec::new();
     for sides in Sides::BOTH {
-        for (at, launch) in path.entry.launch.iter().enumerate() {
-            let name = format!("{}_{}", sides.name(), launch.edge.name());
+        for (at, launch) in path.entry.launch.iter().enumerate().filter(|(_, launch)| launch.sets().contains(&sides)) {
+            let name = case_name(sides, launch);
             let sdf = sdf_folder.join(format!("{}__{corner}__{name}.sdf", path.name));
-            let last = path.entry.stages.last().context("no stage")?.clone();
-            let dcalc = (checks && sides == Sides::Held && launch.edge == Edge::Rise).then_some(last);
+            let dcalc = (checks && sides == Sides::Held && launch.named_edge() == Edge::Rise).then(|| path.sdf_stage()).transpose()?;
             let started = Instant::now();
             let run = StaRun { path, root: &project.root, library, spef: &spef.0, launch, sides, defaults: true, sdf: Some(sdf.clone()), dcalc: dcalc.clone() };
             let found = run.run(&folder.join(format!("sta_{name}"))).with_context(|| format!("{} {name} at {corner}", path.name))?;
@@ -298,13 +312,13 @@ fn time_path(project: &Project, path: &TimedPath, corner: &str, library: &Path, 
     // drops the one group of an arc that the build did not split in a cell with split arcs
     // (a21oi_1 A1 to Y beside its split B1 arcs), so such a path has no arrival there.
     let mut without_defaults = BTreeMap::new();
-    for (at, launch) in path.entry.launch.iter().enumerate() {
+    for (at, launch) in path.entry.launch.iter().enumerate().filter(|(_, launch)| launch.other.is_some()) {
         let run = StaRun { path, root: &project.root, library, spef: &spef.0, launch, sides: Sides::Other, defaults: false, sdf: None, dcalc: None };
         let started = Instant::now();
-        let found = match run.run(&folder.join(format!("sta_other_{}_defaults_off", launch.edge.name()))) {
+        let found = match run.run(&folder.join(format!("sta_{}_defaults_off", case_name(Sides::Other, launch)))) {
             Ok(found) => Ok(found.pins[&Handling::Tied].last().context("no pin")?.1.arrival),
-            Err(error) if format!("{error:#}").contains("reaches neither edge of") => Err(format!("{error:#}").rsplit(": ").next().unwrap_or_default().to_string()),
-            Err(error) => return Err(error.context(format!("{} other sides, {} launch, defaults off, at {corner}", path.name, launch.edge.name()))),
+            Err(error) if format!("{error:#}").contains(NO_PATH) => Err(format!("{error:#}").rsplit(": ").next().unwrap_or_default().to_string()),
+            Err(error) => return Err(error.context(format!("{} other sides, {} launch, defaults off, at {corner}", path.name, launch.label()))),
         };
         core_seconds += started.elapsed().as_secs_f64();
         sta_runs += 1;
@@ -330,7 +344,8 @@ fn time_path(project: &Project, path: &TimedPath, corner: &str, library: &Path, 
         let tied = &found.pins[&Handling::Tied];
         let edges = tied.iter().map(|(pin, arrival)| (pin.clone(), arrival.edge)).collect();
         let sta_end = tied.last().context("no pin")?.1.arrival;
-        cases.push(Case { launch: &path.entry.launch[*at], sides: *sides, edges, sta_end });
+        let flop = path.clocked().then(|| format!("{}/{}", path.entry.stages[0][0], path.entry.stages[0][2]));
+        cases.push(Case { launch: &path.entry.launch[*at], sides: *sides, edges, sta_end, flop });
     }
     let probes = checks && corner == PROBE_CORNER;
     let (spice, probed, seconds) = truth.run(&folder.join("spice"), &cases, probes)?;
@@ -352,7 +367,7 @@ fn time_path(project: &Project, path: &TimedPath, corner: &str, library: &Path, 
 
     // the second simulation: OpenSTA's own deck of P1's rising launch, held sides
     if probes && path.name == SECOND_PATH {
-        let at = sta.iter().position(|(sides, at, _)| *sides == Sides::Held && path.entry.launch[*at].edge == Edge::Rise).context("no held rising launch")?;
+        let at = sta.iter().position(|(sides, at, _)| *sides == Sides::Held && path.entry.launch[*at].named_edge() == Edge::Rise).context("no held rising launch")?;
         let launch = &path.entry.launch[sta[at].1];
         let own = spice[at].last().context("no pin")?.1.arrival;
         let second_folder = folder.join("write_path_spice");
@@ -367,7 +382,7 @@ fn time_path(project: &Project, path: &TimedPath, corner: &str, library: &Path, 
             start: path.entry.start.clone(),
             end: path.entry.end.clone(),
             slew_ns: launch.slew_ns,
-            load_pf: launch.load_pf,
+            load_pf: launch.load_pf.context("the second simulation needs an end port with a load")?,
             launch: launch.edge.name().into(),
             sides: launch.held.iter().map(|(port, level)| (port.clone(), *level)).collect(),
             defaults: true,
@@ -381,7 +396,7 @@ fn time_path(project: &Project, path: &TimedPath, corner: &str, library: &Path, 
             section: entry.process.clone(),
             devices: truth.devices.clone(),
             netlists: cells,
-            load_farads: launch.load_pf * 1e-12,
+            load_farads: launch.load_pf.unwrap_or_default() * 1e-12,
         };
         let found = second::second_arrival(&request, &placement)?;
         core_seconds += found.run_seconds;
@@ -398,7 +413,7 @@ fn time_path(project: &Project, path: &TimedPath, corner: &str, library: &Path, 
     let mut reports = Vec::new();
     for ((sides, at, found), pins) in sta.iter().zip(&spice) {
         let launch = &path.entry.launch[*at];
-        let mut report = case_report(path, *sides, launch.edge, launch.levels(*sides).clone(), found, pins, corner)?;
+        let mut report = case_report(path, *sides, launch, found, pins, corner)?;
         if *sides == Sides::Other {
             let spice_ps = report.pins.last().context("no pin")?.spice_ps;
             report.defaults_off = Some(match &without_defaults[at] {
@@ -412,7 +427,7 @@ fn time_path(project: &Project, path: &TimedPath, corner: &str, library: &Path, 
 }
 
 /// both sides of one case: the pins, the stages and the whole path's figure for each handling
-pub fn case_report(path: &TimedPath, sides: Sides, launch: Edge, levels: BTreeMap<String, u8>, sta: &StaLaunch, spice: &[(String, Arrival)], corner: &str) -> Result<CaseReport> {
+pub fn case_report(path: &TimedPath, sides: Sides, launch: &Launch, sta: &StaLaunch, spice: &[(String, Arrival)], corner: &str) -> Result<CaseReport> {
     let tied = &sta.pins[&Handling::Tied];
     let plain = &sta.pins[&Handling::Plain];
     ensure!(tied.len() == spice.len() && plain.len() == spice.len(), "OpenSTA and ngspice give different pin counts");
@@ -452,9 +467,35 @@ pub fn case_report(path: &TimedPath, sides: Sides, launch: Edge, levels: BTreeMa
     let end = pins.last().context("no pin")?;
     let mut outcomes = Vec::new();
     for (handling, sta_ps) in [(Handling::Tied, end.sta_tied_ps), (Handling::Plain, end.sta_plain_ps)] {
-        outcomes.push(Outcome { path: path.name.clone(), sides, launch, corner: corner.into(), handling, sta_ps, spice_ps: end.spice_ps, percent: figure::figure(sta_ps, end.spice_ps)? });
+        outcomes.push(Outcome {
+            path: path.name.clone(),
+            sides,
+            launch: launch.named_edge(),
+            through: launch.through.as_ref().map(|through| through.pin.clone()),
+            corner: corner.into(),
+            handling,
+            sta_ps,
+            spice_ps: end.spice_ps,
+            percent: figure::figure(sta_ps, end.spice_ps)?,
+        });
     }
-    Ok(CaseReport { path: path.name.clone(), sides, launch, levels, pins, stages, outcomes, defaults_off: None })
+    Ok(CaseReport {
+        path: path.name.clone(),
+        sides,
+        launch: launch.named_edge(),
+        through: launch.through.as_ref().map(|through| through.pin.clone()),
+        delay: path.entry.delay,
+        levels: launch.levels(sides).clone(),
+        pins,
+        stages,
+        outcomes,
+        defaults_off: None,
+    })
+}
+
+/// a case's name in file names: held_rise, or held_u1_Q_rise for a launch through a pin
+pub fn case_name(sides: Sides, launch: &Launch) -> String {
+    format!("{}_{}", sides.name(), launch.label().replace(['/', ' '], "_"))
 }
 
 pub const READS: &str = "sta/reads.tcl";
@@ -475,8 +516,8 @@ pub fn read_check(project: &Project) -> Result<()> {
             let spef = out.join("spef").join(format!("{}.spef", path.name));
             let mut sdfs = Vec::new();
             for sides in Sides::BOTH {
-                for launch in &path.entry.launch {
-                    sdfs.push(word(&out.join("sdf").join(format!("{}__{corner}__{}_{}.sdf", path.name, sides.name(), launch.edge.name())))?);
+                for launch in path.entry.launch.iter().filter(|launch| launch.sets().contains(&sides)) {
+                    sdfs.push(word(&out.join("sdf").join(format!("{}__{corner}__{}.sdf", path.name, case_name(sides, launch))))?);
                 }
             }
             designs.push(format!("{{{} {} {} {{{}}}}}", path.name, word(&project.root.join(&path.entry.verilog))?, word(&spef)?, sdfs.join(" ")));
@@ -550,7 +591,7 @@ mod tests {
     }
 
     fn case(stages: Vec<Stage>) -> CaseReport {
-        CaseReport { path: "P1".into(), sides: Sides::Held, launch: Edge::Rise, levels: BTreeMap::new(), pins: vec![], stages, outcomes: vec![], defaults_off: None }
+        CaseReport { path: "P1".into(), sides: Sides::Held, launch: Edge::Rise, through: None, delay: Delay::Max, levels: BTreeMap::new(), pins: vec![], stages, outcomes: vec![], defaults_off: None }
     }
 
     #[test]
@@ -559,6 +600,37 @@ mod tests {
         assert_eq!(worst_stage(&case(vec![stage("u2", -6.0), stage("u1", 2.0)])).unwrap().instance, "u2");
         assert_eq!(worst_stage(&case(vec![stage("u1", 3.0), stage("u2", -3.0)])).unwrap().instance, "u1");
         assert!(worst_stage(&case(vec![])).is_none());
+    }
+
+    fn outputs(cell: &str) -> Vec<String> {
+        let pins: &[&str] = match cell {
+            "sky130_fd_sc_hd__ebufn_4" => &["Z"],
+            "sky130_fd_sc_hd__buf_8" => &["X"],
+            _ => &[],
+        };
+        pins.iter().map(|pin| pin.to_string()).collect()
+    }
+
+    #[test]
+    fn the_bus_has_its_second_driver_on_a_branch() {
+        let text = std::fs::read_to_string(PATHS).unwrap();
+        let p4 = |text: &str| -> Result<TimedPath> {
+            let file: PathsFile = toml::from_str(text)?;
+            let found = file.paths(Path::new("."), &|cell: &str| Some(outputs(cell)).filter(|pins| !pins.is_empty()).or_else(|| Some(vec!["Y".into(), "Q".into(), "COUT".into(), "SUM".into()])))?;
+            found.into_iter().find(|path| path.name == "P4").context("no P4")
+        };
+        let wires = path_wires(&p4(&text).unwrap(), &outputs).unwrap();
+        let bus = wires.iter().find(|wire| wire.net == "bus").unwrap();
+        assert_eq!(bus.driver, Terminal::Pin { instance: "u1".into(), pin: "Z".into(), output: true });
+        assert_eq!(bus.branches, [Branch { terminal: Terminal::Pin { instance: "u2".into(), pin: "Z".into(), output: true }, length_um: 30.0 }]);
+        assert!(wires.iter().filter(|wire| wire.net != "bus").all(|wire| wire.branches.is_empty()));
+
+        let error = format!("{:#}", path_wires(&p4(&text.replacen(", branch_um = 30.0", "", 1)).unwrap(), &outputs).unwrap_err());
+        assert!(error.contains("net bus of P4 has 2 drivers and no branch_um"), "{error}");
+        let (head, tail) = text.split_once("[path.P4]").unwrap();
+        let extra = format!("{head}[path.P4]{}", tail.replacen("out = { length_um = 50.0, layer = \"met2\", width_um = 0.14 }", "out = { length_um = 50.0, layer = \"met2\", width_um = 0.14, branch_um = 5.0 }", 1));
+        let error = format!("{:#}", path_wires(&p4(&extra).unwrap(), &outputs).unwrap_err());
+        assert!(error.contains("net out of P4 has one driver, so branch_um is refused"), "{error}");
     }
 
     #[test]

@@ -22,7 +22,10 @@ pub fn within(percent: f64) -> bool {
 pub struct Outcome {
     pub path: String,
     pub sides: Sides,
+    /// the edge that names the launch, at the through pin where there is one
     pub launch: Edge,
+    #[serde(default)]
+    pub through: Option<String>,
     pub corner: String,
     pub handling: Handling,
     pub sta_ps: f64,
@@ -32,7 +35,11 @@ pub struct Outcome {
 
 impl Outcome {
     pub fn place(&self) -> String {
-        format!("{} {} launch, {} sides, at {} ({})", self.path, self.launch.name(), self.sides.name(), self.corner, self.handling.name())
+        let launch = match &self.through {
+            Some(pin) => format!("{pin} {}", self.launch.name()),
+            None => self.launch.name().to_string(),
+        };
+        format!("{} {launch} launch, {} sides, at {} ({})", self.path, self.sides.name(), self.corner, self.handling.name())
     }
 }
 
@@ -49,7 +56,7 @@ mod tests {
     use super::*;
 
     fn outcome(path: &str, corner: &str, percent: f64) -> Outcome {
-        Outcome { path: path.into(), sides: Sides::Held, launch: Edge::Rise, corner: corner.into(), handling: Handling::Tied, sta_ps: 100.0 + percent, spice_ps: 100.0, percent }
+        Outcome { path: path.into(), sides: Sides::Held, launch: Edge::Rise, through: None, corner: corner.into(), handling: Handling::Tied, sta_ps: 100.0 + percent, spice_ps: 100.0, percent }
     }
 
     #[test]

@@ -21,6 +21,14 @@ pub struct Wire {
     pub width_um: f64,
     pub driver: Terminal,
     pub sinks: Vec<Terminal>,
+    /// further drivers of a bus, each on a ladder of its own from the driver's end
+    pub branches: Vec<Branch>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Branch {
+    pub terminal: Terminal,
+    pub length_um: f64,
 }
 
 /// a top-level port, or a pin of an instance, named as in the structural Verilog
@@ -79,9 +87,11 @@ pub struct NetCheck {
     pub capacitance_share: f64,
 }
 
-/// a wire's resistance in ohm and capacitance in pF by hand
+/// a wire's resistance in ohm from its driver to its sink and its capacitance in pF with its
+/// branches, by hand
 pub fn totals(wire: &Wire, layer: &Layer) -> (f64, f64) {
-    (layer.resistance_ohm(wire.length_um, wire.width_um), layer.capacitance_pf(wire.length_um, wire.width_um))
+    let branches: f64 = wire.branches.iter().map(|branch| layer.capacitance_pf(branch.length_um, wire.width_um)).sum();
+    (layer.resistance_ohm(wire.length_um, wire.width_um), layer.capacitance_pf(wire.length_um, wire.width_um) + branches)
 }
 
 fn layer_of<'a>(wire: &Wire, layers: &'a BTreeMap<String, Layer>) -> Result<&'a Layer> {
@@ -98,9 +108,9 @@ fn sink(wire: &Wire) -> Result<&Terminal> {
     }
 }
 
-fn segments(wire: &Wire, segment_um: f64) -> usize {
+fn segments(length_um: f64, segment_um: f64) -> usize {
     // a length that is a whole number of segments can divide to just above that number
-    ((wire.length_um / segment_um) * (1.0 - 1e-12)).ceil().max(1.0) as usize
+    ((length_um / segment_um) * (1.0 - 1e-12)).ceil().max(1.0) as usize
 }
 
 /// a SPEF name without escapes: a word, optionally with one bus index as name[3]
@@ -145,6 +155,13 @@ fn check_wire(wire: &Wire, layers: &BTreeMap<String, Layer>) -> Result<()> {
 
     ensure!(wire.driver.drives(), "net {net} is driven from {}, which is not a driver", wire.driver.node());
     ensure!(!sink.drives(), "net {net} has {} as its sink, which is a driver", sink.node());
+    for branch in &wire.branches {
+        ensure!(branch.length_um.is_finite() && branch.length_um > 0.0, "net {net}: the branch to {} is {} um long", branch.terminal.node(), branch.length_um);
+        let Terminal::Pin { instance, pin, output: true } = &branch.terminal else { bail!("net {net}: a branch ends at {}, which is no driver pin of an instance", branch.terminal.node()) };
+        for name in [instance, pin] {
+            ensure!(plain_name(name), "net {net}: the name \"{name}\" would need escapes in SPEF");
+        }
+    }
     Ok(())
 }
 
@@ -180,7 +197,7 @@ pub fn write(design: &str, wires: &[Wire], layers: &BTreeMap<String, Layer>, seg
         }
     }
     for wire in wires {
-        for terminal in std::iter::once(&wire.driver).chain(&wire.sinks) {
+        for terminal in std::iter::once(&wire.driver).chain(&wire.sinks).chain(wire.branches.iter().map(|branch| &branch.terminal)) {
             if let Terminal::Pin { instance, .. } = terminal {
                 map(instance);
             }
@@ -218,33 +235,51 @@ pub fn write(design: &str, wires: &[Wire], layers: &BTreeMap<String, Layer>, seg
         writeln!(text, "{} {}", node(port), port.direction())?;
     }
 
-    // one ladder per net
+    // one ladder per net, and one per branch from the driver's end
     for wire in wires {
         let sink = sink(wire)?;
-        let (resistance, capacitance) = totals(wire, layer_of(wire, layers)?);
-        let count = segments(wire, segment_um);
+        let layer = layer_of(wire, layers)?;
         let net = index[&wire.net];
-        let nodes: Vec<String> = std::iter::once(node(&wire.driver))
-            .chain((1..count).map(|serial| format!("*{net}:{serial}")))
-            .chain(std::iter::once(node(sink)))
-            .collect();
-        let segment_ohm = resistance / count as f64;
-        let segment_pf = capacitance / count as f64;
-        let caps: Vec<f64> = (0..=count).map(|at| if at == 0 || at == count { segment_pf / 2.0 } else { segment_pf }).collect();
+        let mut ladders = vec![(wire.length_um, node(sink))];
+        ladders.extend(wire.branches.iter().map(|branch| (branch.length_um, node(&branch.terminal))));
+        let mut caps: BTreeMap<String, f64> = BTreeMap::new();
+        let mut order: Vec<String> = Vec::new();
+        let mut resistors = Vec::new();
+        let mut serial = 0;
+        for (length_um, end) in ladders {
+            let count = segments(length_um, segment_um);
+            let mut nodes = vec![node(&wire.driver)];
+            for _ in 1..count {
+                serial += 1;
+                nodes.push(format!("*{net}:{serial}"));
+            }
+            nodes.push(end);
+            let segment_ohm = layer.resistance_ohm(length_um, wire.width_um) / count as f64;
+            let segment_pf = layer.capacitance_pf(length_um, wire.width_um) / count as f64;
+            for pair in nodes.windows(2) {
+                for name in pair {
+                    if !caps.contains_key(name) {
+                        order.push(name.clone());
+                    }
+                    *caps.entry(name.clone()).or_default() += segment_pf / 2.0;
+                }
+                resistors.push((pair[0].clone(), pair[1].clone(), segment_ohm));
+            }
+        }
 
-        writeln!(text, "\n*D_NET *{net} {}", caps.iter().sum::<f64>())?;
+        writeln!(text, "\n*D_NET *{net} {}", order.iter().map(|name| caps[name]).sum::<f64>())?;
         writeln!(text, "\n*CONN")?;
-        for terminal in [&wire.driver, sink] {
+        for terminal in std::iter::once(&wire.driver).chain(std::iter::once(sink)).chain(wire.branches.iter().map(|branch| &branch.terminal)) {
             let kind = if matches!(terminal, Terminal::Port { .. }) { "*P" } else { "*I" };
             writeln!(text, "{kind} {} {}", node(terminal), terminal.direction())?;
         }
         writeln!(text, "\n*CAP")?;
-        for (serial, (name, value)) in nodes.iter().zip(&caps).enumerate() {
-            writeln!(text, "{} {name} {value}", serial + 1)?;
+        for (serial, name) in order.iter().enumerate() {
+            writeln!(text, "{} {name} {}", serial + 1, caps[name])?;
         }
         writeln!(text, "\n*RES")?;
-        for (serial, pair) in nodes.windows(2).enumerate() {
-            writeln!(text, "{} {} {} {segment_ohm}", serial + 1, pair[0], pair[1])?;
+        for (serial, (from, to, ohms)) in resistors.iter().enumerate() {
+            writeln!(text, "{} {from} {to} {ohms}", serial + 1)?;
         }
         writeln!(text, "*END")?;
     }
@@ -463,13 +498,26 @@ pub fn check(parasitics: &Parasitics, wires: &[Wire], layers: &BTreeMap<String, 
             ensure!(net.connections.contains(terminal), "net {}: {terminal} is not among its *CONN entries", wire.net);
         }
 
-        // every resistor of a one-sink ladder lies between driver and sink
+        // every resistor lies between the driver and the sink or on a branch, each by hand
         let Some(way) = path(&net.resistors, &from, &to) else { bail!("net {}: no resistor path joins {from} and {to}", wire.net) };
+        let mut placed = way.len();
+        for branch in &wire.branches {
+            let end = branch.terminal.node();
+            ensure!(net.connections.contains(&end), "net {}: {end} is not among its *CONN entries", wire.net);
+            let Some(limb) = path(&net.resistors, &from, &end) else { bail!("net {}: no resistor path joins {from} and {end}", wire.net) };
+            ensure!(limb.iter().all(|serial| !way.contains(serial)), "net {}: the branch to {end} shares resistors with the way to {to}", wire.net);
+            let read: f64 = limb.iter().map(|&serial| net.resistors[serial].2).sum();
+            let hand = layer_of(wire, layers)?.resistance_ohm(branch.length_um, wire.width_um);
+            if !within(read / hand) {
+                failures.push(format!("net {}: the branch to {end} reads {read} ohm, {hand} ohm by hand", wire.net));
+            }
+            placed += limb.len();
+        }
         ensure!(
-            way.len() == net.resistors.len(),
-            "net {}: {} of its {} resistors are off the path from {from} to {to}",
+            placed == net.resistors.len(),
+            "net {}: {} of its {} resistors are off the path from {from} to {to} and its branches",
             wire.net,
-            net.resistors.len() - way.len(),
+            net.resistors.len() - placed,
             net.resistors.len()
         );
 

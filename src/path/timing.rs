@@ -11,6 +11,9 @@ pub const SCRIPT: &str = "sta/paths.tcl";
 /// OpenSTA's default calculator, named so that a change of default moves no figure
 pub const CALCULATOR: &str = "dmp_ceff_elmore";
 
+/// what a run says where OpenSTA finds no path from the launch to the end
+pub const NO_PATH: &str = "OpenSTA finds no path from the launch to the end";
+
 /// how OpenSTA's slew merge from held inputs is treated
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
 #[serde(rename_all = "lowercase")]
@@ -88,18 +91,21 @@ impl StaRun<'_> {
             None => "{}".into(),
         };
         let dcalc = self.dcalc.as_ref().map_or("{}".to_string(), |arc| format!("{{{}}}", arc.join(" ")));
+        let through = self.launch.through.as_ref().map_or("{}".to_string(), |through| format!("{{{} {}}}", through.pin, through.edge.name()));
+        let load = self.launch.load_pf.map_or("{}".to_string(), |load| load.to_string());
         let script = absolute(&self.root.join(SCRIPT))?;
         Ok(format!(
-            "set library {}\nset verilog {}\nset top {}\nset spef {}\nset calculator {CALCULATOR}\nset start {}\nset end {}\nset launch {}\nset slew {}\nset load {}\nset sides {{{}}}\nset defaults {}\nset stages {{{}}}\nset pins {{{}}}\nset sdf {sdf}\nset dcalc {dcalc}\nsource {script}\n",
+            "set library {}\nset verilog {}\nset top {}\nset spef {}\nset calculator {CALCULATOR}\nset start {}\nset end {}\nset delay {}\nset clocks {{{}}}\nset launch {}\nset through {through}\nset slew {}\nset load {load}\nset sides {{{}}}\nset defaults {}\nset stages {{{}}}\nset pins {{{}}}\nset sdf {sdf}\nset dcalc {dcalc}\nsource {script}\n",
             absolute(self.library)?,
             absolute(&self.root.join(&entry.verilog))?,
             self.path.name,
             absolute(self.spef)?,
             entry.start,
             entry.end,
+            entry.delay.name(),
+            entry.clocks.join(" "),
             self.launch.edge.name(),
             self.launch.slew_ns,
-            self.launch.load_pf,
             sides.join(" "),
             u8::from(self.defaults),
             stages.join(" "),
@@ -125,6 +131,7 @@ pub fn parse(text: &str, pins: &[String], with_dcalc: bool) -> Result<StaLaunch>
     let mut seen: BTreeMap<(Handling, String, Edge), bool> = BTreeMap::new();
     let mut dcalc_lines: Option<Vec<&str>> = None;
     let mut dcalc_text: Option<Vec<&str>> = None;
+    let mut unreached = std::collections::BTreeSet::new();
     let mut done = false;
     for raw in text.lines() {
         let line = raw.trim();
@@ -165,6 +172,10 @@ pub fn parse(text: &str, pins: &[String], with_dcalc: bool) -> Result<StaLaunch>
                     ensure!(*slew == "none", "an unreached edge with a slew: {line}");
                 }
             }
+            ["nopath", handling] => {
+                let handling = Handling::parse(handling)?;
+                ensure!(unreached.insert(handling), "a second nopath line for {}", handling.name());
+            }
             ["dcalc", "begins"] => dcalc_lines = Some(Vec::new()),
             ["paths", "done"] => done = true,
             _ => bail!("OpenSTA printed a line that is not the script's: {line}"),
@@ -175,6 +186,10 @@ pub fn parse(text: &str, pins: &[String], with_dcalc: bool) -> Result<StaLaunch>
 
     let mut by_handling = BTreeMap::new();
     for handling in Handling::BOTH {
+        if unreached.contains(&handling) {
+            ensure!(!seen.keys().any(|(found, _, _)| *found == handling), "both a nopath line and arrivals for {}", handling.name());
+            bail!("{NO_PATH} ({})", handling.name());
+        }
         let mut ordered = Vec::new();
         for pin in pins {
             for edge in [Edge::Rise, Edge::Fall] {
@@ -240,7 +255,8 @@ pub fn sdf_iopath(text: &str, instance: &str, input: &str, output: &str) -> Resu
         if !inside {
             continue;
         }
-        let Some(rest) = line.strip_prefix(&format!("(IOPATH {input} {output} ")) else { continue };
+        // a flop's clock arc names its edge
+        let Some(rest) = line.strip_prefix(&format!("(IOPATH {input} {output} ")).or_else(|| line.strip_prefix(&format!("(IOPATH (posedge {input}) {output} "))) else { continue };
         let values: Vec<f64> = rest
             .split(')')
             .map(|part| part.trim().trim_start_matches('('))
@@ -309,6 +325,12 @@ mod tests {
             assert!(error.contains(says), "{says}: {error}");
         }
         assert!(parse(&good, &pins(), false).is_err());
+
+        // no path at all, and a nopath line beside arrivals
+        let none = "nopath plain\nnopath tied\ndcalc begins\nA ^ -> X ^\nDelay = 0.1\nA v -> X v\nDelay = 0.1\ndcalc ends\npaths done\n";
+        assert!(format!("{:#}", parse(none, &pins(), true).unwrap_err()).contains(&format!("{NO_PATH} (plain)")));
+        let both = good.replacen("paths done", "nopath tied\npaths done", 1);
+        assert!(format!("{:#}", parse(&both, &pins(), true).unwrap_err()).contains("both a nopath line and arrivals for tied"));
     }
 
     #[test]
@@ -319,5 +341,11 @@ mod tests {
         assert!(sdf_iopath(text, "u2", "A", "X").is_err());
         assert!(sdf_iopath(&text.replace("(0.02::0.02)", ""), "u1", "A", "X").is_err());
         assert!(sdf_iopath(&text.replace("0.109527", "0.1o9"), "u4", "A", "X").is_err());
+
+        // a flop's clock arc
+        let flop = " (CELL\n  (INSTANCE u1)\n  (DELAY\n   (ABSOLUTE\n    (IOPATH (posedge CLK) Q (0.405::0.406) (0.394::0.395))\n";
+        let (rise, fall) = sdf_iopath(flop, "u1", "CLK", "Q").unwrap();
+        assert!((rise - 406e-12).abs() < 1e-18 && (fall - 395e-12).abs() < 1e-18);
+        assert!(sdf_iopath(flop, "u1", "D", "Q").is_err());
     }
 }

@@ -61,7 +61,8 @@ struct Circuit {
     instances: Vec<InstanceLine>,
     spef: String,
     wires: Vec<String>,
-    end: String,
+    /// the end port, which has a load
+    end: Option<String>,
     saves: String,
 }
 
@@ -163,6 +164,8 @@ pub struct Case<'a> {
     pub sides: Sides,
     pub edges: Vec<(String, Edge)>,
     pub sta_end: f64,
+    /// the output pin of the flop that a clocked launch stores into
+    pub flop: Option<String>,
 }
 
 impl Truth<'_> {
@@ -211,7 +214,7 @@ impl Truth<'_> {
             instances,
             spef: self.spef.display().to_string(),
             wires: wires(path, &self.parasitics)?,
-            end: path.entry.end.clone(),
+            end: path.end_pin().is_none().then(|| path.entry.end.clone()),
             saves: pins.iter().map(|node| format!("v({node})")).collect::<Vec<_>>().join(" "),
         };
         spice::render(&self.root.join(DECK), &circuit)
@@ -227,35 +230,38 @@ impl Truth<'_> {
             let launch = case.launch;
             let ramp = launch.slew_ns * 1e-9 / 0.6;
             ensure!(case.sta_end.is_finite() && case.sta_end > 0.0, "OpenSTA's end arrival {} cannot size the run", case.sta_end);
-            let stop = START + ramp + REACH * case.sta_end + QUIET;
-            let (from, to) = match launch.edge {
-                Edge::Rise => (0.0, vdd),
-                Edge::Fall => (vdd, 0.0),
-            };
-            let mut sources = vec![spice::Source { pin: path.entry.start.clone(), points: spice::pwl(&[(0.0, from), (START, from), (START + ramp, to), (stop, to)]) }];
-            for (port, level) in launch.levels(case.sides) {
-                let volts = if *level == 1 { vdd } else { 0.0 };
-                sources.push(spice::Source { pin: port.clone(), points: spice::pwl(&[(0.0, volts), (stop, volts)]) });
-            }
+            let (edge, sources) = sources(path, launch, case.sides, vdd)?;
+            let stop = edge + ramp + REACH * case.sta_end + QUIET;
+            let sources = sources.into_iter().map(|(pin, mut points)| {
+                points.push((stop, points.last().map_or(0.0, |last| last.1)));
+                spice::Source { pin, points: spice::pwl(&points) }
+            }).collect();
+
+            // every crossing is searched for from the launch on, past the history's edges
+            let after = format!("td={}", number(edge));
             let start = pin_node(path, &path.entry.start)?;
-            let trig = format!("trig v({start}) val={half} {}=1", launch.edge.name());
+            let trig = format!("trig v({start}) val={half} {}=1 {after}", launch.edge.name());
             let mut measures = Vec::new();
-            for (at, (pin, edge)) in case.edges.iter().enumerate() {
+            for (at, (pin, pin_edge)) in case.edges.iter().enumerate() {
                 let target = pin_node(path, pin)?;
-                let edge_name = edge.name();
+                let edge_name = pin_edge.name();
                 if at > 0 {
-                    measures.push(format!("a{k}_{at} {trig} targ v({target}) val={half} {edge_name}=1"));
+                    measures.push(format!("a{k}_{at} {trig} targ v({target}) val={half} {edge_name}=1 {after}"));
                 }
-                let (first, second) = if *edge == Edge::Rise { (&low, &high) } else { (&high, &low) };
-                measures.push(format!("s{k}_{at} trig v({target}) val={first} {edge_name}=1 targ v({target}) val={second} {edge_name}=1"));
+                let (first, second) = if *pin_edge == Edge::Rise { (&low, &high) } else { (&high, &low) };
+                measures.push(format!("s{k}_{at} trig v({target}) val={first} {edge_name}=1 {after} targ v({target}) val={second} {edge_name}=1 {after}"));
+                measures.push(format!("l{k}_{at} find v({target}) at={}", number(edge)));
+                measures.push(format!("f{k}_{at} find v({target}) at={}", number(stop - 1e-12)));
             }
-            let end = pin_node(path, &path.entry.end)?;
-            measures.push(format!("e{k} find v({end}) at={}", number(stop - 1e-12)));
             let expected = measures.iter().map(|line| line.split_whitespace().next().unwrap().to_string()).collect();
+            let loads = match launch.load_pf {
+                Some(load) => vec![spice::Load { pin: path.entry.end.clone(), farads: number(load * 1e-12) }],
+                None => Vec::new(),
+            };
             runs.push(Run {
-                name: format!("{} {} launch, {} sides", path.name, launch.edge.name(), case.sides.name()),
+                name: format!("{} {} launch, {} sides", path.name, launch.label(), case.sides.name()),
                 sources,
-                loads: vec![spice::Load { pin: path.entry.end.clone(), farads: number(launch.load_pf * 1e-12) }],
+                loads,
                 print_step: number(MAX_STEP),
                 stop: number(stop),
                 max_step: number(MAX_STEP),
@@ -302,17 +308,80 @@ impl Truth<'_> {
     }
 }
 
-/// The arrivals of one case from its measures, refused unless the end settles within 10% of
-/// its final rail.
+/// The time of the launch edge and each driven port's levels up to it, as PWL points. Each
+/// history phase lasts history_ns and each port keeps its level where a phase does not name it,
+/// starting from its launch level. The launch levels are set when the history ends, and the start
+/// edge follows one phase later. A capture flop's clock stays low.
+pub fn sources(path: &TimedPath, launch: &Launch, sides: Sides, vdd: f64) -> Result<(f64, Vec<(String, Vec<(f64, f64)>)>)> {
+    let ramp = launch.slew_ns * 1e-9 / 0.6;
+    let volts = |level: u8| if level == 1 { vdd } else { 0.0 };
+    let (from, to) = match launch.edge {
+        Edge::Rise => (0.0, vdd),
+        Edge::Fall => (vdd, 0.0),
+    };
+    let mut final_levels: BTreeMap<String, f64> = launch.levels(sides).iter().map(|(port, level)| (port.clone(), volts(*level))).collect();
+    final_levels.insert(path.entry.start.clone(), from);
+    let phase = path.entry.history_ns.unwrap_or(0.0) * 1e-9;
+    let phases = launch.history.len();
+    let edge = if phases == 0 { START } else { (phases + 1) as f64 * phase };
+
+    let mut found = Vec::new();
+    for (port, last) in &final_levels {
+        let mut level = *last;
+        let mut points = Vec::new();
+        let at = |time: f64, next: f64, points: &mut Vec<(f64, f64)>, level: &mut f64| {
+            if points.is_empty() {
+                points.push((0.0, next));
+            } else if next != *level {
+                points.push((time, *level));
+                points.push((time + ramp, next));
+            }
+            *level = next;
+        };
+        for (serial, levels) in launch.history.iter().enumerate() {
+            let next = levels.get(port).map_or(level, |named| volts(*named));
+            at(serial as f64 * phase, next, &mut points, &mut level);
+        }
+        at(phases as f64 * phase, *last, &mut points, &mut level);
+        if *port == path.entry.start {
+            points.push((edge, from));
+            points.push((edge + ramp, to));
+        }
+        found.push((port.clone(), points));
+    }
+    for port in path.capture_clocks() {
+        found.push((port, vec![(0.0, 0.0)]));
+    }
+    Ok((edge, found))
+}
+
+/// The arrivals of one case from its measures. Every pin must sit within 10% of the rail that its
+/// edge leaves when the launch starts and within 10% of the rail it reaches at the end, and a
+/// crossing that did not happen fails, never counting as zero.
 pub fn arrivals(values: &BTreeMap<String, f64>, k: usize, case: &Case, vdd: f64) -> Result<Vec<(String, Arrival)>> {
     let get = |name: String| values.get(&name).copied().with_context(|| format!("no measure {name}"));
-    let (last_pin, last_edge) = case.edges.last().context("a case without pins")?;
-    let level = if *last_edge == Edge::Rise { vdd } else { 0.0 };
-    let end = get(format!("e{k}"))?;
-    ensure!((end - level).abs() <= 0.1 * vdd, "{last_pin} ends at {end:.3} V, not within 10% of {level} V");
+    ensure!(!case.edges.is_empty(), "a case without pins");
+    let rail = |edge: Edge| if edge == Edge::Rise { vdd } else { 0.0 };
+    for (at, (pin, edge)) in case.edges.iter().enumerate() {
+        let (before, after) = (get(format!("l{k}_{at}"))?, get(format!("f{k}_{at}"))?);
+        let flop = case.flop.as_deref().filter(|output| *output == pin.as_str()).map(|output| output.split('/').next().unwrap_or(output));
+        let (from, to) = (rail(edge.other()), rail(*edge));
+        if (before - from).abs() > 0.1 * vdd {
+            let reason = if flop.is_some() { ", so the history did not store the level that the launch changes" } else { "" };
+            bail!("{pin} is at {before:.3} V when the launch starts, not within 10% of {from} V{reason}");
+        }
+        if (after - to).abs() > 0.1 * vdd {
+            let reason = match flop {
+                Some(flop) => format!(", so the launch clock edge did not store a new level in {flop}"),
+                None => String::new(),
+            };
+            bail!("{pin} ends at {after:.3} V, not within 10% of {to} V{reason}");
+        }
+    }
     let mut found = Vec::new();
     for (at, (pin, edge)) in case.edges.iter().enumerate() {
         let arrival = if at == 0 { 0.0 } else { get(format!("a{k}_{at}"))? };
+        ensure!(at == 0 || arrival > 0.0, "the arrival at {pin} is {arrival:e} s, not after the launch");
         let slew = get(format!("s{k}_{at}"))?;
         ensure!(slew > 0.0, "the slew at {pin} is {slew}, not positive");
         found.push((pin.clone(), Arrival { edge: *edge, arrival, slew }));
@@ -355,12 +424,20 @@ pub fn agrees(ngspice: f64, written: f64) -> bool {
 mod tests {
     use super::*;
 
+    fn launch(edge: Edge) -> Launch {
+        Launch { edge, through: None, slew_ns: 0.05, load_pf: Some(0.01), held: BTreeMap::new(), other: None, history: Vec::new() }
+    }
+
+    fn measured(pairs: &[(&str, f64)]) -> BTreeMap<String, f64> {
+        pairs.iter().map(|(name, value)| (name.to_string(), *value)).collect()
+    }
+
     #[test]
     fn a_measure_that_did_not_trigger_fails() {
-        let launch = Launch { edge: Edge::Rise, slew_ns: 0.05, load_pf: 0.01, held: BTreeMap::new(), other: BTreeMap::new() };
+        let launch = launch(Edge::Rise);
         let edges = vec![("in".to_string(), Edge::Rise), ("u1/X".to_string(), Edge::Fall), ("out".to_string(), Edge::Fall)];
-        let case = Case { launch: &launch, sides: Sides::Held, edges, sta_end: 2e-10 };
-        let mut values: BTreeMap<String, f64> = [("a0_1", 8e-11), ("a0_2", 2.1e-10), ("s0_0", 5e-11), ("s0_1", 3e-11), ("s0_2", 3.2e-11), ("e0", 0.01)].into_iter().map(|(name, value)| (name.to_string(), value)).collect();
+        let case = Case { launch: &launch, sides: Sides::Held, edges, sta_end: 2e-10, flop: None };
+        let mut values = measured(&[("a0_1", 8e-11), ("a0_2", 2.1e-10), ("s0_0", 5e-11), ("s0_1", 3e-11), ("s0_2", 3.2e-11), ("l0_0", 0.0), ("f0_0", 1.8), ("l0_1", 1.8), ("f0_1", 0.01), ("l0_2", 1.79), ("f0_2", 0.01)]);
         let found = arrivals(&values, 0, &case, 1.8).unwrap();
         assert_eq!(found[2].1.arrival, 2.1e-10);
         assert_eq!(found[0].1.arrival, 0.0);
@@ -369,10 +446,102 @@ mod tests {
         let mut lost = values.clone();
         lost.remove("a0_2");
         assert!(format!("{:#}", arrivals(&lost, 0, &case, 1.8).unwrap_err()).contains("no measure a0_2"));
-        // an end that never settled, and a measure of another run
-        values.insert("e0".into(), 0.5);
-        assert!(format!("{:#}", arrivals(&values, 0, &case, 1.8).unwrap_err()).contains("not within 10%"));
+        let mut early = values.clone();
+        early.insert("a0_2".into(), 0.0);
+        assert!(format!("{:#}", arrivals(&early, 0, &case, 1.8).unwrap_err()).contains("not after the launch"));
+        // an end that never settled, a pin that had not left its rail, and another run's measures
+        values.insert("f0_2".into(), 0.5);
+        assert!(format!("{:#}", arrivals(&values, 0, &case, 1.8).unwrap_err()).contains("out ends at 0.500 V, not within 10% of 0 V"));
+        values.insert("f0_2".into(), 0.17);
+        assert!(arrivals(&values, 0, &case, 1.8).is_ok());
+        values.insert("l0_1".into(), 1.61);
+        assert!(format!("{:#}", arrivals(&values, 0, &case, 1.8).unwrap_err()).contains("u1/X is at 1.610 V when the launch starts"));
         assert!(arrivals(&values, 1, &case, 1.8).is_err());
+    }
+
+    fn flop_case(launch: &Launch) -> Case<'_> {
+        let edges = vec![("clk".to_string(), Edge::Rise), ("u1/CLK".to_string(), Edge::Rise), ("u1/Q".to_string(), Edge::Rise), ("u2/SCD".to_string(), Edge::Rise)];
+        Case { launch, sides: Sides::Held, edges, sta_end: 4e-10, flop: Some("u1/Q".into()) }
+    }
+
+    #[test]
+    fn a_launch_edge_that_does_not_store_fails() {
+        let launch = launch(Edge::Rise);
+        let case = flop_case(&launch);
+        let mut values = measured(&[("a0_1", 1e-12), ("a0_2", 3.9e-10), ("a0_3", 3.95e-10), ("s0_0", 5e-11), ("s0_1", 5e-11), ("s0_2", 7e-11), ("s0_3", 7e-11)]);
+        for at in 0..4 {
+            values.insert(format!("l0_{at}"), 0.0);
+            values.insert(format!("f0_{at}"), 1.8);
+        }
+        assert!(arrivals(&values, 0, &case, 1.8).is_ok());
+
+        // Q keeps the level that the history stored, so its crossing measures are gone too
+        let mut kept = values.clone();
+        kept.insert("f0_2".into(), 0.002);
+        kept.insert("f0_3".into(), 0.002);
+        kept.remove("a0_2");
+        let error = format!("{:#}", arrivals(&kept, 0, &case, 1.8).unwrap_err());
+        assert!(error.contains("u1/Q ends at 0.002 V, not within 10% of 1.8 V, so the launch clock edge did not store a new level in u1"), "{error}");
+
+        // the history left Q high, so the launch has nothing to change
+        let mut unstored = values.clone();
+        unstored.insert("l0_2".into(), 1.8);
+        let error = format!("{:#}", arrivals(&unstored, 0, &case, 1.8).unwrap_err());
+        assert!(error.contains("u1/Q is at 1.800 V when the launch starts, not within 10% of 0 V, so the history did not store"), "{error}");
+    }
+
+    #[test]
+    fn a_bus_that_floats_fails() {
+        // Z stays near mid-rail: never crossed, so no arrival and no zero
+        let launch = Launch { through: Some(super::super::config::Through { pin: "u1/Z".into(), edge: Edge::Rise }), ..launch(Edge::Fall) };
+        let edges = vec![("te_b".to_string(), Edge::Fall), ("u1/Z".to_string(), Edge::Rise), ("out".to_string(), Edge::Rise)];
+        let case = Case { launch: &launch, sides: Sides::Held, edges, sta_end: 3.5e-10, flop: None };
+        let mut values = measured(&[("s0_0", 5e-11), ("l0_0", 1.8), ("f0_0", 0.0), ("l0_1", 0.05), ("f0_1", 0.88), ("s0_2", 5e-11), ("l0_2", 0.0), ("f0_2", 0.02)]);
+        let error = format!("{:#}", arrivals(&values, 0, &case, 1.8).unwrap_err());
+        assert!(error.contains("u1/Z ends at 0.880 V, not within 10% of 1.8 V"), "{error}");
+        // a stub that rises only past 90% of its swing still lacks its 50% crossing
+        values.insert("f0_1".into(), 1.75);
+        values.insert("f0_2".into(), 1.79);
+        let error = format!("{:#}", arrivals(&values, 0, &case, 1.8).unwrap_err());
+        assert!(error.contains("no measure a0_1"), "{error}");
+    }
+
+    #[test]
+    fn a_history_gives_each_port_its_levels_and_the_edge_its_time() {
+        let file = crate::path::config::PathsFile::read(Path::new(crate::path::config::PATHS)).unwrap();
+        let outputs = |cell: &str| -> Option<Vec<String>> {
+            let pins: &[&str] = match cell {
+                "sky130_fd_sc_hd__sdfxtp_1" => &["Q"],
+                "sky130_fd_sc_hd__ebufn_4" => &["Z"],
+                "sky130_fd_sc_hd__buf_8" => &["X"],
+                "sky130_fd_sc_hd__a21oi_1" | "sky130_fd_sc_hd__mux2i_2" => &["Y"],
+                "sky130_fd_sc_hd__fa_1" => &["COUT", "SUM"],
+                _ => return None,
+            };
+            Some(pins.iter().map(|pin| pin.to_string()).collect())
+        };
+        let paths = file.paths(Path::new("."), &outputs).unwrap();
+        let p5 = paths.iter().find(|path| path.name == "P5").unwrap();
+        let rise = p5.entry.launch.iter().find(|launch| launch.named_edge() == Edge::Rise).unwrap();
+        let (edge, found) = sources(p5, rise, Sides::Held, 1.8).unwrap();
+        let ramp: f64 = 0.05e-9 / 0.6;
+        assert!((edge - 2.5e-9).abs() < 1e-18);
+        let of = |port: &str| found.iter().find(|(pin, _)| pin == port).unwrap().1.iter().map(|(time, volts)| ((time * 1e15).round() / 1e15, *volts)).collect::<Vec<_>>();
+        let ramp = (ramp * 1e15).round() / 1e15;
+        let at = |time: f64| (time * 1e15).round() / 1e15;
+        // the clock stores D low at 0.5 ns, D rises at 1 ns, the clock falls at 1.5 ns and launches at 2.5 ns
+        assert_eq!(of("clk"), vec![(0.0, 0.0), (0.5e-9, 0.0), (at(0.5e-9 + ramp), 1.8), (1.5e-9, 1.8), (at(1.5e-9 + ramp), 0.0), (2.5e-9, 0.0), (at(2.5e-9 + ramp), 1.8)]);
+        assert_eq!(of("u1_D"), vec![(0.0, 0.0), (1e-9, 0.0), (at(1e-9 + ramp), 1.8)]);
+        assert_eq!(of("u2_SCE"), vec![(0.0, 1.8)]);
+        assert_eq!(of("clk_capture"), vec![(0.0, 0.0)]);
+
+        // without a history the start ramps at 50 ps from its other rail
+        let p1 = paths.iter().find(|path| path.name == "P1").unwrap();
+        let fall = p1.entry.launch.iter().find(|launch| launch.edge == Edge::Fall).unwrap();
+        let (edge, found) = sources(p1, fall, Sides::Other, 1.8).unwrap();
+        assert!((edge - 50e-12).abs() < 1e-20);
+        assert_eq!(found.iter().find(|(pin, _)| pin == "in").unwrap().1.iter().map(|(time, volts)| (at(*time), *volts)).collect::<Vec<_>>(), vec![(0.0, 1.8), (50e-12, 1.8), (at(50e-12 + 0.05e-9 / 0.6), 0.0)]);
+        assert_eq!(found.iter().find(|(pin, _)| pin == "u3_A1").unwrap().1, vec![(0.0, 1.8)]);
     }
 
     #[test]
