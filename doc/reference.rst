@@ -290,49 +290,101 @@ One ngspice process runs each corner in build/stand-ins/ebufn_4_z/CORNER/, on th
 Paths
 -----
 
-Each path is a structural Verilog module in paths/, with every side input a port of its own that OpenSTA holds with set_case_analysis and the transistor-level run holds with a DC source. config/paths.toml gives, for each path, its stages in order, a wire for every net, and for each launch edge the start slew, the end load and two sets of side levels. The held set puts each stage in the state that its unconditional group takes at the path's slews and loads, and the other set puts each stage with several states in another one. Every SUM output of P2 is left open.
+Each path is a structural Verilog module in paths/, with every side input a port of its own that OpenSTA holds with set_case_analysis and the transistor-level run holds with a source. config/paths.toml gives, for each path, its stages in order, a wire for every net, and for each launch the start slew, the end load and the side levels. The held set puts each stage in the state that its unconditional group takes at the path's slews and loads, and the other set puts each stage with several states in another one. A path whose stages have one state each (P4 and P5) has the held set alone. Open outputs (every SUM of P2, COUT of P3, Q of each capture flop) end in nodes of their own.
 
 .. list-table::
    :header-rows: 1
 
    * - Path
      - Stages
-     - Nets (um, layer)
-     - Held sides, rise launch
-     - Held sides, fall launch
+     - End and timing
+     - Launches
    * - P1
      - u1 buf_8 A to X, u2 a21oi_1 A1 to Y, u3 mux2i_2 A0 to Y, u4 buf_8 A to X
-     - in 20 met1, n1 40 met1, n2 60 met2, n3 30 met1, out 50 met2, each side input 10 met1
+     - port out, max
+     - in rising and falling
+   * - P2
+     - u1, u2, u3 fa_1 CIN to COUT, u4 buf_8 A to X
+     - port out, max
+     - in rising and falling
+   * - P3
+     - u1 sdfxtp_1 CLK to Q, u2 a21oi_1 B1 to Y, u3 fa_1 A to SUM, u4 mux2i_2 S to Y
+     - u5/D of a second sdfxtp_1, max
+     - clk rising, through u1/Q rising and through u1/Q falling
+   * - P4
+     - u1 ebufn_4 TE_B to Z onto the bus, u3 buf_8 A to X
+     - port out, max
+     - te_b falling, through u1/Z rising (u1_A = 1) and through u1/Z falling (u1_A = 0)
+   * - P5
+     - u1 sdfxtp_1 CLK to Q
+     - u2/SCD of a second sdfxtp_1 with SCE high, min
+     - clk rising, through u1/Q rising and through u1/Q falling
+
+.. list-table:: Held side levels
+   :header-rows: 1
+
+   * - Path
+     - Rising launch
+     - Falling launch
+   * - P1
      - u2_A2 = 1, u2_B1 = 0, u3_S = 0, u3_A1 = 1
      - u2_A2 = 1, u2_B1 = 0, u3_S = 0, u3_A1 = 0
    * - P2
-     - u1, u2, u3 fa_1 CIN to COUT, u4 buf_8 A to X
-     - in 20 met1, n1 30 met1, n2 45 met2, n3 30 met1, out 50 met2, each side input 10 met1
      - A = 0 and B = 1 on u1 to u3
      - A = 0 and B = 1 on u1 to u3
+   * - P3
+     - u2_A1 = 1, u2_A2 = 0, u3_B = u3_CIN = 0
+     - u2_A1 = 1, u2_A2 = 0, u3_B = u3_CIN = 1
+   * - P4
+     - u2_A = 0, u2_TE_B = 1
+     - u2_A = 1, u2_TE_B = 1
+   * - P5
+     - u2_D = 0, u2_SCE = 1
+     - u2_D = 0, u2_SCE = 1
 
-The other set flips u3_A1 on P1 and takes A = 1 and B = 0 on P2. Every wire is 0.14 um wide. Both launches start with a 50 ps slew and end on 10 fF. The held levels are those of the two sets with which OpenSTA's end arrival is the later one, on both edges and at every corner (reports/summary.md). Whether each stage sits in the state that its unconditional group takes at that stage's own slew and load is not checked stage by stage.
+The other set flips u3_A1 on P1, takes A = 1 and B = 0 on P2, and on P3 takes u2_A1 = u2_A2 = 0 and the other pair of equal levels on u3_B and u3_CIN. On P3 u4_A0 = 0 and u4_A1 = 1 in both sets, and both flops of P3 and P5 have SCE = 0 and SCD = 0 apart from P5's capture flop. Every wire is 0.14 um wide. Every launch starts with a 50 ps slew, and P1, P2 and P4 end on 10 fF. The held levels are those with which OpenSTA's end arrival is the later one, on both edges and at every corner, among the levels tried with the tables of the build of 4bcdbc6. Whether each stage sits in the state that its unconditional group takes at that stage's own slew and load is not checked stage by stage.
+
+The flop paths launch from a clock port (clk) with a clock wire to u1/CLK. The capture flop has a clock port of its own (clk_capture), which OpenSTA clocks with the same clock and the transistor-level run holds low, so its master latch is open as it is before a capture edge. Neither clock port is a side input.
+
+A launch through a pin names the edge at that pin where the start edge gives both: the clock's rising edge gives Q both edges, and OpenSTA times the enable arc TE_B to Z with both Z edges whatever level A holds (with A high, OpenSTA's worst arrival ran through a Z fall that A high cannot make, Design review of the plan, finding 16). A disable launch of P4 is not timed, because the bus then floats and has no 50% point. ``dose-trace check-disable`` holds that arc with its own second run.
 
 Wires
 ~~~~~
 
-``dose-trace paths`` writes build/paths/spef/PATH.spef from config/paths.toml and the routing layers of the kit's nominal tech LEF (sky130_fd_sc_hd__nom.tlef). A wire of length L and width W on a layer has R = RPERSQ L / W and C = CPERSQDIST W L + EDGECAPACITANCE 2 (W + L) (LEF/DEF Language Reference, LEF Syntax, Layer (Routing), EDGECAPACITANCE). It is written as a ladder of 5 um segments from its driver to its one sink, each segment's resistance in series and half its capacitance on each of its two nodes. *NAME_MAP and *CONN use the Verilog's names (``u1:A``, ``in``), and inner nodes are ``NET:K``. The file is read back, and every net's total R and C must lie within 1% of the figures by hand.
+``dose-trace paths`` writes build/paths/spef/PATH.spef from config/paths.toml and the routing layers of the kit's nominal tech LEF (sky130_fd_sc_hd__nom.tlef). A wire of length L and width W on a layer has R = RPERSQ L / W and C = CPERSQDIST W L + EDGECAPACITANCE 2 (W + L) (LEF/DEF Language Reference, LEF Syntax, Layer (Routing), EDGECAPACITANCE). It is written as a ladder of 5 um segments from its driver to its one sink, each segment's resistance in series and half its capacitance on each of its two nodes. On P4's bus the path's own driver u1/Z starts the ladder to u3/A, and the disabled driver u2/Z hangs on a second ladder of branch_um (30 um) from u1/Z, so OpenSTA adds u2's Z capacitance and the branch to the net. The sink's resistance by hand is that of the trunk, each branch's that of its own length, and the capacitance that of both. *NAME_MAP and *CONN use the Verilog's names (``u1:A``, ``in``), and inner nodes are ``NET:K``. The file is read back, and every net's total R and C must lie within 1% of the figures by hand.
 
 Static timing
 ~~~~~~~~~~~~~
 
-sta/paths.tcl times one launch: it reads the corner's library, the Verilog and the SPEF, names the delay calculator (dmp_ceff_elmore, OpenSTA's default), sets the start slew with set_input_transition, the end load with set_load, an input delay on the launch edge alone and every side level with set_case_analysis, and prints the arrival and slew of both edges at every pin of the path. The start port's arrival is its input delay, and the end port's the end of the timed path to it, because a port has no arrival property. It writes build/paths/sdf/PATH__CORNER__SIDES_EDGE.sdf with write_sdf. A run's output must hold exactly the script's lines, and each pin must be reached on one edge.
+sta/paths.tcl times one launch: it reads the corner's library, the Verilog and the SPEF, names the delay calculator (dmp_ceff_elmore, OpenSTA's default), sets the start slew with set_input_transition, the end load with set_load, and every side level with set_case_analysis. A combinational launch has an input delay on its start edge alone. A flop path defines the clock on both clock ports and propagates it, so the clock wire's delay is part of the arrival. The script finds one timed path with find_timing_paths (``-path_delay max`` or ``min``, from the start edge or, for a flop, from its clock, through the named pin edge where there is one, to the end port or pin) and prints the arrival and slew of every pin of the path on the edge that the path takes there. The arrival is the path point's own, and the pins ahead of the path's first data pin (a clock port and the flop's CLK) take the clock's arrival. It writes build/paths/sdf/PATH__CORNER__SIDES_LAUNCH.sdf with write_sdf. A run's output must hold exactly the script's lines, and a run in which OpenSTA finds no path fails.
 
-OpenSTA 3.1.0 merges into an output's slew the slews of arcs whose input is held constant (the upstream pull request "dcalc: no slew merge for constant disabled arcs" fixes this). On P1 at tt_tid3 with the fall launch this made the end arrival 1.8 ps later. The script therefore prints each pin twice: first as OpenSTA times the design (plain), then after set_disable_timing of every arc from a held input of each stage to its output (tied). The tied figure is the gated one, and the report gives both.
+OpenSTA 3.1.0 merges into an output's slew the slews of arcs whose input is held constant (the upstream pull request "dcalc: no slew merge for constant disabled arcs" fixes this). On P1 at tt_tid3 with the fall launch this made the end arrival 1.8 ps later, and on P3 up to 14.4 ps later (other sides, Q rising, tt). The script therefore prints each pin twice: first as OpenSTA times the design (plain), then after set_disable_timing of every arc from a held input of each stage to its output (tied). The tied figure is the gated one, and the report gives both. The handling disables ebufn_4's A to Z arcs on P4 as well, where the plain and tied figures came out equal at every corner.
 
-Both sets are timed with the conditional defaults on (OpenSTA's start-up setting), because case analysis then gives each held state its own group's delay (OpenSTA and the state groups). The other set is timed once more with ``sta_cond_default_arcs_enabled 0``, which is not gated. OpenSTA 3.1.0 then also drops the one group of an arc that the build did not split in a cell that has split arcs, so P1 has no arrival past a21oi_1's A1 (beside its split B1 arcs), and the report says so.
+Both sets are timed with the conditional defaults on (OpenSTA's start-up setting), because case analysis then gives each held state its own group's delay (OpenSTA and the state groups). The other set is timed once more with ``sta_cond_default_arcs_enabled 0``, which is not gated. OpenSTA 3.1.0 then also drops the one group of an arc that the build did not split in a cell that has split arcs, so P1 finds no path through a21oi_1's A1 (beside its split B1 arcs) and P3 none through mux2i_2's S (beside its split A0 and A1 arcs), and the report says so.
 
 Transistor-level runs
 ~~~~~~~~~~~~~~~~~~~~~
 
-decks/path.sp instantiates every cell from build/extracted/CELL.spice modified in the expression form, written to build/paths/netlists/CORNER/. The raw densities, oxide thicknesses and alpha of every device type are .param lines, and dV = -q dN_ot t_ox / (3.9 eps_0) and mu / mu0 = 1 / (1 + alpha dN_it) are expressions of the deck, so ngspice evaluates them and no dose number comes from the Rust dose model. The devices are the copies of build/models/PROCESS/devices.spice, which pass mulu0 on. The wires are the resistors and capacitors read back from the written SPEF. One ngspice process runs the four cases of a path at a corner, each rebuilt from its own operating point (``reset``), with a straight ramp at the start port, a capacitor of the end load, a 1 ps maximum step and the characterisation's solver options. The arrival at each pin is measured 50% to 50% from the start port's 50% point on the edge that OpenSTA gives there, and the slew 20% to 80%. A measure that does not trigger, or an end port more than 10% of the swing from its rail at the end of the run, fails the command.
+decks/path.sp instantiates every cell from build/extracted/CELL.spice modified in the expression form, written to build/paths/netlists/CORNER/. The raw densities, oxide thicknesses and alpha of every device type are .param lines, and dV = -q dN_ot t_ox / (3.9 eps_0) and mu / mu0 = 1 / (1 + alpha dN_it) are expressions of the deck, so ngspice evaluates them and no dose number comes from the Rust dose model. The devices are the copies of build/models/PROCESS/devices.spice, which pass mulu0 on. The wires are the resistors and capacitors read back from the written SPEF. One ngspice process runs every case of a path at a corner, each rebuilt from its own operating point (``reset``), with a straight ramp at the start port, a capacitor of the end load where the end is a port, a 1 ps maximum step and the characterisation's solver options.
 
-The path figure is (STA - SPICE) / SPICE of the arrival at the end port, and must lie within 10% (the specification's bound) for every path, side set, launch edge and corner. Only a figure beyond it is printed, as "path error", and the command then exits non-zero. build/paths/CORNER.json holds every pin, every stage's delay and slew from both sides, and the checks.
+A launch of P3, P4 or P5 is preceded by history phases (config/paths.toml, ``history``), each history_ns long, in which the named ports move to their levels with the start slew. The launch levels are set when the history ends, and the start edge follows one phase later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Phase
+     - History
+   * - P3, P5
+     - 0.5 ns
+     - the clock low with D at the old level, a clock edge that stores it, D moved to the new level while the clock is high and the master latch closed (as in the flop procedure), the clock low, then the launch edge
+   * - P4
+     - 1 ns
+     - u1 drives the bus to the launch's final level and is disabled, u2 drives it to the other rail and is disabled, then TE_B of u1 falls, so the bus starts with a bus's history as in the three-state procedure
+
+Every crossing is searched for from the launch edge on. The arrival at each pin is measured 50% to 50% from the start port's 50% point on the edge that OpenSTA gives there, and the slew 20% to 80%. Every pin of the path must lie within 10% of the swing of the rail that its edge leaves when the launch starts, and of the rail it reaches at the end of the run. A flop output that ends short of its rail fails with the message that the launch clock edge did not store a new level, and a bus that floats fails at Z's end level. A measure that does not trigger, or an arrival not after the launch, fails the command, so a missing crossing never counts as zero.
+
+The path figure is (STA - SPICE) / SPICE of the arrival at the end, and must lie within 10% (the specification's bound) for every path, side set, launch edge and corner. Only a figure beyond it is printed, as "path error", and the command then exits non-zero. build/paths/CORNER.json holds every pin, every stage's delay and slew from both sides, and the checks.
 
 Second checks
 ~~~~~~~~~~~~~
@@ -351,7 +403,7 @@ Second checks
      - P1, rising launch, held sides, at tt_tid3: OpenSTA's write_path_spice deck (sta/path_spice.tcl) against the project's own run of the same case
    * - SDF
      - 0.1%
-     - the IOPATH of the last stage (buf_8 A to X) in the held rising SDF file of each path and corner, against report_dcalc of the same arc
+     - one IOPATH of each path and corner in the held SDF file of its rising launch, against report_dcalc of the same arc: buf_8 A to X on P1, P2 and P4, sdfxtp_1 CLK to Q (``(posedge CLK)``) on P3 and P5
    * - SPEF
      - 1%
      - every net's read-back total R and C against the figures by hand
