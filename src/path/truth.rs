@@ -253,7 +253,9 @@ impl Truth<'_> {
                 measures.push(format!("l{k}_{at} find v({target}) at={}", number(edge)));
                 measures.push(format!("f{k}_{at} find v({target}) at={}", number(stop - 1e-12)));
             }
-            let expected = measures.iter().map(|line| line.split_whitespace().next().unwrap().to_string()).collect();
+            let expected: Vec<String> = measures.iter().map(|line| line.split_whitespace().next().unwrap().to_string()).collect();
+            // a crossing that never comes is left to `arrivals`, which names the pin's level first
+            let optional = expected.iter().filter(|name| name.starts_with('a') || name.starts_with('s')).cloned().collect();
             let loads = match launch.load_pf {
                 Some(load) => vec![spice::Load { pin: path.entry.end.clone(), farads: number(load * 1e-12) }],
                 None => Vec::new(),
@@ -267,7 +269,7 @@ impl Truth<'_> {
                 max_step: number(MAX_STEP),
                 measures,
                 expected,
-                optional: Vec::new(),
+                optional,
                 origin: None,
                 end: None,
             });
