@@ -59,12 +59,17 @@ Findings on the plan
      - The path deck could read the kit's shipped SPICE, which has no capacitors, while the Liberty files come from the C-only extraction.
      - medium
      - decks/path.sp instantiates build/extracted/CELL.spice in the expression form of the modifier, with the raw densities as .param lines and dV and mu written as expressions in the deck, and the wires read back from the written SPEF.
-     - ``netlist::expression_form_names_parameters``; in CI ``dose-trace paths`` compares ngspice's own gate-source voltage and mulu0 of one transistor of each device type in the path decks at tt_tid3 with build/netlists within 0.1% (``path::truth::tests::the_second_route_catches_a_doubled_or_flipped_shift``), and OpenSTA's own write_path_spice deck of P1 with the characterised netlists agrees with the path run within 1% (0.001% in the run of 0f68329 on the libraries of 4bcdbc6). P3 to P5 stand in signoff/pending (``timed:P3-P5``).
+     - ``netlist::expression_form_names_parameters``; in CI ``dose-trace paths`` compares ngspice's own gate-source voltage and mulu0 of one transistor of each device type in the path decks at tt_tid3 with build/netlists within 0.1% (``path::truth::tests::the_second_route_catches_a_doubled_or_flipped_shift``), and OpenSTA's own write_path_spice deck of P1 with the characterised netlists agrees with the path run within 1% (0.001% in the run of 0f68329 on the libraries of 4bcdbc6).
    * - 15
      - The faults' commands ran the path comparison on build/restricted, which a clean copy of the tree does not hold, so the clean run of each [[fault]] entry failed; a clean run that printed "path error" anywhere was refused too.
      - high
      - The restricted build is part of the command (tests/faults/p2_at_tid3.sh), so the clean copy and the patched copies run the same thing, and only a path figure beyond 10% prints "path error".
      - signoff's faults check in CI; ``path::figure::tests::the_bound_on_both_sides``.
+   * - 16
+     - P4 timed on both launch edges: TE_B rising disables the driver, OpenSTA reports 0.2016 ns through the three_state_disable arc at tt_tid3, and at transistor level the bus floats near 1.9 V, so the measure never triggers. With A tied high, OpenSTA's worst arrival for TE_B falling also ran through a Z fall that A high cannot make (0.3491 ns against 0.3443 ns for the real Z rise, Design review of the plan, finding 16).
+     - high
+     - P4's two launches are enables, TE_B falling with A high (Z rises) and with A low (Z falls), each timed through its own Z edge with ``-rise_through`` or ``-fall_through`` on u1/Z. The disable arc is held by ``dose-trace check-disable``. The bus is shared with a disabled ebufn_4 on a SPEF branch, and at transistor level u1 drives the launch's final level and lets go, then u2 drives the other rail and lets go, before TE_B falls.
+     - ``path::truth::tests::a_bus_that_floats_fails`` (a Z that never leaves mid-rail, and one that never crosses 50%, each of which fails) and ``path_truth::a_bus_whose_driver_floats_fails`` (both ebufn_4 with their enable gates held off, at transistor level on the kit's netlists, which fails at Z's level); ``path::config::tests`` of the launch through a pin. In CI ``dose-trace paths`` times both enables at every corner.
    * - 17
      - The tables held the slowest side state at each point, so one tie level per side input could not match them: mux2i_2 A0 to Y with A1 low takes 206 to 213 ps at transistor level at tt_tid3, while its table, taken with A1 high there, gives 262 ps, and fa_1 A to SUM took its rise table from B = CIN = 1 and its fall table from B = CIN = 0 (OpenSTA on the tt_tid3 library of the CI build of 234f854 against ngspice on the same netlists, Design review of the plan, finding 17).
      - high
