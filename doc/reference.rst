@@ -342,7 +342,7 @@ Each path is a structural Verilog module in paths/, with every side input a port
      - u2_D = 0, u2_SCE = 1
      - u2_D = 0, u2_SCE = 1
 
-The other set flips u3_A1 on P1, takes A = 1 and B = 0 on P2, and on P3 takes u2_A1 = u2_A2 = 0 and the other pair of equal levels on u3_B and u3_CIN. On P3 u4_A0 = 0 and u4_A1 = 1 in both sets, and both flops of P3 and P5 have SCE = 0 and SCD = 0 apart from P5's capture flop. Every wire is 0.14 um wide. Every launch starts with a 50 ps slew, and P1, P2 and P4 end on 10 fF. The held levels are those with which OpenSTA's end arrival is the later one, on both edges and at every corner, among the levels tried with the tables of the build of 4bcdbc6. Whether each stage sits in the state that its unconditional group takes at that stage's own slew and load is not checked stage by stage.
+The other set flips u3_A1 on P1, takes A = 1 and B = 0 on P2, and on P3 takes u2_A1 = u2_A2 = 0 and the other pair of equal levels on u3_B and u3_CIN. On P3 u4_A0 = 0 and u4_A1 = 1 in both sets, and both flops of P3 and P5 have SCE = 0 and SCD = 0 apart from P5's capture flop. Every wire is 0.14 um wide. Every launch starts with a 50 ps slew, and P1, P2 and P4 end on 10 fF. The held levels are those with which OpenSTA's end arrival is the later one. For P1 and P2 that holds on both edges and at every corner (reports/summary.md). For P3 every state of a21oi_1 B1 and every pair of levels on fa_1's B and CIN were tried in OpenSTA with the tied handling on the tt and tt_tid3 libraries of the build of 4bcdbc6, without wires. Whether each stage sits in the state that its unconditional group takes at that stage's own slew and load is not checked stage by stage.
 
 The flop paths launch from a clock port (clk) with a clock wire to u1/CLK. The capture flop has a clock port of its own (clk_capture), which OpenSTA clocks with the same clock and the transistor-level run holds low, so its master latch is open as it is before a capture edge. Neither clock port is a side input.
 

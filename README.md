@@ -38,7 +38,7 @@ A build characterises every cell of config/cells.toml at every corner. A cell-co
 | `check-constraints` | holds every written setup, hold and min_pulse_width table of sdfxtp_1 at every corner to second runs at one point, the bound plus and less 5% (or 2 ps) |
 | `playback` | plays every delay table's ECSM waveforms back in ngspice at its corners, centre and three points between grid points, and fails when a receiver's arrival or slew misses the copied driver's by more than 5% or 2 ps (build/checks/playback.json); `--library FILE --corner NAME` plays a Liberty file in place of the build's |
 | `check-groups` | times every arc that the build split into side-state groups in OpenSTA through a one-instance design, with the conditional arcs' default on and off, each state held by set_case_analysis, and after read_sdf of OpenSTA's own SDF file, and fails when an arrival is not its group's delay within 0.1% or 0.01 ps (build/checks/groups.json); needs `sta` |
-| `paths` | times P1 and P2 of config/paths.toml (Verilog in paths/) at every corner in OpenSTA on the full build's libraries and the SPEF written from the kit's nominal tech LEF, and in ngspice from decks/path.sp, with dV and mu evaluated by ngspice from the raw densities; prints "path error" and fails for every figure beyond 10%, and also checks the SPEF by hand, one SDF IOPATH a path against report_dcalc, ngspice's dose values against build/netlists and OpenSTA's write_path_spice deck of P1 (build/paths/CORNER.json); `--path`, `--corner`, and `--restricted` for the libraries of build/restricted without the checks; needs `sta` |
+| `paths` | times P1 to P5 of config/paths.toml (Verilog in paths/) at every corner in OpenSTA on the full build's libraries and the SPEF written from the kit's nominal tech LEF, and in ngspice from decks/path.sp, with dV and mu evaluated by ngspice from the raw densities; prints "path error" and fails for every figure beyond 10%, and also checks the SPEF by hand, one SDF IOPATH a path against report_dcalc, ngspice's dose values against build/netlists and OpenSTA's write_path_spice deck of P1 (build/paths/CORNER.json); `--path`, `--corner`, and `--restricted` for the libraries of build/restricted without the checks; needs `sta` |
 | `read-check` | OpenSTA reads every Liberty file of the full build and its samples, with the paths' Verilog, SPEF and SDF files, and fails on any warning |
 | `stand-in` | the stand-in ebufn_4_z: every Z delay and slew table at every corner with the deck load of index_2 less Z's own capacitance, and signoff's own Z points with index_2 alone (below); it checks signoff's report.json and its other inputs before any run |
 | `pending` | refuses rows of signoff/pending that may not stand (below) |
