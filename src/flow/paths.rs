@@ -66,6 +66,16 @@ pub struct CaseReport {
     pub defaults_off: Option<DefaultsOff>,
 }
 
+impl CaseReport {
+    /// "rise", or "u1/Q rise" for a launch timed through a pin
+    pub fn launch_label(&self) -> String {
+        match &self.through {
+            Some(pin) => format!("{pin} {}", self.launch.name()),
+            None => self.launch.name().to_string(),
+        }
+    }
+}
+
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct DefaultsOff {
     pub sta_ps: Option<f64>,
@@ -233,8 +243,8 @@ pub fn run(project: &Project, selection: &Selection, workers: usize) -> Result<(
             }
             if let Some(off) = &case.defaults_off {
                 match (off.sta_ps, off.percent) {
-                    (Some(sta_ps), Some(percent)) => eprintln!("{} {} launch, other sides, at {} with the conditional defaults off: STA {sta_ps:.1} ps, {percent:+.2}% (not gated)", case.path, case.launch.name(), report.corner),
-                    _ => eprintln!("{} {} launch, other sides, at {} with the conditional defaults off: no arrival, {} (not gated)", case.path, case.launch.name(), report.corner, off.note),
+                    (Some(sta_ps), Some(percent)) => eprintln!("{} {} launch, other sides, at {} with the conditional defaults off: STA {sta_ps:.1} ps, {percent:+.2}% (not gated)", case.path, case.launch_label(), report.corner),
+                    _ => eprintln!("{} {} launch, other sides, at {} with the conditional defaults off: no arrival, {} (not gated)", case.path, case.launch_label(), report.corner, off.note),
                 }
             }
         }
