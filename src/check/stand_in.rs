@@ -747,6 +747,8 @@ pub struct CornerFigures {
     pub between: Option<Judged>,
     /// worst of each table
     pub tables: BTreeMap<String, Judged>,
+    /// every judged point, for the error histograms
+    pub points: Vec<Judged>,
     pub signoff_points: usize,
     pub signoff_worst: Option<Matched>,
     pub cost: Cost,
@@ -921,6 +923,7 @@ pub fn stand_in(root: &Path, workers: usize) -> Result<Verdict> {
                     between: worst(outcome.judged.iter().filter(|found| found.between)).cloned(),
                     signoff_points: outcome.matched.len(),
                     signoff_worst: outcome.matched.iter().max_by(|a, b| a.off_pct.total_cmp(&b.off_pct)).cloned(),
+                    points: outcome.judged.clone(),
                     cost: outcome.cost,
                 };
                 verdict.cost.add(&outcome.cost);

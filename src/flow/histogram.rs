@@ -127,16 +127,17 @@ pub fn stand_in_table(name: &str) -> Result<String> {
     })
 }
 
-/// the stand-in's worst point of each table at one corner, as (table, error, between)
+/// every point that the stand-in judged at one corner, as (table, error, between)
 pub fn stand_in_figures(verdict: &Value, corner: &str) -> Result<Vec<(String, f64, bool)>> {
     let place = format!("the stand-in's verdict at {corner}");
-    let tables = verdict.pointer(&format!("/corners/{corner}/tables")).and_then(Value::as_object).with_context(|| format!("{place} has no tables"))?;
-    ensure!(!tables.is_empty(), "{place} lists no table");
+    let points = verdict.pointer(&format!("/corners/{corner}/points")).and_then(Value::as_array).with_context(|| format!("{place} has no points"))?;
+    ensure!(!points.is_empty(), "{place} lists no point");
     let mut found = Vec::new();
-    for (table, figure) in tables {
-        let error = figure.get("error_pct").and_then(Value::as_f64).with_context(|| format!("{place}: {table} has no error_pct"))?;
-        let between = figure.get("between").and_then(Value::as_bool).with_context(|| format!("{place}: {table} has no between"))?;
-        found.push((table.clone(), error, between));
+    for (at, point) in points.iter().enumerate() {
+        let table = point.get("table").and_then(Value::as_str).with_context(|| format!("{place}: point {at} has no table"))?;
+        let error = point.get("error_pct").and_then(Value::as_f64).with_context(|| format!("{place}: point {at} of {table} has no error_pct"))?;
+        let between = point.get("between").and_then(Value::as_bool).with_context(|| format!("{place}: point {at} of {table} has no between"))?;
+        found.push((table.to_string(), error, between));
     }
     Ok(found)
 }
@@ -148,15 +149,16 @@ pub struct LibertyErrors {
     pub between: Vec<f64>,
     /// items under 'tool:' rows, left out
     pub swapped: usize,
-    /// stand-in figures binned in their place
+    /// stand-in tables whose points are binned in their place
     pub tables: usize,
+    /// stand-in points binned
+    pub points: usize,
 }
 
-/// Signoff's arcs items of one corner, where items under a 'tool:' row give way to the
-/// stand-in. The verdict keeps the worst point of each table only, so one figure stands for
-/// every swapped item of its table.
+/// Signoff's arcs items of one corner, where items under a 'tool:' row give way to every point
+/// that the stand-in judged in the tables those items fall in.
 pub fn liberty_errors(items: &[ArcItem], corner: &str, pending: &Pending, verdict: &Value) -> Result<LibertyErrors> {
-    let mut errors = LibertyErrors { grid: Vec::new(), between: Vec::new(), swapped: 0, tables: 0 };
+    let mut errors = LibertyErrors { grid: Vec::new(), between: Vec::new(), swapped: 0, tables: 0, points: 0 };
     let mut wanted = Vec::new();
     for item in items.iter().filter(|item| item.corner == corner) {
         if on_tool_rows(pending, &item.name) {
@@ -178,10 +180,12 @@ pub fn liberty_errors(items: &[ArcItem], corner: &str, pending: &Pending, verdic
     for table in &wanted {
         let prefix = format!("{table} (");
         let chosen: Vec<&(String, f64, bool)> = figures.iter().filter(|(name, _, _)| name.starts_with(&prefix)).collect();
-        let [(_, error, between)] = chosen.as_slice() else {
-            bail!("the stand-in's verdict at {corner} holds {} tables named {table}, not one", chosen.len());
-        };
-        if *between { errors.between.push(*error) } else { errors.grid.push(*error) }
+        let names: std::collections::BTreeSet<&str> = chosen.iter().map(|(name, _, _)| name.as_str()).collect();
+        ensure!(names.len() == 1, "the stand-in's verdict at {corner} holds {} tables named {table}, not one", names.len());
+        for (_, error, between) in chosen {
+            if *between { errors.between.push(*error) } else { errors.grid.push(*error) }
+            errors.points += 1;
+        }
         errors.tables += 1;
     }
     Ok(errors)
@@ -378,8 +382,9 @@ pub fn figures(project: &Project, record: &BuildRecord, items: &[ArcItem], pendi
         let swapped = match errors.swapped {
             0 => "No item stands under a 'tool:' row of signoff/pending.".to_string(),
             count => format!(
-                "The {count} {} items under 'tool:' rows of signoff/pending are left out, and the stand-in {}'s worst point of each of their {} tables is binned instead.",
+                "The {count} {} items under 'tool:' rows of signoff/pending are left out, and the {} points that the stand-in {} judged in their {} tables are binned instead.",
                 stand_in::CELL.trim_start_matches("sky130_fd_sc_hd__"),
+                errors.points,
                 stand_in::NAME,
                 errors.tables
             ),
@@ -507,17 +512,19 @@ mod tests {
             item("sky130_fd_sc_hd__inv_1/tt/delay/A-Y/fall/between", 103.0, 100.0, 100.0),
             item("sky130_fd_sc_hd__inv_1/tt_tid1/delay/A-Y/fall", 50.0, 100.0, 100.0),
         ];
-        let verdict = serde_json::json!({"corners": {"tt": {"tables": {
-            "cell_rise TE_B-Z (three_state_enable)": {"error_pct": -2.45, "between": true},
-            "cell_rise A-Z (combinational)": {"error_pct": 0.5, "between": false},
-        }}}});
+        let verdict = serde_json::json!({"corners": {"tt": {"points": [
+            {"table": "cell_rise TE_B-Z (three_state_enable)", "error_pct": -2.45, "between": true},
+            {"table": "cell_rise TE_B-Z (three_state_enable)", "error_pct": 1.5, "between": false},
+            {"table": "cell_rise TE_B-Z (three_state_enable)", "error_pct": -0.5, "between": false},
+            {"table": "cell_rise A-Z (combinational)", "error_pct": 0.5, "between": false},
+        ]}}});
         let errors = liberty_errors(&items, "tt", &pending, &verdict).unwrap();
-        assert_eq!((errors.swapped, errors.tables), (2, 1));
-        assert_eq!(errors.grid, vec![0.0]);
+        assert_eq!((errors.swapped, errors.tables, errors.points), (2, 1, 3));
+        assert_eq!(errors.grid, vec![0.0, 1.5, -0.5]);
         assert_eq!(errors.between, vec![3.0, -2.45]);
         assert_eq!(Histogram::of(&errors.between).unwrap().counts[bin(-31.2).unwrap()], 0);
 
-        let missing = serde_json::json!({"corners": {"tt": {"tables": {"cell_fall A-Z (combinational)": {"error_pct": 1.0, "between": false}}}}});
+        let missing = serde_json::json!({"corners": {"tt": {"points": [{"table": "cell_fall A-Z (combinational)", "error_pct": 1.0, "between": false}]}}});
         assert!(liberty_errors(&items, "tt", &pending, &missing).is_err());
         assert!(liberty_errors(&items, "tt", &pending, &serde_json::json!({"corners": {}})).is_err());
         assert_eq!(stand_in_table("sky130_fd_sc_hd__ebufn_4/tt_tid2/slew/TE_B-Z~neg/fall/between").unwrap(), "fall_transition TE_B-Z");
@@ -532,7 +539,7 @@ mod tests {
         assert!(verdict(&folder, &name, &record).is_err());
         std::fs::write(folder.join(&name), "{\"build\": \"1-2\", \"passed\": tr").unwrap();
         assert!(verdict(&folder, &name, &record).is_err());
-        std::fs::write(folder.join(&name), serde_json::json!({"build": "1-2", "passed": true, "corners": {"tt": {"tables": {"cell_rise A-Z (combinational)": {"error_pct": "small"}}}}}).to_string()).unwrap();
+        std::fs::write(folder.join(&name), serde_json::json!({"build": "1-2", "passed": true, "corners": {"tt": {"points": [{"table": "cell_rise A-Z (combinational)", "error_pct": "small", "between": false}]}}}).to_string()).unwrap();
         let read = verdict(&folder, &name, &record).unwrap();
         assert!(format!("{:#}", stand_in_figures(&read, "tt").unwrap_err()).contains("has no error_pct"));
         assert!(stand_in_figures(&read, "tt_tid1").is_err());

@@ -619,7 +619,7 @@ fn paths(text: &mut String, project: &Project) -> Result<()> {
         reports.push(read_report(&project.build.join("paths").join(format!("{}.json", corner.name)))?);
     }
     writeln!(text, "\n## Paths\n")?;
-    writeln!(text, "`cargo run --release -- paths` timed each path in OpenSTA 3.1.0 (delay calculator dmp_ceff_elmore) on the corner's library and the path's SPEF, and at transistor level in ngspice from the expression-form extractions with the wires read back from the same SPEF. The figure is (STA - SPICE) / SPICE of the arrival at the end port, and its bound is 10%. Tied is the gated figure, with the arcs from held inputs disabled. Plain is OpenSTA as it stands, whose slew merge from held inputs the tied figure removes, and it is not gated. The worst stage is the one whose delay lies farthest from its transistor-level delay.\n")?;
+    writeln!(text, "`cargo run --release -- paths` timed each path in OpenSTA 3.1.0 (delay calculator dmp_ceff_elmore) on the corner's library and the path's SPEF, and at transistor level in ngspice from the expression-form extractions with the wires read back from the same SPEF. The figure is (STA - SPICE) / SPICE of the arrival at the end, which is the output port of P1, P2 and P4, the capture flop's D of P3 (max) and its SCD of P5 (min), and its bound is 10%. A launch named by a pin is timed through that pin's edge: the flop's Q of P3 and P5 after the clock's rising edge, and the bus driver's Z of P4 after TE_B falls. Tied is the gated figure, with the arcs from held inputs disabled. Plain is OpenSTA as it stands, whose slew merge from held inputs the tied figure removes, and it is not gated. The worst stage is the one whose delay lies farthest from its transistor-level delay.\n")?;
     writeln!(text, "| Path | Sides | Launch | Corner | STA tied (ps) | STA plain (ps) | SPICE (ps) | Tied | Plain | Worst stage |")?;
     writeln!(text, "|---|---|---|---|---|---|---|---|---|---|")?;
     let mut checks = Vec::new();
@@ -628,7 +628,7 @@ fn paths(text: &mut String, project: &Project) -> Result<()> {
             let get = |handling: Handling| case.outcomes.iter().find(|outcome| outcome.handling == handling).with_context(|| format!("{} has no {} figure", case.path, handling.name()));
             let (tied, plain) = (get(Handling::Tied)?, get(Handling::Plain)?);
             let stage = worst_stage(case).map_or("none".to_string(), |stage| format!("{} {} {} to {} {:+.2}%", stage.instance, stage.cell.trim_start_matches("sky130_fd_sc_hd__"), stage.input, stage.output, stage.percent));
-            writeln!(text, "| {} | {} | {} | {} | {:.1} | {:.1} | {:.1} | {:+.2}% | {:+.2}% | {stage} |", case.path, case.sides.name(), case.launch.name(), report.corner, tied.sta_ps, plain.sta_ps, tied.spice_ps, tied.percent, plain.percent)?;
+            writeln!(text, "| {} | {} | {} | {} | {:.1} | {:.1} | {:.1} | {:+.2}% | {:+.2}% | {stage} |", case.path, case.sides.name(), case.launch_label(), report.corner, tied.sta_ps, plain.sta_ps, tied.spice_ps, tied.percent, plain.percent)?;
         }
         checks.extend(report.checks.iter().cloned());
     }
@@ -640,8 +640,8 @@ fn paths(text: &mut String, project: &Project) -> Result<()> {
         for case in report.cases.iter().filter(|case| case.defaults_off.is_some()) {
             let off = case.defaults_off.as_ref().expect("filtered");
             match (off.sta_ps, off.percent) {
-                (Some(sta), Some(percent)) => writeln!(text, "| {} | {} | {} | {sta:.1} | {percent:+.2}% |", case.path, case.launch.name(), report.corner)?,
-                _ => writeln!(text, "| {} | {} | {} | none | {} |", case.path, case.launch.name(), report.corner, off.note)?,
+                (Some(sta), Some(percent)) => writeln!(text, "| {} | {} | {} | {sta:.1} | {percent:+.2}% |", case.path, case.launch_label(), report.corner)?,
+                _ => writeln!(text, "| {} | {} | {} | none | {} |", case.path, case.launch_label(), report.corner, off.note)?,
             }
         }
     }
@@ -658,12 +658,12 @@ fn paths(text: &mut String, project: &Project) -> Result<()> {
     let baseline = reports.iter().find(|report| report.corner == "tt").context("no paths at tt")?;
     for case in &baseline.cases {
         let end = |report: &super::paths::CornerReport| -> Result<(f64, f64)> {
-            let found = report.cases.iter().find(|other| other.path == case.path && other.sides == case.sides && other.launch == case.launch).with_context(|| format!("{} has no {} case at {}", case.path, case.launch.name(), report.corner))?;
+            let found = report.cases.iter().find(|other| other.path == case.path && other.sides == case.sides && other.launch == case.launch).with_context(|| format!("{} has no {} case at {}", case.path, case.launch_label(), report.corner))?;
             let tied = found.outcomes.iter().find(|outcome| outcome.handling == Handling::Tied).context("no tied figure")?;
             Ok((tied.sta_ps, tied.spice_ps))
         };
         let (sta_tt, spice_tt) = end(baseline)?;
-        let mut row = format!("| {} | {} | {} |", case.path, case.sides.name(), case.launch.name());
+        let mut row = format!("| {} | {} | {} |", case.path, case.sides.name(), case.launch_label());
         for dose in &doses {
             let report = reports.iter().find(|report| report.corner == *dose).context("no paths at a dose corner")?;
             let (sta, spice) = end(report)?;
@@ -704,7 +704,7 @@ fn paths(text: &mut String, project: &Project) -> Result<()> {
     for (name, report) in &found {
         for case in &report.cases {
             let tied = case.outcomes.iter().find(|outcome| outcome.handling == Handling::Tied).context("no tied figure")?;
-            writeln!(text, "| {name} | {} | {} | {:.1} | {:.1} | {:+.2}% |", case.sides.name(), case.launch.name(), tied.sta_ps, tied.spice_ps, tied.percent)?;
+            writeln!(text, "| {name} | {} | {} | {:.1} | {:.1} | {:+.2}% |", case.sides.name(), case.launch_label(), tied.sta_ps, tied.spice_ps, tied.percent)?;
         }
     }
     Ok(())
