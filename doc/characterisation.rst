@@ -574,7 +574,13 @@ The maximum step was taken from a scratch study on the grid points of both arcs 
 Paths
 -----
 
-The CI script on a clean clone of commit 0f68329 (``taskset -c 0,1``, empty HOME) timed P1 and P2 at four corners with ``dose-trace paths`` in 46 s on two workers: 48 OpenSTA runs (32 cases and the 16 other-set runs with the conditional defaults off) and 32 transistor-level runs in 8 ngspice processes, 84.5 core-seconds in all. The 32 gated figures lay between -3.22% (P2, held sides, rising launch, tt) and +2.76% (P2, other sides, falling launch, tt_tid3), and the plain figures between -3.22% and +3.16%. Every second check passed, and ``dose-trace read-check`` read 58 files in 10 OpenSTA runs with no warning. signoff's faults check took 204 s there for the two patched copies and the clean one.
+The CI script on a clean clone of commit 0e44478 (``taskset -c 0,1``, empty HOME) timed P1 to P5 at four corners with ``dose-trace paths`` in 187 s on two workers: 88 OpenSTA runs (64 cases and the 24 other-set runs with the conditional defaults off) and 64 transistor-level runs in 20 ngspice processes, 373.7 core-seconds in all. By path the jobs took 69 (P1), 77 (P2), 131 (P3), 52 (P4) and 45 (P5) seconds at the four corners together. Each ngspice process spends about 5.6 s loading the kit's models before its first run, so the 20 processes hold about 110 core-seconds of loading. The 64 gated figures lay between -6.91% (P4, Z rising, tt_tid3) and +3.33% (P3, other sides, Q rising, tt_tid3), and the plain figures between -6.91% and +3.89%. The stage figures, which are not gated, lay between -9.49% (P1 u4 buf_8, other sides, falling launch, tt) and +10.69% (P1 u3 mux2i_2 A0 to Y, other sides, falling launch, tt_tid3). All 167 second checks passed, and ``dose-trace read-check`` read every Liberty, Verilog, SPEF and SDF file with no warning.
+
+The share of the paths in the plan's budget is 5 core-minutes, and the run above took 6.2 (pending row ``budget:paths``). A 2 ps maximum step in place of 1 ps moved no end arrival by more than 0.012% (P1, held sides, rising launch, tt) and saved only 6% of the core-seconds, because the model loading does not shrink (``dose-trace paths --jobs 6`` with the code of ec6ee2e, on the libraries of the full build of 4bcdbc6).
+
+The history phases of the flop paths are 0.5 ns long, with D moved while the clock is high. With 1 ns phases and D moved 1 ns before the launch edge with the clock low, P3's end arrivals at tt_tid3 lay within 3.0 ps (0.18%, held sides, Q rising) of those with 0.5 ns phases. With 0.5 ns phases and D moved 0.5 ns before the launch edge with the clock low, P5's Q falling arrival at tt_tid3 came 3.3 ps (0.8%) early, so D now moves while the master latch is closed, as in the flop procedure (``dose-trace paths --path P3 --path P5 --corner tt_tid3`` with each history in config/paths.toml, on the libraries of 4bcdbc6).
+
+P1 and P2 alone, in the CI run of 0f68329, took 84.5 core-seconds in 46 s on two workers, with 32 gated figures between -3.22% and +2.76%. signoff's faults check took 204 s there for the two patched copies and the clean one.
 
 The maximum step of the path runs is 1 ps. ``dose-trace --jobs 6 paths`` with 0.5 ps, on the libraries of a full build of 4bcdbc6 with the code of 0f68329, moved no end arrival by more than 0.003% (P1, other sides, rising launch, tt: 458.685 ps and 458.672 ps) and took 143.9 core-seconds against 91.5 with 1 ps.
 

@@ -83,7 +83,7 @@ Findings on the plan
    * - 19
      - 47 of the 64 ebufn_4 Z items of signoff's arcs check failed only by signoff's load convention in the CI runs of efdd9e2 and 0f68329 (in efdd9e2 -40.2% at tt_tid2 on the TE_B to Z enable fall slew, -31.2% at tt on its rise delay), so every histogram of Liberty against ngspice would show a tail of -30 to -40% that is not the model's (Design review of the plan, finding 19).
      - medium
-     - ``report`` leaves the items under 'tool:' rows of signoff/pending out of the Liberty histogram of each corner and bins every point that the stand-in ebufn_4_z judged in their tables instead (build/stand-ins/ebufn_4_z.json), and the note under the picture gives the counts.
+     - ``report`` leaves the items under 'tool:' rows of signoff/pending out of the Liberty histogram of each corner and bins the stand-in ebufn_4_z's own figure at each item's slew and load instead, with the deck load of index_2 less C_Z (build/stand-ins/ebufn_4_z.json keeps every point it judged), and the note under the picture says so.
      - ``flow::histogram::tests::tool_rows_give_way_to_the_stand_in``. In the run of 0f68329, 16 items at each corner gave way to 8 stand-in figures (reports/summary.md, Error histograms).
    * - 23
      - A restricted build replaced whole cells, so a fault build of fa_1's CIN to COUT arcs held no A to SUM arcs, P3 could not be timed, and signoff's faults check failed in the clean copy.

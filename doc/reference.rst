@@ -144,7 +144,7 @@ Build record
 
 build/characterisation.json holds the build's id (start time and process), commit, workers and cores, whether it was restricted, the arcs of a build restricted with ``--arc``, its cells and corners, and one entry per job with its status (``passed``, ``left_out`` or ``failed``), its error, the pending row that lists it, its runs, processes and core-seconds, the side states of each arc (Side states), the waveform points checked against their tables with the closest to the bound, and the max_capacitance found. ``bench`` and ``report`` read it only when no job failed and the build was not restricted, and only against a report.json of signoff whose inputs are exactly the build's Liberty files (by sha256) and netlists, because report.json names no commit.
 
-``report`` also draws the error histograms as PNG files in build/reports, copied beside reports/summary.md, which gives the count in every bin: paths_CORNER.png (the tied path figures and the stage delays of build/paths/CORNER.json), liberty_CORNER.png (signoff's arcs items on and between grid points, with the items under 'tool:' rows replaced by every point that the stand-in judged in their tables) and reference_tt.png (signoff's tt delay and slew entries against the kit). The bin edges are -20, -10, -5, -2, -1, 1, 2, 5, 10 and 20%, and each bin holds its lower edge. A missing or unreadable input fails the command, and so does a missing font (fonts-dejavu-core).
+``report`` also draws the error histograms as PNG files in build/reports, copied beside reports/summary.md, which gives the count in every bin: paths_CORNER.png (the tied path figures and the stage delays of build/paths/CORNER.json), liberty_CORNER.png (signoff's arcs items on and between grid points, with each item under a 'tool:' row replaced by the stand-in's own figure at the item's slew and load) and reference_tt.png (signoff's tt delay and slew entries against the kit). The bin edges are -20, -10, -5, -2, -1, 1, 2, 5, 10 and 20%, and each bin holds its lower edge. A missing or unreadable input fails the command, and so does a missing font (fonts-dejavu-core).
 
 A build restricted with ``--cell`` or ``--corner`` writes everything to build/restricted/. Its Liberty file at a corner is the last full build's library at that corner, read back with the project's Liberty reader, in which the cells it ran replace their earlier models and the cells it left out are dropped. The reader takes the subset of Liberty that the writer writes and reads every cell, pin and timing group of it. Written, read and written again, a library is unchanged, because the pin capacitance is printed as the mean of the printed rise and fall values.
 

@@ -127,17 +127,27 @@ pub fn stand_in_table(name: &str) -> Result<String> {
     })
 }
 
-/// every point that the stand-in judged at one corner, as (table, error, between)
-pub fn stand_in_figures(verdict: &Value, corner: &str) -> Result<Vec<(String, f64, bool)>> {
+/// one point that the stand-in judged
+#[derive(Debug, Clone, PartialEq)]
+pub struct StandInPoint {
+    pub table: String,
+    pub slew_ps: f64,
+    pub index_2_ff: f64,
+    pub error_pct: f64,
+    pub between: bool,
+}
+
+/// every point that the stand-in judged at one corner
+pub fn stand_in_figures(verdict: &Value, corner: &str) -> Result<Vec<StandInPoint>> {
     let place = format!("the stand-in's verdict at {corner}");
     let points = verdict.pointer(&format!("/corners/{corner}/points")).and_then(Value::as_array).with_context(|| format!("{place} has no points"))?;
     ensure!(!points.is_empty(), "{place} lists no point");
     let mut found = Vec::new();
     for (at, point) in points.iter().enumerate() {
         let table = point.get("table").and_then(Value::as_str).with_context(|| format!("{place}: point {at} has no table"))?;
-        let error = point.get("error_pct").and_then(Value::as_f64).with_context(|| format!("{place}: point {at} of {table} has no error_pct"))?;
+        let number = |key: &str| point.get(key).and_then(Value::as_f64).with_context(|| format!("{place}: point {at} of {table} has no {key}"));
         let between = point.get("between").and_then(Value::as_bool).with_context(|| format!("{place}: point {at} of {table} has no between"))?;
-        found.push((table.to_string(), error, between));
+        found.push(StandInPoint { table: table.to_string(), slew_ps: number("slew_ps")?, index_2_ff: number("index_2_ff")?, error_pct: number("error_pct")?, between });
     }
     Ok(found)
 }
@@ -147,46 +157,39 @@ pub fn stand_in_figures(verdict: &Value, corner: &str) -> Result<Vec<(String, f6
 pub struct LibertyErrors {
     pub grid: Vec<f64>,
     pub between: Vec<f64>,
-    /// items under 'tool:' rows, left out
+    /// items under 'tool:' rows, each replaced by the stand-in's figure at its point
     pub swapped: usize,
-    /// stand-in tables whose points are binned in their place
-    pub tables: usize,
-    /// stand-in points binned
-    pub points: usize,
 }
 
-/// Signoff's arcs items of one corner, where items under a 'tool:' row give way to every point
-/// that the stand-in judged in the tables those items fall in.
+/// the same slew or load within 0.1%, as signoff's text rounds it to four figures
+fn same(written: f64, judged: f64) -> bool {
+    (written - judged).abs() <= 1e-3 * judged.abs()
+}
+
+/// Signoff's arcs items of one corner, where an item under a 'tool:' row gives way to the
+/// stand-in's own figure at the item's slew and load in the same table.
 pub fn liberty_errors(items: &[ArcItem], corner: &str, pending: &Pending, verdict: &Value) -> Result<LibertyErrors> {
-    let mut errors = LibertyErrors { grid: Vec::new(), between: Vec::new(), swapped: 0, tables: 0, points: 0 };
-    let mut wanted = Vec::new();
+    let mut errors = LibertyErrors { grid: Vec::new(), between: Vec::new(), swapped: 0 };
+    let mut figures: Option<Vec<StandInPoint>> = None;
     for item in items.iter().filter(|item| item.corner == corner) {
-        if on_tool_rows(pending, &item.name) {
-            errors.swapped += 1;
-            let table = stand_in_table(&item.name)?;
-            if !wanted.contains(&table) {
-                wanted.push(table);
-            }
+        if !on_tool_rows(pending, &item.name) {
+            let (_, percent) = item.error();
+            if item.between { errors.between.push(percent) } else { errors.grid.push(percent) }
             continue;
         }
-        let (_, percent) = item.error();
-        if item.between { errors.between.push(percent) } else { errors.grid.push(percent) }
-    }
-    if wanted.is_empty() {
-        return Ok(errors);
-    }
-
-    let figures = stand_in_figures(verdict, corner)?;
-    for table in &wanted {
-        let prefix = format!("{table} (");
-        let chosen: Vec<&(String, f64, bool)> = figures.iter().filter(|(name, _, _)| name.starts_with(&prefix)).collect();
-        let names: std::collections::BTreeSet<&str> = chosen.iter().map(|(name, _, _)| name.as_str()).collect();
-        ensure!(names.len() == 1, "the stand-in's verdict at {corner} holds {} tables named {table}, not one", names.len());
-        for (_, error, between) in chosen {
-            if *between { errors.between.push(*error) } else { errors.grid.push(*error) }
-            errors.points += 1;
+        if figures.is_none() {
+            figures = Some(stand_in_figures(verdict, corner)?);
         }
-        errors.tables += 1;
+        let table = stand_in_table(&item.name)?;
+        let (slew, load) = stand_in::read_point_text(&item.text).with_context(|| format!("{}", item.name))?;
+        let prefix = format!("{table} (");
+        let chosen: Vec<&StandInPoint> = figures.iter().flatten().filter(|point| point.table.starts_with(&prefix) && same(slew * 1e12, point.slew_ps) && same(load * 1e15, point.index_2_ff)).collect();
+        let [point] = chosen.as_slice() else {
+            bail!("{}: the stand-in's verdict at {corner} holds {} points of {table} at slew {:.4} ps and load {:.4} fF, not one", item.name, chosen.len(), slew * 1e12, load * 1e15);
+        };
+        ensure!(point.between == item.between, "{}: the stand-in's point at its slew and load lies {} grid points", item.name, if point.between { "between" } else { "on" });
+        if item.between { errors.between.push(point.error_pct) } else { errors.grid.push(point.error_pct) }
+        errors.swapped += 1;
     }
     Ok(errors)
 }
@@ -382,11 +385,9 @@ pub fn figures(project: &Project, record: &BuildRecord, items: &[ArcItem], pendi
         let swapped = match errors.swapped {
             0 => "No item stands under a 'tool:' row of signoff/pending.".to_string(),
             count => format!(
-                "The {count} {} items under 'tool:' rows of signoff/pending are left out, and the {} points that the stand-in {} judged in their {} tables are binned instead.",
+                "The {count} {} items under 'tool:' rows of signoff/pending are binned with the stand-in {}'s own figure at each item's slew and load, with the deck load of index_2 less C_Z.",
                 stand_in::CELL.trim_start_matches("sky130_fd_sc_hd__"),
-                errors.points,
-                stand_in::NAME,
-                errors.tables
+                stand_in::NAME
             ),
         };
         found.push(Figure {
@@ -476,7 +477,8 @@ mod tests {
 
     fn item(name: &str, table: f64, low: f64, high: f64) -> ArcItem {
         let parts: Vec<&str> = name.split('/').collect();
-        ArcItem { cell: parts[0].into(), corner: parts[1].into(), name: name.into(), between: name.ends_with("/between"), table_ps: table, ngspice_ps: (low, high) }
+        let text = format!("the table gives {table} ps at slew 809.8 ps (a straight ramp), load 224.3 fF, Z starting at 1.8 V; ngspice {low} ps");
+        ArcItem { cell: parts[0].into(), corner: parts[1].into(), name: name.into(), between: name.ends_with("/between"), table_ps: table, ngspice_ps: (low, high), text }
     }
 
     #[test]
@@ -505,26 +507,34 @@ mod tests {
     #[test]
     fn tool_rows_give_way_to_the_stand_in() {
         let pending = Pending::parse("dose-trace:arcs:sky130_fd_sc_hd__ebufn_4/*/delay/*  tool: the deck load differs; the stand-in ebufn_4_z judges it\n").unwrap();
+        let mut between = item("sky130_fd_sc_hd__ebufn_4/tt/delay/TE_B-Z~neg/rise/between", 250.0, 360.0, 361.0);
+        between.text = "the table gives 250.0 ps at slew 313 ps (a straight ramp), load 194.8 fF, Z starting at 0 V; ngspice 360.0 ps".into();
         let items = [
             item("sky130_fd_sc_hd__ebufn_4/tt/delay/TE_B-Z~neg/rise", 248.9, 361.9, 361.9),
-            item("sky130_fd_sc_hd__ebufn_4/tt/delay/TE_B-Z~neg/rise/between", 250.0, 360.0, 361.0),
+            between,
             item("sky130_fd_sc_hd__ebufn_4/tt/slew/A-Z/rise", 30.0, 30.0, 30.0),
             item("sky130_fd_sc_hd__inv_1/tt/delay/A-Y/fall/between", 103.0, 100.0, 100.0),
             item("sky130_fd_sc_hd__inv_1/tt_tid1/delay/A-Y/fall", 50.0, 100.0, 100.0),
         ];
+        let point = |table: &str, slew: f64, load: f64, error: f64, between: bool| serde_json::json!({"table": table, "slew_ps": slew, "index_2_ff": load, "error_pct": error, "between": between});
         let verdict = serde_json::json!({"corners": {"tt": {"points": [
-            {"table": "cell_rise TE_B-Z (three_state_enable)", "error_pct": -2.45, "between": true},
-            {"table": "cell_rise TE_B-Z (three_state_enable)", "error_pct": 1.5, "between": false},
-            {"table": "cell_rise TE_B-Z (three_state_enable)", "error_pct": -0.5, "between": false},
-            {"table": "cell_rise A-Z (combinational)", "error_pct": 0.5, "between": false},
+            point("cell_rise TE_B-Z (three_state_enable)", 809.8, 224.3, 1.5, false),
+            point("cell_rise TE_B-Z (three_state_enable)", 313.0, 194.8, -2.45, true),
+            point("cell_rise TE_B-Z (three_state_enable)", 500.0, 100.0, -0.5, false),
+            point("cell_rise A-Z (combinational)", 809.8, 224.3, 0.5, false),
         ]}}});
         let errors = liberty_errors(&items, "tt", &pending, &verdict).unwrap();
-        assert_eq!((errors.swapped, errors.tables, errors.points), (2, 1, 3));
-        assert_eq!(errors.grid, vec![0.0, 1.5, -0.5]);
-        assert_eq!(errors.between, vec![3.0, -2.45]);
+        assert_eq!(errors.swapped, 2);
+        assert_eq!(errors.grid, vec![1.5, 0.0]);
+        assert_eq!(errors.between, vec![-2.45, 3.0]);
         assert_eq!(Histogram::of(&errors.between).unwrap().counts[bin(-31.2).unwrap()], 0);
 
-        let missing = serde_json::json!({"corners": {"tt": {"points": [{"table": "cell_fall A-Z (combinational)", "error_pct": 1.0, "between": false}]}}});
+        // a point off by more than signoff's rounding, and one the verdict lacks
+        let shifted = serde_json::json!({"corners": {"tt": {"points": [point("cell_rise TE_B-Z (three_state_enable)", 811.0, 224.3, 1.5, false), point("cell_rise TE_B-Z (three_state_enable)", 313.0, 194.8, -2.45, true)]}}});
+        assert!(format!("{:#}", liberty_errors(&items, "tt", &pending, &shifted).unwrap_err()).contains("holds 0 points"));
+        let rounded = serde_json::json!({"corners": {"tt": {"points": [point("cell_rise TE_B-Z (three_state_enable)", 810.5, 224.3, 1.5, false), point("cell_rise TE_B-Z (three_state_enable)", 313.0, 194.8, -2.45, true)]}}});
+        assert_eq!(liberty_errors(&items, "tt", &pending, &rounded).unwrap().swapped, 2);
+        let missing = serde_json::json!({"corners": {"tt": {"points": [point("cell_fall A-Z (combinational)", 809.8, 224.3, 1.0, false)]}}});
         assert!(liberty_errors(&items, "tt", &pending, &missing).is_err());
         assert!(liberty_errors(&items, "tt", &pending, &serde_json::json!({"corners": {}})).is_err());
         assert_eq!(stand_in_table("sky130_fd_sc_hd__ebufn_4/tt_tid2/slew/TE_B-Z~neg/fall/between").unwrap(), "fall_transition TE_B-Z");
@@ -539,7 +549,7 @@ mod tests {
         assert!(verdict(&folder, &name, &record).is_err());
         std::fs::write(folder.join(&name), "{\"build\": \"1-2\", \"passed\": tr").unwrap();
         assert!(verdict(&folder, &name, &record).is_err());
-        std::fs::write(folder.join(&name), serde_json::json!({"build": "1-2", "passed": true, "corners": {"tt": {"points": [{"table": "cell_rise A-Z (combinational)", "error_pct": "small", "between": false}]}}}).to_string()).unwrap();
+        std::fs::write(folder.join(&name), serde_json::json!({"build": "1-2", "passed": true, "corners": {"tt": {"points": [{"table": "cell_rise A-Z (combinational)", "slew_ps": 5.0, "index_2_ff": 11.23, "error_pct": "small", "between": false}]}}}).to_string()).unwrap();
         let read = verdict(&folder, &name, &record).unwrap();
         assert!(format!("{:#}", stand_in_figures(&read, "tt").unwrap_err()).contains("has no error_pct"));
         assert!(stand_in_figures(&read, "tt_tid1").is_err());

@@ -20,6 +20,8 @@ pub struct ArcItem {
     pub between: bool,
     pub table_ps: f64,
     pub ngspice_ps: (f64, f64),
+    /// signoff's words on the item, which name its slew and load
+    pub text: String,
 }
 
 impl ArcItem {
@@ -61,6 +63,7 @@ pub fn arc_items(report: &Value) -> Result<Vec<ArcItem>> {
             between: name.ends_with("/between"),
             table_ps: table,
             ngspice_ps: (span[0], span[span.len() - 1]),
+            text: item.get("text").and_then(Value::as_str).unwrap_or_default().to_string(),
         });
     }
     Ok(found)
@@ -421,7 +424,7 @@ pub fn summary(project: &Project) -> Result<()> {
     writeln!(text, "# Summary\n")?;
     writeln!(
         text,
-        "The figures below come from `cargo run --release -- build`, `cargo run --release -- synth` and `signoff run signoff/dose-trace.toml` on commit {commit} (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was {verdict_text}.\n"
+        "The figures below come from `cargo run --release -- build`, `cargo run --release -- synth`, `signoff run signoff/dose-trace.toml` and the project's own commands on that build (`paths`, `stand-in`, `check-capacitance`, `check-disable`, `check-constraints`, `playback`, `check-groups`) on commit {commit} (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was {verdict_text}.\n"
     )?;
     writeln!(text, "Arc errors are signoff's arcs items: the table against fresh ngspice runs at one grid point and one point between grid points for each arc and edge. An error is how far the table lies outside the span of ngspice values over the side states tried, so a value inside the span counts as zero. On the grid the table and signoff's run simulate the same point, so an on-grid error comes from how the two runs simulate and measure, not from interpolation. The corner tables leave out the {} items under 'tool:' rows of signoff/pending, which the ebufn_4 section gives with the stand-in that judges them.\n", standing.len())?;
     writeln!(text, "The median error of the zero-dose corner tt against the kit's tt_025C_1v80 tables is {median:.2}% (bound 10%). The dose corners are not compared with the kit.\n")?;
@@ -483,7 +486,7 @@ mod tests {
     use super::*;
 
     fn item(table: f64, low: f64, high: f64) -> ArcItem {
-        ArcItem { cell: "c".into(), corner: "tt".into(), name: "c/tt/delay/A-Y/rise".into(), between: false, table_ps: table, ngspice_ps: (low, high) }
+        ArcItem { cell: "c".into(), corner: "tt".into(), name: "c/tt/delay/A-Y/rise".into(), between: false, table_ps: table, ngspice_ps: (low, high), text: String::new() }
     }
 
     #[test]
