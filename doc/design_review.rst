@@ -74,17 +74,17 @@ Findings on the plan
      - The tables held the slowest side state at each point, so one tie level per side input could not match them: mux2i_2 A0 to Y with A1 low takes 206 to 213 ps at transistor level at tt_tid3, while its table, taken with A1 high there, gives 262 ps, and fa_1 A to SUM took its rise table from B = CIN = 1 and its fall table from B = CIN = 0 (OpenSTA on the tt_tid3 library of the CI build of 234f854 against ngspice on the same netlists, Design review of the plan, finding 17).
      - high
      - Every state of every arc runs on the whole grid. An arc whose states lie more than 5% or 2 ps from the unconditional group anywhere on the grid is written as one group per state with ``when`` and ``sdf_cond`` beside the unconditional group (reference manual, Side states). config/paths.toml sets every side input per path and launch edge at two sets, held (the state each stage's unconditional group takes there) and other, and sta/paths.tcl times each stage from the group of its held state.
-     - ``procedure::combinational::tests::states_split_past_five_percent_and_two_picoseconds``, ``cell::arcs::tests::conditions_of_every_split_cell_state`` and ``conditions_the_function_forbids_fail``, the writer, reader and comparison tests of state groups (``liberty::writer::tests::conditions_that_cannot_be_written`` among them), ``check::groups`` tests (a library whose first two ``when`` strings trade places fails in OpenSTA). In CI signoff's arcs check judges every group, and ``dose-trace check-groups`` times every split arc in OpenSTA with each state held, before and after read_sdf. ``dose-trace paths`` times P1 and P2 at both sets on both launch edges at every corner; the 32 gated figures lay between -3.2% and +2.8% in the run of 0f68329 on the libraries of 4bcdbc6.
+     - ``procedure::combinational::tests::states_split_past_five_percent_and_two_picoseconds``, ``cell::arcs::tests::conditions_of_every_split_cell_state`` and ``conditions_the_function_forbids_fail``, the writer, reader and comparison tests of state groups (``liberty::writer::tests::conditions_that_cannot_be_written`` among them), ``check::groups`` tests (a library whose first two ``when`` strings trade places fails in OpenSTA). In CI signoff's arcs check judges every group, and ``dose-trace check-groups`` times every split arc in OpenSTA with each state held, before and after read_sdf. ``dose-trace paths`` times P1 to P5 at every side set on both launch edges at every corner; the 64 gated figures lay between -6.9% and +3.3% in the CI run of 0e44478.
    * - 18
      - The budget summed to 84 core-minutes, about 47 minutes on two cores against the 45-minute aim, with ebufn_4 already over its share and the fault commands' clean build and the recompile of each patched copy not counted.
      - high
-     - The fault commands rebuild P2's arcs alone (about 77 core-seconds clean) and the paths cost about 2 core-minutes for two paths at four corners.
+     - The fault commands rebuild P2's arcs alone (about 77 core-seconds clean). The five paths at four corners took 6.2 core-minutes in the CI run of 0e44478, against their share of 5 (pending row ``budget:paths``).
      - The CI run time and ``dose-trace bench``; doc/characterisation.rst (Paths) gives the runs and core-seconds. The build rows still over their shares stand in signoff/pending (``budget:*``).
    * - 19
      - 47 of the 64 ebufn_4 Z items of signoff's arcs check failed only by signoff's load convention in the CI runs of efdd9e2 and 0f68329 (in efdd9e2 -40.2% at tt_tid2 on the TE_B to Z enable fall slew, -31.2% at tt on its rise delay), so every histogram of Liberty against ngspice would show a tail of -30 to -40% that is not the model's (Design review of the plan, finding 19).
      - medium
      - ``report`` leaves the items under 'tool:' rows of signoff/pending out of the Liberty histogram of each corner and bins the stand-in ebufn_4_z's own figure at each item's slew and load instead, with the deck load of index_2 less C_Z (build/stand-ins/ebufn_4_z.json keeps every point it judged), and the note under the picture says so.
-     - ``flow::histogram::tests::tool_rows_give_way_to_the_stand_in``. In the run of 0f68329, 16 items at each corner gave way to 8 stand-in figures (reports/summary.md, Error histograms).
+     - ``flow::histogram::tests::tool_rows_give_way_to_the_stand_in``. In the CI run of 0e44478, the 16 ebufn_4 Z items of each corner each took the stand-in's figure at their own point (reports/summary.md, Error histograms).
    * - 23
      - A restricted build replaced whole cells, so a fault build of fa_1's CIN to COUT arcs held no A to SUM arcs, P3 could not be timed, and signoff's faults check failed in the clean copy.
      - high

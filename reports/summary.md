@@ -1,6 +1,6 @@
 # Summary
 
-The figures below come from `cargo run --release -- build`, `cargo run --release -- synth` and `signoff run signoff/dose-trace.toml` on commit 0f6832927067 (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was OPEN.
+The figures below come from `cargo run --release -- build`, `cargo run --release -- synth`, `signoff run signoff/dose-trace.toml` and the project's own commands on that build (`paths`, `stand-in`, `check-capacitance`, `check-disable`, `check-constraints`, `playback`, `check-groups`) on commit 0e444782525f (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was OPEN.
 
 Arc errors are signoff's arcs items: the table against fresh ngspice runs at one grid point and one point between grid points for each arc and edge. An error is how far the table lies outside the span of ngspice values over the side states tried, so a value inside the span counts as zero. On the grid the table and signoff's run simulate the same point, so an on-grid error comes from how the two runs simulate and measure, not from interpolation. The corner tables leave out the 64 items under 'tool:' rows of signoff/pending, which the ebufn_4 section gives with the stand-in that judges them.
 
@@ -297,7 +297,7 @@ Every side state of an arc runs on the whole grid. The unconditional group takes
 
 ## Paths
 
-`cargo run --release -- paths` timed each path in OpenSTA 3.1.0 (delay calculator dmp_ceff_elmore) on the corner's library and the path's SPEF, and at transistor level in ngspice from the expression-form extractions with the wires read back from the same SPEF. The figure is (STA - SPICE) / SPICE of the arrival at the end port, and its bound is 10%. Tied is the gated figure, with the arcs from held inputs disabled. Plain is OpenSTA as it stands, whose slew merge from held inputs the tied figure removes, and it is not gated. The worst stage is the one whose delay lies farthest from its transistor-level delay.
+`cargo run --release -- paths` timed each path in OpenSTA 3.1.0 (delay calculator dmp_ceff_elmore) on the corner's library and the path's SPEF, and at transistor level in ngspice from the expression-form extractions with the wires read back from the same SPEF. The figure is (STA - SPICE) / SPICE of the arrival at the end, which is the output port of P1, P2 and P4, the capture flop's D of P3 (max) and its SCD of P5 (min), and its bound is 10%. A launch named by a pin is timed through that pin's edge: the flop's Q of P3 and P5 after the clock's rising edge, and the bus driver's Z of P4 after TE_B falls. Tied is the gated figure, with the arcs from held inputs disabled. Plain is OpenSTA as it stands, whose slew merge from held inputs the tied figure removes, and it is not gated. The worst stage is the one whose delay lies farthest from its transistor-level delay.
 
 | Path | Sides | Launch | Corner | STA tied (ps) | STA plain (ps) | SPICE (ps) | Tied | Plain | Worst stage |
 |---|---|---|---|---|---|---|---|---|---|
@@ -309,6 +309,14 @@ Every side state of an arc runs on the whole grid. The unconditional group takes
 | P2 | held | fall | tt | 1494.3 | 1494.3 | 1466.6 | +1.89% | +1.89% | u3 fa_1 CIN to COUT +3.39% |
 | P2 | other | rise | tt | 767.2 | 767.2 | 791.9 | -3.13% | -3.13% | u4 buf_8 A to X -6.08% |
 | P2 | other | fall | tt | 1398.8 | 1398.8 | 1377.1 | +1.58% | +1.58% | u3 fa_1 CIN to COUT +3.28% |
+| P3 | held | u1/Q rise | tt | 1147.0 | 1155.8 | 1148.6 | -0.14% | +0.63% | u2 a21oi_1 B1 to Y -3.44% |
+| P3 | held | u1/Q fall | tt | 925.1 | 925.1 | 918.3 | +0.75% | +0.75% | u2 a21oi_1 B1 to Y +3.80% |
+| P3 | other | u1/Q rise | tt | 990.4 | 1004.8 | 971.9 | +1.90% | +3.39% | u4 mux2i_2 S to Y +6.48% |
+| P3 | other | u1/Q fall | tt | 830.7 | 830.7 | 809.0 | +2.69% | +2.69% | u3 fa_1 A to SUM +6.69% |
+| P4 | held | u1/Z rise | tt | 276.8 | 276.8 | 284.5 | -2.73% | -2.73% | u1 ebufn_4 TE_B to Z -4.80% |
+| P4 | held | u1/Z fall | tt | 271.6 | 271.6 | 274.0 | -0.88% | -0.88% | u1 ebufn_4 TE_B to Z -1.64% |
+| P5 | held | u1/Q rise | tt | 316.5 | 316.5 | 316.4 | +0.03% | +0.03% | u1 sdfxtp_1 CLK to Q +0.04% |
+| P5 | held | u1/Q fall | tt | 318.7 | 318.7 | 319.8 | -0.33% | -0.33% | u1 sdfxtp_1 CLK to Q -0.32% |
 | P1 | held | rise | tt_tid1 | 503.7 | 504.4 | 509.5 | -1.14% | -0.99% | u3 mux2i_2 A0 to Y -2.76% |
 | P1 | held | fall | tt_tid1 | 642.8 | 647.0 | 632.1 | +1.69% | +2.35% | u3 mux2i_2 A0 to Y +4.18% |
 | P1 | other | rise | tt_tid1 | 473.9 | 474.7 | 482.2 | -1.72% | -1.57% | u4 buf_8 A to X -4.03% |
@@ -317,6 +325,14 @@ Every side state of an arc runs on the whole grid. The unconditional group takes
 | P2 | held | fall | tt_tid1 | 1635.1 | 1636.3 | 1607.9 | +1.70% | +1.77% | u3 fa_1 CIN to COUT +3.18% |
 | P2 | other | rise | tt_tid1 | 812.3 | 812.3 | 837.9 | -3.05% | -3.05% | u4 buf_8 A to X -5.81% |
 | P2 | other | fall | tt_tid1 | 1513.3 | 1514.5 | 1489.0 | +1.64% | +1.72% | u3 fa_1 CIN to COUT +3.29% |
+| P3 | held | u1/Q rise | tt_tid1 | 1260.9 | 1268.8 | 1260.6 | +0.02% | +0.65% | u2 a21oi_1 B1 to Y -1.57% |
+| P3 | held | u1/Q fall | tt_tid1 | 987.3 | 987.3 | 981.1 | +0.64% | +0.64% | u2 a21oi_1 B1 to Y +3.52% |
+| P3 | other | u1/Q rise | tt_tid1 | 1085.2 | 1099.2 | 1074.6 | +0.99% | +2.29% | u4 mux2i_2 S to Y +5.12% |
+| P3 | other | u1/Q fall | tt_tid1 | 880.6 | 880.6 | 860.8 | +2.31% | +2.31% | u3 fa_1 A to SUM +5.35% |
+| P4 | held | u1/Z rise | tt_tid1 | 300.9 | 300.9 | 311.5 | -3.41% | -3.41% | u1 ebufn_4 TE_B to Z -5.90% |
+| P4 | held | u1/Z fall | tt_tid1 | 288.2 | 288.2 | 290.1 | -0.64% | -0.64% | u1 ebufn_4 TE_B to Z -1.11% |
+| P5 | held | u1/Q rise | tt_tid1 | 338.2 | 338.2 | 339.0 | -0.23% | -0.23% | u1 sdfxtp_1 CLK to Q -0.23% |
+| P5 | held | u1/Q fall | tt_tid1 | 336.2 | 336.2 | 338.1 | -0.57% | -0.57% | u1 sdfxtp_1 CLK to Q -0.57% |
 | P1 | held | rise | tt_tid2 | 536.5 | 536.8 | 545.7 | -1.69% | -1.63% | u3 mux2i_2 A0 to Y -3.49% |
 | P1 | held | fall | tt_tid2 | 698.1 | 702.5 | 685.1 | +1.90% | +2.54% | u3 mux2i_2 A0 to Y +5.14% |
 | P1 | other | rise | tt_tid2 | 501.3 | 501.6 | 510.4 | -1.80% | -1.73% | u3 mux2i_2 A0 to Y -3.67% |
@@ -325,6 +341,14 @@ Every side state of an arc runs on the whole grid. The unconditional group takes
 | P2 | held | fall | tt_tid2 | 1800.0 | 1804.3 | 1769.2 | +1.74% | +1.98% | u3 fa_1 CIN to COUT +3.23% |
 | P2 | other | rise | tt_tid2 | 864.3 | 864.3 | 890.4 | -2.94% | -2.94% | u4 buf_8 A to X -5.33% |
 | P2 | other | fall | tt_tid2 | 1654.4 | 1658.7 | 1619.6 | +2.15% | +2.41% | u3 fa_1 CIN to COUT +3.76% |
+| P3 | held | u1/Q rise | tt_tid2 | 1390.6 | 1396.9 | 1390.1 | +0.03% | +0.49% | u2 a21oi_1 B1 to Y -0.50% |
+| P3 | held | u1/Q fall | tt_tid2 | 1057.6 | 1057.6 | 1058.8 | -0.11% | -0.11% | u2 a21oi_1 B1 to Y +3.10% |
+| P3 | other | u1/Q rise | tt_tid2 | 1194.5 | 1207.1 | 1180.4 | +1.20% | +2.26% | u4 mux2i_2 S to Y +6.15% |
+| P3 | other | u1/Q fall | tt_tid2 | 936.3 | 936.3 | 920.0 | +1.77% | +1.77% | u3 fa_1 A to SUM +3.69% |
+| P4 | held | u1/Z rise | tt_tid2 | 328.2 | 328.2 | 342.2 | -4.11% | -4.11% | u1 ebufn_4 TE_B to Z -7.01% |
+| P4 | held | u1/Z fall | tt_tid2 | 306.8 | 306.8 | 308.2 | -0.47% | -0.47% | u3 buf_8 A to X -0.57% |
+| P5 | held | u1/Q rise | tt_tid2 | 362.0 | 362.0 | 364.8 | -0.77% | -0.77% | u1 sdfxtp_1 CLK to Q -0.77% |
+| P5 | held | u1/Q fall | tt_tid2 | 355.9 | 355.9 | 358.9 | -0.84% | -0.84% | u1 sdfxtp_1 CLK to Q -0.84% |
 | P1 | held | rise | tt_tid3 | 616.5 | 616.6 | 636.2 | -3.09% | -3.08% | u3 mux2i_2 A0 to Y -5.00% |
 | P1 | held | fall | tt_tid3 | 834.6 | 836.4 | 815.6 | +2.33% | +2.55% | u3 mux2i_2 A0 to Y +8.55% |
 | P1 | other | rise | tt_tid3 | 567.0 | 567.0 | 585.4 | -3.15% | -3.14% | u3 mux2i_2 A0 to Y -5.19% |
@@ -333,27 +357,43 @@ Every side state of an arc runs on the whole grid. The unconditional group takes
 | P2 | held | fall | tt_tid3 | 2198.8 | 2206.6 | 2161.5 | +1.73% | +2.09% | u3 fa_1 CIN to COUT +3.09% |
 | P2 | other | rise | tt_tid3 | 995.0 | 995.0 | 1020.8 | -2.52% | -2.52% | u4 buf_8 A to X -4.28% |
 | P2 | other | fall | tt_tid3 | 2011.5 | 2019.2 | 1957.4 | +2.76% | +3.16% | u3 fa_1 CIN to COUT +4.13% |
+| P3 | held | u1/Q rise | tt_tid3 | 1714.3 | 1716.8 | 1684.7 | +1.76% | +1.91% | u3 fa_1 A to SUM +2.43% |
+| P3 | held | u1/Q fall | tt_tid3 | 1231.0 | 1231.0 | 1235.8 | -0.39% | -0.39% | u3 fa_1 A to SUM -3.05% |
+| P3 | other | u1/Q rise | tt_tid3 | 1473.7 | 1481.7 | 1426.2 | +3.33% | +3.89% | u4 mux2i_2 S to Y +8.83% |
+| P3 | other | u1/Q fall | tt_tid3 | 1070.3 | 1070.3 | 1074.6 | -0.40% | -0.40% | u2 a21oi_1 B1 to Y +2.04% |
+| P4 | held | u1/Z rise | tt_tid3 | 388.5 | 388.5 | 417.3 | -6.91% | -6.91% | u1 ebufn_4 TE_B to Z -9.14% |
+| P4 | held | u1/Z fall | tt_tid3 | 352.3 | 352.3 | 352.4 | -0.02% | -0.02% | u3 buf_8 A to X -1.06% |
+| P5 | held | u1/Q rise | tt_tid3 | 428.2 | 428.2 | 428.6 | -0.08% | -0.08% | u1 sdfxtp_1 CLK to Q -0.08% |
+| P5 | held | u1/Q fall | tt_tid3 | 404.1 | 404.1 | 409.4 | -1.32% | -1.32% | u1 sdfxtp_1 CLK to Q -1.31% |
 
 The other sides were also timed with sta_cond_default_arcs_enabled off, where OpenSTA 3.1.0 drops the single group of an arc that the build did not split in a cell with split arcs:
 
 | Path | Launch | Corner | STA (ps) | Figure |
 |---|---|---|---|---|
-| P1 | rise | tt | none | the launch reaches neither edge of u2/Y (plain) |
-| P1 | fall | tt | none | the launch reaches neither edge of u2/Y (plain) |
+| P1 | rise | tt | none | OpenSTA finds no path from the launch to the end (plain) |
+| P1 | fall | tt | none | OpenSTA finds no path from the launch to the end (plain) |
 | P2 | rise | tt | 767.2 | -3.13% |
 | P2 | fall | tt | 1398.8 | +1.58% |
-| P1 | rise | tt_tid1 | none | the launch reaches neither edge of u2/Y (plain) |
-| P1 | fall | tt_tid1 | none | the launch reaches neither edge of u2/Y (plain) |
+| P3 | u1/Q rise | tt | none | OpenSTA finds no path from the launch to the end (plain) |
+| P3 | u1/Q fall | tt | none | OpenSTA finds no path from the launch to the end (plain) |
+| P1 | rise | tt_tid1 | none | OpenSTA finds no path from the launch to the end (plain) |
+| P1 | fall | tt_tid1 | none | OpenSTA finds no path from the launch to the end (plain) |
 | P2 | rise | tt_tid1 | 812.3 | -3.05% |
 | P2 | fall | tt_tid1 | 1513.3 | +1.64% |
-| P1 | rise | tt_tid2 | none | the launch reaches neither edge of u2/Y (plain) |
-| P1 | fall | tt_tid2 | none | the launch reaches neither edge of u2/Y (plain) |
+| P3 | u1/Q rise | tt_tid1 | none | OpenSTA finds no path from the launch to the end (plain) |
+| P3 | u1/Q fall | tt_tid1 | none | OpenSTA finds no path from the launch to the end (plain) |
+| P1 | rise | tt_tid2 | none | OpenSTA finds no path from the launch to the end (plain) |
+| P1 | fall | tt_tid2 | none | OpenSTA finds no path from the launch to the end (plain) |
 | P2 | rise | tt_tid2 | 864.3 | -2.94% |
 | P2 | fall | tt_tid2 | 1654.4 | +2.15% |
-| P1 | rise | tt_tid3 | none | the launch reaches neither edge of u2/Y (plain) |
-| P1 | fall | tt_tid3 | none | the launch reaches neither edge of u2/Y (plain) |
+| P3 | u1/Q rise | tt_tid2 | none | OpenSTA finds no path from the launch to the end (plain) |
+| P3 | u1/Q fall | tt_tid2 | none | OpenSTA finds no path from the launch to the end (plain) |
+| P1 | rise | tt_tid3 | none | OpenSTA finds no path from the launch to the end (plain) |
+| P1 | fall | tt_tid3 | none | OpenSTA finds no path from the launch to the end (plain) |
 | P2 | rise | tt_tid3 | 995.0 | -2.52% |
 | P2 | fall | tt_tid3 | 2011.5 | +2.76% |
+| P3 | u1/Q rise | tt_tid3 | none | OpenSTA finds no path from the launch to the end (plain) |
+| P3 | u1/Q fall | tt_tid3 | none | OpenSTA finds no path from the launch to the end (plain) |
 
 Shift of each path's arrival from tt, in STA (tied) and in SPICE:
 
@@ -367,16 +407,24 @@ Shift of each path's arrival from tt, in STA (tied) and in SPICE:
 | P2 | held | fall | +9.4% | +9.6% | +20.5% | +20.6% | +47.1% | +47.4% |
 | P2 | other | rise | +5.9% | +5.8% | +12.7% | +12.4% | +29.7% | +28.9% |
 | P2 | other | fall | +8.2% | +8.1% | +18.3% | +17.6% | +43.8% | +42.1% |
+| P3 | held | u1/Q rise | +9.9% | +9.8% | +21.2% | +21.0% | +49.5% | +46.7% |
+| P3 | held | u1/Q fall | +6.7% | +6.8% | +14.3% | +15.3% | +33.1% | +34.6% |
+| P3 | other | u1/Q rise | +9.6% | +10.6% | +20.6% | +21.5% | +48.8% | +46.7% |
+| P3 | other | u1/Q fall | +6.0% | +6.4% | +12.7% | +13.7% | +28.8% | +32.8% |
+| P4 | held | u1/Z rise | +8.7% | +9.5% | +18.6% | +20.3% | +40.4% | +46.7% |
+| P4 | held | u1/Z fall | +6.1% | +5.9% | +12.9% | +12.5% | +29.7% | +28.6% |
+| P5 | held | u1/Q rise | +6.9% | +7.2% | +14.4% | +15.3% | +35.3% | +35.5% |
+| P5 | held | u1/Q fall | +5.5% | +5.7% | +11.6% | +12.2% | +26.8% | +28.0% |
 
 Second checks of the same run:
 
 | Check | Cases | Passed | Farthest |
 |---|---|---|---|
-| gate source | 4 | 4 | 0.0000% |
-| mulu0 | 4 | 4 | 0.0000% |
-| sdf iopath | 16 | 16 | 0.0000% |
-| spef capacitance | 20 | 20 | 0.0000% |
-| spef resistance | 20 | 20 | 0.0000% |
+| gate source | 12 | 12 | 0.0000% |
+| mulu0 | 12 | 12 | 0.0000% |
+| sdf iopath | 40 | 40 | 0.0008% |
+| spef capacitance | 51 | 51 | 0.0000% |
+| spef resistance | 51 | 51 | 0.0000% |
 | write_path_spice arrival | 1 | 1 | 0.0012% |
 
 ## Faults
@@ -402,43 +450,43 @@ tests/faults/figures.sh applied each fault's patch to a copy of the tree and its
 
 | Corner | Figures | Items | < -20 | [-20, -10) | [-10, -5) | [-5, -2) | [-2, -1) | [-1, 1) | [1, 2) | [2, 5) | [5, 10) | [10, 20) | >= 20 | Picture |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | paths (tied) | 8 | 0 | 0 | 0 | 3 | 0 | 2 | 3 | 0 | 0 | 0 | 0 | paths_tt.png |
-| tt | stages | 32 | 0 | 0 | 4 | 6 | 2 | 6 | 8 | 6 | 0 | 0 | 0 | paths_tt.png |
-| tt_tid1 | paths (tied) | 8 | 0 | 0 | 0 | 2 | 2 | 1 | 3 | 0 | 0 | 0 | 0 | paths_tt_tid1.png |
-| tt_tid1 | stages | 32 | 0 | 0 | 3 | 8 | 2 | 5 | 8 | 5 | 1 | 0 | 0 | paths_tt_tid1.png |
-| tt_tid2 | paths (tied) | 8 | 0 | 0 | 0 | 2 | 2 | 1 | 2 | 1 | 0 | 0 | 0 | paths_tt_tid2.png |
-| tt_tid2 | stages | 32 | 0 | 0 | 3 | 7 | 3 | 4 | 8 | 5 | 2 | 0 | 0 | paths_tt_tid2.png |
-| tt_tid3 | paths (tied) | 8 | 0 | 0 | 0 | 4 | 0 | 1 | 1 | 2 | 0 | 0 | 0 | paths_tt_tid3.png |
-| tt_tid3 | stages | 32 | 0 | 0 | 3 | 6 | 3 | 7 | 6 | 5 | 1 | 1 | 0 | paths_tt_tid3.png |
+| tt | paths (tied) | 16 | 0 | 0 | 0 | 4 | 0 | 7 | 4 | 1 | 0 | 0 | 0 | paths_tt.png |
+| tt | stages | 54 | 0 | 0 | 4 | 10 | 4 | 17 | 9 | 8 | 2 | 0 | 0 | paths_tt.png |
+| tt_tid1 | paths (tied) | 16 | 0 | 0 | 0 | 3 | 2 | 7 | 3 | 1 | 0 | 0 | 0 | paths_tt_tid1.png |
+| tt_tid1 | stages | 54 | 0 | 0 | 4 | 8 | 6 | 18 | 8 | 7 | 3 | 0 | 0 | paths_tt_tid1.png |
+| tt_tid2 | paths (tied) | 16 | 0 | 0 | 0 | 3 | 2 | 6 | 4 | 1 | 0 | 0 | 0 | paths_tt_tid2.png |
+| tt_tid2 | stages | 54 | 0 | 0 | 4 | 8 | 4 | 19 | 8 | 8 | 3 | 0 | 0 | paths_tt_tid2.png |
+| tt_tid3 | paths (tied) | 16 | 0 | 0 | 1 | 4 | 1 | 5 | 2 | 3 | 0 | 0 | 0 | paths_tt_tid3.png |
+| tt_tid3 | stages | 54 | 0 | 0 | 4 | 8 | 6 | 15 | 8 | 10 | 2 | 1 | 0 | paths_tt_tid3.png |
 
-paths_tt.png: Paths: the tied figure of each path, side set and launch edge, the one that is gated at 10% (8 figures). The plain figures are not binned. Stages: the delay figure of every stage of those cases (32). From build/paths/tt.json. A bin holds its lower edge.
+paths_tt.png: Paths: the tied figure of each path, side set and launch edge, the one that is gated at 10% (16 figures). The plain figures are not binned. Stages: the delay figure of every stage of those cases (54). From build/paths/tt.json. A bin holds its lower edge.
 
-paths_tt_tid1.png: Paths: the tied figure of each path, side set and launch edge, the one that is gated at 10% (8 figures). The plain figures are not binned. Stages: the delay figure of every stage of those cases (32). From build/paths/tt_tid1.json. A bin holds its lower edge.
+paths_tt_tid1.png: Paths: the tied figure of each path, side set and launch edge, the one that is gated at 10% (16 figures). The plain figures are not binned. Stages: the delay figure of every stage of those cases (54). From build/paths/tt_tid1.json. A bin holds its lower edge.
 
-paths_tt_tid2.png: Paths: the tied figure of each path, side set and launch edge, the one that is gated at 10% (8 figures). The plain figures are not binned. Stages: the delay figure of every stage of those cases (32). From build/paths/tt_tid2.json. A bin holds its lower edge.
+paths_tt_tid2.png: Paths: the tied figure of each path, side set and launch edge, the one that is gated at 10% (16 figures). The plain figures are not binned. Stages: the delay figure of every stage of those cases (54). From build/paths/tt_tid2.json. A bin holds its lower edge.
 
-paths_tt_tid3.png: Paths: the tied figure of each path, side set and launch edge, the one that is gated at 10% (8 figures). The plain figures are not binned. Stages: the delay figure of every stage of those cases (32). From build/paths/tt_tid3.json. A bin holds its lower edge.
+paths_tt_tid3.png: Paths: the tied figure of each path, side set and launch edge, the one that is gated at 10% (16 figures). The plain figures are not binned. Stages: the delay figure of every stage of those cases (54). From build/paths/tt_tid3.json. A bin holds its lower edge.
 
 ### Liberty against ngspice
 
 | Corner | Figures | Items | < -20 | [-20, -10) | [-10, -5) | [-5, -2) | [-2, -1) | [-1, 1) | [1, 2) | [2, 5) | [5, 10) | [10, 20) | >= 20 | Picture |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | on grid points | 188 | 0 | 0 | 0 | 1 | 2 | 179 | 5 | 1 | 0 | 0 | 0 | liberty_tt.png |
-| tt | between grid points | 184 | 0 | 0 | 0 | 3 | 23 | 147 | 9 | 2 | 0 | 0 | 0 | liberty_tt.png |
-| tt_tid1 | on grid points | 182 | 0 | 0 | 0 | 0 | 0 | 174 | 3 | 4 | 0 | 0 | 1 | liberty_tt_tid1.png |
-| tt_tid1 | between grid points | 184 | 0 | 0 | 0 | 9 | 25 | 141 | 4 | 5 | 0 | 0 | 0 | liberty_tt_tid1.png |
-| tt_tid2 | on grid points | 182 | 0 | 0 | 0 | 0 | 2 | 176 | 0 | 4 | 0 | 0 | 0 | liberty_tt_tid2.png |
-| tt_tid2 | between grid points | 184 | 0 | 0 | 0 | 5 | 22 | 148 | 5 | 4 | 0 | 0 | 0 | liberty_tt_tid2.png |
-| tt_tid3 | on grid points | 182 | 0 | 0 | 0 | 0 | 1 | 175 | 0 | 6 | 0 | 0 | 0 | liberty_tt_tid3.png |
-| tt_tid3 | between grid points | 184 | 0 | 0 | 0 | 12 | 21 | 139 | 6 | 6 | 0 | 0 | 0 | liberty_tt_tid3.png |
+| tt | on grid points | 196 | 0 | 0 | 0 | 1 | 2 | 187 | 5 | 1 | 0 | 0 | 0 | liberty_tt.png |
+| tt | between grid points | 184 | 0 | 0 | 0 | 2 | 21 | 152 | 7 | 2 | 0 | 0 | 0 | liberty_tt.png |
+| tt_tid1 | on grid points | 190 | 0 | 0 | 0 | 0 | 0 | 182 | 3 | 4 | 0 | 0 | 1 | liberty_tt_tid1.png |
+| tt_tid1 | between grid points | 184 | 0 | 0 | 0 | 9 | 21 | 146 | 4 | 4 | 0 | 0 | 0 | liberty_tt_tid1.png |
+| tt_tid2 | on grid points | 190 | 0 | 0 | 0 | 0 | 2 | 184 | 0 | 4 | 0 | 0 | 0 | liberty_tt_tid2.png |
+| tt_tid2 | between grid points | 184 | 0 | 0 | 0 | 5 | 19 | 152 | 5 | 3 | 0 | 0 | 0 | liberty_tt_tid2.png |
+| tt_tid3 | on grid points | 190 | 0 | 0 | 0 | 0 | 1 | 183 | 0 | 6 | 0 | 0 | 0 | liberty_tt_tid3.png |
+| tt_tid3 | between grid points | 184 | 0 | 0 | 0 | 12 | 17 | 144 | 5 | 6 | 0 | 0 | 0 | liberty_tt_tid3.png |
 
-liberty_tt.png: Every delay and slew item of signoff's arcs check at tt, on grid points and between them. The 16 ebufn_4 items under 'tool:' rows of signoff/pending are left out, and the stand-in ebufn_4_z's worst point of each of their 8 tables is binned instead. An item passes within 5% or 2 ps, so a short delay can pass at a large share. A bin holds its lower edge.
+liberty_tt.png: Every delay and slew item of signoff's arcs check at tt, on grid points and between them. The 16 ebufn_4 items under 'tool:' rows of signoff/pending are binned with the stand-in ebufn_4_z's own figure at each item's slew and load, with the deck load of index_2 less C_Z. An item passes within 5% or 2 ps, so a short delay can pass at a large share. A bin holds its lower edge.
 
-liberty_tt_tid1.png: Every delay and slew item of signoff's arcs check at tt_tid1, on grid points and between them. The 16 ebufn_4 items under 'tool:' rows of signoff/pending are left out, and the stand-in ebufn_4_z's worst point of each of their 8 tables is binned instead. An item passes within 5% or 2 ps, so a short delay can pass at a large share. A bin holds its lower edge.
+liberty_tt_tid1.png: Every delay and slew item of signoff's arcs check at tt_tid1, on grid points and between them. The 16 ebufn_4 items under 'tool:' rows of signoff/pending are binned with the stand-in ebufn_4_z's own figure at each item's slew and load, with the deck load of index_2 less C_Z. An item passes within 5% or 2 ps, so a short delay can pass at a large share. A bin holds its lower edge.
 
-liberty_tt_tid2.png: Every delay and slew item of signoff's arcs check at tt_tid2, on grid points and between them. The 16 ebufn_4 items under 'tool:' rows of signoff/pending are left out, and the stand-in ebufn_4_z's worst point of each of their 8 tables is binned instead. An item passes within 5% or 2 ps, so a short delay can pass at a large share. A bin holds its lower edge.
+liberty_tt_tid2.png: Every delay and slew item of signoff's arcs check at tt_tid2, on grid points and between them. The 16 ebufn_4 items under 'tool:' rows of signoff/pending are binned with the stand-in ebufn_4_z's own figure at each item's slew and load, with the deck load of index_2 less C_Z. An item passes within 5% or 2 ps, so a short delay can pass at a large share. A bin holds its lower edge.
 
-liberty_tt_tid3.png: Every delay and slew item of signoff's arcs check at tt_tid3, on grid points and between them. The 16 ebufn_4 items under 'tool:' rows of signoff/pending are left out, and the stand-in ebufn_4_z's worst point of each of their 8 tables is binned instead. An item passes within 5% or 2 ps, so a short delay can pass at a large share. A bin holds its lower edge.
+liberty_tt_tid3.png: Every delay and slew item of signoff's arcs check at tt_tid3, on grid points and between them. The 16 ebufn_4 items under 'tool:' rows of signoff/pending are binned with the stand-in ebufn_4_z's own figure at each item's slew and load, with the deck load of index_2 less C_Z. An item passes within 5% or 2 ps, so a short delay can pass at a large share. A bin holds its lower edge.
 
 ### tt against the kit
 
