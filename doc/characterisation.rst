@@ -265,7 +265,7 @@ The last job of b334fc5 ended 1,504 s after the first started, 4 s after half th
 
 .ci/run on a clean clone of 72bff84, the first with every side state on the whole grid and the state groups, took 2,860 s (47.7 minutes) on two cores with exit 0 (the command above), over the 45-minute aim of the architecture (Budgets) and within the 60 minutes that CI allows. A build of 10e8be1 (``taskset -c 4-7 dose-trace --jobs 4 build``) and its playback ran on four of the machine's other cores during most of it, and the cores it used ran slower for it: ebufn_4, whose 536 runs a corner did not change, took 373.3 core-seconds against 290.7 in the CI run of efdd9e2. The build took 3,942.9 core-seconds (``dose-trace bench`` in that run), against 2,990.7 in the CI run of 10e8be1 (architecture, Budgets). Runs by cell over the four corners, before from the build of 10e8be1 beside it and after from the CI run:
 
-.ci/run on a clean clone of 0e44478, the first with P3 to P5 and the error histograms, took 4,199 s (70.0 minutes) on two cores with exit 0 (the command above), past the 60 minutes that CI must keep and the 45-minute aim (pending row ``budget:ci``). Its build took 5,142.5 core-seconds. The build's work is that of 0f68329, whose CI run took 2,668 s with a build of 3,428.7 core-seconds, and that of d81c5c2, whose CI run took 3,768 s with a build of 4,578.5 core-seconds while path runs of this change used six other cores. In its first 15 minutes a stand-in and path run of this change used two other cores, and after that the machine's other cores were idle, yet its cells still ran slower than in the run of 0f68329 for the same runs: mux2i_2 at tt took 174.7 core-seconds against 117.7, and a21oi_1 at tt 63.0 against 41.1. The paths add 187 s on two cores, the tests of this change about 35 s.
+.ci/run on a clean clone of 0e44478, the first with P3 to P5 and the error histograms, took 4,199 s (70.0 minutes) on two cores with exit 0 (the command above), past the 60 minutes that CI must keep and the 45-minute aim (pending row ``budget:ci``). Its build took 5,142.5 core-seconds. The build's work is that of 0f68329, whose CI run took 2,668 s with a build of 3,428.7 core-seconds, and that of d81c5c2, whose CI run took 3,768 s with a build of 4,578.5 core-seconds while path runs of this change used six other cores. In its first 15 minutes a stand-in and path run of this change used two other cores, and after that the machine's other cores were idle, yet its cells still ran slower than in the run of 0f68329 for the same runs: mux2i_2 at tt took 174.7 core-seconds against 117.7, and a21oi_1 at tt 63.0 against 41.1. The paths add 187 s on two cores, the tests of this change about 35 s. The CI run of d333404, with the same work and the machine otherwise idle, took 3,607 s (60.1 minutes) with a build of 4,180.4 core-seconds (mux2i_2 at tt: 140.5 core-seconds).
 
 .. list-table::
    :header-rows: 1
