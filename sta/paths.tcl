@@ -59,10 +59,10 @@ proc timed_path {} {
   return [lindex [find_timing_paths {*}$options] 0]
 }
 
-# Path points hold every pin from the first data pin on, and the clock pins ahead of them take
-# their clock arrival. Slews are a pin's own for the edge that the path takes.
+# Path points hold every pin from the first data pin on, and on a flop path the clock pins ahead
+# of them take their clock arrival. Slews are a pin's own for the edge that the path takes.
 proc report_arrivals {handling pins} {
-  global start launch delay
+  global start launch delay clocked
   set found [timed_path]
   if {$found == ""} {
     puts "nopath $handling"
@@ -78,9 +78,12 @@ proc report_arrivals {handling pins} {
       lassign [dict get $points $name] edge arrival
     } elseif {$name == $start} {
       lassign [list $launch 0] edge arrival
-    } else {
+    } elseif {$clocked} {
       set edge $launch
       set arrival [get_property [get_pins $name] arrival_${delay}_$edge]
+    } else {
+      puts "the timed path misses $name"
+      continue
     }
     foreach other {rise fall} {
       if {$other != $edge} {

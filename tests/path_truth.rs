@@ -1,6 +1,7 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
+use dose_trace::cell::CellsFile;
 use dose_trace::dose::DoseFile;
 use dose_trace::dose::devices;
 use dose_trace::path::config::{Edge, Launch, PATHS, PathsFile, Sides, TimedPath};
@@ -17,15 +18,7 @@ fn folder(name: &str) -> PathBuf {
 }
 
 fn outputs(cell: &str) -> Option<Vec<String>> {
-    let pins: &[&str] = match cell {
-        "sky130_fd_sc_hd__sdfxtp_1" => &["Q"],
-        "sky130_fd_sc_hd__ebufn_4" => &["Z"],
-        "sky130_fd_sc_hd__buf_8" => &["X"],
-        "sky130_fd_sc_hd__a21oi_1" | "sky130_fd_sc_hd__mux2i_2" => &["Y"],
-        "sky130_fd_sc_hd__fa_1" => &["COUT", "SUM"],
-        _ => return None,
-    };
-    Some(pins.iter().map(|pin| pin.to_string()).collect())
+    CellsFile::read(Path::new("config/cells.toml")).unwrap().outputs(cell)
 }
 
 fn committed(name: &str) -> TimedPath {

@@ -156,6 +156,11 @@ pub struct Sample {
 }
 
 impl CellsFile {
+    /// the output pins of a cell, none where the file lacks it
+    pub fn outputs(&self, cell: &str) -> Option<Vec<String>> {
+        self.cell.get(cell).map(|entry| entry.outputs.keys().cloned().collect())
+    }
+
     pub fn read(path: &Path) -> Result<Self> {
         let text = std::fs::read_to_string(path).with_context(|| format!("cannot read cell file {}", path.display()))?;
         let file: CellsFile = toml::from_str(&text).with_context(|| format!("cell file {}", path.display()))?;

@@ -158,7 +158,7 @@ fn tech_lef(paths: &PathsFile) -> Result<PathBuf> {
 pub fn run(project: &Project, selection: &Selection, workers: usize) -> Result<()> {
     let clock = Instant::now();
     let file = PathsFile::read(&project.root.join(PATHS))?;
-    let outputs = |cell: &str| project.cells.cell.get(cell).map(|entry| entry.outputs.keys().cloned().collect::<Vec<_>>());
+    let outputs = |cell: &str| project.cells.outputs(cell);
     let mut paths = file.paths(&project.root, &outputs)?;
     if !selection.paths.is_empty() {
         for name in &selection.paths {
@@ -515,7 +515,7 @@ pub const READS: &str = "sta/reads.tcl";
 /// and each sample alone. Any line that is not the script's fails, so a warning does.
 pub fn read_check(project: &Project) -> Result<()> {
     let file = PathsFile::read(&project.root.join(PATHS))?;
-    let outputs = |cell: &str| project.cells.cell.get(cell).map(|entry| entry.outputs.keys().cloned().collect::<Vec<_>>());
+    let outputs = |cell: &str| project.cells.outputs(cell);
     let paths = file.paths(&project.root, &outputs)?;
     let out = project.build.join("paths");
     let mut runs: Vec<(PathBuf, Vec<String>)> = Vec::new();
@@ -613,12 +613,7 @@ mod tests {
     }
 
     fn outputs(cell: &str) -> Vec<String> {
-        let pins: &[&str] = match cell {
-            "sky130_fd_sc_hd__ebufn_4" => &["Z"],
-            "sky130_fd_sc_hd__buf_8" => &["X"],
-            _ => &[],
-        };
-        pins.iter().map(|pin| pin.to_string()).collect()
+        crate::cell::CellsFile::read(Path::new("config/cells.toml")).unwrap().outputs(cell).unwrap_or_default()
     }
 
     #[test]
@@ -626,7 +621,7 @@ mod tests {
         let text = std::fs::read_to_string(PATHS).unwrap();
         let p4 = |text: &str| -> Result<TimedPath> {
             let file: PathsFile = toml::from_str(text)?;
-            let found = file.paths(Path::new("."), &|cell: &str| Some(outputs(cell)).filter(|pins| !pins.is_empty()).or_else(|| Some(vec!["Y".into(), "Q".into(), "COUT".into(), "SUM".into()])))?;
+            let found = file.paths(Path::new("."), &|cell: &str| Some(outputs(cell)).filter(|pins| !pins.is_empty()))?;
             found.into_iter().find(|path| path.name == "P4").context("no P4")
         };
         let wires = path_wires(&p4(&text).unwrap(), &outputs).unwrap();

@@ -348,15 +348,7 @@ mod tests {
     use super::*;
 
     fn outputs(cell: &str) -> Option<Vec<String>> {
-        let pins: &[&str] = match cell {
-            "sky130_fd_sc_hd__buf_8" => &["X"],
-            "sky130_fd_sc_hd__a21oi_1" | "sky130_fd_sc_hd__mux2i_2" => &["Y"],
-            "sky130_fd_sc_hd__fa_1" => &["COUT", "SUM"],
-            "sky130_fd_sc_hd__sdfxtp_1" => &["Q"],
-            "sky130_fd_sc_hd__ebufn_4" => &["Z"],
-            _ => return None,
-        };
-        Some(pins.iter().map(|pin| pin.to_string()).collect())
+        crate::cell::CellsFile::read(Path::new("config/cells.toml")).unwrap().outputs(cell)
     }
 
     #[test]

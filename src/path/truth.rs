@@ -511,17 +511,8 @@ mod tests {
     #[test]
     fn a_history_gives_each_port_its_levels_and_the_edge_its_time() {
         let file = crate::path::config::PathsFile::read(Path::new(crate::path::config::PATHS)).unwrap();
-        let outputs = |cell: &str| -> Option<Vec<String>> {
-            let pins: &[&str] = match cell {
-                "sky130_fd_sc_hd__sdfxtp_1" => &["Q"],
-                "sky130_fd_sc_hd__ebufn_4" => &["Z"],
-                "sky130_fd_sc_hd__buf_8" => &["X"],
-                "sky130_fd_sc_hd__a21oi_1" | "sky130_fd_sc_hd__mux2i_2" => &["Y"],
-                "sky130_fd_sc_hd__fa_1" => &["COUT", "SUM"],
-                _ => return None,
-            };
-            Some(pins.iter().map(|pin| pin.to_string()).collect())
-        };
+        let cells = crate::cell::CellsFile::read(Path::new("config/cells.toml")).unwrap();
+        let outputs = |cell: &str| cells.outputs(cell);
         let paths = file.paths(Path::new("."), &outputs).unwrap();
         let p5 = paths.iter().find(|path| path.name == "P5").unwrap();
         let rise = p5.entry.launch.iter().find(|launch| launch.named_edge() == Edge::Rise).unwrap();
