@@ -344,7 +344,7 @@ Each path is a structural Verilog module in paths/, with every side input a port
      - u2_D = 0, u2_SCE = 1
      - u2_D = 0, u2_SCE = 1
 
-The other set flips u3_A1 on P1, takes A = 1 and B = 0 on P2, and on P3 takes u2_A1 = u2_A2 = 0 and the other pair of equal levels on u3_B and u3_CIN. On P3 u4_A0 = 0 and u4_A1 = 1 in both sets, and both flops of P3 and P5 have SCE = 0 and SCD = 0 apart from P5's capture flop. Every wire is 0.14 um wide. Every launch starts with a 50 ps slew, and P1, P2 and P4 end on 10 fF. The held levels are those with which OpenSTA's end arrival is the later one. For P1 and P2 that holds on both edges and at every corner (reports/summary.md). For P3 every state of a21oi_1 B1 and every pair of levels on fa_1's B and CIN were tried in OpenSTA with the tied handling on the tt and tt_tid3 libraries of the build of 4bcdbc6, without wires. Whether each stage sits in the state that its unconditional group takes at that stage's own slew and load is not checked stage by stage.
+The other set flips u3_A1 on P1, takes A = 1 and B = 0 on P2, and on P3 takes u2_A1 = u2_A2 = 0 and the other pair of equal levels on u3_B and u3_CIN. On P3 u4_A0 = 0 and u4_A1 = 1 in both sets, and both flops of P3 and P5 have SCE = 0 and SCD = 0 apart from P5's capture flop. Every wire is 0.14 um wide. Every launch starts with a 50 ps slew, and P1, P2 and P4 end on 10 fF. The held levels are those with which OpenSTA's end arrival is the later one. For P1 and P2 that holds on both edges and at every corner (reports/summary.md). For P3 every state of a21oi_1 B1 and every pair of levels on fa_1's B and CIN were tried with a scratch OpenSTA script with the tied handling on the tt and tt_tid3 libraries of the build of 4bcdbc6, without wires. Whether each stage sits in the state that its unconditional group takes at that stage's own slew and load is not checked stage by stage.
 
 The flop paths launch from a clock port (clk) with a clock wire to u1/CLK. The capture flop has a clock port of its own (clk_capture), which OpenSTA clocks with the same clock and the transistor-level run holds low, so its master latch is open as it is before a capture edge. Neither clock port is a side input.
 
@@ -360,7 +360,7 @@ Static timing
 
 sta/paths.tcl times one launch: it reads the corner's library, the Verilog and the SPEF, names the delay calculator (dmp_ceff_elmore, OpenSTA's default), sets the start slew with set_input_transition, the end load with set_load, and every side level with set_case_analysis. A combinational launch has an input delay on its start edge alone. A flop path defines the clock on both clock ports and propagates it, so the clock wire's delay is part of the arrival. The script finds one timed path with find_timing_paths (``-path_delay max`` or ``min``, from the start edge or, for a flop, from its clock, through the named pin edge where there is one, to the end port or pin) and prints the arrival and slew of every pin of the path on the edge that the path takes there. The arrival is the path point's own, and the pins ahead of the path's first data pin (a clock port and the flop's CLK) take the clock's arrival. It writes build/paths/sdf/PATH__CORNER__SIDES_LAUNCH.sdf with write_sdf. A run's output must hold exactly the script's lines, and a run in which OpenSTA finds no path fails.
 
-OpenSTA 3.1.0 merges into an output's slew the slews of arcs whose input is held constant (the upstream pull request "dcalc: no slew merge for constant disabled arcs" fixes this). On P1 at tt_tid3 with the fall launch this made the end arrival 1.8 ps later, and on P3 up to 14.4 ps later (other sides, Q rising, tt). The script therefore prints each pin twice: first as OpenSTA times the design (plain), then after set_disable_timing of every arc from a held input of each stage to its output (tied). The tied figure is the gated one, and the report gives both. The handling disables ebufn_4's A to Z arcs on P4 as well, where the plain and tied figures came out equal at every corner.
+OpenSTA 3.1.0 merges into an output's slew the slews of arcs whose input is held constant (the upstream pull request "dcalc: no slew merge for constant disabled arcs" fixes this). On P1 at tt_tid3 with the fall launch this made the end arrival 1.8 ps later, and on P3 up to 14.4 ps later (other sides, Q rising, tt, in the CI run of 0e44478). The script therefore prints each pin twice: first as OpenSTA times the design (plain), then after set_disable_timing of every arc from a held input of each stage to its output (tied). The tied figure is the gated one, and the report gives both. The handling disables ebufn_4's A to Z arcs on P4 as well, where the plain and tied figures came out equal at every corner in the CI run of 0e44478.
 
 Both sets are timed with the conditional defaults on (OpenSTA's start-up setting), because case analysis then gives each held state its own group's delay (OpenSTA and the state groups). The other set is timed once more with ``sta_cond_default_arcs_enabled 0``, which is not gated. OpenSTA 3.1.0 then also drops the one group of an arc that the build did not split in a cell that has split arcs, so P1 finds no path through a21oi_1's A1 (beside its split B1 arcs) and P3 none through mux2i_2's S (beside its split A0 and A1 arcs), and the report says so.
 
