@@ -45,6 +45,9 @@ enum Action {
     Refine {
         #[arg(long = "cell")]
         only_cells: Vec<String>,
+        /// first read back the points of build/refine/cache.jsonl, which a run stopped on the same netlists and decks left
+        #[arg(long)]
+        resume: bool,
     },
     /// drop grid points that the full build's tables at every corner interpolate within the aim
     Thin {
@@ -87,6 +90,12 @@ enum Action {
     /// second runs of every written setup, hold and min_pulse_width table at every corner, at one
     /// point each; writes build/checks/constraints.json
     CheckConstraints,
+    /// direct runs at the points of config/between.toml, between grid points, against interpolation of the full build's tables; writes build/checks/between.json
+    CheckBetween {
+        /// the points to run, in the form of config/between.toml
+        #[arg(long, default_value = "config/between.toml")]
+        points: std::path::PathBuf,
+    },
     /// the ECSM playback: every delay table's waveforms at its corners, centre and three points
     /// between, against the receiver of a copied driver output; writes build/checks/playback.json
     Playback {
@@ -152,9 +161,9 @@ fn main() -> Result<()> {
             let cells = project.cell_names(&only_cells)?;
             build::grid(&project.within("grid"), &cells, workers, &root.join("config/grids.toml"))?
         }
-        Action::Refine { only_cells } => {
+        Action::Refine { only_cells, resume } => {
             let cells = project.cell_names(&only_cells)?;
-            dose_trace::grid::refine::refine(&project.within("refine"), &cells, workers, &root.join("config/grids.toml"))?
+            dose_trace::grid::refine::refine(&project.within("refine"), &cells, workers, &root.join("config/grids.toml"), resume)?
         }
         Action::Thin { only_cells } => {
             let cells = project.cell_names(&only_cells)?;
@@ -186,6 +195,7 @@ fn main() -> Result<()> {
             dose_trace::check::disable::check(&project, &project.corner_names(&given)?)?
         }
         Action::CheckConstraints => dose_trace::check::constraints::check(&project, workers)?,
+        Action::CheckBetween { points } => dose_trace::check::between::check(&project, workers, &points)?,
         Action::Playback { only_cells, only_corners, library } => {
             dose_trace::procedure::ecsm::check(&project, workers, &only_cells, &only_corners, library.as_deref())?
         }

@@ -1,3 +1,4 @@
+pub mod between;
 pub mod capacitance;
 pub mod constraints;
 pub mod disable;

@@ -380,7 +380,8 @@ pub fn grid(project: &Project, cells: &[String], workers: usize, out: &Path) -> 
             .collect();
         grids.insert(cell, pins);
     }
-    write_grids(&grids, out)
+    let names: Vec<&str> = cells.iter().map(|cell| cell.strip_prefix("sky130_fd_sc_hd__").unwrap_or(cell)).collect();
+    write_grids(&grids, out, &format!("`dose-trace grid`, which gave starting grids to {}; no refine judged them yet.", names.join(", ")))
 }
 
 #[cfg(test)]

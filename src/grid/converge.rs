@@ -53,7 +53,7 @@ pub fn converge(project: &Project, cells: &[String], workers: usize, step_fracti
         }
         let mut record = Record::default();
         let edges = procedure::measure(&setup, "converge", &points, &mut record).with_context(|| format!("{cell} at tt"))?;
-        let values = edges.iter().map(|edge| [edge.rise_delay, edge.fall_delay, edge.rise_slew, edge.fall_slew]).collect();
+        let values = edges.iter().map(|found| &found.edges).map(|edge| [edge.rise_delay, edge.fall_delay, edge.rise_slew, edge.fall_slew]).collect();
         Ok((cell.clone(), *fine, values, record.core_seconds))
     });
     let mut found = std::collections::BTreeMap::new();

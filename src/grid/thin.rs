@@ -152,7 +152,12 @@ pub fn thin_grids(project: &Project, cells: &[String], out: &Path) -> Result<()>
         }
         grids.insert(cell.clone(), thinned);
     }
-    write_grids(&grids, out)
+    let names: Vec<&str> = cells.iter().map(|cell| cell.strip_prefix("sky130_fd_sc_hd__").unwrap_or(cell)).collect();
+    let last = format!(
+        "`dose-trace thin`, which dropped points of {} wherever the full build's tables at every corner interpolate them, and every point dropped before, within the aim. It judges no interval midpoint or cell centre, so refine runs after it.",
+        names.join(", ")
+    );
+    write_grids(&grids, out, &last)
 }
 
 /// equal to seven digits

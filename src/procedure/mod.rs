@@ -131,7 +131,7 @@ struct Ports {
     holds: Vec<String>,
 }
 
-#[derive(Debug, Clone, Copy, PartialEq)]
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct Edges {
     pub rise_delay: f64,
     pub rise_slew: f64,
@@ -477,8 +477,16 @@ pub fn arcs_of(setup: &Setup) -> Result<Vec<ArcStates>> {
     derive_all(setup.entry, &setup.ports()?.inputs)
 }
 
+/// A point's edges and each edge's ECSM threshold times, which a released output does not have.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Measured {
+    pub edges: Edges,
+    pub rise_waveform: Vec<f64>,
+    pub fall_waveform: Vec<f64>,
+}
+
 /// points in one process
-pub fn measure(setup: &Setup, stem: &str, points: &[(usize, usize, f64, f64)], record: &mut Record) -> Result<Vec<Edges>> {
+pub fn measure(setup: &Setup, stem: &str, points: &[(usize, usize, f64, f64)], record: &mut Record) -> Result<Vec<Measured>> {
     let ports = setup.ports()?;
     let arcs = arcs_of(setup)?;
     let mut session = setup.open(&ports, stem, "grid refinement points", record)?;
@@ -491,7 +499,22 @@ pub fn measure(setup: &Setup, stem: &str, points: &[(usize, usize, f64, f64)], r
     }
     let values = setup.simulate(&mut session, &ports, "grid refinement points", runs, record)?;
     setup.close(session, record)?;
-    points.iter().enumerate().map(|(at, (arc, _, _, _))| setup.edges(&values, &format!("p{at}"), &arcs[*arc])).collect()
+    points
+        .iter()
+        .enumerate()
+        .map(|(at, (index, _, _, _))| {
+            let (tag, arc) = (format!("p{at}"), &arcs[*index]);
+            let edges = setup.edges(&values, &tag, arc)?;
+            let mut waveforms = [Vec::new(), Vec::new()];
+            if arc.kind != TimingType::ThreeStateDisable {
+                for run in 1..=2 {
+                    waveforms[if rises(arc, run) { 0 } else { 1 }] = setup.run_waveform(&values, &tag, arc, run)?;
+                }
+            }
+            let [rise_waveform, fall_waveform] = waveforms;
+            Ok(Measured { edges, rise_waveform, fall_waveform })
+        })
+        .collect()
 }
 
 /// a flop's written constraint tables against second runs at one point each

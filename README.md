@@ -28,7 +28,7 @@ A build characterises every cell of config/cells.toml at every corner. A cell-co
 |---|---|
 | `build` | the main job, as above (the default) |
 | `synth` | maps synth/small.v with Yosys onto each library of the full build, and fails on any error or unmapped cell (synth/map.ys maps the three-state buffers of the bus onto sky130_fd_sc_hd__ebufn_4 with an inverter on TE_B and the register onto sky130_fd_sc_hd__sdfxtp_1 with SCE and SCD tied low, and leaves the rest to `abc -liberty`) |
-| `grid`, `refine`, `thin` | rewrite config/grids.toml, which is committed: starting grids, points added where interpolation misses, points dropped where the full build's tables do not need them |
+| `grid`, `refine`, `thin` | rewrite config/grids.toml, which is committed: starting grids, points added where interpolation misses at an interval midpoint or cell centre at any corner, points dropped where the full build's tables do not need them (refine runs after thin) |
 | `compare A.lib B.lib` | the largest difference between two Liberty files at the grid points both hold, over the cells both hold, pairing arcs by related pin, sense and type; either file may be the kit's own library |
 | `converge` | the time-step study of doc/characterisation.rst |
 | `bench` | runs and core-seconds of the last full build |
@@ -36,6 +36,7 @@ A build characterises every cell of config/cells.toml at every corner. A cell-co
 | `check-capacitance` | holds every written pin capacitance, and Z's with its driver off, to a second route at tt and tt_tid3, and every max_capacitance to its slew at every corner |
 | `check-disable` | holds ebufn_4's three_state_disable tables to a second run at tt and tt_tid3 |
 | `check-constraints` | holds every written setup, hold and min_pulse_width table of sdfxtp_1 at every corner to second runs at one point, the bound plus and less 5% (or 2 ps) |
+| `check-between` | holds the written delay, transition and ECSM tables at the points of config/between.toml, between grid points, to direct runs within 5% or 2 ps, and the same runs at the grid point below to the written values (build/checks/between.json) |
 | `playback` | plays every delay table's ECSM waveforms back in ngspice at its corners, centre and three points between grid points, and fails when a receiver's arrival or slew misses the copied driver's by more than 5% or 2 ps (build/checks/playback.json); `--library FILE --corner NAME` plays a Liberty file in place of the build's |
 | `check-groups` | times every arc that the build split into side-state groups in OpenSTA through a one-instance design, with the conditional arcs' default on and off, each state held by set_case_analysis, and after read_sdf of OpenSTA's own SDF file, and fails when an arrival is not its group's delay within 0.1% or 0.01 ps (build/checks/groups.json); needs `sta` |
 | `paths` | times P1 to P5 of config/paths.toml (Verilog in paths/) at every corner in OpenSTA on the full build's libraries and the SPEF written from the kit's nominal tech LEF, and in ngspice from decks/path.sp, with dV and mu evaluated by ngspice from the raw densities; prints "path error" and fails for every figure beyond 10%, and also checks the SPEF by hand, one SDF IOPATH a path against report_dcalc, ngspice's dose values against build/netlists and OpenSTA's write_path_spice deck of P1 (build/paths/CORNER.json); `--path`, `--corner`, and `--restricted` for the libraries of build/restricted without the checks; needs `sta` |
@@ -59,7 +60,7 @@ ebufn_4's Z pin has its own capacitance, which OpenSTA adds to the net before it
 
 The samples in lib/ (ebufn_4, mux2i_2 and sdfxtp_1, each alone in a library at tt and tt_tid3) are written by the build into build/lib/sample/, and after a change that moves them the new files are copied to lib/ and committed; signoff's rebuilt check compares the two.
 
-CI runs .ci/run, which runs the tests, builds everything afresh, maps the small design, times the paths, reads every written file in OpenSTA, runs the capacitance, disable and constraint checks, the ECSM playback and the OpenSTA check of the state groups, runs `signoff run` whole and the stand-in, prints signoff/pending, runs `dose-trace pending` and prints the bench.
+CI runs .ci/run, which runs the tests, builds everything afresh, maps the small design, times the paths, reads every written file in OpenSTA, runs the capacitance, disable and constraint checks, the direct runs between grid points, the ECSM playback and the OpenSTA check of the state groups, runs `signoff run` whole and the stand-in, prints signoff/pending, runs `dose-trace pending` and prints the bench.
 
 ## Crates
 
@@ -87,7 +88,7 @@ CI runs .ci/run, which runs the tests, builds everything afresh, maps the small 
 | src/flow/ | project, worker pool, build, build record, pending list, mapping, reports and bench |
 | decks/ | SPICE deck templates: the circuits (combinational.sp, three_state.sp with the hold element of a three-state output, flip_flop.sp), a batch of runs (runs.cmd), the playback's two halves (ecsm.sp) and the checks' decks |
 | lib/ | committed Liberty samples written by the build |
-| config/ | dose.toml, cells.toml, grids.toml (generated) |
+| config/ | dose.toml, cells.toml, grids.toml (generated), paths.toml, between.toml (the points of `check-between`) |
 | signoff/ | sign-off configuration, the locked limits file and the pending list |
 | tests/ | tests; tests/cases holds inputs written here, tests/fixtures files taken from elsewhere |
 | doc/ | reference manual, characterisation notes, design review |
