@@ -318,54 +318,72 @@ The same command on a clean clone of d10a586, whose code is that of 72bff84, wit
 Grid refinement and thinning
 ----------------------------
 
-Between grid points a table value differs from signoff's ngspice run by the interpolation error and by how the two runs simulate and measure the same point. signoff's on-grid items show the second part alone, and they were at most 1.39% at any corner in the ee0162d run (nand2_1 fall delay from A at tt_tid2, 0.17 ps; reports/summary.md of that commit). The aim of ``refine`` and ``thin`` is therefore 3.5% or 1.4 ps: 1.5 points under the specification's 5%, and 0.6 ps, which is 1.5% of the 40 ps where 5% and 2 ps meet, under its 2 ps. Both judge bilinear interpolation at points that were simulated (midpoints of intervals, and dropped grid points), not at the points signoff picks, and an interval's largest interpolation error need not lie at those points.
+Between grid points a table value differs from signoff's ngspice run by the interpolation error and by how the two runs simulate and measure the same point. signoff's on-grid items show the second part alone, and they were at most 1.39% at any corner in the ee0162d run (nand2_1 fall delay from A at tt_tid2, 0.17 ps; reports/summary.md of that commit). The aim of ``refine`` and ``thin`` is therefore 3.5% or 1.4 ps: 1.5 points under the specification's 5%, and 0.6 ps, which is 1.5% of the 40 ps where 5% and 2 ps meet, under its 2 ps. refine judges every value of every table (delay, transition and the nine ECSM threshold times of both edges, every state group and the unconditional group) at every interval midpoint and every cell centre at every corner; thin judges only the points it drops, so refine runs after it.
 
-``dose-trace --jobs 6 refine --cell sky130_fd_sc_hd__fa_1 --cell sky130_fd_sc_hd__buf_8`` at commit 009a63d ran 14,676 points (29,352 runs) at the four corners in 6,244 core-seconds over three rounds. In the first round fa_1's slew intervals missed by up to 1.93 times the aim (COUT) and 1.74 (SUM), its load intervals by at most 0.55, and buf_8's intervals were within the aim (0.85 and 0.55). Refine added 1.04 ns and then 0.81 ns to both fa_1 outputs, after which the worst slew interval was at 0.84 and 0.77 of the aim, and fa_1 went from 7 by 7 to 9 slews by 7 loads (commit bb4781d). a21oi_1, inv_1, mux2i_2 and nand2_1 were not refined again, because their axes hold 12 points, refine's cap; their grids come from the refinement to 2% or 1 ps committed with 57bf90d, which stopped after its third round with some intervals still above that aim.
-
-``dose-trace thin`` then read the full build of bb4781d (``cargo run --release -- --jobs 7 build``) and wrote config/grids.toml of commit f31335a:
+The grids of config/grids.toml come from ``dose-trace --jobs 8 refine`` on the tree of commit b9545ce, started from the grids of 610ec63 and resumed twice with ``--resume`` after a failed fa_1 job, and then ``dose-trace refine --resume --judge-only``, which judged them from the cache without a run. Together the runs simulated 132,438 points (120,396 distinct, two runs each) in 43,709 core-seconds on eight cores. fa_1's points of the first two invocations ran with KLU and those of the last with ngspice's own sparse solver (config/cells.toml); at the grid points of the check-between runs the two solvers gave the same values to 0.001 ps. In the first round every output but sdfxtp_1's Q missed, most of all in the ECSM times of the dose corners at slow input slews:
 
 .. list-table::
    :header-rows: 1
 
    * - Output
-     - Before (slews by loads)
-     - After
-     - Worst dropped point, share of the aim
+     - Grid before (slews by loads)
+     - Worst share of the aim in the first round
+     - Grid after
+     - Worst share of the aim on it
    * - a21oi_1 Y
-     - 12 by 12
      - 11 by 11
-     - 0.88
+     - 3.18 (tt_tid3, fall waveform at 10%, 1.27 ns, 39.8 fF)
+     - 16 by 20
+     - 0.94
    * - buf_8 X
-     - 12 by 9
      - 9 by 7
-     - 0.85
-   * - fa_1 COUT
-     - 9 by 7
-     - 6 by 6
-     - 0.87
-   * - fa_1 SUM
-     - 9 by 7
-     - 7 by 6
-     - 0.56
-   * - inv_1 Y
-     - 12 by 12
-     - 10 by 12
-     - 0.91
-   * - mux2i_2 Y
-     - 12 by 12
+     - 2.10 (tt_tid3, rise waveform at 10%, 1.385 ns, 55.1 fF)
+     - 9 by 11
+     - 0.98
+   * - ebufn_4 Z
+     - 9 by 9
+     - 1.26 (tt, TE_B to Z fall delay, 0.49 ns, 76.5 fF)
      - 10 by 11
-     - 0.99
-   * - nand2_1 Y
-     - 12 by 12
+     - 0.96
+   * - fa_1 COUT
+     - 6 by 6
+     - 1.33 (tt_tid3, fall transition, 1.27 ns, 0.5 fF)
+     - 10 by 9
+     - 1.24
+   * - fa_1 SUM
+     - 7 by 6
+     - 1.69 (tt, rise transition, 1.27 ns, 0.5 fF)
+     - 12 by 10
+     - 1.77
+   * - inv_1 Y
      - 10 by 12
-     - 0.95
+     - 4.59 (tt_tid3, fall waveform at 10%, 1.27 ns, 76.2 fF)
+     - 15 by 22
+     - 0.92
+   * - mux2i_2 Y
+     - 10 by 11
+     - 3.81 (tt_tid3, A1 to Y fall waveform at 10%, 1.27 ns, 73.2 fF)
+     - 16 by 19
+     - 0.89
+   * - nand2_1 Y
+     - 10 by 12
+     - 3.45 (tt_tid3, fall waveform at 40%, 1.27 ns, 11.6 fF)
+     - 15 by 22
+     - 0.91
+   * - sdfxtp_1 Q
+     - 7 by 7
+     - 0.77
+     - 7 by 7
+     - 0.77
 
-Most points of the 12-point axes stay because of a few steep regions. By a scratch script (not kept in the project) that interpolated the tt library of that build with single points left out, on inv_1 at tt dropping the second load would leave the fall delay at 1.5 ns slew and 1.28 fF interpolated at 3.8 ps against 6.4 ps simulated, where the output falls before the slow input reaches 50%, and dropping one slew of the middle of the axis misses by 1.0 to 1.6 times the aim at the smallest loads.
+Every output meets the aim at every midpoint and cell centre but fa_1's two. Their worst places are unconditional groups of split arcs: A to SUM (negative_unate) rise_transition at tt, 1.097 ns and 0.5 fF, 36.09 ps simulated against 38.57 ps interpolated (1.24 of the specification's bound), and CIN to COUT rise_transition at tt_tid1, 1.5 ns and 2.24 fF (0.87 of the bound). At the first, the two side states' rise delays cross between 1.155 and 1.212 ns less than 0.5 ps apart, while their rise transitions stay about 5 ps apart (41.2 and 36.2 ps), and the unconditional group takes the state with the larger delay whole, so its rise_transition steps by 5 ps there and no grid interpolates the step. More points do not help, so those grids were judged as they stand, and config/between.toml lists the point as a known miss.
+
+With the old grids, ``dose-trace check-between`` on the full build of 610ec63 failed at every point of config/between.toml, by up to 2.56 times the bound (inv_1 A to Y fall delay at tt_tid3, 1.27 ns and 11.64 fF: 25.25 ps direct, 20.13 ps in the table), with every run at a grid point 0.000 ps from the written value.
 
 ebufn_4
 -------
 
-ebufn_4 is characterised in one process a corner like the other cells, from decks/three_state.sp, in four batches: the driver-off capacitance of Z and its levels before a disable edge (6 runs), screening with pin capacitance (34), the max_capacitance search (10) and the tables (486 on the 9 by 9 grid). The A to Z arc has one side state (TE_B low), and the enable and disable arcs take A high for one edge and A low for the other, so nothing is left to screen out.
+ebufn_4 is characterised in one process a corner like the other cells, from decks/three_state.sp, in four batches: the driver-off capacitance of Z and its levels before a disable edge (6 runs), screening with pin capacitance (34), the max_capacitance search (10) and the tables (660 on the 10 by 11 grid). The A to Z arc has one side state (TE_B low), and the enable and disable arcs take A high for one edge and A low for the other, so nothing is left to screen out.
 
 .. list-table::
    :header-rows: 1
@@ -393,7 +411,7 @@ ebufn_4 is characterised in one process a corner like the other cells, from deck
 
 The figures are those of the build in the CI run of efdd9e2 (``.ci/run`` on a clean clone with two cores), and the full build of 7c6d47d (``dose-trace --jobs 5 build``) gave the same. The driver-off capacitance of the project's C-only extraction is 8.9 to 9.8 fF, against the kit's 5.2 fF, so Z's first index_2 is 11.23 fF, 1.1 times the rise capacitance at tt plus 0.5 fF. With a pull resistor of 2, 5, 10, 20 and 50 kohm, scratch decks that are not kept in the project, on the tt netlist of the restricted build of the working tree after 5e95883, put Z driven high at 0.46, 1.03, 1.42, 1.61 and 1.72 V at tt, and driven low at 0.63, 0.25, 0.13, 0.063 and 0.025 V. 10 kohm keeps Z within a quarter of the swing of its rail at tt, while a tenth of the swing still marks the driver letting go rather than the pull resistor's RC time alone.
 
-The grid started at 7 by 7 (``dose-trace grid --cell sky130_fd_sc_hd__ebufn_4``) with loads from 11.23 fF to the tt max_capacitance of 283.2 fF. ``dose-trace --jobs 3 refine --cell sky130_fd_sc_hd__ebufn_4`` on the working tree that became commit b6d142f ran four rounds at all four corners, 3,492 points in 1,124 core-seconds, and took the worst interval miss from 5.42 times the aim to 0.93, on a 10 by 9 grid. Those runs still started the enable from an operating point and had drive_kohm 5. ``dose-trace thin --cell sky130_fd_sc_hd__ebufn_4`` on the full build of 441e17e then dropped the 12.9 ps slew, with the worst left-out point at 0.48 of the aim, which gives 9 by 9.
+The grid started at 7 by 7 (``dose-trace grid --cell sky130_fd_sc_hd__ebufn_4``) with loads from 11.23 fF to the tt max_capacitance of 283.2 fF, and is now the 10 by 11 grid of the refinement in Grid refinement and thinning, on which every Z value meets the aim at every midpoint and cell centre at every corner (0.96 at worst).
 
 ``dose-trace --jobs 2 converge --cell sky130_fd_sc_hd__ebufn_4`` on commit 441e17e moved the TE_B to Z fall delay at the last grid point by 0.226% (909.6 ps against 907.5 ps) when the step was halved with drive_kohm 5, beyond the 0.2% bound. drive_kohm 3.9 is the measured weaker-edge resistance (the slope of rise_transition at the smallest input slew over the last load interval at tt, 5.367 kohm, over 1.386), and with it, on the tree that became commit 256fef5, the largest change is 0.147%, at the same point.
 
@@ -404,7 +422,7 @@ In the CI run of efdd9e2, ``.ci/run`` on a clean clone of commit efdd9e2 with tw
 sdfxtp_1
 --------
 
-sdfxtp_1 is characterised in one process a corner from decks/flip_flop.sp: screening with pin capacitance (18 runs), the max_capacitance search (10), the clock to Q tables (98 on the 7 by 7 grid), the settled clock to Q of every constraint scene (30), and the constraint searches in lockstep, one batch a step. There are 156 searches a corner: setup and hold of D, SCD and SCE, each edge, on the 3 by 3 grid, with SCE's two stored levels searched apart, and min_pulse_width high and low at three clock slews, each storing 1 and 0. At tt every search starts from a 2 ns bracket, so each takes 13 runs (both ends and 11 halvings). The Q grid is the one ``dose-trace grid --cell sky130_fd_sc_hd__sdfxtp_1`` wrote (7 by 7 up to the tt max_capacitance of 141.6 fF). ``dose-trace refine`` was not run on it, because its table runs cost about 0.6 s each, and signoff's arcs items of sdfxtp_1 passed on and between grid points at every corner without it (below).
+sdfxtp_1 is characterised in one process a corner from decks/flip_flop.sp: screening with pin capacitance (18 runs), the max_capacitance search (10), the clock to Q tables (98 on the 7 by 7 grid), the settled clock to Q of every constraint scene (30), and the constraint searches in lockstep, one batch a step. There are 156 searches a corner: setup and hold of D, SCD and SCE, each edge, on the 3 by 3 grid, with SCE's two stored levels searched apart, and min_pulse_width high and low at three clock slews, each storing 1 and 0. At tt every search starts from a 2 ns bracket, so each takes 13 runs (both ends and 11 halvings). The Q grid is the one ``dose-trace grid --cell sky130_fd_sc_hd__sdfxtp_1`` wrote (7 by 7 up to the tt max_capacitance of 141.6 fF). The refinement in Grid refinement and thinning judged it and added no point: its worst value between points is 0.77 of the aim (tt_tid3, rise waveform at 10%, 1.04 ns).
 
 sdfxtp_1 was timed alone at tt before it joined the build, by ``dose-trace build --cell sky130_fd_sc_hd__sdfxtp_1 --corner tt --jobs 1`` on the working tree of the commits named in the table.
 

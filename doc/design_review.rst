@@ -115,7 +115,7 @@ Cases from the second reading
    * - 1
      - By the plan's own scaling, fa_1 delay tables (49 core-minutes) and sdfxtp_1 constraints (52 core-minutes) alone exceed the budget.
      - built
-     - fa_1 was timed before it joined the build. It cost 557 core-seconds at tt on its 7 by 7 grid at commit 3bb06a7, not the plan's 49 core-minutes for four corners, and about 400 core-seconds a corner after the window and solver changes, at commit ee0162d (characterisation.rst gives the commands). Its grid is left at 7 by 7, because the 12 by 12 grid that refinement can reach would about triple that. The budget of the six built cells is in characterisation.rst. sdfxtp_1 was timed alone at tt before it joined the build: 2,184 runs in 352.3 core-seconds with a 5 ps constraint step at commit 3028a19, and 239.5 core-seconds with the 10 ps step that the build uses, against the plan's 52 core-minutes for its constraints at four corners. In the CI run of ff257db, whose .ci/run took 37.5 minutes on two cores, sdfxtp_1 took 16.7 core-minutes at four corners, over its 14 (pending row ``budget:sdfxtp_1``, characterisation notes, sdfxtp_1).
+     - fa_1 was timed before it joined the build. It cost 557 core-seconds at tt on its 7 by 7 grid at commit 3bb06a7, not the plan's 49 core-minutes for four corners, and about 400 core-seconds a corner after the window and solver changes, at commit ee0162d (characterisation.rst gives the commands). Its grids are now those of the refinement judged at every cell centre (10 by 9 for COUT and 12 by 10 for SUM, characterisation notes, Grid refinement and thinning), which about triple that. The budget of the six built cells is in characterisation.rst. sdfxtp_1 was timed alone at tt before it joined the build: 2,184 runs in 352.3 core-seconds with a 5 ps constraint step at commit 3028a19, and 239.5 core-seconds with the 10 ps step that the build uses, against the plan's 52 core-minutes for its constraints at four corners. In the CI run of ff257db, whose .ci/run took 37.5 minutes on two cores, sdfxtp_1 took 16.7 core-minutes at four corners, over its 14 (pending row ``budget:sdfxtp_1``, characterisation notes, sdfxtp_1).
    * - 2
      - Subtracting the load's CV^2 from both output edges writes about -162 fJ plus the true value on the falling edge at 50 fF. Swapped rise and fall tables are not caught, because signoff compares rise plus fall only roughly.
      - not built yet
@@ -169,3 +169,7 @@ Cases from trying the build
      - A new user's first run on a clean clone of 234f854, with 38 cases of bad input each on its own copy of the tree, found six that were not refused cleanly. A full build with an unknown cell, PDK_ROOT unset or empty, no ngspice on PATH or a dose point missing failed, but only after it had deleted the last full build's Liberty files and record. A device type that the kit lacks (nokit) was written into the Liberty header, ``--jobs 0`` ran one worker and recorded none, two restricted builds ran into the same folder, the hint for a kit cell outside config/cells.toml doubled the library prefix, and ``compare`` refused the kit's library for its capacitive_load_unit of 1.0000000000 pf, and a file cut short was said to end after line 0. The stand-in ran ngspice for 87 s before it found signoff's report missing, and a restricted build moved other cells' pin capacitance in the seventh digit.
      - A build checks every input and tool and renders its netlists and device models in memory before it removes anything, refuses a device type of the dose file that the kit's models lack, and holds build/build.lock with its process id, which the next build takes over once that process no longer runs. ``--jobs`` must be at least 1. The stand-in checks its inputs before its first run. ``compare`` reads the unit as a number and a unit, reads the cells both files hold, the kit's library among them, and names the last line of a cut file. Pin capacitance is written as the mean of the written rise and fall values, so a library read back and written again is unchanged.
      - ``build_flow``: ``a_build_without_pdk_root_keeps_the_last_one``, ``a_build_with_an_empty_pdk_root_keeps_the_last_one``, ``a_build_without_ngspice_keeps_the_last_one``, ``a_build_missing_a_dose_point_keeps_the_last_one``, ``extraction_failure_shows_its_reason``, ``a_device_type_the_kit_lacks_is_refused``, ``no_workers_is_refused``, ``a_second_build_in_the_tree_is_refused_while_the_first_runs``, ``a_kit_cell_outside_the_cell_file_is_named_once``, each of which fails on 234f854; ``liberty_read::compare_with_the_kit`` and ``liberty::reader::tests::capacitance_unit_reads_as_number_and_unit`` and ``cut_files_name_their_last_line``; ``tests/check_inputs.rs``, whose five cases fail with the stand-in of 1705688; ``liberty::writer::tests::written_text_reads_back_to_itself``; ``flow::lock`` tests.
+   * - 8
+     - Tables missed direct runs between grid points at dose corners, up to 2.56 times the bound (inv_1, tt_tid3, 1.27 ns, 11.64 fF).
+     - built
+     - ``refine`` judges cell centres and ECSM times at every corner; ``check-between`` runs such points in CI.

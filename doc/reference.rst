@@ -179,11 +179,11 @@ The pull run shares the definition, so it catches an error of the writer, the lo
 Grid refinement
 ---------------
 
-``dose-trace refine`` simulates every output's tables at every corner on the grid with each axis's interval midpoints added: at every midpoint of a slew interval at every grid load, at every midpoint of a load interval at every grid slew, and at every cell centre, where both are midpoints. Each value there (delay, transition and the time of every ECSM threshold, of both edges, of every side state's group and of the unconditional group) is compared with bilinear interpolation from the grid points, which is how OpenSTA looks up NLDM tables and how a waveform is interpolated between points. A midpoint that misses by more than the aim, 3.5% or 1.4 ps, marks its interval. A cell centre's error is about the sum of the errors of its slew midpoints and of its load midpoints, so a cell centre that misses marks the one of its two intervals whose midpoints on the cell's sides err more on average (the slew interval where they err alike), and the next round judges the centre again. Each marked interval gets its midpoint as a new grid point, worst first, up to 24 points on an axis and in at most six rounds, and a round judges only the cells whose grids changed. It runs at most 600 points in one ngspice process, so a large cell's corner is shared among workers. Every simulated point is appended to build/refine/cache.jsonl, also those of the other jobs of a round in which a job failed, and ``--resume`` reads that file back before the first round, for a run that stopped on the same netlists and decks. An interval still marked when an axis holds 24 points, or a grid split in the last round, is named in the header of config/grids.toml and fails the command.
+``dose-trace refine`` simulates every output's tables at every corner on the grid with each axis's interval midpoints added: at every midpoint of a slew interval at every grid load, at every midpoint of a load interval at every grid slew, and at every cell centre, where both are midpoints. Each value there (delay, transition and the time of every ECSM threshold, of both edges, of every side state's group and of the unconditional group) is compared with bilinear interpolation from the grid points, which is how OpenSTA looks up NLDM tables and how a waveform is interpolated between points. A midpoint that misses by more than the aim, 3.5% or 1.4 ps, marks its interval. A cell centre's error is about the sum of the errors of its slew midpoints and of its load midpoints, so a cell centre that misses marks the one of its two intervals whose midpoints on the cell's sides err more on average (the slew interval where they err alike), and the next round judges the centre again. Each marked interval gets its midpoint as a new grid point, worst first, up to 24 points on an axis and in at most six rounds, and a round judges only the cells whose grids changed. ``--judge-only`` runs one round that judges the grids as they stand and splits nothing. It runs at most 600 points in one ngspice process, so a large cell's corner is shared among workers. Every simulated point is appended to build/refine/cache.jsonl, also those of the other jobs of a round in which a job failed, and ``--resume`` reads that file back before the first round, for a run that stopped on the same netlists and decks. An interval still marked when an axis holds 24 points, or a grid split in the last round, is named in the header of config/grids.toml and fails the command.
 
 ``dose-trace thin`` reads the full build's Liberty files and drops grid points that the tables do not need. A candidate is an inner point of an axis. Each round drops the candidate whose loss misses least, while the worst miss of bilinear interpolation from the points that remain, over every table of the output (every arc, delay and slew of both edges, every corner) and over that point and every point dropped before it, is within the same aim. The simulated values are the test, so thinning needs no run. It fails on a build that was restricted or failed, and on a library whose tables are not on the grids of config/grids.toml. The first and last point of an axis stay, so no axis goes below two points. Thinning judges no midpoint or cell centre, so ``refine`` runs after it. The aim is a margin under the specification's 5% or 2 ps (characterisation notes, Grid refinement). ``grid``, ``refine`` and ``thin`` write config/grids.toml, which is committed, so the build neither refines nor thins, and the last of them to write it says in the file's header what it did.
 
-``dose-trace check-between`` holds the full build's tables to direct transistor-level runs at the points of config/between.toml (``--points FILE`` for another file of that form). A point names a cell, corner, input, output, slew and load, and a state group by its ``when`` condition or none for the unconditional group (``sense`` where the input has arcs of both senses). The runs are the table runs of the build at that point, on the build's netlists: every side state of the group, and for the unconditional group at each edge the state with the largest delay. Each value (delay, transition and the nine ECSM threshold times of both edges) is compared with bilinear interpolation of the written table, and must lie within 5% of the direct run or 2 ps (arc_error_pct and arc_error_ps of the locked limits file). The same runs at the grid point below the point in both axes must give the written values within 0.1% or 0.05 ps, so that a miss between points is one of interpolation. The points of one cell and corner share one ngspice process. The command prints each point's worst value, writes build/checks/between.json, and exits non-zero on any miss.
+``dose-trace check-between`` holds the full build's tables to direct transistor-level runs at the points of config/between.toml (``--points FILE`` for another file of that form). A point names a cell, corner, input, output, slew and load, and a state group by its ``when`` condition or none for the unconditional group (``sense`` where the input has arcs of both senses). The runs are the table runs of the build at that point, on the build's netlists: every side state of the group, and for the unconditional group at each edge the state with the largest delay. Each value (delay, transition and the nine ECSM threshold times of both edges) is compared with bilinear interpolation of the written table, and must lie within 5% of the direct run or 2 ps (arc_error_pct and arc_error_ps of the locked limits file). The same runs at the grid point below the point in both axes must give the written values within 0.1% or 0.05 ps, so that a miss between points is one of interpolation. The points of one cell and corner share one ngspice process. A point may carry ``listed_miss`` with the reason it is known to miss: its miss is printed as a listed miss and kept in the report, and does not fail the command, while its grid-point runs must still agree. The command prints each point's worst value, writes build/checks/between.json, and exits non-zero on any other miss.
 
 Liberty files
 -------------

@@ -48,6 +48,9 @@ enum Action {
         /// first read back the points of build/refine/cache.jsonl, which a run stopped on the same netlists and decks left
         #[arg(long)]
         resume: bool,
+        /// judge the grids as they stand, split nothing, and fail where one misses
+        #[arg(long)]
+        judge_only: bool,
     },
     /// drop grid points that the full build's tables at every corner interpolate within the aim
     Thin {
@@ -161,9 +164,9 @@ fn main() -> Result<()> {
             let cells = project.cell_names(&only_cells)?;
             build::grid(&project.within("grid"), &cells, workers, &root.join("config/grids.toml"))?
         }
-        Action::Refine { only_cells, resume } => {
+        Action::Refine { only_cells, resume, judge_only } => {
             let cells = project.cell_names(&only_cells)?;
-            dose_trace::grid::refine::refine(&project.within("refine"), &cells, workers, &root.join("config/grids.toml"), resume)?
+            dose_trace::grid::refine::refine(&project.within("refine"), &cells, workers, &root.join("config/grids.toml"), resume, judge_only)?
         }
         Action::Thin { only_cells } => {
             let cells = project.cell_names(&only_cells)?;

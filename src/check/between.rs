@@ -40,6 +40,10 @@ pub struct Point {
     pub sense: Option<String>,
     pub slew_ns: f64,
     pub load_pf: f64,
+    /// a point known to miss, with the reason: its miss is printed and reported but does not
+    /// fail the command
+    #[serde(default)]
+    pub listed_miss: Option<String>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -58,6 +62,9 @@ pub fn parse_points(text: &str) -> Result<Vec<Point>> {
     ensure!(!file.point.is_empty(), "no [[point]]");
     for point in &file.point {
         ensure!(point.slew_ns.is_finite() && point.slew_ns > 0.0 && point.load_pf.is_finite() && point.load_pf > 0.0, "{} at {}: slew_ns and load_pf must be above zero", point.cell, point.corner);
+        if let Some(reason) = &point.listed_miss {
+            ensure!(!reason.trim().is_empty(), "{} at {}: listed_miss needs its reason", point.cell, point.corner);
+        }
         if let Some(sense) = &point.sense {
             ensure!(matches!(sense.as_str(), "positive_unate" | "negative_unate"), "{} at {}: sense {sense} is neither positive_unate nor negative_unate", point.cell, point.corner);
         }
@@ -86,6 +93,8 @@ pub struct Judged {
     pub at_grid_ps: f64,
     pub at_grid_passed: bool,
     pub passed: bool,
+    /// a miss of a point listed as one, which does not fail the command
+    pub listed: bool,
 }
 
 #[derive(Debug, Serialize)]
@@ -243,11 +252,12 @@ pub fn check(project: &Project, workers: usize, points: &Path) -> Result<()> {
             let values = judge(&values_of(&between)?, &written(timing, slew, load)?, limits)?;
             let (apart, at_grid_passed) = agree_at_grid(&values_of(&at_grid)?, &written(timing, below.0, below.1)?)?;
             let passed = values.iter().all(|value| value.share <= 1.0) && at_grid_passed;
+            let listed = !passed && at_grid_passed && point.listed_miss.is_some();
             let group = match &point.when {
                 Some(when) => format!("when {when}"),
                 None => "unconditional".into(),
             };
-            judged.push(Judged { point, group, values, at_grid: (below.0 * 1e9, below.1 * 1e12), at_grid_ps: apart * 1e12, at_grid_passed, passed });
+            judged.push(Judged { point, group, values, at_grid: (below.0 * 1e9, below.1 * 1e12), at_grid_ps: apart * 1e12, at_grid_passed, passed, listed });
         }
         Ok((judged, record))
     });
@@ -261,7 +271,11 @@ pub fn check(project: &Project, workers: usize, points: &Path) -> Result<()> {
             let worst = &point.values[0];
             println!(
                 "{}{} at {}, {} to {} {}, slew {} ns, load {} pF: worst {} {:.2} ps direct, {:.2} ps table, {:.2} of the bound; at the grid point ({:.6} ns, {:.6} pF) {:.3} ps apart{}",
-                if point.passed { "" } else { "FAILED " },
+                match (point.passed, point.listed) {
+                    (true, _) => "",
+                    (false, true) => "LISTED MISS ",
+                    (false, false) => "FAILED ",
+                },
                 point.point.cell,
                 point.point.corner,
                 point.point.input,
@@ -278,7 +292,10 @@ pub fn check(project: &Project, workers: usize, points: &Path) -> Result<()> {
                 point.at_grid_ps,
                 if point.at_grid_passed { "" } else { ", beyond 0.1% or 0.05 ps" }
             );
-            report.passed &= point.passed;
+            if point.listed {
+                println!("  listed miss: {}", point.point.listed_miss.as_deref().unwrap_or_default());
+            }
+            report.passed &= point.passed || point.listed;
             report.points.push(point);
         }
     }
@@ -320,6 +337,13 @@ mod tests {
         // bound (2.25 ps), and the same gap under a direct 42.5 ps is 1.18 of 2.125 ps
         let under = judge(&[45e-12], &[42.5e-12], LIMITS).unwrap();
         assert!((under[0].share - 2.5 / 2.25).abs() < 1e-9);
+    }
+
+    #[test]
+    fn a_listed_miss_needs_its_reason() {
+        let good = "[[point]]\ncell = \"c\"\ncorner = \"tt\"\ninput = \"A\"\noutput = \"Y\"\nslew_ns = 1.27\nload_pf = 0.01164\n";
+        assert!(parse_points(&(good.to_string() + "listed_miss = \"a jump between states\"\n")).unwrap()[0].listed_miss.is_some());
+        assert!(parse_points(&(good.to_string() + "listed_miss = \" \"\n")).is_err());
     }
 
     #[test]

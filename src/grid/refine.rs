@@ -136,7 +136,7 @@ struct Axes {
 
 /// Every value of every group of the arcs at every corner, at each interval midpoint of either
 /// axis and at each cell centre, against bilinear interpolation from the grid points.
-fn misses(cache: &Cache, cell: &str, corners: &[String], arcs: &[(usize, usize)], grid: &Grid) -> Result<Axes> {
+fn misses(cache: &Cache, cell: &str, corners: &[String], arcs: &[(usize, usize)], named: &dyn Fn(usize, usize) -> String, grid: &Grid) -> Result<Axes> {
     let mut found = Axes { slew: vec![0.0; grid.slews.len() - 1], load: vec![0.0; grid.loads.len() - 1], worst: None };
     let (slews, loads) = (doubled(&grid.slews), doubled(&grid.loads));
     for corner in corners {
@@ -191,7 +191,8 @@ fn misses(cache: &Cache, cell: &str, corners: &[String], arcs: &[(usize, usize)]
                             }
                             if found.worst.as_ref().is_none_or(|(worst, _)| share > *worst) {
                                 let place = format!(
-                                    "{corner}, arc {arc}, group {group}, {}, slew {:.4} ns, load {:.5} pF: {:.3} ps simulated, {:.3} ps interpolated",
+                                    "{corner}, {}, {}, slew {:.4} ns, load {:.5} pF: {:.3} ps simulated, {:.3} ps interpolated",
+                                    named(arc, group),
                                     value_name(kind),
                                     slew * 1e9,
                                     load * 1e12,
@@ -245,7 +246,9 @@ fn append_cache(path: &Path, points: &[(Key, Measured)]) -> Result<()> {
 
 /// Refines the grids of the cells. Every simulated point is appended to build/refine/cache.jsonl,
 /// which `resume` reads back first, for a run stopped on the same netlists and decks.
-pub fn refine(project: &Project, cells: &[String], workers: usize, out: &Path, resume: bool) -> Result<()> {
+/// With `judge_only`, one round judges the grids as they stand and splits nothing: a grid that
+/// misses is named in the header and fails the command.
+pub fn refine(project: &Project, cells: &[String], workers: usize, out: &Path, resume: bool, judge_only: bool) -> Result<()> {
     let mut grids = read_grids(out)?;
     let corners: Vec<String> = project.corners.iter().map(|corner| corner.name.clone()).collect();
     project.prepare(cells, &corners)?;
@@ -259,7 +262,8 @@ pub fn refine(project: &Project, cells: &[String], workers: usize, out: &Path, r
     }
     let mut active: Vec<String> = cells.to_vec();
     let mut unmet: Vec<String> = Vec::new();
-    for round in 0..MOST_ROUNDS {
+    let rounds = if judge_only { 1 } else { MOST_ROUNDS };
+    for round in 0..rounds {
         if active.is_empty() {
             break;
         }
@@ -325,7 +329,18 @@ pub fn refine(project: &Project, cells: &[String], workers: usize, out: &Path, r
             for (pin, pins) in &grid {
                 let list: Vec<(usize, usize)> =
                     arcs.iter().enumerate().filter(|(_, arc)| &arc.output == pin).map(|(index, arc)| (index, arc.states.len())).collect();
-                let found = misses(&cache, cell, &corners, &list, pins)?;
+                // an arc by its pins and sense, and a group by its state's levels or as the
+                // unconditional group, which follows the states of a split arc
+                let named = |index: usize, group: usize| {
+                    let arc = &arcs[index];
+                    let which = match arc.states.get(group) {
+                        Some(_) if arc.states.len() == 1 => String::from("its one group"),
+                        Some(levels) => format!("the state {}", levels.iter().map(|(pin, high)| format!("{pin}={}", u8::from(*high))).collect::<Vec<_>>().join(" ")),
+                        None => String::from("the unconditional group"),
+                    };
+                    format!("{} to {} {}, {which}", arc.input, arc.output, arc.sense.liberty())
+                };
+                let found = misses(&cache, cell, &corners, &list, &named, pins)?;
                 let (slew_splits, slew_unmet) = intervals_to_split(pins.slews.len(), &found.slew);
                 let (load_splits, load_unmet) = intervals_to_split(pins.loads.len(), &found.load);
                 let (share, place) = found.worst.clone().unwrap_or((0.0, "no point between grid points".into()));
@@ -336,6 +351,15 @@ pub fn refine(project: &Project, cells: &[String], workers: usize, out: &Path, r
                     found.slew.iter().cloned().fold(0.0, f64::max),
                     found.load.iter().cloned().fold(0.0, f64::max)
                 );
+                if judge_only {
+                    let missing = found.slew.iter().chain(&found.load).filter(|share| **share > 1.0).count();
+                    if missing > 0 {
+                        let line = format!("{} {pin}: {missing} intervals, worst {share:.2} of the aim at {place}", cell.strip_prefix("sky130_fd_sc_hd__").unwrap_or(cell));
+                        eprintln!("refine: {line}");
+                        unmet.push(line);
+                    }
+                    continue;
+                }
                 for (axis, left) in [("slew", &slew_unmet), ("load", &load_unmet)] {
                     if !left.is_empty() {
                         let line = format!("{cell} {pin}: {} {axis} intervals still missing at {MOST_POINTS} points", left.len());
@@ -359,13 +383,13 @@ pub fn refine(project: &Project, cells: &[String], workers: usize, out: &Path, r
         }
         active = next;
         // the cache is keyed on exact values, so the written grid must read back identically
-        write_grids(&grids, out, &header(cells, &grids, &active, &unmet))?;
+        write_grids(&grids, out, &header(cells, &grids, &active, &unmet, judge_only))?;
         grids = read_grids(out)?;
     }
     for cell in &active {
         unmet.push(format!("{cell}: split in the last of {MOST_ROUNDS} rounds and not judged again"));
     }
-    write_grids(&grids, out, &header(cells, &grids, &[], &unmet))?;
+    write_grids(&grids, out, &header(cells, &grids, &[], &unmet, judge_only))?;
     if !unmet.is_empty() {
         bail!("refine stopped with grids that still miss the aim: {}", unmet.join("; "));
     }
@@ -373,14 +397,20 @@ pub fn refine(project: &Project, cells: &[String], workers: usize, out: &Path, r
 }
 
 /// what a run of refine did, for the grid file's header
-fn header(cells: &[String], grids: &super::GridFile, active: &[String], unmet: &[String]) -> String {
+fn header(cells: &[String], grids: &super::GridFile, active: &[String], unmet: &[String], judge_only: bool) -> String {
     let short = |cell: &String| cell.strip_prefix("sky130_fd_sc_hd__").unwrap_or(cell).to_string();
     let judged: Vec<String> = cells.iter().map(short).collect();
     let every = grids.keys().all(|cell| cells.contains(cell));
-    let mut text = format!(
-        "`dose-trace refine`, which judged the grids of {} at every corner: each value simulated at each interval midpoint of either axis and at each cell centre meets bilinear interpolation from the grid points within the aim, and an interval that missed gained its midpoint.",
-        if every { "every cell below".to_string() } else { judged.join(", ") }
-    );
+    let whom = if every { "every cell below".to_string() } else { judged.join(", ") };
+    let mut text = if judge_only {
+        format!(
+            "`dose-trace refine --judge-only`, which judged the grids of {whom} at every corner, against bilinear interpolation from the grid points at each interval midpoint of either axis and at each cell centre, and split nothing; every grid meets the aim there but those named below."
+        )
+    } else {
+        format!(
+            "`dose-trace refine`, which judged the grids of {whom} at every corner: each value simulated at each interval midpoint of either axis and at each cell centre meets bilinear interpolation from the grid points within the aim, and an interval that missed gained its midpoint."
+        )
+    };
     if !every {
         text.push_str(" The other cells' grids were not judged by that run.");
     }
@@ -417,6 +447,10 @@ mod tests {
         assert_eq!(intervals_to_split(MOST_POINTS, &misses), (vec![], vec![3, 1]));
     }
 
+    fn named(arc: usize, group: usize) -> String {
+        format!("arc {arc}, group {group}")
+    }
+
     fn measured(value: f64) -> Measured {
         Measured {
             edges: Edges { rise_delay: value, fall_delay: value, rise_slew: value, fall_slew: value },
@@ -446,12 +480,12 @@ mod tests {
         // a plane interpolates exactly; the second cell is a plane only on the grid points
         cache_of("plain", 0, &slews, &loads, &|slew, load| plane(slew, load, 1.0), &mut cache);
         cache_of("bent", 0, &slews, &loads, &|slew, load| plane(slew, load, if slew == 20e-12 || load == 2e-15 { 3.0 } else { 1.0 }), &mut cache);
-        let plain = misses(&cache, "plain", &corners, &[(0, 1)], &grid).unwrap();
+        let plain = misses(&cache, "plain", &corners, &[(0, 1)], &named, &grid).unwrap();
         assert!(plain.slew[0] < 1e-6 && plain.load[0] < 1e-6, "{:?} {:?}", plain.slew, plain.load);
-        let bent = misses(&cache, "bent", &corners, &[(0, 1)], &grid).unwrap();
+        let bent = misses(&cache, "bent", &corners, &[(0, 1)], &named, &grid).unwrap();
         assert!(bent.slew[0] > 1.0 && bent.load[0] > 1.0);
         // a point that was never simulated is an error, never a zero miss
-        assert!(misses(&cache, "other", &corners, &[(0, 1)], &grid).is_err());
+        assert!(misses(&cache, "other", &corners, &[(0, 1)], &named, &grid).is_err());
     }
 
     #[test]
@@ -485,13 +519,13 @@ mod tests {
         cache_of("slews", 0, &slews, &loads, &cell(0.8e-12, 0.6e-12, 1.45e-12), &mut cache);
         cache_of("loads", 0, &slews, &loads, &cell(0.6e-12, 0.8e-12, 1.45e-12), &mut cache);
         cache_of("inside", 0, &slews, &loads, &cell(0.8e-12, 0.6e-12, 1.35e-12), &mut cache);
-        let by_slews = misses(&cache, "slews", &corners, &[(0, 1)], &grid).unwrap();
+        let by_slews = misses(&cache, "slews", &corners, &[(0, 1)], &named, &grid).unwrap();
         assert!(by_slews.slew[1] > 1.0 && by_slews.load[1] < 1.0, "{:?} {:?}", by_slews.slew, by_slews.load);
         assert!(by_slews.slew[0] < 1e-6 && by_slews.load[0] < 1e-6);
         assert!(by_slews.worst.as_ref().unwrap().1.contains("fall delay"), "{:?}", by_slews.worst);
-        let by_loads = misses(&cache, "loads", &corners, &[(0, 1)], &grid).unwrap();
+        let by_loads = misses(&cache, "loads", &corners, &[(0, 1)], &named, &grid).unwrap();
         assert!(by_loads.load[1] > 1.0 && by_loads.slew[1] < 1.0, "{:?} {:?}", by_loads.slew, by_loads.load);
-        let inside = misses(&cache, "inside", &corners, &[(0, 1)], &grid).unwrap();
+        let inside = misses(&cache, "inside", &corners, &[(0, 1)], &named, &grid).unwrap();
         assert!(inside.slew[1] < 1.0 && inside.load[1] < 1.0 && inside.slew[1] > 0.9, "{:?} {:?}", inside.slew, inside.load);
     }
 
@@ -525,7 +559,7 @@ mod tests {
             }
             found
         }, &mut cache);
-        let found = misses(&cache, "w", &corners, &[(0, 1)], &grid).unwrap();
+        let found = misses(&cache, "w", &corners, &[(0, 1)], &named, &grid).unwrap();
         // the bend lies along the slew axis, so the centre splits the slew interval alone
         assert!(found.slew[0] > 1.0 && found.load[0] < 1e-6, "{:?} {:?}", found.slew, found.load);
         assert!(found.worst.unwrap().1.contains("rise waveform at 10% of its swing"));
@@ -541,10 +575,10 @@ mod tests {
         // unconditional group is the plane of state 0
         cache_of("mux", 0, &slews, &loads, &|slew, load| plane(slew, load, 1.0), &mut cache);
         cache_of("mux", 1, &slews, &loads, &|slew, load| plane(slew, load, if slew == 20e-12 || load == 2e-15 { 0.6 } else { 0.3 }), &mut cache);
-        let found = misses(&cache, "mux", &corners, &[(0, 2)], &grid).unwrap();
+        let found = misses(&cache, "mux", &corners, &[(0, 2)], &named, &grid).unwrap();
         assert!(found.slew[0] > 1.0 && found.load[0] > 1.0, "{:?} {:?}", found.slew, found.load);
         // judged on state 0 alone, the grid holds
-        let alone = misses(&cache, "mux", &corners, &[(0, 1)], &grid).unwrap();
+        let alone = misses(&cache, "mux", &corners, &[(0, 1)], &named, &grid).unwrap();
         assert!(alone.slew[0] < 1e-6 && alone.load[0] < 1e-6);
     }
 
@@ -592,9 +626,11 @@ mod tests {
     #[test]
     fn the_header_names_what_was_judged_and_what_still_misses() {
         let grids = super::super::GridFile::from([("sky130_fd_sc_hd__inv_1".to_string(), BTreeMap::new()), ("sky130_fd_sc_hd__buf_8".to_string(), BTreeMap::new())]);
-        let every = header(&["sky130_fd_sc_hd__inv_1".into(), "sky130_fd_sc_hd__buf_8".into()], &grids, &[], &[]);
+        let every = header(&["sky130_fd_sc_hd__inv_1".into(), "sky130_fd_sc_hd__buf_8".into()], &grids, &[], &[], false);
         assert!(every.contains("every cell below") && !every.contains("not judged") && !every.contains("still"));
-        let some = header(&["sky130_fd_sc_hd__inv_1".into()], &grids, &[], &["inv_1 Y: 1 slew intervals still missing".into()]);
+        let some = header(&["sky130_fd_sc_hd__inv_1".into()], &grids, &[], &["inv_1 Y: 1 slew intervals still missing".into()], false);
         assert!(some.contains("grids of inv_1 at") && some.contains("not judged by that run") && some.contains("still missing: inv_1 Y"));
+        let judged = header(&["sky130_fd_sc_hd__inv_1".into(), "sky130_fd_sc_hd__buf_8".into()], &grids, &[], &["inv_1 Y: 2 intervals".into()], true);
+        assert!(judged.contains("--judge-only") && judged.contains("split nothing") && judged.contains("still missing: inv_1 Y: 2 intervals"));
     }
 }
