@@ -80,7 +80,7 @@ fn the_copy_leaves_the_driver_alone() {
     let arc = arcs.iter().position(|arc| arc.input == "A1").unwrap();
     let points = [(arc, 0, 10e-12, 0.5e-15)];
     let mut record = Record::default();
-    let alone: Edges = procedure::measure(&setup, "alone", &points, &mut record).unwrap()[0];
+    let alone: Edges = procedure::measure(&setup, "alone", &points, &mut record).unwrap()[0].edges;
 
     let receiver = Receiver::new(RECEIVER, &entry("!A", 8.0), &kit_cell(RECEIVER, &out), 2.4e-15).unwrap();
     setup.template = root.join(ecsm::TEMPLATE);
