@@ -1,10 +1,10 @@
 # Summary
 
-The figures below come from `cargo run --release -- build`, `cargo run --release -- synth`, `signoff run signoff/dose-trace.toml` and the project's own commands on that build (`paths`, `stand-in`, `check-capacitance`, `check-disable`, `check-constraints`, `playback`, `check-groups`) on commit 0e444782525f (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was OPEN.
+The figures below come from `cargo run --release -- build`, `cargo run --release -- synth`, `signoff run signoff/dose-trace.toml` and the project's own commands on that build (`paths`, `stand-in`, `check-capacitance`, `check-disable`, `check-constraints`, `playback`, `check-groups`) on commit 3f599868b964 (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was OPEN.
 
 Arc errors are signoff's arcs items: the table against fresh ngspice runs at one grid point and one point between grid points for each arc and edge. An error is how far the table lies outside the span of ngspice values over the side states tried, so a value inside the span counts as zero. On the grid the table and signoff's run simulate the same point, so an on-grid error comes from how the two runs simulate and measure, not from interpolation. The corner tables leave out the 64 items under 'tool:' rows of signoff/pending, which the ebufn_4 section gives with the stand-in that judges them.
 
-The median error of the zero-dose corner tt against the kit's tt_025C_1v80 tables is 7.61% (bound 10%). The dose corners are not compared with the kit.
+The median error of the zero-dose corner tt against the kit's tt_025C_1v80 tables is 7.57% (bound 10%). The dose corners are not compared with the kit.
 
 ## Yosys mapping
 
@@ -31,8 +31,8 @@ Cells: a21oi_1, buf_8, ebufn_4, fa_1, inv_1, mux2i_2, nand2_1, sdfxtp_1.
 
 | Points | Items | Worst arc error | Item |
 |---|---|---|---|
-| on the grid | 188 | +2.61% (+18.96 ps) | sky130_fd_sc_hd__fa_1/tt/delay/CIN-SUM~neg/rise |
-| between grid points | 176 | +2.94% (+1.13 ps) | sky130_fd_sc_hd__mux2i_2/tt/slew/A1-Y@A0&S/fall/between |
+| on the grid | 176 | -2.20% (-16.54 ps) | sky130_fd_sc_hd__sdfxtp_1/tt/delay/CLK-Q/fall |
+| between grid points | 176 | +2.61% (+21.44 ps) | sky130_fd_sc_hd__fa_1/tt/delay/CIN-SUM@!A&B/rise/between |
 
 ## tt_tid1
 
@@ -48,8 +48,8 @@ Cells: a21oi_1, buf_8, ebufn_4, fa_1, inv_1, mux2i_2, nand2_1, sdfxtp_1.
 
 | Points | Items | Worst arc error | Item |
 |---|---|---|---|
-| on the grid | 182 | +64.14% (+0.16 ps) | sky130_fd_sc_hd__nand2_1/tt_tid1/delay/A-Y/fall |
-| between grid points | 176 | -3.26% (-1.30 ps) | sky130_fd_sc_hd__a21oi_1/tt_tid1/delay/B1-Y@A1&!A2/fall/between |
+| on the grid | 176 | +2.62% (+21.87 ps) | sky130_fd_sc_hd__fa_1/tt_tid1/delay/CIN-SUM@!A&B/rise |
+| between grid points | 176 | +2.24% (+20.95 ps) | sky130_fd_sc_hd__fa_1/tt_tid1/delay/A-SUM@!B&CIN/rise/between |
 
 ## tt_tid2
 
@@ -65,8 +65,8 @@ Cells: a21oi_1, buf_8, ebufn_4, fa_1, inv_1, mux2i_2, nand2_1, sdfxtp_1.
 
 | Points | Items | Worst arc error | Item |
 |---|---|---|---|
-| on the grid | 182 | +3.05% (+23.70 ps) | sky130_fd_sc_hd__fa_1/tt_tid2/delay/B-SUM@A&!CIN/rise |
-| between grid points | 176 | +2.94% (+31.05 ps) | sky130_fd_sc_hd__fa_1/tt_tid2/delay/A-SUM~neg/rise/between |
+| on the grid | 176 | +2.87% (+19.70 ps) | sky130_fd_sc_hd__fa_1/tt_tid2/delay/B-SUM@A&!CIN/rise |
+| between grid points | 176 | +2.83% (+25.49 ps) | sky130_fd_sc_hd__fa_1/tt_tid2/delay/A-SUM~neg/rise/between |
 
 ## tt_tid3
 
@@ -82,8 +82,8 @@ Cells: a21oi_1, buf_8, ebufn_4, fa_1, inv_1, mux2i_2, nand2_1, sdfxtp_1.
 
 | Points | Items | Worst arc error | Item |
 |---|---|---|---|
-| on the grid | 182 | +3.51% (+33.22 ps) | sky130_fd_sc_hd__fa_1/tt_tid3/delay/CIN-SUM@A&!B/rise |
-| between grid points | 176 | -4.94% (-1.87 ps) | sky130_fd_sc_hd__mux2i_2/tt_tid3/delay/A0-Y@A1&!S/fall/between |
+| on the grid | 176 | +3.32% (+27.87 ps) | sky130_fd_sc_hd__fa_1/tt_tid3/delay/CIN-SUM@A&!B/rise |
+| between grid points | 176 | +3.28% (+34.96 ps) | sky130_fd_sc_hd__fa_1/tt_tid3/delay/B-SUM~neg/rise/between |
 
 ## ebufn_4
 
@@ -91,12 +91,12 @@ Z's own capacitance with the driver off is part of every Z index_2, and each run
 
 | Corner | Z capacitance rise, fall (fF) | signoff on the grid | signoff between | stand-in on the grid | stand-in between |
 |---|---|---|---|---|---|
-| tt | 9.754, 8.971 | -31.21% (-112.94 ps) at delay/TE_B-Z~neg/rise, 8 items | -11.87% (-52.67 ps) at slew/A-Z/rise/between, 8 items | -0.25% (-0.41 ps), rise_transition TE_B-Z (three_state_enable) | -2.45% (-8.13 ps), cell_rise TE_B-Z (three_state_enable) |
-| tt_tid1 | 9.530, 8.968 | -16.70% (-13.50 ps) at slew/A-Z/fall, 8 items | -38.82% (-51.93 ps) at slew/A-Z/rise/between, 8 items | +0.27% (+3.71 ps), cell_rise A-Z (combinational) | +2.08% (+1.52 ps), rise_transition TE_B-Z (three_state_enable) |
+| tt | 9.754, 8.971 | -31.21% (-112.94 ps) at delay/TE_B-Z~neg/rise, 8 items | -32.39% (-16.32 ps) at slew/TE_B-Z~neg/fall/between, 8 items | -0.25% (-0.41 ps), rise_transition TE_B-Z (three_state_enable) | -2.17% (-2.66 ps), cell_rise TE_B-Z (three_state_enable) |
+| tt_tid1 | 9.530, 8.968 | -13.15% (-13.22 ps) at slew/A-Z/fall, 8 items | -38.82% (-51.93 ps) at slew/A-Z/rise/between, 8 items | +0.27% (+3.71 ps), cell_rise A-Z (combinational) | +2.08% (+1.52 ps), rise_transition TE_B-Z (three_state_enable) |
 | tt_tid2 | 9.306, 9.105 | -40.18% (-17.38 ps) at slew/TE_B-Z~neg/fall, 8 items | -30.86% (-16.11 ps) at slew/TE_B-Z~neg/fall/between, 8 items | +0.32% (+2.22 ps), cell_rise TE_B-Z (three_state_enable) | +2.14% (+1.75 ps), rise_transition TE_B-Z (three_state_enable) |
-| tt_tid3 | 8.908, 9.335 | -14.59% (-85.37 ps) at slew/TE_B-Z~neg/rise, 8 items | -28.46% (-84.76 ps) at slew/A-Z/rise/between, 8 items | +0.42% (+3.96 ps), cell_rise TE_B-Z (three_state_enable) | +1.81% (+0.70 ps), fall_transition TE_B-Z (three_state_enable) |
+| tt_tid3 | 8.908, 9.335 | -47.49% (-76.98 ps) at slew/A-Z/rise, 8 items | -28.46% (-84.76 ps) at slew/A-Z/rise/between, 8 items | +0.42% (+3.96 ps), cell_rise TE_B-Z (three_state_enable) | +1.81% (+0.70 ps), fall_transition TE_B-Z (three_state_enable) |
 
-The stand-in's runs at signoff's points differ from signoff's ngspice by at most 0.32% (sky130_fd_sc_hd__ebufn_4/tt_tid3/delay/TE_B-Z~neg/rise).
+The stand-in's runs at signoff's points differ from signoff's ngspice by at most 0.31% (sky130_fd_sc_hd__ebufn_4/tt_tid2/delay/TE_B-Z~neg/fall).
 
 The three_state_disable tables (TE_B at 50% to Z moved 10% of the swing from its driven level through the pull resistor) are not simulated by signoff. `cargo run --release -- check-disable` runs each edge again at one grid point at tt and tt_tid3: an own deck with the same definition must agree within 5% or 2 ps, and the table must lie between the instant the clamped driver can no longer hold the moved level and that instant plus R times index_2.
 
@@ -183,10 +183,10 @@ The median error of the tt setup, hold and pulse-width tables against the kit's 
 
 | Corner | Points | Worst at table points | Worst between points | Driver against the written waveform |
 |---|---|---|---|---|
-| tt | 562 | 0.53 of the bound: mux2i_2 A1 to Y, combinational, negative_unate rise at 1.5000 ns, 0.50 fF, arrival 450.12 against 449.19 ps, slew 61.89 against 60.30 ps | 0.48 of the bound: fa_1 CIN to SUM, combinational, positive_unate rise at 0.4019 ns, 1.89 fF, arrival 285.54 against 292.49 ps, slew 23.70 against 23.52 ps | -1.899 ps, slew -0.401 ps at most, 0.86 of the bound |
-| tt_tid1 | 563 | 0.55 of the bound: mux2i_2 A1 to Y, combinational, negative_unate rise at 1.5000 ns, 0.50 fF, arrival 519.75 against 519.45 ps, slew 59.51 against 57.93 ps | 0.50 of the bound: fa_1 CIN to SUM, combinational, positive_unate rise at 0.4019 ns, 1.89 fF, arrival 280.43 against 287.57 ps, slew 24.63 against 24.43 ps | -1.728 ps, slew -0.455 ps at most, 0.70 of the bound |
-| tt_tid2 | 561 | 0.51 of the bound: ebufn_4 A to Z, combinational, positive_unate fall at 0.0050 ns, 11.23 fF, arrival 212.43 against 212.95 ps, slew 51.97 against 53.32 ps | 0.55 of the bound: mux2i_2 A1 to Y, combinational, negative_unate rise at 0.3130 ns, 1.86 fF, arrival 295.10 against 296.20 ps, slew 37.21 against 36.10 ps | -1.404 ps, slew -0.445 ps at most, 0.50 of the bound |
-| tt_tid3 | 561 | 0.66 of the bound: ebufn_4 A to Z, combinational, positive_unate fall at 0.0050 ns, 11.23 fF, arrival 254.71 against 255.91 ps, slew 67.31 against 69.60 ps | 0.56 of the bound: mux2i_2 A1 to Y, combinational, negative_unate rise at 0.3130 ns, 1.86 fF, arrival 296.46 against 297.59 ps, slew 40.63 against 39.51 ps | -1.242 ps, slew -0.543 ps at most, 0.37 of the bound |
+| tt | 562 | 0.53 of the bound: mux2i_2 A1 to Y, combinational, negative_unate rise at 1.5000 ns, 0.50 fF, arrival 450.12 against 449.19 ps, slew 61.89 against 60.30 ps | 0.29 of the bound: ebufn_4 TE_B to Z, three_state_enable, negative_unate rise at 0.4908 ns, 15.23 fF, arrival 250.12 against 253.82 ps, slew 32.78 against 32.59 ps | -1.899 ps, slew -0.401 ps at most, 0.86 of the bound |
+| tt_tid1 | 561 | 0.55 of the bound: mux2i_2 A1 to Y, combinational, negative_unate rise at 1.5000 ns, 0.50 fF, arrival 519.75 against 519.45 ps, slew 59.51 against 57.93 ps | 0.31 of the bound: mux2i_2 A1 to Y, combinational, negative_unate rise at 0.3574 ns, 1.18 fF, arrival 251.55 against 251.69 ps, slew 39.16 against 38.54 ps | -1.728 ps, slew -0.455 ps at most, 0.70 of the bound |
+| tt_tid2 | 561 | 0.51 of the bound: ebufn_4 A to Z, combinational, positive_unate fall at 0.0050 ns, 11.23 fF, arrival 212.43 against 212.95 ps, slew 51.97 against 53.32 ps | 0.39 of the bound: fa_1 B to COUT, combinational, positive_unate fall at 1.3850 ns, 98.05 fF, arrival 1692.50 against 1698.11 ps, slew 126.98 against 124.53 ps | -1.403 ps, slew -0.445 ps at most, 0.50 of the bound |
+| tt_tid3 | 561 | 0.66 of the bound: ebufn_4 A to Z, combinational, positive_unate fall at 0.0050 ns, 11.23 fF, arrival 254.71 against 255.91 ps, slew 67.31 against 69.60 ps | 0.49 of the bound: fa_1 CIN to COUT, combinational, positive_unate fall at 1.3850 ns, 98.05 fF, arrival 1980.40 against 1987.55 ps, slew 146.88 against 143.38 ps | -1.242 ps, slew -0.543 ps at most, 0.37 of the bound |
 
 ## Side states
 
@@ -229,9 +229,9 @@ Every side state of an arc runs on the whole grid. The unconditional group takes
 | tt_tid2 | fa_1 | CIN to SUM, positive_unate | yes | 2 | A&B | 16.53 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 294.27 ps against 537.51 ps |
 | tt_tid2 | fa_1 | CIN to SUM, negative_unate | yes | 2 | A&!B | 2.52 | fall transition at 5.7975e-10 s, 5.0000e-16 F: 56.84 ps against 64.01 ps |
 | tt_tid2 | mux2i_2 | A0 to Y, negative_unate | yes | 2 | A1&!S | 19.48 | fall delay at 1.0399e-9 s, 5.0000e-16 F: -18.33 ps against 20.63 ps |
-| tt_tid2 | mux2i_2 | A1 to Y, negative_unate | yes | 2 | A0&S | 20.86 | fall delay at 1.5000e-9 s, 3.2254e-15 F: -26.02 ps against 15.71 ps |
+| tt_tid2 | mux2i_2 | A1 to Y, negative_unate | yes | 2 | A0&S | 20.92 | fall delay at 1.2699e-9 s, 1.8627e-15 F: -22.07 ps against 19.76 ps |
 | tt_tid3 | a21oi_1 | B1 to Y, negative_unate | yes | 3 | !A1&!A2 | 20.28 | rise transition at 8.6603e-11 s, 5.0000e-16 F: 60.83 ps against 122.51 ps |
-| tt_tid3 | fa_1 | A to COUT, positive_unate | no | 2 | B&!CIN | 0.96 | fall transition at 5.0000e-12 s, 3.2791e-15 F: 126.43 ps against 132.50 ps |
+| tt_tid3 | fa_1 | A to COUT, positive_unate | no | 2 | B&!CIN | 0.97 | fall transition at 5.0000e-12 s, 2.5843e-15 F: 119.68 ps against 125.47 ps |
 | tt_tid3 | fa_1 | B to COUT, positive_unate | yes | 2 | !A&CIN | 6.18 | rise delay at 1.5000e-9 s, 5.0000e-16 F: 148.87 ps against 194.87 ps |
 | tt_tid3 | fa_1 | CIN to COUT, positive_unate | yes | 2 | A&!B | 2.32 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 449.79 ps against 501.91 ps |
 | tt_tid3 | fa_1 | A to SUM, positive_unate | yes | 2 | B&CIN | 9.80 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 463.85 ps against 691.20 ps |
@@ -240,8 +240,8 @@ Every side state of an arc runs on the whole grid. The unconditional group takes
 | tt_tid3 | fa_1 | B to SUM, negative_unate | yes | 2 | A&!CIN | 4.93 | fall delay at 5.0000e-12 s, 5.0000e-16 F: 414.01 ps against 516.07 ps |
 | tt_tid3 | fa_1 | CIN to SUM, positive_unate | yes | 2 | !A&!B | 22.37 | rise delay at 1.5000e-9 s, 5.0000e-16 F: 76.18 ps against 161.37 ps |
 | tt_tid3 | fa_1 | CIN to SUM, negative_unate | yes | 2 | A&!B | 2.95 | fall transition at 5.7975e-10 s, 5.0000e-16 F: 72.78 ps against 83.52 ps |
-| tt_tid3 | mux2i_2 | A0 to Y, negative_unate | yes | 2 | A1&!S | 9.91 | fall delay at 5.7975e-10 s, 5.0000e-16 F: -8.21 ps against 11.60 ps |
-| tt_tid3 | mux2i_2 | A1 to Y, negative_unate | yes | 2 | A0&S | 10.93 | fall delay at 5.7975e-10 s, 5.0000e-16 F: -8.18 ps against 13.68 ps |
+| tt_tid3 | mux2i_2 | A0 to Y, negative_unate | yes | 2 | A1&!S | 10.08 | fall delay at 6.9478e-10 s, 5.0000e-16 F: -25.79 ps against -5.63 ps |
+| tt_tid3 | mux2i_2 | A1 to Y, negative_unate | yes | 2 | A0&S | 11.31 | fall delay at 6.9478e-10 s, 5.0000e-16 F: -25.95 ps against -3.33 ps |
 
 `cargo run --release -- check-groups` times each split arc through a one-instance design in OpenSTA at the grid point of each output edge where its states' delays lie farthest apart: with the conditional arcs' default on, unheld and with each state held by set_case_analysis; with `sta_cond_default_arcs_enabled 0` and each state held; and so again after read_sdf of the SDF file that OpenSTA wrote for that state, with the plain IOPATH ahead of the COND entries. Each arrival must equal the group's delay within 0.1% or 0.01 ps, and the slew the largest transition of the groups enabled. 640 cases, all passed.
 
@@ -301,68 +301,68 @@ Every side state of an arc runs on the whole grid. The unconditional group takes
 
 | Path | Sides | Launch | Corner | STA tied (ps) | STA plain (ps) | SPICE (ps) | Tied | Plain | Worst stage |
 |---|---|---|---|---|---|---|---|---|---|
-| P1 | held | rise | tt | 474.6 | 475.3 | 478.2 | -0.75% | -0.60% | u2 a21oi_1 A1 to Y +2.50% |
-| P1 | held | fall | tt | 594.2 | 598.1 | 585.7 | +1.46% | +2.12% | u3 mux2i_2 A0 to Y +3.28% |
-| P1 | other | rise | tt | 449.5 | 450.2 | 458.7 | -2.01% | -1.85% | u4 buf_8 A to X -6.67% |
-| P1 | other | fall | tt | 580.2 | 583.7 | 583.9 | -0.63% | -0.04% | u4 buf_8 A to X -9.49% |
-| P2 | held | rise | tt | 770.0 | 770.0 | 795.7 | -3.22% | -3.22% | u4 buf_8 A to X -6.23% |
-| P2 | held | fall | tt | 1494.3 | 1494.3 | 1466.6 | +1.89% | +1.89% | u3 fa_1 CIN to COUT +3.39% |
-| P2 | other | rise | tt | 767.2 | 767.2 | 791.9 | -3.13% | -3.13% | u4 buf_8 A to X -6.08% |
-| P2 | other | fall | tt | 1398.8 | 1398.8 | 1377.1 | +1.58% | +1.58% | u3 fa_1 CIN to COUT +3.28% |
-| P3 | held | u1/Q rise | tt | 1147.0 | 1155.8 | 1148.6 | -0.14% | +0.63% | u2 a21oi_1 B1 to Y -3.44% |
-| P3 | held | u1/Q fall | tt | 925.1 | 925.1 | 918.3 | +0.75% | +0.75% | u2 a21oi_1 B1 to Y +3.80% |
-| P3 | other | u1/Q rise | tt | 990.4 | 1004.8 | 971.9 | +1.90% | +3.39% | u4 mux2i_2 S to Y +6.48% |
-| P3 | other | u1/Q fall | tt | 830.7 | 830.7 | 809.0 | +2.69% | +2.69% | u3 fa_1 A to SUM +6.69% |
-| P4 | held | u1/Z rise | tt | 276.8 | 276.8 | 284.5 | -2.73% | -2.73% | u1 ebufn_4 TE_B to Z -4.80% |
-| P4 | held | u1/Z fall | tt | 271.6 | 271.6 | 274.0 | -0.88% | -0.88% | u1 ebufn_4 TE_B to Z -1.64% |
+| P1 | held | rise | tt | 474.5 | 475.2 | 478.2 | -0.77% | -0.61% | u2 a21oi_1 A1 to Y +2.40% |
+| P1 | held | fall | tt | 594.6 | 598.8 | 585.7 | +1.52% | +2.25% | u3 mux2i_2 A0 to Y +3.44% |
+| P1 | other | rise | tt | 449.4 | 450.1 | 458.7 | -2.02% | -1.86% | u4 buf_8 A to X -6.67% |
+| P1 | other | fall | tt | 580.6 | 584.4 | 583.9 | -0.57% | +0.08% | u4 buf_8 A to X -9.46% |
+| P2 | held | rise | tt | 771.6 | 771.6 | 795.7 | -3.02% | -3.02% | u4 buf_8 A to X -6.26% |
+| P2 | held | fall | tt | 1482.7 | 1482.7 | 1466.6 | +1.10% | +1.10% | u3 fa_1 CIN to COUT +2.31% |
+| P2 | other | rise | tt | 768.4 | 768.4 | 791.9 | -2.97% | -2.97% | u4 buf_8 A to X -6.12% |
+| P2 | other | fall | tt | 1385.5 | 1385.5 | 1377.1 | +0.61% | +0.61% | u4 buf_8 A to X -2.32% |
+| P3 | held | u1/Q rise | tt | 1149.1 | 1157.9 | 1148.6 | +0.05% | +0.81% | u2 a21oi_1 B1 to Y -3.44% |
+| P3 | held | u1/Q fall | tt | 926.5 | 926.5 | 918.3 | +0.90% | +0.90% | u2 a21oi_1 B1 to Y +3.81% |
+| P3 | other | u1/Q rise | tt | 992.1 | 1006.6 | 971.9 | +2.08% | +3.56% | u4 mux2i_2 S to Y +6.72% |
+| P3 | other | u1/Q fall | tt | 832.5 | 832.5 | 809.0 | +2.91% | +2.91% | u3 fa_1 A to SUM +7.44% |
+| P4 | held | u1/Z rise | tt | 276.9 | 276.9 | 284.5 | -2.69% | -2.69% | u1 ebufn_4 TE_B to Z -4.80% |
+| P4 | held | u1/Z fall | tt | 271.7 | 271.7 | 274.0 | -0.85% | -0.85% | u1 ebufn_4 TE_B to Z -1.64% |
 | P5 | held | u1/Q rise | tt | 316.5 | 316.5 | 316.4 | +0.03% | +0.03% | u1 sdfxtp_1 CLK to Q +0.04% |
 | P5 | held | u1/Q fall | tt | 318.7 | 318.7 | 319.8 | -0.33% | -0.33% | u1 sdfxtp_1 CLK to Q -0.32% |
-| P1 | held | rise | tt_tid1 | 503.7 | 504.4 | 509.5 | -1.14% | -0.99% | u3 mux2i_2 A0 to Y -2.76% |
-| P1 | held | fall | tt_tid1 | 642.8 | 647.0 | 632.1 | +1.69% | +2.35% | u3 mux2i_2 A0 to Y +4.18% |
-| P1 | other | rise | tt_tid1 | 473.9 | 474.7 | 482.2 | -1.72% | -1.57% | u4 buf_8 A to X -4.03% |
-| P1 | other | fall | tt_tid1 | 628.8 | 632.4 | 632.8 | -0.63% | -0.05% | u4 buf_8 A to X -9.06% |
-| P2 | held | rise | tt_tid1 | 819.7 | 819.7 | 846.0 | -3.11% | -3.11% | u4 buf_8 A to X -5.90% |
-| P2 | held | fall | tt_tid1 | 1635.1 | 1636.3 | 1607.9 | +1.70% | +1.77% | u3 fa_1 CIN to COUT +3.18% |
-| P2 | other | rise | tt_tid1 | 812.3 | 812.3 | 837.9 | -3.05% | -3.05% | u4 buf_8 A to X -5.81% |
-| P2 | other | fall | tt_tid1 | 1513.3 | 1514.5 | 1489.0 | +1.64% | +1.72% | u3 fa_1 CIN to COUT +3.29% |
-| P3 | held | u1/Q rise | tt_tid1 | 1260.9 | 1268.8 | 1260.6 | +0.02% | +0.65% | u2 a21oi_1 B1 to Y -1.57% |
-| P3 | held | u1/Q fall | tt_tid1 | 987.3 | 987.3 | 981.1 | +0.64% | +0.64% | u2 a21oi_1 B1 to Y +3.52% |
-| P3 | other | u1/Q rise | tt_tid1 | 1085.2 | 1099.2 | 1074.6 | +0.99% | +2.29% | u4 mux2i_2 S to Y +5.12% |
-| P3 | other | u1/Q fall | tt_tid1 | 880.6 | 880.6 | 860.8 | +2.31% | +2.31% | u3 fa_1 A to SUM +5.35% |
-| P4 | held | u1/Z rise | tt_tid1 | 300.9 | 300.9 | 311.5 | -3.41% | -3.41% | u1 ebufn_4 TE_B to Z -5.90% |
-| P4 | held | u1/Z fall | tt_tid1 | 288.2 | 288.2 | 290.1 | -0.64% | -0.64% | u1 ebufn_4 TE_B to Z -1.11% |
+| P1 | held | rise | tt_tid1 | 503.6 | 504.4 | 509.5 | -1.15% | -1.00% | u3 mux2i_2 A0 to Y -2.76% |
+| P1 | held | fall | tt_tid1 | 644.1 | 648.7 | 632.1 | +1.89% | +2.62% | u3 mux2i_2 A0 to Y +4.94% |
+| P1 | other | rise | tt_tid1 | 473.9 | 474.6 | 482.2 | -1.74% | -1.58% | u4 buf_8 A to X -4.03% |
+| P1 | other | fall | tt_tid1 | 629.9 | 634.0 | 632.8 | -0.45% | +0.19% | u4 buf_8 A to X -8.96% |
+| P2 | held | rise | tt_tid1 | 822.1 | 822.1 | 846.0 | -2.83% | -2.83% | u4 buf_8 A to X -5.93% |
+| P2 | held | fall | tt_tid1 | 1620.4 | 1621.4 | 1607.9 | +0.78% | +0.84% | u3 fa_1 CIN to COUT +1.93% |
+| P2 | other | rise | tt_tid1 | 814.5 | 814.5 | 837.9 | -2.79% | -2.79% | u4 buf_8 A to X -5.84% |
+| P2 | other | fall | tt_tid1 | 1496.4 | 1497.4 | 1489.0 | +0.50% | +0.57% | u4 buf_8 A to X -2.70% |
+| P3 | held | u1/Q rise | tt_tid1 | 1263.3 | 1271.2 | 1260.6 | +0.21% | +0.84% | u2 a21oi_1 B1 to Y -1.57% |
+| P3 | held | u1/Q fall | tt_tid1 | 990.1 | 990.1 | 981.1 | +0.92% | +0.92% | u2 a21oi_1 B1 to Y +3.52% |
+| P3 | other | u1/Q rise | tt_tid1 | 1087.0 | 1101.0 | 1074.6 | +1.16% | +2.46% | u4 mux2i_2 S to Y +5.30% |
+| P3 | other | u1/Q fall | tt_tid1 | 884.4 | 884.4 | 860.8 | +2.75% | +2.75% | u3 fa_1 A to SUM +6.80% |
+| P4 | held | u1/Z rise | tt_tid1 | 301.0 | 301.0 | 311.5 | -3.37% | -3.37% | u1 ebufn_4 TE_B to Z -5.90% |
+| P4 | held | u1/Z fall | tt_tid1 | 288.4 | 288.4 | 290.1 | -0.59% | -0.59% | u1 ebufn_4 TE_B to Z -1.11% |
 | P5 | held | u1/Q rise | tt_tid1 | 338.2 | 338.2 | 339.0 | -0.23% | -0.23% | u1 sdfxtp_1 CLK to Q -0.23% |
 | P5 | held | u1/Q fall | tt_tid1 | 336.2 | 336.2 | 338.1 | -0.57% | -0.57% | u1 sdfxtp_1 CLK to Q -0.57% |
-| P1 | held | rise | tt_tid2 | 536.5 | 536.8 | 545.7 | -1.69% | -1.63% | u3 mux2i_2 A0 to Y -3.49% |
-| P1 | held | fall | tt_tid2 | 698.1 | 702.5 | 685.1 | +1.90% | +2.54% | u3 mux2i_2 A0 to Y +5.14% |
-| P1 | other | rise | tt_tid2 | 501.3 | 501.6 | 510.4 | -1.80% | -1.73% | u3 mux2i_2 A0 to Y -3.67% |
-| P1 | other | fall | tt_tid2 | 684.2 | 688.0 | 688.2 | -0.58% | -0.02% | u4 buf_8 A to X -8.38% |
-| P2 | held | rise | tt_tid2 | 876.0 | 876.0 | 902.9 | -2.98% | -2.98% | u4 buf_8 A to X -5.35% |
-| P2 | held | fall | tt_tid2 | 1800.0 | 1804.3 | 1769.2 | +1.74% | +1.98% | u3 fa_1 CIN to COUT +3.23% |
-| P2 | other | rise | tt_tid2 | 864.3 | 864.3 | 890.4 | -2.94% | -2.94% | u4 buf_8 A to X -5.33% |
-| P2 | other | fall | tt_tid2 | 1654.4 | 1658.7 | 1619.6 | +2.15% | +2.41% | u3 fa_1 CIN to COUT +3.76% |
-| P3 | held | u1/Q rise | tt_tid2 | 1390.6 | 1396.9 | 1390.1 | +0.03% | +0.49% | u2 a21oi_1 B1 to Y -0.50% |
-| P3 | held | u1/Q fall | tt_tid2 | 1057.6 | 1057.6 | 1058.8 | -0.11% | -0.11% | u2 a21oi_1 B1 to Y +3.10% |
-| P3 | other | u1/Q rise | tt_tid2 | 1194.5 | 1207.1 | 1180.4 | +1.20% | +2.26% | u4 mux2i_2 S to Y +6.15% |
-| P3 | other | u1/Q fall | tt_tid2 | 936.3 | 936.3 | 920.0 | +1.77% | +1.77% | u3 fa_1 A to SUM +3.69% |
-| P4 | held | u1/Z rise | tt_tid2 | 328.2 | 328.2 | 342.2 | -4.11% | -4.11% | u1 ebufn_4 TE_B to Z -7.01% |
-| P4 | held | u1/Z fall | tt_tid2 | 306.8 | 306.8 | 308.2 | -0.47% | -0.47% | u3 buf_8 A to X -0.57% |
+| P1 | held | rise | tt_tid2 | 536.5 | 536.8 | 545.7 | -1.70% | -1.63% | u3 mux2i_2 A0 to Y -3.50% |
+| P1 | held | fall | tt_tid2 | 700.3 | 704.6 | 685.1 | +2.23% | +2.85% | u3 mux2i_2 A0 to Y +6.70% |
+| P1 | other | rise | tt_tid2 | 501.2 | 501.6 | 510.4 | -1.80% | -1.74% | u3 mux2i_2 A0 to Y -3.67% |
+| P1 | other | fall | tt_tid2 | 686.3 | 690.0 | 688.2 | -0.27% | +0.27% | u4 buf_8 A to X -8.21% |
+| P2 | held | rise | tt_tid2 | 879.3 | 879.3 | 902.9 | -2.61% | -2.61% | u4 buf_8 A to X -5.37% |
+| P2 | held | fall | tt_tid2 | 1782.4 | 1787.1 | 1769.2 | +0.74% | +1.01% | u3 fa_1 CIN to COUT +1.93% |
+| P2 | other | rise | tt_tid2 | 867.4 | 867.4 | 890.4 | -2.58% | -2.58% | u4 buf_8 A to X -5.35% |
+| P2 | other | fall | tt_tid2 | 1634.3 | 1639.0 | 1619.6 | +0.90% | +1.20% | u3 fa_1 CIN to COUT +2.13% |
+| P3 | held | u1/Q rise | tt_tid2 | 1393.5 | 1399.9 | 1390.1 | +0.24% | +0.70% | u2 a21oi_1 B1 to Y -0.49% |
+| P3 | held | u1/Q fall | tt_tid2 | 1061.4 | 1061.4 | 1058.8 | +0.24% | +0.24% | u2 a21oi_1 B1 to Y +3.11% |
+| P3 | other | u1/Q rise | tt_tid2 | 1196.6 | 1209.2 | 1180.4 | +1.37% | +2.44% | u4 mux2i_2 S to Y +6.30% |
+| P3 | other | u1/Q fall | tt_tid2 | 941.4 | 941.4 | 920.0 | +2.33% | +2.33% | u3 fa_1 A to SUM +5.53% |
+| P4 | held | u1/Z rise | tt_tid2 | 328.3 | 328.3 | 342.2 | -4.08% | -4.08% | u1 ebufn_4 TE_B to Z -7.01% |
+| P4 | held | u1/Z fall | tt_tid2 | 307.0 | 307.0 | 308.2 | -0.39% | -0.39% | u1 ebufn_4 TE_B to Z -0.41% |
 | P5 | held | u1/Q rise | tt_tid2 | 362.0 | 362.0 | 364.8 | -0.77% | -0.77% | u1 sdfxtp_1 CLK to Q -0.77% |
 | P5 | held | u1/Q fall | tt_tid2 | 355.9 | 355.9 | 358.9 | -0.84% | -0.84% | u1 sdfxtp_1 CLK to Q -0.84% |
-| P1 | held | rise | tt_tid3 | 616.5 | 616.6 | 636.2 | -3.09% | -3.08% | u3 mux2i_2 A0 to Y -5.00% |
-| P1 | held | fall | tt_tid3 | 834.6 | 836.4 | 815.6 | +2.33% | +2.55% | u3 mux2i_2 A0 to Y +8.55% |
-| P1 | other | rise | tt_tid3 | 567.0 | 567.0 | 585.4 | -3.15% | -3.14% | u3 mux2i_2 A0 to Y -5.19% |
-| P1 | other | fall | tt_tid3 | 822.7 | 824.3 | 823.7 | -0.12% | +0.06% | u3 mux2i_2 A0 to Y +10.69% |
-| P2 | held | rise | tt_tid3 | 1015.1 | 1015.1 | 1041.6 | -2.54% | -2.54% | u4 buf_8 A to X -4.24% |
-| P2 | held | fall | tt_tid3 | 2198.8 | 2206.6 | 2161.5 | +1.73% | +2.09% | u3 fa_1 CIN to COUT +3.09% |
-| P2 | other | rise | tt_tid3 | 995.0 | 995.0 | 1020.8 | -2.52% | -2.52% | u4 buf_8 A to X -4.28% |
-| P2 | other | fall | tt_tid3 | 2011.5 | 2019.2 | 1957.4 | +2.76% | +3.16% | u3 fa_1 CIN to COUT +4.13% |
-| P3 | held | u1/Q rise | tt_tid3 | 1714.3 | 1716.8 | 1684.7 | +1.76% | +1.91% | u3 fa_1 A to SUM +2.43% |
-| P3 | held | u1/Q fall | tt_tid3 | 1231.0 | 1231.0 | 1235.8 | -0.39% | -0.39% | u3 fa_1 A to SUM -3.05% |
-| P3 | other | u1/Q rise | tt_tid3 | 1473.7 | 1481.7 | 1426.2 | +3.33% | +3.89% | u4 mux2i_2 S to Y +8.83% |
-| P3 | other | u1/Q fall | tt_tid3 | 1070.3 | 1070.3 | 1074.6 | -0.40% | -0.40% | u2 a21oi_1 B1 to Y +2.04% |
+| P1 | held | rise | tt_tid3 | 616.5 | 616.5 | 636.2 | -3.10% | -3.09% | u3 mux2i_2 A0 to Y -5.01% |
+| P1 | held | fall | tt_tid3 | 834.7 | 837.0 | 815.6 | +2.35% | +2.63% | u3 mux2i_2 A0 to Y +8.60% |
+| P1 | other | rise | tt_tid3 | 566.9 | 567.0 | 585.4 | -3.16% | -3.15% | u3 mux2i_2 A0 to Y -5.21% |
+| P1 | other | fall | tt_tid3 | 822.9 | 824.9 | 823.7 | -0.10% | +0.14% | u3 mux2i_2 A0 to Y +10.75% |
+| P2 | held | rise | tt_tid3 | 1019.8 | 1019.8 | 1041.6 | -2.09% | -2.09% | u4 buf_8 A to X -4.25% |
+| P2 | held | fall | tt_tid3 | 2177.7 | 2186.6 | 2161.5 | +0.75% | +1.16% | u4 buf_8 A to X -1.95% |
+| P2 | other | rise | tt_tid3 | 1000.1 | 1000.1 | 1020.8 | -2.03% | -2.03% | u4 buf_8 A to X -4.29% |
+| P2 | other | fall | tt_tid3 | 1987.7 | 1996.7 | 1957.4 | +1.55% | +2.01% | u3 fa_1 CIN to COUT +2.65% |
+| P3 | held | u1/Q rise | tt_tid3 | 1718.5 | 1721.2 | 1684.7 | +2.01% | +2.17% | u3 fa_1 A to SUM +2.84% |
+| P3 | held | u1/Q fall | tt_tid3 | 1234.3 | 1234.3 | 1235.8 | -0.12% | -0.12% | u2 a21oi_1 B1 to Y +2.42% |
+| P3 | other | u1/Q rise | tt_tid3 | 1477.3 | 1485.4 | 1426.2 | +3.58% | +4.15% | u4 mux2i_2 S to Y +9.11% |
+| P3 | other | u1/Q fall | tt_tid3 | 1074.5 | 1074.5 | 1074.6 | -0.01% | -0.01% | u2 a21oi_1 B1 to Y +2.04% |
 | P4 | held | u1/Z rise | tt_tid3 | 388.5 | 388.5 | 417.3 | -6.91% | -6.91% | u1 ebufn_4 TE_B to Z -9.14% |
-| P4 | held | u1/Z fall | tt_tid3 | 352.3 | 352.3 | 352.4 | -0.02% | -0.02% | u3 buf_8 A to X -1.06% |
+| P4 | held | u1/Z fall | tt_tid3 | 352.8 | 352.8 | 352.4 | +0.13% | +0.13% | u1 ebufn_4 TE_B to Z +0.94% |
 | P5 | held | u1/Q rise | tt_tid3 | 428.2 | 428.2 | 428.6 | -0.08% | -0.08% | u1 sdfxtp_1 CLK to Q -0.08% |
 | P5 | held | u1/Q fall | tt_tid3 | 404.1 | 404.1 | 409.4 | -1.32% | -1.32% | u1 sdfxtp_1 CLK to Q -1.31% |
 
@@ -372,26 +372,26 @@ The other sides were also timed with sta_cond_default_arcs_enabled off, where Op
 |---|---|---|---|---|
 | P1 | rise | tt | none | OpenSTA finds no path from the launch to the end (plain) |
 | P1 | fall | tt | none | OpenSTA finds no path from the launch to the end (plain) |
-| P2 | rise | tt | 767.2 | -3.13% |
-| P2 | fall | tt | 1398.8 | +1.58% |
+| P2 | rise | tt | 768.4 | -2.97% |
+| P2 | fall | tt | 1385.5 | +0.61% |
 | P3 | u1/Q rise | tt | none | OpenSTA finds no path from the launch to the end (plain) |
 | P3 | u1/Q fall | tt | none | OpenSTA finds no path from the launch to the end (plain) |
 | P1 | rise | tt_tid1 | none | OpenSTA finds no path from the launch to the end (plain) |
 | P1 | fall | tt_tid1 | none | OpenSTA finds no path from the launch to the end (plain) |
-| P2 | rise | tt_tid1 | 812.3 | -3.05% |
-| P2 | fall | tt_tid1 | 1513.3 | +1.64% |
+| P2 | rise | tt_tid1 | 814.5 | -2.79% |
+| P2 | fall | tt_tid1 | 1496.4 | +0.50% |
 | P3 | u1/Q rise | tt_tid1 | none | OpenSTA finds no path from the launch to the end (plain) |
 | P3 | u1/Q fall | tt_tid1 | none | OpenSTA finds no path from the launch to the end (plain) |
 | P1 | rise | tt_tid2 | none | OpenSTA finds no path from the launch to the end (plain) |
 | P1 | fall | tt_tid2 | none | OpenSTA finds no path from the launch to the end (plain) |
-| P2 | rise | tt_tid2 | 864.3 | -2.94% |
-| P2 | fall | tt_tid2 | 1654.4 | +2.15% |
+| P2 | rise | tt_tid2 | 867.4 | -2.58% |
+| P2 | fall | tt_tid2 | 1634.3 | +0.90% |
 | P3 | u1/Q rise | tt_tid2 | none | OpenSTA finds no path from the launch to the end (plain) |
 | P3 | u1/Q fall | tt_tid2 | none | OpenSTA finds no path from the launch to the end (plain) |
 | P1 | rise | tt_tid3 | none | OpenSTA finds no path from the launch to the end (plain) |
 | P1 | fall | tt_tid3 | none | OpenSTA finds no path from the launch to the end (plain) |
-| P2 | rise | tt_tid3 | 995.0 | -2.52% |
-| P2 | fall | tt_tid3 | 2011.5 | +2.76% |
+| P2 | rise | tt_tid3 | 1000.1 | -2.03% |
+| P2 | fall | tt_tid3 | 1987.7 | +1.55% |
 | P3 | u1/Q rise | tt_tid3 | none | OpenSTA finds no path from the launch to the end (plain) |
 | P3 | u1/Q fall | tt_tid3 | none | OpenSTA finds no path from the launch to the end (plain) |
 
@@ -400,19 +400,19 @@ Shift of each path's arrival from tt, in STA (tied) and in SPICE:
 | Path | Sides | Launch | tt_tid1 STA | tt_tid1 SPICE | tt_tid2 STA | tt_tid2 SPICE | tt_tid3 STA | tt_tid3 SPICE |
 |---|---|---|---|---|---|---|---|---|
 | P1 | held | rise | +6.1% | +6.5% | +13.1% | +14.1% | +29.9% | +33.0% |
-| P1 | held | fall | +8.2% | +7.9% | +17.5% | +17.0% | +40.5% | +39.3% |
+| P1 | held | fall | +8.3% | +7.9% | +17.8% | +17.0% | +40.4% | +39.3% |
 | P1 | other | rise | +5.4% | +5.1% | +11.5% | +11.3% | +26.1% | +27.6% |
-| P1 | other | fall | +8.4% | +8.4% | +17.9% | +17.9% | +41.8% | +41.1% |
-| P2 | held | rise | +6.5% | +6.3% | +13.8% | +13.5% | +31.8% | +30.9% |
-| P2 | held | fall | +9.4% | +9.6% | +20.5% | +20.6% | +47.1% | +47.4% |
-| P2 | other | rise | +5.9% | +5.8% | +12.7% | +12.4% | +29.7% | +28.9% |
-| P2 | other | fall | +8.2% | +8.1% | +18.3% | +17.6% | +43.8% | +42.1% |
-| P3 | held | u1/Q rise | +9.9% | +9.8% | +21.2% | +21.0% | +49.5% | +46.7% |
-| P3 | held | u1/Q fall | +6.7% | +6.8% | +14.3% | +15.3% | +33.1% | +34.6% |
-| P3 | other | u1/Q rise | +9.6% | +10.6% | +20.6% | +21.5% | +48.8% | +46.7% |
-| P3 | other | u1/Q fall | +6.0% | +6.4% | +12.7% | +13.7% | +28.8% | +32.8% |
-| P4 | held | u1/Z rise | +8.7% | +9.5% | +18.6% | +20.3% | +40.4% | +46.7% |
-| P4 | held | u1/Z fall | +6.1% | +5.9% | +12.9% | +12.5% | +29.7% | +28.6% |
+| P1 | other | fall | +8.5% | +8.4% | +18.2% | +17.9% | +41.7% | +41.1% |
+| P2 | held | rise | +6.5% | +6.3% | +14.0% | +13.5% | +32.2% | +30.9% |
+| P2 | held | fall | +9.3% | +9.6% | +20.2% | +20.6% | +46.9% | +47.4% |
+| P2 | other | rise | +6.0% | +5.8% | +12.9% | +12.4% | +30.1% | +28.9% |
+| P2 | other | fall | +8.0% | +8.1% | +18.0% | +17.6% | +43.5% | +42.1% |
+| P3 | held | u1/Q rise | +9.9% | +9.8% | +21.3% | +21.0% | +49.6% | +46.7% |
+| P3 | held | u1/Q fall | +6.9% | +6.8% | +14.6% | +15.3% | +33.2% | +34.6% |
+| P3 | other | u1/Q rise | +9.6% | +10.6% | +20.6% | +21.5% | +48.9% | +46.7% |
+| P3 | other | u1/Q fall | +6.2% | +6.4% | +13.1% | +13.7% | +29.1% | +32.8% |
+| P4 | held | u1/Z rise | +8.7% | +9.5% | +18.6% | +20.3% | +40.3% | +46.7% |
+| P4 | held | u1/Z fall | +6.1% | +5.9% | +13.0% | +12.5% | +29.9% | +28.6% |
 | P5 | held | u1/Q rise | +6.9% | +7.2% | +14.4% | +15.3% | +35.3% | +35.5% |
 | P5 | held | u1/Q fall | +5.5% | +5.7% | +11.6% | +12.2% | +26.8% | +28.0% |
 
@@ -422,25 +422,14 @@ Second checks of the same run:
 |---|---|---|---|
 | gate source | 12 | 12 | 0.0000% |
 | mulu0 | 12 | 12 | 0.0000% |
-| sdf iopath | 40 | 40 | 0.0008% |
+| sdf iopath | 40 | 40 | 0.0000% |
 | spef capacitance | 51 | 51 | 0.0000% |
 | spef resistance | 51 | 51 | 0.0000% |
 | write_path_spice arrival | 1 | 1 | 0.0012% |
 
 ## Faults
 
-tests/faults/figures.sh applied each fault's patch to a copy of the tree and its build and ran its [[fault]] command there (P2's arcs rebuilt at tt_tid3, then P2 timed on that library). The transistor-level runs do not use the Rust dose model, so they are the clean path's.
-
-| Fault | Sides | Launch | STA (ps) | SPICE (ps) | Figure |
-|---|---|---|---|---|---|
-| nmos_dv_sign | held | rise | 1327.7 | 1041.6 | +27.47% |
-| nmos_dv_sign | held | fall | 2746.5 | 2161.5 | +27.06% |
-| nmos_dv_sign | other | rise | 1315.8 | 1020.8 | +28.91% |
-| nmos_dv_sign | other | fall | 2590.0 | 1957.4 | +32.32% |
-| mobility_multiplied | held | rise | 678.0 | 1041.6 | -34.91% |
-| mobility_multiplied | held | fall | 1443.3 | 2161.5 | -33.23% |
-| mobility_multiplied | other | rise | 664.8 | 1020.8 | -34.87% |
-| mobility_multiplied | other | fall | 1324.9 | 1957.4 | -32.32% |
+No fault figures: build/faults holds none, because tests/faults/figures.sh was not run on this build.
 
 ## Error histograms
 
@@ -450,14 +439,14 @@ tests/faults/figures.sh applied each fault's patch to a copy of the tree and its
 
 | Corner | Figures | Items | < -20 | [-20, -10) | [-10, -5) | [-5, -2) | [-2, -1) | [-1, 1) | [1, 2) | [2, 5) | [5, 10) | [10, 20) | >= 20 | Picture |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | paths (tied) | 16 | 0 | 0 | 0 | 4 | 0 | 7 | 4 | 1 | 0 | 0 | 0 | paths_tt.png |
-| tt | stages | 54 | 0 | 0 | 4 | 10 | 4 | 17 | 9 | 8 | 2 | 0 | 0 | paths_tt.png |
-| tt_tid1 | paths (tied) | 16 | 0 | 0 | 0 | 3 | 2 | 7 | 3 | 1 | 0 | 0 | 0 | paths_tt_tid1.png |
-| tt_tid1 | stages | 54 | 0 | 0 | 4 | 8 | 6 | 18 | 8 | 7 | 3 | 0 | 0 | paths_tt_tid1.png |
-| tt_tid2 | paths (tied) | 16 | 0 | 0 | 0 | 3 | 2 | 6 | 4 | 1 | 0 | 0 | 0 | paths_tt_tid2.png |
-| tt_tid2 | stages | 54 | 0 | 0 | 4 | 8 | 4 | 19 | 8 | 8 | 3 | 0 | 0 | paths_tt_tid2.png |
-| tt_tid3 | paths (tied) | 16 | 0 | 0 | 1 | 4 | 1 | 5 | 2 | 3 | 0 | 0 | 0 | paths_tt_tid3.png |
-| tt_tid3 | stages | 54 | 0 | 0 | 4 | 8 | 6 | 15 | 8 | 10 | 2 | 1 | 0 | paths_tt_tid3.png |
+| tt | paths (tied) | 16 | 0 | 0 | 0 | 4 | 0 | 8 | 2 | 2 | 0 | 0 | 0 | paths_tt.png |
+| tt | stages | 54 | 0 | 0 | 4 | 10 | 4 | 21 | 5 | 7 | 3 | 0 | 0 | paths_tt.png |
+| tt_tid1 | paths (tied) | 16 | 0 | 0 | 0 | 3 | 2 | 8 | 2 | 1 | 0 | 0 | 0 | paths_tt_tid1.png |
+| tt_tid1 | stages | 54 | 0 | 0 | 4 | 8 | 6 | 21 | 7 | 5 | 3 | 0 | 0 | paths_tt_tid1.png |
+| tt_tid2 | paths (tied) | 16 | 0 | 0 | 0 | 3 | 2 | 8 | 1 | 2 | 0 | 0 | 0 | paths_tt_tid2.png |
+| tt_tid2 | stages | 54 | 0 | 0 | 4 | 7 | 5 | 22 | 7 | 5 | 4 | 0 | 0 | paths_tt_tid2.png |
+| tt_tid3 | paths (tied) | 16 | 0 | 0 | 1 | 4 | 1 | 6 | 1 | 3 | 0 | 0 | 0 | paths_tt_tid3.png |
+| tt_tid3 | stages | 54 | 0 | 0 | 4 | 8 | 4 | 19 | 9 | 7 | 2 | 1 | 0 | paths_tt_tid3.png |
 
 paths_tt.png: Paths: the tied figure of each path, side set and launch edge, the one that is gated at 10% (16 figures). The plain figures are not binned. Stages: the delay figure of every stage of those cases (54). From build/paths/tt.json. A bin holds its lower edge.
 
@@ -471,14 +460,14 @@ paths_tt_tid3.png: Paths: the tied figure of each path, side set and launch edge
 
 | Corner | Figures | Items | < -20 | [-20, -10) | [-10, -5) | [-5, -2) | [-2, -1) | [-1, 1) | [1, 2) | [2, 5) | [5, 10) | [10, 20) | >= 20 | Picture |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | on grid points | 196 | 0 | 0 | 0 | 1 | 2 | 187 | 5 | 1 | 0 | 0 | 0 | liberty_tt.png |
-| tt | between grid points | 184 | 0 | 0 | 0 | 2 | 21 | 152 | 7 | 2 | 0 | 0 | 0 | liberty_tt.png |
-| tt_tid1 | on grid points | 190 | 0 | 0 | 0 | 0 | 0 | 182 | 3 | 4 | 0 | 0 | 1 | liberty_tt_tid1.png |
-| tt_tid1 | between grid points | 184 | 0 | 0 | 0 | 9 | 21 | 146 | 4 | 4 | 0 | 0 | 0 | liberty_tt_tid1.png |
-| tt_tid2 | on grid points | 190 | 0 | 0 | 0 | 0 | 2 | 184 | 0 | 4 | 0 | 0 | 0 | liberty_tt_tid2.png |
-| tt_tid2 | between grid points | 184 | 0 | 0 | 0 | 5 | 19 | 152 | 5 | 3 | 0 | 0 | 0 | liberty_tt_tid2.png |
-| tt_tid3 | on grid points | 190 | 0 | 0 | 0 | 0 | 1 | 183 | 0 | 6 | 0 | 0 | 0 | liberty_tt_tid3.png |
-| tt_tid3 | between grid points | 184 | 0 | 0 | 0 | 12 | 17 | 144 | 5 | 6 | 0 | 0 | 0 | liberty_tt_tid3.png |
+| tt | on grid points | 184 | 0 | 0 | 0 | 1 | 2 | 175 | 5 | 1 | 0 | 0 | 0 | liberty_tt.png |
+| tt | between grid points | 184 | 0 | 0 | 0 | 0 | 14 | 163 | 4 | 3 | 0 | 0 | 0 | liberty_tt.png |
+| tt_tid1 | on grid points | 184 | 0 | 0 | 0 | 0 | 0 | 177 | 3 | 4 | 0 | 0 | 0 | liberty_tt_tid1.png |
+| tt_tid1 | between grid points | 184 | 0 | 0 | 0 | 0 | 9 | 169 | 3 | 3 | 0 | 0 | 0 | liberty_tt_tid1.png |
+| tt_tid2 | on grid points | 184 | 0 | 0 | 0 | 0 | 2 | 177 | 3 | 2 | 0 | 0 | 0 | liberty_tt_tid2.png |
+| tt_tid2 | between grid points | 184 | 0 | 0 | 0 | 0 | 11 | 168 | 2 | 3 | 0 | 0 | 0 | liberty_tt_tid2.png |
+| tt_tid3 | on grid points | 184 | 0 | 0 | 0 | 0 | 2 | 176 | 1 | 5 | 0 | 0 | 0 | liberty_tt_tid3.png |
+| tt_tid3 | between grid points | 184 | 0 | 0 | 0 | 4 | 6 | 168 | 4 | 2 | 0 | 0 | 0 | liberty_tt_tid3.png |
 
 liberty_tt.png: Every delay and slew item of signoff's arcs check at tt, on grid points and between them. The 16 ebufn_4 items under 'tool:' rows of signoff/pending are binned with the stand-in ebufn_4_z's own figure at each item's slew and load, with the deck load of index_2 less C_Z. An item passes within 5% or 2 ps, so a short delay can pass at a large share. A bin holds its lower edge.
 
@@ -492,7 +481,7 @@ liberty_tt_tid3.png: Every delay and slew item of signoff's arcs check at tt_tid
 
 | Corner | Figures | Items | < -20 | [-20, -10) | [-10, -5) | [-5, -2) | [-2, -1) | [-1, 1) | [1, 2) | [2, 5) | [5, 10) | [10, 20) | >= 20 | Picture |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | delays and slews | 11152 | 463 | 1769 | 1036 | 995 | 318 | 641 | 414 | 1405 | 2329 | 1542 | 240 | reference_tt.png |
+| tt | delays and slews | 30484 | 990 | 4907 | 2849 | 2519 | 792 | 1583 | 1094 | 4058 | 6925 | 4138 | 629 | reference_tt.png |
 
-reference_tt.png: Every delay and slew entry of build/signoff/dose-trace/models/reference.tt.csv (11152), whose median magnitude is 7.61%. The 114 setup, hold and pulse-width entries are left out, as signoff does not judge them. A bin holds its lower edge.
+reference_tt.png: Every delay and slew entry of build/signoff/dose-trace/models/reference.tt.csv (30484), whose median magnitude is 7.57%. The 114 setup, hold and pulse-width entries are left out, as signoff does not judge them. A bin holds its lower edge.
 
