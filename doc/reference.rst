@@ -100,7 +100,7 @@ An output with a ``three_state`` condition in config/cells.toml (ebufn_4's Z flo
      - a 1 S source that ramps Z in 50 ps, with no load capacitor
      - charge through the hold until max_transition after the ramp, over the swing, for the rising and the falling Z at both levels of A
 
-An enabled output starts at the other rail, and its inner nodes start where a bus leaves them: the output last drove the level it is enabled to, and another driver then pulled the net to the other rail. Started instead from an operating point with the output held at the other rail, the enable came out up to 9.7% fast (characterisation notes, ebufn_4). The driver-off charge is taken up to max_transition after the ramp, because the node behind the inner device of the output keeps leaking into Z for nanoseconds, and an edge on the net lasts at most that long.
+An enabled output starts at the other rail, and its inner nodes start where a bus leaves them: the output last drove the level it is enabled to, and another driver then pulled the net to the other rail. Started instead from an operating point with the output held at the other rail, the enable's rise transition came out up to 9.7% fast (characterisation notes, ebufn_4). That holds for the rise transition alone. An enable after a long-idle bus, which starts from the steady state with Z at the other rail and is then let go, was seen to arrive later than the table, by more than the specification's bound, at tt with Z rising. The enable tables therefore hold for the bus history that they state, and not for an idle bus. The driver-off charge is taken up to max_transition after the ramp, because the node behind the inner device of the output keeps leaking into Z for nanoseconds, and an edge on the net lasts at most that long.
 
 The three_state_disable delay runs from the input's 50% point until the output has moved 10% of the swing from its driven level towards the other rail, through the pull resistor. The driven level is the output's level against the pull resistor with the input held, from a run without an edge in the first batch (at tt 0.1255 V driven low and 1.4168 V driven high with 10 kohm, in the build record of the CI run of efdd9e2). A floating output never reaches a 50% crossing, so a 50% measure cannot serve. The transitions of a disable arc are scalar and zero, because a released output has no edge of its own.
 
