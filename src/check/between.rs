@@ -16,7 +16,7 @@ use crate::flow::project::{LIMITS, Project, library_file};
 use crate::grid::refine::{flat, unconditional, value_name};
 use crate::grid::table::locate;
 use crate::grid::{grid_of, read_grids};
-use crate::liberty::model::{Cell, Timing, TimingSense, TimingType};
+use crate::liberty::model::{Cell, Timing, TimingType};
 use crate::procedure::{self, Measured, Record};
 
 const REPORT: &str = "checks/between.json";
@@ -174,14 +174,6 @@ fn group_of<'a>(cell: &'a Cell, point: &Point) -> Result<&'a Timing> {
     }
 }
 
-fn sense_of(name: &str) -> Result<TimingSense> {
-    match name {
-        "positive_unate" => Ok(TimingSense::PositiveUnate),
-        "negative_unate" => Ok(TimingSense::NegativeUnate),
-        _ => bail!("no sense {name}"),
-    }
-}
-
 /// Runs every point, grouped by cell and corner into one ngspice process each, and fails when a
 /// value between points lies beyond the bound or a run at a grid point misses its written values.
 pub fn check(project: &Project, workers: usize, points: &Path) -> Result<()> {
@@ -232,9 +224,6 @@ pub fn check(project: &Project, workers: usize, points: &Path) -> Result<()> {
                 }
             }
             ensure!(!states.is_empty(), "{cell} has no side state of the arc from {} to {} for the group of {:?}", point.input, point.output, point.when);
-            if let Some(sense) = &point.sense {
-                ensure!(sense_of(sense)? == timing.timing_sense, "the sense does not match");
-            }
             let first = runs.len();
             for (index, state) in &states {
                 runs.push((*index, *state, slew, load));
@@ -380,7 +369,7 @@ mod tests {
 
     #[test]
     fn the_named_group_is_found_or_refused() {
-        use crate::liberty::model::{Condition, OutputPin, Table};
+        use crate::liberty::model::{Condition, OutputPin, Table, TimingSense};
         let table = Table { slews: vec![1e-11, 2e-11], loads: vec![1e-15, 2e-15], values: vec![vec![1e-11, 2e-11], vec![3e-11, 5e-11]] };
         let timing = |when: Option<&str>, sense: TimingSense| Timing {
             related_pin: "B1".into(),
