@@ -376,7 +376,7 @@ The grids of config/grids.toml come from ``dose-trace --jobs 8 refine`` on the t
      - 7 by 7
      - 0.77
 
-Every output meets the aim at every midpoint and cell centre but fa_1's two. Their worst places are unconditional groups of split arcs: A to SUM (negative_unate) rise_transition at tt, 1.097 ns and 0.5 fF, 36.09 ps simulated against 38.57 ps interpolated (1.24 of the specification's bound), and CIN to COUT rise_transition at tt_tid1, 1.5 ns and 2.24 fF (0.87 of the bound). At the first, the two side states' rise delays cross between 1.155 and 1.212 ns less than 0.5 ps apart, while their rise transitions stay about 5 ps apart (41.2 and 36.2 ps), and the unconditional group takes the state with the larger delay whole, so its rise_transition steps by 5 ps there and no grid interpolates the step. More points do not help, so those grids were judged as they stand, and config/between.toml lists the point as a known miss.
+Every output meets the aim at every midpoint and cell centre but fa_1's two. Their worst places are unconditional groups of split arcs: A to SUM (negative_unate) rise_transition at tt, 1.097 ns and 0.5 fF, 36.09 ps simulated against 38.57 ps interpolated (1.24 of the specification's bound), and CIN to COUT rise_transition at tt_tid1, 1.5 ns and 2.24 fF (0.87 of the bound). At the first (values of the refine run above, read from its build/refine/cache.jsonl), the two side states' rise delays cross near 1.155 ns (952.09 ps both, and within 0.61 ps of each other from 0.81 to 1.21 ns), while their rise transitions there are 41.19 and 36.17 ps, and the unconditional group takes the state with the larger delay whole, so its rise_transition steps by 5 ps there and no grid interpolates the step. More points do not help, so those grids were judged as they stand, and config/between.toml lists the point as a known miss.
 
 The build on these grids took 8,943.7 core-seconds with eight workers on eight cores (``dose-trace --jobs 8 build`` on 046288c) and 7,888.4 with six workers on six cores in the CI run of 3f59986 (``.ci/run`` on a clean clone under ``taskset -c 0-5``, 2,102 s, exit 0), against 5,010.8 for the grids of 610ec63 with eight workers on the same machine. fa_1 took 4,134.3 core-seconds of the CI run's build. In that run ``check-between`` passed its 15 gated points (worst 0.56 of the bound, inv_1 at tt_tid3, 1.385 ns and 13.27 fF) and printed the fa_1 point as its listed miss.
 
