@@ -93,6 +93,12 @@ enum Action {
     /// second runs of every written setup, hold and min_pulse_width table at every corner, at one
     /// point each; writes build/checks/constraints.json
     CheckConstraints,
+    /// bounds of flop constraint tables at the points of config/constraint_points.toml, found with the master latch's low phase and kept-level time doubled, against the full build's tables; writes build/checks/constraint_points.json
+    CheckConstraintPoints {
+        /// the points to run, in the form of config/constraint_points.toml
+        #[arg(long, default_value = "config/constraint_points.toml")]
+        points: std::path::PathBuf,
+    },
     /// direct runs at the points of config/between.toml, between grid points, against interpolation of the full build's tables; writes build/checks/between.json
     CheckBetween {
         /// the points to run, in the form of config/between.toml
@@ -198,6 +204,7 @@ fn main() -> Result<()> {
             dose_trace::check::disable::check(&project, &project.corner_names(&given)?)?
         }
         Action::CheckConstraints => dose_trace::check::constraints::check(&project, workers)?,
+        Action::CheckConstraintPoints { points } => dose_trace::check::constraint_points::check(&project, workers, &points)?,
         Action::CheckBetween { points } => dose_trace::check::between::check(&project, workers, &points)?,
         Action::Playback { only_cells, only_corners, library } => {
             dose_trace::procedure::ecsm::check(&project, workers, &only_cells, &only_corners, library.as_deref())?

@@ -481,7 +481,7 @@ impl Builder<'_> {
         // A flop's latch can start anywhere between its rails, so its clock first stores the data
         // level with a fast edge, and the judged edge starts after a low phase.
         let flop_clock = self.clock.as_deref() == Some(pin);
-        let start = if flop_clock { flip_flop::FALL + flip_flop::FAST + flip_flop::LOW } else { START };
+        let start = if flop_clock { flip_flop::FALL + flip_flop::FAST + flip_flop::PHASES.low } else { START };
         let stop = start + window;
         let loads = self.light_loads(pin)?;
         for (run, (from, to), edge) in [(1, (0.0, vdd), "rise"), (2, (vdd, 0.0), "fall")] {

@@ -1,5 +1,6 @@
 pub mod between;
 pub mod capacitance;
+pub mod constraint_points;
 pub mod constraints;
 pub mod disable;
 pub mod groups;

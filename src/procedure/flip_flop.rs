@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::sync::{Condvar, Mutex};
 
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result, bail, ensure};
 use serde::Serialize;
 
 use super::{Point, Ports, QUIET, REACHES, Record, Setup, ramp};
@@ -10,15 +10,31 @@ use crate::liberty::model::{Constraint, Flop, Sequential, Table, TimingType};
 use crate::spice::{self, End, Load, Origin, Run, Session, Source, number};
 
 /// Every run starts with a real clock edge that stores the level to leave: a fast rise at PREP,
-/// a fast fall at FALL, then the judged rise after at least LOW of low clock. Data edges that set
-/// up the judged store come at EARLY, while the master latch is closed.
+/// a fast fall at FALL or later, then the judged rise after at least PHASES.low of low clock. Data
+/// edges that set up the judged store come at EARLY, while the master latch is closed.
 pub const FAST: f64 = 20e-12;
 pub const PREP: f64 = 20e-12;
 pub const EARLY: f64 = 200e-12;
 pub const FALL: f64 = 600e-12;
-pub const LOW: f64 = 400e-12;
-/// a constrained input's edge starts this long after the edge before it has ended
-const GAP: f64 = 200e-12;
+/// the low clock and the open master latch of every run
+pub const PHASES: Phases = Phases { low: LOW_NS * 1e-9, kept: KEPT_NS * 1e-9 };
+const LOW_NS: f64 = 0.4;
+const KEPT_NS: f64 = 0.4;
+
+/// How long the master latch is open before the judged clock rise. Each is the least time from
+/// the end of the clock fall: to the start of the judged rise, and to the start of a constrained
+/// data edge, so that the master has held the level before that edge that long.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Phases {
+    pub low: f64,
+    pub kept: f64,
+}
+
+impl Phases {
+    pub fn doubled(self) -> Phases {
+        Phases { low: 2.0 * self.low, kept: 2.0 * self.kept }
+    }
+}
 /// the store is judged this long after the pushout deadline
 const TAIL: f64 = 300e-12;
 /// violation_delay_degrade_pct
@@ -62,6 +78,7 @@ pub struct Scene {
     pub clock_slew: f64,
     /// the fast clock fall after the edge before, once the output has settled at its load
     pub fall: f64,
+    pub phases: Phases,
 }
 
 /// clock waveform: the edge before, then the judged rise with its 50% at `judged`
@@ -105,14 +122,14 @@ impl Scene {
     /// the judged edge's 50%, after every edge before it has room
     pub fn judged(&self) -> f64 {
         let clock = ramp(self.clock_slew);
-        let mut judged = self.fall + FAST + LOW + clock / 2.0;
+        let mut judged = self.fall + FAST + self.phases.low + clock / 2.0;
         if let Pulse::Low(width) = self.pulse {
             judged = judged.max(self.fall + width + clock);
         }
         if let Some(moving) = &self.moving {
-            // a setup edge leaves room for the hold of the edge before; a hold edge starts after
-            // the master latch has had its low phase with the level it must keep
-            let start = if self.before.get(&moving.pin) == self.after.get(&moving.pin) { EARLY + FAST + GAP } else { self.fall + FAST + LOW };
+            // the master latch has been open with the level before the edge: the level that a
+            // setup edge replaces, or the level that a hold edge must leave stored
+            let start = self.fall + FAST + self.phases.kept;
             judged = judged.max(start - moving.offset + ramp(moving.slew) / 2.0);
         }
         judged
@@ -341,7 +358,7 @@ pub fn fall_after(settle: f64) -> f64 {
 }
 
 pub fn judged_after(settle: f64, slew: f64) -> f64 {
-    fall_after(settle) + FAST + LOW + ramp(slew) / 2.0
+    fall_after(settle) + FAST + PHASES.low + ramp(slew) / 2.0
 }
 
 /// the clock falls after the output has settled from the edge before
@@ -412,7 +429,7 @@ pub(super) fn pair(setup: &Setup, ports: &Ports, tag: &str, arc: &ArcStates, poi
             Some(reach) => planned.min(length + QUIET + REACHES * reach[run - 1].max(0.0)),
             None => planned,
         };
-        let scene = Scene { stored, before: before.clone(), after: after.clone(), moving: None, pulse: Pulse::None, clock_slew: point.slew, fall: fall_time(setup, point.load) };
+        let scene = Scene { stored, before: before.clone(), after: after.clone(), moving: None, pulse: Pulse::None, clock_slew: point.slew, fall: fall_time(setup, point.load), phases: PHASES };
         let name = format!("{tag}_{run}: {} rise to {} {} at slew {:.4e} s, load {:.4e} F", arc.input, arc.output, if stored { "rise" } else { "fall" }, point.slew, point.load);
         // a flop that never stores gives no edge, and the stored level tells why
         // named as the shared reader takes them: TAG_d1, TAG_s1 and TAG_e1
@@ -429,7 +446,7 @@ pub(super) fn charge_pair(setup: &Setup, ports: &Ports, tag: &str, arc: &ArcStat
     let background = &levels(arc)?[1];
     let vdd = setup.vdd;
     let length = ramp(point.slew);
-    let start = FALL + FAST + LOW;
+    let start = FALL + FAST + PHASES.low;
     let window = length + 100e-12 + 2.0 * estimate(setup, point.load) + 8.0 * setup.edge_estimate(point);
     let stop = start + window;
     let max_step = setup.method.step_fraction * setup.edge_estimate(point);
@@ -527,9 +544,7 @@ pub fn constraint_states(entry: &FlopEntry, nextstate_type: &BTreeMap<String, St
 
 /// one search of one table point and side state
 struct Search {
-    table: usize,
-    point: (usize, usize),
-    state: usize,
+    request: usize,
     key: String,
     scene: Scene,
     settled: String,
@@ -552,31 +567,8 @@ fn moved(scene: &Scene, offset: f64, kind: TimingType) -> Scene {
     scene
 }
 
-/// the constraint tables of a flop at one corner, found by bisection
-pub struct Found {
-    pub tables: Vec<(TableKind, Table)>,
-    /// by search, the baseline's bounds for the dose corners
-    pub bounds: BTreeMap<String, f64>,
-}
-
-pub fn kinds(setup: &Setup) -> Result<Vec<TableKind>> {
-    let ff = flop(setup)?;
-    let mut kinds = Vec::new();
-    for pin in ff.data()? {
-        for kind in [TimingType::SetupRising, TimingType::HoldRising] {
-            for rises in [true, false] {
-                kinds.push(TableKind { pin: pin.clone(), kind, rises });
-            }
-        }
-    }
-    for rises in [true, false] {
-        kinds.push(TableKind { pin: ff.clock()?, kind: TimingType::MinPulseWidth, rises });
-    }
-    Ok(kinds)
-}
-
 /// a table point's scenes, one by side state, with the offset or width still at zero
-fn scenes(setup: &Setup, arc: &ArcStates, kind: &TableKind, clock_slew: f64, data_slew: f64, load: f64) -> Result<Vec<Scene>> {
+fn scenes(setup: &Setup, arc: &ArcStates, kind: &TableKind, clock_slew: f64, data_slew: f64, load: f64, phases: Phases) -> Result<Vec<Scene>> {
     let ff = flop(setup)?;
     let [high, low] = levels(arc)?;
     let fall = fall_time(setup, load);
@@ -584,7 +576,7 @@ fn scenes(setup: &Setup, arc: &ArcStates, kind: &TableKind, clock_slew: f64, dat
         let pulse = if kind.rises { Pulse::High(0.0) } else { Pulse::Low(0.0) };
         return Ok([(true, low, high), (false, high, low)]
             .into_iter()
-            .map(|(stored, before, after)| Scene { stored, before: before.clone(), after: after.clone(), moving: None, pulse, clock_slew, fall })
+            .map(|(stored, before, after)| Scene { stored, before: before.clone(), after: after.clone(), moving: None, pulse, clock_slew, fall, phases })
             .collect());
     }
     let setup_kind = kind.kind == TimingType::SetupRising;
@@ -596,12 +588,12 @@ fn scenes(setup: &Setup, arc: &ArcStates, kind: &TableKind, clock_slew: f64, dat
         to.insert(kind.pin.clone(), kind.rises);
         let moving = Some(Moving { pin: kind.pin.clone(), to: kind.rises, slew: data_slew, offset: 0.0 });
         let (before, after) = if setup_kind { (from.clone(), from) } else { (to, from) };
-        found.push(Scene { stored, before, after, moving, pulse: Pulse::None, clock_slew, fall });
+        found.push(Scene { stored, before, after, moving, pulse: Pulse::None, clock_slew, fall, phases });
     }
     Ok(found)
 }
 
-/// the settled run of a scene: no constrained edge, no judged pulse/// the settled run of a scene: no constrained edge, no judged pulse
+/// the settled run of a scene: no constrained edge, no judged pulse
 fn settled_scene(scene: &Scene) -> Scene {
     let mut settled = scene.clone();
     // a setup edge's level is stored; a hold stores the level its pin holds from EARLY
@@ -618,35 +610,42 @@ fn settled_key(scene: &Scene) -> String {
     format!("{:e} {:?} {:?}", scene.clock_slew, scene.before, scene.after)
 }
 
-/// Setup, hold and min_pulse_width tables in lockstep: one batch of runs takes the next step of
-/// every search.
-pub(super) fn constraints(setup: &Setup, ports: &Ports, arc: &ArcStates, session: &mut Session, record: &mut Record, seeds: Option<&BTreeMap<String, f64>>) -> Result<Found> {
+/// one constraint point to search: a table, its clock slew and, but for min_pulse_width, its
+/// data slew
+#[derive(Debug, Clone, PartialEq)]
+pub struct Request {
+    pub kind: TableKind,
+    pub clock_slew: f64,
+    pub data_slew: Option<f64>,
+    /// names the point's searches, with the side state after it, as the baseline's seeds do
+    pub key: String,
+}
+
+/// The bound of every request and side state, found by bisection at the first load of the
+/// output's grid, each request's bounds in the order of its side states. Every search takes its
+/// next step in one batch of runs. A seed of the same key brackets its search.
+#[allow(clippy::too_many_arguments)]
+pub(super) fn search(setup: &Setup, ports: &Ports, arc: &ArcStates, session: &mut Session, record: &mut Record, requests: &[Request], seeds: Option<&BTreeMap<String, f64>>, phases: Phases) -> Result<Vec<Vec<f64>>> {
     let ff = flop(setup)?;
-    let slews: Vec<f64> = ff.constraint_slews_ns.iter().map(|slew| slew * 1e-9).collect();
     let load = setup.grids.get(&arc.output).and_then(|grid| grid.loads.first()).copied().with_context(|| format!("{} pin {} has no grid", setup.name, arc.output))?;
     let max_step = ff.constraint_step_ps * 1e-12;
-    let kinds = kinds(setup)?;
 
-    // searches
     let mut searches = Vec::new();
-    for (table, kind) in kinds.iter().enumerate() {
-        let data_points = if kind.kind == TimingType::MinPulseWidth { 1 } else { slews.len() };
-        for (i, clock_slew) in slews.iter().enumerate() {
-            for j in 0..data_points {
-                for (state_index, scene) in scenes(setup, arc, kind, *clock_slew, slews[j], load)?.into_iter().enumerate() {
-                    let key = format!("{} {i} {j} {state_index}", kind.name());
-                    let (low_end, high_end, floor) = match seeds.and_then(|seeds| seeds.get(&key)) {
-                        Some(bound) => {
-                            let half = (SEED_SHARE * bound.abs()).max(SEED_LEAST);
-                            (bound - half, bound + half, kind.bracket().2)
-                        }
-                        None => kind.bracket(),
-                    };
-                    let bisection = Bisection::new(low_end, high_end, floor).with_context(|| format!("{} {key}", setup.name))?;
-                    let settled = settled_key(&settled_scene(&scene));
-                    searches.push(Search { table, point: (i, j), state: state_index, key, scene, settled, bisection });
+    for (request_index, request) in requests.iter().enumerate() {
+        ensure!(request.data_slew.is_some() != (request.kind.kind == TimingType::MinPulseWidth), "{} {}: a setup or hold point takes a data slew and a min_pulse_width point none", setup.name, request.key);
+        let data_slew = request.data_slew.unwrap_or(request.clock_slew);
+        for (state, scene) in scenes(setup, arc, &request.kind, request.clock_slew, data_slew, load, phases)?.into_iter().enumerate() {
+            let key = format!("{} {state}", request.key);
+            let (low_end, high_end, floor) = match seeds.and_then(|seeds| seeds.get(&key)) {
+                Some(bound) => {
+                    let half = (SEED_SHARE * bound.abs()).max(SEED_LEAST);
+                    (bound - half, bound + half, request.kind.bracket().2)
                 }
-            }
+                None => request.kind.bracket(),
+            };
+            let bisection = Bisection::new(low_end, high_end, floor).with_context(|| format!("{} {key}", setup.name))?;
+            let settled = settled_key(&settled_scene(&scene));
+            searches.push(Search { request: request_index, key, scene, settled, bisection });
         }
     }
 
@@ -680,7 +679,7 @@ pub(super) fn constraints(setup: &Setup, ports: &Ports, arc: &ArcStates, session
         for (index, search) in searches.iter().enumerate() {
             for offset in search.bisection.wants() {
                 let tag = format!("b{}_{}", index, asked.iter().filter(|(at, _, _)| *at == index).count());
-                let scene = moved(&search.scene, offset, kinds[search.table].kind);
+                let scene = moved(&search.scene, offset, requests[search.request].kind.kind);
                 let window = settled[&search.settled] * (1.0 + DEGRADE) + TAIL + ramp(scene.clock_slew) / 2.0
                     + match scene.pulse {
                         Pulse::High(width) => width + ramp(scene.clock_slew),
@@ -712,30 +711,71 @@ pub(super) fn constraints(setup: &Setup, ports: &Ports, arc: &ArcStates, session
         }
     }
 
-    // tables, the worst state at each point
-    let mut bounds = BTreeMap::new();
-    let mut tables = Vec::new();
-    for (table, kind) in kinds.iter().enumerate() {
-        let data_points = if kind.kind == TimingType::MinPulseWidth { 1 } else { slews.len() };
-        let mut values = vec![vec![f64::NAN; data_points]; slews.len()];
-        for (i, row) in values.iter_mut().enumerate() {
-            for (j, value) in row.iter_mut().enumerate() {
-                let mut found = Vec::new();
-                for search in searches.iter().filter(|search| search.table == table && search.point == (i, j)) {
-                    let bound = search.bisection.bound().with_context(|| format!("{} {}: the search ended without a bound", setup.name, search.key))?;
-                    bounds.insert(search.key.clone(), bound);
-                    record.widened += search.bisection.widenings;
-                    found.push((search.state, bound));
-                }
-                found.sort_by_key(|(state, _)| *state);
-                *value = worst(&found.iter().map(|(_, bound)| *bound).collect::<Vec<_>>()).with_context(|| format!("{} {}: no search at point {i} {j}", setup.name, kind.name()))?;
+    let mut found = vec![Vec::new(); requests.len()];
+    for search in &searches {
+        let bound = search.bisection.bound().with_context(|| format!("{} {}: the search ended without a bound", setup.name, search.key))?;
+        record.widened += search.bisection.widenings;
+        found[search.request].push(bound);
+    }
+    Ok(found)
+}
+
+/// the constraint tables of a flop at one corner, found by bisection
+pub struct Found {
+    pub tables: Vec<(TableKind, Table)>,
+    /// by search, the baseline's bounds for the dose corners
+    pub bounds: BTreeMap<String, f64>,
+}
+
+pub fn kinds(setup: &Setup) -> Result<Vec<TableKind>> {
+    let ff = flop(setup)?;
+    let mut kinds = Vec::new();
+    for pin in ff.data()? {
+        for kind in [TimingType::SetupRising, TimingType::HoldRising] {
+            for rises in [true, false] {
+                kinds.push(TableKind { pin: pin.clone(), kind, rises });
             }
         }
-        let table_of = if kind.kind == TimingType::MinPulseWidth {
-            Table::one_axis(slews.clone(), values.iter().map(|row| row[0]).collect())
-        } else {
-            Table { slews: slews.clone(), loads: slews.clone(), values }
-        };
+    }
+    for rises in [true, false] {
+        kinds.push(TableKind { pin: ff.clock()?, kind: TimingType::MinPulseWidth, rises });
+    }
+    Ok(kinds)
+}
+
+/// Setup, hold and min_pulse_width tables: every point of each, the worst side state at each.
+pub(super) fn constraints(setup: &Setup, ports: &Ports, arc: &ArcStates, session: &mut Session, record: &mut Record, seeds: Option<&BTreeMap<String, f64>>) -> Result<Found> {
+    let ff = flop(setup)?;
+    let slews: Vec<f64> = ff.constraint_slews_ns.iter().map(|slew| slew * 1e-9).collect();
+    let kinds = kinds(setup)?;
+    let mut requests = Vec::new();
+    for kind in &kinds {
+        let one_axis = kind.kind == TimingType::MinPulseWidth;
+        for (i, clock_slew) in slews.iter().enumerate() {
+            for (j, data_slew) in slews.iter().enumerate().take(if one_axis { 1 } else { slews.len() }) {
+                let key = format!("{} {i} {j}", kind.name());
+                requests.push(Request { kind: kind.clone(), clock_slew: *clock_slew, data_slew: (!one_axis).then_some(*data_slew), key });
+            }
+        }
+    }
+    let found = search(setup, ports, arc, session, record, &requests, seeds, PHASES)?;
+
+    let mut bounds = BTreeMap::new();
+    let mut tables = Vec::new();
+    let mut at = requests.iter().zip(&found);
+    for kind in &kinds {
+        let one_axis = kind.kind == TimingType::MinPulseWidth;
+        let mut values = vec![vec![f64::NAN; if one_axis { 1 } else { slews.len() }]; slews.len()];
+        for row in values.iter_mut() {
+            for value in row.iter_mut() {
+                let (request, states) = at.next().context("fewer searches than table points")?;
+                for (state, bound) in states.iter().enumerate() {
+                    bounds.insert(format!("{} {state}", request.key), *bound);
+                }
+                *value = worst(states).with_context(|| format!("{} {}: no search", setup.name, request.key))?;
+            }
+        }
+        let table_of = if one_axis { Table::one_axis(slews.clone(), values.iter().map(|row| row[0]).collect()) } else { Table { slews: slews.clone(), loads: slews.clone(), values } };
         tables.push((kind.clone(), table_of));
     }
     Ok(Found { tables, bounds })
@@ -781,7 +821,7 @@ pub(super) fn second_runs(setup: &Setup, ports: &Ports, arc: &ArcStates, session
         let i = table.slews.len() / 2;
         let (j, data_slew) = if table.is_one_axis() { (0, None) } else { (table.loads.len() / 2, Some(table.loads[table.loads.len() / 2])) };
         let value = *table.values.get(i).and_then(|row| row.get(j)).with_context(|| format!("{} {} has no point {i} {j}", setup.name, kind.name()))?;
-        let found = scenes(setup, arc, kind, table.slews[i], data_slew.unwrap_or(table.slews[i]), load)?;
+        let found = scenes(setup, arc, kind, table.slews[i], data_slew.unwrap_or(table.slews[i]), load, PHASES)?;
         points.push((kind.clone(), table.slews[i], data_slew, value, margin(value), found));
     }
 
@@ -996,6 +1036,30 @@ mod tests {
         let mut garbled = entry.clone();
         garbled.next_state = "D & !D".into();
         assert!(constraint_states(&garbled, &types, "D", true, true).is_err());
+    }
+
+    #[test]
+    fn constrained_edges_wait_for_the_master_latch() {
+        let phases = Phases { low: 2e-9, kept: 1.5e-9 };
+        let levels = |level: bool| BTreeMap::from([("D".to_string(), level)]);
+        let plain = Scene { stored: true, before: levels(false), after: levels(true), moving: None, pulse: Pulse::None, clock_slew: 0.5e-9, fall: FALL, phases };
+        // the judged rise starts `low` after the fall has ended
+        assert!((plain.judged() - ramp(0.5e-9) / 2.0 - (FALL + FAST + 2e-9)).abs() < 1e-18);
+        // a setup edge 1.9 ns before the clock starts `kept` after the fall has ended
+        let mut setup = Scene { before: levels(false), after: levels(false), moving: Some(Moving { pin: "D".into(), to: true, slew: 0.5e-9, offset: -1.9e-9 }), ..plain.clone() };
+        let start = |scene: &Scene| scene.judged() + scene.moving.as_ref().unwrap().offset - ramp(0.5e-9) / 2.0;
+        assert!((start(&setup) - (FALL + FAST + 1.5e-9)).abs() < 1e-18);
+        // a short one leaves the rise at `low`
+        setup.moving.as_mut().unwrap().offset = -0.1e-9;
+        assert!((setup.judged() - plain.judged()).abs() < 1e-18);
+        // a hold edge 0.2 ns before the clock, after the master has held the kept level
+        let mut hold = Scene { before: levels(true), after: levels(false), moving: Some(Moving { pin: "D".into(), to: true, slew: 0.5e-9, offset: -0.2e-9 }), ..plain.clone() };
+        hold.phases = Phases { low: 0.4e-9, kept: 2e-9 };
+        assert!((start(&hold) - (FALL + FAST + 2e-9)).abs() < 1e-18);
+        // doubled, each phase takes twice as long
+        let doubled = Scene { phases: phases.doubled(), ..plain.clone() };
+        assert!((doubled.judged() - plain.judged() - 2e-9).abs() < 1e-18);
+        assert_eq!(PHASES.doubled(), Phases { low: 2.0 * PHASES.low, kept: 2.0 * PHASES.kept });
     }
 
     #[test]

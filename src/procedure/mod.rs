@@ -528,6 +528,18 @@ pub fn constraint_second_runs(setup: &Setup, written: &[(flip_flop::TableKind, c
     Ok(found)
 }
 
+/// The bounds of a flop's constraint points, found by bisection at the first load of its output's
+/// grid with the master latch's phases given, each point's in the order of its side states.
+pub fn constraint_bounds(setup: &Setup, requests: &[flip_flop::Request], phases: flip_flop::Phases, record: &mut Record) -> Result<Vec<Vec<f64>>> {
+    let ports = setup.ports()?;
+    let arcs = arcs_of(setup)?;
+    let arc = arcs.iter().find(|arc| arc.kind == TimingType::RisingEdge).with_context(|| format!("{} has no rising_edge arc", setup.name))?;
+    let mut session = setup.open(&ports, "points", "constraint points", record)?;
+    let found = flip_flop::search(setup, &ports, arc, &mut session, record, requests, None, phases)?;
+    setup.close(session, record)?;
+    Ok(found)
+}
+
 /// max_capacitance alone, for starting grids
 pub fn max_capacitance(setup: &Setup, record: &mut Record) -> Result<BTreeMap<String, f64>> {
     let ports = setup.ports()?;

@@ -36,6 +36,7 @@ A build characterises every cell of config/cells.toml at every corner. A cell-co
 | `check-capacitance` | holds every written pin capacitance, and Z's with its driver off, to a second route at tt and tt_tid3, and every max_capacitance to its slew at every corner |
 | `check-disable` | holds ebufn_4's three_state_disable tables to a second run at tt and tt_tid3 |
 | `check-constraints` | holds every written setup, hold and min_pulse_width table of sdfxtp_1 at every corner to second runs at one point, the bound plus and less 5% (or 2 ps) |
+| `check-constraint-points` | finds sdfxtp_1's setup, hold and min_pulse_width bounds at the points of config/constraint_points.toml with the master latch's low phase and kept-level time doubled, and holds the written tables to them within 5% or 2 ps, bilinear between grid points (build/checks/constraint_points.json) |
 | `check-between` | holds the written delay, transition and ECSM tables at the points of config/between.toml, between grid points, to direct runs within 5% or 2 ps, and the same runs at the grid point below to the written values (build/checks/between.json) |
 | `playback` | plays every delay table's ECSM waveforms back in ngspice at its corners, centre and three points between grid points, and fails when a receiver's arrival or slew misses the copied driver's by more than 5% or 2 ps (build/checks/playback.json); `--library FILE --corner NAME` plays a Liberty file in place of the build's |
 | `check-groups` | times every arc that the build split into side-state groups in OpenSTA through a one-instance design, with the conditional arcs' default on and off, each state held by set_case_analysis, and after read_sdf of OpenSTA's own SDF file, and fails when an arrival is not its group's delay within 0.1% or 0.01 ps (build/checks/groups.json); needs `sta` |
