@@ -173,3 +173,7 @@ Cases from trying the build
      - Tables missed direct runs between grid points at dose corners, up to 2.56 times the bound (inv_1, tt_tid3, 1.27 ns, 11.64 fF).
      - built
      - ``refine`` judges cell centres and ECSM times at every corner; ``check-between`` runs such points in CI.
+   * - 9
+     - Constraint runs gave the master latch 400 ps of low clock, so sdfxtp_1's bounds followed that phase, up to 119 ps at tt_tid3.
+     - 1.5 ns phases.
+     - ``check-constraint-points`` doubles them in CI.

@@ -109,7 +109,7 @@ The driver-off capacitance of Z is written as its rise_capacitance and fall_capa
 Flip-flops
 ~~~~~~~~~~
 
-A cell with an ``ff`` entry in config/cells.toml (sdfxtp_1: state IQ and IQ_N, clocked_on CLK, next_state ``(D&!SCE) | (SCD&SCE)``) is characterised from decks/flip_flop.sp. Its outputs name the state, and its Liberty file carries the ff group, ``clock : "true"`` on the pin of clocked_on, each data input's ``nextstate_type`` (data, scan_in or scan_enable) and the constraint groups. A latch started from the operating point alone can settle anywhere between its rails, so every run first gives the clock a fast edge (20 ps ramp at 20 ps) that stores the level the judged edge must leave. The data inputs move to their judged levels at 200 ps while the clock is high, the clock falls in 20 ps once the output has settled at its load (at 600 ps, or twice the estimated clock to Q), and the judged rise follows at least 400 ps of low clock. The output must lie within 10% of the level it leaves just before the judged ramp, or the job fails.
+A cell with an ``ff`` entry in config/cells.toml (sdfxtp_1: state IQ and IQ_N, clocked_on CLK, next_state ``(D&!SCE) | (SCD&SCE)``) is characterised from decks/flip_flop.sp. Its outputs name the state, and its Liberty file carries the ff group, ``clock : "true"`` on the pin of clocked_on, each data input's ``nextstate_type`` (data, scan_in or scan_enable) and the constraint groups. A latch started from the operating point alone can settle anywhere between its rails, so every run first gives the clock a fast edge (20 ps ramp at 20 ps) that stores the level the judged edge must leave. The data inputs move to their judged levels at 200 ps while the clock is high, and the clock falls in 20 ps once the output has settled at its load (at 600 ps, or twice the estimated clock to Q). The judged rise starts at least 1.5 ns after the fall has ended, and a constrained data edge also starts at least 1.5 ns after it, so the master latch has held the level before that edge that long: the level that a setup edge replaces, or the level that a hold edge must leave stored. Both phases are ``flip_flop::PHASES``. The master latch of sdfxtp_1 takes more than a nanosecond to settle, so shorter phases move the bounds (characterisation notes, sdfxtp_1). The output must lie within 10% of the level it leaves just before the judged ramp, or the job fails.
 
 The rising_edge arc from CLK to Q is non_unate. cell_rise and rise_transition come from the runs that store 1, cell_fall and fall_transition from those that store 0, through the data path: scan_enable inputs low, data inputs at the stored level and scan inputs at the other. Its grid of clock slew and Q load is screened like any other, and ``dose-trace refine`` and ``thin`` treat it as they treat the others, and the input capacitances come from charge runs in which one input turns over with the clock low after the edge before, or, for the clock, its judged rise and a fall from high.
 
@@ -129,11 +129,13 @@ The rising_edge arc from CLK to Q is non_unate. cell_rise and rise_transition co
      - a high pulse from the judged rise (rise_constraint) or a low pulse before it (fall_constraint), both edges at the table's clock slew
      - storing 1 and storing 0
 
-A constraint is the data to clock offset (50% to 50%), or the clock pulse width at 50%, at which the clock to Q has grown 10% over its settled value or the flop fails to store, whichever comes first (``violation_delay_degrade_pct : 10``). A run passes where the output crosses 50% within 1.1 times the settled clock to Q and ends within 10% of the stored level, 300 ps after that deadline. The settled value comes from a run of the same clock slew, stored level and data path with no constrained edge, which must store. Setup and hold tables are 3 by 3 in clock slew (index_1, related_pin_transition) and data slew (index_2, constrained_pin_transition) at 0.01, 0.5 and 1.5 ns, min_pulse_width tables have the clock slew alone, and each point holds the greatest bound over its side states. The output carries the first load of its grid, and the constraint runs take a maximum step of ``constraint_step_ps`` (10 ps). Where a pulse is narrower than its ramps, its edges meet at the same slope short of the rail, so its width at 50% is still the one asked for.
+A constraint is the data to clock offset (50% to 50%), or the clock pulse width at 50%, at which the clock to Q has grown 10% over its settled value or the flop fails to store, whichever comes first (``violation_delay_degrade_pct : 10``). A run passes where the output crosses 50% within 1.1 times the settled clock to Q and ends within 10% of the stored level, 300 ps after that deadline. The settled value comes from a run of the same clock slew, stored level and data path with no constrained edge, which must store. Setup and hold tables are 6 by 6 in clock slew (index_1, related_pin_transition) and data slew (index_2, constrained_pin_transition) at 0.01, 0.1, 0.25, 0.6, 1.0 and 1.5 ns (``constraint_slews_ns``), min_pulse_width tables have the clock slew alone, and each point holds the greatest bound over its side states. The output carries the first load of its grid, and the constraint runs take a maximum step of ``constraint_step_ps`` (10 ps). Where a pulse is narrower than its ramps, its edges meet at the same slope short of the rail, so its width at 50% is still the one asked for.
 
-Each bound is found by bisection of the offset. The ends of the bracket run first, then the midpoint until the bracket is 1 ps wide, and the bound is its passing end. At tt the brackets are 2 ns wide (setup -0.3 to 1.7 ns, hold -1.7 to 0.3 ns, pulse width 0 to 2 ns). A dose corner starts from the tt bound of the same search, plus and less the larger of 10% of it and 10 ps, where tt runs in the same build. An end on the wrong side moves the bracket beyond it at twice the width, at most four times, and a search that takes more than 40 runs, or a pulse width that still passes at zero, is an error. Every search of a corner runs in lockstep, one batch a step, in the cell's own ngspice process.
+Each bound is found by bisection of the offset. The ends of the bracket run first, then the midpoint until the bracket is 1 ps wide, and the bound is its passing end. At tt the brackets are 2 ns wide (setup -0.3 to 1.7 ns, hold -1.7 to 0.3 ns, pulse width 0 to 2 ns). A dose corner starts from the tt bound of the same search, plus and less the larger of 10% of it and 10 ps, where tt runs in the same build. An end on the wrong side moves the bracket beyond it at twice the width, at most four times, and a search that takes more than 40 runs is an error. A pulse that stores at zero width gives a bound of zero, because no pulse is narrower at 50%: with a slow clock, edges that meet at 50% can already store (tt_tid3, a high pulse at 1.5 ns, storing 0). Every search of a corner runs in lockstep, one batch a step, in the cell's own ngspice process.
 
-``dose-trace check-constraints`` reads every constraint table from the full build's Liberty files and runs each at its centre point (0.5 ns clock and data slew) at the written bound plus and less the specification's arc bound (5% or 2 ps, whichever is larger), with its own settled runs. Every side state must store within the 10% pushout above the bound, and at least one must fail or push out past it below. Its figures go to build/checks/constraints.json.
+``dose-trace check-constraints`` reads every constraint table from the full build's Liberty files and runs each at its centre point (0.6 ns clock and data slew) at the written bound plus and less the specification's arc bound (5% or 2 ps, whichever is larger), with its own settled runs. Every side state must store within the 10% pushout above the bound, and at least one must fail or push out past it below. Its figures go to build/checks/constraints.json.
+
+``dose-trace check-constraint-points`` finds the bound at each point of config/constraint_points.toml with the characteriser's own settled runs and bisection, but with both phases doubled (3 ns), and holds the written table to it within the specification's bound (5% or 2 ps), bilinear between grid points as OpenSTA reads it and linear in the clock slew for min_pulse_width. A miss at a grid point shows a bound that moves with the phases, and a miss between grid points shows that or a grid too coarse. A point with ``listed_miss`` is printed and reported with its reason and does not fail the command. Its figures go to build/checks/constraint_points.json.
 
 One ngspice process in pipe mode (``ngspice -p``) characterises one cell at one corner, so the models load once. The circuit deck is rendered from decks/combinational.sp, saves only the vectors that the measures read (``.save``), and is loaded with ``source``, and each stage is a batch of runs rendered from decks/runs.cmd and sent through the pipe: screening with pin capacitance, the max_capacitance search, then the tables, whose side states and windows follow from the screening measures. Each batch ends with ``echo dose-trace answered batch N``, and dose-trace reads ngspice's output, stdout and stderr in one pipe, up to that line. Output that ends first, the answer of another batch, or more lines than a count allowed for the batch (2,000 plus 400 a run) fails the job, a process still running then is stopped, and a process that dies fails the job with its exit status. A process that hangs without printing is waited for, because no stop condition is a time-out. The run folder build/runs/characterise/CORNER/CELL holds cell.sp (the circuit), cell.cmd (every command sent, starting with ``source cell.sp``) and cell.out (everything ngspice printed), and ``ngspice -p < cell.cmd`` in that folder replays the session. A fixed pool of workers runs these jobs, one run folder a job and one thread an ngspice process, and each job empties its run folder before it starts. The jobs start in the order of a list schedule of their core-seconds in the last full build's record (a job that record lacks is rated by its cell's extracted netlist size), in which a free worker takes the costliest job that may start and a flop's dose corner waits for the expected end of its tt job, so the longest jobs start first. Each job prints a line when it starts and when it ends, with its number of the whole and the seconds since the build started. No run has a time-out, and every search has a count limit. ngspice keeps a history of its commands in $HOME/.ngspice_history unless its variable ``history`` is 0, which the .spiceinit of every run folder sets. Every number in a deck is printed with seven significant digits.
 

@@ -83,15 +83,15 @@ library ("dose_trace__tt") {
     index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
     index_2 ("0.0005, 0.001281235, 0.003283128, 0.00841292, 0.02155786, 0.05524138, 0.1415544");
   }
-  lu_table_template ("vio_3x3_1") {
+  lu_table_template ("vio_6x6_1") {
     variable_1 : "related_pin_transition";
     variable_2 : "constrained_pin_transition";
-    index_1 ("0.01, 0.5, 1.5");
-    index_2 ("0.01, 0.5, 1.5");
+    index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+    index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
   }
-  lu_table_template ("pulse_3_1") {
+  lu_table_template ("pulse_6_1") {
     variable_1 : "related_pin_transition";
-    index_1 ("0.01, 0.5, 1.5");
+    index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
   }
   cell ("sky130_fd_sc_hd__sdfxtp_1") {
     area : 26.2752;
@@ -122,9 +122,9 @@ library ("dose_trace__tt") {
     pin ("CLK") {
       direction : "input";
       clock : "true";
-      capacitance : 0.002036814;
-      rise_capacitance : 0.002036356;
-      fall_capacitance : 0.002037272;
+      capacitance : 0.002036922;
+      rise_capacitance : 0.002036956;
+      fall_capacitance : 0.002036889;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -132,22 +132,22 @@ library ("dose_trace__tt") {
         related_pin : "CLK";
         timing_type : "min_pulse_width";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("pulse_3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          values ("0.1611328, 0.3125, 0.4462891");
+        rise_constraint ("pulse_6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("0.1611328, 0.1748047, 0.2373047, 0.3349609, 0.4003906, 0.4462891");
         }
-        fall_constraint ("pulse_3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          values ("0.2636719, 0.5078125, 0.9208984");
+        fall_constraint ("pulse_6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("0.2626953, 0.2773438, 0.3623047, 0.5585938, 0.7353516, 0.9208984");
         }
       }
     }
     pin ("D") {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.001796639;
-      rise_capacitance : 0.001795389;
-      fall_capacitance : 0.001797889;
+      capacitance : 0.001797689;
+      rise_capacitance : 0.0017978;
+      fall_capacitance : 0.001797578;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -155,47 +155,59 @@ library ("dose_trace__tt") {
         related_pin : "CLK";
         timing_type : "setup_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("0.1345703, 0.2644531, 0.3894531", \
-            "0.05449219, 0.1824219, 0.2859375", \
-            "0.05253906, 0.1765625, 0.2722656");
+        rise_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("0.1355469, 0.1667969, 0.2146484, 0.2898437, 0.3445313, 0.3894531", \
+            "0.09941406, 0.1306641, 0.1785156, 0.2537109, 0.3074219, 0.3523438", \
+            "0.07109375, 0.1033203, 0.1492187, 0.2205078, 0.2712891, 0.3142578", \
+            "0.0515625, 0.08378906, 0.1287109, 0.1951172, 0.2419922, 0.2810547", \
+            "0.04765625, 0.07890625, 0.1228516, 0.1882812, 0.2332031, 0.2712891", \
+            "0.05253906, 0.0828125, 0.1277344, 0.1912109, 0.2361328, 0.2722656");
         }
-        fall_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("0.2107422, 0.4148438, 0.7351562", \
-            "0.09941406, 0.2996094, 0.6238281", \
-            "0.03105469, 0.2322266, 0.5525391");
+        fall_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("0.2087891, 0.2419922, 0.3035156, 0.4490234, 0.5896484, 0.7341797", \
+            "0.1746094, 0.2078125, 0.2703125, 0.4158203, 0.5554688, 0.7", \
+            "0.1375, 0.1707031, 0.2332031, 0.3787109, 0.5183594, 0.6628906", \
+            "0.08769531, 0.1208984, 0.1833984, 0.3279297, 0.4666016, 0.6121094", \
+            "0.05546875, 0.08867187, 0.1511719, 0.2947266, 0.4324219, 0.5779297", \
+            "0.03105469, 0.06523437, 0.1287109, 0.2712891, 0.4080078, 0.5525391");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : "hold_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("-0.04863281, -0.1980469, -0.2859375", \
-            "-0.02421875, -0.1433594, -0.2351562", \
-            "-0.028125, -0.1492187, -0.2341797");
+        rise_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("-0.07695312, -0.1082031, -0.1541016, -0.2175781, -0.2576172, -0.2859375", \
+            "-0.05546875, -0.08671875, -0.1316406, -0.1951172, -0.2361328, -0.2654297", \
+            "-0.03886719, -0.07011719, -0.1150391, -0.1765625, -0.2175781, -0.2488281", \
+            "-0.02324219, -0.05449219, -0.09941406, -0.1589844, -0.2009766, -0.2322266", \
+            "-0.02128906, -0.05253906, -0.09550781, -0.1560547, -0.1970703, -0.2283203", \
+            "-0.028125, -0.059375, -0.1023437, -0.1628906, -0.2029297, -0.2341797");
         }
-        fall_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("-0.08867187, -0.2761719, -0.5037109", \
-            "-0.006640625, -0.2029297, -0.4851562", \
-            "0.05195313, -0.1472656, -0.4382813");
+        fall_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("-0.090625, -0.1238281, -0.1873047, -0.3083984, -0.4080078, -0.5076172", \
+            "-0.06621094, -0.0984375, -0.1609375, -0.2898437, -0.3972656, -0.5017578", \
+            "-0.03789062, -0.07109375, -0.1335938, -0.2664062, -0.3835937, -0.5007812", \
+            "0.003125, -0.03105469, -0.09257812, -0.2283203, -0.3513672, -0.4783203", \
+            "0.03144531, -0.002734375, -0.06621094, -0.2019531, -0.3259766, -0.4558594", \
+            "0.05195313, 0.01679688, -0.04667969, -0.1833984, -0.3083984, -0.4382813");
         }
       }
     }
     pin ("SCD") {
       direction : "input";
       nextstate_type : "scan_in";
-      capacitance : 0.001684608;
-      rise_capacitance : 0.001685711;
-      fall_capacitance : 0.001683506;
+      capacitance : 0.0016841;
+      rise_capacitance : 0.001685878;
+      fall_capacitance : 0.001682322;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -203,47 +215,59 @@ library ("dose_trace__tt") {
         related_pin : "CLK";
         timing_type : "setup_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("0.1619141, 0.2830078, 0.41875", \
-            "0.0828125, 0.2039062, 0.3230469", \
-            "0.07890625, 0.2009766, 0.3162109");
+        rise_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("0.1638672, 0.1912109, 0.2322266, 0.3074219, 0.3660156, 0.4177734", \
+            "0.1277344, 0.1550781, 0.1960938, 0.2712891, 0.3298828, 0.3816406", \
+            "0.09941406, 0.1267578, 0.1677734, 0.2400391, 0.2957031, 0.3464844", \
+            "0.07890625, 0.10625, 0.1482422, 0.2185547, 0.2722656, 0.3191406", \
+            "0.07402344, 0.1013672, 0.1433594, 0.2136719, 0.2664062, 0.3123047", \
+            "0.07890625, 0.10625, 0.1472656, 0.2185547, 0.2712891, 0.3162109");
         }
-        fall_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("0.2800781, 0.4636719, 0.7654297", \
-            "0.1658203, 0.3474609, 0.6560547", \
-            "0.09941406, 0.2820313, 0.5896484");
+        fall_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("0.2742188, 0.3103516, 0.3660156, 0.4919922, 0.6238281, 0.7644531", \
+            "0.2410156, 0.2771484, 0.3318359, 0.4587891, 0.5896484, 0.73125", \
+            "0.2048828, 0.2400391, 0.2947266, 0.4216797, 0.5535156, 0.6941406", \
+            "0.1541016, 0.1902344, 0.2449219, 0.371875, 0.5037109, 0.6453125", \
+            "0.121875, 0.1580078, 0.2136719, 0.3396484, 0.4705078, 0.6130859", \
+            "0.09941406, 0.1365234, 0.1912109, 0.3171875, 0.4480469, 0.5896484");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : "hold_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("-0.06816406, -0.2078125, -0.3113281", \
-            "-0.04667969, -0.1609375, -0.2703125", \
-            "-0.05253906, -0.1697266, -0.2751953");
+        rise_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("-0.0984375, -0.1248047, -0.1648437, -0.2283203, -0.2751953, -0.3123047", \
+            "-0.07792969, -0.1042969, -0.1443359, -0.2087891, -0.2556641, -0.2927734", \
+            "-0.06132812, -0.08867187, -0.1287109, -0.1931641, -0.2410156, -0.2810547", \
+            "-0.04765625, -0.075, -0.1150391, -0.1804687, -0.2283203, -0.2683594", \
+            "-0.04472656, -0.07207031, -0.1121094, -0.1785156, -0.2273437, -0.2673828", \
+            "-0.05253906, -0.07890625, -0.1189453, -0.1863281, -0.2351562, -0.2761719");
         }
-        fall_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("-0.121875, -0.29375, -0.5261719", \
-            "-0.05546875, -0.2322266, -0.5046875", \
-            "-0.007617187, -0.1873047, -0.4695313");
+        fall_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("-0.1248047, -0.1599609, -0.2136719, -0.3259766, -0.4255859, -0.5300781", \
+            "-0.1023437, -0.1375, -0.1931641, -0.3074219, -0.4128906, -0.5212891", \
+            "-0.08085937, -0.1150391, -0.1707031, -0.2888672, -0.4001953, -0.5173828", \
+            "-0.04863281, -0.08378906, -0.1375, -0.2585938, -0.3748047, -0.4998047", \
+            "-0.02519531, -0.06132812, -0.1160156, -0.2371094, -0.3552734, -0.4822266", \
+            "-0.00859375, -0.04472656, -0.1003906, -0.2214844, -0.340625, -0.4705078");
         }
       }
     }
     pin ("SCE") {
       direction : "input";
       nextstate_type : "scan_enable";
-      capacitance : 0.004221314;
-      rise_capacitance : 0.004216867;
-      fall_capacitance : 0.004225761;
+      capacitance : 0.0042212;
+      rise_capacitance : 0.004217522;
+      fall_capacitance : 0.004224878;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -251,38 +275,50 @@ library ("dose_trace__tt") {
         related_pin : "CLK";
         timing_type : "setup_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("0.2917969, 0.3572266, 0.4216797", \
-            "0.16875, 0.2517578, 0.3201172", \
-            "0.1023437, 0.2, 0.3083984");
+        rise_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("0.2771484, 0.3074219, 0.3357422, 0.3660156, 0.3816406, 0.4216797", \
+            "0.2439453, 0.2732422, 0.3025391, 0.3328125, 0.3474609, 0.3845703", \
+            "0.2078125, 0.2371094, 0.2654297, 0.2957031, 0.3113281, 0.3474609", \
+            "0.1570312, 0.1873047, 0.215625, 0.246875, 0.2703125, 0.3152344", \
+            "0.1248047, 0.1550781, 0.1833984, 0.2146484, 0.2634766, 0.3064453", \
+            "0.1023437, 0.1326172, 0.1619141, 0.2166016, 0.2664062, 0.3083984");
         }
-        fall_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("0.2234375, 0.403125, 0.6833984", \
-            "0.1316406, 0.3171875, 0.5740234", \
-            "0.1277344, 0.3132812, 0.5339844");
+        fall_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("0.2195312, 0.2537109, 0.3171875, 0.4324219, 0.5535156, 0.6833984", \
+            "0.1853516, 0.2205078, 0.2810547, 0.3982422, 0.5193359, 0.6492187", \
+            "0.1482422, 0.1882812, 0.2527344, 0.3621094, 0.4822266, 0.6121094", \
+            "0.1277344, 0.1677734, 0.2322266, 0.3416016, 0.4363281, 0.5623047", \
+            "0.1228516, 0.1628906, 0.2273437, 0.3367187, 0.4304687, 0.5300781", \
+            "0.1277344, 0.1677734, 0.23125, 0.340625, 0.4353516, 0.5339844");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : "hold_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("-0.05644531, -0.2126953, -0.2595703", \
-            "-0.0359375, -0.1550781, -0.1833984", \
-            "-0.0125, -0.1023437, -0.1306641");
+        rise_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("-0.08574219, -0.1169922, -0.1648437, -0.2341797, -0.2546875, -0.2605469", \
+            "-0.06523437, -0.09648437, -0.1433594, -0.2107422, -0.2322266, -0.2380859", \
+            "-0.04960937, -0.08085937, -0.1267578, -0.1902344, -0.2058594, -0.2117187", \
+            "-0.0359375, -0.06621094, -0.1130859, -0.153125, -0.16875, -0.1746094", \
+            "-0.03105469, -0.06328125, -0.09453125, -0.1277344, -0.1433594, -0.1492187", \
+            "-0.0125, -0.04375, -0.07597656, -0.1091797, -0.1248047, -0.1306641");
         }
-        fall_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("-0.09746094, -0.2654297, -0.4841797", \
-            "-0.01347656, -0.1863281, -0.4421875", \
-            "0.04609375, -0.1296875, -0.3914063");
+        fall_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("-0.09941406, -0.1326172, -0.1882812, -0.2947266, -0.3884766, -0.4851562", \
+            "-0.07304687, -0.1072266, -0.1619141, -0.2722656, -0.3728516, -0.4744141", \
+            "-0.04472656, -0.07792969, -0.1326172, -0.246875, -0.3523438, -0.4626953", \
+            "-0.003710937, -0.03789062, -0.09160156, -0.2068359, -0.3171875, -0.434375", \
+            "0.02558594, -0.009570312, -0.06425781, -0.1804687, -0.2908203, -0.4099609", \
+            "0.04609375, 0.0109375, -0.04472656, -0.1619141, -0.2722656, -0.3923828");
         }
       }
     }
@@ -300,147 +336,147 @@ library ("dose_trace__tt") {
         cell_rise ("del_7x7_1") {
           index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
           index_2 ("0.0005, 0.001281235, 0.003283128, 0.00841292, 0.02155786, 0.05524138, 0.1415544");
-          values ("0.2695193, 0.2764815, 0.2926779, 0.3317708, 0.4297397, 0.6782209, 1.31399", \
-            "0.2723966, 0.2793598, 0.2955595, 0.3346656, 0.4326929, 0.6812404, 1.316352", \
-            "0.2798742, 0.2868368, 0.3030389, 0.3421496, 0.4402023, 0.6888921, 1.324173", \
-            "0.2992971, 0.3062594, 0.3224629, 0.3615754, 0.459638, 0.7083868, 1.344136", \
-            "0.3435244, 0.3504881, 0.3666914, 0.4058042, 0.5038713, 0.7526466, 1.38843", \
-            "0.4111321, 0.4181012, 0.4343057, 0.473416, 0.5714808, 0.8202679, 1.456099", \
-            "0.4926905, 0.4996706, 0.5158806, 0.5549757, 0.6530367, 0.9018466, 1.537705");
+          values ("0.2696227, 0.2765848, 0.2927811, 0.3318738, 0.4298417, 0.6783265, 1.314088", \
+            "0.272502, 0.2794651, 0.2956649, 0.3347708, 0.432798, 0.6813438, 1.31645", \
+            "0.2799753, 0.2869379, 0.3031399, 0.3422506, 0.4403031, 0.6889922, 1.324268", \
+            "0.2993673, 0.3063296, 0.3225331, 0.3616455, 0.459708, 0.7084561, 1.344201", \
+            "0.3435473, 0.350511, 0.3667142, 0.4058271, 0.5038941, 0.7526692, 1.388451", \
+            "0.4111326, 0.4181016, 0.4343062, 0.4734164, 0.5714813, 0.8202683, 1.4561", \
+            "0.4926909, 0.499671, 0.515881, 0.5549761, 0.6530371, 0.901847, 1.537707");
         }
         cell_fall ("del_7x7_1") {
           index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
           index_2 ("0.0005, 0.001281235, 0.003283128, 0.00841292, 0.02155786, 0.05524138, 0.1415544");
-          values ("0.2819657, 0.2870739, 0.2976027, 0.3186544, 0.3636708, 0.4717812, 0.7356714", \
-            "0.2850097, 0.290119, 0.3006515, 0.3217166, 0.3667917, 0.4749856, 0.7383661", \
-            "0.2928431, 0.2979524, 0.308487, 0.3295562, 0.3746562, 0.4830345, 0.7470799", \
-            "0.3128267, 0.3179356, 0.3284717, 0.3495422, 0.3946524, 0.5032019, 0.7691372", \
-            "0.3570363, 0.3621471, 0.3726832, 0.3937543, 0.4388685, 0.5475791, 0.8161505", \
-            "0.4222428, 0.4273574, 0.4378969, 0.4589728, 0.5040928, 0.6129329, 0.8856288", \
-            "0.498675, 0.5037955, 0.5143461, 0.5354347, 0.5805667, 0.6894581, 0.9659807");
+          values ("0.2839987, 0.2891125, 0.2996455, 0.3206971, 0.3657102, 0.4742764, 0.7496827", \
+            "0.2868647, 0.2919796, 0.302516, 0.323581, 0.3686525, 0.4772772, 0.7520299", \
+            "0.2942785, 0.2993929, 0.3099319, 0.3310015, 0.3760987, 0.4848633, 0.7598381", \
+            "0.3134775, 0.3185916, 0.3291322, 0.3502046, 0.3953136, 0.5041596, 0.7799749", \
+            "0.3568543, 0.3619698, 0.372511, 0.3935852, 0.4387006, 0.5475649, 0.8238218", \
+            "0.4220664, 0.4271842, 0.4377273, 0.4588064, 0.5039276, 0.6128021, 0.8897728", \
+            "0.4986599, 0.5037829, 0.5143358, 0.5354261, 0.5805588, 0.6894512, 0.9670377");
         }
         rise_transition ("del_7x7_1") {
           index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
           index_2 ("0.0005, 0.001281235, 0.003283128, 0.00841292, 0.02155786, 0.05524138, 0.1415544");
-          values ("0.02524652, 0.03258577, 0.05209058, 0.1045348, 0.2418441, 0.5948155, 1.499997", \
-            "0.02524653, 0.03258568, 0.05209022, 0.1045349, 0.2418438, 0.5948153, 1.499995", \
-            "0.02524699, 0.03258593, 0.05209019, 0.1045347, 0.2418441, 0.5948154, 1.499998", \
-            "0.02524851, 0.03258767, 0.05209136, 0.1045355, 0.2418441, 0.5948151, 1.499999", \
-            "0.02525826, 0.0325943, 0.05209455, 0.1045358, 0.2418451, 0.5948166, 1.5", \
-            "0.02530522, 0.03263507, 0.0521208, 0.1045453, 0.2418497, 0.594816, 1.499999", \
-            "0.02549921, 0.03277736, 0.05220088, 0.104571, 0.2418598, 0.5948235, 1.500006");
+          values ("0.02524574, 0.03258517, 0.05208974, 0.1045347, 0.241844, 0.5948154, 1.499997", \
+            "0.02524557, 0.03258524, 0.05208987, 0.1045345, 0.2418434, 0.5948153, 1.499995", \
+            "0.02524606, 0.03258504, 0.05209023, 0.1045343, 0.241844, 0.5948153, 1.499998", \
+            "0.02524913, 0.03258765, 0.05209166, 0.1045355, 0.2418439, 0.5948152, 1.499999", \
+            "0.0252583, 0.03259414, 0.05209466, 0.1045357, 0.2418451, 0.5948166, 1.5", \
+            "0.02530519, 0.03263504, 0.05212079, 0.1045453, 0.2418497, 0.594816, 1.499999", \
+            "0.02549918, 0.03277736, 0.05220087, 0.104571, 0.2418598, 0.5948235, 1.500005");
           ecsm_waveform_set ("ecsm_thresholds") {
-            values ("0.2523961, 0.2575178, 0.2617929, 0.2657167, 0.2695193, 0.2733622, 0.2774939, 0.2827643, 0.2916542", \
-              "0.2551733, 0.2613363, 0.2666187, 0.2715845, 0.2764815, 0.2815056, 0.2869783, 0.2939221, 0.3052457", \
-              "0.2606225, 0.2693252, 0.2771898, 0.2848683, 0.2926779, 0.3008911, 0.3099874, 0.3214158, 0.3394212", \
-              "0.2708592, 0.286056, 0.3008316, 0.3159575, 0.3317708, 0.3486404, 0.3673983, 0.3905908, 0.4260793", \
-              "0.2913516, 0.3242111, 0.3579242, 0.3929573, 0.4297397, 0.4690354, 0.5126735, 0.5660552, 0.6464704", \
-              "0.3384686, 0.4185764, 0.5013825, 0.5875961, 0.6782209, 0.7750908, 0.8825867, 1.013392, 1.209077", \
-              "0.4572748, 0.6588873, 0.8676956, 1.085252, 1.31399, 1.558493, 1.82967, 2.158884, 2.649982", \
-              "0.2552735, 0.2603954, 0.2646702, 0.268594, 0.2723966, 0.2762396, 0.2803711, 0.2856419, 0.2945314", \
-              "0.258052, 0.2642148, 0.269497, 0.2744628, 0.2793598, 0.2843839, 0.2898567, 0.2968005, 0.3081237", \
-              "0.2635037, 0.272207, 0.2800715, 0.2877499, 0.2955595, 0.3037727, 0.312869, 0.3242972, 0.3423028", \
-              "0.273754, 0.2889511, 0.3037266, 0.3188527, 0.3346656, 0.3515354, 0.3702928, 0.393486, 0.4289746", \
-              "0.2943045, 0.3271641, 0.3608771, 0.3959101, 0.4326929, 0.4719879, 0.515627, 0.5690079, 0.6494242", \
-              "0.3414878, 0.4215961, 0.5044018, 0.5906151, 0.6812404, 0.7781099, 0.8856062, 1.016411, 1.212093", \
-              "0.4596371, 0.6612495, 0.8700577, 1.087614, 1.316352, 1.560855, 1.832032, 2.161245, 2.652343", \
-              "0.2627512, 0.2678727, 0.272148, 0.2760717, 0.2798742, 0.2837172, 0.2878488, 0.2931197, 0.302009", \
-              "0.265529, 0.2716918, 0.276974, 0.2819398, 0.2868368, 0.2918609, 0.2973336, 0.3042777, 0.3156005", \
-              "0.2709833, 0.2796863, 0.2875508, 0.2952292, 0.3030389, 0.311252, 0.3203483, 0.3317765, 0.3497819", \
-              "0.2812378, 0.296435, 0.3112104, 0.3263364, 0.3421496, 0.3590192, 0.3777769, 0.4009697, 0.4364581", \
-              "0.3018139, 0.3346736, 0.3683865, 0.4034198, 0.4402023, 0.4794976, 0.5231362, 0.5765176, 0.6569342", \
-              "0.34914, 0.4292478, 0.5120535, 0.598267, 0.6888921, 0.7857629, 0.8932569, 1.024063, 1.219748", \
-              "0.4674552, 0.6690675, 0.8778752, 1.095432, 1.324173, 1.568673, 1.839852, 2.169066, 2.660161", \
-              "0.2821719, 0.287294, 0.2915699, 0.2954942, 0.2992971, 0.3031405, 0.307272, 0.3125425, 0.3214326", \
-              "0.284949, 0.2911131, 0.296396, 0.3013621, 0.3062594, 0.3112837, 0.3167569, 0.3237008, 0.3350238", \
-              "0.2904059, 0.2991096, 0.3069744, 0.3146531, 0.3224629, 0.3306762, 0.3397728, 0.3512009, 0.3692064", \
-              "0.3006627, 0.3158607, 0.3306363, 0.3457624, 0.3615754, 0.3784451, 0.3972027, 0.4203962, 0.4558847", \
-              "0.3212495, 0.3541091, 0.3878218, 0.4228552, 0.459638, 0.4989334, 0.5425722, 0.5959532, 0.6763684", \
-              "0.3686345, 0.4487427, 0.531548, 0.617762, 0.7083868, 0.8052576, 0.9127531, 1.043558, 1.239244", \
-              "0.4874195, 0.689032, 0.8978401, 1.115396, 1.344136, 1.588638, 1.859813, 2.189031, 2.680118", \
-              "0.3263909, 0.3315163, 0.3357949, 0.3397206, 0.3435244, 0.3473688, 0.3515019, 0.3567745, 0.3656632", \
-              "0.3291702, 0.3353376, 0.3406227, 0.3455899, 0.3504881, 0.3555132, 0.3609868, 0.3679319, 0.3792544", \
-              "0.3346275, 0.3433356, 0.3512019, 0.3588813, 0.3666914, 0.3749051, 0.3840023, 0.3954301, 0.4134355", \
-              "0.3448886, 0.3600888, 0.3748648, 0.389991, 0.4058042, 0.4226739, 0.441432, 0.4646246, 0.5001127", \
-              "0.3654821, 0.3983423, 0.4320551, 0.4670883, 0.5038713, 0.5431662, 0.586806, 0.6401874, 0.7206035", \
-              "0.4128941, 0.4930025, 0.5758087, 0.6620217, 0.7526466, 0.849518, 0.9570127, 1.087819, 1.283504", \
-              "0.5317141, 0.7333263, 0.9421334, 1.159692, 1.38843, 1.632932, 1.904111, 2.233326, 2.724413", \
-              "0.393942, 0.3990915, 0.4033846, 0.4073207, 0.4111321, 0.4149822, 0.4191219, 0.4243967, 0.4332894", \
-              "0.3967335, 0.4029235, 0.408221, 0.4131971, 0.4181012, 0.4231302, 0.4286085, 0.4355586, 0.4468793", \
-              "0.4022042, 0.4109314, 0.4188079, 0.4264924, 0.4343057, 0.4425217, 0.4516214, 0.4630522, 0.4810556", \
-              "0.4124803, 0.4276946, 0.4424742, 0.4576016, 0.473416, 0.4902858, 0.5090465, 0.5322399, 0.5677287", \
-              "0.4330877, 0.4659501, 0.4996638, 0.5346972, 0.5714808, 0.6107775, 0.6544163, 0.7077999, 0.7882145", \
-              "0.4805126, 0.5606222, 0.6434284, 0.7296421, 0.8202679, 0.9171389, 1.024634, 1.155438, 1.351126", \
-              "0.5993805, 0.8009946, 1.009803, 1.227359, 1.456099, 1.700601, 1.971777, 2.300994, 2.792088", \
-              "0.4753193, 0.4805381, 0.4848858, 0.488853, 0.4926905, 0.4965652, 0.5007291, 0.5060373, 0.5149267", \
-              "0.4781225, 0.4844083, 0.4897444, 0.4947466, 0.4996706, 0.5047151, 0.5102135, 0.5171857, 0.5285006", \
-              "0.4836565, 0.4924488, 0.5003574, 0.5080584, 0.5158806, 0.5241047, 0.5332051, 0.5446497, 0.5626443", \
-              "0.4939854, 0.5092396, 0.5240294, 0.5391594, 0.5549757, 0.5718515, 0.5906139, 0.6138106, 0.649297", \
-              "0.51463, 0.5474989, 0.5812159, 0.6162509, 0.6530367, 0.6923346, 0.7359763, 0.7893587, 0.8697707", \
-              "0.5620861, 0.6421985, 0.7250055, 0.8112207, 0.9018466, 0.9987186, 1.106216, 1.237022, 1.432708", \
-              "0.6809836, 0.8825973, 1.091407, 1.308964, 1.537705, 1.782203, 2.053387, 2.382603, 2.873688");
+            values ("0.2525011, 0.257622, 0.2618968, 0.2658203, 0.2696227, 0.2734656, 0.2775968, 0.2828677, 0.291757", \
+              "0.2552781, 0.2614402, 0.2667223, 0.2716879, 0.2765848, 0.2816088, 0.2870813, 0.2940254, 0.3053481", \
+              "0.2607262, 0.269429, 0.2772931, 0.2849715, 0.2927811, 0.300994, 0.3100905, 0.3215187, 0.3395244", \
+              "0.2709629, 0.2861593, 0.3009347, 0.3160607, 0.3318738, 0.3487433, 0.3675014, 0.390694, 0.426182", \
+              "0.2914539, 0.3243131, 0.3580262, 0.3930594, 0.4298417, 0.4691374, 0.5127757, 0.5661571, 0.6465722", \
+              "0.3385747, 0.4186824, 0.5014883, 0.5877022, 0.6783265, 0.7751974, 0.882693, 1.013498, 1.20918", \
+              "0.4573731, 0.6589856, 0.8677939, 1.085351, 1.314088, 1.558591, 1.829769, 2.158983, 2.650081", \
+              "0.2553803, 0.2605012, 0.2647761, 0.2686997, 0.272502, 0.2763449, 0.2804763, 0.2857468, 0.294636", \
+              "0.2581586, 0.2643205, 0.2696028, 0.2745683, 0.2794651, 0.2844892, 0.2899617, 0.2969058, 0.3082286", \
+              "0.26361, 0.2723128, 0.2801769, 0.2878553, 0.2956649, 0.3038779, 0.312974, 0.3244026, 0.3424082", \
+              "0.2738595, 0.2890565, 0.3038319, 0.3189579, 0.3347708, 0.3516405, 0.3703984, 0.393591, 0.4290797", \
+              "0.2944097, 0.3272693, 0.3609822, 0.3960153, 0.432798, 0.4720931, 0.5157321, 0.5691127, 0.6495289", \
+              "0.3415913, 0.4216995, 0.5045052, 0.5907184, 0.6813438, 0.7782131, 0.8857094, 1.016515, 1.212197", \
+              "0.4597353, 0.6613477, 0.8701559, 1.087713, 1.31645, 1.560953, 1.83213, 2.161343, 2.652441", \
+              "0.262853, 0.2679744, 0.2722492, 0.2761728, 0.2799753, 0.2838182, 0.2879494, 0.2932204, 0.30211", \
+              "0.2656311, 0.2717932, 0.2770752, 0.2820409, 0.2869379, 0.291962, 0.2974348, 0.3043782, 0.3157015", \
+              "0.2710845, 0.2797876, 0.2876519, 0.2953303, 0.3031399, 0.3113529, 0.3204489, 0.3318778, 0.3498833", \
+              "0.2813389, 0.2965361, 0.3113115, 0.3264373, 0.3422506, 0.3591202, 0.3778781, 0.4010703, 0.4365593", \
+              "0.3019149, 0.3347745, 0.3684874, 0.4035207, 0.4403031, 0.4795983, 0.5232369, 0.5766186, 0.6570349", \
+              "0.3492399, 0.4293477, 0.5121534, 0.5983669, 0.6889922, 0.7858628, 0.893357, 1.024163, 1.219848", \
+              "0.4675501, 0.6691624, 0.8779701, 1.095527, 1.324268, 1.568768, 1.839947, 2.169161, 2.660256", \
+              "0.2822423, 0.2873644, 0.2916403, 0.2955645, 0.2993673, 0.3032107, 0.3073426, 0.3126135, 0.3215032", \
+              "0.2850192, 0.2911836, 0.2964662, 0.3014324, 0.3063296, 0.3113538, 0.3168269, 0.3237713, 0.3350933", \
+              "0.2904759, 0.2991797, 0.3070447, 0.3147233, 0.3225331, 0.3307463, 0.3398428, 0.3512714, 0.3692761", \
+              "0.3007329, 0.3159309, 0.3307065, 0.3458325, 0.3616455, 0.3785154, 0.3972732, 0.4204664, 0.4559548", \
+              "0.3213196, 0.3541792, 0.3878918, 0.4229253, 0.459708, 0.4990035, 0.5426422, 0.5960231, 0.6764381", \
+              "0.3687037, 0.4488119, 0.5316173, 0.6178312, 0.7084561, 0.8053268, 0.9128223, 1.043627, 1.239313", \
+              "0.4874842, 0.6890967, 0.8979048, 1.115461, 1.344201, 1.588703, 1.859877, 2.189096, 2.680183", \
+              "0.3264136, 0.3315392, 0.3358178, 0.3397434, 0.3435473, 0.3473917, 0.3515246, 0.3567975, 0.3656862", \
+              "0.3291934, 0.3353604, 0.3406456, 0.3456128, 0.350511, 0.3555361, 0.3610095, 0.3679546, 0.3792771", \
+              "0.3346504, 0.3433585, 0.3512248, 0.3589041, 0.3667142, 0.374928, 0.3840252, 0.3954532, 0.4134582", \
+              "0.3449115, 0.3601116, 0.3748877, 0.3900138, 0.4058271, 0.4226967, 0.441455, 0.4646473, 0.5001357", \
+              "0.365505, 0.3983651, 0.432078, 0.4671111, 0.5038941, 0.543189, 0.5868288, 0.6402102, 0.7206264", \
+              "0.4129167, 0.4930251, 0.5758313, 0.6620443, 0.7526692, 0.8495406, 0.9570353, 1.087842, 1.283526", \
+              "0.5317353, 0.7333475, 0.9421547, 1.159713, 1.388451, 1.632953, 1.904132, 2.233347, 2.724434", \
+              "0.3939425, 0.3990919, 0.4033851, 0.4073211, 0.4111326, 0.4149827, 0.4191223, 0.4243971, 0.4332899", \
+              "0.3967339, 0.4029239, 0.4082215, 0.4131976, 0.4181016, 0.4231307, 0.428609, 0.435559, 0.4468797", \
+              "0.4022047, 0.4109318, 0.4188084, 0.4264929, 0.4343062, 0.4425221, 0.4516218, 0.4630526, 0.481056", \
+              "0.4124808, 0.427695, 0.4424746, 0.4576021, 0.4734164, 0.4902862, 0.5090469, 0.5322403, 0.5677291", \
+              "0.4330881, 0.4659506, 0.4996643, 0.5346976, 0.5714813, 0.610778, 0.6544167, 0.7078003, 0.7882149", \
+              "0.4805131, 0.5606227, 0.6434288, 0.7296426, 0.8202683, 0.9171394, 1.024634, 1.155439, 1.351127", \
+              "0.5993809, 0.8009949, 1.009803, 1.22736, 1.4561, 1.700601, 1.971777, 2.300994, 2.792088", \
+              "0.4753198, 0.4805385, 0.4848862, 0.4888534, 0.4926909, 0.4965656, 0.5007295, 0.5060377, 0.5149271", \
+              "0.4781229, 0.4844087, 0.4897448, 0.494747, 0.499671, 0.5047155, 0.5102139, 0.5171861, 0.528501", \
+              "0.4836569, 0.4924492, 0.5003578, 0.5080588, 0.515881, 0.5241051, 0.5332055, 0.5446501, 0.5626447", \
+              "0.4939858, 0.50924, 0.5240298, 0.5391598, 0.5549761, 0.571852, 0.5906143, 0.613811, 0.6492974", \
+              "0.5146304, 0.5474993, 0.5812163, 0.6162513, 0.6530371, 0.692335, 0.7359767, 0.7893591, 0.8697711", \
+              "0.5620865, 0.6421989, 0.7250059, 0.8112211, 0.901847, 0.998719, 1.106216, 1.237022, 1.432708", \
+              "0.6809864, 0.8825998, 1.091409, 1.308966, 1.537707, 1.782205, 2.053389, 2.382605, 2.87369");
           }
         }
         fall_transition ("del_7x7_1") {
           index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
           index_2 ("0.0005, 0.001281235, 0.003283128, 0.00841292, 0.02155786, 0.05524138, 0.1415544");
-          values ("0.01804234, 0.02160254, 0.02991812, 0.04998611, 0.1018967, 0.2413667, 0.605465", \
-            "0.0180431, 0.02160288, 0.02991898, 0.04998746, 0.1018974, 0.2413627, 0.6054689", \
-            "0.01804362, 0.02160449, 0.02991876, 0.04998566, 0.1018951, 0.2413586, 0.6054597", \
-            "0.01804499, 0.02160557, 0.02992033, 0.04998486, 0.1018962, 0.2413584, 0.6054674", \
-            "0.01804872, 0.02161117, 0.02992178, 0.04998964, 0.1018934, 0.2413538, 0.6054589", \
-            "0.01807009, 0.02163132, 0.02994286, 0.04999855, 0.1018994, 0.2413589, 0.6054752", \
-            "0.01817326, 0.02172043, 0.03003614, 0.05007048, 0.1019289, 0.2413689, 0.6054872");
+          values ("0.01805759, 0.0216206, 0.02992956, 0.0499874, 0.1018943, 0.2413501, 0.6054516", \
+            "0.01805815, 0.0216206, 0.02992915, 0.0499885, 0.1018911, 0.2413552, 0.6054494", \
+            "0.01805921, 0.02162158, 0.02993033, 0.04998868, 0.1018937, 0.2413558, 0.6054681", \
+            "0.01806094, 0.02162351, 0.02993232, 0.04999105, 0.1018934, 0.2413522, 0.6054693", \
+            "0.01806515, 0.02162957, 0.02993716, 0.04999602, 0.1018969, 0.2413504, 0.6054612", \
+            "0.01807796, 0.02164933, 0.02995643, 0.05000507, 0.1019019, 0.2413573, 0.6054635", \
+            "0.01818061, 0.02172906, 0.03004303, 0.05007385, 0.1019303, 0.241369, 0.6054843");
           ecsm_waveform_set ("ecsm_thresholds") {
-            values ("0.2681375, 0.2722915, 0.2758354, 0.2790184, 0.2819657, 0.2847659, 0.2874985, 0.2903338, 0.2941485", \
-              "0.2705598, 0.2755582, 0.2797852, 0.2835657, 0.2870739, 0.2904219, 0.2937083, 0.2971607, 0.3018279", \
-              "0.2751953, 0.281962, 0.2876471, 0.2927793, 0.2976027, 0.3022636, 0.3069018, 0.3118802, 0.3187077", \
-              "0.2830494, 0.2934622, 0.3023989, 0.3106797, 0.3186544, 0.3265403, 0.3345781, 0.3434483, 0.3559349", \
-              "0.2964012, 0.3147865, 0.3314125, 0.3475387, 0.3636708, 0.3801242, 0.3973171, 0.4166832, 0.4443958", \
-              "0.3211912, 0.3589653, 0.3958918, 0.4333618, 0.4717812, 0.5114852, 0.5532294, 0.600332, 0.6677634", \
-              "0.3630614, 0.4532957, 0.5450904, 0.6390892, 0.7356714, 0.8355301, 0.9404837, 1.058761, 1.228061", \
-              "0.2711819, 0.2753351, 0.2788792, 0.282062, 0.2850097, 0.28781, 0.2905427, 0.2933782, 0.2971931", \
-              "0.2736043, 0.2786026, 0.28283, 0.2866107, 0.290119, 0.2934672, 0.2967536, 0.3002055, 0.3048736", \
-              "0.2782439, 0.2850104, 0.2906959, 0.2958282, 0.3006515, 0.3053124, 0.3099507, 0.3149294, 0.3217581", \
-              "0.286111, 0.2965239, 0.3054613, 0.3137419, 0.3217166, 0.3296025, 0.3376399, 0.3465113, 0.3589977", \
-              "0.2995239, 0.3179077, 0.3345333, 0.3506598, 0.3667917, 0.3832452, 0.400438, 0.419805, 0.447513", \
-              "0.3244022, 0.3621701, 0.3990967, 0.4365658, 0.4749856, 0.5146891, 0.556435, 0.6035328, 0.6709734", \
-              "0.3657607, 0.4559897, 0.5477856, 0.6417835, 0.7383661, 0.838225, 0.9431783, 1.061459, 1.230758", \
-              "0.2790162, 0.2831687, 0.2867123, 0.2898953, 0.2928431, 0.2956438, 0.2983765, 0.3012123, 0.3050279", \
-              "0.2814375, 0.2864353, 0.2906628, 0.2944438, 0.2979524, 0.3013005, 0.304587, 0.3080397, 0.3127073", \
-              "0.2860783, 0.2928457, 0.2985312, 0.3036637, 0.308487, 0.3131479, 0.3177861, 0.3227645, 0.3295939", \
-              "0.2939505, 0.3043641, 0.3133012, 0.3215817, 0.3295562, 0.337442, 0.3454791, 0.3543498, 0.3668376", \
-              "0.3073873, 0.3257732, 0.342398, 0.3585244, 0.3746562, 0.3911092, 0.4083021, 0.4276683, 0.4553807", \
-              "0.3324533, 0.3702212, 0.4071462, 0.444616, 0.4830345, 0.522738, 0.5644839, 0.6115798, 0.6790224", \
-              "0.3744839, 0.4647034, 0.5564972, 0.6504972, 0.7470799, 0.846936, 0.9518885, 1.070163, 1.239453", \
-              "0.2990006, 0.3031521, 0.3066952, 0.3098785, 0.3128267, 0.3156275, 0.3183606, 0.3211971, 0.3250136", \
-              "0.3014221, 0.3064178, 0.3106459, 0.314427, 0.3179356, 0.321284, 0.3245706, 0.3280233, 0.3326906", \
-              "0.3060631, 0.3128301, 0.3185158, 0.3236484, 0.3284717, 0.3331325, 0.3377709, 0.3427504, 0.3495771", \
-              "0.3139364, 0.32435, 0.3332877, 0.3415679, 0.3495422, 0.3574279, 0.3654653, 0.3743348, 0.3868235", \
-              "0.3273879, 0.3457704, 0.3623949, 0.3785207, 0.3946524, 0.4111057, 0.4282984, 0.4476666, 0.4753748", \
-              "0.3526354, 0.3903906, 0.4273135, 0.4647826, 0.5032019, 0.5429058, 0.5846494, 0.631749, 0.6991821", \
-              "0.3965658, 0.4867609, 0.5785533, 0.6725545, 0.7691372, 0.8689932, 0.9739467, 1.092228, 1.261514", \
-              "0.3432111, 0.3473607, 0.3509033, 0.3540878, 0.3570363, 0.3598374, 0.3625712, 0.3654094, 0.3692311", \
-              "0.3456314, 0.3506268, 0.3548553, 0.3586374, 0.3621471, 0.3654955, 0.3687828, 0.372238, 0.3769099", \
-              "0.3502703, 0.3570405, 0.3627264, 0.3678593, 0.3726832, 0.3773439, 0.3819828, 0.3869623, 0.3937953", \
-              "0.3581458, 0.3685619, 0.3774992, 0.38578, 0.3937543, 0.4016399, 0.4096771, 0.4185515, 0.4310368", \
-              "0.3716011, 0.3899866, 0.4066116, 0.4227375, 0.4388685, 0.4553216, 0.4725151, 0.49188, 0.5195959", \
-              "0.3970268, 0.4347717, 0.4716919, 0.5091602, 0.5475791, 0.5872826, 0.6290286, 0.6761255, 0.7435681", \
-              "0.4436266, 0.533776, 0.6255687, 0.7195666, 0.8161505, 0.9160062, 1.020962, 1.139235, 1.308546", \
-              "0.408405, 0.4125607, 0.4161047, 0.4192928, 0.4222428, 0.4250472, 0.427784, 0.4306308, 0.434472", \
-              "0.4108288, 0.4158303, 0.42006, 0.4238462, 0.4273574, 0.4307084, 0.433998, 0.4374616, 0.4421371", \
-              "0.4154716, 0.4222433, 0.4279359, 0.4330712, 0.4378969, 0.442559, 0.4471996, 0.4521862, 0.4590284", \
-              "0.423354, 0.4337756, 0.4427152, 0.4509976, 0.4589728, 0.4668595, 0.4748997, 0.4837742, 0.4962689", \
-              "0.4368188, 0.4552101, 0.4718352, 0.4879609, 0.5040928, 0.5205458, 0.5377418, 0.5571096, 0.5848268", \
-              "0.4623942, 0.5001286, 0.5370479, 0.5745145, 0.6129329, 0.6526378, 0.6943813, 0.7414875, 0.8089316", \
-              "0.5131554, 0.6032557, 0.6950459, 0.7890449, 0.8856288, 0.9854863, 1.090436, 1.208731, 1.378023", \
-              "0.484805, 0.4889639, 0.492519, 0.4957207, 0.498675, 0.5014906, 0.5042398, 0.5071372, 0.5110598", \
-              "0.4872152, 0.4922364, 0.4964752, 0.5002727, 0.5037955, 0.5071573, 0.5104563, 0.5139568, 0.518717", \
-              "0.4918736, 0.4986575, 0.5043659, 0.5095182, 0.5143461, 0.5190163, 0.5236683, 0.5286937, 0.5355564", \
-              "0.4997599, 0.5102117, 0.5191656, 0.5274561, 0.5354347, 0.5433249, 0.5513751, 0.5602822, 0.5727592", \
-              "0.5132553, 0.5316729, 0.5483063, 0.5644349, 0.5805667, 0.597022, 0.6142218, 0.6336018, 0.6613199", \
-              "0.5389137, 0.5766568, 0.6135721, 0.6510391, 0.6894581, 0.7291621, 0.7709139, 0.8180257, 0.8854559", \
-              "0.5935686, 0.6836076, 0.7753971, 0.869398, 0.9659807, 1.065837, 1.170792, 1.289095, 1.458383");
+            values ("0.2701657, 0.2743166, 0.2778604, 0.2810471, 0.2839987, 0.2868024, 0.2895376, 0.2923742, 0.2961911", \
+              "0.2725872, 0.2775832, 0.2818156, 0.2856008, 0.2891125, 0.2924628, 0.2957506, 0.2992038, 0.3038715", \
+              "0.2772205, 0.2839951, 0.2896859, 0.2948208, 0.2996455, 0.3043072, 0.3089459, 0.3139247, 0.3207526", \
+              "0.2850825, 0.2955022, 0.3044408, 0.3127223, 0.3206971, 0.3285827, 0.3366203, 0.3454896, 0.3579773", \
+              "0.2984423, 0.3168277, 0.3334528, 0.3495789, 0.3657102, 0.3821635, 0.3993561, 0.4187221, 0.4464351", \
+              "0.3237467, 0.3614721, 0.3983904, 0.4358579, 0.4742764, 0.5139791, 0.5557251, 0.6028222, 0.6702635", \
+              "0.3772493, 0.4673098, 0.5590993, 0.6531002, 0.7496827, 0.8495379, 0.9544909, 1.072761, 1.24205", \
+              "0.2730313, 0.2771826, 0.2807262, 0.283913, 0.2868647, 0.2896684, 0.2924036, 0.2952407, 0.2990564", \
+              "0.2754541, 0.2804505, 0.2846825, 0.288468, 0.2919796, 0.2953299, 0.2986178, 0.3020711, 0.3067395", \
+              "0.280091, 0.286866, 0.2925561, 0.2976912, 0.302516, 0.3071777, 0.3118165, 0.3167951, 0.3236243", \
+              "0.2879658, 0.2983858, 0.3073247, 0.3156064, 0.323581, 0.3314668, 0.3395042, 0.3483743, 0.3608622", \
+              "0.3013845, 0.3197708, 0.3363951, 0.3525213, 0.3686525, 0.385106, 0.4022987, 0.4216619, 0.4493775", \
+              "0.326742, 0.3644726, 0.4013907, 0.4388583, 0.4772772, 0.5169809, 0.5587251, 0.6058278, 0.6732554", \
+              "0.3795968, 0.4696572, 0.5614468, 0.6554474, 0.7520299, 0.851886, 0.9568392, 1.075107, 1.244398", \
+              "0.2804448, 0.2845961, 0.2881398, 0.2913266, 0.2942785, 0.2970823, 0.2998176, 0.3026553, 0.3064721", \
+              "0.282867, 0.287863, 0.2920957, 0.2958813, 0.2993929, 0.3027434, 0.3060314, 0.3094846, 0.3141536", \
+              "0.2875064, 0.2942813, 0.2999716, 0.3051071, 0.3099319, 0.3145937, 0.3192326, 0.3242116, 0.331041", \
+              "0.2953852, 0.3058059, 0.3147454, 0.3230266, 0.3310015, 0.3388872, 0.3469242, 0.3557946, 0.3682821", \
+              "0.308828, 0.3272163, 0.3438411, 0.3599672, 0.3760987, 0.3925514, 0.4097441, 0.42911, 0.4568221", \
+              "0.334331, 0.3720585, 0.4089768, 0.4464438, 0.4848633, 0.5245669, 0.5663116, 0.6134143, 0.6808445", \
+              "0.3874068, 0.4774647, 0.5692558, 0.6632555, 0.7598381, 0.8596941, 0.964646, 1.082933, 1.252231", \
+              "0.2996428, 0.3037947, 0.3073385, 0.3105255, 0.3134775, 0.3162815, 0.3190172, 0.3218556, 0.3256731", \
+              "0.3020646, 0.3070613, 0.311294, 0.3150796, 0.3185916, 0.3219423, 0.3252305, 0.3286848, 0.3333545", \
+              "0.3067054, 0.3134805, 0.3191719, 0.3243075, 0.3291322, 0.3337942, 0.3384331, 0.3434128, 0.3502426", \
+              "0.3145878, 0.3250079, 0.3339479, 0.3422297, 0.3502046, 0.3580905, 0.3661283, 0.3749989, 0.3874876", \
+              "0.3280421, 0.3464303, 0.3630561, 0.3791823, 0.3953136, 0.4117668, 0.4289595, 0.4483238, 0.47604", \
+              "0.3536273, 0.3913558, 0.428274, 0.4657417, 0.5041596, 0.5438638, 0.585608, 0.632708, 0.700145", \
+              "0.4075464, 0.4976009, 0.5893931, 0.6833918, 0.7799749, 0.8798299, 0.9847791, 1.10307, 1.272369", \
+              "0.3430179, 0.3471712, 0.3507146, 0.3539018, 0.3568543, 0.359659, 0.3623952, 0.3652363, 0.3690563", \
+              "0.3454422, 0.3504376, 0.3546713, 0.3584575, 0.3619698, 0.365321, 0.3686096, 0.3720672, 0.3767365", \
+              "0.3500814, 0.3568574, 0.3625493, 0.3676854, 0.372511, 0.3771732, 0.3818127, 0.3867946, 0.3936262", \
+              "0.3579644, 0.368387, 0.377328, 0.3856102, 0.3935852, 0.4014713, 0.4095095, 0.4183831, 0.4308713", \
+              "0.3714286, 0.3898169, 0.4064429, 0.4225691, 0.4387006, 0.4551538, 0.4723467, 0.4917138, 0.5194291", \
+              "0.3970288, 0.4347607, 0.4716784, 0.5091461, 0.5475649, 0.5872684, 0.6290144, 0.6761111, 0.7435537", \
+              "0.4513978, 0.541449, 0.6332399, 0.7272372, 0.8238218, 0.9236778, 1.028633, 1.14691, 1.316214", \
+              "0.4082206, 0.4123788, 0.4159233, 0.4191126, 0.4220664, 0.4248727, 0.427612, 0.4304568, 0.434302", \
+              "0.4106452, 0.4156463, 0.4198806, 0.4236698, 0.4271842, 0.4305375, 0.4338287, 0.4372956, 0.441977", \
+              "0.415286, 0.4220662, 0.4277638, 0.4329013, 0.4377273, 0.442391, 0.4470326, 0.4520226, 0.4588633", \
+              "0.4231751, 0.4336034, 0.4425462, 0.4508307, 0.4588064, 0.4666934, 0.4747341, 0.4836085, 0.4961041", \
+              "0.4366469, 0.4550423, 0.4716694, 0.4877954, 0.5039276, 0.520381, 0.5375766, 0.5569442, 0.5846631", \
+              "0.4622661, 0.4999981, 0.536917, 0.5743835, 0.6128021, 0.6525067, 0.6942509, 0.7413554, 0.8088008", \
+              "0.5173465, 0.6073983, 0.6991906, 0.7931901, 0.8897728, 0.9896291, 1.094585, 1.212862, 1.382166", \
+              "0.4847855, 0.4889449, 0.4925008, 0.4957042, 0.4986599, 0.5014771, 0.5042276, 0.5071255, 0.5110491", \
+              "0.4871955, 0.4922182, 0.4964588, 0.5002584, 0.5037829, 0.5071458, 0.5104458, 0.5139472, 0.5187073", \
+              "0.4918554, 0.4986422, 0.5043531, 0.5095071, 0.5143358, 0.5190067, 0.5236592, 0.5286852, 0.5355475", \
+              "0.4997448, 0.5102004, 0.5191558, 0.5274469, 0.5354261, 0.5433167, 0.551367, 0.5602743, 0.5727518", \
+              "0.5132443, 0.5316639, 0.548298, 0.5644268, 0.5805588, 0.5970142, 0.614214, 0.6335942, 0.6613119", \
+              "0.538906, 0.5766498, 0.6135652, 0.6510323, 0.6894512, 0.7291553, 0.770907, 0.8180188, 0.8854489", \
+              "0.5946351, 0.6846639, 0.7764543, 0.8704548, 0.9670377, 1.066892, 1.171845, 1.290148, 1.459448");
           }
         }
       }

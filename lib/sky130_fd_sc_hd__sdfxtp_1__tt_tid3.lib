@@ -83,15 +83,15 @@ library ("dose_trace__tt_tid3") {
     index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
     index_2 ("0.0005, 0.001281235, 0.003283128, 0.00841292, 0.02155786, 0.05524138, 0.1415544");
   }
-  lu_table_template ("vio_3x3_1") {
+  lu_table_template ("vio_6x6_1") {
     variable_1 : "related_pin_transition";
     variable_2 : "constrained_pin_transition";
-    index_1 ("0.01, 0.5, 1.5");
-    index_2 ("0.01, 0.5, 1.5");
+    index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+    index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
   }
-  lu_table_template ("pulse_3_1") {
+  lu_table_template ("pulse_6_1") {
     variable_1 : "related_pin_transition";
-    index_1 ("0.01, 0.5, 1.5");
+    index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
   }
   cell ("sky130_fd_sc_hd__sdfxtp_1") {
     area : 26.2752;
@@ -122,9 +122,9 @@ library ("dose_trace__tt_tid3") {
     pin ("CLK") {
       direction : "input";
       clock : "true";
-      capacitance : 0.002002358;
-      rise_capacitance : 0.001988333;
-      fall_capacitance : 0.002016383;
+      capacitance : 0.002016025;
+      rise_capacitance : 0.00201605;
+      fall_capacitance : 0.002016;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -132,22 +132,22 @@ library ("dose_trace__tt_tid3") {
         related_pin : "CLK";
         timing_type : "min_pulse_width";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("pulse_3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          values ("0.2099762, 0.1943359, 0.04881287");
+        rise_constraint ("pulse_6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("0.2089691, 0.2021179, 0.1987427, 0.1873688, 0.1384163, 0.04881287");
         }
-        fall_constraint ("pulse_3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          values ("0.3716125, 0.737915, 1.508691");
+        fall_constraint ("pulse_6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("0.3710571, 0.409082, 0.5185486, 0.823053, 1.140944, 1.508691");
         }
       }
     }
     pin ("D") {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.001770731;
-      rise_capacitance : 0.001771383;
-      fall_capacitance : 0.001770078;
+      capacitance : 0.001773878;
+      rise_capacitance : 0.001776906;
+      fall_capacitance : 0.00177085;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -155,47 +155,59 @@ library ("dose_trace__tt_tid3") {
         related_pin : "CLK";
         timing_type : "setup_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("0.1749414, 0.2504041, 0.2141992", \
-            "0.1238672, 0.1926831, 0.1527979", \
-            "0.2706641, 0.3321582, 0.2790723");
+        rise_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("0.1711279, 0.1954651, 0.2260516, 0.254519, 0.2508618, 0.2208929", \
+            "0.1375391, 0.1616968, 0.19302, 0.2219971, 0.2180774, 0.1882837", \
+            "0.1129688, 0.1375452, 0.1678711, 0.1943225, 0.1899023, 0.159093", \
+            "0.1315625, 0.1556641, 0.1826086, 0.2012146, 0.1920813, 0.1580933", \
+            "0.1864062, 0.2101563, 0.2349536, 0.250061, 0.2375757, 0.2000757", \
+            "0.2706641, 0.2940625, 0.3185376, 0.332229, 0.3180414, 0.2790723");
         }
-        fall_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("0.4498029, 0.5600391, 1.051618", \
-            "0.3212891, 0.5486597, 1.053685", \
-            "0.4254297, 0.6582172, 1.162922");
+        fall_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("0.3294952, 0.3629883, 0.4353552, 0.612496, 0.8172159, 1.050795", \
+            "0.3153882, 0.3487354, 0.4206738, 0.5983914, 0.8028259, 1.036875", \
+            "0.3119531, 0.3456738, 0.4175793, 0.5952863, 0.8002173, 1.036284", \
+            "0.3289453, 0.3626953, 0.434425, 0.6123062, 0.8180109, 1.062584", \
+            "0.3648437, 0.3986719, 0.4705225, 0.6483984, 0.8547089, 1.101678", \
+            "0.4260547, 0.4596094, 0.5317371, 0.7104382, 0.9154675, 1.162922");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : "hold_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("-0.01800781, -0.09283447, -0.07327148", \
-            "-0.07046875, -0.0913916, -0.07275146", \
-            "-0.24125, -0.2937744, -0.2202753");
+        rise_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("-0.07757812, -0.1021167, -0.1290601, -0.1448254, -0.1288086, -0.08310059", \
+            "-0.06421875, -0.08859375, -0.1143628, -0.1280457, -0.1106873, -0.06469849", \
+            "-0.06699219, -0.09136719, -0.1157581, -0.1269043, -0.1081091, -0.06220703", \
+            "-0.1013672, -0.1251172, -0.1494141, -0.1579907, -0.1387994, -0.09216492", \
+            "-0.1587891, -0.1819141, -0.2055078, -0.2135999, -0.1933752, -0.1469812", \
+            "-0.2425, -0.265625, -0.2884814, -0.2962573, -0.2752234, -0.2283252");
         }
-        fall_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("-0.1455469, -0.4039014, -0.8342712", \
-            "-0.1672656, -0.3988837, -0.8505396", \
-            "-0.2442969, -0.4804541, -0.9477832");
+        fall_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("-0.168125, -0.2012207, -0.2733478, -0.4491052, -0.6279495, -0.8264642", \
+            "-0.1549609, -0.1884375, -0.2605176, -0.4392944, -0.6194861, -0.8216284", \
+            "-0.1572656, -0.1904688, -0.2621777, -0.4412354, -0.6275354, -0.8325488", \
+            "-0.175625, -0.2085547, -0.2807031, -0.4587811, -0.6538724, -0.8669556", \
+            "-0.2029297, -0.2364844, -0.3093359, -0.4872119, -0.6845508, -0.9038837", \
+            "-0.2442969, -0.2788281, -0.3523047, -0.5312823, -0.7285913, -0.948468");
         }
       }
     }
     pin ("SCD") {
       direction : "input";
       nextstate_type : "scan_in";
-      capacitance : 0.00166618;
-      rise_capacitance : 0.001666594;
-      fall_capacitance : 0.001665767;
+      capacitance : 0.001665686;
+      rise_capacitance : 0.001668717;
+      fall_capacitance : 0.001662656;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -203,47 +215,59 @@ library ("dose_trace__tt_tid3") {
         related_pin : "CLK";
         timing_type : "setup_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("0.1998627, 0.2653198, 0.2263867", \
-            "0.1465625, 0.2026318, 0.1685901", \
-            "0.2939063, 0.3485687, 0.3033649");
+        rise_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("0.1956165, 0.2133197, 0.2365808, 0.2613086, 0.2590704, 0.2330392", \
+            "0.162063, 0.1802783, 0.2028345, 0.2280524, 0.226279, 0.2003613", \
+            "0.1369141, 0.1544861, 0.177735, 0.2010327, 0.1986755, 0.1721594", \
+            "0.1551563, 0.1726562, 0.1945679, 0.2130908, 0.2059009, 0.1755273", \
+            "0.2090234, 0.2261755, 0.2481909, 0.2650867, 0.2555835, 0.2215411", \
+            "0.2932813, 0.3107813, 0.3322681, 0.3496875, 0.3382635, 0.304353");
         }
-        fall_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("0.5645325, 0.6694263, 1.133793", \
-            "0.4342419, 0.6715768, 1.140408", \
-            "0.5512891, 0.7843994, 1.25761");
+        fall_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("0.4361792, 0.4791052, 0.5501672, 0.7164636, 0.9065002, 1.132943", \
+            "0.4225305, 0.4650897, 0.5366409, 0.7032376, 0.8927646, 1.119727", \
+            "0.4219305, 0.4650757, 0.536955, 0.7030191, 0.8925439, 1.120386", \
+            "0.4488208, 0.4910425, 0.5625549, 0.7292236, 0.9200595, 1.150471", \
+            "0.4890234, 0.5313013, 0.6029553, 0.769516, 0.96013, 1.19456", \
+            "0.5519141, 0.5947302, 0.6656531, 0.8326172, 1.023507, 1.25761");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : "hold_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("-0.03628906, -0.1039063, -0.08561523", \
-            "-0.08980469, -0.1126562, -0.09629883", \
-            "-0.2644141, -0.3118726, -0.2519757");
+        rise_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("-0.0984375, -0.1154443, -0.1359961, -0.1491217, -0.1358777, -0.09564331", \
+            "-0.08542969, -0.1016895, -0.1217834, -0.134408, -0.1206415, -0.0805127", \
+            "-0.08820312, -0.1055469, -0.1254932, -0.1376294, -0.1220142, -0.08168152", \
+            "-0.1239062, -0.14125, -0.1617737, -0.1731372, -0.1583972, -0.1174072", \
+            "-0.1816016, -0.1983203, -0.219314, -0.2315125, -0.216687, -0.1763055", \
+            "-0.2662891, -0.2826563, -0.3025671, -0.3161755, -0.3012939, -0.2606372");
         }
-        fall_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("-0.1881445, -0.4470508, -0.8731165", \
-            "-0.2198438, -0.449939, -0.8847803", \
-            "-0.3194922, -0.5496222, -0.9889502");
+        fall_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("-0.2113879, -0.2529382, -0.3238464, -0.4894742, -0.664313, -0.8655182", \
+            "-0.1995703, -0.240625, -0.3120807, -0.4784253, -0.6548187, -0.8576834", \
+            "-0.2039844, -0.245177, -0.3163342, -0.4838525, -0.6628235, -0.8674246", \
+            "-0.2330078, -0.2737891, -0.3446094, -0.5115308, -0.6939743, -0.9012103", \
+            "-0.2708203, -0.3119531, -0.3821265, -0.5483154, -0.7310861, -0.9426022", \
+            "-0.3204687, -0.3622266, -0.4329346, -0.5980078, -0.7802441, -0.9910071");
         }
       }
     }
     pin ("SCE") {
       direction : "input";
       nextstate_type : "scan_enable";
-      capacitance : 0.004171406;
-      rise_capacitance : 0.004167322;
-      fall_capacitance : 0.004175489;
+      capacitance : 0.004172808;
+      rise_capacitance : 0.004170717;
+      fall_capacitance : 0.0041749;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -251,45 +275,57 @@ library ("dose_trace__tt_tid3") {
         related_pin : "CLK";
         timing_type : "setup_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("0.5507666, 0.4370444, 0.3063672", \
-            "0.4155469, 0.4264148, 0.3050684", \
-            "0.5296289, 0.5444275, 0.4127618");
+        rise_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("0.4139905, 0.4342334, 0.4406616, 0.4243494, 0.3792554, 0.3051563", \
+            "0.4002228, 0.4201099, 0.4273364, 0.4108154, 0.3659198, 0.2914893", \
+            "0.4000391, 0.4201282, 0.4271759, 0.4102881, 0.3648376, 0.2904248", \
+            "0.4269287, 0.4471899, 0.4534863, 0.4343457, 0.3873816, 0.3125037", \
+            "0.4672375, 0.4875269, 0.4940295, 0.4735681, 0.4256323, 0.3512646", \
+            "0.5302686, 0.5503613, 0.5565796, 0.5363232, 0.48771, 0.4134265");
         }
-        fall_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("0.4664258, 0.5706738, 1.024564", \
-            "0.3350452, 0.5595874, 1.024273", \
-            "0.4389453, 0.6684143, 1.132393");
+        fall_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("0.3443896, 0.3845306, 0.4548877, 0.6209308, 0.8077869, 1.023496", \
+            "0.3301575, 0.3700397, 0.4404639, 0.6066971, 0.7936102, 1.009332", \
+            "0.3270593, 0.3662238, 0.4371704, 0.6032047, 0.7903995, 1.009024", \
+            "0.3430859, 0.3829321, 0.4530103, 0.6197333, 0.8080884, 1.033235", \
+            "0.3780078, 0.4181641, 0.4883093, 0.6556293, 0.8443979, 1.071431", \
+            "0.4395703, 0.4791016, 0.5504224, 0.7167334, 0.9053876, 1.133181");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : "hold_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("-0.02332031, -0.1063477, -0.09369141", \
-            "-0.0784375, -0.1079736, -0.09515625", \
-            "-0.2530469, -0.3111328, -0.2302954");
+        rise_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("-0.08574219, -0.108949, -0.1375415, -0.1580713, -0.1456561, -0.1037744", \
+            "-0.07273437, -0.09585937, -0.1236475, -0.1409338, -0.1275183, -0.08571533", \
+            "-0.07585937, -0.09960937, -0.1259656, -0.1412512, -0.1262549, -0.08341858", \
+            "-0.1115625, -0.1349609, -0.1611475, -0.1742102, -0.1578027, -0.1151843", \
+            "-0.1696094, -0.1923828, -0.2182471, -0.2310052, -0.2136169, -0.1708264", \
+            "-0.2542969, -0.2764453, -0.3022949, -0.3146429, -0.2968164, -0.2302954");
         }
-        fall_constraint ("vio_3x3_1") {
-          index_1 ("0.01, 0.5, 1.5");
-          index_2 ("0.01, 0.5, 1.5");
-          values ("-0.1329297, -0.4155634, -0.8321838", \
-            "-0.1747266, -0.4011877, -0.8284106", \
-            "-0.2476562, -0.4774121, -0.9112427");
+        fall_constraint ("vio_6x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+          values ("-0.1806641, -0.2196472, -0.2900708, -0.4568262, -0.6245975, -0.8194592", \
+            "-0.1661719, -0.205741, -0.2757599, -0.4432825, -0.6128748, -0.809469", \
+            "-0.1659766, -0.2048047, -0.2751807, -0.4420605, -0.616051, -0.8169464", \
+            "-0.1824609, -0.2210156, -0.2909766, -0.4569781, -0.6363574, -0.8416016", \
+            "-0.2087891, -0.2483203, -0.3180078, -0.4833179, -0.6643427, -0.8724481", \
+            "-0.2482812, -0.2884375, -0.3591016, -0.5247028, -0.7053381, -0.9116769");
         }
       }
     }
     pin ("Q") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.0840414;
+      max_capacitance : 0.08404137;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -300,147 +336,147 @@ library ("dose_trace__tt_tid3") {
         cell_rise ("del_7x7_1") {
           index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
           index_2 ("0.0005, 0.001281235, 0.003283128, 0.00841292, 0.02155786, 0.05524138, 0.1415544");
-          values ("0.3687452, 0.3799405, 0.4068562, 0.4732529, 0.6400186, 1.062472, 2.141337", \
-            "0.3698906, 0.3810857, 0.4080023, 0.4744061, 0.6412087, 1.063662, 2.142142", \
-            "0.373809, 0.3850015, 0.4119174, 0.4783203, 0.6451372, 1.067693, 2.14624", \
-            "0.3869056, 0.3980961, 0.4250104, 0.4914107, 0.6582301, 1.080832, 2.159788", \
-            "0.4148229, 0.4260138, 0.4529268, 0.5193261, 0.6861508, 1.1088, 2.187971", \
-            "0.4347709, 0.4459667, 0.4728789, 0.5392729, 0.7060955, 1.128751, 2.207935", \
-            "0.3794092, 0.3906077, 0.4175186, 0.483901, 0.6507164, 1.07339, 2.152608");
+          values ("0.364609, 0.3757965, 0.4027036, 0.4690855, 0.6358207, 1.058276, 2.137368", \
+            "0.3669626, 0.3781514, 0.4050616, 0.4714555, 0.6382426, 1.060676, 2.139279", \
+            "0.3729721, 0.3841614, 0.4110738, 0.4774716, 0.6442812, 1.066835, 2.145453", \
+            "0.3878888, 0.3990786, 0.425992, 0.492391, 0.6592071, 1.081795, 2.160688", \
+            "0.4158802, 0.4270711, 0.453984, 0.5203827, 0.6872055, 1.109849, 2.188991", \
+            "0.4350292, 0.446225, 0.4731371, 0.5395306, 0.7063527, 1.129006, 2.208183", \
+            "0.3794128, 0.3906113, 0.4175222, 0.4839046, 0.65072, 1.073394, 2.152613");
         }
         cell_fall ("del_7x7_1") {
           index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
           index_2 ("0.0005, 0.001281235, 0.003283128, 0.00841292, 0.02155786, 0.05524138, 0.1415544");
-          values ("0.3685589, 0.37524, 0.3883781, 0.4124801, 0.4589294, 0.5619043, 0.811644", \
-            "0.3700401, 0.3767202, 0.3898566, 0.4139615, 0.4604458, 0.5634475, 0.8129182", \
-            "0.3750721, 0.381749, 0.3948803, 0.4189781, 0.4654739, 0.5686019, 0.8182833", \
-            "0.3900863, 0.3967591, 0.4098817, 0.4339664, 0.4804626, 0.5837487, 0.8345862", \
-            "0.4194109, 0.4260827, 0.4391973, 0.4632688, 0.5097584, 0.6132172, 0.8654217", \
-            "0.4383279, 0.4450034, 0.4581176, 0.4821878, 0.528673, 0.632298, 0.8866696", \
-            "0.3759652, 0.3826457, 0.3957695, 0.4198519, 0.466354, 0.5701076, 0.8275599");
+          values ("0.3727735, 0.3794528, 0.3925667, 0.416616, 0.4630027, 0.5665262, 0.823349", \
+            "0.3751212, 0.3818015, 0.3949186, 0.4189797, 0.4654186, 0.5689157, 0.8252283", \
+            "0.3810508, 0.3877307, 0.4008501, 0.4249153, 0.4713765, 0.5749902, 0.8313345", \
+            "0.395596, 0.4022759, 0.415397, 0.4394648, 0.4859373, 0.5896282, 0.8467264", \
+            "0.4222028, 0.4288842, 0.4420055, 0.466075, 0.5125558, 0.6162856, 0.8739085", \
+            "0.437494, 0.444177, 0.4573005, 0.4813745, 0.5278619, 0.6316045, 0.889884", \
+            "0.3756103, 0.3822947, 0.3954241, 0.4195109, 0.4660142, 0.5697848, 0.8290307");
         }
         rise_transition ("del_7x7_1") {
           index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
           index_2 ("0.0005, 0.001281235, 0.003283128, 0.00841292, 0.02155786, 0.05524138, 0.1415544");
-          values ("0.03884831, 0.05163104, 0.08535076, 0.1742647, 0.4042019, 0.9946638, 2.509364", \
-            "0.03884501, 0.05162834, 0.08534914, 0.1742634, 0.4042016, 0.9946628, 2.509367", \
-            "0.03883767, 0.05162218, 0.08534483, 0.1742608, 0.4041995, 0.9946619, 2.509367", \
-            "0.0388301, 0.05161645, 0.08534134, 0.1742584, 0.4041983, 0.9946629, 2.509364", \
-            "0.03883448, 0.05161831, 0.08534272, 0.1742591, 0.404198, 0.9946626, 2.509364", \
-            "0.03889262, 0.05166458, 0.08537028, 0.1742726, 0.4042084, 0.9946664, 2.509367", \
-            "0.03901663, 0.05175475, 0.08541958, 0.1742986, 0.4042185, 0.9946713, 2.509369");
+          values ("0.0388231, 0.05160997, 0.08533727, 0.1742563, 0.404196, 0.9946627, 2.509367", \
+            "0.03882309, 0.05161024, 0.08533763, 0.1742561, 0.4041968, 0.9946622, 2.509364", \
+            "0.0388231, 0.05161043, 0.08533763, 0.1742562, 0.4041967, 0.9946629, 2.509367", \
+            "0.03882625, 0.05161281, 0.08533914, 0.1742572, 0.404197, 0.9946619, 2.509363", \
+            "0.0388333, 0.05161809, 0.08534285, 0.1742589, 0.4041978, 0.9946637, 2.509365", \
+            "0.03888823, 0.0516619, 0.08537002, 0.1742726, 0.4042083, 0.994666, 2.509367", \
+            "0.03901662, 0.05175468, 0.08541963, 0.1742986, 0.4042185, 0.9946713, 2.50937");
           ecsm_waveform_set ("ecsm_thresholds") {
-            values ("0.3431858, 0.3504203, 0.3567495, 0.3627663, 0.3687452, 0.3748818, 0.3814389, 0.3892686, 0.4021273", \
-              "0.3470418, 0.3560352, 0.3641356, 0.3720047, 0.3799405, 0.3881811, 0.3970655, 0.4076663, 0.4244766", \
-              "0.3549477, 0.3683469, 0.3810223, 0.3937337, 0.4068562, 0.420709, 0.4357909, 0.4536976, 0.4809419", \
-              "0.3708104, 0.3956469, 0.4205421, 0.4462869, 0.4732529, 0.5018973, 0.5331342, 0.5699117, 0.6240403", \
-              "0.4047658, 0.4603586, 0.5177023, 0.5773734, 0.6400186, 0.7066589, 0.7793682, 0.8645605, 0.9877222", \
-              "0.4850503, 0.6208261, 0.7614679, 0.908185, 1.062472, 1.22675, 1.40601, 1.61549, 1.915776", \
-              "0.6856344, 1.027048, 1.381655, 1.751899, 2.141337, 2.556007, 3.00841, 3.536412, 4.2906", \
-              "0.3443357, 0.3515681, 0.3578964, 0.3639123, 0.3698906, 0.3760268, 0.3825836, 0.3904132, 0.4032718", \
-              "0.3481908, 0.3571825, 0.3652819, 0.3731503, 0.3810857, 0.3893259, 0.3982101, 0.4088108, 0.4256207", \
-              "0.3560966, 0.3694942, 0.382169, 0.39488, 0.4080023, 0.4218548, 0.4369366, 0.4548433, 0.4820867", \
-              "0.3719653, 0.396801, 0.4216958, 0.4474404, 0.4744061, 0.5030502, 0.5342873, 0.5710643, 0.625193", \
-              "0.4059575, 0.4615497, 0.5188929, 0.5785639, 0.6412087, 0.7078493, 0.7805585, 0.8657512, 0.9889126", \
-              "0.4862419, 0.6220174, 0.7626589, 0.9093756, 1.063662, 1.22794, 1.407201, 1.61668, 1.916968", \
-              "0.6864392, 1.027852, 1.382459, 1.752703, 2.142142, 2.556812, 3.009216, 3.53722, 4.291408", \
-              "0.3482633, 0.3554919, 0.3618177, 0.367832, 0.373809, 0.3799443, 0.3865004, 0.3943296, 0.407187", \
-              "0.3521153, 0.3611029, 0.3692001, 0.3770672, 0.3850015, 0.393241, 0.4021248, 0.4127251, 0.4295349", \
-              "0.3600183, 0.3734123, 0.3860855, 0.3987957, 0.4119174, 0.4257696, 0.4408511, 0.4587571, 0.486001", \
-              "0.3758831, 0.4007168, 0.4256109, 0.451355, 0.4783203, 0.5069641, 0.5382006, 0.5749776, 0.6291057", \
-              "0.4098883, 0.4654794, 0.5228221, 0.5824925, 0.6451372, 0.7117774, 0.7844866, 0.869679, 0.9928407", \
-              "0.4902741, 0.6260484, 0.7666896, 0.9134064, 1.067693, 1.231971, 1.411232, 1.62071, 1.920998", \
-              "0.6905368, 1.03195, 1.386556, 1.7568, 2.14624, 2.560908, 3.013312, 3.541317, 4.295505", \
-              "0.3613685, 0.3685937, 0.3749171, 0.3809297, 0.3869056, 0.39304, 0.3995953, 0.4074238, 0.4202816", \
-              "0.365218, 0.374202, 0.3822969, 0.3901626, 0.3980961, 0.4063349, 0.4152184, 0.4258184, 0.4426276", \
-              "0.3731172, 0.3865082, 0.3991798, 0.4118892, 0.4250104, 0.4388622, 0.4539434, 0.4718495, 0.4990928", \
-              "0.3889771, 0.4138088, 0.4387023, 0.4644459, 0.4914107, 0.520054, 0.5512906, 0.5880672, 0.6421947", \
-              "0.4229839, 0.4785739, 0.5359157, 0.5955858, 0.6582301, 0.7248701, 0.7975793, 0.8827722, 1.005932", \
-              "0.5034138, 0.6391869, 0.7798279, 0.9265449, 1.080832, 1.24511, 1.42437, 1.63385, 1.934135", \
-              "0.7040853, 1.045499, 1.400105, 1.770348, 2.159788, 2.574456, 3.026861, 3.554863, 4.309051", \
-              "0.3892822, 0.3965084, 0.4028332, 0.4088465, 0.4148229, 0.4209575, 0.4275131, 0.4353429, 0.4482", \
-              "0.3931316, 0.402118, 0.4102138, 0.41808, 0.4260138, 0.4342529, 0.4431367, 0.4537363, 0.4705461", \
-              "0.4010312, 0.4144236, 0.4270958, 0.4398055, 0.4529268, 0.4667785, 0.4818601, 0.4997663, 0.5270093", \
-              "0.4168917, 0.4417241, 0.4666176, 0.4923612, 0.5193261, 0.5479697, 0.5792057, 0.6159832, 0.6701112", \
-              "0.4509045, 0.5064946, 0.5638365, 0.6235064, 0.6861508, 0.7527908, 0.8255001, 0.9106927, 1.033854", \
-              "0.5313826, 0.6671558, 0.8077967, 0.9545135, 1.1088, 1.273078, 1.452339, 1.661818, 1.962105", \
-              "0.7322686, 1.073681, 1.428288, 1.798532, 2.187971, 2.60264, 3.055043, 3.583045, 4.337238", \
-              "0.4091613, 0.4164192, 0.4227618, 0.4287864, 0.4347709, 0.4409119, 0.447475, 0.4553118, 0.4681714", \
-              "0.4130259, 0.4220397, 0.4301506, 0.4380264, 0.4459667, 0.4542108, 0.4630976, 0.4737043, 0.490514", \
-              "0.4209392, 0.4343557, 0.4470388, 0.4597542, 0.4728789, 0.486733, 0.5018163, 0.519726, 0.5469688", \
-              "0.4368163, 0.4616627, 0.4865606, 0.5123056, 0.5392729, 0.5679186, 0.5991571, 0.6359352, 0.6900654", \
-              "0.4708375, 0.5264318, 0.5837774, 0.6434496, 0.7060955, 0.7727364, 0.8454464, 0.9306402, 1.053802", \
-              "0.551327, 0.687105, 0.8277474, 0.9744644, 1.128751, 1.29303, 1.472291, 1.681771, 1.982055", \
-              "0.7522308, 1.093645, 1.448251, 1.818495, 2.207935, 2.622604, 3.075006, 3.603012, 4.357201", \
-              "0.3536647, 0.3609841, 0.3673614, 0.3734089, 0.3794092, 0.3855634, 0.39214, 0.4000007, 0.4128593", \
-              "0.3575533, 0.3666256, 0.3747631, 0.3826561, 0.3906077, 0.3988605, 0.4077539, 0.4183803, 0.4351911", \
-              "0.3655004, 0.3789632, 0.3916634, 0.4043875, 0.4175186, 0.4313776, 0.4464648, 0.4643828, 0.4916219", \
-              "0.3814069, 0.4062767, 0.4311811, 0.456931, 0.483901, 0.5125491, 0.5437896, 0.5805753, 0.6347052", \
-              "0.415443, 0.4710458, 0.5283945, 0.5880689, 0.6507164, 0.7173575, 0.7900703, 0.8752643, 0.9984269", \
-              "0.4959597, 0.6317422, 0.7723859, 0.919103, 1.07339, 1.237669, 1.416929, 1.626413, 1.9267", \
-              "0.6969033, 1.038319, 1.392925, 1.763168, 2.152608, 2.567276, 3.019682, 3.547688, 4.30187");
+            values ("0.3390816, 0.3463022, 0.3526233, 0.3586343, 0.364609, 0.3707424, 0.3772971, 0.3851253, 0.3979821", \
+              "0.342927, 0.3519068, 0.3599996, 0.3678639, 0.3757965, 0.3840347, 0.3929175, 0.4035168, 0.4203256", \
+              "0.3508167, 0.3642041, 0.3768742, 0.3895828, 0.4027036, 0.416555, 0.4316359, 0.4495414, 0.4767846", \
+              "0.3666554, 0.391485, 0.4163778, 0.442121, 0.4690855, 0.4977286, 0.5289646, 0.5657413, 0.6198693", \
+              "0.400576, 0.4561655, 0.5135069, 0.5731766, 0.6358207, 0.7024605, 0.7751696, 0.8603615, 0.9835234", \
+              "0.4808597, 0.6166326, 0.7572733, 0.9039898, 1.058276, 1.222555, 1.401815, 1.611295, 1.911581", \
+              "0.6816642, 1.023077, 1.377683, 1.747927, 2.137368, 2.552036, 3.004441, 3.532444, 4.286633", \
+              "0.3414351, 0.3486558, 0.3549769, 0.3609879, 0.3669626, 0.373096, 0.3796506, 0.3874789, 0.4003352", \
+              "0.3452818, 0.3542617, 0.3623545, 0.3702189, 0.3781514, 0.3863897, 0.3952723, 0.405872, 0.4226806", \
+              "0.3531747, 0.3665621, 0.3792322, 0.3919408, 0.4050616, 0.418913, 0.4339938, 0.4518997, 0.4791424", \
+              "0.3690254, 0.393855, 0.4187478, 0.444491, 0.4714555, 0.5000986, 0.5313348, 0.5681111, 0.6222391", \
+              "0.4029981, 0.4585875, 0.515929, 0.5755986, 0.6382426, 0.7048827, 0.7775916, 0.8627844, 0.9859457", \
+              "0.4832598, 0.6190326, 0.7596734, 0.9063897, 1.060676, 1.224954, 1.404216, 1.613695, 1.913982", \
+              "0.6835753, 1.024989, 1.379595, 1.749838, 2.139279, 2.553946, 3.006352, 3.534352, 4.288539", \
+              "0.3474445, 0.3546651, 0.3609863, 0.3669974, 0.3729721, 0.3791056, 0.3856603, 0.3934882, 0.4063451", \
+              "0.3512914, 0.3602716, 0.3683645, 0.3762288, 0.3841614, 0.3923997, 0.4012825, 0.411882, 0.4286909", \
+              "0.359187, 0.3725742, 0.3852444, 0.397953, 0.4110738, 0.4249252, 0.4400062, 0.4579118, 0.4851549", \
+              "0.3750413, 0.399871, 0.4247639, 0.4505071, 0.4774716, 0.5061147, 0.5373507, 0.5741272, 0.6282548", \
+              "0.4090367, 0.4646261, 0.5219674, 0.5816371, 0.6442812, 0.7109212, 0.7836304, 0.8688228, 0.9919836", \
+              "0.4894181, 0.6251908, 0.7658319, 0.9125483, 1.066835, 1.231113, 1.410374, 1.619854, 1.92014", \
+              "0.6897496, 1.031162, 1.385769, 1.756012, 2.145453, 2.560121, 3.012524, 3.54053, 4.294716", \
+              "0.3623575, 0.3695799, 0.375902, 0.3819136, 0.3878888, 0.3940225, 0.4005777, 0.4084061, 0.4212629", \
+              "0.3662054, 0.3751871, 0.3832808, 0.3911457, 0.3990786, 0.4073171, 0.4161999, 0.4267999, 0.4436089", \
+              "0.3741026, 0.3874915, 0.4001622, 0.4128711, 0.425992, 0.4398436, 0.4549246, 0.4728307, 0.5000737", \
+              "0.3899597, 0.41479, 0.439683, 0.4654264, 0.492391, 0.5210342, 0.5522705, 0.5890473, 0.643175", \
+              "0.4239619, 0.4795516, 0.5368931, 0.5965627, 0.6592071, 0.725847, 0.798556, 0.8837485, 1.00691", \
+              "0.5043778, 0.6401509, 0.7807917, 0.9275083, 1.081795, 1.246073, 1.425334, 1.634813, 1.9351", \
+              "0.7049864, 1.0464, 1.401006, 1.771249, 2.160688, 2.575357, 3.027761, 3.555762, 4.309949", \
+              "0.3903399, 0.3975662, 0.4038907, 0.4099039, 0.4158802, 0.4220147, 0.4285706, 0.4363995, 0.4492567", \
+              "0.3941894, 0.4031756, 0.4112712, 0.4191373, 0.4270711, 0.4353102, 0.4441939, 0.4547937, 0.4716031", \
+              "0.4020887, 0.415481, 0.428153, 0.4408626, 0.453984, 0.4678359, 0.482917, 0.5008239, 0.5280669", \
+              "0.4179487, 0.4427809, 0.4676744, 0.4934179, 0.5203827, 0.5490263, 0.5802626, 0.6170398, 0.6711675", \
+              "0.4519596, 0.5075498, 0.5648914, 0.6245613, 0.6872055, 0.7538458, 0.826555, 0.9117475, 1.034909", \
+              "0.532431, 0.6682042, 0.8088449, 0.9555618, 1.109849, 1.274127, 1.453387, 1.662868, 1.963152", \
+              "0.7332886, 1.074701, 1.429308, 1.799551, 2.188991, 2.603661, 3.056064, 3.584066, 4.338259", \
+              "0.4094197, 0.4166784, 0.4230195, 0.4290444, 0.4350292, 0.4411708, 0.4477319, 0.4555666, 0.468428", \
+              "0.4132824, 0.4222979, 0.4304089, 0.4382846, 0.446225, 0.4544692, 0.463357, 0.4739598, 0.4907729", \
+              "0.4211969, 0.4346139, 0.4472969, 0.4600122, 0.4731371, 0.4869916, 0.5020741, 0.5199839, 0.5472284", \
+              "0.4370741, 0.4619206, 0.4868186, 0.5125636, 0.5395306, 0.5681763, 0.5994147, 0.6361932, 0.690323", \
+              "0.4710949, 0.5266891, 0.5840348, 0.6437068, 0.7063527, 0.7729937, 0.8457037, 0.9308974, 1.054059", \
+              "0.5515824, 0.6873604, 0.8280028, 0.9747198, 1.129006, 1.293285, 1.472546, 1.682026, 1.982312", \
+              "0.7524785, 1.093893, 1.448499, 1.818743, 2.208183, 2.622852, 3.075254, 3.60326, 4.357449", \
+              "0.3536683, 0.3609877, 0.367365, 0.3734125, 0.3794128, 0.385567, 0.3921437, 0.4000043, 0.4128629", \
+              "0.3575568, 0.3666293, 0.3747667, 0.3826597, 0.3906113, 0.3988642, 0.4077575, 0.4183839, 0.4351947", \
+              "0.3655039, 0.3789668, 0.391667, 0.4043911, 0.4175222, 0.4313812, 0.4464684, 0.4643865, 0.4916254", \
+              "0.3814105, 0.4062803, 0.4311847, 0.4569346, 0.4839046, 0.5125527, 0.5437932, 0.5805789, 0.6347088", \
+              "0.4154466, 0.4710493, 0.5283981, 0.5880724, 0.65072, 0.7173611, 0.7900739, 0.8752678, 0.9984304", \
+              "0.4959632, 0.6317457, 0.7723894, 0.9191065, 1.073394, 1.237672, 1.416933, 1.626417, 1.926704", \
+              "0.696908, 1.038323, 1.39293, 1.763172, 2.152613, 2.567281, 3.019686, 3.547692, 4.301875");
           }
         }
         fall_transition ("del_7x7_1") {
           index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
           index_2 ("0.0005, 0.001281235, 0.003283128, 0.00841292, 0.02155786, 0.05524138, 0.1415544");
-          values ("0.02518024, 0.0292421, 0.03794491, 0.05727396, 0.1052006, 0.2351107, 0.5829966", \
-            "0.02516853, 0.02923053, 0.03793359, 0.05726173, 0.1051929, 0.2351047, 0.5829953", \
-            "0.02514843, 0.02921042, 0.0379121, 0.0572428, 0.1051762, 0.2350961, 0.5829974", \
-            "0.02511912, 0.02918265, 0.03788234, 0.05721333, 0.1051544, 0.2350807, 0.5830002", \
-            "0.02510069, 0.02916564, 0.03786116, 0.0571892, 0.1051398, 0.2350594, 0.5829918", \
-            "0.02511737, 0.02918771, 0.03787872, 0.05719894, 0.105143, 0.2350454, 0.582978", \
-            "0.02518677, 0.0292644, 0.03796256, 0.05726993, 0.1051826, 0.2350506, 0.5829854");
+          values ("0.02511681, 0.02918592, 0.03787184, 0.05718466, 0.1051266, 0.2350264, 0.582968", \
+            "0.02511702, 0.02918681, 0.03787243, 0.05718448, 0.1051264, 0.2350242, 0.5829681", \
+            "0.02511825, 0.02918759, 0.0378725, 0.05718583, 0.105127, 0.235027, 0.5829624", \
+            "0.02511977, 0.02918986, 0.03787618, 0.0571884, 0.1051297, 0.2350232, 0.5829607", \
+            "0.02512429, 0.02919483, 0.03788097, 0.05719162, 0.1051323, 0.2350275, 0.5829637", \
+            "0.02514216, 0.02921372, 0.0378965, 0.05721165, 0.1051483, 0.2350383, 0.5829696", \
+            "0.02521702, 0.0292925, 0.03796573, 0.05727318, 0.1051927, 0.2350457, 0.5829773");
           ecsm_waveform_set ("ecsm_thresholds") {
-            values ("0.3487312, 0.3548192, 0.3599082, 0.3644252, 0.3685589, 0.3724398, 0.3761803, 0.3799994, 0.3851095", \
-              "0.3520375, 0.3592595, 0.3652309, 0.3704685, 0.37524, 0.3797138, 0.3840319, 0.3885016, 0.3945799", \
-              "0.3583268, 0.3678446, 0.3755352, 0.3822503, 0.3883781, 0.3941482, 0.3997703, 0.4057895, 0.4141994", \
-              "0.3688891, 0.382617, 0.3936662, 0.4034223, 0.4124801, 0.4211986, 0.4299709, 0.439891, 0.4542677", \
-              "0.3859941, 0.4076449, 0.4257979, 0.442614, 0.4589294, 0.4752815, 0.4924641, 0.5128454, 0.5433125", \
-              "0.414371, 0.4536775, 0.48982, 0.5255714, 0.5619043, 0.5995263, 0.6400005, 0.6887882, 0.7623058", \
-              "0.4604547, 0.5468204, 0.6329571, 0.72102, 0.811644, 0.9059065, 1.00744, 1.129817, 1.314284", \
-              "0.3502249, 0.3563078, 0.3613935, 0.365908, 0.3700401, 0.3739194, 0.3776586, 0.3814763, 0.3865851", \
-              "0.3535305, 0.3607468, 0.3667151, 0.3719507, 0.3767202, 0.3811924, 0.385509, 0.3899774, 0.396055", \
-              "0.3598178, 0.3693305, 0.3770181, 0.3837306, 0.3898566, 0.3956246, 0.4012453, 0.4072641, 0.4156726", \
-              "0.3703839, 0.3841056, 0.3951526, 0.4049056, 0.4139615, 0.4226784, 0.4314489, 0.4413673, 0.4557446", \
-              "0.3875229, 0.4091678, 0.4273179, 0.4441313, 0.4604458, 0.4767974, 0.4939807, 0.5143607, 0.5448238", \
-              "0.4159226, 0.4552237, 0.4913642, 0.5271148, 0.5634475, 0.6010674, 0.6415434, 0.6903284, 0.7638584", \
-              "0.4617382, 0.5480959, 0.6342314, 0.7222939, 0.8129182, 0.9071794, 1.008717, 1.131091, 1.315563", \
-              "0.3552784, 0.3613529, 0.3664322, 0.3709428, 0.3750721, 0.3789488, 0.3826855, 0.3865014, 0.3916084", \
-              "0.3585812, 0.3657877, 0.3717509, 0.3769827, 0.381749, 0.3862184, 0.3905322, 0.3949981, 0.4010725", \
-              "0.3648621, 0.3743672, 0.3820496, 0.388758, 0.3948803, 0.4006453, 0.4062631, 0.4122793, 0.4206868", \
-              "0.3754229, 0.3891361, 0.4001766, 0.4099261, 0.4189781, 0.4276924, 0.4364614, 0.4463789, 0.4607546", \
-              "0.3925732, 0.4142078, 0.4323509, 0.449162, 0.4654739, 0.4818238, 0.4990053, 0.519384, 0.5498473", \
-              "0.4210991, 0.4603877, 0.4965229, 0.5322705, 0.5686019, 0.6062234, 0.6466981, 0.6954838, 0.7690135", \
-              "0.46714, 0.5534635, 0.6395983, 0.7276608, 0.8182833, 0.9125477, 1.014075, 1.136461, 1.320921", \
-              "0.3703248, 0.3763867, 0.3814559, 0.3859612, 0.3900863, 0.3939595, 0.3976929, 0.4015058, 0.4066105", \
-              "0.3736225, 0.3808148, 0.3867703, 0.3919972, 0.3967591, 0.4012242, 0.4055341, 0.4099974, 0.4160699", \
-              "0.3798946, 0.3893874, 0.3970628, 0.4037651, 0.4098817, 0.4156418, 0.4212557, 0.4272697, 0.4356725", \
-              "0.3904426, 0.4041455, 0.415177, 0.4249192, 0.4339664, 0.4426767, 0.4514425, 0.4613588, 0.4757312", \
-              "0.4075921, 0.4292115, 0.4473482, 0.4641538, 0.4804626, 0.4968096, 0.5139911, 0.5343659, 0.5648304", \
-              "0.43629, 0.4755483, 0.5116746, 0.5474186, 0.5837487, 0.621368, 0.6618408, 0.710629, 0.7841531", \
-              "0.4834909, 0.569772, 0.655902, 0.7439637, 0.8345862, 0.9288479, 1.030387, 1.152772, 1.33725", \
-              "0.399675, 0.4057259, 0.4107865, 0.4152876, 0.4194109, 0.4232822, 0.427014, 0.4308266, 0.4359287", \
-              "0.4029696, 0.4101493, 0.4160995, 0.4213236, 0.4260827, 0.4305454, 0.4348525, 0.4393149, 0.445387", \
-              "0.4092298, 0.4187165, 0.4263869, 0.4330851, 0.4391973, 0.4449538, 0.4505643, 0.4565777, 0.4649784", \
-              "0.4197695, 0.4334638, 0.444489, 0.4542261, 0.4632688, 0.4719757, 0.4807398, 0.490653, 0.5050253", \
-              "0.4369104, 0.4585225, 0.476652, 0.4934533, 0.5097584, 0.5261037, 0.5432818, 0.5636623, 0.5941226", \
-              "0.4658241, 0.5050385, 0.5411512, 0.5768901, 0.6132172, 0.6508358, 0.6913117, 0.7400979, 0.813624", \
-              "0.5144335, 0.6006184, 0.6867378, 0.7747997, 0.8654217, 0.9596846, 1.061225, 1.18361, 1.368086", \
-              "0.4185872, 0.4246391, 0.4296992, 0.4342008, 0.4383279, 0.442201, 0.4459358, 0.4497565, 0.4548692", \
-              "0.4218824, 0.4290601, 0.4350139, 0.4402416, 0.4450034, 0.4494678, 0.4537769, 0.4582478, 0.4643279", \
-              "0.4281379, 0.4376279, 0.4453042, 0.452004, 0.4581176, 0.4638746, 0.4694869, 0.4755066, 0.4839072", \
-              "0.4386783, 0.4523807, 0.4634067, 0.4731447, 0.4821878, 0.4908942, 0.4996608, 0.5095796, 0.5239475", \
-              "0.455821, 0.4774389, 0.4955658, 0.5123683, 0.528673, 0.5450177, 0.5622014, 0.5825819, 0.6130419", \
-              "0.4849588, 0.5241376, 0.5602386, 0.5959735, 0.632298, 0.6699182, 0.7103911, 0.759183, 0.8327092", \
-              "0.5358292, 0.6218795, 0.7079883, 0.7960471, 0.8866696, 0.9809339, 1.082461, 1.204857, 1.389339", \
-              "0.3561852, 0.362264, 0.3673232, 0.3718343, 0.3759652, 0.3798483, 0.383595, 0.3874507, 0.3926399", \
-              "0.3594922, 0.3666866, 0.3726414, 0.3778821, 0.3826457, 0.3871209, 0.3914407, 0.395951, 0.4020525", \
-              "0.3657456, 0.3752557, 0.3829472, 0.3896488, 0.3957695, 0.4015342, 0.4071606, 0.4132182, 0.421649", \
-              "0.3763055, 0.3900235, 0.4010627, 0.4108023, 0.4198519, 0.4285659, 0.4373412, 0.4472934, 0.4616571", \
-              "0.3934544, 0.4150953, 0.4332383, 0.4500449, 0.466354, 0.4827038, 0.4998913, 0.5202779, 0.5507336", \
-              "0.4227581, 0.4619484, 0.4980509, 0.5337836, 0.5701076, 0.6077293, 0.6482037, 0.696999, 0.7705291", \
-              "0.4769098, 0.5627861, 0.6488792, 0.7369363, 0.8275599, 0.921824, 1.023371, 1.145771, 1.330226");
+            values ("0.3530299, 0.3590808, 0.3641394, 0.3686446, 0.3727735, 0.3766499, 0.380385, 0.3841976, 0.389301", \
+              "0.3563252, 0.3635018, 0.3694573, 0.3746885, 0.3794528, 0.3839185, 0.3882274, 0.3926877, 0.3987579", \
+              "0.3625767, 0.3720712, 0.3797505, 0.3864526, 0.3925667, 0.3983237, 0.4039338, 0.409943, 0.4183428", \
+              "0.3731044, 0.3868103, 0.3978369, 0.4075737, 0.416616, 0.4253216, 0.4340832, 0.443995, 0.4583651", \
+              "0.3901612, 0.4117716, 0.4299001, 0.446699, 0.4630027, 0.4793464, 0.4965237, 0.5168982, 0.5473637", \
+              "0.4192203, 0.4583758, 0.4944695, 0.5302015, 0.5665262, 0.604145, 0.6446152, 0.6934022, 0.7669265", \
+              "0.472681, 0.558572, 0.6446702, 0.7327291, 0.823349, 0.917615, 1.019149, 1.14154, 1.326014", \
+              "0.3553776, 0.3614285, 0.3664869, 0.3709921, 0.3751212, 0.3789976, 0.3827329, 0.3865455, 0.3916496", \
+              "0.3586733, 0.3658502, 0.3718058, 0.3770372, 0.3818015, 0.3862672, 0.3905762, 0.395037, 0.4011067", \
+              "0.3649285, 0.374423, 0.3821023, 0.388804, 0.3949186, 0.4006755, 0.4062856, 0.4122954, 0.4206943", \
+              "0.3754681, 0.3891734, 0.4002012, 0.4099376, 0.4189797, 0.4276854, 0.4364469, 0.4463579, 0.4607282", \
+              "0.3925761, 0.4141878, 0.4323151, 0.4491148, 0.4654186, 0.481762, 0.4989392, 0.5193142, 0.549779", \
+              "0.4216027, 0.4607624, 0.4968579, 0.5325905, 0.5689157, 0.606533, 0.6470025, 0.6957866, 0.7693186", \
+              "0.4745607, 0.5604514, 0.6465496, 0.7346084, 0.8252283, 0.9194945, 1.021028, 1.143419, 1.327893", \
+              "0.3613065, 0.3673578, 0.3724164, 0.3769216, 0.3810508, 0.3849274, 0.3886627, 0.392476, 0.3975799", \
+              "0.3646022, 0.3717792, 0.3777347, 0.3829662, 0.3877307, 0.3921966, 0.3965057, 0.4009668, 0.4070369", \
+              "0.3708594, 0.3803542, 0.3880336, 0.3947357, 0.4008501, 0.4066072, 0.4122174, 0.4182267, 0.4266273", \
+              "0.3814039, 0.3951089, 0.4061363, 0.4158733, 0.4249153, 0.4336211, 0.4423833, 0.4522947, 0.4666654", \
+              "0.3985348, 0.4201468, 0.4382729, 0.4550729, 0.4713765, 0.4877205, 0.5048979, 0.5252739, 0.555735", \
+              "0.4276786, 0.4668385, 0.5029333, 0.5386654, 0.5749902, 0.6126082, 0.6530819, 0.7018655, 0.775396", \
+              "0.4806682, 0.5665577, 0.6526533, 0.7407113, 0.8313345, 0.9255957, 1.027136, 1.14952, 1.333997", \
+              "0.3758508, 0.3819023, 0.3869614, 0.3914666, 0.395596, 0.3994729, 0.4032085, 0.4070221, 0.4121274", \
+              "0.379146, 0.3863232, 0.3922793, 0.3975111, 0.4022759, 0.406742, 0.4110513, 0.4155131, 0.4215839", \
+              "0.3854046, 0.3948995, 0.4025797, 0.4092825, 0.415397, 0.4211541, 0.4267647, 0.4327757, 0.4411742", \
+              "0.3959505, 0.4096578, 0.4206854, 0.4304225, 0.4394648, 0.4481707, 0.456933, 0.4668462, 0.4812158", \
+              "0.4130924, 0.4347072, 0.4528346, 0.4696335, 0.4859373, 0.5022813, 0.5194584, 0.5398369, 0.5702981", \
+              "0.4423149, 0.4814759, 0.5175707, 0.5533031, 0.5896282, 0.6272462, 0.6677195, 0.7164991, 0.7900249", \
+              "0.4960744, 0.5819529, 0.6680474, 0.7561069, 0.8467264, 0.9409941, 1.042524, 1.164914, 1.349368", \
+              "0.402456, 0.4085083, 0.4135676, 0.4180734, 0.4222028, 0.4260803, 0.4298164, 0.4336326, 0.43874", \
+              "0.4057533, 0.41293, 0.4188864, 0.4241192, 0.4288842, 0.4333505, 0.4376604, 0.4421248, 0.4481968", \
+              "0.4120103, 0.4215065, 0.4291876, 0.43589, 0.4420055, 0.4477629, 0.4533742, 0.4593874, 0.4677887", \
+              "0.4225585, 0.4362658, 0.4472944, 0.4570324, 0.466075, 0.4747814, 0.483545, 0.4934574, 0.5078292", \
+              "0.4397065, 0.4613216, 0.4794511, 0.4962514, 0.5125558, 0.5289003, 0.5460791, 0.5664539, 0.5969199", \
+              "0.4689829, 0.508135, 0.5442293, 0.5799618, 0.6162856, 0.6539045, 0.694378, 0.7431624, 0.8166871", \
+              "0.5232766, 0.6091344, 0.6952277, 0.7832868, 0.8739085, 0.9681719, 1.069712, 1.192098, 1.376572", \
+              "0.4177374, 0.4237934, 0.4288551, 0.4333613, 0.437494, 0.4413723, 0.4451112, 0.4489356, 0.4540523", \
+              "0.4210355, 0.428216, 0.4341751, 0.4394108, 0.444177, 0.4486455, 0.4529576, 0.4574297, 0.4635135", \
+              "0.4272927, 0.4367941, 0.444477, 0.4511839, 0.4573005, 0.463059, 0.4686731, 0.4746906, 0.4830924", \
+              "0.4378475, 0.4515577, 0.4625913, 0.4723297, 0.4813745, 0.4900823, 0.4988503, 0.5087693, 0.5231395", \
+              "0.4550027, 0.4766209, 0.4947537, 0.511556, 0.5278619, 0.5442076, 0.5613885, 0.5817692, 0.61223", \
+              "0.4842971, 0.5234518, 0.5595472, 0.5952799, 0.6316045, 0.6692239, 0.7096947, 0.7584901, 0.832016", \
+              "0.5392925, 0.6251116, 0.7112021, 0.7992611, 0.889884, 0.9841498, 1.085689, 1.208081, 1.392528", \
+              "0.3558176, 0.3618921, 0.3669585, 0.3714783, 0.3756103, 0.3794953, 0.3832449, 0.3871091, 0.3922908", \
+              "0.3591291, 0.3663157, 0.3722864, 0.377522, 0.3822947, 0.3867699, 0.3910921, 0.3956082, 0.4017286", \
+              "0.3653877, 0.3749019, 0.3825914, 0.3893022, 0.3954241, 0.4011904, 0.4068151, 0.4128676, 0.4213072", \
+              "0.375944, 0.389677, 0.4007137, 0.4104608, 0.4195109, 0.4282246, 0.437002, 0.4469501, 0.4613247", \
+              "0.3931096, 0.4147516, 0.4328964, 0.449705, 0.4660142, 0.4823637, 0.4995498, 0.5199444, 0.5503851", \
+              "0.4224377, 0.4616256, 0.4977275, 0.5334602, 0.5697848, 0.6074063, 0.6478803, 0.6966713, 0.7702029", \
+              "0.4784804, 0.5642652, 0.6503511, 0.7384079, 0.8290307, 0.9232941, 1.024843, 1.147242, 1.331683");
           }
         }
       }

@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
 
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result, bail, ensure};
 use serde_json::Value;
 
 use super::pending::{NAME, PENDING, Pending, glob};
@@ -241,6 +241,7 @@ fn own_checks(text: &mut String, project: &Project, record: &BuildRecord, standi
     }
 
     constraint_checks(text, verdict(build, "checks/constraints.json", record)?, report, items)?;
+    constraint_points(text, verdict(build, "checks/constraint_points.json", record)?)?;
     playback(text, verdict(build, "checks/playback.json", record)?)?;
     side_states(text, record, verdict(build, "checks/groups.json", record)?)?;
 
@@ -373,9 +374,9 @@ fn constraint_checks(text: &mut String, checked: Value, report: &Value, items: &
         Some(median) => writeln!(text, "\nThe median error of the tt setup, hold and pulse-width tables against the kit's tt_025C_1v80 tables is {median:.1}% (signoff's kit_median_error_tt_constraints_pct), which no bound of the specification judges. The kit's bounds come from its own definition of a violation, which is not the 10% pushout used here.\n")?,
         None => writeln!(text, "\nsignoff's report.json gives no kit_median_error_tt_constraints_pct, so the tt constraints are not compared with the kit's tables here.\n")?,
     }
-    writeln!(text, "`cargo run --release -- check-constraints` runs every written setup_rising, hold_rising and min_pulse_width table at its centre point (0.5 ns clock and data slew) at the written bound plus and less 5% (or 2 ps). Every side state must store with clock to Q within 10% of its settled value above the bound, and one must fail or push out past 10% below it. The columns give the pushout of each side state.\n")?;
-    writeln!(text, "| Corner | Table | Bound (ps) | Margin (ps) | Above | Below |")?;
-    writeln!(text, "|---|---|---|---|---|---|")?;
+    writeln!(text, "`cargo run --release -- check-constraints` runs every written setup_rising, hold_rising and min_pulse_width table at its centre point (the middle clock and data slew of its grid) at the written bound plus and less 5% (or 2 ps). Every side state must store with clock to Q within 10% of its settled value above the bound, and one must fail or push out past 10% below it. The columns give the pushout of each side state.\n")?;
+    writeln!(text, "| Corner | Table | Slews (ns) | Bound (ps) | Margin (ps) | Above | Below |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|")?;
     let jobs = checked.get("jobs").and_then(Value::as_array).context("checks/constraints.json has no jobs")?;
     for job in jobs {
         let corner = words(job, "/corner", "checks/constraints.json")?;
@@ -393,9 +394,14 @@ fn constraint_checks(text: &mut String, checked: Value, report: &Value, items: &
                     .collect::<Vec<_>>()
                     .join(", "))
             };
+            let clock = number(table, "/clock_slew_ns", &place)?;
+            let slews = match table.pointer("/data_slew_ns").and_then(Value::as_f64) {
+                Some(data) => format!("{clock}, {data}"),
+                None => format!("{clock}"),
+            };
             writeln!(
                 text,
-                "| {corner} | {} | {:.1} | {:.1} | {} | {} |",
+                "| {corner} | {} | {slews} | {:.1} | {:.1} | {} | {} |",
                 words(table, "/table", &place)?,
                 number(table, "/written_ps", &place)?,
                 number(table, "/margin_ps", &place)?,
@@ -403,6 +409,38 @@ fn constraint_checks(text: &mut String, checked: Value, report: &Value, items: &
                 shown("below")?
             )?;
         }
+    }
+    Ok(())
+}
+
+/// the bounds found with the master latch's phases doubled, against the written tables
+fn constraint_points(text: &mut String, checked: Value) -> Result<()> {
+    let place = "checks/constraint_points.json";
+    let points = checked.get("points").and_then(Value::as_array).with_context(|| format!("{place} has no points"))?;
+    ensure!(!points.is_empty(), "{place} holds no point");
+    let low = number(&points[0], "/low_ns", place)?;
+    let kept = number(&points[0], "/kept_ns", place)?;
+    writeln!(text, "\n`cargo run --release -- check-constraint-points` finds the bound at each point of config/constraint_points.toml with the characteriser's bisection, but with {low} ns of low clock before the judged rise and {kept} ns from the clock fall to the constrained edge, twice the characteriser's, and holds the written table to it, bilinear between grid points, within 5% or 2 ps.\n")?;
+    writeln!(text, "| Corner | Table | Slews (ns) | Direct (ps) | Written (ps) | Share of the bound |")?;
+    writeln!(text, "|---|---|---|---|---|---|")?;
+    for point in points {
+        let clock = number(point, "/point/clock_slew_ns", place)?;
+        let slews = match point.pointer("/point/data_slew_ns").and_then(Value::as_f64) {
+            Some(data) => format!("{clock}, {data}"),
+            None => format!("{clock}"),
+        };
+        let listed = if point.get("listed").and_then(Value::as_bool) == Some(true) { " (listed miss)" } else { "" };
+        writeln!(
+            text,
+            "| {} | {} {} {} | {slews} | {:.1} | {:.1} | {:.2}{listed} |",
+            words(point, "/point/corner", place)?,
+            words(point, "/point/pin", place)?,
+            words(point, "/point/timing_type", place)?,
+            words(point, "/point/table", place)?,
+            number(point, "/direct_ps", place)?,
+            number(point, "/written_ps", place)?,
+            number(point, "/share", place)?
+        )?;
     }
     Ok(())
 }
@@ -424,7 +462,7 @@ pub fn summary(project: &Project) -> Result<()> {
     writeln!(text, "# Summary\n")?;
     writeln!(
         text,
-        "The figures below come from `cargo run --release -- build`, `cargo run --release -- synth`, `signoff run signoff/dose-trace.toml` and the project's own commands on that build (`paths`, `stand-in`, `check-capacitance`, `check-disable`, `check-constraints`, `playback`, `check-groups`) on commit {commit} (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was {verdict_text}.\n"
+        "The figures below come from `cargo run --release -- build`, `cargo run --release -- synth`, `signoff run signoff/dose-trace.toml` and the project's own commands on that build (`paths`, `stand-in`, `check-capacitance`, `check-disable`, `check-constraints`, `check-constraint-points`, `playback`, `check-groups`) on commit {commit} (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was {verdict_text}.\n"
     )?;
     writeln!(text, "Arc errors are signoff's arcs items: the table against fresh ngspice runs at one grid point and one point between grid points for each arc and edge. An error is how far the table lies outside the span of ngspice values over the side states tried, so a value inside the span counts as zero. On the grid the table and signoff's run simulate the same point, so an on-grid error comes from how the two runs simulate and measure, not from interpolation. The corner tables leave out the {} items under 'tool:' rows of signoff/pending, which the ebufn_4 section gives with the stand-in that judges them.\n", standing.len())?;
     writeln!(text, "The median error of the zero-dose corner tt against the kit's tt_025C_1v80 tables is {median:.2}% (bound 10%). The dose corners are not compared with the kit.\n")?;

@@ -18,8 +18,8 @@ pub const EARLY: f64 = 200e-12;
 pub const FALL: f64 = 600e-12;
 /// the low clock and the open master latch of every run
 pub const PHASES: Phases = Phases { low: LOW_NS * 1e-9, kept: KEPT_NS * 1e-9 };
-const LOW_NS: f64 = 0.4;
-const KEPT_NS: f64 = 0.4;
+const LOW_NS: f64 = 1.5;
+const KEPT_NS: f64 = 1.5;
 
 /// How long the master latch is open before the judged clock rise. Each is the least time from
 /// the end of the clock fall: to the start of the judged rise, and to the start of a constrained
@@ -197,7 +197,8 @@ pub fn stores(end: f64, level: f64, vdd: f64) -> Result<()> {
 }
 
 /// A bisection on an offset where larger offsets pass. The ends are run first; an end on the
-/// wrong side moves the bracket past it, twice as wide, at most MOST_WIDENINGS times.
+/// wrong side moves the bracket past it, twice as wide, at most MOST_WIDENINGS times. A pulse
+/// width that passes at its floor has the floor as its bound.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Bisection {
     pub low: f64,
@@ -259,11 +260,14 @@ impl Bisection {
                 self.low * 1e12,
                 self.high * 1e12
             ),
+            (Some(true), _) if self.floor.is_some_and(|floor| self.low <= floor) => {
+                // a pulse that stores at the floor, zero width at 50%, has no narrower width
+                self.high = self.low;
+                self.low_known = true;
+                self.high_known = true;
+            }
             (Some(true), _) => {
                 self.widen()?;
-                if self.floor.is_some_and(|floor| self.low <= floor) {
-                    bail!("the store still passes at a width of {:.1} ps, where the search stops", self.low * 1e12);
-                }
                 self.high = self.low;
                 self.low = self.floor.map_or(self.high - 2.0 * width, |floor| (self.high - 2.0 * width).max(floor));
                 self.low_known = false;
@@ -956,9 +960,14 @@ mod tests {
         assert!(threshold(747e-12, Bisection::new(127e-12, 147e-12, None).unwrap()).is_ok());
         let error = format!("{:#}", threshold(748e-12, Bisection::new(127e-12, 147e-12, None).unwrap()).unwrap_err());
         assert!(error.contains("widened 4 times"), "{error}");
-        // a pulse width never goes below zero
-        let error = format!("{:#}", threshold(-1e-12, Bisection::new(10e-12, 30e-12, Some(0.0)).unwrap()).unwrap_err());
-        assert!(error.contains("still passes at a width of 0.0 ps"), "{error}");
+        // a pulse width never goes below zero: a pulse that stores at zero width gives zero, one
+        // that needs half a picosecond gives a bound within a picosecond above that
+        let (found, runs) = threshold(-1e-12, Bisection::new(10e-12, 30e-12, Some(0.0)).unwrap()).unwrap();
+        assert_eq!((found, runs), (0.0, 3));
+        let (found, _) = threshold(0.5e-12, Bisection::new(10e-12, 30e-12, Some(0.0)).unwrap()).unwrap();
+        assert!(found >= 0.5e-12 && found - 0.5e-12 <= RESOLUTION, "{found:e}");
+        let (found, _) = threshold(-1e-12, Bisection::new(0.0, 2e-9, Some(0.0)).unwrap()).unwrap();
+        assert_eq!(found, 0.0);
     }
 
     #[test]
