@@ -420,7 +420,7 @@ fn constraint_points(text: &mut String, checked: Value) -> Result<()> {
     ensure!(!points.is_empty(), "{place} holds no point");
     let low = number(&points[0], "/low_ns", place)?;
     let kept = number(&points[0], "/kept_ns", place)?;
-    writeln!(text, "\n`cargo run --release -- check-constraint-points` finds the bound at each point of config/constraint_points.toml with the characteriser's bisection, but with {low} ns of low clock before the judged rise and {kept} ns from the clock fall to the constrained edge, twice the characteriser's, and holds the written table to it, bilinear between grid points, within 5% or 2 ps.\n")?;
+    writeln!(text, "\n`cargo run --release -- check-constraint-points` finds the bound at each point of config/constraint_points.toml with the characteriser's bisection, but with {low:.2} ns of low clock before the judged rise and {kept:.2} ns from the clock fall to the constrained edge, twice the characteriser's, and holds the written table to it, bilinear between grid points, within 5% or 2 ps.\n")?;
     writeln!(text, "| Corner | Table | Slews (ns) | Direct (ps) | Written (ps) | Share of the bound |")?;
     writeln!(text, "|---|---|---|---|---|---|")?;
     for point in points {

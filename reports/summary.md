@@ -1,6 +1,6 @@
 # Summary
 
-The figures below come from `cargo run --release -- build`, `cargo run --release -- synth`, `signoff run signoff/dose-trace.toml` and the project's own commands on that build (`paths`, `stand-in`, `check-capacitance`, `check-disable`, `check-constraints`, `playback`, `check-groups`) on commit 3f599868b964 (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was OPEN.
+The figures below come from `cargo run --release -- build`, `cargo run --release -- synth`, `signoff run signoff/dose-trace.toml` and the project's own commands on that build (`paths`, `stand-in`, `check-capacitance`, `check-disable`, `check-constraints`, `check-constraint-points`, `playback`, `check-groups`) on commit bf3589681fbc (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was OPEN.
 
 Arc errors are signoff's arcs items: the table against fresh ngspice runs at one grid point and one point between grid points for each arc and edge. An error is how far the table lies outside the span of ngspice values over the side states tried, so a value inside the span counts as zero. On the grid the table and signoff's run simulate the same point, so an on-grid error comes from how the two runs simulate and measure, not from interpolation. The corner tables leave out the 64 items under 'tool:' rows of signoff/pending, which the ebufn_4 section gives with the stand-in that judges them.
 
@@ -31,7 +31,7 @@ Cells: a21oi_1, buf_8, ebufn_4, fa_1, inv_1, mux2i_2, nand2_1, sdfxtp_1.
 
 | Points | Items | Worst arc error | Item |
 |---|---|---|---|
-| on the grid | 176 | -2.20% (-16.54 ps) | sky130_fd_sc_hd__sdfxtp_1/tt/delay/CLK-Q/fall |
+| on the grid | 176 | +2.18% (+15.90 ps) | sky130_fd_sc_hd__fa_1/tt/delay/CIN-SUM~neg/rise |
 | between grid points | 176 | +2.61% (+21.44 ps) | sky130_fd_sc_hd__fa_1/tt/delay/CIN-SUM@!A&B/rise/between |
 
 ## tt_tid1
@@ -111,71 +111,97 @@ The three_state_disable tables (TE_B at 50% to Z moved 10% of the swing from its
 
 | Points | Clock to Q items | Worst error | Item |
 |---|---|---|---|
-| on the grid | 16 | -2.20% (-16.54 ps) | sky130_fd_sc_hd__sdfxtp_1/tt/delay/CLK-Q/fall |
-| between grid points | 16 | -2.34% (-10.53 ps) | sky130_fd_sc_hd__sdfxtp_1/tt_tid3/delay/CLK-Q/fall/between |
+| on the grid | 16 | -0.33% (-2.51 ps) | sky130_fd_sc_hd__sdfxtp_1/tt/delay/CLK-Q/fall |
+| between grid points | 16 | -2.46% (-11.08 ps) | sky130_fd_sc_hd__sdfxtp_1/tt_tid3/delay/CLK-Q/fall/between |
 
-The median error of the tt setup, hold and pulse-width tables against the kit's tt_025C_1v80 tables is 15.9% (signoff's kit_median_error_tt_constraints_pct), which no bound of the specification judges. The kit's bounds come from its own definition of a violation, which is not the 10% pushout used here.
+The median error of the tt setup, hold and pulse-width tables against the kit's tt_025C_1v80 tables is 12.2% (signoff's kit_median_error_tt_constraints_pct), which no bound of the specification judges. The kit's bounds come from its own definition of a violation, which is not the 10% pushout used here.
 
-`cargo run --release -- check-constraints` runs every written setup_rising, hold_rising and min_pulse_width table at its centre point (0.5 ns clock and data slew) at the written bound plus and less 5% (or 2 ps). Every side state must store with clock to Q within 10% of its settled value above the bound, and one must fail or push out past 10% below it. The columns give the pushout of each side state.
+`cargo run --release -- check-constraints` runs every written setup_rising, hold_rising and min_pulse_width table at its centre point (the middle clock and data slew of its grid) at the written bound plus and less 5% (or 2 ps). Every side state must store with clock to Q within 10% of its settled value above the bound, and one must fail or push out past 10% below it. The columns give the pushout of each side state.
 
-| Corner | Table | Bound (ps) | Margin (ps) | Above | Below |
+| Corner | Table | Slews (ns) | Bound (ps) | Margin (ps) | Above | Below |
+|---|---|---|---|---|---|---|
+| tt | CLK min_pulse_width rise_constraint | 0.6 | 335.0 | 16.7 | +6.0%, +3.0% | +16.5%, +7.5% |
+| tt | CLK min_pulse_width fall_constraint | 0.6 | 558.6 | 27.9 | -13.2%, -11.9% | no edge, no edge |
+| tt | D setup_rising rise_constraint | 0.6, 0.6 | 195.1 | 9.8 | +5.1% | +15.2% |
+| tt | D setup_rising fall_constraint | 0.6, 0.6 | 327.9 | 16.4 | +3.1% | no edge |
+| tt | D hold_rising rise_constraint | 0.6, 0.6 | -159.0 | 7.9 | +0.3% | no edge |
+| tt | D hold_rising fall_constraint | 0.6, 0.6 | -228.3 | 11.4 | +8.0% | +12.8% |
+| tt | SCD setup_rising rise_constraint | 0.6, 0.6 | 218.6 | 10.9 | +4.5% | +16.7% |
+| tt | SCD setup_rising fall_constraint | 0.6, 0.6 | 371.9 | 18.6 | +2.8% | no edge |
+| tt | SCD hold_rising rise_constraint | 0.6, 0.6 | -180.5 | 9.0 | +0.1% | no edge |
+| tt | SCD hold_rising fall_constraint | 0.6, 0.6 | -258.6 | 12.9 | +7.9% | +12.8% |
+| tt | SCE setup_rising rise_constraint | 0.6, 0.6 | 246.9 | 12.3 | +3.9%, +0.2% | +32.9%, +3.1% |
+| tt | SCE setup_rising fall_constraint | 0.6, 0.6 | 341.6 | 17.1 | +2.4%, +1.0% | +23.5%, +3.8% |
+| tt | SCE hold_rising rise_constraint | 0.6, 0.6 | -153.1 | 7.7 | +8.3%, -1.8% | +12.0%, -1.3% |
+| tt | SCE hold_rising fall_constraint | 0.6, 0.6 | -206.8 | 10.3 | -0.8%, +8.0% | -1.1%, +12.3% |
+| tt_tid1 | CLK min_pulse_width rise_constraint | 0.6 | 298.8 | 14.9 | +6.3%, +3.1% | +15.8%, +6.9% |
+| tt_tid1 | CLK min_pulse_width fall_constraint | 0.6 | 623.2 | 31.2 | -14.0%, -12.4% | no edge, no edge |
+| tt_tid1 | D setup_rising rise_constraint | 0.6, 0.6 | 197.6 | 9.9 | +5.8% | +14.9% |
+| tt_tid1 | D setup_rising fall_constraint | 0.6, 0.6 | 393.5 | 19.7 | +2.8% | no edge |
+| tt_tid1 | D hold_rising rise_constraint | 0.6, 0.6 | -160.0 | 8.0 | +0.5% | no edge |
+| tt_tid1 | D hold_rising fall_constraint | 0.6, 0.6 | -283.3 | 14.2 | +7.8% | +13.0% |
+| tt_tid1 | SCD setup_rising rise_constraint | 0.6, 0.6 | 218.6 | 10.9 | +5.1% | +16.0% |
+| tt_tid1 | SCD setup_rising fall_constraint | 0.6, 0.6 | 452.1 | 22.6 | +2.4% | no edge |
+| tt_tid1 | SCD hold_rising rise_constraint | 0.6, 0.6 | -179.3 | 9.0 | +0.0% | no edge |
+| tt_tid1 | SCD hold_rising fall_constraint | 0.6, 0.6 | -318.4 | 15.9 | +7.9% | +13.1% |
+| tt_tid1 | SCE setup_rising rise_constraint | 0.6, 0.6 | 283.9 | 14.2 | +3.7%, -0.7% | +52.1%, +0.2% |
+| tt_tid1 | SCE setup_rising fall_constraint | 0.6, 0.6 | 395.0 | 19.7 | +2.7%, +1.8% | +28.5%, +15.9% |
+| tt_tid1 | SCE hold_rising rise_constraint | 0.6, 0.6 | -174.2 | 8.7 | +8.4%, -0.8% | +11.8%, no edge |
+| tt_tid1 | SCE hold_rising fall_constraint | 0.6, 0.6 | -266.3 | 13.3 | -1.0%, +8.0% | -1.3%, +12.8% |
+| tt_tid2 | CLK min_pulse_width rise_constraint | 0.6 | 261.7 | 13.1 | +6.7%, +3.2% | +15.1%, +6.4% |
+| tt_tid2 | CLK min_pulse_width fall_constraint | 0.6 | 687.8 | 34.4 | -14.8%, -12.7% | no edge, no edge |
+| tt_tid2 | D setup_rising rise_constraint | 0.6, 0.6 | 200.6 | 10.0 | +6.7% | +13.8% |
+| tt_tid2 | D setup_rising fall_constraint | 0.6, 0.6 | 462.2 | 23.1 | +2.5% | no edge |
+| tt_tid2 | D hold_rising rise_constraint | 0.6, 0.6 | -160.0 | 8.0 | +0.7% | no edge |
+| tt_tid2 | D hold_rising fall_constraint | 0.6, 0.6 | -337.5 | 16.9 | +7.8% | +13.1% |
+| tt_tid2 | SCD setup_rising rise_constraint | 0.6, 0.6 | 218.6 | 10.9 | +6.1% | +14.5% |
+| tt_tid2 | SCD setup_rising fall_constraint | 0.6, 0.6 | 538.6 | 26.9 | +1.8% | no edge |
+| tt_tid2 | SCD hold_rising rise_constraint | 0.6, 0.6 | -178.2 | 8.9 | +0.2% | no edge |
+| tt_tid2 | SCD hold_rising fall_constraint | 0.6, 0.6 | -379.0 | 19.0 | +8.0% | +12.8% |
+| tt_tid2 | SCE setup_rising rise_constraint | 0.6, 0.6 | 327.9 | 16.4 | +3.4%, -0.8% | no edge, -0.6% |
+| tt_tid2 | SCE setup_rising fall_constraint | 0.6, 0.6 | 456.8 | 22.8 | +1.9%, +2.6% | +17.2%, no edge |
+| tt_tid2 | SCE hold_rising rise_constraint | 0.6, 0.6 | -177.5 | 8.9 | +6.5%, +0.2% | +8.3%, no edge |
+| tt_tid2 | SCE hold_rising fall_constraint | 0.6, 0.6 | -324.5 | 16.2 | -1.1%, +7.9% | -1.5%, +12.9% |
+| tt_tid3 | CLK min_pulse_width rise_constraint | 0.6 | 187.4 | 9.4 | +7.7%, +3.2% | +13.2%, +5.2% |
+| tt_tid3 | CLK min_pulse_width fall_constraint | 0.6 | 823.1 | 41.2 | -14.0%, -12.0% | no edge, no edge |
+| tt_tid3 | D setup_rising rise_constraint | 0.6, 0.6 | 201.2 | 10.1 | +8.4% | +11.9% |
+| tt_tid3 | D setup_rising fall_constraint | 0.6, 0.6 | 612.3 | 30.6 | +1.3% | no edge |
+| tt_tid3 | D hold_rising rise_constraint | 0.6, 0.6 | -158.0 | 7.9 | +1.2% | no edge |
+| tt_tid3 | D hold_rising fall_constraint | 0.6, 0.6 | -458.8 | 22.9 | +8.1% | +12.6% |
+| tt_tid3 | SCD setup_rising rise_constraint | 0.6, 0.6 | 213.1 | 10.7 | +8.2% | +12.4% |
+| tt_tid3 | SCD setup_rising fall_constraint | 0.6, 0.6 | 729.2 | 36.5 | +0.5% | no edge |
+| tt_tid3 | SCD hold_rising rise_constraint | 0.6, 0.6 | -173.1 | 8.7 | +0.6% | no edge |
+| tt_tid3 | SCD hold_rising fall_constraint | 0.6, 0.6 | -511.5 | 25.6 | +8.4% | +12.1% |
+| tt_tid3 | SCE setup_rising rise_constraint | 0.6, 0.6 | 434.3 | 21.7 | +1.5%, -0.3% | no edge, -0.5% |
+| tt_tid3 | SCE setup_rising fall_constraint | 0.6, 0.6 | 619.7 | 31.0 | -0.3%, +1.4% | +3.6%, no edge |
+| tt_tid3 | SCE hold_rising rise_constraint | 0.6, 0.6 | -174.2 | 8.7 | +5.0%, +0.8% | +5.8%, no edge |
+| tt_tid3 | SCE hold_rising fall_constraint | 0.6, 0.6 | -457.0 | 22.8 | -1.5%, +8.2% | -1.7%, +12.4% |
+
+`cargo run --release -- check-constraint-points` finds the bound at each point of config/constraint_points.toml with the characteriser's bisection, but with 3.00 ns of low clock before the judged rise and 3.00 ns from the clock fall to the constrained edge, twice the characteriser's, and holds the written table to it, bilinear between grid points, within 5% or 2 ps.
+
+| Corner | Table | Slews (ns) | Direct (ps) | Written (ps) | Share of the bound |
 |---|---|---|---|---|---|
-| tt | CLK min_pulse_width rise_constraint | 312.5 | 15.6 | +5.7%, +3.0% | +17.3%, +7.7% |
-| tt | CLK min_pulse_width fall_constraint | 507.8 | 25.4 | -11.9%, -10.7% | no edge, no edge |
-| tt | D setup_rising rise_constraint | 182.4 | 9.1 | +5.4% | +16.0% |
-| tt | D setup_rising fall_constraint | 299.6 | 15.0 | +3.3% | no edge |
-| tt | D hold_rising rise_constraint | -143.4 | 7.2 | +0.8% | no edge |
-| tt | D hold_rising fall_constraint | -202.9 | 10.1 | +8.0% | +12.8% |
-| tt | SCD setup_rising rise_constraint | 203.9 | 10.2 | +4.7% | +17.0% |
-| tt | SCD setup_rising fall_constraint | 347.5 | 17.4 | +2.9% | no edge |
-| tt | SCD hold_rising rise_constraint | -160.9 | 8.0 | +0.2% | no edge |
-| tt | SCD hold_rising fall_constraint | -232.2 | 11.6 | +7.8% | +12.6% |
-| tt | SCE setup_rising rise_constraint | 251.8 | 12.6 | +3.8%, -0.3% | +34.4%, +0.8% |
-| tt | SCE setup_rising fall_constraint | 317.2 | 15.9 | +2.9%, +1.0% | +22.1%, +3.8% |
-| tt | SCE hold_rising rise_constraint | -155.1 | 7.8 | +8.2%, -0.7% | +12.1%, +22.2% |
-| tt | SCE hold_rising fall_constraint | -186.3 | 9.3 | -0.7%, +8.2% | -1.0%, +12.4% |
-| tt_tid1 | CLK min_pulse_width rise_constraint | 283.2 | 14.2 | +6.0%, +3.0% | +16.7%, +7.1% |
-| tt_tid1 | CLK min_pulse_width fall_constraint | 563.4 | 28.2 | -12.3%, -10.9% | no edge, no edge |
-| tt_tid1 | D setup_rising rise_constraint | 185.8 | 9.3 | +5.9% | +14.9% |
-| tt_tid1 | D setup_rising fall_constraint | 357.7 | 17.9 | +2.8% | no edge |
-| tt_tid1 | D hold_rising rise_constraint | -138.9 | 6.9 | +1.0% | no edge |
-| tt_tid1 | D hold_rising fall_constraint | -248.0 | 12.4 | +7.8% | +12.9% |
-| tt_tid1 | SCD setup_rising rise_constraint | 204.5 | 10.2 | +5.4% | +15.9% |
-| tt_tid1 | SCD setup_rising fall_constraint | 419.7 | 21.0 | +2.3% | no edge |
-| tt_tid1 | SCD hold_rising rise_constraint | -155.9 | 7.8 | +0.4% | no edge |
-| tt_tid1 | SCD hold_rising fall_constraint | -283.8 | 14.2 | +7.9% | +12.7% |
-| tt_tid1 | SCE setup_rising rise_constraint | 288.7 | 14.4 | +3.5%, -0.6% | +50.6%, -0.2% |
-| tt_tid1 | SCE setup_rising fall_constraint | 362.8 | 18.1 | +3.2%, +1.7% | +22.2%, +15.4% |
-| tt_tid1 | SCE hold_rising rise_constraint | -155.0 | 7.7 | +5.9%, +0.5% | +7.7%, no edge |
-| tt_tid1 | SCE hold_rising fall_constraint | -235.2 | 11.8 | -0.9%, +7.9% | -1.2%, +12.6% |
-| tt_tid2 | CLK min_pulse_width rise_constraint | 253.9 | 12.7 | +6.4%, +3.0% | +15.5%, +6.4% |
-| tt_tid2 | CLK min_pulse_width fall_constraint | 618.9 | 30.9 | -12.8%, -11.0% | no edge, no edge |
-| tt_tid2 | D setup_rising rise_constraint | 189.8 | 9.5 | +6.7% | +13.4% |
-| tt_tid2 | D setup_rising fall_constraint | 417.6 | 20.9 | +2.4% | no edge |
-| tt_tid2 | D hold_rising rise_constraint | -129.0 | 6.5 | +1.2% | no edge |
-| tt_tid2 | D hold_rising fall_constraint | -294.2 | 14.7 | +8.0% | +12.7% |
-| tt_tid2 | SCD setup_rising rise_constraint | 205.2 | 10.3 | +6.3% | +14.2% |
-| tt_tid2 | SCD setup_rising fall_constraint | 497.3 | 24.9 | +1.7% | no edge |
-| tt_tid2 | SCD hold_rising rise_constraint | -146.4 | 7.3 | +0.7% | no edge |
-| tt_tid2 | SCD hold_rising fall_constraint | -336.7 | 16.8 | +8.1% | +12.5% |
-| tt_tid2 | SCE setup_rising rise_constraint | 332.0 | 16.6 | +3.0%, -0.6% | no edge, -0.5% |
-| tt_tid2 | SCE setup_rising fall_constraint | 416.5 | 20.8 | +2.4%, +2.6% | +15.6%, no edge |
-| tt_tid2 | SCE hold_rising rise_constraint | -145.0 | 7.2 | +4.6%, +0.8% | +5.4%, no edge |
-| tt_tid2 | SCE hold_rising fall_constraint | -285.3 | 14.3 | -1.0%, +8.1% | -1.3%, +12.5% |
-| tt_tid3 | CLK min_pulse_width rise_constraint | 194.3 | 9.7 | +7.4%, +3.1% | +13.7%, +5.4% |
-| tt_tid3 | CLK min_pulse_width fall_constraint | 737.9 | 36.9 | -11.3%, -9.6% | no edge, no edge |
-| tt_tid3 | D setup_rising rise_constraint | 192.7 | 9.6 | +8.6% | +11.5% |
-| tt_tid3 | D setup_rising fall_constraint | 548.7 | 27.4 | +1.0% | no edge |
-| tt_tid3 | D hold_rising rise_constraint | -91.4 | 4.6 | +3.7% | +67.4% |
-| tt_tid3 | D hold_rising fall_constraint | -398.9 | 19.9 | +8.4% | +12.1% |
-| tt_tid3 | SCD setup_rising rise_constraint | 202.6 | 10.1 | +8.4% | +11.9% |
-| tt_tid3 | SCD setup_rising fall_constraint | 671.6 | 33.6 | +0.4% | no edge |
-| tt_tid3 | SCD hold_rising rise_constraint | -112.7 | 5.6 | +2.4% | no edge |
-| tt_tid3 | SCD hold_rising fall_constraint | -449.9 | 22.5 | +8.6% | +11.7% |
-| tt_tid3 | SCE setup_rising rise_constraint | 426.4 | 21.3 | +1.0%, -0.1% | no edge, -0.3% |
-| tt_tid3 | SCE setup_rising fall_constraint | 559.6 | 28.0 | +0.2%, +1.1% | +4.0%, no edge |
-| tt_tid3 | SCE hold_rising rise_constraint | -108.0 | 5.4 | +2.7%, +2.4% | +3.1%, no edge |
-| tt_tid3 | SCE hold_rising fall_constraint | -401.2 | 20.1 | -1.4%, +8.5% | -1.4%, +12.0% |
+| tt_tid3 | D setup_rising fall_constraint | 0.01, 0.01 | 329.9 | 329.5 | 0.02 |
+| tt_tid3 | D hold_rising rise_constraint | 0.01, 0.01 | -77.9 | -77.6 | 0.09 |
+| tt_tid3 | D hold_rising rise_constraint | 0.5, 0.5 | -147.3 | -146.4 | 0.11 |
+| tt | D hold_rising rise_constraint | 0.01, 0.01 | -77.0 | -77.0 | 0.00 |
+| tt_tid3 | SCD hold_rising rise_constraint | 0.5, 0.5 | -160.9 | -159.7 | 0.16 |
+| tt_tid3 | SCE hold_rising rise_constraint | 0.5, 0.5 | -161.9 | -160.9 | 0.13 |
+| tt | D hold_rising fall_constraint | 0.255, 0.255 | -134.6 | -134.9 | 0.05 |
+| tt | SCE hold_rising rise_constraint | 1.25, 0.055 | -36.9 | -37.6 | 0.37 |
+| tt | D hold_rising fall_constraint | 0.425, 0.055 | -31.1 | -34.2 | 1.59 (listed miss) |
+| tt | SCE hold_rising fall_constraint | 0.425, 0.055 | -39.8 | -41.1 | 0.61 |
+| tt_tid3 | D setup_rising rise_constraint | 0.425, 0.01 | 116.0 | 122.3 | 1.08 (listed miss) |
+| tt_tid3 | D hold_rising rise_constraint | 0.175, 1.5 | -61.3 | -63.5 | 0.69 |
+| tt | D setup_rising rise_constraint | 0.425, 0.01 | 58.4 | 61.3 | 1.00 (listed miss) |
+| tt | D hold_rising rise_constraint | 0.175, 0.01 | -45.7 | -47.2 | 0.64 |
+| tt_tid3 | SCD setup_rising rise_constraint | 0.425, 0.01 | 139.5 | 146.0 | 0.94 |
+| tt | CLK min_pulse_width rise_constraint | 0.425 | 293.0 | 286.1 | 0.47 |
+| tt_tid3 | CLK min_pulse_width rise_constraint | 1.25 | 96.7 | 93.6 | 0.63 |
+| tt_tid1 | D setup_rising rise_constraint | 0.425, 0.01 | 74.0 | 77.9 | 1.04 (listed miss) |
+| tt_tid1 | D hold_rising rise_constraint | 0.175, 1.5 | -207.8 | -209.3 | 0.14 |
+| tt_tid2 | D setup_rising rise_constraint | 0.425, 0.01 | 89.6 | 95.1 | 1.21 (listed miss) |
+| tt_tid2 | D hold_rising rise_constraint | 0.175, 1.5 | -159.0 | -160.7 | 0.21 |
 
 ## ECSM playback
 
@@ -183,10 +209,10 @@ The median error of the tt setup, hold and pulse-width tables against the kit's 
 
 | Corner | Points | Worst at table points | Worst between points | Driver against the written waveform |
 |---|---|---|---|---|
-| tt | 562 | 0.53 of the bound: mux2i_2 A1 to Y, combinational, negative_unate rise at 1.5000 ns, 0.50 fF, arrival 450.12 against 449.19 ps, slew 61.89 against 60.30 ps | 0.29 of the bound: ebufn_4 TE_B to Z, three_state_enable, negative_unate rise at 0.4908 ns, 15.23 fF, arrival 250.12 against 253.82 ps, slew 32.78 against 32.59 ps | -1.899 ps, slew -0.401 ps at most, 0.86 of the bound |
-| tt_tid1 | 561 | 0.55 of the bound: mux2i_2 A1 to Y, combinational, negative_unate rise at 1.5000 ns, 0.50 fF, arrival 519.75 against 519.45 ps, slew 59.51 against 57.93 ps | 0.31 of the bound: mux2i_2 A1 to Y, combinational, negative_unate rise at 0.3574 ns, 1.18 fF, arrival 251.55 against 251.69 ps, slew 39.16 against 38.54 ps | -1.728 ps, slew -0.455 ps at most, 0.70 of the bound |
-| tt_tid2 | 561 | 0.51 of the bound: ebufn_4 A to Z, combinational, positive_unate fall at 0.0050 ns, 11.23 fF, arrival 212.43 against 212.95 ps, slew 51.97 against 53.32 ps | 0.39 of the bound: fa_1 B to COUT, combinational, positive_unate fall at 1.3850 ns, 98.05 fF, arrival 1692.50 against 1698.11 ps, slew 126.98 against 124.53 ps | -1.403 ps, slew -0.445 ps at most, 0.50 of the bound |
-| tt_tid3 | 561 | 0.66 of the bound: ebufn_4 A to Z, combinational, positive_unate fall at 0.0050 ns, 11.23 fF, arrival 254.71 against 255.91 ps, slew 67.31 against 69.60 ps | 0.49 of the bound: fa_1 CIN to COUT, combinational, positive_unate fall at 1.3850 ns, 98.05 fF, arrival 1980.40 against 1987.55 ps, slew 146.88 against 143.38 ps | -1.242 ps, slew -0.543 ps at most, 0.37 of the bound |
+| tt | 562 | 0.53 of the bound: mux2i_2 A1 to Y, combinational, negative_unate rise at 1.5000 ns, 0.50 fF, arrival 450.12 against 449.19 ps, slew 61.89 against 60.30 ps | 0.29 of the bound: ebufn_4 TE_B to Z, three_state_enable, negative_unate rise at 0.4908 ns, 15.23 fF, arrival 250.12 against 253.82 ps, slew 32.78 against 32.59 ps | -1.899 ps, slew -0.401 ps at most, 0.85 of the bound |
+| tt_tid1 | 561 | 0.55 of the bound: mux2i_2 A1 to Y, combinational, negative_unate rise at 1.5000 ns, 0.50 fF, arrival 519.75 against 519.45 ps, slew 59.51 against 57.93 ps | 0.31 of the bound: mux2i_2 A1 to Y, combinational, negative_unate rise at 0.3574 ns, 1.18 fF, arrival 251.55 against 251.69 ps, slew 39.16 against 38.54 ps | -1.728 ps, slew -0.455 ps at most, 0.68 of the bound |
+| tt_tid2 | 561 | 0.51 of the bound: ebufn_4 A to Z, combinational, positive_unate fall at 0.0050 ns, 11.23 fF, arrival 212.43 against 212.95 ps, slew 51.97 against 53.32 ps | 0.39 of the bound: fa_1 B to COUT, combinational, positive_unate fall at 1.3850 ns, 98.05 fF, arrival 1692.50 against 1698.11 ps, slew 126.98 against 124.53 ps | -1.403 ps, slew -0.445 ps at most, 0.52 of the bound |
+| tt_tid3 | 561 | 0.66 of the bound: ebufn_4 A to Z, combinational, positive_unate fall at 0.0050 ns, 11.23 fF, arrival 254.71 against 255.91 ps, slew 67.31 against 69.60 ps | 0.49 of the bound: fa_1 CIN to COUT, combinational, positive_unate fall at 1.3850 ns, 98.05 fF, arrival 1980.40 against 1987.55 ps, slew 146.88 against 143.38 ps | -1.242 ps, slew -0.543 ps at most, 0.48 of the bound |
 
 ## Side states
 
@@ -290,7 +316,7 @@ Every side state of an arc runs on the whole grid. The unconditional group takes
 
 | Check | Worst error | Bound | Figure |
 |---|---|---|---|
-| charge | +0.47% | 1% | sdfxtp_1 at tt_tid3 pin SCD rise |
+| charge | -0.46% | 1% | ebufn_4 at tt_tid3 pin Z rise |
 | sweep | +1.99% | 4% | ebufn_4 at tt pin Z mean |
 | max_capacitance | +0.23% | 5% | fa_1 at tt_tid3 pin SUM rise |
 
@@ -309,14 +335,14 @@ Every side state of an arc runs on the whole grid. The unconditional group takes
 | P2 | held | fall | tt | 1482.7 | 1482.7 | 1466.6 | +1.10% | +1.10% | u3 fa_1 CIN to COUT +2.31% |
 | P2 | other | rise | tt | 768.4 | 768.4 | 791.9 | -2.97% | -2.97% | u4 buf_8 A to X -6.12% |
 | P2 | other | fall | tt | 1385.5 | 1385.5 | 1377.1 | +0.61% | +0.61% | u4 buf_8 A to X -2.32% |
-| P3 | held | u1/Q rise | tt | 1149.1 | 1157.9 | 1148.6 | +0.05% | +0.81% | u2 a21oi_1 B1 to Y -3.44% |
-| P3 | held | u1/Q fall | tt | 926.5 | 926.5 | 918.3 | +0.90% | +0.90% | u2 a21oi_1 B1 to Y +3.81% |
-| P3 | other | u1/Q rise | tt | 992.1 | 1006.6 | 971.9 | +2.08% | +3.56% | u4 mux2i_2 S to Y +6.72% |
-| P3 | other | u1/Q fall | tt | 832.5 | 832.5 | 809.0 | +2.91% | +2.91% | u3 fa_1 A to SUM +7.44% |
+| P3 | held | u1/Q rise | tt | 1149.2 | 1158.0 | 1148.6 | +0.06% | +0.82% | u2 a21oi_1 B1 to Y -3.44% |
+| P3 | held | u1/Q fall | tt | 927.7 | 927.7 | 918.3 | +1.03% | +1.03% | u2 a21oi_1 B1 to Y +3.81% |
+| P3 | other | u1/Q rise | tt | 992.2 | 1006.7 | 971.9 | +2.09% | +3.57% | u4 mux2i_2 S to Y +6.73% |
+| P3 | other | u1/Q fall | tt | 833.7 | 833.7 | 809.0 | +3.06% | +3.06% | u3 fa_1 A to SUM +7.44% |
 | P4 | held | u1/Z rise | tt | 276.9 | 276.9 | 284.5 | -2.69% | -2.69% | u1 ebufn_4 TE_B to Z -4.80% |
 | P4 | held | u1/Z fall | tt | 271.7 | 271.7 | 274.0 | -0.85% | -0.85% | u1 ebufn_4 TE_B to Z -1.64% |
-| P5 | held | u1/Q rise | tt | 316.5 | 316.5 | 316.4 | +0.03% | +0.03% | u1 sdfxtp_1 CLK to Q +0.04% |
-| P5 | held | u1/Q fall | tt | 318.7 | 318.7 | 319.8 | -0.33% | -0.33% | u1 sdfxtp_1 CLK to Q -0.32% |
+| P5 | held | u1/Q rise | tt | 316.6 | 316.6 | 316.4 | +0.06% | +0.06% | u1 sdfxtp_1 CLK to Q +0.07% |
+| P5 | held | u1/Q fall | tt | 319.9 | 319.9 | 319.8 | +0.05% | +0.05% | u1 sdfxtp_1 CLK to Q +0.05% |
 | P1 | held | rise | tt_tid1 | 503.6 | 504.4 | 509.5 | -1.15% | -1.00% | u3 mux2i_2 A0 to Y -2.76% |
 | P1 | held | fall | tt_tid1 | 644.1 | 648.7 | 632.1 | +1.89% | +2.62% | u3 mux2i_2 A0 to Y +4.94% |
 | P1 | other | rise | tt_tid1 | 473.9 | 474.6 | 482.2 | -1.74% | -1.58% | u4 buf_8 A to X -4.03% |
@@ -325,14 +351,14 @@ Every side state of an arc runs on the whole grid. The unconditional group takes
 | P2 | held | fall | tt_tid1 | 1620.4 | 1621.4 | 1607.9 | +0.78% | +0.84% | u3 fa_1 CIN to COUT +1.93% |
 | P2 | other | rise | tt_tid1 | 814.5 | 814.5 | 837.9 | -2.79% | -2.79% | u4 buf_8 A to X -5.84% |
 | P2 | other | fall | tt_tid1 | 1496.4 | 1497.4 | 1489.0 | +0.50% | +0.57% | u4 buf_8 A to X -2.70% |
-| P3 | held | u1/Q rise | tt_tid1 | 1263.3 | 1271.2 | 1260.6 | +0.21% | +0.84% | u2 a21oi_1 B1 to Y -1.57% |
-| P3 | held | u1/Q fall | tt_tid1 | 990.1 | 990.1 | 981.1 | +0.92% | +0.92% | u2 a21oi_1 B1 to Y +3.52% |
-| P3 | other | u1/Q rise | tt_tid1 | 1087.0 | 1101.0 | 1074.6 | +1.16% | +2.46% | u4 mux2i_2 S to Y +5.30% |
-| P3 | other | u1/Q fall | tt_tid1 | 884.4 | 884.4 | 860.8 | +2.75% | +2.75% | u3 fa_1 A to SUM +6.80% |
+| P3 | held | u1/Q rise | tt_tid1 | 1263.5 | 1271.4 | 1260.6 | +0.22% | +0.85% | u2 a21oi_1 B1 to Y -1.57% |
+| P3 | held | u1/Q fall | tt_tid1 | 992.2 | 992.2 | 981.1 | +1.13% | +1.13% | u2 a21oi_1 B1 to Y +3.52% |
+| P3 | other | u1/Q rise | tt_tid1 | 1087.2 | 1101.2 | 1074.6 | +1.18% | +2.48% | u4 mux2i_2 S to Y +5.31% |
+| P3 | other | u1/Q fall | tt_tid1 | 886.5 | 886.5 | 860.8 | +2.99% | +2.99% | u3 fa_1 A to SUM +6.80% |
 | P4 | held | u1/Z rise | tt_tid1 | 301.0 | 301.0 | 311.5 | -3.37% | -3.37% | u1 ebufn_4 TE_B to Z -5.90% |
 | P4 | held | u1/Z fall | tt_tid1 | 288.4 | 288.4 | 290.1 | -0.59% | -0.59% | u1 ebufn_4 TE_B to Z -1.11% |
-| P5 | held | u1/Q rise | tt_tid1 | 338.2 | 338.2 | 339.0 | -0.23% | -0.23% | u1 sdfxtp_1 CLK to Q -0.23% |
-| P5 | held | u1/Q fall | tt_tid1 | 336.2 | 336.2 | 338.1 | -0.57% | -0.57% | u1 sdfxtp_1 CLK to Q -0.57% |
+| P5 | held | u1/Q rise | tt_tid1 | 338.4 | 338.4 | 339.0 | -0.19% | -0.19% | u1 sdfxtp_1 CLK to Q -0.18% |
+| P5 | held | u1/Q fall | tt_tid1 | 338.3 | 338.3 | 338.1 | +0.04% | +0.04% | u1 sdfxtp_1 CLK to Q +0.05% |
 | P1 | held | rise | tt_tid2 | 536.5 | 536.8 | 545.7 | -1.70% | -1.63% | u3 mux2i_2 A0 to Y -3.50% |
 | P1 | held | fall | tt_tid2 | 700.3 | 704.6 | 685.1 | +2.23% | +2.85% | u3 mux2i_2 A0 to Y +6.70% |
 | P1 | other | rise | tt_tid2 | 501.2 | 501.6 | 510.4 | -1.80% | -1.74% | u3 mux2i_2 A0 to Y -3.67% |
@@ -341,14 +367,14 @@ Every side state of an arc runs on the whole grid. The unconditional group takes
 | P2 | held | fall | tt_tid2 | 1782.4 | 1787.1 | 1769.2 | +0.74% | +1.01% | u3 fa_1 CIN to COUT +1.93% |
 | P2 | other | rise | tt_tid2 | 867.4 | 867.4 | 890.4 | -2.58% | -2.58% | u4 buf_8 A to X -5.35% |
 | P2 | other | fall | tt_tid2 | 1634.3 | 1639.0 | 1619.6 | +0.90% | +1.20% | u3 fa_1 CIN to COUT +2.13% |
-| P3 | held | u1/Q rise | tt_tid2 | 1393.5 | 1399.9 | 1390.1 | +0.24% | +0.70% | u2 a21oi_1 B1 to Y -0.49% |
-| P3 | held | u1/Q fall | tt_tid2 | 1061.4 | 1061.4 | 1058.8 | +0.24% | +0.24% | u2 a21oi_1 B1 to Y +3.11% |
-| P3 | other | u1/Q rise | tt_tid2 | 1196.6 | 1209.2 | 1180.4 | +1.37% | +2.44% | u4 mux2i_2 S to Y +6.30% |
-| P3 | other | u1/Q fall | tt_tid2 | 941.4 | 941.4 | 920.0 | +2.33% | +2.33% | u3 fa_1 A to SUM +5.53% |
+| P3 | held | u1/Q rise | tt_tid2 | 1394.7 | 1401.1 | 1390.1 | +0.33% | +0.79% | u2 a21oi_1 B1 to Y -0.48% |
+| P3 | held | u1/Q fall | tt_tid2 | 1064.6 | 1064.6 | 1058.8 | +0.54% | +0.54% | u2 a21oi_1 B1 to Y +3.11% |
+| P3 | other | u1/Q rise | tt_tid2 | 1197.8 | 1210.5 | 1180.4 | +1.47% | +2.54% | u4 mux2i_2 S to Y +6.32% |
+| P3 | other | u1/Q fall | tt_tid2 | 944.6 | 944.6 | 920.0 | +2.67% | +2.67% | u3 fa_1 A to SUM +5.53% |
 | P4 | held | u1/Z rise | tt_tid2 | 328.3 | 328.3 | 342.2 | -4.08% | -4.08% | u1 ebufn_4 TE_B to Z -7.01% |
 | P4 | held | u1/Z fall | tt_tid2 | 307.0 | 307.0 | 308.2 | -0.39% | -0.39% | u1 ebufn_4 TE_B to Z -0.41% |
-| P5 | held | u1/Q rise | tt_tid2 | 362.0 | 362.0 | 364.8 | -0.77% | -0.77% | u1 sdfxtp_1 CLK to Q -0.77% |
-| P5 | held | u1/Q fall | tt_tid2 | 355.9 | 355.9 | 358.9 | -0.84% | -0.84% | u1 sdfxtp_1 CLK to Q -0.84% |
+| P5 | held | u1/Q rise | tt_tid2 | 363.2 | 363.2 | 364.8 | -0.45% | -0.45% | u1 sdfxtp_1 CLK to Q -0.44% |
+| P5 | held | u1/Q fall | tt_tid2 | 359.0 | 359.0 | 358.9 | +0.05% | +0.05% | u1 sdfxtp_1 CLK to Q +0.05% |
 | P1 | held | rise | tt_tid3 | 616.5 | 616.5 | 636.2 | -3.10% | -3.09% | u3 mux2i_2 A0 to Y -5.01% |
 | P1 | held | fall | tt_tid3 | 834.7 | 837.0 | 815.6 | +2.35% | +2.63% | u3 mux2i_2 A0 to Y +8.60% |
 | P1 | other | rise | tt_tid3 | 566.9 | 567.0 | 585.4 | -3.16% | -3.15% | u3 mux2i_2 A0 to Y -5.21% |
@@ -357,14 +383,14 @@ Every side state of an arc runs on the whole grid. The unconditional group takes
 | P2 | held | fall | tt_tid3 | 2177.7 | 2186.6 | 2161.5 | +0.75% | +1.16% | u4 buf_8 A to X -1.95% |
 | P2 | other | rise | tt_tid3 | 1000.1 | 1000.1 | 1020.8 | -2.03% | -2.03% | u4 buf_8 A to X -4.29% |
 | P2 | other | fall | tt_tid3 | 1987.7 | 1996.7 | 1957.4 | +1.55% | +2.01% | u3 fa_1 CIN to COUT +2.65% |
-| P3 | held | u1/Q rise | tt_tid3 | 1718.5 | 1721.2 | 1684.7 | +2.01% | +2.17% | u3 fa_1 A to SUM +2.84% |
-| P3 | held | u1/Q fall | tt_tid3 | 1234.3 | 1234.3 | 1235.8 | -0.12% | -0.12% | u2 a21oi_1 B1 to Y +2.42% |
-| P3 | other | u1/Q rise | tt_tid3 | 1477.3 | 1485.4 | 1426.2 | +3.58% | +4.15% | u4 mux2i_2 S to Y +9.11% |
-| P3 | other | u1/Q fall | tt_tid3 | 1074.5 | 1074.5 | 1074.6 | -0.01% | -0.01% | u2 a21oi_1 B1 to Y +2.04% |
+| P3 | held | u1/Q rise | tt_tid3 | 1718.4 | 1721.0 | 1684.7 | +2.00% | +2.15% | u3 fa_1 A to SUM +2.84% |
+| P3 | held | u1/Q fall | tt_tid3 | 1240.1 | 1240.1 | 1235.8 | +0.35% | +0.35% | u2 a21oi_1 B1 to Y +2.41% |
+| P3 | other | u1/Q rise | tt_tid3 | 1477.1 | 1485.2 | 1426.2 | +3.57% | +4.14% | u4 mux2i_2 S to Y +9.14% |
+| P3 | other | u1/Q fall | tt_tid3 | 1080.3 | 1080.3 | 1074.6 | +0.53% | +0.53% | u2 a21oi_1 B1 to Y +2.04% |
 | P4 | held | u1/Z rise | tt_tid3 | 388.5 | 388.5 | 417.3 | -6.91% | -6.91% | u1 ebufn_4 TE_B to Z -9.14% |
 | P4 | held | u1/Z fall | tt_tid3 | 352.8 | 352.8 | 352.4 | +0.13% | +0.13% | u1 ebufn_4 TE_B to Z +0.94% |
-| P5 | held | u1/Q rise | tt_tid3 | 428.2 | 428.2 | 428.6 | -0.08% | -0.08% | u1 sdfxtp_1 CLK to Q -0.08% |
-| P5 | held | u1/Q fall | tt_tid3 | 404.1 | 404.1 | 409.4 | -1.32% | -1.32% | u1 sdfxtp_1 CLK to Q -1.31% |
+| P5 | held | u1/Q rise | tt_tid3 | 428.0 | 428.0 | 428.6 | -0.14% | -0.14% | u1 sdfxtp_1 CLK to Q -0.13% |
+| P5 | held | u1/Q fall | tt_tid3 | 409.9 | 409.9 | 409.4 | +0.10% | +0.10% | u1 sdfxtp_1 CLK to Q +0.10% |
 
 The other sides were also timed with sta_cond_default_arcs_enabled off, where OpenSTA 3.1.0 drops the single group of an arc that the build did not split in a cell with split arcs:
 
@@ -407,14 +433,14 @@ Shift of each path's arrival from tt, in STA (tied) and in SPICE:
 | P2 | held | fall | +9.3% | +9.6% | +20.2% | +20.6% | +46.9% | +47.4% |
 | P2 | other | rise | +6.0% | +5.8% | +12.9% | +12.4% | +30.1% | +28.9% |
 | P2 | other | fall | +8.0% | +8.1% | +18.0% | +17.6% | +43.5% | +42.1% |
-| P3 | held | u1/Q rise | +9.9% | +9.8% | +21.3% | +21.0% | +49.6% | +46.7% |
-| P3 | held | u1/Q fall | +6.9% | +6.8% | +14.6% | +15.3% | +33.2% | +34.6% |
-| P3 | other | u1/Q rise | +9.6% | +10.6% | +20.6% | +21.5% | +48.9% | +46.7% |
-| P3 | other | u1/Q fall | +6.2% | +6.4% | +13.1% | +13.7% | +29.1% | +32.8% |
+| P3 | held | u1/Q rise | +9.9% | +9.8% | +21.4% | +21.0% | +49.5% | +46.7% |
+| P3 | held | u1/Q fall | +6.9% | +6.8% | +14.7% | +15.3% | +33.7% | +34.6% |
+| P3 | other | u1/Q rise | +9.6% | +10.6% | +20.7% | +21.5% | +48.9% | +46.7% |
+| P3 | other | u1/Q fall | +6.3% | +6.4% | +13.3% | +13.7% | +29.6% | +32.8% |
 | P4 | held | u1/Z rise | +8.7% | +9.5% | +18.6% | +20.3% | +40.3% | +46.7% |
 | P4 | held | u1/Z fall | +6.1% | +5.9% | +13.0% | +12.5% | +29.9% | +28.6% |
-| P5 | held | u1/Q rise | +6.9% | +7.2% | +14.4% | +15.3% | +35.3% | +35.5% |
-| P5 | held | u1/Q fall | +5.5% | +5.7% | +11.6% | +12.2% | +26.8% | +28.0% |
+| P5 | held | u1/Q rise | +6.9% | +7.2% | +14.7% | +15.3% | +35.2% | +35.5% |
+| P5 | held | u1/Q fall | +5.7% | +5.7% | +12.2% | +12.2% | +28.1% | +28.0% |
 
 Second checks of the same run:
 
@@ -439,14 +465,14 @@ No fault figures: build/faults holds none, because tests/faults/figures.sh was n
 
 | Corner | Figures | Items | < -20 | [-20, -10) | [-10, -5) | [-5, -2) | [-2, -1) | [-1, 1) | [1, 2) | [2, 5) | [5, 10) | [10, 20) | >= 20 | Picture |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | paths (tied) | 16 | 0 | 0 | 0 | 4 | 0 | 8 | 2 | 2 | 0 | 0 | 0 | paths_tt.png |
+| tt | paths (tied) | 16 | 0 | 0 | 0 | 4 | 0 | 7 | 3 | 2 | 0 | 0 | 0 | paths_tt.png |
 | tt | stages | 54 | 0 | 0 | 4 | 10 | 4 | 21 | 5 | 7 | 3 | 0 | 0 | paths_tt.png |
-| tt_tid1 | paths (tied) | 16 | 0 | 0 | 0 | 3 | 2 | 8 | 2 | 1 | 0 | 0 | 0 | paths_tt_tid1.png |
+| tt_tid1 | paths (tied) | 16 | 0 | 0 | 0 | 3 | 2 | 7 | 3 | 1 | 0 | 0 | 0 | paths_tt_tid1.png |
 | tt_tid1 | stages | 54 | 0 | 0 | 4 | 8 | 6 | 21 | 7 | 5 | 3 | 0 | 0 | paths_tt_tid1.png |
 | tt_tid2 | paths (tied) | 16 | 0 | 0 | 0 | 3 | 2 | 8 | 1 | 2 | 0 | 0 | 0 | paths_tt_tid2.png |
 | tt_tid2 | stages | 54 | 0 | 0 | 4 | 7 | 5 | 22 | 7 | 5 | 4 | 0 | 0 | paths_tt_tid2.png |
-| tt_tid3 | paths (tied) | 16 | 0 | 0 | 1 | 4 | 1 | 6 | 1 | 3 | 0 | 0 | 0 | paths_tt_tid3.png |
-| tt_tid3 | stages | 54 | 0 | 0 | 4 | 8 | 4 | 19 | 9 | 7 | 2 | 1 | 0 | paths_tt_tid3.png |
+| tt_tid3 | paths (tied) | 16 | 0 | 0 | 1 | 4 | 0 | 7 | 2 | 2 | 0 | 0 | 0 | paths_tt_tid3.png |
+| tt_tid3 | stages | 54 | 0 | 0 | 4 | 8 | 3 | 20 | 9 | 7 | 2 | 1 | 0 | paths_tt_tid3.png |
 
 paths_tt.png: Paths: the tied figure of each path, side set and launch edge, the one that is gated at 10% (16 figures). The plain figures are not binned. Stages: the delay figure of every stage of those cases (54). From build/paths/tt.json. A bin holds its lower edge.
 
@@ -460,13 +486,13 @@ paths_tt_tid3.png: Paths: the tied figure of each path, side set and launch edge
 
 | Corner | Figures | Items | < -20 | [-20, -10) | [-10, -5) | [-5, -2) | [-2, -1) | [-1, 1) | [1, 2) | [2, 5) | [5, 10) | [10, 20) | >= 20 | Picture |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | on grid points | 184 | 0 | 0 | 0 | 1 | 2 | 175 | 5 | 1 | 0 | 0 | 0 | liberty_tt.png |
-| tt | between grid points | 184 | 0 | 0 | 0 | 0 | 14 | 163 | 4 | 3 | 0 | 0 | 0 | liberty_tt.png |
+| tt | on grid points | 184 | 0 | 0 | 0 | 0 | 2 | 176 | 5 | 1 | 0 | 0 | 0 | liberty_tt.png |
+| tt | between grid points | 184 | 0 | 0 | 0 | 0 | 13 | 164 | 4 | 3 | 0 | 0 | 0 | liberty_tt.png |
 | tt_tid1 | on grid points | 184 | 0 | 0 | 0 | 0 | 0 | 177 | 3 | 4 | 0 | 0 | 0 | liberty_tt_tid1.png |
 | tt_tid1 | between grid points | 184 | 0 | 0 | 0 | 0 | 9 | 169 | 3 | 3 | 0 | 0 | 0 | liberty_tt_tid1.png |
 | tt_tid2 | on grid points | 184 | 0 | 0 | 0 | 0 | 2 | 177 | 3 | 2 | 0 | 0 | 0 | liberty_tt_tid2.png |
-| tt_tid2 | between grid points | 184 | 0 | 0 | 0 | 0 | 11 | 168 | 2 | 3 | 0 | 0 | 0 | liberty_tt_tid2.png |
-| tt_tid3 | on grid points | 184 | 0 | 0 | 0 | 0 | 2 | 176 | 1 | 5 | 0 | 0 | 0 | liberty_tt_tid3.png |
+| tt_tid2 | between grid points | 184 | 0 | 0 | 0 | 0 | 10 | 169 | 2 | 3 | 0 | 0 | 0 | liberty_tt_tid2.png |
+| tt_tid3 | on grid points | 184 | 0 | 0 | 0 | 0 | 1 | 177 | 1 | 5 | 0 | 0 | 0 | liberty_tt_tid3.png |
 | tt_tid3 | between grid points | 184 | 0 | 0 | 0 | 4 | 6 | 168 | 4 | 2 | 0 | 0 | 0 | liberty_tt_tid3.png |
 
 liberty_tt.png: Every delay and slew item of signoff's arcs check at tt, on grid points and between them. The 16 ebufn_4 items under 'tool:' rows of signoff/pending are binned with the stand-in ebufn_4_z's own figure at each item's slew and load, with the deck load of index_2 less C_Z. An item passes within 5% or 2 ps, so a short delay can pass at a large share. A bin holds its lower edge.
@@ -481,7 +507,7 @@ liberty_tt_tid3.png: Every delay and slew item of signoff's arcs check at tt_tid
 
 | Corner | Figures | Items | < -20 | [-20, -10) | [-10, -5) | [-5, -2) | [-2, -1) | [-1, 1) | [1, 2) | [2, 5) | [5, 10) | [10, 20) | >= 20 | Picture |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | delays and slews | 30484 | 990 | 4907 | 2849 | 2519 | 792 | 1583 | 1094 | 4058 | 6925 | 4138 | 629 | reference_tt.png |
+| tt | delays and slews | 30484 | 990 | 4907 | 2849 | 2519 | 788 | 1586 | 1095 | 4057 | 6926 | 4138 | 629 | reference_tt.png |
 
-reference_tt.png: Every delay and slew entry of build/signoff/dose-trace/models/reference.tt.csv (30484), whose median magnitude is 7.57%. The 114 setup, hold and pulse-width entries are left out, as signoff does not judge them. A bin holds its lower edge.
+reference_tt.png: Every delay and slew entry of build/signoff/dose-trace/models/reference.tt.csv (30484), whose median magnitude is 7.57%. The 444 setup, hold and pulse-width entries are left out, as signoff does not judge them. A bin holds its lower edge.
 
