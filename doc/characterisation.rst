@@ -424,7 +424,7 @@ In the CI run of efdd9e2, ``.ci/run`` on a clean clone of commit efdd9e2 with tw
 sdfxtp_1
 --------
 
-sdfxtp_1 is characterised in one process a corner from decks/flip_flop.sp: screening with pin capacitance (18 runs), the max_capacitance search (10), the clock to Q tables (98 on the 7 by 7 grid), the settled clock to Q of every constraint scene (60), and the constraint searches in lockstep, one batch a step. There are 600 searches a corner: setup and hold of D, SCD and SCE, each edge, on the 6 by 6 grid, with SCE's two stored levels searched apart, and min_pulse_width high and low at six clock slews, each storing 1 and 0. At tt every search starts from a 2 ns bracket, so each takes 13 runs (both ends and 11 halvings). In the full build of the working tree after b3a8b29 (``dose-trace --jobs 8 build``), sdfxtp_1 took 7,986 runs and 880.5 core-seconds at tt, 755.1 at tt_tid1, 788.9 at tt_tid2 and 882.5 at tt_tid3, 3,307 in all, of which the constraint searches took 2,845.6, and the whole build took 9,982.8 core-seconds. The Q grid is the one ``dose-trace grid --cell sky130_fd_sc_hd__sdfxtp_1`` wrote (7 by 7 up to the tt max_capacitance of 141.6 fF). The refinement in Grid refinement and thinning judged it and added no point: its worst value between points is 0.77 of the aim (tt_tid3, rise waveform at 10%, 1.04 ns).
+sdfxtp_1 is characterised in one process a corner from decks/flip_flop.sp: screening with pin capacitance (18 runs), the max_capacitance search (10), the clock to Q tables (98 on the 7 by 7 grid), the settled clock to Q of every constraint scene (60), and the constraint searches in lockstep, one batch a step. There are 600 searches a corner: setup and hold of D, SCD and SCE, each edge, on the 6 by 6 grid, with SCE's two stored levels searched apart, and min_pulse_width high and low at six clock slews, each storing 1 and 0. At tt every search starts from a 2 ns bracket, so each takes 13 runs (both ends and 11 halvings). In the CI run of bf35896 on six cores (``env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=EMPTY PDK_ROOT=/opt/pdk PDK=sky130A CI=true taskset -c 0-5 bash .ci/run`` on a clean clone), sdfxtp_1 took 7,986 runs and 1,006.9 core-seconds at tt, 769.3 at tt_tid1, 809.9 at tt_tid2 and 929.2 at tt_tid3, 3,515.3 in all, of which the constraint searches took 2,998.3, and the whole build took 10,757.3 core-seconds. The Q grid is the one ``dose-trace grid --cell sky130_fd_sc_hd__sdfxtp_1`` wrote (7 by 7 up to the tt max_capacitance of 141.6 fF). The refinement in Grid refinement and thinning judged it and added no point: its worst value between points is 0.77 of the aim (tt_tid3, rise waveform at 10%, 1.04 ns).
 
 sdfxtp_1 was timed alone at tt before it joined the build, by ``dose-trace build --cell sky130_fd_sc_hd__sdfxtp_1 --corner tt --jobs 1`` on the working tree of the commits named in the table.
 
@@ -455,7 +455,7 @@ The dose corners start from the tt bounds, plus and less 10% or 10 ps. The bound
 
 The clock edge before the judged one stores the other level with a fast edge, and the clock falls once Q has settled at its load. With the fall at a fixed 600 ps, Q at 141.6 fF had not finished its first edge when the judged edge came (``dose-trace build --cell sky130_fd_sc_hd__sdfxtp_1 --corner tt`` on the working tree of 9e51289, where a screening run's Q fall at that load did not trigger). In the same build KLU stopped one clock to Q run at tt on "timestep too small" at the fast clock fall, at a maximum step of 1.43 ps. That run alone, replayed with ``ngspice -p`` from its run folder, stopped again at 1.43 ps but not at 1 or 2 ps, and ngspice's own sparse solver ran it, so sdfxtp_1's decks use ``method=gear reltol=1e-3`` without ``klu`` (config/cells.toml, ``options``). A hold edge starts only after the phase that brings the kept level into the master latch (below). Started 200 ps after the clock edge before instead, the D hold at 10 ps clock and 0.5 ns data slew came out -14 ps in the same restricted tt build on the working tree just before 3028a19, where a scratch sweep of that offset on the kit's models (not kept) still stored at -140 ps, because the master never held the kept level.
 
-The master latch's phases are 1.5 ns: the judged rise starts 1.5 ns after the clock fall has ended, and a constrained edge starts at least 1.5 ns after it. ``dose-trace check-constraint-points`` at the first seven points of config/constraint_points.toml, on the full build of 046288c with the working tree of b3a8b29 and both phases set to half of each length below, so that the check ran at that length, gave these bounds in ps. From 1.5 ns on no bound moves by more than the search's resolution of 1 ps, so the phases are 1.5 ns and the check runs at 3 ns.
+The master latch's phases are 1.5 ns: the judged rise starts 1.5 ns after the clock fall has ended, and a constrained edge starts at least 1.5 ns after it. ``dose-trace check-constraint-points`` at the first seven points of config/constraint_points.toml, on the full build of 046288c, with the working tree of b3a8b29 in which ``LOW_NS`` and ``KEPT_NS`` of src/procedure/flip_flop.rs were set to half of each length below (0.4 ns as committed for the first row), so that the check ran at that length, gave these bounds in ps. From 1.5 ns on no bound moves by more than the search's resolution of 1 ps, so the phases are 1.5 ns and the check runs at 3 ns.
 
 .. list-table::
    :header-rows: 1
@@ -501,7 +501,7 @@ The master latch's phases are 1.5 ns: the judged rise starts 1.5 ns after the cl
      - -161.9
      - -134.6
 
-The constraint grid comes from a study grid. ``dose-trace check-constraint-points`` on the working tree of b3a8b29 with phases of 2 ns, so run at 4 ns, found the bounds of every setup and hold table at 0.01, 0.1, 0.25, 0.5, 1.0 and 1.5 ns of clock and data slew, and of min_pulse_width at those clock slews, at tt and tt_tid3 (888 points). tt_tid3's min_pulse_width low and its high pulse at 1.5 ns came from a second run of seven points, because a high pulse storing 0 at 1.5 ns still stored at zero width, which the search then refused (Flip-flops in the reference manual now gives it a bound of zero). The 3 by 3 grid at 0.01, 0.5 and 1.5 ns interpolates 253 of the other 660 points beyond the bound, worst 7.09 times (tt, D setup rise at 0.25 ns clock and 0.01 ns data slew: 71.1 ps, against 96.3 ps interpolated). A cubic spline through the study's bounds along each axis, taken in place of the bound between them, chose the grid (a scratch script, not kept). At 16 centres of the study grid's cells and intervals, direct runs lay within 1.5 ps of the spline at 15 and 3.2 ps at the 16th (tt, min_pulse_width high at 0.375 ns). Of the interval midpoints and cell centres of the 6 by 6 grid at 0.01, 0.1, 0.25, 0.6, 1.0 and 1.5 ns, the spline puts 14 of 2,060 beyond the bound at tt and tt_tid3, worst 1.38 times; a seventh point at 0.4 ns would leave 7, for about 36% more searches. The points of config/constraint_points.toml between grid points are the spline's worst places. On the full build above, five of those fourteen miss, at 1.003 to 1.59 times the bound, all between the clock slews of 0.25 and 0.6 ns with the data slew at 0.01 or 0.055 ns, and the file lists them with their figures. The first seven points lie within 0.16 of the bound.
+The constraint grid comes from a study grid. ``dose-trace check-constraint-points --points FILE`` on the working tree of b3a8b29 with ``LOW_NS`` and ``KEPT_NS`` set to 2 ns, so run at 4 ns, and on the full build of 046288c, found the bounds of every setup and hold table at 0.01, 0.1, 0.25, 0.5, 1.0 and 1.5 ns of clock and data slew, and of min_pulse_width at those clock slews, at tt and tt_tid3 (888 points in a points file that is not kept). tt_tid3's min_pulse_width low and its high pulse at 1.5 ns came from a second run of seven points, because a high pulse storing 0 at 1.5 ns still stored at zero width, which the search then refused (Flip-flops in the reference manual now gives it a bound of zero). The 3 by 3 grid at 0.01, 0.5 and 1.5 ns interpolates 253 of the other 660 points beyond the bound, worst 7.09 times (tt, D setup rise at 0.25 ns clock and 0.01 ns data slew: 71.1 ps, against 96.3 ps interpolated). A cubic spline through the study's bounds along each axis, taken in place of the bound between them, chose the grid (a scratch script, not kept). At 16 centres of the study grid's cells and intervals, direct runs of the same command lay within 1.5 ps of the spline at 15 and 3.2 ps at the 16th (tt, min_pulse_width high at 0.375 ns). Of the interval midpoints and cell centres of the 6 by 6 grid at 0.01, 0.1, 0.25, 0.6, 1.0 and 1.5 ns, the spline puts 14 of 2,060 beyond the bound at tt and tt_tid3, worst 1.38 times; a seventh point at 0.4 ns would leave 7, for about 36% more searches. The points of config/constraint_points.toml between grid points are the spline's worst places. In the CI run of bf35896, five of those fourteen miss, at 1.003 to 1.59 times the bound, all between the clock slews of 0.25 and 0.6 ns with the data slew at 0.01 or 0.055 ns, and the file lists them with their figures. The first seven points lie within 0.16 of the bound.
 
 ECSM playback
 -------------
