@@ -58,8 +58,10 @@ pub struct FlopEntry {
     pub inverted: String,
     pub clocked_on: String,
     pub next_state: String,
-    /// data and clock slews of the setup and hold tables, clock slews of min_pulse_width
-    pub constraint_slews_ns: Vec<f64>,
+    /// index_1 of the setup, hold and min_pulse_width tables: the clock pin's slews
+    pub related_pin_transition_ns: Vec<f64>,
+    /// index_2 of the setup and hold tables: the data pin's slews
+    pub constrained_pin_transition_ns: Vec<f64>,
     /// maximum time step of the constraint runs
     pub constraint_step_ps: f64,
 }
@@ -114,9 +116,10 @@ fn check_flop(name: &str, entry: &CellEntry) -> Result<()> {
             bail!("{name}: output {pin} has the function \"{function}\", and a flip-flop's outputs are {} or {}", ff.state, ff.inverted);
         }
     }
-    let slews = &ff.constraint_slews_ns;
-    if slews.len() < 2 || slews.iter().any(|slew| !(*slew > 0.0 && slew.is_finite())) || slews.windows(2).any(|pair| pair[1] <= pair[0]) {
-        bail!("{name}: constraint_slews_ns must hold two or more rising slews above zero");
+    for (what, slews) in [("related_pin_transition_ns", &ff.related_pin_transition_ns), ("constrained_pin_transition_ns", &ff.constrained_pin_transition_ns)] {
+        if slews.len() < 2 || slews.iter().any(|slew| !(*slew > 0.0 && slew.is_finite())) || slews.windows(2).any(|pair| pair[1] <= pair[0]) {
+            bail!("{name}: {what} must hold two or more rising slews above zero");
+        }
     }
     if !(ff.constraint_step_ps > 0.0 && ff.constraint_step_ps <= 50.0) {
         bail!("{name}: constraint_step_ps must lie above 0 and at most 50");
@@ -264,7 +267,7 @@ mod tests {
         assert!(read("drive_kohm = 8\nthree_state = { Q = \"EN\" }\npull_kohm = 10\n").unwrap_err().contains("Q, which is no output"));
 
         // a flop
-        let ff = "ff = { state = \"IQ\", inverted = \"IQ_N\", clocked_on = \"CLK\", next_state = \"(D&!SCE) | (SCD&SCE)\", constraint_slews_ns = [0.01, 0.5, 1.5], constraint_step_ps = 5 }";
+        let ff = "ff = { state = \"IQ\", inverted = \"IQ_N\", clocked_on = \"CLK\", next_state = \"(D&!SCE) | (SCD&SCE)\", related_pin_transition_ns = [0.01, 0.5, 1.5], constrained_pin_transition_ns = [0.01, 0.2, 1.5], constraint_step_ps = 5 }";
         let flop = |group: &str, rest: &str| {
             std::fs::write(&path, format!("{method}\n[cell.x]\noutputs = {{ Q = \"IQ\" }}\ndrive_kohm = 4\n{group}\n{rest}")).unwrap();
             CellsFile::read(&path).map_err(|error| format!("{error:#}"))
@@ -277,7 +280,11 @@ mod tests {
         assert!(flop(&ff.replace("(D&!SCE) | (SCD&SCE)", "D & CLK"), types).unwrap_err().contains("names the clock or the state"));
         assert!(flop(&ff.replace("\"IQ_N\"", "\"IQ\""), types).unwrap_err().contains("names IQ twice"));
         assert!(flop(&ff.replace("\"IQ_N\"", "\"IQ N\""), types).unwrap_err().contains("is no name"));
-        assert!(flop(&ff.replace("[0.01, 0.5, 1.5]", "[0.5, 0.01]"), types).unwrap_err().contains("rising slews"));
+        assert!(flop(&ff.replace("[0.01, 0.5, 1.5]", "[0.5, 0.01]"), types).unwrap_err().contains("related_pin_transition_ns must hold two or more rising slews"));
+        assert!(flop(&ff.replace("[0.01, 0.2, 1.5]", "[0.01, 0.2, 0.2]"), types).unwrap_err().contains("constrained_pin_transition_ns must hold two or more rising slews"));
+        assert!(flop(&ff.replace("[0.01, 0.2, 1.5]", "[0.01]"), types).unwrap_err().contains("constrained_pin_transition_ns must hold two"));
+        assert!(flop(&ff.replace("[0.01, 0.5, 1.5]", "[0, 0.5]"), types).unwrap_err().contains("related_pin_transition_ns must hold"));
+        assert!(flop(&ff.replace(", constrained_pin_transition_ns = [0.01, 0.2, 1.5]", ""), types).is_err());
         assert!(flop(&ff.replace("constraint_step_ps = 5", "constraint_step_ps = 0"), types).unwrap_err().contains("constraint_step_ps"));
         assert!(flop(&ff.replace(", constraint_step_ps = 5", ""), types).is_err());
         assert!(flop(ff, &types.replace("scan_in", "scan")).unwrap_err().contains("none of data, scan_in, scan_enable"));

@@ -643,7 +643,8 @@ pub fn plan(cell: &Cell, order: &[String], conditions: &Conditions) -> Result<Pl
         inverted: sequential.ff.inverted.clone(),
         clocked_on: sequential.ff.clocked_on.clone(),
         next_state: sequential.ff.next_state.clone(),
-        constraint_slews_ns: Vec::new(),
+        related_pin_transition_ns: Vec::new(),
+        constrained_pin_transition_ns: Vec::new(),
         constraint_step_ps: 0.0,
     });
     for pin in &sorted {

@@ -750,38 +750,54 @@ pub fn kinds(setup: &Setup) -> Result<Vec<TableKind>> {
 /// Setup, hold and min_pulse_width tables: every point of each, the worst side state at each.
 pub(super) fn constraints(setup: &Setup, ports: &Ports, arc: &ArcStates, session: &mut Session, record: &mut Record, seeds: Option<&BTreeMap<String, f64>>) -> Result<Found> {
     let ff = flop(setup)?;
-    let slews: Vec<f64> = ff.constraint_slews_ns.iter().map(|slew| slew * 1e-9).collect();
+    let ns = |slews: &[f64]| slews.iter().map(|slew| slew * 1e-9).collect::<Vec<f64>>();
+    let (clock_slews, data_slews) = (ns(&ff.related_pin_transition_ns), ns(&ff.constrained_pin_transition_ns));
     let kinds = kinds(setup)?;
+    let requests = table_requests(&kinds, &clock_slews, &data_slews);
+    let found = search(setup, ports, arc, session, record, &requests, seeds, PHASES)?;
+    assemble(&kinds, &clock_slews, &data_slews, &requests, &found).with_context(|| format!("{} at {}", setup.name, setup.corner))
+}
+
+/// A search for every point of every table, row by row: index_1 is the clock slew, index_2 the
+/// data slew, and min_pulse_width has the clock slew alone.
+fn table_requests(kinds: &[TableKind], clock_slews: &[f64], data_slews: &[f64]) -> Vec<Request> {
     let mut requests = Vec::new();
-    for kind in &kinds {
-        let one_axis = kind.kind == TimingType::MinPulseWidth;
-        for (i, clock_slew) in slews.iter().enumerate() {
-            for (j, data_slew) in slews.iter().enumerate().take(if one_axis { 1 } else { slews.len() }) {
-                let key = format!("{} {i} {j}", kind.name());
-                requests.push(Request { kind: kind.clone(), clock_slew: *clock_slew, data_slew: (!one_axis).then_some(*data_slew), key });
+    for kind in kinds {
+        for (i, clock_slew) in clock_slews.iter().enumerate() {
+            if kind.kind == TimingType::MinPulseWidth {
+                requests.push(Request { kind: kind.clone(), clock_slew: *clock_slew, data_slew: None, key: format!("{} {i} 0", kind.name()) });
+                continue;
+            }
+            for (j, data_slew) in data_slews.iter().enumerate() {
+                requests.push(Request { kind: kind.clone(), clock_slew: *clock_slew, data_slew: Some(*data_slew), key: format!("{} {i} {j}", kind.name()) });
             }
         }
     }
-    let found = search(setup, ports, arc, session, record, &requests, seeds, PHASES)?;
+    requests
+}
 
+/// the tables from the bounds of table_requests, in its order, each point the worst side state
+fn assemble(kinds: &[TableKind], clock_slews: &[f64], data_slews: &[f64], requests: &[Request], found: &[Vec<f64>]) -> Result<Found> {
+    ensure!(requests.len() == found.len(), "{} searches for {} table points", found.len(), requests.len());
     let mut bounds = BTreeMap::new();
     let mut tables = Vec::new();
-    let mut at = requests.iter().zip(&found);
-    for kind in &kinds {
+    let mut at = requests.iter().zip(found);
+    for kind in kinds {
         let one_axis = kind.kind == TimingType::MinPulseWidth;
-        let mut values = vec![vec![f64::NAN; if one_axis { 1 } else { slews.len() }]; slews.len()];
+        let mut values = vec![vec![f64::NAN; if one_axis { 1 } else { data_slews.len() }]; clock_slews.len()];
         for row in values.iter_mut() {
             for value in row.iter_mut() {
                 let (request, states) = at.next().context("fewer searches than table points")?;
                 for (state, bound) in states.iter().enumerate() {
                     bounds.insert(format!("{} {state}", request.key), *bound);
                 }
-                *value = worst(states).with_context(|| format!("{} {}: no search", setup.name, request.key))?;
+                *value = worst(states).with_context(|| format!("{}: no search", request.key))?;
             }
         }
-        let table_of = if one_axis { Table::one_axis(slews.clone(), values.iter().map(|row| row[0]).collect()) } else { Table { slews: slews.clone(), loads: slews.clone(), values } };
+        let table_of = if one_axis { Table::one_axis(clock_slews.to_vec(), values.iter().map(|row| row[0]).collect()) } else { Table { slews: clock_slews.to_vec(), loads: data_slews.to_vec(), values } };
         tables.push((kind.clone(), table_of));
     }
+    ensure!(at.next().is_none(), "more searches than table points");
     Ok(Found { tables, bounds })
 }
 
@@ -1017,13 +1033,50 @@ mod tests {
         assert_eq!(worst(&[]), None);
     }
 
+    #[test]
+    fn tables_take_clock_slews_as_rows_and_data_slews_as_columns() {
+        let setup_d = TableKind { pin: "D".into(), kind: TimingType::SetupRising, rises: true };
+        let pulse = TableKind { pin: "CLK".into(), kind: TimingType::MinPulseWidth, rises: false };
+        let kinds = [setup_d.clone(), pulse.clone()];
+        let (clock, data) = ([0.01e-9, 0.4e-9, 1.5e-9], [0.02e-9, 0.9e-9]);
+        let requests = table_requests(&kinds, &clock, &data);
+        assert_eq!(requests.len(), 3 * 2 + 3);
+        assert_eq!((requests[1].clock_slew, requests[1].data_slew, requests[1].key.as_str()), (0.01e-9, Some(0.9e-9), "D setup_rising rise_constraint 0 1"));
+        assert_eq!((requests[2].clock_slew, requests[2].data_slew), (0.4e-9, Some(0.02e-9)));
+        assert_eq!((requests[7].clock_slew, requests[7].data_slew, requests[7].key.as_str()), (0.4e-9, None, "CLK min_pulse_width fall_constraint 1 0"));
+
+        // two side states at each point, the second the greater at some points and the first at others
+        let found: Vec<Vec<f64>> = (0..requests.len()).map(|n| if n % 2 == 0 { vec![n as f64, n as f64 + 0.5] } else { vec![n as f64 + 0.5, n as f64] }).collect();
+        let assembled = assemble(&kinds, &clock, &data, &requests, &found).unwrap();
+        let (kind, table) = &assembled.tables[0];
+        assert_eq!(kind, &setup_d);
+        assert_eq!((table.slews.as_slice(), table.loads.as_slice()), (&clock[..], &data[..]));
+        assert_eq!(table.values, vec![vec![0.5, 1.5], vec![2.5, 3.5], vec![4.5, 5.5]]);
+        let (kind, table) = &assembled.tables[1];
+        assert_eq!(kind, &pulse);
+        assert!(table.is_one_axis());
+        assert_eq!(table.values, vec![vec![6.5], vec![7.5], vec![8.5]]);
+        assert_eq!(assembled.bounds["D setup_rising rise_constraint 2 1 0"], 5.5);
+        assert_eq!(assembled.bounds["D setup_rising rise_constraint 2 1 1"], 5.0);
+
+        // a search too few or too many, or a point with no side state, fails
+        assert!(assemble(&kinds, &clock, &data, &requests, &found[1..]).is_err());
+        let mut more = found.clone();
+        more.push(vec![1.0]);
+        assert!(assemble(&kinds, &clock, &data, &requests, &more).is_err());
+        let mut empty = found;
+        empty[4] = Vec::new();
+        assert!(assemble(&kinds, &clock, &data, &requests, &empty).is_err());
+    }
+
     fn scan_flop() -> (FlopEntry, BTreeMap<String, String>) {
         let entry = FlopEntry {
             state: "IQ".into(),
             inverted: "IQ_N".into(),
             clocked_on: "CLK".into(),
             next_state: "(D&!SCE) | (SCD&SCE)".into(),
-            constraint_slews_ns: vec![0.01, 0.5, 1.5],
+            related_pin_transition_ns: vec![0.01, 0.5, 1.5],
+            constrained_pin_transition_ns: vec![0.01, 0.2, 1.5],
             constraint_step_ps: 5.0,
         };
         let types = BTreeMap::from([("D".to_string(), "data".to_string()), ("SCD".to_string(), "scan_in".to_string()), ("SCE".to_string(), "scan_enable".to_string())]);
