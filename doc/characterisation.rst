@@ -424,7 +424,7 @@ In the CI run of efdd9e2, ``.ci/run`` on a clean clone of commit efdd9e2 with tw
 sdfxtp_1
 --------
 
-sdfxtp_1 is characterised in one process a corner from decks/flip_flop.sp: screening with pin capacitance (18 runs), the max_capacitance search (10), the clock to Q tables (98 on the 7 by 7 grid), the settled clock to Q of every constraint scene (60), and the constraint searches in lockstep, one batch a step. There are 600 searches a corner: setup and hold of D, SCD and SCE, each edge, on the 6 by 6 grid, with SCE's two stored levels searched apart, and min_pulse_width high and low at six clock slews, each storing 1 and 0. At tt every search starts from a 2 ns bracket, so each takes 13 runs (both ends and 11 halvings). In the CI run of bf35896 on six cores (``env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=EMPTY PDK_ROOT=/opt/pdk PDK=sky130A CI=true taskset -c 0-5 bash .ci/run`` on a clean clone), sdfxtp_1 took 7,986 runs and 1,006.9 core-seconds at tt, 769.3 at tt_tid1, 809.9 at tt_tid2 and 929.2 at tt_tid3, 3,515.3 in all, of which the constraint searches took 2,998.3, and the whole build took 10,757.3 core-seconds. The Q grid is the one ``dose-trace grid --cell sky130_fd_sc_hd__sdfxtp_1`` wrote (7 by 7 up to the tt max_capacitance of 141.6 fF). The refinement in Grid refinement and thinning judged it and added no point: its worst value between points is 0.77 of the aim (tt_tid3, rise waveform at 10%, 1.04 ns).
+sdfxtp_1 is characterised in one process a corner from decks/flip_flop.sp: screening with pin capacitance (18 runs), the max_capacitance search (10), the clock to Q tables (98 on the 7 by 7 grid), the settled clock to Q of every constraint scene (70), and the constraint searches in lockstep, one batch a step. There are 700 searches a corner: setup and hold of D, SCD and SCE, each edge, on the 7 by 6 grid, with SCE's two stored levels searched apart, and min_pulse_width high and low at seven clock slews, each storing 1 and 0. At tt every search starts from a 2 ns bracket, so each takes 13 runs (both ends and 11 halvings). In the full build of 0e78146 (``cargo run --release -- build`` with eight workers on eight cores, beside a run of the tests for part of the time), sdfxtp_1 took 9,296 runs and 1,481.5 core-seconds at tt, 1,004.7 at tt_tid1, 1,125.7 at tt_tid2 and 1,214.2 at tt_tid3, 4,826.0 in all, of which the constraint searches took 4,119.1, and the whole build took 14,206.4 core-seconds. The Q grid is the one ``dose-trace grid --cell sky130_fd_sc_hd__sdfxtp_1`` wrote (7 by 7 up to the tt max_capacitance of 141.6 fF). The refinement in Grid refinement and thinning judged it and added no point: its worst value between points is 0.77 of the aim (tt_tid3, rise waveform at 10%, 1.04 ns).
 
 sdfxtp_1 was timed alone at tt before it joined the build, by ``dose-trace build --cell sky130_fd_sc_hd__sdfxtp_1 --corner tt --jobs 1`` on the working tree of the commits named in the table.
 
@@ -501,7 +501,29 @@ The master latch's phases are 1.5 ns: the judged rise starts 1.5 ns after the cl
      - -161.9
      - -134.6
 
-The constraint grid comes from a study grid. ``dose-trace check-constraint-points --points FILE`` on the working tree of b3a8b29 with ``LOW_NS`` and ``KEPT_NS`` set to 2 ns, so run at 4 ns, and on the full build of 046288c, found the bounds of every setup and hold table at 0.01, 0.1, 0.25, 0.5, 1.0 and 1.5 ns of clock and data slew, and of min_pulse_width at those clock slews, at tt and tt_tid3 (888 points in a points file that is not kept). tt_tid3's min_pulse_width low and its high pulse at 1.5 ns came from a second run of seven points, because a high pulse storing 0 at 1.5 ns still stored at zero width, which the search then refused (Flip-flops in the reference manual now gives it a bound of zero). The 3 by 3 grid at 0.01, 0.5 and 1.5 ns interpolates 253 of the other 660 points beyond the bound, worst 7.09 times (tt, D setup rise at 0.25 ns clock and 0.01 ns data slew: 71.1 ps, against 96.3 ps interpolated). A cubic spline through the study's bounds along each axis, taken in place of the bound between them, chose the grid (a scratch script, not kept). At 16 centres of the study grid's cells and intervals, direct runs of the same command lay within 1.5 ps of the spline at 15 and 3.2 ps at the 16th (tt, min_pulse_width high at 0.375 ns). Of the interval midpoints and cell centres of the 6 by 6 grid at 0.01, 0.1, 0.25, 0.6, 1.0 and 1.5 ns, the spline puts 14 of 2,060 beyond the bound at tt and tt_tid3, worst 1.38 times; a seventh point at 0.4 ns would leave 7, for about 36% more searches. The points of config/constraint_points.toml between grid points are the spline's worst places. In the CI run of bf35896, five of those fourteen miss, at 1.003 to 1.59 times the bound, all between the clock slews of 0.25 and 0.6 ns with the data slew at 0.01 or 0.055 ns, and the file lists them with their figures. The first seven points lie within 0.16 of the bound.
+The constraint grid comes from two studies by ``dose-trace check-constraint-points --points FILE``, whose points files are not kept. The first, on the working tree of b3a8b29 with ``LOW_NS`` and ``KEPT_NS`` set to 2 ns, so run at 4 ns, and on the full build of 046288c, found the bounds of every setup and hold table at 0.01, 0.1, 0.25, 0.5, 1.0 and 1.5 ns of clock and data slew, and of min_pulse_width at those clock slews, at tt and tt_tid3 (888 points). tt_tid3's min_pulse_width low and its high pulse at 1.5 ns came from a second run of seven points, because a high pulse storing 0 at 1.5 ns still stored at zero width, which the search then refused (Flip-flops in the reference manual now gives it a bound of zero). The 3 by 3 grid at 0.01, 0.5 and 1.5 ns interpolates 253 of the other 660 points beyond the bound, worst 7.09 times (tt, D setup rise at 0.25 ns clock and 0.01 ns data slew: 71.1 ps, against 96.3 ps interpolated). A cubic spline through those bounds along each axis, taken in place of the bound between them (a scratch script, not kept), chose 0.01, 0.1, 0.25, 0.6, 1.0 and 1.5 ns for both axes.
+
+The second study, with the committed phases doubled (3 ns, the check as committed) on the full build of f1caa99 (``cargo run --release -- build``), found 720 bounds at 0.25, 0.3, 0.325, 0.35, 0.4, 0.45, 0.5, 0.55 and 0.6 ns of clock slew and 0.01, 0.055 and 0.1 ns of data slew, of the setup rise and hold fall tables of D, SCD and SCE and of both min_pulse_width tables, at all four corners, in 14,112 runs and 6,783.7 core-seconds. Interpolated from its own bounds at 0.25 and 0.6 ns, 26 of its 560 points between those clock slews lay beyond the bound, worst 2.09 times (tt, D hold fall at 0.45 ns clock and 0.055 ns data slew: -27.1 ps, against -31.3 ps). With one more clock point, the 480 points left between grid points gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added clock slew
+     - Beyond the bound
+     - Worst share of the bound
+   * - 0.35 ns
+     - 1
+     - 1.46 (tt, D hold fall, 0.45/0.055 ns)
+   * - 0.4 ns
+     - 1
+     - 1.28 (tt, D hold fall, 0.45/0.055 ns)
+   * - 0.45 ns
+     - 0
+     - 0.73 (tt, SCE hold fall, 0.5/0.055 ns)
+
+So the clock slews (index_1, ``related_pin_transition_ns``) are 0.01, 0.1, 0.25, 0.45, 0.6, 1.0 and 1.5 ns, and the data slews (index_2, ``constrained_pin_transition_ns``) keep the six points, 700 searches a corner, 17% more than the 6 by 6 grid's 600.
+
+On the full build of 0e78146, which brought this grid, the same command with the committed phases doubled found the bounds at 808 points between its grid points at all four corners, in 15,456 runs and 7,441.2 core-seconds: every setup and hold table at clock slews of 0.3, 0.35, 0.4, 0.5 and 0.55 ns with data slews of 0.01 and 0.055 ns, at 0.35 and 0.5 ns with 0.1 and 0.175 ns, and at 0.45 ns with 0.055 and 0.175 ns, and both min_pulse_width tables at those five clock slews. All lay within the bound, worst 0.78 of it (tt_tid1, D hold rise at 0.35 ns clock and 0.01 ns data slew: -42.8 ps direct, -44.4 ps written), and 17 beyond half of it. Outside the clock slews of 0.25 to 0.6 ns and the data slews up to 0.25 ns the grid keeps the intervals of the 6 by 6 grid, which the first study's spline judged; there no direct run between grid points was made but those of config/constraint_points.toml. Its points between grid points are fourteen of the spline's worst places for the 6 by 6 grid and the nine worst of the 808, two or three a corner, each in a different table. On the same build all 30 lie within the bound, worst 0.78, and the first seven within 0.39.
 
 ECSM playback
 -------------

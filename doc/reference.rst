@@ -129,11 +129,11 @@ The rising_edge arc from CLK to Q is non_unate. cell_rise and rise_transition co
      - a high pulse from the judged rise (rise_constraint) or a low pulse before it (fall_constraint), both edges at the table's clock slew
      - storing 1 and storing 0
 
-A constraint is the data to clock offset (50% to 50%), or the clock pulse width at 50%, at which the clock to Q has grown 10% over its settled value or the flop fails to store, whichever comes first (``violation_delay_degrade_pct : 10``). A run passes where the output crosses 50% within 1.1 times the settled clock to Q and ends within 10% of the stored level, 300 ps after that deadline. The settled value comes from a run of the same clock slew, stored level and data path with no constrained edge, which must store. Setup and hold tables are 6 by 6 in clock slew (index_1, related_pin_transition) and data slew (index_2, constrained_pin_transition) at 0.01, 0.1, 0.25, 0.6, 1.0 and 1.5 ns (``constraint_slews_ns``), min_pulse_width tables have the clock slew alone, and each point holds the greatest bound over its side states. The output carries the first load of its grid, and the constraint runs take a maximum step of ``constraint_step_ps`` (10 ps). Where a pulse is narrower than its ramps, its edges meet at the same slope short of the rail, so its width at 50% is still the one asked for.
+A constraint is the data to clock offset (50% to 50%), or the clock pulse width at 50%, at which the clock to Q has grown 10% over its settled value or the flop fails to store, whichever comes first (``violation_delay_degrade_pct : 10``). A run passes where the output crosses 50% within 1.1 times the settled clock to Q and ends within 10% of the stored level, 300 ps after that deadline. The settled value comes from a run of the same clock slew, stored level and data path with no constrained edge, which must store. Setup and hold tables are 7 by 6: clock slew (index_1, related_pin_transition) at 0.01, 0.1, 0.25, 0.45, 0.6, 1.0 and 1.5 ns (``related_pin_transition_ns``) by data slew (index_2, constrained_pin_transition) at 0.01, 0.1, 0.25, 0.6, 1.0 and 1.5 ns (``constrained_pin_transition_ns``). min_pulse_width tables have the clock slews alone, and each point holds the greatest bound over its side states. The output carries the first load of its grid, and the constraint runs take a maximum step of ``constraint_step_ps`` (10 ps). Where a pulse is narrower than its ramps, its edges meet at the same slope short of the rail, so its width at 50% is still the one asked for.
 
 Each bound is found by bisection of the offset. The ends of the bracket run first, then the midpoint until the bracket is 1 ps wide, and the bound is its passing end. At tt the brackets are 2 ns wide (setup -0.3 to 1.7 ns, hold -1.7 to 0.3 ns, pulse width 0 to 2 ns). A dose corner starts from the tt bound of the same search, plus and less the larger of 10% of it and 10 ps, where tt runs in the same build. An end on the wrong side moves the bracket beyond it at twice the width, at most four times, and a search that takes more than 40 runs is an error. A pulse that stores at zero width gives a bound of zero, because no pulse is narrower at 50%: with a slow clock, edges that meet at 50% can already store (tt_tid3, a high pulse at 1.5 ns storing 0, whose bound is 0 in the build record of the CI run of bf35896). Every search of a corner runs in lockstep, one batch a step, in the cell's own ngspice process.
 
-``dose-trace check-constraints`` reads every constraint table from the full build's Liberty files and runs each at its centre point (0.6 ns clock and data slew) at the written bound plus and less the specification's arc bound (5% or 2 ps, whichever is larger), with its own settled runs. Every side state must store within the 10% pushout above the bound, and at least one must fail or push out past it below. Its figures go to build/checks/constraints.json.
+``dose-trace check-constraints`` reads every constraint table from the full build's Liberty files and runs each at its centre point (0.45 ns clock slew, and 0.6 ns data slew) at the written bound plus and less the specification's arc bound (5% or 2 ps, whichever is larger), with its own settled runs. Every side state must store within the 10% pushout above the bound, and at least one must fail or push out past it below. Its figures go to build/checks/constraints.json.
 
 ``dose-trace check-constraint-points`` finds the bound at each point of config/constraint_points.toml with the characteriser's own settled runs and bisection, but with both phases doubled (3 ns), and holds the written table to it within the specification's bound (5% or 2 ps), bilinear between grid points as OpenSTA reads it and linear in the clock slew for min_pulse_width. A miss at a grid point shows a bound that moves with the phases, and a miss between grid points shows that or a grid too coarse. A point with ``listed_miss`` is printed and reported with its reason and does not fail the command. Its figures go to build/checks/constraint_points.json.
 

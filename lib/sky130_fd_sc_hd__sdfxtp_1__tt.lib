@@ -83,15 +83,15 @@ library ("dose_trace__tt") {
     index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
     index_2 ("0.0005, 0.001281235, 0.003283128, 0.00841292, 0.02155786, 0.05524138, 0.1415544");
   }
-  lu_table_template ("vio_6x6_1") {
+  lu_table_template ("vio_7x6_1") {
     variable_1 : "related_pin_transition";
     variable_2 : "constrained_pin_transition";
-    index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+    index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
     index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
   }
-  lu_table_template ("pulse_6_1") {
+  lu_table_template ("pulse_7_1") {
     variable_1 : "related_pin_transition";
-    index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+    index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
   }
   cell ("sky130_fd_sc_hd__sdfxtp_1") {
     area : 26.2752;
@@ -132,13 +132,13 @@ library ("dose_trace__tt") {
         related_pin : "CLK";
         timing_type : "min_pulse_width";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("pulse_6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
-          values ("0.1611328, 0.1748047, 0.2373047, 0.3349609, 0.4003906, 0.4462891");
+        rise_constraint ("pulse_7_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
+          values ("0.1611328, 0.1748047, 0.2373047, 0.2998047, 0.3349609, 0.4003906, 0.4462891");
         }
-        fall_constraint ("pulse_6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
-          values ("0.2626953, 0.2773438, 0.3623047, 0.5585938, 0.7353516, 0.9208984");
+        fall_constraint ("pulse_7_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
+          values ("0.2626953, 0.2773438, 0.3623047, 0.4814453, 0.5585938, 0.7353516, 0.9208984");
         }
       }
     }
@@ -155,22 +155,24 @@ library ("dose_trace__tt") {
         related_pin : "CLK";
         timing_type : "setup_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        rise_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("0.1355469, 0.1667969, 0.2146484, 0.2898437, 0.3445313, 0.3894531", \
             "0.09941406, 0.1306641, 0.1785156, 0.2537109, 0.3074219, 0.3523438", \
             "0.07109375, 0.1033203, 0.1492187, 0.2205078, 0.2712891, 0.3142578", \
+            "0.05742187, 0.08867187, 0.1345703, 0.2019531, 0.2507813, 0.2908203", \
             "0.0515625, 0.08378906, 0.1287109, 0.1951172, 0.2419922, 0.2810547", \
             "0.04765625, 0.07890625, 0.1228516, 0.1882812, 0.2332031, 0.2712891", \
             "0.05253906, 0.0828125, 0.1277344, 0.1912109, 0.2361328, 0.2722656");
         }
-        fall_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        fall_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("0.2087891, 0.2419922, 0.3035156, 0.4490234, 0.5896484, 0.7341797", \
             "0.1746094, 0.2078125, 0.2703125, 0.4158203, 0.5554688, 0.7", \
             "0.1375, 0.1707031, 0.2332031, 0.3787109, 0.5183594, 0.6628906", \
+            "0.1052734, 0.1384766, 0.2009766, 0.3455078, 0.4841797, 0.6296875", \
             "0.08769531, 0.1208984, 0.1833984, 0.3279297, 0.4666016, 0.6121094", \
             "0.05546875, 0.08867187, 0.1511719, 0.2947266, 0.4324219, 0.5779297", \
             "0.03105469, 0.06523437, 0.1287109, 0.2712891, 0.4080078, 0.5525391");
@@ -180,22 +182,24 @@ library ("dose_trace__tt") {
         related_pin : "CLK";
         timing_type : "hold_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        rise_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("-0.07695312, -0.1082031, -0.1541016, -0.2175781, -0.2576172, -0.2859375", \
             "-0.05546875, -0.08671875, -0.1316406, -0.1951172, -0.2361328, -0.2654297", \
             "-0.03886719, -0.07011719, -0.1150391, -0.1765625, -0.2175781, -0.2488281", \
+            "-0.028125, -0.059375, -0.1033203, -0.1638672, -0.2058594, -0.2371094", \
             "-0.02324219, -0.05449219, -0.09941406, -0.1589844, -0.2009766, -0.2322266", \
             "-0.02128906, -0.05253906, -0.09550781, -0.1560547, -0.1970703, -0.2283203", \
             "-0.028125, -0.059375, -0.1023437, -0.1628906, -0.2029297, -0.2341797");
         }
-        fall_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        fall_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("-0.090625, -0.1238281, -0.1873047, -0.3083984, -0.4080078, -0.5076172", \
             "-0.06621094, -0.0984375, -0.1609375, -0.2898437, -0.3972656, -0.5017578", \
             "-0.03789062, -0.07109375, -0.1335938, -0.2664062, -0.3835937, -0.5007812", \
+            "-0.01152344, -0.04472656, -0.1072266, -0.2410156, -0.3630859, -0.4871094", \
             "0.003125, -0.03105469, -0.09257812, -0.2283203, -0.3513672, -0.4783203", \
             "0.03144531, -0.002734375, -0.06621094, -0.2019531, -0.3259766, -0.4558594", \
             "0.05195313, 0.01679688, -0.04667969, -0.1833984, -0.3083984, -0.4382813");
@@ -215,22 +219,24 @@ library ("dose_trace__tt") {
         related_pin : "CLK";
         timing_type : "setup_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        rise_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("0.1638672, 0.1912109, 0.2322266, 0.3074219, 0.3660156, 0.4177734", \
             "0.1277344, 0.1550781, 0.1960938, 0.2712891, 0.3298828, 0.3816406", \
             "0.09941406, 0.1267578, 0.1677734, 0.2400391, 0.2957031, 0.3464844", \
+            "0.08476562, 0.1121094, 0.153125, 0.2244141, 0.2791016, 0.3259766", \
             "0.07890625, 0.10625, 0.1482422, 0.2185547, 0.2722656, 0.3191406", \
             "0.07402344, 0.1013672, 0.1433594, 0.2136719, 0.2664062, 0.3123047", \
             "0.07890625, 0.10625, 0.1472656, 0.2185547, 0.2712891, 0.3162109");
         }
-        fall_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        fall_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("0.2742188, 0.3103516, 0.3660156, 0.4919922, 0.6238281, 0.7644531", \
             "0.2410156, 0.2771484, 0.3318359, 0.4587891, 0.5896484, 0.73125", \
             "0.2048828, 0.2400391, 0.2947266, 0.4216797, 0.5535156, 0.6941406", \
+            "0.1716797, 0.2078125, 0.2625, 0.3894531, 0.5212891, 0.6628906", \
             "0.1541016, 0.1902344, 0.2449219, 0.371875, 0.5037109, 0.6453125", \
             "0.121875, 0.1580078, 0.2136719, 0.3396484, 0.4705078, 0.6130859", \
             "0.09941406, 0.1365234, 0.1912109, 0.3171875, 0.4480469, 0.5896484");
@@ -240,22 +246,24 @@ library ("dose_trace__tt") {
         related_pin : "CLK";
         timing_type : "hold_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        rise_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("-0.0984375, -0.1248047, -0.1648437, -0.2283203, -0.2751953, -0.3123047", \
             "-0.07792969, -0.1042969, -0.1443359, -0.2087891, -0.2556641, -0.2927734", \
             "-0.06132812, -0.08867187, -0.1287109, -0.1931641, -0.2410156, -0.2810547", \
+            "-0.0515625, -0.07890625, -0.1189453, -0.1833984, -0.2322266, -0.2722656", \
             "-0.04765625, -0.075, -0.1150391, -0.1804687, -0.2283203, -0.2683594", \
             "-0.04472656, -0.07207031, -0.1121094, -0.1785156, -0.2273437, -0.2673828", \
             "-0.05253906, -0.07890625, -0.1189453, -0.1863281, -0.2351562, -0.2761719");
         }
-        fall_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        fall_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("-0.1248047, -0.1599609, -0.2136719, -0.3259766, -0.4255859, -0.5300781", \
             "-0.1023437, -0.1375, -0.1931641, -0.3074219, -0.4128906, -0.5212891", \
             "-0.08085937, -0.1150391, -0.1707031, -0.2888672, -0.4001953, -0.5173828", \
+            "-0.06035156, -0.09453125, -0.1492187, -0.2693359, -0.3845703, -0.5066406", \
             "-0.04863281, -0.08378906, -0.1375, -0.2585938, -0.3748047, -0.4998047", \
             "-0.02519531, -0.06132812, -0.1160156, -0.2371094, -0.3552734, -0.4822266", \
             "-0.00859375, -0.04472656, -0.1003906, -0.2214844, -0.340625, -0.4705078");
@@ -275,22 +283,24 @@ library ("dose_trace__tt") {
         related_pin : "CLK";
         timing_type : "setup_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        rise_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("0.2771484, 0.3074219, 0.3357422, 0.3660156, 0.3816406, 0.4216797", \
             "0.2439453, 0.2732422, 0.3025391, 0.3328125, 0.3474609, 0.3845703", \
             "0.2078125, 0.2371094, 0.2654297, 0.2957031, 0.3113281, 0.3474609", \
+            "0.1746094, 0.2048828, 0.2332031, 0.2634766, 0.2791016, 0.3240234", \
             "0.1570312, 0.1873047, 0.215625, 0.246875, 0.2703125, 0.3152344", \
             "0.1248047, 0.1550781, 0.1833984, 0.2146484, 0.2634766, 0.3064453", \
             "0.1023437, 0.1326172, 0.1619141, 0.2166016, 0.2664062, 0.3083984");
         }
-        fall_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        fall_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("0.2195312, 0.2537109, 0.3171875, 0.4324219, 0.5535156, 0.6833984", \
             "0.1853516, 0.2205078, 0.2810547, 0.3982422, 0.5193359, 0.6492187", \
             "0.1482422, 0.1882812, 0.2527344, 0.3621094, 0.4822266, 0.6121094", \
+            "0.1335938, 0.1736328, 0.2380859, 0.3474609, 0.45, 0.5798828", \
             "0.1277344, 0.1677734, 0.2322266, 0.3416016, 0.4363281, 0.5623047", \
             "0.1228516, 0.1628906, 0.2273437, 0.3367187, 0.4304687, 0.5300781", \
             "0.1277344, 0.1677734, 0.23125, 0.340625, 0.4353516, 0.5339844");
@@ -300,22 +310,24 @@ library ("dose_trace__tt") {
         related_pin : "CLK";
         timing_type : "hold_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        rise_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("-0.08574219, -0.1169922, -0.1648437, -0.2341797, -0.2546875, -0.2605469", \
             "-0.06523437, -0.09648437, -0.1433594, -0.2107422, -0.2322266, -0.2380859", \
             "-0.04960937, -0.08085937, -0.1267578, -0.1902344, -0.2058594, -0.2117187", \
+            "-0.03984375, -0.07011719, -0.1169922, -0.1658203, -0.1814453, -0.1873047", \
             "-0.0359375, -0.06621094, -0.1130859, -0.153125, -0.16875, -0.1746094", \
             "-0.03105469, -0.06328125, -0.09453125, -0.1277344, -0.1433594, -0.1492187", \
             "-0.0125, -0.04375, -0.07597656, -0.1091797, -0.1248047, -0.1306641");
         }
-        fall_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        fall_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("-0.09941406, -0.1326172, -0.1882812, -0.2947266, -0.3884766, -0.4851562", \
             "-0.07304687, -0.1072266, -0.1619141, -0.2722656, -0.3728516, -0.4744141", \
             "-0.04472656, -0.07792969, -0.1326172, -0.246875, -0.3523438, -0.4626953", \
+            "-0.01835937, -0.05253906, -0.10625, -0.2214844, -0.3298828, -0.4451172", \
             "-0.003710937, -0.03789062, -0.09160156, -0.2068359, -0.3171875, -0.434375", \
             "0.02558594, -0.009570312, -0.06425781, -0.1804687, -0.2908203, -0.4099609", \
             "0.04609375, 0.0109375, -0.04472656, -0.1619141, -0.2722656, -0.3923828");

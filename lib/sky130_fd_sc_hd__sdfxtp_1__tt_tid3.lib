@@ -83,15 +83,15 @@ library ("dose_trace__tt_tid3") {
     index_1 ("0.005, 0.0129367, 0.03347165, 0.08660254, 0.2240702, 0.5797459, 1.5");
     index_2 ("0.0005, 0.001281235, 0.003283128, 0.00841292, 0.02155786, 0.05524138, 0.1415544");
   }
-  lu_table_template ("vio_6x6_1") {
+  lu_table_template ("vio_7x6_1") {
     variable_1 : "related_pin_transition";
     variable_2 : "constrained_pin_transition";
-    index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+    index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
     index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
   }
-  lu_table_template ("pulse_6_1") {
+  lu_table_template ("pulse_7_1") {
     variable_1 : "related_pin_transition";
-    index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+    index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
   }
   cell ("sky130_fd_sc_hd__sdfxtp_1") {
     area : 26.2752;
@@ -132,13 +132,13 @@ library ("dose_trace__tt_tid3") {
         related_pin : "CLK";
         timing_type : "min_pulse_width";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("pulse_6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
-          values ("0.2089691, 0.2021179, 0.1987427, 0.1873688, 0.1384163, 0.04881287");
+        rise_constraint ("pulse_7_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
+          values ("0.2089691, 0.2021179, 0.1987427, 0.1967468, 0.1873688, 0.1384163, 0.04881287");
         }
-        fall_constraint ("pulse_6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
-          values ("0.3710571, 0.409082, 0.5185486, 0.823053, 1.140944, 1.508691");
+        fall_constraint ("pulse_7_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
+          values ("0.3710571, 0.409082, 0.5185486, 0.6943344, 0.823053, 1.140944, 1.508691");
         }
       }
     }
@@ -155,22 +155,24 @@ library ("dose_trace__tt_tid3") {
         related_pin : "CLK";
         timing_type : "setup_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        rise_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("0.1711279, 0.1954651, 0.2260516, 0.254519, 0.2508618, 0.2208929", \
             "0.1375391, 0.1616968, 0.19302, 0.2219971, 0.2180774, 0.1882837", \
             "0.1129688, 0.1375452, 0.1678711, 0.1943225, 0.1899023, 0.159093", \
+            "0.1174219, 0.1417969, 0.169054, 0.1905933, 0.1833838, 0.150863", \
             "0.1315625, 0.1556641, 0.1826086, 0.2012146, 0.1920813, 0.1580933", \
             "0.1864062, 0.2101563, 0.2349536, 0.250061, 0.2375757, 0.2000757", \
             "0.2706641, 0.2940625, 0.3185376, 0.332229, 0.3180414, 0.2790723");
         }
-        fall_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        fall_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("0.3294952, 0.3629883, 0.4353552, 0.612496, 0.8172159, 1.050795", \
             "0.3153882, 0.3487354, 0.4206738, 0.5983914, 0.8028259, 1.036875", \
             "0.3119531, 0.3456738, 0.4175793, 0.5952863, 0.8002173, 1.036284", \
+            "0.3197681, 0.3531152, 0.424563, 0.6030191, 0.8087314, 1.049807", \
             "0.3289453, 0.3626953, 0.434425, 0.6123062, 0.8180109, 1.062584", \
             "0.3648437, 0.3986719, 0.4705225, 0.6483984, 0.8547089, 1.101678", \
             "0.4260547, 0.4596094, 0.5317371, 0.7104382, 0.9154675, 1.162922");
@@ -180,22 +182,24 @@ library ("dose_trace__tt_tid3") {
         related_pin : "CLK";
         timing_type : "hold_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        rise_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("-0.07757812, -0.1021167, -0.1290601, -0.1448254, -0.1288086, -0.08310059", \
             "-0.06421875, -0.08859375, -0.1143628, -0.1280457, -0.1106873, -0.06469849", \
             "-0.06699219, -0.09136719, -0.1157581, -0.1269043, -0.1081091, -0.06220703", \
+            "-0.08375, -0.108125, -0.1323792, -0.1418475, -0.1228723, -0.07631958", \
             "-0.1013672, -0.1251172, -0.1494141, -0.1579907, -0.1387994, -0.09216492", \
             "-0.1587891, -0.1819141, -0.2055078, -0.2135999, -0.1933752, -0.1469812", \
             "-0.2425, -0.265625, -0.2884814, -0.2962573, -0.2752234, -0.2283252");
         }
-        fall_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        fall_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("-0.168125, -0.2012207, -0.2733478, -0.4491052, -0.6279495, -0.8264642", \
             "-0.1549609, -0.1884375, -0.2605176, -0.4392944, -0.6194861, -0.8216284", \
             "-0.1572656, -0.1904688, -0.2621777, -0.4412354, -0.6275354, -0.8325488", \
+            "-0.1677734, -0.2009766, -0.2727576, -0.4519043, -0.6439102, -0.8532025", \
             "-0.175625, -0.2085547, -0.2807031, -0.4587811, -0.6538724, -0.8669556", \
             "-0.2029297, -0.2364844, -0.3093359, -0.4872119, -0.6845508, -0.9038837", \
             "-0.2442969, -0.2788281, -0.3523047, -0.5312823, -0.7285913, -0.948468");
@@ -215,22 +219,24 @@ library ("dose_trace__tt_tid3") {
         related_pin : "CLK";
         timing_type : "setup_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        rise_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("0.1956165, 0.2133197, 0.2365808, 0.2613086, 0.2590704, 0.2330392", \
             "0.162063, 0.1802783, 0.2028345, 0.2280524, 0.226279, 0.2003613", \
             "0.1369141, 0.1544861, 0.177735, 0.2010327, 0.1986755, 0.1721594", \
+            "0.1410156, 0.1583545, 0.1808789, 0.2005701, 0.1953711, 0.1660443", \
             "0.1551563, 0.1726562, 0.1945679, 0.2130908, 0.2059009, 0.1755273", \
             "0.2090234, 0.2261755, 0.2481909, 0.2650867, 0.2555835, 0.2215411", \
             "0.2932813, 0.3107813, 0.3322681, 0.3496875, 0.3382635, 0.304353");
         }
-        fall_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        fall_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("0.4361792, 0.4791052, 0.5501672, 0.7164636, 0.9065002, 1.132943", \
             "0.4225305, 0.4650897, 0.5366409, 0.7032376, 0.8927646, 1.119727", \
             "0.4219305, 0.4650757, 0.536955, 0.7030191, 0.8925439, 1.120386", \
+            "0.4356372, 0.4779687, 0.5496094, 0.7162286, 0.9065543, 1.135718", \
             "0.4488208, 0.4910425, 0.5625549, 0.7292236, 0.9200595, 1.150471", \
             "0.4890234, 0.5313013, 0.6029553, 0.769516, 0.96013, 1.19456", \
             "0.5519141, 0.5947302, 0.6656531, 0.8326172, 1.023507, 1.25761");
@@ -240,22 +246,24 @@ library ("dose_trace__tt_tid3") {
         related_pin : "CLK";
         timing_type : "hold_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        rise_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("-0.0984375, -0.1154443, -0.1359961, -0.1491217, -0.1358777, -0.09564331", \
             "-0.08542969, -0.1016895, -0.1217834, -0.134408, -0.1206415, -0.0805127", \
             "-0.08820312, -0.1055469, -0.1254932, -0.1376294, -0.1220142, -0.08168152", \
+            "-0.1059375, -0.1232812, -0.1434778, -0.1553156, -0.1400616, -0.09954712", \
             "-0.1239062, -0.14125, -0.1617737, -0.1731372, -0.1583972, -0.1174072", \
             "-0.1816016, -0.1983203, -0.219314, -0.2315125, -0.216687, -0.1763055", \
             "-0.2662891, -0.2826563, -0.3025671, -0.3161755, -0.3012939, -0.2606372");
         }
-        fall_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        fall_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("-0.2113879, -0.2529382, -0.3238464, -0.4894742, -0.664313, -0.8655182", \
             "-0.1995703, -0.240625, -0.3120807, -0.4784253, -0.6548187, -0.8576834", \
             "-0.2039844, -0.245177, -0.3163342, -0.4838525, -0.6628235, -0.8674246", \
+            "-0.2209766, -0.2620312, -0.3329443, -0.4999548, -0.6814105, -0.8882043", \
             "-0.2330078, -0.2737891, -0.3446094, -0.5115308, -0.6939743, -0.9012103", \
             "-0.2708203, -0.3119531, -0.3821265, -0.5483154, -0.7310861, -0.9426022", \
             "-0.3204687, -0.3622266, -0.4329346, -0.5980078, -0.7802441, -0.9910071");
@@ -275,22 +283,24 @@ library ("dose_trace__tt_tid3") {
         related_pin : "CLK";
         timing_type : "setup_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        rise_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("0.4139905, 0.4342334, 0.4406616, 0.4243494, 0.3792554, 0.3051563", \
             "0.4002228, 0.4201099, 0.4273364, 0.4108154, 0.3659198, 0.2914893", \
             "0.4000391, 0.4201282, 0.4271759, 0.4102881, 0.3648376, 0.2904248", \
+            "0.4130603, 0.4334552, 0.4401709, 0.4223859, 0.3759149, 0.3017334", \
             "0.4269287, 0.4471899, 0.4534863, 0.4343457, 0.3873816, 0.3125037", \
             "0.4672375, 0.4875269, 0.4940295, 0.4735681, 0.4256323, 0.3512646", \
             "0.5302686, 0.5503613, 0.5565796, 0.5363232, 0.48771, 0.4134265");
         }
-        fall_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        fall_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("0.3443896, 0.3845306, 0.4548877, 0.6209308, 0.8077869, 1.023496", \
             "0.3301575, 0.3700397, 0.4404639, 0.6066971, 0.7936102, 1.009332", \
             "0.3270593, 0.3662238, 0.4371704, 0.6032047, 0.7903995, 1.009024", \
+            "0.3336133, 0.3736108, 0.4443396, 0.6102567, 0.79875, 1.021137", \
             "0.3430859, 0.3829321, 0.4530103, 0.6197333, 0.8080884, 1.033235", \
             "0.3780078, 0.4181641, 0.4883093, 0.6556293, 0.8443979, 1.071431", \
             "0.4395703, 0.4791016, 0.5504224, 0.7167334, 0.9053876, 1.133181");
@@ -300,22 +310,24 @@ library ("dose_trace__tt_tid3") {
         related_pin : "CLK";
         timing_type : "hold_rising";
         violation_delay_degrade_pct : 10;
-        rise_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        rise_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("-0.08574219, -0.108949, -0.1375415, -0.1580713, -0.1456561, -0.1037744", \
             "-0.07273437, -0.09585937, -0.1236475, -0.1409338, -0.1275183, -0.08571533", \
             "-0.07585937, -0.09960937, -0.1259656, -0.1412512, -0.1262549, -0.08341858", \
+            "-0.09359375, -0.1169922, -0.1433154, -0.1567688, -0.1412732, -0.09834351", \
             "-0.1115625, -0.1349609, -0.1611475, -0.1742102, -0.1578027, -0.1151843", \
             "-0.1696094, -0.1923828, -0.2182471, -0.2310052, -0.2136169, -0.1708264", \
             "-0.2542969, -0.2764453, -0.3022949, -0.3146429, -0.2968164, -0.2302954");
         }
-        fall_constraint ("vio_6x6_1") {
-          index_1 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
+        fall_constraint ("vio_7x6_1") {
+          index_1 ("0.01, 0.1, 0.25, 0.45, 0.6, 1, 1.5");
           index_2 ("0.01, 0.1, 0.25, 0.6, 1, 1.5");
           values ("-0.1806641, -0.2196472, -0.2900708, -0.4568262, -0.6245975, -0.8194592", \
             "-0.1661719, -0.205741, -0.2757599, -0.4432825, -0.6128748, -0.809469", \
             "-0.1659766, -0.2048047, -0.2751807, -0.4420605, -0.616051, -0.8169464", \
+            "-0.1758594, -0.2144141, -0.2835547, -0.4505823, -0.6288391, -0.8304218", \
             "-0.1824609, -0.2210156, -0.2909766, -0.4569781, -0.6363574, -0.8416016", \
             "-0.2087891, -0.2483203, -0.3180078, -0.4833179, -0.6643427, -0.8724481", \
             "-0.2482812, -0.2884375, -0.3591016, -0.5247028, -0.7053381, -0.9116769");

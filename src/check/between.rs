@@ -153,7 +153,7 @@ pub fn agree_at_grid(direct: &[f64], table: &[f64]) -> Result<(f64, bool)> {
 }
 
 /// a value given in ns or pF that lies on an axis point to nine digits takes the point itself
-fn snap(axis: &[f64], value: f64) -> f64 {
+pub(super) fn snap(axis: &[f64], value: f64) -> f64 {
     axis.iter().copied().find(|point| (point - value).abs() <= 1e-9 * point.abs()).unwrap_or(value)
 }
 

@@ -10,6 +10,8 @@ use anyhow::{Context, Result, bail, ensure};
 use serde::{Deserialize, Serialize};
 
 use super::Limits;
+use super::between::snap;
+use super::constraints::margin;
 use crate::flow::pool::pool;
 use crate::flow::project::{LIMITS, Project, library_file};
 use crate::grid::table::locate;
@@ -91,11 +93,6 @@ pub fn parse_points(text: &str) -> Result<Vec<Point>> {
     Ok(file.point)
 }
 
-/// a value given in ns that lies on an axis point to nine digits takes the point itself
-fn snap(axis: &[f64], value: f64) -> f64 {
-    axis.iter().copied().find(|point| (point - value).abs() <= 1e-9 * point.abs()).unwrap_or(value)
-}
-
 /// The written bound at a point: bilinear in the related pin's and the constrained pin's slews as
 /// OpenSTA reads a setup or hold table, or linear in the clock slew for min_pulse_width.
 pub fn written_at(table: &Table, clock_slew: f64, data_slew: Option<f64>) -> Result<f64> {
@@ -114,7 +111,7 @@ pub fn written_at(table: &Table, clock_slew: f64, data_slew: Option<f64>) -> Res
 
 /// the written table against the direct bound, as a share of the bound around the direct value
 pub fn share(direct: f64, written: f64, limits: Limits) -> f64 {
-    (written - direct).abs() / (limits.percent / 100.0 * direct.abs()).max(limits.seconds)
+    (written - direct).abs() / margin(limits)(direct)
 }
 
 #[derive(Debug, Clone, Serialize)]

@@ -394,11 +394,7 @@ fn constraint_checks(text: &mut String, checked: Value, report: &Value, items: &
                     .collect::<Vec<_>>()
                     .join(", "))
             };
-            let clock = number(table, "/clock_slew_ns", &place)?;
-            let slews = match table.pointer("/data_slew_ns").and_then(Value::as_f64) {
-                Some(data) => format!("{clock}, {data}"),
-                None => format!("{clock}"),
-            };
+            let slews = slews_column(table, "", &place)?;
             writeln!(
                 text,
                 "| {corner} | {} | {slews} | {:.1} | {:.1} | {} | {} |",
@@ -413,6 +409,15 @@ fn constraint_checks(text: &mut String, checked: Value, report: &Value, items: &
     Ok(())
 }
 
+/// the clock slew, and the data slew where the table has one, of a constraint figure under `at`
+fn slews_column(figure: &Value, at: &str, place: &str) -> Result<String> {
+    let clock = number(figure, &format!("{at}/clock_slew_ns"), place)?;
+    Ok(match figure.pointer(&format!("{at}/data_slew_ns")).and_then(Value::as_f64) {
+        Some(data) => format!("{clock}, {data}"),
+        None => format!("{clock}"),
+    })
+}
+
 /// the bounds found with the master latch's phases doubled, against the written tables
 fn constraint_points(text: &mut String, checked: Value) -> Result<()> {
     let place = "checks/constraint_points.json";
@@ -424,11 +429,7 @@ fn constraint_points(text: &mut String, checked: Value) -> Result<()> {
     writeln!(text, "| Corner | Table | Slews (ns) | Direct (ps) | Written (ps) | Share of the bound |")?;
     writeln!(text, "|---|---|---|---|---|---|")?;
     for point in points {
-        let clock = number(point, "/point/clock_slew_ns", place)?;
-        let slews = match point.pointer("/point/data_slew_ns").and_then(Value::as_f64) {
-            Some(data) => format!("{clock}, {data}"),
-            None => format!("{clock}"),
-        };
+        let slews = slews_column(point, "/point", place)?;
         let listed = if point.get("listed").and_then(Value::as_bool) == Some(true) { " (listed miss)" } else { "" };
         writeln!(
             text,
@@ -522,6 +523,16 @@ fn read_mapping(build: &Path) -> Result<BTreeMap<String, super::synth::Mapping>>
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn the_slews_column_gives_the_data_slew_only_where_there_is_one() {
+        let setup = serde_json::json!({ "point": { "clock_slew_ns": 0.45, "data_slew_ns": 0.055 } });
+        assert_eq!(slews_column(&setup, "/point", "p").unwrap(), "0.45, 0.055");
+        let pulse = serde_json::json!({ "clock_slew_ns": 1.25 });
+        assert_eq!(slews_column(&pulse, "", "p").unwrap(), "1.25");
+        assert!(slews_column(&setup, "", "p").unwrap_err().to_string().contains("no number at /clock_slew_ns"));
+        assert!(slews_column(&serde_json::json!({ "clock_slew_ns": "0.45" }), "", "p").is_err());
+    }
 
     fn item(table: f64, low: f64, high: f64) -> ArcItem {
         ArcItem { cell: "c".into(), corner: "tt".into(), name: "c/tt/delay/A-Y/rise".into(), between: false, table_ps: table, ngspice_ps: (low, high), text: String::new() }
