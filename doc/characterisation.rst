@@ -424,7 +424,7 @@ In the CI run of efdd9e2, ``.ci/run`` on a clean clone of commit efdd9e2 with tw
 sdfxtp_1
 --------
 
-sdfxtp_1 is characterised in one process a corner from decks/flip_flop.sp: screening with pin capacitance (18 runs), the max_capacitance search (10), the clock to Q tables (98 on the 7 by 7 grid), the settled clock to Q of every constraint scene (70), and the constraint searches in lockstep, one batch a step. There are 700 searches a corner: setup and hold of D, SCD and SCE, each edge, on the 7 by 6 grid, with SCE's two stored levels searched apart, and min_pulse_width high and low at seven clock slews, each storing 1 and 0. At tt every search starts from a 2 ns bracket, so each takes 13 runs (both ends and 11 halvings). In the full build of 0e78146 (``cargo run --release -- build`` with eight workers on eight cores, beside a run of the tests for part of the time), sdfxtp_1 took 9,296 runs and 1,481.5 core-seconds at tt, 1,004.7 at tt_tid1, 1,125.7 at tt_tid2 and 1,214.2 at tt_tid3, 4,826.0 in all, of which the constraint searches took 4,119.1, and the whole build took 14,206.4 core-seconds. The Q grid is the one ``dose-trace grid --cell sky130_fd_sc_hd__sdfxtp_1`` wrote (7 by 7 up to the tt max_capacitance of 141.6 fF). The refinement in Grid refinement and thinning judged it and added no point: its worst value between points is 0.77 of the aim (tt_tid3, rise waveform at 10%, 1.04 ns).
+sdfxtp_1 is characterised in one process a corner from decks/flip_flop.sp: screening with pin capacitance (18 runs), the max_capacitance search (10), the clock to Q tables (98 on the 7 by 7 grid), the settled clock to Q of every constraint scene (70), and the constraint searches in lockstep, one batch a step. There are 700 searches a corner: setup and hold of D, SCD and SCE, each edge, on the 7 by 6 grid, with SCE's two stored levels searched apart, and min_pulse_width high and low at seven clock slews, each storing 1 and 0. At tt every search starts from a 2 ns bracket, so each takes 13 runs (both ends and 11 halvings). In the CI run of 02b779a on six cores (``env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=EMPTY PDK_ROOT=/opt/pdk PDK=sky130A CI=true taskset -c 2-7 bash .ci/run`` on a clean clone, beside the same command on cores 0 and 1), sdfxtp_1 took 9,296 runs and 1,630.5 core-seconds at tt, 1,055.1 at tt_tid1, 1,139.4 at tt_tid2 and 1,335.2 at tt_tid3, 5,160.1 in all, of which the constraint searches took 4,433.8, and the whole build took 15,269.8 core-seconds. In that run fa_1, whose work did not change, took 6,263.2 core-seconds, 43% more than the 4,375.4 of the two-core CI run of bf35896, in which sdfxtp_1 took 3,594.2 with the 6 by 6 grid; the grid raised sdfxtp_1's runs at tt by 16%, from 7,986. The Q grid is the one ``dose-trace grid --cell sky130_fd_sc_hd__sdfxtp_1`` wrote (7 by 7 up to the tt max_capacitance of 141.6 fF). The refinement in Grid refinement and thinning judged it and added no point: its worst value between points is 0.77 of the aim (tt_tid3, rise waveform at 10%, 1.04 ns).
 
 sdfxtp_1 was timed alone at tt before it joined the build, by ``dose-trace build --cell sky130_fd_sc_hd__sdfxtp_1 --corner tt --jobs 1`` on the working tree of the commits named in the table.
 

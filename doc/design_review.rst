@@ -175,5 +175,5 @@ Cases from trying the build
      - ``refine`` judges cell centres and ECSM times at every corner; ``check-between`` runs such points in CI.
    * - 9
      - Constraint runs gave the master latch 400 ps of low clock, so sdfxtp_1's bounds followed that phase, up to 119 ps at tt_tid3.
-     - 1.5 ns phases, and a 7 by 6 grid with a clock point at 0.45 ns.
+     - 1.5 ns phases and a 7 by 6 grid.
      - ``check-constraint-points`` doubles them in CI.

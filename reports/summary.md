@@ -1,6 +1,6 @@
 # Summary
 
-The figures below come from `cargo run --release -- build`, `cargo run --release -- synth`, `signoff run signoff/dose-trace.toml` and the project's own commands on that build (`paths`, `stand-in`, `check-capacitance`, `check-disable`, `check-constraints`, `check-constraint-points`, `playback`, `check-groups`) on commit bf3589681fbc (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was OPEN.
+The figures below come from `cargo run --release -- build`, `cargo run --release -- synth`, `signoff run signoff/dose-trace.toml` and the project's own commands on that build (`paths`, `stand-in`, `check-capacitance`, `check-disable`, `check-constraints`, `check-constraint-points`, `playback`, `check-groups`) on commit 02b779a93622 (the commit the build recorded), and were written by `cargo run --release -- report`. The sign-off verdict of that run was OPEN.
 
 Arc errors are signoff's arcs items: the table against fresh ngspice runs at one grid point and one point between grid points for each arc and edge. An error is how far the table lies outside the span of ngspice values over the side states tried, so a value inside the span counts as zero. On the grid the table and signoff's run simulate the same point, so an on-grid error comes from how the two runs simulate and measure, not from interpolation. The corner tables leave out the 64 items under 'tool:' rows of signoff/pending, which the ebufn_4 section gives with the stand-in that judges them.
 
@@ -114,68 +114,68 @@ The three_state_disable tables (TE_B at 50% to Z moved 10% of the swing from its
 | on the grid | 16 | -0.33% (-2.51 ps) | sky130_fd_sc_hd__sdfxtp_1/tt/delay/CLK-Q/fall |
 | between grid points | 16 | -2.46% (-11.08 ps) | sky130_fd_sc_hd__sdfxtp_1/tt_tid3/delay/CLK-Q/fall/between |
 
-The median error of the tt setup, hold and pulse-width tables against the kit's tt_025C_1v80 tables is 12.2% (signoff's kit_median_error_tt_constraints_pct), which no bound of the specification judges. The kit's bounds come from its own definition of a violation, which is not the 10% pushout used here.
+The median error of the tt setup, hold and pulse-width tables against the kit's tt_025C_1v80 tables is 12.6% (signoff's kit_median_error_tt_constraints_pct), which no bound of the specification judges. The kit's bounds come from its own definition of a violation, which is not the 10% pushout used here.
 
 `cargo run --release -- check-constraints` runs every written setup_rising, hold_rising and min_pulse_width table at its centre point (the middle clock and data slew of its grid) at the written bound plus and less 5% (or 2 ps). Every side state must store with clock to Q within 10% of its settled value above the bound, and one must fail or push out past 10% below it. The columns give the pushout of each side state.
 
 | Corner | Table | Slews (ns) | Bound (ps) | Margin (ps) | Above | Below |
 |---|---|---|---|---|---|---|
-| tt | CLK min_pulse_width rise_constraint | 0.6 | 335.0 | 16.7 | +6.0%, +3.0% | +16.5%, +7.5% |
-| tt | CLK min_pulse_width fall_constraint | 0.6 | 558.6 | 27.9 | -13.2%, -11.9% | no edge, no edge |
-| tt | D setup_rising rise_constraint | 0.6, 0.6 | 195.1 | 9.8 | +5.1% | +15.2% |
-| tt | D setup_rising fall_constraint | 0.6, 0.6 | 327.9 | 16.4 | +3.1% | no edge |
-| tt | D hold_rising rise_constraint | 0.6, 0.6 | -159.0 | 7.9 | +0.3% | no edge |
-| tt | D hold_rising fall_constraint | 0.6, 0.6 | -228.3 | 11.4 | +8.0% | +12.8% |
-| tt | SCD setup_rising rise_constraint | 0.6, 0.6 | 218.6 | 10.9 | +4.5% | +16.7% |
-| tt | SCD setup_rising fall_constraint | 0.6, 0.6 | 371.9 | 18.6 | +2.8% | no edge |
-| tt | SCD hold_rising rise_constraint | 0.6, 0.6 | -180.5 | 9.0 | +0.1% | no edge |
-| tt | SCD hold_rising fall_constraint | 0.6, 0.6 | -258.6 | 12.9 | +7.9% | +12.8% |
-| tt | SCE setup_rising rise_constraint | 0.6, 0.6 | 246.9 | 12.3 | +3.9%, +0.2% | +32.9%, +3.1% |
-| tt | SCE setup_rising fall_constraint | 0.6, 0.6 | 341.6 | 17.1 | +2.4%, +1.0% | +23.5%, +3.8% |
-| tt | SCE hold_rising rise_constraint | 0.6, 0.6 | -153.1 | 7.7 | +8.3%, -1.8% | +12.0%, -1.3% |
-| tt | SCE hold_rising fall_constraint | 0.6, 0.6 | -206.8 | 10.3 | -0.8%, +8.0% | -1.1%, +12.3% |
-| tt_tid1 | CLK min_pulse_width rise_constraint | 0.6 | 298.8 | 14.9 | +6.3%, +3.1% | +15.8%, +6.9% |
-| tt_tid1 | CLK min_pulse_width fall_constraint | 0.6 | 623.2 | 31.2 | -14.0%, -12.4% | no edge, no edge |
-| tt_tid1 | D setup_rising rise_constraint | 0.6, 0.6 | 197.6 | 9.9 | +5.8% | +14.9% |
-| tt_tid1 | D setup_rising fall_constraint | 0.6, 0.6 | 393.5 | 19.7 | +2.8% | no edge |
-| tt_tid1 | D hold_rising rise_constraint | 0.6, 0.6 | -160.0 | 8.0 | +0.5% | no edge |
-| tt_tid1 | D hold_rising fall_constraint | 0.6, 0.6 | -283.3 | 14.2 | +7.8% | +13.0% |
-| tt_tid1 | SCD setup_rising rise_constraint | 0.6, 0.6 | 218.6 | 10.9 | +5.1% | +16.0% |
-| tt_tid1 | SCD setup_rising fall_constraint | 0.6, 0.6 | 452.1 | 22.6 | +2.4% | no edge |
-| tt_tid1 | SCD hold_rising rise_constraint | 0.6, 0.6 | -179.3 | 9.0 | +0.0% | no edge |
-| tt_tid1 | SCD hold_rising fall_constraint | 0.6, 0.6 | -318.4 | 15.9 | +7.9% | +13.1% |
-| tt_tid1 | SCE setup_rising rise_constraint | 0.6, 0.6 | 283.9 | 14.2 | +3.7%, -0.7% | +52.1%, +0.2% |
-| tt_tid1 | SCE setup_rising fall_constraint | 0.6, 0.6 | 395.0 | 19.7 | +2.7%, +1.8% | +28.5%, +15.9% |
-| tt_tid1 | SCE hold_rising rise_constraint | 0.6, 0.6 | -174.2 | 8.7 | +8.4%, -0.8% | +11.8%, no edge |
-| tt_tid1 | SCE hold_rising fall_constraint | 0.6, 0.6 | -266.3 | 13.3 | -1.0%, +8.0% | -1.3%, +12.8% |
-| tt_tid2 | CLK min_pulse_width rise_constraint | 0.6 | 261.7 | 13.1 | +6.7%, +3.2% | +15.1%, +6.4% |
-| tt_tid2 | CLK min_pulse_width fall_constraint | 0.6 | 687.8 | 34.4 | -14.8%, -12.7% | no edge, no edge |
-| tt_tid2 | D setup_rising rise_constraint | 0.6, 0.6 | 200.6 | 10.0 | +6.7% | +13.8% |
-| tt_tid2 | D setup_rising fall_constraint | 0.6, 0.6 | 462.2 | 23.1 | +2.5% | no edge |
-| tt_tid2 | D hold_rising rise_constraint | 0.6, 0.6 | -160.0 | 8.0 | +0.7% | no edge |
-| tt_tid2 | D hold_rising fall_constraint | 0.6, 0.6 | -337.5 | 16.9 | +7.8% | +13.1% |
-| tt_tid2 | SCD setup_rising rise_constraint | 0.6, 0.6 | 218.6 | 10.9 | +6.1% | +14.5% |
-| tt_tid2 | SCD setup_rising fall_constraint | 0.6, 0.6 | 538.6 | 26.9 | +1.8% | no edge |
-| tt_tid2 | SCD hold_rising rise_constraint | 0.6, 0.6 | -178.2 | 8.9 | +0.2% | no edge |
-| tt_tid2 | SCD hold_rising fall_constraint | 0.6, 0.6 | -379.0 | 19.0 | +8.0% | +12.8% |
-| tt_tid2 | SCE setup_rising rise_constraint | 0.6, 0.6 | 327.9 | 16.4 | +3.4%, -0.8% | no edge, -0.6% |
-| tt_tid2 | SCE setup_rising fall_constraint | 0.6, 0.6 | 456.8 | 22.8 | +1.9%, +2.6% | +17.2%, no edge |
-| tt_tid2 | SCE hold_rising rise_constraint | 0.6, 0.6 | -177.5 | 8.9 | +6.5%, +0.2% | +8.3%, no edge |
-| tt_tid2 | SCE hold_rising fall_constraint | 0.6, 0.6 | -324.5 | 16.2 | -1.1%, +7.9% | -1.5%, +12.9% |
-| tt_tid3 | CLK min_pulse_width rise_constraint | 0.6 | 187.4 | 9.4 | +7.7%, +3.2% | +13.2%, +5.2% |
-| tt_tid3 | CLK min_pulse_width fall_constraint | 0.6 | 823.1 | 41.2 | -14.0%, -12.0% | no edge, no edge |
-| tt_tid3 | D setup_rising rise_constraint | 0.6, 0.6 | 201.2 | 10.1 | +8.4% | +11.9% |
-| tt_tid3 | D setup_rising fall_constraint | 0.6, 0.6 | 612.3 | 30.6 | +1.3% | no edge |
-| tt_tid3 | D hold_rising rise_constraint | 0.6, 0.6 | -158.0 | 7.9 | +1.2% | no edge |
-| tt_tid3 | D hold_rising fall_constraint | 0.6, 0.6 | -458.8 | 22.9 | +8.1% | +12.6% |
-| tt_tid3 | SCD setup_rising rise_constraint | 0.6, 0.6 | 213.1 | 10.7 | +8.2% | +12.4% |
-| tt_tid3 | SCD setup_rising fall_constraint | 0.6, 0.6 | 729.2 | 36.5 | +0.5% | no edge |
-| tt_tid3 | SCD hold_rising rise_constraint | 0.6, 0.6 | -173.1 | 8.7 | +0.6% | no edge |
-| tt_tid3 | SCD hold_rising fall_constraint | 0.6, 0.6 | -511.5 | 25.6 | +8.4% | +12.1% |
-| tt_tid3 | SCE setup_rising rise_constraint | 0.6, 0.6 | 434.3 | 21.7 | +1.5%, -0.3% | no edge, -0.5% |
-| tt_tid3 | SCE setup_rising fall_constraint | 0.6, 0.6 | 619.7 | 31.0 | -0.3%, +1.4% | +3.6%, no edge |
-| tt_tid3 | SCE hold_rising rise_constraint | 0.6, 0.6 | -174.2 | 8.7 | +5.0%, +0.8% | +5.8%, no edge |
-| tt_tid3 | SCE hold_rising fall_constraint | 0.6, 0.6 | -457.0 | 22.8 | -1.5%, +8.2% | -1.7%, +12.4% |
+| tt | CLK min_pulse_width rise_constraint | 0.45 | 299.8 | 15.0 | +5.7%, +2.8% | +18.2%, +7.4% |
+| tt | CLK min_pulse_width fall_constraint | 0.45 | 481.4 | 24.1 | -11.0%, -9.9% | no edge, no edge |
+| tt | D setup_rising rise_constraint | 0.45, 0.6 | 202.0 | 10.1 | +5.5% | +16.0% |
+| tt | D setup_rising fall_constraint | 0.45, 0.6 | 345.5 | 17.3 | +2.8% | no edge |
+| tt | D hold_rising rise_constraint | 0.45, 0.6 | -163.9 | 8.2 | +0.5% | no edge |
+| tt | D hold_rising fall_constraint | 0.45, 0.6 | -241.0 | 12.1 | +7.9% | +12.6% |
+| tt | SCD setup_rising rise_constraint | 0.45, 0.6 | 224.4 | 11.2 | +4.8% | +17.4% |
+| tt | SCD setup_rising fall_constraint | 0.45, 0.6 | 389.5 | 19.5 | +2.5% | no edge |
+| tt | SCD hold_rising rise_constraint | 0.45, 0.6 | -183.4 | 9.2 | -0.1% | no edge |
+| tt | SCD hold_rising fall_constraint | 0.45, 0.6 | -269.3 | 13.5 | +8.1% | +12.6% |
+| tt | SCE setup_rising rise_constraint | 0.45, 0.6 | 263.5 | 13.2 | +3.8%, +0.2% | +50.5%, +2.2% |
+| tt | SCE setup_rising fall_constraint | 0.45, 0.6 | 347.5 | 17.4 | +2.9%, +1.2% | +24.2%, +8.3% |
+| tt | SCE hold_rising rise_constraint | 0.45, 0.6 | -165.8 | 8.3 | +8.2%, -1.4% | +11.9%, +0.4% |
+| tt | SCE hold_rising fall_constraint | 0.45, 0.6 | -221.5 | 11.1 | -0.6%, +8.1% | -1.0%, +12.5% |
+| tt_tid1 | CLK min_pulse_width rise_constraint | 0.45 | 274.5 | 13.7 | +5.9%, +2.7% | +17.1%, +6.6% |
+| tt_tid1 | CLK min_pulse_width fall_constraint | 0.45 | 531.8 | 26.6 | -11.3%, -10.0% | no edge, no edge |
+| tt_tid1 | D setup_rising rise_constraint | 0.45, 0.6 | 200.1 | 10.0 | +6.3% | +14.9% |
+| tt_tid1 | D setup_rising fall_constraint | 0.45, 0.6 | 405.4 | 20.3 | +2.4% | no edge |
+| tt_tid1 | D hold_rising rise_constraint | 0.45, 0.6 | -159.8 | 8.0 | +0.9% | no edge |
+| tt_tid1 | D hold_rising fall_constraint | 0.45, 0.6 | -291.5 | 14.6 | +7.9% | +12.9% |
+| tt_tid1 | SCD setup_rising rise_constraint | 0.45, 0.6 | 219.5 | 11.0 | +5.8% | +16.1% |
+| tt_tid1 | SCD setup_rising fall_constraint | 0.45, 0.6 | 463.7 | 23.2 | +1.9% | no edge |
+| tt_tid1 | SCD hold_rising rise_constraint | 0.45, 0.6 | -177.7 | 8.9 | +0.2% | no edge |
+| tt_tid1 | SCD hold_rising fall_constraint | 0.45, 0.6 | -323.2 | 16.2 | +7.9% | +12.8% |
+| tt_tid1 | SCE setup_rising rise_constraint | 0.45, 0.6 | 294.8 | 14.7 | +3.5%, -0.4% | no edge, +0.3% |
+| tt_tid1 | SCE setup_rising fall_constraint | 0.45, 0.6 | 395.8 | 19.8 | +3.3%, +2.3% | +25.5%, no edge |
+| tt_tid1 | SCE hold_rising rise_constraint | 0.45, 0.6 | -177.3 | 8.9 | +7.8%, +0.4% | +10.8%, no edge |
+| tt_tid1 | SCE hold_rising fall_constraint | 0.45, 0.6 | -274.1 | 13.7 | -0.7%, +8.1% | -1.2%, +12.6% |
+| tt_tid2 | CLK min_pulse_width rise_constraint | 0.45 | 248.3 | 12.4 | +6.3%, +2.7% | +16.2%, +6.0% |
+| tt_tid2 | CLK min_pulse_width fall_constraint | 0.45 | 583.8 | 29.2 | -11.7%, -9.8% | no edge, no edge |
+| tt_tid2 | D setup_rising rise_constraint | 0.45, 0.6 | 199.4 | 10.0 | +7.0% | +13.2% |
+| tt_tid2 | D setup_rising fall_constraint | 0.45, 0.6 | 467.5 | 23.4 | +2.0% | no edge |
+| tt_tid2 | D hold_rising rise_constraint | 0.45, 0.6 | -154.1 | 7.7 | +1.1% | no edge |
+| tt_tid2 | D hold_rising fall_constraint | 0.45, 0.6 | -340.4 | 17.0 | +7.9% | +13.0% |
+| tt_tid2 | SCD setup_rising rise_constraint | 0.45, 0.6 | 215.3 | 10.8 | +6.6% | +14.0% |
+| tt_tid2 | SCD setup_rising fall_constraint | 0.45, 0.6 | 543.4 | 27.2 | +1.4% | no edge |
+| tt_tid2 | SCD hold_rising rise_constraint | 0.45, 0.6 | -170.8 | 8.5 | +0.4% | no edge |
+| tt_tid2 | SCD hold_rising fall_constraint | 0.45, 0.6 | -377.9 | 18.9 | +8.1% | +12.5% |
+| tt_tid2 | SCE setup_rising rise_constraint | 0.45, 0.6 | 332.6 | 16.6 | +2.9%, -0.4% | no edge, -0.2% |
+| tt_tid2 | SCE setup_rising fall_constraint | 0.45, 0.6 | 461.2 | 23.1 | +1.7%, +2.2% | +12.6%, no edge |
+| tt_tid2 | SCE hold_rising rise_constraint | 0.45, 0.6 | -171.0 | 8.6 | +6.2%, +0.5% | +7.6%, no edge |
+| tt_tid2 | SCE hold_rising fall_constraint | 0.45, 0.6 | -328.1 | 16.4 | -0.9%, +8.0% | -1.3%, +12.8% |
+| tt_tid3 | CLK min_pulse_width rise_constraint | 0.45 | 196.7 | 9.8 | +7.1%, +2.6% | +14.1%, +4.8% |
+| tt_tid3 | CLK min_pulse_width fall_constraint | 0.45 | 694.3 | 34.7 | -10.2%, -8.2% | -3.3%, no edge |
+| tt_tid3 | D setup_rising rise_constraint | 0.45, 0.6 | 190.6 | 9.5 | +8.7% | +11.5% |
+| tt_tid3 | D setup_rising fall_constraint | 0.45, 0.6 | 603.0 | 30.2 | +0.8% | no edge |
+| tt_tid3 | D hold_rising rise_constraint | 0.45, 0.6 | -141.8 | 7.1 | +1.9% | no edge |
+| tt_tid3 | D hold_rising fall_constraint | 0.45, 0.6 | -451.9 | 22.6 | +8.2% | +12.5% |
+| tt_tid3 | SCD setup_rising rise_constraint | 0.45, 0.6 | 200.6 | 10.0 | +8.5% | +11.8% |
+| tt_tid3 | SCD setup_rising fall_constraint | 0.45, 0.6 | 716.2 | 35.8 | +0.3% | no edge |
+| tt_tid3 | SCD hold_rising rise_constraint | 0.45, 0.6 | -155.3 | 7.8 | +1.1% | no edge |
+| tt_tid3 | SCD hold_rising fall_constraint | 0.45, 0.6 | -500.0 | 25.0 | +8.4% | +12.0% |
+| tt_tid3 | SCE setup_rising rise_constraint | 0.45, 0.6 | 422.4 | 21.1 | +1.1%, -0.0% | no edge, -0.1% |
+| tt_tid3 | SCE setup_rising fall_constraint | 0.45, 0.6 | 610.3 | 30.5 | +0.1%, +0.9% | +3.6%, no edge |
+| tt_tid3 | SCE hold_rising rise_constraint | 0.45, 0.6 | -156.8 | 7.8 | +4.7%, +1.2% | +5.4%, no edge |
+| tt_tid3 | SCE hold_rising fall_constraint | 0.45, 0.6 | -450.6 | 22.5 | -1.3%, +8.2% | -1.2%, +12.3% |
 
 `cargo run --release -- check-constraint-points` finds the bound at each point of config/constraint_points.toml with the characteriser's bisection, but with 3.00 ns of low clock before the judged rise and 3.00 ns from the clock fall to the constrained edge, twice the characteriser's, and holds the written table to it, bilinear between grid points, within 5% or 2 ps.
 
@@ -183,25 +183,34 @@ The median error of the tt setup, hold and pulse-width tables against the kit's 
 |---|---|---|---|---|---|
 | tt_tid3 | D setup_rising fall_constraint | 0.01, 0.01 | 329.9 | 329.5 | 0.02 |
 | tt_tid3 | D hold_rising rise_constraint | 0.01, 0.01 | -77.9 | -77.6 | 0.09 |
-| tt_tid3 | D hold_rising rise_constraint | 0.5, 0.5 | -147.3 | -146.4 | 0.11 |
+| tt_tid3 | D hold_rising rise_constraint | 0.5, 0.5 | -147.3 | -144.6 | 0.36 |
 | tt | D hold_rising rise_constraint | 0.01, 0.01 | -77.0 | -77.0 | 0.00 |
-| tt_tid3 | SCD hold_rising rise_constraint | 0.5, 0.5 | -160.9 | -159.7 | 0.16 |
-| tt_tid3 | SCE hold_rising rise_constraint | 0.5, 0.5 | -161.9 | -160.9 | 0.13 |
-| tt | D hold_rising fall_constraint | 0.255, 0.255 | -134.6 | -134.9 | 0.05 |
+| tt_tid3 | SCD hold_rising rise_constraint | 0.5, 0.5 | -160.9 | -157.9 | 0.38 |
+| tt_tid3 | SCE hold_rising rise_constraint | 0.5, 0.5 | -161.9 | -158.8 | 0.39 |
+| tt | D hold_rising fall_constraint | 0.255, 0.255 | -134.6 | -134.8 | 0.04 |
 | tt | SCE hold_rising rise_constraint | 1.25, 0.055 | -36.9 | -37.6 | 0.37 |
-| tt | D hold_rising fall_constraint | 0.425, 0.055 | -31.1 | -34.2 | 1.59 (listed miss) |
-| tt | SCE hold_rising fall_constraint | 0.425, 0.055 | -39.8 | -41.1 | 0.61 |
-| tt_tid3 | D setup_rising rise_constraint | 0.425, 0.01 | 116.0 | 122.3 | 1.08 (listed miss) |
+| tt | D hold_rising fall_constraint | 0.425, 0.055 | -31.1 | -31.4 | 0.18 |
+| tt | SCE hold_rising fall_constraint | 0.425, 0.055 | -39.8 | -38.7 | 0.58 |
+| tt_tid3 | D setup_rising rise_constraint | 0.425, 0.01 | 116.0 | 116.9 | 0.15 |
 | tt_tid3 | D hold_rising rise_constraint | 0.175, 1.5 | -61.3 | -63.5 | 0.69 |
-| tt | D setup_rising rise_constraint | 0.425, 0.01 | 58.4 | 61.3 | 1.00 (listed miss) |
+| tt | D setup_rising rise_constraint | 0.425, 0.01 | 58.4 | 59.1 | 0.25 |
 | tt | D hold_rising rise_constraint | 0.175, 0.01 | -45.7 | -47.2 | 0.64 |
-| tt_tid3 | SCD setup_rising rise_constraint | 0.425, 0.01 | 139.5 | 146.0 | 0.94 |
-| tt | CLK min_pulse_width rise_constraint | 0.425 | 293.0 | 286.1 | 0.47 |
+| tt_tid3 | SCD setup_rising rise_constraint | 0.425, 0.01 | 139.5 | 140.5 | 0.15 |
+| tt | CLK min_pulse_width rise_constraint | 0.425 | 293.0 | 292.0 | 0.07 |
 | tt_tid3 | CLK min_pulse_width rise_constraint | 1.25 | 96.7 | 93.6 | 0.63 |
-| tt_tid1 | D setup_rising rise_constraint | 0.425, 0.01 | 74.0 | 77.9 | 1.04 (listed miss) |
+| tt_tid1 | D setup_rising rise_constraint | 0.425, 0.01 | 74.0 | 74.8 | 0.20 |
 | tt_tid1 | D hold_rising rise_constraint | 0.175, 1.5 | -207.8 | -209.3 | 0.14 |
-| tt_tid2 | D setup_rising rise_constraint | 0.425, 0.01 | 89.6 | 95.1 | 1.21 (listed miss) |
+| tt_tid2 | D setup_rising rise_constraint | 0.425, 0.01 | 89.6 | 90.6 | 0.22 |
 | tt_tid2 | D hold_rising rise_constraint | 0.175, 1.5 | -159.0 | -160.7 | 0.21 |
+| tt | SCE hold_rising fall_constraint | 0.5, 0.055 | -32.0 | -30.6 | 0.73 |
+| tt | D hold_rising rise_constraint | 0.35, 0.01 | -32.0 | -33.5 | 0.73 |
+| tt | D hold_rising fall_constraint | 0.35, 0.055 | -39.8 | -41.3 | 0.73 |
+| tt_tid1 | D hold_rising rise_constraint | 0.35, 0.01 | -42.8 | -44.4 | 0.78 |
+| tt_tid1 | D hold_rising fall_constraint | 0.4, 0.055 | -63.3 | -65.2 | 0.60 |
+| tt_tid2 | D hold_rising rise_constraint | 0.3, 0.01 | -52.5 | -54.0 | 0.55 |
+| tt_tid2 | D setup_rising rise_constraint | 0.3, 0.01 | 91.6 | 94.1 | 0.54 |
+| tt_tid3 | D setup_rising rise_constraint | 0.35, 0.01 | 112.1 | 115.2 | 0.55 |
+| tt_tid3 | SCD setup_rising rise_constraint | 0.35, 0.01 | 135.5 | 139.0 | 0.50 |
 
 ## ECSM playback
 
@@ -509,5 +518,5 @@ liberty_tt_tid3.png: Every delay and slew item of signoff's arcs check at tt_tid
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | delays and slews | 30484 | 990 | 4907 | 2849 | 2519 | 788 | 1586 | 1095 | 4057 | 6926 | 4138 | 629 | reference_tt.png |
 
-reference_tt.png: Every delay and slew entry of build/signoff/dose-trace/models/reference.tt.csv (30484), whose median magnitude is 7.57%. The 444 setup, hold and pulse-width entries are left out, as signoff does not judge them. A bin holds its lower edge.
+reference_tt.png: Every delay and slew entry of build/signoff/dose-trace/models/reference.tt.csv (30484), whose median magnitude is 7.57%. The 518 setup, hold and pulse-width entries are left out, as signoff does not judge them. A bin holds its lower edge.
 
