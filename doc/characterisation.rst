@@ -503,7 +503,7 @@ The master latch's phases are 1.5 ns: the judged rise starts 1.5 ns after the cl
 
 The constraint grid comes from two studies by ``dose-trace check-constraint-points --points FILE``, whose points files are not kept. The first, on the working tree of b3a8b29 with ``LOW_NS`` and ``KEPT_NS`` set to 2 ns, so run at 4 ns, and on the full build of 046288c, found the bounds of every setup and hold table at 0.01, 0.1, 0.25, 0.5, 1.0 and 1.5 ns of clock and data slew, and of min_pulse_width at those clock slews, at tt and tt_tid3 (888 points). tt_tid3's min_pulse_width low and its high pulse at 1.5 ns came from a second run of seven points, because a high pulse storing 0 at 1.5 ns still stored at zero width, which the search then refused (Flip-flops in the reference manual now gives it a bound of zero). The 3 by 3 grid at 0.01, 0.5 and 1.5 ns interpolates 253 of the other 660 points beyond the bound, worst 7.09 times (tt, D setup rise at 0.25 ns clock and 0.01 ns data slew: 71.1 ps, against 96.3 ps interpolated). A cubic spline through those bounds along each axis, taken in place of the bound between them (a scratch script, not kept), chose 0.01, 0.1, 0.25, 0.6, 1.0 and 1.5 ns for both axes.
 
-The second study, with the committed phases doubled (3 ns, the check as committed) on the full build of f1caa99 (``cargo run --release -- build``), found 720 bounds at 0.25, 0.3, 0.325, 0.35, 0.4, 0.45, 0.5, 0.55 and 0.6 ns of clock slew and 0.01, 0.055 and 0.1 ns of data slew, of the setup rise and hold fall tables of D, SCD and SCE and of both min_pulse_width tables, at all four corners, in 14,112 runs and 6,783.7 core-seconds. Interpolated from its own bounds at 0.25 and 0.6 ns, 26 of its 560 points between those clock slews lay beyond the bound, worst 2.09 times (tt, D hold fall at 0.45 ns clock and 0.055 ns data slew: -27.1 ps, against -31.3 ps). With one more clock point, the 480 points left between grid points gave:
+The second study, ``dose-trace check-constraint-points --points FILE`` as committed at f1caa99 (the committed phases doubled, 3 ns), on the full build of f1caa99 (``cargo run --release -- build``), found 720 bounds at 0.25, 0.3, 0.325, 0.35, 0.4, 0.45, 0.5, 0.55 and 0.6 ns of clock slew and 0.01, 0.055 and 0.1 ns of data slew, of the setup rise and hold fall tables of D, SCD and SCE and of both min_pulse_width tables, at all four corners, in 14,112 runs and 6,783.7 core-seconds. Interpolated from its own bounds at 0.25 and 0.6 ns, 26 of its 560 points between those clock slews lay beyond the bound, worst 2.09 times (tt, D hold fall at 0.45 ns clock and 0.055 ns data slew: -27.1 ps, against -31.3 ps). With one more clock point, the 480 points left between grid points gave:
 
 .. list-table::
    :header-rows: 1
@@ -523,7 +523,7 @@ The second study, with the committed phases doubled (3 ns, the check as committe
 
 So the clock slews (index_1, ``related_pin_transition_ns``) are 0.01, 0.1, 0.25, 0.45, 0.6, 1.0 and 1.5 ns, and the data slews (index_2, ``constrained_pin_transition_ns``) keep the six points, 700 searches a corner, 17% more than the 6 by 6 grid's 600.
 
-On the full build of 0e78146, which brought this grid, the same command with the committed phases doubled found the bounds at 808 points between its grid points at all four corners, in 15,456 runs and 7,441.2 core-seconds: every setup and hold table at clock slews of 0.3, 0.35, 0.4, 0.5 and 0.55 ns with data slews of 0.01 and 0.055 ns, at 0.35 and 0.5 ns with 0.1 and 0.175 ns, and at 0.45 ns with 0.055 and 0.175 ns, and both min_pulse_width tables at those five clock slews. All lay within the bound, worst 0.78 of it (tt_tid1, D hold rise at 0.35 ns clock and 0.01 ns data slew: -42.8 ps direct, -44.4 ps written), and 17 beyond half of it. Outside the clock slews of 0.25 to 0.6 ns and the data slews up to 0.25 ns the grid keeps the intervals of the 6 by 6 grid, which the first study's spline judged; there no direct run between grid points was made but those of config/constraint_points.toml. Its points between grid points are fourteen of the spline's worst places for the 6 by 6 grid and the nine worst of the 808, two or three a corner, each in a different table. On the same build all 30 lie within the bound, worst 0.78, and the first seven within 0.39.
+On the full build of 0e78146, which brought this grid, the same command with the committed phases doubled found the bounds at 808 points between its grid points at all four corners, in 15,456 runs and 7,441.2 core-seconds: every setup and hold table at clock slews of 0.3, 0.35, 0.4, 0.5 and 0.55 ns with data slews of 0.01 and 0.055 ns, at 0.35 and 0.5 ns with 0.1 and 0.175 ns, and at 0.45 ns with 0.055 and 0.175 ns, and both min_pulse_width tables at those five clock slews. All lay within the bound, worst 0.78 of it (tt_tid1, D hold rise at 0.35 ns clock and 0.01 ns data slew: -42.8 ps direct, -44.4 ps written), and 17 beyond half of it. Outside the clock slews of 0.25 to 0.6 ns and the data slews up to 0.25 ns the grid keeps the intervals of the 6 by 6 grid, which the first study's spline judged; there no direct run between grid points was made but those of config/constraint_points.toml. Its points between grid points are fourteen of the spline's worst places for the 6 by 6 grid and the nine worst of the 808, two or three a corner, each in a different table. ``dose-trace check-constraint-points`` on the same build, with the binary and points file of 02b779a, puts all 30 within the bound, worst 0.78, and the first seven within 0.39; the CI runs of 02b779a on six and on two cores passed it at all 30.
 
 ECSM playback
 -------------
